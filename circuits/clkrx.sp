@@ -1,0 +1,2 @@
+.subckt clkrx inp inn ibias ckout vdd vss
+.ends clkrx

@@ -1,0 +1,2 @@
+.subckt rxpre inp inn outp outn ibias vdd vss
+.ends rxpre

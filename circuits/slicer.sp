@@ -1,0 +1,2 @@
+.subckt slicer inp inn clk q qb vdd vss
+.ends slicer
