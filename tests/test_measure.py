@@ -1,0 +1,183 @@
+import numpy as np
+import pytest
+
+from lane.measure import (UI, MeasureError, compare_slots, crossings, duty_error,
+                          energy_per_bit, largest_magnitude, pad_eye, prbs7)
+
+
+def nrz(bits, amplitude, edge, start=0.0, step=1e-12, shift=None):
+    """differential NRZ with linear edges of 0 to 100% time edge, centred on the UI boundary"""
+    bits = np.asarray(bits)
+    shift = np.zeros(len(bits)) if shift is None else np.asarray(shift)
+    time = np.arange(start, start + len(bits) * UI, step)
+    level = np.where(bits, amplitude, -amplitude).astype(float)
+    value = np.full(time.shape, level[0])
+    for index in range(1, len(bits)):
+        if level[index] == level[index - 1]:
+            continue
+        centre = start + index * UI + shift[index]
+        ramp = np.clip((time - centre) / edge + 0.5, 0, 1)
+        value = np.where(time >= centre - edge / 2,
+                         level[index - 1] + (level[index] - level[index - 1]) * ramp, value)
+        value = np.where(time >= centre + edge / 2, level[index], value)
+    return time, value
+
+
+def test_prbs7_period_and_weight():
+    bits = prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert np.count_nonzero(bits[:127]) == 64
+    for period in range(1, 127):
+        assert not np.array_equal(bits[:127], np.roll(bits[:127], period))
+
+
+def test_prbs7_rejects_zero_seed():
+    with pytest.raises(MeasureError):
+        prbs7(10, seed=0)
+
+
+def test_crossings_of_a_sine_in_both_directions():
+    time = np.linspace(0.1e-9, 1.9e-9, 18001)
+    value = np.sin(2 * np.pi * 1e9 * time)
+    rising = crossings(time, value, 0.0, +1)
+    falling = crossings(time, value, 0.0, -1)
+    assert np.allclose(rising, [1e-9], atol=1e-13)
+    assert np.allclose(falling, [0.5e-9, 1.5e-9], atol=1e-13)
+
+
+def slots_from(sent, base, lags, words):
+    return [sent[base + lag + 8 * np.arange(words)] for lag in lags]
+
+
+def test_compare_clean_and_one_error():
+    sent = prbs7(400)
+    slots = slots_from(sent, 21, range(8), 26)
+    result = compare_slots(slots, sent)
+    assert result["bit_errors"] == 0
+    assert result["bits"] == 208
+    slots[3] = slots[3].copy()
+    slots[3][10] ^= 1
+    assert compare_slots(slots, sent)["bit_errors"] == 1
+
+
+def test_compare_accepts_any_slot_order_and_a_late_half():
+    sent = prbs7(400)
+    lags = [6, 4, 2, 0, 15, 13, 11, 9]
+    result = compare_slots(slots_from(sent, 5, lags, 20), sent)
+    assert result["bit_errors"] == 0
+
+
+def test_compare_counts_a_duplicated_slot_and_a_stuck_slot():
+    sent = prbs7(400)
+    lags = [0, 1, 2, 3, 4, 5, 6, 6]
+    assert compare_slots(slots_from(sent, 9, lags, 26), sent)["bit_errors"] >= 5
+    slots = slots_from(sent, 9, range(8), 26)
+    slots[2] = np.zeros(26, dtype=np.int8)
+    assert compare_slots(slots, sent)["bit_errors"] >= 8
+
+
+def test_compare_rejects_missing_or_garbled_input():
+    sent = prbs7(400)
+    good = slots_from(sent, 0, range(8), 20)
+    with pytest.raises(MeasureError):
+        compare_slots(good[:7], sent)
+    with pytest.raises(MeasureError):
+        compare_slots([np.array([], dtype=np.int8)] * 8, sent)
+    with pytest.raises(MeasureError):
+        compare_slots(good[:7] + [good[7][:-1]], sent)
+    with pytest.raises(MeasureError):
+        compare_slots(good[:7] + [good[7] * 2], sent)
+    with pytest.raises(MeasureError):
+        compare_slots(good, sent[:100])
+
+
+def test_eye_of_a_clean_stream():
+    sent = prbs7(200)
+    time, value = nrz(sent, 0.1, 100e-12)
+    eye = pad_eye(time, value, sent, 0.0, (10e-9, 90e-9))
+    assert eye["eye_height"] == pytest.approx(0.2, abs=1e-6)
+    assert eye["eye_width_ui"] == pytest.approx(1.0, abs=0.011)
+    assert eye["latency_bits"] == 0
+
+
+def test_eye_finds_latency_and_jitter_width():
+    sent = prbs7(200)
+    shift = np.where(np.arange(200) % 2, 25e-12, -25e-12)
+    time, value = nrz(sent, 0.15, 50e-12, shift=shift)
+    delay = 3 * UI + 120e-12
+    eye = pad_eye(time + delay, value, sent, 0.0, (10e-9, 90e-9))
+    assert eye["latency_bits"] == 3
+    assert eye["eye_height"] == pytest.approx(0.3, abs=1e-6)
+    assert eye["eye_width_ui"] == pytest.approx(1 - 50e-12 / UI, abs=0.011)
+
+
+@pytest.mark.parametrize("order", [(0.08, 0.06), (0.06, 0.08)])
+def test_eye_takes_the_lower_one_in_either_order(order):
+    sent = prbs7(200)
+    time, value = nrz(sent, 0.1, 60e-12)
+    ones = np.flatnonzero(sent[20:180]) + 20
+    middle = (time >= ones[4] * UI) & (time < (ones[4] + 1) * UI)
+    later = (time >= ones[40] * UI) & (time < (ones[40] + 1) * UI)
+    value = value.copy()
+    value[middle] = np.minimum(value[middle], order[0])
+    value[later] = np.minimum(value[later], order[1])
+    eye = pad_eye(time, value, sent, 0.0, (10e-9, 90e-9))
+    assert eye["eye_height"] == pytest.approx(0.06 + 0.1, abs=1e-6)
+
+
+def test_eye_of_an_inverted_stream_is_shut():
+    sent = prbs7(200)
+    time, value = nrz(sent, 0.1, 60e-12)
+    eye = pad_eye(time, -value, sent, 0.0, (10e-9, 90e-9), max_latency_bits=0)
+    assert eye["eye_height"] == 0.0
+    assert eye["eye_width_ui"] == 0.0
+
+
+def test_eye_rejects_garbled_input():
+    sent = prbs7(200)
+    time, value = nrz(sent, 0.1, 60e-12)
+    with pytest.raises(MeasureError):
+        pad_eye(time, value[:-1], sent, 0.0, (10e-9, 90e-9))
+    with pytest.raises(MeasureError):
+        pad_eye(time, np.where(time > 50e-9, np.nan, value), sent, 0.0, (10e-9, 90e-9))
+    with pytest.raises(MeasureError):
+        pad_eye(time, np.zeros_like(value) + 0.1, sent, 0.0, (10e-9, 90e-9))
+    with pytest.raises(MeasureError):
+        pad_eye(time, value, sent, 0.0, (10e-9, 200e-9))
+
+
+def test_energy_of_a_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full(time.shape, 2e-3)
+    assert energy_per_bit(time, 1.8, current, (10e-9, 90e-9)) == pytest.approx(1.8e-12)
+
+
+def test_energy_rejects_a_swapped_sign():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, 1.8, np.full(time.shape, -2e-3), (10e-9, 90e-9))
+
+
+def test_duty_error_of_a_known_clock():
+    time = np.arange(0, 20e-9, 1e-12)
+    value = ((time % 1e-9) < 0.6e-9).astype(float)
+    assert duty_error(time, value, 0.5, (0.5e-9, 19.5e-9)) == pytest.approx(0.1, abs=2e-3)
+    assert duty_error(time, 1 - value, 0.5, (0.5e-9, 19.5e-9)) == pytest.approx(-0.1, abs=2e-3)
+
+
+def test_duty_error_rejects_a_dead_clock():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        duty_error(time, np.zeros_like(time), 0.5, (0.5e-9, 19.5e-9))
+
+
+@pytest.mark.parametrize("values", [(0.004, -0.011), (-0.011, 0.004)])
+def test_largest_magnitude_in_either_order(values):
+    assert largest_magnitude(values) == -0.011
+
+
+def test_largest_magnitude_rejects_nothing_or_nan():
+    with pytest.raises(MeasureError):
+        largest_magnitude([])
+    with pytest.raises(MeasureError):
+        largest_magnitude([0.1, np.nan])

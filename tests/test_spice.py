@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+from lane.measure import MeasureError
+from lane.spice import SimulationError, read_raw, run
+
+RC_DECK = """rc step
+v1 in 0 pwl(0 0 1p 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+set filetype=binary
+tran 1p 3n
+write rc.raw v(out)
+quit
+.endc
+.end
+"""
+
+
+def test_raw_of_a_known_rc_step(tmp_path):
+    run(RC_DECK, tmp_path, "rc")
+    vectors = read_raw(tmp_path / "rc.raw")
+    at_tau = np.interp(1e-9, vectors["time"], vectors["v(out)"])
+    assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_truncated_or_missing_raw_fails(tmp_path):
+    run(RC_DECK, tmp_path, "rc")
+    blob = (tmp_path / "rc.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(blob[:-12])
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_text("Title: nothing\n")
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "text.raw")
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_a_broken_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run("broken\nr1 a 0 1k\nx1 a b nosuchcell\n.control\ntran 1p 1n\nquit\n.endc\n.end\n",
+            tmp_path, "broken")
