@@ -14,10 +14,11 @@ WORD = 8 * UI
 CLOCK_START = 1e-9
 LAUNCH_DELAY = 400e-12
 RESET_RELEASE = 6.3e-9
-SETTLE = 24e-9
-WORDS = 26
-PRERUN_STOP = 34e-9
+SETTLE = 16e-9
+WORDS = 18
+PRERUN_STOP = 26e-9
 CODE_START = 16
+CHARACTERISED_CODES = (0, 8, 16, 24, 31)
 SOURCE_EDGE = 50e-12
 CAPTURE_SETUP = 50e-12
 
@@ -93,10 +94,10 @@ c9 t9 0 20f
 .ends spine_arm
 
 .subckt dly_load in vdd vss
-* input stage of another lane's deskew line
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-cout out vss 4f
+* input stage of another lane's deskew line, as in dly
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cout out vss 6f
 .ends dly_load
 """
 
@@ -168,7 +169,7 @@ xrx rxp rxn r9 code4 code3 code2 code1 code0 rstn ibrx_data qe3 qe2 qe1 qe0 qo3 
 set num_threads=1
 set filetype=binary
 save {' '.join(saved)}
-tran 2p {stop:.6g} 0 5p
+tran 5p {stop:.6g} 0 10p
 write {raw} {' '.join(saved)}
 quit
 .endc
@@ -205,10 +206,10 @@ vrstn rstn 0 dc {vdd}
     text += ("xrx padp padn ckin code4 code3 code2 code1 code0 rstn ib qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 "
              "ck4e ck4o vdd vdd vdd vdd vdd 0 lane_rx\n")
     text += ".control\nset num_threads=1\nset filetype=binary\n"
-    for code in range(32):
+    for code in CHARACTERISED_CODES:
         for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
             text += f"alter vcode{bit} dc={level * vdd}\n"
-        text += ("tran 2p 8n 0 5p\n"
+        text += ("tran 10p 6n 0 10p\n"
                  f"write {raw_prefix}{code}.raw v(ckin) v(xrx.clk) v(xrx.clkb)\n"
                  "destroy all\n")
     text += "quit\n.endc\n.end\n"
@@ -216,20 +217,22 @@ vrstn rstn 0 dc {vdd}
 
 
 def code_delays(spec, folder):
-    """delay from ckin to clk at each code, modulo the clock period"""
+    """delay from ckin to clk at every code, modulo the clock period, interpolated between
+    the characterised codes because a transistor run of all 32 costs more than the lane"""
     spice.run(delay_deck(spec, "delay"), folder, "delay")
     delays = []
     level = spec["vdd"] / 2
-    for code in range(32):
+    for code in CHARACTERISED_CODES:
         vectors = spice.read_raw(folder / f"delay{code}.raw")
         time = vectors["time"]
         inputs = measure.crossings(time, vectors["v(ckin)"], level, +1)
         outputs = measure.crossings(time, vectors["v(xrx.clk)"], level, +1)
-        inputs, outputs = inputs[inputs > 4e-9], outputs[outputs > 5e-9]
+        inputs, outputs = inputs[inputs > 3e-9], outputs[outputs > 4e-9]
         if inputs.size == 0 or outputs.size == 0:
             raise measure.MeasureError(f"no clock at the deskew line's output at code {code}")
         delays.append((outputs[0] - inputs[0]) % 1e-9)
-    return np.array(delays)
+    delays = np.unwrap(np.array(delays) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi)
+    return np.interp(np.arange(32), CHARACTERISED_CODES, delays)
 
 
 def slicer_phases(vectors, window, vdd):
