@@ -16,7 +16,7 @@ LAUNCH_DELAY = 400e-12
 RESET_RELEASE = 6.3e-9
 SETTLE = 16e-9
 WORDS = 18
-PRERUN_STOP = 26e-9
+PRERUN_STOP = 20e-9
 CODE_START = 16
 CHARACTERISED_CODES = (0, 8, 16, 24, 31)
 SOURCE_EDGE = 50e-12
@@ -290,7 +290,7 @@ def main():
     delays = code_delays(spec, folder)
     spice.run(lane_deck(spec, sent, CODE_START, PRERUN_STOP, route, "prerun.raw"), folder, "prerun")
     prerun = spice.read_raw(folder / "prerun.raw")
-    phases = slicer_phases(prerun, (PRERUN_STOP - 12e-9, PRERUN_STOP), spec["vdd"])
+    phases = slicer_phases(prerun, (PRERUN_STOP - 10e-9, PRERUN_STOP), spec["vdd"])
     code, distance = choose_code(phases, delays)
 
     stop = SETTLE + (WORDS + 2) * WORD
