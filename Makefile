@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := rxterm txser driver rxpre slicer rxdemux rxdiv dly clkrx
+BLOCKS := rxterm txser driver rxpre slicer rxdemux rxdiv deskew clkrx
 CORNER ?= tt
 
 export PATH := $(abspath $(BIN)):$(PATH)
