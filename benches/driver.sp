@@ -1,10 +1,12 @@
-txdrv driver bench: pads, receiver pads and rxterm, with the edge pulse on and off
+txdrv driver bench: txser and txdrv into pads and rxterm, the edge pulse on and off, and the long route
 .param sel1=1 sel0=1 pceon=1
 
-* supplies and reference
+* supplies and references
 vsup vdd 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 ib vdd_drv ibias dc 50u
+vlong vdd_long 0 {vdd}
+ibl vdd_long ibias_long dc 50u
 
 * static controls
 vsel1 sel1_in 0 {sel1*vdd}
@@ -15,37 +17,60 @@ vpce pce_in 0 {pceon*vdd}
 rpce pce_in pce 50
 ven en_in 0 {vdd}
 ren en_in en 50
+rsel1l en_in isel1_long 50
+rsel0l en_in isel0_long 50
+renl en_in en_long 50
 
-* dp holds 1 for 10 ns and 0 for 10 ns, then toggles at 2 gb/s
-vdata data 0 pwl(
-+ 0n 0 9.975n 0 10.025n {vdd} 19.975n {vdd} 20.025n 0 20.475n 0 20.525n {vdd} 20.975n {vdd}
-+ 21.025n 0 21.475n 0 21.525n {vdd} 21.975n {vdd} 22.025n 0 22.475n 0 22.525n {vdd}
-+ 22.975n {vdd} 23.025n 0 23.475n 0 23.525n {vdd} 23.975n {vdd} 24.025n 0 24.475n 0
-+ 24.525n {vdd} 24.975n {vdd} 25.025n 0 25.475n 0 25.525n {vdd} 25.975n {vdd} 26.025n 0
-+ 26.475n 0 26.525n {vdd} 26.975n {vdd} 27.025n 0 27.475n 0 27.525n {vdd} 27.975n {vdd}
-+ 28.025n 0 28.475n 0 28.525n {vdd} 28.975n {vdd} 29.025n 0 29.475n 0 29.525n {vdd}
-+ 29.975n {vdd} 30.025n 0 30.475n 0 30.525n {vdd} 30.975n {vdd} 31.025n 0 31.475n 0
-+ 31.525n {vdd})
-vdatab datab 0 pwl(
-+ 0n {vdd} 9.975n {vdd} 10.025n 0 19.975n 0 20.025n {vdd} 20.475n {vdd} 20.525n 0 20.975n 0
-+ 21.025n {vdd} 21.475n {vdd} 21.525n 0 21.975n 0 22.025n {vdd} 22.475n {vdd} 22.525n 0
-+ 22.975n 0 23.025n {vdd} 23.475n {vdd} 23.525n 0 23.975n 0 24.025n {vdd} 24.475n {vdd}
-+ 24.525n 0 24.975n 0 25.025n {vdd} 25.475n {vdd} 25.525n 0 25.975n 0 26.025n {vdd}
-+ 26.475n {vdd} 26.525n 0 26.975n 0 27.025n {vdd} 27.475n {vdd} 27.525n 0 27.975n 0
-+ 28.025n {vdd} 28.475n {vdd} 28.525n 0 28.975n 0 29.025n {vdd} 29.475n {vdd} 29.525n 0
-+ 29.975n 0 30.025n {vdd} 30.475n {vdd} 30.525n 0 30.975n 0 31.025n {vdd} 31.475n {vdd}
-+ 31.525n 0)
-rdata data data_pre 50
-rdatab datab datab_pre 50
+* host clocks, rising together every 4 ns
+vck1 ck1source 0 pulse(0 {vdd} 0.975n 50p 50p 0.45n 1n)
+vck1b ck1bsource 0 pulse({vdd} 0 0.975n 50p 50p 0.45n 1n)
+rck1 ck1source ck1 50
+rck1b ck1bsource ck1b 50
+vck2 ck2source 0 pulse(0 {vdd} 1.975n 50p 50p 0.95n 2n)
+vck2b ck2bsource 0 pulse({vdd} 0 1.975n 50p 50p 0.95n 2n)
+rck2 ck2source ck2 50
+rck2b ck2bsource ck2b 50
+vck4 ck4source 0 pulse(0 {vdd} 3.975n 50p 50p 1.95n 4n)
+vck4b ck4bsource 0 pulse({vdd} 0 3.975n 50p 50p 1.95n 4n)
+rck4 ck4source ck4 50
+rck4b ck4bsource ck4b 50
 
-* serializer stand-in until txser lands: a pre-driver's last inverters, about 50 ps into 150 ff
-xpren dp_pre data_pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xprep dp_pre data_pre vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpren_b dn_pre datab_pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xprep_b dn_pre datab_pre vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-vmdp dp_pre dp 0
-vmdn dn_pre dn 0
+* bytes 400 ps after each ck4 edge: three bytes of ones, two of zeros, one of ones,
+* 64 PRBS7 bits (x^7 + x^6 + 1, seed all ones) and two bytes of 1010
+* the serializer's state before its first byte is not defined, so dp is high from 7.8 ns at the latest,
+* falls at 15.8 ns, rises at 23.8 ns, carries the PRBS from 27.8 to 59.8 ns and then toggles
+vd0 d0source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 36.375n 0
++ 36.425n {vdd} 40.375n {vdd} 40.425n 0 44.375n 0 44.425n {vdd} 48.375n {vdd} 48.425n 0
++ 56.375n 0 56.425n {vdd})
+rd0 d0source d0 50
+vd1 d1source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 36.375n 0
++ 36.425n {vdd} 40.375n {vdd} 40.425n 0 44.375n 0 44.425n {vdd} 52.375n {vdd} 52.425n 0)
+rd1 d1source d1 50
+vd2 d2source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 32.375n 0
++ 32.425n {vdd} 52.375n {vdd} 52.425n 0 56.375n 0 56.425n {vdd})
+rd2 d2source d2 50
+vd3 d3source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 36.375n 0
++ 36.425n {vdd} 40.375n {vdd} 40.425n 0 48.375n 0 48.425n {vdd} 52.375n {vdd} 52.425n 0)
+rd3 d3source d3 50
+vd4 d4source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 28.375n 0
++ 28.425n {vdd} 36.375n {vdd} 36.425n 0 40.375n 0 40.425n {vdd})
+rd4 d4source d4 50
+vd5 d5source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 28.375n 0
++ 28.425n {vdd} 32.375n {vdd} 32.425n 0 40.375n 0 40.425n {vdd} 44.375n {vdd} 44.425n 0
++ 48.375n 0 48.425n {vdd} 56.375n {vdd} 56.425n 0)
+rd5 d5source d5 50
+vd6 d6source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 28.375n {vdd} 28.425n 0 36.375n 0
++ 36.425n {vdd} 40.375n {vdd} 40.425n 0 44.375n 0 44.425n {vdd} 48.375n {vdd} 48.425n 0
++ 52.375n 0 52.425n {vdd})
+rd6 d6source d6 50
+vd7 d7source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 48.375n 0
++ 48.425n {vdd} 52.375n {vdd} 52.425n 0)
+rd7 d7source d7 50
 
+* driver into both pads and the termination
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck2b ck4 ck4b dp_ser dn_ser vdd 0 txser
+vmdp dp_ser dp 0
+vmdn dn_ser dn 0
 xdut dp dn isel1 isel0 pce en ibias drv_padp drv_padn vdd_drv 0 txdrv
 
 * common-mode injection at the pads for the loop gain, 0 v in the transient
@@ -65,23 +90,36 @@ croute ct 0 1e-18
 cloop xdut.sense loop_ground 1e-18
 vloop loop_ground 0 0
 
+* a second serializer and driver at 3 ma into the long route, from the same clocks and bytes
+.include $ROOT/channel/long.sp
+xserl d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck2b ck4 ck4b dp_long dn_long vdd 0 txser
+xdutl dp_long dn_long isel1_long isel0_long pce en_long ibias_long near_p near_n vdd_long 0 txdrv
+xroute near_p near_n far_p far_n route_long
+xterml far_p far_n ct_long 0 rxterm
+
 .control
 let vddv = @vsup[dc]
 let half = vddv / 2
+let ui = 500p
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
 * 3 ma, pulse on
-tran 2p 32n
+* the step limit is 10 ps, not the 5 ps print step, so that one temperature runs in under 10 minutes
+* against 5 ps steps it moves the 20-80% edges by under 1 ps, in the same way with the pulse on and off
+tran 5p 67.8n 0 10p
+let tend = 0
+let tend = vecmax(time)
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
 let vodhi = -9
 let vodlo = 9
 let vcmhi = -9
 let vcmlo = -9
-meas tran vodhi avg vdiff from=9.5n to=10n > /dev/null
-meas tran vodlo avg vdiff from=19.5n to=20n > /dev/null
-meas tran vcmhi avg vcm from=9.5n to=10n > /dev/null
-meas tran vcmlo avg vcm from=19.5n to=20n > /dev/null
-if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0
+meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
+meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
+meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
+meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
+if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > 67.7n
   let a = 1000 * vodhi
   let b = -1000 * vodlo
   echo "vod_3ma_mv = $&a"
@@ -97,26 +135,38 @@ let tf20 = -1
 let tf80 = -1
 let tr20 = -1
 let tr80 = -1
-meas tran tf20 when vdiff=$&th20 fall=1 td=9.8n > /dev/null
-meas tran tf80 when vdiff=$&th80 fall=1 td=9.8n > /dev/null
-meas tran tr80 when vdiff=$&th80 rise=1 td=19.8n > /dev/null
-meas tran tr20 when vdiff=$&th20 rise=1 td=19.8n > /dev/null
-if tf20 > 9.8n and tf80 > tf20 and tr80 > 19.8n and tr20 > tr80
+meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
+meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
+meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
+meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
+if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > 67.7n
   let a = (tf80 - tf20) * 1e12
   let b = (tr20 - tr80) * 1e12
   echo "edge_pce_on_ps = $&a"
   echo "edge_pce_on_ps = $&b"
 end
 
+* common mode over the PRBS, from 10 ns, which takes in both isolated edges
+let vcmmin = -1
+let vcmmax = -1
+meas tran vcmmin min vcm from=10n to=59.7n > /dev/null
+meas tran vcmmax max vcm from=10n to=59.7n > /dev/null
+if vcmmin > 0 and vcmmax >= vcmmin and tend > 67.7n
+  echo "vcm_prbs_min_v = $&vcmmin"
+  echo "vcm_prbs_max_v = $&vcmmax"
+end
+
 let pn1 = -1
 let pn2 = -1
 let pp1 = -1
 let pp2 = -1
-meas tran pn1 when v(xdut.pulse_n)=$&half rise=1 td=24n > /dev/null
-meas tran pn2 when v(xdut.pulse_n)=$&half fall=1 td=24n > /dev/null
-meas tran pp1 when v(xdut.pulse_p)=$&half fall=1 td=24n > /dev/null
-meas tran pp2 when v(xdut.pulse_p)=$&half rise=1 td=24n > /dev/null
-if pn1 > 24n and pn2 > pn1 and pp1 > 24n and pp2 > pp1
+meas tran pn1 when v(xdut.pulse_n)=$&half rise=1 td=62n > /dev/null
+meas tran pp1 when v(xdut.pulse_p)=$&half fall=1 td=62n > /dev/null
+if pn1 > 62n and pp1 > 62n
+  meas tran pn2 when v(xdut.pulse_n)=$&half fall=1 td=$&pn1 > /dev/null
+  meas tran pp2 when v(xdut.pulse_p)=$&half rise=1 td=$&pp1 > /dev/null
+end
+if pn1 > 62n and pn2 > pn1 and pp1 > 62n and pp2 > pp1 and tend > 67.7n
   let a = (pn2 - pn1) * 1e12
   let b = (pp2 - pp1) * 1e12
   echo "pulse_ps = $&a"
@@ -126,7 +176,7 @@ end
 * headroom is taken only while the bottom pulse switch is on
 let firing = v(xdut.pulse_n) gt half
 let idle = 1 - firing
-if vecmax(firing) > 0.5
+if vecmax(firing) > 0.5 and tend > 67.7n
   let spantop = vddv - v(xdut.top) + 10 * idle
   let spanbot = v(xdut.bot) + 10 * idle
   let a = vecmin(spantop)
@@ -135,22 +185,61 @@ if vecmax(firing) > 0.5
   echo "headroom_bot_v = $&b"
 end
 
+* power over the PRBS
 let idrv = 1
-meas tran idrv avg i(vdrv) from=24n to=32n > /dev/null
-if idrv < 0
+meas tran idrv avg i(vdrv) from=28n to=59.7n > /dev/null
+if idrv < 0 and tend > 67.7n
   let a = -1000 * idrv * vddv
   echo "power_3ma_mw = $&a"
 end
 
+* charge into dp as it rises, and into dn as it rises
 let qdp = -1
 let qdn = -1
-meas tran qdp integ i(vmdp) from=19.9n to=20.4n > /dev/null
-meas tran qdn integ i(vmdn) from=9.9n to=10.4n > /dev/null
-if qdp > 0 and qdn > 0
+meas tran qdp integ i(vmdp) from=23.6n to=24.1n > /dev/null
+meas tran qdn integ i(vmdn) from=15.6n to=16.1n > /dev/null
+if qdp > 0 and qdn > 0 and tend > 67.7n
   let a = 1e15 * qdp / vddv
   let b = 1e15 * qdn / vddv
   echo "cin_dp_ff = $&a"
   echo "cin_dn_ff = $&b"
+end
+
+* far-pad eye over bits 2 to 61 of the PRBS, at the best of 100 phases 10 ps apart
+* linearize moves to a new plot, so the whole section waits on a complete run
+if tend > 67.7n
+  let vfar = v(far_p) - v(far_n)
+  linearize vfar
+  let best = -9
+  let o = 0
+  while o lt 100
+    let t0 = 27.9n + o * 10p
+    let onemin = 9
+    let zeromax = -9
+    let k = 2
+    while k lt 62
+      let idx = floor((t0 + k * ui) / 5p + 0.5)
+      let level = vfar[$&idx]
+      if bits[k] gt 0.5
+        if level lt onemin
+          let onemin = level
+        end
+      else
+        if level gt zeromax
+          let zeromax = level
+        end
+      end
+      let k = k + 1
+    end
+    if onemin - zeromax gt best
+      let best = onemin - zeromax
+    end
+    let o = o + 1
+  end
+  if best > -9
+    let a = 1000 * best
+    echo "far_eye_pce_on_mv = $&a"
+  end
 end
 
 * common-mode loop at 3 ma, 2.8 pf then 10 pf
@@ -190,15 +279,19 @@ foreach cload 1e-18 7.2p
   end
 end
 
-* pulse off
+* pulse off, the same bytes
+* every plot is dropped first, so that a run that fails to start leaves no old vectors to measure
 alterparam pceon=0
 reset
-tran 2p 20.6n
+destroy all
+tran 5p 59.8n 0 10p
+let tend = 0
+let tend = vecmax(time)
 let vdiff = v(padp) - v(padn)
 let vodhi = -9
 let vodlo = 9
-meas tran vodhi avg vdiff from=9.5n to=10n > /dev/null
-meas tran vodlo avg vdiff from=19.5n to=20n > /dev/null
+meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
+meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
 let step = vodhi - vodlo
 let th20 = vodhi - 0.2 * step
 let th80 = vodhi - 0.8 * step
@@ -206,33 +299,74 @@ let tf20 = -1
 let tf80 = -1
 let tr20 = -1
 let tr80 = -1
-meas tran tf20 when vdiff=$&th20 fall=1 td=9.8n > /dev/null
-meas tran tf80 when vdiff=$&th80 fall=1 td=9.8n > /dev/null
-meas tran tr80 when vdiff=$&th80 rise=1 td=19.8n > /dev/null
-meas tran tr20 when vdiff=$&th20 rise=1 td=19.8n > /dev/null
-if vodhi > 0.05 and vodlo < -0.05 and tf20 > 9.8n and tf80 > tf20 and tr80 > 19.8n and tr20 > tr80
+meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
+meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
+meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
+meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
+if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > 59.7n
   let a = (tf80 - tf20) * 1e12
   let b = (tr20 - tr80) * 1e12
   echo "edge_pce_off_ps = $&a"
   echo "edge_pce_off_ps = $&b"
 end
 
-* 1.2 ma, pulse on
+* far-pad eye over bits 2 to 61 of the PRBS, at the best of 100 phases 10 ps apart
+* linearize moves to a new plot, so the whole section waits on a complete run
+if tend > 59.7n
+  let vfar = v(far_p) - v(far_n)
+  linearize vfar
+  let best = -9
+  let o = 0
+  while o lt 100
+    let t0 = 27.9n + o * 10p
+    let onemin = 9
+    let zeromax = -9
+    let k = 2
+    while k lt 62
+      let idx = floor((t0 + k * ui) / 5p + 0.5)
+      let level = vfar[$&idx]
+      if bits[k] gt 0.5
+        if level lt onemin
+          let onemin = level
+        end
+      else
+        if level gt zeromax
+          let zeromax = level
+        end
+      end
+      let k = k + 1
+    end
+    if onemin - zeromax gt best
+      let best = onemin - zeromax
+    end
+    let o = o + 1
+  end
+  if best > -9
+    let a = 1000 * best
+    echo "far_eye_pce_off_mv = $&a"
+  end
+end
+
+* 1.2 ma, pulse on, to the end of the low hold
+* only settled levels are taken here, so the step limit is 20 ps
 alterparam pceon=1
 alterparam sel0=0
 reset
-tran 2p 20.2n
+destroy all
+tran 5p 23.7n 0 20p
+let tend = 0
+let tend = vecmax(time)
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
 let vodhi = -9
 let vodlo = 9
 let vcmhi = -9
 let vcmlo = -9
-meas tran vodhi avg vdiff from=9.5n to=10n > /dev/null
-meas tran vodlo avg vdiff from=19.5n to=20n > /dev/null
-meas tran vcmhi avg vcm from=9.5n to=10n > /dev/null
-meas tran vcmlo avg vcm from=19.5n to=20n > /dev/null
-if vodhi > 0.02 and vodlo < -0.02 and vcmhi > 0 and vcmlo > 0
+meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
+meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
+meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
+meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
+if vodhi > 0.02 and vodlo < -0.02 and vcmhi > 0 and vcmlo > 0 and tend > 23.6n
   let a = 1000 * vodhi
   let b = -1000 * vodlo
   echo "vod_1p2ma_mv = $&a"

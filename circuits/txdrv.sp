@@ -67,12 +67,10 @@ xpoff pbias active vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * top source, 42 x the reference, the extra 5% covers the mirror's loss at 0.5 v
 xtop top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=210 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* top pulse source, ia = 0.5 i
-xtopia top_pulse pulse_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=105 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* pce switches the pulse source's gate rather than its switch, so the switch drivers stay plain inverters
-xpgpass pulse_gate_p pulse_on pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpgoff pulse_gate_p pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pulse switch, about 80 ohm, sized against its gate-drive power
+* top pulse source, about 0.45 i
+* l = 0.5 halves the drain area that the switch dumps into top at each pulse
+xtopia top_pulse pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=42 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pulse switch, 48 um, driven straight from the pulse gate
 xtopsw top pulse_p top_pulse vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bottom reference, a copy of i/40 at 5 ua/um
@@ -84,20 +82,33 @@ xboff nbias active_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * fixed bottom sink, 0.85 i, the loop trims the rest
 xbot bot nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=107 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bottom pulse sink, ia = 0.5 i, gated like the top one
-xbotia bot_pulse pulse_gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xngpass pulse_gate_n pulse_on nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xngoff pulse_gate_n pulse_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottom pulse sink, sized so that its charge a pulse, drain dump included, matches the top leg's at ss, -40 c
+xbotia bot_pulse nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=23 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pulse switch, about 60 ohm
 xbotsw bot pulse_n bot_pulse vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bridge switches, 74 ohm (pmos) and roughly 30 to 60 ohm (nmos) at 3 ma, as large as the 150 ff on dp and dn allows
+* bridge switches, 74 ohm (pmos) and roughly 30 to 60 ohm (nmos) at 3 ma
 * the pmos sit in a well tied to top, which removes 0.5 v of back bias from their threshold
-* lvt nmos turn on near the crossing of dp and dn, which shortens the time with all four switches off
-xswpp padp dn top top sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xswpn padn dp top top sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xswnp padp dn bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswnn padn dp bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswpp padp gate_pp top top sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xswpn padn gate_pn top top sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xswnp padp gate_np bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswnn padn gate_nn bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* switch drivers, two stages from the opposite input, so that the edge pulse leads the bridge by about 50 ps
+* second stages switch their gates in about 20 ps, and the gates turn their switches off more slowly than on,
+* so that both pmos and both nmos conduct for 10 to 40 ps at each change-over and top and bot never float
+xsdp1n dp_buf dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xsdp1p dp_buf dn vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xgppn gate_pp dp_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xgppp gate_pp dp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgnpn gate_np dp_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgnpp gate_np dp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsdn1n dn_buf dp vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xsdn1p dn_buf dp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xgpnn gate_pn dn_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xgpnp gate_pn dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgnnn gate_nn dn_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgnnp gate_nn dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cp, 1 pf
 xcp top cp_low sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -122,11 +133,11 @@ xloado vctl ota_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail tail ibias tail_sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailsw tail_sw active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* proportional path, a tail of about 0.06 i from the bottom reference, sets the crossover
-* its sense side sinks about 0.03 i from bot, which the fixed sink leaves room for
-xprops bot sense prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpropr vdd vref prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xproptail prop_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* proportional path, a tail of about 0.13 i from the bottom reference, sets the crossover
+* short input devices keep the sense node's pole near 400 mhz
+xprops bot sense prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpropr vdd vref prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xproptail prop_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * integrator, about 7 pf
 xinteg vss vctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -136,52 +147,43 @@ xctloff vctl active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * trim sink, about 0.12 i at 0.8 v
 xtrim bot vctl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* delay line bias, 17 ua, off with the driver
-xslowbias slow_p ibias slow_sw vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xslowsw slow_sw active vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xslowref slow_p slow_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* delay lines for the edge pulse, about 60 ps
+xdpd1n dp_d1 dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpd1p dp_d1 dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdpd2n dp_late dp_d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdpd2p dp_late dp_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdnd1n dn_d1 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnd1p dn_d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdnd2n dn_late dn_d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdnd2p dn_late dn_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* delay lines for the edge pulse
-* the first stage is starved to about 75 ua from ibias, so its delay follows the reference rather than the corner
-* the second stage drives the four pass gates of the edge detect
-xdps1 dp_sp slow_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdps2 dp_d1 dp dp_sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdps3 dp_d1 dp dp_sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdps4 dp_sn ibias vss vss sky130_fd_pr__nfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
-xdpd2n dp_late dp_d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpd2p dp_late dp_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdns1 dn_sp slow_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdns2 dn_d1 dn dn_sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdns3 dn_d1 dn dn_sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdns4 dn_sn ibias vss vss sky130_fd_pr__nfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
-xdnd2n dn_late dn_d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdnd2p dn_late dn_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* top edge pulse, low from an edge of dp until the late copies follow it
+* drives the 48 um switch directly, so the pulse starts about 30 ps after the crossing of dp and dn
+xpgn1 pulse_p dp pgn_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgn2 pgn_a dn_late pg_foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgn3 pulse_p dn pgn_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgn4 pgn_b dp_late pg_foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgp1 pgp_a dp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgp2 pgp_a dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgp3 pulse_p dn pgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpgp4 pulse_p dp_late pgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pce = 0 holds both pulses off
+xpgfoot pg_foot pulse_on vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpghold pulse_p pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* edge detect, pass gates sized for 10 ps on the detect node
-* xor_hi follows whichever of dp and dn is rising until the late copies catch up, and xor_lo the falling one
-xhi1n xor_hi dn_late dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhi1p xor_hi dp_late dp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xhi2n xor_hi dp_late dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhi2p xor_hi dn_late dn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlo1n xor_lo dn_late dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo1p xor_lo dp_late dn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlo2n xor_lo dp_late dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo2p xor_lo dn_late dp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* pulse drivers, three stages so every pulse edge passes one rise and one fall of each device type
-* a light first stage keeps the load on dp and dn near 150 ff
-xdrvp1n p1 xor_hi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdrvp1p p1 xor_hi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrvp2n p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvp2p p2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp3n pulse_p p2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp3p pulse_p p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn1n n1 xor_lo vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdrvn1p n1 xor_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrvn2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdrvn2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrvn3n pulse_n n2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdrvn3p pulse_n n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* bottom edge pulse, a smaller copy of the top gate and an inverter, about 25 ps behind the top one
+xqgn1 pulse_x dp qgn_a vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xqgn2 qgn_a dn_late qg_foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xqgn3 pulse_x dn qgn_b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xqgn4 qgn_b dp_late qg_foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xqgp1 qgp_a dp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xqgp2 qgp_a dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xqgp3 pulse_x dn qgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xqgp4 pulse_x dp_late qgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xqgfoot qg_foot pulse_on vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xqghold pulse_x pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpninvn pulse_n pulse_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpninvp pulse_n pulse_x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire load
 cw1 isel1_n vss 2f
@@ -211,12 +213,10 @@ cw24 gate_high vss 2f
 cw25 gate_low vss 2f
 cw26 top vss 2f
 cw27 top_pulse vss 2f
-cw28 pulse_gate_p vss 2f
 cw29 pulse_p vss 2f
 cw30 nbias vss 2f
 cw31 bot vss 2f
 cw32 bot_pulse vss 2f
-cw33 pulse_gate_n vss 2f
 cw34 pulse_n vss 2f
 cw35 cp_low vss 2f
 cw36 sense vss 2f
@@ -226,20 +226,23 @@ cw39 tail vss 2f
 cw40 vctl vss 2f
 cw41 tail_sw vss 2f
 cw42 prop_tail vss 2f
-cw43 slow_p vss 2f
-cw44 slow_sw vss 2f
-cw45 dp_sp vss 2f
 cw46 dp_d1 vss 2f
-cw47 dp_sn vss 2f
 cw48 dp_late vss 2f
-cw49 dn_sp vss 2f
 cw50 dn_d1 vss 2f
-cw51 dn_sn vss 2f
 cw52 dn_late vss 2f
-cw53 xor_hi vss 2f
-cw54 xor_lo vss 2f
-cw55 p1 vss 2f
-cw56 p2 vss 2f
-cw57 n1 vss 2f
-cw58 n2 vss 2f
+cw55 gate_pp vss 2f
+cw56 gate_np vss 2f
+cw57 gate_pn vss 2f
+cw58 gate_nn vss 2f
+cw59 dp_buf vss 2f
+cw60 dn_buf vss 2f
+cw61 pgn_a vss 2f
+cw62 pgn_b vss 2f
+cw63 pgp_a vss 2f
+cw69 pulse_x vss 2f
+cw70 pg_foot vss 2f
+cw66 qgn_a vss 2f
+cw67 qgn_b vss 2f
+cw68 qgp_a vss 2f
+cw71 qg_foot vss 2f
 .ends txdrv

@@ -81,14 +81,14 @@ Status names the run that covers a finding today, or the part that will cover it
      - Logic and its bench: not built (``split_eye_all_lanes``).
    * - DR14
      - high
-     - In a binary line with each weight on its own stages, a one-code step from 15 to 16 can meet an edge already past the heavy load, so the edge arrives up to 14 LSB early and a clock pulse is lost. Shown at ss on the dly bench with bit 4 placed first: one pulse grew to 1226 ps and another fell to 253 ps.
+     - In a binary line with each weight on its own stages, a one-code step from 15 to 16 can meet an edge already past the heavy load, so the edge arrives up to 14 LSB early and a clock pulse is lost. Shown at ss on the deskew bench (benches/dly.sp) with bit 4 placed first: one pulse grew to 1226 ps and another fell to 253 ps.
      - Every weight is spread evenly along the line, so any one-step change moves an edge in flight by at most one LSB whatever the order or skew of the bits.
-     - dly bench stepping 24/23, 16/15, 8/7 and 1/0 at eight phases with 50 ps of bit skew in both orders: shortest clk pulse 460, 442 and 464 ps at tt, ss and ff. Lost divider counts with rxdiv running: not built (``deskew_stepping``).
+     - deskew bench stepping 24/23, 16/15, 8/7 and 1/0 at eight phases with 50 ps of bit skew in both orders: shortest clk pulse 460, 442 and 464 ps at tt, ss and ff. Lost divider counts with rxdiv running: not built (``deskew_stepping``).
    * - DR15
      - high
      - Codes are fixed at bring-up, while the clock path (clkrx, spine, dly, local buffers, about 2 ns at tt) is far longer than the data path (the preamp, about 0.1 ns). At tt process, going from 1.89 V and -40 C to 1.71 V and 125 C moved clkrx by 69 ps (369 to 438 ps) and dly's code-0 delay by 291 ps (1464 to 1755 ps), with the LSB growing from 20.5 to 24.8 ps, so the sampling point moves by about 0.8 UI at code 16 against a margin of about 0.2 UI a side.
      - Drift is tracked after bring-up (on the idle spare, or by short PRBS7 bursts once the spare is used) and all codes are stepped accordingly; a case is trained at one supply and temperature and run at another.
-     - clkrx and dly benches at tt with ``--at vdd=1.89 --at temp=-40`` and ``--at vdd=1.71 --at temp=125``: the case holds. Tracking logic: not built (``drift_tracking``).
+     - clkrx and deskew benches at tt with ``--at vdd=1.89 --at temp=-40`` and ``--at vdd=1.71 --at temp=125``: the case holds. Tracking logic: not built (``drift_tracking``).
    * - DR16
      - medium
      - The plan did not say whether repair substitutes the spare for the failed lane or shifts the lanes towards it, and all 17 lanes carry the same PRBS7 in the same UI, so a host that shifts while rx_logic substitutes (or a remap that was never written) passes VERIFY with payload scrambled over several lanes.

@@ -15,15 +15,16 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 
 | Figure | tt | ss | ff | Specification | Run, source, bits |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long route | 0 | | | 0 | lane, schematic, 144 bits |
-| Eye height at the receiver pad, long route, pce on | 490 mVppd | | | at least 120 mVppd at ss (extracted driver) | lane, schematic |
-| Eye width at the receiver pad | 0.91 UI | | | at least 0.5 UI at ss (extracted driver) | lane, schematic |
-| Energy per data bit | 7.6 pJ/bit | | | at most 28 pJ/bit at tt | lane, schematic |
-| Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
-| Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 109 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
-| Driver common mode | 0.895 to 0.901 V | 0.847 to 0.857 V | 0.941 to 0.945 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
-| Deskew range | 1.40 UI | 1.84 UI | 1.09 UI | at least 1.0 UI | dly, schematic |
-| Largest deskew step | 24.3 ps | 31.7 ps | 19.2 ps | at most 42 ps at ss | dly, schematic |
+| PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic, 144 bits a corner |
+| Eye height at the receiver pad, long route, pce on | 450 mVppd | 495 mVppd | 396 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 144 bits |
+| Eye width at the receiver pad | 0.89 UI | 0.90 UI | 0.87 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 144 bits |
+| Energy per data bit | 8.4 pJ/bit | 7.6 pJ/bit | 9.3 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 144 bits |
+| Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
+| Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
+| Driver common mode, settled | 0.897 to 0.902 V | 0.854 to 0.858 V | 0.941 to 0.946 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.884 to 0.986 V | 0.819 to 0.925 V | 0.929 to 1.042 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C, 64 bits (not met at ff) |
+| Deskew range | 1.40 UI | 1.84 UI | 1.09 UI | at least 1.0 UI | deskew, schematic |
+| Largest deskew step | 24.3 ps | 31.7 ps | 19.2 ps | at most 42 ps at ss | deskew, schematic |
 
 Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons.
 
@@ -33,7 +34,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the lane bench at tt (about 30 minutes on one core) |
+| `make lane` | runs the lane bench at tt (about 25 minutes on one core) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.

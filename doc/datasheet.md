@@ -26,20 +26,23 @@ Every figure is from the schematic (junction areas and estimated wire loads, no 
 
 | Parameter | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long route, 3 mA, pce on | 0 of 208 | 0 of 144 | 0 of 144 | 0 | lane | schematic |
-| Eye height at the receiver pad, long route | 490 mVppd | 539 mVppd | 436 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic |
-| Eye width at the receiver pad, long route | 0.91 UI | 0.92 UI | 0.885 UI | at least 0.5 UI at ss, extracted driver | lane | schematic |
-| Energy per data bit | 7.61 pJ | 6.87 pJ | 8.38 pJ | at most 28 pJ at tt | lane | schematic |
-| Slicer clock duty error | 0.1% | 2.0% | -1.2% | | lane | schematic |
-| \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver | schematic |
-| \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 109 mV | 90 to 150 mV | driver | schematic |
-| Driver common mode | 0.895 to 0.901 V | 0.847 to 0.857 V | 0.941 to 0.945 V | 0.80 to 1.00 V | driver | schematic |
+| PRBS7 bit errors, long route, 3 mA, pce on | 0 of 144 | 0 of 144 | 0 of 144 | 0 | lane | schematic |
+| Eye height at the receiver pad, long route | 450 mVppd | 495 mVppd | 396 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic |
+| Eye width at the receiver pad, long route | 0.89 UI | 0.90 UI | 0.87 UI | at least 0.5 UI at ss, extracted driver | lane | schematic |
+| Energy per data bit | 8.42 pJ | 7.62 pJ | 9.25 pJ | at most 28 pJ at tt | lane | schematic |
+| Slicer clock duty error | 0.8% | 2.3% | -1.2% | | lane | schematic |
+| \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver | schematic |
+| \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
+| Driver common mode, settled | 0.897 to 0.902 V | 0.854 to 0.858 V | 0.941 to 0.946 V | 0.80 to 1.00 V | driver | schematic |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.884 to 0.986 V | 0.819 to 0.925 V | 0.929 to 1.042 V | 0.80 to 1.00 V | driver | schematic |
+| Driver 20-80% edge at 3 mA, pce on and off | 25.5 to 30.3, 29.0 to 33.1 ps | 32.3 to 35.8, 35.1 to 37.6 ps | 19.5 to 25.9, 24.7 to 30.6 ps | | driver | schematic |
+| Driver power at 3 mA, pce on | 8.3 to 8.6 mW | 7.6 to 7.8 mW | 9.0 to 9.3 mW | | driver | schematic |
 | Termination | 99.8 ohm | 117.9 ohm | 84.2 ohm | | rxterm | schematic |
 | Preamp gain, input common mode 0.3 to 1.5 V | 3.58 to 7.22 | 3.38 to 7.02 | 3.59 to 6.94 | | rxpre | schematic |
 | Preamp -3 dB bandwidth, least | 1.97 GHz | 1.60 GHz | 2.47 GHz | | rxpre | schematic |
 | Slicer offset sigma, 30 samples | 3.58 mV | | | | slicer | schematic |
-| Deskew range | 1.40 UI | 1.84 UI | 1.09 UI | at least 1.0 UI | dly | schematic |
-| Deskew step, largest and smallest | 24.3, 21.5 ps | 31.7, 27.1 ps | 19.2, 16.2 ps | at most 42 ps at ss, monotonic | dly | schematic |
+| Deskew range | 1.40 UI | 1.84 UI | 1.09 UI | at least 1.0 UI | deskew | schematic |
+| Deskew step, largest and smallest | 24.3, 21.5 ps | 31.7, 27.1 ps | 19.2, 16.2 ps | at most 42 ps at ss, monotonic | deskew | schematic |
 | clkrx duty at the spine ends, worst | 50.14% | 50.21% | 50.14% | | clkrx | schematic |
 
-The rows of the specification that are not yet met or not yet run are listed in `signoff/pending`: the receiver bench with mismatch, the deskew bench's stepping with the divider running, the model and its timing margin and eye agreement, the logic and its flow, and the drawn driver. No error-rate estimate is given yet, because the model that would make it is not built.
+What is not yet met or not yet run is listed in `signoff/pending`: the driver's common mode over PRBS7 at ff, the slicer clocks' duty error at ss, the receiver bench with mismatch, the deskew bench's stepping with the divider running, the model and its timing margin and eye agreement, the logic and its flow, and the drawn driver. No error-rate estimate is given yet, because the model that would make it is not built.

@@ -32,21 +32,21 @@ Each code pin drives one minimum inverter. That inverter drives a switch driver 
 
 ## Results
 
-The testbench feeds ckin from a 1 GHz, 50 ohm source through two kit inverters and each code bit through 50 ohm with 50 ps edges. Each output is loaded with a 5/13 um kit inverter (about 15 fF of gates) and 20 fF of wire. The code is stepped from 0 to 31 one step every 7 ns, and the delay from ckin to clk is taken at each code. Duty error, skew and power are taken at code 16. The stepping run then moves the code 24 to 23, 16 to 15, 8 to 7 and 1 to 0 and back, at eight phases 125 ps apart, with the five bits arriving 12.5 ps apart (50 ps in all) in both orders. It records the shortest and longest clk pulse. Edges are taken at vdd/2. Every figure below comes from the schematic, with junction areas and 2 fF on every internal net.
+The deskew bench (`benches/dly.sp`) feeds ckin from a 1 GHz, 50 ohm source through two kit inverters and each code bit through 50 ohm with 50 ps edges. Each output is loaded with a 5/13 um kit inverter (about 15 fF of gates) and 20 fF of wire. The code is stepped from 0 to 31 one step every 7 ns, and the delay from ckin to clk is taken at each code. Duty error, skew and power are taken at code 16. The stepping run then moves the code 24 to 23, 16 to 15, 8 to 7 and 1 to 0 and back, at eight phases 125 ps apart, with the five bits arriving 12.5 ps apart (50 ps in all) in both orders. It records the shortest and longest clk pulse. Edges are taken at vdd/2. Every figure below comes from the schematic, with junction areas and 2 fF on every internal net.
 
 | Figure | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
-| range_ui (code 31 minus code 0) | 1.40 | 1.84 | 1.09 | dly | schematic |
-| lsb_ps (range over 31) | 22.6 | 29.7 | 17.6 | dly | schematic |
-| step_max_ps | 24.3 | 31.7 | 19.2 | dly | schematic |
-| step_min_ps | 21.5 | 27.1 | 16.2 | dly | schematic |
-| codes | 32 | 32 | 32 | dly | schematic |
-| delay0_ps (code 0, ckin to clk) | 1609 | 2133 | 1262 | dly | schematic |
-| duty_error_ps (clk high time minus 500 ps) | 1.5 | 10.6 | -1.2 | dly | schematic |
-| skew_ps (clk against clkb crossing, worse edge) | 1.4 | 4.5 | 1.9 | dly | schematic |
-| power_mw at code 16 | 1.35 | 1.25 | 1.50 | dly | schematic |
-| min_pulse_ps under code steps | 460 | 442 | 464 | dly | schematic |
-| max_pulse_ps under code steps | 544 | 571 | 532 | dly | schematic |
+| range_ui (code 31 minus code 0) | 1.40 | 1.84 | 1.09 | deskew | schematic |
+| lsb_ps (range over 31) | 22.6 | 29.7 | 17.6 | deskew | schematic |
+| step_max_ps | 24.3 | 31.7 | 19.2 | deskew | schematic |
+| step_min_ps | 21.5 | 27.1 | 16.2 | deskew | schematic |
+| codes | 32 | 32 | 32 | deskew | schematic |
+| delay0_ps (code 0, ckin to clk) | 1609 | 2133 | 1262 | deskew | schematic |
+| duty_error_ps (clk high time minus 500 ps) | 1.5 | 10.6 | -1.2 | deskew | schematic |
+| skew_ps (clk against clkb crossing, worse edge) | 1.4 | 4.5 | 1.9 | deskew | schematic |
+| power_mw at code 16 | 1.35 | 1.25 | 1.50 | deskew | schematic |
+| min_pulse_ps under code steps | 460 | 442 | 464 | deskew | schematic |
+| max_pulse_ps under code steps | 544 | 571 | 532 | deskew | schematic |
 
 The 31 steps span 700 ps at tt, 920 ps at ss and 547 ps at ff, so the range is above 1.0 UI at every corner and the largest step at ss is 31.7 ps. The slow-to-fast LSB ratio is 1.68. Power at tt is within the 1.6 mW budget.
 

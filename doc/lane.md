@@ -41,29 +41,33 @@ rx_logic's deskew loop does not exist yet, so the script picks the code from a t
 
 ## Results
 
-Three corners run side by side under `signoff sim signoff/alavek.toml lane --corner C`, from the schematic with junction areas and estimated wire loads. 144 bits were compared at each corner (208 bits in the first tt run, with 26 words).
+Three corners ran side by side under `signoff sim signoff/alavek.toml lane --corner C`, from the schematic with junction areas and estimated wire loads, with the second cut of txdrv. 144 bits were compared at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit_errors / bits | 0 / 208 | 0 / 144 | 0 / 144 |
-| eye_height_mv at the pad | 490 | 539 | 436 |
-| eye_width_ui at the pad | 0.91 | 0.92 | 0.885 |
-| energy_pj_per_bit | 7.61 | 6.87 | 8.38 |
-| txser, txdrv, rxpre (pJ/bit) | 0.66, 3.35, 2.22 | 0.61, 3.08, 1.93 | 0.71, 3.58, 2.59 |
-| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.30, 0.08, 0.29, 0.70 | 0.29, 0.08, 0.27, 0.62 | 0.33, 0.09, 0.32, 0.76 |
-| clock_duty_error_pct | 0.1 | 2.0 | -1.2 |
-| deskew_code | 13 | 7 | 11 |
-| sample phase, even and odd (UI) | 0.508, 0.509 | 0.501, 0.525 | 0.505, 0.482 |
+| bit_errors / bits | 0 / 144 | 0 / 144 | 0 / 144 |
+| eye_height_mv at the pad | 450 | 495 | 396 |
+| eye_width_ui at the pad | 0.89 | 0.90 | 0.87 |
+| energy_pj_per_bit | 8.42 | 7.62 | 9.25 |
+| txser, txdrv, rxpre (pJ/bit) | 0.51, 4.31, 2.22 | 0.48, 3.97, 1.93 | 0.56, 4.60, 2.59 |
+| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.30, 0.08, 0.29, 0.70 | 0.29, 0.08, 0.27, 0.62 | 0.33, 0.09, 0.32, 0.77 |
+| clock_duty_error_pct | 0.81 | 2.29 | -1.21 |
+| deskew_code | 13 | 7 | 12 |
+| sample phase, even and odd (UI) | 0.496, 0.512 | 0.494, 0.524 | 0.530, 0.507 |
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
 The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw file.
 
-The pad eye is wide open because the line is resistive in the band (202 ohm differential at 1 GHz, see `channel.md`) and the driver is a current source, so the far end sees most of the low-frequency swing. The duty error at ss (2%) is at the edge of the 0.04 UI that the sampling budget allows between the two slicers, and comes mostly from dly (10.6 ps at ss in its own bench).
+The pad eye is wide open because the line is resistive in the band (202 ohm differential at 1 GHz, see `channel.md`) and the driver is a current source, so the far end sees most of the low-frequency swing.
+
+With the first cut of txdrv the same bench gave 490, 539 and 436 mV of eye height, 0.91, 0.92 and 0.885 UI of width and 7.61, 6.87 and 8.38 pJ/bit at tt, ss and ff (144 bits at ss and ff, 208 and 144 bits in two tt runs, all error-free). The second cut draws about 1 pJ/bit more in txdrv. Its pulse lands on the edge, while the first cut's came about 100 ps after it and raised the first bit after each transition to 131% of the settled |Vod| at tt (driver bench). That boost acts like transmit pre-emphasis on the long route, which is the likely reason for the first cut's larger far eye; no run has separated the two effects. The second cut was kept because the first one's common mode fell to 0.76 V under continuous 1010, which the clock lane sends at all times.
+
+The duty error at ss (2.29%, or 0.046 UI) is beyond the 0.04 UI that the sampling budget allows between the two slicers, and comes mostly from dly (10.6 ps at ss in its own bench). It is listed in `signoff/pending`.
 
 ## Run time
 
-A corner takes 27 to 34 minutes of one core, most of it in the two whole-lane transients (about 12 to 15 s a simulated nanosecond at a 10 ps step, with about 1,500 transistors) and about 90 s of subcircuit expansion for each of them. A 20 ps step was tried on 12 ns of the lane: it ran 1.5 times faster but moved clk's edges by 8 ps, so the 10 ps step was kept.
+A corner takes 24 to 25 minutes of one core at tt and ss and 41 minutes at ff, most of it in the two whole-lane transients (about 12 s (tt) to 20 s (ff) a simulated nanosecond at a 10 ps step, with about 1,500 transistors) and about 90 s of subcircuit expansion for each of them. A 20 ps step was tried on 12 ns of the lane: it ran 1.5 times faster but moved clk's edges by 8 ps, so the 10 ps step was kept.
 
 ## Design failures
 

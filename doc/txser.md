@@ -42,7 +42,7 @@ The outputs of each stage change 81 ps or more after the clock edge that launche
 
 ## Testbench
 
-`benches/txser.sp` drives all inputs through 50 ohm with 50 ps edges. It sends 20 PRBS7 bytes (x^7 + x^6 + 1, seed all ones) and then five bytes of 10101010, the clock-lane pattern. dp and dn each drive a 55 um PMOS and a 15 um NMOS, as in the bridge, plus a second gate pair that stands for the pulse logic and the switches' Miller charge, and 10 fF of route. The bench measures this load at 152 fF at tt.
+`benches/txser.sp` drives all inputs through 50 ohm with 50 ps edges. It sends 20 PRBS7 bytes (x^7 + x^6 + 1, seed all ones) and then five bytes of 10101010, the clock-lane pattern. dp and dn each drive a 55 um PMOS and a 15 um NMOS, as in the bridge, plus a second gate pair that stands for the pulse logic and the switches' Miller charge, and 10 fF of route. The bench measures this load at 152 fF at tt. It stands for the first cut of txdrv, whose bridge gates sat on dp and dn; the present txdrv loads each with 97 to 108 fF in the driver bench, so the load here is on the heavy side.
 
 dp is sampled at the centre of every UI on a grid taken from its crossings. The latency in whole UIs is the shift of the sent bits with the fewest errors over 144 bits (bytes 2 to 19), and the fine latency is the mean offset of the crossings. rise_ps and fall_ps are the slowest 20-80% edges among the PRBS transitions. duty_error_ps is the mean width of even UIs minus odd UIs, from dp's crossings at vdd/2. A figure whose measurement failed is not printed.
 
