@@ -30,7 +30,7 @@ Rows that are not met or not yet built are listed in `signoff/pending`, with the
 
 ## Use
 
-The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog` and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. Python packages are installed by the Makefile into `build/venv` from `requirements.txt`.
+The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog` and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
 
 | Command | What it does |
 |---|---|
