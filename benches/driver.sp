@@ -103,247 +103,200 @@ let half = vddv / 2
 let ui = 500p
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
-* 3 ma, pulse on
+* 3 ma, pulse on and then off, the same bytes
+* every plot is dropped before each run, so that a run that fails to start leaves no old vectors to measure
 * the step limit is 10 ps, not the 5 ps print step, so that one temperature runs in under 10 minutes
 * against 5 ps steps it moves the 20-80% edges by under 1 ps, in the same way with the pulse on and off
-tran 5p 67.8n 0 10p
-let tend = 0
-let tend = vecmax(time)
-let vdiff = v(padp) - v(padn)
-let vcm = (v(padp) + v(padn)) / 2
-let vodhi = -9
-let vodlo = 9
-let vcmhi = -9
-let vcmlo = -9
-meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
-meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
-meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
-meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
-if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > 67.7n
-  let a = 1000 * vodhi
-  let b = -1000 * vodlo
-  echo "vod_3ma_mv = $&a"
-  echo "vod_3ma_mv = $&b"
-  echo "vcm_3ma_v = $&vcmhi"
-  echo "vcm_3ma_v = $&vcmlo"
-end
+foreach pcesetting 1 0
+  alterparam pceon=$pcesetting
+  reset
+  destroy all
+  if $pcesetting = 1
+    let stop = 67.8n
+    set edgename = edge_pce_on_ps
+    set eyename = far_eye_pce_on_mv
+  else
+    let stop = 59.8n
+    set edgename = edge_pce_off_ps
+    set eyename = far_eye_pce_off_mv
+  end
+  tran 5p $&stop 0 10p
+  let tend = 0
+  let tend = vecmax(time)
+  let vdiff = v(padp) - v(padn)
+  let vcm = (v(padp) + v(padn)) / 2
+  let vodhi = -9
+  let vodlo = 9
+  let vcmhi = -9
+  let vcmlo = -9
+  meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
+  meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
+  meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
+  meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
+  if $pcesetting = 1
+    if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > stop - 0.1n
+      let a = 1000 * vodhi
+      let b = -1000 * vodlo
+      echo "vod_3ma_mv = $&a"
+      echo "vod_3ma_mv = $&b"
+      echo "vcm_3ma_v = $&vcmhi"
+      echo "vcm_3ma_v = $&vcmlo"
+    end
+  end
 
-let step = vodhi - vodlo
-let th20 = vodhi - 0.2 * step
-let th80 = vodhi - 0.8 * step
-let tf20 = -1
-let tf80 = -1
-let tr20 = -1
-let tr80 = -1
-meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
-meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
-meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
-meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
-if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > 67.7n
-  let a = (tf80 - tf20) * 1e12
-  let b = (tr20 - tr80) * 1e12
-  echo "edge_pce_on_ps = $&a"
-  echo "edge_pce_on_ps = $&b"
-end
+  let step = vodhi - vodlo
+  let th20 = vodhi - 0.2 * step
+  let th80 = vodhi - 0.8 * step
+  let tf20 = -1
+  let tf80 = -1
+  let tr20 = -1
+  let tr80 = -1
+  meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
+  meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
+  meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
+  meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
+  if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > stop - 0.1n
+    let a = (tf80 - tf20) * 1e12
+    let b = (tr20 - tr80) * 1e12
+    echo "$edgename = $&a"
+    echo "$edgename = $&b"
+  end
 
-* common mode over the PRBS, from 10 ns, which takes in both isolated edges
-let vcmmin = -1
-let vcmmax = -1
-meas tran vcmmin min vcm from=10n to=59.7n > /dev/null
-meas tran vcmmax max vcm from=10n to=59.7n > /dev/null
-if vcmmin > 0 and vcmmax >= vcmmin and tend > 67.7n
-  echo "vcm_prbs_min_v = $&vcmmin"
-  echo "vcm_prbs_max_v = $&vcmmax"
-end
+  if $pcesetting = 1
+    * common mode over the PRBS, from 10 ns, which takes in both isolated edges
+    let vcmmin = -1
+    let vcmmax = -1
+    meas tran vcmmin min vcm from=10n to=59.7n > /dev/null
+    meas tran vcmmax max vcm from=10n to=59.7n > /dev/null
+    if vcmmin > 0 and vcmmax >= vcmmin and tend > stop - 0.1n
+      echo "vcm_prbs_min_v = $&vcmmin"
+      echo "vcm_prbs_max_v = $&vcmmax"
+    end
 
-let pn1 = -1
-let pn2 = -1
-let pp1 = -1
-let pp2 = -1
-meas tran pn1 when v(xdut.pulse_n)=$&half rise=1 td=62n > /dev/null
-meas tran pp1 when v(xdut.pulse_p)=$&half fall=1 td=62n > /dev/null
-if pn1 > 62n and pp1 > 62n
-  meas tran pn2 when v(xdut.pulse_n)=$&half fall=1 td=$&pn1 > /dev/null
-  meas tran pp2 when v(xdut.pulse_p)=$&half rise=1 td=$&pp1 > /dev/null
-end
-if pn1 > 62n and pn2 > pn1 and pp1 > 62n and pp2 > pp1 and tend > 67.7n
-  let a = (pn2 - pn1) * 1e12
-  let b = (pp2 - pp1) * 1e12
-  echo "pulse_ps = $&a"
-  echo "pulse_ps = $&b"
-end
+    let pn1 = -1
+    let pn2 = -1
+    let pp1 = -1
+    let pp2 = -1
+    meas tran pn1 when v(xdut.pulse_n)=$&half rise=1 td=62n > /dev/null
+    meas tran pp1 when v(xdut.pulse_p)=$&half fall=1 td=62n > /dev/null
+    if pn1 > 62n and pp1 > 62n
+      meas tran pn2 when v(xdut.pulse_n)=$&half fall=1 td=$&pn1 > /dev/null
+      meas tran pp2 when v(xdut.pulse_p)=$&half rise=1 td=$&pp1 > /dev/null
+    end
+    if pn1 > 62n and pn2 > pn1 and pp1 > 62n and pp2 > pp1 and tend > stop - 0.1n
+      let a = (pn2 - pn1) * 1e12
+      let b = (pp2 - pp1) * 1e12
+      echo "pulse_ps = $&a"
+      echo "pulse_ps = $&b"
+    end
 
-* headroom is taken only while the bottom pulse switch is on
-let firing = v(xdut.pulse_n) gt half
-let idle = 1 - firing
-if vecmax(firing) > 0.5 and tend > 67.7n
-  let spantop = vddv - v(xdut.top) + 10 * idle
-  let spanbot = v(xdut.bot) + 10 * idle
-  let a = vecmin(spantop)
-  let b = vecmin(spanbot)
-  echo "headroom_top_v = $&a"
-  echo "headroom_bot_v = $&b"
-end
+    * headroom is taken only while the bottom pulse switch is on
+    let firing = v(xdut.pulse_n) gt half
+    let idle = 1 - firing
+    if vecmax(firing) > 0.5 and tend > stop - 0.1n
+      let spantop = vddv - v(xdut.top) + 10 * idle
+      let spanbot = v(xdut.bot) + 10 * idle
+      let a = vecmin(spantop)
+      let b = vecmin(spanbot)
+      echo "headroom_top_v = $&a"
+      echo "headroom_bot_v = $&b"
+    end
 
-* power over the PRBS
-let idrv = 1
-meas tran idrv avg i(vdrv) from=28n to=59.7n > /dev/null
-if idrv < 0 and tend > 67.7n
-  let a = -1000 * idrv * vddv
-  echo "power_3ma_mw = $&a"
-end
+    * power over the PRBS
+    let idrv = 1
+    meas tran idrv avg i(vdrv) from=28n to=59.7n > /dev/null
+    if idrv < 0 and tend > stop - 0.1n
+      let a = -1000 * idrv * vddv
+      echo "power_3ma_mw = $&a"
+    end
 
-* charge into dp as it rises, and into dn as it rises
-let qdp = -1
-let qdn = -1
-meas tran qdp integ i(vmdp) from=23.6n to=24.1n > /dev/null
-meas tran qdn integ i(vmdn) from=15.6n to=16.1n > /dev/null
-if qdp > 0 and qdn > 0 and tend > 67.7n
-  let a = 1e15 * qdp / vddv
-  let b = 1e15 * qdn / vddv
-  echo "cin_dp_ff = $&a"
-  echo "cin_dn_ff = $&b"
-end
+    * charge into dp as it rises, and into dn as it rises
+    let qdp = -1
+    let qdn = -1
+    meas tran qdp integ i(vmdp) from=23.6n to=24.1n > /dev/null
+    meas tran qdn integ i(vmdn) from=15.6n to=16.1n > /dev/null
+    if qdp > 0 and qdn > 0 and tend > stop - 0.1n
+      let a = 1e15 * qdp / vddv
+      let b = 1e15 * qdn / vddv
+      echo "cin_dp_ff = $&a"
+      echo "cin_dn_ff = $&b"
+    end
+  end
 
-* far-pad eye over bits 2 to 61 of the PRBS, at the best of 100 phases 10 ps apart
-* linearize moves to a new plot, so the whole section waits on a complete run
-if tend > 67.7n
-  let vfar = v(far_p) - v(far_n)
-  linearize vfar
-  let best = -9
-  let o = 0
-  while o lt 100
-    let t0 = 27.9n + o * 10p
-    let onemin = 9
-    let zeromax = -9
-    let k = 2
-    while k lt 62
-      let idx = floor((t0 + k * ui) / 5p + 0.5)
-      let level = vfar[$&idx]
-      if bits[k] gt 0.5
-        if level lt onemin
-          let onemin = level
+  * far-pad eye over bits 2 to 61 of the PRBS, at the best of 100 phases 10 ps apart
+  * linearize moves to a new plot, so the whole section waits on a complete run
+  if tend > stop - 0.1n
+    let vfar = v(far_p) - v(far_n)
+    linearize vfar
+    let best = -9
+    let o = 0
+    while o lt 100
+      let t0 = 27.9n + o * 10p
+      let onemin = 9
+      let zeromax = -9
+      let k = 2
+      while k lt 62
+        let idx = floor((t0 + k * ui) / 5p + 0.5)
+        let level = vfar[$&idx]
+        if bits[k] gt 0.5
+          if level lt onemin
+            let onemin = level
+          end
+        else
+          if level gt zeromax
+            let zeromax = level
+          end
         end
-      else
-        if level gt zeromax
-          let zeromax = level
+        let k = k + 1
+      end
+      if onemin - zeromax gt best
+        let best = onemin - zeromax
+      end
+      let o = o + 1
+    end
+    if best > -9
+      let a = 1000 * best
+      echo "$eyename = $&a"
+    end
+  end
+
+  if $pcesetting = 1
+    * common-mode loop at 3 ma, 2.8 pf then 10 pf
+    * the loop is broken at the amplifier inputs: ypass is the port admittance with the sense node at ac ground,
+    * corrected by the sense resistors' current so that they load the pads as in the closed loop, and
+    * loop gain = (ydrv - ypass) / (yload + ypass), with the driver's own output conductance counted as load
+    foreach cload 1e-18 7.2p
+      alter croute = $cload
+      alter cloop = 1e-18
+      ac dec 20 1k 10g
+      set free = $curplot
+      let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
+      let ydrv = -(i(vbreakp) + i(vbreakn)) / cmdrv
+      let yload = (i(vbreakp) + i(vbreakn)) / ((v(padp) + v(padn)) / 2)
+      let sensed = v(xdut.sense) / cmdrv
+      alter cloop = 1
+      ac dec 20 1k 10g
+      let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
+      let ysense = {$free}.sensed * i(vloop) / cmdrv
+      let ypass = -(i(vbreakp) + i(vbreakn)) / cmdrv - ysense
+      let gain = ({$free}.ydrv - ypass) / ({$free}.yload + ypass)
+      let gmag = mag(gain)
+      let gph = 180 / pi * cph(gain)
+      let fc = -1
+      let phc = 1
+      meas ac fc when gmag=1 fall=1 > /dev/null
+      if fc > 0
+        meas ac phc find gph at=$&fc > /dev/null
+      end
+      if phc < 0 and phc > -360
+        let pm = 180 + phc
+        if @croute[capacitance] < 1p
+          echo "pm_2p8_deg = $&pm"
+        else
+          echo "pm_10_deg = $&pm"
         end
       end
-      let k = k + 1
     end
-    if onemin - zeromax gt best
-      let best = onemin - zeromax
-    end
-    let o = o + 1
-  end
-  if best > -9
-    let a = 1000 * best
-    echo "far_eye_pce_on_mv = $&a"
-  end
-end
-
-* common-mode loop at 3 ma, 2.8 pf then 10 pf
-* the loop is broken at the amplifier inputs: ypass is the port admittance with the sense node at ac ground,
-* corrected by the sense resistors' current so that they load the pads as in the closed loop, and
-* loop gain = (ydrv - ypass) / (yload + ypass), with the driver's own output conductance counted as load
-foreach cload 1e-18 7.2p
-  alter croute = $cload
-  alter cloop = 1e-18
-  ac dec 20 1k 10g
-  set free = $curplot
-  let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
-  let ydrv = -(i(vbreakp) + i(vbreakn)) / cmdrv
-  let yload = (i(vbreakp) + i(vbreakn)) / ((v(padp) + v(padn)) / 2)
-  let sensed = v(xdut.sense) / cmdrv
-  alter cloop = 1
-  ac dec 20 1k 10g
-  let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
-  let ysense = {$free}.sensed * i(vloop) / cmdrv
-  let ypass = -(i(vbreakp) + i(vbreakn)) / cmdrv - ysense
-  let gain = ({$free}.ydrv - ypass) / ({$free}.yload + ypass)
-  let gmag = mag(gain)
-  let gph = 180 / pi * cph(gain)
-  let fc = -1
-  let phc = 1
-  meas ac fc when gmag=1 fall=1 > /dev/null
-  if fc > 0
-    meas ac phc find gph at=$&fc > /dev/null
-  end
-  if phc < 0 and phc > -360
-    let pm = 180 + phc
-    if @croute[capacitance] < 1p
-      echo "pm_2p8_deg = $&pm"
-    else
-      echo "pm_10_deg = $&pm"
-    end
-  end
-end
-
-* pulse off, the same bytes
-* every plot is dropped first, so that a run that fails to start leaves no old vectors to measure
-alterparam pceon=0
-reset
-destroy all
-tran 5p 59.8n 0 10p
-let tend = 0
-let tend = vecmax(time)
-let vdiff = v(padp) - v(padn)
-let vodhi = -9
-let vodlo = 9
-meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
-meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
-let step = vodhi - vodlo
-let th20 = vodhi - 0.2 * step
-let th80 = vodhi - 0.8 * step
-let tf20 = -1
-let tf80 = -1
-let tr20 = -1
-let tr80 = -1
-meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
-meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
-meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
-meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
-if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > 59.7n
-  let a = (tf80 - tf20) * 1e12
-  let b = (tr20 - tr80) * 1e12
-  echo "edge_pce_off_ps = $&a"
-  echo "edge_pce_off_ps = $&b"
-end
-
-* far-pad eye over bits 2 to 61 of the PRBS, at the best of 100 phases 10 ps apart
-* linearize moves to a new plot, so the whole section waits on a complete run
-if tend > 59.7n
-  let vfar = v(far_p) - v(far_n)
-  linearize vfar
-  let best = -9
-  let o = 0
-  while o lt 100
-    let t0 = 27.9n + o * 10p
-    let onemin = 9
-    let zeromax = -9
-    let k = 2
-    while k lt 62
-      let idx = floor((t0 + k * ui) / 5p + 0.5)
-      let level = vfar[$&idx]
-      if bits[k] gt 0.5
-        if level lt onemin
-          let onemin = level
-        end
-      else
-        if level gt zeromax
-          let zeromax = level
-        end
-      end
-      let k = k + 1
-    end
-    if onemin - zeromax gt best
-      let best = onemin - zeromax
-    end
-    let o = o + 1
-  end
-  if best > -9
-    let a = 1000 * best
-    echo "far_eye_pce_off_mv = $&a"
   end
 end
 
