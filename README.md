@@ -37,7 +37,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 | `make lane` | runs the lane bench at tt (about 25 minutes on one core) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-From a fresh clone with an empty HOME, `.ci/run` took 37 minutes on eight cores, most of it the lane bench at ff, and ended in SIGNOFF OPEN. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+From a fresh clone with an empty HOME, `.ci/run` took 37 and 43 minutes in two runs on eight cores, most of it the lane bench at ff, and ended in SIGNOFF OPEN. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout
 
