@@ -1,5 +1,4 @@
 import numpy as np
-from scipy.optimize import linear_sum_assignment
 
 UI = 500e-12
 WORD_BITS = 8
@@ -57,14 +56,16 @@ def sample(time, value, at):
     return np.interp(at, time, value)
 
 
+SLOT_ORDER = ("qe0", "qo0", "qe1", "qo1", "qe2", "qo2", "qe3", "qo3")
+
+
 def compare_slots(slots, sent):
     """Align the demux slots with the sent stream and count bit errors.
 
-    slots: one array of recovered bits a slot, all the same length, one bit a word.
-    Slot k must carry sent[base + lag_k + WORD_BITS * n] for one base, with lag_k in
-    0..15 and the lags distinct modulo 8, so that every bit sent arrives exactly once.
-    The framing with the fewest errors is taken; a slot that fits it badly counts its
-    mismatches as errors.
+    slots: one array of recovered bits a slot, all the same length, one bit a word, given in
+    SLOT_ORDER, so slot n carries serial bit n of each byte. Word w of slot n must equal
+    sent[base + WORD_BITS * w + n] for one base common to all eight slots; the base with the
+    fewest errors is taken and every mismatch against it counts.
     """
     slots = [np.asarray(slot) for slot in slots]
     sent = np.asarray(sent, dtype=np.int8)
@@ -76,32 +77,14 @@ def compare_slots(slots, sent):
     if not all(np.isin(slot, (0, 1)).all() for slot in slots):
         raise MeasureError("a recovered bit is neither 0 nor 1")
     span = WORD_BITS * words
-    last_base = len(sent) - span - WORD_BITS
+    last_base = len(sent) - span
     if last_base < 0:
         raise MeasureError("sent stream is too short for the words compared")
 
-    positions = np.arange(words) * WORD_BITS
-    best = None
-    for base in range(last_base + 1):
-        errors = np.array([[np.count_nonzero(slot != sent[base + lag + positions])
-                            for lag in range(2 * WORD_BITS)] for slot in slots])
-        cost = np.minimum(errors[:, :WORD_BITS], errors[:, WORD_BITS:])
-        residues, total = _assign(cost)
-        if best is None or total < best[0]:
-            lags = [residue if errors[slot, residue] <= errors[slot, residue + WORD_BITS]
-                    else residue + WORD_BITS for slot, residue in enumerate(residues)]
-            best = (total, base, lags)
-    total, base, lags = best
-    return {"bit_errors": int(total), "bits": span, "base": base, "slot_lags": lags}
-
-
-def _assign(cost):
-    """least-cost one-to-one map from slots to residues"""
-    rows, cols = linear_sum_assignment(cost)
-    residues = [0] * cost.shape[0]
-    for row, col in zip(rows, cols):
-        residues[row] = int(col)
-    return residues, int(cost[rows, cols].sum())
+    received = np.stack(slots, axis=1).reshape(-1).astype(np.int8)
+    errors = [np.count_nonzero(received != sent[base:base + span]) for base in range(last_base + 1)]
+    base = int(np.argmin(errors))
+    return {"bit_errors": int(errors[base]), "bits": span, "base": base}
 
 
 def pad_eye(time, value, sent, bit_time, window, ui=UI, phases=200, max_latency_bits=64):

@@ -60,11 +60,34 @@ def test_compare_clean_and_one_error():
     assert compare_slots(slots, sent)["bit_errors"] == 1
 
 
-def test_compare_accepts_any_slot_order_and_a_late_half():
+def test_compare_finds_the_common_word_lag():
     sent = prbs7(400)
-    lags = [6, 4, 2, 0, 15, 13, 11, 9]
-    result = compare_slots(slots_from(sent, 5, lags, 20), sent)
-    assert result["bit_errors"] == 0
+    for base in (0, 5, 13):
+        result = compare_slots(slots_from(sent, base, range(8), 20), sent)
+        assert result["bit_errors"] == 0
+        assert result["base"] == base
+
+
+def test_compare_fails_a_scrambled_word():
+    sent = prbs7(400)
+    slots = slots_from(sent, 11, range(8), 18)
+    slots[0], slots[1] = slots[1], slots[0]
+    slots[4] = sent[11 + 4 + 8 + 8 * np.arange(18)]
+    assert compare_slots(slots, sent)["bit_errors"] >= 20
+
+
+@pytest.mark.parametrize("late", [0, 7])
+def test_compare_counts_one_slot_a_word_late(late):
+    sent = prbs7(400)
+    lags = list(range(8))
+    lags[late] += 8
+    assert compare_slots(slots_from(sent, 3, lags, 20), sent)["bit_errors"] >= 5
+
+
+def test_compare_counts_the_odd_half_in_reverse_order():
+    sent = prbs7(400)
+    lags = [0, 7, 2, 5, 4, 3, 6, 1]
+    assert compare_slots(slots_from(sent, 3, lags, 20), sent)["bit_errors"] >= 10
 
 
 def test_compare_counts_a_duplicated_slot_and_a_stuck_slot():
