@@ -1,4 +1,5 @@
 import argparse
+import io
 import subprocess
 import tempfile
 from dataclasses import dataclass, replace
@@ -11,6 +12,7 @@ from scipy import optimize
 
 SPEED_OF_LIGHT = 299792458.0
 COPPER_RESISTIVITY = 1.72e-8
+VACUUM_PERMEABILITY = 4e-7 * np.pi
 PORT_IMPEDANCE = 50.0
 PAD_CAPACITANCE = 200e-15
 SECTION_LENGTH = 1e-3
@@ -19,6 +21,7 @@ LADDER_BAND = (10e6, 5e9)
 DEBYE_SPAN = (1e3, 1e12)
 CHANNEL_FOLDER = Path(__file__).resolve().parent
 
+BIT_TIME = 500e-12
 PULSE_AMPLITUDE = 0.5
 PULSE_DELAY = 100e-12
 PULSE_EDGE = 20e-12
@@ -55,6 +58,11 @@ class CrossSection:
         return COPPER_RESISTIVITY / (self.width * self.thickness)
 
     @property
+    def skin_onset(self):
+        """frequency at which the skin depth is half the strip's thickness"""
+        return skin_frequency(self.thickness / 2)
+
+    @property
     def odd_inductance(self):
         return self.z_odd * np.sqrt(self.eps_eff) / SPEED_OF_LIGHT
 
@@ -78,13 +86,25 @@ class CrossSection:
     def mutual_capacitance(self):
         return self.k_capacitive * self.ground_capacitance / (1 - self.k_capacitive)
 
+    def internal_impedance(self, frequency):
+        """strip impedance a metre: Rdc below the skin onset, growing as Rs sqrt(f) above it"""
+        # The current fills the strip until the skin depth falls to half its thickness, so
+        # the resistance holds at Rdc up to the onset. x coth(x) of a slab with current on
+        # both faces has that shape and its own internal reactance, so the line stays causal.
+        ratio = np.sqrt(np.asarray(frequency, dtype=float) / self.skin_onset)
+
+        # series form near 0 Hz, where x / tanh(x) is 0 / 0
+        small = ratio < 1e-3
+        x = (1 + 1j) * np.where(small, 1.0, ratio)
+        slab = np.where(small, 1 + 2j * ratio**2 / 3, x / np.tanh(x))
+        return self.resistance_dc + self.skin * np.sqrt(self.skin_onset) * (slab - 1)
+
     def series_impedance(self, frequency):
-        """Z matrix a metre, the skin term with its internal reactance"""
+        """Z matrix a metre"""
         omega = 2 * np.pi * frequency
         inductance = np.array([[self.self_inductance, self.mutual_inductance],
                                [self.mutual_inductance, self.self_inductance]])
-        resistance = self.resistance_dc + self.skin * (1 + 1j) * np.sqrt(frequency)
-        return (resistance[:, None, None] * np.eye(2)
+        return (self.internal_impedance(frequency)[:, None, None] * np.eye(2)
                 + 1j * omega[:, None, None] * inductance)
 
     def shunt_admittance(self, frequency):
@@ -99,12 +119,20 @@ class CrossSection:
 
 ROUTES = {
     "long": CrossSection(name="route_long", length=30e-3, target_db=-7.0,
-                         width=8e-6, thickness=5e-6, eps_eff=3.0, tan_delta=0.012,
+                         width=2.5e-6, thickness=16e-6, eps_eff=3.0, tan_delta=0.012,
                          z_odd=50.0, k_inductive=0.10, k_capacitive=0.07),
     "short": CrossSection(name="route_short", length=4e-3, target_db=-2.0,
-                          width=3e-6, thickness=2e-6, eps_eff=3.2, tan_delta=0.008,
+                          width=1e-6, thickness=6e-6, eps_eff=3.2, tan_delta=0.008,
                           z_odd=50.0, k_inductive=0.10, k_capacitive=0.08),
 }
+
+
+def skin_depth(frequency):
+    return np.sqrt(COPPER_RESISTIVITY / (np.pi * frequency * VACUUM_PERMEABILITY))
+
+
+def skin_frequency(depth):
+    return COPPER_RESISTIVITY / (np.pi * VACUUM_PERMEABILITY * depth**2)
 
 
 def dielectric_ratio(frequency, tan_delta):
@@ -199,10 +227,10 @@ def least_squares_complex(matrix, target, weight):
 
 
 def skin_branches(section, corners):
-    """L0 and (R, L) branches at fixed corners fitted to Rs (1 + j) sqrt(f), with R0 = Rdc"""
+    """L0 and (R, L) branches at fixed corners fitted to the strip's impedance, with R0 = Rdc"""
     frequency = fit_frequencies()
     omega = 2 * np.pi * frequency
-    target = section.skin * (1 + 1j) * np.sqrt(frequency)
+    target = section.internal_impedance(frequency) - section.resistance_dc
     columns = [1j * omega] + [(1j * frequency / corner) / (1 + 1j * frequency / corner)
                               for corner in corners]
     solution, error = least_squares_complex(np.stack(columns, axis=1), target, (1.0, 1.0))
@@ -383,6 +411,7 @@ def testbench(route, ladder_file, source, analysis):
         "rlp outp 0 50",
         "rln outn 0 50",
         ".control",
+        "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
         analysis,
@@ -458,6 +487,24 @@ def model_transfer(route):
     return transfer
 
 
+def settling_bits(transfer, tolerance=0.01, bits=64, step=5e-12):
+    """bits from the first edge of a run of equal bits until the output stays within
+    tolerance of its DC level, or infinity if it never does within the run"""
+    run = int(round(bits * BIT_TIME / step))
+    count = 4 * run
+    source = (np.arange(count) < run).astype(float)
+    frequency = np.fft.rfftfreq(count, step)
+    response = np.fft.irfft(np.fft.rfft(source) * transfer(frequency), count)[:run]
+    level = np.real(transfer(np.zeros(1)))[0]
+    if not level > 0:
+        raise ChannelError("transfer has no positive DC level")
+    outside = np.flatnonzero(np.abs(response - level) > tolerance * level)
+    if outside.size and outside[-1] == run - 1:
+        return np.inf
+    last = outside[-1] + 1 if outside.size else 0
+    return last * step / BIT_TIME
+
+
 def pulse_figures(time, response):
     """peak, the time of the peak and the delay of the rising 50% crossing after the source's"""
     peak_index = int(np.argmax(response))
@@ -477,24 +524,30 @@ def plot_loss(path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    from PIL import Image
 
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    dense = np.linspace(LADDER_BAND[0], LADDER_BAND[1], 400)
+    dense = np.geomspace(LADDER_BAND[0], LADDER_BAND[1], 400)
     for route, colour in (("long", "tab:blue"), ("short", "tab:orange")):
         section = fitted(route)
-        frequency, transfer = ladder_ac(route, sweep="lin 26")
-        axes.plot(dense / 1e9, db(sdd21(section, dense)), color=colour,
-                  label=f"{section.name}, S-parameters")
-        axes.plot(frequency / 1e9, db(transfer), "o", color=colour, markersize=4,
-                  label=f"{section.name}, ladder .ac")
-    axes.set_xlabel("frequency (GHz)")
+        frequency, transfer = ladder_ac(route, sweep="dec 10")
+        axes.semilogx(dense / 1e9, db(sdd21(section, dense)), color=colour,
+                      label=f"{section.name}, S-parameters")
+        axes.semilogx(frequency / 1e9, db(transfer), "o", color=colour, markersize=4,
+                      label=f"{section.name}, ladder .ac")
+        axes.axvline(section.skin_onset / 1e9, color=colour, linestyle=":", linewidth=1)
+    axes.set_xlabel("frequency (GHz), dotted: skin onset")
     axes.set_ylabel("SDD21 with pads (dB)")
-    axes.set_xlim(0, LADDER_BAND[1] / 1e9)
+    axes.set_xlim(LADDER_BAND[0] / 1e9, LADDER_BAND[1] / 1e9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+
+    # a 64-colour palette keeps the committed figure small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     pyplot.close(figure)
+    Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
 
 
 def main():

@@ -31,6 +31,60 @@ def test_line_loss_at_1ghz(name):
     assert abs(loss - target) <= 0.1
 
 
+# low frequencies
+
+def test_skin_depth_of_copper():
+    assert route.skin_depth(10e6) == pytest.approx(20.87e-6, rel=0.002)
+    assert route.skin_frequency(2.5e-6) == pytest.approx(697.1e6, rel=0.002)
+    for section in route.ROUTES.values():
+        assert route.skin_depth(section.skin_onset) == pytest.approx(section.thickness / 2)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_skin_term_is_zero_below_the_onset(name):
+    section = route.fitted(name)
+    onset = section.skin_onset
+    resistance = section.internal_impedance(np.array([10e6, onset / 10])).real
+    np.testing.assert_allclose(resistance, section.resistance_dc, rtol=0.01)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_skin_term_grows_as_sqrt_f_above_the_onset(name):
+    section = route.fitted(name)
+    onset = section.skin_onset
+    resistance = section.internal_impedance(np.array([100 * onset, 400 * onset])).real
+    expected = section.resistance_dc + section.skin * np.sqrt(onset) * np.array([9, 19])
+    np.testing.assert_allclose(resistance, expected, rtol=0.005)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_loss_at_10mhz_is_that_of_the_dc_resistance(name):
+    section = route.fitted(name)
+    series = 2 * section.resistance_dc * section.length
+    dc_loss = 20 * np.log10(200 / (200 + series))
+    assert route.db(route.sdd21(section, 10e6))[0] == pytest.approx(dc_loss, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_run_of_equal_bits_settles_within_16_bits(name):
+    assert route.settling_bits(route.model_transfer(name)) <= 16
+
+
+def test_settling_of_a_first_order_lowpass():
+    def transfer(frequency, tau=1e-9, gain=0.5):
+        return gain / (1 + 2j * np.pi * frequency * tau)
+
+    assert route.settling_bits(transfer) == pytest.approx(np.log(100) * 1e-9 / 500e-12, abs=0.02)
+    assert route.settling_bits(transfer, tolerance=0.1) == pytest.approx(
+        np.log(10) * 1e-9 / 500e-12, abs=0.02)
+    assert route.settling_bits(lambda frequency: transfer(frequency, tau=100e-9)) == np.inf
+
+
+def test_settling_rejects_a_transfer_without_dc():
+    with pytest.raises(ChannelError):
+        route.settling_bits(lambda frequency: 2j * np.pi * frequency * 1e-9)
+
+
 def test_long_cross_section_cannot_make_the_short_route():
     cut = replace(route.fitted("long"), length=TARGETS["short"][0])
     loss = route.db(route.sdd21(cut, 1e9, pads=False))[0]
