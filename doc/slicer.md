@@ -67,6 +67,28 @@ All figures are from the schematic, with the input common mode at 1.1 V unless s
 
 The mismatch look ran `signoff sim signoff/alavek.toml slicer --corner tt --samples 30`, and every sample made every decision correctly. The input common mode of 1.2 V, a 1 kohm source, mismatch at ss and ff, input-referred noise and the probability of metastability were not simulated. No layout exists yet, so the 2 fF wire loads stand in for extraction.
 
+### Crossed corners
+
+The crossed corners of `benches/crossed.toml` were run once outside CI with `signoff sim benches/crossed.toml slicer --corner C`, each at its own supply and temperature, on the schematic with the input common mode at 1.1 V. The slicer resolved 20 mV within 300 ps with kickback under 10 mV at every one of them and was not changed. The input common mode of 1.0 V and mismatch were not run there.
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| process, supply, temperature, resistors and capacitors | ss, 1.71 V, -40 C, high | ff, 1.71 V, 125 C, low | ss, 1.71 V, 125 C, low | ff, 1.89 V, -40 C, high |
+| decision_errors | 0 | 0 | 0 | 0 |
+| resolve_ps, 20 mV | 237 | 199 | 258 | 155 |
+| resolve_qb_ps | 290 | 237 | 313 | 185 |
+| clk_to_q_min_ps, 400 mV | 177 | 143 | 186 | 112 |
+| q_valid_ps | 940 | 944 | 928 | 957 |
+| kickback_mv | 4.0 | 4.9 | 4.6 | 4.8 |
+| offset_mv, nominal | 0.02 | 0.08 | 0.08 | 0.00 |
+| hysteresis_mv | 1.2 | 2.7 | 0.5 | 3.7 |
+| power_uw | 282 | 309 | 313 | 327 |
+| input_cap_ff, evaluation | 35.2 | 35.0 | 34.3 | 36.3 |
+| input_cap_precharge_ff | 12.4 | 13.1 | 12.6 | 12.9 |
+| wall time (s) | 15 | 23 | 32 | 19 |
+
+The preamp bench now loads the preamp with two of these slicers, clocked on complementary edges, so their input capacitance in evaluation and in precharge sets the preamp's bandwidth (rxpre note).
+
 ## Design failures
 
 - The precharge devices were first 1 um wide. At tt the drains and outputs took most of the 500 ps low phase to recover, and the leftover imbalance flipped a 20 mV decision toward the previous one. The drains' precharge devices were widened to 3 um and the outputs' to 2 um.
