@@ -1,0 +1,66 @@
+`timescale 1ns/1ps
+
+module rx_core (
+  input  logic         clk_core,
+  input  logic         rst_n,
+  input  logic         div_run,
+  input  logic [16:0]  lane_clk,
+  input  logic [135:0] lane_q,
+  output logic [16:0]  lane_div_rst_n,
+  output logic [271:0] pairs
+);
+
+  // one flop releases every lane divider
+  logic div_release;
+
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n) div_release <= 1'b0;
+    else        div_release <= div_run;
+  end
+
+  assign lane_div_rst_n = {17{div_release}};
+
+  // lane fifos
+  // Every write pointer leaves reset with div_release. The common read pointer
+  // starts once the first lane has written, seen through a synchroniser, so each
+  // fifo is read one to two core clocks behind its writes whatever the divider
+  // start phase. The written flags only rise, so their OR is safe to synchronise.
+  logic [1:0]   read_ptr;
+  logic [135:0] read_data;
+  logic [16:0]  written;
+  logic         any_written, reading;
+
+  for (genvar p = 0; p < 17; p++) begin : lane
+    rx_fifo fifo (
+      .lane_clk    (lane_clk[p]),
+      .write_rst_n (div_release),
+      .write_data  (lane_q[8*p +: 8]),
+      .read_ptr    (read_ptr),
+      .read_data   (read_data[8*p +: 8]),
+      .written     (written[p])
+    );
+  end
+
+  sync_bit start_sync (.clk(clk_core), .rst_n(rst_n), .d(|written), .q(any_written));
+
+  assign reading = div_release && any_written;
+
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n)        read_ptr <= '0;
+    else if (!reading) read_ptr <= '0;
+    else               read_ptr <= read_ptr + 1'b1;
+  end
+
+  // byte pairs, older byte low; clk_word takes one pair in two
+  logic [271:0] pairs_next;
+
+  for (genvar p = 0; p < 17; p++) begin : pair
+    assign pairs_next[16*p +: 16] = {read_data[8*p +: 8], pairs[16*p + 8 +: 8]};
+  end
+
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n) pairs <= '0;
+    else        pairs <= pairs_next;
+  end
+
+endmodule

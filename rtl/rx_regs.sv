@@ -1,0 +1,142 @@
+`timescale 1ns/1ps
+
+module rx_regs #(
+  parameter int WAIT_LIMIT     = 102,
+  parameter int WAIT_EDGES     = 8,
+  parameter int WATCHDOG_LIMIT = 16
+) (
+  input  logic         refclk,
+  input  logic         rst_n,
+  input  logic         clock_flag,
+  input  logic [364:0] status,
+  input  logic [15:0]  count_low,
+  input  logic [15:0]  count_high,
+  input  logic [7:0]   addr,
+  input  logic [15:0]  wdata,
+  input  logic         we,
+  input  logic         re,
+  output logic [15:0]  rdata,
+  output logic         wait_level,
+  output logic         run_level,
+  output logic         clock_failed,
+  output logic [5:0]   min_run
+);
+
+  // clock watchdog on the word clock over 8
+  logic flag_seen, flag_last, flag_edge;
+
+  sync_bit flag_sync (.clk(refclk), .rst_n(rst_n), .d(clock_flag), .q(flag_seen));
+
+  assign flag_edge = flag_seen != flag_last;
+
+  typedef enum logic [1:0] {START, WAITING, RUNNING, CLOCK_FAILED} phase_t;
+  phase_t     phase;
+  logic [7:0] timer;
+  logic [3:0] edges;
+  logic [15:0] min_run_word, control;
+  logic       start;
+
+  assign start      = we && addr == 8'h04 && wdata[0];
+  assign wait_level = phase == WAITING;
+  assign run_level  = phase == RUNNING;
+  assign clock_failed = phase == CLOCK_FAILED;
+  assign min_run    = |min_run_word[15:6] ? 6'd63 : min_run_word[5:0];
+
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= START;
+      timer        <= '0;
+      edges        <= '0;
+      flag_last    <= 1'b0;
+      min_run_word <= 16'd4;
+      control      <= '0;
+    end else begin
+      flag_last <= flag_seen;
+      if (we && addr == 8'h04) control <= wdata;
+      if (we && addr == 8'h05) min_run_word <= wdata;
+
+      if (start) begin
+        phase <= START;
+      end else begin
+        case (phase)
+          START: begin
+            timer <= '0;
+            edges <= '0;
+            phase <= WAITING;
+          end
+
+          WAITING: begin
+            timer <= timer + 1'b1;
+            if (flag_edge) edges <= edges + 1'b1;
+            if (edges == WAIT_EDGES) begin
+              timer <= '0;
+              phase <= RUNNING;
+            end else if (timer == WAIT_LIMIT) begin
+              phase <= CLOCK_FAILED;
+            end
+          end
+
+          RUNNING: begin
+            timer <= flag_edge ? '0 : timer + 1'b1;
+            if (timer == WATCHDOG_LIMIT) phase <= CLOCK_FAILED;
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // register reads
+  logic [3:0]  state;
+  logic [7:0]  cause;
+  logic [16:0] failed;
+  logic [6:0]  spare;
+  logic [15:0] bringup_words, track_count, recentred, lsb;
+  logic [3:0]  align;
+  logic [5:0]  ui_codes;
+
+  assign state         = phase == WAITING ? 4'd1 : phase == CLOCK_FAILED ? 4'd10 :
+                         phase == RUNNING ? status[3:0] : 4'd0;
+  assign cause         = status[11:4] | {7'b0, phase == CLOCK_FAILED};
+  assign failed        = status[28:12];
+  assign spare         = status[35:29];
+  assign bringup_words = status[51:36];
+  assign align         = status[55:52];
+  assign track_count   = status[71:56];
+  assign recentred     = status[87:72];
+  assign ui_codes      = status[93:88];
+  assign lsb           = status[109:94];
+
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      rdata <= '0;
+    end else if (re) begin
+      rdata <= '0;
+      case (addr)
+        8'h00: rdata <= {12'b0, state};
+        8'h01: rdata <= {8'b0, cause};
+        8'h02: rdata <= failed[15:0];
+        8'h03: rdata <= {15'b0, failed[16]};
+        8'h04: rdata <= control;
+        8'h05: rdata <= min_run_word;
+        8'h06: rdata <= {9'b0, spare};
+        8'h07: rdata <= bringup_words;
+        8'h08: rdata <= {12'b0, align};
+        8'h09: rdata <= track_count;
+        8'h0A: rdata <= recentred;
+        8'h21: rdata <= {10'b0, ui_codes};
+        8'h22: rdata <= lsb;
+        8'h23: rdata <= count_low;
+        8'h24: rdata <= count_high;
+        default: begin
+          if (addr >= 8'h10 && addr <= 8'h20)
+            rdata <= {4'b0, status[110 + 12*(addr - 8'h10) +: 12]};
+          else if (addr >= 8'h30 && addr <= 8'h40)
+            rdata <= {{13{status[314 + 3*(addr - 8'h30) + 2]}}, status[314 + 3*(addr - 8'h30) +: 3]};
+        end
+      endcase
+    end
+  end
+
+endmodule

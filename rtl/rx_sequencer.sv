@@ -1,0 +1,1278 @@
+`timescale 1ns/1ps
+
+module rx_sequencer #(
+  parameter int SETTLE         = 2,
+  parameter int DWELL          = 16,
+  parameter int PIPE           = 5,
+  parameter int TRACK_INTERVAL = 4096,
+  parameter int RING_DIV       = 8,
+  parameter int RING_WINDOW    = 100,
+  parameter int REFCLK_PS      = 20000,
+  parameter int UI_PS          = 500,
+  parameter int LSB_DEFAULT    = 1408
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [271:0] pairs,
+  input  logic         wait_level,
+  input  logic         run_level,
+  input  logic [48:0]  from_refclk,
+  output logic         ring_measure,
+  output logic         div_run,
+  output logic [84:0]  lane_code,
+  output logic         host_req,
+  output logic [7:0]   host_addr,
+  output logic [15:0]  host_wdata,
+  input  logic         host_ack,
+  output logic [255:0] payload,
+  output logic         payload_valid,
+  output logic         link_up,
+  output logic         clock_flag,
+  output logic [364:0] status
+);
+
+  localparam logic [3:0] IDLE = 4'd0, DIV_SYNC = 4'd2, SWEEP = 4'd3, FRAME = 4'd4, MARK = 4'd5,
+                         REPAIR = 4'd6, VERIFY = 4'd7, TRACK = 4'd8, LINK_FAIL = 4'd9;
+  localparam logic [3:0] NONE = 4'd0, DESKEW = 4'd1, SKEW = 4'd2, MARKED = 4'd3, VERIFIED = 4'd4,
+                         DRIFT = 4'd5;
+  localparam int CAUSE_DESKEW = 1, CAUSE_SKEW = 2, CAUSE_MARK = 3, CAUSE_REPAIR = 4,
+                 CAUSE_VERIFY = 5, CAUSE_HOST = 6, CAUSE_DRIFT = 7;
+  localparam logic [15:0] MARKER = 16'hED14;
+  localparam int RING_PASSES = 2;
+  localparam int RING_NUMERATOR = 4 * RING_WINDOW * REFCLK_PS / RING_PASSES;
+  localparam int CODE_STEP_WORDS = SETTLE + DWELL;
+
+  // levels from refclk
+  logic wait_seen, wait_last, run_seen;
+
+  sync_bit wait_sync (.clk(clk), .rst_n(rst_n), .d(wait_level), .q(wait_seen));
+  sync_bit run_sync (.clk(clk), .rst_n(rst_n), .d(run_level), .q(run_seen));
+
+  logic        ring_toggle, ring_toggle_last, ring_ready, ring_fresh;
+  logic [15:0] ring_high, ring_low;
+  logic [5:0]  min_run_in;
+
+  assign {ring_toggle, ring_high, ring_low, min_run_in} = from_refclk;
+  assign ring_ready = ring_toggle != ring_toggle_last;
+
+  // clock flag for the refclk watchdog, word clock over 8
+  logic [2:0] flag_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      flag_count <= '0;
+      clock_flag <= 1'b0;
+    end else begin
+      flag_count <= flag_count + 1'b1;
+      if (flag_count == 3'd7) clock_flag <= !clock_flag;
+    end
+  end
+
+  // words from the core domain
+  logic [271:0] raw;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) raw <= '0;
+    else        raw <= pairs;
+  end
+
+  // state
+  logic [3:0]  state;
+  logic [5:0]  step;
+  logic [12:0] count;
+  logic [12:0] interval;
+  logic [7:0]  cause;
+  logic [16:0] failed;
+  logic [3:0]  lane_cause [17];
+  logic [4:0]  code [17];
+  logic [4:0]  target [17];
+  logic signed [2:0] slip [17];
+  logic [3:0]  align;
+  logic [5:0]  min_run;
+  logic        demap_active;
+  logic [3:0]  demap_lane;
+  logic [6:0]  spare_mode;
+  logic [15:0] bringup_words, track_count, recentred;
+  logic        counting;
+
+  // lanes
+  logic [15:0] aligned [17];
+  logic [16:0] error_self, dwell_pass, best_valid, choice_valid;
+  logic [31:0] bitmap [17];
+  logic [5:0]  best_width [17];
+  logic [4:0]  choice_code [17];
+  logic [5:0]  choice_width [17];
+  logic [16:0] frame_match [17];
+  logic [15:0] mark_match [17];
+  logic        dwell_clear, dwell_enable, dwell_end, dwell_record, bitmap_init;
+  logic [4:0]  dwell_code;
+  logic        scan_clear, scan_enable;
+  logic [5:0]  scan_index;
+  logic        width_known;
+  logic [5:0]  width_median, ui_codes;
+  logic [47:0] ref_window;
+  logic [15:0] ref_word;
+  logic [4:0]  frame_index;
+  logic        frame_clear, frame_enable;
+  logic        mark_clear, mark_enable;
+  logic [3:0]  mark_index;
+
+  for (genvar p = 0; p < 17; p++) begin : lane
+    rx_lane data (
+      .clk          (clk),
+      .rst_n        (rst_n),
+      .raw          (raw[16*p +: 16]),
+      .align        (align),
+      .slip         (slip[p]),
+      .aligned      (aligned[p]),
+      .error_self   (error_self[p]),
+      .dwell_clear  (dwell_clear),
+      .dwell_enable (dwell_enable),
+      .dwell_end    (dwell_end),
+      .dwell_record (dwell_record),
+      .dwell_code   (dwell_code),
+      .bitmap_init  (bitmap_init),
+      .dwell_pass   (dwell_pass[p]),
+      .bitmap       (bitmap[p]),
+      .scan_clear   (scan_clear),
+      .scan_enable  (scan_enable),
+      .scan_index   (scan_index),
+      .min_run      (min_run),
+      .best_valid   (best_valid[p]),
+      .best_width   (best_width[p]),
+      .choice_valid (choice_valid[p]),
+      .choice_code  (choice_code[p]),
+      .choice_width (choice_width[p]),
+      .width_known  (width_known),
+      .width_median (width_median),
+      .ui_codes     (ui_codes),
+      .ref_word     (ref_word),
+      .frame_clear  (frame_clear),
+      .frame_enable (frame_enable),
+      .frame_index  (frame_index),
+      .frame_match  (frame_match[p]),
+      .marker       (MARKER),
+      .mark_clear   (mark_clear),
+      .mark_enable  (mark_enable),
+      .mark_index   (mark_index),
+      .mark_match   (mark_match[p])
+    );
+    assign lane_code[5*p +: 5] = code[p];
+  end
+
+  // reference prbs7
+  logic [6:0]   ref_state;
+  logic [15:0]  ref_now, ref_next, ref_last;
+  logic [127:0] ref_history;
+  logic [143:0] ref_stream;
+  logic         ref_lock;
+  logic [4:0]   ref_lane;
+
+  prbs7_word reference (.state(ref_state), .word(ref_now));
+  prbs7_word lookahead (.state(ref_now[15:9]), .word(ref_next));
+
+  assign ref_window  = {ref_next, ref_now, ref_last};
+  assign frame_index = count[5:1];
+  assign ref_word    = ref_window[5'd24 - frame_index +: 16];
+  assign ref_stream = {ref_now, ref_history};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_state   <= 7'h7F;
+      ref_last    <= '0;
+      ref_history <= '0;
+    end else begin
+      ref_state   <= ref_lock ? aligned[ref_lane][15:9] : ref_now[15:9];
+      ref_last    <= ref_now;
+      ref_history <= {ref_now, ref_history[127:16]};
+    end
+  end
+
+  // de-map
+  logic [15:0] demapped [16];
+
+  for (genvar k = 0; k < 16; k++) begin : logical
+    assign demapped[k] = (demap_active && demap_lane == k) ? aligned[16] : aligned[k];
+  end
+
+  logic data_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      payload       <= '0;
+      payload_valid <= 1'b0;
+    end else begin
+      payload_valid <= data_valid;
+      for (int k = 0; k < 16; k++) payload[16*k +: 16] <= data_valid ? demapped[k] : '0;
+    end
+  end
+
+  // management path
+  logic        host_start, host_done, host_timeout, host_waiting;
+  logic [7:0]  host_address;
+  logic [15:0] host_value;
+
+  rx_host host (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .abort      (!run_seen),
+    .start      (host_start),
+    .address    (host_address),
+    .value      (host_value),
+    .host_req   (host_req),
+    .host_addr  (host_addr),
+    .host_wdata (host_wdata),
+    .host_ack   (host_ack),
+    .done       (host_done),
+    .timeout    (host_timeout)
+  );
+
+  // divider
+  logic        divide_start, divide_busy, divide_done, dividing;
+  logic [23:0] divide_dividend, divide_divisor, quotient;
+
+  divider #(.WIDTH(24)) division (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend (divide_dividend),
+    .divisor  (divide_divisor),
+    .busy     (divide_busy),
+    .done     (divide_done),
+    .quotient (quotient)
+  );
+
+  // sweep schedule, measured PIPE words after the code moves
+  logic [5:0]  sweep_index;
+  logic [4:0]  sweep_word;
+  logic [4:0]  sweep_code;
+  logic        sweep_running;
+  logic [7:0]  sweep_tag;
+  logic [7:0]  sweep_pipe [PIPE];
+
+  assign sweep_code = sweep_index <= 16 ? 5'(16 - sweep_index) : 5'(sweep_index - 16);
+
+  always_comb begin
+    sweep_tag = '0;
+    if (sweep_running) begin
+      sweep_tag[7:3] = sweep_code;
+      sweep_tag[0]   = sweep_word == 0 && sweep_index < 48;
+      sweep_tag[1]   = sweep_word >= SETTLE && sweep_index < 48;
+      sweep_tag[2]   = sweep_word == 0 && sweep_index != 0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < PIPE; i++) sweep_pipe[i] <= '0;
+    end else begin
+      sweep_pipe[0] <= sweep_tag;
+      for (int i = 1; i < PIPE; i++) sweep_pipe[i] <= sweep_pipe[i - 1];
+    end
+  end
+
+  // dwell at one code for the spare's search
+  logic       search_dwell;
+  logic [5:0] search_count;
+  logic       search_clear, search_enable, search_end;
+
+  assign search_clear  = search_dwell && search_count == SETTLE + PIPE - 1;
+  assign search_enable = search_dwell && search_count >= SETTLE + PIPE && search_count < SETTLE + PIPE + DWELL;
+  assign search_end    = search_dwell && search_count == SETTLE + PIPE + DWELL;
+
+  assign dwell_clear  = sweep_pipe[PIPE-1][0] | search_clear;
+  assign dwell_enable = sweep_pipe[PIPE-1][1] | search_enable;
+  assign dwell_end    = sweep_pipe[PIPE-1][2] | search_end;
+  assign dwell_code   = sweep_pipe[PIPE-1][7:3];
+  assign dwell_record = state == SWEEP;
+
+  // counts over lanes
+  logic [4:0] width_count, offset_count, mark_count, mapped_good, failed_data, complete_lanes, matched_lanes;
+  logic [4:0] offset [17];
+  logic [16:0] matched;
+
+  always_comb begin
+    width_count    = '0;
+    complete_lanes = '0;
+    offset_count   = '0;
+    matched_lanes  = '0;
+    mark_count     = '0;
+    mapped_good    = '0;
+    failed_data    = '0;
+    for (int p = 0; p < 17; p++) begin
+      offset[p]  = '0;
+      matched[p] = 1'b0;
+      for (int j = 16; j >= 0; j--)
+        if (frame_match[p][j]) begin
+          offset[p]  = 5'(j);
+          matched[p] = !failed[p];
+        end
+      if (best_valid[p]) complete_lanes = complete_lanes + 1'b1;
+      if (best_valid[p] && best_width[p] <= scan_index) width_count = width_count + 1'b1;
+      if (matched[p]) matched_lanes = matched_lanes + 1'b1;
+      if (matched[p] && offset[p] <= scan_index) offset_count = offset_count + 1'b1;
+    end
+    for (int p = 0; p < 16; p++) begin
+      if (!failed[p]) mapped_good = mapped_good + 1'b1;
+      if (!failed[p] && mark_match[p][mark_index]) mark_count = mark_count + 1'b1;
+      if (failed[p]) failed_data = failed_data + 1'b1;
+    end
+  end
+
+  // lowest good lane, data lanes first
+  logic [4:0] first_good;
+  logic       any_good;
+
+  assign any_good = !(&failed);
+
+  always_comb begin
+    first_good = 5'd16;
+    for (int p = 15; p >= 0; p--)
+      if (!failed[p]) first_good = 5'(p);
+  end
+
+  logic [3:0] first_failed;
+
+  always_comb begin
+    first_failed = '0;
+    for (int p = 15; p >= 0; p--)
+      if (failed[p]) first_failed = 4'(p);
+  end
+
+  // timing model in quarter picoseconds, code size in 1/64 ps
+  logic [17:0] ring_delay_low, ring_delay_high, delay_ref, delay_now;
+  logic [15:0] lsb;
+  logic        ring_valid, anchored;
+  logic [17:0] position [17];
+  logic [17:0] spare_anchor;
+  logic [5:0]  spare_width;
+  logic [5:0]  centre2;
+  logic        centre_valid;
+  logic [16:0] near_edge, out_of_range;
+  logic [15:0] verify_failed;
+  logic [4:0]  lane_index;
+  logic [20:0] code_delay;
+  logic [22:0] centre_delay;
+  logic signed [18:0] offset_ps;
+  logic        spare_idle;
+
+  assign code_delay   = code[lane_index] * lsb;
+  assign centre_delay = centre2 * lsb;
+  assign offset_ps    = $signed({1'b0, position[lane_index]}) - $signed({1'b0, delay_now});
+  assign spare_idle   = !failed[16] && !demap_active && spare_mode == 0;
+
+  // spare search
+  logic [4:0] probe, search_home, search_low, search_high;
+  logic       search_up, search_lost, cut_low, cut_high;
+
+  // re-centring
+  logic [4:0]  recentre_lane;
+  logic        recentre_up;
+  logic        mismatch;
+  logic signed [3:0] slip_next;
+
+  assign mismatch  = aligned[recentre_lane] != aligned[16];
+  assign slip_next = recentre_up ? 4'(slip[recentre_lane]) - 1 : 4'(slip[recentre_lane]) + 1;
+
+  logic [4:0]  best_align;
+  logic [4:0]  best_count;
+
+  // sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      step          <= '0;
+      count         <= '0;
+      interval      <= '0;
+      cause         <= '0;
+      failed        <= '0;
+      align         <= '0;
+      min_run       <= 6'd4;
+      demap_active  <= 1'b0;
+      demap_lane    <= '0;
+      spare_mode    <= '0;
+      bringup_words <= '0;
+      track_count   <= '0;
+      recentred     <= '0;
+      counting      <= 1'b0;
+      wait_last     <= 1'b0;
+      div_run       <= 1'b0;
+      data_valid    <= 1'b0;
+      link_up       <= 1'b0;
+      ring_measure  <= 1'b0;
+      ring_toggle_last <= 1'b0;
+      ring_fresh    <= 1'b0;
+      ref_lock      <= 1'b0;
+      ref_lane      <= '0;
+      host_start    <= 1'b0;
+      host_address  <= '0;
+      host_value    <= '0;
+      host_waiting  <= 1'b0;
+      divide_start  <= 1'b0;
+      divide_dividend <= '0;
+      divide_divisor  <= '0;
+      dividing      <= 1'b0;
+      sweep_index   <= '0;
+      sweep_word    <= '0;
+      sweep_running <= 1'b0;
+      bitmap_init   <= 1'b0;
+      scan_clear    <= 1'b0;
+      scan_enable   <= 1'b0;
+      scan_index    <= '0;
+      width_known   <= 1'b0;
+      width_median  <= '0;
+      ui_codes      <= 6'd23;
+      frame_clear   <= 1'b0;
+      frame_enable  <= 1'b0;
+      mark_clear    <= 1'b0;
+      mark_enable   <= 1'b0;
+      mark_index    <= '0;
+      best_align    <= '0;
+      best_count    <= '0;
+      ring_delay_low  <= '0;
+      ring_delay_high <= '0;
+      delay_ref     <= '0;
+      delay_now     <= '0;
+      lsb           <= 16'(LSB_DEFAULT);
+      ring_valid    <= 1'b0;
+      anchored      <= 1'b0;
+      spare_anchor  <= '0;
+      spare_width   <= '0;
+      centre2       <= '0;
+      centre_valid  <= 1'b0;
+      near_edge     <= '0;
+      verify_failed <= '0;
+      out_of_range  <= '0;
+      lane_index    <= '0;
+      search_dwell  <= 1'b0;
+      search_count  <= '0;
+      probe         <= '0;
+      search_home   <= '0;
+      search_low    <= '0;
+      search_high   <= '0;
+      search_up     <= 1'b0;
+      search_lost   <= 1'b0;
+      cut_low       <= 1'b0;
+      cut_high      <= 1'b0;
+      recentre_lane <= '0;
+      recentre_up   <= 1'b0;
+      for (int p = 0; p < 17; p++) begin
+        lane_cause[p] <= NONE;
+        code[p]       <= 5'd16;
+        target[p]     <= 5'd16;
+        slip[p]       <= '0;
+        position[p]   <= '0;
+      end
+    end else begin
+      host_start   <= 1'b0;
+      divide_start <= 1'b0;
+      ref_lock     <= 1'b0;
+      bitmap_init  <= 1'b0;
+      scan_clear   <= 1'b0;
+      frame_clear  <= 1'b0;
+      mark_clear   <= 1'b0;
+      count        <= count + 1'b1;
+      interval     <= interval + 1'b1;
+      if (ring_ready) begin
+        ring_toggle_last <= ring_toggle;
+        ring_fresh       <= 1'b1;
+      end
+
+      // one code step a word clock
+      for (int p = 0; p < 17; p++) begin
+        if (code[p] < target[p])      code[p] <= code[p] + 1'b1;
+        else if (code[p] > target[p]) code[p] <= code[p] - 1'b1;
+      end
+
+      // bring-up word count
+      wait_last <= wait_seen;
+      if (wait_seen && !wait_last) begin
+        bringup_words <= '0;
+        counting      <= 1'b1;
+      end else if (counting) begin
+        if (state == TRACK || state == LINK_FAIL) counting <= 1'b0;
+        else if (bringup_words != 16'hFFFF) bringup_words <= bringup_words + 1'b1;
+      end
+
+      // spare search dwell
+      if (search_dwell) begin
+        if (search_count == 0 && code[16] != probe) search_count <= '0;
+        else search_count <= search_count + 1'b1;
+      end
+
+      if (!run_seen) begin
+        state         <= IDLE;
+        step          <= '0;
+        div_run       <= div_run;
+        data_valid    <= 1'b0;
+        link_up       <= 1'b0;
+        sweep_running <= 1'b0;
+        search_dwell  <= 1'b0;
+        host_waiting  <= 1'b0;
+        dividing      <= 1'b0;
+        scan_enable   <= 1'b0;
+        frame_enable  <= 1'b0;
+        mark_enable   <= 1'b0;
+        for (int p = 0; p < 17; p++) target[p] <= 5'd16;
+      end else if (host_timeout) begin
+        cause[CAUSE_HOST] <= 1'b1;
+        state             <= LINK_FAIL;
+        host_waiting      <= 1'b0;
+      end else begin
+        case (state)
+          IDLE: begin
+            cause         <= '0;
+            failed        <= '0;
+            align         <= '0;
+            demap_active  <= 1'b0;
+            spare_mode    <= '0;
+            track_count   <= '0;
+            recentred     <= '0;
+            anchored      <= 1'b0;
+            min_run       <= min_run_in;
+            for (int p = 0; p < 17; p++) begin
+              lane_cause[p] <= NONE;
+              slip[p]       <= '0;
+            end
+            state <= DIV_SYNC;
+            step  <= '0;
+          end
+
+          // train, identity remap, then one release of every divider with all codes at 16
+          DIV_SYNC: begin
+            case (step)
+              0: begin
+                host_start   <= 1'b1;
+                host_address <= 8'h00;
+                host_value   <= 16'd0;
+                step         <= 1;
+              end
+              1: if (host_done) begin
+                host_start   <= 1'b1;
+                host_address <= 8'h01;
+                host_value   <= 16'd0;
+                step         <= 2;
+              end
+              2: if (host_done) begin
+                count <= '0;
+                step  <= 3;
+              end
+              3: begin
+                div_run <= 1'b0;
+                for (int p = 0; p < 17; p++) if (code[p] != 16) count <= '0;
+                if (count == 3) begin
+                  div_run <= 1'b1;
+                  count   <= '0;
+                  step    <= 4;
+                end
+              end
+              4: if (count == 7) begin
+                state         <= SWEEP;
+                step          <= '0;
+                sweep_index   <= '0;
+                sweep_word    <= '0;
+                sweep_running <= 1'b1;
+                bitmap_init   <= 1'b1;
+                ring_measure  <= !ring_measure;
+                ring_fresh    <= 1'b0;
+              end
+              default: step <= '0;
+            endcase
+          end
+
+          SWEEP: begin
+            case (step)
+              // 48 codes of SETTLE + DWELL words, then drain the pipeline
+              0: begin
+                for (int p = 0; p < 17; p++) target[p] <= sweep_code;
+                if (sweep_word == CODE_STEP_WORDS - 1) begin
+                  sweep_word  <= '0;
+                  sweep_index <= sweep_index + 1'b1;
+                end else begin
+                  sweep_word <= sweep_word + 1'b1;
+                end
+                if (sweep_index == 48) begin
+                  for (int p = 0; p < 17; p++) target[p] <= code[p];
+                  count <= '0;
+                  step  <= 1;
+                end
+              end
+              1: if (count == PIPE + 1) begin
+                sweep_running <= 1'b0;
+                step          <= 2;
+              end
+              2: if (ring_fresh) step <= 3;
+              // ring delays, code size and codes per UI
+              3: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(RING_NUMERATOR);
+                divide_divisor  <= 24'(ring_low * RING_DIV);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                ring_delay_low <= 18'(quotient);
+                dividing       <= 1'b0;
+                step           <= 4;
+              end
+              4: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(RING_NUMERATOR);
+                divide_divisor  <= 24'(ring_high * RING_DIV);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                ring_delay_high <= 18'(quotient);
+                ring_valid      <= ring_low > ring_high && ring_high != 0;
+                dividing        <= 1'b0;
+                step            <= 5;
+              end
+              5: if (!ring_valid) begin
+                lsb  <= 16'(LSB_DEFAULT);
+                step <= 6;
+              end else if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'((ring_delay_high - ring_delay_low) * 16);
+                divide_divisor  <= 24'd31;
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                lsb      <= quotient == 0 ? 16'd1 : 16'(quotient);
+                dividing <= 1'b0;
+                step     <= 6;
+              end
+              6: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(UI_PS * 64 + lsb / 2);
+                divide_divisor  <= 24'(lsb);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                ui_codes    <= quotient > 63 ? 6'd63 : 6'(quotient);
+                dividing    <= 1'b0;
+                scan_clear  <= 1'b1;
+                scan_index  <= '0;
+                step        <= 7;
+              end
+              // runs of passing codes
+              7: begin
+                scan_enable <= 1'b1;
+                step        <= 8;
+              end
+              8: begin
+                if (scan_index == 32) begin
+                  scan_enable <= 1'b0;
+                  scan_index  <= '0;
+                  step        <= 9;
+                end else begin
+                  scan_index <= scan_index + 1'b1;
+                end
+              end
+              9: step <= 10;
+              // median complete-run width
+              10: begin
+                width_known <= complete_lanes != 0;
+                if (complete_lanes == 0) begin
+                  step <= 11;
+                end else if (2 * width_count >= complete_lanes) begin
+                  width_median <= scan_index;
+                  scan_index   <= '0;
+                  step         <= 11;
+                end else begin
+                  scan_index <= scan_index + 1'b1;
+                end
+              end
+              11: step <= 12;
+              12: begin
+                for (int p = 0; p < 17; p++) begin
+                  if (choice_valid[p]) begin
+                    target[p] <= choice_code[p];
+                  end else begin
+                    failed[p]     <= 1'b1;
+                    lane_cause[p] <= DESKEW;
+                    cause[CAUSE_DESKEW] <= 1'b1;
+                    target[p]     <= 5'd16;
+                  end
+                end
+                spare_width <= choice_width[16];
+                count <= '0;
+                step  <= 13;
+              end
+              13: begin
+                for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
+                if (count == 3) begin
+                  state <= FRAME;
+                  step  <= '0;
+                end
+              end
+              default: step <= '0;
+            endcase
+          end
+
+          FRAME: begin
+            case (step)
+              0: begin
+                if (!any_good) begin
+                  state <= LINK_FAIL;
+                end else begin
+                  ref_lane <= first_good;
+                  ref_lock <= 1'b1;
+                  count    <= '0;
+                  step     <= 1;
+                end
+              end
+              1: if (count == 2) begin
+                frame_clear <= 1'b1;
+                count       <= '0;
+                step        <= 2;
+              end
+              // two words an offset
+              2: begin
+                if (count == 33) begin
+                  frame_enable <= 1'b0;
+                  scan_index   <= '0;
+                  step         <= 3;
+                end else begin
+                  frame_enable <= 1'b1;
+                end
+              end
+              3: step <= 4;
+              // median offset
+              4: begin
+                if (matched_lanes == 0) begin
+                  step <= 5;
+                end else if (2 * offset_count >= matched_lanes) begin
+                  step <= 5;
+                end else begin
+                  scan_index <= scan_index + 1'b1;
+                end
+              end
+              // slip to the median, re-centre a lane two UI out, else a skew failure
+              5: begin
+                for (int p = 0; p < 17; p++) begin
+                  if (!failed[p]) begin
+                    if (!matched[p]) begin
+                      failed[p]     <= 1'b1;
+                      lane_cause[p] <= SKEW;
+                      cause[CAUSE_SKEW] <= 1'b1;
+                    end else if (offset[p] + 1 >= scan_index[4:0] && offset[p] <= scan_index[4:0] + 1) begin
+                      slip[p] <= 3'(signed'({1'b0, offset[p]}) - signed'({1'b0, scan_index[4:0]}));
+                    end else if (offset[p] == scan_index[4:0] + 2 && code[p] + ui_codes <= 31
+                                 && bitmap[p][5'(code[p] + ui_codes)]) begin
+                      target[p] <= 5'(code[p] + ui_codes);
+                      slip[p]   <= 3'sd1;
+                    end else if (offset[p] + 2 == scan_index[4:0] && code[p] >= ui_codes
+                                 && bitmap[p][5'(code[p] - ui_codes)]) begin
+                      target[p] <= 5'(code[p] - ui_codes);
+                      slip[p]   <= -3'sd1;
+                    end else begin
+                      failed[p]     <= 1'b1;
+                      lane_cause[p] <= SKEW;
+                      cause[CAUSE_SKEW] <= 1'b1;
+                    end
+                  end
+                end
+                count <= '0;
+                step  <= 6;
+              end
+              6: begin
+                for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
+                if (count == 3) begin
+                  state <= MARK;
+                  step  <= '0;
+                end
+              end
+              default: step <= '0;
+            endcase
+          end
+
+          MARK: begin
+            case (step)
+              0: begin
+                host_start   <= 1'b1;
+                host_address <= 8'h00;
+                host_value   <= 16'd2;
+                step         <= 1;
+              end
+              1: if (host_done) begin
+                mark_clear <= 1'b1;
+                count      <= '0;
+                step       <= 2;
+              end
+              // four words an alignment, compared on the last three
+              2: begin
+                align       <= count[5:2];
+                mark_index  <= count[5:2];
+                mark_enable <= count[1:0] >= 1;
+                if (count == 63) begin
+                  mark_enable <= 1'b0;
+                  mark_index  <= '0;
+                  best_count  <= '0;
+                  step        <= 3;
+                end
+              end
+              3: step <= 4;
+              4: begin
+                if (mark_count > best_count) begin
+                  best_count <= mark_count;
+                  best_align <= 5'(mark_index);
+                end
+                if (mark_index == 15) step <= 5;
+                else mark_index <= mark_index + 1'b1;
+              end
+              5: begin
+                if (mapped_good != 0 && 2 * best_count > mapped_good) begin
+                  align      <= best_align[3:0];
+                  mark_index <= best_align[3:0];
+                  step       <= 6;
+                end else begin
+                  cause[CAUSE_MARK] <= 1'b1;
+                  state <= LINK_FAIL;
+                end
+              end
+              6: begin
+                for (int p = 0; p < 16; p++)
+                  if (!failed[p] && !mark_match[p][mark_index]) begin
+                    failed[p]     <= 1'b1;
+                    lane_cause[p] <= MARKED;
+                    cause[CAUSE_MARK] <= 1'b1;
+                  end
+                state <= REPAIR;
+                step  <= '0;
+              end
+              default: step <= '0;
+            endcase
+          end
+
+          REPAIR: begin
+            case (step)
+              0: begin
+                host_start   <= 1'b1;
+                host_address <= 8'h00;
+                host_value   <= 16'd0;
+                step         <= 1;
+              end
+              1: if (host_done) begin
+                if (failed_data == 0) begin
+                  step <= 3;
+                end else if (failed_data == 1 && !failed[16]) begin
+                  host_start   <= 1'b1;
+                  host_address <= 8'h01;
+                  host_value   <= {9'b0, 2'b01, 1'b0, first_failed};
+                  step         <= 2;
+                end else begin
+                  cause[CAUSE_REPAIR] <= 1'b1;
+                  state <= LINK_FAIL;
+                end
+              end
+              2: if (host_done) begin
+                demap_active <= 1'b1;
+                demap_lane   <= first_failed;
+                spare_mode   <= {2'b01, 1'b0, first_failed};
+                step         <= 3;
+              end
+              3: begin
+                ref_lane <= first_good;
+                ref_lock <= 1'b1;
+                count    <= '0;
+                step     <= 4;
+              end
+              4: if (count == 2) begin
+                host_start   <= 1'b1;
+                host_address <= 8'h00;
+                host_value   <= 16'd1;
+                state        <= VERIFY;
+                step         <= '0;
+              end
+              default: step <= '0;
+            endcase
+          end
+
+          VERIFY: begin
+            case (step)
+              0: if (host_done) begin
+                count         <= '0;
+                step          <= 1;
+                verify_failed <= '0;
+              end
+              1: begin
+                for (int k = 0; k < 16; k++)
+                  if (demapped[k] != ref_stream[128 - 7*(k + 1) +: 16]) verify_failed[k] <= 1'b1;
+                if (count == 255) step <= 2;
+              end
+              2: begin
+                if (verify_failed != 0) begin
+                  for (int k = 0; k < 16; k++)
+                    if (verify_failed[k]) begin
+                      if (demap_active && demap_lane == k) begin
+                        failed[16]     <= 1'b1;
+                        lane_cause[16] <= VERIFIED;
+                      end else begin
+                        failed[k]     <= 1'b1;
+                        lane_cause[k] <= VERIFIED;
+                      end
+                    end
+                  cause[CAUSE_VERIFY] <= 1'b1;
+                  state <= LINK_FAIL;
+                end else begin
+                  host_start   <= 1'b1;
+                  host_address <= 8'h00;
+                  host_value   <= 16'd3;
+                  link_up      <= 1'b1;
+                  state        <= TRACK;
+                  step         <= '0;
+                end
+              end
+              default: step <= '0;
+            endcase
+          end
+
+          TRACK: begin
+            case (step)
+              0: if (host_done) begin
+                data_valid    <= 1'b1;
+                step          <= 1;
+              end
+              // ring counts at codes 0 and 31
+              1: begin
+                interval     <= '0;
+                ring_measure <= !ring_measure;
+                ring_fresh   <= 1'b0;
+                step         <= 2;
+              end
+              2: if (ring_fresh) step <= 3;
+              3: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(RING_NUMERATOR);
+                divide_divisor  <= 24'(ring_low * RING_DIV);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                ring_delay_low <= 18'(quotient);
+                dividing       <= 1'b0;
+                step           <= 4;
+              end
+              4: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(RING_NUMERATOR);
+                divide_divisor  <= 24'(ring_high * RING_DIV);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                ring_delay_high <= 18'(quotient);
+                ring_valid      <= ring_low > ring_high && ring_high != 0;
+                dividing        <= 1'b0;
+                step            <= 5;
+              end
+              5: if (!ring_valid) begin
+                step <= 6;
+              end else if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'((ring_delay_high - ring_delay_low) * 16);
+                divide_divisor  <= 24'd31;
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                lsb      <= quotient == 0 ? 16'd1 : 16'(quotient);
+                dividing <= 1'b0;
+                step     <= 6;
+              end
+              // the idle spare's eye edges around its code
+              6: begin
+                centre_valid <= 1'b0;
+                if (spare_idle) begin
+                  search_home  <= code[16];
+                  probe        <= code[16];
+                  target[16]   <= code[16];
+                  search_up    <= 1'b0;
+                  search_lost  <= 1'b0;
+                  cut_low      <= 1'b0;
+                  cut_high     <= 1'b0;
+                  search_low   <= code[16];
+                  search_high  <= code[16];
+                  search_count <= '0;
+                  search_dwell <= 1'b1;
+                  step         <= 7;
+                end else begin
+                  step <= 9;
+                end
+              end
+              7: if (search_end) begin
+                search_dwell <= 1'b0;
+                step         <= 8;
+              end
+              8: begin
+                search_count <= '0;
+                search_dwell <= 1'b1;
+                step         <= 7;
+                if (!search_up) begin
+                  if (dwell_pass[16] && probe != 0) begin
+                    search_low <= probe;
+                    probe      <= probe - 1'b1;
+                    target[16] <= probe - 1'b1;
+                  end else if (!dwell_pass[16] && probe == search_home) begin
+                    search_lost  <= 1'b1;
+                    search_dwell <= 1'b0;
+                    target[16]   <= search_home;
+                    step         <= 9;
+                  end else begin
+                    if (dwell_pass[16]) begin
+                      search_low <= probe;
+                      cut_low    <= 1'b1;
+                    end
+                    if (search_home == 31) begin
+                      cut_high     <= 1'b1;
+                      search_dwell <= 1'b0;
+                      target[16]   <= search_home;
+                      step         <= 9;
+                    end else begin
+                      search_up  <= 1'b1;
+                      probe      <= search_home + 1'b1;
+                      target[16] <= search_home + 1'b1;
+                    end
+                  end
+                end else begin
+                  if (dwell_pass[16] && probe != 31) begin
+                    search_high <= probe;
+                    probe       <= probe + 1'b1;
+                    target[16]  <= probe + 1'b1;
+                  end else begin
+                    if (dwell_pass[16]) begin
+                      search_high <= probe;
+                      cut_high    <= 1'b1;
+                    end
+                    search_dwell <= 1'b0;
+                    target[16]   <= search_home;
+                    step         <= 9;
+                  end
+                end
+              end
+              // eye centre of the spare, twice over, in codes
+              9: if (code[16] == target[16]) begin
+                if (spare_idle && !search_lost) begin
+                  if (!cut_low && !cut_high) begin
+                    centre2      <= 6'(search_low + search_high);
+                    centre_valid <= 1'b1;
+                    spare_width  <= 6'(search_high - search_low) + 1'b1;
+                  end else if (!cut_low || !cut_high) begin
+                    centre2      <= cut_low ? 6'(2 * search_high - (spare_width - 1'b1))
+                                            : 6'(2 * search_low + (spare_width - 1'b1));
+                    centre_valid <= cut_low ? 2 * search_high >= spare_width - 1'b1
+                                            : 2 * search_low + spare_width - 1'b1 <= 62;
+                  end
+                end
+                step <= 10;
+              end
+              // clock path delay now
+              10: begin
+                if (!anchored) begin
+                  delay_ref    <= ring_valid ? ring_delay_low : 18'd5000;
+                  delay_now    <= ring_valid ? ring_delay_low : 18'd5000;
+                  spare_anchor <= 18'(centre_delay >> 5) + (ring_valid ? ring_delay_low : 18'd5000);
+                  lane_index   <= '0;
+                  step         <= 11;
+                end else begin
+                  if (centre_valid && spare_anchor >= 18'(centre_delay >> 5))
+                    delay_now <= spare_anchor - 18'(centre_delay >> 5);
+                  else if (ring_valid)
+                    delay_now <= ring_delay_low;
+                  lane_index <= '0;
+                  step       <= 12;
+                end
+              end
+              // anchor every lane's sampling point
+              11: begin
+                position[lane_index] <= 18'(code_delay >> 4) + delay_now;
+                if (lane_index == 16) begin
+                  anchored   <= 1'b1;
+                  if (!centre_valid) spare_anchor <= '0;
+                  lane_index <= '0;
+                  step       <= 12;
+                end else begin
+                  lane_index <= lane_index + 1'b1;
+                end
+              end
+              // code for each lane at the code size now
+              12: begin
+                if (failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active)) begin
+                  step <= 14;
+                end else if (offset_ps < 0) begin
+                  near_edge[lane_index]    <= 1'b1;
+                  out_of_range[lane_index] <= 1'b1;
+                  target[lane_index]       <= '0;
+                  step <= 14;
+                end else if (!dividing) begin
+                  divide_start    <= 1'b1;
+                  divide_dividend <= 24'(offset_ps * 16 + lsb / 2);
+                  divide_divisor  <= 24'(lsb);
+                  dividing        <= 1'b1;
+                end else if (divide_done) begin
+                  dividing <= 1'b0;
+                  target[lane_index]       <= quotient > 31 ? 5'd31 : 5'(quotient);
+                  near_edge[lane_index]    <= quotient <= 2 || quotient >= 29;
+                  out_of_range[lane_index] <= quotient > 31;
+                  step <= 14;
+                end
+              end
+              14: begin
+                if (lane_index == 16) begin
+                  lane_index <= '0;
+                  step       <= 15;
+                end else begin
+                  lane_index <= lane_index + 1'b1;
+                  step       <= 12;
+                end
+              end
+              // lanes near either end of the line
+              15: begin
+                if (near_edge == 0) begin
+                  step <= 30;
+                end else begin
+                  recentre_lane <= lane_index;
+                  recentre_up   <= target[lane_index] <= 15;
+                  if (near_edge[lane_index]) step <= 16;
+                  else lane_index <= lane_index + 1'b1;
+                end
+              end
+              16: begin
+                near_edge[recentre_lane] <= 1'b0;
+                if (recentre_lane == 16 && spare_idle) begin
+                  // idle spare, no host involved
+                  if (slip_next >= -3 && slip_next <= 3) begin
+                    position[16] <= recentre_up ? position[16] + 18'(4 * UI_PS) : position[16] - 18'(4 * UI_PS);
+                    spare_anchor <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
+                    slip[16]     <= 3'(slip_next);
+                    lane_index   <= 5'd16;
+                    step         <= 28;
+                  end else begin
+                    step <= 15;
+                  end
+                end else if (spare_idle && slip_next >= -3 && slip_next <= 3
+                             && (recentre_up ? 6'(code[recentre_lane]) + ui_codes <= 28
+                                             : code[recentre_lane] >= 5'(ui_codes) + 3)) begin
+                  host_start   <= 1'b1;
+                  host_address <= 8'h01;
+                  host_value   <= {9'b0, 2'b10, recentre_lane};
+                  step         <= 17;
+                end else begin
+                  lane_cause[recentre_lane] <= DRIFT;
+                  cause[CAUSE_DRIFT]        <= 1'b1;
+                  if (out_of_range[recentre_lane]) begin
+                    failed[recentre_lane] <= 1'b1;
+                    link_up       <= 1'b0;
+                    data_valid    <= 1'b0;
+                    state         <= LINK_FAIL;
+                  end
+                  step <= 15;
+                end
+              end
+              // the spare carries a copy of the lane
+              17: if (host_done) begin
+                spare_mode <= {2'b10, recentre_lane};
+                count      <= '0;
+                step       <= 18;
+              end
+              18: begin
+                if (mismatch) step <= 26;
+                else if (count == 15) begin
+                  demap_active <= 1'b1;
+                  demap_lane   <= recentre_lane[3:0];
+                  position[recentre_lane] <= recentre_up ? position[recentre_lane] + 18'(4 * UI_PS)
+                                                         : position[recentre_lane] - 18'(4 * UI_PS);
+                  lane_index <= recentre_lane;
+                  step       <= 19;
+                end
+              end
+              // new code one UI away
+              19: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(offset_ps * 16 + lsb / 2);
+                divide_divisor  <= 24'(lsb);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                dividing <= 1'b0;
+                target[recentre_lane] <= quotient > 31 ? 5'd31 : 5'(quotient);
+                count <= '0;
+                step  <= 20;
+              end
+              20: begin
+                if (code[recentre_lane] != target[recentre_lane]) count <= '0;
+                if (count == 1) slip[recentre_lane] <= 3'(slip_next);
+                if (count == 5) begin
+                  count <= '0;
+                  step  <= 21;
+                end
+              end
+              21: begin
+                if (mismatch) begin
+                  lane_cause[recentre_lane] <= DRIFT;
+                  cause[CAUSE_DRIFT]        <= 1'b1;
+                  failed[recentre_lane]     <= 1'b1;
+                  step <= 15;
+                end else if (count == 63) begin
+                  demap_active <= 1'b0;
+                  host_start   <= 1'b1;
+                  host_address <= 8'h01;
+                  host_value   <= 16'd0;
+                  step         <= 22;
+                end
+              end
+              22: if (host_done) begin
+                spare_mode <= '0;
+                if (recentred != 16'hFFFF) recentred <= recentred + 1'b1;
+                step <= 15;
+              end
+              26: begin
+                host_start   <= 1'b1;
+                host_address <= 8'h01;
+                host_value   <= 16'd0;
+                step         <= 27;
+              end
+              27: if (host_done) begin
+                spare_mode <= '0;
+                lane_cause[recentre_lane] <= DRIFT;
+                cause[CAUSE_DRIFT]        <= 1'b1;
+                step <= 15;
+              end
+              // spare target after its own walk
+              28: if (!dividing) begin
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(offset_ps * 16 + lsb / 2);
+                divide_divisor  <= 24'(lsb);
+                dividing        <= 1'b1;
+              end else if (divide_done) begin
+                dividing   <= 1'b0;
+                target[16] <= quotient > 31 ? 5'd31 : 5'(quotient);
+                lane_index <= '0;
+                step       <= 15;
+              end
+              // wait for the next interval
+              30: if (interval >= TRACK_INTERVAL - 1) begin
+                if (track_count != 16'hFFFF) track_count <= track_count + 1'b1;
+                step <= 1;
+              end
+              default: step <= 30;
+            endcase
+          end
+
+          default: begin
+            data_valid    <= 1'b0;
+            link_up       <= 1'b0;
+          end
+        endcase
+      end
+    end
+  end
+
+  // status for the refclk bus
+  assign status[3:0]     = state;
+  assign status[11:4]    = cause;
+  assign status[28:12]   = failed;
+  assign status[35:29]   = spare_mode;
+  assign status[51:36]   = bringup_words;
+  assign status[55:52]   = align;
+  assign status[71:56]   = track_count;
+  assign status[87:72]   = recentred;
+  assign status[93:88]   = ui_codes;
+  assign status[109:94]  = lsb;
+
+  for (genvar p = 0; p < 17; p++) begin : report
+    logic [1:0] slip_code;
+    assign slip_code = slip[p] == 0 ? 2'd0 : slip[p] == 1 ? 2'd1 : slip[p] == -1 ? 2'd2 : 2'd3;
+    assign status[110 + 12*p +: 12] = {lane_cause[p], 1'b0, slip_code, code[p]};
+    assign status[314 + 3*p +: 3]   = slip[p];
+  end
+
+endmodule
