@@ -101,6 +101,9 @@ xterml far_p far_n ct_long 0 rxterm
 let vddv = @vsup[dc]
 let half = vddv / 2
 let ui = 500p
+let eyeon = -1
+let ion = 1
+let iportion = -1
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
 * 3 ma, pulse on and then off, the same bytes
@@ -133,6 +136,25 @@ foreach pcesetting 1 0
   meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
   meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
   meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
+
+  * the pulse current flows through the dummy path while the pads are settled, so the supply current
+  * with the pulse on less the current with it off is Ia
+  let isettled = 1
+  let iport = -1
+  meas tran isettled avg i(vdrv) from=15n to=15.6n > /dev/null
+  meas tran iport avg i(vbreakp) from=15n to=15.6n > /dev/null
+  if $pcesetting = 1
+    if isettled < 0 and iport > 0 and tend > stop - 0.1n
+      let const.ion = isettled
+      let const.iportion = iport
+    end
+  else
+    if const.ion < 0 and isettled < 0 and tend > stop - 0.1n
+      let ratio = (isettled - const.ion) / const.iportion
+      echo "ia_ratio = $&ratio"
+    end
+  end
+
   if $pcesetting = 1
     if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > stop - 0.1n
       let a = 1000 * vodhi
@@ -173,25 +195,71 @@ foreach pcesetting 1 0
       echo "vcm_prbs_max_v = $&vcmmax"
     end
 
-    let pn1 = -1
-    let pn2 = -1
-    let pp1 = -1
-    let pp2 = -1
-    meas tran pn1 when v(xdut.pulse_n)=$&half rise=1 td=62n > /dev/null
-    meas tran pp1 when v(xdut.pulse_p)=$&half fall=1 td=62n > /dev/null
-    if pn1 > 62n and pp1 > 62n
-      meas tran pn2 when v(xdut.pulse_n)=$&half fall=1 td=$&pn1 > /dev/null
-      meas tran pp2 when v(xdut.pulse_p)=$&half rise=1 td=$&pp1 > /dev/null
+    * conduction time of the pulse, from the crossings of the steering gates, which split the pulse current equally
+    let steer = v(xdut.steer_b) - v(xdut.steer_a)
+    let on1 = -1
+    let off1 = -1
+    let on2 = -1
+    let off2 = -1
+    meas tran on1 when steer=0 rise=1 td=62n > /dev/null
+    if on1 > 62n
+      meas tran off1 when steer=0 fall=1 td=$&on1 > /dev/null
+      meas tran on2 when steer=0 rise=2 td=62n > /dev/null
     end
-    if pn1 > 62n and pn2 > pn1 and pp1 > 62n and pp2 > pp1 and tend > stop - 0.1n
-      let a = (pn2 - pn1) * 1e12
-      let b = (pp2 - pp1) * 1e12
+    if on2 > off1 and off1 > on1
+      meas tran off2 when steer=0 fall=1 td=$&on2 > /dev/null
+    end
+    if on1 > 62n and off1 > on1 and on2 > off1 and off2 > on2 and tend > stop - 0.1n
+      let a = (off1 - on1) * 1e12
+      let b = (off2 - on2) * 1e12
       echo "pulse_ps = $&a"
       echo "pulse_ps = $&b"
     end
 
-    * headroom is taken only while the bottom pulse switch is on
-    let firing = v(xdut.pulse_n) gt half
+    * headroom of each pulse source over its own pulses in the prbs, into 100 ohm and into the long route
+    * a pulse is the time while the steering pair sends more than half the current into the bridge
+    if tend > stop - 0.1n
+      let nth = 0
+      foreach inst xdut xdutl
+        let nth = nth + 1
+        let fire = v({$inst}.steer_b) gt v({$inst}.steer_a)
+        let idle = 1 - fire
+        let spantop = vddv - v({$inst}.top_pulse)
+        let spanbot = v({$inst}.bot_pulse)
+        let weighttop = spantop * fire
+        let weightbot = spanbot * fire
+        let span = -1
+        let sumtop = -1
+        let sumbot = -1
+        meas tran span integ fire from=28n to=59.7n > /dev/null
+        meas tran sumtop integ weighttop from=28n to=59.7n > /dev/null
+        meas tran sumbot integ weightbot from=28n to=59.7n > /dev/null
+        let spantop = spantop + 10 * idle
+        let spanbot = spanbot + 10 * idle
+        let lowtop = 9
+        let lowbot = 9
+        meas tran lowtop min spantop from=28n to=59.7n > /dev/null
+        meas tran lowbot min spanbot from=28n to=59.7n > /dev/null
+        if span > 1n and sumtop > 0 and sumbot > 0 and lowtop < 5 and lowbot < 5
+          let meantop = sumtop / span
+          let meanbot = sumbot / span
+          if nth = 1
+            echo "pulse_headroom_top_v = $&lowtop"
+            echo "pulse_headroom_top_mean_v = $&meantop"
+            echo "pulse_headroom_bot_v = $&lowbot"
+            echo "pulse_headroom_bot_mean_v = $&meanbot"
+          else
+            echo "pulse_headroom_top_long_v = $&lowtop"
+            echo "pulse_headroom_top_mean_long_v = $&meantop"
+            echo "pulse_headroom_bot_long_v = $&lowbot"
+            echo "pulse_headroom_bot_mean_long_v = $&meanbot"
+          end
+        end
+      end
+    end
+
+    * main source and sink over the same pulses, into 100 ohm
+    let firing = v(xdut.steer_b) gt v(xdut.steer_a)
     let idle = 1 - firing
     if vecmax(firing) > 0.5 and tend > stop - 0.1n
       let spantop = vddv - v(xdut.top) + 10 * idle
@@ -257,6 +325,14 @@ foreach pcesetting 1 0
     if best > -9
       let a = 1000 * best
       echo "$eyename = $&a"
+      if $pcesetting = 1
+        let const.eyeon = a
+      else
+        if const.eyeon > 0
+          let gain = const.eyeon - a
+          echo "pce_gain_mv = $&gain"
+        end
+      end
     end
   end
 

@@ -67,12 +67,6 @@ xpoff pbias active vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * top source, 42 x the reference, the extra 5% covers the mirror's loss at 0.5 v
 xtop top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=210 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* top pulse source, about 0.45 i
-* l = 0.5 halves the drain area that the switch dumps into top at each pulse
-xtopia top_pulse pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=42 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* pulse switch, 48 um, driven straight from the pulse gate
-xtopsw top pulse_p top_pulse vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
 * bottom reference, a copy of i/40 at 5 ua/um
 * off switch, minimum size, static
 xbcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -82,10 +76,32 @@ xboff nbias active_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * fixed bottom sink, 0.85 i, the loop trims the rest
 xbot bot nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=107 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bottom pulse sink, sized so that its charge a pulse, drain dump included, matches the top leg's at ss, -40 c
-xbotia bot_pulse nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=23 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* pulse switch, about 60 ohm
-xbotsw bot pulse_n bot_pulse vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pulse legs, each a saturated source steered by a pair into the bridge during the pulse
+* and into a common dummy node between pulses, so neither source leaves saturation
+* top pulse source, 25 x the top reference (0.6 i), at l = 1 like the reference
+* its gate is taken to vdd while pce = 0, through a transmission gate because a lone pmos
+* with its body at vdd does not pass pbias at ss, -40 c
+xtgpass pbias_pulse pulse_off pbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgpassn pbias_pulse pulse_on pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgoff pbias_pulse pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=125 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* top steering pair, in a well tied to top_pulse
+xtopon top steer_a top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xtopdump dump_top steer_b top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=6 ad=1.885 as=1.885 pd=13.58 ps=13.58
+
+* bottom pulse source, 24 x the bottom reference (0.6 i)
+* its gate is taken to vss while pce = 0
+xbgpass nbias_pulse pulse_on nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbgoff nbias_pulse pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bottom steering pair
+xboton bot steer_b bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbotdump dummy steer_a bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dummy path, about 400 ohm, holds top_pulse near its level in a pulse
+xrdummy dump_top dummy vss sky130_fd_pr__res_high_po w=5 l=5
+* the legs' mismatch leaves the dummy node into bot, as it does in a pulse
+xrlink dummy bot vss sky130_fd_pr__res_high_po w=2 l=5
 
 * bridge switches, 74 ohm (pmos) and roughly 30 to 60 ohm (nmos) at 3 ma
 * the pmos sit in a well tied to top, which removes 0.5 v of back bias from their threshold
@@ -94,7 +110,7 @@ xswpn padn gate_pn top top sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as
 xswnp padp gate_np bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xswnn padn gate_nn bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* switch drivers, two stages from the opposite input, so that the edge pulse leads the bridge by about 50 ps
+* switch drivers, two stages from the opposite input
 * second stages switch their gates in about 20 ps, and the gates turn their switches off more slowly than on,
 * so that both pmos and both nmos conduct for 10 to 40 ps at each change-over and top and bot never float
 xsdp1n dp_buf dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -147,43 +163,49 @@ xctloff vctl active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * trim sink, about 0.12 i at 0.8 v
 xtrim bot vctl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* delay lines for the edge pulse, about 60 ps
-xdpd1n dp_d1 dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdpd1p dp_d1 dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdpd2n dp_late dp_d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdpd2p dp_late dp_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdnd1n dn_d1 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdnd1p dn_d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdnd2n dn_late dn_d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdnd2p dn_late dn_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* delay bias, 20 ua into a 0.5 um diode, so that the starved devices need little drain area
+xdlyn delay_pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdlyp delay_pbias delay_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdlyq delay_bias delay_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdlyd delay_bias delay_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlycap vss delay_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* top edge pulse, low from an edge of dp until the late copies follow it
-* drives the 48 um switch directly, so the pulse starts about 30 ps after the crossing of dp and dn
-xpgn1 pulse_p dp pgn_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgn2 pgn_a dn_late pg_foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgn3 pulse_p dn pgn_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgn4 pgn_b dp_late pg_foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgp1 pgp_a dp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgp2 pgp_a dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgp3 pulse_p dn pgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgp4 pulse_p dp_late pgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* pce = 0 holds both pulses off
-xpgfoot pg_foot pulse_on vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpghold pulse_p pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* delay lines for the edge pulse, an inverter with a starved pull-down fed from the opposite input,
+* and two that sharpen it; only the falling edge of a late copy ends a pulse, so only that edge is timed
+xdps2 dp_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpd2n dp_d2 dn dp_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpd2p dp_d2 dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpd3n dp_d3 dp_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpd3p dp_d3 dp_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpd4n dp_late dp_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpd4p dp_late dp_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdns2 dn_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdnd2n dn_d2 dp dn_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdnd2p dn_d2 dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnd3n dn_d3 dn_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnd3p dn_d3 dn_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnd4n dn_late dn_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdnd4p dn_late dn_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* bottom edge pulse, a smaller copy of the top gate and an inverter, about 25 ps behind the top one
-xqgn1 pulse_x dp qgn_a vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xqgn2 qgn_a dn_late qg_foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xqgn3 pulse_x dn qgn_b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xqgn4 qgn_b dp_late qg_foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xqgp1 qgp_a dp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xqgp2 qgp_a dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xqgp3 pulse_x dn qgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xqgp4 pulse_x dp_late qgp_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xqgfoot qg_foot pulse_on vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqghold pulse_x pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpninvn pulse_n pulse_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpninvp pulse_n pulse_x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pulse detector, low from an edge of dp until the late copies follow it
+xpgn1 pulse_x dp pgn_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpgn2 pgn_a dn_late pg_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpgn3 pulse_x dn pgn_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpgn4 pgn_b dp_late pg_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpgp1 pgp_a dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpgp2 pgp_a dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpgp3 pulse_x dn pgp_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpgp4 pulse_x dp_late pgp_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpgfoot pg_foot pulse_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpghold pulse_x pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering drivers, one inverter to steer_b and two to steer_a
+xsin pulse_xb pulse_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsip pulse_xb pulse_x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsan steer_a pulse_xb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsap steer_a pulse_xb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsbn steer_b pulse_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbp steer_b pulse_x vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire load
 cw1 isel1_n vss 2f
@@ -213,11 +235,13 @@ cw24 gate_high vss 2f
 cw25 gate_low vss 2f
 cw26 top vss 2f
 cw27 top_pulse vss 2f
-cw29 pulse_p vss 2f
+cw28 pbias_pulse vss 2f
+cw29 steer_a vss 2f
 cw30 nbias vss 2f
 cw31 bot vss 2f
 cw32 bot_pulse vss 2f
-cw34 pulse_n vss 2f
+cw33 nbias_pulse vss 2f
+cw34 steer_b vss 2f
 cw35 cp_low vss 2f
 cw36 sense vss 2f
 cw37 vref vss 2f
@@ -226,10 +250,18 @@ cw39 tail vss 2f
 cw40 vctl vss 2f
 cw41 tail_sw vss 2f
 cw42 prop_tail vss 2f
-cw46 dp_d1 vss 2f
+cw43 dump_top vss 2f
+cw44 dummy vss 2f
+cw47 dp_s2 vss 2f
 cw48 dp_late vss 2f
-cw50 dn_d1 vss 2f
+cw53 dp_d2 vss 2f
+cw54 dp_d3 vss 2f
+cw76 delay_pbias vss 2f
+cw75 delay_bias vss 2f
+cw51 dn_s2 vss 2f
 cw52 dn_late vss 2f
+cw73 dn_d2 vss 2f
+cw74 dn_d3 vss 2f
 cw55 gate_pp vss 2f
 cw56 gate_np vss 2f
 cw57 gate_pn vss 2f
@@ -239,10 +271,7 @@ cw60 dn_buf vss 2f
 cw61 pgn_a vss 2f
 cw62 pgn_b vss 2f
 cw63 pgp_a vss 2f
-cw69 pulse_x vss 2f
-cw70 pg_foot vss 2f
-cw66 qgn_a vss 2f
-cw67 qgn_b vss 2f
-cw68 qgp_a vss 2f
-cw71 qg_foot vss 2f
+cw64 pulse_x vss 2f
+cw65 pg_foot vss 2f
+cw66 pulse_xb vss 2f
 .ends txdrv

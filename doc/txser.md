@@ -42,7 +42,7 @@ The outputs of each stage change 81 ps or more after the clock edge that launche
 
 ## Testbench
 
-`benches/txser.sp` drives all inputs through 50 ohm with 50 ps edges. It sends 20 PRBS7 bytes (x^7 + x^6 + 1, seed all ones) and then five bytes of 10101010, the clock-lane pattern. dp and dn each drive a 55 um PMOS and a 15 um NMOS, as in the bridge, plus a second gate pair that stands for the pulse logic and the switches' Miller charge, and 10 fF of route. The bench measures this load at 152 fF at tt. It stands for the first cut of txdrv, whose bridge gates sat on dp and dn; the present txdrv loads each with 97 to 108 fF in the driver bench, so the load here is on the heavy side.
+`benches/txser.sp` drives all inputs through 50 ohm with 50 ps edges. It sends 20 PRBS7 bytes (x^7 + x^6 + 1, seed all ones) and then five bytes of 10101010, the clock-lane pattern. dp and dn each drive a 55 um PMOS and a 15 um NMOS, as in the bridge, plus a second gate pair that stands for the pulse logic and the switches' Miller charge, and 10 fF of route. The bench measures this load at 152 fF at tt. It stands for the first cut of txdrv, whose bridge gates sat on dp and dn; the present txdrv loads each with 63 to 72 fF in the driver bench, so the load here is on the heavy side.
 
 dp is sampled at the centre of every UI on a grid taken from its crossings. The latency in whole UIs is the shift of the sent bits with the fewest errors over 144 bits (bytes 2 to 19), and the fine latency is the mean offset of the crossings. rise_ps and fall_ps are the slowest 20-80% edges among the PRBS transitions. duty_error_ps is the mean width of even UIs minus odd UIs, from dp's crossings at vdd/2. A figure whose measurement failed is not printed.
 
@@ -76,6 +76,26 @@ Four timing checks ran the same deck in plain ngspice with the kit's corner file
 | early ck1 | ss | ck1 150 ps before ck2 and ck4 |
 
 These runs do not use the simulator's compatibility mode that signoff selects, and their edge and duty figures differ from signoff's by up to 3 ps and 0.3%, so only their error counts are quoted. Mismatch, supply noise and the real txdrv load were not simulated.
+
+### Crossed corners
+
+The txser bench ran once at the crossed corners, outside CI, with `signoff sim benches/crossed.toml txser --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high -j 2` (2.8 min for the four), on the schematic.
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| bits compared | 144 | 144 | 144 | 144 |
+| bit_errors | 0 | 0 | 0 | 0 |
+| latency_ps | 3818 | 3769 | 3847 | 3712 |
+| rise_ps (20-80%) | 57.7 | 53.3 | 61.3 | 41.9 |
+| fall_ps (20-80%) | 49.2 | 58.2 | 69.6 | 40.1 |
+| duty_error_ps | 0.66 | 0.98 | 0.26 | 0.18 |
+| clock_duty_pct | 50.41 | 50.45 | 50.20 | 50.14 |
+| crossing_skew_ps | 4.6 | 4.9 | 2.6 | 1.6 |
+| power_mw (PRBS) | 0.98 | 1.15 | 1.09 | 1.28 |
+| clock_power_mw (1010) | 1.63 | 1.91 | 1.81 | 2.13 |
+| load_ff | 141 | 163 | 154 | 152 |
+
+The serializer keeps every bit and its duty at all four. Its edges are slowest at ss_rc_low (fall 69.6 ps), which matches ss, 125 C, and the fast corner at 1.71 V and 125 C (ff_hot) falls in 58.2 ps. No change was needed.
 
 ## Design failures
 
