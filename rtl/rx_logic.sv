@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module rx_logic #(
-  parameter int RING_DIV = 8
+  parameter int RING_DIV = 4
 ) (
   input  logic         refclk,
   input  logic         por_n,

@@ -1,0 +1,96 @@
+import argparse
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from logic import run
+
+CASES = [
+    ("clean_tt", "clean link at tt"),
+    ("slow_step", "slow-corner steps of 30 to 38 ps, 0.45 UI eye, MIN_RUN 4"),
+    ("stuck_low", "lane 5 stuck at 0, repaired"),
+    ("stuck_high", "lane 11 stuck at 1, repaired"),
+    ("dead_spare", "dead spare"),
+    ("skew_fail", "lane 5 stuck and lane 9 skewed by 2.5 UI, LINK_FAIL with SKEW"),
+    ("split_fast", "all 17 lanes split across codes 0 and 31 at the fast-corner step"),
+    ("no_clock", "no forwarded clock, CLOCK_FAIL readable on the bus"),
+    ("divider_phases", "payload unrotated from every divider start phase"),
+    ("shifting_host", "host shifts lanes while rx_logic substitutes, caught in VERIFY"),
+    ("remap_lost", "remap never written, caught in VERIFY"),
+    ("drift_idle_spare", "1.89 V, -40 C to 1.71 V, 125 C with the spare idle"),
+    ("drift_after_repair", "1.89 V, -40 C to 1.71 V, 125 C after a repair"),
+    ("recentre", "lane trained near the low end, re-centred through the spare"),
+    ("late_ack", "management path acks after 400 words"),
+    ("no_ack", "management path never acks"),
+    ("refclk_exact", "forwarded clock exactly 20 times refclk"),
+    ("reset", "no unknown output of either top through reset and bring-up"),
+]
+
+
+def summarise(records):
+    failures = sum(record["verdict"] == "fail" for record in records)
+    errors = [record for record in records if record["verdict"] not in ("pass", "fail")]
+    figures = {"failures": failures, "cases": len(records) - len(errors)}
+    clean = next((record for record in records if record["case"] == "clean_tt"), None)
+    if clean and clean["verdict"] != "error" and "bringup_word_clocks" in clean.get("figures", {}):
+        figures["bringup_word_clocks"] = int(clean["figures"]["bringup_word_clocks"])
+    return figures, errors
+
+
+def line(record, seconds):
+    text = f"case {record['case']}: {record['verdict']} ({seconds:.0f} s)"
+    if record.get("detail"):
+        text += f": {record['detail']}"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m logic.bench")
+    parser.add_argument("cases", nargs="*", help="cases to run, all when none is named")
+    parser.add_argument("--workdir", help="work folder, default $SIGNOFF_DIR/logic or a new temporary one")
+    options = parser.parse_args(argv)
+
+    names = [name for name, _ in CASES]
+    unknown = [name for name in options.cases if name not in names]
+    if unknown:
+        parser.error(f"unknown case {', '.join(unknown)}")
+    chosen = options.cases or names
+
+    if options.workdir:
+        workdir = Path(options.workdir)
+    elif os.environ.get("SIGNOFF_DIR"):
+        workdir = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    else:
+        workdir = Path(tempfile.mkdtemp(prefix="logic-", dir="/tmp"))
+    print(f"work folder {workdir}")
+
+    start = time.monotonic()
+    try:
+        image = run.build(workdir)
+    except run.SimulatorError as error:
+        print(f"build failed: {error}")
+        return 2
+
+    records = []
+    for name in chosen:
+        began = time.monotonic()
+        record = run.run_case(image, workdir, name)
+        records.append(record)
+        print(line(record, time.monotonic() - began), flush=True)
+        for note in record.get("notes", []):
+            print(f"    {note}")
+
+    figures, errors = summarise(records)
+    print(f"bench time {time.monotonic() - start:.0f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if errors:
+        print(f"{len(errors)} case(s) decided nothing: {', '.join(record['case'] for record in errors)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -83,7 +83,7 @@ The de-map takes logical lane k from physical lane k, or from the spare when a s
 | payload_valid | out | 1 | high in TRACK once the host sends DATA |
 | link_up | out | 1 | high in TRACK |
 
-The parameter RING_DIV (default 8) is dlyring's divider ratio and must match the clock-path block.
+The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the clock-path block.
 
 ## rx_logic registers
 
@@ -182,7 +182,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 |---|---|
 | refclk period | 20 ns (REFCLK_PS) |
 | dlyring passes through dly per period | 2 (RING_PASSES) |
-| dlyring divider | RING_DIV, default 8 |
+| dlyring divider | RING_DIV, default 4 |
 | UI | 500 ps |
 | measurement latency from a code step to the checker | PIPE = 5 words |
 | clkrx comparator drift | not seen by dlyring, carried in the sampling budget |

@@ -1,0 +1,150 @@
+# Logic bench
+
+The logic bench runs `tx_logic` and `rx_logic` together in Icarus with a model of the 17 lanes, the forwarded clock, the delay-line replica and the chiplet's management path between them, so that both of rx_logic's loops (deskew and repair) close around the model. cocotb sets each case up, reads rx_logic's registers over its bus and judges the result. The per-bit model and every per-word check are SystemVerilog in `logic/`, so Python only starts, waits and reads.
+
+| File | Contents |
+|---|---|
+| `logic/bench_top.sv` | top `logic_bench`: clocks, both logic tops, the lanes, the payload source and checker, the code-step and unknown-output monitors |
+| `logic/lane_model.sv` | one physical lane from ser_data to lane_q and lane_clk |
+| `logic/ring_model.sv` | dlyring's divided output |
+| `logic/host_path.sv` | the management path |
+| `logic/model.py` | corner numbers, drift ends, lane placement and the model's own eye |
+| `logic/sim.py`, `logic/registers.py` | harness settings, register bus, register decoding |
+| `logic/cases.py` | the cocotb cases |
+| `logic/run.py`, `logic/bench.py` | build and run, one simulator process a case; the command bench |
+| `logic/train.py` | the code choice for the lane and model benches |
+
+## Lane model
+
+tx_logic's byte for physical lane p is taken on every clk_ser falling edge, so the bit stream of each lane is known by its bit index n. Bit n leaves the host at 2n UI from the start of the host clocks and the clock lane's rising edges leave with the even bits, so forwarded clock edge m arrives at the pads with bit 2m. The route's flight time (16 ns) is common to every lane and to the clock.
+
+At each forwarded clock edge m, lane p at code c samples with
+
+    phase_even = (code_delay_ps[c] + skew_ps[p] - data_delay_ps) / ui_ps
+    phase_odd  = phase_even + odd_offset_ps / ui_ps
+
+The even slicer returns bit 2m + floor(phase_even) and the odd slicer bit 2m + floor(phase_odd). A bit is right when the fractional part of its phase lies inside the open window (lo, hi) and is a pseudo-random bit from a fixed per-lane seed otherwise. A positive skew moves the lane's data earlier against its clock, so the lane samples a later bit. A stuck lane returns its level and a dead lane returns random bits on both slicers.
+
+Both samples are delivered after code_delay_ps[c], which is the lane's clock path. Each lane's rxdiv starts counting at the first delayed edge that sees lane_div_rst_n high, plus the case's divider start phase in clock periods. Four edges make a byte (even sample in bit 2i, odd in bit 2i + 1, bit 0 earliest); lane_q changes with lane_clk falling and lane_clk rises two edges later. lane_clk and the byte boundary therefore move with the code, while skew moves only the data.
+
+The code delay at each edge is interpolated between a cold and a hot table by the ramp's position (in host word clocks), and the data path does not drift. dlyring's divided output toggles every divide x loop delay, so its period is
+
+    T_ring = 2 x ring_divide x loop_ps[ring_code]
+
+with ring_divide 4 (the dlyring note's divide-by-four) unless the lane description sets it. The loop delay is the code delay less clkrx's comparator drift, which the ring does not copy: 35 ps over the whole supply and temperature range (architecture, Sampling and timing budget), taken linear in the ramp.
+
+The reference rxdiv divides the spine clock (the forwarded clock 0.4 ns after the pads) by 4 for clk_core and by 8 for clk_word, with the rising edges of both on the same spine edge, and is held by por_n alone. With the forwarded clock off, the pads, the spine, both core clocks and every lane clock stop. refclk has its own period and phase.
+
+## Numbers
+
+Every number comes from the project's schematic benches or the design review, and is typed into `logic/model.py`.
+
+| Quantity | tt | ss | ff | Source |
+|---|---|---|---|---|
+| clkrx delay, ps | 402 | 477 | 338 | clkrx, Results |
+| dly code 0 delay, ps | 1609 | 2133 | 1262 | dly, Results |
+| code step, ps | 22.6 | 30 to 38, fixed-seed uniform | 16.5 | dly, Results; deskew budget |
+| data path (preamp) delay, ps | 115 | 115 | 115 | rxpre, 96 to 134 ps at tt; no ss or ff run |
+| odd slicer offset, ps | 508.1 | 522.9 | 487.9 | lane bench, Results (clock_duty_error_pct) |
+| open window, UI | 0.25 to 0.75 | 0.275 to 0.725 | 0.185 to 0.815 | ss from DR2's 0.45 UI eye, ff from DR13's eye of 18 codes |
+
+The drift cases use DR15's tt numbers: clkrx 369 to 438 ps, dly code 0 1464 to 1755 ps and a code step of 20.5 to 24.8 ps from 1.89 V, -40 C to 1.71 V, 125 C, with the tt window and odd offset. The ring's loop is taken as the lane's clock path. The dlyring note's tt figures (ringout at about 56 MHz at code 0 and 43 MHz at code 31) put the real loop about 0.2 ns longer, which changes neither the code size nor the drift that the logic derives from it.
+
+## Management path
+
+The path takes host_req on rx clk_word, waits the case's latency in word clocks (16 normally), writes tx_logic's register over its bus on the host word clock, and then raises host_ack for one rx clk_word cycle. Four behaviours are modelled.
+
+| Mode | Behaviour |
+|---|---|
+| normal | every write reaches the host |
+| silent | no write and no ack |
+| shifting | a REMAP write is not passed on; the host instead moves the data of every physical lane above the named one up by one lane, so the spare carries logical lane 15 |
+| dropping | a REMAP write is acknowledged and never written |
+
+## Checks in every case
+
+| Check | Where |
+|---|---|
+| no lane code changes by more than one step, or more than once, between two rx clk_word rising edges after por_n is released (DR3) | `logic_bench`, step_errors |
+| while payload_valid is high, every payload word of logical lane k carries k in its top four bits and a count one above that lane's previous word | `logic_bench`, payload_errors |
+| in TRACK, every working lane's code lies inside the model's own eye for that lane | `logic/cases.py` |
+| every register read returns no unknown bit | `logic/sim.py` |
+
+The payload source sends lane k's word as k in bits 15 to 12 and a 12-bit word count below, so a rotated, swapped or stale word is an error.
+
+## Cases
+
+Each case is its own simulator run. Unless stated, lanes are at tt with fixed-seed skews within +/-150 ps, refclk is 37 ppm off 50 MHz, the management path answers after 16 words, and a case that reaches TRACK then checks 1000 words of payload.
+
+| Case | Setting | Passes when | Covers | Result |
+|---|---|---|---|---|
+| clean_tt | clean link | TRACK with no cause, no failed lane and SPARE 0; BRINGUP_WORDS no larger than the word clocks from reset to link_up | | pass |
+| slow_step | ss: steps of 30 to 38 ps, window 0.45 UI | TRACK with MIN_RUN 4 | DR2 | pass |
+| stuck_low | lane 5 stuck at 0 | TRACK, only lane 5 failed with a cause, SPARE and the host's REMAP 0x25 | DR5 | pass |
+| stuck_high | lane 11 stuck at 1 | as stuck_low, with 0x2B | DR5 | pass |
+| dead_spare | spare returns random bits | TRACK, only the spare failed, no substitution | DR5 | pass |
+| skew_fail | lane 5 stuck at 0 and lane 9 skewed by 2.5 UI | LINK_FAIL, CAUSE SKEW, lane 9's cause SKEW, lanes 5 and 9 failed, link_up never high | | pass |
+| split_fast | ff step of 16.5 ps, every lane's eye cut at both code 0 and code 31 | TRACK, every lane within 2 codes of its eye centre | DR6, DR13 | fail |
+| no_clock | forwarded clock off from the start | CLOCK_FAIL with CAUSE CLOCK within 1000 word times, every register readable | DR4 | pass |
+| divider_phases | eight bring-ups, lane dividers started 0 to 7 clock periods late | TRACK and 300 correct payload words from each | DR12 | pass |
+| shifting_host | lane 5 stuck at 0, host shifts lanes 6 to 15 and the spare up | LINK_FAIL with CAUSE VERIFY, link_up never high | DR16 | pass |
+| remap_lost | lane 5 stuck at 0, REMAP acknowledged and never written | LINK_FAIL with CAUSE VERIFY, link_up never high | DR16 | pass |
+| drift_idle_spare | trained at 1.89 V, -40 C with the lanes' eye centres placed at codes 4 to 28, ramped to 1.71 V, 125 C over 8 tracking intervals | TRACK throughout, no payload error, at least 8 tracking intervals, every code inside its hot eye | DR15, DR25, DR26 | fail |
+| drift_after_repair | as drift_idle_spare with lane 5 stuck at 0 and the lanes at codes 22 to 24, so no lane needs re-centring | as drift_idle_spare, and the repair holds | DR15, DR27 | pass |
+| recentre | as drift_idle_spare with the lanes at codes 22 to 24 and lane 7's eye centred at code 3.6, cut at code 0 | lane 7 trained at code 5 or below (it trained at 4), RECENTRED at least 1 and no payload error | DR26 | fail |
+| late_ack | management path answers after 400 words | TRACK and correct payload | DR28 | pass |
+| no_ack | management path never answers | LINK_FAIL with CAUSE HOST | DR28 | pass |
+| refclk_exact | refclk exactly 20 forwarded clock periods, its edges on spine edges | TRACK and correct payload | DR29 | pass |
+| reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
+
+The ramp runs from host word 4096 to word 36864 and the case ends one interval later. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
+
+split_fast, drift_idle_spare and recentre are listed misses with one cause. rx_logic converts the ring counts with RING_DIV = 8, while dlyring divides its ring by four, so rx_logic takes the code size at half its value and one UI at about twice its codes. In split_fast the fallback for split eyes then left four lanes 2.1 to 2.3 codes from their eye centres. In the drift cases the first lane to come within 2 codes of code 0 could not be re-centred, because a walk of one UI in rx_logic's codes does not fit in the line, so TRACK raised DRIFT_FAIL (lane 0 in drift_idle_spare and lane 7 in recentre) and link_up fell. The fix is RING_DIV = 4 in rx_logic. With that one parameter changed on a copy of the harness, split_fast, drift_idle_spare and recentre passed.
+
+With a ring divider of 8 in the model, matching rx_logic, those three cases passed and drift_after_repair failed instead (1368 wrong lane words in the last two intervals). The ring then counts only about 60 periods in 100 refclk cycles, and the lanes ended about 2.5 codes late, of which 1.4 codes are the comparator drift that the ring cannot see. With dlyring's divide-by-four the count is about 120 and drift_after_repair passes.
+
+## Figures
+
+The command prints a line a case and then
+
+| Figure | Meaning |
+|---|---|
+| failures | cases that ran to a verdict and failed |
+| cases | cases that ran to a verdict |
+| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case |
+
+It exits non-zero when the design does not build, and when a case decides nothing (the simulator crashed, the result is missing or unreadable, or the simulator is still running after 1200 s, which no case needs). A failing case is a listed miss: it is counted and printed, and the exit stays zero.
+
+## Code choice for the lane and model benches
+
+`logic.train.train(lane, workdir)` runs the whole bench with every physical lane described by `lane`, no skew, no fault and a normal host, and returns
+
+| Key | Value |
+|---|---|
+| code | the code rx_logic settled on for physical lane 0 |
+| codes | all 17 codes |
+| state | the STATE name, always TRACK |
+| bringup_word_clocks | BRINGUP_WORDS |
+| passing | the codes at which the model samples lane 0 with both slicers inside the open window; rx_logic's own SWEEP verdicts are not visible on its ports |
+
+`lane` holds ui_ps, code_delay_ps (32 rising values), data_delay_ps, odd_offset_ps, open_ui and optionally ring_divide. A missing or garbled entry raises `model.LaneError` before anything is simulated, and a run that does not reach TRACK raises `train.TrainError`. `python3 -m logic.train LANE.json` prints `code = N`.
+
+## Running
+
+`python3 -m logic.bench` runs every case, or the cases named, in `$SIGNOFF_DIR/logic` (or a new folder under /tmp), and builds the simulation image there each time. It needs Icarus and the project's virtual environment. signoff runs it as the bench `logic` in `signoff/alavek.toml`, and `make logic` runs it through `signoff sim`.
+
+The whole bench took 593 s and 608 s of one core in two runs by hand on this machine and 660 s under `signoff sim` while other simulations shared the machine, and the three drift cases take about 400 s of that (41,000 word clocks each). A bring-up costs about 8 s, and the 17 lane models take about half of that and rx_logic most of the rest. train() builds and runs one bring-up in about 8 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner, so a signoff run costs about 30 minutes of CPU time spread over three cores.
+
+## Not covered
+
+- A ramp with a dead spare (tracking from dlyring without a repair) is not run; drift_after_repair covers the ring path.
+- The lane model has a hard-edged window, no jitter, no noise and no data-path drift, and a code step moves the whole clock at once, so an edge in flight during a step is the deskew bench's concern.
+- The forwarded clock is switched off only for a whole case; a gap during TRACK is not run.
+- No case writes MIN_RUN or CONTROL, so a bring-up started over the bus is not exercised.
+- STATE and the other status registers reach refclk through a handshake, so a read in the first few refclk cycles after link_up rose returned VERIFY. Every case waits 32 word clocks after link_up before it reads.
+
+## Design failures
+
+- rx_logic's flops never reset while por_n was held low from time 0, because an asynchronous reset only acts on an edge in simulation and the reference rxdiv gives no clock during reset. The harness now drives both resets low at 1 ns.
+- The first lane model used `$floor`, `$realtime` and `$random` at every clock edge and ran at about 1.5 us of simulated time a second with a stub in place of rx_logic. Indices now come from the harness, the noise is a xorshift, and the phase is recomputed only when the code or the drift moves.
+- The first status read after link_up rose saw VERIFY and failed a clean link, hence the wait above.
