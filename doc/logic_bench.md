@@ -84,24 +84,20 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | stuck_high | lane 11 stuck at 1 | as stuck_low, with 0x2B | DR5 | pass |
 | dead_spare | spare returns random bits | TRACK, only the spare failed, no substitution | DR5 | pass |
 | skew_fail | lane 5 stuck at 0 and lane 9 skewed by 2.5 UI | LINK_FAIL, CAUSE SKEW, lane 9's cause SKEW, lanes 5 and 9 failed, link_up never high | | pass |
-| split_fast | ff step of 16.5 ps, every lane's eye cut at both code 0 and code 31 | TRACK, every lane within 2 codes of its eye centre | DR6, DR13 | fail |
+| split_fast | ff step of 16.5 ps, every lane's eye cut at both code 0 and code 31 | TRACK, every lane within 2 codes of its eye centre | DR6, DR13 | pass |
 | no_clock | forwarded clock off from the start | CLOCK_FAIL with CAUSE CLOCK within 1000 word times, every register readable | DR4 | pass |
 | divider_phases | eight bring-ups, lane dividers started 0 to 7 clock periods late | TRACK and 300 correct payload words from each | DR12 | pass |
 | shifting_host | lane 5 stuck at 0, host shifts lanes 6 to 15 and the spare up | LINK_FAIL with CAUSE VERIFY, link_up never high | DR16 | pass |
 | remap_lost | lane 5 stuck at 0, REMAP acknowledged and never written | LINK_FAIL with CAUSE VERIFY, link_up never high | DR16 | pass |
-| drift_idle_spare | trained at 1.89 V, -40 C with the lanes' eye centres placed at codes 4 to 28, ramped to 1.71 V, 125 C over 8 tracking intervals | TRACK throughout, no payload error, at least 8 tracking intervals, every code inside its hot eye | DR15, DR25, DR26 | fail |
+| drift_idle_spare | trained at 1.89 V, -40 C with the lanes' eye centres placed at codes 4 to 28, ramped to 1.71 V, 125 C over 8 tracking intervals | TRACK throughout, no payload error, at least 8 tracking intervals, every code inside its hot eye | DR15, DR25, DR26 | pass |
 | drift_after_repair | as drift_idle_spare with lane 5 stuck at 0 and the lanes at codes 22 to 24, so no lane needs re-centring | as drift_idle_spare, and the repair holds | DR15, DR27 | pass |
-| recentre | as drift_idle_spare with the lanes at codes 22 to 24 and lane 7's eye centred at code 3.6, cut at code 0 | lane 7 trained at code 5 or below (it trained at 4), RECENTRED at least 1 and no payload error | DR26 | fail |
+| recentre | as drift_idle_spare with the lanes at codes 22 to 24 and lane 7's eye centred at code 3.6, cut at code 0 | lane 7 trained at code 5 or below (it trained at 4), RECENTRED at least 1 and no payload error | DR26 | pass |
 | late_ack | management path answers after 400 words | TRACK and correct payload | DR28 | pass |
 | no_ack | management path never answers | LINK_FAIL with CAUSE HOST | DR28 | pass |
 | refclk_exact | refclk exactly 20 forwarded clock periods, its edges on spine edges | TRACK and correct payload | DR29 | pass |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
 The ramp runs from host word 4096 to word 36864 and the case ends one interval later. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
-
-split_fast, drift_idle_spare and recentre are listed misses with one cause. rx_logic converts the ring counts with RING_DIV = 8, while dlyring divides its ring by four, so rx_logic takes the code size at half its value and one UI at about twice its codes. In split_fast the fallback for split eyes then left four lanes 2.1 to 2.3 codes from their eye centres. In the drift cases the first lane to come within 2 codes of code 0 could not be re-centred, because a walk of one UI in rx_logic's codes does not fit in the line, so TRACK raised DRIFT_FAIL (lane 0 in drift_idle_spare and lane 7 in recentre) and link_up fell. The fix is RING_DIV = 4 in rx_logic. With that one parameter changed on a copy of the harness, split_fast, drift_idle_spare and recentre passed.
-
-With a ring divider of 8 in the model, matching rx_logic, those three cases passed and drift_after_repair failed instead (1368 wrong lane words in the last two intervals). The ring then counts only about 60 periods in 100 refclk cycles, and the lanes ended about 2.5 codes late, of which 1.4 codes are the comparator drift that the ring cannot see. With dlyring's divide-by-four the count is about 120 and drift_after_repair passes.
 
 ## Figures
 
@@ -148,3 +144,4 @@ The whole bench took 593 s and 608 s of one core in two runs by hand on this mac
 - rx_logic's flops never reset while por_n was held low from time 0, because an asynchronous reset only acts on an edge in simulation and the reference rxdiv gives no clock during reset. The harness now drives both resets low at 1 ns.
 - The first lane model used `$floor`, `$realtime` and `$random` at every clock edge and ran at about 1.5 us of simulated time a second with a stub in place of rx_logic. Indices now come from the harness, the noise is a xorshift, and the phase is recomputed only when the code or the drift moves.
 - The first status read after link_up rose saw VERIFY and failed a clean link, hence the wait above.
+- split_fast, drift_idle_spare and recentre failed while rx_logic converted the ring counts with a divider of 8 and dlyring divides its ring by four. rx_logic then took the code size at half its value and one UI at about twice its codes, so the split-eye fallback left four lanes 2.1 to 2.3 codes from their eye centres, and a lane near code 0 could not walk one UI for its re-centring and raised DRIFT_FAIL. RING_DIV is now 4 in rx_logic, and all 18 cases pass (`signoff sim signoff/alavek.toml logic --corner tt`: failures 0, cases 18, bringup_word_clocks 1684). With a divider of 8 in the model as well, the ring counted only about 60 periods in 100 refclk cycles and drift_after_repair failed (1368 wrong lane words, lanes about 2.5 codes late, 1.4 of them the comparator drift that the ring cannot see).
