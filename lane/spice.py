@@ -33,7 +33,8 @@ def run(deck, folder, name):
 
 
 def read_raw(path):
-    """vectors of an ngspice binary raw file of one real plot, by lower-case name"""
+    """vectors of an ngspice binary raw file of one plot, by lower-case name; an .ac plot
+    comes back complex, its frequency too"""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file {path}")
@@ -57,8 +58,7 @@ def read_raw(path):
             in_variables = True
         else:
             fields[key.strip()] = value.strip()
-    if "complex" in fields.get("Flags", ""):
-        raise MeasureError(f"{path} holds a complex plot")
+    complex_plot = "complex" in fields.get("Flags", "")
     try:
         count = int(fields["No. Variables"])
         points = int(fields["No. Points"])
@@ -67,8 +67,9 @@ def read_raw(path):
     if count != len(names) or count == 0:
         raise MeasureError(f"{path} lists {len(names)} variables, its header says {count}")
     body = blob[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise MeasureError(f"{path} holds {len(body)} bytes of data, expected {8 * count * points}")
-    data = np.frombuffer(body, dtype="<f8")
+    width = 16 if complex_plot else 8
+    if len(body) != width * count * points:
+        raise MeasureError(f"{path} holds {len(body)} bytes of data, expected {width * count * points}")
+    data = np.frombuffer(body, dtype="<c16" if complex_plot else "<f8")
     table = data.reshape(points, count)
     return {name: table[:, index].copy() for index, name in enumerate(names)}

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lane import lane
-from lane.measure import UI, MeasureError
+from lane.measure import UI, MeasureError, compare_slots
 
 
 def square(time, period, rising_at, vdd=1.8):
@@ -31,36 +31,39 @@ def test_slicer_phase_fails_without_a_clock():
         lane.slicer_phases(vectors, (5e-9, 25e-9), 1.8)
 
 
-def test_code_moves_the_sample_to_the_eye_centre():
-    delays = 1.6e-9 + 20e-12 * np.arange(32)
-    code, distance = lane.choose_code({"clk": 0.3, "clkb": 0.3}, delays)
-    assert code == 21
-    assert distance == pytest.approx(0.5, abs=1e-9)
-    code, _ = lane.choose_code({"clk": 0.7, "clkb": 0.7}, delays)
-    assert code == 11
-
-
-@pytest.mark.parametrize("phases", [{"clk": 0.3, "clkb": 0.4}, {"clk": 0.4, "clkb": 0.3}])
-def test_code_serves_both_slicers_in_either_order(phases):
-    delays = 1.6e-9 + 20e-12 * np.arange(32)
-    code, distance = lane.choose_code(phases, delays)
-    assert code == 20
-    assert distance == pytest.approx(0.44, abs=1e-9)
-
-
-def test_slots_sampled_before_each_capture_edge():
-    time = np.arange(0, 110e-9, 5e-12)
-    words = lane.WORDS
-    bits = np.random.default_rng(7).integers(0, 2, size=(8, words + 10))
-    vectors = {"time": time, "v(ck4e)": square(time, 4e-9, 2e-9), "v(ck4o)": square(time, 4e-9, 2.5e-9)}
-    for half, start, first in (("e", 2e-9, 0), ("o", 2.5e-9, 4)):
-        index = np.clip(np.floor((time - start + 1.8e-9) / 4e-9).astype(int), 0, words + 9)
+def demux_vectors(bits, words, ck4e_rising=2e-9, odd_lag=0.5e-9, stop=110e-9):
+    """q pins that change on ck4e falling (even) and half a clock later (odd), word w
+    holding serial bits 8w .. 8w + 7"""
+    time = np.arange(0, stop, 5e-12)
+    falling = ck4e_rising + 2e-9
+    vectors = {"time": time, "v(ck4e)": square(time, 4e-9, ck4e_rising),
+               "v(ck4o)": square(time, 4e-9, ck4e_rising + odd_lag)}
+    for half, lag, first in (("e", 0.0, 0), ("o", odd_lag, 1)):
+        word = np.clip(np.floor((time - falling - lag) / 4e-9).astype(int), 0, words - 1)
         for pin in range(4):
-            vectors[f"v(q{half}{pin})"] = 1.8 * bits[first + pin][index]
-    slots = lane.recovered_slots(vectors, (20e-9, 110e-9), 1.8)
+            vectors[f"v(q{half}{pin})"] = 1.8 * bits[8 * word + first + 2 * pin]
+    return vectors
+
+
+def test_slots_come_in_serial_bit_order():
+    words = 30
+    bits = np.random.default_rng(7).integers(0, 2, size=8 * words)
+    slots = lane.recovered_slots(demux_vectors(bits, words), (20e-9, 110e-9), 1.8)
     edge = int(np.ceil((20e-9 - 2e-9) / 4e-9))
-    assert np.array_equal(slots[0], bits[0][edge:edge + words])
-    assert len(slots) == 8 and all(len(slot) == words for slot in slots)
+    first_word = edge - 1
+    assert len(slots) == 8 and all(len(slot) == lane.WORDS for slot in slots)
+    for n in range(8):
+        expected = bits[8 * np.arange(first_word, first_word + lane.WORDS) + n]
+        assert np.array_equal(slots[n], expected), n
+
+
+def test_slots_pass_the_bit_compare_and_a_swap_fails():
+    words = 30
+    bits = np.random.default_rng(3).integers(0, 2, size=8 * words).astype(np.int8)
+    slots = lane.recovered_slots(demux_vectors(bits, words), (20e-9, 110e-9), 1.8)
+    assert compare_slots(slots, bits)["bit_errors"] == 0
+    swapped = [slots[1], slots[0]] + slots[2:]
+    assert compare_slots(swapped, bits)["bit_errors"] > 0
 
 
 def test_slots_fail_on_a_dead_divider():
@@ -71,3 +74,14 @@ def test_slots_fail_on_a_dead_divider():
             vectors[f"v(q{half}{pin})"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
         lane.recovered_slots(vectors, (20e-9, 110e-9), 1.8)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(0.36, 0.45, 20.0), (0.54, 0.45, 20.0),
+                                                        (0.9, 0.45, 100.0)])
+def test_eye_error_in_percent_either_way(model, transistor, expected):
+    assert lane.error_pct(model, transistor) == pytest.approx(expected)
+
+
+def test_eye_error_against_a_shut_eye_fails():
+    with pytest.raises(MeasureError):
+        lane.error_pct(0.4, 0.0)

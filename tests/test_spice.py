@@ -42,3 +42,27 @@ def test_a_broken_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         run("broken\nr1 a 0 1k\nx1 a b nosuchcell\n.control\ntran 1p 1n\nquit\n.endc\n.end\n",
             tmp_path, "broken")
+
+
+AC_DECK = """rc ac
+v1 in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1p
+.control
+set filetype=binary
+ac lin 3 79.577m 159.155meg
+write rc_ac.raw v(out)
+quit
+.endc
+.end
+"""
+
+
+def test_complex_raw_of_a_known_rc(tmp_path):
+    run(AC_DECK, tmp_path, "rc_ac")
+    vectors = read_raw(tmp_path / "rc_ac.raw")
+    corner = vectors["v(out)"][-1]
+    assert np.real(vectors["frequency"][-1]) == pytest.approx(159.155e6, rel=1e-4)
+    assert abs(corner) == pytest.approx(1 / np.sqrt(2), abs=1e-3)
+    assert np.degrees(np.angle(corner)) == pytest.approx(-45.0, abs=0.1)
+    assert abs(vectors["v(out)"][0]) == pytest.approx(1.0, abs=1e-6)

@@ -1,0 +1,279 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+WORD = 8 * UI
+CLOCK_START = 1e-9
+LAUNCH_DELAY = 400e-12
+SOURCE_EDGE = 50e-12
+RESET_RELEASE = 6.3e-9
+PAD_CAPACITANCE = 200e-15
+CODES = 32
+
+ISEL = {0.6: (0, 1), 1.2: (1, 0), 3.0: (1, 1)}
+
+
+@dataclass(frozen=True)
+class Setting:
+    current_ma: float
+    pce: int
+
+    @property
+    def name(self):
+        return f"{self.current_ma:g}ma_pce_{'on' if self.pce else 'off'}".replace(".", "p")
+
+    @property
+    def controls(self):
+        isel1, isel0 = ISEL[self.current_ma]
+        return {"isel1": isel1, "isel0": isel0, "pce": self.pce, "en": 1}
+
+
+ALL_SETTINGS = tuple(Setting(current, pce) for current in (0.6, 1.2, 3.0) for pce in (0, 1))
+
+
+# sources, every one behind 50 ohm
+
+def pulse_clock(name, node, period, vdd, inverted=False, start=CLOCK_START):
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    delay = start - SOURCE_EDGE / 2
+    width = period / 2 - SOURCE_EDGE
+    return (f"v{name} {node}_src 0 pulse({low} {high} {delay:.4g} {SOURCE_EDGE:.4g} "
+            f"{SOURCE_EDGE:.4g} {width:.4g} {period:.4g})\n"
+            f"r{name} {node}_src {node} 50\n")
+
+
+def pwl_text(levels, start, period, low, high, edge=SOURCE_EDGE):
+    points = [(0.0, low + levels[0] * (high - low))]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = start + index * period
+            points.append((at - edge / 2, low + levels[index - 1] * (high - low)))
+            points.append((at + edge / 2, low + levels[index] * (high - low)))
+    return " ".join(f"{time:.6g} {value:.5g}" for time, value in points)
+
+
+def pwl_bits(name, node, levels, start, period, vdd):
+    return (f"v{name} {node}_src 0 pwl({pwl_text(levels, start, period, 0.0, vdd)})\n"
+            f"r{name} {node}_src {node} 50\n")
+
+
+def static(name, node, level, vdd):
+    return f"v{name} {node}_src 0 dc {level * vdd}\nr{name} {node}_src {node} 50\n"
+
+
+def host_clocks(prefix, vdd):
+    text = ""
+    for name, period in (("ck1", 1e-9), ("ck2", 2e-9), ("ck4", 4e-9)):
+        text += pulse_clock(f"{prefix}{name}", f"{prefix}{name}", period, vdd)
+        text += pulse_clock(f"{prefix}{name}b", f"{prefix}{name}b", period, vdd, inverted=True)
+    return text
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def word_levels(serial, bit, words):
+    """level of txser input d<bit> in each word; serial bit 8w + n leaves on d<n>"""
+    padded = np.concatenate([serial, np.zeros(8 * words, dtype=np.int8)])
+    return [int(padded[8 * word + bit]) for word in range(words)]
+
+
+SPINE = """
+.subckt spine_arm in t1 t2 t3 t4 t5 t6 t7 t8 t9
+* 100 um of met4 a segment
+r1 in t1 5
+c1 t1 0 20f
+r2 t1 t2 5
+c2 t2 0 20f
+r3 t2 t3 5
+c3 t3 0 20f
+r4 t3 t4 5
+c4 t4 0 20f
+r5 t4 t5 5
+c5 t5 0 20f
+r6 t5 t6 5
+c6 t6 0 20f
+r7 t6 t7 5
+c7 t7 0 20f
+r8 t7 t8 5
+c8 t8 0 20f
+r9 t8 t9 5
+c9 t9 0 20f
+.ends spine_arm
+
+.subckt dly_load in vdd vss
+* input stage of another lane's deskew line, as in dly
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cout out vss 6f
+.ends dly_load
+"""
+
+
+def spine_text(source, supply):
+    text = (f"xarmr {source} r1 r2 r3 r4 r5 r6 r7 r8 r9 spine_arm\n"
+            f"xarml {source} l1 l2 l3 l4 l5 l6 l7 l8 l9 spine_arm\n")
+    for tap in [f"r{k}" for k in range(1, 9)] + [f"l{k}" for k in range(1, 10)]:
+        text += f"xload_{tap} {tap} {supply} 0 dly_load\n"
+    return text
+
+
+def header(title, spec, includes=()):
+    lines = [f"* {title}, {spec['name']}",
+             f".include {spec['header']}",
+             f".include {spec['netlist']}"]
+    lines += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in includes]
+    return "\n".join(lines) + "\n"
+
+
+# driver edge responses
+
+def edge_pattern():
+    """serial bits: a rise and a fall after long runs, and after a single bit each way"""
+    runs = [(0, 24), (1, 12), (0, 12), (1, 12), (0, 1), (1, 12), (0, 12), (1, 1), (0, 12), (1, 8)]
+    return np.concatenate([np.full(length, level, dtype=np.int8) for level, length in runs])
+
+
+EDGE_WORDS = 16
+
+
+def driver_deck(spec, settings, raw_prefix):
+    """txser and txdrv into both pads and rxterm, one copy a setting"""
+    vdd = spec["vdd"]
+    serial = edge_pattern()
+    text = header("alavek driver edge responses", spec)
+    text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
+    text += host_clocks("h", vdd)
+    for bit in range(8):
+        levels = word_levels(serial, bit, EDGE_WORDS)
+        text += (f"vd{bit} d{bit}_src 0 "
+                 f"pwl({pwl_text(levels, CLOCK_START + LAUNCH_DELAY, WORD, 0.0, vdd)})\n")
+    saved = []
+    for index, setting in enumerate(settings):
+        k = f"s{index}"
+        for bit in range(8):
+            text += f"rd{bit}_{k} d{bit}_src d{bit}_{k} 50\n"
+        clock_pins = []
+        for name in ("ck1", "ck1b", "ck2", "ck2b", "ck4", "ck4b"):
+            text += f"r{name}_{k} h{name}_src {name}_{k} 50\n"
+            clock_pins.append(f"{name}_{k}")
+        for name, level in setting.controls.items():
+            text += static(f"{name}_{k}", f"{name}_{k}", level, vdd)
+        data_pins = " ".join(f"d{bit}_{k}" for bit in range(8))
+        text += f"""
+* {setting.name}
+iib_{k} vdd_ref ib_{k} dc 50u
+xser_{k} {data_pins} {' '.join(clock_pins)} dp_{k} dn_{k} vdd 0 txser
+cdp_{k} dp_{k} 0 6f
+cdn_{k} dn_{k} 0 6f
+xdrv_{k} dp_{k} dn_{k} isel1_{k} isel0_{k} pce_{k} en_{k} ib_{k} outp_{k} outn_{k} vdd 0 txdrv
+vmp_{k} outp_{k} padp_{k} 0
+vmn_{k} outn_{k} padn_{k} 0
+cpadp_{k} padp_{k} 0 {PAD_CAPACITANCE:g}
+cpadn_{k} padn_{k} 0 {PAD_CAPACITANCE:g}
+xterm_{k} padp_{k} padn_{k} ct_{k} 0 rxterm
+"""
+        saved += [f"v(padp_{k})", f"v(padn_{k})", f"i(vmp_{k})", f"i(vmn_{k})", f"v(dp_{k})",
+                  f"v(dn_{k})"]
+    stop = CLOCK_START + (EDGE_WORDS + 1) * WORD
+    text += f"""
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(saved)}
+op
+write {raw_prefix}_op.raw {' '.join(saved)}
+tran 5p {stop:.6g} 0 10p
+write {raw_prefix}_tran.raw {' '.join(saved)}
+quit
+.endc
+.end
+"""
+    return text, serial
+
+
+# receiver and clock path
+
+CLOCK_SWING = 0.17
+CLOCK_EDGE = 300e-12
+CODE_START = 23.9e-9
+CODE_TIME = 5e-9
+DATA_BIAS = 0.025
+
+
+def clock_source(name, node, sign, stop):
+    """1 GHz trapezoid about 0.9 V, low until 1 ns"""
+    low, high = 0.9 - sign * CLOCK_SWING, 0.9 + sign * CLOCK_SWING
+    periods = int(np.ceil(stop / 1e-9))
+    levels = [0, 0] + [1, 0] * periods
+    text = pwl_text(levels, 0.0, UI, low, high, edge=CLOCK_EDGE)
+    return f"v{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} 50\n"
+
+
+def code_source(bit, vdd):
+    levels = [(code >> bit) & 1 for code in range(CODES)]
+    return (f"vcode{bit} code{bit}_src 0 pwl({pwl_text(levels, CODE_START, CODE_TIME, 0.0, vdd)})\n"
+            f"rcode{bit} code{bit}_src code{bit} 50\n")
+
+
+def receiver_deck(spec, raw_prefix):
+    """the clock lane's receiver and spine into a lane receiver stepping through every code;
+    the lane's pads take a small static input that carries the .ac and .noise drive"""
+    vdd = spec["vdd"]
+    stop = CODE_START + CODES * CODE_TIME + 0.5e-9
+    text = header("alavek receiver and clock path", spec, ("lane_rx", "clock_rx")) + SPINE
+    text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
+    for name in ("ibclk_pre", "ibclk", "ibrx", "ibac_pre", "ibac"):
+        text += f"i{name} vdd_ref {name} dc 50u\n"
+    text += clock_source("ckp", "ckp", 1, stop) + clock_source("ckn", "ckn", -1, stop)
+    text += f"""
+* data pads: one source drives both through 50 ohm and serves as the noise input
+vcm cm 0 dc 0.9
+vin srcp cm dc {DATA_BIAS / 2} ac 0.5
+einn srcn cm srcp cm -1
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+vmip inp padp 0
+vmin inn padn 0
+
+* a second clock lane receiver on the same source for the clock preamp's .ac, because the
+* running one sits at a full input swing at the operating point; its output drives no spine
+rsrccp srcp ackp 50
+rsrccn srcn ackn 50
+xacr ackp ackn ibac_pre ibac ackout vdd 0 clock_rx
+cackout ackout 0 400f
+"""
+    for bit in (4, 3, 2, 1, 0):
+        text += code_source(bit, vdd)
+    text += pwl_bits("rstn", "rstn", [0, 1], 0.0, RESET_RELEASE, vdd)
+    text += "\nxckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
+    text += ("xrx padp padn r9 code4 code3 code2 code1 code0 rstn ibrx qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 "
+             "ck4e ck4o vdd vdd vdd vdd vdd 0 lane_rx\n")
+    for pin in ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0", "ck4e", "ck4o"]:
+        text += (f"xflop_{pin} 0 {pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 f"cwire_{pin} {pin} 0 8f\n")
+    ac_saved = ("v(padp) v(padn) v(xrx.outp) v(xrx.outn) i(vmip) i(vmin) "
+                "v(ackp) v(ackn) v(xacr.outp) v(xacr.outn)")
+    tran_saved = "v(xckr.outp) v(xckr.outn) v(xrx.clk) v(xrx.clkb)"
+    text += f"""
+.control
+set num_threads=1
+set filetype=binary
+ac dec 20 10meg 10g
+write {raw_prefix}_ac.raw {ac_saved}
+noise v(xrx.outp,xrx.outn) vin dec 20 1meg 10g
+setplot noise2
+print onoise_total inoise_total
+
+save {tran_saved}
+tran 5p {stop:.6g} 0 10p
+write {raw_prefix}_tran.raw {tran_saved}
+quit
+.endc
+.end
+"""
+    return text

@@ -1,0 +1,138 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from lane.measure import MeasureError, crossings
+
+UI = 500e-12
+STEPS_PER_UI = 128
+DT = UI / STEPS_PER_UI
+BEFORE = 1
+AFTER = 10
+KINDS = ("rise_long", "fall_long", "rise_single", "fall_single")
+
+
+@dataclass
+class EdgeModel:
+    """differential output current of the driver into 100 ohm and its pads: settled levels and
+    one step response a kind of edge, sampled every DT from BEFORE UI ahead of the bit boundary"""
+    high: float
+    low: float
+    steps: dict
+
+    @property
+    def swing(self):
+        return self.high - self.low
+
+
+def fit_admittance(frequency, admittance, top=5e9):
+    """G + j omega C by least squares up to top"""
+    frequency = np.real(np.asarray(frequency))
+    admittance = np.asarray(admittance, dtype=complex)
+    keep = (frequency > 0) & (frequency <= top)
+    if np.count_nonzero(keep) < 3 or not np.all(np.isfinite(admittance[keep])):
+        raise MeasureError("too few finite admittance points to fit")
+    omega = 2 * np.pi * frequency[keep]
+    conductance = float(np.mean(admittance[keep].real))
+    capacitance = float(np.sum(admittance[keep].imag * omega) / np.sum(omega**2))
+    return conductance, capacitance
+
+
+def boundaries(serial):
+    """index of every bit whose value differs from the one before, with the length of the run
+    that it ends"""
+    serial = np.asarray(serial)
+    edges = np.flatnonzero(serial[1:] != serial[:-1]) + 1
+    runs = np.diff(np.concatenate([[0], edges]))
+    return edges, runs
+
+
+def bit_latency(time, current, serial, bit_time):
+    """whole UI from bit_time + k UI, where serial bit k is nominally launched, to the bit
+    boundary at or before the first crossing of the output"""
+    edges, _ = boundaries(serial)
+    if edges.size == 0:
+        raise MeasureError("pattern has no edge")
+    middle = 0.5 * (np.max(current) + np.min(current))
+    first_rise = serial[edges[0]] == 1
+    found = crossings(time, current, middle)
+    found = found[found > bit_time + (edges[0] - 2) * UI]
+    if found.size == 0:
+        raise MeasureError("driver output never crosses its middle")
+    rising = np.interp(found[0] + 0.1 * UI, time, current) > middle
+    if rising != first_rise:
+        raise MeasureError("driver output moves against the data")
+    return int(np.floor((found[0] - bit_time) / UI)) - int(edges[0])
+
+
+def on_grid(time, value, start, count):
+    grid = start + DT * np.arange(count)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError("edge window lies outside the simulated time")
+    return np.interp(grid, time, value)
+
+
+def extract(time, current, serial, bit_time):
+    """step response of every kind of edge from a run of edge_pattern(); current is the
+    driver's differential output current on the simulator's time points"""
+    serial = np.asarray(serial, dtype=np.int8)
+    latency = bit_latency(time, current, serial, bit_time)
+    edges, runs = boundaries(serial)
+    length = (BEFORE + AFTER + 1) * STEPS_PER_UI
+
+    def window(index):
+        start = bit_time + (index + latency - BEFORE) * UI
+        return on_grid(time, current, start, length)
+
+    def settled(index):
+        return float(window(index)[:STEPS_PER_UI // 2].mean())
+
+    def first(kind_rise, long_run):
+        for index, run in zip(edges, runs):
+            if serial[index] == kind_rise and (run > 4 if long_run else run == 1) and index > 30:
+                return index
+        raise MeasureError("edge pattern lacks an edge of every kind")
+
+    rise_long, fall_long = first(1, True), first(0, True)
+    low, high = settled(rise_long), settled(fall_long)
+    swing = high - low
+    if not swing > 0:
+        raise MeasureError("driver output does not rise with the data")
+    steps = {"rise_long": window(rise_long) - low, "fall_long": window(fall_long) - high}
+
+    # a single bit is taken as the long edge before it plus its own step
+    for kind, rise in (("rise_single", 1), ("fall_single", 0)):
+        index = first(rise, False)
+        before = steps["fall_long" if rise else "rise_long"]
+        level = high if rise else low
+        ahead = np.concatenate([before[STEPS_PER_UI:], np.full(STEPS_PER_UI, before[-1])])
+        steps[kind] = window(index) - level - ahead
+
+    for kind in KINDS:
+        target = swing if kind.startswith("rise") else -swing
+        steps[kind] = steps[kind] + (target - steps[kind][-1]) * np.linspace(0, 1, length)
+    return EdgeModel(high=high, low=low, steps=steps), latency
+
+
+def synthesise(model, bits, repeats=3):
+    """periodic output current for bits sent over and over; sample n of the result lies at
+    n DT after the nominal boundary of bits[0]"""
+    bits = np.asarray(bits, dtype=np.int8)
+    if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
+        raise MeasureError("bit pattern is empty or not binary")
+    if bits.all() or not bits.any():
+        raise MeasureError("bit pattern has no edge")
+    period = bits.size * STEPS_PER_UI
+    stream = np.tile(bits, repeats)
+    total = stream.size * STEPS_PER_UI + (AFTER + 2) * STEPS_PER_UI
+    current = np.full(total, model.high if stream[0] else model.low)
+    edges, runs = boundaries(stream)
+    for index, run in zip(edges, runs):
+        kind = ("rise" if stream[index] else "fall") + ("_single" if run == 1 else "_long")
+        step = model.steps[kind]
+        start = (index - BEFORE) * STEPS_PER_UI
+        stop = start + step.size
+        current[start:stop] += step
+        current[stop:] += step[-1]
+    last = (repeats - 1) * period
+    return current[last:last + period]

@@ -1,0 +1,209 @@
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lane import measure, spice
+from lane.measure import MeasureError
+from model import channel, decks, driver, receiver, statistics
+from model.decks import Setting
+
+UI = driver.UI
+DT = driver.DT
+PRBS_BITS = 127
+
+LONG = Setting(3.0, 1)
+LONG_PCE_OFF = Setting(3.0, 0)
+SHORT = Setting(0.6, 0)
+
+TARGET_RATE = 1e-12
+DWELL_RATE = 1e-6
+JITTER_CLOCK_RMS = 2e-12
+JITTER_HOST_RMS = 1e-12
+
+# slicer figures from the slicer note, not rerun here: offset sigma from 30 mismatch samples at
+# tt, and the aperture taken as the 20-80% edge of clk at the slicer
+SLICER_OFFSET_SIGMA = 3.6e-3
+OFFSET_SIGMAS = 3.0
+SLICER_APERTURE = {"tt": 44e-12, "ss": 55e-12, "ff": 36e-12}
+
+
+def sessions():
+    """ngspice sessions run side by side; one where the caller shares its cores more tightly"""
+    value = os.environ.get("ALAVEK_SPICE_SESSIONS", "2")
+    if value not in ("1", "2"):
+        raise SystemExit(f"ALAVEK_SPICE_SESSIONS must be 1 or 2, not {value}")
+    return int(value)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    edges: dict
+    receiver: receiver.Receiver
+    clock: receiver.ClockPath
+
+
+def characterise(spec, settings, folder):
+    """driver, receiver and clock path runs of one corner, in two ngspice sessions"""
+    folder = Path(folder)
+    driver_text, serial = decks.driver_deck(spec, settings, "drive")
+    jobs = [(driver_text, "drive"), (decks.receiver_deck(spec, "receive"), "receive")]
+    with ThreadPoolExecutor(max_workers=sessions()) as pool:
+        logs = list(pool.map(lambda job: spice.run(job[0], folder, job[1]), jobs))
+
+    operating = spice.read_raw(folder / "drive_op.raw")
+    transient = spice.read_raw(folder / "drive_tran.raw")
+    edges = {}
+    for index, setting in enumerate(settings):
+        k = f"s{index}"
+        dp, dn = operating[f"v(dp_{k})"][0], operating[f"v(dn_{k})"][0]
+        if abs(dp - dn) < 0.8 * spec["vdd"]:
+            raise MeasureError(f"{setting.name}: serializer output is not settled at the operating point")
+        current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
+        edges[setting], _ = driver.extract(transient["time"], current, serial, decks.CLOCK_START)
+
+    noise = receiver.output_noise(logs[1])
+    front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), noise)
+    clock = receiver.clock_path(spice.read_raw(folder / "receive_tran.raw"), spec["vdd"],
+                                decks.CODE_START, decks.CODE_TIME)
+    return Corner(name=spec["name"], vdd=spec["vdd"], edges=edges, receiver=front, clock=clock)
+
+
+# waveforms
+
+def aperture(frequency, width):
+    """the slicer integrates its input over its aperture"""
+    return np.sinc(np.asarray(frequency) * width)
+
+
+def waveforms(corner, setting, route, bits):
+    """far pad and slicer input over one period of bits sent over and over; sample n lies at
+    n DT after the nominal boundary of bits[0]"""
+    model = corner.edges[setting]
+    current = driver.synthesise(model, bits)
+    frequency = np.fft.rfftfreq(current.size, DT)
+    far, _ = channel.transfer(route, frequency, np.zeros(frequency.size),
+                              corner.receiver.admittance(frequency))
+    spectrum = np.fft.rfft(current) * far
+    pad = np.fft.irfft(spectrum, current.size)
+    preamp = spectrum * corner.receiver.preamp(frequency)
+    slicer = np.fft.irfft(preamp * aperture(frequency, SLICER_APERTURE[corner.name]), current.size)
+    clock_input = np.fft.irfft(spectrum * corner.receiver.clock_preamp(frequency), current.size)
+    return pad, slicer, clock_input
+
+
+def periodic_crossings(wave, direction=0):
+    """crossings of zero in one period, in s from sample 0"""
+    closed = np.concatenate([wave, wave[:1]])
+    time = np.arange(closed.size) * DT
+    return measure.crossings(time, closed, 0.0, direction)
+
+
+def data_delay(slicer, bits):
+    """mean crossing at the slicer input after the nominal bit boundary, with the whole UI of
+    latency that labels the bits right"""
+    edges = periodic_crossings(slicer)
+    if edges.size < 4:
+        raise MeasureError("too few data crossings at the slicer input")
+    fraction = (np.angle(np.mean(np.exp(2j * np.pi * edges / UI))) / (2 * np.pi)) % 1.0
+    steps = int(round(UI / DT))
+    best = None
+    for latency in range(0, 16):
+        centre = (np.arange(bits.size) + latency + fraction + 0.5) * steps
+        level = slicer[np.round(centre).astype(int) % slicer.size]
+        agree = np.count_nonzero((level > 0) == (bits == 1))
+        if best is None or agree > best[0]:
+            best = (agree, latency)
+    if best[0] != bits.size:
+        raise MeasureError("the slicer input is shut: no latency labels every bit")
+    return (best[1] + fraction) * UI
+
+
+def clock_crossing(clock_input, near):
+    """rising crossing of the clock lane's 1010 at clkrx's input, the one of period 2 UI
+    closest to near"""
+    rising = periodic_crossings(clock_input, +1)
+    if rising.size < 4:
+        raise MeasureError("too few clock crossings at clkrx's input")
+    period = 2 * UI
+    at = (np.angle(np.mean(np.exp(2j * np.pi * rising / period))) / (2 * np.pi)) % 1.0 * period
+    return at + period * np.round((near - at) / period)
+
+
+def pad_eye(pad, bits, repeats=3):
+    """the lane bench's pad eye, on repeats periods of the model's far-pad waveform"""
+    time = decks.CLOCK_START + DT * np.arange(repeats * pad.size)
+    period = pad.size * DT
+    sent = np.tile(bits, repeats + 1)
+    window = (decks.CLOCK_START + period, decks.CLOCK_START + 2 * period)
+    return measure.pad_eye(time, np.tile(pad, repeats), sent, decks.CLOCK_START, window)
+
+
+# timing
+
+def lane_description(corner, data_ps, clock_ps, opening):
+    """the clock path's own delay from clkrx's input at every code, and the data crossing
+    counted from the clock lane's crossing at clkrx's input, so the ring in rx_logic's model
+    sees the delay that dlyring copies"""
+    codes = corner.clock.delay
+    return {"ui_ps": UI * 1e12,
+            "code_delay_ps": [float(1e12 * delay) for delay in codes],
+            "data_delay_ps": float(1e12 * (data_ps - clock_ps)),
+            "odd_offset_ps": float(1e12 * np.mean(corner.clock.odd_offset)),
+            "open_ui": [float(opening[0]), float(opening[1])]}
+
+
+def sample_phases(lane, code, odd_offset_ps):
+    even = (lane["code_delay_ps"][code] - lane["data_delay_ps"]) / lane["ui_ps"]
+    odd = even + odd_offset_ps / lane["ui_ps"]
+    return even % 1.0, odd % 1.0
+
+
+def worst_margin(openings, phases):
+    """smallest margin over the slicer offsets tried"""
+    return min(statistics.margin(opening, phases) for opening in openings)
+
+
+def train_code(lane, workdir):
+    try:
+        from logic.train import train
+    except ImportError as missing:
+        raise SystemExit(f"model: rx_logic's training is not available ({missing})")
+    return train(lane, workdir)
+
+
+def evaluate(corner, setting, route, workdir, choose=train_code):
+    """pad eye, bathtubs, the code rx_logic picks and the margin there, one route and setting"""
+    bits = measure.prbs7(PRBS_BITS)
+    pad, slicer, _ = waveforms(corner, setting, route, bits)
+    _, _, clock_input = waveforms(corner, setting, route, np.array([1, 0] * 64, dtype=np.int8))
+    crossing = data_delay(slicer, bits)
+    clock_at = clock_crossing(clock_input, crossing)
+    jitter = np.hypot(JITTER_CLOCK_RMS, JITTER_HOST_RMS)
+    noise = corner.receiver.noise_rms
+    steps = int(round(UI / DT))
+
+    tubs = {}
+    for name, threshold in (("low", -OFFSET_SIGMAS * SLICER_OFFSET_SIGMA), ("nominal", 0.0),
+                            ("high", OFFSET_SIGMAS * SLICER_OFFSET_SIGMA)):
+        tubs[name] = statistics.bathtub(slicer, bits, UI, steps, crossing, noise, jitter, threshold)
+    target = [statistics.walls(*tubs[name], TARGET_RATE) for name in ("low", "high")]
+    dwell = statistics.walls(*tubs["nominal"], DWELL_RATE)
+    if dwell is None:
+        raise MeasureError(f"{setting.name} on {route.name}: the eye is shut at {DWELL_RATE:g}")
+
+    lane = lane_description(corner, crossing, clock_at, dwell)
+    trained = choose(lane, workdir)
+    code = int(trained["code"])
+    if not 0 <= code < decks.CODES:
+        raise MeasureError(f"training returned code {code}")
+    phases = sample_phases(lane, code, 1e12 * corner.clock.odd_offset[code])
+    eye = pad_eye(pad, bits)
+    return {"margin_ui": worst_margin(target, phases), "code": code, "phases": phases,
+            "walls": target, "dwell": dwell, "lane": lane, "trained": trained,
+            "eye_height": eye["eye_height"], "eye_width_ui": eye["eye_width_ui"],
+            "bathtub": tubs["nominal"], "pad": pad, "bits": bits}

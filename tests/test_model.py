@@ -1,0 +1,332 @@
+import numpy as np
+import pytest
+import skrf
+
+from lane.measure import MeasureError, prbs7
+from model import channel, decks, driver, link, receiver
+
+UI = driver.UI
+START = decks.CLOCK_START
+LATENCY = 7
+DELAY = 0.4 * UI
+SWING = 6e-3
+
+
+def edge(time, at, rise, tau, boost=0.0):
+    """first-order step of the full swing, with an extra decaying boost"""
+    after = np.clip(time - at, 0, None)
+    shape = (1 - np.exp(-after / tau)) + boost * (after / tau) * np.exp(1 - after / tau)
+    return (1 if rise else -1) * SWING * np.where(time >= at, shape, 0.0)
+
+
+def driven(serial, tau_long=25e-12, tau_single=15e-12, boost=0.2, step=1e-12):
+    """Norton current of a driver whose single-bit edges are faster than the long ones"""
+    stop = START + (len(serial) + LATENCY + 4) * UI
+    time = np.arange(0, stop, step)
+    current = np.full(time.size, -SWING / 2 if serial[0] == 0 else SWING / 2)
+    edges, runs = driver.boundaries(serial)
+    for index, run in zip(edges, runs):
+        at = START + (index + LATENCY) * UI + DELAY
+        tau = tau_single if run == 1 else tau_long
+        current += edge(time, at, serial[index] == 1, tau, boost)
+    return time, current
+
+
+def test_edge_responses_rebuild_the_pattern():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    model, latency = driver.extract(time, current, serial, START)
+    assert latency == LATENCY
+    assert model.swing == pytest.approx(SWING, rel=1e-3)
+    assert model.high == pytest.approx(SWING / 2, rel=1e-3)
+
+    grid = np.arange(driver.BEFORE * driver.STEPS_PER_UI, driver.STEPS_PER_UI * 3) * driver.DT
+    at = driver.BEFORE * UI + DELAY
+    expected = edge(grid, at, True, 15e-12, 0.2)
+    assert np.max(np.abs(model.steps["rise_single"][grid.size * 0 + np.arange(
+        driver.BEFORE * driver.STEPS_PER_UI, driver.STEPS_PER_UI * 3)] - expected)) < 0.02 * SWING
+
+    bits = prbs7(127)
+    rebuilt = driver.synthesise(model, bits)
+    time_prbs, current_prbs = driven(np.tile(bits, 3))
+    last = START + (2 * 127 + LATENCY) * UI + driver.DT * np.arange(rebuilt.size)
+    assert np.max(np.abs(rebuilt - np.interp(last, time_prbs, current_prbs))) < 0.02 * SWING
+
+
+def test_single_and_long_edges_differ():
+    serial = decks.edge_pattern()
+    model, _ = driver.extract(*driven(serial, tau_long=40e-12, tau_single=10e-12), serial, START)
+    index = (driver.BEFORE * driver.STEPS_PER_UI + int(round((DELAY + 20e-12) / driver.DT)))
+    assert model.steps["rise_single"][index] > model.steps["rise_long"][index] + 0.2 * SWING
+    assert model.steps["fall_single"][index] < model.steps["fall_long"][index] - 0.2 * SWING
+
+
+def test_an_inverted_driver_fails():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    with pytest.raises(MeasureError):
+        driver.extract(time, -current, serial, START)
+
+
+def test_a_pattern_without_single_bits_fails():
+    serial = np.array([0] * 40 + [1] * 12 + [0] * 12 + [1] * 12, dtype=np.int8)
+    with pytest.raises(MeasureError):
+        driver.extract(*driven(serial), serial, START)
+
+
+def test_a_short_run_fails():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    keep = time < START + 60 * UI
+    with pytest.raises(MeasureError):
+        driver.extract(time[keep], current[keep], serial, START)
+
+
+def test_synthesis_of_a_slow_pattern_settles_at_the_levels():
+    serial = decks.edge_pattern()
+    model, _ = driver.extract(*driven(serial), serial, START)
+    bits = np.array([1] * 16 + [0] * 16, dtype=np.int8)
+    current = driver.synthesise(model, bits)
+    per = driver.STEPS_PER_UI
+    assert current[14 * per] == pytest.approx(SWING / 2, rel=1e-3)
+    assert current[30 * per] == pytest.approx(-SWING / 2, rel=1e-3)
+    with pytest.raises(MeasureError):
+        driver.synthesise(model, np.ones(8, dtype=np.int8))
+    with pytest.raises(MeasureError):
+        driver.synthesise(model, np.array([0, 1, 2, 1]))
+
+
+def test_admittance_fit():
+    frequency = np.geomspace(10e6, 10e9, 61)
+    admittance = 1.5e-3 + 2j * np.pi * frequency * 180e-15
+    conductance, capacitance = driver.fit_admittance(frequency, admittance)
+    assert conductance == pytest.approx(1.5e-3, rel=1e-6)
+    assert capacitance == pytest.approx(180e-15, rel=1e-6)
+    with pytest.raises(MeasureError):
+        driver.fit_admittance(frequency, admittance * np.nan)
+
+
+# channel
+
+def tee(frequency, series_in, shunt, series_out):
+    """resistive T network as a 100 ohm two-port"""
+    z = np.array([[series_in + shunt, shunt], [shunt, series_out + shunt]], dtype=complex)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                           z=np.repeat(z[None], frequency.size, axis=0), z0=100.0)
+    return network
+
+
+@pytest.fixture(scope="module")
+def fitted_tee():
+    frequency = np.linspace(10e6, 10e9, 200)
+    return channel.fit_network("tee", tee(frequency, 10.0, 100.0, 30.0), 0.0, 1, 1)
+
+
+def test_transfer_of_a_known_tee(fitted_tee):
+    far, near = channel.transfer(fitted_tee, np.array([1e8, 1e9]), 0.0, 1 / 100)
+    assert np.abs(far) == pytest.approx([43.48, 43.48], abs=0.05)
+    assert np.abs(near) == pytest.approx([66.52, 66.52], abs=0.05)
+
+
+def test_transfer_takes_the_source_admittance(fitted_tee):
+    far, near = channel.transfer(fitted_tee, np.array([1e9]), 1 / 100, 1 / 100)
+    assert np.abs(near[0]) == pytest.approx(39.95, abs=0.05)
+    assert np.abs(far[0]) == pytest.approx(26.11, abs=0.05)
+
+
+def test_vector_fit_of_a_rational_function_with_delay():
+    frequency = np.linspace(10e6, 10e9, 300)
+    s = 2j * np.pi * frequency
+    pole = -2 * np.pi * 3e9
+    through = (-pole / (s - pole))
+    reflection = 0.1 * (-pole / (s - pole)) * s / (s - pole)
+    delay = 200e-12
+    matrix = np.empty((frequency.size, 2, 2), dtype=complex)
+    matrix[:, 0, 0] = matrix[:, 1, 1] = reflection
+    matrix[:, 1, 0] = matrix[:, 0, 1] = through * np.exp(-s * delay)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix, z0=100.0)
+    fitted = channel.fit_network("rational", network, delay, 2, 2)
+    between = np.array([1.234e9, 4.321e9])
+    expected = (-pole / (2j * np.pi * between - pole)) * np.exp(-2j * np.pi * between * delay)
+    assert fitted.s(between)[:, 1, 0] == pytest.approx(expected, abs=1e-4)
+    assert fitted.rms_error < 1e-4
+
+
+def test_vector_fit_with_a_wrong_delay_fails():
+    frequency = np.linspace(10e6, 10e9, 300)
+    s = 2j * np.pi * frequency
+    matrix = np.zeros((frequency.size, 2, 2), dtype=complex)
+    matrix[:, 1, 0] = matrix[:, 0, 1] = np.exp(-s * 1e-9)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix, z0=100.0)
+    with pytest.raises(MeasureError):
+        channel.fit_network("late", network, 0.0, 1, 1)
+
+
+def test_long_route_fit_keeps_its_loss_and_delay():
+    fitted = channel.fit_route("long")
+    assert fitted.delay == pytest.approx(30e-3 * np.sqrt(3.0) / 299792458.0, rel=1e-6)
+    exact = channel.differential_network("long", np.array([1e9]))
+    loss = 20 * np.log10(np.abs(fitted.s(np.array([1e9]))[0, 1, 0]))
+    assert loss == pytest.approx(20 * np.log10(np.abs(exact.s[0, 1, 0])), abs=0.01)
+    assert -7.5 < loss < -6.9
+    far, _ = channel.transfer(fitted, np.array([0.0]), 0.0, 1 / 100)
+    assert np.abs(far[0]) == pytest.approx(100.0, rel=1e-3)
+
+
+# receiver and clock path
+
+def test_output_noise_from_the_log():
+    assert receiver.output_noise("x\nonoise_total = 1.434177e-03\ninoise_total = 5e-4\n") == \
+        pytest.approx(1.434177e-3)
+    for text in ("nothing here\n", "onoise_total = 1e-3\nonoise_total = 2e-3\n",
+                 "onoise_total = -1e-3\n", "onoise_total = nan\n"):
+        with pytest.raises(MeasureError):
+            receiver.output_noise(text)
+
+
+def ac_vectors(gain=3.0, pole=2e9):
+    frequency = np.geomspace(10e6, 10e9, 61).astype(complex)
+    pad = 0.5 * np.ones(frequency.size, dtype=complex)
+    admittance = 0.01 + 2j * np.pi * frequency * 150e-15
+    out = gain / (1 + 1j * frequency / pole) * pad
+    current = admittance * pad
+    clock_pad = 0.3 * np.ones(frequency.size, dtype=complex)
+    clock_out = 2.5 / (1 + 1j * frequency / 3e9) * clock_pad
+    return {"frequency": frequency, "v(padp)": pad / 2, "v(padn)": -pad / 2,
+            "v(xrx.outp)": out / 2, "v(xrx.outn)": -out / 2,
+            "i(vmip)": current, "i(vmin)": -current,
+            "v(ackp)": clock_pad / 2, "v(ackn)": -clock_pad / 2,
+            "v(xacr.outp)": clock_out / 2, "v(xacr.outn)": -clock_out / 2}
+
+
+def test_preamp_gain_bandwidth_and_load():
+    front = receiver.from_ac(ac_vectors(), 1e-3)
+    assert front.dc_gain() == pytest.approx(3.0, rel=1e-3)
+    assert receiver.bandwidth(front) == pytest.approx(2e9, rel=0.01)
+    assert front.conductance == pytest.approx(0.01, rel=1e-6)
+    assert front.capacitance == pytest.approx(150e-15, rel=1e-6)
+    assert np.abs(front.preamp(np.array([20e9]))[0]) < np.abs(front.preamp(np.array([10e9]))[0])
+    clock = front.clock_preamp(np.array([1e6, 3e9]))
+    assert np.abs(clock) == pytest.approx([2.5, 2.5 / np.sqrt(2)], rel=0.01)
+    assert np.degrees(np.angle(clock[1])) == pytest.approx(-45, abs=1)
+
+
+def test_a_dead_preamp_fails():
+    with pytest.raises(MeasureError):
+        receiver.from_ac(ac_vectors(gain=1e-3), 1e-3)
+
+
+def square(time, period, rising, vdd=1.8, high=0.5):
+    return np.where(((time - rising) % period) < high * period, vdd, 0.0)
+
+
+def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=5e-9):
+    time = np.arange(0, code_start + 32 * code_time + 1e-9, 1e-12)
+    source = np.where(((time - 1.12e-9) % 1e-9) < 0.5e-9, 0.2, -0.2)
+    source[time < 1.12e-9] = -0.2
+    clk = np.zeros_like(time)
+    for k in range(int(time[-1] / 1e-9) + 1):
+        edge_in = 1.12e-9 + k * 1e-9
+        code = int(np.clip(np.floor((edge_in - code_start) / code_time), 0, 31)) if edge_in >= code_start else 0
+        rise = edge_in + delays[code]
+        clk[(time >= rise) & (time < rise + duty * 1e-9)] = 1.8
+    clkb = np.zeros_like(time)
+    clkb[:-int(round((0.5e-9 + odd_ps) / 1e-12))] = 0
+    shift = int(round((0.5e-9 + odd_ps) / 1e-12))
+    clkb[shift:] = clk[:-shift]
+    return {"time": time, "v(xckr.outp)": source / 2, "v(xckr.outn)": -source / 2,
+            "v(xrx.clk)": clk, "v(xrx.clkb)": clkb}
+
+
+def test_clock_path_at_every_code():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    path = receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9)
+    assert path.delay == pytest.approx(delays, abs=1.5e-12)
+    assert path.steps == pytest.approx(np.full(31, 22e-12), abs=2.5e-12)
+    assert path.odd_offset == pytest.approx(np.full(32, 503e-12), abs=1.5e-12)
+    assert path.duty_error == pytest.approx(np.zeros(32), abs=0.002)
+
+
+def test_clock_path_with_a_skewed_duty():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    path = receiver.clock_path(clock_vectors(delays, duty=0.52), 1.8, 23.9e-9, 5e-9)
+    assert path.duty_error == pytest.approx(np.full(32, 0.02), abs=0.002)
+
+
+def test_clock_path_that_does_not_rise_fails():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    delays[9] = delays[8] - 5e-12
+    with pytest.raises(MeasureError):
+        receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9)
+
+
+def test_clock_path_fails_without_a_clock():
+    vectors = clock_vectors(2.0e-9 + 22e-12 * np.arange(32))
+    vectors["v(xrx.clk)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError):
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
+
+
+# timing at the slicer
+
+def smooth_nrz(bits, crossing, steps=driver.STEPS_PER_UI):
+    position = np.arange(len(bits) * steps) / steps - crossing / UI
+    index = np.floor(position).astype(int)
+    level = np.where(bits[index % len(bits)] == 1, 1.0, -1.0)
+    previous = np.where(bits[(index - 1) % len(bits)] == 1, 1.0, -1.0)
+    blend = np.clip((position - index) / 0.2, 0, 1)
+    return previous + (level - previous) * (0.5 - 0.5 * np.cos(np.pi * blend))
+
+
+@pytest.mark.parametrize("crossing_ui", [2.3, 0.7])
+def test_data_delay_from_the_crossings(crossing_ui):
+    bits = prbs7(127)
+    wave = smooth_nrz(bits, crossing_ui * UI - 0.1 * UI)
+    assert link.data_delay(wave, bits) == pytest.approx(crossing_ui * UI, abs=1e-12)
+
+
+def test_data_delay_of_a_shut_eye_fails():
+    bits = prbs7(127)
+    wave = smooth_nrz(bits, 0.0)
+    with pytest.raises(MeasureError):
+        link.data_delay(-wave, bits)
+
+
+def test_clock_crossing_nearest_the_data():
+    bits = np.array([1, 0] * 64, dtype=np.int8)
+    wave = smooth_nrz(bits, 0.6 * UI - 0.1 * UI)
+    assert link.clock_crossing(wave, 5.1 * UI) == pytest.approx(4.6 * UI, abs=1e-12)
+    assert link.clock_crossing(wave, 7.9 * UI) == pytest.approx(8.6 * UI, abs=1e-12)
+
+
+def test_sample_phases_and_lane_description():
+    lane = {"ui_ps": 500.0, "code_delay_ps": [2000.0 + 20 * c for c in range(32)],
+            "data_delay_ps": 1150.0}
+    even, odd = link.sample_phases(lane, 5, 510.0)
+    assert even == pytest.approx(0.9)
+    assert odd == pytest.approx(0.92)
+
+
+def test_model_pad_eye_of_an_ideal_wave():
+    bits = prbs7(127)
+    wave = 0.2 * smooth_nrz(bits, 0.3 * UI)
+    eye = link.pad_eye(wave, bits)
+    assert eye["eye_height"] == pytest.approx(0.4, abs=0.005)
+    assert eye["eye_width_ui"] == pytest.approx(0.995, abs=0.006)
+
+
+def test_lane_description_counts_from_the_clock_crossing():
+    class Path:
+        delay = 2.0e-9 + 22e-12 * np.arange(32)
+        odd_offset = np.full(32, 503e-12)
+
+    class Corner:
+        clock = Path()
+
+    lane = link.lane_description(Corner(), 1.1e-9, 0.9e-9, (0.1, 0.9))
+    assert lane["code_delay_ps"][0] == pytest.approx(2000.0)
+    assert lane["code_delay_ps"][31] == pytest.approx(2682.0)
+    assert lane["data_delay_ps"] == pytest.approx(200.0)
+    assert lane["odd_offset_ps"] == pytest.approx(503.0)
+    even, odd = link.sample_phases(lane, 10, 503.0)
+    assert even == pytest.approx((2220.0 - 200.0) / 500.0 % 1.0)

@@ -1,0 +1,135 @@
+# Link model
+
+The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's measured edge responses, a vector fit of the route, the preamp's small-signal gain and noise, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`), and the lane bench runs it first and then compares its pad eye with the transistor lane. Both benches characterise on their own, share no results and write no cache.
+
+## Characterisation runs
+
+Two ngspice sessions run side by side in the bench's run folder, each including the corner's model header and the cells' netlists that signoff supplies. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
+
+| Session | Circuit | Analyses | Gives |
+|---|---|---|---|
+| drive | one txser and txdrv for each current and pre-charge setting needed, each into its own 200 fF pads and rxterm, with a current probe in each output | .op, a transient of an edge pattern | differential output current of every edge kind, and a check that the serializer has settled at the operating point |
+| receive | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx on the far tap with its code stepped from 0 to 31 every 5 ns; lane_rx's pads and those of a second, idle clock_rx driven through 50 ohm from one source and its inverted copy | .ac, .noise, a 184 ns transient | preamp gain, pad load, output noise, delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
+
+The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. The code sweep starts at 23.9 ns, once the clock path has settled from start, and each code holds for 5 ns, so the clock edge measured at a code enters clkrx 0.1 to 1.1 ns after the code changed and leaves dly before the next change at every corner. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it. The default solver was kept for the receive session too, because `.options klu` made it slower at ff.
+
+## Driver
+
+The driver is described by its differential output current into the characterisation load,
+
+    i_d = (i_p - i_n) / 2
+
+with i_p and i_n the currents out of its pads, and it is taken as an ideal current source of that current when it drives the route. i_d is cut into step responses s(t) from 1 UI before a bit boundary to 11 UI after it, one for each kind of edge: a rise or a fall that ends a run of several equal bits, and a rise or a fall that ends a single bit. A single-bit step is taken net of the long step one UI before it. Each step's final value is set exactly to the settled swing with a linear correction over its window, so a long pattern does not drift.
+
+The current for any pattern is the sum of the steps at its edges,
+
+    i_d(t) = i_first + sum over edges k of s_kind(k)(t - k UI)
+
+where the kind of edge k depends on its polarity and on the length of the run that it ends. Rebuilding the edge pattern from its own steps left 4.4 uA rms in an early tt run (3 mA, pre-charge on), so the superposition itself costs nothing that matters. A PRBS7 period (127 bits) is built over three repetitions and the last one is kept, so the pattern is periodic.
+
+## Route
+
+channel/route.py gives the route's four-port with its 200 fF pads at both ends. Its mixed-mode SDD two-port (100 ohm reference) from 10 MHz to 20 GHz, with the line delay tau = length x sqrt(eps_eff) / c taken out of SDD21 and SDD12, is fitted by scikit-rf's VectorFitting with 2 real poles and 14 complex pole pairs. The delay is put back as a matched line behind port 2. A fit more than 0.02 rms away from the S-parameters fails the bench. The long route's delay is 173 ps and its fitted SDD21 at 1 GHz is -7.13 dB with the pads.
+
+With Z from the fitted S, no admittance at port 1 and the receiver's Y_rx at port 2,
+
+    (1 + Z Y) V = Z [i_d, 0]^T,  Y = diag(0, Y_rx)
+
+gives the far-pad voltage V_2 for the driver's current. Y_rx is G + jwC fitted to the receive session's pad current, so it holds rxterm and the preamp's input at the corner. The pad waveform is the periodic current times V_2 / i_d, by FFT.
+
+## Receiver and slicer
+
+The slicer input is the pad voltage times the preamp's measured gain V_out / V_pad, interpolated in log frequency and rolled off as 1/f above the 10 GHz of the sweep. The slicer is taken to average its input over its aperture, so its input is also filtered by sinc(f a).
+
+| Quantity | Value | Source |
+|---|---|---|
+| aperture a | 44, 55, 36 ps at tt, ss, ff | clk's 20-80% edge at the slicer, from the slicer note; not rerun here |
+| voltage noise | the preamp's total output noise, 1 MHz to 10 GHz | .noise of the receive session, with the 50 ohm sources and rxterm |
+| slicer offset | +/-3 sigma, sigma = 3.6 mV, both signs tried and the worse kept | slicer note, 30 mismatch samples at tt; not rerun here |
+| random jitter | 2.24 ps rms, from 2 ps of clock path and 1 ps of host clock | stated, no run |
+
+The preamp's offset, the slicer's metastability and crosstalk between lanes are not in the model.
+
+## Sampling phase
+
+The data crossing t_d is the circular mean of the zero crossings at the slicer input, measured from the nominal bit boundary, plus the whole UI of latency that labels every bit right. The clock lane's 1010 goes through the same driver steps and route and through the clock lane's own preamp gain, and its rising crossing t_c at clkrx's input (period 2 UI) is taken nearest t_d. With D(c) the receive session's delay from clkrx's input to clk at code c and t_o(c) the time from clk rising to clkb rising,
+
+    phase_even(c) = (t_c + D(c) - t_d) / UI
+    phase_odd(c) = phase_even(c) + t_o(c) / UI
+
+each taken modulo 1 for the margin.
+
+## Statistical eye and margin
+
+For bit k of the 127 (value s_k = +/-1) sampled at phase phi, with the slicer input y, threshold v_th, noise sigma_v and Gaussian jitter bins tau_j of weight w_j (9 sigma each way, 8 bins a sigma, each bin's own share of the distribution),
+
+    BER(phi) = (1 / 127) sum over k, j of w_j Phi(-s_k (y(t_d + (k + phi) UI + tau_j) - v_th) / sigma_v)
+
+The walls are the phases on either side of the best phase where BER rises through 1e-12, interpolated in log BER. The timing margin is twice the smallest distance from either slicer's sampling phase to a wall, at v_th = +3 sigma and -3 sigma of the offset, the worse kept. A shut eye gives 0.
+
+The lane description handed to rx_logic's training (`logic.train.train`) holds D(c) for every code as `code_delay_ps`, t_d - t_c as `data_delay_ps`, the mean t_o as `odd_offset_ps` and the open window at 1e-6 with v_th = 0 as `open_ui`. The phase is the same as above, and rx_logic's ring model, which takes `code_delay_ps` as the delay that dlyring copies, sees the clock path alone. At 1e-6 a dwell of 256 bits errs with a probability under 3e-4. The code rx_logic settles on for lane 0 is the code at which the margin is taken. An error rate from the model is an estimate, with the noise, offset and jitter above.
+
+## Results
+
+Every figure below is from the model (schematic blocks, estimated wire loads), at an estimated 1e-12 with the noise, offset and jitter stated above. The tt and ss columns come from one run of the lane script at each corner with `ALAVEK_SHORT_SWEEP=1` (all six driver settings characterised), in which the model's own centred code stood in for the training, because rx_logic's training did not yet reach TRACK when they started. The rx_logic rows were then computed from the same runs' raw files with `logic.train.train`. The ff column is `signoff sim signoff/alavek.toml lane --corner ff` with `ALAVEK_SHORT_SWEEP=1`, with rx_logic's training in the bench.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.719 (code 24) | 0.692 (code 13) | 0.702 (code 28) |
+| margin_long_pce_off_ui at rx_logic's code | 0.716 (code 24) | 0.690 (code 14) | 0.681 (code 29) |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.867 (code 24) | 0.887 (code 13) | 0.926 (code 28) |
+| margin_long_ui at the centred code | 0.719 (code 24) | 0.738 (code 30) | 0.702 (code 28) |
+| margin_long_pce_off_ui at the centred code | 0.707 | 0.727 | 0.704 (code 0) |
+| margin_short_ui (0.6 mA, pre-charge off) at the centred code | 0.881 | 0.887 | 0.926 |
+| open window at 1e-6, long route (UI) | 0.115 to 0.892 | 0.104 to 0.908 | 0.129 to 0.879 |
+| pad eye, long route, pre-charge on (mV, UI) | 501.3, 0.825 | 523.2, 0.855 | 448.1, 0.795 |
+| pad eye, long route, pre-charge off (mV) | 441.9 | 480.1 | 387.5 |
+| preamp gain (V/V), output noise (mV rms) | 7.75, 1.20 | 7.67, 1.40 | 7.30, 1.03 |
+| code step, least and largest (ps) | 21.5, 23.6 | 24.2, 38.5 | 14.7, 21.2 |
+
+With the pre-charge on, the long route's pad eye is 59, 43 and 61 mV larger (tt, ss, ff) than with it off, and the margin at rx_logic's code 0.003, 0.002 and 0.021 UI wider, so in the model the pulse pays on the long route at all three corners.
+
+At tt the 31 steps span more than a UI, so both passing runs touch an end of the code range (codes 0 to 10 and 16 to 31 on the long route), and rx_logic places the code 8 codes in from code 16, at the eye centre. At ss the passing run 7 to 19 is complete and rx_logic takes its centre.
+
+The model's sampling phase at the code used is later than the transistor lane's by 0.085 UI at tt (0.505 against 0.420), 0.093 UI at ss (0.487 against 0.394) and 0.053 UI at ff (0.494 against 0.441). The clock lane's own preamp gain is in the model, and the cause of the remaining 27 to 47 ps is not found, so the margins above carry that error in the sampling phase; at the transistor lane's phase the long route's margin would be about 0.1 to 0.2 UI smaller.
+
+## Short-route setting
+
+`make short-setting` runs the model bench at tt, ss and ff with every setting (`ALAVEK_SHORT_SWEEP=1`) and takes the lowest current, pre-charge off ahead of on, whose short-route margin holds 0.3 UI at all three corners and whose worst pad eye stays at least 96 mVppd (20% above the receiver's tested 80 mVppd). It was not run as a make target here. The runs above give:
+
+| Setting | Margin at the centred code, tt, ss (UI) | Margin at rx_logic's code, tt, ss, ff (UI) | Pad eye, tt, ss, ff (mV) |
+|---|---|---|---|
+| 0.6 mA, pre-charge off | 0.881, 0.887 | 0.867, 0.887, 0.926 | 121.7, 143.1, 103.8 |
+| 0.6 mA, pre-charge on | 0.881, 0.885 | 0.864, 0.885, 0.924 | 120.6, 142.0, 102.2 |
+| 1.2 mA, pre-charge off | 0.886, 0.890 | 0.869, 0.890, 0.932 | 235.4, 277.5, 199.5 |
+| 1.2 mA, pre-charge on | 0.886, 0.886 | 0.867, 0.886, 0.930 | 235.1, 276.7, 199.1 |
+| 3 mA, pre-charge off | 0.888, 0.893 | 0.872, 0.893, 0.933 | 588.2, 674.5, 500.5 |
+| 3 mA, pre-charge on | 0.889, 0.889 | 0.869, 0.889, 0.933 | 589.2, 686.0, 501.1 |
+
+The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. Its worst margin is 0.867 UI (tt) and its worst pad eye 103.8 mVppd (ff), 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. No transistor lane has run on the short route at this setting.
+
+## Run time
+
+The bench's time is set by the two characterisation sessions, which run side by side, plus about 15 s for the two vector fits and 10 to 20 s for each training run in Icarus. Measured on the 8-core machine with about eight other simulations running:
+
+| Session or run | tt | ss | ff |
+|---|---|---|---|
+| drive, three settings, alone (s) | 229 | 233 | 260 |
+| receive, 4 ns code period, alone (s) | 284 | 265 | 345 |
+| receive, 5 ns code period from 23.9 ns, alone (s) | | 396 | |
+| model part of a lane run, six settings, sessions one after the other (s) | 1405 | 1422 | |
+| model part of a lane run, six settings, sessions side by side (s) | | | 917 |
+| model part, three settings, sessions side by side, 4 ns code period (s) | 574 | | |
+
+The first two rows were single sessions while two or three others ran; the receive session with the final code timing is about 20% longer than with the 4 ns period. The model bench in CI therefore takes about 6 to 10 minutes a corner.
+
+## Design failures
+
+- The first step windows ran 14 UI over 12-bit runs, so each window held the next edge and the forced final value bent every step. The window is now 12 UI.
+- The code sources changed one code period early, and the delay of each code was paired with the first clk edge after the input edge, which is the edge of the previous code still in the line. The code now changes at the stated time and each input edge is paired with the clk edge nearest the previous code's delay, which the 0.1 ns settle keeps unique. With a 4 ns code period the edge at codes 30 and 31 left dly after the next code change at ss, so the period is now 5 ns.
+- An inverted driver current gave a latency from the wrong edge and a valid-looking model. The latency search now rejects an output that first moves against the data.
+- The driver was first taken as a Norton source with its output admittance from an .ac at the operating point (I_N = i_d + Y_d v_d, Y_d at the near end of the route). Y_d grows from 0.13 mS at 10 MHz to 6 mS at 10 GHz with the pre-charge on, mostly through Cp and the bridge switches, and with it the model's pad eye at tt was 272 mV and 0.67 UI against 440 mV and 0.83 UI on transistors. A single G + jwC fit (1.6 mS, 190 fF) gave 449 mV and 0.935 UI, but only because a long-run level about 15% low cancelled a crossing spread about half the transistor's. Taken as an ideal current source, the driver gave 504 mV and 0.825 UI on the same run, and that is the model now. The small-signal admittance of the static bridge evidently does not hold while it switches; the model's agreement rows measure what this costs at each corner.
+- The clock lane's crossing was first taken through the data lane's preamp, which carries two slicers, while the clock lane's preamp drives clkrx's smaller inputs. The model's sampling phase came out 0.09 UI later than the transistor lane's at tt. The receive session now gives the clock lane's own preamp gain, which did not remove the offset (0.085 UI at tt in the next run), so its cause is still open. The first try took that gain from the running clock_rx, whose operating point has the whole clock swing at its input, and read 0.42 V/V; an idle copy on the small-signal source now gives it.
+- The first code sweep started at 3.9 ns. With the duty-correcting stage in dly the first three codes were measured while the clock path was still settling from start (odd offset 624 ps and duty error 12% at code 0 at ss, against 500 ps and under 1% later), so the sweep now starts at 23.9 ns and the model rejects a delay that does not rise with the code.
+- The lane description first counted both delays from the host's bit boundary (t_c + D(c) and t_d). rx_logic's ring model takes `code_delay_ps` as the clock path that dlyring copies, so it saw 0.9 ns too much, and with that description it settled on code 31 at tt on both routes, the cut end of the upper passing run, where the model left 0.077 UI on the long route. Counted from the clock crossing, the same run gives code 24 and 0.719 UI.
+- `.options klu` on the receive session ran about twice as slow as the default solver at ff, so it is used only on the lane deck.
