@@ -258,15 +258,35 @@ xpend3 end3 end2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xnend4 line end3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpend4 line end3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
+* duty correction stage
+* A fixed inverter in parallel with one whose pull-down and pull-up are steered by tune.
+* The fixed half keeps the clock alive at either end of tune; the 0.5 um steering gates
+* also carry most of the integrator capacitance.
+xnadj adj line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpadj adj line vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xnadjsw adj line adjn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnadjctl adjn tune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpadjsw adj line adjp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xpadjctl adjp tune vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* 1 um gate load slows adj, so a tune step moves the edge further
+xcadj vss adj vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* restore to the line's stage size
+xnfix fixed adj vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpfix fixed adj vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
 * phase split
-* true side, two inverters sized for zero duty error at tt
-xntrue1 true1 line vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xptrue1 true1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
+* true1 is a second steered stage on tuneb, so clkb's duty is set apart from clk's
+xntrue1 true1 fixed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptrue1 true1 fixed vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xntrue1sw true1 fixed truen vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xntrue1ctl truen tuneb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xptrue1sw true1 fixed truep vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xptrue1ctl truep tuneb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* true2, comp2 and the pass gate sized for equal delay of both sides at tt
 xntrue2 true2 true1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xptrue2 true2 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-* complement side, a pass gate standing in for one inverter delay
-xnpass comp1 vdd line vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xppass comp1 vss line vdd sky130_fd_pr__pfet_01v8 w=2.13 l=0.15 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+xnpass comp1 vdd fixed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xppass comp1 vss fixed vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xncomp2 comp2 comp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpcomp2 comp2 comp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
 * cross-coupled pair aligns the two sides' crossings
@@ -276,7 +296,7 @@ xnhold2 true2 comp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xphold2 true2 comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * output drivers
-* 35 fF each (slicer, rxdiv and 100 um of wire)
+* slicer clock input, rxdiv clock pin and 100 um of wire on each
 xnclk clk comp2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpclk clk comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xnclkb clkb true2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -286,6 +306,37 @@ xnlock1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xplock1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xnlock2 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplock2 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* duty sense
+* about 2 ns rc on each output against vdd/2 from two equal resistors (9 uA)
+xrclk clk sclk vss sky130_fd_pr__res_high_po w=0.35 l=55
+xcclk vss sclk vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrclkb clkb sclkb vss sky130_fd_pr__res_high_po w=0.35 l=55
+xcclkb vss sclkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrhalfup vdd half vss sky130_fd_pr__res_high_po w=0.35 l=110
+xrhalfdown half vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+xchalf vss half vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integrator for clk
+* Mirror-loaded pair with a triode tail, 4 to 13 uA over corners. The diode clamp holds
+* tune within about 0.8 V of the mirror while the clock is stopped, which shortens the
+* settling after the clock starts (25 ns at tt, up to 60 ns at ss).
+xatail atail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xapair1 amirror half atail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xapair2 tune sclk atail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaload1 amirror amirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaload2 tune amirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaclamp tune tune amirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xacint vss tune vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integrator for clkb
+xbtail btail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbpair1 bmirror sclkb btail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbpair2 tuneb half btail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbload1 bmirror bmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbload2 tuneb bmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbclamp tuneb tuneb bmirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbcint vss tuneb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cw_s0 s0 vss 2f
@@ -373,4 +424,20 @@ cw_true2 true2 vss 2f
 cw_comp1 comp1 vss 2f
 cw_comp2 comp2 vss 2f
 
+
+cw_adj adj vss 2f
+cw_adjn adjn vss 2f
+cw_adjp adjp vss 2f
+cw_fixed fixed vss 2f
+cw_sclk sclk vss 2f
+cw_sclkb sclkb vss 2f
+cw_atail atail vss 2f
+cw_btail btail vss 2f
+cw_amirror amirror vss 2f
+cw_bmirror bmirror vss 2f
+cw_tune tune vss 2f
+cw_tuneb tuneb vss 2f
+cw_half half vss 2f
+cw_truen truen vss 2f
+cw_truep truep vss 2f
 .ends dly

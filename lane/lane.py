@@ -17,7 +17,8 @@ WORD = decks.WORD
 CLOCK_START = decks.CLOCK_START
 LAUNCH_DELAY = decks.LAUNCH_DELAY
 RESET_RELEASE = decks.RESET_RELEASE
-SETTLE = 16e-9
+# dly's duty loops settle within 60 ns at ss, so nothing is compared or measured before
+SETTLE = 60e-9
 WORDS = 16
 CAPTURE_SETUP = 50e-12
 SENT_BITS = 8 * 200

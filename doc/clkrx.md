@@ -29,7 +29,20 @@ The testbench drives clkrx from a 1 GHz sine through resistors like the preamp's
 
 The budget is 50 +/- 1% at the spine ends and an edge under 80 ps at ss.
 
-The bench was run at tt, ss and ff with signoff sim. Not run: mismatch, and temperatures other than the corners' own. Mismatch between the two sides will move the duty cycle. An input offset of 5 mV shifts each crossing by about 2 ps on the long route's 2.5 V/ns slope, about 0.2%.
+The bench was run at tt, ss and ff with signoff sim, and at the points below. Not run: mismatch. Mismatch between the two sides will move the duty cycle. An input offset of 5 mV shifts each crossing by about 2 ps on the long route's 2.5 V/ns slope, about 0.2%.
+
+## Crossed corners and supply points
+
+The same testbench was run once, outside CI, at the crossed corners of `benches/crossed.toml` (`signoff sim benches/crossed.toml clkrx --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high`), and at tt with 1.89 V and -40 C and with 1.71 V and 125 C (`signoff sim signoff/alavek.toml clkrx --corner tt --at vdd=1.89 --at temp=-40`, and the same with 1.71 and 125). Every figure comes from the schematic. The block held its budget at every point.
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt, 1.89 V, -40 C | tt, 1.71 V, 125 C |
+|---|---|---|---|---|---|---|
+| duty_error_pct | 0.10 | 0.17 | 0.21 | 0.14 | 0.18 | 0.14 |
+| edge_ps | 59.0 | 51.4 | 57.7 | 39.9 | 44.3 | 53.1 |
+| delay_ps | 473 | 415 | 477 | 338 | 369 | 438 |
+| power_mw | 4.47 | 5.25 | 4.83 | 5.75 | 5.58 | 5.00 |
+
+The delay from the input crossing to the far spine end moves by 69 ps between the two supply and temperature points at tt. dlyring carries a quarter-scale copy of the buffer chain, so the logic tracks this part of the drift; the comparators' share is carried in the sampling budget.
 
 ## Design failures
 

@@ -57,7 +57,31 @@ Every figure below comes from the schematic, with junction areas and 2 fF on eve
 
 At ss and -40 C, where this logic is slowest, max_freq_ok, reset_ok and both start edges held, no count was lost at either rate, ck_to_ck2e_ps was 353, ck_to_ck4e_ps 382 and ck2e_duty_pct 52.0. The power at tt drives the clock pins of both demuxes, so with their 164 uW the lane's rxdiv and demuxes take 767 uW (see rxdemux).
 
-Not run: mismatch, supplies other than the corners' own, the real dly in place of the bench inverters, a characterisation of rstn's setup and hold at the sampling flop, and code steps larger than 42 ps.
+The deskew testbench runs rxdiv on the real dly's clk and clkb, with the slicers on the same nets, while the code steps one at a time from 0 to 31 and back at every phase of the clock. It lost no count at tt, ss and ff or at the four crossed corners (see dly).
+
+Not run: mismatch, a characterisation of rstn's setup and hold at the sampling flop, and code steps larger than one LSB (42 ps at most).
+
+## Crossed corners
+
+The testbench was run once, outside CI, at the crossed corners of `benches/crossed.toml` (`signoff sim benches/crossed.toml rxdiv --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high`), from the schematic.
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| max_freq_ok | 1 | 1 | 1 | 1 |
+| reset_ok | 1 | 1 | 1 | 1 |
+| start_edge_e | 2 | 2 | 2 | 2 |
+| start_edge_o | 2 | 2 | 2 | 2 |
+| ck_to_ck2e_ps | 353 | 248 | 340 | 207 |
+| ck_to_ck2o_ps | 253 | 191 | 256 | 153 |
+| ck_to_ck4e_ps | 382 | 271 | 367 | 224 |
+| ck2e_duty_pct | 52.0 | 51.0 | 51.3 | 50.8 |
+| ck4e_duty_pct | 50.6 | 50.4 | 50.5 | 50.2 |
+| lost_counts | 0 | 0 | 0 | 0 |
+| lost_counts_fast | 0 | 0 | 0 | 0 |
+| power_uw | 523 | 586 | 554 | 660 |
+
+The divider works at every crossed corner, at both 1 and 1.5 GHz. Each corner took about 7 minutes of wall time on a loaded machine.
+
 
 ## Design failures
 
