@@ -13,6 +13,7 @@ The logic bench runs `tx_logic` and `rx_logic` together in Icarus with a model o
 | `logic/cases.py` | the cocotb cases |
 | `logic/run.py`, `logic/bench.py` | build and run, one simulator process a case; the command bench |
 | `logic/train.py` | the code choice for the lane and model benches |
+| `logic/trace.py` | the training trace |
 
 ## Lane model
 
@@ -124,6 +125,41 @@ It exits non-zero when the design does not build, and when a case decides nothin
 | passing | the codes at which the model samples lane 0 with both slicers inside the open window; rx_logic's own SWEEP verdicts are not visible on its ports |
 
 `lane` holds ui_ps, code_delay_ps (32 rising values), data_delay_ps, odd_offset_ps, open_ui and optionally ring_divide. A missing or garbled entry raises `model.LaneError` before anything is simulated, and a run that does not reach TRACK raises `train.TrainError`. `python3 -m logic.train LANE.json` prints `code = N`.
+
+## Training trace
+
+![Training trace](training_trace.png)
+
+The figure shows one bring-up of all 17 lanes on the lane model at tt. It is drawn from the model, not from a transistor-level simulation. `make training-trace` makes it with `python3 -m logic.trace`, which builds the bench, runs one bring-up with the clean case's setup and lane 5 stuck at 0, and writes `doc/training_trace.png` (its PNG Software field names the script). The run samples at every rx clk_word falling edge after por_n is released, stops 200 word clocks after link_up rises or after 8000 word clocks, and then reads the status registers. It prints the steps and codes given below and takes 10 to 20 s, depending on the load on the machine.
+
+The upper panel holds rx_logic's lane_code output for every physical lane, labelled at the right by the lanes that hold each code in TRACK. The lower panel holds the bring-up step. It is STATE as rx_regs forms it, but with the sequencer's state taken ahead of the handshake to refclk, because STATE as read trails the sequencer by 10 to 17 word clocks.
+
+Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31, and at its end every lane walks to the code it chose. No code moves after SWEEP. Lane 5 finds no passing code (cause DESKEW) and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 1714.
+
+| Step | Word clocks |
+|---|---|
+| CLOCK_WAIT | 7 to 74 |
+| DIV_SYNC | 77 to 149 |
+| SWEEP | 150 to 1204 |
+| FRAME | 1205 to 1257 |
+| MARK | 1258 to 1371 |
+| REPAIR | 1372 to 1436 |
+| VERIFY | 1437 to 1723 |
+| TRACK | from 1724, when link_up rises |
+
+| Code in TRACK | Physical lanes |
+|---|---|
+| 9 | 1, 3 |
+| 11 | 6 |
+| 12 | 10, 13 |
+| 15 | 0, 8, 11 |
+| 16 | 5 (failed), 15 |
+| 17 | 7 |
+| 18 | 4, 12, 14 |
+| 20 | 2, spare |
+| 22 | 9 |
+
+The trace run is not a bench case. It fails only when rx_logic does not reach TRACK or a value reads unknown, and `tests/test_logic_trace.py` checks the reading of its result file.
 
 ## Running
 
