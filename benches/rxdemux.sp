@@ -147,8 +147,8 @@ while n lt 300
 end
 
 * word w holds serial bits 20 + 8w to 27 + 8w: q[k] of the even demux carries bit
-* 20 + 8w + 2k and q[k] of the odd demux bit 21 + 8w + 2k; each demux is sampled on
-* its own ck4 rising edge, two periods of ck after its outputs change
+* 20 + 8w + 2k and q[k] of the odd demux bit 21 + 8w + 2k; both demuxes are sampled on
+* the ck4e rising edge, as the lane logic does, 1.3 ns after the odd outputs change
 let bit_errors = 0
 let bits = 0
 let delay_max = 0
@@ -190,12 +190,6 @@ while word le 32
       end
     end
     let bits = bits + 1
-  end
-  let gate = 16n + 4n * word
-  let edge = -1
-  meas tran edge when v(ck4o)=$&mid rise=1 td=$&gate
-  if edge lt 0
-    let broken = 1
   end
   foreach pin 0 1 2 3
     let level = -1

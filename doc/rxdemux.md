@@ -8,7 +8,7 @@ The first stage has two paths from d. The first captures a bit on ck2 rising wit
 
 The first latches capture on the ck2 edges, which rxdiv makes half a clock period after the slicer's edge plus its ck-to-ck2 delay (264 ps at tt, 340 ps at ss). A slicer output that changes 370 ps after its clock edge at ss is settled 313 ps before it is captured, and the data do not move until at least 350 ps after the capturing edge at any corner. The slicer's own figures (q valid from 282 ps to 1189 ps after its edge at ss) fit inside these limits.
 
-The outputs change 165 to 301 ps after ck4 falls at the demux pin (ff to ss, 324 ps at ss and -40 C), all four within 78 ps of each other, and hold until the next ck4 falling edge. The lane logic can therefore sample each demux on its own ck4 rising edge, about 1.7 ns after the change, or both on ck4e rising, which leaves the odd outputs about 1.3 ns of setup because the odd set runs 430 ps behind the even one.
+The outputs change 165 to 301 ps after ck4 falls at the demux pin (ff to ss, 324 ps at ss and -40 C), all four within 78 ps of each other, and hold until the next ck4 falling edge. The lane logic samples both demuxes on the ck4e rising edge, about 1.7 ns after the even outputs change and 1.3 ns after the odd ones, because the odd set runs 430 ps behind the even one.
 
 ## Bit order
 
@@ -36,7 +36,7 @@ The input capacitances are the charge drawn on one edge divided by the supply, a
 
 `benches/rxdemux.sp` runs one rxdiv and two rxdemux. The 1 GHz clock enters from 50 ohm sources with 50 ps edges through two kit inverters (3/6 um, with 10 fF of wire), and rstn is released in the middle of a high phase of ck. Each d is a PRBS7 source (x^7 + x^6 + 1) through 50 ohm and two kit inverters (0.84/1.68 and 1/2 um) with 4 fF of wire, timed so that d changes 370 ps after its clock edge at ss and 150 ps at tt and ff (data_delay_ps). Each clock net carries 10 fF of wire, ck4e also the lane logic's clock pin (a 2.6/5.2 um inverter) and 40 fF more. Each q drives a 0.84/1.68 um inverter and 7 fF of wire.
 
-- bit_errors and bits: 32 words after the first, each demux sampled on its own ck4 rising edge against the bits sent, with the order above.
+- bit_errors and bits: 32 words after the first, both demuxes sampled on the ck4e rising edge against the bits sent, with the order above and one word lag for all eight outputs.
 - setup_margin_ps: time from d within 10% of its new level to the ck2 edge (vdd/2 at the demux pin) that captures it, the smallest over every change of d in 120 ns, even and odd.
 - hold_margin_ps: time from the ck2 edge before a change to d leaving 10% of its old level, the smallest.
 - q_delay_ps and q_spread_ps: the latest change of an even output after ck4e falling, and the spread between the earliest and latest over all words.
@@ -58,7 +58,21 @@ Every figure below comes from the schematic, with junction areas and 2 fF on eve
 
 At ss and -40 C the bench gave no errors, 322 ps of setup margin, q_delay_ps 324 and q_spread_ps 78. At ff and 125 C it gave no errors, 403 ps of hold margin and 939 uW. The 767 uW at tt is 0.38 pJ a bit at 2 Gb/s, against 0.5 pJ budgeted for the two demuxes and rxdiv.
 
-Not run: mismatch, supplies other than the corners' own, the real slicer and dly in place of the bench inverters, and data that changes earlier than 150 ps after the clock edge.
+The figures at tt, ss and ff were the same after the bench moved from sampling each demux on its own ck4 edge to sampling both on ck4e (`signoff sim signoff/alavek.toml rxdemux --corner tt,ss,ff`). The crossed corners ran once with `signoff sim benches/crossed.toml rxdemux --corner C`:
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| bit_errors / bits | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 |
+| setup_margin_ps | 322 | 275 | 313 | 462 |
+| hold_margin_ps | 469 | 573 | 484 | 413 |
+| data_delay_ps | 374 | 356 | 370 | 150 |
+| q_delay_ps | 324 | 188 | 301 | 165 |
+| q_spread_ps | 78 | 34 | 48 | 35 |
+| power_uw | 664 | 749 | 707 | 838 |
+
+The block holds no kit resistor or capacitor, so ss_rc_low and ff_rc_high repeat ss and ff. At ff_hot the bench picks its data timing from the 1.71 V supply and holds the data back 356 ps, as at ss, which leaves 275 ps (0.55 UI) of setup. A corner bench run took about 2.6 minutes.
+
+Not run in this bench: mismatch, supplies other than the corners' own, and data that changes earlier than 150 ps after the clock edge. The real slicers, dly and rxdiv drive both demuxes in the receiver bench, which prints their setup and hold margins at every corner.
 
 ## Design failures
 
