@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists.
+The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan.
 
 Status names the run that covers a finding today, or the part that will cover it and is listed in ``signoff/pending`` until then.
 
@@ -18,42 +18,42 @@ Status names the run that covers a finding today, or the part that will cover it
      - high
      - rxdiv toggled ck2 on the edge that fires the even slicer, so at ss the demux captured inside the slicer's output transition and weak bits landed in the wrong slot. A bench that fed ck2 and ck4 itself could not see it.
      - Each demux is clocked half a clock period after its slicer fires: rxdiv gives the even demux a set toggling on clk falling and the odd demux a set toggling on clk rising.
-     - Lane bench (demux clocked by rxdiv, never by the bench): covered. The rxdemux bench prints the setup margin at ss. The rx bench is not built.
+     - Lane bench (demux clocked by rxdiv, never by the bench): covered. The rxdemux bench prints the setup margin at ss (313 ps). The rx bench clocks both demuxes from rxdiv through dly with the real slicers and prints ``demux_setup_margin_ui`` (at least 0.92 UI at ss in its runs): covered.
    * - DR2
      - high
      - A minimum run of 8 codes cannot pass at ss (eye of about 0.45 UI at 38 ps steps holds 6 codes), so every lane would report DESKEW_FAIL.
      - MIN_RUN is a register with a default of 4.
-     - Logic bench case on a slow-corner model: not built.
+     - Logic bench case ``slow_step`` (30 to 38 ps steps, 0.45 UI eye, MIN_RUN 4) trains: covered.
    * - DR3
      - high
      - A code jump removes up to 608 ps from one clock pulse, so a divider misses a count and the lane's framing moves by 2 UI.
      - Codes move one step per word clock. DIV_SYNC releases every rxdiv reset from one flop while all codes are 16.
-     - Deskew bench stepping with rxdiv running, and the logic bench's step check: not built. See DR14 for the step itself.
+     - The logic bench checks in every case that no code moves more than one step a word clock: covered. Lost divider counts with rxdiv running: deskew bench (see DR14).
    * - DR4
      - high
      - With no forwarded clock, rx_logic had no clock at all, so CLOCK_FAIL never rose and the bus was dead.
      - Bus, power-on reset and watchdog run on the free-running 50 MHz refclk.
-     - Logic bench case with no forwarded clock: not built.
+     - Logic bench case ``no_clock``: CLOCK_FAIL with every register readable: covered.
    * - DR5
      - high
      - A lane stuck at 0 passes the self-synchronising PRBS7 check, so a dead lane or a dead spare passes SWEEP.
      - A code passes only with zero errors and a ones count that fits PRBS7; a lane with no offset match in FRAME is a named failure.
-     - Logic bench cases stuck at 0, stuck at 1 and dead spare: not built.
+     - Logic bench cases ``stuck_low``, ``stuck_high`` and ``dead_spare``: covered.
    * - DR6
      - medium
      - At ff the 31 steps span 1.02 UI, so an eye centred near code 0 shows as two cut-off runs and the longer run's centre is 0.13 UI off.
      - A run touching code 0 or 31 is cut off; with only cut-off runs the loop uses half the median complete-run width of the other lanes. The model margin is taken at the chosen code.
-     - Logic bench split-eye case and model margin rows: not built. DR13 extends this case.
+     - Logic bench case ``split_fast`` (every lane split at the ff step, each ends within 2 codes of its eye centre): covered. The model margin rows are taken at the code rx_logic picks.
    * - DR7
      - medium
      - The short route's setting was chosen per corner, while the chip has one register value; at 0.6 mA, ff and -40 C the pad eye fell below the 80 mVppd receiver test.
      - One short-route setting for every corner, chosen by the model, with a transistor run at the corner of least margin.
-     - Model bench and short-route lane run: not built. The short-route ladder is built and tested.
+     - The model bench prints the short route's one setting (0.6 mA, pre-charge off) and its margin at every corner: covered. The short-route transistor lane run is not built (``short_route_lane``).
    * - DR8
      - high
      - The sampling budget did not close at ss once duty error between the slicers and centring error at both edges were counted.
      - Margin is twice the smaller distance to the bathtub walls over both slicers; clkrx duty within 1%, txser duty within 0.02 UI, centring error of one LSB, pad eye target 0.65 UI.
-     - Lane bench prints the duty error of the slicer clocks: covered. Model margin rows: not built.
+     - Lane bench prints the duty error of the slicer clocks: covered. ``model_margin_long`` and ``model_margin_short`` at the code rx_logic picks, with that definition: covered.
    * - DR9
      - high
      - The termination's spread was taken too narrow; nominal 3.0 and 1.2 mA left only +5.0% and +3.6% for the current.
@@ -73,29 +73,89 @@ Status names the run that covers a finding today, or the part that will cover it
      - high
      - The forwarded clock carries no word mark and PRBS7 cannot reveal a 16-bit boundary (127 and 16 share no factor), so with the dividers started three clock periods late every lane agrees, VERIFY is error-free and each payload word leaves rotated.
      - After FRAME, all lanes send a known 16-bit marker word and are shifted together by 0 to 15 UI to match it; the logic bench checks payload words from every divider start phase.
-     - Logic and its bench: not built (``word_marker`` in the pending list).
+     - Logic bench case ``divider_phases``: payload words leave unrotated from every divider start phase: covered.
    * - DR13
      - high
      - At ff one UI is about 28 codes of the built line (17.6 ps LSB) and the eye about 18 of them, so a complete run exists for fewer than half of the clock phases; the routes are alike, so every lane can be split at once, and the fallback then has no complete run to take a width from.
      - When no lane has a complete run, SWEEP takes the half-width from a measured code size (for example a replica line counted against refclk); a bench case splits all 17 lanes at ff.
-     - Logic and its bench: not built (``split_eye_all_lanes``).
+     - Logic bench case ``split_fast`` with all 17 lanes split, the UI in codes taken from dlyring: covered. dlyring bench: the ring's code size against the deskew bench's LSB.
    * - DR14
      - high
      - In a binary line with each weight on its own stages, a one-code step from 15 to 16 can meet an edge already past the heavy load, so the edge arrives up to 14 LSB early and a clock pulse is lost. Shown at ss on the deskew bench (benches/dly.sp) with bit 4 placed first: one pulse grew to 1226 ps and another fell to 253 ps.
      - Every weight is spread evenly along the line, so any one-step change moves an edge in flight by at most one LSB whatever the order or skew of the bits.
-     - deskew bench stepping 24/23, 16/15, 8/7 and 1/0 at eight phases with 50 ps of bit skew in both orders: shortest clk pulse 460, 442 and 464 ps at tt, ss and ff. Lost divider counts with rxdiv running: not built (``deskew_stepping``).
+     - deskew bench stepping 24/23, 16/15, 8/7 and 1/0 at eight phases with 50 ps of bit skew in both orders: shortest clk pulse 460, 442 and 464 ps at tt, ss and ff. The deskew bench steps every code 0 to 31 and back with rxdiv running and the bits skewed in both orders: ``deskew_lost_counts`` is 0 at tt, ss, ff and the four crossed corners: covered.
    * - DR15
      - high
      - Codes are fixed at bring-up, while the clock path (clkrx, spine, dly, local buffers, about 2 ns at tt) is far longer than the data path (the preamp, about 0.1 ns). At tt process, going from 1.89 V and -40 C to 1.71 V and 125 C moved clkrx by 69 ps (369 to 438 ps) and dly's code-0 delay by 291 ps (1464 to 1755 ps), with the LSB growing from 20.5 to 24.8 ps, so the sampling point moves by about 0.8 UI at code 16 against a margin of about 0.2 UI a side.
      - Drift is tracked after bring-up (on the idle spare, or by short PRBS7 bursts once the spare is used) and all codes are stepped accordingly; a case is trained at one supply and temperature and run at another.
-     - clkrx and deskew benches at tt with ``--at vdd=1.89 --at temp=-40`` and ``--at vdd=1.71 --at temp=125``: the case holds. Tracking logic: not built (``drift_tracking``).
+     - clkrx and deskew benches at tt with ``--at vdd=1.89 --at temp=-40`` and ``--at vdd=1.71 --at temp=125``: the case holds. Logic bench cases ``drift_idle_spare`` and ``drift_after_repair`` (trained at 1.89 V, -40 C, ramped to 1.71 V, 125 C over 8 tracking intervals, no payload error): covered.
    * - DR16
      - medium
      - The plan did not say whether repair substitutes the spare for the failed lane or shifts the lanes towards it, and all 17 lanes carry the same PRBS7 in the same UI, so a host that shifts while rx_logic substitutes (or a remap that was never written) passes VERIFY with payload scrambled over several lanes.
      - Repair substitutes: the spare carries the failed lane's data and only that lane moves. In VERIFY each logical lane gets its own PRBS7 seed ahead of the remap, and each de-mapped lane is checked against its seed.
-     - Logic and its bench: not built (``repair_seeds``).
+     - Logic bench cases ``shifting_host`` and ``remap_lost``: both end in LINK_FAIL with cause VERIFY: covered.
    * - DR17
      - medium
      - The receiver rows test input common mode at 0.3, 0.9 and 1.5 V only, while at ss, 1.71 V and -40 C a PMOS pair fades above about 0.46 V and an lvt NMOS pair is fully on only above about 0.7 V, so gain could collapse between them unseen.
      - rxpre runs both pairs at low current density with long tails, so their ranges overlap. At ss, 1.71 V and -40 C the PMOS pair keeps half its current up to 0.765 V and the NMOS pair has half from 0.659 V; gain stays at or above 4.69 on a 20 mV grid.
-     - rxpre bench over 0.3 to 1.5 V in 0.1 V steps, with the project's rows ``rxpre_gain_cm`` and ``rxpre_bandwidth_cm`` at every corner and at -40, 27 and 125 C: covered. The rx bench sweep with mismatch: not built (``rx_bench``).
+     - rxpre bench over 0.3 to 1.5 V in 0.1 V steps, with the project's rows ``rxpre_gain_cm`` and ``rxpre_bandwidth_cm`` at every corner and at -40, 27 and 125 C: covered. The rx bench at 0.3, 0.9 and 1.5 V, every corner, -40 and 125 C, with 8 mismatch samples at tt (the locked rows): covered. The 0.1 V sweep with mismatch (``make rx-sweep``) has not been run (``rx_sweep``).
+   * - DR18
+     - high
+     - The lane's bit compare let each of the eight demux slots take any bit position and its own word lag. With qe0 and qo0 swapped and qe2 one word late, PRBS7 over 144 bits reported 0 errors, so a demux ordering fault or a setup slip that costs one slot a word passed every PRBS row.
+     - Serial bit n of a byte comes from even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3 (n = 0 to 7), and one word lag serves all eight slots.
+     - ``tests/test_measure.py``: the scrambled word of the failing case (144 bits) gives at least 20 errors, one slot a word late and the odd half in reverse order both count errors, and a clean stream finds its common lag: covered.
+   * - DR19
+     - high
+     - The preamp bench loaded each output with one 5/0.15 um device per slicer, while each slicer input carries a 10/0.3 um pair device and a 3.5/0.3 um kickback device. With both real slicers clocked on complementary edges the old sizing reached 1.12 GHz at ss, 125 C (1.34 GHz at tt), against the 1.4 GHz row and the sampling budget.
+     - The bench carries the lane's two slicers, clocked at 1 GHz from 50 ohm through a local buffer, and the lane's route loads. .ac and .noise hold one slicer evaluating and one precharging, both ways, and take the worse; a clocked 1.4 GHz transient backs them. The preamp load became 1.39 kohm to vdd with 3.1 kohm across the outputs, with larger tails (1.125 and 0.65 mA). Least bandwidth 1.54 GHz (ss, 125 C), least gain 3.32 (ff, 125 C), at 6.46 mW (tt) against the plan's 5 mW.
+     - ``rxpre_gain_cm``, ``rxpre_bandwidth_cm``, ``rxpre_clocked_rolloff`` and ``rxpre_clocked_agreement`` at tt, ss, ff and -40, 27, 125 C: covered. ``rxpre_gain_crossed`` and ``rxpre_bandwidth_crossed`` at the crossed corners, outside CI (``benches/crossed.toml``): met once.
+   * - DR20
+     - high
+     - The driver's pulse sources worked in triode: at ss, 1.71 V, -40 C, vdd - v(top_pulse) was 10 mV at least and 0.10 V on average over the pulse, because top_pulse charged to vdd between pulses and dumped into top. Ia was set by the switch, the pulse width spread 89 to 210 ps, and the common mode over PRBS7 reached 1.042 V at ff, 125 C. The headroom figure read the main source, into 100 ohm only.
+     - Both pulse legs are saturated copies at l = 1, each steered by one pair between the bridge and a common dummy node (about 400 ohm, tied to bot through about 1 kohm), so neither source leaves saturation between pulses. The width comes from a starved delay biased from the reference. The driver bench prints the headroom across each pulse source over its own pulses (least and mean, into 100 ohm and into the long route), the conduction time and Ia/I.
+     - ``driver_vcm_prbs_low`` and ``driver_vcm_prbs_high`` at tt, ss, ff and -40, 27, 125 C: met (0.809 to 0.985 V). Ia/I is 0.54 to 0.59. The conduction time (79 to 176 ps, over 150 ps at ss, -40 and 27 C) and the least pulse-source headroom (0.106 V against 0.25 V at ss) stay open as ``txdrv_pulse`` in the pending list.
+   * - DR21
+     - high
+     - With pce = 1 the far-pad eye on the long route was at most 13 mV better than with pce = 0, and worse at ff and at 125 C, so the pre-charge pulse did not pay for its power.
+     - The steered, reference-timed pulse of DR20 acts as a transition boost. A project row holds the far-pad eye gain of pce = 1 over pce = 0 at or above 0.
+     - ``driver_pce_gain`` at tt, ss, ff and -40, 27, 125 C: met at eight of nine points (2.4 to 31.1 mV), missed at ff, -40 C (-2.8 mV) and listed in the pending list. A pulse of about 0.7 I gained 9.5 mV there but raised the PRBS7 common mode to 1.010 V. The model margin with pce on and off is printed by the model bench.
+   * - DR22
+     - medium
+     - The slicer clocks' duty error was 2.29% at ss in the lane (0.046 UI, over the 0.04 UI that the sampling budget allows for clkrx and the clock lane's txser together). clkb was the inverse of a single-ended spine, and one code serves both slicers, so deskew could not remove it.
+     - dly corrects each output's duty with its own integrating loop (an RC average against vdd/2 from a divider), which steers a stage after the line for clk and the first inverter of the split's true side for clkb. The lane compares and measures only from 60 ns, once the loops have settled at ss.
+     - ``deskew_duty`` (0.43, 0.78 and 0.64% at tt, ss and ff with a 48% clock into the line at the lane's loads) and ``lane_clock_duty`` within 1% at every corner (0.40% in the lane at ss): covered. At the crossed corner ss_cold the deskew bench gives 1.67%, listed as ``deskew_duty_ss_cold``.
+   * - DR23
+     - medium
+     - CI took 37 and 43 minutes, mostly the lane at ff, which repeated 20 ns of the lane in a pre-run, loaded the models again for each of its decks and used the slower solver.
+     - The code comes from rx_logic's training on the corner's model, so the pre-run and the delay deck are gone. The model's characterisation runs in two ngspice sessions side by side, and the lane deck uses ``.options klu`` with the 10 ps step kept.
+     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes), but the CI run as a whole still exceeds 30 minutes because of the benches added since (``ci_time`` in the pending list).
+   * - DR24
+     - medium
+     - The route's R(f) = Rdc + Rs sqrt(f) applied the fitted skin term from DC. At 10 MHz it added 0.40 ohm/mm to the long route's 0.43 ohm/mm, where the skin depth (20.9 um) exceeds the 5 um strip, so the long route lost 0.93 dB more at 10 MHz than its DC resistance, and a run of equal bits was still 10.8% short of its DC level after 16 bits.
+     - R(f) is the internal impedance of a slab carrying current on both faces: Rdc below the onset (skin depth equal to half the thickness) and growing as sqrt(f) above it. The strips became 2.5 x 16 um (long) and 1 x 6 um (short) at the same Rdc, with onsets at 68 and 484 MHz, and Rs was refitted for 7.000 and 2.000 dB at 1 GHz. A run of equal bits on the long route now settles within 1% in 8.7 bits.
+     - ``tests/test_channel.py``: the 10 MHz loss within 0.05 dB of the DC resistance's own loss, the skin term within 1% of Rdc below the onset, the sqrt(f) slope above it, and settling within 16 bits on both routes: covered.
+   * - DR25
+     - high
+     - TRACK moved every lane by the spare's code change, but a code's delay is the code times an LSB that drifts (about 19 ps cold to 26 ps hot at tt). A lane at code 28 with the spare at 16 ends 84 ps (0.17 UI) off centre after the drift, and the 1e-12 margin falls from 0.39 to about 0.05 UI.
+     - Each lane keeps its sampling point in ps, and its code becomes the point less the clock path's delay now, over the code size now, one step a word clock.
+     - Logic bench case ``drift_idle_spare``, lanes spread over codes 4 to 28, ramped cold to hot: covered.
+   * - DR26
+     - high
+     - A lane placed near code 4 needs its clock 128 ps earlier when hot, which is code -0.9, so TRACK raised DRIFT_FAIL although the same sampling point exists one UI away (code 18 with a slip).
+     - A lane whose code would come within 2 of 0 or 31 is re-centred through the spare: the spare duplicates the lane, the de-map takes the spare, the lane walks one UI with a one-UI slip, is checked against the spare's copy over 64 words and is mapped back. DRIFT_FAIL is raised only with no idle spare.
+     - Logic bench case ``recentre`` (a lane trained at code 4 is re-centred with no payload error): covered.
+   * - DR27
+     - high
+     - Once the spare carried data, or was dead, TRACK used dlyring, which the plan stopped outside SWEEP, and the ring held only dly, not clkrx's buffers.
+     - dlyring holds a dly and a copy of clkrx's CMOS buffer chain and is counted every 4,096 words in TRACK. clkrx's comparator drift (about 0.07 UI) is carried in the sampling budget.
+     - Logic bench case ``drift_after_repair`` (tracking from dlyring after a repair): covered. A ramp with a dead spare is not run. dlyring bench: the ring at codes 0, 16 and 31.
+   * - DR28
+     - medium
+     - The management path had no settle time and no time-out, so VERIFY's first words compared TRAIN data against the seeds, a path that never answered hung bring-up, and a host left remapped failed VERIFY.
+     - Eight words of settle after each ack, a 512-word time-out ending in LINK_FAIL with cause HOST, and every bring-up first writes TXMODE = TRAIN and an identity remap.
+     - Logic bench cases ``late_ack`` (400 words) and ``no_ack``; bring-up of 1684 word clocks printed from ``clean_tt``: covered.
+   * - DR29
+     - medium
+     - 1 GHz is exactly 20 refclk periods, so a refclk synchroniser on the spine samples it at one phase, and a running clock could end in CLOCK_FAIL.
+     - The word clock is divided by 8 in its own domain and that toggle is counted on refclk. refclk never samples the spine.
+     - Logic bench case ``refclk_exact``: covered.
