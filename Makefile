@@ -2,13 +2,13 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := rxterm txser driver rxpre slicer rxdemux rxdiv deskew clkrx
+BLOCKS := rxterm txser driver rxpre slicer rxdemux rxdiv deskew clkrx dlyring rx
 CORNER ?= tt
 
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup channel lane blocks crossings test signoff clean
+.PHONY: setup channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace
 
 setup: $(VENV)/ready
 
@@ -41,27 +41,22 @@ signoff: setup
 clean:
 	rm -rf build
 
-.PHONY: logic
 logic: setup
 	signoff sim signoff/alavek.toml logic --corner tt
 
-.PHONY: short-setting
 short-setting: setup
 	python3 model/setting.py
 
-.PHONY: rx-sweep
 rx-sweep: setup
 	signoff sim signoff/alavek.toml rx --corner tt,ss,ff \
 	  --at vcm=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5 --at temp=-40,125 \
 	  --samples 8 -j 2 --out build/signoff/rx-sweep
 	@echo "results: build/signoff/rx-sweep/spec/values.csv and table.md"
 
-.PHONY: clock-path-points
 clock-path-points: setup
 	signoff sim benches/crossed.toml deskew clkrx rxdiv dlyring --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high
 	signoff sim signoff/alavek.toml deskew clkrx dlyring --corner tt --at vdd=1.89 --at temp=-40 --out build/signoff/clock_path_cold
 	signoff sim signoff/alavek.toml deskew clkrx dlyring --corner tt --at vdd=1.71 --at temp=125 --out build/signoff/clock_path_hot
 
-.PHONY: training-trace
 training-trace: setup
 	python3 -m logic.trace

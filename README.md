@@ -1,52 +1,92 @@
 # Alavek
 
-Alavek is a die-to-die data slice on SKY130 for the electrical side of an optical module. Sixteen data lanes, one spare lane and a forwarded half-rate clock carry 2 Gb/s NRZ a lane across an organic package, from a host chiplet to the optical engine's driver chiplet, at 1.8 V +/-5% from -40 to 125 C. The transmitter is a pre-charge driver: a current-steering bridge with common-mode feedback, a switched current source that fires a short pulse at each data edge, and a 1 pF MIM capacitor that trades charge with the pad capacitance. The receiver samples each lane with two StrongARM slicers on both edges of the forwarded 1 GHz clock, moved to the centre of the lane's eye by a 5-bit delay line.
+Alavek is a die-to-die data slice on SKY130 for the electrical side of an optical module. Sixteen data lanes, one spare lane and a forwarded half-rate clock carry 2 Gb/s NRZ a lane across an organic package, from a host chiplet to the optical engine's driver chiplet, at 1.8 V +/-5% from -40 to 125 C. The transmitter is a pre-charge driver: a current-steering bridge with common-mode feedback, two pulse current sources that are steered into the bridge for a short pulse at each data edge and into a dummy path between edges, and a 1 pF MIM capacitor that trades charge with the pad capacitance. The receiver samples each lane with two StrongARM slicers on both edges of the forwarded 1 GHz clock, moved to the centre of the lane's eye by a 5-bit delay line with duty correction. The logic trains every lane's delay code, word alignment and repair through the spare, and then tracks drift.
 
 ```
-host chiplet                             package                  driver chiplet
-d[7:0] -> txser 8:1 -> txdrv ==== long (30 mm) or short (4 mm) ==== rxterm -> rxpre -> slicer x2 -> rxdemux x2 -> q[3:0] x2
-                                                                                         ^ clk, clkb      ^ ck2, ck4 (rxdiv)
-1010   -> txser 8:1 -> txdrv ==== route ============================ rxterm -> rxpre -> clkrx -> spine -> dly (one a lane)
+host chiplet                                 package                   driver chiplet
+tx_logic 16:8 -> txser 8:1 -> txdrv ==== long (30 mm) or short (4 mm) ==== rxterm -> rxpre -> slicer x2 -> rxdemux x2 -> rx_logic 8:16
+                                                                                              ^ clk, clkb      ^ ck2, ck4 (rxdiv)
+clock lane: txser (1010) -> txdrv ==== route ============================= rxterm -> rxpre -> clkrx -> spine -> dly (one a lane)
+                                                                                     dlyring (dly and clkrx's buffers in a ring) -> rx_logic
 ```
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models. The lane figures come from the `lane` bench, which runs one data lane and the clock lane, every block of the data path as transistors, through the long route with PRBS7. No error rate is claimed from these runs: a run of a few hundred bits proves no low rate, and ngspice's devices are silent in transient.
+Every transistor figure below comes from the schematic (junction areas and estimated wire loads, no extracted layout yet), simulated in ngspice with the kit's models, in the run of `.ci/run` described under Use. The lane bench runs one data lane and the clock lane, every block of the data path as transistors, through the long route with PRBS7, at the code that rx_logic chose when it was trained in Icarus on that corner's model. A run of 128 bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is claimed from the transistor runs. Model figures are estimates at 1e-12 with the noise and jitter stated in the datasheet.
 
 | Figure | tt | ss | ff | Specification | Run, source, bits |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic, 144 bits a corner |
-| Eye height at the receiver pad, long route, pce on | 450 mVppd | 495 mVppd | 396 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 144 bits |
-| Eye width at the receiver pad | 0.89 UI | 0.90 UI | 0.87 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 144 bits |
-| Energy per data bit | 8.4 pJ/bit | 7.6 pJ/bit | 9.3 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 144 bits |
-| Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
+| PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic, 128 bits a corner |
+| Deskew code chosen by rx_logic | 24 | 13 | 28 | | lane, RTL on the model |
+| Eye height at the receiver pad, long route, pce on | 446.6 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
+| Eye width at the receiver pad | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 128 bits |
+| Model pad eye against transistors, height and width | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane, model and schematic |
+| Energy per data bit | 10.9 pJ/bit | 9.8 pJ/bit | 12.0 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 128 bits |
+| Slicer clock duty error in the lane | 0.05% | 0.40% | -0.22% | within 1% (project row) | lane, schematic |
+| Timing margin at 1e-12, long route (3 mA, pce on) | 0.715 UI | 0.744 UI | 0.702 UI | at least 0.3 UI | lane and model benches, model |
+| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.883 UI | 0.873 UI | 0.926 UI | at least 0.3 UI | lane and model benches, model |
+| Receiver at 80 mVppd, 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors, 8 mismatch samples at tt | rx, schematic, 128 bits a run |
+| Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
 | Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
-| Driver common mode, settled | 0.897 to 0.902 V | 0.854 to 0.858 V | 0.941 to 0.946 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.884 to 0.986 V | 0.819 to 0.925 V | 0.929 to 1.042 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C, 64 bits (not met at ff) |
-| Deskew range | 1.40 UI | 1.84 UI | 1.09 UI | at least 1.0 UI | deskew, schematic |
-| Largest deskew step | 24.3 ps | 31.7 ps | 19.2 ps | at most 42 ps at ss | deskew, schematic |
+| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.809 to 0.898 V | 0.911 to 0.985 V | 0.80 to 1.00 V (project row) | driver, schematic, -40/27/125 C, 60 bits |
+| Far-pad eye gain of pce on over pce off | 7.7 to 13.9 mV | 14.8 to 31.1 mV | -2.8 to 10.3 mV | at least 0 (project row, not met at ff, -40 C) | driver, schematic, -40/27/125 C, 60 bits |
+| Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew, schematic |
+| Largest deskew step | 24.7 ps | 33.6 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
+| Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
+| Logic bench cases failed, of 18 | 0 | | | 0 | logic, RTL on the lane model |
+| Bring-up of 17 lanes, clean link | 1684 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
 
-Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons.
+Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The eye rows at ss are met on the schematic driver. The specification judges them on the extracted driver, whose layout is not drawn yet (`txdrv_layout` in the pending list).
 
 ## Use
 
-The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog` and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
+The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog` and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb) are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the lane bench at tt (about 25 minutes on one core) |
+| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 18 minutes on one core) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-From a fresh clone with an empty HOME, `.ci/run` took 37 and 43 minutes in two runs on eight cores, most of it the lane bench at ff, and ended in SIGNOFF OPEN. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+From a fresh clone with an empty HOME, `.ci/run` took 47 minutes on eight cores and ended in SIGNOFF OPEN, with the Python tests (227) passed and every failing row listed. This is over the 30 minutes aimed at (`ci_time` in the pending list). signoff runs up to eight simulations side by side; the wall time of each run in that CI run was:
+
+| Bench | Runs | Wall time a run |
+|---|---|---|
+| lane (characterisation, model, training, transistor lane) | 3 corners | 23 to 29 minutes |
+| model | 3 corners | 11 to 12 minutes |
+| logic (18 cases; its stretch row has no corner key, so it runs at each corner) | 3 | 11 minutes |
+| driver | 3 corners x 3 temperatures | 5 to 8 minutes |
+| rx | 18 corner runs and 24 mismatch samples | 2.6 to 3.9 minutes |
+| deskew | 3 corners | 4 to 5 minutes |
+| dlyring | 3 corners | 2.6 to 3.4 minutes |
+| rxpre | 3 corners x 3 temperatures | under 1 minute |
+
+Further make targets, whose results are recorded in the notes named:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make blocks` | every block bench at `CORNER` (tt by default) | the block notes |
+| `make logic` | the logic bench alone (about 11 minutes) | `doc/logic_bench.md` |
+| `make training-trace` | one bring-up of all 17 lanes on the tt lane model, drawn as `doc/training_trace.png` | `doc/logic_bench.md` |
+| `make crossings` | every block bench at the crossed corners of `benches/crossed.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) | the block notes |
+| `make clock-path-points` | the clock path's benches at the crossed corners and at 1.89 V, -40 C and 1.71 V, 125 C | `doc/dly.md`, `doc/dlyring.md` |
+| `make short-setting` | the model at tt, ss and ff with every driver setting, to choose the short route's setting | `doc/model.md` |
+| `make rx-sweep` | the rx bench from 0.3 to 1.5 V in 0.1 V steps, every corner, -40 and 125 C, with mismatch (about 14 CPU hours) | `doc/rx.md` |
+| `make channel` | regenerates the two route ladders and the loss plot | `doc/channel.md` |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one block a file: txser, txdrv, rxterm, rxpre, slicer, rxdemux, rxdiv, dly, clkrx; and the levels above (lane_tx, lane_rx, clock_rx) that the decks include |
+| `circuits/` | one block a file: txser, txdrv, rxterm, rxpre, slicer, rxdemux, rxdiv, dly, clkrx, dlyring; and the levels above (lane_tx, lane_rx, clock_rx) that the decks include |
+| `rtl/` | tx_logic and rx_logic, one module a file |
 | `channel/` | the route generator and the two generated ladders |
-| `benches/` | ngspice decks of each block |
-| `lane/` | the lane bench: deck builder, bit compare, eye and energy |
+| `benches/` | ngspice decks of each block, the rx bench, and the crossed corners' configuration |
+| `model/` | the link model: driver edge responses, vector-fitted routes, receiver and clock path, statistical eye and margin |
+| `lane/` | the script of the `model` and `lane` benches, the bit compare, eye and energy |
+| `logic/` | the cocotb bench of the logic on the lane model, and the training that the lane bench uses |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes of each block, the design review, and the plots |
-| `tests/` | pytest tests of the channel and of the lane measurements |
+| `doc/` | the datasheet, design notes of each block, the design review, and the plots |
+| `tests/` | pytest tests of the channel, the model, the measurements and the logic bench's own pieces |

@@ -2,7 +2,9 @@
 
 Alavek carries sixteen data lanes, one spare lane and a forwarded 1 GHz clock at 2 Gb/s NRZ a lane from a host chiplet to an optical driver chiplet, across a 30 mm (long) or 4 mm (short) route of an organic package. It is built on SKY130 at 1.8 V +/-5% for -40 to 125 C.
 
-A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination, holds the common mode at vdd/2, and at each data edge fires a short pulse of extra current while a 1 pF MIM capacitor shares its charge with the pads. The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine, and each lane delays its copy by a 5-bit switched-load line (dly) to centre its sampling point.
+A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination and holds the common mode at vdd/2. At each data edge a pulse current, steered into the bridge for about 100 to 150 ps and into a dummy path otherwise, boosts the transition while a 1 pF MIM capacitor shares its charge with the pads. The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine. Each lane delays its copy by a 5-bit switched-load line (dly), whose two outputs are held complementary by duty-correcting loops. A replica of the clock path closed into a ring (dlyring) gives the logic the code size in ps.
+
+The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every lane. The driver chiplet's rx_logic trains each lane's code, framing and word alignment, substitutes the spare for one failed lane, verifies the link and then tracks supply and temperature drift. `doc/logic.md` holds both tops' ports and registers.
 
 ## Lane ports
 
@@ -15,34 +17,111 @@ A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux
 | en | host | in | 1 enables the driver; 0 leaves the pads high-impedance |
 | ibias | both | in | 50 uA reference into each analog block |
 | padp, padn | both | analog | route pads |
-| code4..code0 | driver chiplet | in | deskew code, one step at a time |
+| code4..code0 | driver chiplet | in | deskew code, one step a word clock |
 | rstn | driver chiplet | in | synchronous divider reset, sampled on clk falling |
-| qe3..qe0, qo3..qo0 | driver chiplet | out | even and odd demux words, 250 Mb/s |
-| ck4e, ck4o | driver chiplet | out | the lane's 250 MHz clocks for the two words |
+| qe3..qe0, qo3..qo0 | driver chiplet | out | even and odd demux words, 250 Mb/s; serial bit n of a byte is qe0, qo0, qe1, qo1, qe2, qo2, qe3, qo3 for n = 0 to 7 |
+| ck4e, ck4o | driver chiplet | out | the lane's 250 MHz clocks; both words are sampled on ck4e rising |
+
+## Settings
+
+| Route | isel | pce | Chosen by |
+|---|---|---|---|
+| long, 30 mm, 7.0 dB at 1 GHz | 11 (2.96 mA) | 1 | the specification |
+| short, 4 mm, 2.0 dB at 1 GHz | 01 (0.6 mA) | 0 | the model: the lowest current whose margin holds 0.3 UI at tt, ss and ff and whose worst pad eye stays 20% above 80 mVppd |
 
 ## Electrical characteristics
 
-Every figure is from the schematic (junction areas and estimated wire loads, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Driver rows also ran at -40, 27 and 125 C at each corner. Lane figures come from one transistor run a corner with the stated number of bits; no error rate is estimated from them.
+Every transistor figure is from the schematic (junction areas and estimated wire loads, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures also ran at -40, 27 and 125 C at each corner. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
 
-| Parameter | tt | ss | ff | Limit | Run | Source |
+| Parameter | tt | ss | ff | Limit | Run | Source, bits |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long route, 3 mA, pce on | 0 of 144 | 0 of 144 | 0 of 144 | 0 | lane | schematic |
-| Eye height at the receiver pad, long route | 450 mVppd | 495 mVppd | 396 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic |
-| Eye width at the receiver pad, long route | 0.89 UI | 0.90 UI | 0.87 UI | at least 0.5 UI at ss, extracted driver | lane | schematic |
-| Energy per data bit | 8.42 pJ | 7.62 pJ | 9.25 pJ | at most 28 pJ at tt | lane | schematic |
-| Slicer clock duty error | 0.8% | 2.3% | -1.2% | | lane | schematic |
-| \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver | schematic |
-| \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
-| Driver common mode, settled | 0.897 to 0.902 V | 0.854 to 0.858 V | 0.941 to 0.946 V | 0.80 to 1.00 V | driver | schematic |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.884 to 0.986 V | 0.819 to 0.925 V | 0.929 to 1.042 V | 0.80 to 1.00 V | driver | schematic |
-| Driver 20-80% edge at 3 mA, pce on and off | 25.5 to 30.3, 29.0 to 33.1 ps | 32.3 to 35.8, 35.1 to 37.6 ps | 19.5 to 25.9, 24.7 to 30.6 ps | | driver | schematic |
-| Driver power at 3 mA, pce on | 8.3 to 8.6 mW | 7.6 to 7.8 mW | 9.0 to 9.3 mW | | driver | schematic |
-| Termination | 99.8 ohm | 117.9 ohm | 84.2 ohm | | rxterm | schematic |
-| Preamp gain, input common mode 0.3 to 1.5 V | 3.58 to 7.22 | 3.38 to 7.02 | 3.59 to 6.94 | | rxpre | schematic |
-| Preamp -3 dB bandwidth, least | 1.97 GHz | 1.60 GHz | 2.47 GHz | | rxpre | schematic |
-| Slicer offset sigma, 30 samples | 3.58 mV | | | | slicer | schematic |
-| Deskew range | 1.40 UI | 1.84 UI | 1.09 UI | at least 1.0 UI | deskew | schematic |
-| Deskew step, largest and smallest | 24.3, 21.5 ps | 31.7, 27.1 ps | 19.2, 16.2 ps | at most 42 ps at ss, monotonic | deskew | schematic |
-| clkrx duty at the spine ends, worst | 50.14% | 50.21% | 50.14% | | clkrx | schematic |
+| PRBS7 bit errors, long route, 3 mA, pce on | 0 | 0 | 0 | 0 | lane | schematic, 128 bits a corner |
+| Deskew code, chosen by rx_logic on the corner's model | 24 | 13 | 28 | | lane | RTL in Icarus on the model |
+| Eye height at the receiver pad, long route | 446.6 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic, 128 bits |
+| Eye width at the receiver pad, long route | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss, extracted driver | lane | schematic, 128 bits |
+| Energy per data bit | 10.94 pJ | 9.83 pJ | 12.02 pJ | at most 28 pJ at tt | lane | schematic, 128 bits |
+| txser, txdrv, rxpre energy | 0.46, 5.88, 3.09 pJ | 0.43, 5.29, 2.77 pJ | 0.50, 6.31, 3.53 pJ | | lane | schematic, 128 bits |
+| slicers, demuxes, rxdiv, dly energy | 0.30, 0.08, 0.29, 0.84 pJ | 0.28, 0.07, 0.26, 0.72 pJ | 0.32, 0.09, 0.32, 0.96 pJ | | lane | schematic, 128 bits |
+| Slicer clock duty error, lane | 0.05% | 0.40% | -0.22% | within 1% (project row) | lane | schematic, 128 bits |
+| Sampling phase after the data crossing, even and odd | 0.435, 0.445 UI | 0.388, 0.409 UI | 0.448, 0.452 UI | | lane | schematic |
+| \|Vod\| at 3 mA, -40/27/125 C | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver | schematic |
+| \|Vod\| at 1.2 mA, -40/27/125 C | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
+| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver | schematic |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.809 to 0.898 V | 0.911 to 0.985 V | 0.80 to 1.00 V | driver | schematic, 60 bits |
+| Far-pad eye gain, pce on over off, long route | 7.7 to 13.9 mV | 14.8 to 31.1 mV | -2.8 to 10.3 mV | at least 0 (project row) | driver | schematic, 60 bits |
+| Pulse conduction time | 100 to 142 ps | 116 to 176 ps | 79 to 121 ps | | driver | schematic |
+| Pulse current Ia/I | 0.56 to 0.57 | 0.54 to 0.55 | 0.58 to 0.59 | | driver | schematic |
+| Driver power at 3 mA, pce on | 11.2 to 11.6 mW | 10.1 to 10.4 mW | 12.3 to 12.7 mW | | driver | schematic |
+| CMFB phase margin, 2.8 and 10 pF | at least 113 degrees | | | 60 degrees | driver | schematic |
+| Termination | 99.8 ohm | 118.0 ohm | 84.2 ohm | | rxterm | schematic |
+| Preamp gain, input common mode 0.3 to 1.5 V, -40/27/125 C | at least 3.78 | at least 4.28 | at least 3.32 | at least 3 (project row) | rxpre | schematic |
+| Preamp -3 dB bandwidth with both slicers, least | 1.75 GHz | 1.54 GHz | 2.03 GHz | at least 1.4 GHz (project row) | rxpre | schematic |
+| Preamp input noise, worst | 441 uV rms | 477 uV rms | 436 uV rms | under 1 mV rms | rxpre | schematic |
+| Preamp power | 6.46 mW | 5.82 mW | 7.28 mW | | rxpre | schematic |
+| Receiver, 80 mVppd at 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors | rx | schematic, 128 bits a run |
+| Receiver, same with mismatch, 8 samples at each common mode | 0 errors | | | 0 errors | rx | schematic, 128 bits a sample |
+| Measured pad amplitude in the receiver bench | 79.50 to 79.55 mVppd | | | at most 80 mVppd | rx | schematic |
+| Slicer offset sigma, 30 samples | 3.58 mV | | | under 6 mV | slicer | schematic |
+| Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew | schematic |
+| Deskew step, largest and smallest | 24.7, 19.5 ps | 33.6, 26.1 ps | 21.7, 13.7 ps | at most 42 ps at ss, monotonic | deskew | schematic |
+| Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew | schematic |
+| Slicer clock duty error, 48% input at lane loads | 0.43% | 0.78% | 0.64% | within 1% (project row) | deskew | schematic |
+| clkrx duty at the spine ends, worst | 0.14% | 0.21% | 0.14% | within 1% | clkrx | schematic |
+| dlyring code size (line's LSB) | 22.68 (22.39) ps | 30.18 (29.75) ps | 17.65 (17.27) ps | | dlyring, deskew | schematic |
+| dlyring stopped current | 0.09 uA | 0.22 uA | 0.09 uA | at most 10 uA (project row) | dlyring | schematic |
 
-What is not yet met or not yet run is listed in `signoff/pending`: the driver's common mode over PRBS7 at ff, the slicer clocks' duty error at ss, the receiver bench with mismatch, the deskew bench's stepping with the divider running, the model and its timing margin and eye agreement, the logic and its flow, and the drawn driver. No error-rate estimate is given yet, because the model that would make it is not built.
+## Model estimates
+
+The link model (`doc/model.md`) builds the pad eye from the driver's transition-dependent output current of transistor runs at the corner, through scikit-rf vector fits of the routes, and the bathtub at the slicers from the preamp's measured gain and noise and the clock path's delay at every code. Its error rates are estimates. They assume the preamp's output noise from .noise (1.03 to 1.40 mV rms over 1 MHz to 10 GHz), a slicer offset of +/-3 sigma with sigma = 3.6 mV (30 mismatch samples of the slicer at tt), an aperture equal to clk's 20-80% edge (44, 55 and 36 ps at tt, ss and ff), and 2.24 ps rms of Gaussian random jitter (2 ps of clock path and 1 ps of host clock, stated, not simulated). The margin is twice the smaller distance from either slicer's sampling phase to the walls of the 1e-12 bathtub, at the code that rx_logic picks when it is trained on the same model.
+
+| Estimate at 1e-12 | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Timing margin, long route, 3 mA, pce on | 0.715 UI | 0.744 UI | 0.702 UI | at least 0.3 UI | model, lane |
+| Timing margin, long route, 3 mA, pce off | 0.728 UI | 0.678 UI | 0.681 UI | | model, lane |
+| Timing margin, short route, 0.6 mA, pce off | 0.883 UI | 0.873 UI | 0.926 UI | at least 0.3 UI | model, lane |
+| Pad eye, long route, pce on and off | 521.2, 441.9 mV | 563.2, 480.1 mV | 448.1, 387.5 mV | | model, lane |
+| Pad eye, short route, 0.6 mA, pce off | 121.7 mV | 143.1 mV | 103.8 mV | at least 96 mV (20% above 80 mVppd) | model, lane |
+| Pad eye height and width against the transistor lane | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane |
+| Preamp gain and output noise | 7.75, 1.20 mV | 7.67, 1.40 mV | 7.30, 1.03 mV | | model, lane |
+
+The model's sampling phase at the trained code lies 0.05 to 0.09 UI later than the transistor lane's, for a cause not yet found, so the margins above carry that error (`model_sampling_phase` in the pending list).
+
+![Bathtubs at the slicer, model](bathtub.png)
+
+## Logic
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| logic bench cases, failed | 18, 0 | logic bench | RTL in Icarus on the lane model |
+| bring-up of all 17 lanes, clean link at tt | 1684 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
+| tx_logic, rx_logic generic cells (Yosys synth) | 2,737 and 49,586 | Yosys | RTL |
+
+![Training trace, all 17 lanes](training_trace.png)
+
+## Plots
+
+![Channel loss](channel_loss.png)
+
+![Pad eye, long route, tt](eye_long_tt.png)
+
+## Crossed corners
+
+Each block's bench was run once outside CI at crossings that the specification's ranges allow, with `benches/crossed.toml`: ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot (ff, 1.71 V, 125 C, passives low), ss_rc_low (ss, 1.71 V, 125 C, passives low) and ff_rc_high (ff, 1.89 V, -40 C, passives high). Every figure is from the schematic.
+
+| Block | Result | Note |
+|---|---|---|
+| txser | 0 errors in 144 bits, duty error at most 0.98 ps at every crossing | `txser.md` |
+| txdrv | every driver row met; common mode over PRBS7 0.809 to 0.993 V; far-pad eye gain -21.9 mV at ff_rc_high | `txdrv.md`, listed with `driver_pce_gain` |
+| rxterm | 89.3 to 111.2 ohm | `rxterm.md` |
+| rxpre | gain 3.13 to 5.97, bandwidth 1.70 to 1.96 GHz; the earlier sizing missed gain at ss_rc_low (2.49) and ff_hot (2.93) and was mended, kept as two rows of the crossed configuration | `rxpre.md` |
+| slicer | 0 decision errors, resolves 20 mV in 155 to 258 ps, kickback at most 4.9 mV | `slicer.md` |
+| rxdemux | 0 errors in 256 bits, setup at least 275 ps | `rxdemux.md` |
+| rxdiv | every check held, no lost count | `rxdiv.md` |
+| dly | range 1.07 to 1.84 UI, largest step 33.9 ps, no lost count; duty error 1.67% at ss_cold | `dly.md`, listed as `deskew_duty_ss_cold` |
+| clkrx | duty error at most 0.21%, edge at most 59 ps | `clkrx.md` |
+| dlyring | runs at every code; stopped current 5.4 uA at ff_hot | `dlyring.md` |
+| rx bench | 0 errors in 128 bits, demux setup margin 0.92 to 1.01 UI | `rx.md` |
+
+## Open items
+
+What is not yet met or not yet built is listed in `signoff/pending`, among them the driver's far-pad eye gain with the pulse on at ff, -40 C, its pulse width, pulse-source headroom and power against the plan, the preamp's power against the plan, the model's sampling phase, the short route's transistor run, the logic's flow, the planted faults, and the drawn driver, on which the eye rows at ss must finally be judged.

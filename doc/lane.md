@@ -34,43 +34,34 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 
 ## Results
 
-The tt and ss runs were made with the lane script through signoff sim at each corner, from the schematic with junction areas and estimated wire loads, with the model's own centred code standing in for rx_logic's training (which did not yet reach TRACK when they started). The ff run is the bench itself (`signoff sim signoff/alavek.toml lane --corner ff`), with the code from rx_logic. All three ran with `ALAVEK_SHORT_SWEEP=1`, so the model characterised all six driver settings first. 128 bits were compared at each corner. Given the same model, rx_logic's training later chose code 24 at tt (the code used) and code 13 at ss, one UI (17 codes) from the code 30 used, so the ss run sampled at nearly the same phase (0.487 against 0.464 UI in the model), one bit later.
+The figures below come from the lane bench as it stands, run by `signoff run` in a fresh clone (`.ci/run`), at each corner from the schematic with junction areas and estimated wire loads. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit_errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye_height_mv at the pad | 434.7 | 467.3 | 390.1 |
-| eye_width_ui at the pad | 0.830 | 0.850 | 0.805 |
-| model pad eye (mV, UI) | 501.3, 0.825 | 523.2, 0.855 | 448.1, 0.795 |
-| eye_height_error_pct, eye_width_error_pct | 15.3, 0.6 | 12.0, 0.6 | 14.9, 1.2 |
-| energy_pj_per_bit | 10.80 | 9.76 | 11.91 |
-| txser, txdrv, rxpre (pJ/bit) | 0.45, 5.75, 3.10 | 0.42, 5.13, 2.80 | 0.49, 6.22, 3.53 |
-| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.85 | 0.28, 0.08, 0.26, 0.79 | 0.32, 0.09, 0.32, 0.96 |
-| clock_duty_error_pct | 0.61 | 2.15 | -0.31 |
-| deskew_code | 24 | 30 | 28 |
-| sample phase, even and odd (UI) | 0.420, 0.428 | 0.394, 0.391 | 0.441, 0.452 |
-| model sample phase at that code, even and odd (UI) | 0.505, 0.520 | 0.487, 0.504 | 0.494, 0.496 |
+| deskew_code (rx_logic) | 24 | 13 | 28 |
+| eye_height_mv at the pad | 446.6 | 486.6 | 391.5 |
+| eye_width_ui at the pad | 0.835 | 0.855 | 0.805 |
+| model pad eye (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.1, 0.795 |
+| eye_height_error_pct, eye_width_error_pct | 16.7, 0.6 | 15.7, 0.6 | 14.5, 1.2 |
+| energy_pj_per_bit | 10.94 | 9.83 | 12.02 |
+| txser, txdrv, rxpre (pJ/bit) | 0.46, 5.88, 3.09 | 0.43, 5.29, 2.77 | 0.50, 6.31, 3.53 |
+| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.30, 0.08, 0.29, 0.84 | 0.28, 0.07, 0.26, 0.72 | 0.32, 0.09, 0.32, 0.96 |
+| clock_duty_error_pct | 0.05 | 0.40 | -0.22 |
+| sample phase, even and odd (UI) | 0.435, 0.445 | 0.388, 0.409 | 0.448, 0.452 |
+| model sample phase at that code, even and odd (UI) | 0.514, 0.521 | 0.481, 0.510 | 0.494, 0.496 |
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
-The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw file, and the model's bathtubs of the ff run, with the sampling phases at rx_logic's codes, are in `bathtub.png` (drawn by `model/plot.py` from the run's `bathtub.npz`).
+The eye plot comes from an earlier tt run of the bench, drawn by `lane/plot.py` from its raw file, and the model's bathtubs with the sampling phases at rx_logic's codes are in `bathtub.png` (drawn by `model/plot.py` from a run's `bathtub.npz`).
 
-![Bathtubs at the slicer, ff, model](bathtub.png)
+![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye is 12 to 15% taller than the transistor eye, with the width within 1.2%. The model takes the driver as an ideal current source (see `model.md`), which is the likely cause; no run has separated it. The duty error at ss (2.15%, 0.043 UI) is still beyond the 0.04 UI that the sampling budget allows between the slicers.
+The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the width within 1.2%. The model takes the driver as an ideal current source (see `model.md`), which is the likely cause; no run has separated it. The model's sampling phase is 0.046 to 0.093 UI later than the transistor lane's, for a cause not yet found.
 
 ## Run time
 
-Wall times on the 8-core machine while it carried about eight other simulations (load 8 to 9):
-
-| Run | tt | ss | ff |
-|---|---|---|---|
-| model part, six settings, the two sessions one after the other (s) | 1405 | 1422 | |
-| model part, six settings, two sessions side by side (s) | | | 917 |
-| whole lane bench of those runs (s) | 1860 | 1876 | 1470 |
-| lane transient alone, 88 ns with KLU (s) | about 455 | about 454 | about 553 |
-
-An earlier tt run of the bench as it stands in the configuration (three settings, two sessions side by side, a 4 ns code period) took 574 s for the model and 1098 s in all. In CI the bench characterises three settings, so its model part takes about as long as the receive session (6 to 10 minutes), and the whole bench about 15 to 20 minutes a corner. The ff transient at a 10 ps step is the longest part.
+In the CI run, with up to eight simulations side by side on eight cores, the bench took 1489 s (tt), 1407 s (ss) and 1737 s (ff), of which the model part (characterisation, vector fits and three trainings) took 819, 713 and 843 s. The transistor lane simulates 204 ns with `.options klu` at a 10 ps maximum step. Comparing starts at 60 ns, because dly's duty loops take up to 60 ns to settle at ss.
 
 ## Design failures
 

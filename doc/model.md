@@ -71,6 +71,19 @@ The lane description handed to rx_logic's training (`logic.train.train`) holds D
 
 ## Results
 
+In the CI run (`.ci/run` in a fresh clone, the lane bench at each corner with rx_logic's training in the bench) the model gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| margin_long_ui at rx_logic's code | 0.715 (code 24) | 0.744 (code 13) | 0.702 (code 28) |
+| margin_long_pce_off_ui | 0.728 | 0.678 | 0.681 |
+| margin_short_ui | 0.883 | 0.873 | 0.926 |
+| pad eye, long route, pce on (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.1, 0.795 |
+| pad eye, long route, pce off (mV) | 441.9 | 480.1 | 387.5 |
+| pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
+
+The tables below come from the earlier runs that set up the model, before the driver's final netlist and the lane's later start of comparison.
+
 Every figure below is from the model (schematic blocks, estimated wire loads), at an estimated 1e-12 with the noise, offset and jitter stated above. The tt and ss columns come from one run of the lane script at each corner with `ALAVEK_SHORT_SWEEP=1` (all six driver settings characterised), in which the model's own centred code stood in for the training, because rx_logic's training did not yet reach TRACK when they started. The rx_logic rows were then computed from the same runs' raw files with `logic.train.train`. The ff column is `signoff sim signoff/alavek.toml lane --corner ff` with `ALAVEK_SHORT_SWEEP=1`, with rx_logic's training in the bench.
 
 | Figure | tt | ss | ff |
