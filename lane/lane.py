@@ -24,7 +24,7 @@ CAPTURE_SETUP = 50e-12
 SENT_BITS = 8 * 200
 
 DATA_BLOCKS = ["ser", "drv", "pre", "slc", "dmx", "div", "dly"]
-SLOT_PINS = ("qe0", "qo0", "qe1", "qo1", "qe2", "qo2", "qe3", "qo3")
+SLOT_PINS = measure.SLOT_ORDER
 
 
 def corner():

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -52,7 +53,8 @@ def sweep(corner):
 
 
 def main():
-    figures = {corner: sweep(corner) for corner in CORNERS}
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        figures = dict(zip(CORNERS, pool.map(sweep, CORNERS)))
     chosen, rows = choose(figures)
     print("| Setting | Worst margin (UI) | Worst pad eye (mV) |")
     print("|---|---|---|")
