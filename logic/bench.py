@@ -1,7 +1,5 @@
 import argparse
-import os
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -58,12 +56,7 @@ def main(argv=None):
         parser.error(f"unknown case {', '.join(unknown)}")
     chosen = options.cases or names
 
-    if options.workdir:
-        workdir = Path(options.workdir)
-    elif os.environ.get("SIGNOFF_DIR"):
-        workdir = Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    else:
-        workdir = Path(tempfile.mkdtemp(prefix="logic-", dir="/tmp"))
+    workdir = run.work_folder(options.workdir, "logic")
     print(f"work folder {workdir}")
 
     start = time.monotonic()

@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,15 @@ def sources():
         if top not in names:
             raise SimulatorError(f"rtl/{top} is missing")
     return design + [ROOT / "logic" / name for name in HARNESS]
+
+
+def work_folder(given, name):
+    """the folder asked for, else NAME under signoff's run folder, else a new one in /tmp"""
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    return Path(tempfile.mkdtemp(prefix=f"{name}-", dir="/tmp"))
 
 
 def build(workdir):

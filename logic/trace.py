@@ -1,9 +1,7 @@
 import argparse
 import io
 import json
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import cocotb
@@ -185,12 +183,7 @@ def main(argv=None):
     parser.add_argument("--workdir", help="work folder, default $SIGNOFF_DIR/trace or a new temporary one")
     options = parser.parse_args(argv)
 
-    if options.workdir:
-        workdir = Path(options.workdir)
-    elif os.environ.get("SIGNOFF_DIR"):
-        workdir = Path(os.environ["SIGNOFF_DIR"]) / "trace"
-    else:
-        workdir = Path(tempfile.mkdtemp(prefix="trace-", dir="/tmp"))
+    workdir = run.work_folder(options.workdir, "trace")
     print(f"work folder {workdir}")
 
     try:

@@ -1,8 +1,6 @@
 import argparse
 import json
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 from logic import model, run
@@ -46,12 +44,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     lane = json.loads(Path(options.lane).read_text())
-    if options.workdir:
-        workdir = Path(options.workdir)
-    elif os.environ.get("SIGNOFF_DIR"):
-        workdir = Path(os.environ["SIGNOFF_DIR"]) / "train"
-    else:
-        workdir = Path(tempfile.mkdtemp(prefix="train-", dir="/tmp"))
+    workdir = run.work_folder(options.workdir, "train")
     result = train(lane, workdir)
     print(f"codes {result['codes']}, state {result['state']}, model eye on lane 0 {result['passing']}")
     print(f"bringup_word_clocks = {result['bringup_word_clocks']}")
