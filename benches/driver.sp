@@ -1,39 +1,35 @@
 txdrv driver bench: txser and txdrv into pads and rxterm, the edge pulse on and off, and the long route
-.param sel1=1 sel0=1 pceon=1
 
 * supplies and references
 vsup vdd 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 ib vdd_drv ibias dc 50u
-vlong vdd_long 0 {vdd}
-ibl vdd_long ibias_long dc 50u
 
-* static controls
-vsel1 sel1_in 0 {sel1*vdd}
+* static controls, pce and sel0 set by alter between runs
+vsel1 sel1_in 0 {vdd}
 rsel1 sel1_in isel1 50
-vsel0 sel0_in 0 {sel0*vdd}
+vsel0 sel0_in 0 {vdd}
 rsel0 sel0_in isel0 50
-vpce pce_in 0 {pceon*vdd}
+vpce pce_in 0 {vdd}
 rpce pce_in pce 50
 ven en_in 0 {vdd}
 ren en_in en 50
-rsel1l en_in isel1_long 50
-rsel0l en_in isel0_long 50
-renl en_in en_long 50
 
 * host clocks, rising together every 4 ns
+* the clock and byte sources have 100 ohm, the drive behind the recorded edge figures, which came from
+* two serializers on shared 50 ohm sources
 vck1 ck1source 0 pulse(0 {vdd} 0.975n 50p 50p 0.45n 1n)
 vck1b ck1bsource 0 pulse({vdd} 0 0.975n 50p 50p 0.45n 1n)
-rck1 ck1source ck1 50
-rck1b ck1bsource ck1b 50
+rck1 ck1source ck1 100
+rck1b ck1bsource ck1b 100
 vck2 ck2source 0 pulse(0 {vdd} 1.975n 50p 50p 0.95n 2n)
 vck2b ck2bsource 0 pulse({vdd} 0 1.975n 50p 50p 0.95n 2n)
-rck2 ck2source ck2 50
-rck2b ck2bsource ck2b 50
+rck2 ck2source ck2 100
+rck2b ck2bsource ck2b 100
 vck4 ck4source 0 pulse(0 {vdd} 3.975n 50p 50p 1.95n 4n)
 vck4b ck4bsource 0 pulse({vdd} 0 3.975n 50p 50p 1.95n 4n)
-rck4 ck4source ck4 50
-rck4b ck4bsource ck4b 50
+rck4 ck4source ck4 100
+rck4b ck4bsource ck4b 100
 
 * bytes 400 ps after each ck4 edge: three bytes of ones, two of zeros, one of ones,
 * 64 PRBS7 bits (x^7 + x^6 + 1, seed all ones) and two bytes of 1010
@@ -42,36 +38,40 @@ rck4b ck4bsource ck4b 50
 vd0 d0source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 36.375n 0
 + 36.425n {vdd} 40.375n {vdd} 40.425n 0 44.375n 0 44.425n {vdd} 48.375n {vdd} 48.425n 0
 + 56.375n 0 56.425n {vdd})
-rd0 d0source d0 50
+rd0 d0source d0 100
 vd1 d1source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 36.375n 0
 + 36.425n {vdd} 40.375n {vdd} 40.425n 0 44.375n 0 44.425n {vdd} 52.375n {vdd} 52.425n 0)
-rd1 d1source d1 50
+rd1 d1source d1 100
 vd2 d2source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 32.375n 0
 + 32.425n {vdd} 52.375n {vdd} 52.425n 0 56.375n 0 56.425n {vdd})
-rd2 d2source d2 50
+rd2 d2source d2 100
 vd3 d3source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 36.375n 0
 + 36.425n {vdd} 40.375n {vdd} 40.425n 0 48.375n 0 48.425n {vdd} 52.375n {vdd} 52.425n 0)
-rd3 d3source d3 50
+rd3 d3source d3 100
 vd4 d4source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 28.375n 0
 + 28.425n {vdd} 36.375n {vdd} 36.425n 0 40.375n 0 40.425n {vdd})
-rd4 d4source d4 50
+rd4 d4source d4 100
 vd5 d5source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 28.375n 0
 + 28.425n {vdd} 32.375n {vdd} 32.425n 0 40.375n 0 40.425n {vdd} 44.375n {vdd} 44.425n 0
 + 48.375n 0 48.425n {vdd} 56.375n {vdd} 56.425n 0)
-rd5 d5source d5 50
+rd5 d5source d5 100
 vd6 d6source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 28.375n {vdd} 28.425n 0 36.375n 0
 + 36.425n {vdd} 40.375n {vdd} 40.425n 0 44.375n 0 44.425n {vdd} 48.375n {vdd} 48.425n 0
 + 52.375n 0 52.425n {vdd})
-rd6 d6source d6 50
+rd6 d6source d6 100
 vd7 d7source 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0 20.375n 0 20.425n {vdd} 24.375n {vdd} 24.425n 0 48.375n 0
 + 48.425n {vdd} 52.375n {vdd} 52.425n 0)
-rd7 d7source d7 50
+rd7 d7source d7 100
 
-* driver into both pads and the termination
+* one serializer and driver, into the pads or into the long route, and the other load left on 1 gohm
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck2b ck4 ck4b dp_ser dn_ser vdd 0 txser
 vmdp dp_ser dp 0
 vmdn dn_ser dn 0
-xdut dp dn isel1 isel0 pce en ibias drv_padp drv_padn vdd_drv 0 txdrv
+xdut dp dn isel1 isel0 pce en ibias outp outn vdd_drv 0 txdrv
+rpadp outp drv_padp 1m
+rpadn outn drv_padn 1m
+rroutep outp near_p 1g
+rrouten outn near_n 1g
 
 * common-mode injection at the pads for the loop gain, 0 v in the transient
 vbreakp drv_padp padp dc 0 ac 1
@@ -90,10 +90,8 @@ croute ct 0 1e-18
 cloop xdut.sense loop_ground 1e-18
 vloop loop_ground 0 0
 
-* a second serializer and driver at 3 ma into the long route, from the same clocks and bytes
+* the long route and its own rxterm
 .include $ROOT/channel/long.sp
-xserl d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck2b ck4 ck4b dp_long dn_long vdd 0 txser
-xdutl dp_long dn_long isel1_long isel0_long pce en_long ibias_long near_p near_n vdd_long 0 txdrv
 xroute near_p near_n far_p far_n route_long
 xterml far_p far_n ct_long 0 rxterm
 
@@ -106,85 +104,109 @@ let ion = 1
 let iportion = -1
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
-* 3 ma, pulse on and then off, the same bytes
+* 3 ma, the same bytes: the long route with the pulse on and then off, then the pads with it on and then off
+* each run ends after its last measure: the far eye, the second pulse in the 1010 section, the rising edge
+* each run after the first starts from a reset, so that its operating point is solved afresh: one solved
+* from the last run's state with the other load put the driver's outputs outside the rails
 * every plot is dropped before each run, so that a run that fails to start leaves no old vectors to measure
 * the step limit is 10 ps, not the 5 ps print step, so that one temperature runs in under 10 minutes
 * against 5 ps steps it moves the 20-80% edges by under 1 ps, in the same way with the pulse on and off
-foreach pcesetting 1 0
-  alterparam pceon=$pcesetting
-  reset
+foreach run 1 2 3 4
+  if $run > 1
+    reset
+  end
   destroy all
-  if $pcesetting = 1
-    let stop = 67.8n
+  let padload = 0
+  let pulseon = 1
+  let stop = 59.8n
+  if $run = 2
+    let pulseon = 0
+  end
+  if $run = 3
+    let padload = 1
+    let stop = 63.5n
+  end
+  if $run = 4
+    let padload = 1
+    let pulseon = 0
+    let stop = 24.3n
+  end
+  if padload = 0
+    alter rpadp = 1g
+    alter rpadn = 1g
+    alter rroutep = 1m
+    alter rrouten = 1m
+  end
+  alter vpce dc = pulseon * vddv
+  if pulseon = 1
     set edgename = edge_pce_on_ps
     set eyename = far_eye_pce_on_mv
   else
-    let stop = 59.8n
     set edgename = edge_pce_off_ps
     set eyename = far_eye_pce_off_mv
   end
   tran 5p $&stop 0 10p
   let tend = 0
   let tend = vecmax(time)
-  let vdiff = v(padp) - v(padn)
-  let vcm = (v(padp) + v(padn)) / 2
-  let vodhi = -9
-  let vodlo = 9
-  let vcmhi = -9
-  let vcmlo = -9
-  meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
-  meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
-  meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
-  meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
 
-  * the pulse current flows through the dummy path while the pads are settled, so the supply current
-  * with the pulse on less the current with it off is Ia
-  let isettled = 1
-  let iport = -1
-  meas tran isettled avg i(vdrv) from=15n to=15.6n > /dev/null
-  meas tran iport avg i(vbreakp) from=15n to=15.6n > /dev/null
-  if $pcesetting = 1
-    if isettled < 0 and iport > 0 and tend > stop - 0.1n
-      let const.ion = isettled
-      let const.iportion = iport
+  if padload = 1
+    let vdiff = v(padp) - v(padn)
+    let vcm = (v(padp) + v(padn)) / 2
+    let vodhi = -9
+    let vodlo = 9
+    let vcmhi = -9
+    let vcmlo = -9
+    meas tran vodhi avg vdiff from=15n to=15.6n > /dev/null
+    meas tran vodlo avg vdiff from=23n to=23.6n > /dev/null
+    meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
+    meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
+
+    * the pulse current flows through the dummy path while the pads are settled, so the supply current
+    * with the pulse on less the current with it off is Ia
+    let isettled = 1
+    let iport = -1
+    meas tran isettled avg i(vdrv) from=15n to=15.6n > /dev/null
+    meas tran iport avg i(vbreakp) from=15n to=15.6n > /dev/null
+    if pulseon = 1
+      if isettled < 0 and iport > 0 and tend > stop - 0.1n
+        let const.ion = isettled
+        let const.iportion = iport
+      end
+      if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > stop - 0.1n
+        let a = 1000 * vodhi
+        let b = -1000 * vodlo
+        echo "vod_3ma_mv = $&a"
+        echo "vod_3ma_mv = $&b"
+        echo "vcm_3ma_v = $&vcmhi"
+        echo "vcm_3ma_v = $&vcmlo"
+      end
+    else
+      if const.ion < 0 and isettled < 0 and tend > stop - 0.1n
+        let ratio = (isettled - const.ion) / const.iportion
+        echo "ia_ratio = $&ratio"
+      end
     end
-  else
-    if const.ion < 0 and isettled < 0 and tend > stop - 0.1n
-      let ratio = (isettled - const.ion) / const.iportion
-      echo "ia_ratio = $&ratio"
+
+    let step = vodhi - vodlo
+    let th20 = vodhi - 0.2 * step
+    let th80 = vodhi - 0.8 * step
+    let tf20 = -1
+    let tf80 = -1
+    let tr20 = -1
+    let tr80 = -1
+    meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
+    meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
+    meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
+    meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
+    if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > stop - 0.1n
+      let a = (tf80 - tf20) * 1e12
+      let b = (tr20 - tr80) * 1e12
+      echo "$edgename = $&a"
+      echo "$edgename = $&b"
     end
   end
 
-  if $pcesetting = 1
-    if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > stop - 0.1n
-      let a = 1000 * vodhi
-      let b = -1000 * vodlo
-      echo "vod_3ma_mv = $&a"
-      echo "vod_3ma_mv = $&b"
-      echo "vcm_3ma_v = $&vcmhi"
-      echo "vcm_3ma_v = $&vcmlo"
-    end
-  end
-
-  let step = vodhi - vodlo
-  let th20 = vodhi - 0.2 * step
-  let th80 = vodhi - 0.8 * step
-  let tf20 = -1
-  let tf80 = -1
-  let tr20 = -1
-  let tr80 = -1
-  meas tran tf20 when vdiff=$&th20 fall=1 td=15.6n > /dev/null
-  meas tran tf80 when vdiff=$&th80 fall=1 td=15.6n > /dev/null
-  meas tran tr80 when vdiff=$&th80 rise=1 td=23.6n > /dev/null
-  meas tran tr20 when vdiff=$&th20 rise=1 td=23.6n > /dev/null
-  if vodhi > 0.05 and vodlo < -0.05 and tf20 > 15.6n and tf80 > tf20 and tr80 > 23.6n and tr20 > tr80 and tend > stop - 0.1n
-    let a = (tf80 - tf20) * 1e12
-    let b = (tr20 - tr80) * 1e12
-    echo "$edgename = $&a"
-    echo "$edgename = $&b"
-  end
-
-  if $pcesetting = 1
+  if padload = 1 and pulseon = 1
     * common mode over the PRBS, from 10 ns, which takes in both isolated edges
     let vcmmin = -1
     let vcmmax = -1
@@ -215,49 +237,47 @@ foreach pcesetting 1 0
       echo "pulse_ps = $&a"
       echo "pulse_ps = $&b"
     end
+  end
 
-    * headroom of each pulse source over its own pulses in the prbs, into 100 ohm and into the long route
-    * a pulse is the time while the steering pair sends more than half the current into the bridge
-    if tend > stop - 0.1n
-      let nth = 0
-      foreach inst xdut xdutl
-        let nth = nth + 1
-        let fire = v({$inst}.steer_b) gt v({$inst}.steer_a)
-        let idle = 1 - fire
-        let spantop = vddv - v({$inst}.top_pulse)
-        let spanbot = v({$inst}.bot_pulse)
-        let weighttop = spantop * fire
-        let weightbot = spanbot * fire
-        let span = -1
-        let sumtop = -1
-        let sumbot = -1
-        meas tran span integ fire from=28n to=59.7n > /dev/null
-        meas tran sumtop integ weighttop from=28n to=59.7n > /dev/null
-        meas tran sumbot integ weightbot from=28n to=59.7n > /dev/null
-        let spantop = spantop + 10 * idle
-        let spanbot = spanbot + 10 * idle
-        let lowtop = 9
-        let lowbot = 9
-        meas tran lowtop min spantop from=28n to=59.7n > /dev/null
-        meas tran lowbot min spanbot from=28n to=59.7n > /dev/null
-        if span > 1n and sumtop > 0 and sumbot > 0 and lowtop < 5 and lowbot < 5
-          let meantop = sumtop / span
-          let meanbot = sumbot / span
-          if nth = 1
-            echo "pulse_headroom_top_v = $&lowtop"
-            echo "pulse_headroom_top_mean_v = $&meantop"
-            echo "pulse_headroom_bot_v = $&lowbot"
-            echo "pulse_headroom_bot_mean_v = $&meanbot"
-          else
-            echo "pulse_headroom_top_long_v = $&lowtop"
-            echo "pulse_headroom_top_mean_long_v = $&meantop"
-            echo "pulse_headroom_bot_long_v = $&lowbot"
-            echo "pulse_headroom_bot_mean_long_v = $&meanbot"
-          end
-        end
+  * headroom of each pulse source over its own pulses in the prbs, into 100 ohm and into the long route
+  * a pulse is the time while the steering pair sends more than half the current into the bridge
+  if pulseon = 1 and tend > stop - 0.1n
+    let fire = v(xdut.steer_b) gt v(xdut.steer_a)
+    let idle = 1 - fire
+    let spantop = vddv - v(xdut.top_pulse)
+    let spanbot = v(xdut.bot_pulse)
+    let weighttop = spantop * fire
+    let weightbot = spanbot * fire
+    let span = -1
+    let sumtop = -1
+    let sumbot = -1
+    meas tran span integ fire from=28n to=59.7n > /dev/null
+    meas tran sumtop integ weighttop from=28n to=59.7n > /dev/null
+    meas tran sumbot integ weightbot from=28n to=59.7n > /dev/null
+    let spantop = spantop + 10 * idle
+    let spanbot = spanbot + 10 * idle
+    let lowtop = 9
+    let lowbot = 9
+    meas tran lowtop min spantop from=28n to=59.7n > /dev/null
+    meas tran lowbot min spanbot from=28n to=59.7n > /dev/null
+    if span > 1n and sumtop > 0 and sumbot > 0 and lowtop < 5 and lowbot < 5
+      let meantop = sumtop / span
+      let meanbot = sumbot / span
+      if padload = 1
+        echo "pulse_headroom_top_v = $&lowtop"
+        echo "pulse_headroom_top_mean_v = $&meantop"
+        echo "pulse_headroom_bot_v = $&lowbot"
+        echo "pulse_headroom_bot_mean_v = $&meanbot"
+      else
+        echo "pulse_headroom_top_long_v = $&lowtop"
+        echo "pulse_headroom_top_mean_long_v = $&meantop"
+        echo "pulse_headroom_bot_long_v = $&lowbot"
+        echo "pulse_headroom_bot_mean_long_v = $&meanbot"
       end
     end
+  end
 
+  if padload = 1 and pulseon = 1
     * main source and sink over the same pulses, into 100 ohm
     let firing = v(xdut.steer_b) gt v(xdut.steer_a)
     let idle = 1 - firing
@@ -293,7 +313,7 @@ foreach pcesetting 1 0
 
   * far-pad eye over bits 2 to 61 of the PRBS, at the best of 100 phases 10 ps apart
   * linearize moves to a new plot, so the whole section waits on a complete run
-  if tend > stop - 0.1n
+  if padload = 0 and tend > stop - 0.1n
     let vfar = v(far_p) - v(far_n)
     linearize vfar
     let best = -9
@@ -325,7 +345,7 @@ foreach pcesetting 1 0
     if best > -9
       let a = 1000 * best
       echo "$eyename = $&a"
-      if $pcesetting = 1
+      if pulseon = 1
         let const.eyeon = a
       else
         if const.eyeon > 0
@@ -335,52 +355,12 @@ foreach pcesetting 1 0
       end
     end
   end
-
-  if $pcesetting = 1
-    * common-mode loop at 3 ma, 2.8 pf then 10 pf
-    * the loop is broken at the amplifier inputs: ypass is the port admittance with the sense node at ac ground,
-    * corrected by the sense resistors' current so that they load the pads as in the closed loop, and
-    * loop gain = (ydrv - ypass) / (yload + ypass), with the driver's own output conductance counted as load
-    foreach cload 1e-18 7.2p
-      alter croute = $cload
-      alter cloop = 1e-18
-      ac dec 20 1k 10g
-      set free = $curplot
-      let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
-      let ydrv = -(i(vbreakp) + i(vbreakn)) / cmdrv
-      let yload = (i(vbreakp) + i(vbreakn)) / ((v(padp) + v(padn)) / 2)
-      let sensed = v(xdut.sense) / cmdrv
-      alter cloop = 1
-      ac dec 20 1k 10g
-      let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
-      let ysense = {$free}.sensed * i(vloop) / cmdrv
-      let ypass = -(i(vbreakp) + i(vbreakn)) / cmdrv - ysense
-      let gain = ({$free}.ydrv - ypass) / ({$free}.yload + ypass)
-      let gmag = mag(gain)
-      let gph = 180 / pi * cph(gain)
-      let fc = -1
-      let phc = 1
-      meas ac fc when gmag=1 fall=1 > /dev/null
-      if fc > 0
-        meas ac phc find gph at=$&fc > /dev/null
-      end
-      if phc < 0 and phc > -360
-        let pm = 180 + phc
-        if @croute[capacitance] < 1p
-          echo "pm_2p8_deg = $&pm"
-        else
-          echo "pm_10_deg = $&pm"
-        end
-      end
-    end
-  end
 end
 
-* 1.2 ma, pulse on, to the end of the low hold
+* 1.2 ma, pulse on, to the end of the low hold, into the pads
 * only settled levels are taken here, so the step limit is 20 ps
-alterparam pceon=1
-alterparam sel0=0
 reset
+alter vsel0 dc = 0
 destroy all
 tran 5p 23.7n 0 20p
 let tend = 0
@@ -404,36 +384,42 @@ if vodhi > 0.02 and vodlo < -0.02 and vcmhi > 0 and vcmlo > 0 and tend > 23.6n
   echo "vcm_1p2ma_v = $&vcmlo"
 end
 
-* common-mode loop at 1.2 ma
-foreach cload 1e-18 7.2p
-  alter croute = $cload
-  alter cloop = 1e-18
-  ac dec 20 1k 10g
-  set free = $curplot
-  let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
-  let ydrv = -(i(vbreakp) + i(vbreakn)) / cmdrv
-  let yload = (i(vbreakp) + i(vbreakn)) / ((v(padp) + v(padn)) / 2)
-  let sensed = v(xdut.sense) / cmdrv
-  alter cloop = 1
-  ac dec 20 1k 10g
-  let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
-  let ysense = {$free}.sensed * i(vloop) / cmdrv
-  let ypass = -(i(vbreakp) + i(vbreakn)) / cmdrv - ysense
-  let gain = ({$free}.ydrv - ypass) / ({$free}.yload + ypass)
-  let gmag = mag(gain)
-  let gph = 180 / pi * cph(gain)
-  let fc = -1
-  let phc = 1
-  meas ac fc when gmag=1 fall=1 > /dev/null
-  if fc > 0
-    meas ac phc find gph at=$&fc > /dev/null
-  end
-  if phc < 0 and phc > -360
-    let pm = 180 + phc
-    if @croute[capacitance] < 1p
-      echo "pm_2p8_deg = $&pm"
-    else
-      echo "pm_10_deg = $&pm"
+* common-mode loop, pulse on, at 3 ma and then 1.2 ma, 2.8 pf then 10 pf each
+* the loop is broken at the amplifier inputs: ypass is the port admittance with the sense node at ac ground,
+* corrected by the sense resistors' current so that they load the pads as in the closed loop, and
+* loop gain = (ydrv - ypass) / (yload + ypass), with the driver's own output conductance counted as load
+foreach setting 1 0
+  alter vsel0 dc = $setting * vddv
+  foreach cload 1e-18 7.2p
+    alter croute = $cload
+    alter cloop = 1e-18
+    ac dec 20 1k 10g
+    set free = $curplot
+    let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
+    let ydrv = -(i(vbreakp) + i(vbreakn)) / cmdrv
+    let yload = (i(vbreakp) + i(vbreakn)) / ((v(padp) + v(padn)) / 2)
+    let sensed = v(xdut.sense) / cmdrv
+    alter cloop = 1
+    ac dec 20 1k 10g
+    let cmdrv = (v(drv_padp) + v(drv_padn)) / 2
+    let ysense = {$free}.sensed * i(vloop) / cmdrv
+    let ypass = -(i(vbreakp) + i(vbreakn)) / cmdrv - ysense
+    let gain = ({$free}.ydrv - ypass) / ({$free}.yload + ypass)
+    let gmag = mag(gain)
+    let gph = 180 / pi * cph(gain)
+    let fc = -1
+    let phc = 1
+    meas ac fc when gmag=1 fall=1 > /dev/null
+    if fc > 0
+      meas ac phc find gph at=$&fc > /dev/null
+    end
+    if phc < 0 and phc > -360
+      let pm = 180 + phc
+      if @croute[capacitance] < 1p
+        echo "pm_2p8_deg = $&pm"
+      else
+        echo "pm_10_deg = $&pm"
+      end
     end
   end
 end

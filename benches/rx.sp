@@ -12,6 +12,23 @@ vbench vdd_bench 0 {vdd}
 vref vdd_ref 0 {vdd}
 iib vdd_ref ibias dc 50u
 
+* dly's duty loops start at their levels for code 16
+* tune and tuneb are held until the clock has run at clk for a few periods, the sense filters
+* at vdd/2 until it reaches them. Let go from their diode clamps instead, the loops still held
+* the clk edge 8 ps from its settled place at 29 ns at ss, -40 C. The levels are from runs
+* that held code 16 for 60 ns; temper is unknown to .param, so the B sources take the level
+* between those at -40 and 125 C.
+.param tune_cold = {vdd < 1.75 ? 0.45 : vdd > 1.85 ? 0.71 : 0.60}
+.param tune_hot = {vdd < 1.75 ? 0.49 : vdd > 1.85 ? 0.60 : 0.58}
+.param tuneb_cold = {vdd < 1.75 ? 0.13 : vdd > 1.85 ? 0.50 : 0.27}
+.param tuneb_hot = {vdd < 1.75 ? 0.76 : vdd > 1.85 ? 0.91 : 0.84}
+vhold hold 0 pwl(0 1 7n 1 7.1n 0)
+vsense sense 0 pwl(0 1 4.5n 1 4.6n 0)
+bhold_tune 0 xrx.xdly.tune i = v(hold) * 10m * ({tune_cold} + ({tune_hot} - {tune_cold}) * (temper + 40) / 165 - v(xrx.xdly.tune))
+bhold_tuneb 0 xrx.xdly.tuneb i = v(hold) * 10m * ({tuneb_cold} + ({tuneb_hot} - {tuneb_cold}) * (temper + 40) / 165 - v(xrx.xdly.tuneb))
+bhold_sclk 0 xrx.xdly.sclk i = v(sense) * 10m * ({vdd} / 2 - v(xrx.xdly.sclk))
+bhold_sclkb 0 xrx.xdly.sclkb i = v(sense) * 10m * ({vdd} / 2 - v(xrx.xdly.sclkb))
+
 * spine clock at the far tap, 1 GHz, ckin rising on every whole nanosecond
 vck ck_src 0 pulse(0 {vdd} {1n - ckedge / 2} {ckedge} {ckedge} {500p - ckedge} 1n)
 rck ck_src ckin 50
@@ -75,9 +92,13 @@ xqo3n qo3_flop qo3 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 cwqo3 qo3 0 7f
 cwck4o ck4o 0 4f
 
+* KLU cut factor and solve from 63 to 18 s at ss, 125 C, with the same 7,376 time points and figures
+.options klu
+
 .csparam vdd = {vdd}
 .csparam target = {target}
 .csparam dedge = {dedge}
+.csparam mismatch = {MC_MM_SWITCH}
 
 .control
 set filetype=binary
@@ -87,13 +108,17 @@ let mid = vdd / 2
 let broken = 0
 
 * timeline: phase at code 16, phase at code 24, final code, reset release, 16 words
-* The first look waits for dly's duty loop, which settles about 25 ns after the clock starts.
-let first_look = 29n
-let first_stop = 31.2n
-let second_look = 35n
-let second_stop = 37.1n
-let release = 41.3n
-let stop = 114n
+* The first look comes 3 ns after the duty loops are let go. A mismatch sample's loops settle
+* up to 0.5 V away from the nominal levels, so a sample looks 10 ns later: at 20 ns its clk
+* edge was 6 and 13 ps from where it stood at 60 ns, against 13 and 14 ps at 29 ns when the
+* loops started at their clamps (seeds 3 and 6, tt).
+let later = mismatch * 10n
+let first_look = 10n + later
+let first_stop = 12.2n + later
+let second_look = 16n + later
+let second_stop = 18.1n + later
+let release = 22.3n + later
+let stop = 95n + later
 
 * pad amplitude: the termination's division from the operating point sets the source
 op

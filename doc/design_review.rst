@@ -88,7 +88,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - high
      - Codes are fixed at bring-up, while the clock path (clkrx, spine, dly, local buffers, about 2 ns at tt) is far longer than the data path (the preamp, about 0.1 ns). At tt process, going from 1.89 V and -40 C to 1.71 V and 125 C moved clkrx by 69 ps (369 to 438 ps) and dly's code-0 delay by 291 ps (1464 to 1755 ps), with the LSB growing from 20.5 to 24.8 ps, so the sampling point moves by about 0.8 UI at code 16 against a margin of about 0.2 UI a side.
      - Drift is tracked after bring-up (on the idle spare, or by short PRBS7 bursts once the spare is used) and all codes are stepped accordingly; a case is trained at one supply and temperature and run at another.
-     - clkrx and deskew benches at tt with ``--at vdd=1.89 --at temp=-40`` and ``--at vdd=1.71 --at temp=125``: the case holds. Logic bench cases ``drift_idle_spare`` and ``drift_after_repair`` (trained at 1.89 V, -40 C, ramped to 1.71 V, 125 C over 8 tracking intervals, no payload error): covered.
+     - clkrx and deskew benches at tt with ``--at vdd=1.89 --at temp=-40`` and ``--at vdd=1.71 --at temp=125``: the case holds. Logic bench cases ``drift_idle_spare`` and ``drift_after_repair`` (trained at 1.89 V, -40 C, ramped to 1.71 V, 125 C over 6 tracking intervals, no payload error): covered.
    * - DR16
      - medium
      - The plan did not say whether repair substitutes the spare for the failed lane or shifts the lanes towards it, and all 17 lanes carry the same PRBS7 in the same UI, so a host that shifts while rx_logic substitutes (or a remap that was never written) passes VERIFY with payload scrambled over several lanes.
@@ -122,7 +122,7 @@ Status names the run that covers a finding today, or the part that will cover it
    * - DR22
      - medium
      - The slicer clocks' duty error was 2.29% at ss in the lane (0.046 UI, over the 0.04 UI that the sampling budget allows for clkrx and the clock lane's txser together). clkb was the inverse of a single-ended spine, and one code serves both slicers, so deskew could not remove it.
-     - dly corrects each output's duty with its own integrating loop (an RC average against vdd/2 from a divider), which steers a stage after the line for clk and the first inverter of the split's true side for clkb. The lane compares and measures only from 60 ns, once the loops have settled at ss.
+     - dly corrects each output's duty with its own integrating loop (an RC average against vdd/2 from a divider), which steers a stage after the line for clk and the first inverter of the split's true side for clkb. The lane deck holds the loops at their settled levels until 13 ns and compares and measures from 35 ns, where the window's duty and pad eye agree with a run that waited 60 ns.
      - ``deskew_duty`` (0.43, 0.78 and 0.64% at tt, ss and ff with a 48% clock into the line at the lane's loads) and ``lane_clock_duty`` within 1% at every corner (0.40% in the lane at ss): covered. At the crossed corner ss_cold the deskew bench gives 1.67%, listed as ``deskew_duty_ss_cold``.
    * - DR23
      - medium

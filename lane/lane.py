@@ -17,8 +17,12 @@ WORD = decks.WORD
 CLOCK_START = decks.CLOCK_START
 LAUNCH_DELAY = decks.LAUNCH_DELAY
 RESET_RELEASE = decks.RESET_RELEASE
-# dly's duty loops settle within 60 ns at ss, so nothing is compared or measured before
-SETTLE = 60e-9
+# dly's duty loops start where they settled in a 132 ns run at the trained code, held until
+# the clock has reached dly at every corner (11.3 ns at ss)
+DUTY_START = {"tt": (0.6484, 0.4758), "ss": (0.5797, 0.7165), "ff": (0.7800, 0.5033)}
+DUTY_RELEASE = 13e-9
+# a window that starts before 33 ns finds a pad eye 2 mV smaller at every corner
+SETTLE = 35e-9
 WORDS = 16
 CAPTURE_SETUP = 50e-12
 SENT_BITS = 8 * 200
@@ -89,6 +93,7 @@ xrx rxp rxn r9 code4 code3 code2 code1 code0 rstn ibrx_data qe3 qe2 qe1 qe0 qo3 
              "v(r9)", "v(ck4e)", "v(ck4o)"]
     saved += [f"v({pin})" for pin in ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0"]]
     saved += [f"i(vdd_{block})" for block in DATA_BLOCKS]
+    text += decks.duty_start(spec, "xrx.xdly", DUTY_RELEASE, DUTY_START)
     text += f"""
 * KLU halves the CPU time of this deck against the default solver at the same time points
 .options klu

@@ -61,14 +61,38 @@ module logic_bench;
     rst_n = 1'b0;
   end
 
+  // eight bit clocks a host word
   initial begin
     #(START_NS);
     forever begin
       host_bit = 1'b1;
-      if (host_edges % 4 == 0) host_ser = 1'b1;
-      if (host_edges % 4 == 2) host_ser = 1'b0;
-      if (host_edges % 8 == 0) host_word = 1'b1;
-      if (host_edges % 8 == 4) host_word = 1'b0;
+      host_ser = 1'b1;
+      host_word = 1'b1;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
+      host_ser = 1'b0;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
+      host_ser = 1'b1;
+      host_word = 1'b0;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
+      host_ser = 1'b0;
+      #0.5 host_bit = 1'b0;
+      #0.5 host_edges = host_edges + 1;
+      host_bit = 1'b1;
       #0.5 host_bit = 1'b0;
       #0.5 host_edges = host_edges + 1;
     end
@@ -123,14 +147,15 @@ module logic_bench;
   end
 
   // payload: lane number over a word count
+  localparam [255:0] LANE_NUMBERS = 256'hF000_E000_D000_C000_B000_A000_9000_8000_7000_6000_5000_4000_3000_2000_1000_0000;
+  localparam [255:0] COUNT_MASK = {16{16'h0FFF}};
+  localparam [255:0] COUNT_STEP = {16{16'h0001}};
   reg [255:0] tx_payload = 256'd0;
   reg [11:0] tx_count = 12'd0;
-  integer k;
 
   always @(posedge host_word) begin
     tx_count <= tx_count + 12'd1;
-    for (k = 0; k < 16; k = k + 1)
-      tx_payload[16*k +: 16] <= {k[3:0], tx_count};
+    tx_payload <= LANE_NUMBERS | {16{4'd0, tx_count}};
   end
 
   // host chiplet
@@ -188,26 +213,39 @@ module logic_bench;
   );
 
   // lanes
-  wire [135:0] wire_data;
+  // Each lane drives nets of its own, joined into the buses by plain concatenation, because
+  // Icarus turns a bus driven in parts by several ports into a strength-carrying net that
+  // costs a conversion of the whole bus at every lane edge.
   wire [LANES-1:0] lane_clk;
   wire [135:0] lane_q;
   wire [84:0] lane_code;
   wire [LANES-1:0] lane_div_rst_n;
-  wire [32*LANES-1:0] outside;
+  wire model_clk [0:LANES-1];
+  wire [7:0] model_q [0:LANES-1];
+
+  assign lane_clk = {model_clk[16], model_clk[15], model_clk[14], model_clk[13], model_clk[12], model_clk[11],
+      model_clk[10], model_clk[9], model_clk[8], model_clk[7], model_clk[6], model_clk[5], model_clk[4],
+      model_clk[3], model_clk[2], model_clk[1], model_clk[0]};
+  assign lane_q = {model_q[16], model_q[15], model_q[14], model_q[13], model_q[12], model_q[11], model_q[10],
+      model_q[9], model_q[8], model_q[7], model_q[6], model_q[5], model_q[4], model_q[3], model_q[2],
+      model_q[1], model_q[0]};
 
   genvar p;
   generate
     for (p = 0; p < LANES; p = p + 1) begin : lane
+      wire [7:0] tx_byte;
+      wire [31:0] outside;
+
       if (p == 0) begin : first
-        assign wire_data[7:0] = ser_data[7:0];
+        assign tx_byte = ser_data[7:0];
       end else begin : above
-        assign wire_data[8*p +: 8] = (shift && p > shift_lane) ? ser_data[8*(p-1) +: 8] : ser_data[8*p +: 8];
+        assign tx_byte = (shift && p > shift_lane) ? ser_data[8*(p-1) +: 8] : ser_data[8*p +: 8];
       end
 
       lane_model #(.INDEX(p)) model (
         .host_ser(host_ser),
         .host_edges(host_edges),
-        .tx_byte(wire_data[8*p +: 8]),
+        .tx_byte(tx_byte),
         .pad_clk(pad_clk),
         .pad_index(pad_index),
         .div_rst_n(lane_div_rst_n[p]),
@@ -225,9 +263,9 @@ module logic_bench;
         .stuck_high(stuck_high[p]),
         .dead(dead[p]),
         .start_phase(divider_start),
-        .lane_clk(lane_clk[p]),
-        .lane_q(lane_q[8*p +: 8]),
-        .outside(outside[32*p +: 32])
+        .lane_clk(model_clk[p]),
+        .lane_q(model_q[p]),
+        .outside(outside)
       );
     end
   endgenerate
@@ -279,9 +317,10 @@ module logic_bench;
   );
 
   // received payload: each lane must carry its own number and a count that rises by one
+  // A word equal to the expected one passes whole, and any other is checked lane by lane.
   integer payload_words = 0;
   integer payload_errors = 0;
-  reg [11:0] last_count [0:15];
+  reg [255:0] expected;
   reg [15:0] counted = 16'd0;
   reg [15:0] word;
   integer j;
@@ -289,12 +328,16 @@ module logic_bench;
   always @(posedge clk_word) begin
     if (payload_valid === 1'b1) begin
       payload_words = payload_words + 1;
-      for (j = 0; j < 16; j = j + 1) begin
-        word = rx_payload[16*j +: 16];
-        if (word[15:12] !== j[3:0] || (counted[j] && word[11:0] !== last_count[j] + 12'd1))
-          payload_errors = payload_errors + 1;
-        last_count[j] = word[11:0];
-        counted[j] = 1'b1;
+      if (counted === 16'hFFFF && rx_payload === expected && (^expected) !== 1'bx) begin
+        expected = LANE_NUMBERS | (((expected & COUNT_MASK) + COUNT_STEP) & COUNT_MASK);
+      end else begin
+        for (j = 0; j < 16; j = j + 1) begin
+          word = rx_payload[16*j +: 16];
+          if (word[15:12] !== j[3:0] || (counted[j] && word[11:0] !== expected[16*j +: 12]))
+            payload_errors = payload_errors + 1;
+          expected[16*j +: 16] = {j[3:0], word[11:0] + 12'd1};
+          counted[j] = 1'b1;
+        end
       end
     end else begin
       counted = 16'd0;
@@ -304,7 +347,8 @@ module logic_bench;
   // codes move at most one step a word clock
   integer step_errors = 0;
   integer code_moves = 0;
-  integer moves_this_word [0:LANES-1];
+  integer code_words = 0;
+  integer moved_at [0:LANES-1];
   reg [84:0] last_code;
   reg watching = 1'b0;
   integer q;
@@ -312,7 +356,7 @@ module logic_bench;
 
   initial
     for (q = 0; q < LANES; q = q + 1)
-      moves_this_word[q] = 0;
+      moved_at[q] = -1;
 
   always @(posedge por_n) begin
     last_code = lane_code;
@@ -328,9 +372,9 @@ module logic_bench;
         if (lane_code[5*q +: 5] !== last_code[5*q +: 5]) begin
           step = lane_code[5*q +: 5] - last_code[5*q +: 5];
           code_moves = code_moves + 1;
-          moves_this_word[q] = moves_this_word[q] + 1;
-          if ((^lane_code[5*q +: 5]) === 1'bx || step > 1 || step < -1 || moves_this_word[q] > 1)
+          if ((^lane_code[5*q +: 5]) === 1'bx || step > 1 || step < -1 || moved_at[q] == code_words)
             step_errors = step_errors + 1;
+          moved_at[q] = code_words;
         end
       end
       last_code = lane_code;
@@ -338,8 +382,7 @@ module logic_bench;
   end
 
   always @(posedge clk_word)
-    for (q = 0; q < LANES; q = q + 1)
-      moves_this_word[q] = 0;
+    code_words = code_words + 1;
 
   // unknown outputs of either top
   wire [136+8+16-1:0] tx_outputs = {ser_data, ser_clock, tx_rdata};

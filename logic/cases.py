@@ -19,8 +19,9 @@ HOT = model.drift_delays(model.HOT)
 BRINGUP_LIMIT = 8000
 STATUS_SETTLE = 32
 TRACK_INTERVAL = 4096
-RAMP_INTERVALS = 8
-RAMP_START = 4096
+# over five intervals the ramp outruns tracking after a repair, and drift_after_repair loses payload words
+RAMP_INTERVALS = 6
+RAMP_START = 3072
 STUCK = 5
 SKEWED = 9
 NEAR_END = 7

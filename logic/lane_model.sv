@@ -28,119 +28,152 @@ module lane_model #(
   output integer outside
 );
 
-  localparam integer DEPTH = 128;
+  localparam integer DEPTH_BITS = 1024;
+  localparam integer IDLE = 32'h8000_0000;
 
-  reg [7:0] sent [0:DEPTH-1];
+  // bits on the wire, 128 bytes, with byte 0 copied above the top for pairs that wrap
+  reg [DEPTH_BITS+7:0] sent;
   reg [33:0] sample;
   reg [7:0] gather;
   reg [31:0] noise;
-  reg started;
   integer count;
-  integer slot;
-  real delay;
-  real drift;
-  real ui;
-  real even;
-  real odd;
-  reg [4:0] held_code;
-  reg [31:0] held_drift;
+  reg signed [63:0] cold;
+  reg signed [63:0] hot;
+  reg signed [63:0] slope;
+  reg signed [63:0] even_offset;
+  reg signed [63:0] odd_offset;
+  reg signed [63:0] low_edge;
+  reg signed [63:0] high_edge;
+  reg signed [63:0] span;
+  reg signed [63:0] delay;
+  reg signed [63:0] phase;
+  reg signed [63:0] rest;
   integer even_whole;
   integer odd_whole;
-  integer bit_number;
   integer delay_ps;
   reg even_right;
   reg odd_right;
   reg even_bit;
   reg odd_bit;
+  reg known;
+  reg plain;
+  reg counted;
+  reg even_noise;
+  reg odd_noise;
 
   initial begin
     lane_clk = 1'b0;
     lane_q = 8'd0;
     gather = 8'd0;
-    started = 1'b0;
-    count = 0;
+    count = IDLE;
     outside = 0;
     noise = 32'h2545F491 ^ (32'd7919 * (INDEX + 1));
   end
 
-  // xorshift32
-  function next_noise(input dummy);
-    begin
-      noise = noise ^ (noise << 13);
-      noise = noise ^ (noise >> 17);
-      noise = noise ^ (noise << 5);
-      next_noise = noise[0];
-    end
-  endfunction
-
   // byte k leaves after host bit clock edge 4k
-  always @(negedge host_ser)
-    sent[(host_edges >> 2) & (DEPTH - 1)] = tx_byte;
+  always @(negedge host_ser) begin
+    sent[8*((host_edges >> 2) & 127) +: 8] = tx_byte;
+    if (((host_edges >> 2) & 127) == 0)
+      sent[DEPTH_BITS +: 8] = tx_byte;
+  end
 
-  // both slicers at each forwarded clock edge, delivered after the clock path.  The phase is
-  // worked out again only when the code or the drift moves, because Icarus spends most of
-  // the lane's time on real arithmetic and system calls.
-  always @(posedge pad_clk) begin
-    if (code !== held_code || drift_ppm !== held_drift) begin
-      held_code = code;
-      held_drift = drift_ppm;
-      drift = drift_ppm * 1.0e-6;
-      delay = (1.0 - drift) * cold_fs[32*code +: 32] + drift * hot_fs[32*code +: 32];
-      ui = ui_fs;
-      even = (delay + skew_fs - data_fs) / ui;
-      odd = even + odd_fs / ui;
-      even_whole = $rtoi(even);
-      if (even_whole > even)
-        even_whole = even_whole - 1;
-      odd_whole = $rtoi(odd);
-      if (odd_whole > odd)
-        odd_whole = odd_whole - 1;
-      even_right = (even - even_whole) * 1.0e6 > low_ppm && (even - even_whole) * 1.0e6 < high_ppm;
-      odd_right = (odd - odd_whole) * 1.0e6 > low_ppm && (odd - odd_whole) * 1.0e6 < high_ppm;
-      delay_ps = $rtoi(delay / 1000.0 + 0.5);
-    end
-    if ((^code) !== 1'bx) begin
-      bit_number = 2 * pad_index + even_whole;
-      even_bit = sent[(bit_number >> 3) & (DEPTH - 1)][bit_number & 7];
-      bit_number = 2 * pad_index + odd_whole;
-      odd_bit = sent[(bit_number >> 3) & (DEPTH - 1)][bit_number & 7];
-      if (div_rst_n === 1'b1 && !dead && !stuck_low && !stuck_high && !(even_right && odd_right))
+  // settle once after time 0 too, for inputs set before the processes below first wait
+  event settle;
+
+  initial #1 -> settle;
+
+  // Icarus pays for every variable read, so the phase, the window and the lane's faults are
+  // settled when an input moves rather than at every edge, and a lane inside its window with
+  // no fault takes both bits in one read.  Phases are in fs times one million, so that
+  // the ppm drift stays exact.
+  always @(settle or code or cold_fs or hot_fs or ui_fs or data_fs or odd_fs or skew_fs or low_ppm
+           or high_ppm) begin
+    cold = cold_fs[32*code +: 32];
+    hot = hot_fs[32*code +: 32];
+    slope = hot - cold;
+    cold = cold * 1000000;
+    span = ui_fs;
+    span = span * 1000000;
+    even_offset = (skew_fs - data_fs) * 1000000;
+    odd_offset = odd_fs * 1000000;
+    low_edge = low_ppm * ui_fs;
+    high_edge = high_ppm * ui_fs;
+    known = (^code) !== 1'bx;
+  end
+
+  // Drift moves at pad edge times, where this runs after the edge, so a new drift takes
+  // effect from the next edge.
+  always @(drift_ppm or cold or slope or span or even_offset or odd_offset or low_edge or high_edge
+           or known or dead or stuck_low or stuck_high) begin
+    delay = cold + slope * $signed({32'd0, drift_ppm});
+    delay_ps = (delay + 500000000) / 1000000000;
+    phase = delay + even_offset;
+    even_whole = phase / span;
+    if (even_whole * span > phase)
+      even_whole = even_whole - 1;
+    rest = phase - even_whole * span;
+    even_right = rest > low_edge && rest < high_edge;
+    phase = phase + odd_offset;
+    odd_whole = phase / span;
+    if (odd_whole * span > phase)
+      odd_whole = odd_whole - 1;
+    rest = phase - odd_whole * span;
+    odd_right = rest > low_edge && rest < high_edge;
+    plain = (known && even_right && odd_right && odd_whole == even_whole + 1
+             && {dead, stuck_low, stuck_high} === 3'b000);
+    counted = !dead && !stuck_low && !stuck_high && !(even_right && odd_right);
+    even_noise = dead || !even_right;
+    odd_noise = dead || !odd_right;
+  end
+
+  // both slicers at each forwarded clock edge, delivered after the clock path
+  always @(posedge pad_clk)
+    if (plain)
+      sample <= #(delay_ps) {pad_index, sent[(2 * pad_index + even_whole) & (DEPTH_BITS - 1) +: 2]};
+    else if (known) begin
+      if (div_rst_n === 1'b1 && counted)
         outside = outside + 1;
-      if (dead || !even_right)
-        even_bit = next_noise(1'b0);
-      if (dead || !odd_right)
-        odd_bit = next_noise(1'b0);
+      // xorshift32
+      if (even_noise) begin
+        noise = noise ^ (noise << 13);
+        noise = noise ^ (noise >> 17);
+        noise = noise ^ (noise << 5);
+        even_bit = noise[0];
+      end else begin
+        even_bit = sent[(2 * pad_index + even_whole) & (DEPTH_BITS - 1)];
+      end
+      if (odd_noise) begin
+        noise = noise ^ (noise << 13);
+        noise = noise ^ (noise >> 17);
+        noise = noise ^ (noise << 5);
+        odd_bit = noise[0];
+      end else begin
+        odd_bit = sent[(2 * pad_index + odd_whole) & (DEPTH_BITS - 1)];
+      end
       if (stuck_low)
         {odd_bit, even_bit} = 2'b00;
       if (stuck_high)
         {odd_bit, even_bit} = 2'b11;
       sample <= #(delay_ps) {pad_index, odd_bit, even_bit};
     end
-  end
 
-  // rxdiv and the demux pair
-  always @(sample) begin
+  // rxdiv and the demux pair, whose pairs shift in from the top so that slot 0 ends in bits 1:0
+  always @(sample)
     if (div_rst_n !== 1'b1) begin
-      started = 1'b0;
+      count = IDLE;
       lane_clk <= 1'b0;
     end else begin
-      if (!started) begin
-        started = 1'b1;
-        count = -start_phase;
-      end
-      if (count >= 0) begin
-        slot = count % 4;
-        gather[2*slot] = sample[0];
-        gather[2*slot+1] = sample[1];
-        if (slot == 1)
-          lane_clk <= 1'b1;
-        if (slot == 3) begin
+      gather = {sample[1:0], gather[7:2]};
+      case (count)
+        IDLE: count = -start_phase;
+        1: lane_clk <= 1'b1;
+        3: begin
           lane_q <= gather;
           lane_clk <= 1'b0;
+          count = -1;
         end
-      end
+      endcase
       count = count + 1;
     end
-  end
 
 endmodule

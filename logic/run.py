@@ -66,6 +66,8 @@ def environment(result, extra):
         "PYTHONPATH": os.pathsep.join([str(ROOT)] + [path for path in sys.path if path]),
         "LOGIC_RESULT": str(result),
         "TMPDIR": "/tmp",
+        # the cases need no BLAS threads, which otherwise take CPU time beside the simulator
+        "OPENBLAS_NUM_THREADS": "1",
     })
     env["PATH"] = env.get("PATH", "") + os.pathsep + str(config.libs_dir)
     env.update(extra)

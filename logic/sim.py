@@ -138,8 +138,7 @@ def codes(dut):
 
 
 def outside(dut):
-    word = int(dut.outside.value)
-    return [word >> (32 * lane) & 0xFFFFFFFF for lane in range(LANES)]
+    return [int(dut.lane[lane].outside.value) for lane in range(LANES)]
 
 
 def counter(dut, name):

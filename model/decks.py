@@ -179,7 +179,7 @@ xterm_{k} padp_{k} padn_{k} ct_{k} 0 rxterm
 """
         saved += [f"v(padp_{k})", f"v(padn_{k})", f"i(vmp_{k})", f"i(vmn_{k})", f"v(dp_{k})",
                   f"v(dn_{k})"]
-    stop = CLOCK_START + (EDGE_WORDS + 1) * WORD
+    stop = CLOCK_START + LAUNCH_DELAY + (serial.size + 2) * UI
     text += f"""
 .control
 set num_threads=1
@@ -200,9 +200,39 @@ quit
 
 CLOCK_SWING = 0.17
 CLOCK_EDGE = 300e-12
-CODE_START = 23.9e-9
+# the first clk reaches the slicers at 4.1 ns at ss; each code's first clock edge enters
+# clkrx 0.2 ns after its change
+DUTY_RELEASE = 5.5e-9
+CODE_START = 11.9e-9
 CODE_TIME = 5e-9
 DATA_BIAS = 0.025
+
+
+# dly's duty loop integrators, tune and tuneb, where they settle at code 0 with the clock running
+DUTY_START = {"tt": (0.635, 0.55), "ss": (0.556, 0.754), "ff": (0.745, 0.575)}
+
+
+def duty_start(spec, instance, release, levels=DUTY_START):
+    """dly's integrators held at levels, tune and tuneb by corner, and their sense nodes at
+    vdd/2 until release; the clock must reach dly before then"""
+    if spec["name"] not in levels:
+        raise ValueError(f"no settled duty loop levels for corner {spec['name']}")
+    tune, tuneb = levels[spec["name"]]
+    text = f"""
+* duty loops held until {release * 1e9:g} ns
+* While the clock is stopped the integrators run to their clamps within a few ns, so an .ic
+* alone is lost before the first edge. A 10 ohm conductance that fades out over 10 ps holds
+* them until the clock runs; a hysteretic switch there broke the operating point at ff.
+vtune_held tune_held 0 dc {tune:.4g}
+vtuneb_held tuneb_held 0 dc {tuneb:.4g}
+vsense_held sense_held 0 dc {spec["vdd"] / 2:.4g}
+"""
+    hold = f"0.1 * max(0, min(1, ({release + 10e-12:.6g} - time) / 1e-11))"
+    for node, held in (("tune", "tune_held"), ("tuneb", "tuneb_held"), ("sclk", "sense_held"),
+                       ("sclkb", "sense_held")):
+        text += (f"b{node}_hold {instance}.{node} 0 "
+                 f"i = {hold} * (v({instance}.{node}) - v({held}))\n")
+    return text
 
 
 def clock_source(name, node, sign, stop):
@@ -220,16 +250,14 @@ def code_source(bit, vdd):
             f"rcode{bit} code{bit}_src code{bit} 50\n")
 
 
-def receiver_deck(spec, raw_prefix):
-    """the clock lane's receiver and spine into a lane receiver stepping through every code;
-    the lane's pads take a small static input that carries the .ac and .noise drive"""
+def receiver_ac_deck(spec, raw_prefix):
+    """the lane receiver and a clock lane receiver driven at their pads from one source, for
+    .ac and .noise; the clock, the codes and rstn sit where the clock path deck starts"""
     vdd = spec["vdd"]
-    stop = CODE_START + CODES * CODE_TIME + 0.5e-9
-    text = header("alavek receiver and clock path", spec, ("lane_rx", "clock_rx")) + SPINE
+    text = header("alavek receiver .ac and .noise", spec, ("lane_rx", "clock_rx")) + SPINE
     text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
     for name in ("ibclk_pre", "ibclk", "ibrx", "ibac_pre", "ibac"):
         text += f"i{name} vdd_ref {name} dc 50u\n"
-    text += clock_source("ckp", "ckp", 1, stop) + clock_source("ckn", "ckn", -1, stop)
     text += f"""
 * data pads: one source drives both through 50 ohm and serves as the noise input
 vcm cm 0 dc 0.9
@@ -240,38 +268,84 @@ rsrcn srcn inn 50
 vmip inp padp 0
 vmin inn padn 0
 
-* a second clock lane receiver on the same source for the clock preamp's .ac, because the
-* running one sits at a full input swing at the operating point; its output drives no spine
+* a clock lane receiver on the same source for the clock preamp's .ac, because the running
+* one sits at a full input swing; its output drives no spine
 rsrccp srcp ackp 50
 rsrccn srcn ackn 50
 xacr ackp ackn ibac_pre ibac ackout vdd 0 clock_rx
 cackout ackout 0 400f
+
+* the clock lane's receiver and spine at rest, so ckin has the clock path deck's source
 """
+    for name, sign in (("ckp", 1), ("ckn", -1)):
+        level = 0.9 - sign * CLOCK_SWING
+        text += f"v{name} {name}_src 0 dc {level:.4g}\nr{name} {name}_src {name} 50\n"
+    text += "xckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
     for bit in (4, 3, 2, 1, 0):
-        text += code_source(bit, vdd)
-    text += pwl_bits("rstn", "rstn", [0, 1], 0.0, RESET_RELEASE, vdd)
-    text += "\nxckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
-    text += ("xrx padp padn r9 code4 code3 code2 code1 code0 rstn ibrx qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 "
-             "ck4e ck4o vdd vdd vdd vdd vdd 0 lane_rx\n")
-    for pin in ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0", "ck4e", "ck4o"]:
-        text += (f"xflop_{pin} 0 {pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
-                 f"cwire_{pin} {pin} 0 8f\n")
-    ac_saved = ("v(padp) v(padn) v(xrx.outp) v(xrx.outn) i(vmip) i(vmin) "
-                "v(ackp) v(ackn) v(xacr.outp) v(xacr.outn)")
-    tran_saved = "v(xckr.outp) v(xckr.outn) v(xrx.clk) v(xrx.clkb)"
+        text += static(f"code{bit}", f"code{bit}", 0, vdd)
+    text += static("rstn", "rstn", 0, vdd)
+    text += receiver_under_test("r9")
+    saved = ("v(padp) v(padn) v(xrx.outp) v(xrx.outn) i(vmip) i(vmin) "
+             "v(ackp) v(ackn) v(xacr.outp) v(xacr.outn)")
     text += f"""
 .control
 set num_threads=1
 set filetype=binary
 ac dec 20 10meg 10g
-write {raw_prefix}_ac.raw {ac_saved}
+write {raw_prefix}_ac.raw {saved}
 noise v(xrx.outp,xrx.outn) vin dec 20 1meg 10g
 setplot noise2
 print onoise_total inoise_total
+quit
+.endc
+.end
+"""
+    return text
 
-save {tran_saved}
+
+def receiver_under_test(clock):
+    text = (f"xrx padp padn {clock} code4 code3 code2 code1 code0 rstn ibrx "
+            "qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 ck4e ck4o vdd vdd vdd vdd vdd 0 lane_rx\n")
+    for pin in ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0", "ck4e", "ck4o"]:
+        text += (f"xflop_{pin} 0 {pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 f"cwire_{pin} {pin} 0 8f\n")
+    return text
+
+
+def clock_path_deck(spec, raw_prefix):
+    """the clock lane's receiver and spine into a lane receiver stepping through every code,
+    its pads at a small static input"""
+    vdd = spec["vdd"]
+    stop = CODE_START + CODES * CODE_TIME + 0.5e-9
+    text = header("alavek clock path", spec, ("lane_rx", "clock_rx")) + SPINE
+    text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
+    for name in ("ibclk_pre", "ibclk", "ibrx"):
+        text += f"i{name} vdd_ref {name} dc 50u\n"
+    text += clock_source("ckp", "ckp", 1, stop) + clock_source("ckn", "ckn", -1, stop)
+    text += f"""
+* data pads
+vcm cm 0 dc 0.9
+vin srcp cm dc {DATA_BIAS / 2}
+einn srcn cm srcp cm -1
+rsrcp srcp padp 50
+rsrcn srcn padn 50
+"""
+    for bit in (4, 3, 2, 1, 0):
+        text += code_source(bit, vdd)
+    text += pwl_bits("rstn", "rstn", [0, 1], 0.0, RESET_RELEASE, vdd)
+    text += "\nxckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
+    text += receiver_under_test("r9")
+    text += duty_start(spec, "xrx.xdly", DUTY_RELEASE)
+    saved = "v(xckr.outp) v(xckr.outn) v(xrx.clk) v(xrx.clkb)"
+    text += f"""
+.options klu
+
+.control
+set num_threads=1
+set filetype=binary
+save {saved}
 tran 5p {stop:.6g} 0 10p
-write {raw_prefix}_tran.raw {tran_saved}
+write {raw_prefix}_tran.raw {saved}
 quit
 .endc
 .end

@@ -48,12 +48,14 @@ class Corner:
 
 
 def characterise(spec, settings, folder):
-    """driver, receiver and clock path runs of one corner, in two ngspice sessions"""
+    """driver, receiver and clock path runs of one corner, at most two ngspice sessions at once"""
     folder = Path(folder)
     driver_text, serial = decks.driver_deck(spec, settings, "drive")
-    jobs = [(driver_text, "drive"), (decks.receiver_deck(spec, "receive"), "receive")]
+    jobs = {"clock": decks.clock_path_deck(spec, "clock"), "drive": driver_text,
+            "receive": decks.receiver_ac_deck(spec, "receive")}
     with ThreadPoolExecutor(max_workers=sessions()) as pool:
-        logs = list(pool.map(lambda job: spice.run(job[0], folder, job[1]), jobs))
+        runs = {name: pool.submit(spice.run, text, folder, name) for name, text in jobs.items()}
+        logs = {name: run.result() for name, run in runs.items()}
 
     operating = spice.read_raw(folder / "drive_op.raw")
     transient = spice.read_raw(folder / "drive_tran.raw")
@@ -66,9 +68,9 @@ def characterise(spec, settings, folder):
         current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
         edges[setting], _ = driver.extract(transient["time"], current, serial, decks.CLOCK_START)
 
-    noise = receiver.output_noise(logs[1])
+    noise = receiver.output_noise(logs["receive"])
     front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), noise)
-    clock = receiver.clock_path(spice.read_raw(folder / "receive_tran.raw"), spec["vdd"],
+    clock = receiver.clock_path(spice.read_raw(folder / "clock_tran.raw"), spec["vdd"],
                                 decks.CODE_START, decks.CODE_TIME)
     return Corner(name=spec["name"], vdd=spec["vdd"], edges=edges, receiver=front, clock=clock)
 

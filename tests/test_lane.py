@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from lane import lane
-from lane.measure import UI, MeasureError, compare_slots
+from lane.measure import UI, MeasureError, compare_slots, prbs7
+from model import decks
 
 
 def square(time, period, rising_at, vdd=1.8):
@@ -85,3 +86,21 @@ def test_eye_error_in_percent_either_way(model, transistor, expected):
 def test_eye_error_against_a_shut_eye_fails():
     with pytest.raises(MeasureError):
         lane.error_pct(0.4, 0.0)
+
+
+def test_lane_deck_holds_the_duty_loops_until_the_clock_reaches_dly():
+    spec = {"name": "ss", "vdd": 1.71, "header": "h.spice", "netlist": "c.spice"}
+    text = lane.lane_deck(spec, prbs7(lane.SENT_BITS), 13, 100e-9, "long", "lane.raw")
+    tune, tuneb = lane.DUTY_START["ss"]
+    assert f"vtune_held tune_held 0 dc {tune:.4g}\n" in text
+    assert f"vtuneb_held tuneb_held 0 dc {tuneb:.4g}\n" in text
+    assert "vsense_held sense_held 0 dc 0.855\n" in text
+    assert f"max(0, min(1, ({lane.DUTY_RELEASE + 10e-12:.6g} - time) / 1e-11))" in text
+    assert "\n.options klu\n" in text
+    assert lane.DUTY_RELEASE + 10e-9 <= lane.SETTLE
+
+
+def test_lane_deck_needs_a_known_corner():
+    spec = {"name": "sf", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
+    with pytest.raises(ValueError):
+        lane.lane_deck(spec, prbs7(lane.SENT_BITS), 13, 100e-9, "long", "lane.raw")

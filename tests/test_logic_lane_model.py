@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "tests" / "cases" / "lane_model_check.sv"
+DRIFT_DRIVER = ROOT / "tests" / "cases" / "lane_drift_check.sv"
 
 
 @pytest.fixture(scope="module")
@@ -99,3 +100,34 @@ def test_edges_outside_the_window_are_counted(image):
 def test_stuck_lane_reads_ones(image):
     rows = received(image, code=10, stuck_high=1)
     assert {value for _, value in rows[1:]} == {255}
+
+
+@pytest.fixture(scope="module")
+def drift_image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("lane_drift") / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), "-s", "lane_drift_check", str(DRIFT_DRIVER),
+                    str(ROOT / "logic" / "lane_model.sv")], check=True)
+    return path
+
+
+@pytest.mark.parametrize("drift_ppm, first_clock, first_edge, latency", [
+    (0, 201800, 173, 3),          # 1800 ps, 3.4 UI
+    (250000, 201950, 173, 3),     # 1950 ps, 3.7 UI
+    (1000000, 201400, 172, 4),    # 2400 ps, 4.6 UI, so the release at 200.3 ns catches edge 172
+])
+def test_drift_moves_the_clock_path_between_the_tables(drift_image, drift_ppm, first_clock, first_edge, latency):
+    rows = received(drift_image, drift_ppm=drift_ppm)
+    assert rows[0][0] == first_clock
+    got = [value for _, value in rows[1:40]]
+    assert got == expected_bytes(2 * first_edge + latency, len(got))
+    assert outside(drift_image, drift_ppm=drift_ppm) == 0
+
+
+def test_drift_between_windows_scrambles_bits(drift_image):
+    # 2040 ps is 3.88 UI, outside the window
+    rows = received(drift_image, drift_ppm=400000)
+    got = [value for _, value in rows[1:60]]
+    for first in range(2 * 173 - 4, 2 * 173 + 12):
+        share = wrong_bits(got, expected_bytes(first, len(got))) / (8 * len(got))
+        assert 0.3 < share < 0.7
+    assert outside(drift_image, drift_ppm=400000) > 400

@@ -37,10 +37,68 @@ def test_setting_controls(current, bits):
         assert controls["pce"] == pce and controls["en"] == 1
 
 
+SPEC = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
+
+
 def test_driver_deck_has_one_driver_a_setting():
-    spec = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
-    text, serial = decks.driver_deck(spec, [decks.Setting(3.0, 1), decks.Setting(0.6, 0)], "drive")
+    text, serial = decks.driver_deck(SPEC, [decks.Setting(3.0, 1), decks.Setting(0.6, 0)], "drive")
     assert len(re.findall(r"^xdrv_s\d ", text, re.MULTILINE)) == 2
     assert "vpce_s1 pce_s1_src 0 dc 0" in text
     assert "visel0_s1 isel0_s1_src 0 dc 1.8" in text
     assert np.array_equal(serial, decks.edge_pattern())
+
+
+def test_driver_deck_runs_past_the_last_edge_window():
+    text, serial = decks.driver_deck(SPEC, [decks.Setting(3.0, 1)], "drive")
+    stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
+    edges, _ = driver.boundaries(serial)
+    latency = 9
+    window_end = decks.CLOCK_START + (edges[-2] + latency + driver.AFTER + 1) * driver.UI
+    assert window_end < stop < decks.CLOCK_START + (serial.size + 8) * driver.UI
+
+
+def control(text):
+    return text[text.index(".control"):]
+
+
+def test_receiver_ac_deck_has_no_transient_and_no_klu():
+    text = decks.receiver_ac_deck(SPEC, "receive")
+    assert "\nac dec" in text and "\nnoise v(xrx.outp,xrx.outn) vin" in text
+    assert "tran " not in control(text) and "klu" not in text
+    assert "pwl" not in text
+
+
+def held_levels(text):
+    levels = dict(re.findall(r"^v(tune|tuneb|sense)_held \S+ 0 dc (\S+)$", text, re.MULTILINE))
+    holds = re.findall(r"^b\w+_hold xrx\.xdly\.(\w+) 0 i = 0\.1 \* max\(0, min\(1, "
+                       r"\((\S+) - time\) / 1e-11\)\) \* \(v\(xrx\.xdly\.\1\) - v\((\w+)\)\)$",
+                       text, re.MULTILINE)
+    held = {node: source for node, _, source in holds}
+    release = {float(end) for _, end, _ in holds}
+    return {name: float(value) for name, value in levels.items()}, held, release
+
+
+def test_clock_path_deck_runs_under_klu_and_holds_the_duty_loops_until_the_clock_runs():
+    text = decks.clock_path_deck(SPEC, "clock")
+    assert "\n.options klu\n" in text
+    assert "noise" not in control(text) and "\nac " not in control(text)
+    levels, held, release = held_levels(text)
+    assert levels == pytest.approx({"tune": decks.DUTY_START["tt"][0],
+                                    "tuneb": decks.DUTY_START["tt"][1], "sense": 0.9}, abs=1e-4)
+    assert held == {"tune": "tune_held", "tuneb": "tuneb_held", "sclk": "sense_held",
+                    "sclkb": "sense_held"}
+    assert len(release) == 1 and release.pop() == pytest.approx(decks.DUTY_RELEASE + 10e-12)
+    assert decks.CLOCK_START + 4e-9 < decks.DUTY_RELEASE < decks.CODE_START - 5e-9
+    assert decks.CODE_START / 1e-9 % 1 == pytest.approx(0.9)
+    assert decks.CODE_TIME / 1e-9 % 1 == pytest.approx(0.0)
+    stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
+    assert stop == pytest.approx(decks.CODE_START + decks.CODES * decks.CODE_TIME + 0.5e-9)
+
+
+def test_duty_loop_start_follows_the_corner():
+    starts = {name: held_levels(decks.duty_start(dict(SPEC, name=name), "xrx.xdly", 5e-9))[0]
+              for name in ("tt", "ss", "ff")}
+    assert starts["ss"]["tune"] != starts["tt"]["tune"] != starts["ff"]["tune"]
+    assert starts["ss"]["sense"] == pytest.approx(0.9)
+    with pytest.raises(ValueError):
+        decks.duty_start(dict(SPEC, name="sf"), "xrx.xdly", 5e-9)

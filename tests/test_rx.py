@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -197,3 +198,28 @@ def test_post_outside_signoff_exits_non_zero():
     result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
+
+
+def deck_times():
+    """the control section's timeline and the ends of the duty-loop holds, in seconds"""
+    text = (Path(rx_post.__file__).parent / "rx.sp").read_text()
+    scale = {"n": 1e-9, "p": 1e-12}
+    times = {name: float(value) * scale[unit]
+             for name, value, unit in re.findall(r"(?m)^let (\w+) = ([\d.]+)([np])(?: \+ later)?$", text)}
+    for name in ("hold", "sense"):
+        points = re.search(rf"(?m)^v{name} {name} 0 pwl\(([^)]*)\)", text)[1].split()
+        times[f"{name}_end"] = float(points[-2][:-1]) * scale[points[-2][-1]]
+    return times
+
+
+def test_deck_lets_the_loops_go_before_the_first_look():
+    times = deck_times()
+    assert times["sense_end"] < times["hold_end"] < times["first_look"]
+    assert times["first_look"] < times["first_stop"] < times["second_look"] < times["second_stop"]
+
+
+def test_deck_runs_sixteen_words_past_the_release():
+    # at ss, 125 C the sixteenth sampling edge came 71.5 ns after the release
+    times = deck_times()
+    assert times["release"] - times["second_stop"] >= 4e-9
+    assert times["stop"] - times["release"] >= 72.5e-9

@@ -1,0 +1,66 @@
+`timescale 1ns/1ps
+
+module lane_drift_check;
+
+  reg host_ser = 1'b0;
+  reg pad_clk = 1'b0;
+  reg [31:0] pad_index = 32'd0;
+  reg div_rst_n = 1'b0;
+  reg [7:0] tx_byte = 8'd0;
+  reg [1023:0] cold_fs;
+  reg [1023:0] hot_fs;
+  reg [31:0] drift_ppm;
+  wire lane_clk;
+  wire [7:0] lane_q;
+  wire [31:0] outside;
+  integer c;
+  integer k;
+  integer setting;
+
+  // hot line 600 ps slower than the cold one at every code
+  initial begin
+    for (c = 0; c < 32; c = c + 1) begin
+      cold_fs[32*c +: 32] = 1600000 + 20000 * c;
+      hot_fs[32*c +: 32] = 2200000 + 20000 * c;
+    end
+    drift_ppm = 0;
+    if ($value$plusargs("drift_ppm=%d", setting)) drift_ppm = setting;
+  end
+
+  lane_model #(.INDEX(0)) model (
+    .host_ser(host_ser), .host_edges(4 * k), .tx_byte(tx_byte), .pad_clk(pad_clk), .pad_index(pad_index),
+    .div_rst_n(div_rst_n), .code(5'd10), .cold_fs(cold_fs), .hot_fs(hot_fs), .drift_ppm(drift_ppm),
+    .ui_fs(32'd500000), .data_fs(32'sd100000), .odd_fs(32'sd500000), .skew_fs(32'sd0), .low_ppm(32'd250000),
+    .high_ppm(32'd750000), .stuck_low(1'b0), .stuck_high(1'b0), .dead(1'b0), .start_phase(4'd0),
+    .lane_clk(lane_clk), .lane_q(lane_q), .outside(outside)
+  );
+
+  initial begin
+    #10;
+    for (k = 0; k < 150; k = k + 1) begin
+      host_ser = 1'b1;
+      tx_byte = (k * 37 + 11) % 256;
+      #2 host_ser = 1'b0;
+      #2;
+    end
+    $display("outside %0d", outside);
+    $finish;
+  end
+
+  initial begin
+    #26;
+    forever begin
+      pad_clk = 1'b1;
+      #0.5 pad_clk = 1'b0;
+      #0.5 pad_index = pad_index + 1;
+    end
+  end
+
+  initial begin
+    #200.3 div_rst_n = 1'b1;
+  end
+
+  always @(posedge lane_clk)
+    $display("q %0d %0d", $rtoi($realtime * 1000.0 + 0.5), lane_q);
+
+endmodule

@@ -26,7 +26,7 @@ One code serves both slicers, and the even slicer fires on clk rising while the 
 
 The line output drives an adjusting stage. It is a fixed inverter (0.42/0.6 um) in parallel with a steered one, whose pull-down (1.68 um) is in series with an NMOS gated by tune and whose pull-up (3.36 um) is in series with a PMOS gated by tune, both 0.5 um long. Raising tune speeds the fall and slows the rise of the stage, so it lengthens clk's high time. The fixed half keeps the clock alive at either end of tune. A 1 um gate load on the stage output slows its edges, so a change of tune moves them further. A restoring inverter follows, then the phase split. The first inverter on the split's true side is built the same way on tuneb, and sets the high time of clkb apart from clk's. The complement side of the split is a pass gate (0.42/0.7 um) standing in for one inverter delay. Cross-coupled pairs between the split's two sides and between the two outputs pull the crossings together.
 
-Each output is averaged by a res_high_po (about 50 kohm, 0.35 x 55 um) into a 40 fF MOS capacitor, a time constant of about 2 ns. The reference is vdd/2 from two equal res_high_po (0.35 x 110 um, 9 uA). Each loop is a mirror-loaded NMOS pair (0.42/1 um, PMOS mirror 4/2 um) on a triode tail (0.42/0.5 um, gate at vdd), 4 to 13 uA over corners, integrating into its output node with a 2 x 2 um MOS capacitor and the 0.5 um steering gates. A diode from the output to the mirror node keeps the loop output within about 0.8 V of its balance while the clock is stopped, which shortens the settling after the clock starts. The loops hold the high times against the reference to within the offset that the sensed waveforms' edge shapes leave, about 0.7% at ss. In scratch runs they settled within 1% about 25 ns after the clock started at tt and ff, and within 40 to 60 ns at ss, where they overshoot once. The fixed halves were sized so that the loops sit near the middle of their range with a 48% duty cycle at ckin at tt, ss and ff.
+Each output is averaged by a res_high_po (about 50 kohm, 0.35 x 55 um) into a 40 fF MOS capacitor, a time constant of about 2 ns. The reference is vdd/2 from two equal res_high_po (0.35 x 110 um, 9 uA). Each loop is a mirror-loaded NMOS pair (0.42/1 um, PMOS mirror 4/2 um) on a triode tail (0.42/0.5 um, gate at vdd), 4 to 13 uA over corners, integrating into its output node with a 2 x 2 um MOS capacitor and the 0.5 um steering gates. A diode from the output to the mirror node keeps the loop output within about 0.8 V of its balance while the clock is stopped, which shortens the settling after the clock starts. The loops hold the high times against the reference to within the offset that the sensed waveforms' edge shapes leave, about 0.7% at ss. In scratch runs they settled within 1% about 25 ns after the clock started at tt and ff, and within 40 to 60 ns at ss, where they overshoot once. With mismatch (rx bench samples 3 and 6 at tt) the loops settle up to 0.5 V away from their nominal levels and still moved the clk edge by 0.2 to 0.3 ps/ns 60 ns after the clock started, so a bench that looks at the clock soon after it starts must allow for that tail. The fixed halves were sized so that the loops sit near the middle of their range with a 48% duty cycle at ckin at tt, ss and ff.
 
 Correction of the duty cycle leaves the skew between the two outputs. clkb crosses 5 to 12 ps after clk on each edge, so the even-to-odd sampling spacing is 505 to 512 ps.
 
@@ -113,7 +113,7 @@ At tt the testbench was also run with 1.89 V and -40 C and with 1.71 V and 125 C
 
 ## Timing for neighbours
 
-The delay from ckin to clk is 1.87 to 2.56 ns at tt, 2.45 to 3.37 ns at ss and 1.46 to 2.00 ns at ff, more than one clock period, so the sampling phase must be taken modulo 1 UI. A code step reaches clk within one line delay (3.4 ns at most). Code bits may arrive up to 50 ps apart in either order. The code must move one step at a time. After the clock starts, the duty loops need up to 60 ns at ss (25 ns at tt and ff) before the duty cycle is within 1%, and a lane measurement of the slicer clocks' duty cycle or phase must begin after that.
+The delay from ckin to clk is 1.87 to 2.56 ns at tt, 2.45 to 3.37 ns at ss and 1.46 to 2.00 ns at ff, more than one clock period, so the sampling phase must be taken modulo 1 UI. A code step reaches clk within one line delay (3.4 ns at most). Code bits may arrive up to 50 ps apart in either order. The code must move one step at a time. After the clock starts, the duty loops need up to 60 ns at ss (25 ns at tt and ff) from their clamps before the duty cycle is within 1%, and a measurement of the slicer clocks' duty cycle or phase must begin after that. The model's clock session, the lane deck and the rx bench hold the loops at their settled levels until the clock runs, which shortens that wait (see `model.md`, `lane.md` and `rx.md`).
 
 ## Design failures
 

@@ -23,7 +23,7 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 
 | Figure | Meaning |
 |---|---|
-| bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 60 ns (dly's duty loops settle within 60 ns at ss), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`lane.measure.compare_slots`) |
+| bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`lane.measure.compare_slots`) |
 | eye_height_mv, eye_width_ui | differential voltage at the receiver pads over the compared window, folded at the bit boundary found from its own crossings and labelled with the bits sent; height is the largest inner opening (lowest one less highest zero), width the span of phases around it in which every one lies above 0 V and every zero below |
 | eye_height_error_pct, eye_width_error_pct | the model's pad eye on the long route at 3 mA with pre-charge (`pad_eye_height_mv`, `pad_eye_width_ui`, the same measure over a whole PRBS7 period) against the transistor pad eye, magnitude in % of the transistor figure |
 | energy_pj_per_bit | energy drawn by txser, txdrv, rxpre, both slicers, both demuxes, rxdiv and dly over the compared window, per bit time; energy_BLOCK_pj gives each part |
@@ -61,7 +61,7 @@ The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the wi
 
 ## Run time
 
-In the CI run, with up to eight simulations side by side on eight cores, the bench took 1489 s (tt), 1407 s (ss) and 1737 s (ff), of which the model part (characterisation, vector fits and three trainings) took 819, 713 and 843 s. The transistor lane simulates 204 ns with `.options klu` at a 10 ps maximum step. Comparing starts at 60 ns, because dly's duty loops take up to 60 ns to settle at ss.
+In the CI run, with up to eight simulations side by side on eight cores, the bench took 1489 s (tt), 1407 s (ss) and 1737 s (ff), of which the model part (characterisation, vector fits and three trainings) took 819, 713 and 843 s. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
 
 ## Design failures
 

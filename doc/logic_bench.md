@@ -90,7 +90,7 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | divider_phases | eight bring-ups, lane dividers started 0 to 7 clock periods late | TRACK and 300 correct payload words from each | DR12 | pass |
 | shifting_host | lane 5 stuck at 0, host shifts lanes 6 to 15 and the spare up | LINK_FAIL with CAUSE VERIFY, link_up never high | DR16 | pass |
 | remap_lost | lane 5 stuck at 0, REMAP acknowledged and never written | LINK_FAIL with CAUSE VERIFY, link_up never high | DR16 | pass |
-| drift_idle_spare | trained at 1.89 V, -40 C with the lanes' eye centres placed at codes 4 to 28, ramped to 1.71 V, 125 C over 8 tracking intervals | TRACK throughout, no payload error, at least 8 tracking intervals, every code inside its hot eye | DR15, DR25, DR26 | pass |
+| drift_idle_spare | trained at 1.89 V, -40 C with the lanes' eye centres placed at codes 4 to 28, ramped to 1.71 V, 125 C over 6 tracking intervals | TRACK throughout, no payload error, at least 6 tracking intervals, every code inside its hot eye | DR15, DR25, DR26 | pass |
 | drift_after_repair | as drift_idle_spare with lane 5 stuck at 0 and the lanes at codes 22 to 24, so no lane needs re-centring | as drift_idle_spare, and the repair holds | DR15, DR27 | pass |
 | recentre | as drift_idle_spare with the lanes at codes 22 to 24 and lane 7's eye centred at code 3.6, cut at code 0 | lane 7 trained at code 5 or below (it trained at 4), RECENTRED at least 1 and no payload error | DR26 | pass |
 | late_ack | management path answers after 400 words | TRACK and correct payload | DR28 | pass |
@@ -98,7 +98,9 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | refclk_exact | refclk exactly 20 forwarded clock periods, its edges on spine edges | TRACK and correct payload | DR29 | pass |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
-The ramp runs from host word 4096 to word 36864 and the case ends one interval later. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
+The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
+
+Six intervals is close to the fastest ramp that tracking holds. The same cases over 5 intervals gave 4,903 wrong payload words in drift_after_repair (intervals 4 and 5, where tracking after a repair works from dlyring and its leftover comparator drift of about 0.07 UI adds to each interval's drift), and over 4 intervals 21,808 in drift_idle_spare and 33,581 in drift_after_repair. Real supply and temperature drift is slower by orders of magnitude.
 
 ## Figures
 
@@ -165,7 +167,7 @@ The trace run is not a bench case. It fails only when rx_logic does not reach TR
 
 `python3 -m logic.bench` runs every case, or the cases named, in `$SIGNOFF_DIR/logic` (or a new folder under /tmp), and builds the simulation image there each time. It needs Icarus and the project's virtual environment. signoff runs it as the bench `logic` in `signoff/alavek.toml`, and `make logic` runs it through `signoff sim`.
 
-The whole bench took 593 s and 608 s of one core in two runs by hand on this machine and 660 s under `signoff sim` while other simulations shared the machine, and the three drift cases take about 400 s of that (41,000 word clocks each). A bring-up costs about 8 s, and the 17 lane models take about half of that and rx_logic most of the rest. train() builds and runs one bring-up in about 8 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner, so a signoff run costs about 30 minutes of CPU time spread over three cores.
+The whole bench took 353 s of CPU time (user time of the simulator, case by case) against 687 s before the lane model and the harness were made cheaper, with the old and the new bench run side by side under the same load, and 337 s of wall time under `signoff sim` while other simulations shared the machine. The three drift cases take about 210 s of that (28,700 word clocks each). Icarus spent most of its time on variable reads (about 45 for each lane at each clock edge in the first lane model) and on rebuilding buses that the harness assembled from many port connections. The lane model now works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation. Counted in simulator instructions (valgrind callgrind) over fixed stretches of simulated time, a bring-up sweep costs 33% less and TRACK with the ramp running 52% less, and the 15 cases without a ramp print the same notes and counts as before, line for line. train() builds and runs one bring-up in about 8 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
 
 ## Not covered
 

@@ -9,9 +9,10 @@ Two ngspice sessions run side by side in the bench's run folder, each including 
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
 | drive | one txser and txdrv for each current and pre-charge setting needed, each into its own 200 fF pads and rxterm, with a current probe in each output | .op, a transient of an edge pattern | differential output current of every edge kind, and a check that the serializer has settled at the operating point |
-| receive | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx on the far tap with its code stepped from 0 to 31 every 5 ns; lane_rx's pads and those of a second, idle clock_rx driven through 50 ohm from one source and its inverted copy | .ac, .noise, a 184 ns transient | preamp gain, pad load, output noise, delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
+| clock | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx on the far tap with its code stepped from 0 to 31 every 5 ns, its pads at a small static input | a 172 ns transient with `.options klu` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
+| receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy | .ac, .noise | preamp gain, pad load, output noise, the clock lane's preamp gain |
 
-The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. The code sweep starts at 23.9 ns, once the clock path has settled from start, and each code holds for 5 ns, so the clock edge measured at a code enters clkrx 0.1 to 1.1 ns after the code changed and leaves dly before the next change at every corner. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it. The default solver was kept for the receive session too, because `.options klu` made it slower at ff.
+The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. An `.ic` alone does not serve, because while the clock is stopped the integrators run back to their clamps within a few ns. The code sweep starts at 11.9 ns and each code holds for 5 ns, so the clock edge measured at a code enters clkrx 0.1 to 1.1 ns after the code changed and leaves dly before the next change at every corner. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it, so it has a session of its own. With KLU the clock session took 441 s of CPU time against 735 s for the default solver on the same 184 ns transient side by side, with every clk edge the same to 0.0015 ps at tt. At most two sessions run at once, the clock session first.
 
 ## Driver
 
@@ -145,7 +146,7 @@ The bench's time is set by the two characterisation sessions, which run side by 
 | model part of a lane run, six settings, sessions side by side (s) | | | 917 |
 | model part, three settings, sessions side by side, 4 ns code period (s) | 574 | | |
 
-The first two rows were single sessions while two or three others ran; the receive session with the final code timing is about 20% longer than with the 4 ns period. The model bench in CI therefore takes about 6 to 10 minutes a corner.
+The first two rows were single sessions while two or three others ran; the receive session with the 5 ns code period is about 20% longer than with the 4 ns period. These rows were measured before the clock path had a session of its own. Split, and with the sweep 12 ns earlier, the clock session at tt made 19,482 time points and 74,039 Newton iterations against the receive session's 20,814 and 79,095, and with KLU it cost about 40% less CPU time. The drive session stops at 55.4 ns instead of 69 ns, 20% fewer time points, with the edge responses unchanged at tt and ss. The README gives the CI run's times.
 
 ## Design failures
 
@@ -156,4 +157,5 @@ The first two rows were single sessions while two or three others ran; the recei
 - The clock lane's crossing was first taken through the data lane's preamp, which carries two slicers, while the clock lane's preamp drives clkrx's smaller inputs. The model's sampling phase came out 0.09 UI later than the transistor lane's at tt. The receive session now gives the clock lane's own preamp gain, which did not remove the offset (0.085 UI at tt in the next run), so its cause is still open. The first try took that gain from the running clock_rx, whose operating point has the whole clock swing at its input, and read 0.42 V/V; an idle copy on the small-signal source now gives it.
 - The first code sweep started at 3.9 ns. With the duty-correcting stage in dly the first three codes were measured while the clock path was still settling from start (odd offset 624 ps and duty error 12% at code 0 at ss, against 500 ps and under 1% later), so the sweep now starts at 23.9 ns and the model rejects a delay that does not rise with the code.
 - The lane description first counted both delays from the host's bit boundary (t_c + D(c) and t_d). rx_logic's ring model takes `code_delay_ps` as the clock path that dlyring copies, so it saw 0.9 ns too much, and with that description it settled on code 31 at tt on both routes, the cut end of the upper passing run, where the model left 0.077 UI on the long route. Counted from the clock crossing, the same run gives code 24 and 0.719 UI.
-- `.options klu` on the receive session ran about twice as slow as the default solver at ff, so it is used only on the lane deck.
+- `.options klu` on the receive session, which then held .ac and .noise as well, ran about twice as slow as the default solver at ff. The clock path's transient now has its own session with KLU.
+- With the code sweep from 23.9 ns and the loops started at their clamps, codes 0 to 3 at ss and code 0 at ff were still measured before the loops had settled: against a run that held code 0 for 36 ns, the delay was off by up to 11 ps and clkb's offset by 32 ps. With the loops held at their settled levels until 5.5 ns and the sweep from 11.9 ns, code 0 is within 1.5 ps and 4 ps of that run. The ss model moved with it: margin_long_ui 0.744 to 0.746, margin_long_pce_off_ui 0.678 to 0.709 (its code 14 to 13), and code_step_min_ps at ff 14.7 to 15.7.

@@ -10,7 +10,7 @@ The receiver bench (`benches/rx.sp`, bench `rx` in `signoff/alavek.toml`) runs o
 | pads | 200 fF of pad and ESD capacitance on each pad, as at the ends of the routes |
 | amplitude | set from the termination's division at the operating point, so that the settled pad amplitude is 79.5 mVppd in every run (see below) |
 | clock | a 1 GHz pulse into ckin through 50 ohm, with 20 fF of the spine's last segment on ckin; linear edges of 80, 97 and 67 ps, which are the far-tap edges of the clkrx bench (48, 58 and 40 ps from 20 to 80%) at tt, ss and ff |
-| reset | rstn through 50 ohm, released with a 100 ps edge 300 ps after a ckin rising edge, as the DIV_SYNC flop on the spine clock releases it, at 41.3 ns |
+| reset | rstn through 50 ohm, released with a 100 ps edge 300 ps after a ckin rising edge, as the DIV_SYNC flop on the spine clock releases it, at 22.3 ns (32.3 ns in a mismatch sample) |
 | code | five static sources through 50 ohm, set by the in-deck search below |
 | loads | every q drives a 0.84/1.68 um inverter and 7 fF (a lane logic flop pin), ck4e the lane logic's clock pin (a 2.6/5.2 um inverter) and 40 fF for 200 um of wire |
 | bias and supplies | 50 uA into ibias; `lane_rx` on one supply and the loads on another |
@@ -23,7 +23,7 @@ The deck solves the operating point with a 20 mV differential at the sources, ta
 
 ### Deskew code
 
-The code is chosen inside the deck in a bounded search of three steps within one transient. The run starts at code 16 (the code at which DIV_SYNC releases the dividers). The first look waits 28 ns after the clock starts, because dly's duty loop settles in about 25 ns. At 31.2 ns the phase of the first two rising edges of clk after 29 ns is taken, the code is set to 24, and at 37.1 ns the same is taken after 35 ns. The data crossing at the slicer input is the source's crossing plus the mean delay from eight source crossings to the zero crossings of the preamp output. The phase of clk is taken modulo 1 UI after that crossing, the code step is one eighth of its change from code 16 to 24, and the code that moves clk to 0.5 UI is rounded and set at 37.1 ns. The reset is released 4.2 ns later, when the new code has reached clk.
+The code is chosen inside the deck in a bounded search of three steps within one transient. The run starts at code 16 (the code at which DIV_SYNC releases the dividers). dly's duty loops would take about 25 ns at tt and up to 60 ns at ss to settle from their diode clamps, so the deck holds their integrator nodes (tune and tuneb) at their settled code-16 levels until 7 ns and the sense filters at vdd/2 until 4.5 ns, through B sources that carry no current once let go. The levels come from runs that held code 16 for 60 ns at each corner at -40 and 125 C, are picked by the supply and interpolated in temperature, and must be taken again when dly changes. At 12.2 ns the phase of the first two rising edges of clk after 10 ns is taken, the code is set to 24, and at 18.1 ns the same is taken after 16 ns. A mismatch sample's loops settle up to 0.5 V away from the nominal levels, so a sample runs the same steps 10 ns later. The data crossing at the slicer input is the source's crossing plus the mean delay from eight source crossings to the zero crossings of the preamp output. The phase of clk is taken modulo 1 UI after that crossing, the code step is one eighth of its change from code 16 to 24, and the code that moves clk to 0.5 UI is rounded and set at 18.1 ns. The reset is released 4.2 ns later, when the new code has reached clk. Against runs that held each code for 60 ns (code 16) or about 38 ns (code 24), the clk edge at the looks was within 4.7 ps at ss and 1.5 ps at ff; the deck that let the loops go from their clamps and looked at 29 ns was 8.4 ps off at ss, -40 C. In mismatch samples the loops never settle within 60 ns (seeds 3 and 6 still drifted by 0.2 to 0.3 ps/ns at 60 ns), and the looks at 20 ns were 6 and 13 ps from the 60 ns edge, against 13 and 14 ps at 29 ns before.
 
 Only clk is centred. dly's duty loop keeps moving clkb against clk for 40 ns or more after the clock starts and after a code step (at ss_cold clkb trailed clk by 557 ps at 32 ns and by 506 to 510 ps from 50 ns on), while clk settles within a few edges. Once the loop has settled, clkb lies half a period after clk within the duty error. The search moves the code by more than one step while rxdiv is held in reset, because the lane logic's walk of one step per word clock would cost up to 15 words of simulation; the rxdiv bench shows that single steps of 42 ps lose no count.
 
@@ -125,7 +125,7 @@ Every sample was error-free. The least slicer input at a sampling instant moved 
 
 ### Crossed corners
 
-The crossed corners ran once at 0.9 V common mode with `signoff sim benches/crossed.toml rx --corner C`, with the deck as it stands (search after 28 ns, clk alone), the re-sized rxpre (DR19) and dly with its duty-correcting stage (DR22) as it stood when the runs were made. Each compared 128 bits.
+The crossed corners ran once at 0.9 V common mode with `signoff sim benches/crossed.toml rx --corner C`, with the deck as it stood then (search after 28 ns from the loops' clamps, clk alone), the re-sized rxpre (DR19) and dly with its duty-correcting stage (DR22) as it stood when the runs were made. Each compared 128 bits.
 
 | Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -146,11 +146,12 @@ No block stopped working or missed a row at the crossed corners, so nothing was 
 
 ## Run time
 
-One run simulates 114 ns (37 ns of code search, 4 ns for the code to settle and the reset, 10 ns until the first complete word and 64 ns of compared words) and loads the models once. The row runs above simulated 90 ns, with the search 24 ns earlier, before dly had its duty loop. In those runs, with the machine shared by other jobs, a run took 2.0 to 4.9 minutes of wall time: 3.4 minutes on average at tt, 3.0 at ss and 2.6 at ff. The 18 row runs took 53 minutes one after another. With the search moved later a run took 3.0 to 3.4 minutes (tables above). The locked rows hold 18 runs at the three corners and 24 mismatch samples at tt, about 42 runs or 2.2 CPU hours, which CI spreads over its cores.
+One corner run simulates 95 ns (18 ns of code search, 4 ns for the code to settle and the reset, 9 ns until the first complete word and 64 ns of compared words) and a mismatch sample 105 ns, with `.options klu`. Against the deck that waited 29 ns for the duty loops and ran 114 ns without KLU, this is 17% fewer time points and Newton iterations in a corner run and 8% fewer in a sample, and KLU cut the factor and solve time of a run at ss, 125 C from 63 to 18 s at the same time points and figures. Every figure of 11 runs (five corner runs and six samples) was the same before and after (0 bit errors, 128 bits, 79.50 to 79.54 mVppd at the pads), except that sample 5 at 0.3 V chose code 22 instead of 21: at 60 ns its clk edge stood at 231 to 237 ps, the new look read 232.7 ps and the old 243.4 ps. The code step moved by up to 0.8 ps and the demux setup margin by up to 0.017 UI. The locked rows hold 18 runs at the three corners and 24 mismatch samples at tt, which CI spreads over its cores.
 
 ## Design failures
 
-- The first search took the clock's phase 4 ns after the clock started. That was enough for dly as first drawn, but with its duty-correcting stage (DR22) the loop needs about 25 ns, and in the crossed corners the bench centred clk up to 0.105 UI late (ss_rc_low), although no bit was lost. The first look now waits 28 ns, which costs 24 ns of simulation a run.
+- The first search took the clock's phase 4 ns after the clock started. That was enough for dly as first drawn, but with its duty-correcting stage (DR22) the loop needs about 25 ns, and in the crossed corners the bench centred clk up to 0.105 UI late (ss_rc_low), although no bit was lost. The first look then waited 28 ns, which cost 24 ns of simulation a run (see the last entry).
 - The search then averaged the phases of clk and clkb. With the duty loop still moving clkb, the average placed both slicers 0.04 to 0.06 UI early at ss_cold. The search now centres clk alone.
 - The first deck measured the data crossings with `meas` on `v(a,b)`, which ngspice's `meas` does not accept. Every measure of the search failed, the deck printed no figures, and the whole transient had run first. The differences are now formed with `let` before they are measured.
 - The demux margins first counted slicer output changes from the reset release, before ck2o toggled, and the hold margin read -5 UI. The margins now start 7 ns before the first sampling edge, where the first compared bit leaves its slicer.
+- With the duty loops let go from their diode clamps, the first look had to wait 28 ns and a run simulated 114 ns. Holding tune, tuneb and the sense filters at every node at once until 6 ns moved the clk edge by 7 ps at ss, 125 C after the release, so the sense filters are now let go 2.5 ns before the integrators, which brought that to 4 ps or less.

@@ -64,7 +64,7 @@ The pulse starts when the rising one of `dp` and `dn` switches and ends when the
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads, in the driver bench (`benches/driver.sp`), run with `signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 2`, which also ran -40, 27 and 125 C. The bench drives the block from a real txser and loads it with both pads (2 x 200 fF each) and rxterm. A second txser and txdrv at 3 mA drive the long route into its own rxterm, and the far-pad eye is the best of 100 sampling phases over bits 2 to 61 of the PRBS7 section (60 bits). Two values in a cell are the two polarities, or for the phase margin the 3 and 1.2 mA settings. `pulse_ps` is the conduction time of two pulses in the 1010 section, taken between the crossings of `steer_a` and `steer_b`. The pulse headroom is vdd less `top_pulse` for the top source and `bot_pulse` for the bottom one, over the pulses of the PRBS section, least and mean, with the pads (`pulse_headroom_*`) and with the long route (`*_long_v`) as load. `headroom_top_v` and `headroom_bot_v` are the main source and sink over the same pulses. `ia_ratio` is Ia/I, from the settled supply current with the pulse on less that with it off, over the settled pad current. `pce_gain_mv` is the far-pad eye with the pulse on less the eye with it off.
+All figures come from the schematic with junction areas and estimated wire loads, in the driver bench (`benches/driver.sp`), run with `signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 2`, which also ran -40, 27 and 125 C. The bench drives the block from a real txser and loads it with both pads (2 x 200 fF each) and rxterm. In two further runs the same txser and txdrv at 3 mA drive the long route into its own rxterm instead of the pads (the outputs are switched between a 1 mohm and a 1 Gohm link by `alter`, with a reset before each run), and the far-pad eye is the best of 100 sampling phases over bits 2 to 61 of the PRBS7 section (60 bits). Two values in a cell are the two polarities, or for the phase margin the 3 and 1.2 mA settings. `pulse_ps` is the conduction time of two pulses in the 1010 section, taken between the crossings of `steer_a` and `steer_b`. The pulse headroom is vdd less `top_pulse` for the top source and `bot_pulse` for the bottom one, over the pulses of the PRBS section, least and mean, with the pads (`pulse_headroom_*`) and with the long route (`*_long_v`) as load. `headroom_top_v` and `headroom_bot_v` are the least headroom of the main source and sink over the whole pad run. `ia_ratio` is Ia/I, from the settled supply current with the pulse on less that with it off, over the settled pad current. `pce_gain_mv` is the far-pad eye with the pulse on less the eye with it off. The table below was made with the earlier deck, which ran a second txser and txdrv into the long route in the same transients. The one-copy deck does about a quarter less work. Run by hand against the earlier deck at tt (-40, 27, 125 C), ss (-40, 27 C) and ff (27 C), it gave the row figures within 0.1% (vcm_prbs_min_v 0.808 against 0.809 V at ss, -40 C), the edges within 0.6 ps and pce_gain_mv within 0.35 mV, but `pulse_headroom_bot_v` 2 to 6% higher. That figure is the least of the sampled points while a pulse fires, and with the 10 ps step the one-copy deck has fewer points there. At 125 C with a 5 ps step it read 0.188 V against 0.187 V from the earlier deck, so the new deck's 10 ps figure is up to about 8 mV optimistic.
 
 | Figure | Corner | -40 C | 27 C | 125 C | Bench | Source |
 |---|---|---|---|---|---|---|
