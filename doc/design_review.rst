@@ -123,12 +123,12 @@ Status names the run that covers a finding today, or the part that will cover it
      - medium
      - The slicer clocks' duty error was 2.29% at ss in the lane (0.046 UI, over the 0.04 UI that the sampling budget allows for clkrx and the clock lane's txser together). clkb was the inverse of a single-ended spine, and one code serves both slicers, so deskew could not remove it.
      - dly corrects each output's duty with its own integrating loop (an RC average against vdd/2 from a divider), which steers a stage after the line for clk and the first inverter of the split's true side for clkb. The lane deck holds the loops at their settled levels until 13 ns and compares and measures from 35 ns, where the window's duty and pad eye agree with a run that waited 60 ns.
-     - ``deskew_duty`` (0.43, 0.78 and 0.64% at tt, ss and ff with a 48% clock into the line at the lane's loads) and ``lane_clock_duty`` within 1% at every corner (0.40% in the lane at ss): covered. At the crossed corner ss_cold the deskew bench gives 1.67%, listed as ``deskew_duty_ss_cold``.
+     - ``deskew_duty`` (0.43, 0.78 and 0.64% at tt, ss and ff with a 48% clock into the line at the lane's loads) and ``lane_clock_duty`` within 1% at every corner (0.38% in the lane at ss): covered. At the crossed corner ss_cold the deskew bench gives 1.67%, listed as ``deskew_duty_ss_cold``.
    * - DR23
      - medium
      - CI took 37 and 43 minutes, mostly the lane at ff, which repeated 20 ns of the lane in a pre-run, loaded the models again for each of its decks and used the slower solver.
-     - The code comes from rx_logic's training on the corner's model, so the pre-run and the delay deck are gone. The model's characterisation runs in two ngspice sessions side by side, and the lane deck uses ``.options klu`` with the 10 ps step kept.
-     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes), but the CI run as a whole still exceeds 30 minutes because of the benches added since (``ci_time`` in the pending list).
+     - The code comes from rx_logic's training on the corner's model, so the pre-run and the delay deck are gone. The model's characterisation runs in at most two ngspice sessions at once, and the lane deck uses ``.options klu`` with the 10 ps step kept. Later the benches' work was cut further: dly's duty loops are held at their settled levels until the clock runs (lane deck 107 ns against 132 ns, rx deck 95 ns against 114 ns, the clock path sweep 12 ns earlier), the clock path transient and the rx deck use KLU, the driver bench runs one serializer and driver copy, and the logic bench's lane model and harness cost 49% less CPU time.
+     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes) in the first run after the repair, but the CI run as a whole took 47 minutes with the benches added since, and 58 minutes after the later cuts on a machine that then ran 1.7 to 2 times slower (about 33 minutes at the earlier speed), so the 30 minutes are not met (``ci_time`` in the pending list).
    * - DR24
      - medium
      - The route's R(f) = Rdc + Rs sqrt(f) applied the fitted skin term from DC. At 10 MHz it added 0.40 ohm/mm to the long route's 0.43 ohm/mm, where the skin depth (20.9 um) exceeds the 5 um strip, so the long route lost 0.93 dB more at 10 MHz than its DC resistance, and a run of equal bits was still 10.8% short of its DC level after 16 bits.

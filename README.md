@@ -18,13 +18,13 @@ Every transistor figure below comes from the schematic (junction areas and estim
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic, 128 bits a corner |
 | Deskew code chosen by rx_logic | 24 | 13 | 28 | | lane, RTL on the model |
-| Eye height at the receiver pad, long route, pce on | 446.6 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
+| Eye height at the receiver pad, long route, pce on | 446.7 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
 | Eye width at the receiver pad | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 128 bits |
 | Model pad eye against transistors, height and width | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane, model and schematic |
-| Energy per data bit | 10.9 pJ/bit | 9.8 pJ/bit | 12.0 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 128 bits |
-| Slicer clock duty error in the lane | 0.05% | 0.40% | -0.22% | within 1% (project row) | lane, schematic |
-| Timing margin at 1e-12, long route (3 mA, pce on) | 0.715 UI | 0.744 UI | 0.702 UI | at least 0.3 UI | lane and model benches, model |
-| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.883 UI | 0.873 UI | 0.926 UI | at least 0.3 UI | lane and model benches, model |
+| Energy per data bit | 10.9 pJ/bit | 9.8 pJ/bit | 11.9 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 128 bits |
+| Slicer clock duty error in the lane | 0.05% | 0.38% | -0.22% | within 1% (project row) | lane, schematic |
+| Timing margin at 1e-12, long route (3 mA, pce on) | 0.715 UI | 0.746 UI | 0.702 UI | at least 0.3 UI | lane and model benches, model |
+| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.883 UI | 0.872 UI | 0.926 UI | at least 0.3 UI | lane and model benches, model |
 | Receiver at 80 mVppd, 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors, 8 mismatch samples at tt | rx, schematic, 128 bits a run |
 | Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
 | Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
@@ -50,18 +50,20 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` took 47 minutes on eight cores and ended in SIGNOFF OPEN, with the Python tests (227) passed and every failing row listed. This is over the 30 minutes aimed at (`ci_time` in the pending list). signoff runs up to eight simulations side by side; the wall time of each run in that CI run was:
+From a fresh clone with an empty HOME, `.ci/run` took 58 minutes on eight cores and ended in SIGNOFF OPEN, with the Python tests (239) passed and every failing row listed. This is over the 30 minutes aimed at (`ci_time` in the pending list). signoff runs up to eight simulations side by side. The wall time of each run in that CI run, and in the run before the benches' work was cut, was:
 
-| Bench | Runs | Wall time a run |
-|---|---|---|
-| lane (characterisation, model, training, transistor lane) | 3 corners | 23 to 29 minutes |
-| model | 3 corners | 11 to 12 minutes |
-| logic (18 cases; its stretch row has no corner key, so it runs at each corner) | 3 | 11 minutes |
-| driver | 3 corners x 3 temperatures | 5 to 8 minutes |
-| rx | 18 corner runs and 24 mismatch samples | 2.6 to 3.9 minutes |
-| deskew | 3 corners | 4 to 5 minutes |
-| dlyring | 3 corners | 2.6 to 3.4 minutes |
-| rxpre | 3 corners x 3 temperatures | under 1 minute |
+| Bench | Runs | Wall time a run | Before | Work a run against before |
+|---|---|---|---|---|
+| lane (characterisation, model, training, transistor lane) | 3 corners | 26 to 31 minutes | 23 to 29 minutes | clock path session with KLU and 12 ns shorter, transistor lane 107 ns against 132 ns |
+| model | 3 corners | 11.5 to 13 minutes | 11 to 12 minutes | as the lane's characterisation |
+| logic (18 cases; its stretch row has no corner key, so it runs at each corner) | 3 | 9.5 to 11 minutes | 11 minutes | 49% less CPU time |
+| driver | 3 corners x 3 temperatures | 6 to 11.5 minutes | 5 to 8 minutes | 24% fewer device evaluations |
+| rx | 18 corner runs and 24 mismatch samples | 3.0 to 4.3 minutes | 2.6 to 3.9 minutes | 17% (corner runs) and 8% (samples) fewer iterations, with KLU |
+| deskew | 3 corners | 8 to 11 minutes | 4 to 5 minutes | unchanged |
+| dlyring | 3 corners | 5 minutes | 2.6 to 3.4 minutes | unchanged |
+| rxpre | 3 corners x 3 temperatures | about 1 minute | under 1 minute | unchanged |
+
+The machine ran slower during that CI run than during the one before: the unchanged deskew and dlyring benches took 1.7 to 2 times as long, and a reference rx deck that ran in 87 s alone in the morning took 185 s alone right after the CI run. At the earlier speed the run would have taken about 33 minutes. Eight ngspice runs side by side each take about three times as long as one alone on this machine, so the time is set by the total simulation work more than by the number of cores.
 
 Further make targets, whose results are recorded in the notes named:
 

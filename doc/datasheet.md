@@ -37,13 +37,13 @@ Every transistor figure is from the schematic (junction areas and estimated wire
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, long route, 3 mA, pce on | 0 | 0 | 0 | 0 | lane | schematic, 128 bits a corner |
 | Deskew code, chosen by rx_logic on the corner's model | 24 | 13 | 28 | | lane | RTL in Icarus on the model |
-| Eye height at the receiver pad, long route | 446.6 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic, 128 bits |
+| Eye height at the receiver pad, long route | 446.7 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic, 128 bits |
 | Eye width at the receiver pad, long route | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss, extracted driver | lane | schematic, 128 bits |
-| Energy per data bit | 10.94 pJ | 9.83 pJ | 12.02 pJ | at most 28 pJ at tt | lane | schematic, 128 bits |
+| Energy per data bit | 10.85 pJ | 9.76 pJ | 11.94 pJ | at most 28 pJ at tt | lane | schematic, 128 bits |
 | txser, txdrv, rxpre energy | 0.46, 5.88, 3.09 pJ | 0.43, 5.29, 2.77 pJ | 0.50, 6.31, 3.53 pJ | | lane | schematic, 128 bits |
 | slicers, demuxes, rxdiv, dly energy | 0.30, 0.08, 0.29, 0.84 pJ | 0.28, 0.07, 0.26, 0.72 pJ | 0.32, 0.09, 0.32, 0.96 pJ | | lane | schematic, 128 bits |
-| Slicer clock duty error, lane | 0.05% | 0.40% | -0.22% | within 1% (project row) | lane | schematic, 128 bits |
-| Sampling phase after the data crossing, even and odd | 0.435, 0.445 UI | 0.388, 0.409 UI | 0.448, 0.452 UI | | lane | schematic |
+| Slicer clock duty error, lane | 0.05% | 0.38% | -0.22% | within 1% (project row) | lane | schematic, 128 bits |
+| Sampling phase after the data crossing, even and odd | 0.428, 0.437 UI | 0.380, 0.401 UI | 0.443, 0.447 UI | | lane | schematic |
 | \|Vod\| at 3 mA, -40/27/125 C | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver | schematic |
 | \|Vod\| at 1.2 mA, -40/27/125 C | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
 | Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver | schematic |
@@ -76,15 +76,15 @@ The link model (`doc/model.md`) builds the pad eye from the driver's transition-
 
 | Estimate at 1e-12 | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Timing margin, long route, 3 mA, pce on | 0.715 UI | 0.744 UI | 0.702 UI | at least 0.3 UI | model, lane |
-| Timing margin, long route, 3 mA, pce off | 0.728 UI | 0.678 UI | 0.681 UI | | model, lane |
-| Timing margin, short route, 0.6 mA, pce off | 0.883 UI | 0.873 UI | 0.926 UI | at least 0.3 UI | model, lane |
+| Timing margin, long route, 3 mA, pce on | 0.715 UI | 0.746 UI | 0.702 UI | at least 0.3 UI | model, lane |
+| Timing margin, long route, 3 mA, pce off | 0.728 UI | 0.709 UI | 0.681 UI | | model, lane |
+| Timing margin, short route, 0.6 mA, pce off | 0.883 UI | 0.872 UI | 0.926 UI | at least 0.3 UI | model, lane |
 | Pad eye, long route, pce on and off | 521.2, 441.9 mV | 563.2, 480.1 mV | 448.1, 387.5 mV | | model, lane |
 | Pad eye, short route, 0.6 mA, pce off | 121.7 mV | 143.1 mV | 103.8 mV | at least 96 mV (20% above 80 mVppd) | model, lane |
 | Pad eye height and width against the transistor lane | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane |
 | Preamp gain and output noise | 7.75, 1.20 mV | 7.67, 1.40 mV | 7.30, 1.03 mV | | model, lane |
 
-The model's sampling phase at the trained code lies 0.05 to 0.09 UI later than the transistor lane's, for a cause not yet found, so the margins above carry that error (`model_sampling_phase` in the pending list).
+The model's sampling phase at the trained code lies 0.05 to 0.10 UI later than the transistor lane's, for a cause not yet found, so the margins above carry that error (`model_sampling_phase` in the pending list).
 
 ![Bathtubs at the slicer, model](bathtub.png)
 

@@ -40,16 +40,16 @@ The figures below come from the lane bench as it stands, run by `signoff run` in
 |---|---|---|---|
 | bit_errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
 | deskew_code (rx_logic) | 24 | 13 | 28 |
-| eye_height_mv at the pad | 446.6 | 486.6 | 391.5 |
+| eye_height_mv at the pad | 446.7 | 486.6 | 391.5 |
 | eye_width_ui at the pad | 0.835 | 0.855 | 0.805 |
 | model pad eye (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.1, 0.795 |
 | eye_height_error_pct, eye_width_error_pct | 16.7, 0.6 | 15.7, 0.6 | 14.5, 1.2 |
-| energy_pj_per_bit | 10.94 | 9.83 | 12.02 |
-| txser, txdrv, rxpre (pJ/bit) | 0.46, 5.88, 3.09 | 0.43, 5.29, 2.77 | 0.50, 6.31, 3.53 |
-| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.30, 0.08, 0.29, 0.84 | 0.28, 0.07, 0.26, 0.72 | 0.32, 0.09, 0.32, 0.96 |
-| clock_duty_error_pct | 0.05 | 0.40 | -0.22 |
-| sample phase, even and odd (UI) | 0.435, 0.445 | 0.388, 0.409 | 0.448, 0.452 |
-| model sample phase at that code, even and odd (UI) | 0.514, 0.521 | 0.481, 0.510 | 0.494, 0.496 |
+| energy_pj_per_bit | 10.85 | 9.76 | 11.94 |
+| txser, txdrv, rxpre (pJ/bit) | 0.45, 5.81, 3.09 | 0.42, 5.22, 2.78 | 0.49, 6.24, 3.53 |
+| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.84 | 0.28, 0.08, 0.26, 0.72 | 0.32, 0.09, 0.32, 0.96 |
+| clock_duty_error_pct | 0.05 | 0.38 | -0.22 |
+| sample phase, even and odd (UI) | 0.428, 0.437 | 0.380, 0.401 | 0.443, 0.447 |
+| model sample phase at that code, even and odd (UI) | 0.514, 0.521 | 0.482, 0.511 | 0.494, 0.496 |
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
@@ -57,11 +57,11 @@ The eye plot comes from an earlier tt run of the bench, drawn by `lane/plot.py` 
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the width within 1.2%. The model takes the driver as an ideal current source (see `model.md`), which is the likely cause; no run has separated it. The model's sampling phase is 0.046 to 0.093 UI later than the transistor lane's, for a cause not yet found.
+The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the width within 1.2%. The model takes the driver as an ideal current source (see `model.md`), which is the likely cause; no run has separated it. The model's sampling phase is 0.051 to 0.102 UI later than the transistor lane's, for a cause not yet found.
 
 ## Run time
 
-In the CI run, with up to eight simulations side by side on eight cores, the bench took 1489 s (tt), 1407 s (ss) and 1737 s (ff), of which the model part (characterisation, vector fits and three trainings) took 819, 713 and 843 s. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
+In the last CI run, with up to eight simulations side by side on eight cores and the machine slower than before (see the README), the bench took 1630 s (tt), 1576 s (ss) and 1889 s (ff), of which the model part (characterisation, vector fits and three trainings) took 903, 880 and 949 s. In the CI run before, with the longer decks, it took 1489, 1407 and 1737 s. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
 
 ## Design failures
 

@@ -76,9 +76,9 @@ In the CI run (`.ci/run` in a fresh clone, the lane bench at each corner with rx
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_long_ui at rx_logic's code | 0.715 (code 24) | 0.744 (code 13) | 0.702 (code 28) |
-| margin_long_pce_off_ui | 0.728 | 0.678 | 0.681 |
-| margin_short_ui | 0.883 | 0.873 | 0.926 |
+| margin_long_ui at rx_logic's code | 0.715 (code 24) | 0.746 (code 13) | 0.702 (code 28) |
+| margin_long_pce_off_ui | 0.728 | 0.709 | 0.681 |
+| margin_short_ui | 0.883 | 0.872 | 0.926 |
 | pad eye, long route, pce on (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.1, 0.795 |
 | pad eye, long route, pce off (mV) | 441.9 | 480.1 | 387.5 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
