@@ -5,7 +5,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "tests" / "cases" / "lane_model_check.sv"
-DRIFT_DRIVER = ROOT / "tests" / "cases" / "lane_drift_check.sv"
 
 
 @pytest.fixture(scope="module")
@@ -102,12 +101,8 @@ def test_stuck_lane_reads_ones(image):
     assert {value for _, value in rows[1:]} == {255}
 
 
-@pytest.fixture(scope="module")
-def drift_image(tmp_path_factory):
-    path = tmp_path_factory.mktemp("lane_drift") / "check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(path), "-s", "lane_drift_check", str(DRIFT_DRIVER),
-                    str(ROOT / "logic" / "lane_model.sv")], check=True)
-    return path
+# hot line 600 ps slower than the cold one at every code
+HOT_OFFSET = 600000
 
 
 @pytest.mark.parametrize("drift_ppm, first_clock, first_edge, latency", [
@@ -115,19 +110,19 @@ def drift_image(tmp_path_factory):
     (250000, 201950, 173, 3),     # 1950 ps, 3.7 UI
     (1000000, 201400, 172, 4),    # 2400 ps, 4.6 UI, so the release at 200.3 ns catches edge 172
 ])
-def test_drift_moves_the_clock_path_between_the_tables(drift_image, drift_ppm, first_clock, first_edge, latency):
-    rows = received(drift_image, drift_ppm=drift_ppm)
+def test_drift_moves_the_clock_path_between_the_tables(image, drift_ppm, first_clock, first_edge, latency):
+    rows = received(image, drift_ppm=drift_ppm, hot_offset_fs=HOT_OFFSET)
     assert rows[0][0] == first_clock
     got = [value for _, value in rows[1:40]]
     assert got == expected_bytes(2 * first_edge + latency, len(got))
-    assert outside(drift_image, drift_ppm=drift_ppm) == 0
+    assert outside(image, drift_ppm=drift_ppm, hot_offset_fs=HOT_OFFSET) == 0
 
 
-def test_drift_between_windows_scrambles_bits(drift_image):
+def test_drift_between_windows_scrambles_bits(image):
     # 2040 ps is 3.88 UI, outside the window
-    rows = received(drift_image, drift_ppm=400000)
+    rows = received(image, drift_ppm=400000, hot_offset_fs=HOT_OFFSET)
     got = [value for _, value in rows[1:60]]
     for first in range(2 * 173 - 4, 2 * 173 + 12):
         share = wrong_bits(got, expected_bytes(first, len(got))) / (8 * len(got))
         assert 0.3 < share < 0.7
-    assert outside(drift_image, drift_ppm=400000) > 400
+    assert outside(image, drift_ppm=400000, hot_offset_fs=HOT_OFFSET) > 400

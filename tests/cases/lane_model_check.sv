@@ -9,6 +9,8 @@ module lane_model_check;
   reg [7:0] tx_byte = 8'd0;
   reg [4:0] code;
   reg [1023:0] table_fs;
+  reg [1023:0] hot_fs;
+  reg [31:0] drift_ppm;
   reg signed [31:0] skew_fs;
   reg stuck_high;
   reg [3:0] start_phase;
@@ -18,11 +20,19 @@ module lane_model_check;
   integer c;
   integer k;
   integer setting;
+  integer hot_offset;
 
   // line of 1600 ps at code 0 and 20 ps a code; data path 100 ps; window 0.25 to 0.75 UI
+  // the hot line is hot_offset_fs slower at every code
   initial begin
-    for (c = 0; c < 32; c = c + 1)
+    hot_offset = 0;
+    if ($value$plusargs("hot_offset_fs=%d", setting)) hot_offset = setting;
+    for (c = 0; c < 32; c = c + 1) begin
       table_fs[32*c +: 32] = 1600000 + 20000 * c;
+      hot_fs[32*c +: 32] = 1600000 + hot_offset + 20000 * c;
+    end
+    drift_ppm = 0;
+    if ($value$plusargs("drift_ppm=%d", setting)) drift_ppm = setting;
     code = 5'd10;
     skew_fs = 0;
     stuck_high = 1'b0;
@@ -42,8 +52,8 @@ module lane_model_check;
     .div_rst_n(div_rst_n),
     .code(code),
     .cold_fs(table_fs),
-    .hot_fs(table_fs),
-    .drift_ppm(32'd0),
+    .hot_fs(hot_fs),
+    .drift_ppm(drift_ppm),
     .ui_fs(32'd500000),
     .data_fs(32'sd100000),
     .odd_fs(32'sd500000),
