@@ -50,6 +50,7 @@ module logic_bench;
   reg clk_core = 1'b0;
   reg clk_word = 1'b0;
   reg refclk = 1'b0;
+  integer host_phase;
   integer host_edges = 0;
   integer spine_edges = 0;
   integer ref_edges = 0;
@@ -64,38 +65,14 @@ module logic_bench;
   // eight bit clocks a host word
   initial begin
     #(START_NS);
-    forever begin
-      host_bit = 1'b1;
-      host_ser = 1'b1;
-      host_word = 1'b1;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      host_ser = 1'b0;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      host_ser = 1'b1;
-      host_word = 1'b0;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      host_ser = 1'b0;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-      host_bit = 1'b1;
-      #0.5 host_bit = 1'b0;
-      #0.5 host_edges = host_edges + 1;
-    end
+    forever
+      for (host_phase = 0; host_phase < 8; host_phase = host_phase + 1) begin
+        host_bit = 1'b1;
+        host_ser = ~host_phase[1];
+        host_word = ~host_phase[2];
+        #0.5 host_bit = 1'b0;
+        #0.5 host_edges = host_edges + 1;
+      end
   end
 
   // refclk is scheduled from absolute times, so a ppm offset does not round away
