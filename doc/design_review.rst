@@ -153,7 +153,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - medium
      - The management path had no settle time and no time-out, so VERIFY's first words compared TRAIN data against the seeds, a path that never answered hung bring-up, and a host left remapped failed VERIFY.
      - Eight words of settle after each ack, a 512-word time-out ending in LINK_FAIL with cause HOST, and every bring-up first writes TXMODE = TRAIN and an identity remap.
-     - Logic bench cases ``late_ack`` (400 words) and ``no_ack``; bring-up of 1684 word clocks printed from ``clean_tt``: covered.
+     - Logic bench cases ``late_ack`` (400 words) and ``no_ack``; bring-up of 1938 word clocks printed from ``clean_tt``: covered.
    * - DR29
      - medium
      - 1 GHz is exactly 20 refclk periods, so a refclk synchroniser on the spine samples it at one phase, and a running clock could end in CLOCK_FAIL.

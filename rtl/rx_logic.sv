@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 module rx_logic #(
-  parameter int RING_DIV = 4
+  parameter int RING_DIV    = 4,
+  parameter int RING_WINDOW = 200
 ) (
   input  logic         refclk,
   input  logic         por_n,
@@ -58,7 +59,7 @@ module rx_logic #(
   logic [48:0]  from_refclk, to_word;
   logic [364:0] status_word, status_ref;
 
-  rx_sequencer #(.RING_DIV(RING_DIV)) sequencer (
+  rx_sequencer #(.RING_DIV(RING_DIV), .RING_WINDOW(RING_WINDOW)) sequencer (
     .clk           (clk_word),
     .rst_n         (word_rst_n),
     .pairs         (pairs),
@@ -84,7 +85,7 @@ module rx_logic #(
   logic        ring_done;
   logic [5:0]  min_run;
 
-  rx_ring ring (
+  rx_ring #(.WINDOW(RING_WINDOW)) ring (
     .refclk     (refclk),
     .rst_n      (ref_rst_n),
     .por_n      (por_n),

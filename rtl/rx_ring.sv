@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module rx_ring #(
-  parameter int WINDOW  = 100,
+  parameter int WINDOW  = 200,
   parameter int SETTLE  = 16,
   parameter int TIMEOUT = 32
 ) (

@@ -6,7 +6,7 @@ module rx_sequencer #(
   parameter int PIPE           = 5,
   parameter int TRACK_INTERVAL = 4096,
   parameter int RING_DIV       = 4,
-  parameter int RING_WINDOW    = 100,
+  parameter int RING_WINDOW    = 200,
   parameter int REFCLK_PS      = 20000,
   parameter int UI_PS          = 500,
   parameter int LSB_DEFAULT    = 1408

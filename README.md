@@ -35,7 +35,7 @@ Every transistor figure below comes from the schematic (junction areas and estim
 | Largest deskew step | 24.7 ps | 33.6 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
 | Logic bench cases failed, of 18 | 0 | | | 0 | logic, RTL on the lane model |
-| Bring-up of 17 lanes, clean link | 1684 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
+| Bring-up of 17 lanes, clean link | 1938 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
 
 Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The eye rows at ss are met on the schematic driver. The specification judges them on the extracted driver, whose layout is not drawn yet (`txdrv_layout` in the pending list).
 

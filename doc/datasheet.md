@@ -93,8 +93,8 @@ The model's sampling phase at the trained code lies 0.05 to 0.10 UI later than t
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | logic bench cases, failed | 18, 0 | logic bench | RTL in Icarus on the lane model |
-| bring-up of all 17 lanes, clean link at tt | 1684 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
-| tx_logic, rx_logic generic cells (Yosys synth) | 2,737 and 49,586 | Yosys | RTL |
+| bring-up of all 17 lanes, clean link at tt | 1938 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
+| tx_logic, rx_logic generic cells (Yosys synth) | 2,737 and 49,691 | Yosys | RTL |
 
 ![Training trace, all 17 lanes](training_trace.png)
 

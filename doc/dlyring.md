@@ -39,7 +39,7 @@ Run by `signoff sim signoff/alavek.toml dlyring --corner tt,ss,ff`, about 3 minu
 | stopped_ua | 0.09 | 0.22 | 0.09 | dlyring | schematic |
 | running_ua (code 16) | 349 | 254 | 460 | dlyring | schematic |
 
-The ring's code size is within 1.3% (tt), 1.4% (ss) and 2.2% (ff) of the LSB that the deskew testbench measures on the lane's dly, which takes the mean of the rising and falling edge delays at 1 GHz. Over 100 refclk cycles (2 us) ringout gives 112 and 85 counts at codes 0 and 31 at tt, 85 and 64 at ss, and 142 and 108 at ff. One count in 64 is 1.6%, so the logic must count over 200 refclk cycles to know the code-31 period to 1% at every corner.
+The ring's code size is within 1.3% (tt), 1.4% (ss) and 2.2% (ff) of the LSB that the deskew testbench measures on the lane's dly, which takes the mean of the rising and falling edge delays at 1 GHz. Over 100 refclk cycles (2 us) ringout gives 112 and 85 counts at codes 0 and 31 at tt, 85 and 64 at ss, and 142 and 108 at ff. One count in 64 is 1.6%, so rx_logic counts over 200 refclk cycles, where the code-31 count is about 128 or more and one count is under 1% at every corner.
 
 ### Crossed corners and supply points
 

@@ -103,8 +103,8 @@ The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the
 | 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT), p = 0 to 16 |
 | 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring |
 | 0x22 | CODE_SIZE | RO | code size in 1/64 ps from dlyring |
-| 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 100 refclk cycles |
-| 0x24 | RING_COUNT31 | RO | dlyring count at code 31 over 100 refclk cycles |
+| 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 200 refclk cycles |
+| 0x24 | RING_COUNT31 | RO | dlyring count at code 31 over 200 refclk cycles |
 | 0x30 + p | SLIP p | RO | lane p's slip in UI, two's complement, p = 0 to 16 |
 
 Other addresses read 0. The word-domain registers reach refclk through the status handshake, a few hundred nanoseconds late. STATE and CAUSE[0] come from refclk itself, so CLOCK_FAIL reads correctly with no forwarded clock.
@@ -117,14 +117,14 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 |---|---|---|---|---|
 | CLOCK_WAIT | | refclk counts 8 toggles of the word clock divided by 8, which is never sampled as a clock | 70 | CLOCK_FAIL after 102 refclk cycles (255 words) |
 | DIV_SYNC | TRAIN | host gets TXMODE = TRAIN and REMAP = 0; codes step to 16; the release flop is held low 4 words and released; 8 words wait | 13 and two round trips (45 with a 2-word path) | HOST |
-| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 2 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned; codes stepped to their choice | 1,029 | DESKEW on the lane |
+| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 2 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned; codes stepped to their choice | 1,283 | DESKEW on the lane |
 | FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), two words an offset; median; slips; codes re-centred one UI | 53, and up to 31 more for a move | SKEW on the lane |
 | MARK | MARK | ALIGN 0 to 15 tried for 4 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 | 82 and one round trip (100) | MARK on the lane; MARK with LINK_FAIL without a majority |
 | REPAIR | TRAIN | with exactly one failed data lane and a good spare, REMAP = substitute; de-map; reference reloaded | 3 and one or two round trips (21 without a repair) | REPAIR with LINK_FAIL |
 | VERIFY | SEEDED | every logical lane after the de-map against its own delay of the reference, 256 words | 256 and one round trip (273) | VERIFY on the lane, LINK_FAIL |
 | TRACK | DATA | tracking every 4,096 words | continuous | DRIFT on the lane |
 
-A round trip of the management path is its latency plus the 8-word settle. The figures in brackets are for a 2-word path, with which a bring-up without repair took 1,588 word clocks from CLOCK_WAIT to TRACK. With a 20-word path it took 1,678 without and 1,721 with a repair (six and seven round trips).
+A round trip of the management path is its latency plus the 8-word settle. The figures in brackets are for a 2-word path, with which a bring-up without repair took 1,588 word clocks from CLOCK_WAIT to TRACK. With a 20-word path it took 1,678 without and 1,721 with a repair (six and seven round trips). These runs counted dlyring over 100 refclk cycles. Counting over 200 adds about 250 words to SWEEP (the logic bench's clean case: 1,938 word clocks against 1,684).
 
 ### SWEEP
 
@@ -132,7 +132,7 @@ All lanes follow one code schedule, which moves one step a word clock. Each code
 
 The scan then finds each lane's runs of passing codes. A run that touches code 0 or 31 is cut. The code is the centre of the complete run of at least MIN_RUN codes that lies farthest from codes 0 and 31. A lane with only cut runs takes the longer one and is placed (W - 1)/2 codes in from its inner edge, where W is the median width of the other lanes' chosen complete runs or, if no lane has a complete run, UI_CODES less the width of the failing run, and never less than the cut run itself. A run covering all 32 codes gives code 16. A lane with no run fails with DESKEW.
 
-dlyring is counted at code 0 and then at code 31, each for exactly 100 refclk cycles between two snapshots of the ring's counter. The ring passes dly twice a period, so one pass takes 2,000 ns / (2 RING_DIV N) for a count N. The code size is the difference of the two passes over 31, and UI_CODES is 500 ps over the code size, rounded. A count that is 0, or a count at code 31 that is not below the one at code 0, leaves the code size at its default of 22 ps in SWEEP and at its last value in TRACK.
+dlyring is counted at code 0 and then at code 31, each for exactly 200 refclk cycles (RING_WINDOW) between two snapshots of the ring's counter. The ring passes dly twice a period, so one pass takes 4,000 ns / (2 RING_DIV N) for a count N. At 200 cycles the count at code 31 is at least about 128 at every corner, so one count is under 1% of the ring's period. The code size is the difference of the two passes over 31, and UI_CODES is 500 ps over the code size, rounded. A count that is 0, or a count at code 31 that is not below the one at code 0, leaves the code size at its default of 22 ps in SWEEP and at its last value in TRACK.
 
 ### FRAME and MARK
 
@@ -194,7 +194,7 @@ Both tops were read with read_slang and synthesised by Yosys's generic `synth`. 
 | Top | Cells | Flops |
 |---|---|---|
 | tx_logic | 2,737 | 681 |
-| rx_logic | 49,586 | 6,817 |
+| rx_logic | 49,691 | 6,817 |
 
 ## Checks
 
@@ -233,5 +233,5 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | link_up stayed high after the forwarded clock stopped | its domain had no clock to leave TRACK | CLOCK_FAIL resets the forwarded clock's domains |
 | an idle-spare walk could run on a spare that carries data | the spare's own re-centring did not check that it was idle | it is skipped unless the spare is idle |
 | bytes could be read at the moment they were written for some divider start phases | the FIFO read started a fixed time after the release, while the first lane clock comes up to 15 ns later | the read starts from the first write |
-| the code size from dlyring moves by 3 to 6% between intervals (open) | a count of about 100 over 100 refclk cycles resolves 1%, and the code size is the difference of two counts | none within the 100-cycle count; a lane at code 30 can be placed up to 2 codes off for one interval |
-| rx_logic took about 60,000 generic cells | each lane compared all 17 PRBS7 offsets at once | offsets are tried one at a time, 49,586 cells; sharing the run scan and code choice between lanes would save more at about 560 words of bring-up (open) |
+| the code size from dlyring moved by 3 to 6% between intervals | a count of 64 to 85 at code 31 over 100 refclk cycles resolves only 1.2 to 1.6%, and the code size is the difference of two counts | the ring is counted over 200 refclk cycles (RING_WINDOW), which lengthens SWEEP by about 250 words |
+| rx_logic took about 60,000 generic cells | each lane compared all 17 PRBS7 offsets at once | offsets are tried one at a time, 49,586 cells (49,691 with the 200-cycle ring count); sharing the run scan and code choice between lanes would save more at about 560 words of bring-up (open) |

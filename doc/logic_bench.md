@@ -136,18 +136,18 @@ The figure shows one bring-up of all 17 lanes on the lane model at tt. It is dra
 
 The upper panel holds rx_logic's lane_code output for every physical lane, labelled at the right by the lanes that hold each code in TRACK. The lower panel holds the bring-up step. It is STATE as rx_regs forms it, but with the sequencer's state taken ahead of the handshake to refclk, because STATE as read trails the sequencer by 10 to 17 word clocks.
 
-Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31, and at its end every lane walks to the code it chose. No code moves after SWEEP. Lane 5 finds no passing code (cause DESKEW) and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 1714.
+Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31, and at its end every lane walks to the code it chose. No code moves after SWEEP. Lane 5 finds no passing code (cause DESKEW) and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 1968.
 
 | Step | Word clocks |
 |---|---|
 | CLOCK_WAIT | 7 to 74 |
 | DIV_SYNC | 77 to 149 |
-| SWEEP | 150 to 1204 |
-| FRAME | 1205 to 1257 |
-| MARK | 1258 to 1371 |
-| REPAIR | 1372 to 1436 |
-| VERIFY | 1437 to 1723 |
-| TRACK | from 1724, when link_up rises |
+| SWEEP | 150 to 1458 |
+| FRAME | 1459 to 1511 |
+| MARK | 1512 to 1625 |
+| REPAIR | 1626 to 1690 |
+| VERIFY | 1691 to 1977 |
+| TRACK | from 1978, when link_up rises |
 
 | Code in TRACK | Physical lanes |
 |---|---|

@@ -83,6 +83,8 @@ In the CI run (`.ci/run` in a fresh clone, the lane bench at each corner with rx
 | pad eye, long route, pce off (mV) | 441.9 | 480.1 | 387.5 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
 
+rx_logic then counted dlyring over 100 refclk cycles. Trained again with the 200-cycle count on the same nine lane descriptions of that run, it chose the same codes, except code 28 instead of 29 at ff with pce off, so margin_long_pce_off_ui at ff will move in the next run.
+
 The tables below come from the earlier runs that set up the model, before the driver's final netlist and the lane's later start of comparison.
 
 Every figure below is from the model (schematic blocks, estimated wire loads), at an estimated 1e-12 with the noise, offset and jitter stated above. The tt and ss columns come from one run of the lane script at each corner with `ALAVEK_SHORT_SWEEP=1` (all six driver settings characterised), in which the model's own centred code stood in for the training, because rx_logic's training did not yet reach TRACK when they started. The rx_logic rows were then computed from the same runs' raw files with `logic.train.train`. The ff column is `signoff sim signoff/alavek.toml lane --corner ff` with `ALAVEK_SHORT_SWEEP=1`, with rx_logic's training in the bench.
