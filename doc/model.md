@@ -83,7 +83,7 @@ In the CI run (`.ci/run` in a fresh clone, the lane bench at each corner with rx
 | pad eye, long route, pce off (mV) | 441.9 | 480.1 | 387.5 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
 
-rx_logic then counted dlyring over 100 refclk cycles. Trained again with the 200-cycle count on the same nine lane descriptions of that run, it chose the same codes, except code 28 instead of 29 at ff with pce off, so margin_long_pce_off_ui at ff will move in the next run.
+rx_logic then counted dlyring over 100 refclk cycles. Trained again with the 200-cycle count on the same nine lane descriptions of that run, it chose the same codes, except code 28 instead of 29 at ff with pce off. The model bench at ff with the 200-cycle count (`signoff sim signoff/alavek.toml model --corner ff`) then gave margin_long_pce_off_ui 0.659 at code 28, and every other figure of the table unchanged.
 
 The tables below come from the earlier runs that set up the model, before the driver's final netlist and the lane's later start of comparison.
 
