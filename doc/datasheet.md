@@ -84,7 +84,7 @@ The link model (`doc/model.md`) builds the pad eye from the driver's transition-
 | Pad eye height and width against the transistor lane | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane |
 | Preamp gain and output noise | 7.75, 1.20 mV | 7.67, 1.40 mV | 7.30, 1.03 mV | | model, lane |
 
-The pce-off margin at ff (0.659 UI at code 28) comes from the model bench run at ff after rx_logic's ring count went to 200 refclk cycles; the CI run before it gave 0.681 UI at code 29. Every other figure of the table is from that CI run and did not change in the later run.
+The pce-off margin at ff (0.659 UI at code 28) comes from the model bench run at ff after rx_logic's ring count went to 200 refclk cycles; the CI run before it gave 0.681 UI at code 29. Every other figure of the table is from that CI run, and the later ff run gave the same ff figures.
 
 The model's sampling phase at the trained code lies 0.05 to 0.10 UI later than the transistor lane's, for a cause not yet found, so the margins above carry that error (`model_sampling_phase` in the pending list).
 
