@@ -161,3 +161,4 @@ The first two rows were single sessions while two or three others ran; the recei
 - The lane description first counted both delays from the host's bit boundary (t_c + D(c) and t_d). rx_logic's ring model takes `code_delay_ps` as the clock path that dlyring copies, so it saw 0.9 ns too much, and with that description it settled on code 31 at tt on both routes, the cut end of the upper passing run, where the model left 0.077 UI on the long route. Counted from the clock crossing, the same run gives code 24 and 0.719 UI.
 - `.options klu` on the receive session, which then held .ac and .noise as well, ran about twice as slow as the default solver at ff. The clock path's transient now has its own session with KLU.
 - With the code sweep from 23.9 ns and the loops started at their clamps, codes 0 to 3 at ss and code 0 at ff were still measured before the loops had settled: against a run that held code 0 for 36 ns, the delay was off by up to 11 ps and clkb's offset by 32 ps. With the loops held at their settled levels until 5.5 ns and the sweep from 11.9 ns, code 0 is within 1.5 ps and 4 ps of that run. The ss model moved with it: margin_long_ui 0.744 to 0.746, margin_long_pce_off_ui 0.678 to 0.709 (its code 14 to 13), and code_step_min_ps at ff 14.7 to 15.7.
+- An `.ic` on dly's duty loop integrators did not shorten the settling, because while the clock is stopped they run back to their clamps within 3 to 11 ns. A hysteretic switch that held them instead broke the operating point at ff under KLU, and the ff model bench ran into its 30-minute limit. A B source whose 10 ohm conductance fades out over 10 ps holds them now, and converges at every corner.
