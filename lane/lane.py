@@ -165,7 +165,24 @@ def run_model(spec, folder, sweep):
     for route, setting in cases:
         results[(route, setting)] = link.evaluate(corner_model, setting, routes[route],
                                                   folder / f"train_{route}_{setting.name}")
+    print_model(folder, corner_model, results, sweep)
+    return results[("long", link.LONG)]
 
+
+def run_lane_model(spec, folder):
+    """the model at the lane's one setting, which gives the lane its code and the eye that it
+    is compared with"""
+    corner_model = link.characterise(spec, [link.LONG], folder)
+    long = link.evaluate(corner_model, link.LONG, channel.fit_route("long"),
+                         folder / f"train_long_{link.LONG.name}")
+    print(f"margin_long_ui = {long['margin_ui']:.3f}")
+    print(f"code_long = {long['code']}")
+    print(f"pad_eye_height_mv = {1e3 * long['eye_height']:.1f}")
+    print(f"pad_eye_width_ui = {long['eye_width_ui']:.3f}")
+    return long
+
+
+def print_model(folder, corner_model, results, sweep):
     long, off, short = (results[("long", link.LONG)], results[("long", link.LONG_PCE_OFF)],
                         results[("short", link.SHORT)])
 
@@ -204,7 +221,6 @@ def run_model(spec, folder, sweep):
             result = results[("short", setting)]
             print(f"margin_short_{setting.name}_ui = {result['margin_ui']:.3f}")
             print(f"pad_eye_short_{setting.name}_mv = {1e3 * result['eye_height']:.1f}")
-    return long
 
 
 def run_lane(spec, folder, code, model_long, seed):
@@ -251,7 +267,10 @@ def main(argv=None):
     sweep = os.environ.get("ALAVEK_SHORT_SWEEP") == "1"
 
     start = clock.monotonic()
-    model_long = run_model(spec, folder, sweep)
+    if arguments.bench == "model":
+        run_model(spec, folder, sweep)
+    else:
+        model_long = run_lane_model(spec, folder)
     print(f"model_seconds = {clock.monotonic() - start:.0f}")
     if arguments.bench == "lane":
         run_lane(spec, folder, model_long["code"], model_long, arguments.data_seed)

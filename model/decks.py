@@ -142,7 +142,8 @@ EDGE_WORDS = 16
 
 
 def driver_deck(spec, settings, raw_prefix):
-    """txser and txdrv into both pads and rxterm, one copy a setting"""
+    """one txser, and a txdrv into both pads and rxterm for each setting; the first driver
+    loads the serializer, the others take copies of its output"""
     vdd = spec["vdd"]
     serial = edge_pattern()
     text = header("alavek driver edge responses", spec)
@@ -152,24 +153,28 @@ def driver_deck(spec, settings, raw_prefix):
         levels = word_levels(serial, bit, EDGE_WORDS)
         text += (f"vd{bit} d{bit}_src 0 "
                  f"pwl({pwl_text(levels, CLOCK_START + LAUNCH_DELAY, WORD, 0.0, vdd)})\n")
+        text += f"rd{bit} d{bit}_src d{bit} 50\n"
+    clock_pins = []
+    for name in ("ck1", "ck1b", "ck2", "ck2b", "ck4", "ck4b"):
+        text += f"r{name} h{name}_src {name} 50\n"
+        clock_pins.append(name)
+    data_pins = " ".join(f"d{bit}" for bit in range(8))
+    text += f"""
+* serializer
+xser {data_pins} {' '.join(clock_pins)} dp_s0 dn_s0 vdd 0 txser
+cdp_s0 dp_s0 0 6f
+cdn_s0 dn_s0 0 6f
+"""
     saved = []
     for index, setting in enumerate(settings):
         k = f"s{index}"
-        for bit in range(8):
-            text += f"rd{bit}_{k} d{bit}_src d{bit}_{k} 50\n"
-        clock_pins = []
-        for name in ("ck1", "ck1b", "ck2", "ck2b", "ck4", "ck4b"):
-            text += f"r{name}_{k} h{name}_src {name}_{k} 50\n"
-            clock_pins.append(f"{name}_{k}")
         for name, level in setting.controls.items():
             text += static(f"{name}_{k}", f"{name}_{k}", level, vdd)
-        data_pins = " ".join(f"d{bit}_{k}" for bit in range(8))
+        if index:
+            text += f"edp_{k} dp_{k} 0 dp_s0 0 1\nedn_{k} dn_{k} 0 dn_s0 0 1\n"
         text += f"""
 * {setting.name}
 iib_{k} vdd_ref ib_{k} dc 50u
-xser_{k} {data_pins} {' '.join(clock_pins)} dp_{k} dn_{k} vdd 0 txser
-cdp_{k} dp_{k} 0 6f
-cdn_{k} dn_{k} 0 6f
 xdrv_{k} dp_{k} dn_{k} isel1_{k} isel0_{k} pce_{k} en_{k} ib_{k} outp_{k} outn_{k} vdd 0 txdrv
 vmp_{k} outp_{k} padp_{k} 0
 vmn_{k} outn_{k} padn_{k} 0
@@ -204,7 +209,9 @@ CLOCK_EDGE = 300e-12
 # clkrx 0.2 ns after its change
 DUTY_RELEASE = 5.5e-9
 CODE_START = 11.9e-9
-CODE_TIME = 5e-9
+# each code holds until its first clock edge has left the line with 0.4 ns to spare: code 31's
+# edge reaches the slicers 4.06, 3.20 and 2.58 ns after its change at ss, tt and ff
+CODE_TIME = {"tt": 4e-9, "ss": 5e-9, "ff": 3e-9}
 DATA_BIAS = 0.025
 
 
@@ -244,9 +251,15 @@ def clock_source(name, node, sign, stop):
     return f"v{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} 50\n"
 
 
-def code_source(bit, vdd):
+def code_time(spec):
+    if spec["name"] not in CODE_TIME:
+        raise ValueError(f"no code time for corner {spec['name']}")
+    return CODE_TIME[spec["name"]]
+
+
+def code_source(bit, vdd, period):
     levels = [(code >> bit) & 1 for code in range(CODES)]
-    return (f"vcode{bit} code{bit}_src 0 pwl({pwl_text(levels, CODE_START, CODE_TIME, 0.0, vdd)})\n"
+    return (f"vcode{bit} code{bit}_src 0 pwl({pwl_text(levels, CODE_START, period, 0.0, vdd)})\n"
             f"rcode{bit} code{bit}_src code{bit} 50\n")
 
 
@@ -303,21 +316,37 @@ quit
     return text
 
 
-def receiver_under_test(clock):
+def receiver_under_test(clock, cell="lane_rx"):
     text = (f"xrx padp padn {clock} code4 code3 code2 code1 code0 rstn ibrx "
-            "qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 ck4e ck4o vdd vdd vdd vdd vdd 0 lane_rx\n")
+            f"qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 ck4e ck4o vdd vdd vdd vdd vdd 0 {cell}\n")
     for pin in ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0", "ck4e", "ck4o"]:
         text += (f"xflop_{pin} 0 {pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                  f"cwire_{pin} {pin} 0 8f\n")
     return text
 
 
+def clock_receiver():
+    """lane_rx without its two demultiplexers, which hang on rxdiv's outputs and the slicers'
+    and not on clk; each q pin keeps a path to ground"""
+    lines = (ROOT / "circuits" / "lane_rx.sp").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("xdmx")]
+    if len(lines) - len(kept) != 2 or not lines[0].startswith(".subckt lane_rx "):
+        raise ValueError("lane_rx no longer has one .subckt line and two demultiplexers")
+    kept[0] = kept[0].replace(".subckt lane_rx ", ".subckt lane_rx_clock ", 1)
+    ends = kept.index(".ends lane_rx")
+    kept[ends:ends + 1] = [f"rq{pin} {pin} vss 1g" for pin in ("qe3", "qe2", "qe1", "qe0", "qo3",
+                                                             "qo2", "qo1", "qo0")]
+    kept.append(".ends lane_rx_clock")
+    return "\n".join(kept) + "\n"
+
+
 def clock_path_deck(spec, raw_prefix):
     """the clock lane's receiver and spine into a lane receiver stepping through every code,
     its pads at a small static input"""
     vdd = spec["vdd"]
-    stop = CODE_START + CODES * CODE_TIME + 0.5e-9
-    text = header("alavek clock path", spec, ("lane_rx", "clock_rx")) + SPINE
+    period = code_time(spec)
+    stop = CODE_START + CODES * period + 0.5e-9
+    text = header("alavek clock path", spec, ("lane_rx", "clock_rx")) + SPINE + clock_receiver()
     text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
     for name in ("ibclk_pre", "ibclk", "ibrx"):
         text += f"i{name} vdd_ref {name} dc 50u\n"
@@ -331,14 +360,16 @@ rsrcp srcp padp 50
 rsrcn srcn padn 50
 """
     for bit in (4, 3, 2, 1, 0):
-        text += code_source(bit, vdd)
+        text += code_source(bit, vdd, period)
     text += pwl_bits("rstn", "rstn", [0, 1], 0.0, RESET_RELEASE, vdd)
     text += "\nxckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
-    text += receiver_under_test("r9")
+    text += receiver_under_test("r9", "lane_rx_clock")
     text += duty_start(spec, "xrx.xdly", DUTY_RELEASE)
     saved = "v(xckr.outp) v(xckr.outn) v(xrx.clk) v(xrx.clkb)"
     text += f"""
-.options klu
+* without the demultiplexers the operating point fails under KLU at ff unless every node
+* has a path to ground
+.options klu rshunt=1e12
 
 .control
 set num_threads=1

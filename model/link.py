@@ -71,7 +71,7 @@ def characterise(spec, settings, folder):
     noise = receiver.output_noise(logs["receive"])
     front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), noise)
     clock = receiver.clock_path(spice.read_raw(folder / "clock_tran.raw"), spec["vdd"],
-                                decks.CODE_START, decks.CODE_TIME)
+                                decks.CODE_START, decks.code_time(spec))
     return Corner(name=spec["name"], vdd=spec["vdd"], edges=edges, receiver=front, clock=clock)
 
 

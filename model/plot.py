@@ -20,7 +20,7 @@ def save_small(figure, path):
 
 def main():
     parser = argparse.ArgumentParser(description="bathtubs of a model bench run")
-    parser.add_argument("run", type=Path, help="the model or lane bench's run folder, holding bathtub.npz")
+    parser.add_argument("run", type=Path, help="the model bench's run folder, holding bathtub.npz")
     parser.add_argument("output", type=Path)
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()

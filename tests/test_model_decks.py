@@ -11,12 +11,13 @@ def pwl_points(text):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
+@pytest.mark.parametrize("period", [3e-9, 5e-9])
 @pytest.mark.parametrize("code", [0, 1, 2, 15, 16, 30, 31])
-def test_code_holds_from_its_own_start(code):
-    at = decks.CODE_START + code * decks.CODE_TIME + decks.CODE_TIME / 2
+def test_code_holds_from_its_own_start(code, period):
+    at = decks.CODE_START + code * period + period / 2
     value = 0
     for bit in (4, 3, 2, 1, 0):
-        time, level = pwl_points(decks.code_source(bit, 1.8))
+        time, level = pwl_points(decks.code_source(bit, 1.8, period))
         value |= int(np.interp(at, time, level) > 0.9) << bit
     assert value == code
 
@@ -40,9 +41,13 @@ def test_setting_controls(current, bits):
 SPEC = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
 
 
-def test_driver_deck_has_one_driver_a_setting():
+def test_driver_deck_has_one_driver_a_setting_and_one_serializer():
     text, serial = decks.driver_deck(SPEC, [decks.Setting(3.0, 1), decks.Setting(0.6, 0)], "drive")
     assert len(re.findall(r"^xdrv_s\d ", text, re.MULTILINE)) == 2
+    assert len(re.findall(r"^xser ", text, re.MULTILINE)) == 1
+    assert re.search(r"^xser .* dp_s0 dn_s0 vdd 0 txser$", text, re.MULTILINE)
+    assert "edp_s1 dp_s1 0 dp_s0 0 1" in text and "edn_s1 dn_s1 0 dn_s0 0 1" in text
+    assert "edp_s0" not in text
     assert "vpce_s1 pce_s1_src 0 dc 0" in text
     assert "visel0_s1 isel0_s1_src 0 dc 1.8" in text
     assert np.array_equal(serial, decks.edge_pattern())
@@ -80,7 +85,7 @@ def held_levels(text):
 
 def test_clock_path_deck_runs_under_klu_and_holds_the_duty_loops_until_the_clock_runs():
     text = decks.clock_path_deck(SPEC, "clock")
-    assert "\n.options klu\n" in text
+    assert "\n.options klu rshunt=1e12\n" in text
     assert "noise" not in control(text) and "\nac " not in control(text)
     levels, held, release = held_levels(text)
     assert levels == pytest.approx({"tune": decks.DUTY_START["tt"][0],
@@ -90,9 +95,35 @@ def test_clock_path_deck_runs_under_klu_and_holds_the_duty_loops_until_the_clock
     assert len(release) == 1 and release.pop() == pytest.approx(decks.DUTY_RELEASE + 10e-12)
     assert decks.CLOCK_START + 4e-9 < decks.DUTY_RELEASE < decks.CODE_START - 5e-9
     assert decks.CODE_START / 1e-9 % 1 == pytest.approx(0.9)
-    assert decks.CODE_TIME / 1e-9 % 1 == pytest.approx(0.0)
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
-    assert stop == pytest.approx(decks.CODE_START + decks.CODES * decks.CODE_TIME + 0.5e-9)
+    assert stop == pytest.approx(decks.CODE_START + decks.CODES * 4e-9 + 0.5e-9)
+
+
+@pytest.mark.parametrize("corner, period", [("tt", 4e-9), ("ss", 5e-9), ("ff", 3e-9)])
+def test_clock_path_code_time_follows_the_corner(corner, period):
+    assert decks.code_time(dict(SPEC, name=corner)) == period
+    assert period / 1e-9 % 1 == pytest.approx(0.0)
+    text = decks.clock_path_deck(dict(SPEC, name=corner), "clock")
+    time, _ = pwl_points(re.search(r"^vcode0 .*$", text, re.MULTILINE).group(0))
+    assert np.diff(time[1::2]).min() == pytest.approx(period)
+
+
+def test_clock_path_code_time_of_an_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        decks.code_time(dict(SPEC, name="sf"))
+
+
+def test_clock_receiver_is_lane_rx_without_the_demultiplexers():
+    text = decks.clock_receiver()
+    lane_rx = (decks.ROOT / "circuits" / "lane_rx.sp").read_text().splitlines()
+    lines = text.splitlines()
+    assert lines[0] == lane_rx[0].replace("lane_rx", "lane_rx_clock", 1)
+    assert lines[-1] == ".ends lane_rx_clock"
+    assert not any(line.startswith("xdmx") for line in lines)
+    assert [line for line in lane_rx[1:-1] if not line.startswith("xdmx")] == lines[1:-9]
+    assert len([line for line in lines if line.startswith("rq")]) == 8
+    deck = decks.clock_path_deck(SPEC, "clock")
+    assert re.search(r"^xrx .* lane_rx_clock$", deck, re.MULTILINE)
 
 
 def test_duty_loop_start_follows_the_corner():

@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does everything that the `model` bench does (see `model.md`): it characterises the blocks at its own corner, runs the model and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
+The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does what the `model` bench does (see `model.md`) at the lane's one driver setting (3 mA with pre-charge): it characterises the blocks at its own corner, runs the model on the long route and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's long-route margin, code and pad eye, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
 
 ## Deck
 

@@ -1,6 +1,6 @@
 # Link model
 
-The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's measured edge responses, a vector fit of the route, the preamp's small-signal gain and noise, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`), and the lane bench runs it first and then compares its pad eye with the transistor lane. Both benches characterise on their own, share no results and write no cache.
+The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's measured edge responses, a vector fit of the route, the preamp's small-signal gain and noise, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`), and the lane bench runs it first, at the lane's one driver setting (3 mA with pre-charge, long route), and then compares its pad eye with the transistor lane. Both benches characterise on their own, share no results and write no cache.
 
 ## Characterisation runs
 
@@ -8,11 +8,11 @@ Two ngspice sessions run side by side in the bench's run folder, each including 
 
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
-| drive | one txser and txdrv for each current and pre-charge setting needed, each into its own 200 fF pads and rxterm, with a current probe in each output | .op, a transient of an edge pattern | differential output current of every edge kind, and a check that the serializer has settled at the operating point |
-| clock | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx on the far tap with its code stepped from 0 to 31 every 5 ns, its pads at a small static input | a 172 ns transient with `.options klu` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
+| drive | one txser, and a txdrv for each current and pre-charge setting needed, each into its own 200 fF pads and rxterm, with a current probe in each output; the first setting's txdrv (3 mA with pre-charge) loads the serializer, and the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern | differential output current of every edge kind, and a check that the serializer has settled at the operating point |
+| clock | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`, written by `model/decks.py` from `circuits/lane_rx.sp`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a small static input | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy | .ac, .noise | preamp gain, pad load, output noise, the clock lane's preamp gain |
 
-The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. An `.ic` alone does not serve, because while the clock is stopped the integrators run back to their clamps within a few ns. The code sweep starts at 11.9 ns and each code holds for 5 ns, so the clock edge measured at a code enters clkrx 0.1 to 1.1 ns after the code changed and leaves dly before the next change at every corner. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it, so it has a session of its own. With KLU the clock session took 441 s of CPU time against 735 s for the default solver on the same 184 ns transient side by side, with every clk edge the same to 0.0015 ps at tt. At most two sessions run at once, the clock session first.
+The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. An `.ic` alone does not serve, because while the clock is stopped the integrators run back to their clamps within a few ns. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly at least 0.4 ns before the next change: code 31's edge reaches the slicers 3.20, 4.06 and 2.58 ns after its change at tt, ss and ff, and `receiver.clock_path` fails a code whose edge leaves late. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out; each q pin keeps 1 Gohm to ground. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it, so it has a session of its own. With KLU the clock session took 441 s of CPU time against 735 s for the default solver on the same 184 ns transient side by side, with every clk edge the same to 0.0015 ps at tt. At most two sessions run at once, the clock session first.
 
 ## Driver
 
@@ -160,5 +160,6 @@ The first two rows were single sessions while two or three others ran; the recei
 - The first code sweep started at 3.9 ns. With the duty-correcting stage in dly the first three codes were measured while the clock path was still settling from start (odd offset 624 ps and duty error 12% at code 0 at ss, against 500 ps and under 1% later), so the sweep now starts at 23.9 ns and the model rejects a delay that does not rise with the code.
 - The lane description first counted both delays from the host's bit boundary (t_c + D(c) and t_d). rx_logic's ring model takes `code_delay_ps` as the clock path that dlyring copies, so it saw 0.9 ns too much, and with that description it settled on code 31 at tt on both routes, the cut end of the upper passing run, where the model left 0.077 UI on the long route. Counted from the clock crossing, the same run gives code 24 and 0.719 UI.
 - `.options klu` on the receive session, which then held .ac and .noise as well, ran about twice as slow as the default solver at ff. The clock path's transient now has its own session with KLU.
+- With the demultiplexers left out of the clock session, its operating point failed under KLU at ff (timestep too small at the initial point, on a body node of clkrx's preamp), while the default solver and the whole lane_rx converged. 1e12 ohm from every node to ground (`.options rshunt=1e12`) lets it converge; at tt every figure of the model bench was the same with and without it.
 - With the code sweep from 23.9 ns and the loops started at their clamps, codes 0 to 3 at ss and code 0 at ff were still measured before the loops had settled: against a run that held code 0 for 36 ns, the delay was off by up to 11 ps and clkb's offset by 32 ps. With the loops held at their settled levels until 5.5 ns and the sweep from 11.9 ns, code 0 is within 1.5 ps and 4 ps of that run. The ss model moved with it: margin_long_ui 0.744 to 0.746, margin_long_pce_off_ui 0.678 to 0.709 (its code 14 to 13), and code_step_min_ps at ff 14.7 to 15.7.
 - An `.ic` on dly's duty loop integrators did not shorten the settling, because while the clock is stopped they run back to their clamps within 3 to 11 ns. A hysteretic switch that held them instead broke the operating point at ff under KLU, and the ff model bench ran into its 30-minute limit. A B source whose 10 ohm conductance fades out over 10 ps holds them now, and converges at every corner.
