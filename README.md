@@ -20,11 +20,11 @@ Every transistor figure below comes from the schematic (junction areas and estim
 | Deskew code chosen by rx_logic | 24 | 13 | 28 | | lane, RTL on the model |
 | Eye height at the receiver pad, long route, pce on | 446.7 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
 | Eye width at the receiver pad | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 128 bits |
-| Model pad eye against transistors, height and width | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane, model and schematic |
+| Model pad eye against transistors, height and width | 16.7%, 0.6% | 15.8%, 0.6% | 14.5%, 1.2% | within 20% | lane, model and schematic |
 | Energy per data bit | 10.9 pJ/bit | 9.8 pJ/bit | 11.9 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 128 bits |
 | Slicer clock duty error in the lane | 0.05% | 0.38% | -0.22% | within 1% (project row) | lane, schematic |
-| Timing margin at 1e-12, long route (3 mA, pce on) | 0.715 UI | 0.746 UI | 0.702 UI | at least 0.3 UI | lane and model benches, model |
-| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.883 UI | 0.872 UI | 0.926 UI | at least 0.3 UI | lane and model benches, model |
+| Timing margin at 1e-12, long route (3 mA, pce on) | 0.717 UI | 0.746 UI | 0.703 UI | at least 0.3 UI | model bench, model |
+| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.878 UI | 0.871 UI | 0.928 UI | at least 0.3 UI | model bench, model |
 | Receiver at 80 mVppd, 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors, 8 mismatch samples at tt | rx, schematic, 128 bits a run |
 | Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
 | Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
@@ -45,25 +45,33 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 18 minutes on one core) |
+| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 16 minutes, with three other simulations running beside it) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` took 58 minutes on eight cores and ended in SIGNOFF OPEN, with the Python tests (239) passed and every failing row listed. This is over the 30 minutes aimed at (`ci_time` in the pending list). signoff runs up to eight simulations side by side. The wall time of each run in that CI run, and in the run before the benches' work was cut, was:
+From a fresh clone with an empty HOME, `.ci/run` took 51 minutes on eight cores with nothing else running, and ended in SIGNOFF OPEN, with the Python tests (251) passed and every failing row listed. This is over the 30 minutes aimed at (`ci_time` in the pending list). signoff runs up to eight simulations side by side. The wall time of each run in that CI run, and in the one before, was:
 
 | Bench | Runs | Wall time a run | Before | Work a run against before |
 |---|---|---|---|---|
-| lane (characterisation, model, training, transistor lane) | 3 corners | 26 to 31 minutes | 23 to 29 minutes | clock path session with KLU and 12 ns shorter, transistor lane 107 ns against 132 ns |
-| model | 3 corners | 11.5 to 13 minutes | 11 to 12 minutes | as the lane's characterisation |
-| logic (18 cases; its stretch row has no corner key, so it runs at each corner) | 3 | 9.5 to 11 minutes | 11 minutes | 49% less CPU time |
-| driver | 3 corners x 3 temperatures | 6 to 11.5 minutes | 5 to 8 minutes | 24% fewer device evaluations |
-| rx | 18 corner runs and 24 mismatch samples | 3.0 to 4.3 minutes | 2.6 to 3.9 minutes | 17% (corner runs) and 8% (samples) fewer iterations, with KLU |
-| deskew | 3 corners | 8 to 11 minutes | 4 to 5 minutes | unchanged |
-| dlyring | 3 corners | 5 minutes | 2.6 to 3.4 minutes | unchanged |
-| rxpre | 3 corners x 3 temperatures | about 1 minute | under 1 minute | unchanged |
+| lane (characterisation at its one driver setting, model, training, transistor lane) | 3 corners | 19.5 to 23 minutes | 26 to 31 minutes | one driver copy in place of three; clock path codes held 4, 5 and 3 ns at tt, ss and ff against 5 ns, without the demultiplexers |
+| model | 3 corners | 8 to 9 minutes | 11.5 to 13 minutes | one serializer for its three driver settings; the clock path as in the lane |
+| logic (18 cases; its stretch row has no corner key, so it runs at each corner) | 3 | 6.5 to 9.5 minutes | 9.5 to 11 minutes | unchanged |
+| driver | 3 corners x 3 temperatures | 6 to 8 minutes | 6 to 11.5 minutes | unchanged |
+| rx | 18 corner runs and 24 mismatch samples | 3.2 to 4.5 minutes | 3.0 to 4.3 minutes | unchanged |
+| deskew | 3 corners | 9.5 to 11.5 minutes | 8 to 11 minutes | unchanged |
+| dlyring | 3 corners | 3.5 to 4 minutes | 5 minutes | unchanged |
+| rxpre | 3 corners x 3 temperatures | under 1 minute | about 1 minute | unchanged |
 
-The machine ran slower during that CI run than during the one before: the unchanged deskew and dlyring benches took 1.7 to 2 times as long, and a reference rx deck that ran in 87 s alone in the morning took 185 s alone right after the CI run. At the earlier speed the run would have taken about 33 minutes. Eight ngspice runs side by side each take about three times as long as one alone on this machine, so the time is set by the total simulation work more than by the number of cores.
+The runs' wall times add up to 383 minutes, against 431 in the run before, and eight cores give 240 in 30 minutes. The 42 rx runs that the locked rows ask for take 159 of them. Eight ngspice runs side by side each take about 1.7 to 3 times as long as one alone on this machine, so the time is set by the total simulation work more than by the number of cores. The rx deck at tt, 125 C and 0.9 V took 128 s alone just before this run. The machine's speed also varies over the day: in the run before, the unchanged deskew and dlyring benches took 1.7 to 2 times as long as in the run before that.
+
+The three attempts at the 30 minutes, each a full `.ci/run` in a fresh clone:
+
+| Attempt | What changed | CI time |
+|---|---|---|
+| 1 | the lane's code from rx_logic on the model, in place of the pre-run and the delay deck; the model's characterisation in at most two ngspice sessions; KLU on the lane deck (with the model, logic, rx, deskew and dlyring benches added since the 37 and 43 minute runs) | 47 minutes |
+| 2 | dly's duty loops held at their settled levels in the lane, rx and clock path decks; KLU on the clock path and rx decks; one driver copy in the driver bench; a cheaper lane model in the logic bench | 58 minutes, on a machine that ran 1.7 to 2 times slower |
+| 3 | the lane bench characterises its one driver setting; one serializer for the model's driver settings; clock path codes timed by corner, without the demultiplexers | 51 minutes |
 
 Further make targets, whose results are recorded in the notes named:
 

@@ -76,15 +76,15 @@ The link model (`doc/model.md`) builds the pad eye from the driver's transition-
 
 | Estimate at 1e-12 | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Timing margin, long route, 3 mA, pce on | 0.715 UI | 0.746 UI | 0.702 UI | at least 0.3 UI | model, lane |
-| Timing margin, long route, 3 mA, pce off | 0.728 UI | 0.709 UI | 0.659 UI | | model, lane |
-| Timing margin, short route, 0.6 mA, pce off | 0.883 UI | 0.872 UI | 0.926 UI | at least 0.3 UI | model, lane |
-| Pad eye, long route, pce on and off | 521.2, 441.9 mV | 563.2, 480.1 mV | 448.1, 387.5 mV | | model, lane |
-| Pad eye, short route, 0.6 mA, pce off | 121.7 mV | 143.1 mV | 103.8 mV | at least 96 mV (20% above 80 mVppd) | model, lane |
-| Pad eye height and width against the transistor lane | 16.7%, 0.6% | 15.7%, 0.6% | 14.5%, 1.2% | within 20% | lane |
-| Preamp gain and output noise | 7.75, 1.20 mV | 7.67, 1.40 mV | 7.30, 1.03 mV | | model, lane |
+| Timing margin, long route, 3 mA, pce on | 0.717 UI | 0.746 UI | 0.703 UI | at least 0.3 UI | model |
+| Timing margin, long route, 3 mA, pce off | 0.724 UI | 0.682 UI | 0.658 UI | | model |
+| Timing margin, short route, 0.6 mA, pce off | 0.878 UI | 0.871 UI | 0.928 UI | at least 0.3 UI | model |
+| Pad eye, long route, pce on and off | 521.2, 441.9 mV | 563.2, 480.0 mV | 448.2, 387.7 mV | | model |
+| Pad eye, short route, 0.6 mA, pce off | 121.7 mV | 143.1 mV | 103.8 mV | at least 96 mV (20% above 80 mVppd) | model |
+| Pad eye height and width against the transistor lane | 16.7%, 0.6% | 15.8%, 0.6% | 14.5%, 1.2% | within 20% | lane |
+| Preamp gain and output noise | 7.75, 1.20 mV | 7.67, 1.40 mV | 7.30, 1.03 mV | | model |
 
-The pce-off margin at ff (0.659 UI at code 28) comes from the model bench run at ff after rx_logic's ring count went to 200 refclk cycles; the CI run before it gave 0.681 UI at code 29. Every other figure of the table is from that CI run, and the later ff run gave the same ff figures.
+Every figure of the table is from the last CI run (see the README), the model figures from its model bench and the agreement from its lane bench.
 
 The model's sampling phase at the trained code lies 0.05 to 0.10 UI later than the transistor lane's, for a cause not yet found, so the margins above carry that error (`model_sampling_phase` in the pending list).
 

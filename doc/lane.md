@@ -42,8 +42,8 @@ The figures below come from the lane bench as it stands, run by `signoff run` in
 | deskew_code (rx_logic) | 24 | 13 | 28 |
 | eye_height_mv at the pad | 446.7 | 486.6 | 391.5 |
 | eye_width_ui at the pad | 0.835 | 0.855 | 0.805 |
-| model pad eye (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.1, 0.795 |
-| eye_height_error_pct, eye_width_error_pct | 16.7, 0.6 | 15.7, 0.6 | 14.5, 1.2 |
+| model pad eye (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.2, 0.795 |
+| eye_height_error_pct, eye_width_error_pct | 16.7, 0.6 | 15.8, 0.6 | 14.5, 1.2 |
 | energy_pj_per_bit | 10.85 | 9.76 | 11.94 |
 | txser, txdrv, rxpre (pJ/bit) | 0.45, 5.81, 3.09 | 0.42, 5.22, 2.78 | 0.49, 6.24, 3.53 |
 | slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.84 | 0.28, 0.08, 0.26, 0.72 | 0.32, 0.09, 0.32, 0.96 |
@@ -61,7 +61,7 @@ The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the wi
 
 ## Run time
 
-In the last CI run, with up to eight simulations side by side on eight cores and the machine slower than before (see the README), the bench took 1630 s (tt), 1576 s (ss) and 1889 s (ff), of which the model part (characterisation, vector fits and three trainings) took 903, 880 and 949 s. In the CI run before, with the longer decks, it took 1489, 1407 and 1737 s. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
+In the last CI run, with up to eight simulations side by side on eight cores, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), of which the model part (characterisation at the one driver setting, vector fits and one training) took 366, 412 and 328 s. In the CI run before, which characterised three driver settings and held each clock path code 5 ns, it took 1630, 1576 and 1889 s, with 903, 880 and 949 s in the model part. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
 
 ## Design failures
 

@@ -72,18 +72,18 @@ The lane description handed to rx_logic's training (`logic.train.train`) holds D
 
 ## Results
 
-In the CI run (`.ci/run` in a fresh clone, the lane bench at each corner with rx_logic's training in the bench) the model gave:
+In the last CI run (`.ci/run` in a fresh clone, the model bench at each corner with rx_logic's training in the bench, rx_logic counting dlyring over 200 refclk cycles) the model gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_long_ui at rx_logic's code | 0.715 (code 24) | 0.746 (code 13) | 0.702 (code 28) |
-| margin_long_pce_off_ui | 0.728 | 0.709 | 0.681 |
-| margin_short_ui | 0.883 | 0.872 | 0.926 |
-| pad eye, long route, pce on (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.1, 0.795 |
-| pad eye, long route, pce off (mV) | 441.9 | 480.1 | 387.5 |
+| margin_long_ui at rx_logic's code | 0.717 (code 24) | 0.746 (code 13) | 0.703 (code 28) |
+| margin_long_pce_off_ui at rx_logic's code | 0.724 (code 24) | 0.682 (code 14) | 0.658 (code 28) |
+| margin_short_ui at rx_logic's code | 0.878 (code 23) | 0.871 (code 13) | 0.928 (code 28) |
+| pad eye, long route, pce on (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.2, 0.795 |
+| pad eye, long route, pce off (mV) | 441.9 | 480.0 | 387.7 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
 
-rx_logic then counted dlyring over 100 refclk cycles. Trained again with the 200-cycle count on the same nine lane descriptions of that run, it chose the same codes, except code 28 instead of 29 at ff with pce off. The model bench at ff with the 200-cycle count (`signoff sim signoff/alavek.toml model --corner ff`) then gave margin_long_pce_off_ui 0.659 at code 28, and every other figure of the table unchanged.
+Against the CI run before (clock path codes held 5 ns at every corner with the demultiplexers in, one serializer a driver setting, rx_logic counting dlyring over 100 refclk cycles), margin_long_ui moved from 0.715 to 0.717 at tt and from 0.702 to 0.703 at ff, margin_short_ui from 0.883 to 0.878, 0.872 to 0.871 and 0.926 to 0.928, and the pce-off margin from 0.728 to 0.724 at tt, from 0.709 at code 13 to 0.682 at code 14 at ss and from 0.681 at code 29 to 0.658 at code 28 at ff. The pad eyes stayed within 0.2 mV. The clock path's delay at every code at tt stayed within 1.3 ps and clkb's offset within 2.2 ps, with code 0 the same to 0.01 ps; at ss, where the code period stayed 5 ns, every code step was the same to 0.1 ps, so leaving the demultiplexers out moved nothing that the model reads.
 
 The tables below come from the earlier runs that set up the model, before the driver's final netlist and the lane's later start of comparison.
 
@@ -149,6 +149,8 @@ The bench's time is set by the two characterisation sessions, which run side by 
 | model part, three settings, sessions side by side, 4 ns code period (s) | 574 | | |
 
 The first two rows were single sessions while two or three others ran; the receive session with the 5 ns code period is about 20% longer than with the 4 ns period. These rows were measured before the clock path had a session of its own. Split, and with the sweep 12 ns earlier, the clock session at tt made 19,482 time points and 74,039 Newton iterations against the receive session's 20,814 and 79,095, and with KLU it cost about 40% less CPU time. The drive session stops at 55.4 ns instead of 69 ns, 20% fewer time points, with the edge responses unchanged at tt and ss. The README gives the CI run's times.
+
+With one serializer for the three settings, clock path codes held 4, 5 and 3 ns at tt, ss and ff and no demultiplexers in the clock session, the model bench took 299 s (tt), 334 s (ss) and 308 s (ff) with one to three other benches running beside it, and 487, 522 and 536 s in the last CI run. The drive session with one driver setting, as the lane bench runs it, took 76 s at tt with three other sessions running.
 
 ## Design failures
 
