@@ -118,7 +118,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - high
      - With pce = 1 the far-pad eye on the long route was at most 13 mV better than with pce = 0, and worse at ff and at 125 C, so the pre-charge pulse did not pay for its power.
      - The steered, reference-timed pulse of DR20 acts as a transition boost. A project row holds the far-pad eye gain of pce = 1 over pce = 0 at or above 0.
-     - ``driver_pce_gain`` at tt, ss, ff and -40, 27, 125 C: met at eight of nine points (2.4 to 31.1 mV), missed at ff, -40 C (-2.8 mV) and listed in the pending list. A pulse of about 0.7 I gained 9.5 mV there but raised the PRBS7 common mode to 1.010 V. The model bench prints the long route's margin with pce on and off at rx_logic's code: 0.715 and 0.728 UI at tt, 0.746 and 0.709 at ss, 0.702 and 0.659 at ff, so at tt the pulse does not yet pay in the model margin (``model_pce_margin`` in the pending list), while the model's pad eye is 61 to 83 mV larger with it on at every corner.
+     - ``driver_pce_gain`` at tt, ss, ff and -40, 27, 125 C: met at eight of nine points (2.5 to 31.3 mV), missed at ff, -40 C (-2.8 mV) and listed in the pending list. A pulse of about 0.7 I gained 9.5 mV there but raised the PRBS7 common mode to 1.010 V. The model bench prints the long route's margin with pce on and off at rx_logic's code: 0.715 and 0.728 UI at tt, 0.746 and 0.709 at ss, 0.702 and 0.659 at ff, so at tt the pulse does not yet pay in the model margin (``model_pce_margin`` in the pending list), while the model's pad eye is 61 to 83 mV larger with it on at every corner.
    * - DR22
      - medium
      - The slicer clocks' duty error was 2.29% at ss in the lane (0.046 UI, over the 0.04 UI that the sampling budget allows for clkrx and the clock lane's txser together). clkb was the inverse of a single-ended spine, and one code serves both slicers, so deskew could not remove it.

@@ -165,24 +165,6 @@ def run_model(spec, folder, sweep):
     for route, setting in cases:
         results[(route, setting)] = link.evaluate(corner_model, setting, routes[route],
                                                   folder / f"train_{route}_{setting.name}")
-    print_model(folder, corner_model, results, sweep)
-    return results[("long", link.LONG)]
-
-
-def run_lane_model(spec, folder):
-    """the model at the lane's one setting, which gives the lane its code and the eye that it
-    is compared with"""
-    corner_model = link.characterise(spec, [link.LONG], folder)
-    long = link.evaluate(corner_model, link.LONG, channel.fit_route("long"),
-                         folder / f"train_long_{link.LONG.name}")
-    print(f"margin_long_ui = {long['margin_ui']:.3f}")
-    print(f"code_long = {long['code']}")
-    print(f"pad_eye_height_mv = {1e3 * long['eye_height']:.1f}")
-    print(f"pad_eye_width_ui = {long['eye_width_ui']:.3f}")
-    return long
-
-
-def print_model(folder, corner_model, results, sweep):
     long, off, short = (results[("long", link.LONG)], results[("long", link.LONG_PCE_OFF)],
                         results[("short", link.SHORT)])
 
@@ -196,16 +178,13 @@ def print_model(folder, corner_model, results, sweep):
 
     front = corner_model.receiver
     steps = corner_model.clock.steps
-    print(f"margin_long_ui = {long['margin_ui']:.3f}")
+    print_long(long)
     print(f"margin_long_pce_off_ui = {off['margin_ui']:.3f}")
     print(f"margin_short_ui = {short['margin_ui']:.3f}")
-    print(f"code_long = {long['code']}")
     print(f"code_long_pce_off = {off['code']}")
     print(f"code_short = {short['code']}")
     print(f"model_phase_even_ui = {long['phases'][0]:.3f}")
     print(f"model_phase_odd_ui = {long['phases'][1]:.3f}")
-    print(f"pad_eye_height_mv = {1e3 * long['eye_height']:.1f}")
-    print(f"pad_eye_width_ui = {long['eye_width_ui']:.3f}")
     print(f"pad_eye_long_pce_off_mv = {1e3 * off['eye_height']:.1f}")
     print(f"pad_eye_short_mv = {1e3 * short['eye_height']:.1f}")
     print(f"short_current_ma = {link.SHORT.current_ma:g}")
@@ -221,6 +200,23 @@ def print_model(folder, corner_model, results, sweep):
             result = results[("short", setting)]
             print(f"margin_short_{setting.name}_ui = {result['margin_ui']:.3f}")
             print(f"pad_eye_short_{setting.name}_mv = {1e3 * result['eye_height']:.1f}")
+
+
+def run_lane_model(spec, folder):
+    """the model at the lane's one setting, which gives the lane its code and the eye that it
+    is compared with"""
+    corner_model = link.characterise(spec, [link.LONG], folder)
+    long = link.evaluate(corner_model, link.LONG, channel.fit_route("long"),
+                         folder / f"train_long_{link.LONG.name}")
+    print_long(long)
+    return long
+
+
+def print_long(long):
+    print(f"margin_long_ui = {long['margin_ui']:.3f}")
+    print(f"code_long = {long['code']}")
+    print(f"pad_eye_height_mv = {1e3 * long['eye_height']:.1f}")
+    print(f"pad_eye_width_ui = {long['eye_width_ui']:.3f}")
 
 
 def run_lane(spec, folder, code, model_long, seed):
@@ -269,12 +265,12 @@ def main(argv=None):
     start = clock.monotonic()
     if arguments.bench == "model":
         run_model(spec, folder, sweep)
-    else:
-        model_long = run_lane_model(spec, folder)
+        print(f"model_seconds = {clock.monotonic() - start:.0f}")
+        return
+    model_long = run_lane_model(spec, folder)
     print(f"model_seconds = {clock.monotonic() - start:.0f}")
-    if arguments.bench == "lane":
-        run_lane(spec, folder, model_long["code"], model_long, arguments.data_seed)
-        print(f"bench_seconds = {clock.monotonic() - start:.0f}")
+    run_lane(spec, folder, model_long["code"], model_long, arguments.data_seed)
+    print(f"bench_seconds = {clock.monotonic() - start:.0f}")
 
 
 if __name__ == "__main__":

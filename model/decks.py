@@ -209,8 +209,8 @@ CLOCK_EDGE = 300e-12
 # clkrx 0.2 ns after its change
 DUTY_RELEASE = 5.5e-9
 CODE_START = 11.9e-9
-# each code holds until its first clock edge has left the line with 0.4 ns to spare: code 31's
-# edge reaches the slicers 4.06, 3.20 and 2.58 ns after its change at ss, tt and ff
+# each code holds until its first clock edge has left the line with 0.5 ns to spare: code 31's
+# edge reaches the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff
 CODE_TIME = {"tt": 4e-9, "ss": 5e-9, "ff": 3e-9}
 DATA_BIAS = 0.025
 
@@ -346,7 +346,7 @@ def clock_path_deck(spec, raw_prefix):
     vdd = spec["vdd"]
     period = code_time(spec)
     stop = CODE_START + CODES * period + 0.5e-9
-    text = header("alavek clock path", spec, ("lane_rx", "clock_rx")) + SPINE + clock_receiver()
+    text = header("alavek clock path", spec, ("clock_rx",)) + SPINE + clock_receiver()
     text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
     for name in ("ibclk_pre", "ibclk", "ibrx"):
         text += f"i{name} vdd_ref {name} dc 50u\n"

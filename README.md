@@ -29,8 +29,8 @@ Every transistor figure below comes from the schematic (junction areas and estim
 | Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
 | Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
 | Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.809 to 0.898 V | 0.911 to 0.985 V | 0.80 to 1.00 V (project row) | driver, schematic, -40/27/125 C, 60 bits |
-| Far-pad eye gain of pce on over pce off | 7.7 to 13.9 mV | 14.8 to 31.1 mV | -2.8 to 10.3 mV | at least 0 (project row, not met at ff, -40 C) | driver, schematic, -40/27/125 C, 60 bits |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.808 to 0.898 V | 0.911 to 0.984 V | 0.80 to 1.00 V (project row) | driver, schematic, -40/27/125 C, 60 bits |
+| Far-pad eye gain of pce on over pce off | 7.7 to 14.1 mV | 15.0 to 31.3 mV | -2.8 to 10.3 mV | at least 0 (project row, not met at ff, -40 C) | driver, schematic, -40/27/125 C, 60 bits |
 | Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew, schematic |
 | Largest deskew step | 24.7 ps | 33.6 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |

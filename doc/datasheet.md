@@ -47,12 +47,12 @@ Every transistor figure is from the schematic (junction areas and estimated wire
 | \|Vod\| at 3 mA, -40/27/125 C | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver | schematic |
 | \|Vod\| at 1.2 mA, -40/27/125 C | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
 | Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver | schematic |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.809 to 0.898 V | 0.911 to 0.985 V | 0.80 to 1.00 V | driver | schematic, 60 bits |
-| Far-pad eye gain, pce on over off, long route | 7.7 to 13.9 mV | 14.8 to 31.1 mV | -2.8 to 10.3 mV | at least 0 (project row) | driver | schematic, 60 bits |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.808 to 0.898 V | 0.911 to 0.984 V | 0.80 to 1.00 V | driver | schematic, 60 bits |
+| Far-pad eye gain, pce on over off, long route | 7.7 to 14.1 mV | 15.0 to 31.3 mV | -2.8 to 10.3 mV | at least 0 (project row) | driver | schematic, 60 bits |
 | Pulse conduction time | 100 to 142 ps | 116 to 176 ps | 79 to 121 ps | | driver | schematic |
 | Pulse current Ia/I | 0.56 to 0.57 | 0.54 to 0.55 | 0.58 to 0.59 | | driver | schematic |
 | Driver power at 3 mA, pce on | 11.2 to 11.6 mW | 10.1 to 10.4 mW | 12.3 to 12.7 mW | | driver | schematic |
-| CMFB phase margin, 2.8 and 10 pF | at least 113 degrees | | | 60 degrees | driver | schematic |
+| CMFB phase margin, 2.8 and 10 pF | at least 112.9 degrees | | | 60 degrees | driver | schematic |
 | Termination | 99.8 ohm | 118.0 ohm | 84.2 ohm | | rxterm | schematic |
 | Preamp gain, input common mode 0.3 to 1.5 V, -40/27/125 C | at least 3.78 | at least 4.28 | at least 3.32 | at least 3 (project row) | rxpre | schematic |
 | Preamp -3 dB bandwidth with both slicers, least | 1.75 GHz | 1.54 GHz | 2.03 GHz | at least 1.4 GHz (project row) | rxpre | schematic |

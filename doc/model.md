@@ -12,7 +12,7 @@ Two ngspice sessions run side by side in the bench's run folder, each including 
 | clock | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`, written by `model/decks.py` from `circuits/lane_rx.sp`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a small static input | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy | .ac, .noise | preamp gain, pad load, output noise, the clock lane's preamp gain |
 
-The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. An `.ic` alone does not serve, because while the clock is stopped the integrators run back to their clamps within a few ns. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly at least 0.4 ns before the next change: code 31's edge reaches the slicers 3.20, 4.06 and 2.58 ns after its change at tt, ss and ff, and `receiver.clock_path` fails a code whose edge leaves late. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out; each q pin keeps 1 Gohm to ground. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it, so it has a session of its own. With KLU the clock session took 441 s of CPU time against 735 s for the default solver on the same 184 ns transient side by side, with every clk edge the same to 0.0015 ps at tt. At most two sessions run at once, the clock session first.
+The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. An `.ic` alone does not serve, because while the clock is stopped the integrators run back to their clamps within a few ns. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly at least 0.5 ns before the next change: in the last CI run code 31's edge reached the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff, and `receiver.clock_path` fails a code whose edge leaves late. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out; each q pin keeps 1 Gohm to ground. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it, so it has a session of its own. With KLU the clock session took 441 s of CPU time against 735 s for the default solver on the same 184 ns transient side by side, with every clk edge the same to 0.0015 ps at tt. At most two sessions run at once, the clock session first.
 
 ## Driver
 

@@ -148,6 +148,8 @@ No block stopped working or missed a row at the crossed corners, so nothing was 
 
 One corner run simulates 95 ns (18 ns of code search, 4 ns for the code to settle and the reset, 9 ns until the first complete word and 64 ns of compared words) and a mismatch sample 105 ns, with `.options klu`. Against the deck that waited 29 ns for the duty loops and ran 114 ns without KLU, this is 17% fewer time points and Newton iterations in a corner run and 8% fewer in a sample, and KLU cut the factor and solve time of a run at ss, 125 C from 63 to 18 s at the same time points and figures. Every figure of 11 runs (five corner runs and six samples) was the same before and after (0 bit errors, 128 bits, 79.50 to 79.54 mVppd at the pads), except that sample 5 at 0.3 V chose code 22 instead of 21: at 60 ns its clk edge stood at 231 to 237 ps, the new look read 232.7 ps and the old 243.4 ps. The code step moved by up to 0.8 ps and the demux setup margin by up to 0.017 UI. The locked rows hold 18 runs at the three corners and 24 mismatch samples at tt, which CI spreads over its cores.
 
+A corner run at tt, 125 C and 0.9 V took 128 s alone: 21 s to read and expand the netlist and the kit's models, and 110 s of analysis over 6,830 time points and 26,375 Newton iterations, 74 s of it in device evaluation. Saving only the 24 vectors that the deck writes gave the same 6,830 points and 107 s of analysis, so it was not kept. Gear integration (`method=gear`) ran slower, about 39 ns in the time that the trapezoidal run took to reach 68 ns, and was stopped.
+
 ## Design failures
 
 - The first search took the clock's phase 4 ns after the clock started. That was enough for dly as first drawn, but with its duty-correcting stage (DR22) the loop needs about 25 ns, and in the crossed corners the bench centred clk up to 0.105 UI late (ss_rc_low), although no bit was lost. The first look then waited 28 ns, which cost 24 ns of simulation a run (see the last entry).

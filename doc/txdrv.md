@@ -205,7 +205,8 @@ In the first steered cut, `steer_b` came from an OAI22 gate, the complement of t
 The first starved delay lines put 50 um starving devices on `ibias` at 2 uA/um. Their drain junctions held enough charge that each output fell quickly until that node had charged, so the starving hardly acted and the plain minimum stages set most of the delay. The slow ramp of the late copy also ended the pulse at the AOI22's threshold deep in the ramp's tail, and `pulse_x` stayed low for 240 ps at tt. The delay bias now runs at about 40 uA/um into a 0.5 um diode, so a 12 um starving device suffices, each line has one starved stage fed from the opposite input, and two inverters sharpen its output.
 
 The top leg's gate was first passed by a PMOS alone. At ss, -40 C, with its body at vdd and its source at `pbias` (about 0.85 V), that PMOS did not conduct, the top leg carried 0.36 mA in place of about 1.6 mA, and the bottom leg pulled the common mode down to 0.34 V. A transmission gate now passes `pbias`.
-- The one-copy driver bench first switched the driver between the pads and the long route with `alter` alone. The operating point then put the driver outputs at -0.35 and 2.37 V and the far eye with the pulse on read 529 mV against 456 mV, so every run after the first now starts with a reset. Dropping the unused copy with `.if` blocks failed instead, because ngspice then keeps kit models whose parameters are never defined.
+
+The one-copy driver bench first switched the driver between the pads and the long route with `alter` alone. The operating point then put the driver outputs at -0.35 and 2.37 V and the far eye with the pulse on read 529 mV against 456 mV, so every run after the first now starts with a reset. Dropping the unused copy with `.if` blocks failed instead, because ngspice then keeps kit models whose parameters are never defined.
 
 ## What was run
 
