@@ -63,7 +63,9 @@ From a fresh clone with an empty HOME, `.ci/run` took 51 minutes on eight cores 
 | dlyring | 3 corners | 3.5 to 4 minutes | 5 minutes | unchanged |
 | rxpre | 3 corners x 3 temperatures | under 1 minute | about 1 minute | unchanged |
 
-The runs' wall times add up to 383 minutes, against 431 in the run before, and eight cores give 240 in 30 minutes. The 42 rx runs that the locked rows ask for take 159 of them. Eight ngspice runs side by side each take about 1.7 to 3 times as long as one alone on this machine, so the time is set by the total simulation work more than by the number of cores. The rx deck at tt, 125 C and 0.9 V took 128 s alone just before this run. The machine's speed also varies over the day: in the run before, the unchanged deskew and dlyring benches took 1.7 to 2 times as long as in the run before that.
+The same work ran again from a fresh clone at the next commit, whose deck changes moved no figure: every figure was the same, and it took 35 minutes, with the machine running faster. Its runs took 13.5 to 15.5 minutes (lane), 5 to 5.5 (model), 5.5 to 7.5 (logic), 4 to 5 (driver), 2.2 to 3 (rx), 5.5 to 6.5 (deskew), 3 to 4 (dlyring) and under 1 (rxpre), and added up to 256 minutes.
+
+In the 51-minute run the runs' wall times add up to 383 minutes, against 431 in the run before, and eight cores give 240 in 30 minutes. The 42 rx runs that the locked rows ask for take 159 of them. Eight ngspice runs side by side each take about 1.7 to 3 times as long as one alone on this machine, so the time is set by the total simulation work more than by the number of cores. The rx deck at tt, 125 C and 0.9 V took 128 s alone just before this run. The machine's speed also varies over the day: in the run before, the unchanged deskew and dlyring benches took 1.7 to 2 times as long as in the run before that.
 
 The three attempts at the 30 minutes, each a full `.ci/run` in a fresh clone:
 
@@ -71,7 +73,7 @@ The three attempts at the 30 minutes, each a full `.ci/run` in a fresh clone:
 |---|---|---|
 | 1 | the lane's code from rx_logic on the model, in place of the pre-run and the delay deck; the model's characterisation in at most two ngspice sessions; KLU on the lane deck (with the model, logic, rx, deskew and dlyring benches added since the 37 and 43 minute runs) | 47 minutes |
 | 2 | dly's duty loops held at their settled levels in the lane, rx and clock path decks; KLU on the clock path and rx decks; one driver copy in the driver bench; a cheaper lane model in the logic bench | 58 minutes, on a machine that ran 1.7 to 2 times slower |
-| 3 | the lane bench characterises its one driver setting; one serializer for the model's driver settings; clock path codes timed by corner, without the demultiplexers | 51 minutes |
+| 3 | the lane bench characterises its one driver setting; one serializer for the model's driver settings; clock path codes timed by corner, without the demultiplexers | 51 minutes, and 35 minutes for the same work on a faster machine |
 
 Further make targets, whose results are recorded in the notes named:
 
