@@ -8,7 +8,7 @@ CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace
+.PHONY: setup channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
 
 setup: $(VENV)/ready
 
@@ -60,3 +60,6 @@ clock-path-points: setup
 
 training-trace: setup
 	python3 -m logic.trace
+
+cells: setup
+	python3 -m logic.cells

@@ -22,6 +22,7 @@ module logic_bench;
   reg [LANES-1:0] stuck_high = 0;
   reg [LANES-1:0] dead = 0;
   reg [3:0] divider_start = 4'd0;
+  reg [31:0] demux_ps = 32'd2170;
   reg [31:0] ramp_start_words = 32'd0;
   reg [31:0] ramp_words = 32'd0;
   reg [31:0] ref_period_fs = 32'd20000000;
@@ -240,6 +241,7 @@ module logic_bench;
         .stuck_high(stuck_high[p]),
         .dead(dead[p]),
         .start_phase(divider_start),
+        .demux_ps(demux_ps),
         .lane_clk(model_clk[p]),
         .lane_q(model_q[p]),
         .outside(outside)

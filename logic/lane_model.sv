@@ -23,6 +23,7 @@ module lane_model #(
   input stuck_high,
   input dead,
   input [3:0] start_phase,
+  input [31:0] demux_ps,
   output reg lane_clk,
   output reg [7:0] lane_q,
   output integer outside
@@ -161,15 +162,15 @@ module lane_model #(
   always @(sample)
     if (div_rst_n !== 1'b1) begin
       count = IDLE;
-      lane_clk <= 1'b0;
+      lane_clk <= #(demux_ps) 1'b0;
     end else begin
       gather = {sample[1:0], gather[7:2]};
       case (count)
         IDLE: count = -start_phase;
-        1: lane_clk <= 1'b1;
+        1: lane_clk <= #(demux_ps) 1'b1;
         3: begin
-          lane_q <= gather;
-          lane_clk <= 1'b0;
+          lane_q <= #(demux_ps) gather;
+          lane_clk <= #(demux_ps) 1'b0;
           count = -1;
         end
       endcase

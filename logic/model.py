@@ -15,6 +15,10 @@ DLY_CODE0_PS = {"tt": 1609.0, "ss": 2133.0, "ff": 1262.0}
 LSB_PS = {"tt": 22.6, "ff": 16.5}
 SS_STEP_PS = (30.0, 38.0)
 
+# newest bit's slicer clock edge to the change of the demux byte at ss, the longer corner
+# (rxdemux note, Results)
+DEMUX_DELAY_PS = 2170.0
+
 # preamp small-signal delay, 96 to 134 ps at tt (rxpre note); no run gives ss or ff
 DATA_DELAY_PS = 115.0
 

@@ -33,6 +33,7 @@ def configure(dut, setup):
     dut.stuck_high.value = mask(setup.get("stuck_high", ()))
     dut.dead.value = mask(setup.get("dead", ()))
     dut.divider_start.value = setup.get("divider_start", 0)
+    dut.demux_ps.value = round(model.DEMUX_DELAY_PS)
     ramp = setup.get("ramp_words", (0, 0))
     dut.ramp_start_words.value = ramp[0]
     dut.ramp_words.value = ramp[1]

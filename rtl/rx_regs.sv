@@ -39,7 +39,6 @@ module rx_regs #(
   assign start      = we && addr == 8'h04 && wdata[0];
   assign wait_level = phase == WAITING;
   assign run_level  = phase == RUNNING;
-  assign clock_failed = phase == CLOCK_FAILED;
   assign min_run    = |min_run_word[15:6] ? 6'd63 : min_run_word[5:0];
 
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -50,13 +49,17 @@ module rx_regs #(
       flag_last    <= 1'b0;
       min_run_word <= 16'd4;
       control      <= '0;
+      clock_failed <= 1'b0;
     end else begin
       flag_last <= flag_seen;
       if (we && addr == 8'h04) control <= wdata;
       if (we && addr == 8'h05) min_run_word <= wdata;
 
+      // clock_failed resets the forwarded clock's domains, so it has a flop of its own
+      // rather than a decode of phase, which can glitch between two states
       if (start) begin
-        phase <= START;
+        phase        <= START;
+        clock_failed <= 1'b0;
       end else begin
         case (phase)
           START: begin
@@ -72,13 +75,17 @@ module rx_regs #(
               timer <= '0;
               phase <= RUNNING;
             end else if (timer == WAIT_LIMIT) begin
-              phase <= CLOCK_FAILED;
+              phase        <= CLOCK_FAILED;
+              clock_failed <= 1'b1;
             end
           end
 
           RUNNING: begin
             timer <= flag_edge ? '0 : timer + 1'b1;
-            if (timer == WATCHDOG_LIMIT) phase <= CLOCK_FAILED;
+            if (timer == WATCHDOG_LIMIT) begin
+              phase        <= CLOCK_FAILED;
+              clock_failed <= 1'b1;
+            end
           end
 
           default: ;
@@ -129,12 +136,41 @@ module rx_regs #(
         8'h22: rdata <= lsb;
         8'h23: rdata <= count_low;
         8'h24: rdata <= count_high;
-        default: begin
-          if (addr >= 8'h10 && addr <= 8'h20)
-            rdata <= {4'b0, status[110 + 12*(addr - 8'h10) +: 12]};
-          else if (addr >= 8'h30 && addr <= 8'h40)
-            rdata <= {{13{status[314 + 3*(addr - 8'h30) + 2]}}, status[314 + 3*(addr - 8'h30) +: 3]};
-        end
+        8'h10: rdata <= {4'b0, status[121:110]};
+        8'h11: rdata <= {4'b0, status[133:122]};
+        8'h12: rdata <= {4'b0, status[145:134]};
+        8'h13: rdata <= {4'b0, status[157:146]};
+        8'h14: rdata <= {4'b0, status[169:158]};
+        8'h15: rdata <= {4'b0, status[181:170]};
+        8'h16: rdata <= {4'b0, status[193:182]};
+        8'h17: rdata <= {4'b0, status[205:194]};
+        8'h18: rdata <= {4'b0, status[217:206]};
+        8'h19: rdata <= {4'b0, status[229:218]};
+        8'h1A: rdata <= {4'b0, status[241:230]};
+        8'h1B: rdata <= {4'b0, status[253:242]};
+        8'h1C: rdata <= {4'b0, status[265:254]};
+        8'h1D: rdata <= {4'b0, status[277:266]};
+        8'h1E: rdata <= {4'b0, status[289:278]};
+        8'h1F: rdata <= {4'b0, status[301:290]};
+        8'h20: rdata <= {4'b0, status[313:302]};
+        8'h30: rdata <= {{13{status[316]}}, status[316:314]};
+        8'h31: rdata <= {{13{status[319]}}, status[319:317]};
+        8'h32: rdata <= {{13{status[322]}}, status[322:320]};
+        8'h33: rdata <= {{13{status[325]}}, status[325:323]};
+        8'h34: rdata <= {{13{status[328]}}, status[328:326]};
+        8'h35: rdata <= {{13{status[331]}}, status[331:329]};
+        8'h36: rdata <= {{13{status[334]}}, status[334:332]};
+        8'h37: rdata <= {{13{status[337]}}, status[337:335]};
+        8'h38: rdata <= {{13{status[340]}}, status[340:338]};
+        8'h39: rdata <= {{13{status[343]}}, status[343:341]};
+        8'h3A: rdata <= {{13{status[346]}}, status[346:344]};
+        8'h3B: rdata <= {{13{status[349]}}, status[349:347]};
+        8'h3C: rdata <= {{13{status[352]}}, status[352:350]};
+        8'h3D: rdata <= {{13{status[355]}}, status[355:353]};
+        8'h3E: rdata <= {{13{status[358]}}, status[358:356]};
+        8'h3F: rdata <= {{13{status[361]}}, status[361:359]};
+        8'h40: rdata <= {{13{status[364]}}, status[364:362]};
+        default: ;
       endcase
     end
   end

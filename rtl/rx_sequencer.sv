@@ -3,7 +3,10 @@
 module rx_sequencer #(
   parameter int SETTLE         = 2,
   parameter int DWELL          = 16,
-  parameter int PIPE           = 5,
+  // word clocks from a code step to the first checked word that holds no earlier bit
+  // (logic notes, SWEEP latency)
+  parameter int PIPE           = 8,
+  parameter int SHADOW_WORDS   = 16,
   parameter int TRACK_INTERVAL = 4096,
   parameter int RING_DIV       = 4,
   parameter int RING_WINDOW    = 200,
@@ -97,25 +100,17 @@ module rx_sequencer #(
 
   // lanes
   logic [15:0] aligned [17];
-  logic [16:0] error_self, dwell_pass, best_valid, choice_valid;
+  logic [16:0] dwell_pass, mark_hit;
   logic [31:0] bitmap [17];
-  logic [5:0]  best_width [17];
-  logic [4:0]  choice_code [17];
-  logic [5:0]  choice_width [17];
-  logic [16:0] frame_match [17];
-  logic [15:0] mark_match [17];
-  logic        dwell_clear, dwell_enable, dwell_end, dwell_record, bitmap_init;
-  logic [4:0]  dwell_code;
+  logic        dwell_clear, dwell_enable, dwell_end, bitmap_init;
+  logic [4:0]  dwell_code, dwell_at;
+  logic [31:0] record_mask;
   logic        scan_clear, scan_enable;
   logic [5:0]  scan_index;
   logic        width_known;
   logic [5:0]  width_median, ui_codes;
   logic [47:0] ref_window;
-  logic [15:0] ref_word;
-  logic [4:0]  frame_index;
-  logic        frame_clear, frame_enable;
   logic        mark_clear, mark_enable;
-  logic [3:0]  mark_index;
 
   for (genvar p = 0; p < 17; p++) begin : lane
     rx_lane data (
@@ -125,37 +120,17 @@ module rx_sequencer #(
       .align        (align),
       .slip         (slip[p]),
       .aligned      (aligned[p]),
-      .error_self   (error_self[p]),
       .dwell_clear  (dwell_clear),
       .dwell_enable (dwell_enable),
       .dwell_end    (dwell_end),
-      .dwell_record (dwell_record),
-      .dwell_code   (dwell_code),
+      .record_mask  (record_mask),
       .bitmap_init  (bitmap_init),
       .dwell_pass   (dwell_pass[p]),
       .bitmap       (bitmap[p]),
-      .scan_clear   (scan_clear),
-      .scan_enable  (scan_enable),
-      .scan_index   (scan_index),
-      .min_run      (min_run),
-      .best_valid   (best_valid[p]),
-      .best_width   (best_width[p]),
-      .choice_valid (choice_valid[p]),
-      .choice_code  (choice_code[p]),
-      .choice_width (choice_width[p]),
-      .width_known  (width_known),
-      .width_median (width_median),
-      .ui_codes     (ui_codes),
-      .ref_word     (ref_word),
-      .frame_clear  (frame_clear),
-      .frame_enable (frame_enable),
-      .frame_index  (frame_index),
-      .frame_match  (frame_match[p]),
       .marker       (MARKER),
       .mark_clear   (mark_clear),
       .mark_enable  (mark_enable),
-      .mark_index   (mark_index),
-      .mark_match   (mark_match[p])
+      .mark_hit     (mark_hit[p])
     );
     assign lane_code[5*p +: 5] = code[p];
   end
@@ -172,8 +147,6 @@ module rx_sequencer #(
   prbs7_word lookahead (.state(ref_now[15:9]), .word(ref_next));
 
   assign ref_window  = {ref_next, ref_now, ref_last};
-  assign frame_index = count[5:1];
-  assign ref_word    = ref_window[5'd24 - frame_index +: 16];
   assign ref_stream = {ref_now, ref_history};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -284,12 +257,75 @@ module rx_sequencer #(
   assign dwell_enable = sweep_pipe[PIPE-1][1] | search_enable;
   assign dwell_end    = sweep_pipe[PIPE-1][2] | search_end;
   assign dwell_code   = sweep_pipe[PIPE-1][7:3];
-  assign dwell_record = state == SWEEP;
+  assign record_mask  = state == SWEEP ? 32'(1) << dwell_at : '0;
 
-  // counts over lanes
-  logic [4:0] width_count, offset_count, mark_count, mapped_good, failed_data, complete_lanes, matched_lanes;
-  logic [4:0] offset [17];
-  logic [16:0] matched;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)           dwell_at <= '0;
+    else if (dwell_clear) dwell_at <= dwell_code;
+  end
+
+  // one lane at a time
+  // The run scan, the frame search and FRAME's bitmap look-ups serve one lane a word
+  // clock, chosen by lane_index, because training has time to spare.
+  logic [4:0]  lane_index;
+  logic [15:0] lane_word;
+  logic [4:0]  lookup_index;
+  logic        lookup_pass;
+
+  assign lane_word   = aligned[lane_index];
+  assign lookup_pass = bitmap[lane_index][lookup_index];
+
+  logic       best_valid, full_run, choice_valid;
+  logic [5:0] best_width, choice_width;
+  logic [4:0] choice_code;
+
+  rx_scan scan (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .clear        (scan_clear),
+    .enable       (scan_enable),
+    .index        (scan_index),
+    .pass         (lookup_pass),
+    .min_run      (min_run),
+    .width_known  (width_known),
+    .width_median (width_median),
+    .ui_codes     (ui_codes),
+    .best_valid   (best_valid),
+    .best_width   (best_width),
+    .full_run     (full_run),
+    .choice_valid (choice_valid),
+    .choice_code  (choice_code),
+    .choice_width (choice_width)
+  );
+
+  // frame search of one lane, bit j of frame_match for offset j - 8
+  logic [16:0] frame_match;
+  logic        frame_clear, frame_enable;
+  logic [4:0]  frame_first;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      frame_match <= '0;
+    end else if (frame_clear) begin
+      frame_match <= '1;
+    end else if (frame_enable) begin
+      for (int j = 0; j < 17; j++)
+        if (lane_word != ref_window[24 - j +: 16]) frame_match[j] <= 1'b0;
+    end
+  end
+
+  always_comb begin
+    frame_first = '0;
+    for (int j = 16; j >= 0; j--)
+      if (frame_match[j]) frame_first = 5'(j);
+  end
+
+  // per-lane results and the medians over them
+  logic [16:0] complete, decided, matched;
+  logic [5:0]  run_width [17];
+  logic [4:0]  offset [17];
+  logic [4:0]  width_count, offset_count, complete_lanes, matched_lanes;
+  logic [4:0]  mark_count, mapped_good, failed_data;
 
   always_comb begin
     width_count    = '0;
@@ -300,21 +336,14 @@ module rx_sequencer #(
     mapped_good    = '0;
     failed_data    = '0;
     for (int p = 0; p < 17; p++) begin
-      offset[p]  = '0;
-      matched[p] = 1'b0;
-      for (int j = 16; j >= 0; j--)
-        if (frame_match[p][j]) begin
-          offset[p]  = 5'(j);
-          matched[p] = !failed[p];
-        end
-      if (best_valid[p]) complete_lanes = complete_lanes + 1'b1;
-      if (best_valid[p] && best_width[p] <= scan_index) width_count = width_count + 1'b1;
+      if (complete[p]) complete_lanes = complete_lanes + 1'b1;
+      if (complete[p] && run_width[p] <= scan_index) width_count = width_count + 1'b1;
       if (matched[p]) matched_lanes = matched_lanes + 1'b1;
       if (matched[p] && offset[p] <= scan_index) offset_count = offset_count + 1'b1;
     end
     for (int p = 0; p < 16; p++) begin
       if (!failed[p]) mapped_good = mapped_good + 1'b1;
-      if (!failed[p] && mark_match[p][mark_index]) mark_count = mark_count + 1'b1;
+      if (!failed[p] && mark_hit[p]) mark_count = mark_count + 1'b1;
       if (failed[p]) failed_data = failed_data + 1'b1;
     end
   end
@@ -350,7 +379,6 @@ module rx_sequencer #(
   logic        centre_valid;
   logic [16:0] near_edge, out_of_range;
   logic [15:0] verify_failed;
-  logic [4:0]  lane_index;
   logic [20:0] code_delay;
   logic [22:0] centre_delay;
   logic signed [18:0] offset_ps;
@@ -371,11 +399,18 @@ module rx_sequencer #(
   logic        mismatch;
   logic signed [3:0] slip_next;
 
-  assign mismatch  = aligned[recentre_lane] != aligned[16];
-  assign slip_next = recentre_up ? 4'(slip[recentre_lane]) - 1 : 4'(slip[recentre_lane]) + 1;
+  assign mismatch  = lane_word != aligned[16];
+  assign slip_next = recentre_up ? 4'(slip[lane_index]) - 1 : 4'(slip[lane_index]) + 1;
 
   logic [4:0]  best_align;
   logic [4:0]  best_count;
+  logic        mark_final, width_pass;
+  logic [4:0]  lane_offset;
+
+  assign lane_offset  = offset[lane_index];
+  assign lookup_index = state == FRAME ? (lane_offset == scan_index[4:0] + 2 ? 5'(code[lane_index] + ui_codes)
+                                                                            : 5'(code[lane_index] - ui_codes))
+                                       : scan_index[4:0];
 
   // sequencer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -426,7 +461,11 @@ module rx_sequencer #(
       frame_enable  <= 1'b0;
       mark_clear    <= 1'b0;
       mark_enable   <= 1'b0;
-      mark_index    <= '0;
+      mark_final    <= 1'b0;
+      width_pass    <= 1'b0;
+      complete      <= '0;
+      decided       <= '0;
+      matched       <= '0;
       best_align    <= '0;
       best_count    <= '0;
       ring_delay_low  <= '0;
@@ -462,6 +501,8 @@ module rx_sequencer #(
         target[p]     <= 5'd16;
         slip[p]       <= '0;
         position[p]   <= '0;
+        run_width[p]  <= '0;
+        offset[p]     <= '0;
       end
     end else begin
       host_start   <= 1'b0;
@@ -513,6 +554,7 @@ module rx_sequencer #(
         scan_enable   <= 1'b0;
         frame_enable  <= 1'b0;
         mark_enable   <= 1'b0;
+        mark_final    <= 1'b0;
         for (int p = 0; p < 17; p++) target[p] <= 5'd16;
       end else if (host_timeout) begin
         cause[CAUSE_HOST] <= 1'b1;
@@ -645,11 +687,15 @@ module rx_sequencer #(
               end else if (divide_done) begin
                 ui_codes    <= quotient > 63 ? 6'd63 : 6'(quotient);
                 dividing    <= 1'b0;
-                scan_clear  <= 1'b1;
-                scan_index  <= '0;
-                step        <= 7;
+                lane_index  <= '0;
+                width_pass  <= 1'b0;
+                complete    <= '0;
+                decided     <= '0;
+                step        <= 12;
               end
-              // runs of passing codes
+              // runs of passing codes, one lane at a time
+              // A lane with a complete run, or a run over all 32 codes, is placed on the first
+              // pass. The others wait for the median complete-run width and a second pass.
               7: begin
                 scan_enable <= 1'b1;
                 step        <= 8;
@@ -657,41 +703,62 @@ module rx_sequencer #(
               8: begin
                 if (scan_index == 32) begin
                   scan_enable <= 1'b0;
-                  scan_index  <= '0;
                   step        <= 9;
                 end else begin
                   scan_index <= scan_index + 1'b1;
                 end
               end
-              9: step <= 10;
+              9: begin
+                if (!width_pass) begin
+                  complete[lane_index]  <= best_valid;
+                  run_width[lane_index] <= best_width;
+                end
+                if (best_valid || full_run || width_pass) begin
+                  decided[lane_index] <= 1'b1;
+                  if (lane_index == 16) spare_width <= choice_width;
+                  if (choice_valid) begin
+                    target[lane_index] <= choice_code;
+                  end else begin
+                    failed[lane_index]     <= 1'b1;
+                    lane_cause[lane_index] <= DESKEW;
+                    cause[CAUSE_DESKEW]    <= 1'b1;
+                    target[lane_index]     <= 5'd16;
+                  end
+                end
+                step <= 11;
+              end
               // median complete-run width
               10: begin
                 width_known <= complete_lanes != 0;
-                if (complete_lanes == 0) begin
-                  step <= 11;
-                end else if (2 * width_count >= complete_lanes) begin
+                if (complete_lanes == 0 || 2 * width_count >= complete_lanes) begin
                   width_median <= scan_index;
-                  scan_index   <= '0;
-                  step         <= 11;
+                  width_pass   <= 1'b1;
+                  lane_index   <= '0;
+                  step         <= 12;
                 end else begin
                   scan_index <= scan_index + 1'b1;
                 end
               end
-              11: step <= 12;
-              12: begin
-                for (int p = 0; p < 17; p++) begin
-                  if (choice_valid[p]) begin
-                    target[p] <= choice_code[p];
-                  end else begin
-                    failed[p]     <= 1'b1;
-                    lane_cause[p] <= DESKEW;
-                    cause[CAUSE_DESKEW] <= 1'b1;
-                    target[p]     <= 5'd16;
-                  end
+              11: begin
+                if (lane_index != 16) begin
+                  lane_index <= lane_index + 1'b1;
+                  step       <= 12;
+                end else if (!width_pass && decided != '1) begin
+                  scan_index <= '0;
+                  step       <= 10;
+                end else begin
+                  count <= '0;
+                  step  <= 13;
                 end
-                spare_width <= choice_width[16];
-                count <= '0;
-                step  <= 13;
+              end
+              12: begin
+                if (decided[lane_index]) begin
+                  step <= 11;
+                end else begin
+                  scan_clear <= 1'b1;
+                  scan_index <= '0;
+                  step       <= 7;
+                end
               end
               13: begin
                 for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
@@ -712,65 +779,87 @@ module rx_sequencer #(
                 end else begin
                   ref_lane <= first_good;
                   ref_lock <= 1'b1;
+                  matched  <= '0;
                   count    <= '0;
                   step     <= 1;
                 end
               end
               1: if (count == 2) begin
-                frame_clear <= 1'b1;
-                count       <= '0;
-                step        <= 2;
+                lane_index <= '0;
+                step       <= 2;
               end
-              // two words an offset
+              // every offset of one lane on two words
               2: begin
-                if (count == 33) begin
-                  frame_enable <= 1'b0;
-                  scan_index   <= '0;
-                  step         <= 3;
+                if (failed[lane_index]) begin
+                  step <= 6;
                 end else begin
-                  frame_enable <= 1'b1;
+                  frame_clear <= 1'b1;
+                  step        <= 3;
                 end
               end
-              3: step <= 4;
+              3: begin
+                frame_enable <= 1'b1;
+                count        <= '0;
+                step         <= 4;
+              end
+              4: if (count == 1) begin
+                frame_enable <= 1'b0;
+                step         <= 5;
+              end
+              5: begin
+                offset[lane_index]  <= frame_first;
+                matched[lane_index] <= |frame_match;
+                step                <= 6;
+              end
+              6: begin
+                if (lane_index == 16) begin
+                  scan_index <= '0;
+                  step       <= 7;
+                end else begin
+                  lane_index <= lane_index + 1'b1;
+                  step       <= 2;
+                end
+              end
               // median offset
-              4: begin
-                if (matched_lanes == 0) begin
-                  step <= 5;
-                end else if (2 * offset_count >= matched_lanes) begin
-                  step <= 5;
+              7: begin
+                if (matched_lanes == 0 || 2 * offset_count >= matched_lanes) begin
+                  lane_index <= '0;
+                  step       <= 8;
                 end else begin
                   scan_index <= scan_index + 1'b1;
                 end
               end
               // slip to the median, re-centre a lane two UI out, else a skew failure
-              5: begin
-                for (int p = 0; p < 17; p++) begin
-                  if (!failed[p]) begin
-                    if (!matched[p]) begin
-                      failed[p]     <= 1'b1;
-                      lane_cause[p] <= SKEW;
-                      cause[CAUSE_SKEW] <= 1'b1;
-                    end else if (offset[p] + 1 >= scan_index[4:0] && offset[p] <= scan_index[4:0] + 1) begin
-                      slip[p] <= 3'(signed'({1'b0, offset[p]}) - signed'({1'b0, scan_index[4:0]}));
-                    end else if (offset[p] == scan_index[4:0] + 2 && code[p] + ui_codes <= 31
-                                 && bitmap[p][5'(code[p] + ui_codes)]) begin
-                      target[p] <= 5'(code[p] + ui_codes);
-                      slip[p]   <= 3'sd1;
-                    end else if (offset[p] + 2 == scan_index[4:0] && code[p] >= ui_codes
-                                 && bitmap[p][5'(code[p] - ui_codes)]) begin
-                      target[p] <= 5'(code[p] - ui_codes);
-                      slip[p]   <= -3'sd1;
-                    end else begin
-                      failed[p]     <= 1'b1;
-                      lane_cause[p] <= SKEW;
-                      cause[CAUSE_SKEW] <= 1'b1;
-                    end
+              8: begin
+                if (!failed[lane_index]) begin
+                  if (!matched[lane_index]) begin
+                    failed[lane_index]     <= 1'b1;
+                    lane_cause[lane_index] <= SKEW;
+                    cause[CAUSE_SKEW]      <= 1'b1;
+                  end else if (lane_offset + 1 >= scan_index[4:0] && lane_offset <= scan_index[4:0] + 1) begin
+                    slip[lane_index] <= 3'(signed'({1'b0, lane_offset}) - signed'({1'b0, scan_index[4:0]}));
+                  end else if (lane_offset == scan_index[4:0] + 2 && code[lane_index] + ui_codes <= 31
+                               && lookup_pass) begin
+                    target[lane_index] <= 5'(code[lane_index] + ui_codes);
+                    slip[lane_index]   <= 3'sd1;
+                  end else if (lane_offset + 2 == scan_index[4:0] && code[lane_index] >= ui_codes
+                               && lookup_pass) begin
+                    target[lane_index] <= 5'(code[lane_index] - ui_codes);
+                    slip[lane_index]   <= -3'sd1;
+                  end else begin
+                    failed[lane_index]     <= 1'b1;
+                    lane_cause[lane_index] <= SKEW;
+                    cause[CAUSE_SKEW]      <= 1'b1;
                   end
                 end
-                count <= '0;
-                step  <= 6;
+                if (lane_index == 16) begin
+                  count <= '0;
+                  step  <= 9;
+                end else begin
+                  lane_index <= lane_index + 1'b1;
+                end
               end
-              6: begin
+              9: begin
                 for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
                 if (count == 3) begin
                   state <= MARK;
@@ -790,50 +879,55 @@ module rx_sequencer #(
                 step         <= 1;
               end
               1: if (host_done) begin
-                mark_clear <= 1'b1;
-                count      <= '0;
+                align      <= '0;
+                best_align <= '0;
+                best_count <= '0;
                 step       <= 2;
               end
-              // four words an alignment, compared on the last three
+              // one word for the shifter, then the marker on three words
               2: begin
-                align       <= count[5:2];
-                mark_index  <= count[5:2];
-                mark_enable <= count[1:0] >= 1;
-                if (count == 63) begin
-                  mark_enable <= 1'b0;
-                  mark_index  <= '0;
-                  best_count  <= '0;
-                  step        <= 3;
-                end
+                mark_clear <= 1'b1;
+                step       <= 3;
               end
-              3: step <= 4;
-              4: begin
-                if (mark_count > best_count) begin
-                  best_count <= mark_count;
-                  best_align <= 5'(mark_index);
-                end
-                if (mark_index == 15) step <= 5;
-                else mark_index <= mark_index + 1'b1;
+              3: begin
+                mark_enable <= 1'b1;
+                count       <= '0;
+                step        <= 4;
+              end
+              4: if (count == 1) begin
+                mark_enable <= 1'b0;
+                step        <= mark_final ? 6 : 5;
               end
               5: begin
-                if (mapped_good != 0 && 2 * best_count > mapped_good) begin
-                  align      <= best_align[3:0];
-                  mark_index <= best_align[3:0];
-                  step       <= 6;
+                if (mark_count > best_count) begin
+                  best_count <= mark_count;
+                  best_align <= 5'(align);
+                end
+                if (align == 15) begin
+                  if (mapped_good != 0 && 2 * (mark_count > best_count ? mark_count : best_count) > mapped_good) begin
+                    align      <= mark_count > best_count ? align : best_align[3:0];
+                    mark_final <= 1'b1;
+                    step       <= 2;
+                  end else begin
+                    cause[CAUSE_MARK] <= 1'b1;
+                    state             <= LINK_FAIL;
+                  end
                 end else begin
-                  cause[CAUSE_MARK] <= 1'b1;
-                  state <= LINK_FAIL;
+                  align <= align + 1'b1;
+                  step  <= 2;
                 end
               end
+              // the lanes that miss the marker at the chosen alignment
               6: begin
                 for (int p = 0; p < 16; p++)
-                  if (!failed[p] && !mark_match[p][mark_index]) begin
-                    failed[p]     <= 1'b1;
-                    lane_cause[p] <= MARKED;
+                  if (!failed[p] && !mark_hit[p]) begin
+                    failed[p]         <= 1'b1;
+                    lane_cause[p]     <= MARKED;
                     cause[CAUSE_MARK] <= 1'b1;
                   end
-                state <= REPAIR;
-                step  <= '0;
+                mark_final <= 1'b0;
+                state      <= REPAIR;
+                step       <= '0;
               end
               default: step <= '0;
             endcase
@@ -1127,7 +1221,7 @@ module rx_sequencer #(
                 end
               end
               16: begin
-                near_edge[recentre_lane] <= 1'b0;
+                near_edge[lane_index] <= 1'b0;
                 if (recentre_lane == 16 && spare_idle) begin
                   // idle spare, no host involved
                   if (slip_next >= -3 && slip_next <= 3) begin
@@ -1140,17 +1234,17 @@ module rx_sequencer #(
                     step <= 15;
                   end
                 end else if (spare_idle && slip_next >= -3 && slip_next <= 3
-                             && (recentre_up ? 6'(code[recentre_lane]) + ui_codes <= 28
-                                             : code[recentre_lane] >= 5'(ui_codes) + 3)) begin
+                             && (recentre_up ? 6'(code[lane_index]) + ui_codes <= 28
+                                             : code[lane_index] >= 5'(ui_codes) + 3)) begin
                   host_start   <= 1'b1;
                   host_address <= 8'h01;
                   host_value   <= {9'b0, 2'b10, recentre_lane};
                   step         <= 17;
                 end else begin
-                  lane_cause[recentre_lane] <= DRIFT;
+                  lane_cause[lane_index] <= DRIFT;
                   cause[CAUSE_DRIFT]        <= 1'b1;
-                  if (out_of_range[recentre_lane]) begin
-                    failed[recentre_lane] <= 1'b1;
+                  if (out_of_range[lane_index]) begin
+                    failed[lane_index] <= 1'b1;
                     link_up       <= 1'b0;
                     data_valid    <= 1'b0;
                     state         <= LINK_FAIL;
@@ -1169,8 +1263,8 @@ module rx_sequencer #(
                 else if (count == 15) begin
                   demap_active <= 1'b1;
                   demap_lane   <= recentre_lane[3:0];
-                  position[recentre_lane] <= recentre_up ? position[recentre_lane] + 18'(4 * UI_PS)
-                                                         : position[recentre_lane] - 18'(4 * UI_PS);
+                  position[lane_index] <= recentre_up ? position[lane_index] + 18'(4 * UI_PS)
+                                                         : position[lane_index] - 18'(4 * UI_PS);
                   lane_index <= recentre_lane;
                   step       <= 19;
                 end
@@ -1183,13 +1277,13 @@ module rx_sequencer #(
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing <= 1'b0;
-                target[recentre_lane] <= quotient > 31 ? 5'd31 : 5'(quotient);
+                target[lane_index] <= quotient > 31 ? 5'd31 : 5'(quotient);
                 count <= '0;
                 step  <= 20;
               end
               20: begin
-                if (code[recentre_lane] != target[recentre_lane]) count <= '0;
-                if (count == 1) slip[recentre_lane] <= 3'(slip_next);
+                if (code[lane_index] != target[lane_index]) count <= '0;
+                if (count == 1) slip[lane_index] <= 3'(slip_next);
                 if (count == 5) begin
                   count <= '0;
                   step  <= 21;
@@ -1197,9 +1291,9 @@ module rx_sequencer #(
               end
               21: begin
                 if (mismatch) begin
-                  lane_cause[recentre_lane] <= DRIFT;
+                  lane_cause[lane_index] <= DRIFT;
                   cause[CAUSE_DRIFT]        <= 1'b1;
-                  failed[recentre_lane]     <= 1'b1;
+                  failed[lane_index]     <= 1'b1;
                   step <= 15;
                 end else if (count == 63) begin
                   demap_active <= 1'b0;
@@ -1222,7 +1316,7 @@ module rx_sequencer #(
               end
               27: if (host_done) begin
                 spare_mode <= '0;
-                lane_cause[recentre_lane] <= DRIFT;
+                lane_cause[lane_index] <= DRIFT;
                 cause[CAUSE_DRIFT]        <= 1'b1;
                 step <= 15;
               end

@@ -18,12 +18,18 @@ module tx_logic (
   localparam logic [15:0] MARKER = 16'hED14;
   localparam logic [6:0] PRBS_SEED = 7'h7F;
 
+  // resets, released on each domain's own clock
+  logic word_rst_n, ser_rst_n;
+
+  reset_sync word_reset (.clk(clk_word), .arst_n(rst_n), .rst_n(word_rst_n));
+  reset_sync ser_reset (.clk(clk_ser), .arst_n(rst_n), .rst_n(ser_rst_n));
+
   // register block
   logic [1:0] txmode;
   logic [6:0] remap;
 
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_word or negedge word_rst_n) begin
+    if (!word_rst_n) begin
       txmode <= TRAIN;
       remap  <= '0;
       rdata  <= '0;
@@ -50,8 +56,8 @@ module tx_logic (
 
   assign prbs_window = {prbs_now, prbs_history};
 
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_word or negedge word_rst_n) begin
+    if (!word_rst_n) begin
       prbs_state   <= PRBS_SEED;
       prbs_history <= '0;
     end else begin
@@ -89,8 +95,8 @@ module tx_logic (
 
   logic word_toggle;
 
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_word or negedge word_rst_n) begin
+    if (!word_rst_n) begin
       physical_q  <= '0;
       word_toggle <= 1'b0;
     end else begin
@@ -105,8 +111,8 @@ module tx_logic (
   logic         toggle_seen;
   logic [135:0] high_bytes;
 
-  always_ff @(posedge clk_ser or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_ser or negedge ser_rst_n) begin
+    if (!ser_rst_n) begin
       toggle_seen <= 1'b0;
       high_bytes  <= '0;
       ser_data    <= '0;

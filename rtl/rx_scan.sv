@@ -1,0 +1,122 @@
+`timescale 1ns/1ps
+
+module rx_scan (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clear,
+  input  logic       enable,
+  input  logic [5:0] index,
+  input  logic       pass,
+  input  logic [5:0] min_run,
+  input  logic       width_known,
+  input  logic [5:0] width_median,
+  input  logic [5:0] ui_codes,
+  output logic       best_valid,
+  output logic [5:0] best_width,
+  output logic       full_run,
+  output logic       choice_valid,
+  output logic [4:0] choice_code,
+  output logic [5:0] choice_width
+);
+
+  // runs of one lane's passing codes, index 32 closes the last run
+  logic       in_run;
+  logic [4:0] run_low;
+  logic [4:0] best_low, best_high, best_distance;
+  logic       low_cut, high_cut;
+  logic [4:0] low_cut_end, high_cut_start;
+  logic       scan_bit;
+  logic [4:0] run_high, run_distance;
+  logic [5:0] run_width;
+
+  assign scan_bit     = index < 32 && pass;
+  assign run_high     = 5'(index - 1'b1);
+  assign run_width    = 6'(run_high - run_low) + 1'b1;
+  assign run_distance = run_low < 5'(31 - run_high) ? run_low : 5'(31 - run_high);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      in_run         <= 1'b0;
+      run_low        <= '0;
+      best_valid     <= 1'b0;
+      best_low       <= '0;
+      best_high      <= '0;
+      best_distance  <= '0;
+      low_cut        <= 1'b0;
+      high_cut       <= 1'b0;
+      full_run       <= 1'b0;
+      low_cut_end    <= '0;
+      high_cut_start <= '0;
+    end else if (clear) begin
+      in_run     <= 1'b0;
+      best_valid <= 1'b0;
+      low_cut    <= 1'b0;
+      high_cut   <= 1'b0;
+      full_run   <= 1'b0;
+    end else if (enable) begin
+      if (scan_bit && !in_run) begin
+        in_run  <= 1'b1;
+        run_low <= index[4:0];
+      end else if (!scan_bit && in_run) begin
+        in_run <= 1'b0;
+        if (run_low == 0 && run_high == 31) begin
+          full_run <= 1'b1;
+        end else if (run_low == 0) begin
+          low_cut     <= 1'b1;
+          low_cut_end <= run_high;
+        end else if (run_high == 31) begin
+          high_cut       <= 1'b1;
+          high_cut_start <= run_low;
+        end else if (run_width >= min_run && (!best_valid || run_distance > best_distance)) begin
+          best_valid    <= 1'b1;
+          best_low      <= run_low;
+          best_high     <= run_high;
+          best_distance <= run_distance;
+        end
+      end
+    end
+  end
+
+  assign best_width = 6'(best_high - best_low) + 1'b1;
+
+  // code choice
+  // With only cut runs the eye width comes from the other lanes, or failing that
+  // from one UI less the failing run, and the code sits half of it in from the
+  // cut run's inner edge.
+  logic [5:0]        low_width, high_width, fail_width, eye_width, cut_width;
+  logic signed [7:0] placed;
+  logic              use_low;
+
+  assign low_width  = 6'(low_cut_end) + 1'b1;
+  assign high_width = 6'(6'd32 - high_cut_start);
+  assign fail_width = low_cut && high_cut ? 6'(high_cut_start - low_cut_end - 1'b1) :
+                      low_cut ? 6'(5'd31 - low_cut_end) : 6'(high_cut_start);
+  assign use_low    = low_cut && (!high_cut || low_width >= high_width);
+  assign cut_width  = use_low ? low_width : high_width;
+
+  always_comb begin
+    if (width_known)                eye_width = width_median;
+    else if (ui_codes > fail_width) eye_width = ui_codes - fail_width;
+    else                            eye_width = cut_width;
+    if (eye_width < cut_width) eye_width = cut_width;
+
+    if (use_low) placed = $signed({3'b0, low_cut_end}) - $signed({2'b0, 6'((eye_width - 1'b1) >> 1)});
+    else         placed = $signed({3'b0, high_cut_start}) + $signed({2'b0, 6'((eye_width - 1'b1) >> 1)});
+
+    choice_valid = 1'b1;
+    choice_width = eye_width;
+    if (best_valid) begin
+      choice_code  = 5'((6'(best_low) + 6'(best_high)) >> 1);
+      choice_width = best_width;
+    end else if (full_run) begin
+      choice_code  = 5'd16;
+      choice_width = 6'd32;
+    end else if (low_cut || high_cut) begin
+      choice_code  = placed < 0 ? 5'd0 : placed > 31 ? 5'd31 : 5'(placed);
+    end else begin
+      choice_valid = 1'b0;
+      choice_code  = 5'd16;
+    end
+  end
+
+endmodule
