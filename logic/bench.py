@@ -24,6 +24,10 @@ CASES = [
     ("no_ack", "management path never acks"),
     ("refclk_exact", "forwarded clock exactly 20 times refclk"),
     ("reset", "no unknown output of either top through reset and bring-up"),
+    ("pass_map_tt", "every lane's swept pass map equal to the lane model's at tt"),
+    ("pass_map_ss", "every lane's swept pass map equal to the lane model's at the slow-corner step"),
+    ("fail_in_data_tt", "lane 5 stuck at 0 in DATA, reported within the bound and repaired"),
+    ("fail_in_data_spare_used", "lane 5 stuck at 0 in DATA with the spare in use, LINK_FAIL naming it"),
 ]
 
 

@@ -6,7 +6,8 @@ import numpy as np
 from cocotb.triggers import First, RisingEdge, Timer
 
 from logic import model, sim
-from logic.registers import CLOCK_FAIL, LINK_FAIL, TRACK, cause_names, state_name
+from logic.registers import (CLOCK_FAIL, FAILED_HI, FAILED_LO, LINK_FAIL, STATE, TRACK, cause_names, failed_lanes,
+                             state_name)
 from logic.sim import WORD_NS, counter
 
 LANES = model.LANES
@@ -25,6 +26,9 @@ RAMP_START = 3072
 STUCK = 5
 SKEWED = 9
 NEAR_END = 7
+# a lane fails in DATA this long after link_up, inside the first interval's measurements
+FAIL_AFTER = 600
+POLL_WORDS = 16
 
 
 class Record:
@@ -223,6 +227,107 @@ async def split_fast(dut, record):
         for index in range(LANES):
             error = model.centre_error_ui(FF, codes[index], skews[index]) * ui_codes
             record.expect(error <= 2.0, f"lane {index} at code {codes[index]} is {error:.1f} codes off its eye centre")
+
+
+def check_pass_maps(dut, record, setup, lanes=range(LANES)):
+    maps = sim.bitmaps(dut)
+    for index in lanes:
+        expected = model.passing_codes(setup["lane"], setup["skew_ps"][index])
+        swept = [code for code in range(model.CODES) if maps[index] >> code & 1]
+        record.expect(swept == expected,
+                      f"lane {index} swept {model.runs(swept)} where the model passes {model.runs(expected)}")
+
+
+@case
+async def pass_map_tt(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(1), "refclk_ppm": 37, "refclk_phase_ps": 3217}
+    await bring_up(dut, record, setup)
+    check_pass_maps(dut, record, setup)
+    check_steps(dut, record)
+
+
+@case
+async def pass_map_ss(dut, record):
+    setup = {"lane": SS, "skew_ps": spread(2), "refclk_ppm": -41}
+    await bring_up(dut, record, setup)
+    check_pass_maps(dut, record, setup)
+    check_steps(dut, record)
+
+
+def report_bound(latency):
+    """word clocks from a lane failing in DATA to FAILED showing it (logic notes, Shadowing)"""
+    round_trip = latency + 12
+    slot = round_trip + 18
+    interval = 2900
+    confirm = round_trip + 28
+    handshake = 20
+    return 17 * slot + interval + confirm + handshake
+
+
+async def fail_in_data(dut, record, setup, lane, wanted):
+    """Stick a lane at 0 in DATA and poll FAILED; returns the word clocks until it shows the lane."""
+    status = await bring_up(dut, record, setup)
+    if status["state"] != TRACK:
+        return None
+    await Timer(FAIL_AFTER * WORD_NS, unit="ns")
+    bound = report_bound(setup.get("host_latency", 16))
+    errors = counter(dut, "payload_errors")
+    record.expect(errors == 0, f"{errors} payload words wrong before the lane failed")
+    start = counter(dut, "rx_words")
+    dut.stuck_low.value = int(dut.stuck_low.value) | 1 << lane
+    seen = None
+    while counter(dut, "rx_words") - start <= bound + 4 * POLL_WORDS:
+        await Timer(POLL_WORDS * WORD_NS, unit="ns")
+        failed = failed_lanes(await sim.read(dut, FAILED_LO), await sim.read(dut, FAILED_HI))
+        state = await sim.read(dut, STATE) & 0xF
+        if lane in failed and state in wanted:
+            seen = counter(dut, "rx_words") - start
+            break
+    record.figures["report_word_clocks"] = seen
+    record.figures["report_bound"] = bound
+    record.note(f"lane {lane} stuck at 0 in DATA, reported after {seen} word clocks (bound {bound}), "
+                f"{counter(dut, 'payload_errors') - errors} payload words wrong meanwhile")
+    record.expect(seen is not None and seen <= bound,
+                  f"lane {lane} not reported within {bound} word clocks of failing in DATA")
+    return seen
+
+
+@case
+async def fail_in_data_tt(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(13), "refclk_ppm": 37}
+    seen = await fail_in_data(dut, record, setup, STUCK, {TRACK})
+    if seen is None:
+        check_steps(dut, record)
+        return
+    # the repair and the status handshake, then every payload word must be right
+    await Timer(64 * WORD_NS, unit="ns")
+    status = await sim.status(dut)
+    record.note(summary(status) + f", SPARE 0x{status['spare']:02x}")
+    record.expect(status["state"] == TRACK, f"after the repair: {summary(status)}")
+    record.expect(status["cause"] >> 8 & 1, f"CAUSE {cause_names(status['cause'])} lacks SHADOW")
+    record.expect(status["lanes"][STUCK]["cause"] == "SHADOW",
+                  f"lane {STUCK} cause {status['lanes'][STUCK]['cause']}, not SHADOW")
+    check_repair(dut, record, status, STUCK)
+    errors = counter(dut, "payload_errors")
+    before = counter(dut, "payload_words")
+    await Timer(1000 * WORD_NS, unit="ns")
+    received = counter(dut, "payload_words") - before
+    wrong = counter(dut, "payload_errors") - errors
+    record.expect(received >= 998, f"payload valid for {received} of 1000 word clocks after the repair")
+    record.expect(wrong == 0, f"{wrong} payload words wrong after the repair")
+    record.expect(counter(dut, "link_drops") == 0, "link_up fell")
+    check_steps(dut, record)
+
+
+@case
+async def fail_in_data_spare_used(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(14), "stuck_high": [11], "refclk_ppm": 37}
+    seen = await fail_in_data(dut, record, setup, STUCK, {LINK_FAIL})
+    status = await sim.status(dut)
+    record.note(summary(status) + f", SPARE 0x{status['spare']:02x}")
+    record.expect(status["state"] == LINK_FAIL, f"ends in {state_name(status['state'])}, not LINK_FAIL")
+    record.expect(STUCK in status["failed"], f"failed lanes {status['failed']} lack {STUCK}")
+    check_steps(dut, record)
 
 
 @case

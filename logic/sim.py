@@ -2,7 +2,7 @@ from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 from logic import model
 from logic.registers import (ALIGN, BRINGUP_WORDS, CAUSE, FAILED_HI, FAILED_LO, LANE0, MIN_RUN,
-                             RECENTRED, SPARE, STATE, TRACK_COUNT, failed_lanes, lane_register)
+                             RECENTRED, SHADOW, SPARE, STATE, TRACK_COUNT, failed_lanes, lane_register)
 
 WORD_NS = 8
 LANES = model.LANES
@@ -114,7 +114,7 @@ async def status(dut):
     unreadable = []
     names = (("state", STATE), ("cause", CAUSE), ("failed_lo", FAILED_LO), ("failed_hi", FAILED_HI),
              ("min_run", MIN_RUN), ("spare", SPARE), ("bringup_words", BRINGUP_WORDS), ("align", ALIGN),
-             ("track_count", TRACK_COUNT), ("recentred", RECENTRED))
+             ("track_count", TRACK_COUNT), ("recentred", RECENTRED), ("shadow", SHADOW))
     names += tuple((f"lane {lane}", LANE0 + lane) for lane in range(LANES))
     for name, address in names:
         try:
@@ -144,3 +144,14 @@ def outside(dut):
 
 def counter(dut, name):
     return int(getattr(dut, name).value)
+
+
+def bitmaps(dut):
+    """each lane's SWEEP verdicts, bit c for code c, read from inside rx_logic"""
+    maps = []
+    for lane in range(LANES):
+        value = dut.rx.sequencer.lane[lane].data.bitmap.value
+        if not value.is_resolvable:
+            raise Unreadable(f"lane {lane}'s bitmap is {value}")
+        maps.append(int(value))
+    return maps

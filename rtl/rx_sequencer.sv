@@ -5,7 +5,7 @@ module rx_sequencer #(
   parameter int DWELL          = 16,
   // word clocks from a code step to the first checked word that holds no earlier bit
   // (logic notes, SWEEP latency)
-  parameter int PIPE           = 8,
+  parameter int PIPE           = 9,
   parameter int SHADOW_WORDS   = 16,
   parameter int TRACK_INTERVAL = 4096,
   parameter int RING_DIV       = 4,
@@ -31,15 +31,15 @@ module rx_sequencer #(
   output logic         payload_valid,
   output logic         link_up,
   output logic         clock_flag,
-  output logic [364:0] status
+  output logic [370:0] status
 );
 
   localparam logic [3:0] IDLE = 4'd0, DIV_SYNC = 4'd2, SWEEP = 4'd3, FRAME = 4'd4, MARK = 4'd5,
                          REPAIR = 4'd6, VERIFY = 4'd7, TRACK = 4'd8, LINK_FAIL = 4'd9;
   localparam logic [3:0] NONE = 4'd0, DESKEW = 4'd1, SKEW = 4'd2, MARKED = 4'd3, VERIFIED = 4'd4,
-                         DRIFT = 4'd5;
+                         DRIFT = 4'd5, SHADOWED = 4'd6;
   localparam int CAUSE_DESKEW = 1, CAUSE_SKEW = 2, CAUSE_MARK = 3, CAUSE_REPAIR = 4,
-                 CAUSE_VERIFY = 5, CAUSE_HOST = 6, CAUSE_DRIFT = 7;
+                 CAUSE_VERIFY = 5, CAUSE_HOST = 6, CAUSE_DRIFT = 7, CAUSE_SHADOW = 8;
   localparam logic [15:0] MARKER = 16'hED14;
   localparam int RING_PASSES = 2;
   localparam int RING_NUMERATOR = 4 * RING_WINDOW * REFCLK_PS / RING_PASSES;
@@ -84,7 +84,7 @@ module rx_sequencer #(
   logic [5:0]  step;
   logic [12:0] count;
   logic [12:0] interval;
-  logic [7:0]  cause;
+  logic [8:0]  cause;
   logic [16:0] failed;
   logic [3:0]  lane_cause [17];
   logic [4:0]  code [17];
@@ -253,9 +253,16 @@ module rx_sequencer #(
   assign search_enable = search_dwell && search_count >= SETTLE + PIPE && search_count < SETTLE + PIPE + DWELL;
   assign search_end    = search_dwell && search_count == SETTLE + PIPE + DWELL;
 
-  assign dwell_clear  = sweep_pipe[PIPE-1][0] | search_clear;
-  assign dwell_enable = sweep_pipe[PIPE-1][1] | search_enable;
-  assign dwell_end    = sweep_pipe[PIPE-1][2] | search_end;
+  // dwell on a lane that a shadow comparison found wrong, now sending prbs7 again
+  logic confirm_clear, confirm_enable, confirm_end, confirming;
+
+  assign confirm_clear  = confirming && count == SETTLE + PIPE - 1;
+  assign confirm_enable = confirming && count >= SETTLE + PIPE && count < SETTLE + PIPE + DWELL;
+  assign confirm_end    = confirming && count == SETTLE + PIPE + DWELL;
+
+  assign dwell_clear  = sweep_pipe[PIPE-1][0] | search_clear | confirm_clear;
+  assign dwell_enable = sweep_pipe[PIPE-1][1] | search_enable | confirm_enable;
+  assign dwell_end    = sweep_pipe[PIPE-1][2] | search_end | confirm_end;
   assign dwell_code   = sweep_pipe[PIPE-1][7:3];
   assign record_mask  = state == SWEEP ? 32'(1) << dwell_at : '0;
 
@@ -405,6 +412,8 @@ module rx_sequencer #(
   logic [4:0]  best_align;
   logic [4:0]  best_count;
   logic        mark_final, width_pass;
+  logic        shadowing;
+  logic [3:0]  shadow_lane;
   logic [4:0]  lane_offset;
 
   assign lane_offset  = offset[lane_index];
@@ -463,6 +472,9 @@ module rx_sequencer #(
       mark_enable   <= 1'b0;
       mark_final    <= 1'b0;
       width_pass    <= 1'b0;
+      shadowing     <= 1'b0;
+      shadow_lane   <= '0;
+      confirming    <= 1'b0;
       complete      <= '0;
       decided       <= '0;
       matched       <= '0;
@@ -555,6 +567,8 @@ module rx_sequencer #(
         frame_enable  <= 1'b0;
         mark_enable   <= 1'b0;
         mark_final    <= 1'b0;
+        shadowing     <= 1'b0;
+        confirming    <= 1'b0;
         for (int p = 0; p < 17; p++) target[p] <= 5'd16;
       end else if (host_timeout) begin
         cause[CAUSE_HOST] <= 1'b1;
@@ -1332,10 +1346,85 @@ module rx_sequencer #(
                 lane_index <= '0;
                 step       <= 15;
               end
-              // wait for the next interval
-              30: if (interval >= TRACK_INTERVAL - 1) begin
+              // between intervals the idle spare shadows each mapped lane in turn
+              30: begin
+                if (interval >= TRACK_INTERVAL - 1) begin
+                  if (shadowing) begin
+                    host_start   <= 1'b1;
+                    host_address <= 8'h01;
+                    host_value   <= 16'd0;
+                    step         <= 33;
+                  end else begin
+                    if (track_count != 16'hFFFF) track_count <= track_count + 1'b1;
+                    step <= 1;
+                  end
+                end else if (spare_idle || shadowing) begin
+                  if (failed[shadow_lane]) begin
+                    shadow_lane <= shadow_lane + 1'b1;
+                  end else begin
+                    host_start   <= 1'b1;
+                    host_address <= 8'h01;
+                    host_value   <= {9'b0, 2'b10, 1'b0, shadow_lane};
+                    step         <= 31;
+                  end
+                end
+              end
+              31: if (host_done) begin
+                spare_mode <= {2'b10, 1'b0, shadow_lane};
+                shadowing  <= 1'b1;
+                lane_index <= 5'(shadow_lane);
+                count      <= '0;
+                step       <= 32;
+              end
+              32: begin
+                if (mismatch) begin
+                  // take the lane from the spare's copy at once, then hand the spare over
+                  demap_active <= 1'b1;
+                  demap_lane   <= shadow_lane;
+                  host_start   <= 1'b1;
+                  host_address <= 8'h01;
+                  host_value   <= {9'b0, 2'b01, 1'b0, shadow_lane};
+                  step         <= 34;
+                end else if (count == SHADOW_WORDS - 1) begin
+                  shadow_lane <= shadow_lane + 1'b1;
+                  step        <= 30;
+                end
+              end
+              33: if (host_done) begin
+                spare_mode <= '0;
+                shadowing  <= 1'b0;
                 if (track_count != 16'hFFFF) track_count <= track_count + 1'b1;
                 step <= 1;
+              end
+              // the lane sends prbs7 now; a lane that passes was sound and the spare was not
+              34: if (host_done) begin
+                spare_mode <= {2'b01, 1'b0, shadow_lane};
+                shadowing  <= 1'b0;
+                confirming <= 1'b1;
+                count      <= '0;
+                step       <= 35;
+              end
+              35: if (confirm_end) begin
+                confirming <= 1'b0;
+                if (!dwell_pass[lane_index]) begin
+                  failed[lane_index]     <= 1'b1;
+                  lane_cause[lane_index] <= SHADOWED;
+                  cause[CAUSE_SHADOW]    <= 1'b1;
+                  step                   <= 30;
+                end else begin
+                  demap_active     <= 1'b0;
+                  failed[16]       <= 1'b1;
+                  lane_cause[16]   <= SHADOWED;
+                  cause[CAUSE_SHADOW] <= 1'b1;
+                  host_start       <= 1'b1;
+                  host_address     <= 8'h01;
+                  host_value       <= 16'd0;
+                  step             <= 36;
+                end
+              end
+              36: if (host_done) begin
+                spare_mode <= '0;
+                step       <= 30;
               end
               default: step <= 30;
             endcase
@@ -1352,7 +1441,7 @@ module rx_sequencer #(
 
   // status for the refclk bus
   assign status[3:0]     = state;
-  assign status[11:4]    = cause;
+  assign status[11:4]    = cause[7:0];
   assign status[28:12]   = failed;
   assign status[35:29]   = spare_mode;
   assign status[51:36]   = bringup_words;
@@ -1368,5 +1457,8 @@ module rx_sequencer #(
     assign status[110 + 12*p +: 12] = {lane_cause[p], 1'b0, slip_code, code[p]};
     assign status[314 + 3*p +: 3]   = slip[p];
   end
+
+  assign status[365]     = cause[CAUSE_SHADOW];
+  assign status[370:366] = {shadowing, shadow_lane};
 
 endmodule
