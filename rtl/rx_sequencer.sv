@@ -422,7 +422,16 @@ module rx_sequencer #(
                                        : scan_index[4:0];
 
   // sequencer
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Writes to the lane arrays are gathered into one port an array and applied after the
+  // state machine, so that each array gets one write multiplexer rather than one a branch.
+  always_ff @(posedge clk or negedge rst_n) begin : machine
+    logic        target_we, slip_we, position_we, near_we, near_wd, range_we, range_wd;
+    logic [4:0]  target_at, target_wd, slip_at, position_at;
+    logic [2:0]  slip_wd;
+    logic [17:0] position_wd;
+    logic [16:0] fail_mask, cause_mask;
+    logic [3:0]  cause_wd;
+
     if (!rst_n) begin
       state         <= IDLE;
       step          <= '0;
@@ -525,6 +534,14 @@ module rx_sequencer #(
       frame_clear  <= 1'b0;
       mark_clear   <= 1'b0;
       count        <= count + 1'b1;
+
+      {target_we, target_at, target_wd}       = '0;
+      {slip_we, slip_at, slip_wd}             = '0;
+      {position_we, position_at, position_wd} = '0;
+      {near_we, near_wd, range_we, range_wd}  = '0;
+      fail_mask  = '0;
+      cause_mask = '0;
+      cause_wd   = NONE;
       interval     <= interval + 1'b1;
       if (ring_ready) begin
         ring_toggle_last <= ring_toggle;
@@ -586,10 +603,8 @@ module rx_sequencer #(
             recentred     <= '0;
             anchored      <= 1'b0;
             min_run       <= min_run_in;
-            for (int p = 0; p < 17; p++) begin
-              lane_cause[p] <= NONE;
-              slip[p]       <= '0;
-            end
+            cause_mask = '1;
+            for (int p = 0; p < 17; p++) slip[p] <= '0;
             state <= DIV_SYNC;
             step  <= '0;
           end
@@ -731,12 +746,13 @@ module rx_sequencer #(
                   decided[lane_index] <= 1'b1;
                   if (lane_index == 16) spare_width <= choice_width;
                   if (choice_valid) begin
-                    target[lane_index] <= choice_code;
+                    {target_we, target_at, target_wd} = {1'b1, lane_index, choice_code};
                   end else begin
-                    failed[lane_index]     <= 1'b1;
-                    lane_cause[lane_index] <= DESKEW;
+                    fail_mask[lane_index] = 1'b1;
+                    cause_mask[lane_index] = 1'b1;
+                    cause_wd = DESKEW;
                     cause[CAUSE_DESKEW]    <= 1'b1;
-                    target[lane_index]     <= 5'd16;
+                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'd16};
                   end
                 end
                 step <= 11;
@@ -847,22 +863,24 @@ module rx_sequencer #(
               8: begin
                 if (!failed[lane_index]) begin
                   if (!matched[lane_index]) begin
-                    failed[lane_index]     <= 1'b1;
-                    lane_cause[lane_index] <= SKEW;
+                    fail_mask[lane_index] = 1'b1;
+                    cause_mask[lane_index] = 1'b1;
+                    cause_wd = SKEW;
                     cause[CAUSE_SKEW]      <= 1'b1;
                   end else if (lane_offset + 1 >= scan_index[4:0] && lane_offset <= scan_index[4:0] + 1) begin
-                    slip[lane_index] <= 3'(signed'({1'b0, lane_offset}) - signed'({1'b0, scan_index[4:0]}));
+                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(3'(signed'({1'b0, lane_offset}) - signed'({1'b0, scan_index[4:0]})))};
                   end else if (lane_offset == scan_index[4:0] + 2 && code[lane_index] + ui_codes <= 31
                                && lookup_pass) begin
-                    target[lane_index] <= 5'(code[lane_index] + ui_codes);
-                    slip[lane_index]   <= 3'sd1;
+                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(5'(code[lane_index] + ui_codes))};
+                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(3'sd1)};
                   end else if (lane_offset + 2 == scan_index[4:0] && code[lane_index] >= ui_codes
                                && lookup_pass) begin
-                    target[lane_index] <= 5'(code[lane_index] - ui_codes);
-                    slip[lane_index]   <= -3'sd1;
+                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(5'(code[lane_index] - ui_codes))};
+                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(-3'sd1)};
                   end else begin
-                    failed[lane_index]     <= 1'b1;
-                    lane_cause[lane_index] <= SKEW;
+                    fail_mask[lane_index] = 1'b1;
+                    cause_mask[lane_index] = 1'b1;
+                    cause_wd = SKEW;
                     cause[CAUSE_SKEW]      <= 1'b1;
                   end
                 end
@@ -935,8 +953,9 @@ module rx_sequencer #(
               6: begin
                 for (int p = 0; p < 16; p++)
                   if (!failed[p] && !mark_hit[p]) begin
-                    failed[p]         <= 1'b1;
-                    lane_cause[p]     <= MARKED;
+                    fail_mask[p] = 1'b1;
+                    cause_mask[p] = 1'b1;
+                    cause_wd = MARKED;
                     cause[CAUSE_MARK] <= 1'b1;
                   end
                 mark_final <= 1'b0;
@@ -1008,11 +1027,13 @@ module rx_sequencer #(
                   for (int k = 0; k < 16; k++)
                     if (verify_failed[k]) begin
                       if (demap_active && demap_lane == k) begin
-                        failed[16]     <= 1'b1;
-                        lane_cause[16] <= VERIFIED;
+                        fail_mask[16] = 1'b1;
+                        cause_mask[16] = 1'b1;
+                        cause_wd = VERIFIED;
                       end else begin
-                        failed[k]     <= 1'b1;
-                        lane_cause[k] <= VERIFIED;
+                        fail_mask[k] = 1'b1;
+                        cause_mask[k] = 1'b1;
+                        cause_wd = VERIFIED;
                       end
                     end
                   cause[CAUSE_VERIFY] <= 1'b1;
@@ -1083,7 +1104,7 @@ module rx_sequencer #(
                 if (spare_idle) begin
                   search_home  <= code[16];
                   probe        <= code[16];
-                  target[16]   <= code[16];
+                  {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(code[16])};
                   search_up    <= 1'b0;
                   search_lost  <= 1'b0;
                   cut_low      <= 1'b0;
@@ -1109,11 +1130,11 @@ module rx_sequencer #(
                   if (dwell_pass[16] && probe != 0) begin
                     search_low <= probe;
                     probe      <= probe - 1'b1;
-                    target[16] <= probe - 1'b1;
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(probe - 1'b1)};
                   end else if (!dwell_pass[16] && probe == search_home) begin
                     search_lost  <= 1'b1;
                     search_dwell <= 1'b0;
-                    target[16]   <= search_home;
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home)};
                     step         <= 9;
                   end else begin
                     if (dwell_pass[16]) begin
@@ -1123,26 +1144,26 @@ module rx_sequencer #(
                     if (search_home == 31) begin
                       cut_high     <= 1'b1;
                       search_dwell <= 1'b0;
-                      target[16]   <= search_home;
+                      {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home)};
                       step         <= 9;
                     end else begin
                       search_up  <= 1'b1;
                       probe      <= search_home + 1'b1;
-                      target[16] <= search_home + 1'b1;
+                      {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home + 1'b1)};
                     end
                   end
                 end else begin
                   if (dwell_pass[16] && probe != 31) begin
                     search_high <= probe;
                     probe       <= probe + 1'b1;
-                    target[16]  <= probe + 1'b1;
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(probe + 1'b1)};
                   end else begin
                     if (dwell_pass[16]) begin
                       search_high <= probe;
                       cut_high    <= 1'b1;
                     end
                     search_dwell <= 1'b0;
-                    target[16]   <= search_home;
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home)};
                     step         <= 9;
                   end
                 end
@@ -1182,7 +1203,7 @@ module rx_sequencer #(
               end
               // anchor every lane's sampling point
               11: begin
-                position[lane_index] <= 18'(code_delay >> 4) + delay_now;
+                {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(18'(code_delay >> 4) + delay_now)};
                 if (lane_index == 16) begin
                   anchored   <= 1'b1;
                   if (!centre_valid) spare_anchor <= '0;
@@ -1197,9 +1218,9 @@ module rx_sequencer #(
                 if (failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active)) begin
                   step <= 14;
                 end else if (offset_ps < 0) begin
-                  near_edge[lane_index]    <= 1'b1;
-                  out_of_range[lane_index] <= 1'b1;
-                  target[lane_index]       <= '0;
+                  {near_we, near_wd} = {1'b1, 1'b1};
+                  {range_we, range_wd} = {1'b1, 1'b1};
+                  {target_we, target_at, target_wd} = {1'b1, lane_index, 5'd0};
                   step <= 14;
                 end else if (!dividing) begin
                   divide_start    <= 1'b1;
@@ -1208,9 +1229,9 @@ module rx_sequencer #(
                   dividing        <= 1'b1;
                 end else if (divide_done) begin
                   dividing <= 1'b0;
-                  target[lane_index]       <= quotient > 31 ? 5'd31 : 5'(quotient);
-                  near_edge[lane_index]    <= quotient <= 2 || quotient >= 29;
-                  out_of_range[lane_index] <= quotient > 31;
+                  {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(quotient > 31 ? 5'd31 : 5'(quotient))};
+                  {near_we, near_wd} = {1'b1, 1'(quotient <= 2 || quotient >= 29)};
+                  {range_we, range_wd} = {1'b1, 1'(quotient > 31)};
                   step <= 14;
                 end
               end
@@ -1235,13 +1256,13 @@ module rx_sequencer #(
                 end
               end
               16: begin
-                near_edge[lane_index] <= 1'b0;
+                {near_we, near_wd} = {1'b1, 1'b0};
                 if (recentre_lane == 16 && spare_idle) begin
                   // idle spare, no host involved
                   if (slip_next >= -3 && slip_next <= 3) begin
-                    position[16] <= recentre_up ? position[16] + 18'(4 * UI_PS) : position[16] - 18'(4 * UI_PS);
+                    {position_we, position_at, position_wd} = {1'b1, 5'd16, 18'(recentre_up ? position[16] + 18'(4 * UI_PS) : position[16] - 18'(4 * UI_PS))};
                     spare_anchor <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
-                    slip[16]     <= 3'(slip_next);
+                    {slip_we, slip_at, slip_wd} = {1'b1, 5'd16, 3'(3'(slip_next))};
                     lane_index   <= 5'd16;
                     step         <= 28;
                   end else begin
@@ -1255,10 +1276,11 @@ module rx_sequencer #(
                   host_value   <= {9'b0, 2'b10, recentre_lane};
                   step         <= 17;
                 end else begin
-                  lane_cause[lane_index] <= DRIFT;
+                  cause_mask[lane_index] = 1'b1;
+                  cause_wd = DRIFT;
                   cause[CAUSE_DRIFT]        <= 1'b1;
                   if (out_of_range[lane_index]) begin
-                    failed[lane_index] <= 1'b1;
+                    fail_mask[lane_index] = 1'b1;
                     link_up       <= 1'b0;
                     data_valid    <= 1'b0;
                     state         <= LINK_FAIL;
@@ -1277,8 +1299,8 @@ module rx_sequencer #(
                 else if (count == 15) begin
                   demap_active <= 1'b1;
                   demap_lane   <= recentre_lane[3:0];
-                  position[lane_index] <= recentre_up ? position[lane_index] + 18'(4 * UI_PS)
-                                                         : position[lane_index] - 18'(4 * UI_PS);
+                  {position_we, position_at, position_wd} = {1'b1, lane_index,
+                      recentre_up ? position[lane_index] + 18'(4 * UI_PS) : position[lane_index] - 18'(4 * UI_PS)};
                   lane_index <= recentre_lane;
                   step       <= 19;
                 end
@@ -1291,13 +1313,13 @@ module rx_sequencer #(
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing <= 1'b0;
-                target[lane_index] <= quotient > 31 ? 5'd31 : 5'(quotient);
+                {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(quotient > 31 ? 5'd31 : 5'(quotient))};
                 count <= '0;
                 step  <= 20;
               end
               20: begin
                 if (code[lane_index] != target[lane_index]) count <= '0;
-                if (count == 1) slip[lane_index] <= 3'(slip_next);
+                if (count == 1) {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(3'(slip_next))};
                 if (count == 5) begin
                   count <= '0;
                   step  <= 21;
@@ -1305,9 +1327,10 @@ module rx_sequencer #(
               end
               21: begin
                 if (mismatch) begin
-                  lane_cause[lane_index] <= DRIFT;
+                  cause_mask[lane_index] = 1'b1;
+                  cause_wd = DRIFT;
                   cause[CAUSE_DRIFT]        <= 1'b1;
-                  failed[lane_index]     <= 1'b1;
+                  fail_mask[lane_index] = 1'b1;
                   step <= 15;
                 end else if (count == 63) begin
                   demap_active <= 1'b0;
@@ -1330,7 +1353,8 @@ module rx_sequencer #(
               end
               27: if (host_done) begin
                 spare_mode <= '0;
-                lane_cause[lane_index] <= DRIFT;
+                cause_mask[lane_index] = 1'b1;
+                cause_wd = DRIFT;
                 cause[CAUSE_DRIFT]        <= 1'b1;
                 step <= 15;
               end
@@ -1342,7 +1366,7 @@ module rx_sequencer #(
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing   <= 1'b0;
-                target[16] <= quotient > 31 ? 5'd31 : 5'(quotient);
+                {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(quotient > 31 ? 5'd31 : 5'(quotient))};
                 lane_index <= '0;
                 step       <= 15;
               end
@@ -1407,14 +1431,16 @@ module rx_sequencer #(
               35: if (confirm_end) begin
                 confirming <= 1'b0;
                 if (!dwell_pass[lane_index]) begin
-                  failed[lane_index]     <= 1'b1;
-                  lane_cause[lane_index] <= SHADOWED;
+                  fail_mask[lane_index] = 1'b1;
+                  cause_mask[lane_index] = 1'b1;
+                  cause_wd = SHADOWED;
                   cause[CAUSE_SHADOW]    <= 1'b1;
                   step                   <= 30;
                 end else begin
                   demap_active     <= 1'b0;
-                  failed[16]       <= 1'b1;
-                  lane_cause[16]   <= SHADOWED;
+                  fail_mask[16] = 1'b1;
+                  cause_mask[16] = 1'b1;
+                  cause_wd = SHADOWED;
                   cause[CAUSE_SHADOW] <= 1'b1;
                   host_start       <= 1'b1;
                   host_address     <= 8'h01;
@@ -1436,6 +1462,15 @@ module rx_sequencer #(
           end
         endcase
       end
+
+      // lane array writes
+      if (target_we) target[target_at] <= target_wd;
+      if (slip_we) slip[slip_at] <= signed'(slip_wd);
+      if (position_we) position[position_at] <= position_wd;
+      if (near_we) near_edge[lane_index] <= near_wd;
+      if (range_we) out_of_range[lane_index] <= range_wd;
+      if (fail_mask != '0) failed <= failed | fail_mask;
+      for (int p = 0; p < 17; p++) if (cause_mask[p]) lane_cause[p] <= cause_wd;
     end
   end
 
