@@ -51,16 +51,18 @@ module rx_core (
     else               read_ptr <= read_ptr + 1'b1;
   end
 
-  // byte pairs, older byte low; clk_word takes one pair in two
-  logic [271:0] pairs_next;
-
-  for (genvar p = 0; p < 17; p++) begin : pair
-    assign pairs_next[16*p +: 16] = {read_data[8*p +: 8], pairs[16*p + 8 +: 8]};
-  end
+  // byte pairs, older byte low
+  // Only the older byte is held. clk_word takes the pair straight from the fifo read on
+  // every second clk_core edge, which lies on its own rising edge.
+  logic [135:0] older;
 
   always_ff @(posedge clk_core or negedge rst_n) begin
-    if (!rst_n) pairs <= '0;
-    else        pairs <= pairs_next;
+    if (!rst_n) older <= '0;
+    else        older <= read_data;
+  end
+
+  for (genvar p = 0; p < 17; p++) begin : pair
+    assign pairs[16*p +: 16] = {read_data[8*p +: 8], older[8*p +: 8]};
   end
 
 endmodule

@@ -1,9 +1,6 @@
 `timescale 1ns/1ps
 
-module rx_lane #(
-  parameter int ONES_MIN = 112,
-  parameter int ONES_MAX = 144
-) (
+module rx_lane (
   input  logic              clk,
   input  logic              rst_n,
   input  logic [15:0]       raw,
@@ -28,13 +25,14 @@ module rx_lane #(
 );
 
   // word alignment and slip
-  // The window starts at bit 16 + align + slip, which lies between 13 and 34, so
-  // the shifter only covers those 22 positions.
-  logic [63:0] history;
+  // The window starts 16 + align + slip bits above the oldest of the three words held,
+  // between bits 13 and 34, so the shifter only covers those 22 positions. Its top two
+  // bits come from the word arriving now.
+  logic [47:0] history;
   logic [36:0] reach;
   logic [4:0]  shift;
 
-  assign reach = history[49:13];
+  assign reach = {raw[1:0], history[47:13]};
   assign shift = 5'(6'd3 + align + 6'(slip));
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -42,7 +40,7 @@ module rx_lane #(
       history <= '0;
       aligned <= '0;
     end else begin
-      history <= {raw, history[63:16]};
+      history <= {raw, history[47:16]};
       aligned <= reach[shift +: 16];
     end
   end
@@ -52,7 +50,6 @@ module rx_lane #(
   logic [22:0] chain;
   logic [15:0] syndrome;
   logic        error_self;
-  logic [4:0]  ones;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) previous <= '0;
@@ -63,26 +60,18 @@ module rx_lane #(
   assign syndrome   = chain[22:7] ^ chain[16:1] ^ chain[15:0];
   assign error_self = |syndrome;
 
-  // ones count, a bit-parallel tree
-  logic [15:0] pair_sum, nibble_sum;
-  logic [15:0] byte_sum;
-
-  assign pair_sum   = (aligned & 16'h5555) + ((aligned >> 1) & 16'h5555);
-  assign nibble_sum = (pair_sum & 16'h3333) + ((pair_sum >> 2) & 16'h3333);
-  assign byte_sum   = (nibble_sum & 16'h0F0F) + ((nibble_sum >> 4) & 16'h0F0F);
-  assign ones       = 5'(byte_sum[7:0] + byte_sum[15:8]);
-
   // dwell
-  logic       dwell_error;
-  logic [8:0] dwell_ones;
-  logic       pass_now;
+  // A window with no checker error obeys the PRBS7 recurrence throughout, so it is either
+  // a stretch of PRBS7, with 128 to 130 ones in 256 bits, or all zeros. One 1 in the
+  // dwell therefore tells a lane stuck at 0 from a good one as a ones count would.
+  logic dwell_error, dwell_one, pass_now;
 
-  assign pass_now = !dwell_error && dwell_ones >= ONES_MIN && dwell_ones <= ONES_MAX;
+  assign pass_now = !dwell_error && dwell_one;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dwell_error <= 1'b0;
-      dwell_ones  <= '0;
+      dwell_one   <= 1'b0;
       dwell_pass  <= 1'b0;
       bitmap      <= '0;
     end else begin
@@ -93,10 +82,10 @@ module rx_lane #(
 
       if (dwell_clear) begin
         dwell_error <= 1'b0;
-        dwell_ones  <= '0;
+        dwell_one   <= 1'b0;
       end else if (dwell_enable) begin
         dwell_error <= dwell_error | error_self;
-        dwell_ones  <= dwell_ones + ones;
+        dwell_one   <= dwell_one | (|aligned);
       end
     end
   end

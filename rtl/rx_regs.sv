@@ -8,7 +8,7 @@ module rx_regs #(
   input  logic         refclk,
   input  logic         rst_n,
   input  logic         clock_flag,
-  input  logic [370:0] status,
+  input  logic [319:0] status,
   input  logic [15:0]  count_low,
   input  logic [15:0]  count_high,
   input  logic [7:0]   addr,
@@ -105,7 +105,7 @@ module rx_regs #(
 
   assign state         = phase == WAITING ? 4'd1 : phase == CLOCK_FAILED ? 4'd10 :
                          phase == RUNNING ? status[3:0] : 4'd0;
-  assign cause         = {status[365], status[11:4]} | {8'b0, phase == CLOCK_FAILED};
+  assign cause         = {status[314], status[11:4]} | {8'b0, phase == CLOCK_FAILED};
   assign failed        = status[28:12];
   assign spare         = status[35:29];
   assign bringup_words = status[51:36];
@@ -114,6 +114,19 @@ module rx_regs #(
   assign recentred     = status[87:72];
   assign ui_codes      = status[93:88];
   assign lsb           = status[109:94];
+
+  // lane p: [4:0] code, [6:5] slip code (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause
+  logic [11:0] lane_field [17];
+  logic [2:0]  lane_slip [17];
+
+  for (genvar p = 0; p < 17; p++) begin : lane
+    logic [1:0] slip_code;
+
+    assign lane_slip[p]  = status[115 + 12*p +: 3];
+    assign slip_code     = lane_slip[p] == 3'd0 ? 2'd0 : lane_slip[p] == 3'd1 ? 2'd1 :
+                           lane_slip[p] == 3'd7 ? 2'd2 : 2'd3;
+    assign lane_field[p] = {status[118 + 12*p +: 4], 1'b0, slip_code, status[110 + 12*p +: 5]};
+  end
 
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -132,45 +145,45 @@ module rx_regs #(
         8'h08: rdata <= {12'b0, align};
         8'h09: rdata <= track_count;
         8'h0A: rdata <= recentred;
-        8'h0B: rdata <= {11'b0, status[370:366]};
+        8'h0B: rdata <= {11'b0, status[319:315]};
         8'h21: rdata <= {10'b0, ui_codes};
         8'h22: rdata <= lsb;
         8'h23: rdata <= count_low;
         8'h24: rdata <= count_high;
-        8'h10: rdata <= {4'b0, status[121:110]};
-        8'h11: rdata <= {4'b0, status[133:122]};
-        8'h12: rdata <= {4'b0, status[145:134]};
-        8'h13: rdata <= {4'b0, status[157:146]};
-        8'h14: rdata <= {4'b0, status[169:158]};
-        8'h15: rdata <= {4'b0, status[181:170]};
-        8'h16: rdata <= {4'b0, status[193:182]};
-        8'h17: rdata <= {4'b0, status[205:194]};
-        8'h18: rdata <= {4'b0, status[217:206]};
-        8'h19: rdata <= {4'b0, status[229:218]};
-        8'h1A: rdata <= {4'b0, status[241:230]};
-        8'h1B: rdata <= {4'b0, status[253:242]};
-        8'h1C: rdata <= {4'b0, status[265:254]};
-        8'h1D: rdata <= {4'b0, status[277:266]};
-        8'h1E: rdata <= {4'b0, status[289:278]};
-        8'h1F: rdata <= {4'b0, status[301:290]};
-        8'h20: rdata <= {4'b0, status[313:302]};
-        8'h30: rdata <= {{13{status[316]}}, status[316:314]};
-        8'h31: rdata <= {{13{status[319]}}, status[319:317]};
-        8'h32: rdata <= {{13{status[322]}}, status[322:320]};
-        8'h33: rdata <= {{13{status[325]}}, status[325:323]};
-        8'h34: rdata <= {{13{status[328]}}, status[328:326]};
-        8'h35: rdata <= {{13{status[331]}}, status[331:329]};
-        8'h36: rdata <= {{13{status[334]}}, status[334:332]};
-        8'h37: rdata <= {{13{status[337]}}, status[337:335]};
-        8'h38: rdata <= {{13{status[340]}}, status[340:338]};
-        8'h39: rdata <= {{13{status[343]}}, status[343:341]};
-        8'h3A: rdata <= {{13{status[346]}}, status[346:344]};
-        8'h3B: rdata <= {{13{status[349]}}, status[349:347]};
-        8'h3C: rdata <= {{13{status[352]}}, status[352:350]};
-        8'h3D: rdata <= {{13{status[355]}}, status[355:353]};
-        8'h3E: rdata <= {{13{status[358]}}, status[358:356]};
-        8'h3F: rdata <= {{13{status[361]}}, status[361:359]};
-        8'h40: rdata <= {{13{status[364]}}, status[364:362]};
+        8'h10: rdata <= {4'b0, lane_field[0]};
+        8'h11: rdata <= {4'b0, lane_field[1]};
+        8'h12: rdata <= {4'b0, lane_field[2]};
+        8'h13: rdata <= {4'b0, lane_field[3]};
+        8'h14: rdata <= {4'b0, lane_field[4]};
+        8'h15: rdata <= {4'b0, lane_field[5]};
+        8'h16: rdata <= {4'b0, lane_field[6]};
+        8'h17: rdata <= {4'b0, lane_field[7]};
+        8'h18: rdata <= {4'b0, lane_field[8]};
+        8'h19: rdata <= {4'b0, lane_field[9]};
+        8'h1A: rdata <= {4'b0, lane_field[10]};
+        8'h1B: rdata <= {4'b0, lane_field[11]};
+        8'h1C: rdata <= {4'b0, lane_field[12]};
+        8'h1D: rdata <= {4'b0, lane_field[13]};
+        8'h1E: rdata <= {4'b0, lane_field[14]};
+        8'h1F: rdata <= {4'b0, lane_field[15]};
+        8'h20: rdata <= {4'b0, lane_field[16]};
+        8'h30: rdata <= {{13{lane_slip[0][2]}}, lane_slip[0]};
+        8'h31: rdata <= {{13{lane_slip[1][2]}}, lane_slip[1]};
+        8'h32: rdata <= {{13{lane_slip[2][2]}}, lane_slip[2]};
+        8'h33: rdata <= {{13{lane_slip[3][2]}}, lane_slip[3]};
+        8'h34: rdata <= {{13{lane_slip[4][2]}}, lane_slip[4]};
+        8'h35: rdata <= {{13{lane_slip[5][2]}}, lane_slip[5]};
+        8'h36: rdata <= {{13{lane_slip[6][2]}}, lane_slip[6]};
+        8'h37: rdata <= {{13{lane_slip[7][2]}}, lane_slip[7]};
+        8'h38: rdata <= {{13{lane_slip[8][2]}}, lane_slip[8]};
+        8'h39: rdata <= {{13{lane_slip[9][2]}}, lane_slip[9]};
+        8'h3A: rdata <= {{13{lane_slip[10][2]}}, lane_slip[10]};
+        8'h3B: rdata <= {{13{lane_slip[11][2]}}, lane_slip[11]};
+        8'h3C: rdata <= {{13{lane_slip[12][2]}}, lane_slip[12]};
+        8'h3D: rdata <= {{13{lane_slip[13][2]}}, lane_slip[13]};
+        8'h3E: rdata <= {{13{lane_slip[14][2]}}, lane_slip[14]};
+        8'h3F: rdata <= {{13{lane_slip[15][2]}}, lane_slip[15]};
+        8'h40: rdata <= {{13{lane_slip[16][2]}}, lane_slip[16]};
         default: ;
       endcase
     end

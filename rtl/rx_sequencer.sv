@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
 module rx_sequencer #(
-  parameter int SETTLE         = 2,
+  parameter int SETTLE         = 4,
   parameter int DWELL          = 16,
   // word clocks from a code step to the first checked word that holds no earlier bit
   // (logic notes, SWEEP latency)
-  parameter int PIPE           = 9,
+  parameter int PIPE           = 5,
   parameter int SHADOW_WORDS   = 16,
   parameter int TRACK_INTERVAL = 4096,
   parameter int RING_DIV       = 4,
@@ -31,7 +31,7 @@ module rx_sequencer #(
   output logic         payload_valid,
   output logic         link_up,
   output logic         clock_flag,
-  output logic [370:0] status
+  output logic [319:0] status
 );
 
   localparam logic [3:0] IDLE = 4'd0, DIV_SYNC = 4'd2, SWEEP = 4'd3, FRAME = 4'd4, MARK = 4'd5,
@@ -71,13 +71,6 @@ module rx_sequencer #(
     end
   end
 
-  // words from the core domain
-  logic [271:0] raw;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) raw <= '0;
-    else        raw <= pairs;
-  end
 
   // state
   logic [3:0]  state;
@@ -116,7 +109,7 @@ module rx_sequencer #(
     rx_lane data (
       .clk          (clk),
       .rst_n        (rst_n),
-      .raw          (raw[16*p +: 16]),
+      .raw          (pairs[16*p +: 16]),
       .align        (align),
       .slip         (slip[p]),
       .aligned      (aligned[p]),
@@ -1487,13 +1480,10 @@ module rx_sequencer #(
   assign status[109:94]  = lsb;
 
   for (genvar p = 0; p < 17; p++) begin : report
-    logic [1:0] slip_code;
-    assign slip_code = slip[p] == 0 ? 2'd0 : slip[p] == 1 ? 2'd1 : slip[p] == -1 ? 2'd2 : 2'd3;
-    assign status[110 + 12*p +: 12] = {lane_cause[p], 1'b0, slip_code, code[p]};
-    assign status[314 + 3*p +: 3]   = slip[p];
+    assign status[110 + 12*p +: 12] = {lane_cause[p], slip[p], code[p]};
   end
 
-  assign status[365]     = cause[CAUSE_SHADOW];
-  assign status[370:366] = {shadowing, shadow_lane};
+  assign status[314]     = cause[CAUSE_SHADOW];
+  assign status[319:315] = {shadowing, shadow_lane};
 
 endmodule
