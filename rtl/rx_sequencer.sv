@@ -661,9 +661,14 @@ module rx_sequencer #(
                   step  <= 1;
                 end
               end
+              // the first scan runs while dlyring is still counting
               1: if (count == PIPE + 1) begin
                 sweep_running <= 1'b0;
-                step          <= 2;
+                lane_index    <= '0;
+                width_pass    <= 1'b0;
+                complete      <= '0;
+                decided       <= '0;
+                step          <= 12;
               end
               2: if (ring_fresh) step <= 3;
               // ring delays, code size and codes per UI
@@ -707,17 +712,16 @@ module rx_sequencer #(
                 divide_divisor  <= 24'(lsb);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
-                ui_codes    <= quotient > 63 ? 6'd63 : 6'(quotient);
-                dividing    <= 1'b0;
-                lane_index  <= '0;
-                width_pass  <= 1'b0;
-                complete    <= '0;
-                decided     <= '0;
-                step        <= 12;
+                ui_codes   <= quotient > 63 ? 6'd63 : 6'(quotient);
+                dividing   <= 1'b0;
+                scan_index <= '0;
+                count      <= '0;
+                step       <= decided == '1 ? 13 : 10;
               end
               // runs of passing codes, one lane at a time
               // A lane with a complete run, or a run over all 32 codes, is placed on the first
-              // pass. The others wait for the median complete-run width and a second pass.
+              // pass. The others wait for the median complete-run width and UI_CODES, and are
+              // placed on a second pass.
               7: begin
                 scan_enable <= 1'b1;
                 step        <= 8;
@@ -766,9 +770,8 @@ module rx_sequencer #(
                 if (lane_index != 16) begin
                   lane_index <= lane_index + 1'b1;
                   step       <= 12;
-                end else if (!width_pass && decided != '1) begin
-                  scan_index <= '0;
-                  step       <= 10;
+                end else if (!width_pass) begin
+                  step <= 2;
                 end else begin
                   count <= '0;
                   step  <= 13;

@@ -59,6 +59,14 @@ def test_bytes_and_clock_at_a_known_phase(image):
     assert got == expected_bytes(2 * 173 + 3, len(got))
 
 
+@pytest.mark.parametrize("demux_ps", [2170, 4000])
+def test_demux_delay_moves_bytes_and_clock_together(image, demux_ps):
+    rows = received(image, code=10, demux_ps=demux_ps)
+    assert rows[0][0] == 201800 + demux_ps
+    got = [value for _, value in rows[1:40]]
+    assert got == expected_bytes(2 * 173 + 3, len(got))
+
+
 def test_skew_moves_the_bit_latency_its_own_way(image):
     rows = received(image, code=10, skew_fs=1000000)
     got = [value for _, value in rows[1:40]]

@@ -14,6 +14,7 @@ module lane_model_check;
   reg signed [31:0] skew_fs;
   reg stuck_high;
   reg [3:0] start_phase;
+  reg [31:0] demux_ps;
   wire lane_clk;
   wire [7:0] lane_q;
   wire [31:0] outside;
@@ -37,6 +38,8 @@ module lane_model_check;
     skew_fs = 0;
     stuck_high = 1'b0;
     start_phase = 4'd0;
+    demux_ps = 32'd0;
+    if ($value$plusargs("demux_ps=%d", setting)) demux_ps = setting;
     if ($value$plusargs("code=%d", setting)) code = setting;
     if ($value$plusargs("skew_fs=%d", setting)) skew_fs = setting;
     if ($value$plusargs("stuck_high=%d", setting)) stuck_high = setting;
@@ -64,6 +67,7 @@ module lane_model_check;
     .stuck_high(stuck_high),
     .dead(1'b0),
     .start_phase(start_phase),
+    .demux_ps(demux_ps),
     .lane_clk(lane_clk),
     .lane_q(lane_q),
     .outside(outside)
