@@ -257,11 +257,7 @@ async def pass_map_ss(dut, record):
 def report_bound(latency):
     """word clocks from a lane failing in DATA to FAILED showing it (logic notes, Shadowing)"""
     round_trip = latency + 12
-    slot = round_trip + 18
-    interval = 2900
-    confirm = round_trip + 28
-    handshake = 20
-    return 17 * slot + interval + confirm + handshake
+    return 18 * round_trip + 2860 + 318
 
 
 async def fail_in_data(dut, record, setup, lane, wanted):
@@ -287,7 +283,8 @@ async def fail_in_data(dut, record, setup, lane, wanted):
     record.figures["report_bound"] = bound
     record.note(f"lane {lane} stuck at 0 in DATA, reported after {seen} word clocks (bound {bound}), "
                 f"{counter(dut, 'payload_errors') - errors} payload words wrong meanwhile")
-    record.expect(seen is not None and seen <= bound,
+    # a poll can come up to POLL_WORDS after the report
+    record.expect(seen is not None and seen <= bound + POLL_WORDS,
                   f"lane {lane} not reported within {bound} word clocks of failing in DATA")
     return seen
 
