@@ -256,7 +256,7 @@ async def pass_map_ss(dut, record):
 
 def report_bound(latency):
     """word clocks from a lane failing in DATA to FAILED showing it (logic notes, Shadowing)"""
-    round_trip = latency + 12
+    round_trip = latency + 14
     return 18 * round_trip + 2860 + 318
 
 

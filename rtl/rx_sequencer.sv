@@ -426,6 +426,14 @@ module rx_sequencer #(
     logic [3:0]  cause_wd;
 
     if (!rst_n) begin
+      {target_we, target_at, target_wd}       = '0;
+      {slip_we, slip_at, slip_wd}             = '0;
+      {position_we, position_at, position_wd} = '0;
+      {near_we, near_wd, range_we, range_wd}  = '0;
+      fail_mask  = '0;
+      cause_mask = '0;
+      cause_wd   = NONE;
+
       state         <= IDLE;
       step          <= '0;
       count         <= '0;

@@ -8,7 +8,9 @@ Both tops use PRBS7 with the polynomial x^7 + x^6 + 1 (d[n] = d[n-6] xor d[n-7])
 
 The common PRBS7 generator starts from 0x7F at reset and advances 16 bits every word clock. Its last eight words are kept, so a seeded lane can send the common sequence delayed by a fixed number of bits, which is the same PRBS7 started from a seed of its own. Logical lane k is delayed by 7(k + 1) bits, so the 16 delays (7 to 112) are distinct and none is 0. The seed is applied to the logical lane, ahead of the remap.
 
-The remap then places the logical lanes on the 17 physical lanes. Physical lane p carries logical lane p. With substitute set, the spare carries the named lane and that physical lane sends the common PRBS7 instead. With duplicate set, the spare carries a copy and the lane keeps its own. A spare that carries no lane, or a remap naming a lane above 15, sends the common PRBS7 in every mode.
+The remap then places the logical lanes on the 17 physical lanes. Physical lane p carries logical lane p. With substitute set, the spare carries the named lane and that physical lane sends the common PRBS7 instead. With duplicate set, the spare carries a copy and the lane keeps its own, which is the copy that rx_logic compares when it shadows a lane or re-centres one in TRACK. A spare that carries no lane, or a remap naming a lane above 15, sends the common PRBS7 in every mode.
+
+rst_n is asserted asynchronously and released into each clock domain through a reset synchroniser of its own, two flops on clk_word and two on clk_ser.
 
 The 16:8 gearbox toggles a flag on every word clock. The first clk_ser edge that sees the flag changed (half a word after clk_word, where the word is stable) sends the low byte and keeps the high byte for the next edge. clk_word and clk_ser come from one source with aligned rising edges, so this is a synchronous crossing.
 
@@ -16,7 +18,7 @@ The 16:8 gearbox toggles a flag on every word clock. The first clk_ser edge that
 |---|---|---|---|
 | clk_word | in | 1 | host word clock, 125 MHz |
 | clk_ser | in | 1 | 250 MHz, rising edges aligned with clk_word |
-| rst_n | in | 1 | reset, asserted low asynchronously, released synchronously |
+| rst_n | in | 1 | reset, asserted low asynchronously, released through one synchroniser a clock domain |
 | payload | in | 256 | logical lane k at [16k+15:16k] |
 | ser_data | out | 136 | physical lane p at [8p+7:8p], 16 is the spare |
 | ser_clock | out | 8 | clock lane byte 0x55 (1010 on the wire, bit 0 is 1) |
@@ -34,7 +36,7 @@ Other addresses read 0.
 | Domain | Clock | Contents |
 |---|---|---|
 | lane | lane_clk[p], 250 MHz | write side of the lane's 4-entry FIFO |
-| core | clk_core, 250 MHz | FIFO read side, byte pairs, the divider release flop |
+| core | clk_core, 250 MHz | FIFO read side, the older byte of each pair, the divider release flop |
 | word | clk_word, 125 MHz | gearbox, checkers, sequencer, deskew and tracking, de-map, management path |
 | refclk | refclk, 50 MHz | power-on reset, register bus, clock watchdog, dlyring control |
 | ring | ring_clk, about 50 MHz | dlyring edge counter |
@@ -43,25 +45,25 @@ Other addresses read 0.
 |---|---|
 | lane to core, lane data | the lane FIFO; see below |
 | lane to core, FIFO start | OR of the lanes' written flags, which only rise, through a two-flop synchroniser |
-| core and word | synchronous, both come from the reference rxdiv with aligned rising edges |
-| word to refclk, status (365 bits) | toggle handshake: the word side loads a hold register and toggles an acknowledge that refclk synchronises, then refclk copies the hold register |
+| core and word | synchronous, both come from the reference rxdiv with aligned rising edges; clk_word takes each pair from the FIFO read and the older byte |
+| word to refclk, status (320 bits) | toggle handshake: the word side loads a hold register and toggles an acknowledge that refclk synchronises, then refclk copies the hold register |
 | refclk to word, dlyring counts, MIN_RUN and the count-done toggle | the same handshake in the other direction |
 | refclk to word, CLOCK_WAIT and run levels | two-flop synchronisers |
 | word to refclk, the word clock divided by 8 | two-flop synchroniser and edge counter |
 | word to refclk, dlyring request toggle | two-flop synchroniser |
 | refclk and ring, counter snapshot | toggle handshake, the ring side holds the count |
-| power-on reset into the refclk, core, word and ring domains, clock failure into the core and word domains | asynchronous assertion, release through two flops on the domain's own clock |
+| power-on reset into the refclk, core, word and ring domains, clock failure into the core and word domains | asynchronous assertion, release through two flops on the domain's own clock; the clock failure comes from a flop of its own |
 | core to lane, FIFO write reset | asynchronous, from the release flop; rxdiv holds the lane clock low in reset and first raises it two 1 GHz edges after the release |
 
 Every lane FIFO's write pointer leaves reset with the divider release flop (lane_div_rst_n). The common read pointer starts once the first lane has written, as seen through the synchroniser, so each FIFO is read one to two core clocks after its writes and every lane has the same byte latency, whatever the divider start phase. A byte is read 4 to 8 ns after it is written and 8 to 12 ns before it is overwritten, so a lane's clock can move by the whole deskew range (under 1.3 ns at ss) without reaching either. No pointer crosses the domains.
 
 ## rx_logic data path
 
-Each lane keeps its last four 16-bit words. The aligned word starts 16 + ALIGN + slip bits into that history, where ALIGN (0 to 15 UI) is common to all lanes and the slip is the lane's own. The slip is -1, 0 or +1 UI after FRAME and may reach -3 to +3 UI after re-centring in TRACK. A positive slip takes later bits.
+On every clk_word edge each lane takes a 16-bit word made of the byte that the FIFO read gives now and the byte it gave one clk_core earlier (older byte low). The lane keeps its last three words. The aligned word starts 16 + ALIGN + slip bits above the oldest of them, where ALIGN (0 to 15 UI) is common to all lanes and the slip is the lane's own, so its top bits can come from the word arriving now. The slip is -1, 0 or +1 UI after FRAME and may reach -3 to +3 UI after re-centring in TRACK. A positive slip takes later bits.
 
-The self-synchronising checker forms d[n] xor d[n-6] xor d[n-7] over the aligned word and the previous word's last seven bits. The ones count is added over a dwell. A dwell of 16 words (256 bits) passes with no checker error and 112 to 144 ones, where PRBS7 gives 128 to 130, so a lane stuck at 0 or at 1 fails. The reference checker compares each lane with a local PRBS7 generator that is loaded from one good lane's aligned word in TRAIN and then runs on its own.
+The self-synchronising checker forms d[n] xor d[n-6] xor d[n-7] over the aligned word and the previous word's last seven bits. A dwell of 16 words (256 bits) passes with no checker error and at least one 1. A window with no checker error obeys the PRBS7 recurrence throughout, so it is either a stretch of PRBS7 (128 to 130 ones in 256 bits) or all zeros. The one 1 therefore fails a lane stuck at 0 exactly as a ones count of 112 to 144 would, and a lane stuck at 1 or returning random bits fails on the checker. The reference checker compares each lane with a local PRBS7 generator that is loaded from one good lane's aligned word in TRAIN and then runs on its own.
 
-The de-map takes logical lane k from physical lane k, or from the spare when a substitution or a re-centring maps lane k there. The payload port carries the de-mapped words while payload_valid is high and zeros otherwise.
+The de-map takes logical lane k from physical lane k, or from the spare when a substitution, a re-centring or a shadow repair maps lane k there. The payload port carries the de-mapped words while payload_valid is high and zeros otherwise.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -90,7 +92,7 @@ The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the
 | Address | Name | Access | Description |
 |---|---|---|---|
 | 0x00 | STATE | RO | [3:0] 0 IDLE, 1 CLOCK_WAIT, 2 DIV_SYNC, 3 SWEEP, 4 FRAME, 5 MARK, 6 REPAIR, 7 VERIFY, 8 TRACK, 9 LINK_FAIL, 10 CLOCK_FAIL |
-| 0x01 | CAUSE | RO | [0] CLOCK, [1] DESKEW, [2] SKEW, [3] MARK, [4] REPAIR, [5] VERIFY, [6] HOST, [7] DRIFT |
+| 0x01 | CAUSE | RO | [0] CLOCK, [1] DESKEW, [2] SKEW, [3] MARK, [4] REPAIR, [5] VERIFY, [6] HOST, [7] DRIFT, [8] SHADOW |
 | 0x02 | FAILED_LO | RO | physical lanes 0 to 15 that failed |
 | 0x03 | FAILED_HI | RO | [0] the spare failed |
 | 0x04 | CONTROL | RW | [0] start: each write with [0] = 1 starts a bring-up; reads back the last value written |
@@ -100,14 +102,15 @@ The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the
 | 0x08 | ALIGN | RO | [3:0] word alignment chosen by MARK |
 | 0x09 | TRACK_COUNT | RO | tracking intervals completed, saturating |
 | 0x0A | RECENTRED | RO | lanes re-centred through the spare, saturating |
-| 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT), p = 0 to 16 |
+| 0x0B | SHADOW | RO | [3:0] logical lane that the spare shadows, [4] shadowing |
+| 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT, 6 SHADOW), p = 0 to 16 |
 | 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring |
 | 0x22 | CODE_SIZE | RO | code size in 1/64 ps from dlyring |
 | 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 200 refclk cycles |
 | 0x24 | RING_COUNT31 | RO | dlyring count at code 31 over 200 refclk cycles |
 | 0x30 + p | SLIP p | RO | lane p's slip in UI, two's complement, p = 0 to 16 |
 
-Other addresses read 0. The word-domain registers reach refclk through the status handshake, a few hundred nanoseconds late. STATE and CAUSE[0] come from refclk itself, so CLOCK_FAIL reads correctly with no forwarded clock.
+Other addresses read 0. The read is one case statement on the address. The word-domain registers reach refclk through the status handshake, a few hundred nanoseconds late. STATE and CAUSE[0] come from refclk itself, so CLOCK_FAIL reads correctly with no forwarded clock.
 
 ## Bring-up
 
@@ -115,30 +118,49 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 
 | Step | TXMODE | Action | Words | Failure |
 |---|---|---|---|---|
-| CLOCK_WAIT | | refclk counts 8 toggles of the word clock divided by 8, which is never sampled as a clock | 70 | CLOCK_FAIL after 102 refclk cycles (255 words) |
-| DIV_SYNC | TRAIN | host gets TXMODE = TRAIN and REMAP = 0; codes step to 16; the release flop is held low 4 words and released; 8 words wait | 13 and two round trips (45 with a 2-word path) | HOST |
-| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 2 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned; codes stepped to their choice | 1,283 | DESKEW on the lane |
-| FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), two words an offset; median; slips; codes re-centred one UI | 53, and up to 31 more for a move | SKEW on the lane |
-| MARK | MARK | ALIGN 0 to 15 tried for 4 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 | 82 and one round trip (100) | MARK on the lane; MARK with LINK_FAIL without a majority |
-| REPAIR | TRAIN | with exactly one failed data lane and a good spare, REMAP = substitute; de-map; reference reloaded | 3 and one or two round trips (21 without a repair) | REPAIR with LINK_FAIL |
-| VERIFY | SEEDED | every logical lane after the de-map against its own delay of the reference, 256 words | 256 and one round trip (273) | VERIFY on the lane, LINK_FAIL |
-| TRACK | DATA | tracking every 4,096 words | continuous | DRIFT on the lane |
+| CLOCK_WAIT | | refclk counts 8 toggles of the word clock divided by 8, which is never sampled as a clock | 68 | CLOCK_FAIL after 102 refclk cycles (255 words) |
+| DIV_SYNC | TRAIN | host gets TXMODE = TRAIN and REMAP = 0; codes step to 16; the release flop is held low 4 words and released; 8 words wait | 73 | HOST |
+| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 4 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned one lane at a time; codes stepped to their choice | 1,791 | DESKEW on the lane |
+| FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), one lane at a time on two words; median; slips; codes re-centred one UI | 132, and up to 31 more for a move | SKEW on the lane |
+| MARK | MARK | ALIGN 0 to 15 tried for 5 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 and checked once more | 116 | MARK on the lane; MARK with LINK_FAIL without a majority |
+| REPAIR | TRAIN | with exactly one failed data lane and a good spare, REMAP = substitute; de-map; reference reloaded | 65 | REPAIR with LINK_FAIL |
+| VERIFY | SEEDED | every logical lane after the de-map against its own delay of the reference, 256 words | 287 | VERIFY on the lane, LINK_FAIL |
+| TRACK | DATA | tracking every 4,096 words; between the intervals the idle spare shadows each mapped lane in turn | continuous | DRIFT or SHADOW on the lane |
 
-A round trip of the management path is its latency plus the 8-word settle. The figures in brackets are for a 2-word path, with which a bring-up without repair took 1,588 word clocks from CLOCK_WAIT to TRACK. With a 20-word path it took 1,678 without and 1,721 with a repair (six and seven round trips). These runs counted dlyring over 100 refclk cycles. Counting over 200 adds about 250 words to SWEEP (the logic bench's clean case: 1,938 word clocks against 1,684).
+The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,531. The logic bench's clean case reads 2,424. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
 
 ### SWEEP
 
-All lanes follow one code schedule, which moves one step a word clock. Each code is held for 18 words. The dwell of a code is taken PIPE = 5 words after its schedule, because the lane bytes pass the FIFO, the byte pairs, the history and the aligned word before they reach the checker. A code passes only if it passed on both visits (codes 1 to 16 are visited twice).
+All lanes follow one code schedule, which moves one step a word clock. Each code is held for 20 words (SETTLE 4 and DWELL 16). The dwell of a code opens PIPE + SETTLE = 9 words after its schedule and closes 16 words later. A code passes only if it passed on both visits (codes 1 to 16 are visited twice), and the verdicts are kept as a 32-bit pass map a lane.
 
-The scan then finds each lane's runs of passing codes. A run that touches code 0 or 31 is cut. The code is the centre of the complete run of at least MIN_RUN codes that lies farthest from codes 0 and 31. A lane with only cut runs takes the longer one and is placed (W - 1)/2 codes in from its inner edge, where W is the median width of the other lanes' chosen complete runs or, if no lane has a complete run, UI_CODES less the width of the failing run, and never less than the cut run itself. A run covering all 32 codes gives code 16. A lane with no run fails with DESKEW.
+#### Latency from a code step to the checker
+
+The window must open after the last bit sampled at the previous code has left the checker, and close before the first bit sampled at the next code reaches it. The code register changes on a clk_word edge two words after the schedule moves (target, then code). From that edge:
+
+| Stage | Worst case | Time |
+|---|---|---|
+| forwarded clock | the first pad edge that passes dly wholly at the new code is the next one, because the spine, and so clk_word, trails the pads by clkrx's 0.4 ns | 0.1 ns |
+| clkrx and dly at code 31, ss | 0.48 + 2.13 + 31 x 0.038 ns | 3.8 ns |
+| demux | the first byte of new samples ends at most 6 slicer edges after the first new one, and its outputs change 2.17 ns after its last edge (rxdemux, Results) | 3.0 + 2.2 ns |
+| lane clock to FIFO write | the lane logic samples the demux about 1.7 ns after it changes (rxdemux, Results) | 1.7 ns |
+| FIFO | read 4 to 8 ns after the write | 8.0 ns |
+| | byte read at most | 18.8 ns |
+| word | a word is whole when its older byte was read a clk_core before a clk_word edge, so the first whole new word is taken at the edge at 24 ns | word 3 |
+| aligned word | in SWEEP ALIGN and the slip are 0, so the aligned word loaded at edge k is the word taken at edge k - 2, and the checker adds the top seven bits of the word taken at k - 3 | word 6 |
+
+The first checked word with no bit of the previous code is therefore loaded 6 words after the code step, 8 words after the schedule, and the window opens one word later. At the other end the earliest bit of the next code (code 0 at tt, a clock path of 2.0 ns, the shortest demux and FIFO times) reaches the checker 4 words after its code step, 26 words after the schedule, while the window's last word is loaded at 24. The window thus has one word to spare at each end. On the logic bench PIPE 4 to 6 give every lane's pass map exactly, and PIPE 3 and 7 lose the first or the last code of a run (pass_map_ss), so the cases catch a window that is one word too early or too late beyond that spare word.
+
+#### Run scan
+
+One scanner serves all lanes in turn and steps through a lane's pass map one code a word clock (37 words a lane). It finds the lane's runs of passing codes. A run that touches code 0 or 31 is cut. The code is the centre of the complete run of at least MIN_RUN codes that lies farthest from codes 0 and 31. A run covering all 32 codes gives code 16. These lanes are placed on the first pass, which runs while dlyring is still counting. A lane with only cut runs waits for a second pass, once the median width W of the other lanes' chosen complete runs and UI_CODES are known. It then takes the longer cut run and is placed (W - 1)/2 codes in from its inner edge, where W is UI_CODES less the width of the failing run if no lane has a complete run, and never less than the cut run itself. A lane with no run fails with DESKEW.
 
 dlyring is counted at code 0 and then at code 31, each for exactly 200 refclk cycles (RING_WINDOW) between two snapshots of the ring's counter. The ring passes dly twice a period, so one pass takes 4,000 ns / (2 RING_DIV N) for a count N. At 200 cycles the count at code 31 is at least about 128 at every corner, so one count is under 1% of the ring's period. The code size is the difference of the two passes over 31, and UI_CODES is 500 ps over the code size, rounded. A count that is 0, or a count at code 31 that is not below the one at code 0, leaves the code size at its default of 22 ps in SWEEP and at its last value in TRACK.
 
 ### FRAME and MARK
 
-The reference is loaded from the lowest good lane. Each lane's offset is the shift of -8 to +8 UI at which its aligned word matches the reference stream. The shifts are tried one at a time for two words each, all lanes together. The median offset over the matched lanes is the link framing. A lane within one UI of it gets that slip. A lane two UI out is moved one UI in codes (UI_CODES), if the code stays within 0 to 31 and passed the sweep there, and gets a slip of one UI. Every other lane fails with SKEW.
+The reference is loaded from the lowest good lane. Each lane's offset is the shift of -8 to +8 UI at which its aligned word matches the reference stream. One lane at a time is compared at all 17 shifts on two words. The median offset over the matched lanes is the link framing. The lanes are then taken in turn. A lane within one UI of the median gets that slip. A lane two UI out is moved one UI in codes (UI_CODES), if the code stays within 0 to 31 and passed the sweep there, and gets a slip of one UI. Every other lane fails with SKEW.
 
-MARK compares each lane with the marker at every alignment. The alignment with the most matching data lanes is taken if more than half of the good data lanes match there, and any good data lane that does not match then fails with MARK. The spare carries PRBS7 in MARK and takes the common alignment.
+MARK sets each alignment for one word and compares every lane with the marker on the next three. The alignment with the most matching data lanes is taken if more than half of the good data lanes match there. It is set again and checked once more, and any good data lane that does not match then fails with MARK. The spare carries PRBS7 in MARK and takes the common alignment.
 
 ### REPAIR and VERIFY
 
@@ -156,9 +178,31 @@ TRACK sends TXMODE = DATA, raises payload_valid after the settle and repeats the
 4. Each lane's code becomes (A - D0) / code size now, rounded. This moves a lane at code c by the drift over the code size now plus c times the change of the code size. Codes move one step a word clock.
 5. A lane whose code comes to 2 or less, or 29 or more, is re-centred when the spare is idle and good and the new code would lie between 3 and 28. The host gets REMAP = duplicate with that lane, the lane is compared with the spare's copy for 16 words, the de-map takes it from the spare, A moves by one UI, the code walks there one step a word clock, the slip moves one UI the other way, the lane is compared with the spare's copy over 64 words, the de-map returns and the host gets REMAP = 0. If the first comparison fails, the host gets REMAP = 0 and the lane is marked DRIFT. If the second fails, the lane fails with DRIFT and the spare keeps carrying it. An idle spare near either end walks one UI by itself. Without an idle spare the lane is marked DRIFT, and LINK_FAIL follows only when the code would leave 0 to 31.
 
+#### Shadowing
+
+Between the intervals the idle, good spare shadows each mapped data lane in turn, lanes 0 to 15, skipping failed lanes. The host gets REMAP = duplicate with the lane, and after the ack and settle the lane's aligned word is compared with the spare's for 16 words (SHADOW_WORDS). A match moves on to the next lane with the next REMAP write. When an interval falls due the host gets REMAP = 0 first, so the spare carries PRBS7 again for its eye search and the re-centring.
+
+A mismatch takes the lane from the spare's copy at once (the de-map) and has the host substitute the lane on the spare. The physical lane then sends the common PRBS7 and is given one dwell (SETTLE, PIPE and DWELL, 26 words). If it fails, the lane is marked failed with cause SHADOW and CAUSE[8] is raised, and the link stays up on the spare with tracking from dlyring. If it passes, the spare was at fault: the spare is marked failed with cause SHADOW, the de-map returns and the host gets REMAP = 0. The payload is wrong over the confirmation only in that second case.
+
+A lane cannot be shadowed while the spare carries a lane, so with the spare substituted or failed a lane that fails in DATA is not detected, and the link neither repairs it nor ends in LINK_FAIL. There is then no second copy of any lane on the wires.
+
+The bound from a lane's first wrong word to FAILED showing it is derived with R, the round trip from a request to its done. R is the management path's own time from host_req to host_ack plus 10 words (one to raise host_req, eight of settle and one to see done). The logic bench's path answers 4 words after its latency (the write on the host's bus and the ack), so R is its latency plus 14.
+
+| Term | Words |
+|---|---|
+| the other 15 lanes' slots, R + 18 each | 15R + 270 |
+| REMAP = 0 before an interval | R |
+| the interval: dlyring at codes 0 and 31 (at most 503 refclk cycles and the handshakes, 1,275), three divisions (81), the spare's eye search (at most 34 dwells of 28, 952, and 31 words back), the lane codes (17 divisions, 495) and the re-centring check (17), rounded up | 2,860 |
+| the lane's own REMAP write and its first compared word | R + 2 |
+| the substitution and the confirming dwell | R + 26 |
+| the status handshake to refclk | 20 |
+| bound | 18R + 3,178 |
+
+With the bench's 16-word path (R = 30) the bound is 3,718 word clocks (30 us). Each lane re-centred in the interval adds 2R + 149 words. A lane stuck at 0 shows only on a word that is not 0, so the bound runs from the first word the lane delivers wrong.
+
 ### Clock watchdog and reset
 
-The word domain toggles a flag every 8 word clocks. refclk synchronises it and counts its edges, so the spine clock is never sampled by refclk and a forwarded clock at exactly 20 times refclk is seen. After CLOCK_WAIT the watchdog raises CLOCK_FAIL if no edge comes for 16 refclk cycles. CLOCK_FAIL holds the core and word domains in reset, which drops link_up, payload_valid and the divider release, because their own clock may have stopped.
+The word domain toggles a flag every 8 word clocks. refclk synchronises it and counts its edges, so the spine clock is never sampled by refclk and a forwarded clock at exactly 20 times refclk is seen. After CLOCK_WAIT the watchdog raises CLOCK_FAIL if no edge comes for 16 refclk cycles. CLOCK_FAIL holds the core and word domains in reset, which drops link_up, payload_valid and the divider release, because their own clock may have stopped. The reset comes from a clock_failed flop that is set with the step to CLOCK_FAIL and cleared by a new start, never from a decode of the watchdog's state, whose steps change two bits at once.
 
 Every output comes from a flop with a reset value or from a constant. lane_q must be driven with 0 or 1 from the release of por_n, because an unknown input byte propagates into the checkers and codes in simulation.
 
@@ -168,7 +212,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 
 | From | To | Held by |
 |---|---|---|
-| rx_fifo entries (lane_clk) | byte pairs (clk_core) | the read point, 4 to 8 ns after the write |
+| rx_fifo entries (lane_clk) | older byte (clk_core) and lane history (clk_word) | the read point, 4 to 8 ns after the write |
 | rx_fifo written flag (lane_clk) | start synchroniser (clk_core) | two-flop synchroniser |
 | release flop (clk_core) | rx_fifo reset (lane_clk) | lane clock held low by rxdiv during reset |
 | cross_bus hold register | target copy | toggle handshake |
@@ -184,17 +228,28 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | dlyring passes through dly per period | 2 (RING_PASSES) |
 | dlyring divider | RING_DIV, default 4 |
 | UI | 500 ps |
-| measurement latency from a code step to the checker | PIPE = 5 words |
+| latency from a code step to the first whole checked word | 6 words, derived under SWEEP; the window opens at PIPE + SETTLE = 9 words after the schedule |
+| words compared in each shadow slot | SHADOW_WORDS = 16 |
 | clkrx comparator drift | not seen by dlyring, carried in the sampling budget |
 
 ## Synthesis
 
-Both tops were read with read_slang and synthesised by Yosys's generic `synth`. Neither infers a latch, and `check` reports no problem.
+`make cells` runs `python3 -m logic.cells`, which reads both tops with read_slang, synthesises each flat with Yosys's `synth`, maps the flops and the logic to the PDK's sky130_fd_sc_hd library (tt, 25 C, 1.80 V) and prints the cell count and area from `stat -json`. It fails when Yosys, the library or a figure in the report is missing. The OpenROAD flow has not been run on either top.
 
-| Top | Cells | Flops |
-|---|---|---|
-| tx_logic | 2,737 | 681 |
-| rx_logic | 49,691 | 6,817 |
+| Top | Cells before | Area before | Cells | Area | Flop share of the area |
+|---|---|---|---|---|---|
+| tx_logic | 2,863 | 27,066 um2 | 2,835 | 27,051 um2 | 63% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,142 | 254,632 um2 (0.25 mm2) | 50% |
+
+The figures before are the same script on the design as it stood before DR38 to DR41. rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved:
+
+| Change | rx_logic cells after |
+|---|---|
+| one run scanner, one frame search and one pass-map look-up for all lanes, MARK with one match flag a lane, the lane registers read by case | 28,366 |
+| TRACK shadowing added | 28,235 |
+| each lane array written through one port after the state machine rather than in every branch | 27,294 |
+| each lane's word taken straight from the FIFO read, three words of history, the status word without a second copy of the slips | 26,259 |
+| a dwell passing on no checker error and one 1 in place of a ones count | 24,142 |
 
 ## Checks
 
@@ -235,3 +290,12 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | bytes could be read at the moment they were written for some divider start phases | the FIFO read started a fixed time after the release, while the first lane clock comes up to 15 ns later | the read starts from the first write |
 | the code size from dlyring moved by 3 to 6% between intervals | a count of 64 to 85 at code 31 over 100 refclk cycles resolves only 1.2 to 1.6%, and the code size is the difference of two counts | the ring is counted over 200 refclk cycles (RING_WINDOW), which lengthens SWEEP by about 250 words |
 | rx_logic took about 60,000 generic cells | each lane compared all 17 PRBS7 offsets at once | offsets are tried one at a time, 49,586 cells (49,691 with the 200-cycle ring count); sharing the run scan and code choice between lanes would save more at about 560 words of bring-up (open) |
+| SWEEP's window opened three words early (PIPE = 5 where the path then needed 8), so each lane lost the first passing code reached from a failing one, and a 6-code eye at ss read 4 | the window was not derived from the path | the latency is derived under SWEEP; pass_map_tt and pass_map_ss compare every lane's pass map with the lane model's |
+| with PIPE = 8 pass_map_tt still lost the first code of each run | the lane model had delivered the demux byte with its last sample, 2.17 ns sooner than the demux | the lane model delays the byte and the lane clock by the demux's 2.17 ns; PIPE 9 then fitted, and after the word path was shortened by three words PIPE 5 with SETTLE 4 |
+| with SETTLE 2 only one PIPE value gave every pass map (PIPE 6), with no word to spare | the 16-word dwell filled 16 of the 18 words a code, and the path's latency varies by about two words over the codes | SETTLE is 4 words, which costs no bring-up time because SWEEP already waits for dlyring |
+| lane 5 stuck at 0 after TRACK gave 12,682 wrong payload words with STATE at TRACK and no cause | TRACK checked the spare and dlyring, never the data lanes | the spare shadows each mapped lane between intervals; fail_in_data_tt reports the lane within the bound and repairs it |
+| a lane that fails in DATA while the spare carries a lane is not detected (fail_in_data_spare_used, listed miss) | with the spare in use and its lane dead there is no second copy of any lane on the wires | open; it needs a check carried in the data itself, such as per-lane parity or scrambling |
+| tx_logic released rst_n asynchronously into its word and serial clock flops | no reset synchroniser | one reset synchroniser a clock domain |
+| rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop |
+| rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,142 cells |
+| drift_idle_spare and drift_after_repair lost 484 and 4,112 payload words once the scan ran one lane at a time after dlyring's count | bring-up took 2,600 to 2,690 word clocks, so the first interval's anchor fell about 1,100 words into the cases' ramp | the first scan runs while dlyring counts; bring-up is back to 2,424 to 2,531 word clocks and both cases pass. The ramp starts at host word 3,072, so the drift cases have little room for a longer bring-up |

@@ -26,7 +26,7 @@ At each forwarded clock edge m, lane p at code c samples with
 
 The even slicer returns bit 2m + floor(phase_even) and the odd slicer bit 2m + floor(phase_odd). A bit is right when the fractional part of its phase lies inside the open window (lo, hi) and is a pseudo-random bit from a fixed per-lane seed otherwise. A positive skew moves the lane's data earlier against its clock, so the lane samples a later bit. A stuck lane returns its level and a dead lane returns random bits on both slicers.
 
-Both samples are delivered after code_delay_ps[c], which is the lane's clock path. Each lane's rxdiv starts counting at the first delayed edge that sees lane_div_rst_n high, plus the case's divider start phase in clock periods. Four edges make a byte (even sample in bit 2i, odd in bit 2i + 1, bit 0 earliest); lane_q changes with lane_clk falling and lane_clk rises two edges later. lane_clk and the byte boundary therefore move with the code, while skew moves only the data.
+Both samples are delivered after code_delay_ps[c], which is the lane's clock path. Each lane's rxdiv starts counting at the first delayed edge that sees lane_div_rst_n high, plus the case's divider start phase in clock periods. Four edges make a byte (even sample in bit 2i, odd in bit 2i + 1, bit 0 earliest); lane_q changes with lane_clk falling and lane_clk rises two edges later. Both lane_q and lane_clk reach rx_logic 2.17 ns after the byte's last edge, the demux's delay from the newest bit's slicer edge to its outputs, so the latency from a code step to rx_logic's checker is the real one and a SWEEP window that opens early shows in the pass maps. lane_clk and the byte boundary therefore move with the code, while skew moves only the data.
 
 The code delay at each edge is interpolated between a cold and a hot table by the ramp's position (in host word clocks), and the data path does not drift. dlyring's divided output toggles every divide x loop delay, so its period is
 
@@ -46,6 +46,7 @@ Every number comes from the project's schematic benches or the design review, an
 | dly code 0 delay, ps | 1609 | 2133 | 1262 | dly, Results |
 | code step, ps | 22.6 | 30 to 38, fixed-seed uniform | 16.5 | dly, Results; deskew budget |
 | data path (preamp) delay, ps | 115 | 115 | 115 | rxpre, 96 to 134 ps at tt; no ss or ff run |
+| demux, newest bit's slicer edge to its outputs, ns | 2.17 | 2.17 | 2.17 | rxdemux, Results (2.01 at tt, 2.17 at ss); the ss figure serves every corner |
 | odd slicer offset, ps | 508.1 | 522.9 | 487.9 | lane bench, Results (clock_duty_error_pct) |
 | open window, UI | 0.25 to 0.75 | 0.275 to 0.725 | 0.185 to 0.815 | ss from DR2's 0.45 UI eye, ff from DR13's eye of 18 codes |
 
@@ -96,6 +97,10 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | late_ack | management path answers after 400 words | TRACK and correct payload | DR28 | pass |
 | no_ack | management path never answers | LINK_FAIL with CAUSE HOST | DR28 | pass |
 | refclk_exact | refclk exactly 20 forwarded clock periods, its edges on spine edges | TRACK and correct payload | DR29 | pass |
+| pass_map_tt | clean_tt's setting | every lane's SWEEP pass map (read from inside rx_logic) equals the codes at which the lane model samples inside its window, exactly | DR39 | pass |
+| pass_map_ss | slow_step's setting | as pass_map_tt | DR39 | pass |
+| fail_in_data_tt | clean link, lane 5 stuck at 0 from 600 word clocks after link_up | FAILED shows lane 5 within the bound of the logic notes (3,718 word clocks, polled every 16), TRACK, CAUSE SHADOW, lane 5's cause SHADOW, SPARE and REMAP 0x25, then 1000 words of payload with no error and link_up never low | DR38 | pass |
+| fail_in_data_spare_used | lane 11 stuck at 1 and repaired in bring-up, then lane 5 stuck at 0 from 600 word clocks after link_up | LINK_FAIL with lane 5 failed, within the same bound | DR38 | fail (listed miss) |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
 The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
@@ -110,7 +115,7 @@ The command prints a line a case and then
 |---|---|
 | failures | cases that ran to a verdict and failed |
 | cases | cases that ran to a verdict |
-| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case |
+| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case (2,424) |
 
 It exits non-zero when the design does not build, and when a case decides nothing (the simulator crashed, the result is missing or unreadable, or the simulator is still running after 1200 s, which no case needs). A failing case is a listed miss: it is counted and printed, and the exit stays zero.
 
@@ -175,9 +180,14 @@ The whole bench took 353 s of CPU time (user time of the simulator, case by case
 - The lane model has a hard-edged window, no jitter, no noise and no data-path drift, and a code step moves the whole clock at once, so an edge in flight during a step is the deskew bench's concern.
 - The forwarded clock is switched off only for a whole case; a gap during TRACK is not run.
 - No case writes MIN_RUN or CONTROL, so a bring-up started over the bus is not exercised.
+- No case fails the spare itself during shadowing (the confirming dwell then clears the lane and fails the spare), and no case fails a lane in DATA while a drift ramp runs.
+- The pass-map cases run with the divider started at phase 0; divider_phases checks the payload from every start phase but not the pass maps.
 - STATE and the other status registers reach refclk through a handshake, so a read in the first few refclk cycles after link_up rose returned VERIFY. Every case waits 32 word clocks after link_up before it reads.
 
 ## Design failures
+
+- The lane model first delivered each byte to rx_logic with its last sample, 2.17 ns before the rxdemux delivers it, so the latency from a code step to the checker was shorter than in the lane and a SWEEP window that opened too early by that much passed unseen. lane_q and lane_clk now carry the demux delay, and pass_map_tt and pass_map_ss fail for a window that opens or closes one word beyond its spare word.
+- fail_in_data_spare_used fails, a listed miss: with the spare substituting lane 11 (stuck at 1) nothing compares lane 5 once it sticks at 0, so the link stays in TRACK with lane 5's payload wrong. The logic notes give the cause.
 
 - rx_logic's flops never reset while por_n was held low from time 0, because an asynchronous reset only acts on an edge in simulation and the reference rxdiv gives no clock during reset. The harness now drives both resets low at 1 ns.
 - The first lane model used `$floor`, `$realtime` and `$random` at every clock edge and ran at about 1.5 us of simulated time a second with a stub in place of rx_logic. Indices now come from the harness, the noise is a xorshift, and the phase is recomputed only when the code or the drift moves.
