@@ -239,7 +239,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 2,835 | 27,051 um2 | 63% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,142 | 254,632 um2 (0.25 mm2) | 50% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,418 | 254,500 um2 (0.25 mm2) | 50% |
 
 The figures before are the same script on the design as it stood before DR38 to DR41. rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved:
 
@@ -250,6 +250,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 | each lane array written through one port after the state machine rather than in every branch | 27,294 |
 | each lane's word taken straight from the FIFO read, three words of history, the status word without a second copy of the slips | 26,259 |
 | a dwell passing on no checker error and one 1 in place of a ones count | 24,142 |
+| the first run scan moved ahead of dlyring's count | 24,418 |
 
 ## Checks
 
@@ -297,5 +298,5 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | a lane that fails in DATA while the spare carries a lane is not detected (fail_in_data_spare_used, listed miss) | with the spare in use and its lane dead there is no second copy of any lane on the wires | open; it needs a check carried in the data itself, such as per-lane parity or scrambling |
 | tx_logic released rst_n asynchronously into its word and serial clock flops | no reset synchroniser | one reset synchroniser a clock domain |
 | rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop |
-| rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,142 cells |
+| rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,418 cells |
 | drift_idle_spare and drift_after_repair lost 484 and 4,112 payload words once the scan ran one lane at a time after dlyring's count | bring-up took 2,600 to 2,690 word clocks, so the first interval's anchor fell about 1,100 words into the cases' ramp | the first scan runs while dlyring counts; bring-up is back to 2,424 to 2,531 word clocks and both cases pass. The ramp starts at host word 3,072, so the drift cases have little room for a longer bring-up |

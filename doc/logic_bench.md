@@ -14,6 +14,7 @@ The logic bench runs `tx_logic` and `rx_logic` together in Icarus with a model o
 | `logic/run.py`, `logic/bench.py` | build and run, one simulator process a case; the command bench |
 | `logic/train.py` | the code choice for the lane and model benches |
 | `logic/trace.py` | the training trace |
+| `logic/cells.py` | the cell count and area of both tops on sky130hd (`make cells`) |
 
 ## Lane model
 
@@ -141,18 +142,18 @@ The figure shows one bring-up of all 17 lanes on the lane model at tt. It is dra
 
 The upper panel holds rx_logic's lane_code output for every physical lane, labelled at the right by the lanes that hold each code in TRACK. The lower panel holds the bring-up step. It is STATE as rx_regs forms it, but with the sequencer's state taken ahead of the handshake to refclk, because STATE as read trails the sequencer by 10 to 17 word clocks.
 
-Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31, and at its end every lane walks to the code it chose. No code moves after SWEEP. Lane 5 finds no passing code (cause DESKEW) and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 1968.
+Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31. The run scanner then takes the lanes in turn, and each lane walks to its code as soon as the scanner has chosen it, lane 0 first and the spare last. No code moves after SWEEP. Lane 5 finds no passing code, waits at code 31 for the second pass, fails with DESKEW and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 2531.
 
 | Step | Word clocks |
 |---|---|
 | CLOCK_WAIT | 7 to 74 |
 | DIV_SYNC | 77 to 149 |
-| SWEEP | 150 to 1458 |
-| FRAME | 1459 to 1511 |
-| MARK | 1512 to 1625 |
-| REPAIR | 1626 to 1690 |
-| VERIFY | 1691 to 1977 |
-| TRACK | from 1978, when link_up rises |
+| SWEEP | 150 to 1940 |
+| FRAME | 1941 to 2072 |
+| MARK | 2073 to 2188 |
+| REPAIR | 2189 to 2253 |
+| VERIFY | 2254 to 2540 |
+| TRACK | from 2541, when link_up rises |
 
 | Code in TRACK | Physical lanes |
 |---|---|
@@ -172,7 +173,7 @@ The trace run is not a bench case. It fails only when rx_logic does not reach TR
 
 `python3 -m logic.bench` runs every case, or the cases named, in `$SIGNOFF_DIR/logic` (or a new folder under /tmp), and builds the simulation image there each time. It needs Icarus and the project's virtual environment. signoff runs it as the bench `logic` in `signoff/alavek.toml`, and `make logic` runs it through `signoff sim`.
 
-The whole bench took 353 s of CPU time (user time of the simulator, case by case) against 687 s before the lane model and the harness were made cheaper, with the old and the new bench run side by side under the same load, and 337 s of wall time under `signoff sim` while other simulations shared the machine. The three drift cases take about 210 s of that (28,700 word clocks each). Icarus spent most of its time on variable reads (about 45 for each lane at each clock edge in the first lane model) and on rebuilding buses that the harness assembled from many port connections. The lane model now works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation. Counted in simulator instructions (valgrind callgrind) over fixed stretches of simulated time, a bring-up sweep costs 33% less and TRACK with the ramp running 52% less, and the 15 cases without a ramp print the same notes and counts as before, line for line. train() builds and runs one bring-up in about 8 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
+The whole bench (22 cases) took 180 s of wall time and 178 s of user time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with other simulations running beside it. The three drift cases take about 85 s of that (28,700 word clocks each) and divider_phases 23 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
 
 ## Not covered
 
