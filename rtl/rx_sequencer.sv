@@ -872,15 +872,16 @@ module rx_sequencer #(
                     cause_wd = SKEW;
                     cause[CAUSE_SKEW]      <= 1'b1;
                   end else if (lane_offset + 1 >= scan_index[4:0] && lane_offset <= scan_index[4:0] + 1) begin
-                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(3'(signed'({1'b0, lane_offset}) - signed'({1'b0, scan_index[4:0]})))};
+                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index,
+                                                   3'(signed'({1'b0, lane_offset}) - signed'({1'b0, scan_index[4:0]}))};
                   end else if (lane_offset == scan_index[4:0] + 2 && code[lane_index] + ui_codes <= 31
                                && lookup_pass) begin
-                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(5'(code[lane_index] + ui_codes))};
-                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(3'sd1)};
+                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(code[lane_index] + ui_codes)};
+                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'sd1};
                   end else if (lane_offset + 2 == scan_index[4:0] && code[lane_index] >= ui_codes
                                && lookup_pass) begin
-                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(5'(code[lane_index] - ui_codes))};
-                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(-3'sd1)};
+                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(code[lane_index] - ui_codes)};
+                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, -3'sd1};
                   end else begin
                     fail_mask[lane_index] = 1'b1;
                     cause_mask[lane_index] = 1'b1;
@@ -1108,7 +1109,7 @@ module rx_sequencer #(
                 if (spare_idle) begin
                   search_home  <= code[16];
                   probe        <= code[16];
-                  {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(code[16])};
+                  {target_we, target_at, target_wd} = {1'b1, 5'd16, code[16]};
                   search_up    <= 1'b0;
                   search_lost  <= 1'b0;
                   cut_low      <= 1'b0;
@@ -1138,7 +1139,7 @@ module rx_sequencer #(
                   end else if (!dwell_pass[16] && probe == search_home) begin
                     search_lost  <= 1'b1;
                     search_dwell <= 1'b0;
-                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home)};
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, search_home};
                     step         <= 9;
                   end else begin
                     if (dwell_pass[16]) begin
@@ -1148,7 +1149,7 @@ module rx_sequencer #(
                     if (search_home == 31) begin
                       cut_high     <= 1'b1;
                       search_dwell <= 1'b0;
-                      {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home)};
+                      {target_we, target_at, target_wd} = {1'b1, 5'd16, search_home};
                       step         <= 9;
                     end else begin
                       search_up  <= 1'b1;
@@ -1167,7 +1168,7 @@ module rx_sequencer #(
                       cut_high    <= 1'b1;
                     end
                     search_dwell <= 1'b0;
-                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home)};
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, search_home};
                     step         <= 9;
                   end
                 end
@@ -1207,7 +1208,7 @@ module rx_sequencer #(
               end
               // anchor every lane's sampling point
               11: begin
-                {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(18'(code_delay >> 4) + delay_now)};
+                {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(code_delay >> 4) + delay_now};
                 if (lane_index == 16) begin
                   anchored   <= 1'b1;
                   if (!centre_valid) spare_anchor <= '0;
@@ -1233,7 +1234,7 @@ module rx_sequencer #(
                   dividing        <= 1'b1;
                 end else if (divide_done) begin
                   dividing <= 1'b0;
-                  {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(quotient > 31 ? 5'd31 : 5'(quotient))};
+                  {target_we, target_at, target_wd} = {1'b1, lane_index, quotient > 31 ? 5'd31 : 5'(quotient)};
                   {near_we, near_wd} = {1'b1, 1'(quotient <= 2 || quotient >= 29)};
                   {range_we, range_wd} = {1'b1, 1'(quotient > 31)};
                   step <= 14;
@@ -1264,9 +1265,10 @@ module rx_sequencer #(
                 if (recentre_lane == 16 && spare_idle) begin
                   // idle spare, no host involved
                   if (slip_next >= -3 && slip_next <= 3) begin
-                    {position_we, position_at, position_wd} = {1'b1, 5'd16, 18'(recentre_up ? position[16] + 18'(4 * UI_PS) : position[16] - 18'(4 * UI_PS))};
+                    {position_we, position_at, position_wd} = {1'b1, 5'd16,
+                        recentre_up ? position[16] + 18'(4 * UI_PS) : position[16] - 18'(4 * UI_PS)};
                     spare_anchor <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
-                    {slip_we, slip_at, slip_wd} = {1'b1, 5'd16, 3'(3'(slip_next))};
+                    {slip_we, slip_at, slip_wd} = {1'b1, 5'd16, 3'(slip_next)};
                     lane_index   <= 5'd16;
                     step         <= 28;
                   end else begin
@@ -1317,13 +1319,13 @@ module rx_sequencer #(
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing <= 1'b0;
-                {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(quotient > 31 ? 5'd31 : 5'(quotient))};
+                {target_we, target_at, target_wd} = {1'b1, lane_index, quotient > 31 ? 5'd31 : 5'(quotient)};
                 count <= '0;
                 step  <= 20;
               end
               20: begin
                 if (code[lane_index] != target[lane_index]) count <= '0;
-                if (count == 1) {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(3'(slip_next))};
+                if (count == 1) {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(slip_next)};
                 if (count == 5) begin
                   count <= '0;
                   step  <= 21;
@@ -1370,7 +1372,7 @@ module rx_sequencer #(
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing   <= 1'b0;
-                {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(quotient > 31 ? 5'd31 : 5'(quotient))};
+                {target_we, target_at, target_wd} = {1'b1, 5'd16, quotient > 31 ? 5'd31 : 5'(quotient)};
                 lane_index <= '0;
                 step       <= 15;
               end
