@@ -37,8 +37,6 @@ module rx_regs #(
   logic       start;
 
   assign start      = we && addr == 8'h04 && wdata[0];
-  assign wait_level = phase == WAITING;
-  assign run_level  = phase == RUNNING;
   assign min_run    = |min_run_word[15:6] ? 6'd63 : min_run_word[5:0];
 
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -91,6 +89,17 @@ module rx_regs #(
           default: ;
         endcase
       end
+    end
+  end
+
+  // levels to the word domain, from flops so that no step of phase can glitch them
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      wait_level <= 1'b0;
+      run_level  <= 1'b0;
+    end else begin
+      wait_level <= phase == WAITING;
+      run_level  <= phase == RUNNING;
     end
   end
 

@@ -202,7 +202,7 @@ With the bench's 16-word path (R = 30) the bound is 3,718 word clocks (30 us). E
 
 ### Clock watchdog and reset
 
-The word domain toggles a flag every 8 word clocks. refclk synchronises it and counts its edges, so the spine clock is never sampled by refclk and a forwarded clock at exactly 20 times refclk is seen. After CLOCK_WAIT the watchdog raises CLOCK_FAIL if no edge comes for 16 refclk cycles. CLOCK_FAIL holds the core and word domains in reset, which drops link_up, payload_valid and the divider release, because their own clock may have stopped. The reset comes from a clock_failed flop that is set with the step to CLOCK_FAIL and cleared by a new start, never from a decode of the watchdog's state, whose steps change two bits at once.
+The word domain toggles a flag every 8 word clocks. refclk synchronises it and counts its edges, so the spine clock is never sampled by refclk and a forwarded clock at exactly 20 times refclk is seen. After CLOCK_WAIT the watchdog raises CLOCK_FAIL if no edge comes for 16 refclk cycles. CLOCK_FAIL holds the core and word domains in reset, which drops link_up, payload_valid and the divider release, because their own clock may have stopped. The reset comes from a clock_failed flop that is set with the step to CLOCK_FAIL and cleared by a new start, never from a decode of the watchdog's state, whose steps change two bits at once. The CLOCK_WAIT and run levels that the word domain synchronises come from flops for the same reason.
 
 Every output comes from a flop with a reset value or from a constant. lane_q must be driven with 0 or 1 from the release of por_n, because an unknown input byte propagates into the checkers and codes in simulation.
 
@@ -297,6 +297,6 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | lane 5 stuck at 0 after TRACK gave 12,682 wrong payload words with STATE at TRACK and no cause | TRACK checked the spare and dlyring, never the data lanes | the spare shadows each mapped lane between intervals; fail_in_data_tt reports the lane within the bound and repairs it |
 | a lane that fails in DATA while the spare carries a lane is not detected (fail_in_data_spare_used, listed miss) | with the spare in use and its lane dead there is no second copy of any lane on the wires | open; it needs a check carried in the data itself, such as per-lane parity or scrambling |
 | tx_logic released rst_n asynchronously into its word and serial clock flops | no reset synchroniser | one reset synchroniser a clock domain |
-| rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop |
+| rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop, and so are the CLOCK_WAIT and run levels |
 | rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,418 cells |
 | drift_idle_spare and drift_after_repair lost 484 and 4,112 payload words once the scan ran one lane at a time after dlyring's count | bring-up took 2,600 to 2,690 word clocks, so the first interval's anchor fell about 1,100 words into the cases' ramp | the first scan runs while dlyring counts; bring-up is back to 2,424 to 2,531 word clocks and both cases pass. The ramp starts at host word 3,072, so the drift cases have little room for a longer bring-up |
