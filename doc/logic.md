@@ -127,7 +127,7 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 | VERIFY | SEEDED | every logical lane after the de-map against its own delay of the reference, 256 words | 287 | VERIFY on the lane, LINK_FAIL |
 | TRACK | DATA | tracking every 4,096 words; between the intervals the idle spare shadows each mapped lane in turn | continuous | DRIFT or SHADOW on the lane |
 
-The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,531. The logic bench's clean case reads 2,424. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
+The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,532. The logic bench's clean case reads 2,425. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
 
 ### SWEEP
 
@@ -239,7 +239,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 2,835 | 27,051 um2 | 63% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,418 | 254,500 um2 (0.25 mm2) | 50% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,277 | 254,114 um2 (0.25 mm2) | 50% |
 
 The figures before are the same script on the design as it stood before DR38 to DR41. rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved:
 
@@ -251,6 +251,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 | each lane's word taken straight from the FIFO read, three words of history, the status word without a second copy of the slips | 26,259 |
 | a dwell passing on no checker error and one 1 in place of a ones count | 24,142 |
 | the first run scan moved ahead of dlyring's count | 24,418 |
+| the watchdog's levels from flops | 24,277 |
 
 ## Checks
 
@@ -298,5 +299,5 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | a lane that fails in DATA while the spare carries a lane is not detected (fail_in_data_spare_used, listed miss) | with the spare in use and its lane dead there is no second copy of any lane on the wires | open; it needs a check carried in the data itself, such as per-lane parity or scrambling |
 | tx_logic released rst_n asynchronously into its word and serial clock flops | no reset synchroniser | one reset synchroniser a clock domain |
 | rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop, and so are the CLOCK_WAIT and run levels |
-| rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,418 cells |
-| drift_idle_spare and drift_after_repair lost 484 and 4,112 payload words once the scan ran one lane at a time after dlyring's count | bring-up took 2,600 to 2,690 word clocks, so the first interval's anchor fell about 1,100 words into the cases' ramp | the first scan runs while dlyring counts; bring-up is back to 2,424 to 2,531 word clocks and both cases pass. The ramp starts at host word 3,072, so the drift cases have little room for a longer bring-up |
+| rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,277 cells |
+| drift_idle_spare and drift_after_repair lost 484 and 4,112 payload words once the scan ran one lane at a time after dlyring's count | bring-up took 2,600 to 2,690 word clocks, so the first interval's anchor fell about 1,100 words into the cases' ramp | the first scan runs while dlyring counts; bring-up is back to 2,425 to 2,532 word clocks and both cases pass. The ramp starts at host word 3,072, so the drift cases have little room for a longer bring-up |

@@ -116,7 +116,7 @@ The command prints a line a case and then
 |---|---|
 | failures | cases that ran to a verdict and failed |
 | cases | cases that ran to a verdict |
-| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case (2,424) |
+| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case (2,425) |
 
 It exits non-zero when the design does not build, and when a case decides nothing (the simulator crashed, the result is missing or unreadable, or the simulator is still running after 1200 s, which no case needs). A failing case is a listed miss: it is counted and printed, and the exit stays zero.
 
@@ -142,18 +142,18 @@ The figure shows one bring-up of all 17 lanes on the lane model at tt. It is dra
 
 The upper panel holds rx_logic's lane_code output for every physical lane, labelled at the right by the lanes that hold each code in TRACK. The lower panel holds the bring-up step. It is STATE as rx_regs forms it, but with the sequencer's state taken ahead of the handshake to refclk, because STATE as read trails the sequencer by 10 to 17 word clocks.
 
-Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31. The run scanner then takes the lanes in turn, and each lane walks to its code as soon as the scanner has chosen it, lane 0 first and the spare last. No code moves after SWEEP. Lane 5 finds no passing code, waits at code 31 for the second pass, fails with DESKEW and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 2531.
+Every lane starts at code 16. In SWEEP all lanes walk together down to code 0 and up to code 31. The run scanner then takes the lanes in turn, and each lane walks to its code as soon as the scanner has chosen it, lane 0 first and the spare last. No code moves after SWEEP. Lane 5 finds no passing code, waits at code 31 for the second pass, fails with DESKEW and returns to code 16, and REPAIR has the host send logical lane 5 on the spare (SPARE 0x25). BRINGUP_WORDS reads 2532.
 
 | Step | Word clocks |
 |---|---|
 | CLOCK_WAIT | 7 to 74 |
-| DIV_SYNC | 77 to 149 |
-| SWEEP | 150 to 1940 |
-| FRAME | 1941 to 2072 |
-| MARK | 2073 to 2188 |
-| REPAIR | 2189 to 2253 |
-| VERIFY | 2254 to 2540 |
-| TRACK | from 2541, when link_up rises |
+| DIV_SYNC | 80 to 152 |
+| SWEEP | 153 to 1943 |
+| FRAME | 1944 to 2075 |
+| MARK | 2076 to 2191 |
+| REPAIR | 2192 to 2256 |
+| VERIFY | 2257 to 2543 |
+| TRACK | from 2544, when link_up rises |
 
 | Code in TRACK | Physical lanes |
 |---|---|
@@ -173,7 +173,7 @@ The trace run is not a bench case. It fails only when rx_logic does not reach TR
 
 `python3 -m logic.bench` runs every case, or the cases named, in `$SIGNOFF_DIR/logic` (or a new folder under /tmp), and builds the simulation image there each time. It needs Icarus and the project's virtual environment. signoff runs it as the bench `logic` in `signoff/alavek.toml`, and `make logic` runs it through `signoff sim`.
 
-The whole bench (22 cases) took 180 s of wall time and 178 s of user time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with other simulations running beside it. The 18 cases of the design before DR38 to DR41 took 145 s run by `python3 -m logic.bench` on the same machine. The four new cases add about 16 s, and the rest comes from the longer bring-up (2,424 word clocks against 1,938) and the shadowing in TRACK. The three drift cases take about 85 s of that (28,700 word clocks each) and divider_phases 23 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
+The whole bench (22 cases) took 184 s of wall time and 181 s of user time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with other simulations running beside it. The 18 cases of the design before DR38 to DR41 took 145 s run by `python3 -m logic.bench` on the same machine. The four new cases add about 16 s, and the rest comes from the longer bring-up (2,425 word clocks against 1,938) and the shadowing in TRACK. The three drift cases take about 85 s of that (28,700 word clocks each) and divider_phases 23 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
 
 ## Not covered
 
