@@ -27,7 +27,12 @@ CASES = [
     ("pass_map_tt", "every lane's swept pass map equal to the lane model's at tt"),
     ("pass_map_ss", "every lane's swept pass map equal to the lane model's at the slow-corner step"),
     ("fail_in_data_tt", "lane 5 stuck at 0 in DATA, reported within the bound and repaired"),
+    ("fail_in_data_shadow", "lane 5 stuck at 0 while the spare shadows lane 9, repaired"),
+    ("fail_in_data_search", "lane 5 stuck at 0 during the spare's eye search, repaired"),
+    ("fail_in_data_recentre", "lane 5 stuck at 0 while lane 7 is re-centred through the spare, repaired"),
     ("fail_in_data_spare_used", "lane 5 stuck at 0 in DATA with the spare in use, LINK_FAIL naming it"),
+    ("clock_stop_spare_used", "lane 5's lane clock stops in DATA with the spare in use, LINK_FAIL naming it"),
+    ("prbs_payload", "host payload equal to lane 15's own PRBS7, no false failure"),
 ]
 
 

@@ -21,6 +21,8 @@ module logic_bench;
   reg [LANES-1:0] stuck_low = 0;
   reg [LANES-1:0] stuck_high = 0;
   reg [LANES-1:0] dead = 0;
+  reg [LANES-1:0] clock_stop = 0;
+  reg [4:0] prbs_lane = 5'd16;
   reg [3:0] divider_start = 4'd0;
   reg [31:0] demux_ps = 32'd2170;
   reg [31:0] ramp_start_words = 32'd0;
@@ -136,6 +138,19 @@ module logic_bench;
     tx_payload <= LANE_NUMBERS | {16{4'd0, tx_count}};
   end
 
+  // A lane named by prbs_lane sends, in place of its count, the PRBS7 that its own
+  // scrambler holds without the fold, the one payload besides a collision that the fold
+  // keeps from zeroing the wire.
+  reg [255:0] host_payload;
+  integer n;
+
+  always @* begin
+    host_payload = tx_payload;
+    for (n = 0; n < 16; n = n + 1)
+      if (prbs_lane == n)
+        host_payload[16*n +: 16] = tx.prbs_window[128 - 7*(n + 1) +: 16];
+  end
+
   // host chiplet
   wire [135:0] ser_data;
   wire [7:0] ser_clock;
@@ -148,7 +163,7 @@ module logic_bench;
     .clk_word(host_word),
     .clk_ser(host_ser),
     .rst_n(rst_n),
-    .payload(tx_payload),
+    .payload(host_payload),
     .ser_data(ser_data),
     .ser_clock(ser_clock),
     .addr(tx_addr),
@@ -240,6 +255,7 @@ module logic_bench;
         .stuck_low(stuck_low[p]),
         .stuck_high(stuck_high[p]),
         .dead(dead[p]),
+        .clock_stop(clock_stop[p]),
         .start_phase(divider_start),
         .demux_ps(demux_ps),
         .lane_clk(model_clk[p]),
@@ -297,22 +313,31 @@ module logic_bench;
 
   // received payload: each lane must carry its own number and a count that rises by one
   // A word equal to the expected one passes whole, and any other is checked lane by lane.
+  // The lane named by prbs_lane must obey the PRBS7 recurrence across its words instead.
   integer payload_words = 0;
   integer payload_errors = 0;
   reg [255:0] expected;
   reg [15:0] counted = 16'd0;
   reg [15:0] word;
+  reg [6:0] prbs_last;
+  reg [22:0] prbs_chain;
   integer j;
 
   always @(posedge clk_word) begin
     if (payload_valid === 1'b1) begin
       payload_words = payload_words + 1;
-      if (counted === 16'hFFFF && rx_payload === expected && (^expected) !== 1'bx) begin
+      if (prbs_lane < 16) begin
+        prbs_chain = {rx_payload[16*prbs_lane +: 16], prbs_last};
+        if (counted[prbs_lane] && (prbs_chain[22:7] ^ prbs_chain[16:1] ^ prbs_chain[15:0]) !== 16'd0)
+          payload_errors = payload_errors + 1;
+        prbs_last = prbs_chain[22:16];
+      end
+      if (counted === 16'hFFFF && prbs_lane >= 16 && rx_payload === expected && (^expected) !== 1'bx) begin
         expected = LANE_NUMBERS | (((expected & COUNT_MASK) + COUNT_STEP) & COUNT_MASK);
       end else begin
         for (j = 0; j < 16; j = j + 1) begin
           word = rx_payload[16*j +: 16];
-          if (word[15:12] !== j[3:0] || (counted[j] && word[11:0] !== expected[16*j +: 12]))
+          if (j != prbs_lane && (word[15:12] !== j[3:0] || (counted[j] && word[11:0] !== expected[16*j +: 12])))
             payload_errors = payload_errors + 1;
           expected[16*j +: 16] = {j[3:0], word[11:0] + 12'd1};
           counted[j] = 1'b1;

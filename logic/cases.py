@@ -6,8 +6,8 @@ import numpy as np
 from cocotb.triggers import First, RisingEdge, Timer
 
 from logic import model, sim
-from logic.registers import (CLOCK_FAIL, FAILED_HI, FAILED_LO, LINK_FAIL, STATE, TRACK, cause_names, failed_lanes,
-                             state_name)
+from logic.registers import (CLOCK_FAIL, FAILED_HI, FAILED_LO, LINK_FAIL, SPARE, STATE, TRACK, cause_names,
+                             failed_lanes, state_name)
 from logic.sim import WORD_NS, counter
 
 LANES = model.LANES
@@ -254,56 +254,86 @@ async def pass_map_ss(dut, record):
     check_steps(dut, record)
 
 
-def report_bound(latency):
-    """word clocks from a lane failing in DATA to FAILED showing it (logic notes, Shadowing)"""
+def report_bound():
+    """word clocks from a lane's first stuck sample to FAILED and STATE showing it (logic notes, Activity check)"""
+    return 59
+
+
+def repair_bound(latency, recentring=False):
+    """word clocks from a lane's first stuck sample to SPARE showing its repair (logic notes, Activity check)"""
     round_trip = latency + 14
-    return 18 * round_trip + 2860 + 318
+    return (round_trip + 187) if recentring else (2 * round_trip + 90)
 
 
-async def fail_in_data(dut, record, setup, lane, wanted):
-    """Stick a lane at 0 in DATA and poll FAILED; returns the word clocks until it shows the lane."""
-    status = await bring_up(dut, record, setup)
-    if status["state"] != TRACK:
-        return None
+async def words_until(dut, condition, limit):
+    """wait, one word clock at a time, until condition() holds; returns the words waited or None"""
+    for waited in range(limit):
+        if condition():
+            return waited
+        await Timer(WORD_NS, unit="ns")
+    return None
+
+
+def inside(dut, name):
+    value = getattr(dut.rx.sequencer, name).value
+    return int(value) if value.is_resolvable else -1
+
+
+async def fail_in_data(dut, record, setup, lane, wanted, when=None, fault="stuck_low", recentring=False):
+    """Fail a lane in DATA and poll the registers; returns the word clocks until FAILED shows it."""
+    if not setup.get("ramp_words"):
+        status = await bring_up(dut, record, setup)
+        if status["state"] != TRACK:
+            return None
     await Timer(FAIL_AFTER * WORD_NS, unit="ns")
-    bound = report_bound(setup.get("host_latency", 16))
+    if when is not None and not record.expect(await when(), "the sequencer never reached the step asked for"):
+        return None
     errors = counter(dut, "payload_errors")
     record.expect(errors == 0, f"{errors} payload words wrong before the lane failed")
+    report = report_bound()
+    repair = repair_bound(setup.get("host_latency", 16), recentring)
     start = counter(dut, "rx_words")
-    dut.stuck_low.value = int(dut.stuck_low.value) | 1 << lane
-    seen = None
-    while counter(dut, "rx_words") - start <= bound + 4 * POLL_WORDS:
+    record.note(f"lane {lane} fails ({fault}) at sequencer step {inside(dut, 'step')}")
+    getattr(dut, fault).value = int(getattr(dut, fault).value) | 1 << lane
+    seen = repaired = None
+    while counter(dut, "rx_words") - start <= max(report, repair) + 4 * POLL_WORDS:
         await Timer(POLL_WORDS * WORD_NS, unit="ns")
         failed = failed_lanes(await sim.read(dut, FAILED_LO), await sim.read(dut, FAILED_HI))
         state = await sim.read(dut, STATE) & 0xF
-        if lane in failed and state in wanted:
+        if seen is None and lane in failed and state in wanted:
             seen = counter(dut, "rx_words") - start
+        if LINK_FAIL in wanted and seen is not None:
+            break
+        if LINK_FAIL not in wanted and await sim.read(dut, SPARE) == 0x20 | lane:
+            repaired = counter(dut, "rx_words") - start
             break
     record.figures["report_word_clocks"] = seen
-    record.figures["report_bound"] = bound
-    record.note(f"lane {lane} stuck at 0 in DATA, reported after {seen} word clocks (bound {bound}), "
-                f"{counter(dut, 'payload_errors') - errors} payload words wrong meanwhile")
+    record.figures["report_bound"] = report
+    record.note(f"lane {lane} reported after {seen} word clocks (bound {report}), repaired after {repaired} "
+                f"(bound {repair}), {counter(dut, 'payload_errors') - errors} payload words wrong meanwhile")
     # a poll can come up to POLL_WORDS after the report
-    record.expect(seen is not None and seen <= bound + POLL_WORDS,
-                  f"lane {lane} not reported within {bound} word clocks of failing in DATA")
+    record.expect(seen is not None and seen <= report + POLL_WORDS,
+                  f"lane {lane} not reported within {report} word clocks of failing in DATA")
+    if LINK_FAIL not in wanted:
+        record.figures["repair_word_clocks"] = repaired
+        record.expect(repaired is not None and repaired <= repair + POLL_WORDS,
+                      f"lane {lane} not repaired within {repair} word clocks of failing in DATA")
     return seen
 
 
-@case
-async def fail_in_data_tt(dut, record):
-    setup = {"lane": TT, "skew_ps": spread(13), "refclk_ppm": 37}
-    seen = await fail_in_data(dut, record, setup, STUCK, {TRACK})
+async def repaired_in_data(dut, record, setup, when=None, recentring=False):
+    seen = await fail_in_data(dut, record, setup, STUCK, {TRACK}, when, recentring=recentring)
     if seen is None:
         check_steps(dut, record)
         return
-    # the repair and the status handshake, then every payload word must be right
+    # the status handshake, then every payload word must be right
     await Timer(64 * WORD_NS, unit="ns")
     status = await sim.status(dut)
     record.note(summary(status) + f", SPARE 0x{status['spare']:02x}")
     record.expect(status["state"] == TRACK, f"after the repair: {summary(status)}")
-    record.expect(status["cause"] >> 8 & 1, f"CAUSE {cause_names(status['cause'])} lacks SHADOW")
-    record.expect(status["lanes"][STUCK]["cause"] == "SHADOW",
-                  f"lane {STUCK} cause {status['lanes'][STUCK]['cause']}, not SHADOW")
+    record.expect(status["cause"] >> 9 & 1, f"CAUSE {cause_names(status['cause'])} lacks STUCK")
+    record.expect(status["lanes"][STUCK]["cause"] == "STUCK",
+                  f"lane {STUCK} cause {status['lanes'][STUCK]['cause']}, not STUCK")
     check_repair(dut, record, status, STUCK)
     errors = counter(dut, "payload_errors")
     before = counter(dut, "payload_words")
@@ -317,14 +347,91 @@ async def fail_in_data_tt(dut, record):
 
 
 @case
+async def fail_in_data_tt(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(13), "refclk_ppm": 37}
+    await repaired_in_data(dut, record, setup)
+
+
+# the spare shadows another lane when lane 5 sticks
+SHADOWED_LANE = 9
+
+
+@case
+async def fail_in_data_shadow(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(15), "refclk_ppm": 37}
+
+    async def in_slot():
+        return await words_until(dut, lambda: inside(dut, "step") == 32
+                                 and inside(dut, "shadow_lane") == SHADOWED_LANE, 6000) is not None
+
+    await repaired_in_data(dut, record, setup, in_slot)
+
+
+@case
+async def fail_in_data_search(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(16), "refclk_ppm": 37}
+
+    async def in_search():
+        # two dwells into the spare's eye search, so its code is away from home
+        found = await words_until(dut, lambda: inside(dut, "search_dwell") == 1, 6000)
+        await Timer(60 * WORD_NS, unit="ns")
+        return found is not None and inside(dut, "search_dwell") == 1
+
+    await repaired_in_data(dut, record, setup, in_search)
+
+
+@case
+async def fail_in_data_recentre(dut, record):
+    targets = [22 + index % 3 for index in range(LANES)]
+    skews = placed(COLD, targets)
+    skews[NEAR_END] = model.skew_placing(COLD, 3.6, model.window_centre(COLD))
+    setup = {"lane": COLD, "skew_ps": skews, "refclk_ppm": 37, "hot_delay_ps": HOT, "ring_drift": 1.0,
+             "ramp_words": (RAMP_START, RAMP_INTERVALS * TRACK_INTERVAL)}
+    status = await bring_up(dut, record, setup)
+    if status["state"] != TRACK:
+        check_steps(dut, record)
+        return
+
+    async def walking():
+        # the de-map has taken lane 7 from the spare and its code walks one UI
+        return await words_until(dut, lambda: inside(dut, "step") in (19, 20, 21), 30000) is not None
+
+    await repaired_in_data(dut, record, setup, walking, recentring=True)
+
+
+@case
 async def fail_in_data_spare_used(dut, record):
     setup = {"lane": TT, "skew_ps": spread(14), "stuck_high": [11], "refclk_ppm": 37}
-    seen = await fail_in_data(dut, record, setup, STUCK, {LINK_FAIL})
+    await spare_used(dut, record, setup, "stuck_low")
+
+
+@case
+async def clock_stop_spare_used(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(17), "stuck_high": [11], "refclk_ppm": 37}
+    await spare_used(dut, record, setup, "clock_stop")
+
+
+async def spare_used(dut, record, setup, fault):
+    await fail_in_data(dut, record, setup, STUCK, {LINK_FAIL}, fault=fault)
     status = await sim.status(dut)
     record.note(summary(status) + f", SPARE 0x{status['spare']:02x}")
     record.expect(status["state"] == LINK_FAIL, f"ends in {state_name(status['state'])}, not LINK_FAIL")
-    record.expect(STUCK in status["failed"], f"failed lanes {status['failed']} lack {STUCK}")
+    record.expect(status["failed"] == [11, STUCK] or status["failed"] == [STUCK, 11],
+                  f"failed lanes {status['failed']}, not 5 and 11")
+    record.expect(status["lanes"][STUCK]["cause"] == "STUCK",
+                  f"lane {STUCK} cause {status['lanes'][STUCK]['cause']}, not STUCK")
+    record.expect(not sim.link_is_up(dut) and not int(dut.payload_valid.value), "link_up or payload_valid high")
     check_steps(dut, record)
+
+
+@case
+async def prbs_payload(dut, record):
+    # lane 15's payload is the PRBS7 of its own scrambler, so the wire carries only the fold
+    setup = {"lane": TT, "skew_ps": spread(18), "refclk_ppm": 37, "prbs_lane": 15}
+    status = await healthy(dut, record, setup, words=3000)
+    record.expect(status["cause"] == 0 and not status["failed"], f"PRBS7 payload reports {summary(status)}")
+    later = await sim.status(dut)
+    record.expect(later["state"] == TRACK and not later["failed"], f"after 3000 payload words: {summary(later)}")
 
 
 @case

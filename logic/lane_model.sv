@@ -22,6 +22,7 @@ module lane_model #(
   input stuck_low,
   input stuck_high,
   input dead,
+  input clock_stop,
   input [3:0] start_phase,
   input [31:0] demux_ps,
   output reg lane_clk,
@@ -160,7 +161,9 @@ module lane_model #(
 
   // rxdiv and the demux pair, whose pairs shift in from the top so that slot 0 ends in bits 1:0
   always @(sample)
-    if (div_rst_n !== 1'b1) begin
+    if (clock_stop === 1'b1) begin
+      // the lane's rxdiv has stopped: no edge and no new byte
+    end else if (div_rst_n !== 1'b1) begin
       count = IDLE;
       lane_clk <= #(demux_ps) 1'b0;
     end else begin

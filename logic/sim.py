@@ -32,6 +32,8 @@ def configure(dut, setup):
     dut.stuck_low.value = mask(setup.get("stuck_low", ()))
     dut.stuck_high.value = mask(setup.get("stuck_high", ()))
     dut.dead.value = mask(setup.get("dead", ()))
+    dut.clock_stop.value = mask(setup.get("clock_stop", ()))
+    dut.prbs_lane.value = setup.get("prbs_lane", 16)
     dut.divider_start.value = setup.get("divider_start", 0)
     dut.demux_ps.value = round(model.DEMUX_DELAY_PS)
     ramp = setup.get("ramp_words", (0, 0))

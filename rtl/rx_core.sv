@@ -7,7 +7,8 @@ module rx_core (
   input  logic [16:0]  lane_clk,
   input  logic [135:0] lane_q,
   output logic [16:0]  lane_div_rst_n,
-  output logic [271:0] pairs
+  output logic [271:0] pairs,
+  output logic [16:0]  lane_phase
 );
 
   // one flop releases every lane divider
@@ -27,7 +28,7 @@ module rx_core (
   // start phase. The written flags only rise, so their OR is safe to synchronise.
   logic [1:0]   read_ptr;
   logic [135:0] read_data;
-  logic [16:0]  written;
+  logic [16:0]  written, write_phase;
   logic         any_written, reading;
 
   for (genvar p = 0; p < 17; p++) begin : lane
@@ -37,8 +38,11 @@ module rx_core (
       .write_data  (lane_q[8*p +: 8]),
       .read_ptr    (read_ptr),
       .read_data   (read_data[8*p +: 8]),
-      .written     (written[p])
+      .written     (written[p]),
+      .write_phase (write_phase[p])
     );
+
+    sync_bit phase_sync (.clk(clk_core), .rst_n(rst_n), .d(write_phase[p]), .q(lane_phase[p]));
   end
 
   sync_bit start_sync (.clk(clk_core), .rst_n(rst_n), .d(|written), .q(any_written));

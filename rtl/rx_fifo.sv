@@ -6,7 +6,8 @@ module rx_fifo (
   input  logic [7:0] write_data,
   input  logic [1:0] read_ptr,
   output logic [7:0] read_data,
-  output logic       written
+  output logic       written,
+  output logic       write_phase
 );
 
   logic [7:0] entry [4];
@@ -25,5 +26,8 @@ module rx_fifo (
   end
 
   assign read_data = entry[read_ptr];
+
+  // toggles every second lane clock, so the core domain can see that the lane clock runs
+  assign write_phase = write_ptr[1];
 
 endmodule

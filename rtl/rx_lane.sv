@@ -21,7 +21,12 @@ module rx_lane (
   input  logic [15:0]       marker,
   input  logic              mark_clear,
   input  logic              mark_enable,
-  output logic              mark_hit
+  output logic              mark_hit,
+
+  // wire activity over a window, and the lane clock seen through the fifo
+  input  logic              clock_phase,
+  input  logic              window_end,
+  output logic              stuck
 );
 
   // word alignment and slip
@@ -64,8 +69,9 @@ module rx_lane (
   // A window with no checker error obeys the PRBS7 recurrence throughout, so it is either
   // a stretch of PRBS7, with 128 to 130 ones in 256 bits, or all zeros. One 1 in the
   // dwell therefore tells a lane stuck at 0 from a good one as a ones count would.
-  logic dwell_error, dwell_one, pass_now;
+  logic dwell_error, dwell_one, pass_now, word_one;
 
+  assign word_one = |aligned;
   assign pass_now = !dwell_error && dwell_one;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -85,7 +91,7 @@ module rx_lane (
         dwell_one   <= 1'b0;
       end else if (dwell_enable) begin
         dwell_error <= dwell_error | error_self;
-        dwell_one   <= dwell_one | (|aligned);
+        dwell_one   <= dwell_one | word_one;
       end
     end
   end
@@ -95,6 +101,30 @@ module rx_lane (
     if (!rst_n)           mark_hit <= 1'b0;
     else if (mark_clear)  mark_hit <= aligned == marker;
     else if (mark_enable) mark_hit <= mark_hit & (aligned == marker);
+  end
+
+  // activity
+  // A window fails when the wire showed no 1, no 0, or no edge of the lane clock. The
+  // verdict includes the window's last word and is read on window_end.
+  logic saw_one, saw_zero, saw_edge, phase_last, one_next, zero_next, edge_next;
+
+  assign one_next  = saw_one | word_one;
+  assign zero_next = saw_zero | !(&aligned);
+  assign edge_next = saw_edge | (clock_phase != phase_last);
+  assign stuck     = !(one_next && zero_next && edge_next);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      saw_one    <= 1'b0;
+      saw_zero   <= 1'b0;
+      saw_edge   <= 1'b0;
+      phase_last <= 1'b0;
+    end else begin
+      phase_last <= clock_phase;
+      saw_one    <= !window_end && one_next;
+      saw_zero   <= !window_end && zero_next;
+      saw_edge   <= !window_end && edge_next;
+    end
   end
 
 endmodule

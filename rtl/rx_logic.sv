@@ -43,6 +43,7 @@ module rx_logic #(
   // lane fifos and dividers
   logic         div_run;
   logic [271:0] pairs;
+  logic [16:0]  lane_phase;
 
   rx_core core (
     .clk_core       (clk_core),
@@ -51,18 +52,20 @@ module rx_logic #(
     .lane_clk       (lane_clk),
     .lane_q         (lane_q),
     .lane_div_rst_n (lane_div_rst_n),
-    .pairs          (pairs)
+    .pairs          (pairs),
+    .lane_phase     (lane_phase)
   );
 
   // word clock domain
   logic         wait_level, run_level, ring_measure, clock_flag;
   logic [48:0]  from_refclk, to_word;
-  logic [319:0] status_word, status_ref;
+  logic [320:0] status_word, status_ref;
 
   rx_sequencer #(.RING_DIV(RING_DIV), .RING_WINDOW(RING_WINDOW)) sequencer (
     .clk           (clk_word),
     .rst_n         (word_rst_n),
     .pairs         (pairs),
+    .lane_phase    (lane_phase),
     .wait_level    (wait_level),
     .run_level     (run_level),
     .from_refclk   (to_word),
@@ -119,9 +122,9 @@ module rx_logic #(
   assign from_refclk = {ring_done, count_high, count_low, min_run};
 
   // status as the sequencer leaves reset, every code at 16
-  localparam logic [319:0] STATUS_RESET = {6'b0, {17{12'd16}}, 16'd1408, 6'd23, 88'b0};
+  localparam logic [320:0] STATUS_RESET = {7'b0, {17{12'd16}}, 16'd1408, 6'd23, 88'b0};
 
-  cross_bus #(.WIDTH(320), .RESET(STATUS_RESET)) status_cross (
+  cross_bus #(.WIDTH(321), .RESET(STATUS_RESET)) status_cross (
     .source_clk   (clk_word),
     .source_rst_n (word_rst_n),
     .source_data  (status_word),

@@ -8,7 +8,7 @@ module rx_regs #(
   input  logic         refclk,
   input  logic         rst_n,
   input  logic         clock_flag,
-  input  logic [319:0] status,
+  input  logic [320:0] status,
   input  logic [15:0]  count_low,
   input  logic [15:0]  count_high,
   input  logic [7:0]   addr,
@@ -105,7 +105,7 @@ module rx_regs #(
 
   // register reads
   logic [3:0]  state;
-  logic [8:0]  cause;
+  logic [9:0]  cause;
   logic [16:0] failed;
   logic [6:0]  spare;
   logic [15:0] bringup_words, track_count, recentred, lsb;
@@ -114,7 +114,7 @@ module rx_regs #(
 
   assign state         = phase == WAITING ? 4'd1 : phase == CLOCK_FAILED ? 4'd10 :
                          phase == RUNNING ? status[3:0] : 4'd0;
-  assign cause         = {status[314], status[11:4]} | {8'b0, phase == CLOCK_FAILED};
+  assign cause         = {status[320], status[314], status[11:4]} | {9'b0, phase == CLOCK_FAILED};
   assign failed        = status[28:12];
   assign spare         = status[35:29];
   assign bringup_words = status[51:36];
@@ -144,7 +144,7 @@ module rx_regs #(
       rdata <= '0;
       case (addr)
         8'h00: rdata <= {12'b0, state};
-        8'h01: rdata <= {7'b0, cause};
+        8'h01: rdata <= {6'b0, cause};
         8'h02: rdata <= failed[15:0];
         8'h03: rdata <= {15'b0, failed[16]};
         8'h04: rdata <= control;

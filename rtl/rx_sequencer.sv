@@ -17,6 +17,7 @@ module rx_sequencer #(
   input  logic         clk,
   input  logic         rst_n,
   input  logic [271:0] pairs,
+  input  logic [16:0]  lane_phase,
   input  logic         wait_level,
   input  logic         run_level,
   input  logic [48:0]  from_refclk,
@@ -31,16 +32,17 @@ module rx_sequencer #(
   output logic         payload_valid,
   output logic         link_up,
   output logic         clock_flag,
-  output logic [319:0] status
+  output logic [320:0] status
 );
 
   localparam logic [3:0] IDLE = 4'd0, DIV_SYNC = 4'd2, SWEEP = 4'd3, FRAME = 4'd4, MARK = 4'd5,
                          REPAIR = 4'd6, VERIFY = 4'd7, TRACK = 4'd8, LINK_FAIL = 4'd9;
   localparam logic [3:0] NONE = 4'd0, DESKEW = 4'd1, SKEW = 4'd2, MARKED = 4'd3, VERIFIED = 4'd4,
-                         DRIFT = 4'd5, SHADOWED = 4'd6;
+                         DRIFT = 4'd5, SHADOWED = 4'd6, STUCK = 4'd7;
   localparam int CAUSE_DESKEW = 1, CAUSE_SKEW = 2, CAUSE_MARK = 3, CAUSE_REPAIR = 4,
-                 CAUSE_VERIFY = 5, CAUSE_HOST = 6, CAUSE_DRIFT = 7, CAUSE_SHADOW = 8;
+                 CAUSE_VERIFY = 5, CAUSE_HOST = 6, CAUSE_DRIFT = 7, CAUSE_SHADOW = 8, CAUSE_STUCK = 9;
   localparam logic [15:0] MARKER = 16'hED14;
+  localparam logic [15:0] FOLD = 16'h00FF;
   localparam int RING_PASSES = 2;
   localparam int RING_NUMERATOR = 4 * RING_WINDOW * REFCLK_PS / RING_PASSES;
   localparam int CODE_STEP_WORDS = SETTLE + DWELL;
@@ -77,7 +79,7 @@ module rx_sequencer #(
   logic [5:0]  step;
   logic [12:0] count;
   logic [12:0] interval;
-  logic [8:0]  cause;
+  logic [9:0]  cause;
   logic [16:0] failed;
   logic [3:0]  lane_cause [17];
   logic [4:0]  code [17];
@@ -93,7 +95,8 @@ module rx_sequencer #(
 
   // lanes
   logic [15:0] aligned [17];
-  logic [16:0] dwell_pass, mark_hit;
+  logic [16:0] dwell_pass, mark_hit, stuck;
+  logic        window_end;
   logic [31:0] bitmap [17];
   logic        dwell_clear, dwell_enable, dwell_end, bitmap_init;
   logic [4:0]  dwell_code, dwell_at;
@@ -123,7 +126,10 @@ module rx_sequencer #(
       .marker       (MARKER),
       .mark_clear   (mark_clear),
       .mark_enable  (mark_enable),
-      .mark_hit     (mark_hit[p])
+      .mark_hit     (mark_hit[p]),
+      .clock_phase  (lane_phase[p]),
+      .window_end   (window_end),
+      .stuck        (stuck[p])
     );
     assign lane_code[5*p +: 5] = code[p];
   end
@@ -154,11 +160,15 @@ module rx_sequencer #(
     end
   end
 
-  // de-map
+  // de-map and descrambler
+  // The descrambled word serves both the payload and VERIFY, where SEEDED must descramble
+  // to zero on every logical lane.
   logic [15:0] demapped [16];
+  logic [15:0] descrambled [16];
 
   for (genvar k = 0; k < 16; k++) begin : logical
-    assign demapped[k] = (demap_active && demap_lane == k) ? aligned[16] : aligned[k];
+    assign demapped[k]    = (demap_active && demap_lane == k) ? aligned[16] : aligned[k];
+    assign descrambled[k] = demapped[k] ^ ref_stream[128 - 7*(k + 1) +: 16] ^ FOLD;
   end
 
   logic data_valid;
@@ -169,7 +179,7 @@ module rx_sequencer #(
       payload_valid <= 1'b0;
     end else begin
       payload_valid <= data_valid;
-      for (int k = 0; k < 16; k++) payload[16*k +: 16] <= data_valid ? demapped[k] : '0;
+      for (int k = 0; k < 16; k++) payload[16*k +: 16] <= data_valid ? descrambled[k] : '0;
     end
   end
 
@@ -389,6 +399,36 @@ module rx_sequencer #(
   assign offset_ps    = $signed({1'b0, position[lane_index]}) - $signed({1'b0, delay_now});
   assign spare_idle   = !failed[16] && !demap_active && spare_mode == 0;
 
+  // activity check of the lanes that feed the de-map, one window every 16 words
+  // A free spare is good and carries no lane that has failed. A stuck lane waits in
+  // repair_pending for the spare, and a stuck spare that held a duplicate in
+  // release_pending for REMAP = 0, until the sequencer reaches a step where no request is
+  // out and no divide runs.
+  logic [16:0] watched, stuck_now;
+  logic [15:0] stuck_data;
+  logic        spare_free, repair_pending, release_pending, divert, stuck_many;
+  logic [3:0]  stuck_lane, stuck_first;
+  logic [5:0]  resume;
+
+  assign window_end = interval[3:0] == 4'hF;
+  assign spare_free = !failed[16] && !spare_mode[5] && !(demap_active && failed[demap_lane]);
+  assign divert     = repair_pending || release_pending;
+
+  for (genvar p = 0; p < 16; p++) begin : watch
+    assign watched[p] = !failed[p] && !(demap_active && demap_lane == p);
+  end
+
+  assign watched[16] = demap_active && !failed[16];
+  assign stuck_now   = state == TRACK && window_end ? stuck & watched : '0;
+  assign stuck_data  = stuck_now[15:0];
+  assign stuck_many  = (stuck_data & (stuck_data - 1'b1)) != 0;
+
+  always_comb begin
+    stuck_first = '0;
+    for (int p = 15; p >= 0; p--)
+      if (stuck_data[p]) stuck_first = 4'(p);
+  end
+
   // spare search
   logic [4:0] probe, search_home, search_low, search_high;
   logic       search_up, search_lost, cut_low, cut_high;
@@ -517,6 +557,10 @@ module rx_sequencer #(
       cut_high      <= 1'b0;
       recentre_lane <= '0;
       recentre_up   <= 1'b0;
+      repair_pending  <= 1'b0;
+      release_pending <= 1'b0;
+      stuck_lane    <= '0;
+      resume        <= '0;
       for (int p = 0; p < 17; p++) begin
         lane_cause[p] <= NONE;
         code[p]       <= 5'd16;
@@ -603,6 +647,8 @@ module rx_sequencer #(
             track_count   <= '0;
             recentred     <= '0;
             anchored      <= 1'b0;
+            repair_pending  <= 1'b0;
+            release_pending <= 1'b0;
             min_run       <= min_run_in;
             cause_mask = '1;
             for (int p = 0; p < 17; p++) slip[p] <= '0;
@@ -1024,7 +1070,7 @@ module rx_sequencer #(
               end
               1: begin
                 for (int k = 0; k < 16; k++)
-                  if (demapped[k] != ref_stream[128 - 7*(k + 1) +: 16]) verify_failed[k] <= 1'b1;
+                  if (descrambled[k] != 0) verify_failed[k] <= 1'b1;
                 if (count == 255) step <= 2;
               end
               2: begin
@@ -1063,14 +1109,25 @@ module rx_sequencer #(
                 step          <= 1;
               end
               // ring counts at codes 0 and 31
+              // the low bits run on, so the activity windows keep their length
               1: begin
-                interval     <= '0;
+                interval     <= 13'(interval[3:0] + 1'b1);
                 ring_measure <= !ring_measure;
                 ring_fresh   <= 1'b0;
                 step         <= 2;
               end
-              2: if (ring_fresh) step <= 3;
-              3: if (!dividing) begin
+              2: begin
+                if (divert) begin
+                  resume <= step;
+                  step   <= 40;
+                end else if (ring_fresh) begin
+                  step <= 3;
+                end
+              end
+              3: if (divert && !dividing) begin
+                resume <= step;
+                step   <= 40;
+              end else if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(RING_NUMERATOR);
                 divide_divisor  <= 24'(ring_low * RING_DIV);
@@ -1080,7 +1137,10 @@ module rx_sequencer #(
                 dividing       <= 1'b0;
                 step           <= 4;
               end
-              4: if (!dividing) begin
+              4: if (divert && !dividing) begin
+                resume <= step;
+                step   <= 40;
+              end else if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(RING_NUMERATOR);
                 divide_divisor  <= 24'(ring_high * RING_DIV);
@@ -1091,7 +1151,10 @@ module rx_sequencer #(
                 dividing        <= 1'b0;
                 step            <= 5;
               end
-              5: if (!ring_valid) begin
+              5: if (divert && !dividing) begin
+                resume <= step;
+                step   <= 40;
+              end else if (!ring_valid) begin
                 step <= 6;
               end else if (!dividing) begin
                 divide_start    <= 1'b1;
@@ -1106,7 +1169,10 @@ module rx_sequencer #(
               // the idle spare's eye edges around its code
               6: begin
                 centre_valid <= 1'b0;
-                if (spare_idle) begin
+                if (divert) begin
+                  resume <= step;
+                  step   <= 40;
+                end else if (spare_idle) begin
                   search_home  <= code[16];
                   probe        <= code[16];
                   {target_we, target_at, target_wd} = {1'b1, 5'd16, code[16]};
@@ -1123,7 +1189,14 @@ module rx_sequencer #(
                   step <= 9;
                 end
               end
-              7: if (search_end) begin
+              // a pending repair aborts the search and waits for the spare's code to return
+              7: if (divert) begin
+                search_dwell <= 1'b0;
+                search_lost  <= 1'b1;
+                {target_we, target_at, target_wd} = {1'b1, 5'd16, search_home};
+                resume       <= 6'd9;
+                step         <= 42;
+              end else if (search_end) begin
                 search_dwell <= 1'b0;
                 step         <= 8;
               end
@@ -1174,7 +1247,10 @@ module rx_sequencer #(
                 end
               end
               // eye centre of the spare, twice over, in codes
-              9: if (code[16] == target[16]) begin
+              9: if (code[16] == target[16] && divert) begin
+                resume <= step;
+                step   <= 40;
+              end else if (code[16] == target[16]) begin
                 if (spare_idle && !search_lost) begin
                   if (!cut_low && !cut_high) begin
                     centre2      <= 6'(search_low + search_high);
@@ -1220,7 +1296,10 @@ module rx_sequencer #(
               end
               // code for each lane at the code size now
               12: begin
-                if (failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active)) begin
+                if (divert && !dividing) begin
+                  resume <= step;
+                  step   <= 40;
+                end else if (failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active)) begin
                   step <= 14;
                 end else if (offset_ps < 0) begin
                   {near_we, near_wd} = {1'b1, 1'b1};
@@ -1241,7 +1320,10 @@ module rx_sequencer #(
                 end
               end
               14: begin
-                if (lane_index == 16) begin
+                if (divert) begin
+                  resume <= step;
+                  step   <= 40;
+                end else if (lane_index == 16) begin
                   lane_index <= '0;
                   step       <= 15;
                 end else begin
@@ -1251,7 +1333,10 @@ module rx_sequencer #(
               end
               // lanes near either end of the line
               15: begin
-                if (near_edge == 0) begin
+                if (divert) begin
+                  resume <= step;
+                  step   <= 40;
+                end else if (near_edge == 0) begin
                   step <= 30;
                 end else begin
                   recentre_lane <= lane_index;
@@ -1300,8 +1385,12 @@ module rx_sequencer #(
                 count      <= '0;
                 step       <= 18;
               end
+              // a pending repair replaces the duplicate before the lane has moved
               18: begin
-                if (mismatch) step <= 26;
+                if (divert) begin
+                  resume <= 6'd15;
+                  step   <= 40;
+                end else if (mismatch) step <= 26;
                 else if (count == 15) begin
                   demap_active <= 1'b1;
                   demap_lane   <= recentre_lane[3:0];
@@ -1338,6 +1427,11 @@ module rx_sequencer #(
                   cause[CAUSE_DRIFT]        <= 1'b1;
                   fail_mask[lane_index] = 1'b1;
                   step <= 15;
+                end else if (count == 63 && divert) begin
+                  demap_active <= 1'b0;
+                  if (recentred != 16'hFFFF) recentred <= recentred + 1'b1;
+                  resume       <= 6'd15;
+                  step         <= 40;
                 end else if (count == 63) begin
                   demap_active <= 1'b0;
                   host_start   <= 1'b1;
@@ -1378,7 +1472,10 @@ module rx_sequencer #(
               end
               // between intervals the idle spare shadows each mapped lane in turn
               30: begin
-                if (interval >= TRACK_INTERVAL - 1) begin
+                if (divert) begin
+                  resume <= step;
+                  step   <= 40;
+                end else if (interval >= TRACK_INTERVAL - 1) begin
                   if (shadowing) begin
                     host_start   <= 1'b1;
                     host_address <= 8'h01;
@@ -1407,7 +1504,10 @@ module rx_sequencer #(
                 step       <= 32;
               end
               32: begin
-                if (mismatch) begin
+                if (divert) begin
+                  resume <= 6'd30;
+                  step   <= 40;
+                end else if (mismatch) begin
                   // take the lane from the spare's copy at once, then hand the spare over
                   demap_active <= 1'b1;
                   demap_lane   <= shadow_lane;
@@ -1458,8 +1558,70 @@ module rx_sequencer #(
                 spare_mode <= '0;
                 step       <= 30;
               end
+              // a stuck lane goes to a free spare, else the link fails; one REMAP write
+              // replaces a duplicate, and the de-map moves at once if the spare holds the lane
+              40: begin
+                if (release_pending) begin
+                  host_start   <= 1'b1;
+                  host_address <= 8'h01;
+                  host_value   <= 16'd0;
+                  step         <= 41;
+                end else if (!spare_free) begin
+                  link_up    <= 1'b0;
+                  data_valid <= 1'b0;
+                  state      <= LINK_FAIL;
+                end else begin
+                  if (spare_mode[6] && spare_mode[4:0] == 5'(stuck_lane)) begin
+                    demap_active <= 1'b1;
+                    demap_lane   <= stuck_lane;
+                  end
+                  host_start   <= 1'b1;
+                  host_address <= 8'h01;
+                  host_value   <= {9'b0, 2'b01, 1'b0, stuck_lane};
+                  step         <= 41;
+                end
+              end
+              41: if (host_done) begin
+                shadowing <= 1'b0;
+                if (release_pending) begin
+                  spare_mode      <= '0;
+                  release_pending <= 1'b0;
+                end else begin
+                  spare_mode     <= {2'b01, 1'b0, stuck_lane};
+                  demap_active   <= 1'b1;
+                  demap_lane     <= stuck_lane;
+                  repair_pending <= 1'b0;
+                end
+                step <= resume;
+              end
+              42: if (code[16] == target[16]) step <= 40;
               default: step <= 30;
             endcase
+
+            // activity verdicts
+            // A data lane that sticks is reported at once. With a free spare it is repaired
+            // at the next safe step, else the link fails now. A stuck spare that holds a
+            // duplicate is dropped from the de-map and released; one that holds a failed lane
+            // fails the link.
+            if (stuck_now != 0) begin
+              fail_mask  = fail_mask | stuck_now;
+              cause_mask = cause_mask | stuck_now;
+              cause_wd   = STUCK;
+              cause[CAUSE_STUCK] <= 1'b1;
+              if (stuck_now[16] && !spare_mode[5]) begin
+                demap_active    <= 1'b0;
+                release_pending <= 1'b1;
+              end
+              if ((stuck_now[16] && spare_mode[5]) || stuck_many || (stuck_data != 0
+                  && (!spare_free || stuck_now[16] || repair_pending || release_pending))) begin
+                link_up    <= 1'b0;
+                data_valid <= 1'b0;
+                state      <= LINK_FAIL;
+              end else if (stuck_data != 0) begin
+                repair_pending <= 1'b1;
+                stuck_lane     <= stuck_first;
+              end
+            end
           end
 
           default: begin
@@ -1498,5 +1660,6 @@ module rx_sequencer #(
 
   assign status[314]     = cause[CAUSE_SHADOW];
   assign status[319:315] = {shadowing, shadow_lane};
+  assign status[320]     = cause[CAUSE_STUCK];
 
 endmodule

@@ -17,6 +17,8 @@ module tx_logic (
   localparam logic [1:0] TRAIN = 2'd0, SEEDED = 2'd1, MARK = 2'd2, DATA = 2'd3;
   localparam logic [15:0] MARKER = 16'hED14;
   localparam logic [6:0] PRBS_SEED = 7'h7F;
+  // folded into every scrambler so that a host sending plain PRBS7 cannot zero a lane
+  localparam logic [15:0] FOLD = 16'h00FF;
 
   // resets, released on each domain's own clock
   logic word_rst_n, ser_rst_n;
@@ -67,14 +69,18 @@ module tx_logic (
   end
 
   // logical lanes
-  // A seeded lane sends the common sequence delayed by 7 (k + 1) bits, which is the
-  // same PRBS7 started from a seed of its own. The receiver checks the same delays.
+  // Each lane's scrambler is the common sequence delayed by 7 (k + 1) bits and folded with
+  // FOLD. SEEDED sends the scrambler alone, which is DATA with zero payload, and the
+  // receiver removes it with the same delays.
   logic [255:0] logical;
 
   for (genvar k = 0; k < 16; k++) begin : lane
-    assign logical[16*k +: 16] = txmode == TRAIN  ? prbs_now :
-                                 txmode == SEEDED ? prbs_window[128 - 7*(k + 1) +: 16] :
-                                 txmode == MARK   ? MARKER : payload[16*k +: 16];
+    logic [15:0] scrambler, data;
+
+    assign scrambler = prbs_window[128 - 7*(k + 1) +: 16] ^ FOLD;
+    assign data      = txmode == DATA ? payload[16*k +: 16] : '0;
+    assign logical[16*k +: 16] = txmode == TRAIN ? prbs_now :
+                                 txmode == MARK  ? MARKER : data ^ scrambler;
   end
 
   // remap onto physical lanes
