@@ -44,8 +44,14 @@ def test_a_pass_map_one_code_long_is_a_miss(monkeypatch, setup):
     assert len(record.misses) == 1 and record.misses[0].startswith("lane 0 ")
 
 
-def test_report_bound_follows_the_management_path():
-    # 18 round trips of latency + 14 words and 3,178 words of interval, confirmation and handshake
-    assert cases.report_bound(16) == 3718
-    assert cases.report_bound(2) == 3466
-    assert cases.report_bound(400) - cases.report_bound(16) == 18 * 384
+def test_report_bound_is_the_window_path():
+    # 6 words to the aligned word, 1 for a word wholly stuck, 31 to a window's end, 1 to the
+    # verdict and 20 of status handshake
+    assert cases.report_bound() == 59
+
+
+def test_repair_bound_follows_the_management_path():
+    assert cases.repair_bound(16) == 150
+    assert cases.repair_bound(400) - cases.repair_bound(16) == 2 * 384
+    assert cases.repair_bound(16, recentring=True) == 217
+    assert cases.repair_bound(400, recentring=True) - cases.repair_bound(16, recentring=True) == 384

@@ -134,5 +134,8 @@ def test_register_decoding():
     assert registers.cause_names(0) == ["none"]
     assert registers.lane_register(0x0245) == {"code": 5, "slip": -1, "cause": "SKEW"}
     assert registers.lane_register(0x053F) == {"code": 31, "slip": 1, "cause": "DRIFT"}
+    assert registers.cause_names(0x200) == ["STUCK"]
+    assert registers.cause_names(0x300) == ["SHADOW", "STUCK"]
+    assert registers.lane_register(0x0710) == {"code": 16, "slip": 0, "cause": "STUCK"}
     assert registers.failed_lanes(0x8021, 1) == [0, 5, 15, 16]
     assert registers.failed_lanes(0, 0) == []

@@ -6,7 +6,18 @@ Both tops use PRBS7 with the polynomial x^7 + x^6 + 1 (d[n] = d[n-6] xor d[n-7])
 
 ## tx_logic
 
-The common PRBS7 generator starts from 0x7F at reset and advances 16 bits every word clock. Its last eight words are kept, so a seeded lane can send the common sequence delayed by a fixed number of bits, which is the same PRBS7 started from a seed of its own. Logical lane k is delayed by 7(k + 1) bits, so the 16 delays (7 to 112) are distinct and none is 0. The seed is applied to the logical lane, ahead of the remap.
+The common PRBS7 generator starts from 0x7F at reset and advances 16 bits every word clock. Its last eight words are kept, so a seeded lane can send the common sequence delayed by a fixed number of bits, which is the same PRBS7 started from a seed of its own. Logical lane k is delayed by 7(k + 1) bits, so the 16 delays (7 to 112) are distinct and none is 0.
+
+Each logical lane has a scrambler word, its delayed PRBS7 XORed with the fixed word FOLD (0x00FF). In DATA the payload is added to the scrambler bit by bit. SEEDED sends the scrambler alone, which is DATA with a payload of zero. The scrambler is applied to the logical lane, ahead of the remap, so the spare carries a lane's own scrambled bits.
+
+The scrambling gives every lane that carries payload transitions on the wire, which rx_logic checks (see Activity check). A payload that is itself PRBS7 at a lane's delay would cancel the plain delayed PRBS7 and leave the wire at 0. Two shifts of one m-sequence add to a third shift or to zero, so a host sending x^7 + x^6 + 1 PRBS7 as its own test payload would silence one lane at 16 of the 127 phases. With FOLD in the scrambler that payload leaves the fold on the wire, and the only payload that silences a lane is the lane's own scrambler word, PRBS7 at its delay plus FOLD.
+
+| TXMODE | Logical lane k |
+|---|---|
+| TRAIN | the common PRBS7 |
+| SEEDED | PRBS7 delayed by 7(k + 1) bits, XOR FOLD |
+| MARK | the marker word |
+| DATA | payload XOR the SEEDED word |
 
 The remap then places the logical lanes on the 17 physical lanes. Physical lane p carries logical lane p. With substitute set, the spare carries the named lane and that physical lane sends the common PRBS7 instead. With duplicate set, the spare carries a copy and the lane keeps its own, which is the copy that rx_logic compares when it shadows a lane or re-centres one in TRACK. A spare that carries no lane, or a remap naming a lane above 15, sends the common PRBS7 in every mode.
 
@@ -45,6 +56,7 @@ Other addresses read 0.
 |---|---|
 | lane to core, lane data | the lane FIFO; see below |
 | lane to core, FIFO start | OR of the lanes' written flags, which only rise, through a two-flop synchroniser |
+| lane to core, lane clock activity | bit 1 of each FIFO's write pointer through a two-flop synchroniser of its own |
 | core and word | synchronous, both come from the reference rxdiv with aligned rising edges; clk_word takes each pair from the FIFO read and the older byte |
 | word to refclk, status (320 bits) | toggle handshake: the word side loads a hold register and toggles an acknowledge that refclk synchronises, then refclk copies the hold register |
 | refclk to word, dlyring counts, MIN_RUN and the count-done toggle | the same handshake in the other direction |
@@ -63,7 +75,7 @@ On every clk_word edge each lane takes a 16-bit word made of the byte that the F
 
 The self-synchronising checker forms d[n] xor d[n-6] xor d[n-7] over the aligned word and the previous word's last seven bits. A dwell of 16 words (256 bits) passes with no checker error and at least one 1. A window with no checker error obeys the PRBS7 recurrence throughout, so it is either a stretch of PRBS7 (128 to 130 ones in 256 bits) or all zeros. The one 1 therefore fails a lane stuck at 0 exactly as a ones count of 112 to 144 would, and a lane stuck at 1 or returning random bits fails on the checker. The reference checker compares each lane with a local PRBS7 generator that is loaded from one good lane's aligned word in TRAIN and then runs on its own.
 
-The de-map takes logical lane k from physical lane k, or from the spare when a substitution, a re-centring or a shadow repair maps lane k there. The payload port carries the de-mapped words while payload_valid is high and zeros otherwise.
+The de-map takes logical lane k from physical lane k, or from the spare when a substitution, a re-centring or a shadow repair maps lane k there. The descrambler then XORs logical lane k with the reference delayed by 7(k + 1) bits and with FOLD. The reference was loaded from a good lane in TRAIN before VERIFY and runs freely from then on, so it stays aligned with every lane's aligned word, a slip included. The payload port carries the descrambled words while payload_valid is high and zeros otherwise.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -92,7 +104,7 @@ The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the
 | Address | Name | Access | Description |
 |---|---|---|---|
 | 0x00 | STATE | RO | [3:0] 0 IDLE, 1 CLOCK_WAIT, 2 DIV_SYNC, 3 SWEEP, 4 FRAME, 5 MARK, 6 REPAIR, 7 VERIFY, 8 TRACK, 9 LINK_FAIL, 10 CLOCK_FAIL |
-| 0x01 | CAUSE | RO | [0] CLOCK, [1] DESKEW, [2] SKEW, [3] MARK, [4] REPAIR, [5] VERIFY, [6] HOST, [7] DRIFT, [8] SHADOW |
+| 0x01 | CAUSE | RO | [0] CLOCK, [1] DESKEW, [2] SKEW, [3] MARK, [4] REPAIR, [5] VERIFY, [6] HOST, [7] DRIFT, [8] SHADOW, [9] STUCK |
 | 0x02 | FAILED_LO | RO | physical lanes 0 to 15 that failed |
 | 0x03 | FAILED_HI | RO | [0] the spare failed |
 | 0x04 | CONTROL | RW | [0] start: each write with [0] = 1 starts a bring-up; reads back the last value written |
@@ -103,7 +115,7 @@ The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the
 | 0x09 | TRACK_COUNT | RO | tracking intervals completed, saturating |
 | 0x0A | RECENTRED | RO | lanes re-centred through the spare, saturating |
 | 0x0B | SHADOW | RO | [3:0] logical lane that the spare shadows, [4] shadowing |
-| 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT, 6 SHADOW), p = 0 to 16 |
+| 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT, 6 SHADOW, 7 STUCK), p = 0 to 16 |
 | 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring |
 | 0x22 | CODE_SIZE | RO | code size in 1/64 ps from dlyring |
 | 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 200 refclk cycles |
@@ -124,8 +136,8 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 | FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), one lane at a time on two words; median; slips; codes re-centred one UI | 132, and up to 31 more for a move | SKEW on the lane |
 | MARK | MARK | ALIGN 0 to 15 tried for 5 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 and checked once more | 116 | MARK on the lane; MARK with LINK_FAIL without a majority |
 | REPAIR | TRAIN | with exactly one failed data lane and a good spare, REMAP = substitute; de-map; reference reloaded | 65 | REPAIR with LINK_FAIL |
-| VERIFY | SEEDED | every logical lane after the de-map against its own delay of the reference, 256 words | 287 | VERIFY on the lane, LINK_FAIL |
-| TRACK | DATA | tracking every 4,096 words; between the intervals the idle spare shadows each mapped lane in turn | continuous | DRIFT or SHADOW on the lane |
+| VERIFY | SEEDED | every logical lane descrambles to zero after the de-map, 256 words | 287 | VERIFY on the lane, LINK_FAIL |
+| TRACK | DATA | tracking every 4,096 words; between the intervals the idle spare shadows each mapped lane in turn; every lane that feeds the de-map checked for activity every 16 words | continuous | DRIFT, SHADOW or STUCK on the lane |
 
 The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,532. The logic bench's clean case reads 2,425. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
 
@@ -166,7 +178,7 @@ MARK sets each alignment for one word and compares every lane with the marker on
 
 REPAIR sends TXMODE = TRAIN. With no failed data lane nothing is remapped. With exactly one failed data lane and a good spare the host gets REMAP = substitute with that lane, and the de-map then takes the lane from the spare. Any other failure (two or more data lanes, or one with a failed spare) ends in LINK_FAIL with cause REPAIR, and the failed lanes keep their own causes.
 
-VERIFY reloads the reference from a good lane in TRAIN, sends TXMODE = SEEDED and checks each logical lane after the de-map against the reference delayed by 7(k + 1) bits for 256 words. Because every logical lane has its own delay, a host that shifts lanes or a remap that was never written fails here.
+VERIFY reloads the reference from a good lane in TRAIN, sends TXMODE = SEEDED and checks for 256 words that every logical lane descrambles to zero. The check uses the descrambler of the payload path, so the reference that VERIFY passes is the one that TRACK descrambles with. Because every logical lane has its own delay, a host that shifts lanes or a remap that was never written fails here. The step from VERIFY to DATA needs no agreement on the word at which the host changes mode, because SEEDED is DATA with zero payload.
 
 ### TRACK
 
@@ -184,9 +196,9 @@ Between the intervals the idle, good spare shadows each mapped data lane in turn
 
 A mismatch takes the lane from the spare's copy at once (the de-map) and has the host substitute the lane on the spare. The physical lane then sends the common PRBS7 and is given one dwell (SETTLE, PIPE and DWELL, 26 words). If it fails, the lane is marked failed with cause SHADOW and CAUSE[8] is raised, and the link stays up on the spare with tracking from dlyring. If it passes, the spare was at fault: the spare is marked failed with cause SHADOW, the de-map returns and the host gets REMAP = 0. The payload is wrong over the confirmation only in that second case.
 
-A lane cannot be shadowed while the spare carries a lane, so with the spare substituted or failed a lane that fails in DATA is not detected, and the link neither repairs it nor ends in LINK_FAIL. There is then no second copy of any lane on the wires.
+Shadowing finds a lane that fails with transitions, such as one that returns random bits, while the spare is free. A lane that stops (a stuck wire or a stopped lane clock) is found sooner by the activity check below, whatever the spare is doing.
 
-The bound from a lane's first wrong word to FAILED showing it is derived with R, the round trip from a request to its done. R is the management path's own time from host_req to host_ack plus 10 words (one to raise host_req, eight of settle and one to see done). The logic bench's path answers 4 words after its latency (the write on the host's bus and the ack), so R is its latency plus 14.
+The bound from a lane's first wrong word to FAILED showing it through shadowing is derived with R, the round trip from a request to its done. R is the management path's own time from host_req to host_ack plus 10 words (one to raise host_req, eight of settle and one to see done). The logic bench's path answers 4 words after its latency (the write on the host's bus and the ack), so R is its latency plus 14.
 
 | Term | Words |
 |---|---|
@@ -198,7 +210,49 @@ The bound from a lane's first wrong word to FAILED showing it is derived with R,
 | the status handshake to refclk | 20 |
 | bound | 18R + 3,178 |
 
-With the bench's 16-word path (R = 30) the bound is 3,718 word clocks (30 us). Each lane re-centred in the interval adds 2R + 149 words. A lane stuck at 0 shows only on a word that is not 0, so the bound runs from the first word the lane delivers wrong.
+With the bench's 16-word path (R = 30) the bound is 3,718 word clocks (30 us). Each lane re-centred in the interval adds 2R + 149 words.
+
+#### Activity check
+
+In TRACK every lane that feeds the de-map must show, within each window of 16 words, at least one 1 and one 0 in its aligned word and one edge of its own lane clock. These are the data lanes that are not failed and not de-mapped to the spare, and the spare while a lane is de-mapped to it. The lanes carry scrambled payload, so a working lane passes every window whatever the payload, except for the collision given under tx_logic. The window is the low four bits of the tracking interval counter, which keep running when an interval starts.
+
+The lane clock is seen through bit 1 of the lane FIFO's write pointer, which toggles every second lane clock. It passes a two-flop synchroniser on clk_core, and the word domain compares it with its value one word earlier. A lane whose clock stops leaves its FIFO repeating its last four bytes, which have transitions, so the data alone would not show it.
+
+A lane that fails a window is marked failed with cause STUCK and CAUSE[9] is raised at once. What follows depends on the spare. A free spare is one that has not failed and carries no lane that has failed (a substitution, or a lane that failed its re-centring).
+
+| Lane that fails | Spare | Action |
+|---|---|---|
+| one data lane | free | the spare takes the lane at the next safe step: REMAP = substitute, then the de-map |
+| one data lane | not free, or a repair already waiting | LINK_FAIL, link_up and payload_valid low at once |
+| two or more data lanes in one window | any | LINK_FAIL |
+| the spare, carrying a failed lane | | LINK_FAIL |
+| the spare, carrying a lane for a shadow confirmation or a re-centring | | the de-map returns to the lane at once, and REMAP = 0 is written at the next safe step |
+
+A safe step is one where no request is out to the host and no division runs, so the repair waits for a request already out and for a running division (at most 27 words). The spare's activity at that moment decides the rest.
+
+| Spare | Repair |
+|---|---|
+| idle, or between shadow slots | REMAP = substitute with the lane |
+| shadowing another lane | one REMAP = substitute write replaces the duplicate |
+| shadowing the failed lane | the de-map takes the spare's copy at once, then REMAP = substitute |
+| in its eye search | the search stops, the spare walks back to its code (at most 31 words), no eye centre is taken that interval, then REMAP = substitute |
+| copying a lane ahead of a re-centring | the re-centring is dropped before the lane has moved, and REMAP = substitute replaces the duplicate |
+| carrying a lane that walks for its re-centring | the walk and the 64-word check finish, and REMAP = substitute replaces the duplicate without a REMAP = 0 between |
+
+The report bound runs from the first stuck sample.
+
+| Term | Words |
+|---|---|
+| sample to aligned word, the SWEEP latency | 6 |
+| the first aligned word with no good bit | 1 |
+| windows: a first stuck word in a window's second word leaves that window with good bits, and the next ends 16 words later | 31 |
+| verdict to FAILED, CAUSE and STATE | 1 |
+| status handshake to refclk | 20 |
+| FAILED, and LINK_FAIL where the spare is not free | 59 |
+
+With a free spare the repair shows in SPARE within 39 words to the verdict, a wait for the safe step of at most R (a request out) or 31 (the eye search's return), one round trip for the substitution, and 20 of handshake, that is 2R + 90 word clocks (150 at R = 30). While a lane walks for its re-centring the wait is the rest of the re-centring instead, one division (27), a walk of up to 31 codes and 6 words, and the 64-word check, 128 words in all, so the bound is R + 187 word clocks (217 at R = 30). The payload of the stuck lane is wrong from its first stuck word until the de-map moves.
+
+A lane that fails with random bits while the spare is in use is not detected. Random bits cannot be told from scrambled payload without overhead in the data, and with the spare substituted there is no second copy of any lane to compare. Only a stopped lane, in data or clock, is found in that state.
 
 ### Clock watchdog and reset
 
@@ -214,6 +268,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 |---|---|---|
 | rx_fifo entries (lane_clk) | older byte (clk_core) and lane history (clk_word) | the read point, 4 to 8 ns after the write |
 | rx_fifo written flag (lane_clk) | start synchroniser (clk_core) | two-flop synchroniser |
+| rx_fifo write pointer bit 1 (lane_clk) | activity synchroniser (clk_core) | two-flop synchroniser |
 | release flop (clk_core) | rx_fifo reset (lane_clk) | lane clock held low by rxdiv during reset |
 | cross_bus hold register | target copy | toggle handshake |
 | any signal into sync_bit or reset_sync | their first flop | two-flop synchroniser |
@@ -230,6 +285,8 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | UI | 500 ps |
 | latency from a code step to the first whole checked word | 6 words, derived under SWEEP; the window opens at PIPE + SETTLE = 9 words after the schedule |
 | words compared in each shadow slot | SHADOW_WORDS = 16 |
+| activity window | 16 words, the low four bits of the interval counter |
+| scrambler fold | FOLD = 0x00FF, the same in both tops |
 | clkrx comparator drift | not seen by dlyring, carried in the sampling budget |
 
 ## Synthesis
@@ -238,10 +295,10 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
-| tx_logic | 2,863 | 27,066 um2 | 2,835 | 27,051 um2 | 63% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,277 | 254,114 um2 (0.25 mm2) | 50% |
+| tx_logic | 2,863 | 27,066 um2 | 3,236 | 29,990 um2 | 57% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,908 | 259,827 um2 (0.26 mm2) | 50% |
 
-The figures before are the same script on the design as it stood before DR38 to DR41. rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved:
+The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 92 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
 
 | Change | rx_logic cells after |
 |---|---|
@@ -252,6 +309,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 | a dwell passing on no checker error and one 1 in place of a ones count | 24,142 |
 | the first run scan moved ahead of dlyring's count | 24,418 |
 | the watchdog's levels from flops | 24,277 |
+| the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,908 |
 
 ## Checks
 
@@ -296,7 +354,10 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | with PIPE = 8 pass_map_tt still lost the first code of each run | the lane model had delivered the demux byte with its last sample, 2.17 ns sooner than the demux | the lane model delays the byte and the lane clock by the demux's 2.17 ns; PIPE 9 then fitted, and after the word path was shortened by three words PIPE 5 with SETTLE 4 |
 | with SETTLE 2 only one PIPE value gave every pass map (PIPE 6), with no word to spare | the 16-word dwell filled 16 of the 18 words a code, and the path's latency varies by about two words over the codes | SETTLE is 4 words, which costs no bring-up time because SWEEP already waits for dlyring |
 | lane 5 stuck at 0 after TRACK gave 12,682 wrong payload words with STATE at TRACK and no cause | TRACK checked the spare and dlyring, never the data lanes | the spare shadows each mapped lane between intervals; fail_in_data_tt reports the lane within the bound and repairs it |
-| a lane that fails in DATA while the spare carries a lane is not detected (fail_in_data_spare_used, listed miss) | with the spare in use and its lane dead there is no second copy of any lane on the wires | open; it needs a check carried in the data itself, such as per-lane parity or scrambling |
+| a lane that fails in DATA while the spare carries a lane was not detected (fail_in_data_spare_used) | with the spare in use and its lane dead there is no second copy of any lane on the wires | the payload is scrambled with each lane's seeded PRBS7, and a lane that feeds the de-map and shows no 1, no 0 or no lane clock edge in 16 words fails with STUCK; fail_in_data_spare_used ends in LINK_FAIL naming lane 5. A lane returning random bits with the spare in use stays undetected (Activity check) |
+| a host sending plain PRBS7 as its payload would silence one lane at 16 of its 127 phases | two shifts of one m-sequence add to a third shift or to zero, so the payload cancelled the lane's scrambler | FOLD is folded into every scrambler; prbs_payload sends lane 15's own PRBS7 and must not fail |
+| a lane whose clock stopped passed the activity check | its FIFO repeats its last four bytes, which have transitions | bit 1 of each FIFO's write pointer is synchronised into the core domain and a window with no edge fails as STUCK; clock_stop_spare_used |
+| a stuck lane found while the spare shadowed a lane or searched its eye would have ended in LINK_FAIL with the spare available | the idle-spare flag is false in both | a free spare is one that is good and carries no failed lane, and the repair waits for a safe step, stopping an eye search; fail_in_data_shadow, fail_in_data_search, fail_in_data_recentre |
 | tx_logic released rst_n asynchronously into its word and serial clock flops | no reset synchroniser | one reset synchroniser a clock domain |
 | rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop, and so are the CLOCK_WAIT and run levels |
 | rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,277 cells |
