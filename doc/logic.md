@@ -93,7 +93,7 @@ The de-map takes logical lane k from physical lane k, or from the spare when a s
 | host_addr, host_wdata | out | 8, 16 | host register and value, stable while host_req is high |
 | host_ack | in | 1 | one clk_word cycle when the write is done |
 | addr, wdata, we, re, rdata | bus | 8, 16, 1, 1, 16 | register bus on refclk, rdata valid the cycle after re |
-| payload | out | 256 | logical lane k at [16k+15:16k] after the de-map |
+| payload | out | 256 | logical lane k at [16k+15:16k] after the de-map and the descrambler |
 | payload_valid | out | 1 | high in TRACK once the host sends DATA |
 | link_up | out | 1 | high in TRACK |
 
@@ -250,7 +250,7 @@ The report bound runs from the first stuck sample.
 | status handshake to refclk | 20 |
 | FAILED, and LINK_FAIL where the spare is not free | 59 |
 
-With a free spare the repair shows in SPARE within 39 words to the verdict, a wait for the safe step of at most R (a request out) or 31 (the eye search's return), one round trip for the substitution, and 20 of handshake, that is 2R + 90 word clocks (150 at R = 30). While a lane walks for its re-centring the wait is the rest of the re-centring instead, one division (27), a walk of up to 31 codes and 6 words, and the 64-word check, 128 words in all, so the bound is R + 187 word clocks (217 at R = 30). The payload of the stuck lane is wrong from its first stuck word until the de-map moves.
+With a free spare the repair shows in SPARE after 39 words to the verdict, the wait for a safe step, one round trip for the substitution and 20 words of handshake. The wait is at most R (a request out), 31 (the eye search's return) or 27 (a division), and is taken as R + 31, so the bound is 2R + 90 word clocks (150 at R = 30). While a lane walks for its re-centring the wait is the rest of the re-centring instead, one division (27), a walk of up to 31 codes and 6 words, and the 64-word check, 128 words in all, so the bound is R + 187 word clocks (217 at R = 30). The payload of the stuck lane is wrong from its first stuck word until the de-map moves.
 
 A lane that fails with random bits while the spare is in use is not detected. Random bits cannot be told from scrambled payload without overhead in the data, and with the spare substituted there is no second copy of any lane to compare. Only a stopped lane, in data or clock, is found in that state.
 

@@ -25,7 +25,7 @@ At each forwarded clock edge m, lane p at code c samples with
     phase_even = (code_delay_ps[c] + skew_ps[p] - data_delay_ps) / ui_ps
     phase_odd  = phase_even + odd_offset_ps / ui_ps
 
-The even slicer returns bit 2m + floor(phase_even) and the odd slicer bit 2m + floor(phase_odd). A bit is right when the fractional part of its phase lies inside the open window (lo, hi) and is a pseudo-random bit from a fixed per-lane seed otherwise. A positive skew moves the lane's data earlier against its clock, so the lane samples a later bit. A stuck lane returns its level and a dead lane returns random bits on both slicers.
+The even slicer returns bit 2m + floor(phase_even) and the odd slicer bit 2m + floor(phase_odd). A bit is right when the fractional part of its phase lies inside the open window (lo, hi) and is a pseudo-random bit from a fixed per-lane seed otherwise. A positive skew moves the lane's data earlier against its clock, so the lane samples a later bit. A stuck lane returns its level and a dead lane returns random bits on both slicers. A lane whose clock is stopped stops its rxdiv, so lane_clk and lane_q hold from then on.
 
 Both samples are delivered after code_delay_ps[c], which is the lane's clock path. Each lane's rxdiv starts counting at the first delayed edge that sees lane_div_rst_n high, plus the case's divider start phase in clock periods. Four edges make a byte (even sample in bit 2i, odd in bit 2i + 1, bit 0 earliest); lane_q changes with lane_clk falling and lane_clk rises two edges later. Both lane_q and lane_clk reach rx_logic 2.17 ns after the byte's last edge, the demux's delay from the newest bit's slicer edge to its outputs, so the latency from a code step to rx_logic's checker is the real one and a SWEEP window that opens early shows in the pass maps. lane_clk and the byte boundary therefore move with the code, while skew moves only the data.
 
@@ -73,7 +73,7 @@ The path takes host_req on rx clk_word, waits the case's latency in word clocks 
 | in TRACK, every working lane's code lies inside the model's own eye for that lane | `logic/cases.py` |
 | every register read returns no unknown bit | `logic/sim.py` |
 
-The payload source sends lane k's word as k in bits 15 to 12 and a 12-bit word count below, so a rotated, swapped or stale word is an error.
+The payload source sends lane k's word as k in bits 15 to 12 and a 12-bit word count below, so a rotated, swapped or stale word is an error. A case may name one lane (prbs_lane) that sends instead the PRBS7 that its own scrambler holds, taken from inside tx_logic in the same word, without FOLD. Its received words must then obey the PRBS7 recurrence from word to word, and the other lanes are checked as usual.
 
 ## Cases
 
@@ -100,8 +100,13 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | refclk_exact | refclk exactly 20 forwarded clock periods, its edges on spine edges | TRACK and correct payload | DR29 | pass |
 | pass_map_tt | clean_tt's setting | every lane's SWEEP pass map (read from inside rx_logic) equals the codes at which the lane model samples inside its window, exactly | DR39 | pass |
 | pass_map_ss | slow_step's setting | as pass_map_tt | DR39 | pass |
-| fail_in_data_tt | clean link, lane 5 stuck at 0 from 600 word clocks after link_up | FAILED shows lane 5 within the bound of the logic notes (3,718 word clocks, polled every 16), TRACK, CAUSE SHADOW, lane 5's cause SHADOW, SPARE and REMAP 0x25, then 1000 words of payload with no error and link_up never low | DR38 | pass |
-| fail_in_data_spare_used | lane 11 stuck at 1 and repaired in bring-up, then lane 5 stuck at 0 from 600 word clocks after link_up | LINK_FAIL with lane 5 failed, within the same bound | DR38 | fail (listed miss) |
+| fail_in_data_tt | clean link, lane 5 stuck at 0 from 600 word clocks after link_up, while dlyring counts | FAILED shows lane 5 within the report bound of the logic notes (59 word clocks) and SPARE reads 0x25 within the repair bound (150), both polled every 16 words; TRACK, CAUSE STUCK, lane 5's cause STUCK, REMAP 0x25, then 1000 words of payload with no error and link_up never low | DR38 | pass |
+| fail_in_data_shadow | as fail_in_data_tt, with lane 5 stuck while the spare shadows lane 9 | as fail_in_data_tt | DR38 | pass |
+| fail_in_data_search | as fail_in_data_tt, with lane 5 stuck 60 words into the spare's eye search | as fail_in_data_tt | DR38 | pass |
+| fail_in_data_recentre | recentre's setting and ramp, with lane 5 stuck while lane 7 walks one UI for its re-centring | as fail_in_data_tt, with the repair bound for a re-centring (217) | DR26, DR38 | pass |
+| fail_in_data_spare_used | lane 11 stuck at 1 and repaired in bring-up, then lane 5 stuck at 0 from 600 word clocks after link_up | LINK_FAIL within the report bound, lanes 5 and 11 failed, lane 5's cause STUCK, link_up and payload_valid low | DR38 | pass |
+| clock_stop_spare_used | as fail_in_data_spare_used, with lane 5's lane clock stopped in place of its data | as fail_in_data_spare_used | DR38 | pass |
+| prbs_payload | clean link, lane 15's payload the PRBS7 of its own scrambler | TRACK with no cause and no failed lane after 3000 payload words with no error | DR38 | pass |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
 The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
@@ -181,14 +186,16 @@ The whole bench (22 cases) took 184 s of wall time and 181 s of user time under 
 - The lane model has a hard-edged window, no jitter, no noise and no data-path drift, and a code step moves the whole clock at once, so an edge in flight during a step is the deskew bench's concern.
 - The forwarded clock is switched off only for a whole case; a gap during TRACK is not run.
 - No case writes MIN_RUN or CONTROL, so a bring-up started over the bus is not exercised.
-- No case fails the spare itself during shadowing (the confirming dwell then clears the lane and fails the spare), and no case fails a lane in DATA while a drift ramp runs.
+- No case fails the spare itself during shadowing (the confirming dwell then clears the lane and fails the spare), and no case sticks the spare while it carries a duplicate, which releases it with REMAP = 0.
+- No case fails a lane with random bits in DATA while the spare is in use, because rx_logic cannot detect it (logic notes, Activity check).
+- Only fail_in_data_recentre fails a lane in DATA while a drift ramp runs.
 - The pass-map cases run with the divider started at phase 0; divider_phases checks the payload from every start phase but not the pass maps.
 - STATE and the other status registers reach refclk through a handshake, so a read in the first few refclk cycles after link_up rose returned VERIFY. Every case waits 32 word clocks after link_up before it reads.
 
 ## Design failures
 
 - The lane model first delivered each byte to rx_logic with its last sample, 2.17 ns before the rxdemux delivers it, so the latency from a code step to the checker was shorter than in the lane and a SWEEP window that opened too early by that much passed unseen. lane_q and lane_clk now carry the demux delay, and pass_map_tt and pass_map_ss fail for a window that opens or closes one word beyond its spare word.
-- fail_in_data_spare_used fails, a listed miss: with the spare substituting lane 11 (stuck at 1) nothing compares lane 5 once it sticks at 0, so the link stays in TRACK with lane 5's payload wrong. The logic notes give the cause.
+- fail_in_data_spare_used failed, a listed miss, until the activity check: with the spare substituting lane 11 (stuck at 1) nothing compared lane 5 once it stuck at 0, so the link stayed in TRACK with lane 5's payload wrong. The logic notes give the cause and the fix.
 
 - rx_logic's flops never reset while por_n was held low from time 0, because an asynchronous reset only acts on an edge in simulation and the reference rxdiv gives no clock during reset. The harness now drives both resets low at 1 ns.
 - The first lane model used `$floor`, `$realtime` and `$random` at every clock edge and ran at about 1.5 us of simulated time a second with a stub in place of rx_logic. Indices now come from the harness, the noise is a xorshift, and the phase is recomputed only when the code or the drift moves.
