@@ -142,13 +142,11 @@ module logic_bench;
   // scrambler holds without the fold, the one payload besides a collision that the fold
   // keeps from zeroing the wire.
   reg [255:0] host_payload;
-  integer n;
 
   always @* begin
     host_payload = tx_payload;
-    for (n = 0; n < 16; n = n + 1)
-      if (prbs_lane == n)
-        host_payload[16*n +: 16] = tx.prbs_window[128 - 7*(n + 1) +: 16];
+    if (prbs_lane < 16)
+      host_payload[16*prbs_lane +: 16] = tx.prbs_window[121 - 7*prbs_lane +: 16];
   end
 
   // host chiplet

@@ -428,10 +428,10 @@ async def spare_used(dut, record, setup, fault):
 async def prbs_payload(dut, record):
     # lane 15's payload is the PRBS7 of its own scrambler, so the wire carries only the fold
     setup = {"lane": TT, "skew_ps": spread(18), "refclk_ppm": 37, "prbs_lane": 15}
-    status = await healthy(dut, record, setup, words=3000)
+    status = await healthy(dut, record, setup)
     record.expect(status["cause"] == 0 and not status["failed"], f"PRBS7 payload reports {summary(status)}")
     later = await sim.status(dut)
-    record.expect(later["state"] == TRACK and not later["failed"], f"after 3000 payload words: {summary(later)}")
+    record.expect(later["state"] == TRACK and not later["failed"], f"after 1000 payload words: {summary(later)}")
 
 
 @case

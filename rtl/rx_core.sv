@@ -41,8 +41,19 @@ module rx_core (
       .written     (written[p]),
       .write_phase (write_phase[p])
     );
+  end
 
-    sync_bit phase_sync (.clk(clk_core), .rst_n(rst_n), .d(write_phase[p]), .q(lane_phase[p]));
+  // lane clock activity, two flops a lane
+  logic [16:0] phase_meta;
+
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_meta <= '0;
+      lane_phase <= '0;
+    end else begin
+      phase_meta <= write_phase;
+      lane_phase <= phase_meta;
+    end
   end
 
   sync_bit start_sync (.clk(clk_core), .rst_n(rst_n), .d(|written), .q(any_written));

@@ -74,13 +74,32 @@ module rx_lane (
   assign word_one = |aligned;
   assign pass_now = !dwell_error && dwell_one;
 
+  // activity
+  // A window fails when the wire showed no 1, no 0, or no edge of the lane clock. The
+  // verdict includes the window's last word and is read on window_end.
+  logic saw_one, saw_zero, saw_edge, phase_last, one_next, zero_next, edge_next;
+
+  assign one_next  = saw_one | word_one;
+  assign zero_next = saw_zero | !(&aligned);
+  assign edge_next = saw_edge | (clock_phase != phase_last);
+  assign stuck     = !(one_next && zero_next && edge_next);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dwell_error <= 1'b0;
       dwell_one   <= 1'b0;
       dwell_pass  <= 1'b0;
       bitmap      <= '0;
+      saw_one     <= 1'b0;
+      saw_zero    <= 1'b0;
+      saw_edge    <= 1'b0;
+      phase_last  <= 1'b0;
     end else begin
+      phase_last <= clock_phase;
+      saw_one    <= !window_end && one_next;
+      saw_zero   <= !window_end && zero_next;
+      saw_edge   <= !window_end && edge_next;
+
       if (bitmap_init) bitmap <= '1;
       else if (dwell_end && !pass_now) bitmap <= bitmap & ~record_mask;
 
@@ -101,30 +120,6 @@ module rx_lane (
     if (!rst_n)           mark_hit <= 1'b0;
     else if (mark_clear)  mark_hit <= aligned == marker;
     else if (mark_enable) mark_hit <= mark_hit & (aligned == marker);
-  end
-
-  // activity
-  // A window fails when the wire showed no 1, no 0, or no edge of the lane clock. The
-  // verdict includes the window's last word and is read on window_end.
-  logic saw_one, saw_zero, saw_edge, phase_last, one_next, zero_next, edge_next;
-
-  assign one_next  = saw_one | word_one;
-  assign zero_next = saw_zero | !(&aligned);
-  assign edge_next = saw_edge | (clock_phase != phase_last);
-  assign stuck     = !(one_next && zero_next && edge_next);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      saw_one    <= 1'b0;
-      saw_zero   <= 1'b0;
-      saw_edge   <= 1'b0;
-      phase_last <= 1'b0;
-    end else begin
-      phase_last <= clock_phase;
-      saw_one    <= !window_end && one_next;
-      saw_zero   <= !window_end && zero_next;
-      saw_edge   <= !window_end && edge_next;
-    end
   end
 
 endmodule

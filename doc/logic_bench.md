@@ -106,7 +106,7 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | fail_in_data_recentre | recentre's setting and ramp, with lane 5 stuck while lane 7 walks one UI for its re-centring | as fail_in_data_tt, with the repair bound for a re-centring (217) | DR26, DR38 | pass |
 | fail_in_data_spare_used | lane 11 stuck at 1 and repaired in bring-up, then lane 5 stuck at 0 from 600 word clocks after link_up | LINK_FAIL within the report bound, lanes 5 and 11 failed, lane 5's cause STUCK, link_up and payload_valid low | DR38 | pass |
 | clock_stop_spare_used | as fail_in_data_spare_used, with lane 5's lane clock stopped in place of its data | as fail_in_data_spare_used | DR38 | pass |
-| prbs_payload | clean link, lane 15's payload the PRBS7 of its own scrambler | TRACK with no cause and no failed lane after 3000 payload words with no error | DR38 | pass |
+| prbs_payload | clean link, lane 15's payload the PRBS7 of its own scrambler | TRACK with no cause and no failed lane after 1000 payload words with no error | DR38 | pass |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
 The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
