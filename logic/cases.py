@@ -254,6 +254,12 @@ async def pass_map_ss(dut, record):
     check_steps(dut, record)
 
 
+def shadow_bound(latency):
+    """word clocks from a lane's first wrong word to FAILED showing it through shadowing (logic notes, Shadowing)"""
+    round_trip = latency + 14
+    return 18 * round_trip + 2860 + 318
+
+
 def report_bound():
     """word clocks from a lane's first stuck sample to FAILED and STATE showing it (logic notes, Activity check)"""
     return 59
@@ -279,7 +285,8 @@ def inside(dut, name):
     return int(value) if value.is_resolvable else -1
 
 
-async def fail_in_data(dut, record, setup, lane, wanted, when=None, fault="stuck_low", recentring=False):
+async def fail_in_data(dut, record, setup, lane, wanted, when=None, fault="stuck_low", recentring=False,
+                       shadowed=False):
     """Fail a lane in DATA and poll the registers; returns the word clocks until FAILED shows it."""
     if not setup.get("ramp_words"):
         status = await bring_up(dut, record, setup)
@@ -292,6 +299,8 @@ async def fail_in_data(dut, record, setup, lane, wanted, when=None, fault="stuck
     record.expect(errors == 0, f"{errors} payload words wrong before the lane failed")
     report = report_bound()
     repair = repair_bound(setup.get("host_latency", 16), recentring)
+    if shadowed:
+        report = repair = shadow_bound(setup.get("host_latency", 16))
     start = counter(dut, "rx_words")
     record.note(f"lane {lane} fails ({fault}) at sequencer step {inside(dut, 'step')}")
     getattr(dut, fault).value = int(getattr(dut, fault).value) | 1 << lane
@@ -304,8 +313,9 @@ async def fail_in_data(dut, record, setup, lane, wanted, when=None, fault="stuck
             seen = counter(dut, "rx_words") - start
         if LINK_FAIL in wanted and seen is not None:
             break
-        if LINK_FAIL not in wanted and await sim.read(dut, SPARE) == 0x20 | lane:
+        if LINK_FAIL not in wanted and repaired is None and await sim.read(dut, SPARE) == 0x20 | lane:
             repaired = counter(dut, "rx_words") - start
+        if seen is not None and repaired is not None:
             break
     record.figures["report_word_clocks"] = seen
     record.figures["report_bound"] = report
@@ -321,8 +331,8 @@ async def fail_in_data(dut, record, setup, lane, wanted, when=None, fault="stuck
     return seen
 
 
-async def repaired_in_data(dut, record, setup, when=None, recentring=False):
-    seen = await fail_in_data(dut, record, setup, STUCK, {TRACK}, when, recentring=recentring)
+async def repaired_in_data(dut, record, setup, when=None, recentring=False, fault="stuck_low", cause="STUCK"):
+    seen = await fail_in_data(dut, record, setup, STUCK, {TRACK}, when, fault, recentring, cause == "SHADOW")
     if seen is None:
         check_steps(dut, record)
         return
@@ -331,9 +341,9 @@ async def repaired_in_data(dut, record, setup, when=None, recentring=False):
     status = await sim.status(dut)
     record.note(summary(status) + f", SPARE 0x{status['spare']:02x}")
     record.expect(status["state"] == TRACK, f"after the repair: {summary(status)}")
-    record.expect(status["cause"] >> 9 & 1, f"CAUSE {cause_names(status['cause'])} lacks STUCK")
-    record.expect(status["lanes"][STUCK]["cause"] == "STUCK",
-                  f"lane {STUCK} cause {status['lanes'][STUCK]['cause']}, not STUCK")
+    record.expect(cause in cause_names(status["cause"]), f"CAUSE {cause_names(status['cause'])} lacks {cause}")
+    record.expect(status["lanes"][STUCK]["cause"] == cause,
+                  f"lane {STUCK} cause {status['lanes'][STUCK]['cause']}, not {cause}")
     check_repair(dut, record, status, STUCK)
     errors = counter(dut, "payload_errors")
     before = counter(dut, "payload_words")
@@ -350,6 +360,13 @@ async def repaired_in_data(dut, record, setup, when=None, recentring=False):
 async def fail_in_data_tt(dut, record):
     setup = {"lane": TT, "skew_ps": spread(13), "refclk_ppm": 37}
     await repaired_in_data(dut, record, setup)
+
+
+@case
+async def dead_in_data(dut, record):
+    # random bits pass the activity check, so shadowing must find the lane
+    setup = {"lane": TT, "skew_ps": spread(20), "refclk_ppm": 37}
+    await repaired_in_data(dut, record, setup, fault="dead", cause="SHADOW")
 
 
 # the spare shadows another lane when lane 5 sticks
@@ -397,6 +414,36 @@ async def fail_in_data_recentre(dut, record):
         return await words_until(dut, lambda: inside(dut, "step") in (19, 20, 21), 30000) is not None
 
     await repaired_in_data(dut, record, setup, walking, recentring=True)
+
+
+@case
+async def spare_stuck_in_shadow(dut, record):
+    setup = {"lane": TT, "skew_ps": spread(19), "refclk_ppm": 37}
+    status = await bring_up(dut, record, setup)
+    if status["state"] != TRACK:
+        check_steps(dut, record)
+        return
+    in_slot = await words_until(dut, lambda: inside(dut, "step") == 32
+                                and inside(dut, "shadow_lane") == SHADOWED_LANE, 6000)
+    if not record.expect(in_slot is not None, "the spare never shadowed lane 9"):
+        return
+    dut.stuck_low.value = int(dut.stuck_low.value) | 1 << model.SPARE
+    await Timer((repair_bound(setup.get("host_latency", 16)) + 64) * WORD_NS, unit="ns")
+    status = await sim.status(dut)
+    remap = counter(dut, "host_remap")
+    record.note(summary(status) + f", SPARE 0x{status['spare']:02x}, lane 16 cause {status['lanes'][16]['cause']}, "
+                f"lane {SHADOWED_LANE} cause {status['lanes'][SHADOWED_LANE]['cause']}, host REMAP 0x{remap:02x}")
+    record.expect(status["state"] == TRACK, f"after the spare stuck: {summary(status)}")
+    record.expect(status["failed"] == [model.SPARE], f"failed lanes {status['failed']}, not the spare alone")
+    record.expect(status["spare"] == 0 and remap == 0, f"SPARE 0x{status['spare']:02x}, host REMAP 0x{remap:02x}")
+    errors = counter(dut, "payload_errors")
+    before = counter(dut, "payload_words")
+    await Timer(1000 * WORD_NS, unit="ns")
+    received = counter(dut, "payload_words") - before
+    wrong = counter(dut, "payload_errors") - errors
+    record.expect(received >= 998 and wrong == 0, f"{wrong} wrong of {received} payload words after the spare stuck")
+    record.expect(counter(dut, "link_drops") == 0, "link_up fell")
+    check_steps(dut, record)
 
 
 @case

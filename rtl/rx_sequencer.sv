@@ -399,26 +399,28 @@ module rx_sequencer #(
   assign offset_ps    = $signed({1'b0, position[lane_index]}) - $signed({1'b0, delay_now});
   assign spare_idle   = !failed[16] && !demap_active && spare_mode == 0;
 
-  // activity check of the lanes that feed the de-map, one window every 16 words
+  // activity check of the lanes that feed the de-map, and of the spare while it carries
+  // a lane, one window every 16 words
   // A free spare is good and carries no lane that has failed. A stuck lane waits in
-  // repair_pending for the spare, and a stuck spare that held a duplicate in
+  // repair_pending for the spare, and a stuck spare that held a sound lane in
   // release_pending for REMAP = 0, until the sequencer reaches a step where no request is
   // out and no divide runs.
   logic [16:0] watched, stuck_now;
   logic [15:0] stuck_data;
-  logic        spare_free, repair_pending, release_pending, divert, stuck_many;
+  logic        spare_free, carrying_failed, repair_pending, release_pending, divert, stuck_many;
   logic [3:0]  stuck_lane, stuck_first;
   logic [5:0]  resume;
 
   assign window_end = interval[3:0] == 4'hF;
-  assign spare_free = !failed[16] && !spare_mode[5] && !(demap_active && failed[demap_lane]);
+  assign carrying_failed = demap_active && failed[demap_lane];
+  assign spare_free      = !failed[16] && !spare_mode[5] && !carrying_failed;
   assign divert     = repair_pending || release_pending;
 
   for (genvar p = 0; p < 16; p++) begin : watch
     assign watched[p] = !failed[p] && !(demap_active && demap_lane == p);
   end
 
-  assign watched[16] = demap_active && !failed[16];
+  assign watched[16] = !failed[16] && (demap_active || spare_mode[6]);
   assign stuck_now   = state == TRACK && window_end ? stuck & watched : '0;
   assign stuck_data  = stuck_now[15:0];
   assign stuck_many  = (stuck_data & (stuck_data - 1'b1)) != 0;
@@ -1534,8 +1536,12 @@ module rx_sequencer #(
                 count      <= '0;
                 step       <= 35;
               end
+              // dwell_pass is written on confirm_end, so it is read a word later
               35: if (confirm_end) begin
                 confirming <= 1'b0;
+                step       <= 37;
+              end
+              37: begin
                 if (!dwell_pass[lane_index]) begin
                   fail_mask[lane_index] = 1'b1;
                   cause_mask[lane_index] = 1'b1;
@@ -1544,6 +1550,7 @@ module rx_sequencer #(
                   step                   <= 30;
                 end else begin
                   demap_active     <= 1'b0;
+                  release_pending  <= 1'b0;
                   fail_mask[16] = 1'b1;
                   cause_mask[16] = 1'b1;
                   cause_wd = SHADOWED;
@@ -1586,6 +1593,12 @@ module rx_sequencer #(
                 if (release_pending) begin
                   spare_mode      <= '0;
                   release_pending <= 1'b0;
+                  // a data lane that failed meanwhile has no copy left
+                  if (failed[15:0] != 0) begin
+                    link_up    <= 1'b0;
+                    data_valid <= 1'b0;
+                    state      <= LINK_FAIL;
+                  end
                 end else begin
                   spare_mode     <= {2'b01, 1'b0, stuck_lane};
                   demap_active   <= 1'b1;
@@ -1601,18 +1614,18 @@ module rx_sequencer #(
             // activity verdicts
             // A data lane that sticks is reported at once. With a free spare it is repaired
             // at the next safe step, else the link fails now. A stuck spare that holds a
-            // duplicate is dropped from the de-map and released; one that holds a failed lane
-            // fails the link.
+            // sound lane is dropped from the de-map and released; one that holds a failed
+            // lane fails the link.
             if (stuck_now != 0) begin
               fail_mask  = fail_mask | stuck_now;
               cause_mask = cause_mask | stuck_now;
               cause_wd   = STUCK;
               cause[CAUSE_STUCK] <= 1'b1;
-              if (stuck_now[16] && !spare_mode[5]) begin
+              if (stuck_now[16] && !carrying_failed) begin
                 demap_active    <= 1'b0;
                 release_pending <= 1'b1;
               end
-              if ((stuck_now[16] && spare_mode[5]) || stuck_many || (stuck_data != 0
+              if ((stuck_now[16] && carrying_failed) || stuck_many || (stuck_data != 0
                   && (!spare_free || stuck_now[16] || repair_pending || release_pending))) begin
                 link_up    <= 1'b0;
                 data_valid <= 1'b0;

@@ -214,7 +214,7 @@ With the bench's 16-word path (R = 30) the bound is 3,718 word clocks (30 us). E
 
 #### Activity check
 
-In TRACK every lane that feeds the de-map must show, within each window of 16 words, at least one 1 and one 0 in its aligned word and one edge of its own lane clock. These are the data lanes that are not failed and not de-mapped to the spare, and the spare while a lane is de-mapped to it. The lanes carry scrambled payload, so a working lane passes every window whatever the payload, except for the collision given under tx_logic. The window is the low four bits of the tracking interval counter, which keep running when an interval starts.
+In TRACK every lane that feeds the de-map must show, within each window of 16 words, at least one 1 and one 0 in its aligned word and one edge of its own lane clock. These are the data lanes that are not failed and not de-mapped to the spare. The spare is checked too while it carries a lane, as a shadow or re-centring copy or for the de-map. The lanes carry scrambled payload, so a working lane passes every window whatever the payload, except for the collision given under tx_logic. The window is the low four bits of the tracking interval counter, which keep running when an interval starts.
 
 The lane clock is seen through bit 1 of the lane FIFO's write pointer, which toggles every second lane clock. It passes a two-flop synchroniser on clk_core, and the word domain compares it with its value one word earlier. A lane whose clock stops leaves its FIFO repeating its last four bytes, which have transitions, so the data alone would not show it.
 
@@ -226,7 +226,7 @@ A lane that fails a window is marked failed with cause STUCK and CAUSE[9] is rai
 | one data lane | not free, or a repair already waiting | LINK_FAIL, link_up and payload_valid low at once |
 | two or more data lanes in one window | any | LINK_FAIL |
 | the spare, carrying a failed lane | | LINK_FAIL |
-| the spare, carrying a lane for a shadow confirmation or a re-centring | | the de-map returns to the lane at once, and REMAP = 0 is written at the next safe step |
+| the spare, carrying a lane that has not failed | | the de-map returns to the lane at once, and REMAP = 0 is written at the next safe step; LINK_FAIL if a data lane has failed meanwhile, because no copy of it is left |
 
 A safe step is one where no request is out to the host and no division runs, so the repair waits for a request already out and for a running division (at most 27 words). The spare's activity at that moment decides the rest.
 
@@ -358,6 +358,7 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | a host sending plain PRBS7 as its payload would silence one lane at 16 of its 127 phases | two shifts of one m-sequence add to a third shift or to zero, so the payload cancelled the lane's scrambler | FOLD is folded into every scrambler; prbs_payload sends lane 15's own PRBS7 and must not fail |
 | a lane whose clock stopped passed the activity check | its FIFO repeats its last four bytes, which have transitions | bit 1 of each FIFO's write pointer is synchronised into the core domain and a window with no edge fails as STUCK; clock_stop_spare_used |
 | a stuck lane found while the spare shadowed a lane or searched its eye would have ended in LINK_FAIL with the spare available | the idle-spare flag is false in both | a free spare is one that is good and carries no failed lane, and the repair waits for a safe step, stopping an eye search; fail_in_data_shadow, fail_in_data_search, fail_in_data_recentre |
+| spare_stuck_in_shadow ended in LINK_FAIL with lane 9 failed SHADOW, although only the spare had stuck | the shadow confirmation read dwell_pass in the word in which the dwell wrote it, so it judged the lane by the previous dwell, which in TRACK is the spare's eye search with the lane carrying payload, and every confirmation failed the lane | the verdict is read one word later, and spare_stuck_in_shadow and dead_in_data pass |
 | tx_logic released rst_n asynchronously into its word and serial clock flops | no reset synchroniser | one reset synchroniser a clock domain |
 | rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop, and so are the CLOCK_WAIT and run levels |
 | rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,277 cells |

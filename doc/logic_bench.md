@@ -101,9 +101,11 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | pass_map_tt | clean_tt's setting | every lane's SWEEP pass map (read from inside rx_logic) equals the codes at which the lane model samples inside its window, exactly | DR39 | pass |
 | pass_map_ss | slow_step's setting | as pass_map_tt | DR39 | pass |
 | fail_in_data_tt | clean link, lane 5 stuck at 0 from 600 word clocks after link_up, while dlyring counts | FAILED shows lane 5 within the report bound of the logic notes (59 word clocks) and SPARE reads 0x25 within the repair bound (150), both polled every 16 words; TRACK, CAUSE STUCK, lane 5's cause STUCK, REMAP 0x25, then 1000 words of payload with no error and link_up never low | DR38 | pass |
+| dead_in_data | as fail_in_data_tt, with lane 5 returning random bits | FAILED shows lane 5 and SPARE reads 0x25 within the shadowing bound of the logic notes (3,718 word clocks), CAUSE and lane 5's cause SHADOW, then 1000 words of payload with no error | DR38 | pass |
 | fail_in_data_shadow | as fail_in_data_tt, with lane 5 stuck while the spare shadows lane 9 | as fail_in_data_tt | DR38 | pass |
 | fail_in_data_search | as fail_in_data_tt, with lane 5 stuck 60 words into the spare's eye search | as fail_in_data_tt | DR38 | pass |
 | fail_in_data_recentre | recentre's setting and ramp, with lane 5 stuck while lane 7 walks one UI for its re-centring | as fail_in_data_tt, with the repair bound for a re-centring (217) | DR26, DR38 | pass |
+| spare_stuck_in_shadow | clean link, the spare stuck at 0 while it shadows lane 9 | after the repair bound and 64 words, TRACK with only the spare failed, SPARE and REMAP 0, then 1000 words of payload with no error and link_up never low | DR38 | pass |
 | fail_in_data_spare_used | lane 11 stuck at 1 and repaired in bring-up, then lane 5 stuck at 0 from 600 word clocks after link_up | LINK_FAIL within the report bound, lanes 5 and 11 failed, lane 5's cause STUCK, link_up and payload_valid low | DR38 | pass |
 | clock_stop_spare_used | as fail_in_data_spare_used, with lane 5's lane clock stopped in place of its data | as fail_in_data_spare_used | DR38 | pass |
 | prbs_payload | clean link, lane 15's payload the PRBS7 of its own scrambler | TRACK with no cause and no failed lane after 1000 payload words with no error | DR38 | pass |
@@ -186,7 +188,7 @@ The whole bench (22 cases) took 184 s of wall time and 181 s of user time under 
 - The lane model has a hard-edged window, no jitter, no noise and no data-path drift, and a code step moves the whole clock at once, so an edge in flight during a step is the deskew bench's concern.
 - The forwarded clock is switched off only for a whole case; a gap during TRACK is not run.
 - No case writes MIN_RUN or CONTROL, so a bring-up started over the bus is not exercised.
-- No case fails the spare itself during shadowing (the confirming dwell then clears the lane and fails the spare), and no case sticks the spare while it carries a duplicate, which releases it with REMAP = 0.
+- The spare fails only in spare_stuck_in_shadow, not during a re-centring, where its stuck copy would fail the walking lane with DRIFT and then the link.
 - No case fails a lane with random bits in DATA while the spare is in use, because rx_logic cannot detect it (logic notes, Activity check).
 - Only fail_in_data_recentre fails a lane in DATA while a drift ramp runs.
 - The pass-map cases run with the divider started at phase 0; divider_phases checks the payload from every start phase but not the pass maps.
@@ -195,6 +197,7 @@ The whole bench (22 cases) took 184 s of wall time and 181 s of user time under 
 ## Design failures
 
 - The lane model first delivered each byte to rx_logic with its last sample, 2.17 ns before the rxdemux delivers it, so the latency from a code step to the checker was shorter than in the lane and a SWEEP window that opened too early by that much passed unseen. lane_q and lane_clk now carry the demux delay, and pass_map_tt and pass_map_ss fail for a window that opens or closes one word beyond its spare word.
+- spare_stuck_in_shadow first failed. The shadow confirmation judged the lane by the dwell before its own, so every confirmation failed the lane. The logic notes give the fix.
 - fail_in_data_spare_used failed, a listed miss, until the activity check: with the spare substituting lane 11 (stuck at 1) nothing compared lane 5 once it stuck at 0, so the link stayed in TRACK with lane 5's payload wrong. The logic notes give the cause and the fix.
 
 - rx_logic's flops never reset while por_n was held low from time 0, because an asynchronous reset only acts on an edge in simulation and the reference rxdiv gives no clock during reset. The harness now drives both resets low at 1 ns.
