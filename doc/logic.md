@@ -296,9 +296,9 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 3,236 | 29,990 um2 | 57% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,893 | 260,283 um2 (0.26 mm2) | 50% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,818 | 259,690 um2 (0.26 mm2) | 50% |
 
-The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 107 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
+The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 182 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
 
 | Change | rx_logic cells after |
 |---|---|
@@ -309,7 +309,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 | a dwell passing on no checker error and one 1 in place of a ones count | 24,142 |
 | the first run scan moved ahead of dlyring's count | 24,418 |
 | the watchdog's levels from flops | 24,277 |
-| the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,893 |
+| the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,818 |
 
 ## Checks
 

@@ -180,7 +180,7 @@ The trace run is not a bench case. It fails only when rx_logic does not reach TR
 
 `python3 -m logic.bench` runs every case, or the cases named, in `$SIGNOFF_DIR/logic` (or a new folder under /tmp), and builds the simulation image there each time. It needs Icarus and the project's virtual environment. signoff runs it as the bench `logic` in `signoff/alavek.toml`, and `make logic` runs it through `signoff sim`.
 
-The whole bench (22 cases) took 184 s of wall time and 181 s of user time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with other simulations running beside it. The 18 cases of the design before DR38 to DR41 took 145 s run by `python3 -m logic.bench` on the same machine. The four new cases add about 16 s, and the rest comes from the longer bring-up (2,425 word clocks against 1,938) and the shadowing in TRACK. The three drift cases take about 85 s of that (28,700 word clocks each) and divider_phases 23 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
+The whole bench (29 cases) took 242 s of wall time and 238 s of user time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with other simulations running beside it (a load average of about 6 on 8 cores). The 22 cases of the design before the scrambler took 184 s in the same way. The seven new cases add about 47 s, of which fail_in_data_recentre takes 11 s, and the cases that the two designs share ran within a few seconds of each other. The three drift cases take about 92 s (28,700 word clocks each) and divider_phases 25 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
 
 ## Not covered
 
