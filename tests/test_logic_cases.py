@@ -55,3 +55,10 @@ def test_repair_bound_follows_the_management_path():
     assert cases.repair_bound(400) - cases.repair_bound(16) == 2 * 384
     assert cases.repair_bound(16, recentring=True) == 217
     assert cases.repair_bound(400, recentring=True) - cases.repair_bound(16, recentring=True) == 384
+
+
+def test_shadow_bound_follows_the_management_path():
+    # 18 round trips of latency + 14 words and 3,178 words of interval, confirmation and handshake
+    assert cases.shadow_bound(16) == 3718
+    assert cases.shadow_bound(2) == 3466
+    assert cases.shadow_bound(400) - cases.shadow_bound(16) == 18 * 384
