@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan.
+The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing.
 
 Status names the run that covers a finding today, or the part that will cover it and is listed in ``signoff/pending`` until then.
 
@@ -159,3 +159,28 @@ Status names the run that covers a finding today, or the part that will cover it
      - 1 GHz is exactly 20 refclk periods, so a refclk synchroniser on the spine samples it at one phase, and a running clock could end in CLOCK_FAIL.
      - The word clock is divided by 8 in its own domain and that toggle is counted on refclk. refclk never samples the spine.
      - Logic bench case ``refclk_exact``: covered.
+   * - DR38
+     - high
+     - A lane that failed in DATA went unreported. Lane 5 stuck at 0 after TRACK gave 12,682 wrong payload words while STATE read TRACK with no cause, link_up and payload_valid stayed high, and the spare sat idle, because TRACK checked the spare and dlyring and never the data lanes.
+     - While the spare is free it shadows each mapped lane in turn (the host duplicates that lane onto it) and rx_logic compares the two, so a lane that fails with transitions is found within 18R + 3,178 word clocks (3,718 with a 16-word management path). Payload is scrambled with each logical lane's seeded PRBS7 folded with 0x00FF, ahead of the remap, and every lane that feeds the de-map must show a 1, a 0 and a lane clock edge in each 16-word window, else it fails with cause STUCK. A free spare takes it within 2R + 90 word clocks, and with no free spare LINK_FAIL names it within 59. A lane that returns random bits while the spare carries another lane is not detected, and stays listed in ``signoff/pending``.
+     - Logic bench cases ``fail_in_data_tt`` (repaired, no payload error after), ``fail_in_data_spare_used`` (LINK_FAIL naming lane 5), ``clock_stop_spare_used`` and ``dead_in_data``: covered.
+   * - DR39
+     - high
+     - SWEEP's count window opened three words early (PIPE = 5 where 8 was needed), so the checker still counted the previous code's errors and each lane lost the first passing code reached from a failing one. At the ss step a 6-code eye read 4, exactly MIN_RUN.
+     - The latency from a code step to the checker (dly, slicer, demux, FIFO, gearbox, checker) is derived once in the logic notes as 6 words. The window opens one word after it and closes one word before the next code arrives (SETTLE 4, PIPE 5), and the bench's lane model now carries the demux's 2.17 ns.
+     - Logic bench cases ``pass_map_tt`` and ``pass_map_ss`` (every lane's swept pass map equal to the lane model's, exactly; PIPE 3 and 7 fail them): covered.
+   * - DR40
+     - medium
+     - tx_logic released rst_n asynchronously into its word and serial clock flops, and rx_logic's link reset was decoded from a 2-bit state whose WAITING to RUNNING step changes both bits, so it could glitch through CLOCK_FAILED.
+     - A reset synchroniser in each clock domain of tx_logic. clock_failed and the CLOCK_WAIT and run levels that cross to the word domain are flops.
+     - Logic bench case ``reset`` (fails on any X or Z at an output): covered. The flow's lint is not built yet (``flow`` in ``signoff/pending``).
+   * - DR41
+     - medium
+     - rx_logic mapped to 41,149 sky130hd cells (0.39 mm², 44% flops), because the run scan, the word shifter and the code arithmetic were repeated for 17 lanes, the frame search, bitmap look-ups, de-map and VERIFY compares were combinational over all lanes, and the register read indexed a 365-bit status word.
+     - One run scanner, frame search and pass-map look-up step through the lanes, each lane array is written through one port, words go straight from the FIFO read into three words of history, and the register read is a case statement. rx_logic maps to 24,818 cells (0.26 mm²) against the budget of 25,000, with the DR38 and DR43 logic included.
+     - ``make cells`` (Yosys on the kit's sky130hd tt library): covered. The flow's cells and area are not built yet (``flow`` in ``signoff/pending``).
+   * - DR43
+     - high
+     - In the scrambled DATA mode as first planned, a STUCK verdict during a shadow slot or the spare's eye search ended in LINK_FAIL with the spare available, because the spare counted as busy there. A host sending x^7 + x^6 + 1 PRBS7 as its own payload silenced a lane at 16 of 127 phases, because two shifts of one m-sequence add to another shift or to zero. A lane whose clock stopped passed the check, because its FIFO repeats its last four words. rx_logic had about 720 cells of room.
+     - A free spare is one that is good and carries no failed lane. The repair waits for a step with no host request out, aborts an eye search (at most 31 words back), replaces a duplicate with one substitute write and finishes a re-centre (bound R + 187). A stuck spare that carries a sound lane is released. A fixed word 0x00FF is folded into the scrambler on both sides. Bit 1 of each FIFO's write pointer passes two flops into the core domain and counts as the lane's clock edge. VERIFY checks the descrambled word, so the two share their XORs.
+     - Logic bench cases ``fail_in_data_shadow``, ``fail_in_data_search``, ``fail_in_data_recentre``, ``spare_stuck_in_shadow``, ``prbs_payload`` and ``clock_stop_spare_used``; ``tests/test_logic_scrambler.py``; ``make cells`` (rx_logic 24,818): covered.
