@@ -6,8 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lane import measure, spice  # noqa: E402
-from lane.measure import MeasureError  # noqa: E402
+from sim import measure, spice  # noqa: E402
+from sim.measure import MeasureError  # noqa: E402
 
 UI = measure.UI
 SOURCE_START = 1e-9

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lane import measure, spice  # noqa: E402
 from model import channel, decks, link, receiver  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = measure.UI

@@ -10,8 +10,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lane import lane, measure, spice  # noqa: E402
+from lane import lane  # noqa: E402
 from model.plot import save_small  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 
 def main():

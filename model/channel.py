@@ -6,7 +6,7 @@ import skrf
 from skrf.vectorFitting import VectorFitting
 
 from channel import route
-from lane.measure import MeasureError
+from sim.measure import MeasureError
 
 SPEED_OF_LIGHT = 299792458.0
 FIT_BAND = (10e6, 20e9)

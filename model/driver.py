@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lane.measure import MeasureError, crossings
+from sim.measure import MeasureError, crossings
 
 UI = 500e-12
 STEPS_PER_UI = 128

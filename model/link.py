@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import measure, spice
-from lane.measure import MeasureError
+from sim import measure, spice
+from sim.measure import MeasureError
 from model import channel, decks, driver, receiver, statistics
 from model.decks import Setting
 

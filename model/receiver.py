@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lane.measure import MeasureError, crossings
+from sim.measure import MeasureError, crossings
 from model.driver import fit_admittance
 
 NOISE = re.compile(r"^onoise_total\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lane.measure import MeasureError  # noqa: E402
+from sim.measure import MeasureError  # noqa: E402
 from model.decks import ALL_SETTINGS  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")

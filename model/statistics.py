@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.special import ndtr, ndtri
 
-from lane.measure import MeasureError
+from sim.measure import MeasureError
 
 JITTER_SPAN = 9.0
 JITTER_STEPS_PER_SIGMA = 8

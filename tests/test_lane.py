@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lane import lane
-from lane.measure import UI, MeasureError, compare_slots, prbs7
+from sim.measure import UI, MeasureError, compare_slots, prbs7
 from model import decks
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lane.measure import (UI, MeasureError, compare_slots, crossings, duty_error,
+from sim.measure import (UI, MeasureError, compare_slots, crossings, duty_error,
                           energy_per_bit, largest_magnitude, pad_eye, prbs7)
 
 

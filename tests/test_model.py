@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
-from lane.measure import MeasureError, prbs7
+from sim.measure import MeasureError, prbs7
 from model import channel, decks, driver, link, receiver
 
 UI = driver.UI

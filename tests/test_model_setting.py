@@ -1,6 +1,6 @@
 import pytest
 
-from lane.measure import MeasureError
+from sim.measure import MeasureError
 from model.decks import ALL_SETTINGS, Setting
 from model.setting import choose
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtr
 
-from lane.measure import MeasureError
+from sim.measure import MeasureError
 from model import link, statistics
 
 UI = 500e-12

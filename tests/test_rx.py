@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import rx_post  # noqa: E402
-from lane.measure import SLOT_ORDER, MeasureError, compare_slots, prbs7  # noqa: E402
+from sim.measure import SLOT_ORDER, MeasureError, compare_slots, prbs7  # noqa: E402
 
 VDD = 1.8
 STEP = 5e-12

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lane.measure import MeasureError
-from lane.spice import SimulationError, read_raw, run
+from sim.measure import MeasureError
+from sim.spice import SimulationError, read_raw, run
 
 RC_DECK = """rc step
 v1 in 0 pwl(0 0 1p 1)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane.measure import MeasureError
+from sim.measure import MeasureError
 
 FAILURE = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*)$",
                      re.IGNORECASE | re.MULTILINE)

@@ -23,7 +23,7 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 
 | Figure | Meaning |
 |---|---|
-| bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`lane.measure.compare_slots`) |
+| bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`sim.measure.compare_slots`) |
 | eye_height_mv, eye_width_ui | differential voltage at the receiver pads over the compared window, folded at the bit boundary found from its own crossings and labelled with the bits sent; height is the largest inner opening (lowest one less highest zero), width the span of phases around it in which every one lies above 0 V and every zero below |
 | eye_height_error_pct, eye_width_error_pct | the model's pad eye on the long route at 3 mA with pre-charge (`pad_eye_height_mv`, `pad_eye_width_ui`, the same measure over a whole PRBS7 period) against the transistor pad eye, magnitude in % of the transistor figure |
 | energy_pj_per_bit | energy drawn by txser, txdrv, rxpre, both slicers, both demuxes, rxdiv and dly over the compared window, per bit time; energy_BLOCK_pj gives each part |

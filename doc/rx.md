@@ -29,7 +29,7 @@ Only clk is centred. dly's duty loop keeps moving clkb against clk for 40 ns or 
 
 ### Bit compare
 
-Both demuxes are sampled 50 ps before each rising edge of ck4e, as the lane logic's flops sample them. The first ck4e falling edge after the release delivers a word with a stale q0, so the compare starts at the ck4e rising edge after the second falling edge and takes 16 words (128 bits). Serial bit n of a byte is taken from these outputs, with one word lag common to all eight, by `lane.measure.compare_slots`:
+Both demuxes are sampled 50 ps before each rising edge of ck4e, as the lane logic's flops sample them. The first ck4e falling edge after the release delivers a word with a stale q0, so the compare starts at the ck4e rising edge after the second falling edge and takes 16 words (128 bits). Serial bit n of a byte is taken from these outputs, with one word lag common to all eight, by `sim.measure.compare_slots`:
 
 | n | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
