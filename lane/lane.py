@@ -112,16 +112,16 @@ quit
 
 
 def slicer_phases(vectors, window, vdd):
-    """sampling phase of each slicer clock against the data crossings at the slicer input, in UI"""
+    """sampling phase of each slicer clock against the data crossings at the slicer input, in
+    UI, and the crossings' spread"""
     time = vectors["time"]
     inside = (time >= window[0]) & (time <= window[1])
     data = vectors["v(xrx.outp)"] - vectors["v(xrx.outn)"]
     edges = measure.crossings(time[inside], data[inside], 0.0)
     if edges.size < 8:
         raise measure.MeasureError("too few data crossings at the slicer input")
-    angle = np.exp(2j * np.pi * edges / UI)
-    crossing = np.angle(np.mean(angle)) / (2 * np.pi)
-    phases = {}
+    crossing, spread = measure.crossing_spread(edges, UI)
+    phases = {"spread": spread}
     for name in ("clk", "clkb"):
         rising = measure.crossings(time[inside], vectors[f"v(xrx.{name})"][inside], vdd / 2, +1)
         if rising.size < 4:
@@ -145,6 +145,12 @@ def recovered_slots(vectors, window, vdd):
     return slots
 
 
+def phase_error(model, lane):
+    """model phase less lane phase for each slicer, wrapped into half a UI; the one of larger
+    magnitude, with its sign"""
+    return measure.largest_magnitude(measure.wrapped(np.subtract(model, lane)))
+
+
 def error_pct(model, transistor):
     if not transistor > 0:
         raise measure.MeasureError("transistor eye is shut, so the model cannot be compared with it")
@@ -152,16 +158,13 @@ def error_pct(model, transistor):
 
 
 def run_model(spec, folder, sweep):
-    settings = list(dict.fromkeys([link.LONG, link.LONG_PCE_OFF, link.SHORT]))
-    if sweep:
-        settings = list(dict.fromkeys(settings + list(decks.ALL_SETTINGS)))
-    corner_model = link.characterise(spec, settings, folder)
-    routes = {name: channel.fit_route(name) for name in ("long", "short")}
-
-    results = {}
     cases = [("long", link.LONG), ("long", link.LONG_PCE_OFF), ("short", link.SHORT)]
     if sweep:
         cases += [("short", setting) for setting in decks.ALL_SETTINGS if setting != link.SHORT]
+    corner_model = link.characterise(spec, cases, folder)
+    routes = {name: channel.fit_route(name) for name in ("long", "short")}
+
+    results = {}
     for route, setting in cases:
         results[(route, setting)] = link.evaluate(corner_model, setting, routes[route],
                                                   folder / f"train_{route}_{setting.name}")
@@ -179,12 +182,15 @@ def run_model(spec, folder, sweep):
     front = corner_model.receiver
     steps = corner_model.clock.steps
     print_long(long)
+    print_inputs(corner_model)
     print(f"margin_long_pce_off_ui = {off['margin_ui']:.3f}")
     print(f"margin_short_ui = {short['margin_ui']:.3f}")
     print(f"code_long_pce_off = {off['code']}")
     print(f"code_short = {short['code']}")
-    print(f"model_phase_even_ui = {long['phases'][0]:.3f}")
-    print(f"model_phase_odd_ui = {long['phases'][1]:.3f}")
+    for name, result in (("long", long), ("long_pce_off", off)):
+        print(f"width_1e12_{name}_ui = {result['width_ui']:.3f}")
+        print(f"margin_best_{name}_ui = {result['best_margin_ui']:.3f}")
+        print(f"code_best_{name} = {result['best_code']}")
     print(f"pad_eye_long_pce_off_mv = {1e3 * off['eye_height']:.1f}")
     print(f"pad_eye_short_mv = {1e3 * short['eye_height']:.1f}")
     print(f"short_current_ma = {link.SHORT.current_ma:g}")
@@ -205,10 +211,11 @@ def run_model(spec, folder, sweep):
 def run_lane_model(spec, folder):
     """the model at the lane's one setting, which gives the lane its code and the eye that it
     is compared with"""
-    corner_model = link.characterise(spec, [link.LONG], folder)
+    corner_model = link.characterise(spec, [("long", link.LONG)], folder)
     long = link.evaluate(corner_model, link.LONG, channel.fit_route("long"),
                          folder / f"train_long_{link.LONG.name}")
     print_long(long)
+    print_inputs(corner_model)
     return long
 
 
@@ -217,6 +224,25 @@ def print_long(long):
     print(f"code_long = {long['code']}")
     print(f"pad_eye_height_mv = {1e3 * long['eye_height']:.1f}")
     print(f"pad_eye_width_ui = {long['eye_width_ui']:.3f}")
+    print(f"model_phase_even_ui = {long['phases'][0]:.3f}")
+    print(f"model_phase_odd_ui = {long['phases'][1]:.3f}")
+    print(f"model_crossing_spread_ui = {long['spread_ui']:.3f}")
+    print(f"model_jitter_ps = {1e12 * long['jitter_rms']:.2f}")
+
+
+def print_inputs(corner_model):
+    """the model inputs that come from this corner's runs"""
+    clock = corner_model.clock
+    slicer = corner_model.slicers[("long", link.LONG)]
+    print(f"slicer_swing_mv = {1e3 * slicer.swing / 2:.1f}")
+    print(f"clock_pad_swing_mv = {1e3 * clock.pad_swing:.1f}")
+    print(f"clock_pad_slope_v_per_ns = {1e-9 * clock.pad_slope:.2f}")
+    print(f"clock_receive_delay_ps = {1e12 * clock.receive_delay:.1f}")
+    print(f"clock_input_slope_v_per_ns = {1e-9 * clock.input_slope:.2f}")
+    print(f"clock_preamp_noise_mv = {1e3 * corner_model.receiver.clock_noise_rms:.3f}")
+    print(f"clock_noise_jitter_ps = "
+          f"{1e12 * link.clock_jitter(corner_model.receiver.clock_noise_rms, clock.input_slope):.3f}")
+    print(f"slicer_aperture_ps = {1e12 * corner_model.aperture():.1f}")
 
 
 def run_lane(spec, folder, code, model_long, seed):
@@ -231,21 +257,26 @@ def run_lane(spec, folder, code, model_long, seed):
     compared = measure.compare_slots(slots, sent)
     pad = vectors["v(rxp)"] - vectors["v(rxn)"]
     eye = measure.pad_eye(time, pad, sent, CLOCK_START, window)
-    energy = {block: measure.energy_per_bit(time, spec["vdd"], -vectors[f"i(vdd_{block})"], window)
-              for block in DATA_BLOCKS}
-    duty = [measure.duty_error(time, vectors[f"v(xrx.{name})"], spec["vdd"] / 2, window)
-            for name in ("clk", "clkb")]
     phases = slicer_phases(vectors, window, spec["vdd"])
+    lane_phases = (phases["clk"], phases["clkb"])
 
     print(f"deskew_code = {code}")
-    print(f"sample_phase_even_ui = {phases['clk']:.3f}")
-    print(f"sample_phase_odd_ui = {phases['clkb']:.3f}")
     print(f"bit_errors = {compared['bit_errors']}")
     print(f"bits = {compared['bits']}")
     print(f"eye_height_mv = {1e3 * eye['eye_height']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"eye_height_error_pct = {error_pct(model_long['eye_height'], eye['eye_height']):.1f}")
     print(f"eye_width_error_pct = {error_pct(model_long['eye_width_ui'], eye['eye_width_ui']):.1f}")
+    print(f"sample_phase_even_ui = {phases['clk']:.3f}")
+    print(f"sample_phase_odd_ui = {phases['clkb']:.3f}")
+    print(f"sample_phase_error_ui = {phase_error(model_long['phases'], lane_phases):.3f}")
+    print(f"crossing_spread_ui = {phases['spread']:.3f}")
+
+    # energy last, so that a block's figure cannot hold back the bits and the eye
+    energy = {block: measure.energy_per_bit(time, spec["vdd"], -vectors[f"i(vdd_{block})"], window)
+              for block in DATA_BLOCKS}
+    duty = [measure.duty_error(time, vectors[f"v(xrx.{name})"], spec["vdd"] / 2, window)
+            for name in ("clk", "clkb")]
     for block, value in energy.items():
         print(f"energy_{block}_pj = {1e12 * value:.3f}")
     print(f"energy_pj_per_bit = {1e12 * sum(energy.values()):.3f}")

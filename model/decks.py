@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.driver import SHORT_RUNS
+
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 WORD = 8 * UI
@@ -31,6 +33,7 @@ class Setting:
         return {"isel1": isel1, "isel0": isel0, "pce": self.pce, "en": 1}
 
 
+CLOCK_LANE = Setting(3.0, 1)
 ALL_SETTINGS = tuple(Setting(current, pce) for current in (0.6, 1.2, 3.0) for pce in (0, 1))
 
 
@@ -133,21 +136,50 @@ def header(title, spec, includes=()):
 # driver edge responses
 
 def edge_pattern():
-    """serial bits: a rise and a fall after long runs, and after a single bit each way"""
-    runs = [(0, 24), (1, 12), (0, 12), (1, 12), (0, 1), (1, 12), (0, 12), (1, 1), (0, 12), (1, 8)]
+    """serial bits: a rise and a fall after long runs, and after runs of 1 to SHORT_RUNS bits
+    that each follow a long run; every edge is followed by 12 bits, for its step window"""
+    runs = [(0, 24), (1, 12), (0, 12)]
+    for run in range(1, SHORT_RUNS + 1):
+        runs += [(1, 12), (0, run)]
+    runs += [(1, 12)]
+    for run in range(1, SHORT_RUNS + 1):
+        runs += [(0, 12), (1, run)]
+    runs += [(0, 12), (1, 8)]
     return np.concatenate([np.full(length, level, dtype=np.int8) for level, length in runs])
 
 
-EDGE_WORDS = 16
+EDGE_WORDS = 36
+ROUTE_INCLUDES = {"long": "long.sp", "short": "short.sp"}
 
 
-def driver_deck(spec, settings, raw_prefix):
-    """one txser, and a txdrv into both pads and rxterm for each setting; the first driver
-    loads the serializer, the others take copies of its output"""
+def receive_front():
+    """rxterm, rxpre and both slicers of lane_rx with its routed capacitance on those nets,
+    for the receive path's large-signal responses"""
+    lines = (ROOT / "circuits" / "lane_rx.sp").read_text().splitlines()
+    kept_nets = ("coutp ", "coutn ", "cclk ", "cclkb ", "cse ", "cso ", "cseb ", "csob ")
+    body = [line for line in lines
+            if line.startswith(("xterm ", "xpre ", "xslce ", "xslco ")) or line.startswith(kept_nets)]
+    if len(body) != 12:
+        raise ValueError("lane_rx no longer has the termination, preamp, slicers and their routes")
+    for old in ("vdd_pre", "vdd_slc"):
+        body = [line.replace(old, "vdd") for line in body]
+    return ("\n.subckt lane_rx_front padp padn clk clkb ibias vdd vss\n" + "\n".join(body)
+            + "\n.ends lane_rx_front\n")
+
+
+def driver_deck(spec, cases, raw_prefix):
+    """one txser, and for each (route, setting) case a txdrv into that route with the lane's
+    receive front at its far end; the first driver loads the serializer, the others take copies
+    of its output. The slicers are held, the even one evaluating and the odd one precharging,
+    which is the load that a running clock presents on average."""
     vdd = spec["vdd"]
     serial = edge_pattern()
-    text = header("alavek driver edge responses", spec)
+    text = header("alavek driver and receive path edge responses", spec)
+    for route in dict.fromkeys(route for route, _ in cases):
+        text += f".include {ROOT / 'channel' / ROUTE_INCLUDES[route]}\n"
+    text += receive_front()
     text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
+    text += static("slclk", "slclk", 1, vdd) + static("slclkb", "slclkb", 0, vdd)
     text += host_clocks("h", vdd)
     for bit in range(8):
         levels = word_levels(serial, bit, EDGE_WORDS)
@@ -166,26 +198,30 @@ cdp_s0 dp_s0 0 6f
 cdn_s0 dn_s0 0 6f
 """
     saved = []
-    for index, setting in enumerate(settings):
+    for index, (route, setting) in enumerate(cases):
         k = f"s{index}"
         for name, level in setting.controls.items():
             text += static(f"{name}_{k}", f"{name}_{k}", level, vdd)
         if index:
             text += f"edp_{k} dp_{k} 0 dp_s0 0 1\nedn_{k} dn_{k} 0 dn_s0 0 1\n"
         text += f"""
-* {setting.name}
+* {setting.name} into the {route} route
 iib_{k} vdd_ref ib_{k} dc 50u
+iibrx_{k} vdd_ref ibrx_{k} dc 50u
 xdrv_{k} dp_{k} dn_{k} isel1_{k} isel0_{k} pce_{k} en_{k} ib_{k} outp_{k} outn_{k} vdd 0 txdrv
 vmp_{k} outp_{k} padp_{k} 0
 vmn_{k} outn_{k} padn_{k} 0
-cpadp_{k} padp_{k} 0 {PAD_CAPACITANCE:g}
-cpadn_{k} padn_{k} 0 {PAD_CAPACITANCE:g}
-xterm_{k} padp_{k} padn_{k} ct_{k} 0 rxterm
+xroute_{k} padp_{k} padn_{k} farp_{k} farn_{k} route_{route}
+xfront_{k} farp_{k} farn_{k} slclk slclkb ibrx_{k} vdd 0 lane_rx_front
 """
         saved += [f"v(padp_{k})", f"v(padn_{k})", f"i(vmp_{k})", f"i(vmn_{k})", f"v(dp_{k})",
-                  f"v(dn_{k})"]
+                  f"v(dn_{k})", f"v(farp_{k})", f"v(farn_{k})", f"v(xfront_{k}.outp)",
+                  f"v(xfront_{k}.outn)"]
     stop = CLOCK_START + LAUNCH_DELAY + (serial.size + 2) * UI
     text += f"""
+* KLU for the route ladders
+.options klu
+
 .control
 set num_threads=1
 set filetype=binary
@@ -203,16 +239,20 @@ quit
 
 # receiver and clock path
 
-CLOCK_SWING = 0.17
-CLOCK_EDGE = 300e-12
-# the first clk reaches the slicers at 4.1 ns at ss; each code's first clock edge enters
+# the clock lane's driver inputs lead the data clock so that its edges enter clkrx about where
+# they did from an ideal pad clock, about 0.35 ns of txdrv and route earlier
+CLOCK_LEAD = 350e-12
+# the first clk reaches the slicers at 4.4 ns at ss; each code's first clock edge enters
 # clkrx 0.2 ns after its change
 DUTY_RELEASE = 5.5e-9
 CODE_START = 11.9e-9
 # each code holds until its first clock edge has left the line with 0.5 ns to spare: code 31's
 # edge reaches the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff
 CODE_TIME = {"tt": 4e-9, "ss": 5e-9, "ff": 3e-9}
-DATA_BIAS = 0.025
+# the clock path deck holds its data pads at 25 mV so that the slicers decide the same way
+# every cycle; the receive session's .ac and .noise are taken at the threshold, 0 V
+STATIC_DATA = 0.025
+REST_CLOCK = 0.26
 
 
 # dly's duty loop integrators, tune and tuneb, where they settle at code 0 with the clock running
@@ -242,13 +282,20 @@ vsense_held sense_held 0 dc {spec["vdd"] / 2:.4g}
     return text
 
 
-def clock_source(name, node, sign, stop):
-    """1 GHz trapezoid about 0.9 V, low until 1 ns"""
-    low, high = 0.9 - sign * CLOCK_SWING, 0.9 + sign * CLOCK_SWING
-    periods = int(np.ceil(stop / 1e-9))
-    levels = [0, 0] + [1, 0] * periods
-    text = pwl_text(levels, 0.0, UI, low, high, edge=CLOCK_EDGE)
-    return f"v{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} 50\n"
+def clock_lane(stop, vdd, setting=CLOCK_LANE):
+    """the clock lane's txdrv on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, through
+    the long route to the clock receiver's pads ckp and ckn"""
+    start = CLOCK_START - CLOCK_LEAD
+    text = f".include {ROOT / 'channel' / ROUTE_INCLUDES['long']}\n"
+    text += pulse_clock("cdp", "cdp", 1e-9, vdd, start=start)
+    text += pulse_clock("cdn", "cdn", 1e-9, vdd, inverted=True, start=start)
+    for name, level in setting.controls.items():
+        text += static(f"c{name}", f"c{name}", level, vdd)
+    text += f"""iibtxc vdd_ref ibtxc dc 50u
+xtxc cdp cdn cisel1 cisel0 cpce cen ibtxc ctxp ctxn vdd 0 txdrv
+xroutec ctxp ctxn ckp ckn route_long
+"""
+    return text
 
 
 def code_time(spec):
@@ -274,7 +321,7 @@ def receiver_ac_deck(spec, raw_prefix):
     text += f"""
 * data pads: one source drives both through 50 ohm and serves as the noise input
 vcm cm 0 dc 0.9
-vin srcp cm dc {DATA_BIAS / 2} ac 0.5
+vin srcp cm dc 0 ac 0.5
 einn srcn cm srcp cm -1
 rsrcp srcp inp 50
 rsrcn srcn inn 50
@@ -291,7 +338,7 @@ cackout ackout 0 400f
 * the clock lane's receiver and spine at rest, so ckin has the clock path deck's source
 """
     for name, sign in (("ckp", 1), ("ckn", -1)):
-        level = 0.9 - sign * CLOCK_SWING
+        level = 0.9 - sign * REST_CLOCK
         text += f"v{name} {name}_src 0 dc {level:.4g}\nr{name} {name}_src {name} 50\n"
     text += "xckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
     for bit in (4, 3, 2, 1, 0):
@@ -308,7 +355,12 @@ ac dec 20 10meg 10g
 write {raw_prefix}_ac.raw {saved}
 noise v(xrx.outp,xrx.outn) vin dec 20 1meg 10g
 setplot noise2
-print onoise_total inoise_total
+let data_onoise = onoise_total
+print data_onoise
+noise v(xacr.outp,xacr.outn) vin dec 20 1meg 10g
+setplot noise4
+let clock_onoise = onoise_total
+print clock_onoise
 quit
 .endc
 .end
@@ -350,11 +402,11 @@ def clock_path_deck(spec, raw_prefix):
     text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
     for name in ("ibclk_pre", "ibclk", "ibrx"):
         text += f"i{name} vdd_ref {name} dc 50u\n"
-    text += clock_source("ckp", "ckp", 1, stop) + clock_source("ckn", "ckn", -1, stop)
+    text += clock_lane(stop, vdd)
     text += f"""
 * data pads
 vcm cm 0 dc 0.9
-vin srcp cm dc {DATA_BIAS / 2}
+vin srcp cm dc {STATIC_DATA / 2}
 einn srcn cm srcp cm -1
 rsrcp srcp padp 50
 rsrcn srcn padn 50
@@ -365,7 +417,7 @@ rsrcn srcn padn 50
     text += "\nxckr ckp ckn ibclk_pre ibclk spine vdd 0 clock_rx\n" + spine_text("spine", "vdd")
     text += receiver_under_test("r9", "lane_rx_clock")
     text += duty_start(spec, "xrx.xdly", DUTY_RELEASE)
-    saved = "v(xckr.outp) v(xckr.outn) v(xrx.clk) v(xrx.clkb)"
+    saved = "v(ckp) v(ckn) v(xckr.outp) v(xckr.outn) v(xrx.clk) v(xrx.clkb)"
     text += f"""
 * without the demultiplexers the operating point fails under KLU at ff unless every node
 * has a path to ground

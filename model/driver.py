@@ -9,7 +9,15 @@ STEPS_PER_UI = 128
 DT = UI / STEPS_PER_UI
 BEFORE = 1
 AFTER = 10
-KINDS = ("rise_long", "fall_long", "rise_single", "fall_single")
+# an edge after a run of up to SHORT_RUNS bits has a step of its own; a longer run takes the
+# step after a long run
+SHORT_RUNS = 6
+KINDS = tuple(f"{edge}_{run}" for run in ["long"] + list(range(1, SHORT_RUNS + 1))
+              for edge in ("rise", "fall"))
+
+
+def kind(rise, run):
+    return ("rise" if rise else "fall") + ("_long" if run > SHORT_RUNS else f"_{run}")
 
 
 @dataclass
@@ -74,7 +82,8 @@ def on_grid(time, value, start, count):
 
 def extract(time, current, serial, bit_time):
     """step response of every kind of edge from a run of edge_pattern(); current is the
-    driver's differential output current on the simulator's time points"""
+    driver's differential output current, or any waveform that follows the same bits, on the
+    simulator's time points"""
     serial = np.asarray(serial, dtype=np.int8)
     latency = bit_latency(time, current, serial, bit_time)
     edges, runs = boundaries(serial)
@@ -87,30 +96,33 @@ def extract(time, current, serial, bit_time):
     def settled(index):
         return float(window(index)[:STEPS_PER_UI // 2].mean())
 
-    def first(kind_rise, long_run):
-        for index, run in zip(edges, runs):
-            if serial[index] == kind_rise and (run > 4 if long_run else run == 1) and index > 30:
+    def first(kind_rise, run):
+        for index, length in zip(edges, runs):
+            if serial[index] == kind_rise and (length > SHORT_RUNS if run is None else length == run) \
+                    and index > 30:
                 return index
         raise MeasureError("edge pattern lacks an edge of every kind")
 
-    rise_long, fall_long = first(1, True), first(0, True)
+    rise_long, fall_long = first(1, None), first(0, None)
     low, high = settled(rise_long), settled(fall_long)
     swing = high - low
     if not swing > 0:
         raise MeasureError("driver output does not rise with the data")
     steps = {"rise_long": window(rise_long) - low, "fall_long": window(fall_long) - high}
 
-    # a single bit is taken as the long edge before it plus its own step
-    for kind, rise in (("rise_single", 1), ("fall_single", 0)):
-        index = first(rise, False)
-        before = steps["fall_long" if rise else "rise_long"]
-        level = high if rise else low
-        ahead = np.concatenate([before[STEPS_PER_UI:], np.full(STEPS_PER_UI, before[-1])])
-        steps[kind] = window(index) - level - ahead
+    # an edge after a short run is taken as the long edge that began the run plus its own step
+    for run in range(1, SHORT_RUNS + 1):
+        for rise in (1, 0):
+            index = first(rise, run)
+            before = steps["fall_long" if rise else "rise_long"]
+            level = high if rise else low
+            shift = run * STEPS_PER_UI
+            ahead = np.concatenate([before[shift:], np.full(shift, before[-1])])
+            steps[kind(rise, run)] = window(index) - level - ahead
 
-    for kind in KINDS:
-        target = swing if kind.startswith("rise") else -swing
-        steps[kind] = steps[kind] + (target - steps[kind][-1]) * np.linspace(0, 1, length)
+    for name in KINDS:
+        target = swing if name.startswith("rise") else -swing
+        steps[name] = steps[name] + (target - steps[name][-1]) * np.linspace(0, 1, length)
     return EdgeModel(high=high, low=low, steps=steps), latency
 
 
@@ -128,8 +140,7 @@ def synthesise(model, bits, repeats=3):
     current = np.full(total, model.high if stream[0] else model.low)
     edges, runs = boundaries(stream)
     for index, run in zip(edges, runs):
-        kind = ("rise" if stream[index] else "fall") + ("_single" if run == 1 else "_long")
-        step = model.steps[kind]
+        step = model.steps[kind(stream[index], run)]
         start = (index - BEFORE) * STEPS_PER_UI
         stop = start + step.size
         current[start:stop] += step

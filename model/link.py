@@ -20,14 +20,12 @@ SHORT = Setting(0.6, 0)
 
 TARGET_RATE = 1e-12
 DWELL_RATE = 1e-6
-JITTER_CLOCK_RMS = 2e-12
-JITTER_HOST_RMS = 1e-12
 
-# slicer figures from the slicer note, not rerun here: offset sigma from 30 mismatch samples at
-# tt, and the aperture taken as the 20-80% edge of clk at the slicer
+# assumptions, each listed in the model notes
+JITTER_HOST_RMS = 1e-12
+JITTER_BUFFERS_RMS = 2e-12
 SLICER_OFFSET_SIGMA = 3.6e-3
 OFFSET_SIGMAS = 3.0
-SLICER_APERTURE = {"tt": 44e-12, "ss": 55e-12, "ff": 36e-12}
 
 
 def sessions():
@@ -40,17 +38,38 @@ def sessions():
 
 @dataclass
 class Corner:
+    """edges holds the driver's current into the route and slicers the slicer input, each as
+    edge responses, by (route name, setting)"""
     name: str
     vdd: float
     edges: dict
+    slicers: dict
     receiver: receiver.Receiver
     clock: receiver.ClockPath
 
+    def jitter_rms(self):
+        """clock lane preamp noise over the slope at clkrx's input, with the assumed host clock
+        and clock buffer terms"""
+        return np.sqrt(clock_jitter(self.receiver.clock_noise_rms, self.clock.input_slope) ** 2
+                       + JITTER_HOST_RMS ** 2 + JITTER_BUFFERS_RMS ** 2)
 
-def characterise(spec, settings, folder):
-    """driver, receiver and clock path runs of one corner, at most two ngspice sessions at once"""
+    def aperture(self):
+        """the slicer's aperture, taken as clk's 20-80% edge at the slicers"""
+        return self.clock.clk_edge
+
+
+def clock_jitter(noise_rms, slope):
+    if not (noise_rms > 0 and abs(slope) > 0):
+        raise MeasureError("clock jitter needs a positive noise and a slope")
+    return noise_rms / abs(slope)
+
+
+def characterise(spec, cases, folder):
+    """driver and receive path, receiver and clock path runs of one corner for each
+    (route name, setting) case, at most sessions() ngspice sessions at once"""
     folder = Path(folder)
-    driver_text, serial = decks.driver_deck(spec, settings, "drive")
+    cases = list(dict.fromkeys(cases))
+    driver_text, serial = decks.driver_deck(spec, cases, "drive")
     jobs = {"clock": decks.clock_path_deck(spec, "clock"), "drive": driver_text,
             "receive": decks.receiver_ac_deck(spec, "receive")}
     with ThreadPoolExecutor(max_workers=sessions()) as pool:
@@ -59,20 +78,23 @@ def characterise(spec, settings, folder):
 
     operating = spice.read_raw(folder / "drive_op.raw")
     transient = spice.read_raw(folder / "drive_tran.raw")
-    edges = {}
-    for index, setting in enumerate(settings):
+    edges, slicers = {}, {}
+    for index, case in enumerate(cases):
         k = f"s{index}"
         dp, dn = operating[f"v(dp_{k})"][0], operating[f"v(dn_{k})"][0]
         if abs(dp - dn) < 0.8 * spec["vdd"]:
-            raise MeasureError(f"{setting.name}: serializer output is not settled at the operating point")
+            raise MeasureError(f"{case[1].name}: serializer output is not settled at the operating point")
         current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
-        edges[setting], _ = driver.extract(transient["time"], current, serial, decks.CLOCK_START)
+        slicer = transient[f"v(xfront_{k}.outp)"] - transient[f"v(xfront_{k}.outn)"]
+        edges[case], _ = driver.extract(transient["time"], current, serial, decks.CLOCK_START)
+        slicers[case], _ = driver.extract(transient["time"], slicer, serial, decks.CLOCK_START)
 
     noise = receiver.output_noise(logs["receive"])
-    front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), noise)
+    front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), *noise)
     clock = receiver.clock_path(spice.read_raw(folder / "clock_tran.raw"), spec["vdd"],
                                 decks.CODE_START, decks.code_time(spec))
-    return Corner(name=spec["name"], vdd=spec["vdd"], edges=edges, receiver=front, clock=clock)
+    return Corner(name=spec["name"], vdd=spec["vdd"], edges=edges, slicers=slicers,
+                  receiver=front, clock=clock)
 
 
 # waveforms
@@ -83,19 +105,19 @@ def aperture(frequency, width):
 
 
 def waveforms(corner, setting, route, bits):
-    """far pad and slicer input over one period of bits sent over and over; sample n lies at
-    n DT after the nominal boundary of bits[0]"""
-    model = corner.edges[setting]
-    current = driver.synthesise(model, bits)
+    """far pad, slicer input and the clock lane's pad over one period of bits sent over and
+    over; sample n lies at n DT after the nominal boundary of bits[0]. The pad comes from the
+    driver's current through the fitted route, the slicer input from the receive path's own
+    edge responses on that route."""
+    case = (route.name, setting)
+    current = driver.synthesise(corner.edges[case], bits)
     frequency = np.fft.rfftfreq(current.size, DT)
     far, _ = channel.transfer(route, frequency, np.zeros(frequency.size),
                               corner.receiver.admittance(frequency))
-    spectrum = np.fft.rfft(current) * far
-    pad = np.fft.irfft(spectrum, current.size)
-    preamp = spectrum * corner.receiver.preamp(frequency)
-    slicer = np.fft.irfft(preamp * aperture(frequency, SLICER_APERTURE[corner.name]), current.size)
-    clock_input = np.fft.irfft(spectrum * corner.receiver.clock_preamp(frequency), current.size)
-    return pad, slicer, clock_input
+    pad = np.fft.irfft(np.fft.rfft(current) * far, current.size)
+    slicer = driver.synthesise(corner.slicers[case], bits)
+    slicer = np.fft.irfft(np.fft.rfft(slicer) * aperture(frequency, corner.aperture()), slicer.size)
+    return pad, slicer
 
 
 def periodic_crossings(wave, direction=0):
@@ -125,15 +147,21 @@ def data_delay(slicer, bits):
     return (best[1] + fraction) * UI
 
 
-def clock_crossing(clock_input, near):
-    """rising crossing of the clock lane's 1010 at clkrx's input, the one of period 2 UI
-    closest to near"""
-    rising = periodic_crossings(clock_input, +1)
+def clock_crossing(clock_pad, receive_delay, near):
+    """rising crossing of the clock lane's 1010 at clkrx's input: its pad crossing of period
+    2 UI and the clock lane's receive delay at large signal, the one closest to near"""
+    rising = periodic_crossings(clock_pad, +1)
     if rising.size < 4:
-        raise MeasureError("too few clock crossings at clkrx's input")
+        raise MeasureError("too few clock crossings at the clock lane's pads")
     period = 2 * UI
     at = (np.angle(np.mean(np.exp(2j * np.pi * rising / period))) / (2 * np.pi)) % 1.0 * period
+    at += receive_delay
     return at + period * np.round((near - at) / period)
+
+
+def crossing_spread(slicer):
+    """peak-to-peak spread of the zero crossings at the slicer input, in UI"""
+    return measure.crossing_spread(periodic_crossings(slicer), UI)[1]
 
 
 def pad_eye(pad, bits, repeats=3):
@@ -170,6 +198,21 @@ def worst_margin(openings, phases):
     return min(statistics.margin(opening, phases) for opening in openings)
 
 
+def width_at(openings):
+    """1e-12 eye width in UI, the narrower over the slicer offsets tried; 0 where shut"""
+    if any(opening is None for opening in openings):
+        return 0.0
+    return min(right - left for left, right in openings)
+
+
+def best_code_margin(lane, corner, openings):
+    """the code with the largest margin, and that margin"""
+    margins = [worst_margin(openings, sample_phases(lane, code, 1e12 * corner.clock.odd_offset[code]))
+               for code in range(decks.CODES)]
+    best = int(np.argmax(margins))
+    return best, margins[best]
+
+
 def train_code(lane, workdir):
     try:
         from logic.train import train
@@ -181,11 +224,11 @@ def train_code(lane, workdir):
 def evaluate(corner, setting, route, workdir, choose=train_code):
     """pad eye, bathtubs, the code rx_logic picks and the margin there, one route and setting"""
     bits = measure.prbs7(PRBS_BITS)
-    pad, slicer, _ = waveforms(corner, setting, route, bits)
-    _, _, clock_input = waveforms(corner, setting, route, np.array([1, 0] * 64, dtype=np.int8))
+    pad, slicer = waveforms(corner, setting, route, bits)
+    clock_pad, _ = waveforms(corner, setting, route, np.array([1, 0] * 64, dtype=np.int8))
     crossing = data_delay(slicer, bits)
-    clock_at = clock_crossing(clock_input, crossing)
-    jitter = np.hypot(JITTER_CLOCK_RMS, JITTER_HOST_RMS)
+    clock_at = clock_crossing(clock_pad, corner.clock.receive_delay, crossing)
+    jitter = corner.jitter_rms()
     noise = corner.receiver.noise_rms
     steps = int(round(UI / DT))
 
@@ -205,7 +248,10 @@ def evaluate(corner, setting, route, workdir, choose=train_code):
         raise MeasureError(f"training returned code {code}")
     phases = sample_phases(lane, code, 1e12 * corner.clock.odd_offset[code])
     eye = pad_eye(pad, bits)
+    best_code, best_margin = best_code_margin(lane, corner, target)
     return {"margin_ui": worst_margin(target, phases), "code": code, "phases": phases,
+            "width_ui": width_at(target), "best_code": best_code, "best_margin_ui": best_margin,
+            "spread_ui": crossing_spread(slicer), "jitter_rms": jitter,
             "walls": target, "dwell": dwell, "lane": lane, "trained": trained,
             "eye_height": eye["eye_height"], "eye_width_ui": eye["eye_width_ui"],
             "bathtub": tubs["nominal"], "pad": pad, "bits": bits}

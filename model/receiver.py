@@ -3,10 +3,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sim.measure import MeasureError, crossings
 from model.driver import fit_admittance
+from sim.measure import MeasureError, crossings, rise_times, slope_at
 
-NOISE = re.compile(r"^onoise_total\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+NOISE = re.compile(r"^(data|clock)_onoise\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 @dataclass
@@ -18,6 +18,7 @@ class Receiver:
     conductance: float
     capacitance: float
     noise_rms: float
+    clock_noise_rms: float
 
     def preamp(self, frequency):
         """slicer input over pad voltage, differential"""
@@ -47,17 +48,21 @@ def extend(points, gain, frequency):
 
 
 def output_noise(log_text):
-    """total output noise that .noise printed, V rms"""
+    """total output noise of the data and the clock lane's preamps that .noise printed, V rms"""
     found = NOISE.findall(log_text)
-    if len(found) != 1:
-        raise MeasureError(f"expected one onoise_total in the log, found {len(found)}")
-    value = float(found[0])
-    if not (np.isfinite(value) and value > 0):
-        raise MeasureError(f"output noise {value} is not a positive number")
-    return value
+    names = [name for name, _ in found]
+    if sorted(names) != ["clock", "data"]:
+        raise MeasureError(f"expected one data and one clock output noise in the log, found {names}")
+    values = {}
+    for name, text in found:
+        value = float(text)
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} output noise {value} is not a positive number")
+        values[name] = value
+    return values["data"], values["clock"]
 
 
-def from_ac(vectors, noise_rms):
+def from_ac(vectors, noise_rms, clock_noise_rms):
     """preamp gain and pad admittance from the .ac of the lane receiver driven at its pads"""
     frequency = np.real(vectors["frequency"])
     pad = vectors["v(padp)"] - vectors["v(padn)"]
@@ -75,7 +80,7 @@ def from_ac(vectors, noise_rms):
         if not 0.5 < np.abs(values[0]) < 50:
             raise MeasureError(f"{name} gain {np.abs(values[0]):.3g} V/V is not a working preamp's")
     return Receiver(frequency=frequency, gain=gain, clock_gain=clock_gain, conductance=conductance,
-                    capacitance=capacitance, noise_rms=noise_rms)
+                    capacitance=capacitance, noise_rms=noise_rms, clock_noise_rms=clock_noise_rms)
 
 
 def bandwidth(receiver):
@@ -97,10 +102,16 @@ def bandwidth(receiver):
 
 @dataclass
 class ClockPath:
-    """clkrx input crossing to the slicer clocks, at every code"""
+    """clkrx input crossing to the slicer clocks at every code, and the clock lane's pad clock
+    and receive path at large signal"""
     delay: np.ndarray
     odd_offset: np.ndarray
     duty_error: np.ndarray
+    receive_delay: float = 0.0
+    pad_swing: float = 0.0
+    pad_slope: float = 0.0
+    input_slope: float = 0.0
+    clk_edge: float = 0.0
 
     @property
     def steps(self):
@@ -148,4 +159,34 @@ def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settl
     delays = np.array(delays)
     if np.any(np.diff(delays) <= 0):
         raise MeasureError(f"clock path delay does not rise at code {int(np.argmin(np.diff(delays))) + 1}")
-    return ClockPath(delay=delays, odd_offset=np.array(offsets), duty_error=np.array(duties))
+    lane = clock_lane(vectors, vdd, (code_start, code_start + codes * code_time))
+    return ClockPath(delay=delays, odd_offset=np.array(offsets), duty_error=np.array(duties), **lane)
+
+
+def clock_lane(vectors, vdd, window):
+    """the clock lane at large signal over window: the delay from each rising crossing at its
+    pads to the next at clkrx's input, the pad clock's swing and slope, the slope at clkrx's
+    input and clk's 20-80% edge at the slicers"""
+    time = vectors["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    pad = vectors["v(ckp)"] - vectors["v(ckn)"]
+    source = vectors["v(xckr.outp)"] - vectors["v(xckr.outn)"]
+    pad_edges = crossings(time[inside], pad[inside], 0.0, +1)
+    input_edges = crossings(time[inside], source[inside], 0.0, +1)
+    if pad_edges.size < 4 or input_edges.size < 4:
+        raise MeasureError("the clock lane gave too few edges at its pads or at clkrx")
+    delays = []
+    for at in pad_edges:
+        later = input_edges[input_edges > at]
+        if later.size:
+            delays.append(later[0] - at)
+    delays = np.array(delays)
+    if not (delays.size >= 4 and np.all(delays < 0.5e-9)):
+        raise MeasureError("clkrx's input does not follow the clock lane's pads within half a period")
+    swing = (np.percentile(pad[inside], 99) - np.percentile(pad[inside], 1)) / 2
+    return {"receive_delay": float(np.mean(delays)),
+            "pad_swing": float(swing),
+            "pad_slope": float(np.mean(slope_at(time, pad, pad_edges))),
+            "input_slope": float(np.mean(slope_at(time, source, input_edges))),
+            "clk_edge": float(np.mean(rise_times(time, vectors["v(xrx.clk)"], 0.2 * vdd, 0.8 * vdd,
+                                                 window)))}

@@ -3,6 +3,8 @@ import numpy as np
 UI = 500e-12
 WORD_BITS = 8
 PRBS7_PERIOD = 127
+# a block that draws almost nothing (a demux slot on steady data) can read a few fJ either way
+IDLE_ENERGY = 5e-15
 
 
 class MeasureError(Exception):
@@ -65,7 +67,9 @@ def compare_slots(slots, sent):
     slots: one array of recovered bits a slot, all the same length, one bit a word, given in
     SLOT_ORDER, so slot n carries serial bit n of each byte. Word w of slot n must equal
     sent[base + WORD_BITS * w + n] for one base common to all eight slots; the base with the
-    fewest errors is taken and every mismatch against it counts.
+    fewest errors is taken and every mismatch against it counts. A sent pattern whose period
+    lets a second base within half the compared bits do as well cannot fix the word lag, so
+    it is not comparable.
     """
     slots = [np.asarray(slot) for slot in slots]
     sent = np.asarray(sent, dtype=np.int8)
@@ -82,8 +86,13 @@ def compare_slots(slots, sent):
         raise MeasureError("sent stream is too short for the words compared")
 
     received = np.stack(slots, axis=1).reshape(-1).astype(np.int8)
-    errors = [np.count_nonzero(received != sent[base:base + span]) for base in range(last_base + 1)]
+    errors = np.array([np.count_nonzero(received != sent[base:base + span])
+                       for base in range(last_base + 1)])
     base = int(np.argmin(errors))
+    tied = np.flatnonzero(errors == errors[base])
+    if np.any((tied != base) & (np.abs(tied - base) < span // 2)):
+        raise MeasureError("the sent pattern repeats within the compared bits, so more than one "
+                           "word lag passes and the bits are not comparable")
     return {"bit_errors": int(errors[base]), "bits": span, "base": base}
 
 
@@ -161,10 +170,10 @@ def energy_per_bit(time, supply_volts, supply_current, window, ui=UI):
         raise MeasureError("energy window lies outside the waveform")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
     power = supply_volts * np.interp(grid, time, current)
-    energy = np.trapezoid(power, grid)
-    if energy <= 0:
-        raise MeasureError("supply delivered no energy: a current of the wrong sign or none")
-    return energy / ((stop - start) / ui)
+    energy = np.trapezoid(power, grid) / ((stop - start) / ui)
+    if energy < -IDLE_ENERGY:
+        raise MeasureError("supply takes energy back: a current of the wrong sign")
+    return energy
 
 
 def duty_error(time, value, level, window):
@@ -191,3 +200,52 @@ def largest_magnitude(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite value to choose from")
     return float(values[np.argmax(np.abs(values))])
+
+
+def slope_at(time, value, at):
+    """dv/dt at each time in at, from the two simulator points around it"""
+    time, value = _checked_wave(time, value)
+    at = np.asarray(at, dtype=float)
+    if at.size == 0 or at.min() <= time[0] or at.max() >= time[-1]:
+        raise MeasureError("slope asked outside the waveform")
+    right = np.searchsorted(time, at)
+    left = right - 1
+    return (value[right] - value[left]) / (time[right] - time[left])
+
+
+def rise_times(time, value, low, high, window):
+    """time from low to high on every rising edge that completes inside window"""
+    time, value = _checked_wave(time, value)
+    if not low < high:
+        raise MeasureError("rise time levels are in the wrong order")
+    start, stop = window
+    inside = (time >= start) & (time <= stop)
+    leaving = crossings(time[inside], value[inside], low, +1)
+    arriving = crossings(time[inside], value[inside], high, +1)
+    times = []
+    for at in leaving:
+        later = arriving[arriving > at]
+        if later.size:
+            times.append(later[0] - at)
+    if len(times) < 2:
+        raise MeasureError("too few rising edges for a rise time")
+    return np.array(times)
+
+
+def crossing_spread(edges, ui=UI):
+    """circular mean of crossing times modulo ui, and the peak-to-peak spread of the crossings
+    about it, both in UI"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 4 or not np.all(np.isfinite(edges)):
+        raise MeasureError("too few crossings for a spread")
+    angle = np.exp(2j * np.pi * edges / ui)
+    if abs(np.mean(angle)) < 1e-3:
+        raise MeasureError("crossings are spread evenly over the UI, so they have no mean")
+    mean = np.angle(np.mean(angle)) / (2 * np.pi)
+    offset = (edges / ui - mean + 0.5) % 1.0 - 0.5
+    return float(mean % 1.0), float(offset.max() - offset.min())
+
+
+def wrapped(phase):
+    """a phase difference in UI, brought into -0.5 to 0.5"""
+    return (np.asarray(phase, dtype=float) + 0.5) % 1.0 - 0.5

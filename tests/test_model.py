@@ -43,7 +43,7 @@ def test_edge_responses_rebuild_the_pattern():
     grid = np.arange(driver.BEFORE * driver.STEPS_PER_UI, driver.STEPS_PER_UI * 3) * driver.DT
     at = driver.BEFORE * UI + DELAY
     expected = edge(grid, at, True, 15e-12, 0.2)
-    assert np.max(np.abs(model.steps["rise_single"][grid.size * 0 + np.arange(
+    assert np.max(np.abs(model.steps["rise_1"][grid.size * 0 + np.arange(
         driver.BEFORE * driver.STEPS_PER_UI, driver.STEPS_PER_UI * 3)] - expected)) < 0.02 * SWING
 
     bits = prbs7(127)
@@ -57,8 +57,8 @@ def test_single_and_long_edges_differ():
     serial = decks.edge_pattern()
     model, _ = driver.extract(*driven(serial, tau_long=40e-12, tau_single=10e-12), serial, START)
     index = (driver.BEFORE * driver.STEPS_PER_UI + int(round((DELAY + 20e-12) / driver.DT)))
-    assert model.steps["rise_single"][index] > model.steps["rise_long"][index] + 0.2 * SWING
-    assert model.steps["fall_single"][index] < model.steps["fall_long"][index] - 0.2 * SWING
+    assert model.steps["rise_1"][index] > model.steps["rise_long"][index] + 0.2 * SWING
+    assert model.steps["fall_1"][index] < model.steps["fall_long"][index] - 0.2 * SWING
 
 
 def test_an_inverted_driver_fails():
@@ -176,10 +176,13 @@ def test_long_route_fit_keeps_its_loss_and_delay():
 # receiver and clock path
 
 def test_output_noise_from_the_log():
-    assert receiver.output_noise("x\nonoise_total = 1.434177e-03\ninoise_total = 5e-4\n") == \
-        pytest.approx(1.434177e-3)
-    for text in ("nothing here\n", "onoise_total = 1e-3\nonoise_total = 2e-3\n",
-                 "onoise_total = -1e-3\n", "onoise_total = nan\n"):
+    text = "x\ndata_onoise = 1.434177e-03\nclock_onoise = 5.2e-04\n"
+    assert receiver.output_noise(text) == pytest.approx((1.434177e-3, 5.2e-4))
+    swapped = "clock_onoise = 5.2e-04\ndata_onoise = 1.434177e-03\n"
+    assert receiver.output_noise(swapped) == pytest.approx((1.434177e-3, 5.2e-4))
+    for text in ("nothing here\n", "data_onoise = 1e-3\n", "data_onoise = 1e-3\ndata_onoise = 2e-3\n",
+                 "data_onoise = -1e-3\nclock_onoise = 1e-3\n",
+                 "data_onoise = nan\nclock_onoise = 1e-3\n"):
         with pytest.raises(MeasureError):
             receiver.output_noise(text)
 
@@ -200,7 +203,7 @@ def ac_vectors(gain=3.0, pole=2e9):
 
 
 def test_preamp_gain_bandwidth_and_load():
-    front = receiver.from_ac(ac_vectors(), 1e-3)
+    front = receiver.from_ac(ac_vectors(), 1e-3, 0.5e-3)
     assert front.dc_gain() == pytest.approx(3.0, rel=1e-3)
     assert receiver.bandwidth(front) == pytest.approx(2e9, rel=0.01)
     assert front.conductance == pytest.approx(0.01, rel=1e-6)
@@ -213,28 +216,47 @@ def test_preamp_gain_bandwidth_and_load():
 
 def test_a_dead_preamp_fails():
     with pytest.raises(MeasureError):
-        receiver.from_ac(ac_vectors(gain=1e-3), 1e-3)
+        receiver.from_ac(ac_vectors(gain=1e-3), 1e-3, 0.5e-3)
 
 
 def square(time, period, rising, vdd=1.8, high=0.5):
     return np.where(((time - rising) % period) < high * period, vdd, 0.0)
 
 
-def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=5e-9):
+def ramp_clock(time, rises, width, edge, vdd=1.8):
+    """a clock that rises at each time in rises, linearly over edge, and stays high for width"""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge, 0, 1)
+        down = np.clip((time - rise - width) / edge, 0, 1)
+        wave = np.maximum(wave, vdd * (up - down))
+    return wave
+
+
+def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=5e-9,
+                  receive=120e-12, pad_swing=0.26, pad_edge=300e-12, input_edge=100e-12,
+                  clk_edge=40e-12):
+    """clock lane pads with linear edges, clkrx's input receive later, and clk at every code"""
     time = np.arange(0, code_start + 32 * code_time + 1e-9, 1e-12)
-    source = np.where(((time - 1.12e-9) % 1e-9) < 0.5e-9, 0.2, -0.2)
-    source[time < 1.12e-9] = -0.2
-    clk = np.zeros_like(time)
+    pad_rises = 1.12e-9 - receive + 1e-9 * np.arange(int(time[-1] / 1e-9) + 1)
+
+    def trapezoid(rises, swing, edge):
+        up = ramp_clock(time, rises - edge / 2, 0.5e-9, edge, vdd=1.0)
+        return swing * (2 * up - 1)
+
+    pad = trapezoid(pad_rises, pad_swing, pad_edge)
+    source = trapezoid(pad_rises + receive, 0.2, input_edge)
+    rises = []
     for k in range(int(time[-1] / 1e-9) + 1):
         edge_in = 1.12e-9 + k * 1e-9
         code = int(np.clip(np.floor((edge_in - code_start) / code_time), 0, 31)) if edge_in >= code_start else 0
-        rise = edge_in + delays[code]
-        clk[(time >= rise) & (time < rise + duty * 1e-9)] = 1.8
-    clkb = np.zeros_like(time)
-    clkb[:-int(round((0.5e-9 + odd_ps) / 1e-12))] = 0
+        rises.append(edge_in + delays[code] - clk_edge / 2)
+    clk = ramp_clock(time, np.array(rises), duty * 1e-9, clk_edge)
     shift = int(round((0.5e-9 + odd_ps) / 1e-12))
+    clkb = np.zeros_like(time)
     clkb[shift:] = clk[:-shift]
     return {"time": time, "v(xckr.outp)": source / 2, "v(xckr.outn)": -source / 2,
+            "v(ckp)": 0.9 + pad / 2, "v(ckn)": 0.9 - pad / 2,
             "v(xrx.clk)": clk, "v(xrx.clkb)": clkb}
 
 
@@ -245,6 +267,51 @@ def test_clock_path_at_every_code():
     assert path.steps == pytest.approx(np.full(31, 22e-12), abs=2.5e-12)
     assert path.odd_offset == pytest.approx(np.full(32, 503e-12), abs=1.5e-12)
     assert path.duty_error == pytest.approx(np.zeros(32), abs=0.002)
+
+
+def test_clock_lane_at_large_signal():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    path = receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9)
+    assert path.receive_delay == pytest.approx(120e-12, abs=1e-12)
+    assert path.pad_swing == pytest.approx(0.26, rel=0.01)
+    assert path.pad_slope == pytest.approx(2 * 0.26 / 300e-12, rel=0.02)
+    assert path.input_slope == pytest.approx(0.4 / 100e-12, rel=0.02)
+    assert path.clk_edge == pytest.approx(0.6 * 40e-12, abs=1.5e-12)
+
+    other = receiver.clock_path(clock_vectors(delays, receive=180e-12, pad_swing=0.17,
+                                              pad_edge=450e-12, clk_edge=60e-12),
+                                1.8, 23.9e-9, 5e-9)
+    assert other.receive_delay == pytest.approx(180e-12, abs=1e-12)
+    assert other.pad_swing == pytest.approx(0.17, rel=0.01)
+    assert other.pad_slope == pytest.approx(2 * 0.17 / 450e-12, rel=0.02)
+    assert other.clk_edge == pytest.approx(0.6 * 60e-12, abs=1.5e-12)
+
+
+def test_clock_lane_whose_receiver_lags_half_a_period_fails():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    with pytest.raises(MeasureError):
+        receiver.clock_path(clock_vectors(delays, receive=600e-12), 1.8, 23.9e-9, 5e-9)
+
+
+def test_clock_jitter_is_noise_over_slope():
+    assert link.clock_jitter(1e-3, 4e9) == pytest.approx(0.25e-12)
+    assert link.clock_jitter(1e-3, -4e9) == pytest.approx(0.25e-12)
+    assert link.clock_jitter(2e-3, 4e9) == pytest.approx(0.5e-12)
+    for noise, slope in ((0.0, 4e9), (1e-3, 0.0), (float("nan"), 4e9)):
+        with pytest.raises(MeasureError):
+            link.clock_jitter(noise, slope)
+
+
+def test_corner_jitter_adds_the_assumed_terms():
+    class Front:
+        clock_noise_rms = 1.2e-3
+
+    class Path:
+        input_slope = 1e9
+
+    corner = link.Corner(name="tt", vdd=1.8, edges={}, slicers={}, receiver=Front(), clock=Path())
+    expected = np.sqrt(1.2e-12 ** 2 + link.JITTER_HOST_RMS ** 2 + link.JITTER_BUFFERS_RMS ** 2)
+    assert corner.jitter_rms() == pytest.approx(expected)
 
 
 def test_clock_path_with_a_skewed_duty():
@@ -295,8 +362,54 @@ def test_data_delay_of_a_shut_eye_fails():
 def test_clock_crossing_nearest_the_data():
     bits = np.array([1, 0] * 64, dtype=np.int8)
     wave = smooth_nrz(bits, 0.6 * UI - 0.1 * UI)
-    assert link.clock_crossing(wave, 5.1 * UI) == pytest.approx(4.6 * UI, abs=1e-12)
-    assert link.clock_crossing(wave, 7.9 * UI) == pytest.approx(8.6 * UI, abs=1e-12)
+    assert link.clock_crossing(wave, 0.0, 5.1 * UI) == pytest.approx(4.6 * UI, abs=1e-12)
+    assert link.clock_crossing(wave, 0.0, 7.9 * UI) == pytest.approx(8.6 * UI, abs=1e-12)
+    assert link.clock_crossing(wave, 0.3 * UI, 5.1 * UI) == pytest.approx(4.9 * UI, abs=1e-12)
+
+
+def nrz_with_late_runs(bits, crossing, late, steps=driver.STEPS_PER_UI):
+    """smooth NRZ whose edges after a run of two or more bits cross late UI later"""
+    time = np.arange(len(bits) * steps) / steps
+    stream = np.tile(bits, 3)
+    edges, runs = driver.boundaries(stream)
+    at = edges - len(bits) + crossing / UI + np.where(runs > 1, late, 0.0)
+    last = np.searchsorted(at - 0.1, time, side="right") - 1
+    new = np.where(stream[edges[last]] == 1, 1.0, -1.0)
+    blend = np.clip((time - at[last] + 0.1) / 0.2, 0, 1)
+    return -new + 2 * new * (0.5 - 0.5 * np.cos(np.pi * blend))
+
+
+@pytest.mark.parametrize("late", [0.0, 0.1, 0.3])
+def test_crossing_spread_at_the_slicer(late):
+    bits = prbs7(127)
+    wave = smooth_nrz(bits, 0.3 * UI)
+    assert link.crossing_spread(wave) == pytest.approx(0.0, abs=0.01)
+    assert link.crossing_spread(nrz_with_late_runs(bits, 0.3 * UI, late)) == \
+        pytest.approx(late, abs=0.01)
+
+
+def test_width_and_best_code():
+    assert link.width_at([(0.2, 0.8), (0.25, 0.7)]) == pytest.approx(0.45)
+    assert link.width_at([(0.25, 0.7), (0.2, 0.8)]) == pytest.approx(0.45)
+    assert link.width_at([None, (0.2, 0.8)]) == 0.0
+
+    class Path:
+        odd_offset = np.full(32, 500e-12)
+
+    class Corner:
+        clock = Path()
+
+    lane = {"ui_ps": 500.0, "code_delay_ps": [2000.0 + 10 * c for c in range(32)],
+            "data_delay_ps": 1750.0}
+    code, margin = link.best_code_margin(lane, Corner(), [(0.1, 0.9)])
+    # code c samples at (250 + 10 c) / 500 UI, so code 0 sits at 0.5, the centre
+    assert code == 0
+    assert margin == pytest.approx(0.8)
+    lane["data_delay_ps"] = 1950.0
+    code, margin = link.best_code_margin(lane, Corner(), [(0.1, 0.9)])
+    assert code == 20 and margin == pytest.approx(0.8)
+    code, margin = link.best_code_margin(lane, Corner(), [(0.1, 0.9), (0.2, 0.9)])
+    assert code in (22, 23) and margin == pytest.approx(0.68)
 
 
 def test_sample_phases_and_lane_description():

@@ -25,9 +25,13 @@ def test_code_holds_from_its_own_start(code, period):
 def test_edge_pattern_holds_every_kind_of_edge():
     serial = decks.edge_pattern()
     edges, runs = driver.boundaries(serial)
-    kinds = {(int(serial[index]), run == 1) for index, run in zip(edges, runs) if index > 30}
-    assert kinds == {(1, True), (1, False), (0, True), (0, False)}
+    kinds = {driver.kind(int(serial[index]), run) for index, run in zip(edges, runs) if index > 30}
+    assert kinds == set(driver.KINDS)
     assert len(serial) <= 8 * decks.EDGE_WORDS - 16
+    # every edge is followed by a whole step window before the next one
+    used = [index for index, run in zip(edges, runs) if index > 30]
+    following = np.diff(np.concatenate([edges, [serial.size]]))
+    assert all(following[list(edges).index(index)] >= driver.AFTER + 1 for index in used[:-1])
 
 
 @pytest.mark.parametrize("current, bits", [(0.6, (0, 1)), (1.2, (1, 0)), (3.0, (1, 1))])
@@ -41,8 +45,11 @@ def test_setting_controls(current, bits):
 SPEC = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
 
 
-def test_driver_deck_has_one_driver_a_setting_and_one_serializer():
-    text, serial = decks.driver_deck(SPEC, [decks.Setting(3.0, 1), decks.Setting(0.6, 0)], "drive")
+CASES = [("long", decks.Setting(3.0, 1)), ("short", decks.Setting(0.6, 0))]
+
+
+def test_driver_deck_has_one_driver_a_case_and_one_serializer():
+    text, serial = decks.driver_deck(SPEC, CASES, "drive")
     assert len(re.findall(r"^xdrv_s\d ", text, re.MULTILINE)) == 2
     assert len(re.findall(r"^xser ", text, re.MULTILINE)) == 1
     assert re.search(r"^xser .* dp_s0 dn_s0 vdd 0 txser$", text, re.MULTILINE)
@@ -53,8 +60,29 @@ def test_driver_deck_has_one_driver_a_setting_and_one_serializer():
     assert np.array_equal(serial, decks.edge_pattern())
 
 
+def test_driver_deck_drives_each_route_into_the_receive_front():
+    text, _ = decks.driver_deck(SPEC, CASES, "drive")
+    assert "xroute_s0 padp_s0 padn_s0 farp_s0 farn_s0 route_long" in text
+    assert "xroute_s1 padp_s1 padn_s1 farp_s1 farn_s1 route_short" in text
+    assert re.search(r"^xfront_s1 farp_s1 farn_s1 slclk slclkb ibrx_s1 vdd 0 lane_rx_front$",
+                     text, re.MULTILINE)
+    assert text.count("channel/long.sp") == 1 and text.count("channel/short.sp") == 1
+    assert "v(xfront_s0.outp)" in text and "i(vmp_s1)" in text
+    assert "vslclk slclk_src 0 dc 1.8" in text and "vslclkb slclkb_src 0 dc 0" in text
+
+
+def test_receive_front_is_the_lane_receivers_front_end():
+    text = decks.receive_front()
+    lines = text.strip().splitlines()
+    assert lines[0] == ".subckt lane_rx_front padp padn clk clkb ibias vdd vss"
+    assert lines[-1] == ".ends lane_rx_front"
+    assert any(line.startswith("xpre padp padn outp outn ibias vdd vss rxpre") for line in lines)
+    assert len([line for line in lines if line.startswith("xslc")]) == 2
+    assert not any("vdd_" in line or line.startswith(("xdly", "xdiv", "xdmx")) for line in lines)
+
+
 def test_driver_deck_runs_past_the_last_edge_window():
-    text, serial = decks.driver_deck(SPEC, [decks.Setting(3.0, 1)], "drive")
+    text, serial = decks.driver_deck(SPEC, CASES[:1], "drive")
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
     edges, _ = driver.boundaries(serial)
     latency = 9
@@ -69,6 +97,10 @@ def control(text):
 def test_receiver_ac_deck_has_no_transient_and_no_klu():
     text = decks.receiver_ac_deck(SPEC, "receive")
     assert "\nac dec" in text and "\nnoise v(xrx.outp,xrx.outn) vin" in text
+    assert "\nnoise v(xacr.outp,xacr.outn) vin" in text
+    assert "print data_onoise" in text and "print clock_onoise" in text
+    # noise at the threshold, where the eye's walls are
+    assert "vin srcp cm dc 0 ac 0.5" in text
     assert "tran " not in control(text) and "klu" not in text
     assert "pwl" not in text
 
@@ -97,6 +129,16 @@ def test_clock_path_deck_runs_under_klu_and_holds_the_duty_loops_until_the_clock
     assert decks.CODE_START / 1e-9 % 1 == pytest.approx(0.9)
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
     assert stop == pytest.approx(decks.CODE_START + decks.CODES * 4e-9 + 0.5e-9)
+
+
+def test_clock_path_deck_takes_its_clock_from_the_clock_lane():
+    text = decks.clock_path_deck(SPEC, "clock")
+    assert re.search(r"^xtxc cdp cdn cisel1 cisel0 cpce cen ibtxc ctxp ctxn vdd 0 txdrv$", text,
+                     re.MULTILINE)
+    assert "xroutec ctxp ctxn ckp ckn route_long" in text
+    assert "vcpce cpce_src 0 dc 1.8" in text and "vcisel1 cisel1_src 0 dc 1.8" in text
+    assert "rcdp cdp_src cdp 50" in text and "rcdn cdn_src cdn 50" in text
+    assert "v(ckp) v(ckn)" in text
 
 
 @pytest.mark.parametrize("corner, period", [("tt", 4e-9), ("ss", 5e-9), ("ff", 3e-9)])
