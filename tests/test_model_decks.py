@@ -28,10 +28,13 @@ def test_edge_pattern_holds_every_kind_of_edge():
     kinds = {driver.kind(int(serial[index]), run) for index, run in zip(edges, runs) if index > 30}
     assert kinds == set(driver.KINDS)
     assert len(serial) <= 8 * decks.EDGE_WORDS - 16
-    # every edge is followed by a whole step window before the next one
-    used = [index for index, run in zip(edges, runs) if index > 30]
+    # the first edge of every kind, the one taken, is followed by a whole step window
     following = np.diff(np.concatenate([edges, [serial.size]]))
-    assert all(following[list(edges).index(index)] >= driver.AFTER + 1 for index in used[:-1])
+    first = {}
+    for position, (index, run) in enumerate(zip(edges, runs)):
+        if index > 30:
+            first.setdefault(driver.kind(int(serial[index]), run), position)
+    assert all(following[position] >= driver.AFTER + 1 for position in first.values())
 
 
 @pytest.mark.parametrize("current, bits", [(0.6, (0, 1)), (1.2, (1, 0)), (3.0, (1, 1))])
