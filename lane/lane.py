@@ -255,21 +255,22 @@ def run_lane(spec, folder, code, model_long, seed):
 
     slots = recovered_slots(vectors, (SETTLE, stop), spec["vdd"])
     compared = measure.compare_slots(slots, sent)
-    pad = vectors["v(rxp)"] - vectors["v(rxn)"]
-    eye = measure.pad_eye(time, pad, sent, CLOCK_START, window)
-    phases = slicer_phases(vectors, window, spec["vdd"])
-    lane_phases = (phases["clk"], phases["clkb"])
-
     print(f"deskew_code = {code}")
     print(f"bit_errors = {compared['bit_errors']}")
     print(f"bits = {compared['bits']}")
+
+    pad = vectors["v(rxp)"] - vectors["v(rxn)"]
+    eye = measure.pad_eye(time, pad, sent, CLOCK_START, window)
     print(f"eye_height_mv = {1e3 * eye['eye_height']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"eye_height_error_pct = {error_pct(model_long['eye_height'], eye['eye_height']):.1f}")
     print(f"eye_width_error_pct = {error_pct(model_long['eye_width_ui'], eye['eye_width_ui']):.1f}")
+
+    phases = slicer_phases(vectors, window, spec["vdd"])
     print(f"sample_phase_even_ui = {phases['clk']:.3f}")
     print(f"sample_phase_odd_ui = {phases['clkb']:.3f}")
-    print(f"sample_phase_error_ui = {phase_error(model_long['phases'], lane_phases):.3f}")
+    print(f"sample_phase_error_ui = "
+          f"{phase_error(model_long['phases'], (phases['clk'], phases['clkb'])):.3f}")
     print(f"crossing_spread_ui = {phases['spread']:.3f}")
 
     # energy last, so that a block's figure cannot hold back the bits and the eye

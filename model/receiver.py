@@ -118,11 +118,12 @@ class ClockPath:
         return np.diff(self.delay)
 
 
-def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settle=0.1e-9):
+def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settle=0.1e-9,
+               start=2e-9):
     """delay from the rising crossing at clkrx's input to clk rising at the slicers, for the
     first clock edge that enters clkrx settle after each code change; code c holds from
     code_start + c code_time. The delay is followed from code to code, and its whole periods
-    are those of the first edge after start."""
+    are those of the first edge that enters clkrx after start."""
     time = vectors["time"]
     source = vectors["v(xckr.outp)"] - vectors["v(xckr.outn)"]
     inputs = crossings(time, source, 0.0, +1)
@@ -132,10 +133,15 @@ def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settl
     if inputs.size < 4 or clk.size < 4 or clkb.size < 4:
         raise MeasureError("clock path gave too few edges")
 
-    first = clk[clk > inputs[0]]
+    # the clock lane's first edge is too small for clkrx, so the whole periods are counted from
+    # the first edge after start
+    entering = inputs[inputs >= start]
+    if entering.size == 0:
+        raise MeasureError("no clock entered clkrx after the clock lane started")
+    first = clk[clk > entering[0]]
     if first.size == 0:
         raise MeasureError("no clock reached the slicers")
-    delay_previous = first[0] - inputs[0]
+    delay_previous = first[0] - entering[0]
     delays, offsets, duties = [], [], []
     for code in range(codes):
         start = code_start + code * code_time + settle

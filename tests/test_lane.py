@@ -25,6 +25,27 @@ def test_slicer_phase_from_the_data_crossings(offset, expected):
     assert phases["clkb"] == pytest.approx(expected, abs=0.01)
 
 
+def test_crossing_spread_at_the_slicer_input():
+    phases = lane.slicer_phases(vectors_with(100e-12, 350e-12), (5e-9, 25e-9), 1.8)
+    assert phases["spread"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    ((0.514, 0.521), (0.428, 0.437), 0.086),
+    ((0.428, 0.437), (0.514, 0.521), -0.086),
+    ((0.50, 0.52), (0.49, 0.55), -0.03),
+    ((0.52, 0.50), (0.55, 0.49), -0.03),
+    ((0.98, 0.50), (0.02, 0.49), -0.04),
+])
+def test_phase_error_is_the_larger_with_its_sign(model, transistor, expected):
+    assert lane.phase_error(model, transistor) == pytest.approx(expected, abs=1e-9)
+
+
+def test_phase_error_rejects_a_missing_phase():
+    with pytest.raises(MeasureError):
+        lane.phase_error((0.5, np.nan), (0.5, 0.5))
+
+
 def test_slicer_phase_fails_without_a_clock():
     vectors = vectors_with(100e-12, 350e-12)
     vectors["v(xrx.clkb)"] = np.zeros_like(vectors["time"])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sim.measure import (UI, MeasureError, compare_slots, crossings, duty_error,
+from sim.measure import (UI, MeasureError, compare_slots, crossing_spread, crossings, duty_error,
+                         rise_times, slope_at, wrapped,
                           energy_per_bit, largest_magnitude, pad_eye, prbs7)
 
 
@@ -99,6 +100,29 @@ def test_compare_counts_a_duplicated_slot_and_a_stuck_slot():
     assert compare_slots(slots, sent)["bit_errors"] >= 8
 
 
+def test_compare_of_a_1010_pattern_is_not_comparable():
+    sent = np.array([1, 0] * 400, dtype=np.int8)
+    words = 16
+    slots = [np.array([sent[40 + 8 * word + slot] for word in range(words)]) for slot in range(8)]
+    with pytest.raises(MeasureError, match="not comparable"):
+        compare_slots(slots, sent)
+
+
+def test_compare_of_a_repeated_marker_word_is_not_comparable():
+    marker = np.array([1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0], dtype=np.int8)
+    sent = np.tile(marker, 40)
+    slots = [np.array([sent[48 + 8 * word + slot] for word in range(16)]) for slot in range(8)]
+    with pytest.raises(MeasureError, match="not comparable"):
+        compare_slots(slots, sent)
+
+
+def test_compare_of_prbs7_over_more_than_its_period_is_comparable():
+    sent = prbs7(1600)
+    slots = [np.array([sent[70 + 8 * word + slot] for word in range(16)]) for slot in range(8)]
+    result = compare_slots(slots, sent)
+    assert result["bit_errors"] == 0 and result["bits"] == 128 and result["base"] == 70
+
+
 def test_compare_rejects_missing_or_garbled_input():
     sent = prbs7(400)
     good = slots_from(sent, 0, range(8), 20)
@@ -181,6 +205,17 @@ def test_energy_rejects_a_swapped_sign():
         energy_per_bit(time, 1.8, np.full(time.shape, -2e-3), (10e-9, 90e-9))
 
 
+def test_energy_of_a_block_that_draws_almost_nothing_is_a_figure():
+    time = np.linspace(0, 100e-9, 1001)
+    # a demux slot on 1010 data: its supply averages -0.02 uA
+    idle = energy_per_bit(time, 1.8, np.full(time.shape, -0.02e-6), (10e-9, 90e-9))
+    assert idle == pytest.approx(-1.8e-17)
+    assert energy_per_bit(time, 1.8, np.zeros(time.shape), (10e-9, 90e-9)) == 0.0
+    # a real block wired with the wrong sign still fails
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, 1.8, np.full(time.shape, -20e-6), (10e-9, 90e-9))
+
+
 def test_duty_error_of_a_known_clock():
     time = np.arange(0, 20e-9, 1e-12)
     value = ((time % 1e-9) < 0.6e-9).astype(float)
@@ -197,6 +232,49 @@ def test_duty_error_rejects_a_dead_clock():
 @pytest.mark.parametrize("values", [(0.004, -0.011), (-0.011, 0.004)])
 def test_largest_magnitude_in_either_order(values):
     assert largest_magnitude(values) == -0.011
+
+
+def test_slope_of_a_known_ramp():
+    time = np.arange(0, 10e-9, 1e-12)
+    value = np.where(time < 5e-9, 2e9 * time, 10.0 - 3e9 * (time - 5e-9))
+    assert slope_at(time, value, [2e-9, 7e-9]) == pytest.approx([2e9, -3e9], rel=1e-6)
+    with pytest.raises(MeasureError):
+        slope_at(time, value, [11e-9])
+
+
+@pytest.mark.parametrize("edge", [40e-12, 80e-12])
+def test_rise_time_of_a_known_clock(edge):
+    time = np.arange(0, 10e-9, 1e-12)
+    phase = (time % 1e-9)
+    value = np.clip(phase / edge, 0, 1) * (phase < 0.5e-9) + \
+        np.clip(1 - (phase - 0.5e-9) / edge, 0, 1) * (phase >= 0.5e-9)
+    times = rise_times(time, 1.8 * value, 0.36, 1.44, (0.2e-9, 9.8e-9))
+    assert times == pytest.approx(np.full(times.size, 0.6 * edge), abs=1.5e-12)
+    with pytest.raises(MeasureError):
+        rise_times(time, 1.8 * value, 1.44, 0.36, (0.2e-9, 9.8e-9))
+    with pytest.raises(MeasureError):
+        rise_times(time, np.zeros_like(time), 0.36, 1.44, (0.2e-9, 9.8e-9))
+
+
+def test_crossing_spread_of_known_crossings():
+    edges = UI * (np.arange(20) + np.tile([0.30, 0.35, 0.40, 0.32], 5))
+    mean, spread = crossing_spread(edges)
+    assert spread == pytest.approx(0.10, abs=1e-9)
+    assert mean == pytest.approx(0.3425, abs=0.002)
+    around = UI * (np.arange(20) + np.tile([0.95, 0.05, 0.0, 0.98], 5))
+    mean, spread = crossing_spread(around)
+    assert spread == pytest.approx(0.10, abs=1e-9)
+    assert min(mean, 1 - mean) < 0.01
+    with pytest.raises(MeasureError):
+        crossing_spread(UI * np.arange(2))
+    with pytest.raises(MeasureError):
+        crossing_spread(UI * (np.arange(20) + np.tile([0.0, 0.5], 10)))
+
+
+def test_wrapped_phase_difference():
+    assert wrapped(0.95 - 0.05) == pytest.approx(-0.1)
+    assert wrapped(0.05 - 0.95) == pytest.approx(0.1)
+    assert wrapped(0.02) == pytest.approx(0.02)
 
 
 def test_largest_magnitude_rejects_nothing_or_nan():
