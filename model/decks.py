@@ -240,7 +240,8 @@ quit
 # receiver and clock path
 
 # the clock lane's driver inputs lead the data clock so that its edges enter clkrx about where
-# they did from an ideal pad clock, about 0.35 ns of txdrv and route earlier
+# they did from an ideal pad clock, about 0.35 ns of txdrv and route earlier; a missing second
+# pulse marks which clk edge belongs to which input edge
 CLOCK_LEAD = 350e-12
 # the first clk reaches the slicers at 4.4 ns at ss; each code's first clock edge enters
 # clkrx 0.2 ns after its change
@@ -284,11 +285,14 @@ vsense_held sense_held 0 dc {spec["vdd"] / 2:.4g}
 
 def clock_lane(stop, vdd, setting=CLOCK_LANE):
     """the clock lane's txdrv on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, through
-    the long route to the clock receiver's pads ckp and ckn"""
+    the long route to the clock receiver's pads ckp and ckn; its second pulse is left out"""
     start = CLOCK_START - CLOCK_LEAD
+    periods = int(np.ceil((stop - start) / 1e-9))
+    levels = [1, 0] + [0, 0] + [1, 0] * periods
     text = f".include {ROOT / 'channel' / ROUTE_INCLUDES['long']}\n"
-    text += pulse_clock("cdp", "cdp", 1e-9, vdd, start=start)
-    text += pulse_clock("cdn", "cdn", 1e-9, vdd, inverted=True, start=start)
+    for name, low, high in (("cdp", 0.0, vdd), ("cdn", vdd, 0.0)):
+        text += (f"v{name} {name}_src 0 pwl({pwl_text([0] + levels, start - UI, UI, low, high)})\n"
+                 f"r{name} {name}_src {name} 50\n")
     for name, level in setting.controls.items():
         text += static(f"c{name}", f"c{name}", level, vdd)
     text += f"""iibtxc vdd_ref ibtxc dc 50u

@@ -27,6 +27,7 @@ class EdgeModel:
     high: float
     low: float
     steps: dict
+    latency: int = 0
 
     @property
     def swing(self):
@@ -123,7 +124,7 @@ def extract(time, current, serial, bit_time):
     for name in KINDS:
         target = swing if name.startswith("rise") else -swing
         steps[name] = steps[name] + (target - steps[name][-1]) * np.linspace(0, 1, length)
-    return EdgeModel(high=high, low=low, steps=steps), latency
+    return EdgeModel(high=high, low=low, steps=steps, latency=latency), latency
 
 
 def synthesise(model, bits, repeats=3):

@@ -115,7 +115,10 @@ def waveforms(corner, setting, route, bits):
     far, _ = channel.transfer(route, frequency, np.zeros(frequency.size),
                               corner.receiver.admittance(frequency))
     pad = np.fft.irfft(np.fft.rfft(current) * far, current.size)
-    slicer = driver.synthesise(corner.slicers[case], bits)
+    # both waveforms are counted from the driver current's latency
+    edges = corner.slicers[case]
+    later = (edges.latency - corner.edges[case].latency) * driver.STEPS_PER_UI
+    slicer = np.roll(driver.synthesise(edges, bits), later)
     slicer = np.fft.irfft(np.fft.rfft(slicer) * aperture(frequency, corner.aperture()), slicer.size)
     return pad, slicer
 

@@ -238,7 +238,8 @@ def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=
                   clk_edge=40e-12):
     """clock lane pads with linear edges, clkrx's input receive later, and clk at every code"""
     time = np.arange(0, code_start + 32 * code_time + 1e-9, 1e-12)
-    pad_rises = 1.12e-9 - receive + 1e-9 * np.arange(int(time[-1] / 1e-9) + 1)
+    # the clock lane leaves out its second pulse
+    pad_rises = 1.12e-9 - receive + 1e-9 * np.delete(np.arange(int(time[-1] / 1e-9) + 1), 1)
 
     def trapezoid(rises, swing, edge):
         up = ramp_clock(time, rises - edge / 2, 0.5e-9, edge, vdd=1.0)
@@ -247,7 +248,7 @@ def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=
     pad = trapezoid(pad_rises, pad_swing, pad_edge)
     source = trapezoid(pad_rises + receive, 0.2, input_edge)
     rises = []
-    for k in range(int(time[-1] / 1e-9) + 1):
+    for k in np.delete(np.arange(int(time[-1] / 1e-9) + 1), 1):
         edge_in = 1.12e-9 + k * 1e-9
         code = int(np.clip(np.floor((edge_in - code_start) / code_time), 0, 31)) if edge_in >= code_start else 0
         rises.append(edge_in + delays[code] - clk_edge / 2)
@@ -312,6 +313,28 @@ def test_corner_jitter_adds_the_assumed_terms():
     corner = link.Corner(name="tt", vdd=1.8, edges={}, slicers={}, receiver=Front(), clock=Path())
     expected = np.sqrt(1.2e-12 ** 2 + link.JITTER_HOST_RMS ** 2 + link.JITTER_BUFFERS_RMS ** 2)
     assert corner.jitter_rms() == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("lost", [0, 1])
+def test_clock_path_counts_whole_periods_from_the_gap(lost):
+    delays = 2.9e-9 + 30e-12 * np.arange(32)
+    vectors = clock_vectors(delays)
+    if lost:
+        # the clock path loses the first edge, ahead of the gap
+        time = vectors["time"]
+        first = (time > 1.12e-9 + delays[0] - 0.1e-9) & (time < 1.12e-9 + delays[0] + 0.7e-9)
+        vectors["v(xrx.clk)"] = np.where(first, 0.0, vectors["v(xrx.clk)"])
+    path = receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
+    assert path.delay == pytest.approx(delays, abs=1.5e-12)
+
+
+def test_clock_path_whose_clock_starts_late_fails():
+    vectors = clock_vectors(2.0e-9 + 22e-12 * np.arange(32))
+    early = vectors["time"] < 30e-9
+    vectors["v(xckr.outp)"] = np.where(early, -0.1, vectors["v(xckr.outp)"])
+    vectors["v(xckr.outn)"] = -vectors["v(xckr.outp)"]
+    with pytest.raises(MeasureError):
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
 
 
 def test_clock_path_with_a_skewed_duty():
