@@ -258,6 +258,7 @@ def run_lane(spec, folder, code, model_long, seed):
     print(f"deskew_code = {code}")
     print(f"bit_errors = {compared['bit_errors']}")
     print(f"bits = {compared['bits']}")
+    print(f"first_bit_compared = {compared['base']}")
 
     pad = vectors["v(rxp)"] - vectors["v(rxn)"]
     eye = measure.pad_eye(time, pad, sent, CLOCK_START, window)

@@ -26,9 +26,15 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 | bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`sim.measure.compare_slots`) |
 | eye_height_mv, eye_width_ui | differential voltage at the receiver pads over the compared window, folded at the bit boundary found from its own crossings and labelled with the bits sent; height is the largest inner opening (lowest one less highest zero), width the span of phases around it in which every one lies above 0 V and every zero below |
 | eye_height_error_pct, eye_width_error_pct | the model's pad eye on the long route at 3 mA with pre-charge (`pad_eye_height_mv`, `pad_eye_width_ui`, the same measure over a whole PRBS7 period) against the transistor pad eye, magnitude in % of the transistor figure |
+| deskew_code, sample_phase_even_ui, sample_phase_odd_ui | the code that rx_logic chose and each slicer clock's phase after the mean data crossing at its input, in UI; `model_phase_even_ui` and `model_phase_odd_ui` give the model's own phases at that code |
+| sample_phase_error_ui | the model's phase less the lane's for each slicer, brought into -0.5 to 0.5 UI, the one of larger magnitude with its sign |
+| crossing_spread_ui | peak-to-peak spread of the zero crossings at the slicer input about their circular mean, in UI; `model_crossing_spread_ui` is the model's |
 | energy_pj_per_bit | energy drawn by txser, txdrv, rxpre, both slicers, both demuxes, rxdiv and dly over the compared window, per bit time; energy_BLOCK_pj gives each part |
 | clock_duty_error_pct | the duty error of clk or clkb at the slicers (high time over period less 50%), whichever is larger |
-| deskew_code, sample_phase_even_ui, sample_phase_odd_ui | the code that rx_logic chose and each slicer clock's phase after the data crossing at its input, in UI; `model_phase_even_ui` and `model_phase_odd_ui` give the model's own phases at that code |
+
+The bits, the eye and the phases are measured and printed before the energy, so a fault in a supply current cannot hide them. A block that draws almost nothing gives a figure, not a failure: with 1010 data each demux slot sees constant data and vdd_dmx averages -0.02 uA. Only an energy below -5 fJ a bit, a supply that takes energy back, fails as a current of the wrong sign. The compare takes the word lag with the fewest errors. A sent pattern that repeats within the compared bits lets a second lag, less than 64 bits away, do as well, so 1010 or a repeated marker word cannot fix the word lag, and the compare reports such a pattern as not comparable. PRBS7 repeats after 127 bits, so its next equal lag is 127 bits away.
+
+The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hold, bits 66 to 193 of the PRBS7 sent at tt. The bits sent before them are not compared, because until then the lane is still starting: rstn is released at 6.3 ns, dly's duty loops are held until 13 ns, the first word after the dividers start carries a stale q0, and a window that starts before 33 ns finds a pad eye 2 mV smaller. A bit error there would show in a longer run, not in this one.
 
 `tests/test_measure.py` and `tests/test_lane.py` hold known-answer tests of each measurement.
 
