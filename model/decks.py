@@ -240,12 +240,12 @@ quit
 # receiver and clock path
 
 # the clock lane's driver inputs lead the data clock so that its edges enter clkrx about where
-# they did from an ideal pad clock, about 0.35 ns of txdrv and route earlier; a missing second
-# pulse marks which clk edge belongs to which input edge
+# they did from an ideal pad clock, about 0.35 ns of txdrv and route earlier
 CLOCK_LEAD = 350e-12
-# the first clk reaches the slicers at 4.4 ns at ss; each code's first clock edge enters
-# clkrx 0.2 ns after its change
-DUTY_RELEASE = 5.5e-9
+# At ss clk passes no clock lane edge that enters clkrx before 4.4 ns, so the missing fourth
+# pulse, whose first edge after it enters clkrx near 5.5 ns, marks which clk edge belongs to
+# which input edge. The duty loops are held until that edge has left dly at every corner.
+DUTY_RELEASE = 9.5e-9
 CODE_START = 11.9e-9
 # each code holds until its first clock edge has left the line with 0.5 ns to spare: code 31's
 # edge reaches the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff
@@ -285,10 +285,10 @@ vsense_held sense_held 0 dc {spec["vdd"] / 2:.4g}
 
 def clock_lane(stop, vdd, setting=CLOCK_LANE):
     """the clock lane's txdrv on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, through
-    the long route to the clock receiver's pads ckp and ckn; its second pulse is left out"""
+    the long route to the clock receiver's pads ckp and ckn; its fourth pulse is left out"""
     start = CLOCK_START - CLOCK_LEAD
     periods = int(np.ceil((stop - start) / 1e-9))
-    levels = [1, 0] + [0, 0] + [1, 0] * periods
+    levels = [1, 0] * 3 + [0, 0] + [1, 0] * periods
     text = f".include {ROOT / 'channel' / ROUTE_INCLUDES['long']}\n"
     for name, low, high in (("cdp", 0.0, vdd), ("cdn", vdd, 0.0)):
         text += (f"v{name} {name}_src 0 pwl({pwl_text([0] + levels, start - UI, UI, low, high)})\n"

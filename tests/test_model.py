@@ -238,8 +238,8 @@ def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=
                   clk_edge=40e-12):
     """clock lane pads with linear edges, clkrx's input receive later, and clk at every code"""
     time = np.arange(0, code_start + 32 * code_time + 1e-9, 1e-12)
-    # the clock lane leaves out its second pulse
-    pad_rises = 1.12e-9 - receive + 1e-9 * np.delete(np.arange(int(time[-1] / 1e-9) + 1), 1)
+    # the clock lane leaves out its fourth pulse
+    pad_rises = 1.12e-9 - receive + 1e-9 * np.delete(np.arange(int(time[-1] / 1e-9) + 1), 3)
 
     def trapezoid(rises, swing, edge):
         up = ramp_clock(time, rises - edge / 2, 0.5e-9, edge, vdd=1.0)
@@ -248,7 +248,7 @@ def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=
     pad = trapezoid(pad_rises, pad_swing, pad_edge)
     source = trapezoid(pad_rises + receive, 0.2, input_edge)
     rises = []
-    for k in np.delete(np.arange(int(time[-1] / 1e-9) + 1), 1):
+    for k in np.delete(np.arange(int(time[-1] / 1e-9) + 1), 3):
         edge_in = 1.12e-9 + k * 1e-9
         code = int(np.clip(np.floor((edge_in - code_start) / code_time), 0, 31)) if edge_in >= code_start else 0
         rises.append(edge_in + delays[code] - clk_edge / 2)
@@ -320,9 +320,9 @@ def test_clock_path_counts_whole_periods_from_the_gap(lost):
     delays = 2.9e-9 + 30e-12 * np.arange(32)
     vectors = clock_vectors(delays)
     if lost:
-        # the clock path loses the first edge, ahead of the gap
+        # the clock path loses the first three edges, ahead of the gap
         time = vectors["time"]
-        first = (time > 1.12e-9 + delays[0] - 0.1e-9) & (time < 1.12e-9 + delays[0] + 0.7e-9)
+        first = (time > 1.12e-9 + delays[0] - 0.1e-9) & (time < 3.12e-9 + delays[0] + 0.7e-9)
         vectors["v(xrx.clk)"] = np.where(first, 0.0, vectors["v(xrx.clk)"])
     path = receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
     assert path.delay == pytest.approx(delays, abs=1.5e-12)

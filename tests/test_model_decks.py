@@ -128,7 +128,7 @@ def test_clock_path_deck_runs_under_klu_and_holds_the_duty_loops_until_the_clock
     assert held == {"tune": "tune_held", "tuneb": "tuneb_held", "sclk": "sense_held",
                     "sclkb": "sense_held"}
     assert len(release) == 1 and release.pop() == pytest.approx(decks.DUTY_RELEASE + 10e-12)
-    assert decks.CLOCK_START + 4e-9 < decks.DUTY_RELEASE < decks.CODE_START - 5e-9
+    assert decks.CLOCK_START + 8e-9 < decks.DUTY_RELEASE < decks.CODE_START - 2e-9
     assert decks.CODE_START / 1e-9 % 1 == pytest.approx(0.9)
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
     assert stop == pytest.approx(decks.CODE_START + decks.CODES * 4e-9 + 0.5e-9)
