@@ -118,21 +118,21 @@ class ClockPath:
         return np.diff(self.delay)
 
 
-def last_after_gap(edges, period, before):
-    """the last edge ahead of before that follows more than one and a half periods without
-    an edge, the start counting as such a gap"""
+def last_before_gap(edges, period, before):
+    """the edge ahead of the first interval, before the time given, that is longer than one
+    and a half periods"""
     edges = edges[edges < before]
-    gap = np.diff(np.concatenate([[-np.inf], edges])) > 1.5 * period
-    if not np.any(gap):
-        raise MeasureError("the clock has no edge ahead of the code sweep")
-    return edges[gap][-1]
+    gaps = np.flatnonzero(np.diff(edges) > 1.5 * period)
+    if gaps.size == 0:
+        raise MeasureError("the clock has no edge ahead of a gap before the code sweep")
+    return edges[gaps[0]]
 
 
 def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settle=0.1e-9):
     """delay from the rising crossing at clkrx's input to clk rising at the slicers, for the
     first clock edge that enters clkrx settle after each code change; code c holds from
     code_start + c code_time. The delay is followed from code to code, and its whole periods
-    are those of the first edge after the clock lane's missing pulse."""
+    are those of the last edge ahead of the clock lane's missing pulse."""
     time = vectors["time"]
     source = vectors["v(xckr.outp)"] - vectors["v(xckr.outn)"]
     inputs = crossings(time, source, 0.0, +1)
@@ -142,11 +142,10 @@ def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settl
     if inputs.size < 4 or clk.size < 4 or clkb.size < 4:
         raise MeasureError("clock path gave too few edges")
 
-    # the clock lane leaves out one pulse, so the last edge after a gap before the sweep, at
-    # clkrx's input and at the slicers, belong together, whichever edges before the gap the
-    # clock path lost while it started
-    resumed = last_after_gap(inputs, period, code_start)
-    delay_previous = last_after_gap(clk, period, code_start) - resumed
+    # The clock lane leaves out one pulse. The clock path loses edges after a pause, at start
+    # and the first after the gap at ss, but never the last before it, so the edges ahead of
+    # the gap at clkrx's input and at the slicers belong together.
+    delay_previous = last_before_gap(clk, period, code_start) - last_before_gap(inputs, period, code_start)
     if not 0 < delay_previous < code_start:
         raise MeasureError("the clock lane's gap reached the slicers before it entered clkrx")
     delays, offsets, duties = [], [], []

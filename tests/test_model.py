@@ -320,12 +320,23 @@ def test_clock_path_counts_whole_periods_from_the_gap(lost):
     delays = 2.9e-9 + 30e-12 * np.arange(32)
     vectors = clock_vectors(delays)
     if lost:
-        # the clock path loses the first three edges, ahead of the gap
+        # the clock path loses the first two edges and the first after the gap, as at ss
         time = vectors["time"]
-        first = (time > 1.12e-9 + delays[0] - 0.1e-9) & (time < 3.12e-9 + delays[0] + 0.7e-9)
-        vectors["v(xrx.clk)"] = np.where(first, 0.0, vectors["v(xrx.clk)"])
+        lost = ((time > 1.12e-9 + delays[0] - 0.1e-9) & (time < 2.12e-9 + delays[0] + 0.7e-9)) | \
+            ((time > 4.12e-9 + delays[0] - 0.1e-9) & (time < 4.12e-9 + delays[0] + 0.7e-9))
+        vectors["v(xrx.clk)"] = np.where(lost, 0.0, vectors["v(xrx.clk)"])
     path = receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
     assert path.delay == pytest.approx(delays, abs=1.5e-12)
+
+
+def test_clock_path_that_loses_every_edge_ahead_of_the_gap_fails():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    vectors = clock_vectors(delays)
+    time = vectors["time"]
+    lost = time < 3.12e-9 + delays[0] + 0.7e-9
+    vectors["v(xrx.clk)"] = np.where(lost, 0.0, vectors["v(xrx.clk)"])
+    with pytest.raises(MeasureError):
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
 
 
 def test_clock_path_whose_clock_starts_late_fails():
