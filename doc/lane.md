@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does what the `model` bench does (see `model.md`) at the lane's one driver setting (3 mA with pre-charge): it characterises the blocks at its own corner, runs the model on the long route and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's long-route margin, code and pad eye, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
+The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does what the `model` bench does (see `model.md`) at the lane's one driver setting (3 mA with pre-charge): it characterises the blocks at its own corner, runs the model on the long route and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's long-route margin, code, pad eye, sampling phases and crossing spread, and the model inputs taken from the corner's runs, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
 
 ## Deck
 
@@ -34,43 +34,48 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 
 The bits, the eye and the phases are measured and printed before the energy, so a fault in a supply current cannot hide them. A block that draws almost nothing gives a figure, not a failure: with 1010 data each demux slot sees constant data and vdd_dmx averages -0.02 uA. Only an energy below -5 fJ a bit, a supply that takes energy back, fails as a current of the wrong sign. The compare takes the word lag with the fewest errors. A sent pattern that repeats within the compared bits lets a second lag, less than 64 bits away, do as well, so 1010 or a repeated marker word cannot fix the word lag, and the compare reports such a pattern as not comparable. PRBS7 repeats after 127 bits, so its next equal lag is 127 bits away.
 
-The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hold, bits 66 to 193 of the PRBS7 sent at tt. The bits sent before them are not compared, because until then the lane is still starting: rstn is released at 6.3 ns, dly's duty loops are held until 13 ns, the first word after the dividers start carries a stale q0, and a window that starts before 33 ns finds a pad eye 2 mV smaller. A bit error there would show in a longer run, not in this one.
+The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hold, from bit 46 of the PRBS7 sent at tt, bit 50 at ss and bit 51 at ff (`first_bit_compared`). The bits sent before them are not compared, because until then the lane is still starting: rstn is released at 6.3 ns, dly's duty loops are held until 13 ns, the first word after the dividers start carries a stale q0, and a window that starts before 33 ns finds a pad eye 2 mV smaller. A bit error there would show in a longer run, not in this one.
 
 `tests/test_measure.py` and `tests/test_lane.py` hold known-answer tests of each measurement.
 
 ## Results
 
-The figures below come from the lane bench as it stands, run by `signoff run` in a fresh clone (`.ci/run`), at each corner from the schematic with junction areas and estimated wire loads. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
+The figures below come from `signoff sim signoff/alavek.toml lane --corner C --out build/signoff/mdl-lane-C` at tt, ss and ff, from the schematic with junction areas and estimated wire loads, with `ALAVEK_SPICE_SESSIONS=1` and the three corners side by side. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit_errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
-| deskew_code (rx_logic) | 24 | 13 | 28 |
+| deskew_code (rx_logic) | 6 | 17 | 2 |
 | eye_height_mv at the pad | 446.7 | 486.6 | 391.5 |
 | eye_width_ui at the pad | 0.835 | 0.855 | 0.805 |
-| model pad eye (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.2, 0.795 |
-| eye_height_error_pct, eye_width_error_pct | 16.7, 0.6 | 15.8, 0.6 | 14.5, 1.2 |
-| energy_pj_per_bit | 10.85 | 9.76 | 11.94 |
+| model pad eye (mV, UI) | 448.3, 0.840 | 495.2, 0.870 | 391.8, 0.800 |
+| eye_height_error_pct, eye_width_error_pct | 0.4, 0.6 | 1.8, 1.8 | 0.1, 0.6 |
+| sample phase, even and odd (UI) | 0.609, 0.619 | 0.623, 0.644 | 0.526, 0.531 |
+| model sample phase at that code, even and odd (UI) | 0.577, 0.589 | 0.553, 0.563 | 0.529, 0.545 |
+| sample_phase_error_ui | -0.032 | -0.080 | +0.014 |
+| crossing spread at the slicer input, lane and model (UI) | 0.303, 0.318 | 0.348, 0.263 | 0.216, 0.207 |
+| model margin_long_ui at that code | 0.536 | 0.585 | 0.692 |
+| energy_pj_per_bit | 10.76 | 9.77 | 11.79 |
 | txser, txdrv, rxpre (pJ/bit) | 0.45, 5.81, 3.09 | 0.42, 5.22, 2.78 | 0.49, 6.24, 3.53 |
-| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.84 | 0.28, 0.08, 0.26, 0.72 | 0.32, 0.09, 0.32, 0.96 |
-| clock_duty_error_pct | 0.05 | 0.38 | -0.22 |
-| sample phase, even and odd (UI) | 0.428, 0.437 | 0.380, 0.401 | 0.443, 0.447 |
-| model sample phase at that code, even and odd (UI) | 0.514, 0.521 | 0.482, 0.511 | 0.494, 0.496 |
+| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.75 | 0.28, 0.08, 0.26, 0.73 | 0.31, 0.09, 0.32, 0.82 |
+| clock_duty_error_pct | 0.05 | 0.39 | -0.23 |
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
-The eye plot comes from an earlier tt run of the bench, drawn by `lane/plot.py` from its raw file, and the model's bathtubs with the sampling phases at rx_logic's codes are in `bathtub.png` (drawn by `model/plot.py` from a run's `bathtub.npz`).
+The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw file, and the model's bathtubs with the sampling phases at rx_logic's codes are in `bathtub.png` (drawn by `model/plot.py` from the model bench's tt run).
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the width within 1.2%. The model takes the driver as an ideal current source (see `model.md`), which is the likely cause; no run has separated it. The model's sampling phase is 0.051 to 0.102 UI later than the transistor lane's, for a cause not yet found.
+The model's pad eye now agrees within 1.8% in height and width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase is 0.032 UI (tt) and 0.080 UI (ss) earlier than the transistor lane's and 0.014 UI later at ff, so the project row that holds it within 0.03 UI is missed at tt and ss. Before the receive path was characterised at large signal the model sampled 0.051 to 0.102 UI late. Most of the remaining error is the model's data crossing, which on PRBS7 falls about 0.04 UI later than the transistor receive path's at tt and 0.10 UI later at ss (Link model, Receive path accuracy), and at ss the model's crossing spread is also 0.085 UI smaller than the lane's.
 
 ## Run time
 
-In the last CI run, with up to eight simulations side by side on eight cores, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), of which the model part (characterisation at the one driver setting, vector fits and one training) took 366, 412 and 328 s. In the CI run before, which characterised three driver settings and held each clock path code 5 ns, it took 1630, 1576 and 1889 s, with 903, 880 and 949 s in the model part. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
+Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 388 s at tt, 421 s at ss and 500 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane, the receive session run one after the other, the vector fit and one training) took 153, 172 and 185 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs no more than the old. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (6, 17 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out the same as in the earlier runs at those codes.
 
 ## Design failures
 
 - The behavioural lane did not close. XSPICE stand-ins were written for each block to try the script before the transistor blocks existed. Their flip-flops (d_dff behind adc_bridge) gave the data one clock late, so the behavioural serializer scrambled the byte order and the eye measured shut. The transistor blocks arrived before that was mended, so the behavioural step was dropped; the script's deck building, raw reading, slot compare and eye ran on it and were then tested with known-answer signals instead. All nine transistor blocks went into the lane together, and the first transistor run at tt was error-free.
 - The first deskew stand-in characterised all 32 codes in one run of `lane_rx`, which took about a minute a code. A later stand-in ran five codes and interpolated, and ran the whole lane for 20 ns at code 16 to find the sampling phase. Both paid about 80 s of deck load and operating point and repeated 20 ns of the lane, which made the ff run the longest in CI. The code now comes from rx_logic on the model, and the clock path of every code is measured in one 184 ns session that runs beside the driver's.
+- A block whose supply averaged a slightly negative current failed the whole bench. With 1010 data vdd_dmx averaged -0.02 uA, and the energy measure took it for a current of the wrong sign, so the ss run printed nothing although its 128 bits were error-free. Bits, eye and phases are now measured and printed before the energy, and an energy within 5 fJ a bit of zero is a figure.
+- The compare searched every word lag and took the one with the fewest errors, so a periodic pattern passed at any lag that its period allowed (every even lag for 1010). A pattern whose second-best lag within 64 bits does as well is now reported as not comparable.
 - Each demux was sampled on its own ck4 edge, and the bit compare let every slot find its own bit position and word lag, so a swapped pair of slots or a slot one word late passed. The slots are now sampled on ck4e alone and compared in one stated order with one common lag.

@@ -1,32 +1,34 @@
 # Link model
 
-The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's measured edge responses, a vector fit of the route, the preamp's small-signal gain and noise, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`), and the lane bench runs it first, at the lane's one driver setting (3 mA with pre-charge, long route), and then compares its pad eye with the transistor lane. Both benches characterise on their own, share no results and write no cache.
+The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's edge responses into its own route, a vector fit of the route, the receive path's large-signal edge responses from pad to slicer input, the preamp's noise, the clock lane's pad clock and receive delay, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`), and the lane bench runs it first, at the lane's one driver setting (3 mA with pre-charge, long route), and then compares its pad eye and sampling phase with the transistor lane. Both benches characterise on their own, share no results and write no cache. The waveform measurements and the ngspice runner that both use are in the package `sim`.
 
 ## Characterisation runs
 
-Two ngspice sessions run side by side in the bench's run folder, each including the corner's model header and the cells' netlists that signoff supplies. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
+Three ngspice sessions run in the bench's run folder, two side by side, each including the corner's model header and the cells' netlists that signoff supplies. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, which the lane bench uses where its own transistor lane must share the machine, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings on the short route and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
 
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
-| drive | one txser, and a txdrv for each current and pre-charge setting needed, each into its own 200 fF pads and rxterm, with a current probe in each output; the first setting's txdrv (3 mA with pre-charge) loads the serializer, and the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern | differential output current of every edge kind, and a check that the serializer has settled at the operating point |
-| clock | clock_rx on a 1 GHz trapezoid (0.9 V +/- 0.17 V a pad, 300 ps edges, 50 ohm), the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`, written by `model/decks.py` from `circuits/lane_rx.sp`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a small static input | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty |
-| receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy | .ac, .noise | preamp gain, pad load, output noise, the clock lane's preamp gain |
+| drive | one txser, and for each route and setting a txdrv into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end; the first case's txdrv loads the serializer, the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the operating point |
+| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its second pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a static 25 mV | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
+| receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy, at 0 V differential | .ac, two .noise | pad load, preamp gain, the data preamp's and the clock lane preamp's output noise |
 
-The edge pattern sends, after 24 zeros, a rise and a fall that each end a run of 12 equal bits and a rise and a fall that each end a single bit. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. An `.ic` alone does not serve, because while the clock is stopped the integrators run back to their clamps within a few ns. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly at least 0.5 ns before the next change: in the last CI run code 31's edge reached the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff, and `receiver.clock_path` fails a code whose edge leaves late. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out; each q pin keeps 1 Gohm to ground. The idle clock_rx gives the clock lane's preamp gain, because the running one sits at its full input swing at the operating point. The .noise analysis runs without KLU, because KLU breaks it, so it has a session of its own. With KLU the clock session took 441 s of CPU time against 735 s for the default solver on the same 184 ns transient side by side, with every clk edge the same to 0.0015 ps at tt. At most two sessions run at once, the clock session first.
+The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, and ends with 12 zeros and 8 ones, 266 bits in all. Every edge whose response is taken is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
 
 ## Driver
 
-The driver is described by its differential output current into the characterisation load,
+The driver is described by its differential output current into the route that it drives,
 
     i_d = (i_p - i_n) / 2
 
-with i_p and i_n the currents out of its pads, and it is taken as an ideal current source of that current when it drives the route. i_d is cut into step responses s(t) from 1 UI before a bit boundary to 11 UI after it, one for each kind of edge: a rise or a fall that ends a run of several equal bits, and a rise or a fall that ends a single bit. A single-bit step is taken net of the long step one UI before it. Each step's final value is set exactly to the settled swing with a linear correction over its window, so a long pattern does not drift.
+with i_p and i_n the currents out of its pads, and it is taken as an ideal source of that current when it drives the route's vector fit. i_d is cut into step responses s(t) from 1 UI before a bit boundary to 11 UI after it, one for each kind of edge: a rise or a fall that ends a run of 1, 2, 3, 4, 5 or 6 bits, or of more. A run longer than 6 bits takes the response after a run of 12. The step after a run of r bits is taken net of the long step r UI before it, which began the run. Each step's final value is set exactly to the settled swing with a linear correction over its window, so a long pattern does not drift.
 
 The current for any pattern is the sum of the steps at its edges,
 
     i_d(t) = i_first + sum over edges k of s_kind(k)(t - k UI)
 
-where the kind of edge k depends on its polarity and on the length of the run that it ends. Rebuilding the edge pattern from its own steps left 4.4 uA rms in an early tt run (3 mA, pre-charge on), so the superposition itself costs nothing that matters. A PRBS7 period (127 bits) is built over three repetitions and the last one is kept, so the pattern is periodic.
+where the kind of edge k depends on its polarity and on the length of the run that it ends. A PRBS7 period (127 bits) is built over three repetitions and the last one is kept, so the pattern is periodic.
+
+The driver is characterised into its route, not into 100 ohm, because it is not a current source at the near end of the long route. There the near-end voltage swings to 1.04 V at the second bit of a run, against 0.30 V into 100 ohm and the pads, and the current after an edge is 4.9 mA for the first UI where it is 6.6 mA into 100 ohm (tt, 3 mA with pre-charge). The run that showed it is described under Pad eye agreement.
 
 ## Route
 
@@ -38,27 +40,58 @@ With Z from the fitted S, no admittance at port 1 and the receiver's Y_rx at por
 
 gives the far-pad voltage V_2 for the driver's current. Y_rx is G + jwC fitted to the receive session's pad current, so it holds rxterm and the preamp's input at the corner. The pad waveform is the periodic current times V_2 / i_d, by FFT.
 
-## Receiver and slicer
+## Receive path
 
-The slicer input is the pad voltage times the preamp's measured gain V_out / V_pad, interpolated in log frequency and rolled off as 1/f above the 10 GHz of the sweep. The slicer is taken to average its input over its aperture, so its input is also filtered by sinc(f a).
+On the long route the preamp limits. Its output swings to +/-0.71 V after a long run at tt where its small-signal gain of 7.8 would take the 0.60 V pad swing to +/-2.3 V, and its delay depends on how deep it sat in limiting before the edge. A linear gain from .ac therefore gives the wrong swing, delay and crossing spread at the slicer input. The receive path (rxterm, rxpre and the slicers' load) is characterised at large signal instead, in the drive session, where each driver drives its route into `lane_rx_front`. The slicer input (outp less outn) is cut into step responses by kind of edge exactly as the driver current is, and the slicer input for a pattern is their sum. Because the input of the receive path is the route's own pad waveform, the responses hold the route and the receive path together, and each route has its own. The slicers are held during the run, the even one evaluating and the odd one precharging, which is the load that the running clock presents on average (the preamp's gain with the slicers clocked is within 10% of its gain with them held, as the rxpre notes show).
 
-| Quantity | Value | Source |
+Both waveforms are counted from the driver current's bit latency, so the slicer input keeps the receive path's delay. The slicer is taken to average its input over its aperture, so its input is also filtered by sinc(f a).
+
+## Clock lane
+
+The clock lane's 1010 is the pad clock of the clock session, so its swing and edge come from the clock lane's transistors at the corner (+/-0.26 V at 1.81 V/ns at tt, where the trapezoid that it replaced had +/-0.17 V at 1.12 V/ns). The clock lane's receive delay, from the rising pad crossing to the rising crossing at clkrx's input, is measured in the same run at large signal and averaged over the code sweep (116.7 ps at tt). In the model, the clock lane's pad crossing comes from the same driver steps and route fit as the data's pad, and the receive delay is added to it.
+
+The clock lane leaves out its second pulse. The last edge before the code sweep that follows a gap, at clkrx's input and at the slicers, marks which clk edge belongs to which input edge, so the clock path's whole periods do not depend on which start-up edges clkrx passes.
+
+## Noise, jitter and slicer
+
+| Quantity | tt | Source |
 |---|---|---|
-| aperture a | 44, 55, 36 ps at tt, ss, ff | clk's 20-80% edge at the slicer, from the slicer note; not rerun here |
-| voltage noise | the preamp's total output noise, 1 MHz to 10 GHz | .noise of the receive session, with the 50 ohm sources and rxterm |
-| slicer offset | +/-3 sigma, sigma = 3.6 mV, both signs tried and the worse kept | slicer note, 30 mismatch samples at tt; not rerun here |
-| random jitter | 2.24 ps rms, from 2 ps of clock path and 1 ps of host clock | stated, no run |
+| voltage noise at the slicer input | 1.205 mV rms | .noise of the receive session at 0 V differential input, the threshold where the eye's walls are, 1 MHz to 10 GHz, with the 50 ohm sources and rxterm |
+| clock lane preamp noise at clkrx's input | 1.312 mV rms | second .noise of the receive session, on the idle clock_rx |
+| slope at clkrx's input at the rising crossing | 10.99 V/ns | clock session |
+| clock jitter from the clock lane's preamp | 0.119 ps rms | noise over slope |
+| slicer aperture a | 74.3 ps | clk's 20-80% edge at the slicers in the clock session |
+| total jitter | 2.24 ps rms | root sum of squares of the derived term and the assumed host and buffer terms below |
+
+The slicer's threshold is tried at +3 sigma and -3 sigma of its offset, and the worse is kept.
+
+### Assumptions
+
+Every other input of the model is an assumption:
+
+| Assumption | Value | Reason |
+|---|---|---|
+| host clock jitter | 1 ps rms | the host's clock is outside the slice; the sampling budget's figure |
+| jitter of clkrx's comparator, the spine, dly and the slicer clock buffers | 2 ps rms | ngspice's transient is noiseless and has no phase-noise analysis, so no run derives it; the sampling budget's figure for the whole clock path, kept in full beside the derived preamp term |
+| slicer offset sigma | 3.6 mV at every corner, tried at +/-3 sigma | the slicer bench's 30 mismatch samples at tt; signoff draws mismatch at the typical corner only, and the nominal offset at each corner is under 0.1 mV |
+| slicer aperture | the slicer averages its input uniformly over clk's 20-80% edge | the edge is measured at the corner; the uniform window is the model's |
+| voltage noise | stationary and Gaussian at the slicer input, at its value for 0 V input | the walls lie where the input is near the threshold |
+| slicer load in the receive path's run | even slicer evaluating, odd precharging | the running clock's average load |
+| edge history | a run longer than 6 bits acts as a run of 12, and each short run is taken after a long one | PRBS7 runs are at most 7 bits long |
+| clock lane driver inputs | 50 ohm sources with 50 ps edges, no txser | the clock lane's txser adds its duty error, which the sampling budget carries |
+| short route clock | the clock path and the clock lane's receive delay taken with the long route's pad clock at 3 mA with pre-charge | only the long route's clock lane is run |
+| clock path deck's data pads | static 25 mV | the slicers decide the same way every cycle, so their load on clk is the same |
 
 The preamp's offset, the slicer's metastability and crosstalk between lanes are not in the model.
 
 ## Sampling phase
 
-The data crossing t_d is the circular mean of the zero crossings at the slicer input, measured from the nominal bit boundary, plus the whole UI of latency that labels every bit right. The clock lane's 1010 goes through the same driver steps and route and through the clock lane's own preamp gain, and its rising crossing t_c at clkrx's input (period 2 UI) is taken nearest t_d. With D(c) the receive session's delay from clkrx's input to clk at code c and t_o(c) the time from clk rising to clkb rising,
+The data crossing t_d is the circular mean of the zero crossings at the slicer input, measured from the nominal bit boundary, plus the whole UI of latency that labels every bit right. The clock lane's rising pad crossing (period 2 UI) plus its receive delay gives the crossing t_c at clkrx's input, taken nearest t_d. With D(c) the clock session's delay from clkrx's input to clk at code c and t_o(c) the time from clk rising to clkb rising,
 
     phase_even(c) = (t_c + D(c) - t_d) / UI
     phase_odd(c) = phase_even(c) + t_o(c) / UI
 
-each taken modulo 1 for the margin.
+each taken modulo 1 for the margin. The crossing spread is the peak-to-peak spread of the zero crossings at the slicer input about their circular mean, in UI.
 
 ## Statistical eye and margin
 
@@ -68,48 +101,70 @@ For bit k of the 127 (value s_k = +/-1) sampled at phase phi, with the slicer in
 
 The walls are the phases on either side of the best phase where BER rises through 1e-12, interpolated in log BER. The timing margin is twice the smallest distance from either slicer's sampling phase to a wall, at v_th = +3 sigma and -3 sigma of the offset, the worse kept. A shut eye gives 0.
 
-The lane description handed to rx_logic's training (`logic.train.train`) holds D(c) for every code as `code_delay_ps`, t_d - t_c as `data_delay_ps`, the mean t_o as `odd_offset_ps` and the open window at 1e-6 with v_th = 0 as `open_ui`. The phase is the same as above, and rx_logic's ring model, which takes `code_delay_ps` as the delay that dlyring copies, sees the clock path alone. At 1e-6 a dwell of 256 bits errs with a probability under 3e-4. The code rx_logic settles on for lane 0 is the code at which the margin is taken. An error rate from the model is an estimate, with the noise, offset and jitter above.
+The lane description handed to rx_logic's training (`logic.train.train`) holds D(c) for every code as `code_delay_ps`, t_d - t_c as `data_delay_ps`, the mean t_o as `odd_offset_ps` and the open window at 1e-6 with v_th = 0 as `open_ui`. rx_logic's ring model, which takes `code_delay_ps` as the delay that dlyring copies, sees the clock path alone. At 1e-6 a dwell of 256 bits errs with a probability under 3e-4. The code rx_logic settles on for lane 0 is the code at which the margin is taken. An error rate from the model is an estimate, with the noise, offset and jitter above.
+
+Driver settings are compared by their 1e-12 eye width (the distance between the walls, the narrower over the two offsets, `width_1e12_SETTING_ui`) and by the margin at each setting's own best code, the code of largest margin (`margin_best_SETTING_ui`, `code_best_SETTING`). A comparison at one setting's trained code measures the code as much as the setting, because the 22 ps code step at tt misplaces a setting by up to 0.022 UI.
 
 ## Results
 
-In the last CI run (`.ci/run` in a fresh clone, the model bench at each corner with rx_logic's training in the bench, rx_logic counting dlyring over 200 refclk cycles) the model gave:
+The figures below come from `signoff sim signoff/alavek.toml model --corner C` at tt, ss and ff on the schematic blocks with estimated wire loads, one run a corner with `ALAVEK_SPICE_SESSIONS=1` while up to two other ngspice runs of the lane bench shared the machine. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_long_ui at rx_logic's code | 0.717 (code 24) | 0.746 (code 13) | 0.703 (code 28) |
-| margin_long_pce_off_ui at rx_logic's code | 0.724 (code 24) | 0.682 (code 14) | 0.658 (code 28) |
-| margin_short_ui at rx_logic's code | 0.878 (code 23) | 0.871 (code 13) | 0.928 (code 28) |
-| pad eye, long route, pce on (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.2, 0.795 |
-| pad eye, long route, pce off (mV) | 441.9 | 480.0 | 387.7 |
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.536 (code 6) | 0.586 (code 17) | 0.692 (code 2) |
+| margin_long_pce_off_ui at rx_logic's code | 0.683 (code 6) | 0.713 (code 17) | 0.772 (code 3) |
+| width_1e12_long_ui, pre-charge on and off | 0.618, 0.770 | 0.654, 0.734 | 0.730, 0.846 |
+| margin at the setting's own best code, pre-charge on | 0.584 (code 5) | 0.586 (code 17) | 0.720 (code 30) |
+| margin at the setting's own best code, pre-charge off | 0.739 (code 5) | 0.713 (code 17) | 0.828 (code 2) |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.874 (code 23) | 0.839 (code 12) | 0.924 (code 28) |
+| pad eye, long route, pre-charge on (mV, UI) | 448.2, 0.840 | 494.7, 0.870 | 391.7, 0.800 |
+| pad eye, long route, pre-charge off (mV) | 431.4 | 478.9 | 374.1 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
+| slicer input after a long run, long route (mV) | +/-713 | +/-711 | +/-761 |
+| crossing spread at the slicer input, long route (UI) | 0.318 | 0.263 | 0.207 |
+| clock lane pad swing (mV), slope (V/ns) | +/-260.3, 1.81 | +/-285.8, 1.82 | +/-223.8, 1.65 |
+| clock lane receive delay (ps) | 116.7 | 164.9 | 78.8 |
+| clock lane preamp noise (mV rms), slope at clkrx (V/ns), jitter (ps rms) | 1.312, 10.99, 0.119 | 1.535, 10.00, 0.153 | 1.124, 9.46, 0.119 |
+| slicer aperture (ps) | 74.4 | 89.0 | 62.9 |
+| total jitter (ps rms) | 2.24 | 2.24 | 2.24 |
+| data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | 1.409, 7.73, 1.55 | 1.034, 7.36, 2.48 |
+| code step, least and largest (ps) | 19.2, 24.4 | 23.8, 35.1 | 15.7, 21.1 |
+| bring-up word clocks, long route | 1931 | 1941 | 1935 |
 
-Against the CI run before (clock path codes held 5 ns at every corner with the demultiplexers in, one serializer a driver setting, rx_logic counting dlyring over 100 refclk cycles), margin_long_ui moved from 0.715 to 0.717 at tt and from 0.702 to 0.703 at ff, margin_short_ui from 0.883 to 0.878, 0.872 to 0.871 and 0.926 to 0.928, and the pce-off margin from 0.728 to 0.724 at tt, from 0.709 at code 13 to 0.682 at code 14 at ss and from 0.681 at code 29 to 0.658 at code 28 at ff. The pad eyes stayed within 0.2 mV. The clock path's delay at every code at tt stayed within 1.3 ps and clkb's offset within 2.2 ps, with code 0 the same to 0.01 ps; at ss, where the code period stayed 5 ns, every code step was the same to 0.1 ps, so leaving the demultiplexers out moved nothing that the model reads.
+With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 17 mV larger at tt, but its 1e-12 eye at the slicer input is narrower than with the pulse off, at rx_logic's code and at each setting's own best code. The pulse's overshoot drives the limiting preamp deeper after a transition, which delays the next crossing (see Receive path accuracy).
 
-The tables below come from the earlier runs that set up the model, before the driver's final netlist and the lane's later start of comparison.
+The short route's setting comes from `make short-setting`, which was not rerun on this model, so the short route's sweep in the table below is from the earlier linear model.
 
-Every figure below is from the model (schematic blocks, estimated wire loads), at an estimated 1e-12 with the noise, offset and jitter stated above. The tt and ss columns come from one run of the lane script at each corner with `ALAVEK_SHORT_SWEEP=1` (all six driver settings characterised), in which the model's own centred code stood in for the training, because rx_logic's training did not yet reach TRACK when they started. The rx_logic rows were then computed from the same runs' raw files with `logic.train.train`. The ff column is `signoff sim signoff/alavek.toml lane --corner ff` with `ALAVEK_SHORT_SWEEP=1`, with rx_logic's training in the bench.
+## Pad eye agreement
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.719 (code 24) | 0.692 (code 13) | 0.702 (code 28) |
-| margin_long_pce_off_ui at rx_logic's code | 0.716 (code 24) | 0.690 (code 14) | 0.681 (code 29) |
-| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.867 (code 24) | 0.887 (code 13) | 0.926 (code 28) |
-| margin_long_ui at the centred code | 0.719 (code 24) | 0.738 (code 30) | 0.702 (code 28) |
-| margin_long_pce_off_ui at the centred code | 0.707 | 0.727 | 0.704 (code 0) |
-| margin_short_ui (0.6 mA, pre-charge off) at the centred code | 0.881 | 0.887 | 0.926 |
-| open window at 1e-6, long route (UI) | 0.115 to 0.892 | 0.104 to 0.908 | 0.129 to 0.879 |
-| pad eye, long route, pre-charge on (mV, UI) | 501.3, 0.825 | 523.2, 0.855 | 448.1, 0.795 |
-| pad eye, long route, pre-charge off (mV) | 441.9 | 480.1 | 387.5 |
-| preamp gain (V/V), output noise (mV rms) | 7.75, 1.20 | 7.67, 1.40 | 7.30, 1.03 |
-| code step, least and largest (ps) | 21.5, 23.6 | 24.2, 38.5 | 14.7, 21.2 |
+The model's pad eye was 15 to 17% above the transistor lane's at every corner (521.2 against 446.7 mVppd at tt) while the widths agreed within 1.2%. The term was found by a tt run of the drive deck with its driver into the long route and the receive front, and two PRBS7 periods appended to the edge pattern (`model/decks.py` with 3 mA and pre-charge, a hand run of the committed deck on the corner's header that signoff wrote):
 
-With the pre-charge on, the long route's pad eye is 59, 43 and 61 mV larger (tt, ss, ff) than with it off, and the margin at rx_logic's code 0.003, 0.002 and 0.021 UI wider, so in the model the pulse pays on the long route at all three corners.
+| Driver current taken | Model pad eye (mV, UI) |
+|---|---|
+| into 100 ohm and the pads (the former characterisation), as an ideal source into the route's fit | 521.2, 0.830 |
+| into the long route, the same run's PRBS7 current as it is, into the route's fit | 450.1, 0.835 |
+| into the long route, superposed from edges after a single bit or a long run | 260.8, 0.605 |
+| into the long route, superposed from edges after runs of 1 to 6 bits or a long run | 448.0, 0.840 |
+| transistor far pad of the same run | 446.6 |
+| transistor lane at tt (lane bench) | 446.7, 0.835 |
 
-At tt the 31 steps span more than a UI, so both passing runs touch an end of the code range (codes 0 to 10 and 16 to 31 on the long route), and rx_logic places the code 8 codes in from code 16, at the eye centre. At ss the passing run 7 to 19 is complete and rx_logic takes its centre.
+The term is the characterisation load. Into 100 ohm and the pads the driver's near end swings +/-0.30 V; into the long route it swings to 1.04 V after the second bit of a run, and the bridge's sources lose headroom, so the driver delivers 4.9 mA in the first UI after an edge where it delivers 6.6 mA into 100 ohm. The route's fit reproduces the transistor pad from the route's own current within 0.8%, so neither the fit nor the receiver's input admittance holds the error. Because the driver's current then depends on the pattern, a step taken after a run of 12 bits does not serve for an edge after a run of 2 to 6, and the edge pattern holds every run length from 1 to 6 bits.
 
-The model's sampling phase at the code used is later than the transistor lane's by 0.085 UI at tt (0.505 against 0.420), 0.093 UI at ss (0.487 against 0.394) and 0.053 UI at ff (0.494 against 0.441). The clock lane's own preamp gain is in the model, and the cause of the remaining 27 to 47 ps is not found, so the margins above carry that error in the sampling phase; at the transistor lane's phase the long route's margin would be about 0.1 to 0.2 UI smaller.
+## Receive path accuracy
+
+In the same run the receive path's superposed slicer input was compared with the transistor slicer input over the second PRBS7 period. The settled swing agrees (+/-0.71 V in both), and the model's crossing spread is 0.278 UI against 0.303 UI, but the model crosses 0.040 UI later on average, and by about the same for every run length before the edge (0.03 to 0.08 UI, except a single bit after a single bit at -0.005 UI). The same run at ss (the corner's header from the lane bench's ss run) gave a model crossing 0.096 UI later than the transistors' and a spread of 0.272 UI against 0.348 UI. The delay from pad crossing to slicer crossing in the edge pattern is 163 ps after a single bit, 211 ps after two bits, 219 to 221 ps after three to six bits and 228 ps after a long run (tt). Three other compositions of the same responses were tried on that run and did not remove the offset: each response moved by the change of its pad crossing (0.049 UI late), the responses superposed behind an inverse limiter and limited again (0.039 to 0.046 UI late), and each stretch between edges taken from the measured waveform of its own kind (0.031 UI late). A Wiener-Hammerstein fit (a pole, a tanh limiter and two poles) put the mean crossing within 0.002 UI but its crossing spread was 0.215 UI. The offset is the main part of the sampling phase error below, and its cause is open.
+
+## Sampling phase against the transistor lane
+
+The lane bench (Lane bench, Figures) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The runs gave a phase error (model less lane, the slicer of larger magnitude) of -0.032 UI at tt, -0.080 UI at ss and +0.014 UI at ff, against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The project row `lane_sample_phase` holds the error within -0.03 to +0.03 UI and is missed at tt and ss. The error follows the receive path's superposition error above (0.040 UI late at tt and 0.096 UI at ss in the drive runs with PRBS7), so the model's margins, which are taken at the model's own phase, carry it. At the lane's phase the long route's margin would be about twice the error smaller where the model's phase lies nearer the eye's centre than the lane's.
+
+## Run time
+
+The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to five other ngspice runs shared the machine: 223 s at tt, 237 s at ss and 272 s at ff, so its CPU time is about its wall time. A first tt run with the sessions side by side took 133 s. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run. The drive session with three cases (long route with pre-charge on and off, short route) and the 266-bit pattern is the longest session. A hand run of its long-route case alone, with two PRBS7 periods appended, took 144 s of CPU at tt and 98 s at ss. The README gives the CI run's times.
 
 ## Short-route setting
+
+The runs in this section were made on the linear model, before the driver was characterised into its route and the receive path at large signal, and `make short-setting` has not been run since.
 
 `make short-setting` runs the model bench at tt, ss and ff with every setting (`ALAVEK_SHORT_SWEEP=1`) and takes the lowest current, pre-charge off ahead of on, whose short-route margin holds 0.3 UI at all three corners and whose worst pad eye stays at least 96 mVppd (20% above the receiver's tested 80 mVppd). `make short-setting` ran the three corners side by side in 17 minutes on the schematic blocks as committed, and printed:
 
@@ -135,29 +190,12 @@ It chose 0.6 mA with the pre-charge off. The earlier runs that set up the model 
 
 The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. Its worst margin is 0.867 UI (tt) and its worst pad eye 103.8 mVppd (ff), 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. No transistor lane has run on the short route at this setting.
 
-## Run time
-
-The bench's time is set by the two characterisation sessions, which run side by side, plus about 15 s for the two vector fits and 10 to 20 s for each training run in Icarus. Measured on the 8-core machine with about eight other simulations running:
-
-| Session or run | tt | ss | ff |
-|---|---|---|---|
-| drive, three settings, alone (s) | 229 | 233 | 260 |
-| receive, 4 ns code period, alone (s) | 284 | 265 | 345 |
-| receive, 5 ns code period from 23.9 ns, alone (s) | | 396 | |
-| model part of a lane run, six settings, sessions one after the other (s) | 1405 | 1422 | |
-| model part of a lane run, six settings, sessions side by side (s) | | | 917 |
-| model part, three settings, sessions side by side, 4 ns code period (s) | 574 | | |
-
-The first two rows were single sessions while two or three others ran; the receive session with the 5 ns code period is about 20% longer than with the 4 ns period. These rows were measured before the clock path had a session of its own. Split, and with the sweep 12 ns earlier, the clock session at tt made 19,482 time points and 74,039 Newton iterations against the receive session's 20,814 and 79,095, and with KLU it cost about 40% less CPU time. The drive session stops at 55.4 ns instead of 69 ns, 20% fewer time points, with the edge responses unchanged at tt and ss. The README gives the CI run's times.
-
-With one serializer for the three settings, clock path codes held 4, 5 and 3 ns at tt, ss and ff and no demultiplexers in the clock session, the model bench took 299 s (tt), 334 s (ss) and 308 s (ff) with one to three other benches running beside it, and 487, 522 and 536 s in the last CI run. The drive session with one driver setting, as the lane bench runs it, took 76 s at tt with three other sessions running.
-
 ## Design failures
 
 - The first step windows ran 14 UI over 12-bit runs, so each window held the next edge and the forced final value bent every step. The window is now 12 UI.
 - The code sources changed one code period early, and the delay of each code was paired with the first clk edge after the input edge, which is the edge of the previous code still in the line. The code now changes at the stated time and each input edge is paired with the clk edge nearest the previous code's delay, which the 0.1 ns settle keeps unique. With a 4 ns code period the edge at codes 30 and 31 left dly after the next code change at ss, so the period is now 5 ns.
 - An inverted driver current gave a latency from the wrong edge and a valid-looking model. The latency search now rejects an output that first moves against the data.
-- The driver was first taken as a Norton source with its output admittance from an .ac at the operating point (I_N = i_d + Y_d v_d, Y_d at the near end of the route). Y_d grows from 0.13 mS at 10 MHz to 6 mS at 10 GHz with the pre-charge on, mostly through Cp and the bridge switches, and with it the model's pad eye at tt was 272 mV and 0.67 UI against 440 mV and 0.83 UI on transistors. A single G + jwC fit (1.6 mS, 190 fF) gave 449 mV and 0.935 UI, but only because a long-run level about 15% low cancelled a crossing spread about half the transistor's. Taken as an ideal current source, the driver gave 504 mV and 0.825 UI on the same run, and that is the model now. The small-signal admittance of the static bridge evidently does not hold while it switches; the model's agreement rows measure what this costs at each corner.
+- The driver was first taken as a Norton source with its output admittance from an .ac at the operating point (I_N = i_d + Y_d v_d, Y_d at the near end of the route). Y_d grows from 0.13 mS at 10 MHz to 6 mS at 10 GHz with the pre-charge on, mostly through Cp and the bridge switches, and with it the model's pad eye at tt was 272 mV and 0.67 UI against 440 mV and 0.83 UI on transistors. A single G + jwC fit (1.6 mS, 190 fF) gave 449 mV and 0.935 UI, but only because a long-run level about 15% low cancelled a crossing spread about half the transistor's. Taken as an ideal current source, the driver gave 504 mV and 0.825 UI on the same run, and that was the model until the driver was characterised into its route. The small-signal admittance of the static bridge evidently does not hold while it switches.
 - The clock lane's crossing was first taken through the data lane's preamp, which carries two slicers, while the clock lane's preamp drives clkrx's smaller inputs. The model's sampling phase came out 0.09 UI later than the transistor lane's at tt. The receive session now gives the clock lane's own preamp gain, which did not remove the offset (0.085 UI at tt in the next run), so its cause is still open. The first try took that gain from the running clock_rx, whose operating point has the whole clock swing at its input, and read 0.42 V/V; an idle copy on the small-signal source now gives it.
 - The first code sweep started at 3.9 ns. With the duty-correcting stage in dly the first three codes were measured while the clock path was still settling from start (odd offset 624 ps and duty error 12% at code 0 at ss, against 500 ps and under 1% later), so the sweep now starts at 23.9 ns and the model rejects a delay that does not rise with the code.
 - The lane description first counted both delays from the host's bit boundary (t_c + D(c) and t_d). rx_logic's ring model takes `code_delay_ps` as the clock path that dlyring copies, so it saw 0.9 ns too much, and with that description it settled on code 31 at tt on both routes, the cut end of the upper passing run, where the model left 0.077 UI on the long route. Counted from the clock crossing, the same run gives code 24 and 0.719 UI.
@@ -165,3 +203,9 @@ With one serializer for the three settings, clock path codes held 4, 5 and 3 ns 
 - With the demultiplexers left out of the clock session, its operating point failed under KLU at ff (timestep too small at the initial point, on a body node of clkrx's preamp), while the default solver and the whole lane_rx converged. 1e12 ohm from every node to ground (`.options rshunt=1e12`) lets it converge; at tt every figure of the model bench was the same with and without it.
 - With the code sweep from 23.9 ns and the loops started at their clamps, codes 0 to 3 at ss and code 0 at ff were still measured before the loops had settled: against a run that held code 0 for 36 ns, the delay was off by up to 11 ps and clkb's offset by 32 ps. With the loops held at their settled levels until 5.5 ns and the sweep from 11.9 ns, code 0 is within 1.5 ps and 4 ps of that run. The ss model moved with it: margin_long_ui 0.744 to 0.746, margin_long_pce_off_ui 0.678 to 0.709 (its code 14 to 13), and code_step_min_ps at ff 14.7 to 15.7.
 - An `.ic` on dly's duty loop integrators did not shorten the settling, because while the clock is stopped they run back to their clamps within 3 to 11 ns. A hysteretic switch that held them instead broke the operating point at ff under KLU, and the ff model bench ran into its 30-minute limit. A B source whose 10 ohm conductance fades out over 10 ps holds them now, and converges at every corner.
+- The model's pad eye was 15 to 17% above the transistor lane's at every corner, because the driver was characterised into 100 ohm and its pads while the long route's near end swings to 1.04 V. It is now characterised into its route (see Pad eye agreement).
+- With the driver into its route and only four kinds of edge (after a single bit or a long run), the model's pad eye at tt was 260.8 mV against 446.6 mV on transistors, because the driver's current after an edge depends on the run before it. Edges after runs of 1 to 6 bits each have a response now, which gives 448.0 mV.
+- The first edge pattern with every run length began each short run right after a long edge, so the long edges taken were followed by a single bit and their windows held the next edge. Every edge taken is now followed by 12 bits.
+- The slicer input was first counted from its own bit latency while the clock lane's pad was counted from the driver current's, so the data crossing came out two UI early against the clock and no latency labelled every bit. Both are now counted from the driver current's latency.
+- With the clock lane in the clock session, the clock path's whole periods were first counted from the first edge at clkrx's input, which clkrx does not pass, so every delay was one period long and code 19's edge left dly after the next code change at tt. A missing clock lane pulse now marks the edges. At ss the clock path also loses the first edge after the gap, and passes no edge that enters clkrx before 4.4 ns, so the edges ahead of the gap are paired, the missing pulse is the fourth, and the duty loops are held until 9.5 ns.
+- The superposed receive path crosses later on PRBS7 than the transistor receive path, 0.040 UI at tt and 0.096 UI at ss (see Receive path accuracy). Moving each response by its pad crossing, superposing behind an inverse limiter, and taking each stretch from its own kind's waveform did not remove it, and the cause is open.
