@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from model.driver import SHORT_RUNS
+from sim.measure import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -137,7 +138,8 @@ def header(title, spec, includes=()):
 
 def edge_pattern():
     """serial bits: a rise and a fall after long runs, and after runs of 1 to SHORT_RUNS bits
-    that each follow a long run; every edge is followed by 12 bits, for its step window"""
+    that each follow a long run, every edge followed by 12 bits for its step window; then a
+    PRBS7 period and more, over which the receive path's responses are fitted as well"""
     runs = [(0, 24), (1, 12), (0, 12)]
     for run in range(1, SHORT_RUNS + 1):
         runs += [(1, 12), (0, run)]
@@ -145,10 +147,12 @@ def edge_pattern():
     for run in range(1, SHORT_RUNS + 1):
         runs += [(0, 12), (1, run)]
     runs += [(0, 12), (1, 8)]
-    return np.concatenate([np.full(length, level, dtype=np.int8) for level, length in runs])
+    edges = np.concatenate([np.full(length, level, dtype=np.int8) for level, length in runs])
+    return np.concatenate([edges, prbs7(PRBS_FIT_BITS)])
 
 
-EDGE_WORDS = 36
+EDGE_WORDS = 56
+PRBS_FIT_BITS = 160
 ROUTE_INCLUDES = {"long": "long.sp", "short": "short.sp"}
 
 
@@ -217,7 +221,8 @@ xfront_{k} farp_{k} farn_{k} slclk slclkb ibrx_{k} vdd 0 lane_rx_front
         saved += [f"v(padp_{k})", f"v(padn_{k})", f"i(vmp_{k})", f"i(vmn_{k})", f"v(dp_{k})",
                   f"v(dn_{k})", f"v(farp_{k})", f"v(farn_{k})", f"v(xfront_{k}.outp)",
                   f"v(xfront_{k}.outn)"]
-    stop = CLOCK_START + LAUNCH_DELAY + (serial.size + 2) * UI
+    # the slicer input lags the bits by up to 10 UI, and its fit runs to the last bit
+    stop = CLOCK_START + LAUNCH_DELAY + (serial.size + 14) * UI
     text += f"""
 * KLU for the route ladders
 .options klu

@@ -1,6 +1,8 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.sparse import csr_matrix
+from scipy.sparse.linalg import lsqr
 
 from sim.measure import MeasureError, crossings
 
@@ -14,6 +16,14 @@ AFTER = 10
 SHORT_RUNS = 6
 KINDS = tuple(f"{edge}_{run}" for run in ["long"] + list(range(1, SHORT_RUNS + 1))
               for edge in ("rise", "fall"))
+
+
+# receive path responses fitted by least squares at 32 points a UI over 7 UI from 1 UI
+# ahead of the edge, over the pattern from bit 30
+FIT_STEPS_PER_UI = 32
+FIT_WINDOW_UI = 7
+FIT_FROM_BIT = 30
+FIT_TOLERANCE = 0.05
 
 
 def kind(rise, run):
@@ -125,6 +135,50 @@ def extract(time, current, serial, bit_time):
         target = swing if name.startswith("rise") else -swing
         steps[name] = steps[name] + (target - steps[name][-1]) * np.linspace(0, 1, length)
     return EdgeModel(high=high, low=low, steps=steps, latency=latency), latency
+
+
+def fit_steps(time, value, serial, bit_time):
+    """step response of every kind of edge fitted by least squares to the whole run of the
+    pattern, so that their sum follows a stage that limits, whose response to an edge depends
+    on more than the run before it; levels and latency are those of extract()"""
+    serial = np.asarray(serial, dtype=np.int8)
+    taken, latency = extract(time, value, serial, bit_time)
+    rate = FIT_STEPS_PER_UI
+    width = FIT_WINDOW_UI * rate
+    first, last = FIT_FROM_BIT * rate, (serial.size - 2) * rate
+    if last - first < 4 * width:
+        raise MeasureError("pattern is too short to fit the edge responses")
+    at = bit_time + latency * UI + (UI / rate) * np.arange(first, last)
+    target = on_grid(time, value, at[0], at.size) if rate == STEPS_PER_UI else \
+        np.interp(at, time, value)
+    if at[-1] > time[-1] or not np.all(np.isfinite(target)):
+        raise MeasureError("fit window lies outside the simulated time or holds a value that is not finite")
+    start = taken.high if serial[0] else taken.low
+
+    names = list(KINDS)
+    rows, columns = [], []
+    edges, runs = boundaries(serial)
+    for index, run in zip(edges, runs):
+        column = names.index(kind(serial[index], run)) * width
+        origin = (index - BEFORE) * rate
+        inside = np.arange(max(origin, first), min(origin + width, last))
+        rows.append(inside - first)
+        columns.append(column + inside - origin)
+        held = np.arange(max(origin + width, first), last)
+        rows.append(held - first)
+        columns.append(np.full(held.size, column + width - 1))
+    rows, columns = np.concatenate(rows), np.concatenate(columns)
+    matrix = csr_matrix((np.ones(rows.size), (rows, columns)), shape=(last - first, len(names) * width))
+    solution = lsqr(matrix, target - start, atol=1e-10, btol=1e-10, iter_lim=20000)[0]
+    residual = np.sqrt(np.mean((matrix @ solution - (target - start)) ** 2))
+    if not residual < FIT_TOLERANCE * taken.swing:
+        raise MeasureError(f"edge responses fit the run only to {residual:.3g} rms")
+
+    length = (BEFORE + AFTER + 1) * STEPS_PER_UI
+    position = np.arange(length) * rate / STEPS_PER_UI
+    steps = {name: np.interp(position, np.arange(width), solution[index * width:(index + 1) * width])
+             for index, name in enumerate(names)}
+    return EdgeModel(high=taken.high, low=taken.low, steps=steps, latency=latency), latency
 
 
 def synthesise(model, bits, repeats=3):

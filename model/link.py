@@ -87,7 +87,7 @@ def characterise(spec, cases, folder):
         current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
         slicer = transient[f"v(xfront_{k}.outp)"] - transient[f"v(xfront_{k}.outn)"]
         edges[case], _ = driver.extract(transient["time"], current, serial, decks.CLOCK_START)
-        slicers[case], _ = driver.extract(transient["time"], slicer, serial, decks.CLOCK_START)
+        slicers[case], _ = driver.fit_steps(transient["time"], slicer, serial, decks.CLOCK_START)
 
     noise = receiver.output_noise(logs["receive"])
     front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), *noise)

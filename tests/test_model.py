@@ -53,6 +53,52 @@ def test_edge_responses_rebuild_the_pattern():
     assert np.max(np.abs(rebuilt - np.interp(last, time_prbs, current_prbs))) < 0.02 * SWING
 
 
+def limited(serial, limit=0.4 * SWING, **kwargs):
+    """a stage that limits the driven current, so its edges do not superpose"""
+    time, current = driven(serial, **kwargs)
+    return time, limit * np.tanh(current / limit)
+
+
+def test_fitted_responses_follow_a_limiting_stage_on_prbs7():
+    serial = decks.edge_pattern()
+    time, wave = limited(serial, tau_long=60e-12, tau_single=40e-12, boost=0.0)
+    bits = prbs7(127)
+    time_prbs, wave_prbs = limited(np.tile(bits, 3), tau_long=60e-12, tau_single=40e-12, boost=0.0)
+    # a limited sum of settling steps superposes well, so this holds the fit to the known
+    # answer rather than showing it beat extract()
+    fitted, latency = driver.fit_steps(time, wave, serial, START)
+    taken, _ = driver.extract(time, wave, serial, START)
+    assert latency == LATENCY and fitted.latency == LATENCY
+    last = START + (2 * 127 + LATENCY) * UI + driver.DT * np.arange(127 * driver.STEPS_PER_UI)
+    truth = np.interp(last, time_prbs, wave_prbs)
+    mean = {}
+    for name, model in (("fitted", fitted), ("taken", taken), ("truth", None)):
+        wave_model = truth if model is None else driver.synthesise(model, bits)
+        mean[name] = link.data_delay(wave_model, bits)
+    assert mean["fitted"] == pytest.approx(mean["truth"], abs=0.005 * UI)
+    assert mean["taken"] == pytest.approx(mean["truth"], abs=0.005 * UI)
+
+
+def test_fitted_responses_of_a_linear_driver_match_the_taken_ones():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    fitted, _ = driver.fit_steps(time, current, serial, START)
+    bits = prbs7(127)
+    difference = driver.synthesise(fitted, bits) - driver.synthesise(
+        driver.extract(time, current, serial, START)[0], bits)
+    assert np.sqrt(np.mean(difference ** 2)) < 0.03 * SWING
+
+
+def test_fit_of_a_garbled_or_short_run_fails():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    with pytest.raises(MeasureError):
+        driver.fit_steps(time, np.where(time > 100e-9, np.nan, current), serial, START)
+    keep = time < START + 200 * UI
+    with pytest.raises(MeasureError):
+        driver.fit_steps(time[keep], current[keep], serial, START)
+
+
 def test_single_and_long_edges_differ():
     serial = decks.edge_pattern()
     model, _ = driver.extract(*driven(serial, tau_long=40e-12, tau_single=10e-12), serial, START)

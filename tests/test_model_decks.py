@@ -84,13 +84,15 @@ def test_receive_front_is_the_lane_receivers_front_end():
     assert not any("vdd_" in line or line.startswith(("xdly", "xdiv", "xdmx")) for line in lines)
 
 
-def test_driver_deck_runs_past_the_last_edge_window():
+def test_driver_deck_runs_past_the_last_edge_window_and_the_fit():
     text, serial = decks.driver_deck(SPEC, CASES[:1], "drive")
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
-    edges, _ = driver.boundaries(serial)
-    latency = 9
-    window_end = decks.CLOCK_START + (edges[-2] + latency + driver.AFTER + 1) * driver.UI
-    assert window_end < stop < decks.CLOCK_START + (serial.size + 8) * driver.UI
+    edges, runs = driver.boundaries(serial)
+    taken = max(index for index, run in zip(edges, runs) if index < 270)
+    latency = 10
+    window_end = decks.CLOCK_START + (taken + latency + driver.AFTER + 1) * driver.UI
+    fit_end = decks.CLOCK_START + (serial.size - 2 + latency) * driver.UI
+    assert window_end < stop and fit_end < stop < decks.CLOCK_START + (serial.size + 16) * driver.UI
 
 
 def control(text):
