@@ -105,10 +105,10 @@ def aperture(frequency, width):
 
 
 def waveforms(corner, setting, route, bits):
-    """far pad, slicer input and the clock lane's pad over one period of bits sent over and
-    over; sample n lies at n DT after the nominal boundary of bits[0]. The pad comes from the
-    driver's current through the fitted route, the slicer input from the receive path's own
-    edge responses on that route."""
+    """far pad, slicer input, and the slicer input as the slicer sees it through its aperture,
+    over one period of bits sent over and over; sample n lies at n DT after the nominal
+    boundary of bits[0]. The pad comes from the driver's current through the fitted route, the
+    slicer input from the receive path's own edge responses on that route."""
     case = (route.name, setting)
     current = driver.synthesise(corner.edges[case], bits)
     frequency = np.fft.rfftfreq(current.size, DT)
@@ -119,8 +119,8 @@ def waveforms(corner, setting, route, bits):
     edges = corner.slicers[case]
     later = (edges.latency - corner.edges[case].latency) * driver.STEPS_PER_UI
     slicer = np.roll(driver.synthesise(edges, bits), later)
-    slicer = np.fft.irfft(np.fft.rfft(slicer) * aperture(frequency, corner.aperture()), slicer.size)
-    return pad, slicer
+    seen = np.fft.irfft(np.fft.rfft(slicer) * aperture(frequency, corner.aperture()), slicer.size)
+    return pad, slicer, seen
 
 
 def periodic_crossings(wave, direction=0):
@@ -227,8 +227,8 @@ def train_code(lane, workdir):
 def evaluate(corner, setting, route, workdir, choose=train_code):
     """pad eye, bathtubs, the code rx_logic picks and the margin there, one route and setting"""
     bits = measure.prbs7(PRBS_BITS)
-    pad, slicer = waveforms(corner, setting, route, bits)
-    clock_pad, _ = waveforms(corner, setting, route, np.array([1, 0] * 64, dtype=np.int8))
+    pad, node, slicer = waveforms(corner, setting, route, bits)
+    clock_pad = waveforms(corner, setting, route, np.array([1, 0] * 64, dtype=np.int8))[0]
     crossing = data_delay(slicer, bits)
     clock_at = clock_crossing(clock_pad, corner.clock.receive_delay, crossing)
     jitter = corner.jitter_rms()
@@ -254,7 +254,7 @@ def evaluate(corner, setting, route, workdir, choose=train_code):
     best_code, best_margin = best_code_margin(lane, corner, target)
     return {"margin_ui": worst_margin(target, phases), "code": code, "phases": phases,
             "width_ui": width_at(target), "best_code": best_code, "best_margin_ui": best_margin,
-            "spread_ui": crossing_spread(slicer), "jitter_rms": jitter,
+            "spread_ui": crossing_spread(node), "jitter_rms": jitter,
             "walls": target, "dwell": dwell, "lane": lane, "trained": trained,
             "eye_height": eye["eye_height"], "eye_width_ui": eye["eye_width_ui"],
             "bathtub": tubs["nominal"], "pad": pad, "bits": bits}

@@ -12,7 +12,7 @@ Three ngspice sessions run in the bench's run folder, two side by side, each inc
 | clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its second pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a static 25 mV | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy, at 0 V differential | .ac, two .noise | pad load, preamp gain, the data preamp's and the clock lane preamp's output noise |
 
-The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, and ends with 12 zeros and 8 ones, 266 bits in all. Every edge whose response is taken is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
+The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
 
 ## Driver
 
@@ -42,7 +42,9 @@ gives the far-pad voltage V_2 for the driver's current. Y_rx is G + jwC fitted t
 
 ## Receive path
 
-On the long route the preamp limits. Its output swings to +/-0.71 V after a long run at tt where its small-signal gain of 7.8 would take the 0.60 V pad swing to +/-2.3 V, and its delay depends on how deep it sat in limiting before the edge. A linear gain from .ac therefore gives the wrong swing, delay and crossing spread at the slicer input. The receive path (rxterm, rxpre and the slicers' load) is characterised at large signal instead, in the drive session, where each driver drives its route into `lane_rx_front`. The slicer input (outp less outn) is cut into step responses by kind of edge exactly as the driver current is, and the slicer input for a pattern is their sum. Because the input of the receive path is the route's own pad waveform, the responses hold the route and the receive path together, and each route has its own. The slicers are held during the run, the even one evaluating and the odd one precharging, which is the load that the running clock presents on average (the preamp's gain with the slicers clocked is within 10% of its gain with them held, as the rxpre notes show).
+On the long route the preamp limits. Its output settles at +/-0.71 V after a long run at tt where its small-signal gain of 7.8 would take the 0.60 V pad swing to +/-2.3 V, and its delay from pad crossing to slicer crossing depends on how long it sat in limiting before the edge: 163 ps after a single bit, 211 ps after two bits, 219 to 221 ps after three to six bits and 228 ps after a long run (tt). A linear gain from .ac therefore gives the wrong swing, delay and crossing spread at the slicer input. The receive path (rxterm, rxpre and the slicers' load) is characterised at large signal instead, in the drive session, where each driver drives its route into `lane_rx_front`. The slicers are held during the run, the even one evaluating and the odd one precharging, which is the load that the running clock presents on average (the preamp's gain with the slicers clocked is within 10% of its gain with them held, as the rxpre notes show).
+
+The slicer input (outp less outn) is described by a step response for each kind of edge, as the driver current is, and the slicer input for a pattern is their sum. Taken one edge at a time, as the driver's are, these responses superpose badly for a stage that limits: on PRBS7 their sum crossed 0.040 UI later than the transistors at tt and 0.096 UI later at ss (see Receive path accuracy). The responses are therefore fitted by least squares to the whole run from bit 30, edge pattern and PRBS7 together, at 32 points a UI over 7 UI from 1 UI ahead of each edge, each held at its last value after that, and the fit fails the bench if it leaves more than 5% of the swing rms. Because the input of the receive path is the route's own pad waveform, the responses hold the route and the receive path together, and each route has its own.
 
 Both waveforms are counted from the driver current's bit latency, so the slicer input keeps the receive path's delay. The slicer is taken to average its input over its aperture, so its input is also filtered by sinc(f a).
 
@@ -77,7 +79,7 @@ Every other input of the model is an assumption:
 | slicer aperture | the slicer averages its input uniformly over clk's 20-80% edge | the edge is measured at the corner; the uniform window is the model's |
 | voltage noise | stationary and Gaussian at the slicer input, at its value for 0 V input | the walls lie where the input is near the threshold |
 | slicer load in the receive path's run | even slicer evaluating, odd precharging | the running clock's average load |
-| edge history | a run longer than 6 bits acts as a run of 12, and each short run is taken after a long one | PRBS7 runs are at most 7 bits long |
+| edge history | the driver's current after a run longer than 6 bits acts as after a run of 12, and each short run is taken after a long one; the receive path's responses are fitted over the edge pattern and 160 bits of PRBS7 | PRBS7 runs are at most 7 bits long, and the model is run on PRBS7; another pattern would lie outside the fit |
 | clock lane driver inputs | 50 ohm sources with 50 ps edges, no txser | the clock lane's txser adds its duty error, which the sampling budget carries |
 | short route clock | the clock path and the clock lane's receive delay taken with the long route's pad clock at 3 mA with pre-charge | only the long route's clock lane is run |
 | clock path deck's data pads | static 25 mV | the slicers decide the same way every cycle, so their load on clk is the same |
@@ -152,7 +154,15 @@ The term is the characterisation load. Into 100 ohm and the pads the driver's ne
 
 ## Receive path accuracy
 
-In the same run the receive path's superposed slicer input was compared with the transistor slicer input over the second PRBS7 period. The settled swing agrees (+/-0.71 V in both), and the model's crossing spread is 0.278 UI against 0.303 UI, but the model crosses 0.040 UI later on average, and by about the same for every run length before the edge (0.03 to 0.08 UI, except a single bit after a single bit at -0.005 UI). The same run at ss (the corner's header from the lane bench's ss run) gave a model crossing 0.096 UI later than the transistors' and a spread of 0.272 UI against 0.348 UI. The delay from pad crossing to slicer crossing in the edge pattern is 163 ps after a single bit, 211 ps after two bits, 219 to 221 ps after three to six bits and 228 ps after a long run (tt). Three other compositions of the same responses were tried on that run and did not remove the offset: each response moved by the change of its pad crossing (0.049 UI late), the responses superposed behind an inverse limiter and limited again (0.039 to 0.046 UI late), and each stretch between edges taken from the measured waveform of its own kind (0.031 UI late). A Wiener-Hammerstein fit (a pole, a tanh limiter and two poles) put the mean crossing within 0.002 UI but its crossing spread was 0.215 UI. The offset is the main part of the sampling phase error below, and its cause is open.
+The drive deck was also run by hand at tt and at ss (the corner's header from the lane bench's run at that corner) with its long-route case alone and two PRBS7 periods after the edge pattern, and the model's slicer input was compared with the transistor slicer input over the second period. The settled swing agrees (+/-0.71 V in both). Crossings are given as their circular mean after the bit boundary and their spread, in UI:
+
+| Slicer input | tt mean, spread | ss mean, spread |
+|---|---|---|
+| transistors | 0.811, 0.329 | 0.151, 0.348 |
+| responses taken one edge at a time | 0.850, 0.278 | 0.247, 0.272 |
+| responses fitted over the edge pattern and 158 bits of PRBS7 | 0.811, 0.317 | 0.146, 0.338 |
+
+Responses taken one edge at a time cross late after every run length (0.03 to 0.08 UI at tt, except a single bit after a single bit at -0.005 UI), so the edges' interaction in a limiting stage reaches further back than the run before them. Three other compositions of the taken responses did not remove the offset at tt: each response moved by the change of its pad crossing (0.049 UI late), the responses superposed behind an inverse limiter and limited again (0.039 to 0.046 UI late), and each stretch between edges taken from the measured waveform of its own kind (0.031 UI late). A Wiener-Hammerstein fit (a pole, a tanh limiter and two poles) put the mean crossing within 0.002 UI, but its crossing spread was 0.215 UI against 0.303 UI. The least-squares fit holds the mean crossing within 0.005 UI at both corners and the spread within 0.012 UI, and it is the model now.
 
 ## Sampling phase against the transistor lane
 
@@ -208,4 +218,4 @@ The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce =
 - The first edge pattern with every run length began each short run right after a long edge, so the long edges taken were followed by a single bit and their windows held the next edge. Every edge taken is now followed by 12 bits.
 - The slicer input was first counted from its own bit latency while the clock lane's pad was counted from the driver current's, so the data crossing came out two UI early against the clock and no latency labelled every bit. Both are now counted from the driver current's latency.
 - With the clock lane in the clock session, the clock path's whole periods were first counted from the first edge at clkrx's input, which clkrx does not pass, so every delay was one period long and code 19's edge left dly after the next code change at tt. A missing clock lane pulse now marks the edges. At ss the clock path also loses the first edge after the gap, and passes no edge that enters clkrx before 4.4 ns, so the edges ahead of the gap are paired, the missing pulse is the fourth, and the duty loops are held until 9.5 ns.
-- The superposed receive path crosses later on PRBS7 than the transistor receive path, 0.040 UI at tt and 0.096 UI at ss (see Receive path accuracy). Moving each response by its pad crossing, superposing behind an inverse limiter, and taking each stretch from its own kind's waveform did not remove it, and the cause is open.
+- The receive path's responses were first taken one edge at a time, as the driver's are. Their sum crossed later on PRBS7 than the transistor receive path, 0.040 UI at tt and 0.096 UI at ss, and the lane bench found the model's sampling phase 0.032 UI (tt) and 0.080 UI (ss) early against the transistor lane, with 0.014 UI at ff. Moving each response by its pad crossing, superposing behind an inverse limiter, and taking each stretch from its own kind's waveform did not remove it. The responses are now fitted by least squares over the edge pattern and 160 bits of PRBS7 (see Receive path accuracy).
