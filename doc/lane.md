@@ -45,20 +45,20 @@ The figures below come from `signoff sim signoff/alavek.toml lane --corner C --o
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit_errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
-| deskew_code (rx_logic) | 6 | 17 | 2 |
+| deskew_code (rx_logic) | 5 | 15 | 2 |
 | eye_height_mv at the pad | 446.7 | 486.6 | 391.5 |
 | eye_width_ui at the pad | 0.835 | 0.855 | 0.805 |
 | model pad eye (mV, UI) | 448.3, 0.840 | 495.2, 0.870 | 391.8, 0.800 |
 | eye_height_error_pct, eye_width_error_pct | 0.4, 0.6 | 1.8, 1.8 | 0.1, 0.6 |
-| sample phase, even and odd (UI) | 0.609, 0.619 | 0.623, 0.644 | 0.526, 0.531 |
-| model sample phase at that code, even and odd (UI) | 0.577, 0.589 | 0.553, 0.563 | 0.529, 0.545 |
-| sample_phase_error_ui | -0.032 | -0.080 | +0.014 |
-| crossing spread at the slicer input, lane and model (UI) | 0.303, 0.318 | 0.348, 0.263 | 0.216, 0.207 |
-| model margin_long_ui at that code | 0.536 | 0.585 | 0.692 |
-| energy_pj_per_bit | 10.76 | 9.77 | 11.79 |
+| sample phase, even and odd (UI) | 0.562, 0.572 | 0.503, 0.523 | 0.526, 0.531 |
+| model sample phase at that code, even and odd (UI) | 0.564, 0.578 | 0.517, 0.553 | 0.513, 0.528 |
+| sample_phase_error_ui | +0.006 | +0.030 | -0.013 |
+| crossing spread at the slicer input, lane and model (UI) | 0.301, 0.317 | 0.349, 0.333 | 0.216, 0.202 |
+| model margin_long_ui at that code | 0.526 | 0.561 | 0.698 |
+| energy_pj_per_bit | 10.76 | 9.76 | 11.79 |
 | txser, txdrv, rxpre (pJ/bit) | 0.45, 5.81, 3.09 | 0.42, 5.22, 2.78 | 0.49, 6.24, 3.53 |
-| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.75 | 0.28, 0.08, 0.26, 0.73 | 0.31, 0.09, 0.32, 0.82 |
-| clock_duty_error_pct | 0.05 | 0.39 | -0.23 |
+| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.75 | 0.28, 0.08, 0.26, 0.72 | 0.31, 0.09, 0.32, 0.82 |
+| clock_duty_error_pct | 0.06 | 0.39 | -0.23 |
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
@@ -66,11 +66,11 @@ The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw f
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye now agrees within 1.8% in height and width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase is 0.032 UI (tt) and 0.080 UI (ss) earlier than the transistor lane's and 0.014 UI later at ff, so the project row that holds it within 0.03 UI is missed at tt and ss. Before the receive path was characterised at large signal the model sampled 0.051 to 0.102 UI late. Most of the remaining error is the model's data crossing, which on PRBS7 falls about 0.04 UI later than the transistor receive path's at tt and 0.10 UI later at ss (Link model, Receive path accuracy), and at ss the model's crossing spread is also 0.085 UI smaller than the lane's.
+The model's pad eye now agrees within 1.8% in height and width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase lies within 0.030 UI of the transistor lane's at every corner, at the row's limit at ss, where the model sampled 0.051 to 0.102 UI late before the receive path was characterised at large signal. The crossing spreads at the slicer input agree within 0.016 UI.
 
 ## Run time
 
-Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 388 s at tt, 421 s at ss and 500 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane, the receive session run one after the other, the vector fit and one training) took 153, 172 and 185 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs no more than the old. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (6, 17 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out the same as in the earlier runs at those codes.
+Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 482 s at tt, 506 s at ss and 649 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session one after the other, the vector fit, the fit of the receive path and one training) took 214, 230 and 256 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs about what the old did. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (5, 15 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at those codes.
 
 ## Design failures
 

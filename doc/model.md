@@ -166,7 +166,7 @@ Responses taken one edge at a time cross late after every run length (0.03 to 0.
 
 ## Sampling phase against the transistor lane
 
-The lane bench (Lane bench, Figures) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The runs gave a phase error (model less lane, the slicer of larger magnitude) of -0.032 UI at tt, -0.080 UI at ss and +0.014 UI at ff, against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The project row `lane_sample_phase` holds the error within -0.03 to +0.03 UI and is missed at tt and ss. The error follows the receive path's superposition error above (0.040 UI late at tt and 0.096 UI at ss in the drive runs with PRBS7), so the model's margins, which are taken at the model's own phase, carry it. At the lane's phase the long route's margin would be about twice the error smaller where the model's phase lies nearer the eye's centre than the lane's.
+The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The model's phase less the lane's, for the slicer of larger magnitude, was +0.006 UI at tt (code 5), +0.030 UI at ss (code 15) and -0.013 UI at ff (code 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The project row `lane_sample_phase` holds it within -0.03 to +0.03 UI at every corner, and ss sits at its limit. At ss the even slicer is 0.014 UI off and the odd slicer 0.030 UI. The difference is clkb's offset: in the clock session clkb follows clk by 0.036 UI more than half a period, in the lane by 0.020 UI. The crossing spread at the slicer input is 0.317, 0.333 and 0.202 UI in the model against 0.301, 0.349 and 0.216 UI in the lane.
 
 ## Run time
 
