@@ -244,8 +244,7 @@ quit
 
 # receiver and clock path
 
-# the clock lane's driver inputs lead the data clock so that its edges enter clkrx about where
-# they did from an ideal pad clock, about 0.35 ns of txdrv and route earlier
+# the clock lane's driver inputs lead by the delay of txdrv and the route, about 0.35 ns
 CLOCK_LEAD = 350e-12
 # At ss clk passes no clock lane edge that enters clkrx before 4.4 ns, so the missing fourth
 # pulse, whose first edge after it enters clkrx near 5.5 ns, marks which clk edge belongs to
@@ -255,8 +254,8 @@ CODE_START = 11.9e-9
 # each code holds until its first clock edge has left the line with 0.5 ns to spare: code 31's
 # edge reaches the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff
 CODE_TIME = {"tt": 4e-9, "ss": 5e-9, "ff": 3e-9}
-# the clock path deck holds its data pads at 25 mV so that the slicers decide the same way
-# every cycle; the receive session's .ac and .noise are taken at the threshold, 0 V
+# The clock path deck holds its data pads at 25 mV so that the slicers decide the same way
+# every cycle. The receive session's .ac and .noise are taken at the threshold, 0 V.
 STATIC_DATA = 0.025
 REST_CLOCK = 0.26
 

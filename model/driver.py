@@ -11,14 +11,14 @@ STEPS_PER_UI = 128
 DT = UI / STEPS_PER_UI
 BEFORE = 1
 AFTER = 10
-# an edge after a run of up to SHORT_RUNS bits has a step of its own; a longer run takes the
-# step after a long run
+# an edge after a run of up to SHORT_RUNS bits has a step of its own, and a longer run takes
+# the step after a long run
 SHORT_RUNS = 6
 KINDS = tuple(f"{edge}_{run}" for run in ["long"] + list(range(1, SHORT_RUNS + 1))
               for edge in ("rise", "fall"))
 
 
-# receive path responses fitted by least squares at 32 points a UI over 7 UI from 1 UI
+# least-squares fit of the receive path's responses, at 32 points a UI over 7 UI from 1 UI
 # ahead of the edge, over the pattern from bit 30
 FIT_STEPS_PER_UI = 32
 FIT_WINDOW_UI = 7

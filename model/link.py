@@ -21,7 +21,7 @@ SHORT = Setting(0.6, 0)
 TARGET_RATE = 1e-12
 DWELL_RATE = 1e-6
 
-# assumptions, each listed in the model notes
+# assumptions, listed in the model notes
 JITTER_HOST_RMS = 1e-12
 JITTER_BUFFERS_RMS = 2e-12
 SLICER_OFFSET_SIGMA = 3.6e-3

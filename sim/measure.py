@@ -3,7 +3,7 @@ import numpy as np
 UI = 500e-12
 WORD_BITS = 8
 PRBS7_PERIOD = 127
-# a block that draws almost nothing (a demux slot on steady data) can read a few fJ either way
+# a block that draws almost nothing, such as a demux slot on steady data, reads a few fJ either way
 IDLE_ENERGY = 5e-15
 
 
