@@ -113,17 +113,17 @@ The figures below come from `signoff sim signoff/alavek.toml model --corner C` a
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.536 (code 6) | 0.586 (code 17) | 0.692 (code 2) |
-| margin_long_pce_off_ui at rx_logic's code | 0.683 (code 6) | 0.713 (code 17) | 0.772 (code 3) |
-| width_1e12_long_ui, pre-charge on and off | 0.618, 0.770 | 0.654, 0.734 | 0.730, 0.846 |
-| margin at the setting's own best code, pre-charge on | 0.584 (code 5) | 0.586 (code 17) | 0.720 (code 30) |
-| margin at the setting's own best code, pre-charge off | 0.739 (code 5) | 0.713 (code 17) | 0.828 (code 2) |
-| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.874 (code 23) | 0.839 (code 12) | 0.924 (code 28) |
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.526 (code 5) | 0.559 (code 15) | 0.698 (code 2) |
+| margin_long_pce_off_ui at rx_logic's code | 0.704 (code 26) | 0.647 (code 15) | 0.759 (code 3) |
+| width_1e12_long_ui, pre-charge on and off | 0.577, 0.738 | 0.602, 0.690 | 0.736, 0.845 |
+| margin at the setting's own best code, pre-charge on | 0.533 (code 27) | 0.559 (code 15) | 0.725 (code 30) |
+| margin at the setting's own best code, pre-charge off | 0.704 (code 26) | 0.647 (code 15) | 0.821 (code 30) |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.875 (code 23) | 0.839 (code 12) | 0.924 (code 28) |
 | pad eye, long route, pre-charge on (mV, UI) | 448.2, 0.840 | 494.7, 0.870 | 391.7, 0.800 |
 | pad eye, long route, pre-charge off (mV) | 431.4 | 478.9 | 374.1 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
 | slicer input after a long run, long route (mV) | +/-713 | +/-711 | +/-761 |
-| crossing spread at the slicer input, long route (UI) | 0.318 | 0.263 | 0.207 |
+| crossing spread at the slicer input, long route (UI) | 0.317 | 0.333 | 0.202 |
 | clock lane pad swing (mV), slope (V/ns) | +/-260.3, 1.81 | +/-285.8, 1.82 | +/-223.8, 1.65 |
 | clock lane receive delay (ps) | 116.7 | 164.9 | 78.8 |
 | clock lane preamp noise (mV rms), slope at clkrx (V/ns), jitter (ps rms) | 1.312, 10.99, 0.119 | 1.535, 10.00, 0.153 | 1.124, 9.46, 0.119 |
@@ -131,9 +131,9 @@ The figures below come from `signoff sim signoff/alavek.toml model --corner C` a
 | total jitter (ps rms) | 2.24 | 2.24 | 2.24 |
 | data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | 1.409, 7.73, 1.55 | 1.034, 7.36, 2.48 |
 | code step, least and largest (ps) | 19.2, 24.4 | 23.8, 35.1 | 15.7, 21.1 |
-| bring-up word clocks, long route | 1931 | 1941 | 1935 |
+| bring-up word clocks, long route | 1932 | 1942 | 1935 |
 
-With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 17 mV larger at tt, but its 1e-12 eye at the slicer input is narrower than with the pulse off, at rx_logic's code and at each setting's own best code. The pulse's overshoot drives the limiting preamp deeper after a transition, which delays the next crossing (see Receive path accuracy).
+With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 16 to 18 mV larger, but its 1e-12 eye at the slicer input is 0.09 to 0.16 UI narrower than with the pulse off, and its margin at its own best code 0.09 to 0.17 UI smaller, at every corner. The model gives the effect, not its cause; the pulse's overshoot holding the limiting preamp deeper after a transition would delay the next crossing, and no run has separated that.
 
 The short route's setting comes from `make short-setting`, which was not rerun on this model, so the short route's sweep in the table below is from the earlier linear model.
 
@@ -170,7 +170,7 @@ The lane bench (Lane bench, Results) runs the model at its one setting and compa
 
 ## Run time
 
-The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to five other ngspice runs shared the machine: 223 s at tt, 237 s at ss and 272 s at ff, so its CPU time is about its wall time. A first tt run with the sessions side by side took 133 s. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run. The drive session with three cases (long route with pre-charge on and off, short route) and the 266-bit pattern is the longest session. A hand run of its long-route case alone, with two PRBS7 periods appended, took 144 s of CPU at tt and 98 s at ss. The README gives the CI run's times.
+The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to four other ngspice runs shared the machine: 356 s at tt, 382 s at ss and 404 s at ff, so its CPU time is about its wall time. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. The README gives the CI run's times.
 
 ## Short-route setting
 
