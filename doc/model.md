@@ -28,7 +28,7 @@ The current for any pattern is the sum of the steps at its edges,
 
 where the kind of edge k depends on its polarity and on the length of the run that it ends. A PRBS7 period (127 bits) is built over three repetitions and the last one is kept, so the pattern is periodic.
 
-The driver is characterised into its route, not into 100 ohm, because it is not a current source at the near end of the long route. There the near-end voltage swings to 1.04 V at the second bit of a run, against 0.30 V into 100 ohm and the pads, and the current after an edge is 4.9 mA for the first UI where it is 6.6 mA into 100 ohm (tt, 3 mA with pre-charge). The run that showed it is described under Pad eye agreement.
+The driver is characterised into its route, not into 100 ohm, because it is not a current source at the near end of the long route. There the near-end voltage reaches 1.04 V in the second bit of a run, against 0.30 V into 100 ohm and the pads, and the current after an edge is 4.9 mA for the first UI where it is 6.6 mA into 100 ohm (tt, 3 mA with pre-charge). The run that showed it is described under Pad eye agreement.
 
 ## Route
 
@@ -62,7 +62,7 @@ The clock lane leaves out its second pulse. The last edge before the code sweep 
 | clock lane preamp noise at clkrx's input | 1.312 mV rms | second .noise of the receive session, on the idle clock_rx |
 | slope at clkrx's input at the rising crossing | 10.99 V/ns | clock session |
 | clock jitter from the clock lane's preamp | 0.119 ps rms | noise over slope |
-| slicer aperture a | 74.3 ps | clk's 20-80% edge at the slicers in the clock session |
+| slicer aperture a | 74.4 ps | clk's 20-80% edge at the slicers in the clock session |
 | total jitter | 2.24 ps rms | root sum of squares of the derived term and the assumed host and buffer terms below |
 
 The slicer's threshold is tried at +3 sigma and -3 sigma of its offset, and the worse is kept.
@@ -133,7 +133,7 @@ The figures below come from `signoff sim signoff/alavek.toml model --corner C` a
 | code step, least and largest (ps) | 19.2, 24.4 | 23.8, 35.1 | 15.7, 21.1 |
 | bring-up word clocks, long route | 1932 | 1942 | 1935 |
 
-With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 16 to 18 mV larger, but its 1e-12 eye at the slicer input is 0.09 to 0.16 UI narrower than with the pulse off, and its margin at its own best code 0.09 to 0.17 UI smaller, at every corner. The model gives the effect, not its cause; the pulse's overshoot holding the limiting preamp deeper after a transition would delay the next crossing, and no run has separated that.
+With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 16 to 18 mV larger, but its 1e-12 eye at the slicer input is 0.09 to 0.16 UI narrower than with the pulse off, and its margin at its own best code 0.09 to 0.17 UI smaller, at every corner. The model shows the effect but not its cause. The pulse's overshoot could hold the limiting preamp deeper after a transition and so delay the next crossing, and no run has separated that.
 
 The short route's setting comes from `make short-setting`, which was not rerun on this model, so the short route's sweep in the table below is from the earlier linear model.
 
@@ -150,7 +150,7 @@ The model's pad eye was 15 to 17% above the transistor lane's at every corner (5
 | transistor far pad of the same run | 446.6 |
 | transistor lane at tt (lane bench) | 446.7, 0.835 |
 
-The term is the characterisation load. Into 100 ohm and the pads the driver's near end swings +/-0.30 V; into the long route it swings to 1.04 V after the second bit of a run, and the bridge's sources lose headroom, so the driver delivers 4.9 mA in the first UI after an edge where it delivers 6.6 mA into 100 ohm. The route's fit reproduces the transistor pad from the route's own current within 0.8%, so neither the fit nor the receiver's input admittance holds the error. Because the driver's current then depends on the pattern, a step taken after a run of 12 bits does not serve for an edge after a run of 2 to 6, and the edge pattern holds every run length from 1 to 6 bits.
+The term is the characterisation load. Into 100 ohm and the pads the driver's near end swings +/-0.30 V. Into the long route it reaches 1.04 V in the second bit of a run, and the driver delivers 4.9 mA in the first UI after an edge where it delivers 6.6 mA into 100 ohm. The headroom of the driver's sources was not measured in this run. The route's fit reproduces the transistor pad from the route's own current within 0.8%, so neither the fit nor the receiver's input admittance holds the error. Because the driver's current then depends on the pattern, a step taken after a run of 12 bits does not serve for an edge after a run of 2 to 6, and the edge pattern holds every run length from 1 to 6 bits.
 
 ## Receive path accuracy
 
