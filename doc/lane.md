@@ -70,7 +70,7 @@ The model's pad eye now agrees within 1.8% in height and width at every corner, 
 
 ## Run time
 
-Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 482 s at tt, 506 s at ss and 649 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session one after the other, the vector fit, the fit of the receive path and one training) took 214, 230 and 256 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs about what the old did. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (5, 15 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at those codes.
+Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 477 s at tt, 489 s at ss and 591 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session one after the other, the vector fit, the fit of the receive path and one training) took 191, 222 and 244 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs about what the old did. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (5, 15 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at those codes.
 
 ## Design failures
 
