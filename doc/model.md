@@ -9,10 +9,10 @@ Three ngspice sessions run in the bench's run folder, two side by side, each inc
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
 | drive | one txser, and for each route and setting a txdrv into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end; the first case's txdrv loads the serializer, the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the operating point |
-| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its second pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a static 25 mV | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
+| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its fourth pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a static 25 mV | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy, at 0 V differential | .ac, two .noise | pad load, preamp gain, the data preamp's and the clock lane preamp's output noise |
 
-The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 5.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
+The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 9.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
 
 ## Driver
 
@@ -52,7 +52,7 @@ Both waveforms are counted from the driver current's bit latency, so the slicer 
 
 The clock lane's 1010 is the pad clock of the clock session, so its swing and edge come from the clock lane's transistors at the corner (+/-0.26 V at 1.81 V/ns at tt, where the trapezoid that it replaced had +/-0.17 V at 1.12 V/ns). The clock lane's receive delay, from the rising pad crossing to the rising crossing at clkrx's input, is measured in the same run at large signal and averaged over the code sweep (116.7 ps at tt). In the model, the clock lane's pad crossing comes from the same driver steps and route fit as the data's pad, and the receive delay is added to it.
 
-The clock lane leaves out its second pulse. The last edge before the code sweep that follows a gap, at clkrx's input and at the slicers, marks which clk edge belongs to which input edge, so the clock path's whole periods do not depend on which start-up edges clkrx passes.
+The clock lane leaves out its fourth pulse. The clock path loses edges after a pause (the first two or three at start, and at ss the first edge after the gap as well) but never the last edge before one, so the last edge ahead of the gap at clkrx's input and the last clk edge ahead of the gap at the slicers belong together. The clock path's whole periods are counted from that pair, and a clock with no edge ahead of a gap fails the bench. At ss clk passes no clock lane edge that enters clkrx before 4.4 ns, so the gap comes after that, and the duty loops are held until the edge after it has left dly at every corner.
 
 ## Noise, jitter and slicer
 
