@@ -1,15 +1,33 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.sparse import csr_matrix
+from scipy.sparse.linalg import lsqr
 
-from lane.measure import MeasureError, crossings
+from sim.measure import MeasureError, crossings
 
 UI = 500e-12
 STEPS_PER_UI = 128
 DT = UI / STEPS_PER_UI
 BEFORE = 1
 AFTER = 10
-KINDS = ("rise_long", "fall_long", "rise_single", "fall_single")
+# an edge after a run of up to SHORT_RUNS bits has a step of its own, and a longer run takes
+# the step after a long run
+SHORT_RUNS = 6
+KINDS = tuple(f"{edge}_{run}" for run in ["long"] + list(range(1, SHORT_RUNS + 1))
+              for edge in ("rise", "fall"))
+
+
+# least-squares fit of the receive path's responses, at 32 points a UI over 7 UI from 1 UI
+# ahead of the edge, over the pattern from bit 30
+FIT_STEPS_PER_UI = 32
+FIT_WINDOW_UI = 7
+FIT_FROM_BIT = 30
+FIT_TOLERANCE = 0.05
+
+
+def kind(rise, run):
+    return ("rise" if rise else "fall") + ("_long" if run > SHORT_RUNS else f"_{run}")
 
 
 @dataclass
@@ -19,6 +37,7 @@ class EdgeModel:
     high: float
     low: float
     steps: dict
+    latency: int = 0
 
     @property
     def swing(self):
@@ -74,7 +93,8 @@ def on_grid(time, value, start, count):
 
 def extract(time, current, serial, bit_time):
     """step response of every kind of edge from a run of edge_pattern(); current is the
-    driver's differential output current on the simulator's time points"""
+    driver's differential output current, or any waveform that follows the same bits, on the
+    simulator's time points"""
     serial = np.asarray(serial, dtype=np.int8)
     latency = bit_latency(time, current, serial, bit_time)
     edges, runs = boundaries(serial)
@@ -87,31 +107,78 @@ def extract(time, current, serial, bit_time):
     def settled(index):
         return float(window(index)[:STEPS_PER_UI // 2].mean())
 
-    def first(kind_rise, long_run):
-        for index, run in zip(edges, runs):
-            if serial[index] == kind_rise and (run > 4 if long_run else run == 1) and index > 30:
+    def first(kind_rise, run):
+        for index, length in zip(edges, runs):
+            if serial[index] == kind_rise and (length > SHORT_RUNS if run is None else length == run) \
+                    and index > 30:
                 return index
         raise MeasureError("edge pattern lacks an edge of every kind")
 
-    rise_long, fall_long = first(1, True), first(0, True)
+    rise_long, fall_long = first(1, None), first(0, None)
     low, high = settled(rise_long), settled(fall_long)
     swing = high - low
     if not swing > 0:
         raise MeasureError("driver output does not rise with the data")
     steps = {"rise_long": window(rise_long) - low, "fall_long": window(fall_long) - high}
 
-    # a single bit is taken as the long edge before it plus its own step
-    for kind, rise in (("rise_single", 1), ("fall_single", 0)):
-        index = first(rise, False)
-        before = steps["fall_long" if rise else "rise_long"]
-        level = high if rise else low
-        ahead = np.concatenate([before[STEPS_PER_UI:], np.full(STEPS_PER_UI, before[-1])])
-        steps[kind] = window(index) - level - ahead
+    # an edge after a short run is taken as the long edge that began the run plus its own step
+    for run in range(1, SHORT_RUNS + 1):
+        for rise in (1, 0):
+            index = first(rise, run)
+            before = steps["fall_long" if rise else "rise_long"]
+            level = high if rise else low
+            shift = run * STEPS_PER_UI
+            ahead = np.concatenate([before[shift:], np.full(shift, before[-1])])
+            steps[kind(rise, run)] = window(index) - level - ahead
 
-    for kind in KINDS:
-        target = swing if kind.startswith("rise") else -swing
-        steps[kind] = steps[kind] + (target - steps[kind][-1]) * np.linspace(0, 1, length)
-    return EdgeModel(high=high, low=low, steps=steps), latency
+    for name in KINDS:
+        target = swing if name.startswith("rise") else -swing
+        steps[name] = steps[name] + (target - steps[name][-1]) * np.linspace(0, 1, length)
+    return EdgeModel(high=high, low=low, steps=steps, latency=latency), latency
+
+
+def fit_steps(time, value, serial, bit_time):
+    """step response of every kind of edge fitted by least squares to the whole run of the
+    pattern, so that their sum follows a stage that limits, whose response to an edge depends
+    on more than the run before it; levels and latency are those of extract()"""
+    serial = np.asarray(serial, dtype=np.int8)
+    taken, latency = extract(time, value, serial, bit_time)
+    rate = FIT_STEPS_PER_UI
+    width = FIT_WINDOW_UI * rate
+    first, last = FIT_FROM_BIT * rate, (serial.size - 2) * rate
+    if last - first < 4 * width:
+        raise MeasureError("pattern is too short to fit the edge responses")
+    at = bit_time + latency * UI + (UI / rate) * np.arange(first, last)
+    target = on_grid(time, value, at[0], at.size) if rate == STEPS_PER_UI else \
+        np.interp(at, time, value)
+    if at[-1] > time[-1] or not np.all(np.isfinite(target)):
+        raise MeasureError("fit window lies outside the simulated time or holds a value that is not finite")
+    start = taken.high if serial[0] else taken.low
+
+    names = list(KINDS)
+    rows, columns = [], []
+    edges, runs = boundaries(serial)
+    for index, run in zip(edges, runs):
+        column = names.index(kind(serial[index], run)) * width
+        origin = (index - BEFORE) * rate
+        inside = np.arange(max(origin, first), min(origin + width, last))
+        rows.append(inside - first)
+        columns.append(column + inside - origin)
+        held = np.arange(max(origin + width, first), last)
+        rows.append(held - first)
+        columns.append(np.full(held.size, column + width - 1))
+    rows, columns = np.concatenate(rows), np.concatenate(columns)
+    matrix = csr_matrix((np.ones(rows.size), (rows, columns)), shape=(last - first, len(names) * width))
+    solution = lsqr(matrix, target - start, atol=1e-10, btol=1e-10, iter_lim=20000)[0]
+    residual = np.sqrt(np.mean((matrix @ solution - (target - start)) ** 2))
+    if not residual < FIT_TOLERANCE * taken.swing:
+        raise MeasureError(f"edge responses fit the run only to {residual:.3g} rms")
+
+    length = (BEFORE + AFTER + 1) * STEPS_PER_UI
+    position = np.arange(length) * rate / STEPS_PER_UI
+    steps = {name: np.interp(position, np.arange(width), solution[index * width:(index + 1) * width])
+             for index, name in enumerate(names)}
+    return EdgeModel(high=taken.high, low=taken.low, steps=steps, latency=latency), latency
 
 
 def synthesise(model, bits, repeats=3):
@@ -128,8 +195,7 @@ def synthesise(model, bits, repeats=3):
     current = np.full(total, model.high if stream[0] else model.low)
     edges, runs = boundaries(stream)
     for index, run in zip(edges, runs):
-        kind = ("rise" if stream[index] else "fall") + ("_single" if run == 1 else "_long")
-        step = model.steps[kind]
+        step = model.steps[kind(stream[index], run)]
         start = (index - BEFORE) * STEPS_PER_UI
         stop = start + step.size
         current[start:stop] += step

@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does what the `model` bench does (see `model.md`) at the lane's one driver setting (3 mA with pre-charge): it characterises the blocks at its own corner, runs the model on the long route and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's long-route margin, code and pad eye, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
+The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does what the `model` bench does (see `model.md`) at the lane's one driver setting (3 mA with pre-charge): it characterises the blocks at its own corner, runs the model on the long route and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's long-route margin, code, pad eye, sampling phases and crossing spread, and the model inputs taken from the corner's runs, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
 
 ## Deck
 
@@ -23,48 +23,59 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 
 | Figure | Meaning |
 |---|---|
-| bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`lane.measure.compare_slots`) |
+| bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`sim.measure.compare_slots`) |
 | eye_height_mv, eye_width_ui | differential voltage at the receiver pads over the compared window, folded at the bit boundary found from its own crossings and labelled with the bits sent; height is the largest inner opening (lowest one less highest zero), width the span of phases around it in which every one lies above 0 V and every zero below |
 | eye_height_error_pct, eye_width_error_pct | the model's pad eye on the long route at 3 mA with pre-charge (`pad_eye_height_mv`, `pad_eye_width_ui`, the same measure over a whole PRBS7 period) against the transistor pad eye, magnitude in % of the transistor figure |
+| deskew_code, sample_phase_even_ui, sample_phase_odd_ui | the code that rx_logic chose and each slicer clock's phase after the mean data crossing at its input, in UI; `model_phase_even_ui` and `model_phase_odd_ui` give the model's own phases at that code |
+| sample_phase_error_ui | the model's phase less the lane's for each slicer, brought into -0.5 to 0.5 UI, the one of larger magnitude with its sign |
+| crossing_spread_ui | peak-to-peak spread of the zero crossings at the slicer input about their circular mean, in UI; `model_crossing_spread_ui` is the model's |
 | energy_pj_per_bit | energy drawn by txser, txdrv, rxpre, both slicers, both demuxes, rxdiv and dly over the compared window, per bit time; energy_BLOCK_pj gives each part |
 | clock_duty_error_pct | the duty error of clk or clkb at the slicers (high time over period less 50%), whichever is larger |
-| deskew_code, sample_phase_even_ui, sample_phase_odd_ui | the code that rx_logic chose and each slicer clock's phase after the data crossing at its input, in UI; `model_phase_even_ui` and `model_phase_odd_ui` give the model's own phases at that code |
+
+The bits, the eye and the phases are measured and printed before the energy, so a fault in a supply current cannot hide them. A block that draws almost nothing gives a figure, not a failure: with 1010 data each demux slot sees constant data and vdd_dmx averages -0.02 uA. Only an energy below -5 fJ a bit, a supply that takes energy back, fails as a current of the wrong sign. The compare takes the word lag with the fewest errors. A sent pattern that repeats within the compared bits lets a second lag, less than 64 bits away, do as well, so 1010 or a repeated marker word cannot fix the word lag, and the compare reports such a pattern as not comparable. PRBS7 repeats after 127 bits, so its next equal lag is 127 bits away.
+
+The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hold, from bit 46 of the PRBS7 sent at tt, bit 50 at ss and bit 51 at ff (`first_bit_compared`). The bits sent before them are not compared, because until then the lane is still starting: rstn is released at 6.3 ns, dly's duty loops are held until 13 ns, the first word after the dividers start carries a stale q0, and a window that starts before 33 ns finds a pad eye 2 mV smaller. A bit error there would show in a longer run, not in this one.
 
 `tests/test_measure.py` and `tests/test_lane.py` hold known-answer tests of each measurement.
 
 ## Results
 
-The figures below come from the lane bench as it stands, run by `signoff run` in a fresh clone (`.ci/run`), at each corner from the schematic with junction areas and estimated wire loads. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
+The figures below come from `signoff sim signoff/alavek.toml lane --corner C --out build/signoff/mdl-lane-C` at tt, ss and ff, from the schematic with junction areas and estimated wire loads, with `ALAVEK_SPICE_SESSIONS=1` and the three corners side by side. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit_errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
-| deskew_code (rx_logic) | 24 | 13 | 28 |
+| deskew_code (rx_logic) | 5 | 15 | 2 |
 | eye_height_mv at the pad | 446.7 | 486.6 | 391.5 |
 | eye_width_ui at the pad | 0.835 | 0.855 | 0.805 |
-| model pad eye (mV, UI) | 521.2, 0.830 | 563.2, 0.860 | 448.2, 0.795 |
-| eye_height_error_pct, eye_width_error_pct | 16.7, 0.6 | 15.8, 0.6 | 14.5, 1.2 |
-| energy_pj_per_bit | 10.85 | 9.76 | 11.94 |
+| model pad eye (mV, UI) | 448.3, 0.840 | 495.2, 0.870 | 391.8, 0.800 |
+| eye_height_error_pct, eye_width_error_pct | 0.4, 0.6 | 1.8, 1.8 | 0.1, 0.6 |
+| sample phase, even and odd (UI) | 0.562, 0.572 | 0.503, 0.523 | 0.526, 0.531 |
+| model sample phase at that code, even and odd (UI) | 0.564, 0.578 | 0.517, 0.553 | 0.513, 0.528 |
+| sample_phase_error_ui | +0.006 | +0.030 | -0.013 |
+| crossing spread at the slicer input, lane and model (UI) | 0.301, 0.317 | 0.349, 0.333 | 0.216, 0.202 |
+| model margin_long_ui at that code | 0.526 | 0.561 | 0.698 |
+| energy_pj_per_bit | 10.76 | 9.76 | 11.79 |
 | txser, txdrv, rxpre (pJ/bit) | 0.45, 5.81, 3.09 | 0.42, 5.22, 2.78 | 0.49, 6.24, 3.53 |
-| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.84 | 0.28, 0.08, 0.26, 0.72 | 0.32, 0.09, 0.32, 0.96 |
-| clock_duty_error_pct | 0.05 | 0.38 | -0.22 |
-| sample phase, even and odd (UI) | 0.428, 0.437 | 0.380, 0.401 | 0.443, 0.447 |
-| model sample phase at that code, even and odd (UI) | 0.514, 0.521 | 0.482, 0.511 | 0.494, 0.496 |
+| slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.75 | 0.28, 0.08, 0.26, 0.72 | 0.31, 0.09, 0.32, 0.82 |
+| clock_duty_error_pct | 0.06 | 0.39 | -0.23 |
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
-The eye plot comes from an earlier tt run of the bench, drawn by `lane/plot.py` from its raw file, and the model's bathtubs with the sampling phases at rx_logic's codes are in `bathtub.png` (drawn by `model/plot.py` from a run's `bathtub.npz`).
+The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw file, and the model's bathtubs with the sampling phases at rx_logic's codes are in `bathtub.png` (drawn by `model/plot.py` from the model bench's tt run).
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye is 14.5 to 16.7% taller than the transistor eye, with the width within 1.2%. The model takes the driver as an ideal current source (see `model.md`), which is the likely cause; no run has separated it. The model's sampling phase is 0.051 to 0.102 UI later than the transistor lane's, for a cause not yet found.
+The model's pad eye now agrees within 1.8% in height and width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase lies within 0.030 UI of the transistor lane's at every corner, at the row's limit at ss, where the model sampled 0.051 to 0.102 UI late before the receive path was characterised at large signal. The crossing spreads at the slicer input agree within 0.016 UI.
 
 ## Run time
 
-In the last CI run, with up to eight simulations side by side on eight cores, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), of which the model part (characterisation at the one driver setting, vector fits and one training) took 366, 412 and 328 s. In the CI run before, which characterised three driver settings and held each clock path code 5 ns, it took 1630, 1576 and 1889 s, with 903, 880 and 949 s in the model part. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. Against the 132 ns runs, the window's duty error was 0.052% against 0.051% at tt and 0.38% against 0.383% over 90 to 124 ns at ss, the pad eye 446.7 against 446.6 mV at tt and the same 486.6 mV at ss; the first 10 ns of the window at ss still carry up to 4 ps of clk phase. The sampling phases moved by 0.007 to 0.008 UI with the window (0.428 against 0.435 UI at tt, even slicer), and the energy per bit by under 1% (other bits in the window).
+Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 477 s at tt, 489 s at ss and 591 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session one after the other, the vector fit, the fit of the receive path and one training) took 191, 222 and 244 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs about what the old did. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (5, 15 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at those codes.
 
 ## Design failures
 
 - The behavioural lane did not close. XSPICE stand-ins were written for each block to try the script before the transistor blocks existed. Their flip-flops (d_dff behind adc_bridge) gave the data one clock late, so the behavioural serializer scrambled the byte order and the eye measured shut. The transistor blocks arrived before that was mended, so the behavioural step was dropped; the script's deck building, raw reading, slot compare and eye ran on it and were then tested with known-answer signals instead. All nine transistor blocks went into the lane together, and the first transistor run at tt was error-free.
 - The first deskew stand-in characterised all 32 codes in one run of `lane_rx`, which took about a minute a code. A later stand-in ran five codes and interpolated, and ran the whole lane for 20 ns at code 16 to find the sampling phase. Both paid about 80 s of deck load and operating point and repeated 20 ns of the lane, which made the ff run the longest in CI. The code now comes from rx_logic on the model, and the clock path of every code is measured in one 184 ns session that runs beside the driver's.
+- A block whose supply averaged a slightly negative current failed the whole bench. With 1010 data vdd_dmx averaged -0.02 uA, and the energy measure took it for a current of the wrong sign, so the ss run printed nothing although its 128 bits were error-free. Bits, eye and phases are now measured and printed before the energy, and an energy within 5 fJ a bit of zero is a figure.
+- The compare searched every word lag and took the one with the fewest errors, so a periodic pattern passed at any lag that its period allowed (every even lag for 1010). A pattern whose second-best lag within 64 bits does as well is now reported as not comparable.
 - Each demux was sampled on its own ck4 edge, and the bit compare let every slot find its own bit position and word lag, so a swapped pair of slots or a slot one word late passed. The slots are now sampled on ck4e alone and compared in one stated order with one common lag.
