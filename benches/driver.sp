@@ -90,6 +90,10 @@ croute ct 0 1e-18
 cloop xdut.sense loop_ground 1e-18
 vloop loop_ground 0 0
 
+* cp taken out for one long-route run: its switch gate is held at vss through 1 ohm
+rcphold xdut.cp_on cp_hold 1g
+vcphold cp_hold 0 0
+
 * the long route and its own rxterm
 .include $ROOT/channel/long.sp
 xroute near_p near_n far_p far_n route_long
@@ -100,33 +104,37 @@ let vddv = @vsup[dc]
 let half = vddv / 2
 let ui = 500p
 let eyeon = -1
-let ion = 1
-let iportion = -1
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
-* 3 ma, the same bytes: the long route with the pulse on and then off, then the pads with it on and then off
+* 3 ma, the same bytes: the long route with the pulse on, off, and on with cp out, then the pads with it on and off
 * each run ends after its last measure: the far eye, the second pulse in the 1010 section, the rising edge
 * each run after the first starts from a reset, so that its operating point is solved afresh: one solved
 * from the last run's state with the other load put the driver's outputs outside the rails
 * every plot is dropped before each run, so that a run that fails to start leaves no old vectors to measure
 * the step limit is 10 ps, not the 5 ps print step, so that one temperature runs in under 10 minutes
 * against 5 ps steps it moves the 20-80% edges by under 1 ps, in the same way with the pulse on and off
-foreach run 1 2 3 4
+foreach run 1 2 3 4 5
   if $run > 1
     reset
   end
   destroy all
+  * device currents are saved again after each reset, which drops them
+  save all @m.xdut.xtopon.msky130_fd_pr__pfet_01v8[id] @m.xdut.xboton.msky130_fd_pr__nfet_01v8_lvt[id] @c.xdut.xcp.c1[i]
   let padload = 0
   let pulseon = 1
+  let cpout = 0
   let stop = 59.8n
   if $run = 2
     let pulseon = 0
   end
   if $run = 3
+    let cpout = 1
+  end
+  if $run = 4
     let padload = 1
     let stop = 63.5n
   end
-  if $run = 4
+  if $run = 5
     let padload = 1
     let pulseon = 0
     let stop = 24.3n
@@ -138,9 +146,15 @@ foreach run 1 2 3 4
     alter rrouten = 1m
   end
   alter vpce dc = pulseon * vddv
+  if cpout = 1
+    alter rcphold = 1
+  end
   if pulseon = 1
     set edgename = edge_pce_on_ps
     set eyename = far_eye_pce_on_mv
+    if cpout = 1
+      set eyename = far_eye_cp_out_mv
+    end
   else
     set edgename = edge_pce_off_ps
     set eyename = far_eye_pce_off_mv
@@ -161,17 +175,9 @@ foreach run 1 2 3 4
     meas tran vcmhi avg vcm from=15n to=15.6n > /dev/null
     meas tran vcmlo avg vcm from=23n to=23.6n > /dev/null
 
-    * the pulse current flows through the dummy path while the pads are settled, so the supply current
-    * with the pulse on less the current with it off is Ia
-    let isettled = 1
     let iport = -1
-    meas tran isettled avg i(vdrv) from=15n to=15.6n > /dev/null
     meas tran iport avg i(vbreakp) from=15n to=15.6n > /dev/null
     if pulseon = 1
-      if isettled < 0 and iport > 0 and tend > stop - 0.1n
-        let const.ion = isettled
-        let const.iportion = iport
-      end
       if vodhi > 0.05 and vodlo < -0.05 and vcmhi > 0 and vcmlo > 0 and tend > stop - 0.1n
         let a = 1000 * vodhi
         let b = -1000 * vodlo
@@ -179,11 +185,6 @@ foreach run 1 2 3 4
         echo "vod_3ma_mv = $&b"
         echo "vcm_3ma_v = $&vcmhi"
         echo "vcm_3ma_v = $&vcmlo"
-      end
-    else
-      if const.ion < 0 and isettled < 0 and tend > stop - 0.1n
-        let ratio = (isettled - const.ion) / const.iportion
-        echo "ia_ratio = $&ratio"
       end
     end
 
@@ -236,6 +237,115 @@ foreach run 1 2 3 4
       let b = (off2 - on2) * 1e12
       echo "pulse_ps = $&a"
       echo "pulse_ps = $&b"
+    end
+  end
+
+  * each leg's current, cp's discharge and the pads at two isolated edges and two edges of the 1010 section
+  * a window reaches 250 ps either side of the near-pad crossing, which holds a whole pulse
+  * cp's charge is taken over the near-pad transition, from 20% to 80% of the settled step
+  if padload = 1 and pulseon = 1 and tend > stop - 0.1n
+    let itop = abs(@m.xdut.xtopon.msky130_fd_pr__pfet_01v8[id])
+    let ibot = abs(@m.xdut.xboton.msky130_fd_pr__nfet_01v8_lvt[id])
+    let icp = @c.xdut.xcp.c1[i]
+    let ddata = v(dp) - v(dn)
+    let leadmin = 9
+    let imbmax = -1
+    let cpisolated = 9
+    let cpalternating = 9
+    let peaktop = -1
+    let peakbot = -1
+    let found = 0
+    foreach edge 1 2 3 4
+      let tfrom = 62n
+      let nth = $edge - 2
+      if $edge = 1
+        let tfrom = 15.6n
+        let nth = 1
+      end
+      if $edge = 2
+        let tfrom = 23.6n
+        let nth = 1
+      end
+      let tx = -1
+      meas tran tx when vdiff=0 cross=$&nth td=$&tfrom > /dev/null
+      let ta = tx - 0.25n
+      let tb = tx + 0.25n
+      let tc = tx - 0.4n
+      let pktop = -1
+      let pkbot = -1
+      let qtop = -1
+      let qbot = -1
+      let ttop = -1
+      let tbot = -1
+      let tdata = -1
+      let vbefore = 0
+      let t80 = -1
+      let qcp = 1
+      if tx > tfrom
+        meas tran pktop max itop from=$&ta to=$&tb > /dev/null
+        meas tran pkbot max ibot from=$&ta to=$&tb > /dev/null
+        meas tran qtop integ itop from=$&ta to=$&tb > /dev/null
+        meas tran qbot integ ibot from=$&ta to=$&tb > /dev/null
+        meas tran tdata when ddata=0 cross=1 td=$&tc > /dev/null
+      end
+      if pktop > 1e-4 and pkbot > 1e-4
+        let halftop = pktop / 2
+        let halfbot = pkbot / 2
+        meas tran ttop when itop=$&halftop rise=1 td=$&ta > /dev/null
+        meas tran tbot when ibot=$&halfbot rise=1 td=$&ta > /dev/null
+      end
+      let t20 = -1
+      if tdata > tc and tdata < tx
+        meas tran vbefore find vdiff at=$&tdata > /dev/null
+        if vbefore > 0
+          meas tran t20 when vdiff=$&th20 fall=1 td=$&tdata > /dev/null
+          meas tran t80 when vdiff=$&th80 fall=1 td=$&tdata > /dev/null
+        end
+        if vbefore < 0
+          meas tran t20 when vdiff=$&th80 rise=1 td=$&tdata > /dev/null
+          meas tran t80 when vdiff=$&th20 rise=1 td=$&tdata > /dev/null
+        end
+      end
+      if t20 > tdata and t20 < tx and t80 > tx and t80 < tb
+        meas tran qcp integ icp from=$&t20 to=$&t80 > /dev/null
+      end
+      if ttop > ta and tbot > ta and ttop < tb and tbot < tb and qtop > 0 and qbot > 0 and t80 > tx and t80 < tb and qcp < 1
+        let lead = tx - ttop
+        if tx - tbot < lead
+          let lead = tx - tbot
+        end
+        if lead < leadmin
+          let leadmin = lead
+        end
+        let imbalance = 200 * abs(qtop - qbot) / (qtop + qbot)
+        if imbalance > imbmax
+          let imbmax = imbalance
+        end
+        let delivered = -1e15 * qcp
+        if $edge < 3
+          if delivered < cpisolated
+            let cpisolated = delivered
+          end
+        else
+          if delivered < cpalternating
+            let cpalternating = delivered
+          end
+          let peaktop = pktop
+          let peakbot = pkbot
+        end
+        let found = found + 1
+      end
+    end
+    if found = 4 and iport > 0
+      let a = leadmin * 1e12
+      echo "pulse_lead_ps = $&a"
+      echo "pulse_imbalance_pct = $&imbmax"
+      echo "cp_charge_fc = $&cpisolated"
+      echo "cp_charge_fc = $&cpalternating"
+      let a = peaktop / iport
+      let b = peakbot / iport
+      echo "ia_peak_ratio = $&a"
+      echo "ia_peak_ratio = $&b"
     end
   end
 
@@ -346,7 +456,14 @@ foreach run 1 2 3 4
       let a = 1000 * best
       echo "$eyename = $&a"
       if pulseon = 1
-        let const.eyeon = a
+        if cpout = 0
+          let const.eyeon = a
+        else
+          if const.eyeon > 0
+            let gain = const.eyeon - a
+            echo "cp_gain_mv = $&gain"
+          end
+        end
       else
         if const.eyeon > 0
           let gain = const.eyeon - a

@@ -76,32 +76,27 @@ xboff nbias active_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * fixed bottom sink, 0.85 i, the loop trims the rest
 xbot bot nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=107 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* pulse legs, each a saturated source steered by a pair into the bridge during the pulse
-* and into a common dummy node between pulses, so neither source leaves saturation
-* top pulse source, 25 x the top reference (0.6 i), at l = 1 like the reference
+* pulse legs, each a source whose drain is switched into the bridge only while a pulse fires
+* the gates stay at their bias during operation, so the current is set by the mirror and not by the switch
+* drains are shared in pairs, which halves the junction that each pulse charges on turn-on
+* top pulse source, 16 x the top reference, at l = 1 like the reference
+* the source runs near triode while the pads are high, so its peak is about i
 * its gate is taken to vdd while pce = 0, through a transmission gate because a lone pmos
 * with its body at vdd does not pass pbias at ss, -40 c
-xtgpass pbias_pulse pulse_off pbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgpassn pbias_pulse pulse_on pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgpass pbias_pulse pulse_off pbias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtgpassn pbias_pulse pulse_on pbias vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtgoff pbias_pulse pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=125 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* top steering pair, in a well tied to top_pulse
-xtopon top steer_a top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xtopdump dump_top steer_b top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=6 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=80 ad=0.725 as=1.45 pd=5.29 ps=10.58
+* top pulse switch, in a well tied to top_pulse
+xtopon top steer_a top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=6 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
-* bottom pulse source, 24 x the bottom reference (0.6 i)
+* bottom pulse source, 13 x the bottom reference, sized against the top leg for equal charge a pulse
 * its gate is taken to vss while pce = 0
-xbgpass nbias_pulse pulse_on nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbgpass nbias_pulse pulse_on nbias vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbgoff nbias_pulse pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* bottom steering pair
-xboton bot steer_b bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbotdump dummy steer_a bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* dummy path, about 400 ohm, holds top_pulse near its level in a pulse
-xrdummy dump_top dummy vss sky130_fd_pr__res_high_po w=5 l=5
-* the legs' mismatch leaves the dummy node into bot, as it does in a pulse
-xrlink dummy bot vss sky130_fd_pr__res_high_po w=2 l=5
+xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=40 ad=0.725 as=1.45 pd=5.29 ps=10.58
+* bottom pulse switch
+xboton bot steer_b bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bridge switches, 74 ohm (pmos) and roughly 30 to 60 ohm (nmos) at 3 ma
 * the pmos sit in a well tied to top, which removes 0.5 v of back bias from their threshold
@@ -110,26 +105,38 @@ xswpn padn gate_pn top top sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=16 ad=1.885 as
 xswnp padp gate_np bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xswnn padn gate_nn bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* switch drivers, two stages from the opposite input
-* second stages switch their gates in about 20 ps, and the gates turn their switches off more slowly than on,
-* so that both pmos and both nmos conduct for 10 to 40 ps at each change-over and top and bot never float
-xsdp1n dp_buf dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xsdp1p dp_buf dn vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xgppn gate_pp dp_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgppp gate_pp dp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xgnpn gate_np dp_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgnpp gate_np dp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsdn1n dn_buf dp vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xsdn1p dn_buf dp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xgpnn gate_pn dn_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgpnp gate_pn dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xgnnn gate_nn dn_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgnnp gate_nn dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* switch drivers, four stages from the opposite input
+* the first stage also starts the pulse, and the two inverters after it hold the bridge back
+* until the pulse current has charged cp, so that cp gives that charge to the pads as the bridge turns
+* the last stages turn each switch on faster than its partner turns off, because a gap lets the
+* main current into cp before the pads move
+xsdp1n dp_buf dn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsdp1p dp_buf dn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xdpmidn dp_mid dp_buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpmidp dp_mid dp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpdrvn dp_drive dp_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdpdrvp dp_drive dp_mid vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgppn gate_pp dp_drive vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xgppp gate_pp dp_drive vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgnpn gate_np dp_drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgnpp gate_np dp_drive vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsdn1n dn_buf dp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsdn1p dn_buf dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xdnmidn dn_mid dn_buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdnmidp dn_mid dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdndrvn dn_drive dn_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdndrvp dn_drive dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgpnn gate_pn dn_drive vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xgpnp gate_pn dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgnnn gate_nn dn_drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgnnp gate_nn dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cp, 1 pf
 xcp top cp_low sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* cp switch, about 20 ohm, static
-xcpsw cp_low pulse_on bot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cp switch, about 20 ohm, static, on its own gate line
+xcpgn cp_on pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpgp cp_on pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpsw cp_low cp_on bot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * common-mode sense, 20 kohm a side
 xsensep padp sense vss sky130_fd_pr__res_high_po w=1 l=60.4
@@ -149,11 +156,11 @@ xloado vctl ota_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail tail ibias tail_sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailsw tail_sw active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* proportional path, a tail of about 0.13 i from the bottom reference, sets the crossover
+* proportional path, a tail of about 0.07 i from the bottom reference, sets the crossover
 * short input devices keep the sense node's pole near 400 mhz
 xprops bot sense prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpropr vdd vref prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xproptail prop_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xproptail prop_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * integrator, about 7 pf
 xinteg vss vctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -170,42 +177,55 @@ xdlyq delay_bias delay_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=
 xdlyd delay_bias delay_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdlycap vss delay_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* delay lines for the edge pulse, an inverter with a starved pull-down fed from the opposite input,
+* delay lines for the edge pulse, an inverter with a 16 um starved pull-down fed from the opposite input,
 * and two that sharpen it; only the falling edge of a late copy ends a pulse, so only that edge is timed
-xdps2 dp_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdps2 dp_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdpd2n dp_d2 dn dp_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdpd2p dp_d2 dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpd2p dp_d2 dn dp_d2h vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpd2h dp_d2h pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdpd2o dp_d2 pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdpd3n dp_d3 dp_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdpd3p dp_d3 dp_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdpd4n dp_late dp_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdpd4p dp_late dp_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdns2 dn_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdns2 dn_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdnd2n dn_d2 dp dn_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdnd2p dn_d2 dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnd2p dn_d2 dp dn_d2h vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnd2h dn_d2h pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdnd2o dn_d2 pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdnd3n dn_d3 dn_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdnd3p dn_d3 dn_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdnd4n dn_late dn_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdnd4p dn_late dn_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pulse detector, low from an edge of dp until the late copies follow it
-xpgn1 pulse_x dp pgn_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpgn2 pgn_a dn_late pg_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpgn3 pulse_x dn pgn_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpgn4 pgn_b dp_late pg_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpgp1 pgp_a dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpgp2 pgp_a dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpgp3 pulse_x dn pgp_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpgp4 pulse_x dp_late pgp_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpgfoot pg_foot pulse_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpghold pulse_x pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulse gates, started by the bridge drivers' first stage and ended by the late copies
+* steer_a falls and steer_b rises on the same edge of dp_buf and dn_buf, one gate after it,
+* which is where the bridge gates start to move
+* pce = 0 holds both late lines, so that neither gate can fire, and no foot device slows them
+* steer_a, low during a pulse, drives the top pulse switch
+* each pull-up pair has the input that ends the pulse at the output, so both edges see the same stack
+xpan1 steer_a dn_buf pan_a vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpan2 pan_a dp_late vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpan3 steer_a dp_buf pan_b vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpan4 pan_b dn_late vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpap1 pap_a dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpap2 steer_a dn_late pap_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpap3 pap_b dp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpap4 steer_a dp_late pap_b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* steering drivers, one inverter to steer_b and two to steer_a
-xsin pulse_xb pulse_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsip pulse_xb pulse_x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsan steer_a pulse_xb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsap steer_a pulse_xb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsbn steer_b pulse_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsbp steer_b pulse_x vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* steer_b, high during a pulse, drives the bottom pulse switch from the late copies' complements
+xdplbn dp_lateb dp_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdplbp dp_lateb dp_late vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdnlbn dn_lateb dn_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdnlbp dn_lateb dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn1 steer_b dn_lateb pbn_a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn2 pbn_a dp_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn3 steer_b dp_lateb pbn_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn4 pbn_b dn_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbp1 pbp_a dp_lateb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpbp2 steer_b dp_buf pbp_a vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpbp3 pbp_b dn_lateb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpbp4 steer_b dn_buf pbp_b vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * wire load
 cw1 isel1_n vss 2f
@@ -233,16 +253,9 @@ cw22 gate_mid vss 2f
 cw23 pbias vss 2f
 cw24 gate_high vss 2f
 cw25 gate_low vss 2f
-cw26 top vss 2f
-cw27 top_pulse vss 2f
 cw28 pbias_pulse vss 2f
-cw29 steer_a vss 2f
 cw30 nbias vss 2f
-cw31 bot vss 2f
-cw32 bot_pulse vss 2f
 cw33 nbias_pulse vss 2f
-cw34 steer_b vss 2f
-cw35 cp_low vss 2f
 cw36 sense vss 2f
 cw37 vref vss 2f
 cw38 ota_d vss 2f
@@ -250,8 +263,6 @@ cw39 tail vss 2f
 cw40 vctl vss 2f
 cw41 tail_sw vss 2f
 cw42 prop_tail vss 2f
-cw43 dump_top vss 2f
-cw44 dummy vss 2f
 cw47 dp_s2 vss 2f
 cw48 dp_late vss 2f
 cw53 dp_d2 vss 2f
@@ -262,16 +273,46 @@ cw51 dn_s2 vss 2f
 cw52 dn_late vss 2f
 cw73 dn_d2 vss 2f
 cw74 dn_d3 vss 2f
-cw55 gate_pp vss 2f
-cw56 gate_np vss 2f
-cw57 gate_pn vss 2f
-cw58 gate_nn vss 2f
 cw59 dp_buf vss 2f
 cw60 dn_buf vss 2f
-cw61 pgn_a vss 2f
-cw62 pgn_b vss 2f
-cw63 pgp_a vss 2f
-cw64 pulse_x vss 2f
-cw65 pg_foot vss 2f
-cw66 pulse_xb vss 2f
+cw67 pan_a vss 2f
+cw68 pan_b vss 2f
+cw69 pap_a vss 2f
+cw70 pap_b vss 2f
+cw71 pbn_a vss 2f
+cw72 pbn_b vss 2f
+cw77 pbp_a vss 2f
+cw83 pbp_b vss 2f
+cw78 dp_d2h vss 2f
+cw80 dn_d2h vss 2f
+cw81 dp_lateb vss 2f
+cw84 dp_mid vss 2f
+cw85 dn_mid vss 2f
+cw86 dp_drive vss 2f
+cw87 dn_drive vss 2f
+cw82 dn_lateb vss 2f
+cw79 cp_on vss 2f
+
+* floorplan loads, straps at 0.2 fF/um
+* the kit's nwell junction to substrate is 0.092 fF/um2 at zero bias (ps2nw) and the
+* metal3 bottom plate of the mim is 12.4 aF/um2 and 41 aF/um of edge over substrate
+* top: 220 um strap across the folded 1050 um source array to the bridge, cp and pulse switch,
+* and 2 x 200 um2 of bridge pmos well
+cfptop top vss 81f
+* bot: 160 um strap across the 535 um sink array to the nmos switches, cp switch, pulse switch and loop
+cfpbot bot vss 32f
+* top_pulse: 60 um strap and 100 um2 of its switch's well
+cfptoppulse top_pulse vss 21f
+* bot_pulse: 60 um strap
+cfpbotpulse bot_pulse vss 12f
+* steering lines: 100 um each, they reach both pulse switches
+cfpsteera steer_a vss 20f
+cfpsteerb steer_b vss 20f
+* cp_low: 30 um strap and the 22.2 um square bottom plate (6.3 + 3.7 fF)
+cfpcplow cp_low vss 16f
+* bridge gates: 50 um from their drivers across the switch fingers
+cfpgatepp gate_pp vss 10f
+cfpgatepn gate_pn vss 10f
+cfpgatenp gate_np vss 10f
+cfpgatenn gate_nn vss 10f
 .ends txdrv
