@@ -77,26 +77,35 @@ xboff nbias active_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xbot bot nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=107 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pulse legs, each a source whose drain is switched into the bridge only while a pulse fires
-* the gates stay at their bias during operation, so the current is set by the mirror and not by the switch
+* the sources run at l = 0.5 from their own diodes at about half the main mirrors' overdrive,
+* because the main sources leave only 0.3 to 0.5 v under top and above bot
 * drains are shared in pairs, which halves the junction that each pulse charges on turn-on
-* top pulse source, 16 x the top reference, at l = 1 like the reference
-* the source runs near triode while the pads are high, so its peak is about i
-* its gate is taken to vdd while pce = 0, through a transmission gate because a lone pmos
-* with its body at vdd does not pass pbias at ss, -40 c
-xtgpass pbias_pulse pulse_off pbias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtgpassn pbias_pulse pulse_on pbias vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtgoff pbias_pulse pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=80 ad=0.725 as=1.45 pd=5.29 ps=10.58
-* top pulse switch, in a well tied to top_pulse
-xtopon top steer_a top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=6 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* low-overdrive references, i/40 each, switched off with pce
+xplowsink pbias_low nbias plow_switch vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xplowswitch plow_switch pulse_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplow pbias_low pbias_low vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlowsource nbias_low pbias nlow_switch vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlowswitch nlow_switch pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnlow nbias_low nbias_low vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bottom pulse source, 13 x the bottom reference, sized against the top leg for equal charge a pulse
+* top pulse source, 18 x its reference (0.45 i), a tenth under the bottom leg because its
+* reference sees less headroom than the source and reads high
+* its gate is taken to vdd while pce = 0, through a transmission gate because a lone pmos
+* with its body at vdd does not pass the bias at ss, -40 c
+xtgpass pbias_pulse pulse_off pbias_low vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtgpassn pbias_pulse pulse_on pbias_low vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtgoff pbias_pulse pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=180 ad=0.725 as=1.45 pd=5.29 ps=10.58
+* top pulse switch, in a well tied to top_pulse
+xtopon top steer_a top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=10 ad=1.885 as=1.885 pd=13.58 ps=13.58
+
+* bottom pulse source, 20 x its reference (0.5 i)
 * its gate is taken to vss while pce = 0
-xbgpass nbias_pulse pulse_on nbias vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbgpass nbias_pulse pulse_on nbias_low vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbgoff nbias_pulse pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=40 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=120 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * bottom pulse switch
-xboton bot steer_b bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboton bot steer_b bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bridge switches, 74 ohm (pmos) and roughly 30 to 60 ohm (nmos) at 3 ma
 * the pmos sit in a well tied to top, which removes 0.5 v of back bias from their threshold
@@ -156,11 +165,12 @@ xloado vctl ota_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail tail ibias tail_sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailsw tail_sw active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* proportional path, a tail of about 0.07 i from the bottom reference, sets the crossover
+* proportional path, a tail of about 0.2 i from the bottom reference, sets the crossover
+* and holds the common mode against the charge that the two pulse legs leave unequal
 * short input devices keep the sense node's pole near 400 mhz
 xprops bot sense prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpropr vdd vref prop_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xproptail prop_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xproptail prop_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * integrator, about 7 pf
 xinteg vss vctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -287,6 +297,10 @@ cw78 dp_d2h vss 2f
 cw80 dn_d2h vss 2f
 cw81 dp_lateb vss 2f
 cw84 dp_mid vss 2f
+cw88 pbias_low vss 2f
+cw89 nbias_low vss 2f
+cw90 plow_switch vss 2f
+cw91 nlow_switch vss 2f
 cw85 dn_mid vss 2f
 cw86 dp_drive vss 2f
 cw87 dn_drive vss 2f
