@@ -88,22 +88,22 @@ xnlowsource nbias_low pbias nlow_switch vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=5 
 xnlowswitch nlow_switch pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnlow nbias_low nbias_low vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* top pulse source, 18 x its reference (0.45 i), a tenth under the bottom leg because its
-* reference sees less headroom than the source and reads high
+* top pulse source, 15 x its reference (0.38 i), sized against the bottom leg for equal charge
+* at tt, 27 c and for the common mode over prbs at ss, -40 c and ff, 125 c
 * its gate is taken to vdd while pce = 0, through a transmission gate because a lone pmos
 * with its body at vdd does not pass the bias at ss, -40 c
 xtgpass pbias_pulse pulse_off pbias_low vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtgpassn pbias_pulse pulse_on pbias_low vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtgoff pbias_pulse pulse_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=180 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xtopia top_pulse pbias_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=152 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * top pulse switch, in a well tied to top_pulse
 xtopon top steer_a top_pulse top_pulse sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 m=10 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
-* bottom pulse source, 20 x its reference (0.5 i)
+* bottom pulse source, 17 x its reference (0.43 i)
 * its gate is taken to vss while pce = 0
 xbgpass nbias_pulse pulse_on nbias_low vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbgoff nbias_pulse pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=120 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xbotia bot_pulse nbias_pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=102 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * bottom pulse switch
 xboton bot steer_b bot_pulse vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
