@@ -189,6 +189,7 @@ xdlycap vss delay_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 p
 
 * delay lines for the edge pulse, an inverter with a 16 um starved pull-down fed from the opposite input,
 * and two that sharpen it; only the falling edge of a late copy ends a pulse, so only that edge is timed
+* pce = 0 holds each late line's first node low, so that neither pulse gate can fire
 xdps2 dp_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdpd2n dp_d2 dn dp_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdpd2p dp_d2 dn dp_d2h vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -2,57 +2,69 @@
 
 ## Design
 
-txdrv is a current-steering switch bridge. A PMOS source from vdd feeds node `top`, and a set of NMOS sinks takes node `bot` to vss. PMOS switches join `top` to `padp` and `padn`, and NMOS switches join `padp` and `padn` to `bot`. `dp` = 1 drives `padp` high. The tail current I flows through the receiver's 100 ohm termination, and |Vod| = I R.
+txdrv is a current-steering switch bridge. A PMOS source from vdd feeds node `top`, and a set of NMOS sinks takes node `bot` to vss. PMOS switches join `top` to `padp` and `padn`, and NMOS switches join `padp` and `padn` to `bot`. `dp` = 1 drives `padp` high. The tail current I flows through the receiver's 100 ohm termination, and |Vod| = I R. At each data edge two pulse legs add a current Ia to `top` and take it from `bot`, and a 1 pF cap_mim_m3_1 (Cp) across `top` and `bot` is turned over across the pads by the bridge.
 
 The bias chain starts at the 50 uA pushed into `ibias`, which the block sinks into a diode-connected NMOS (2 uA/um at l = 1). Three gate-switched NMOS legs copy it into the top reference at I/40 (74, 29 or 15 uA). The top source is 42 copies of that reference at l = 1. The extra 5% over 40 makes up the mirror's loss at the 0.5 V the source sees in operation, and it centres the current on 2.96 and 1.16 mA at all three corners. A PMOS copy of I/40 feeds the bottom reference, from which the fixed bottom sink takes 0.85 I.
 
-| isel1 isel0 | I | Ia (each pulse leg) |
+| isel1 isel0 | I | Ia while a pulse fires (mirror ratio, top and bottom leg) |
 |---|---|---|
 | 00 | off, pads high-impedance | off |
-| 01 | 0.6 mA | about 0.35 mA |
-| 10 | 1.16 mA | about 0.7 mA |
-| 11 | 2.96 mA | about 1.7 mA |
+| 01 | 0.6 mA | about 0.23 and 0.26 mA |
+| 10 | 1.16 mA | about 0.44 and 0.49 mA |
+| 11 | 2.96 mA | about 1.1 and 1.3 mA |
 
 `en` = 0 has the same effect as 00: every reference line is pulled to its rail, the trim gate is grounded and the loop amplifier loses its tail. The vdd/2 divider and the reference diode stay on, and the two 20 kohm sense resistors stay across the pads.
 
 ### Bridge and switch drivers
 
-The bridge PMOS are 104 um at l = 0.15 in a well tied to `top`, which removes about 0.5 V of back bias from their threshold. The bridge NMOS are 32 um nfet_01v8_lvt. Their gates no longer hang on `dp` and `dn`. Each switch has its own two-stage driver, and the first stage of each side is a 7/14 um inverter fed from the opposite input (`dn` for the `padp` switches), so `dp` and `dn` see only that inverter, the delay lines and the pulse gates.
+The bridge PMOS are 104 um at l = 0.15 in a well tied to `top`, which removes about 0.5 V of back bias from their threshold. The bridge NMOS are 32 um nfet_01v8_lvt. Each switch has its own driver chain of four inverters, taken from the opposite input (`dn` for the `padp` switches). The first stage of each side (`dp_buf`, `dn_buf`, 12/24 um) also starts the pulse. Two small inverters (3/6 and 10/20 um) follow it and hold the bridge back, so that the pulse current reaches the bridge 85 to 122 ps before the near-pad crossing. `dp` and `dn` see only the first stage and the delay lines.
 
-The second stages are skewed so that the switches make before they break. The PMOS gate drivers pull down with 30 um and up with 16 um, and the NMOS gate drivers pull up with 16 um and down with 8 um. Each switch therefore turns on faster than its partner turns off, and both PMOS and both NMOS conduct for 10 to 40 ps at each change-over. `top` and `bot` never float, so the sources cannot charge `top` up or pull `bot` down between the two states.
+The last stages are skewed so that each switch turns on faster than its partner turns off. The PMOS gate drivers pull down with 30 um and up with 16 um, and the NMOS gate drivers pull up with 16 um and down with 8 um. A PMOS switch with its source at `top` (about 1.3 V) conducts only below about 0.7 V on its gate, so balanced drivers leave a gap around the crossing. In that gap the main current charges Cp before the pads move. With balanced drivers the charge that Cp gave up from the data crossing to the near-pad crossing fell from between -24 and +2 fC to between -36 and -65 fC (scratch runs at tt, 27 C).
 
 ### Pre-charge
 
-A 1 pF cap_mim_m3_1 (Cp) sits between `top` and `bot` through a 20 ohm NMOS switch, so at each data edge it is reconnected in reverse across the pads, as described in "Design of high speed LVDS transceiver ICs", section 2.1. At each edge of `dp` a pulse current Ia of about 0.58 I is added to `top` and taken from `bot`, so the bridge carries I + Ia during the pulse.
+Cp sits between `top` and `bot` through a 20 ohm NMOS switch on its own gate line (`cp_on`). At each data edge the bridge reconnects it in reverse across the pads, where it is to share its charge with the pad capacitance, as described in "Design of high speed LVDS transceiver ICs", section 2.1. Its bottom plate is `cp_low`. The bench measures the charge that it gives up over the near-pad transition (see Results and Open problems).
 
-Each pulse leg is a saturated source whose current is steered by a pair of switches. The top leg is a PMOS copy of the top reference (25 x, l = 1), and the bottom leg an NMOS copy of the bottom reference (24 x, l = 1). During the pulse the top pair sends its current into `top` and the bottom pair takes its current from `bot`. Between pulses both currents flow through a dummy path: from the top pair through about 400 ohm into a dummy node, and from there into the bottom pair. The 400 ohm holds `top_pulse` near the level it has in a pulse, so neither source leaves saturation and no drain charges towards a rail. The dummy node is tied to `bot` through about 1 kohm, so any difference between the two legs flows into `bot` both in and between pulses, and the loop's integral path removes it as a static error. The supply current is I + Ia whether a pulse is running or not.
+Each pulse leg is a current source whose drain is switched into the bridge only while a pulse fires, so no current flows between pulses. The top leg is a PMOS source into `top_pulse`, switched into `top` by a 39 um PMOS in a well tied to `top_pulse`. The bottom leg is an NMOS sink from `bot_pulse`, switched to `bot` by a 24 um nfet_01v8_lvt. The gates of both sources are held at their bias during operation, so that the current is set by the mirror and not by the switch. The main source and sink leave only 0.3 to 0.5 V under `top` and above `bot`, which a copy of the main l = 1 mirrors (about 0.4 V of overdrive) cannot work in. The pulse sources are therefore l = 0.5 devices with their own diode references (`pbias_low`, `nbias_low`), each fed with I/40 and switched off with `pce`, at about half the overdrive of the main mirrors. The top source is 15 copies of its reference (0.38 I) and the bottom source 17 (0.43 I). The ratio gave nearly equal charge from both legs at tt, 27 C, and both were then taken down by 15%, which keeps the common mode over the PRBS inside its rows at ss, -40 C and ff, 125 C. Drains are shared in pairs, which halves the junction that each pulse charges on turn-on.
 
-The top pair sits in a well tied to `top_pulse`. Its switch into `top` is 104 um and its dummy switch 39 um. The bottom pair is nfet_01v8_lvt, 24 um into `bot` and 12 um into the dummy node. `steer_a` (low during a pulse) drives the top switch into `top` and the bottom dummy switch, and `steer_b` (high during a pulse) the other two, so both legs switch on the same two gate signals.
+`steer_a` (low during a pulse) drives the top switch and `steer_b` (high during a pulse) the bottom one. They are the complementary outputs of one gate stage, two AOI22 gates fed from `dp_buf` and `dn_buf`. `steer_a` falls on the NMOS stack of the new high input and the late copy of the other input. `steer_b` rises on the PMOS pair of the new low input and the complement of that late copy (`dp_lateb`, `dn_lateb`, one inverter after the late copies). In each pull-up pair the input that changes at the edge sits at the output, so both data polarities see the same stack.
 
-The pulse is timed from the reference. A 20 uA copy of `ibias` feeds a 0.5 um diode (`delay_bias`), and each of two delay lines holds an inverter whose pull-down is starved by an 8 um device on that bias. The line for `dp` takes `dn` as its input, so its starved stage falls when `dp` falls, and two plain inverters sharpen the result into `dp_late`. The line for `dn` is the mirror image. Only the falling edge of a late copy ends a pulse, so only that edge passes the starved stage. An AOI22 gate pulls `pulse_x` low while a new high input and the late copy of the other input are both high. One inverter makes `steer_b` from `pulse_x`, and two make `steer_a`, so `steer_b` leads by one stage. The conduction time is taken between the crossings of `steer_a` and `steer_b`, where the pairs split their current equally.
+The pulse is timed from the reference. A 20 uA copy of `ibias` feeds a 0.5 um diode (`delay_bias`), and each of two delay lines holds an inverter whose pull-down is starved by a 16 um device on that bias. The line for `dp` takes `dn` as its input, and two plain inverters sharpen its output into `dp_late`. The line for `dn` is the mirror image. The conduction time is taken between the crossings of `steer_a` and `steer_b`.
 
-`pce` = 0 opens the foot of the pulse gate and holds `pulse_x` high, which leaves both pairs on the dummy path. It also takes the gate of the top leg to vdd and that of the bottom leg to vss, so neither leg conducts, and it opens the Cp switch. The top leg's gate is passed through a transmission gate, because a lone PMOS with its body at vdd does not pass `pbias` at ss, -40 C.
+`pce` = 0 holds both late lines, so that neither AOI22 can fire. It also takes the gate of the top source to vdd and that of the bottom source to vss, switches off their references and opens the Cp switch. The top source's gate is passed through a transmission gate, because a lone PMOS with its body at vdd does not pass the bias at ss, -40 C.
 
 ### Common-mode loop
 
 The pads are sensed through 2 x 20 kohm res_high_po onto node `sense` and compared with vdd/2 from a 2 x 200 kohm res_xhigh_po divider, held by 0.9 pF of NMOS gate capacitance. The loop has two paths into `bot`:
 
-- A proportional path, a pair of 40 um short-channel NMOS with a tail of about 0.13 I from the bottom reference, whose sense side sinks from `bot`. The short devices keep the pole at `sense` near 400 MHz.
+- A proportional path, a pair of 40 um short-channel NMOS with a tail of about 0.2 I from the bottom reference, whose sense side sinks from `bot`. The short devices keep the pole at `sense` near 400 MHz.
 - An integral path, a five-transistor amplifier with a tail of about 0.25 uA into 7 pF on `vctl`, which drives the trim sink (about 0.12 I at 0.8 V).
 
-The integral path removes every static error, so the settled common mode sits within 10 mV of vdd/2 (0.855 V at ss, 0.945 V at ff). It is slow (about 36 mV/us on `vctl`), so the common mode needs an estimated 20 us to settle after `en` rises. The proportional path, twice as strong as in the first cut, holds the common mode against the charge that the pulse legs leave on the pads at each edge.
+The integral path removes every static error, so the settled common mode sits within 10 mV of vdd/2 (0.855 V at ss, 0.945 V at ff). It is slow (about 36 mV/us on `vctl`), so the common mode needs an estimated 20 us to settle after `en` rises. The proportional path holds the common mode against the charge that the two pulse legs leave unequal at each edge. Its tail was raised from 0.13 I to 0.2 I for that.
 
 ### Sizes and loads
 
-At 3 mA without the pulse the PMOS switches drop 74 ohm at every corner and the NMOS roughly 30 to 60 ohm. Both stay under the 84 ohm that the headroom budget allows with Ia = 0.5 I.
+At 3 mA without the pulse the PMOS switches drop 74 ohm at every corner and the NMOS roughly 30 to 60 ohm.
 
-Every internal net carries an estimated 2 fF of wire load, which is to be removed once the block is drawn and extracted. The driver bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b` and `sense`, so these must be labelled in the layout.
+Internal nets carry an estimated 2 fF of wire load, and the nets that run across an array or carry a well or a plate carry a floorplan estimate. Straps are taken at 0.2 fF/um, the nwell at the kit's zero-bias ps2nw junction (0.092 fF/um2) and the MIM bottom plate at the kit's metal3 capacitance to substrate (12.4 aF/um2 and 41 aF/um of edge). Every estimate is to be removed once the block is drawn and extracted.
+
+| Net | Estimate | Made of |
+|---|---|---|
+| top | 81 fF | 220 um of strap across the folded 1050 um source array to the bridge, Cp and the pulse switch, and 2 x 200 um2 of bridge PMOS well |
+| bot | 32 fF | 160 um of strap across the 535 um sink array to the NMOS switches, the Cp and pulse switches and the loop |
+| top_pulse | 21 fF | 60 um of strap and 100 um2 of its switch's well |
+| bot_pulse | 12 fF | 60 um of strap |
+| steer_a, steer_b | 20 fF each | 100 um of strap each, to both pulse switches |
+| cp_low | 16 fF | 30 um of strap and the 22.2 um square bottom plate |
+| gate_pp, gate_pn, gate_np, gate_nn | 10 fF each | 50 um of strap across the switch fingers |
+
+The driver bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b`, `sense` and `cp_on`, and the drain currents of the two pulse switches (`xtopon`, `xboton`) and the current of Cp (`xcp`). These must keep their names in the layout.
 
 ## Ports
 
 | Port | Direction | Function | Load or drive |
 |---|---|---|---|
-| dp, dn | in | complementary full-swing data from txser (dp = 1 drives padp high) | 63 to 72 fF each, charge over a transition including the Miller charge of the first gates |
+| dp, dn | in | complementary full-swing data from txser (dp = 1 drives padp high) | 54 to 62 fF each, charge over a transition including the Miller charge of the first gates |
 | isel1, isel0 | in | current setting, static | about 17 fF (isel1) and 13 fF (isel0) of minimum logic, estimated |
 | pce | in | 1 enables the edge pulse and Cp | about 4 fF, estimated |
 | en | in | 1 enables the driver | about 17 fF, estimated |
@@ -60,133 +72,167 @@ Every internal net carries an estimated 2 fF of wire load, which is to be remove
 | padp, padn | out | to the pads | designed for 100 ohm differential with 2 x 200 fF per pad, and common-mode loads of 2.8 to 10 pF |
 | vdd, vss | supply | | |
 
-The pulse starts when the rising one of `dp` and `dn` switches and ends when the late copy of the falling one follows, and each late copy is taken from the opposite input, so skew between `dp` and `dn` adds directly to the pulse width or takes from it. The bridge drivers also take each switch from the opposite input, so txser must keep the pair complementary at every edge.
+The pulse starts when the first stage of the rising side switches and ends when the late copy of the falling input follows, and each late copy is taken from the opposite input, so skew between `dp` and `dn` adds directly to the pulse width or takes from it. The bridge drivers also take each switch from the opposite input, so txser must keep the pair complementary at every edge.
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads, in the driver bench (`benches/driver.sp`), run with `signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 2`, which also ran -40, 27 and 125 C. The bench drives the block from a real txser and loads it with both pads (2 x 200 fF each) and rxterm. In two further runs the same txser and txdrv at 3 mA drive the long route into its own rxterm instead of the pads (the outputs are switched between a 1 mohm and a 1 Gohm link by `alter`, with a reset before each run), and the far-pad eye is the best of 100 sampling phases over bits 2 to 61 of the PRBS7 section (60 bits). Two values in a cell are the two polarities, or for the phase margin the 3 and 1.2 mA settings. `pulse_ps` is the conduction time of two pulses in the 1010 section, taken between the crossings of `steer_a` and `steer_b`. The pulse headroom is vdd less `top_pulse` for the top source and `bot_pulse` for the bottom one, over the pulses of the PRBS section, least and mean, with the pads (`pulse_headroom_*`) and with the long route (`*_long_v`) as load. `headroom_top_v` and `headroom_bot_v` are the least headroom of the main source and sink over the whole pad run. `ia_ratio` is Ia/I, from the settled supply current with the pulse on less that with it off, over the settled pad current. `pce_gain_mv` is the far-pad eye with the pulse on less the eye with it off. The table below was made with the earlier deck, which ran a second txser and txdrv into the long route in the same transients. The one-copy deck does about a quarter less work. Run by hand against the earlier deck at tt (-40, 27, 125 C), ss (-40, 27 C) and ff (27 C), it gave the row figures within 0.1% (vcm_prbs_min_v 0.808 against 0.809 V at ss, -40 C), the edges within 0.6 ps and pce_gain_mv within 0.35 mV, but `pulse_headroom_bot_v` 2 to 6% higher. That figure is the least of the sampled points while a pulse fires, and with the 10 ps step the one-copy deck has fewer points there. At 125 C with a 5 ps step it read 0.188 V against 0.187 V from the earlier deck, so the new deck's 10 ps figure is up to about 8 mV optimistic.
+All figures come from the schematic with junction areas, estimated wire loads and the floorplan estimates above, in the driver bench (`benches/driver.sp`), run with `signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 3`, which also ran -40, 27 and 125 C. The bench drives the block from a real txser and loads it with both pads (2 x 200 fF each) and rxterm. In three further runs the same txser and txdrv at 3 mA drive the long route into its own rxterm instead of the pads (the outputs are switched between a 1 mohm and a 1 Gohm link by `alter`, with a reset before each run): with the pulse on, with it off, and with the pulse on and Cp taken out. Cp is taken out by a bench resistor that holds `cp_on` at vss through 1 ohm, so the product keeps no extra port or switch. The far-pad eye is the best of 100 sampling phases over bits 2 to 61 of the PRBS7 section (60 bits).
+
+Two values in a cell are the two polarities, or for the phase margin the 3 and 1.2 mA settings, or for the long-route headroom the runs with Cp in and Cp out. `pce_gain_mv` is the far-pad eye with the pulse on less the eye with it off, and `cp_gain_mv` the eye with Cp in less the eye with Cp out, both with the pulse on. The edge figures come from the pad run with the pulse on, at the two isolated edges (15.8 and 23.8 ns) and at two edges of the 1010 section after 62 ns:
+
+- `cp_charge_fc` is the charge that Cp gives up (its current integrated from the drain current of the kit's capacitor) while the near-pad differential moves from 20% to 80% of the settled step, the least of the two isolated edges and the least of the two 1010 edges.
+- `pulse_lead_ps` is the near-pad crossing less the time that each leg's drain current reaches half its peak, the least over both legs and the four edges.
+- `pulse_imbalance_pct` is the difference between the charge of the two legs over 250 ps either side of the crossing, over their mean, the largest of the four edges.
+- `ia_peak_ratio` is the peak current of the top and the bottom leg in the 1010 section over the settled pad current.
+
+`pulse_ps` is the conduction time of two pulses in the 1010 section, taken between the crossings of `steer_a` and `steer_b`. The pulse headroom is vdd less `top_pulse` for the top source and `bot_pulse` for the bottom one, while `steer_b` is above `steer_a` in the PRBS section, least and mean, into the pads (`pulse_headroom_*`) and into the long route (`*_long_v`). `headroom_top_v` and `headroom_bot_v` are the least headroom of the main source and sink over the same time. `power_3ma_mw` is the block's supply power over the PRBS section with the pulse on. `cin_dp_ff` and `cin_dn_ff` are the charge into `dp` and `dn` over a rising transition, over vdd.
 
 | Figure | Corner | -40 C | 27 C | 125 C | Bench | Source |
 |---|---|---|---|---|---|---|
-| vod_3ma_mv | tt | 286.1, 286.2 | 296.7, 296.8 | 314.4, 314.5 | driver | schematic |
-| vod_3ma_mv | ss | 315.4, 315.5 | 328.5, 328.6 | 349.1, 349.2 | driver | schematic |
-| vod_3ma_mv | ff | 251.3, 251.4 | 259.9, 259.9 | 274.4, 274.5 | driver | schematic |
+| vod_3ma_mv | tt | 286.1, 286.2 | 296.8, 296.8 | 314.5, 314.5 | driver | schematic |
+| vod_3ma_mv | ss | 315.4, 315.5 | 328.6, 328.6 | 349.1, 349.2 | driver | schematic |
+| vod_3ma_mv | ff | 251.3, 251.4 | 259.9, 259.9 | 274.7, 274.7 | driver | schematic |
 | vcm_3ma_v | tt | 0.901, 0.901 | 0.900, 0.900 | 0.899, 0.899 | driver | schematic |
-| vcm_3ma_v | ss | 0.857, 0.858 | 0.856, 0.857 | 0.855, 0.855 | driver | schematic |
-| vcm_3ma_v | ff | 0.946, 0.945 | 0.944, 0.944 | 0.943, 0.942 | driver | schematic |
-| edge_pce_on_ps | tt | 30.4, 30.7 | 30.4, 30.9 | 33.3, 33.6 | driver | schematic |
-| edge_pce_on_ps | ss | 38.9, 39.6 | 36.8, 37.4 | 37.7, 38.8 | driver | schematic |
-| edge_pce_on_ps | ff | 24.1, 24.6 | 25.6, 26.2 | 29.6, 30.1 | driver | schematic |
-| vcm_prbs_min_v | tt | 0.865 | 0.870 | 0.873 | driver | schematic |
-| vcm_prbs_min_v | ss | 0.809 | 0.816 | 0.821 | driver | schematic |
-| vcm_prbs_min_v | ff | 0.911 | 0.917 | 0.921 | driver | schematic |
-| vcm_prbs_max_v | tt | 0.934 | 0.939 | 0.952 | driver | schematic |
-| vcm_prbs_max_v | ss | 0.869 | 0.878 | 0.898 | driver | schematic |
-| vcm_prbs_max_v | ff | 0.981 | 0.985 | 0.981 | driver | schematic |
-| pulse_ps | tt | 131, 142 | 125, 130 | 115, 100 | driver | schematic |
-| pulse_ps | ss | 159, 176 | 151, 160 | 116, 137 | driver | schematic |
-| pulse_ps | ff | 111, 121 | 105, 109 | 97, 79 | driver | schematic |
-| pulse_headroom_top_v | tt | 0.154 | 0.173 | 0.199 | driver | schematic |
-| pulse_headroom_top_v | ss | 0.106 | 0.129 | 0.154 | driver | schematic |
-| pulse_headroom_top_v | ff | 0.217 | 0.233 | 0.248 | driver | schematic |
-| pulse_headroom_top_mean_v | tt | 0.275 | 0.291 | 0.288 | driver | schematic |
-| pulse_headroom_top_mean_v | ss | 0.187 | 0.210 | 0.210 | driver | schematic |
-| pulse_headroom_top_mean_v | ff | 0.388 | 0.397 | 0.357 | driver | schematic |
-| pulse_headroom_bot_v | tt | 0.224 | 0.198 | 0.185 | driver | schematic |
-| pulse_headroom_bot_v | ss | 0.157 | 0.146 | 0.136 | driver | schematic |
-| pulse_headroom_bot_v | ff | 0.301 | 0.267 | 0.238 | driver | schematic |
-| pulse_headroom_bot_mean_v | tt | 0.445 | 0.393 | 0.324 | driver | schematic |
-| pulse_headroom_bot_mean_v | ss | 0.344 | 0.297 | 0.234 | driver | schematic |
-| pulse_headroom_bot_mean_v | ff | 0.546 | 0.487 | 0.418 | driver | schematic |
-| pulse_headroom_top_long_v | tt | 0.158 | 0.180 | 0.204 | driver | schematic |
-| pulse_headroom_top_long_v | ss | 0.107 | 0.130 | 0.156 | driver | schematic |
-| pulse_headroom_top_long_v | ff | 0.228 | 0.245 | 0.258 | driver | schematic |
-| pulse_headroom_top_mean_long_v | tt | 0.250 | 0.266 | 0.271 | driver | schematic |
-| pulse_headroom_top_mean_long_v | ss | 0.173 | 0.195 | 0.200 | driver | schematic |
-| pulse_headroom_top_mean_long_v | ff | 0.357 | 0.366 | 0.345 | driver | schematic |
-| pulse_headroom_bot_long_v | tt | 0.176 | 0.154 | 0.151 | driver | schematic |
-| pulse_headroom_bot_long_v | ss | 0.127 | 0.119 | 0.115 | driver | schematic |
-| pulse_headroom_bot_long_v | ff | 0.210 | 0.206 | 0.203 | driver | schematic |
-| pulse_headroom_bot_mean_long_v | tt | 0.372 | 0.323 | 0.267 | driver | schematic |
-| pulse_headroom_bot_mean_long_v | ss | 0.287 | 0.243 | 0.196 | driver | schematic |
-| pulse_headroom_bot_mean_long_v | ff | 0.455 | 0.407 | 0.352 | driver | schematic |
-| headroom_top_v | tt | 0.408 | 0.438 | 0.471 | driver | schematic |
-| headroom_top_v | ss | 0.295 | 0.342 | 0.387 | driver | schematic |
-| headroom_top_v | ff | 0.526 | 0.551 | 0.571 | driver | schematic |
-| headroom_bot_v | tt | 0.573 | 0.538 | 0.491 | driver | schematic |
-| headroom_bot_v | ss | 0.462 | 0.430 | 0.387 | driver | schematic |
-| headroom_bot_v | ff | 0.666 | 0.639 | 0.589 | driver | schematic |
-| power_3ma_mw | tt | 11.2 | 11.4 | 11.6 | driver | schematic |
-| power_3ma_mw | ss | 10.1 | 10.3 | 10.4 | driver | schematic |
-| power_3ma_mw | ff | 12.3 | 12.5 | 12.7 | driver | schematic |
-| cin_dp_ff | tt | 64.7 | 66.1 | 70.3 | driver | schematic |
-| cin_dp_ff | ss | 63.2 | 65.0 | 69.0 | driver | schematic |
-| cin_dp_ff | ff | 66.7 | 70.0 | 71.6 | driver | schematic |
-| cin_dn_ff | tt | 64.6 | 66.1 | 70.1 | driver | schematic |
-| cin_dn_ff | ss | 63.1 | 64.7 | 68.6 | driver | schematic |
-| cin_dn_ff | ff | 67.4 | 69.9 | 71.6 | driver | schematic |
-| far_eye_pce_on_mv | tt | 455.3 | 455.9 | 461.4 | driver | schematic |
-| far_eye_pce_on_mv | ss | 509.2 | 506.4 | 505.1 | driver | schematic |
-| far_eye_pce_on_mv | ff | 396.0 | 400.2 | 409.3 | driver | schematic |
-| pm_2p8_deg | tt | 141, 126 | 143, 125 | 149, 125 | driver | schematic |
-| pm_2p8_deg | ss | 136, 129 | 143, 129 | 156, 127 | driver | schematic |
-| pm_2p8_deg | ff | 136, 124 | 138, 123 | 145, 125 | driver | schematic |
-| pm_10_deg | tt | 127, 113 | 132, 113 | 141, 115 | driver | schematic |
-| pm_10_deg | ss | 128, 114 | 134, 113 | 149, 115 | driver | schematic |
-| pm_10_deg | ff | 123, 114 | 128, 114 | 138, 116 | driver | schematic |
-| ia_ratio | tt | 0.574 | 0.570 | 0.563 | driver | schematic |
-| ia_ratio | ss | 0.554 | 0.550 | 0.537 | driver | schematic |
-| ia_ratio | ff | 0.585 | 0.583 | 0.580 | driver | schematic |
-| edge_pce_off_ps | tt | 30.6, 30.3 | 29.6, 29.7 | 33.1, 32.9 | driver | schematic |
-| edge_pce_off_ps | ss | 38.1, 37.9 | 35.6, 35.7 | 36.7, 36.9 | driver | schematic |
-| edge_pce_off_ps | ff | 25.0, 24.9 | 26.1, 26.2 | 30.5, 30.5 | driver | schematic |
-| far_eye_pce_off_mv | tt | 444.2 | 448.1 | 447.6 | driver | schematic |
-| far_eye_pce_off_mv | ss | 478.2 | 488.6 | 490.3 | driver | schematic |
-| far_eye_pce_off_mv | ff | 398.9 | 397.8 | 399.0 | driver | schematic |
-| pce_gain_mv | tt | 11.1 | 7.7 | 13.9 | driver | schematic |
-| pce_gain_mv | ss | 31.1 | 17.8 | 14.8 | driver | schematic |
-| pce_gain_mv | ff | -2.8 | 2.4 | 10.3 | driver | schematic |
-| vod_1p2ma_mv | tt | 114.3, 114.3 | 118.6, 118.6 | 125.9, 125.9 | driver | schematic |
-| vod_1p2ma_mv | ss | 126.7, 126.7 | 132.0, 132.0 | 140.6, 140.6 | driver | schematic |
-| vod_1p2ma_mv | ff | 100.2, 100.2 | 103.7, 103.7 | 109.5, 109.5 | driver | schematic |
-| vcm_1p2ma_v | tt | 0.901, 0.901 | 0.900, 0.900 | 0.898, 0.898 | driver | schematic |
-| vcm_1p2ma_v | ss | 0.857, 0.857 | 0.856, 0.856 | 0.854, 0.854 | driver | schematic |
-| vcm_1p2ma_v | ff | 0.945, 0.945 | 0.944, 0.944 | 0.941, 0.941 | driver | schematic |
+| vcm_3ma_v | ss | 0.857, 0.857 | 0.856, 0.856 | 0.854, 0.855 | driver | schematic |
+| vcm_3ma_v | ff | 0.945, 0.945 | 0.944, 0.944 | 0.942, 0.943 | driver | schematic |
+| vod_1p2ma_mv | tt | 114.3, 114.3 | 118.6, 118.7 | 126.0, 126.0 | driver | schematic |
+| vod_1p2ma_mv | ss | 126.7, 126.7 | 132.0, 132.0 | 140.7, 140.7 | driver | schematic |
+| vod_1p2ma_mv | ff | 100.2, 100.2 | 103.7, 103.7 | 109.7, 109.8 | driver | schematic |
+| vcm_1p2ma_v | tt | 0.901, 0.900 | 0.899, 0.899 | 0.898, 0.898 | driver | schematic |
+| vcm_1p2ma_v | ss | 0.857, 0.855 | 0.855, 0.855 | 0.854, 0.855 | driver | schematic |
+| vcm_1p2ma_v | ff | 0.945, 0.944 | 0.943, 0.943 | 0.941, 0.942 | driver | schematic |
+| vcm_prbs_min_v | tt | 0.855 | 0.879 | 0.896 | driver | schematic |
+| vcm_prbs_min_v | ss | 0.805 | 0.832 | 0.854 | driver | schematic |
+| vcm_prbs_min_v | ff | 0.879 | 0.912 | 0.932 | driver | schematic |
+| vcm_prbs_max_v | tt | 0.905 | 0.924 | 0.962 | driver | schematic |
+| vcm_prbs_max_v | ss | 0.858 | 0.879 | 0.927 | driver | schematic |
+| vcm_prbs_max_v | ff | 0.950 | 0.966 | 0.995 | driver | schematic |
+| far_eye_pce_on_mv | tt | 470.6 | 476.5 | 492.9 | driver | schematic |
+| far_eye_pce_on_mv | ss | 519.1 | 521.7 | 534.1 | driver | schematic |
+| far_eye_pce_on_mv | ff | 416.6 | 426.5 | 446.9 | driver | schematic |
+| far_eye_pce_off_mv | tt | 439.6 | 446.9 | 462.7 | driver | schematic |
+| far_eye_pce_off_mv | ss | 474.4 | 486.2 | 505.7 | driver | schematic |
+| far_eye_pce_off_mv | ff | 395.7 | 398.8 | 410.4 | driver | schematic |
+| pce_gain_mv | tt | 31.0 | 29.6 | 30.2 | driver | schematic |
+| pce_gain_mv | ss | 44.8 | 35.6 | 28.4 | driver | schematic |
+| pce_gain_mv | ff | 20.9 | 27.7 | 36.5 | driver | schematic |
+| far_eye_cp_out_mv | tt | 494.3 | 509.8 | 535.6 | driver | schematic |
+| far_eye_cp_out_mv | ss | 529.9 | 551.9 | 580.6 | driver | schematic |
+| far_eye_cp_out_mv | ff | 443.7 | 455.8 | 478.3 | driver | schematic |
+| cp_gain_mv | tt | -23.7 | -33.4 | -42.7 | driver | schematic |
+| cp_gain_mv | ss | -10.8 | -30.2 | -46.5 | driver | schematic |
+| cp_gain_mv | ff | -27.1 | -29.3 | -31.4 | driver | schematic |
+| cp_charge_fc | tt | -12.9, -7.9 | -12.1, -6.3 | -9.5, -3.0 | driver | schematic |
+| cp_charge_fc | ss | -18.6, -11.3 | -18.3, -10.4 | -15.9, -7.1 | driver | schematic |
+| cp_charge_fc | ff | -4.0, -0.3 | -7.3, -2.9 | -7.7, -2.8 | driver | schematic |
+| pulse_lead_ps | tt | 98 | 102 | 107 | driver | schematic |
+| pulse_lead_ps | ss | 115 | 118 | 122 | driver | schematic |
+| pulse_lead_ps | ff | 85 | 90 | 98 | driver | schematic |
+| pulse_imbalance_pct | tt | 7.4 | 6.1 | 16.0 | driver | schematic |
+| pulse_imbalance_pct | ss | 13.2 | 9.0 | 18.9 | driver | schematic |
+| pulse_imbalance_pct | ff | 7.5 | 4.9 | 11.9 | driver | schematic |
+| ia_peak_ratio | tt | 1.377, 1.506 | 1.346, 1.396 | 1.192, 1.220 | driver | schematic |
+| ia_peak_ratio | ss | 0.948, 1.263 | 0.956, 1.152 | 0.897, 0.976 | driver | schematic |
+| ia_peak_ratio | ff | 1.868, 1.767 | 1.789, 1.678 | 1.530, 1.467 | driver | schematic |
+| pulse_ps | tt | 154, 154 | 167, 167 | 181, 181 | driver | schematic |
+| pulse_ps | ss | 192, 192 | 205, 205 | 220, 220 | driver | schematic |
+| pulse_ps | ff | 121, 121 | 137, 137 | 156, 156 | driver | schematic |
+| power_3ma_mw | tt | 9.8 | 10.0 | 10.3 | driver | schematic |
+| power_3ma_mw | ss | 8.8 | 9.1 | 9.4 | driver | schematic |
+| power_3ma_mw | ff | 10.7 | 10.9 | 11.3 | driver | schematic |
+| edge_pce_on_ps | tt | 21.5, 21.8 | 22.3, 22.3 | 24.1, 23.9 | driver | schematic |
+| edge_pce_on_ps | ss | 28.8, 29.0 | 28.1, 28.1 | 29.4, 29.2 | driver | schematic |
+| edge_pce_on_ps | ff | 17.2, 17.2 | 16.7, 16.9 | 19.9, 19.7 | driver | schematic |
+| edge_pce_off_ps | tt | 29.3, 29.4 | 29.5, 29.6 | 33.1, 32.9 | driver | schematic |
+| edge_pce_off_ps | ss | 35.6, 35.8 | 35.5, 35.6 | 38.2, 37.9 | driver | schematic |
+| edge_pce_off_ps | ff | 24.2, 24.5 | 25.5, 25.5 | 30.7, 30.6 | driver | schematic |
+| pulse_headroom_top_v | tt | 0.038 | 0.042 | 0.055 | driver | schematic |
+| pulse_headroom_top_v | ss | 0.028 | 0.036 | 0.057 | driver | schematic |
+| pulse_headroom_top_v | ff | 0.087 | 0.071 | 0.081 | driver | schematic |
+| pulse_headroom_top_mean_v | tt | 0.230 | 0.261 | 0.287 | driver | schematic |
+| pulse_headroom_top_mean_v | ss | 0.152 | 0.189 | 0.223 | driver | schematic |
+| pulse_headroom_top_mean_v | ff | 0.320 | 0.335 | 0.355 | driver | schematic |
+| pulse_headroom_bot_v | tt | 0.010 | 0.010 | 0.012 | driver | schematic |
+| pulse_headroom_bot_v | ss | 0.006 | 0.007 | 0.010 | driver | schematic |
+| pulse_headroom_bot_v | ff | 0.040 | 0.029 | 0.029 | driver | schematic |
+| pulse_headroom_bot_mean_v | tt | 0.314 | 0.289 | 0.245 | driver | schematic |
+| pulse_headroom_bot_mean_v | ss | 0.247 | 0.231 | 0.192 | driver | schematic |
+| pulse_headroom_bot_mean_v | ff | 0.401 | 0.358 | 0.312 | driver | schematic |
+| pulse_headroom_top_long_v | tt | 0.038, 0.038 | 0.040, 0.040 | 0.048, 0.049 | driver | schematic |
+| pulse_headroom_top_long_v | ss | 0.027, 0.026 | 0.036, 0.036 | 0.049, 0.049 | driver | schematic |
+| pulse_headroom_top_long_v | ff | 0.075, 0.047 | 0.061, 0.058 | 0.065, 0.066 | driver | schematic |
+| pulse_headroom_top_mean_long_v | tt | 0.172, 0.157 | 0.189, 0.175 | 0.207, 0.197 | driver | schematic |
+| pulse_headroom_top_mean_long_v | ss | 0.123, 0.112 | 0.143, 0.133 | 0.168, 0.159 | driver | schematic |
+| pulse_headroom_top_mean_long_v | ff | 0.231, 0.210 | 0.237, 0.222 | 0.250, 0.240 | driver | schematic |
+| pulse_headroom_bot_long_v | tt | 0.009, 0.009 | 0.009, 0.009 | 0.011, 0.011 | driver | schematic |
+| pulse_headroom_bot_long_v | ss | 0.006, 0.006 | 0.007, 0.007 | 0.010, 0.009 | driver | schematic |
+| pulse_headroom_bot_long_v | ff | 0.035, 0.017 | 0.024, 0.021 | 0.022, 0.023 | driver | schematic |
+| pulse_headroom_bot_mean_long_v | tt | 0.241, 0.218 | 0.216, 0.196 | 0.177, 0.163 | driver | schematic |
+| pulse_headroom_bot_mean_long_v | ss | 0.189, 0.168 | 0.169, 0.152 | 0.138, 0.127 | driver | schematic |
+| pulse_headroom_bot_mean_long_v | ff | 0.306, 0.279 | 0.269, 0.250 | 0.229, 0.215 | driver | schematic |
+| headroom_top_v | tt | 0.401 | 0.436 | 0.446 | driver | schematic |
+| headroom_top_v | ss | 0.297 | 0.338 | 0.361 | driver | schematic |
+| headroom_top_v | ff | 0.508 | 0.531 | 0.535 | driver | schematic |
+| headroom_bot_v | tt | 0.509 | 0.471 | 0.414 | driver | schematic |
+| headroom_bot_v | ss | 0.429 | 0.393 | 0.337 | driver | schematic |
+| headroom_bot_v | ff | 0.606 | 0.552 | 0.483 | driver | schematic |
+| cin_dp_ff | tt | 56.8 | 57.6 | 60.8 | driver | schematic |
+| cin_dp_ff | ss | 54.3 | 55.8 | 58.9 | driver | schematic |
+| cin_dp_ff | ff | 56.7 | 61.0 | 61.5 | driver | schematic |
+| cin_dn_ff | tt | 56.7 | 57.6 | 60.9 | driver | schematic |
+| cin_dn_ff | ss | 54.2 | 55.9 | 59.0 | driver | schematic |
+| cin_dn_ff | ff | 57.3 | 60.9 | 61.3 | driver | schematic |
+| pm_2p8_deg | tt | 113, 118 | 118, 118 | 123, 118 | driver | schematic |
+| pm_2p8_deg | ss | 108, 109 | 114, 113 | 123, 116 | driver | schematic |
+| pm_2p8_deg | ff | 117, 120 | 122, 120 | 125, 120 | driver | schematic |
+| pm_10_deg | tt | 109, 105 | 110, 105 | 113, 106 | driver | schematic |
+| pm_10_deg | ss | 108, 105 | 111, 105 | 117, 106 | driver | schematic |
+| pm_10_deg | ff | 108, 106 | 110, 107 | 114, 108 | driver | schematic |
 
-The settled |Vod| and common mode meet the specification's rows at all nine points, with 21 mV of margin at 3 mA (ff, -40 C) and 9 mV at 1.2 mA (ss, 125 C). The common mode over the PRBS with the pulse on stays within 0.809 V (ss, -40 C) and 0.985 V (ff, 27 C), so `driver_vcm_prbs_low` and `driver_vcm_prbs_high` are met. The phase margin is at least 113 degrees. Ia stays within 0.54 and 0.59 I. The pulse gains 2.4 to 31.1 mV of far-pad eye at eight points and loses 2.8 mV at ff, -40 C.
+The settled |Vod| and common mode meet the specification's rows at all nine points, with 21 mV of margin at 3 mA (251.3 mV at ff, -40 C) and 9 mV at 1.2 mA (140.7 mV at ss, 125 C). The common mode over the PRBS with the pulse on stays within 0.805 V (ss, -40 C) and 0.995 V (ff, 125 C), so `driver_vcm_prbs_low` and `driver_vcm_prbs_high` are met with 5 mV to spare at each end. The pulse gains 20.9 to 44.8 mV of far-pad eye, so `driver_pce_gain` is met at every point, and its current reaches half its height 85 to 122 ps ahead of the near-pad crossing (`driver_pulse_lead`). The phase margin is at least 105 degrees.
+
+Three of the new rows are missed. Cp gives up between -18.6 and -0.3 fC over the near-pad transition, that is, it takes charge at every point (`driver_cp_charge`, at least 10 fC), and taking it out raises the far-pad eye by 10.8 to 46.5 mV. The two legs' charge differs by 4.9 to 18.9% and meets the 5% of `driver_pulse_imbalance` only at ff, 27 C. The block draws 9.8 to 10.3 mW at tt with the pulse on against the 9 mW of `driver_power_3ma`. Of the figures reported against the plan, the conduction time is 121 to 220 ps (0.24 to 0.44 UI) and exceeds 0.3 UI at seven of the nine points, and the least headroom across a pulse source while it fires is 0.006 to 0.087 V against the budget's 0.25 V. The mean over a pulse is 0.15 to 0.36 V (top) and 0.19 to 0.40 V (bottom) into the pads.
 
 ### Crossed corners
 
-The crossed corners ran once, outside CI, with `signoff sim benches/crossed.toml driver --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high -j 2` (10.4 min for the four) on the final netlist. ss_cold is the same point as ss, -40 C above. Every figure printed at all four corners.
+The crossed corners ran once, outside CI, with `signoff sim benches/crossed.toml driver --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high -j 1` (8.2 min for the four, one at a time) on the final netlist. ss_cold is the same point as ss, -40 C above. Every figure printed at all four corners.
 
 | Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| vod_3ma_mv | 315.4, 315.5 | 268.9, 268.9 | 265.0, 265.0 | 331.5, 331.6 |
-| vod_1p2ma_mv | 126.7, 126.7 | 107.8, 107.8 | 106.4, 106.4 | 132.3, 132.3 |
-| vcm_3ma_v | 0.857, 0.858 | 0.854, 0.854 | 0.855, 0.855 | 0.945, 0.945 |
-| vcm_prbs_min_v | 0.809 | 0.826 | 0.817 | 0.907 |
-| vcm_prbs_max_v | 0.869 | 0.887 | 0.890 | 0.993 |
-| pulse_ps | 159, 176 | 107, 86 | 116, 137 | 111, 121 |
-| ia_ratio | 0.554 | 0.569 | 0.565 | 0.572 |
-| pulse_headroom_top_v | 0.106 | 0.202 | 0.171 | 0.180 |
-| pulse_headroom_bot_v | 0.157 | 0.191 | 0.142 | 0.284 |
-| pulse_headroom_top_long_v | 0.107 | 0.208 | 0.175 | 0.189 |
-| pulse_headroom_bot_long_v | 0.127 | 0.156 | 0.111 | 0.215 |
-| far_eye_pce_on_mv | 509.2 | 406.5 | 424.4 | 470.0 |
-| far_eye_pce_off_mv | 478.2 | 395.2 | 397.3 | 491.8 |
-| pce_gain_mv | 31.1 | 11.3 | 27.1 | -21.9 |
-| pm_2p8_deg (3 mA, 1.2 mA) | 136, 129 | 155, 126 | 152, 128 | 138, 124 |
-| pm_10_deg (3 mA, 1.2 mA) | 128, 114 | 150, 116 | 142, 114 | 128, 114 |
-| power_3ma_mw | 10.1 | 10.9 | 10.6 | 12.2 |
+| vod_3ma_mv | 315.4, 315.5 | 269.1, 269.2 | 265.1, 265.1 | 331.5, 331.6 |
+| vod_1p2ma_mv | 126.7, 126.7 | 108.1, 108.1 | 106.5, 106.5 | 132.3, 132.3 |
+| vcm_3ma_v | 0.857, 0.857 | 0.854, 0.855 | 0.855, 0.855 | 0.945, 0.945 |
+| vcm_prbs_min_v | 0.805 | 0.848 | 0.854 | 0.875 |
+| vcm_prbs_max_v | 0.858 | 0.906 | 0.925 | 0.950 |
+| far_eye_pce_on_mv | 519.1 | 435.4 | 449.3 | 488.5 |
+| far_eye_pce_off_mv | 474.4 | 409.1 | 410.7 | 489.4 |
+| pce_gain_mv | 44.8 | 26.3 | 38.6 | -0.9 |
+| far_eye_cp_out_mv | 529.9 | 469.9 | 473.8 | 547.0 |
+| cp_gain_mv | -10.8 | -34.4 | -24.5 | -58.6 |
+| cp_charge_fc | -18.6, -11.3 | -9.0, -4.0 | -18.8, -13.1 | 0.5, 7.8 |
+| pulse_lead_ps | 115 | 107 | 118 | 88 |
+| pulse_imbalance_pct | 13.2 | 12.0 | 18.3 | 6.5 |
+| pulse_ps | 192, 192 | 175, 174 | 220, 219 | 121, 121 |
+| pulse_headroom_top_v | 0.028 | 0.079 | 0.057 | 0.086 |
+| pulse_headroom_bot_v | 0.006 | 0.030 | 0.010 | 0.040 |
+| pulse_headroom_top_long_v | 0.027, 0.026 | 0.054, 0.062 | 0.049, 0.049 | 0.076, 0.055 |
+| pulse_headroom_bot_long_v | 0.006, 0.006 | 0.017, 0.024 | 0.009, 0.009 | 0.036, 0.019 |
+| pm_2p8_deg (3 mA, 1.2 mA) | 108, 109 | 129, 121 | 120, 118 | 116, 118 |
+| pm_10_deg (3 mA, 1.2 mA) | 108, 105 | 117, 108 | 115, 106 | 108, 106 |
+| power_3ma_mw | 8.8 | 9.7 | 9.4 | 10.7 |
 
-The block works at every crossed corner and keeps every specification row there. At ff_rc_high (ff, 1.89 V, -40 C, high resistors and capacitors) the pulse costs 21.9 mV of far-pad eye, the largest loss seen, and the common mode over the PRBS comes within 7 mV of 1.00 V. Before the steered legs, the same bench at ss_cold and ff_hot (4.8 min for both) gave a common mode over the PRBS of 0.819 to 0.867 V and 0.853 to 0.935 V and a pulse gain of 32.4 and 7.7 mV.
+The settled |Vod| and common mode and the PRBS common mode stay inside their rows at all four. At ff_rc_high (ff, 1.89 V, -40 C, high resistors and capacitors) the pulse loses 0.9 mV of far-pad eye (the earlier design lost 21.9 mV there), so `driver_pce_gain` would miss at that corner, while Cp costs 58.6 mV there. It is the one point where Cp gives up charge (0.5 and 7.8 fC), still under 10 fC.
+
+### Lane
+
+The lane ran once at tt on the final netlist (`signoff sim signoff/alavek.toml lane --corner tt`, 5.3 min), with the model characterised from the same netlist. It carried 128 PRBS7 bits through the long route with 0 bit errors at deskew code 24. The transistor pad eye was 463.2 mV and 0.84 UI, against 545.7 mV and 0.83 UI from the model (17.8% and 1.2% apart). The energy was 10.15 pJ/bit, of which txdrv took 5.12 pJ/bit.
 
 ## Open problems
 
-- At ff, -40 C the far-pad eye with the pulse on is 2.8 mV below the eye with it off, so `driver_pce_gain` fails there, and at the crossed corner ff_rc_high the loss is 21.9 mV. The gain follows the pulse's width and timing. In scratch runs the pulse started 116 to 177 ps after the crossing of `dp` and `dn`, after the pads had crossed, and it is shortest at ff. A scratch run of the same netlist with 12 um starving devices (pulses of 65 to 148 ps) lost 4.9 mV at ff, 125 C, where the final netlist gains 10.3 mV. Four extra inverters ahead of the bridge drivers, which delay the bridge towards the pulse, left the eye with the pulse at tt, 27 C unchanged (445.5 mV in a scratch run against 446.2 mV in a signoff run, both with 12 um starving devices). The gain is probably limited by the charge that Cp and the capacitance of `top` and `bot` take from each pulse, which was not run as a separate case. Scratch runs with both pulse legs at about 0.7 I (150 and 86 fingers) gained 9.5 mV at ff, -40 C and 14.0 mV at ff, 27 C, but the common mode over the PRBS then reached 1.005 and 1.010 V, so that sizing was not taken.
-- The conduction time spreads from 79 ps (ff, 125 C) to 176 ps (ss, -40 C), beyond the budget's 150 ps at ss, -40 C and 27 C. The late copies follow the reference, but the AOI22 gate and the steering drivers add a part that grows when the devices are slow.
-- The pulse sources keep less than the budget's 0.25 V at their least: 0.106 V (top) and 0.136 V (bottom) at ss into the pads, and 0.107 V and 0.115 V with the long route. Their means over a pulse are 0.17 to 0.40 V (top) and 0.20 to 0.55 V (bottom).
-- At 3 mA the block draws 10.1 to 12.7 mW against the plan's 7 mW. A steered pulse current flows at all times, so I + Ia alone is about 8.4 mW at 1.8 V with Ia = 0.58 I, and the plan's figure cannot hold with steered legs.
+- Cp takes charge over the near-pad transition at every point of the sweep (-18.6 to -0.3 fC), and the far-pad eye is 10.8 to 46.5 mV larger without it. In the waveforms at tt, 27 C, `top` less `bot` rises through the transition, because the pads' own step and the drop of I + Ia across the switches follow Cp's turn-over, so Cp charges again. Every variant run at tt, ss or ff gave a negative figure, whether over the transition or from the data crossing to the near-pad crossing: balanced and skewed gate drivers, a pulse from 16 ps behind to 125 ps ahead of the crossing, and several leg sizes with peak leg currents of 0.85 to 1.9 I (-0.3 to -65 fC, scratch and signoff runs). Only the crossed corner ff_rc_high gave a positive figure (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
+- The legs' charge differs by up to 18.9% (ss, 125 C). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature. The proportional path holds the PRBS common mode inside its rows with 5 mV to spare.
+- At tt the block draws 9.8 to 10.3 mW with the pulse on. The power with the pulse off was not run on this netlist, so the share of the pulse sources' two references (I/40 each), the proportional tail of 0.2 I (about half of which flows from vdd), the pulse gates and the two inverters added to each driver chain is not known.
+- The conduction time is 121 to 220 ps (0.24 to 0.44 UI), over 0.3 UI at seven points. Widening the starved devices from 12 to 20 um shortened it only from 171 to 157 ps at tt, 27 C (scratch), so the fixed stages of the late lines and the AOI22 gates set most of it.
 
 ## Design failures
 
@@ -208,12 +254,28 @@ The top leg's gate was first passed by a PMOS alone. At ss, -40 C, with its body
 
 The one-copy driver bench first switched the driver between the pads and the long route with `alter` alone. The operating point then put the driver outputs at -0.35 and 2.37 V and the far eye with the pulse on read 529 mV against 456 mV, so every run after the first now starts with a reset. Dropping the unused copy with `.if` blocks failed instead, because ngspice then keeps kit models whose parameters are never defined.
 
+The dummy path of the steered legs drew Ia at all times, so the block took 11.4 mW at 3 mA with the pulse on (tt, 27 C), and Cp gave up -5.5 to 27 fC over a transition while it took a large share of the pulse charge. The legs are now switched on only while a pulse fires (see Pre-charge).
+
+In the first switched cut the AOI22 gates sat on `dp_buf` and `dn_buf`, the same depth as the bridge's gate drivers, and drove the heavier pulse switch gates through a three-high stack with a `pce` foot. `steer_a` crossed mid-supply 1 to 11 ps after the near-pad crossing (tt, 27 C, scratch). Without the foot (`pce` now holds the late lines) the pulse current still reached half its height up to 16 ps after the crossing (`pulse_lead_ps` = -15.8). Two small inverters were then added ahead of the bridge gate drivers, which put the pulse 85 to 125 ps ahead of the crossing.
+
+`steer_b` first took the late lines' third stage (`dp_d3`, `dn_d3`) as the complement of the late copies. That stage leads the late copy by one inverter and rose before the pulse had started at the falling edges of `dp`, so the bottom leg fired at rising edges only. An inverter on each late copy (`dp_lateb`, `dn_lateb`) now gives the complement one stage after it.
+
+The AOI22 pull-ups first had the input that changes at the edge at the supply side for one data polarity and at the output for the other. `steer_b` then started 117 ps after the data crossing at falling edges and 90 ps after it at rising ones, and the bottom leg put 331 and 462 fC into the pads at the two isolated edges (32% apart). The pull-ups are now two pairs each, with the changing input at the output.
+
+Balanced bridge gate drivers (PMOS drivers 20/30 um) left a gap around the crossing in which the main current charged Cp. Cp then gave up -36 to -65 fC from the data crossing to the near-pad crossing, against -24 to +2 fC with the skewed drivers (scratch runs, tt, 27 C), so the skew was kept.
+
+The first switched legs were copies of the main l = 1 mirrors (about 0.4 V of overdrive). Under the main source and above the main sink they kept 0.02 to 0.07 V (top) and 0.006 to 0.04 V (bottom) at their least, so Ia followed the switch and the headroom. The charge of the two legs then differed by 2.3% at tt, 27 C and by 30% at ss, -40 C, and the PRBS common mode reached 0.704 V (ss, -40 C) and 1.018 V (ff, 125 C) in a signoff run of the nine points. The pulse sources now run at l = 0.5 from their own references at about half that overdrive.
+
+The same run had the loop's proportional tail halved (0.13 I to 0.07 I) to save power. With the l = 0.5 legs, scratch runs at ss, -40 C gave a PRBS common mode of 0.784 V with that tail and 0.799 V with a tail of 0.2 I, which was kept. A signoff sweep with legs sized for equal charge at tt, 27 C still gave 0.799 V (ss, -40 C) and 1.006 V (ff, 125 C), so both legs were taken down by 15%.
+
+The bench first saved the device currents of the pulse switches and Cp once, ahead of its loop of runs. Each `reset` drops such saves, so every leg current read zero and the new figures were not printed. The saves now follow each reset.
+
 ## What was run
 
-The driver bench ran through signoff at tt, ss and ff, each at -40, 27 and 125 C, on the final netlist, with two ngspice processes (`signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 2`). The nine runs took 24.2 min of wall time, and one temperature takes 4.5 to 5 min, so a corner with its three temperatures side by side takes about 5 min. At tt alone, with two processes, the three temperatures took 10.3 min. The pulse-on and pulse-off transients run in one ngspice session, as before. A first signoff run at tt, on the same netlist with 12 um starving devices, printed `pce_gain_mv` with its sign reversed (the eye with the pulse off less the eye with it on), which was then corrected. Its eyes gave a gain of 3.1, -1.7 and -2.6 mV at -40, 27 and 125 C, and one of its pulses at 125 C conducted for only 30 ps, so the starving devices were narrowed to 8 um.
+The driver bench ran through signoff at tt, ss and ff, each at -40, 27 and 125 C, on the final netlist, with three ngspice processes (`signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 3`). The twelve runs (the nine points and the three corners at their own temperature) took 8.7 min of wall time and 25 min of CPU time, about 2.1 CPU minutes a run, so a corner with its three temperatures side by side takes about 3 min. The five transients (three into the long route, two into the pads) and the loop runs share one ngspice session. Two earlier signoff sweeps of the nine points gave the figures quoted under Design failures: one of the first switched legs at l = 1, and one of the l = 0.5 legs sized for equal charge at tt, 27 C, before both were taken down by 15%.
 
-The crossed corners (`benches/crossed.toml`) ran the driver bench once on the netlist before the steered legs, at ss_cold and ff_hot (4.8 min for both), and again on the final netlist at all four (see Crossed corners). The txser bench ran at all four crossed corners on the final netlist.
+The crossed corners and the lane ran once on the final netlist (see above).
 
-Scratch runs in plain ngspice, with the kit's corner files and the simulator settings that signoff uses, took a copy of the bench's first part (PRBS at 3 mA, pulse on or off, with the long route) to 62 ns, or only its first 25 ns for the pulse timing. They sized the delay lines and steering drivers at tt, 27 C, ss, -40 C, ss, 125 C, ff, -40 C and ff, 125 C, and gave the figures quoted under Open problems and Design failures. They are not signoff runs.
+Scratch runs in plain ngspice, with the corner headers and cells that signoff wrote and with one thread, ran the bench's transients alone (about 2 min each) or the pad run to 63.5 ns with its waveforms written out. They sized the pulse gates, the gate drivers, the delay lines, the legs and the proportional tail at tt, 27 C, and the legs and the tail also at ss, -40 C and ff, 125 C. They gave the scratch figures quoted under Design failures and Open problems, and they are not signoff runs.
 
-The 0.6 mA setting, the off state, the loop margin at 0.6 mA and the common mode after a change of `isel`, `en` or `pce` were not run on this netlist. No mismatch samples were run, so the offset of the loop amplifier and the mismatch of the two pulse legs, which moves the dummy node, are not known. No layout exists, so every figure is schematic. The lane bench was not run with this netlist.
+The 0.6 mA setting, the off state, the power with the pulse off, the loop margin at 0.6 mA and the common mode after a change of `isel`, `en` or `pce` were not run on this netlist. No mismatch samples were run, so the offset of the loop amplifier and the mismatch of the two pulse legs and their references are not known. The txser bench was not run again, although `dp` and `dn` now carry 54 to 62 fF, less than before. No layout exists, so every figure is schematic.
