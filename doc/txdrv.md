@@ -231,7 +231,7 @@ The lane ran once at tt on the final netlist (`signoff sim signoff/alavek.toml l
 
 - Cp takes charge over the near-pad transition at every point of the sweep (-18.6 to -0.3 fC), and the far-pad eye is 10.8 to 46.5 mV larger without it. In the waveforms at tt, 27 C, `top` less `bot` rises through the transition, because the pads' own step and the drop of I + Ia across the switches follow Cp's turn-over, so Cp charges again. Every variant run at tt, ss or ff gave a negative figure, whether over the transition or from the data crossing to the near-pad crossing: balanced and skewed gate drivers, a pulse from 16 ps behind to 125 ps ahead of the crossing, and several leg sizes with peak leg currents of 0.85 to 1.9 I (-0.3 to -65 fC, scratch and signoff runs). Only the crossed corner ff_rc_high gave a positive figure (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
 - The legs' charge differs by up to 18.9% (ss, 125 C). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature. The proportional path holds the PRBS common mode inside its rows with 5 mV to spare.
-- At tt the block draws 9.8 to 10.3 mW with the pulse on. A scratch run of the pad transient at tt, 27 C gave 7.8 mW over the PRBS with the pulse off and 10.0 mW with it on, so the pulse costs 2.2 mW. That share was not broken down further between the top leg's charge, the pulse sources' two references (I/40 each), the pulse gates and the late lines. The 0.4 mW over the first design's 7.4 mW with the pulse off comes mostly from the proportional tail of 0.2 I, about half of which flows from vdd, and the two inverters added to each driver chain.
+- At tt the block draws 9.8 to 10.3 mW with the pulse on. A scratch run of the pad transient at tt, 27 C gave 7.8 mW over the PRBS with the pulse off and 10.0 mW with it on, so the pulse costs 2.2 mW. That share was not broken down further between the top leg's charge, the pulse sources' two references (I/40 each), the pulse gates and the late lines. The pulse-off figure is 0.4 mW over the first design's 7.4 mW. The changes that add to it are the proportional tail of 0.2 I, about half of which flows from vdd, and the two inverters added to each driver chain, and they were not measured apart.
 - The conduction time is 121 to 220 ps (0.24 to 0.44 UI), over 0.3 UI at seven points. Widening the starved devices from 12 to 20 um shortened it only from 171 to 157 ps at tt, 27 C (scratch), so the fixed stages of the late lines and the AOI22 gates set most of it.
 
 ## Design failures
