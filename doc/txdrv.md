@@ -19,7 +19,7 @@ The bias chain starts at the 50 uA pushed into `ibias`, which the block sinks in
 
 The bridge PMOS are 104 um at l = 0.15 in a well tied to `top`, which removes about 0.5 V of back bias from their threshold. The bridge NMOS are 32 um nfet_01v8_lvt. Each switch has its own driver chain of four inverters, taken from the opposite input (`dn` for the `padp` switches). The first stage of each side (`dp_buf`, `dn_buf`, 12/24 um) also starts the pulse. Two small inverters (3/6 and 10/20 um) follow it and hold the bridge back, so that the pulse current reaches the bridge 85 to 122 ps before the near-pad crossing. `dp` and `dn` see only the first stage and the delay lines.
 
-The last stages are skewed so that each switch turns on faster than its partner turns off. The PMOS gate drivers pull down with 30 um and up with 16 um, and the NMOS gate drivers pull up with 16 um and down with 8 um. A PMOS switch with its source at `top` (about 1.3 V) conducts only below about 0.7 V on its gate, so balanced drivers leave a gap around the crossing. In that gap the main current charges Cp before the pads move. With balanced drivers the charge that Cp gave up from the data crossing to the near-pad crossing fell from between -24 and +2 fC to between -36 and -65 fC (scratch runs at tt, 27 C).
+The last stages are skewed so that each switch turns on faster than its partner turns off. The PMOS gate drivers pull down with 30 um and up with 16 um, and the NMOS gate drivers pull up with 16 um and down with 8 um. A PMOS switch with its source at `top` (about 1.3 V) conducts only below about 0.8 V on its gate, so balanced drivers leave a gap around the crossing. In that gap the main current charges Cp before the pads move. With balanced drivers the charge that Cp gave up from the data crossing to the near-pad crossing fell from between -24 and +2 fC to between -36 and -65 fC (scratch runs at tt, 27 C).
 
 ### Pre-charge
 
