@@ -159,6 +159,46 @@ Status names the run that covers a finding today, or the part that will cover it
      - 1 GHz is exactly 20 refclk periods, so a refclk synchroniser on the spine samples it at one phase, and a running clock could end in CLOCK_FAIL.
      - The word clock is divided by 8 in its own domain and that toggle is counted on refclk. refclk never samples the spine.
      - Logic bench case ``refclk_exact``: covered.
+   * - DR30
+     - high
+     - Cp did no pre-charge. It took 53 to 90 fC of the top pulse leg's 233 to 249 fC during the pulse and returned 46 to 51 fC over the next bit, so the boost peaked about 200 ps after the pads crossed and left +31 mV at the next edge. Over the transition it gave -5.5 fC at an isolated edge and 19 to 27 fC at a 1010 edge, against the 98 to 120 fC each pad needs. With Cp's switch held off the pulse's far-pad eye gain was +58.7 mV at tt, 27 C and +38.0 mV at ff, -40 C, against +11.1 and -2.8 mV with it.
+     - Cp's switch has a gate line of its own (``cp_on``), which the driver bench holds off through a resistor to measure the eye with Cp out. The skewed bridge gate drivers were kept, because balanced drivers leave a gap in which the main current charges Cp, and the pulse was moved ahead of the crossing. Cp still takes charge over the transition.
+     - Driver bench ``cp_charge_fc`` (row ``driver_cp_charge``, at least 10 fC) and ``far_eye_cp_out_mv`` at every corner and temperature: not met, -18.6 to -0.3 fC, and Cp costs 10.8 to 46.5 mV of far-pad eye. Listed in ``signoff/pending`` with the attempts recorded in the driver notes.
+   * - DR31
+     - high
+     - The pulse reached the bridge after the pads crossed, and its legs were 50 to 60 ps apart: the bottom leg started -1 to +35 ps after the near-pad crossing and the top leg 50 to 92 ps after it. Each edge put 233 to 249 fC into top and took 187 to 199 fC from bot, which moved the common mode.
+     - Both legs switch on the two complementary outputs of one pair of AOI22 gates, fed from the bridge drivers' first stage, and two inverters hold the bridge gate drivers back, so the pulse current reaches half height before the near-pad crossing.
+     - Driver bench ``pulse_lead_ps`` (row ``driver_pulse_lead``, at least 0 ps): met, 85 to 122 ps. ``pulse_imbalance_pct`` (row ``driver_pulse_imbalance``, at most 5%): not met, 4.9 to 18.9%, listed in ``signoff/pending``.
+   * - DR32
+     - medium
+     - The pulse legs drew current all the time. At tt, 27 C txdrv drew 6.36 mA (11.4 mW, 5.7 pJ/bit) with pce on against 4.12 mA off, because the top leg's 1.68 mA flowed always into a dummy path.
+     - The dummy path is gone. Each leg's drain is switched into top or bot only while a pulse fires, its gate held at its bias, and the pulse sources are l = 0.5 devices on references of their own at about half the overdrive.
+     - Driver bench ``power_3ma_mw`` (row ``driver_power_3ma``, at most 9 mW at tt): not met, 10.0 mW (7.8 mW with pce off), listed in ``signoff/pending``. The lane's energy per bit is recorded in the README.
+   * - DR33
+     - medium
+     - Every internal driver net carried a flat 2 fF, although top and bot run across the source arrays to four switches, Cp and both pulse pairs, and top, top_pulse and cp_low carry wells or a plate.
+     - Floorplan estimates from strap length at 0.2 fF/um and the kit's n-well junction and metal3 plate capacitance, put in before tuning: top 81 fF, bot 32, top_pulse 21, bot_pulse 12, steer_a and steer_b 20 each, cp_low 16, each bridge gate 10.
+     - Every driver row on these loads: covered on the schematic. The extracted layout replaces them once the driver is drawn (``txdrv_layout`` in ``signoff/pending``).
+   * - DR34
+     - high
+     - The model treated the preamp as linear. Its slicer waveform swung +/-3.5 V where the transistor node swings +/-0.93 V, its data preamp delay was 122.8 ps against the lane's 145 ps after single bits and 179 to 203 ps after runs, and its crossing spread at the slicer input was 0.189 UI against 0.300 UI, so it sampled 0.05 to 0.10 UI late and its 1e-12 width was about 0.11 UI optimistic.
+     - The receive path (rxterm, rxpre and the slicers' load) is characterised at large signal in the model's drive session, with each driver into its route, and its responses by kind of edge are fitted by least squares over the edge pattern and 160 bits of PRBS7. The clock lane's receive delay is measured in the clock session.
+     - Lane bench ``sample_phase_error_ui`` (row ``lane_sample_phase``, within +/-0.03 UI) and ``crossing_spread_ui`` for model and lane: covered.
+   * - DR35
+     - medium
+     - Model inputs were typed into the code and not listed: the clock and host jitter, the clock-path deck's pad clock (+/-0.17 V at 1.12 V/ns where the lane's clock pad has +/-0.26 V at 1.8 V/ns), the data bias point, and the slicer's offset sigma and aperture.
+     - The pad clock comes from a clock lane of transistors through the long route, the clock path's jitter from the clock lane preamp's noise over its slope, the aperture from clk's 20-80% edge at the corner, and the noise at 0 V input. The host clock jitter, the buffer jitter and the slicer's offset sigma are stated assumptions, listed in the model notes and the datasheet.
+     - Model tests on each derivation, and the assumptions table: covered.
+   * - DR36
+     - medium
+     - The model's pad eye was 15 to 17% above the transistors' at every corner (521.2 against 446.7 mVppd at tt), always on the same side, so the 20% agreement rows passed with little room over a systematic fault.
+     - The term was the characterisation load: into the long route the driver's near end swings to 1.04 V against +/-0.30 V into 100 ohm, and delivers 4.9 mA in the first UI after an edge against 6.6 mA. The driver is now characterised into its route with responses by run length.
+     - Rows ``model_eye_height_agreement`` and ``model_eye_width_agreement`` and the tt run in the model notes: covered.
+   * - DR37
+     - medium
+     - pce on and off were compared at rx_logic's code for pce on, and the 22 ps code step misplaces a setting by more than the width that the pulse adds.
+     - Settings are compared by their 1e-12 eye width and by the margin at each setting's own best code.
+     - Model bench ``width_1e12_long_ui``, ``width_1e12_long_pce_off_ui`` and ``margin_best_*``: covered. The pulse's own result is listed as ``model_pce_margin`` in ``signoff/pending``.
    * - DR38
      - high
      - A lane that failed in DATA went unreported. Lane 5 stuck at 0 after TRACK gave 12,682 wrong payload words while STATE read TRACK with no cause, link_up and payload_valid stayed high, and the spare sat idle, because TRACK checked the spare and dlyring and never the data lanes.
@@ -179,6 +219,11 @@ Status names the run that covers a finding today, or the part that will cover it
      - rx_logic mapped to 41,149 sky130hd cells (0.39 mm², 44% flops), because the run scan, the word shifter and the code arithmetic were repeated for 17 lanes, the frame search, bitmap look-ups, de-map and VERIFY compares were combinational over all lanes, and the register read indexed a 365-bit status word.
      - One run scanner, frame search and pass-map look-up step through the lanes, each lane array is written through one port, words go straight from the FIFO read into three words of history, and the register read is a case statement. rx_logic maps to 24,818 cells (0.26 mm²) against the budget of 25,000, with the DR38 and DR43 logic included.
      - ``make cells`` (Yosys on the kit's sky130hd tt library): covered. The flow's cells and area are not built yet (``flow`` in ``signoff/pending``).
+   * - DR42
+     - medium
+     - The lane bench discarded every figure when one block's energy was not positive (with 1010 data vdd_dmx averages -0.02 uA, and the ss run printed nothing although its 128 bits were error-free). The compare started at 35 ns, so the first 30 bits were never checked, and its search over word lags let a periodic pattern pass at any even lag.
+     - Bits, eye and phases are measured before energy, and an energy within 5 fJ/bit of zero is a figure. A pattern that repeats inside the compared bits is reported as not comparable. The lane notes state which bits are compared and why.
+     - ``tests/test_lane.py`` and ``tests/test_measure.py`` with a zero-energy block, a 1010 pattern and a repeated marker word: covered.
    * - DR43
      - high
      - In the scrambled DATA mode as first planned, a STUCK verdict during a shadow slot or the spare's eye search ended in LINK_FAIL with the spare available, because the spare counted as busy there. A host sending x^7 + x^6 + 1 PRBS7 as its own payload silenced a lane at 16 of 127 phases, because two shifts of one m-sequence add to another shift or to zero. A lane whose clock stopped passed the check, because its FIFO repeats its last four words. rx_logic had about 720 cells of room.
