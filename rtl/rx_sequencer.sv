@@ -467,15 +467,15 @@ module rx_sequencer #(
     logic [16:0] fail_mask, cause_mask;
     logic [3:0]  cause_wd;
 
-    if (!rst_n) begin
-      {target_we, target_at, target_wd}       = '0;
-      {slip_we, slip_at, slip_wd}             = '0;
-      {position_we, position_at, position_wd} = '0;
-      {near_we, near_wd, range_we, range_wd}  = '0;
-      fail_mask  = '0;
-      cause_mask = '0;
-      cause_wd   = NONE;
+    {target_we, target_at, target_wd}       = '0;
+    {slip_we, slip_at, slip_wd}             = '0;
+    {position_we, position_at, position_wd} = '0;
+    {near_we, near_wd, range_we, range_wd}  = '0;
+    fail_mask  = '0;
+    cause_mask = '0;
+    cause_wd   = NONE;
 
+    if (!rst_n) begin
       state         <= IDLE;
       step          <= '0;
       count         <= '0;
@@ -581,14 +581,6 @@ module rx_sequencer #(
       frame_clear  <= 1'b0;
       mark_clear   <= 1'b0;
       count        <= count + 1'b1;
-
-      {target_we, target_at, target_wd}       = '0;
-      {slip_we, slip_at, slip_wd}             = '0;
-      {position_we, position_at, position_wd} = '0;
-      {near_we, near_wd, range_we, range_wd}  = '0;
-      fail_mask  = '0;
-      cause_mask = '0;
-      cause_wd   = NONE;
       interval     <= interval + 1'b1;
       if (ring_ready) begin
         ring_toggle_last <= ring_toggle;
