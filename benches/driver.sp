@@ -250,8 +250,9 @@ foreach run 1 2 3 4 5
     let ddata = v(dp) - v(dn)
     let leadmin = 9
     let imbmax = -1
-    let cpisolated = 9
-    let cpalternating = 9
+    * start far above any charge that an edge can give, so that the least is never clipped
+    let cpisolated = 1e9
+    let cpalternating = 1e9
     let peaktop = -1
     let peakbot = -1
     let found = 0
