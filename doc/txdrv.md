@@ -229,7 +229,7 @@ The lane ran once at tt on the final netlist (`signoff sim signoff/alavek.toml l
 
 ## Open problems
 
-- Cp takes charge over the near-pad transition at every point of the sweep (-18.6 to -0.3 fC), and the far-pad eye is 10.8 to 46.5 mV larger without it. In the waveforms at tt, 27 C, `top` less `bot` rises through the transition, because the pads' own step and the drop of I + Ia across the switches follow Cp's turn-over, so Cp charges again. Every variant run at tt, ss or ff gave a negative figure, whether over the transition or from the data crossing to the near-pad crossing: balanced and skewed gate drivers, a pulse from 16 ps behind to 125 ps ahead of the crossing, and several leg sizes with peak leg currents of 0.85 to 1.9 I (-0.3 to -65 fC, scratch and signoff runs). Only the crossed corner ff_rc_high gave a positive figure (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
+- Cp takes charge over the near-pad transition at every point of the sweep (-18.6 to -0.3 fC), and the far-pad eye is 10.8 to 46.5 mV larger without it. In the waveforms at tt, 27 C the pulse current reaches half its height about 100 ps before the crossing and the legs still carry 1.4 and 1.7 mA at the crossing. `top` less `bot` rises from 0.66 to 0.82 V before the bridge turns, so Cp stores about 160 fC of the pulse and returns it to the pads over the following bit, which is the tail that costs the eye. Over the 20% to 80% transition each pad takes about 71 fC (0.18 V on its 400 fF of pad and ESD capacitance), while the main current alone delivers 67 fC in the 22.6 ps that the transition lasts. Cp can therefore give charge over that window only if the bridge moves the pads faster than I alone would, that is a 20% to 80% time under about 61 fC / I (about 20 ps at 2.96 mA) with no pulse current flowing in it. At ss the transition takes 28 to 29 ps. Every variant tried so far gave a negative figure unless the make-before-break overlap discharged Cp or the pulse stretched the transition beyond 100 ps (see Design failures), and only the crossed corner ff_rc_high gave a positive figure with the present design (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
 - The legs' charge differs by up to 18.9% (ss, 125 C). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature. The proportional path holds the PRBS common mode inside its rows with 5 mV to spare.
 - At tt the block draws 9.8 to 10.3 mW with the pulse on. A scratch run of the pad transient at tt, 27 C gave 7.8 mW over the PRBS with the pulse off and 10.0 mW with it on, so the pulse costs 2.2 mW. That share was not broken down further between the top leg's charge, the pulse sources' two references (I/40 each), the pulse gates and the late lines. The pulse-off figure is 0.4 mW over the first design's 7.4 mW. The changes that add to it are the proportional tail of 0.2 I, about half of which flows from vdd, and the two inverters added to each driver chain, and they were not measured apart.
 - The conduction time is 121 to 220 ps (0.24 to 0.44 UI), over 0.3 UI at seven points. Widening the starved devices from 12 to 20 um shortened it only from 171 to 157 ps at tt, 27 C (scratch), so the fixed stages of the late lines and the AOI22 gates set most of it.
@@ -270,12 +270,22 @@ The same run had the loop's proportional tail halved (0.13 I to 0.07 I) to save 
 
 The bench first saved the device currents of the pulse switches and Cp once, ahead of its loop of runs. Each `reset` drops such saves, so every leg current read zero and the new figures were not printed. The saves now follow each reset.
 
+The charge that Cp gives over the near-pad transition was worked on in a further round of scratch runs at tt, 27 C, checked at ss, -40 C and ff, 125 C. None of the variants kept `driver_pce_gain` and both common-mode rows, so the driver was left as it is. Unless stated otherwise, the figures below are Cp's charge at the two isolated edges from the pad transient. The present driver gives -10.6 and -10.8 fC in the same scratch run.
+
+A shorter pulse left less pulse current in the transition. With the starving devices at 64 um and the starved inverters at 12 um Cp gave +1.2 and +0.7 fC at tt, 27 C, but at ss, -40 C the top leg no longer turned on fully (1.4 mA peak and 85 fC against 4.0 mA and 269 fC from the bottom leg).
+
+Faster, lower-resistance switching made Cp give charge. The bridge PMOS were widened to 156 um and the NMOS to 48 um, the gate drivers were made three times as strong (PMOS gate drivers 90 um down and 48 um up, NMOS gate drivers 48 um up and 24 um down) and the Cp switch three times as wide, `top` was given 99 fF for the larger wells, and the starving devices and starved inverters were set to 24 and 6 um. Cp then gave 14.0 and 14.1 fC at tt, 27 C, 10.4 and 11.4 fC at ss, -40 C and 15.4 and 15.3 fC at ff, 125 C. The charge came with the make-before-break overlap rather than from a faster trade with the pads. The new NMOS switches turned on while the old ones still conducted, so both pads were pulled toward `bot` at the crossing, and the common mode over the PRBS fell to 0.847 V at tt, 27 C and 0.735 V at ss, -40 C. With the NMOS gate drivers back at 16 and 8 um, Cp gave -4.6 and 0.0 fC at tt, 27 C and -2.2 and -1.5 fC at ss, -40 C, and the dip at the isolated edges shrank to 0.868 and 0.797 V. In the bench's own transients at tt, 27 C (scratch) the far-pad eye was 436.3 mV with the pulse, 444.4 mV without it and 496.3 mV with Cp out, so the pulse cost 8.1 mV and Cp cost 60.0 mV. The pulse lead was 141.7 ps, the leg imbalance 2.6% and the power 10.9 mW. With the gate drivers rebalanced to centre the common mode (PMOS gate drivers 120 um down and 32 um up, NMOS gate drivers 24 um each way, starving devices and starved inverters back at 16 and 4 um) the bench gave 4.8 fC at the isolated edges and 4.7 fC in the 1010 section, a pulse that cost 6.1 mV (442.7 against 448.8 mV) and Cp that cost 61.2 mV, a lead of 147.2 ps, an imbalance of 6.5%, 11.0 mW, and a common mode of 0.880 to 0.961 V. At ff, 125 C that common mode reached 1.039 V.
+
+The pulse legs were also switched straight into the pads, so that the pulse current no longer passes `top`, `bot` or Cp. Each leg got a switch to each pad, driven by four NAND and NOR gates from `dp_buf`, `dn_buf` and the late copies, and the legs were cut to 80 and 48 copies because they left triode. With the bridge still held back by two inverters the pulse moved the pads about 100 ps ahead of the bridge. Cp then gave 16.7 fC at the isolated edges and 6.0 fC in the 1010 section, but the 20% to 80% edge took 114 ps and the pulse cost 77.6 mV of far-pad eye. With the bridge driven from `dp_buf` and `dn_buf` the pulse lead fell to 3.6 ps, the edge to 21 ps and the power to 8.99 mW, but Cp again took charge (-8.2 and -6.3 fC), the pulse gained only 0.9 mV, Cp still cost 28.9 mV and the legs differed by 52%.
+
+The driver bench first started its search for the least of Cp's charge at 9 fC, so a design in which every edge gave more than that printed 9 fC and could never meet the row's 10 fC. This was found with the stronger bridge above. The search now starts far above any charge. The nine-point sweep of the unchanged driver with the corrected bench printed the figures of Results.
+
 ## What was run
 
-The driver bench ran through signoff at tt, ss and ff, each at -40, 27 and 125 C, on the final netlist, with three ngspice processes (`signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 3`). The twelve runs (the nine points and the three corners at their own temperature) took 8.7 min of wall time and 25 min of CPU time, about 2.1 CPU minutes a run, so a corner with its three temperatures side by side takes about 3 min. The five transients (three into the long route, two into the pads) and the loop runs share one ngspice session. Two earlier signoff sweeps of the nine points gave the figures quoted under Design failures: one of the first switched legs at l = 1, and one of the l = 0.5 legs sized for equal charge at tt, 27 C, before both were taken down by 15%.
+The driver bench ran through signoff at tt, ss and ff, each at -40, 27 and 125 C, on the final netlist, with three ngspice processes (`signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 3`). It ran again on the same netlist after the correction to Cp's charge search and printed the same figures. The twelve runs (the nine points and the three corners at their own temperature) took 8.7 min of wall time and 25 min of CPU time (9.3 and 25.8 min in the second sweep), about 2.1 CPU minutes a run, so a corner with its three temperatures side by side takes about 3 min. The five transients (three into the long route, two into the pads) and the loop runs share one ngspice session. Two earlier signoff sweeps of the nine points gave the figures quoted under Design failures: one of the first switched legs at l = 1, and one of the l = 0.5 legs sized for equal charge at tt, 27 C, before both were taken down by 15%.
 
 The crossed corners and the lane ran once on the final netlist (see above).
 
-Scratch runs in plain ngspice, with the corner headers and cells that signoff wrote and with one thread, ran the bench's transients alone (about 2 min each) or the pad run to 63.5 ns with its waveforms written out. They sized the pulse gates, the gate drivers, the delay lines, the legs and the proportional tail at tt, 27 C, and the legs and the tail also at ss, -40 C and ff, 125 C. They gave the scratch figures quoted under Design failures and Open problems, and they are not signoff runs.
+Scratch runs in plain ngspice, with the corner headers and cells that signoff wrote and with one thread, ran the bench's transients alone (about 2 min each) or the pad run to 63.5 ns with its waveforms written out. They sized the pulse gates, the gate drivers, the delay lines, the legs and the proportional tail at tt, 27 C, and the legs and the tail also at ss, -40 C and ff, 125 C. The last round of them, on the bridge switches, gate drivers, pulse length and pulse legs switched into the pads, ran the pad transient to 25 or 63.5 ns (about 10 and 30 s) at tt, 27 C, ss, -40 C and ff, 125 C, and the bench's four transients at tt, 27 C for seven of the variants. They gave the scratch figures quoted under Design failures and Open problems, and they are not signoff runs.
 
 The 0.6 mA setting, the off state, the power with the pulse off (other than the scratch run quoted above), the loop margin at 0.6 mA and the common mode after a change of `isel`, `en` or `pce` were not run on this netlist. No mismatch samples were run, so the offset of the loop amplifier and the mismatch of the two pulse legs and their references are not known. The txser bench was not run again, although `dp` and `dn` now carry 54 to 62 fF, less than before. No layout exists, so every figure is schematic.
