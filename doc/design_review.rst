@@ -162,7 +162,7 @@ Status names the run that covers a finding today, or the part that will cover it
    * - DR30
      - high
      - Cp did no pre-charge. It took 53 to 90 fC of the top pulse leg's 233 to 249 fC during the pulse and returned 46 to 51 fC over the next bit, so the boost peaked about 200 ps after the pads crossed and left +31 mV at the next edge. Over the transition it gave -5.5 fC at an isolated edge and 19 to 27 fC at a 1010 edge, against the 98 to 120 fC each pad needs. With Cp's switch held off the pulse's far-pad eye gain was +58.7 mV at tt, 27 C and +38.0 mV at ff, -40 C, against +11.1 and -2.8 mV with it.
-     - Cp's switch has a gate line of its own (``cp_on``), which the driver bench holds off through a resistor to measure the eye with Cp out. The skewed bridge gate drivers were kept, because balanced drivers leave a gap in which the main current charges Cp, and the pulse was moved ahead of the crossing. Cp still takes charge over the transition.
+     - Cp's switch has a gate line of its own (``cp_on``), which the driver bench holds off through a resistor to measure the eye with Cp out. The skewed bridge gate drivers were kept, because balanced drivers leave a gap in which the main current charges Cp, and the pulse was moved ahead of the crossing. Cp still takes charge over the transition: each pad takes about 71 fC over its 20% to 80% window and the main current alone delivers about 67 fC there, so Cp can give charge only with an edge under about 20 ps and no pulse current in it. A stronger bridge, a shorter pulse and pulse legs switched into the pads were tried and each lost the pulse's eye gain or a common-mode row.
      - Driver bench ``cp_charge_fc`` (row ``driver_cp_charge``, at least 10 fC) and ``far_eye_cp_out_mv`` at every corner and temperature: not met, -18.6 to -0.3 fC, and Cp costs 10.8 to 46.5 mV of far-pad eye. Listed in ``signoff/pending`` with the attempts recorded in the driver notes.
    * - DR31
      - high
