@@ -254,6 +254,12 @@ CODE_START = 11.9e-9
 # each code holds until its first clock edge has left the line with 0.5 ns to spare: code 31's
 # edge reaches the slicers 3.15, 4.06 and 2.50 ns after its change at tt, ss and ff
 CODE_TIME = {"tt": 4e-9, "ss": 5e-9, "ff": 3e-9}
+# Every code step kicks dly's duty loops, which settle over 15 to 35 ns, so during the sweep
+# clkb's offset is up to 8 ps from where it settles. Code 31 therefore holds after the sweep,
+# and clkb's offset and clk's duty are taken over the last SETTLED_WINDOW. Settled, the offset
+# is the same at every code within 0.3 ps.
+SETTLE_TIME = {"tt": 30e-9, "ss": 40e-9, "ff": 30e-9}
+SETTLED_WINDOW = 10e-9
 # The clock path deck holds its data pads at 25 mV so that the slicers decide the same way
 # every cycle. The receive session's .ac and .noise are taken at the threshold, 0 V.
 STATIC_DATA = 0.025
@@ -310,6 +316,11 @@ def code_time(spec):
     if spec["name"] not in CODE_TIME:
         raise ValueError(f"no code time for corner {spec['name']}")
     return CODE_TIME[spec["name"]]
+
+
+def settled_window(spec):
+    start = CODE_START + CODES * code_time(spec) + SETTLE_TIME[spec["name"]]
+    return start, start + SETTLED_WINDOW
 
 
 def code_source(bit, vdd, period):
@@ -405,7 +416,7 @@ def clock_path_deck(spec, raw_prefix):
     its pads at a small static input"""
     vdd = spec["vdd"]
     period = code_time(spec)
-    stop = CODE_START + CODES * period + 0.5e-9
+    stop = settled_window(spec)[1] + 0.5e-9
     text = header("alavek clock path", spec, ("clock_rx",)) + SPINE + clock_receiver()
     text += f"vdd vdd 0 dc {vdd}\nvref vdd_ref 0 dc {vdd}\n"
     for name in ("ibclk_pre", "ibclk", "ibrx"):

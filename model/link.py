@@ -92,7 +92,7 @@ def characterise(spec, cases, folder):
     noise = receiver.output_noise(logs["receive"])
     front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), *noise)
     clock = receiver.clock_path(spice.read_raw(folder / "clock_tran.raw"), spec["vdd"],
-                                decks.CODE_START, decks.code_time(spec))
+                                decks.CODE_START, decks.code_time(spec), decks.settled_window(spec))
     return Corner(name=spec["name"], vdd=spec["vdd"], edges=edges, slicers=slicers,
                   receiver=front, clock=clock)
 
@@ -186,7 +186,7 @@ def lane_description(corner, data_ps, clock_ps, opening):
     return {"ui_ps": UI * 1e12,
             "code_delay_ps": [float(1e12 * delay) for delay in codes],
             "data_delay_ps": float(1e12 * (data_ps - clock_ps)),
-            "odd_offset_ps": float(1e12 * np.mean(corner.clock.odd_offset)),
+            "odd_offset_ps": float(1e12 * corner.clock.odd_offset),
             "open_ui": [float(opening[0]), float(opening[1])]}
 
 
@@ -210,7 +210,7 @@ def width_at(openings):
 
 def best_code_margin(lane, corner, openings):
     """the code with the largest margin, and that margin"""
-    margins = [worst_margin(openings, sample_phases(lane, code, 1e12 * corner.clock.odd_offset[code]))
+    margins = [worst_margin(openings, sample_phases(lane, code, 1e12 * corner.clock.odd_offset))
                for code in range(decks.CODES)]
     best = int(np.argmax(margins))
     return best, margins[best]
@@ -249,7 +249,7 @@ def evaluate(corner, setting, route, workdir, choose=train_code):
     code = int(trained["code"])
     if not 0 <= code < decks.CODES:
         raise MeasureError(f"training returned code {code}")
-    phases = sample_phases(lane, code, 1e12 * corner.clock.odd_offset[code])
+    phases = sample_phases(lane, code, 1e12 * corner.clock.odd_offset)
     eye = pad_eye(pad, bits)
     best_code, best_margin = best_code_margin(lane, corner, target)
     return {"margin_ui": worst_margin(target, phases), "code": code, "phases": phases,

@@ -102,11 +102,11 @@ def bandwidth(receiver):
 
 @dataclass
 class ClockPath:
-    """clkrx input crossing to the slicer clocks at every code, and the clock lane's pad clock
-    and receive path at large signal"""
+    """clkrx input crossing to clk at every code, clkb's offset and clk's duty error once the
+    duty loops have settled, and the clock lane's pad clock and receive path at large signal"""
     delay: np.ndarray
-    odd_offset: np.ndarray
-    duty_error: np.ndarray
+    odd_offset: float
+    duty_error: float
     receive_delay: float = 0.0
     pad_swing: float = 0.0
     pad_slope: float = 0.0
@@ -128,11 +128,12 @@ def last_before_gap(edges, period, before):
     return edges[gaps[0]]
 
 
-def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settle=0.1e-9):
+def clock_path(vectors, vdd, code_start, code_time, settled, codes=32, period=1e-9, settle=0.1e-9):
     """delay from the rising crossing at clkrx's input to clk rising at the slicers, for the
     first clock edge that enters clkrx settle after each code change; code c holds from
     code_start + c code_time. The delay is followed from code to code, and its whole periods
-    are those of the last edge ahead of the clock lane's missing pulse."""
+    are those of the last edge ahead of the clock lane's missing pulse. clkb's offset and
+    clk's duty error come from the settled window, after the sweep."""
     time = vectors["time"]
     source = vectors["v(xckr.outp)"] - vectors["v(xckr.outn)"]
     inputs = crossings(time, source, 0.0, +1)
@@ -148,7 +149,7 @@ def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settl
     delay_previous = last_before_gap(clk, period, code_start) - last_before_gap(inputs, period, code_start)
     if not 0 < delay_previous < code_start:
         raise MeasureError("the clock lane's gap reached the slicers before it entered clkrx")
-    delays, offsets, duties = [], [], []
+    delays = []
     for code in range(codes):
         start = code_start + code * code_time + settle
         entering = inputs[(inputs >= start) & (inputs < start + period)]
@@ -160,19 +161,40 @@ def clock_path(vectors, vdd, code_start, code_time, codes=32, period=1e-9, settl
             raise MeasureError(f"code {code}: delay jumps by {1e12 * (delay - delay_previous):.0f} ps")
         if nearest > code_start + (code + 1) * code_time:
             raise MeasureError(f"code {code}: clk edge leaves after the next code change")
-        falling = clk_fall[clk_fall > nearest]
-        odd = clkb[clkb > nearest]
-        if falling.size == 0 or odd.size == 0:
-            raise MeasureError(f"code {code}: clk has no falling edge or clkb no rising edge")
         delays.append(delay)
-        offsets.append(odd[0] - nearest)
-        duties.append((falling[0] - nearest) / period - 0.5)
         delay_previous = delay
     delays = np.array(delays)
     if np.any(np.diff(delays) <= 0):
         raise MeasureError(f"clock path delay does not rise at code {int(np.argmin(np.diff(delays))) + 1}")
+    if settled[0] < code_start + codes * code_time:
+        raise MeasureError("the settled window starts inside the code sweep")
+    odd_offset, duty_error = settled_clocks(clk, clk_fall, clkb, settled, period)
     lane = clock_lane(vectors, vdd, (code_start, code_start + codes * code_time))
-    return ClockPath(delay=delays, odd_offset=np.array(offsets), duty_error=np.array(duties), **lane)
+    return ClockPath(delay=delays, odd_offset=odd_offset, duty_error=duty_error, **lane)
+
+
+def settled_clocks(clk, clk_fall, clkb, window, period=1e-9, drift=1e-12):
+    """clkb's rising edge after clk's and clk's duty error, averaged over the clk periods in
+    window; an offset whose two halves of the window differ by more than drift fails"""
+    start, stop = window
+    rising = clk[(clk >= start) & (clk < stop - period)]
+    if rising.size < 8:
+        raise MeasureError(f"{rising.size} clk periods in the settled window, 8 needed")
+    offsets, highs = [], []
+    for at in rising:
+        odd = clkb[clkb > at]
+        falling = clk_fall[clk_fall > at]
+        if odd.size == 0 or falling.size == 0 or odd[0] - at > period or falling[0] - at > period:
+            raise MeasureError("clkb or clk misses an edge in the settled window")
+        offsets.append(odd[0] - at)
+        highs.append(falling[0] - at)
+    offsets = np.array(offsets)
+    half = offsets.size // 2
+    change = np.mean(offsets[half:]) - np.mean(offsets[:half])
+    if abs(change) > drift:
+        raise MeasureError(f"clkb's offset moves by {1e12 * change:.1f} ps over the settled window, "
+                           "so the duty loops have not settled")
+    return float(np.mean(offsets)), float(np.mean(highs) / period - 0.5)
 
 
 def clock_lane(vectors, vdd, window):

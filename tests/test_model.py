@@ -279,11 +279,16 @@ def ramp_clock(time, rises, width, edge, vdd=1.8):
     return wave
 
 
+SETTLED = (23.9e-9 + 32 * 5e-9 + 10e-9, 23.9e-9 + 32 * 5e-9 + 20e-9)
+
+
 def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=5e-9,
                   receive=120e-12, pad_swing=0.26, pad_edge=300e-12, input_edge=100e-12,
-                  clk_edge=40e-12):
-    """clock lane pads with linear edges, clkrx's input receive later, and clk at every code"""
-    time = np.arange(0, code_start + 32 * code_time + 1e-9, 1e-12)
+                  clk_edge=40e-12, sweep_odd_ps=None):
+    """clock lane pads with linear edges, clkrx's input receive later, clk at every code and
+    code 31 held to SETTLED; clkb follows clk by half a period and odd_ps, or sweep_odd_ps
+    until the sweep has ended"""
+    time = np.arange(0, SETTLED[1] + 1e-9, 1e-12)
     # the clock lane leaves out its fourth pulse
     pad_rises = 1.12e-9 - receive + 1e-9 * np.delete(np.arange(int(time[-1] / 1e-9) + 1), 3)
 
@@ -298,10 +303,12 @@ def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=
         edge_in = 1.12e-9 + k * 1e-9
         code = int(np.clip(np.floor((edge_in - code_start) / code_time), 0, 31)) if edge_in >= code_start else 0
         rises.append(edge_in + delays[code] - clk_edge / 2)
-    clk = ramp_clock(time, np.array(rises), duty * 1e-9, clk_edge)
-    shift = int(round((0.5e-9 + odd_ps) / 1e-12))
-    clkb = np.zeros_like(time)
-    clkb[shift:] = clk[:-shift]
+    rises = np.array(rises)
+    clk = ramp_clock(time, rises, duty * 1e-9, clk_edge)
+    odd = np.full(rises.size, odd_ps)
+    if sweep_odd_ps is not None:
+        odd[rises < code_start + 32 * code_time] = sweep_odd_ps
+    clkb = ramp_clock(time, rises + 0.5e-9 + odd, duty * 1e-9, clk_edge)
     return {"time": time, "v(xckr.outp)": source / 2, "v(xckr.outn)": -source / 2,
             "v(ckp)": 0.9 + pad / 2, "v(ckn)": 0.9 - pad / 2,
             "v(xrx.clk)": clk, "v(xrx.clkb)": clkb}
@@ -309,16 +316,53 @@ def clock_vectors(delays, odd_ps=3e-12, duty=0.5, code_start=23.9e-9, code_time=
 
 def test_clock_path_at_every_code():
     delays = 2.0e-9 + 22e-12 * np.arange(32)
-    path = receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9)
+    path = receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9, SETTLED)
     assert path.delay == pytest.approx(delays, abs=1.5e-12)
     assert path.steps == pytest.approx(np.full(31, 22e-12), abs=2.5e-12)
-    assert path.odd_offset == pytest.approx(np.full(32, 503e-12), abs=1.5e-12)
-    assert path.duty_error == pytest.approx(np.zeros(32), abs=0.002)
+    assert path.odd_offset == pytest.approx(503e-12, abs=1e-12)
+    assert path.duty_error == pytest.approx(0.0, abs=0.002)
+
+
+@pytest.mark.parametrize("settled_ps, sweep_ps", [(10e-12, 18e-12), (18e-12, 10e-12)])
+def test_clkb_offset_is_taken_after_the_sweep(settled_ps, sweep_ps):
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    path = receiver.clock_path(clock_vectors(delays, odd_ps=settled_ps, sweep_odd_ps=sweep_ps),
+                               1.8, 23.9e-9, 5e-9, SETTLED)
+    assert path.odd_offset == pytest.approx(0.5e-9 + settled_ps, abs=1e-12)
+
+
+def test_clkb_that_leads_clk_gives_its_offset_over_half_a_period():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    path = receiver.clock_path(clock_vectors(delays, odd_ps=-20e-12), 1.8, 23.9e-9, 5e-9, SETTLED)
+    assert path.odd_offset == pytest.approx(480e-12, abs=1e-12)
+
+
+def test_clkb_offset_that_drifts_in_the_settled_window_fails():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    vectors = clock_vectors(delays)
+    late = vectors["time"] > SETTLED[0] + 5e-9
+    shift = 5
+    vectors["v(xrx.clkb)"][late] = vectors["v(xrx.clkb)"][np.flatnonzero(late) - shift]
+    with pytest.raises(MeasureError, match="not settled"):
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, SETTLED)
+
+
+def test_settled_window_without_clkb_or_inside_the_sweep_fails():
+    delays = 2.0e-9 + 22e-12 * np.arange(32)
+    vectors = clock_vectors(delays)
+    with pytest.raises(MeasureError):
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, (170e-9, 180e-9))
+    quiet = dict(vectors)
+    quiet["v(xrx.clkb)"] = np.where(vectors["time"] > SETTLED[0], 0.0, vectors["v(xrx.clkb)"])
+    with pytest.raises(MeasureError):
+        receiver.clock_path(quiet, 1.8, 23.9e-9, 5e-9, SETTLED)
+    with pytest.raises(MeasureError):
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, (SETTLED[1], SETTLED[1] + 10e-9))
 
 
 def test_clock_lane_at_large_signal():
     delays = 2.0e-9 + 22e-12 * np.arange(32)
-    path = receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9)
+    path = receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9, SETTLED)
     assert path.receive_delay == pytest.approx(120e-12, abs=1e-12)
     assert path.pad_swing == pytest.approx(0.26, rel=0.01)
     assert path.pad_slope == pytest.approx(2 * 0.26 / 300e-12, rel=0.02)
@@ -327,7 +371,7 @@ def test_clock_lane_at_large_signal():
 
     other = receiver.clock_path(clock_vectors(delays, receive=180e-12, pad_swing=0.17,
                                               pad_edge=450e-12, clk_edge=60e-12),
-                                1.8, 23.9e-9, 5e-9)
+                                1.8, 23.9e-9, 5e-9, SETTLED)
     assert other.receive_delay == pytest.approx(180e-12, abs=1e-12)
     assert other.pad_swing == pytest.approx(0.17, rel=0.01)
     assert other.pad_slope == pytest.approx(2 * 0.17 / 450e-12, rel=0.02)
@@ -337,7 +381,7 @@ def test_clock_lane_at_large_signal():
 def test_clock_lane_whose_receiver_lags_half_a_period_fails():
     delays = 2.0e-9 + 22e-12 * np.arange(32)
     with pytest.raises(MeasureError):
-        receiver.clock_path(clock_vectors(delays, receive=600e-12), 1.8, 23.9e-9, 5e-9)
+        receiver.clock_path(clock_vectors(delays, receive=600e-12), 1.8, 23.9e-9, 5e-9, SETTLED)
 
 
 def test_clock_jitter_is_noise_over_slope():
@@ -371,7 +415,7 @@ def test_clock_path_counts_whole_periods_from_the_gap(lost):
         lost = ((time > 1.12e-9 + delays[0] - 0.1e-9) & (time < 2.12e-9 + delays[0] + 0.7e-9)) | \
             ((time > 4.12e-9 + delays[0] - 0.1e-9) & (time < 4.12e-9 + delays[0] + 0.7e-9))
         vectors["v(xrx.clk)"] = np.where(lost, 0.0, vectors["v(xrx.clk)"])
-    path = receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
+    path = receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, SETTLED)
     assert path.delay == pytest.approx(delays, abs=1.5e-12)
 
 
@@ -382,7 +426,7 @@ def test_clock_path_that_loses_every_edge_ahead_of_the_gap_fails():
     lost = time < 3.12e-9 + delays[0] + 0.7e-9
     vectors["v(xrx.clk)"] = np.where(lost, 0.0, vectors["v(xrx.clk)"])
     with pytest.raises(MeasureError):
-        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, SETTLED)
 
 
 def test_clock_path_whose_clock_starts_late_fails():
@@ -391,27 +435,29 @@ def test_clock_path_whose_clock_starts_late_fails():
     vectors["v(xckr.outp)"] = np.where(early, -0.1, vectors["v(xckr.outp)"])
     vectors["v(xckr.outn)"] = -vectors["v(xckr.outp)"]
     with pytest.raises(MeasureError):
-        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, SETTLED)
 
 
 def test_clock_path_with_a_skewed_duty():
     delays = 2.0e-9 + 22e-12 * np.arange(32)
-    path = receiver.clock_path(clock_vectors(delays, duty=0.52), 1.8, 23.9e-9, 5e-9)
-    assert path.duty_error == pytest.approx(np.full(32, 0.02), abs=0.002)
+    path = receiver.clock_path(clock_vectors(delays, duty=0.52), 1.8, 23.9e-9, 5e-9, SETTLED)
+    assert path.duty_error == pytest.approx(0.02, abs=0.002)
+    path = receiver.clock_path(clock_vectors(delays, duty=0.48), 1.8, 23.9e-9, 5e-9, SETTLED)
+    assert path.duty_error == pytest.approx(-0.02, abs=0.002)
 
 
 def test_clock_path_that_does_not_rise_fails():
     delays = 2.0e-9 + 22e-12 * np.arange(32)
     delays[9] = delays[8] - 5e-12
     with pytest.raises(MeasureError):
-        receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9)
+        receiver.clock_path(clock_vectors(delays), 1.8, 23.9e-9, 5e-9, SETTLED)
 
 
 def test_clock_path_fails_without_a_clock():
     vectors = clock_vectors(2.0e-9 + 22e-12 * np.arange(32))
     vectors["v(xrx.clk)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
-        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9)
+        receiver.clock_path(vectors, 1.8, 23.9e-9, 5e-9, SETTLED)
 
 
 # timing at the slicer
@@ -474,7 +520,7 @@ def test_width_and_best_code():
     assert link.width_at([None, (0.2, 0.8)]) == 0.0
 
     class Path:
-        odd_offset = np.full(32, 500e-12)
+        odd_offset = 500e-12
 
     class Corner:
         clock = Path()
@@ -511,7 +557,7 @@ def test_model_pad_eye_of_an_ideal_wave():
 def test_lane_description_counts_from_the_clock_crossing():
     class Path:
         delay = 2.0e-9 + 22e-12 * np.arange(32)
-        odd_offset = np.full(32, 503e-12)
+        odd_offset = 503e-12
 
     class Corner:
         clock = Path()

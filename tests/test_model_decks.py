@@ -133,7 +133,23 @@ def test_clock_path_deck_runs_under_klu_and_holds_the_duty_loops_until_the_clock
     assert decks.CLOCK_START + 8e-9 < decks.DUTY_RELEASE < decks.CODE_START - 2e-9
     assert decks.CODE_START / 1e-9 % 1 == pytest.approx(0.9)
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
-    assert stop == pytest.approx(decks.CODE_START + decks.CODES * 4e-9 + 0.5e-9)
+    assert stop == pytest.approx(decks.settled_window(SPEC)[1] + 0.5e-9)
+
+
+@pytest.mark.parametrize("corner, period", [("tt", 4e-9), ("ss", 5e-9), ("ff", 3e-9)])
+def test_settled_window_follows_the_sweep_with_code_31_held(corner, period):
+    spec = dict(SPEC, name=corner)
+    start, stop = decks.settled_window(spec)
+    sweep_end = decks.CODE_START + decks.CODES * period
+    assert start >= sweep_end + 30e-9
+    assert stop - start == pytest.approx(decks.SETTLED_WINDOW)
+    text = decks.clock_path_deck(spec, "clock")
+    for bit in (4, 3, 2, 1, 0):
+        time, level = pwl_points(re.search(rf"^vcode{bit} .*$", text, re.MULTILINE).group(0))
+        assert np.interp(stop, time, level) > 0.9 * SPEC["vdd"]
+        assert time[-1] < sweep_end
+    pads, _ = pwl_points(re.search(r"^vcdp .*$", text, re.MULTILINE).group(0))
+    assert pads[-1] > stop
 
 
 def test_clock_path_deck_takes_its_clock_from_the_clock_lane():
