@@ -40,7 +40,7 @@ The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hol
 
 ## Results
 
-The figures below come from `signoff sim signoff/alavek.toml lane --corner C --out build/signoff/mdl-lane-C` at tt, ss and ff, from the schematic with junction areas and estimated wire loads, with `ALAVEK_SPICE_SESSIONS=1` and the three corners side by side. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
+The figures below come from `signoff sim signoff/alavek.toml lane --corner C --out build/signoff/mdl2-lane-C` at tt, ss and ff, from the schematic with junction areas and estimated wire loads, with `ALAVEK_SPICE_SESSIONS=1`, each beside two other runs of the lane or model bench. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -51,10 +51,10 @@ The figures below come from `signoff sim signoff/alavek.toml lane --corner C --o
 | model pad eye (mV, UI) | 448.3, 0.840 | 495.2, 0.870 | 391.8, 0.800 |
 | eye_height_error_pct, eye_width_error_pct | 0.4, 0.6 | 1.8, 1.8 | 0.1, 0.6 |
 | sample phase, even and odd (UI) | 0.562, 0.572 | 0.503, 0.523 | 0.526, 0.531 |
-| model sample phase at that code, even and odd (UI) | 0.564, 0.578 | 0.517, 0.553 | 0.513, 0.528 |
-| sample_phase_error_ui | +0.006 | +0.030 | -0.013 |
+| model sample phase at that code, even and odd (UI) | 0.564, 0.573 | 0.517, 0.537 | 0.513, 0.517 |
+| sample_phase_error_ui | +0.001 | +0.015 | -0.013 |
 | crossing spread at the slicer input, lane and model (UI) | 0.301, 0.317 | 0.349, 0.333 | 0.216, 0.202 |
-| model margin_long_ui at that code | 0.526 | 0.561 | 0.698 |
+| model margin_long_ui at that code | 0.536 | 0.561 | 0.719 |
 | energy_pj_per_bit | 10.76 | 9.76 | 11.79 |
 | txser, txdrv, rxpre (pJ/bit) | 0.45, 5.81, 3.09 | 0.42, 5.22, 2.78 | 0.49, 6.24, 3.53 |
 | slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.75 | 0.28, 0.08, 0.26, 0.72 | 0.31, 0.09, 0.32, 0.82 |
@@ -66,11 +66,11 @@ The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw f
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye now agrees within 1.8% in height and width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase lies within 0.030 UI of the transistor lane's at every corner, at the row's limit at ss, where the model sampled 0.051 to 0.102 UI late before the receive path was characterised at large signal. The crossing spreads at the slicer input agree within 0.016 UI.
+The model's pad eye now agrees within 1.8% in height and width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase lies within 0.015 UI of the transistor lane's at every corner. It sampled 0.051 to 0.102 UI late before the receive path was characterised at large signal, and 0.030 UI late at ss while the clock session took clkb's offset during its code sweep (Link model, Sampling phase against the transistor lane). Taken with dly's duty loops settled, clkb's offset in the model's clock session agrees with the lane's within 0.2 ps at every corner. The crossing spreads at the slicer input agree within 0.016 UI.
 
 ## Run time
 
-Each corner's bench ran beside the other two corners and up to three ngspice runs of other benches. It took 477 s at tt, 489 s at ss and 591 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session one after the other, the vector fit, the fit of the receive path and one training) took 191, 222 and 244 s. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs about what the old did. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (5, 15 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at those codes.
+Each corner's bench ran beside two other runs of the lane or model bench and up to six ngspice runs of other work. It took 558 s at tt, 518 s at ss and 692 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session one after the other, the vector fit, the fit of the receive path and one training) took 257, 258 and 328 s. Its clock session took 160, 162 and 180 s against 96, 123 and 114 s in the runs before it held code 31 after its sweep, with the machine shared differently. In the last CI run, with up to eight simulations side by side, the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, so the new characterisation costs about what the old did. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (5, 15 and 2) differ from those for which the held levels were found (24, 13 and 28), and the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at those codes.
 
 ## Design failures
 

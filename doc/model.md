@@ -9,10 +9,10 @@ Three ngspice sessions run in the bench's run folder, two side by side, each inc
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
 | drive | one txser, and for each route and setting a txdrv into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end; the first case's txdrv loads the serializer, the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the operating point |
-| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its fourth pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff), its pads at a static 25 mV | a 140 ns (tt), 172 ns (ss) or 108 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, clkb's offset and clk's duty; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
+| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its fourth pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff) and then held at 31, its pads at a static 25 mV | a 180 ns (tt), 222 ns (ss) or 148 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, and clkb's offset and clk's duty once the duty loops have settled after the sweep; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy, at 0 V differential | .ac, two .noise | pad load, preamp gain, the data preamp's and the clock lane preamp's output noise |
 
-The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at their settled code-0 levels for the corner until 9.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
+The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at fixed levels for the corner until 9.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The levels lie 17 to 65 mV from where the loops settle at code 0 in the present deck. This costs little, because a sweep at ss started from the settled code-0 levels gave delays and offsets within 1.8 ps of the committed deck at codes 0 to 8 and within 0.1 ps from code 9 on. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. Every code step lengthens or shortens the clk pulse that straddles it (from 38 ps shorter to 61 ps longer at ss), which kicks the duty loops, and they need about 15 ns (tt, ff) or 35 ns (ss) to settle again. clkb's offset and clk's duty are therefore not taken in the sweep. Code 31 holds for 30 ns (tt, ff) or 40 ns (ss) after it, and both are averaged over the next 10 ns. The measurement fails if the offset over the second half of that window differs from the first half's by more than 1 ps. Settled, clkb's offset is the same at every code within 0.3 ps (see Sampling phase against the transistor lane), so the one figure serves every code. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
 
 ## Driver
 
@@ -88,10 +88,10 @@ The preamp's offset, the slicer's metastability and crosstalk between lanes are 
 
 ## Sampling phase
 
-The data crossing t_d is the circular mean of the zero crossings at the slicer input, measured from the nominal bit boundary, plus the whole UI of latency that labels every bit right. The clock lane's rising pad crossing (period 2 UI) plus its receive delay gives the crossing t_c at clkrx's input, taken nearest t_d. With D(c) the clock session's delay from clkrx's input to clk at code c and t_o(c) the time from clk rising to clkb rising,
+The data crossing t_d is the circular mean of the zero crossings at the slicer input, measured from the nominal bit boundary, plus the whole UI of latency that labels every bit right. The clock lane's rising pad crossing (period 2 UI) plus its receive delay gives the crossing t_c at clkrx's input, taken nearest t_d. With D(c) the clock session's delay from clkrx's input to clk at code c and t_o the time from clk rising to clkb rising with the duty loops settled,
 
     phase_even(c) = (t_c + D(c) - t_d) / UI
-    phase_odd(c) = phase_even(c) + t_o(c) / UI
+    phase_odd(c) = phase_even(c) + t_o / UI
 
 each taken modulo 1 for the margin. The crossing spread is the peak-to-peak spread of the zero crossings at the slicer input about their circular mean, in UI.
 
@@ -103,22 +103,22 @@ For bit k of the 127 (value s_k = +/-1) sampled at phase phi, with the slicer in
 
 The walls are the phases on either side of the best phase where BER rises through 1e-12, interpolated in log BER. The timing margin is twice the smallest distance from either slicer's sampling phase to a wall, at v_th = +3 sigma and -3 sigma of the offset, the worse kept. A shut eye gives 0.
 
-The lane description handed to rx_logic's training (`logic.train.train`) holds D(c) for every code as `code_delay_ps`, t_d - t_c as `data_delay_ps`, the mean t_o as `odd_offset_ps` and the open window at 1e-6 with v_th = 0 as `open_ui`. rx_logic's ring model, which takes `code_delay_ps` as the delay that dlyring copies, sees the clock path alone. At 1e-6 a dwell of 256 bits errs with a probability under 3e-4. The code rx_logic settles on for lane 0 is the code at which the margin is taken. An error rate from the model is an estimate, with the noise, offset and jitter above.
+The lane description handed to rx_logic's training (`logic.train.train`) holds D(c) for every code as `code_delay_ps`, t_d - t_c as `data_delay_ps`, t_o as `odd_offset_ps` and the open window at 1e-6 with v_th = 0 as `open_ui`. rx_logic's ring model, which takes `code_delay_ps` as the delay that dlyring copies, sees the clock path alone. At 1e-6 a dwell of 256 bits errs with a probability under 3e-4. The code rx_logic settles on for lane 0 is the code at which the margin is taken. An error rate from the model is an estimate, with the noise, offset and jitter above.
 
 Driver settings are compared by their 1e-12 eye width (the distance between the walls, the narrower over the two offsets, `width_1e12_SETTING_ui`) and by the margin at each setting's own best code, the code of largest margin (`margin_best_SETTING_ui`, `code_best_SETTING`). A comparison at one setting's trained code measures the code as much as the setting, because the 22 ps code step at tt misplaces a setting by up to 0.022 UI.
 
 ## Results
 
-The figures below come from `signoff sim signoff/alavek.toml model --corner C` at tt, ss and ff on the schematic blocks with estimated wire loads, one run a corner with `ALAVEK_SPICE_SESSIONS=1` while up to two other ngspice runs of the lane bench shared the machine. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
+The figures below come from `signoff sim signoff/alavek.toml model --corner C --out build/signoff/mdl2-model-C` at tt, ss and ff on the schematic blocks with estimated wire loads, one run a corner with `ALAVEK_SPICE_SESSIONS=1` while up to two runs of the lane bench and other projects' ngspice runs shared the machine. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.526 (code 5) | 0.559 (code 15) | 0.698 (code 2) |
-| margin_long_pce_off_ui at rx_logic's code | 0.704 (code 26) | 0.647 (code 15) | 0.759 (code 3) |
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.536 (code 5) | 0.559 (code 15) | 0.720 (code 2) |
+| margin_long_pce_off_ui at rx_logic's code | 0.704 (code 26) | 0.647 (code 15) | 0.774 (code 3) |
 | width_1e12_long_ui, pre-charge on and off | 0.577, 0.738 | 0.602, 0.690 | 0.736, 0.845 |
-| margin at the setting's own best code, pre-charge on | 0.533 (code 27) | 0.559 (code 15) | 0.725 (code 30) |
-| margin at the setting's own best code, pre-charge off | 0.704 (code 26) | 0.647 (code 15) | 0.821 (code 30) |
-| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.875 (code 23) | 0.839 (code 12) | 0.924 (code 28) |
+| margin at the setting's own best code, pre-charge on | 0.536 (code 27) | 0.559 (code 15) | 0.725 (code 30) |
+| margin at the setting's own best code, pre-charge off | 0.704 (code 26) | 0.647 (code 15) | 0.839 (code 2) |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.867 (code 22) | 0.840 (code 11) | 0.918 (code 28) |
 | pad eye, long route, pre-charge on (mV, UI) | 448.2, 0.840 | 494.7, 0.870 | 391.7, 0.800 |
 | pad eye, long route, pre-charge off (mV) | 431.4 | 478.9 | 374.1 |
 | pad eye, short route (mV) | 121.7 | 143.1 | 103.8 |
@@ -128,10 +128,13 @@ The figures below come from `signoff sim signoff/alavek.toml model --corner C` a
 | clock lane receive delay (ps) | 116.7 | 164.9 | 78.8 |
 | clock lane preamp noise (mV rms), slope at clkrx (V/ns), jitter (ps rms) | 1.312, 10.99, 0.119 | 1.535, 10.00, 0.153 | 1.124, 9.46, 0.119 |
 | slicer aperture (ps) | 74.4 | 89.0 | 62.9 |
+| clkb's offset after clk rising, and clk's duty error, duty loops settled (ps, %) | 504.9, 0.06 | 510.0, 0.35 | 502.2, -0.21 |
 | total jitter (ps rms) | 2.24 | 2.24 | 2.24 |
 | data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | 1.409, 7.73, 1.55 | 1.034, 7.36, 2.48 |
 | code step, least and largest (ps) | 19.2, 24.4 | 23.8, 35.1 | 15.7, 21.1 |
-| bring-up word clocks, long route | 1932 | 1942 | 1935 |
+| bring-up word clocks, long route | 3080 | 2425 | 3083 |
+
+clkb's offset and clk's duty are not printed by the bench. They were read from each run's clock session by `receiver.clock_path`. Taken with the loops settled, the offset moved by -0.9 to +0.6 ps against the mean over the sweep that the lane description held before. rx_logic's training on the model settled on the same codes for the long route (one code lower on the short route at tt and ss), but its bring-up took 3,080 word clocks at tt and 3,083 at ff against 1,932 and 1,935 before (2,425 against 1,942 at ss). The logic bench, which has its own lane model, is not affected, and why the training took longer was not looked into.
 
 With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 16 to 18 mV larger, but its 1e-12 eye at the slicer input is 0.09 to 0.16 UI narrower than with the pulse off, and its margin at its own best code 0.09 to 0.17 UI smaller, at every corner. The model shows the effect but not its cause. The pulse's overshoot could hold the limiting preamp deeper after a transition and so delay the next crossing, and no run has separated that.
 
@@ -166,11 +169,29 @@ Responses taken one edge at a time cross late after every run length (0.03 to 0.
 
 ## Sampling phase against the transistor lane
 
-The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The model's phase less the lane's, for the slicer of larger magnitude, was +0.006 UI at tt (code 5), +0.030 UI at ss (code 15) and -0.013 UI at ff (code 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The project row `lane_sample_phase` holds it within -0.03 to +0.03 UI at every corner, and ss sits at its limit. At ss the even slicer is 0.014 UI off and the odd slicer 0.030 UI. The difference is clkb's offset: in the clock session clkb follows clk by 0.036 UI more than half a period, in the lane by 0.020 UI. The crossing spread at the slicer input is 0.317, 0.333 and 0.202 UI in the model against 0.301, 0.349 and 0.216 UI in the lane.
+The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The project row `lane_sample_phase` holds the model's phase less the lane's, for the slicer of larger magnitude, within -0.03 to +0.03 UI at every corner. It is now +0.001 UI at tt (code 5), +0.015 UI at ss (code 15) and -0.013 UI at ff (code 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The crossing spread at the slicer input is 0.317, 0.333 and 0.202 UI in the model against 0.301, 0.349 and 0.216 UI in the lane.
+
+While the clock session took clkb's offset at every code in its sweep, the error was +0.006 UI at tt, -0.013 UI at ff and +0.030 UI at ss, at the row's limit. At ss the even slicer was 0.014 UI off and the odd slicer 0.030 UI, because clkb followed clk by 517.7 ps at code 15 in the clock session and by 510.2 ps in the lane. Scratch copies of the clock session deck, on the header of the lane bench's run at the corner, separated the cause. A run that holds a code held it from the start for 100 ns at ss and 80 ns at tt and ff, and its offset is the mean over its last 20 ns:
+
+| Run (ss unless stated) | clkb's offset (ps) |
+|---|---|
+| clock session's sweep, code 15, 3.8 ns after its step | 517.7 |
+| clock session's sweep, all codes | 502.2 to 517.7 |
+| code 15 held, loops held at the session's levels until 9.5 ns | 510.2 |
+| code 15 held, loops held at the lane's levels | 510.2 |
+| code 0, 13 or 31 held | 510.2, 510.2, 510.0 |
+| sweep with the loops held at their settled code-0 levels | 517.7 at code 15, within 0.1 ps of the committed sweep from code 9 on |
+| transistor lane at code 15, from 35 ns | 510.2 |
+| tt: code 0, 5 or 31 held; lane at code 5 | 505.0, 505.0, 505.0; 504.8 |
+| ff: code 0, 2 or 30 held; lane at code 2 | 502.2, 502.2, 502.2; 502.2 |
+
+Held at one code, the clock session settles to the lane's offset at every corner, so its load and spine are not the difference, and the level at which the loops start does not matter past the first codes. The sweep is the cause. Each code step lengthens or shortens the clk pulse that straddles it, which kicks the duty loops, and the edge measured at a code leaves dly 3.3 to 4.2 ns after its step at ss, while the loops still move. Within one code the offset drifted by up to 7 ps. The sweep had put the offset at 507.3 ps at tt (code 5) and 507.7 ps at ff (code 2). With the offset taken after the sweep (Characterisation runs), the clock session gives 504.9 ps at tt, 510.0 ps at ss and 502.2 ps at ff against the lane's 504.8, 510.2 and 502.2 ps, and clk's duty error 0.06%, 0.35% and -0.21% against the lane's 0.06%, 0.39% and -0.23%.
+
+clk's rising edge moves much less with the loops. The sweep's delay lies within 3 ps of the settled delay at codes 0, 13, 15 and 31 at ss (2.9 ps short at code 15) and within 0.4 ps at tt code 5 and ff code 2, so the delay is still taken in the sweep. What remains at ss is common to both slicers (0.014 UI late at code 15), and no run has yet found its cause.
 
 ## Run time
 
-The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to four other ngspice runs shared the machine: 356 s at tt, 382 s at ss and 404 s at ff, so its CPU time is about its wall time. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. The README gives the CI run's times.
+The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. The README gives the CI run's times.
 
 ## Short-route setting
 
@@ -218,4 +239,5 @@ The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce =
 - The first edge pattern with every run length began each short run right after a long edge, so the long edges taken were followed by a single bit and their windows held the next edge. Every edge taken is now followed by 12 bits.
 - The slicer input was first counted from its own bit latency while the clock lane's pad was counted from the driver current's, so the data crossing came out two UI early against the clock and no latency labelled every bit. Both are now counted from the driver current's latency.
 - With the clock lane in the clock session, the clock path's whole periods were first counted from the first edge at clkrx's input, which clkrx does not pass, so every delay was one period long and code 19's edge left dly after the next code change at tt. A missing clock lane pulse now marks the edges. At ss the clock path also loses the first edge after the gap, and passes no edge that enters clkrx before 4.4 ns, so the edges ahead of the gap are paired, the missing pulse is the fourth, and the duty loops are held until 9.5 ns.
+- clkb's offset was first taken at every code in the sweep, 3.3 to 4.2 ns after the code step at ss, while the duty loops still moved from the step's kick. It lay up to 8 ps from where the loops settle (517.7 against 510.2 ps at code 15 at ss), and the model's sampling phase at ss sat at the limit of `lane_sample_phase` (+0.030 UI). Code 31 now holds after the sweep, and the offset and clk's duty are taken with the loops settled (see Sampling phase against the transistor lane).
 - The receive path's responses were first taken one edge at a time, as the driver's are. Their sum crossed later on PRBS7 than the transistor receive path, 0.040 UI at tt and 0.096 UI at ss, and the lane bench found the model's sampling phase 0.032 UI (tt) and 0.080 UI (ss) early against the transistor lane, with 0.014 UI at ff. Moving each response by its pad crossing, superposing behind an inverse limiter, and taking each stretch from its own kind's waveform did not remove it. The responses are now fitted by least squares over the edge pattern and 160 bits of PRBS7 (see Receive path accuracy).
