@@ -113,7 +113,7 @@ At tt the testbench was also run with 1.89 V and -40 C and with 1.71 V and 125 C
 
 ## Timing for neighbours
 
-The delay from ckin to clk is 1.87 to 2.56 ns at tt, 2.45 to 3.37 ns at ss and 1.46 to 2.00 ns at ff, more than one clock period, so the sampling phase must be taken modulo 1 UI. A code step reaches clk within one line delay (3.4 ns at most). Code bits may arrive up to 50 ps apart in either order. The code must move one step at a time. After the clock starts, the duty loops need up to 60 ns at ss (25 ns at tt and ff) from their clamps before the duty cycle is within 1%, and a measurement of the slicer clocks' duty cycle or phase must begin after that. The model's clock session, the lane deck and the rx bench hold the loops at their settled levels until the clock runs, which shortens that wait (see `model.md`, `lane.md` and `rx.md`).
+The delay from ckin to clk is 1.87 to 2.56 ns at tt, 2.45 to 3.37 ns at ss and 1.46 to 2.00 ns at ff, more than one clock period, so the sampling phase must be taken modulo 1 UI. A code step reaches clk within one line delay (3.4 ns at most). Code bits may arrive up to 50 ps apart in either order. The code must move one step at a time. After the clock starts, the duty loops need up to 60 ns at ss (25 ns at tt and ff) from their clamps before the duty cycle is within 1%, and a measurement of the slicer clocks' duty cycle or phase must begin after that. The lane deck and the rx bench hold the loops at their settled levels until the clock runs, which shortens that wait (see `lane.md` and `rx.md`). The model's clock session holds them at fixed start levels, 17 to 65 mV from where they settle, and reads clkb's offset and clk's duty only after code 31 has held for 30 ns (40 ns at ss), because each code step kicks the loops for 15 to 35 ns (see `model.md`).
 
 ## Design failures
 
