@@ -1,6 +1,6 @@
 # Alavek
 
-Alavek is a die-to-die data slice on SKY130 for the electrical side of an optical module. Sixteen data lanes, one spare lane and a forwarded half-rate clock carry 2 Gb/s NRZ a lane across an organic package, from a host chiplet to the optical engine's driver chiplet, at 1.8 V +/-5% from -40 to 125 C. The transmitter is a pre-charge driver: a current-steering bridge with common-mode feedback, two pulse current sources that are steered into the bridge for a short pulse at each data edge and into a dummy path between edges, and a 1 pF MIM capacitor that trades charge with the pad capacitance. The receiver samples each lane with two StrongARM slicers on both edges of the forwarded 1 GHz clock, moved to the centre of the lane's eye by a 5-bit delay line with duty correction. The logic trains every lane's delay code, word alignment and repair through the spare, and then tracks drift.
+Alavek is a die-to-die data slice on SKY130 for the electrical side of an optical module. Sixteen data lanes, one spare lane and a forwarded half-rate clock carry 2 Gb/s NRZ a lane across an organic package, from a host chiplet to the optical engine's driver chiplet, at 1.8 V +/-5% from -40 to 125 C. The transmitter is a pre-charge driver: a current-steering bridge with common-mode feedback, two pulse current sources that are switched into the bridge only for a short pulse at each data edge, and a 1 pF MIM capacitor across the bridge, meant to trade charge with the pad capacitance (it does not yet, see `driver_cp_charge` in the pending list). The receiver samples each lane with two StrongARM slicers on both edges of the forwarded 1 GHz clock, moved to the centre of the lane's eye by a 5-bit delay line with duty correction. The logic trains every lane's delay code, word alignment and repair through the spare, scrambles the payload, and then tracks drift and watches every live lane.
 
 ```
 host chiplet                                 package                   driver chiplet
@@ -80,7 +80,8 @@ Further make targets, whose results are recorded in the notes named:
 | Target | What it runs | Recorded in |
 |---|---|---|
 | `make blocks` | every block bench at `CORNER` (tt by default) | the block notes |
-| `make logic` | the logic bench alone (about 11 minutes) | `doc/logic_bench.md` |
+| `make logic` | the logic bench alone (about 4 minutes) | `doc/logic_bench.md` |
+| `make cells` | synthesises tx_logic and rx_logic with Yosys against the kit's sky130hd tt library and prints cells and area (about 2 minutes) | `doc/logic.md` |
 | `make training-trace` | one bring-up of all 17 lanes on the tt lane model, drawn as `doc/training_trace.png` | `doc/logic_bench.md` |
 | `make crossings` | every block bench at the crossed corners of `benches/crossed.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) | the block notes |
 | `make clock-path-points` | the clock path's benches at the crossed corners and at 1.89 V, -40 C and 1.71 V, 125 C | `doc/dly.md`, `doc/dlyring.md` |
@@ -97,7 +98,8 @@ Further make targets, whose results are recorded in the notes named:
 | `channel/` | the route generator and the two generated ladders |
 | `benches/` | ngspice decks of each block, the rx bench, and the crossed corners' configuration |
 | `model/` | the link model: driver edge responses, vector-fitted routes, receiver and clock path, statistical eye and margin |
-| `lane/` | the script of the `model` and `lane` benches, the bit compare, eye and energy |
+| `lane/` | the script of the `model` and `lane` benches |
+| `sim/` | the waveform measurements (crossings, bit compare, pad eye, energy, duty, crossing spread) and the ngspice runner and raw-file reader, used by the model and the lane bench |
 | `logic/` | the cocotb bench of the logic on the lane model, and the training that the lane bench uses |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes of each block, the design review, and the plots |

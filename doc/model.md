@@ -138,7 +138,7 @@ clkb's offset and clk's duty are not printed by the bench. They were read from e
 
 With the receive path at large signal the pulse no longer pays at the slicers on the long route. Its pad eye is 16 to 18 mV larger, but its 1e-12 eye at the slicer input is 0.09 to 0.16 UI narrower than with the pulse off, and its margin at its own best code 0.09 to 0.17 UI smaller, at every corner. The model shows the effect but not its cause. The pulse's overshoot could hold the limiting preamp deeper after a transition and so delay the next crossing, and no run has separated that.
 
-The short route's setting comes from `make short-setting`, which was not rerun on this model, so the short route's sweep in the table below is from the earlier linear model.
+The short route's setting comes from `make short-setting` (Short-route setting below), which was rerun on this model and kept 0.6 mA with the pre-charge off.
 
 ## Pad eye agreement
 
@@ -195,20 +195,18 @@ The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions
 
 ## Short-route setting
 
-The runs in this section were made on the linear model, before the driver was characterised into its route and the receive path at large signal, and `make short-setting` has not been run since.
-
-`make short-setting` runs the model bench at tt, ss and ff with every setting (`ALAVEK_SHORT_SWEEP=1`) and takes the lowest current, pre-charge off ahead of on, whose short-route margin holds 0.3 UI at all three corners and whose worst pad eye stays at least 96 mVppd (20% above the receiver's tested 80 mVppd). `make short-setting` ran the three corners side by side in 17 minutes on the schematic blocks as committed, and printed:
+`make short-setting` runs the model bench at tt, ss and ff with every setting (`ALAVEK_SHORT_SWEEP=1`) and takes the lowest current, pre-charge off ahead of on, whose short-route margin holds 0.3 UI at all three corners and whose worst pad eye stays at least 96 mVppd (20% above the receiver's tested 80 mVppd). It was rerun on this model with the repaired driver, before the clock session read clkb's offset with the loops settled, with `ALAVEK_SPICE_SESSIONS=1` and the three corners side by side (18 minutes, with up to six other ngspice runs on the machine), and printed:
 
 | Setting | Worst margin over tt, ss, ff (UI) | Worst pad eye (mV) |
 |---|---|---|
-| 0.6 mA, pre-charge off | 0.873 | 103.8 |
-| 0.6 mA, pre-charge on | 0.868 | 102.2 |
-| 1.2 mA, pre-charge off | 0.876 | 199.5 |
-| 1.2 mA, pre-charge on | 0.872 | 199.1 |
-| 3 mA, pre-charge off | 0.879 | 500.5 |
-| 3 mA, pre-charge on | 0.873 | 501.1 |
+| 0.6 mA, pre-charge off | 0.858 | 103.7 |
+| 0.6 mA, pre-charge on | 0.833 | 103.6 |
+| 1.2 mA, pre-charge off | 0.806 | 199.5 |
+| 1.2 mA, pre-charge on | 0.833 | 199.4 |
+| 3 mA, pre-charge off | 0.765 | 500.4 |
+| 3 mA, pre-charge on | 0.771 | 500.8 |
 
-It chose 0.6 mA with the pre-charge off. The earlier runs that set up the model gave:
+It chose 0.6 mA with the pre-charge off, as the linear model had. On the linear model, with the driver before its repair, the same sweep gave a worst margin of 0.873 UI and a worst pad eye of 103.8 mV for that setting, and the earlier runs that set up the model gave:
 
 | Setting | Margin at the centred code, tt, ss (UI) | Margin at rx_logic's code, tt, ss, ff (UI) | Pad eye, tt, ss, ff (mV) |
 |---|---|---|---|
@@ -219,7 +217,7 @@ It chose 0.6 mA with the pre-charge off. The earlier runs that set up the model 
 | 3 mA, pre-charge off | 0.888, 0.893 | 0.872, 0.893, 0.933 | 588.2, 674.5, 500.5 |
 | 3 mA, pre-charge on | 0.889, 0.889 | 0.869, 0.889, 0.933 | 589.2, 686.0, 501.1 |
 
-The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. Its worst margin is 0.867 UI (tt) and its worst pad eye 103.8 mVppd (ff), 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. No transistor lane has run on the short route at this setting.
+The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the present model its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. No transistor lane has run on the short route at this setting.
 
 ## Design failures
 
