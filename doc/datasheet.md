@@ -2,9 +2,9 @@
 
 Alavek carries sixteen data lanes, one spare lane and a forwarded 1 GHz clock at 2 Gb/s NRZ a lane from a host chiplet to an optical driver chiplet, across a 30 mm (long) or 4 mm (short) route of an organic package. It is built on SKY130 at 1.8 V +/-5% for -40 to 125 C.
 
-A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination and holds the common mode at vdd/2. At each data edge a pulse current, steered into the bridge for about 100 to 150 ps and into a dummy path otherwise, boosts the transition while a 1 pF MIM capacitor shares its charge with the pads. The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine. Each lane delays its copy by a 5-bit switched-load line (dly), whose two outputs are held complementary by duty-correcting loops. A replica of the clock path closed into a ring (dlyring) gives the logic the code size in ps.
+A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination and holds the common mode at vdd/2. At each data edge a pulse current, switched into the bridge for 120 to 220 ps and off otherwise, boosts the transition. A 1 pF MIM capacitor sits across the bridge. It is meant to share its charge with the pads at each edge, but in the present driver it takes charge over the transition (see Open items). The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine. Each lane delays its copy by a 5-bit switched-load line (dly), whose two outputs are held complementary by duty-correcting loops. A replica of the clock path closed into a ring (dlyring) gives the logic the code size in ps.
 
-The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every lane. The driver chiplet's rx_logic trains each lane's code, framing and word alignment, substitutes the spare for one failed lane, verifies the link and then tracks supply and temperature drift. `doc/logic.md` holds both tops' ports and registers.
+The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every lane. Payload is scrambled with each lane's own seeded PRBS7. The driver chiplet's rx_logic trains each lane's code, framing and word alignment, substitutes the spare for one failed lane, verifies the link and then tracks supply and temperature drift. Between tracking intervals the idle spare carries a copy of each live lane in turn and rx_logic compares the two, and every live lane must show a 1, a 0 and a clock edge in each 16-word window. A lane that fails in DATA is repaired through a free spare, or the link ends in LINK_FAIL naming it, within the bounds below. `doc/logic.md` holds both tops' ports and registers.
 
 ## Lane ports
 
@@ -94,9 +94,14 @@ The model's sampling phase at the trained code lies 0.05 to 0.10 UI later than t
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| logic bench cases, failed | 18, 0 | logic bench | RTL in Icarus on the lane model |
-| bring-up of all 17 lanes, clean link at tt | 1938 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
-| tx_logic, rx_logic generic cells (Yosys synth) | 2,737 and 49,691 | Yosys | RTL |
+| logic bench cases, failed | 29, 0 | logic bench | RTL in Icarus on the lane model |
+| bring-up of all 17 lanes, clean link at tt | 2425 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
+| a lane stuck or with its clock stopped in DATA, to FAILED or LINK_FAIL | within 59 word clocks, 60 to 65 measured | logic notes, logic bench | RTL in Icarus on the lane model |
+| the same, repaired through a free spare | within 2R + 90 word clocks (R + 187 during a re-centre), 150 at R = 30; 104 to 105 measured (175 during a re-centre) | logic notes, logic bench | RTL in Icarus on the lane model |
+| a lane failing with transitions, found by the spare's copy | within 18R + 3,178 word clocks, 3,718 at R = 30; 1,710 measured | logic notes, logic bench | RTL in Icarus on the lane model |
+| tx_logic, rx_logic sky130hd cells and area | 3,236 (0.030 mm²) and 24,818 (0.260 mm²), budget 25,000 for rx_logic | make cells | Yosys on the kit's tt 1.80 V library |
+
+R is the management path's round trip from host_req to host_ack plus 10 words (30 with the bench's 16-word path). A lane that returns random bits while the spare carries another lane is not detected.
 
 ![Training trace, all 17 lanes](training_trace.png)
 
@@ -113,7 +118,7 @@ Each block's bench was run once outside CI at crossings that the specification's
 | Block | Result | Note |
 |---|---|---|
 | txser | 0 errors in 144 bits, duty error at most 0.98 ps at every crossing | `txser.md` |
-| txdrv | every driver row met; common mode over PRBS7 0.809 to 0.993 V; far-pad eye gain -21.9 mV at ff_rc_high | `txdrv.md`, listed with `driver_pce_gain` |
+| txdrv | \|Vod\| and every common-mode row met; common mode over PRBS7 0.805 to 0.950 V; far-pad eye gain of the pulse 26.3 to 44.8 mV, and -0.9 mV at ff_rc_high | `txdrv.md`, listed with `txdrv_pulse` |
 | rxterm | 89.3 to 111.2 ohm | `rxterm.md` |
 | rxpre | gain 3.13 to 5.97, bandwidth 1.70 to 1.96 GHz; the earlier sizing missed gain at ss_rc_low (2.49) and ff_hot (2.93) and was mended, kept as two rows of the crossed configuration | `rxpre.md` |
 | slicer | 0 decision errors, resolves 20 mV in 155 to 258 ps, kickback at most 4.9 mV | `slicer.md` |
