@@ -17,25 +17,31 @@ Every transistor figure below comes from the schematic (junction areas and estim
 | Figure | tt | ss | ff | Specification | Run, source, bits |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic, 128 bits a corner |
-| Deskew code chosen by rx_logic | 24 | 13 | 28 | | lane, RTL on the model |
-| Eye height at the receiver pad, long route, pce on | 446.7 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
-| Eye width at the receiver pad | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 128 bits |
-| Model pad eye against transistors, height and width | 16.7%, 0.6% | 15.8%, 0.6% | 14.5%, 1.2% | within 20% | lane, model and schematic |
-| Energy per data bit | 10.9 pJ/bit | 9.8 pJ/bit | 11.9 pJ/bit | at most 28 pJ/bit at tt | lane, schematic, 128 bits |
-| Slicer clock duty error in the lane | 0.05% | 0.38% | -0.22% | within 1% (project row) | lane, schematic |
-| Timing margin at 1e-12, long route (3 mA, pce on) | 0.717 UI | 0.746 UI | 0.703 UI | at least 0.3 UI | model bench, model |
-| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.878 UI | 0.871 UI | 0.928 UI | at least 0.3 UI | model bench, model |
+| Deskew code chosen by rx_logic | 26 | 15 | 2 | | lane, RTL on the model |
+| Eye height at the receiver pad, long route, pce on | 463.2 mVppd | 512.5 mVppd | 409.0 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
+| Eye width at the receiver pad | 0.840 UI | 0.860 UI | 0.815 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 128 bits |
+| Model pad eye against transistors, height and width | 1.7%, 0.6% | 2.5%, 1.7% | 0.7%, 0.6% | within 20% | lane, model and schematic |
+| Model sampling phase less the lane's | +0.001 UI | +0.013 UI | -0.018 UI | within 0.03 UI (project row) | lane, model and schematic |
+| Energy per data bit | 10.16 pJ/bit | 9.23 pJ/bit | 11.01 pJ/bit | at most 28 pJ/bit at tt (plan 9.0) | lane, schematic, 128 bits |
+| Slicer clock duty error in the lane | 0.05% | 0.39% | -0.25% | within 1% (project row) | lane, schematic |
+| Timing margin at 1e-12, long route (3 mA, pce on) | 0.641 UI | 0.593 UI | 0.726 UI | at least 0.3 UI | model bench, model |
+| Timing margin at 1e-12, long route (3 mA, pce off) | 0.741 UI | 0.649 UI | 0.779 UI | | model bench, model |
+| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.878 UI | 0.858 UI | 0.915 UI | at least 0.3 UI | model bench, model |
 | Receiver at 80 mVppd, 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors, 8 mismatch samples at tt | rx, schematic, 128 bits a run |
-| Driver \|Vod\| at 3 mA | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
+| Driver \|Vod\| at 3 mA | 286 to 315 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
 | Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
-| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.808 to 0.898 V | 0.911 to 0.984 V | 0.80 to 1.00 V (project row) | driver, schematic, -40/27/125 C, 60 bits |
-| Far-pad eye gain of pce on over pce off | 7.7 to 14.1 mV | 15.0 to 31.3 mV | -2.8 to 10.3 mV | at least 0 (project row, not met at ff, -40 C) | driver, schematic, -40/27/125 C, 60 bits |
+| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.854 to 0.857 V | 0.942 to 0.945 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.855 to 0.962 V | 0.805 to 0.927 V | 0.879 to 0.995 V | 0.80 to 1.00 V (project row) | driver, schematic, -40/27/125 C, 60 bits |
+| Far-pad eye gain of pce on over pce off | 29.6 to 31.0 mV | 28.4 to 44.8 mV | 20.9 to 36.5 mV | at least 0 (project row) | driver, schematic, -40/27/125 C, 60 bits |
+| Charge that Cp gives the pads over a transition | -12.9 to -3.0 fC | -18.6 to -7.1 fC | -7.7 to -0.3 fC | at least 10 fC (project row, not met) | driver, schematic, -40/27/125 C |
+| Pulse lead on the near-pad crossing, leg imbalance | 98 to 107 ps, 6.1 to 16.0% | 115 to 122 ps, 9.0 to 18.9% | 85 to 98 ps, 4.9 to 11.9% | at least 0 ps, at most 5% (project rows, imbalance not met) | driver, schematic, -40/27/125 C |
+| Driver power at 3 mA, pce on | 9.8 to 10.3 mW | 8.8 to 9.4 mW | 10.7 to 11.3 mW | at most 9 mW at tt (project row, not met) | driver, schematic, -40/27/125 C |
 | Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew, schematic |
 | Largest deskew step | 24.7 ps | 33.6 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
-| Logic bench cases failed, of 18 | 0 | | | 0 | logic, RTL on the lane model |
-| Bring-up of 17 lanes, clean link | 1938 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
+| Logic bench cases failed, of 29 | 0 | | | 0 | logic, RTL on the lane model |
+| Bring-up of 17 lanes, clean link | 2425 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
+| rx_logic and tx_logic, sky130hd cells | 24,818 and 3,236 | | | rx_logic at most 25,000 (plan) | make cells, Yosys |
 
 Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The eye rows at ss are met on the schematic driver. The specification judges them on the extracted driver, whose layout is not drawn yet (`txdrv_layout` in the pending list).
 
@@ -45,35 +51,25 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 16 minutes, with three other simulations running beside it) |
+| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 10 minutes in the CI run above, with other simulations running beside it) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` took 51 minutes on eight cores with nothing else running, and ended in SIGNOFF OPEN, with the Python tests (251) passed and every failing row listed. This is over the 30 minutes aimed at (`ci_time` in the pending list). signoff runs up to eight simulations side by side. The wall time of each run in that CI run, and in the one before, was:
+From a fresh clone with an empty HOME, `.ci/run` took 19 minutes on eight cores with nothing else running, and ended in SIGNOFF OPEN, with the Python tests (331) passed and every failing row listed. signoff runs up to eight simulations side by side. The wall time of each run in that CI run, and in the last CI run before the repairs of the trained lane (51 minutes), was:
 
 | Bench | Runs | Wall time a run | Before | Work a run against before |
 |---|---|---|---|---|
-| lane (characterisation at its one driver setting, model, training, transistor lane) | 3 corners | 19.5 to 23 minutes | 26 to 31 minutes | one driver copy in place of three; clock path codes held 4, 5 and 3 ns at tt, ss and ff against 5 ns, without the demultiplexers |
-| model | 3 corners | 8 to 9 minutes | 11.5 to 13 minutes | one serializer for its three driver settings; the clock path as in the lane |
-| logic (18 cases; its stretch row has no corner key, so it runs at each corner) | 3 | 6.5 to 9.5 minutes | 9.5 to 11 minutes | unchanged |
-| driver | 3 corners x 3 temperatures | 6 to 8 minutes | 6 to 11.5 minutes | unchanged |
-| rx | 18 corner runs and 24 mismatch samples | 3.2 to 4.5 minutes | 3.0 to 4.3 minutes | unchanged |
-| deskew | 3 corners | 9.5 to 11.5 minutes | 8 to 11 minutes | unchanged |
-| dlyring | 3 corners | 3.5 to 4 minutes | 5 minutes | unchanged |
-| rxpre | 3 corners x 3 temperatures | under 1 minute | about 1 minute | unchanged |
+| lane (characterisation at its one driver setting, model, training, transistor lane) | 3 corners | 9.6 to 11 minutes | 19.5 to 23 minutes | the driver into its route and the receive path at large signal in place of the driver into 100 ohm; a clock lane of transistors in the clock session |
+| model | 3 corners | 5.8 to 6 minutes | 8 to 9 minutes | as the lane's model part, with three driver cases |
+| logic (29 cases) | 1, at tt | 5.4 minutes | 6.5 to 9.5 minutes, at each corner | 11 more cases; the stretch row now runs at tt alone |
+| driver | 3 corners x 3 temperatures, and tt once for the power row | 2.3 to 3.3 minutes | 6 to 8 minutes | the pulse legs switched only while a pulse fires, and a fifth transient with Cp held out |
+| rx | 18 corner runs and 24 mismatch samples | 0.8 to 1.6 minutes | 3.2 to 4.5 minutes | unchanged |
+| deskew | 3 corners | 2.3 to 2.8 minutes | 9.5 to 11.5 minutes | unchanged |
+| dlyring | 3 corners | 1.8 to 2.2 minutes | 3.5 to 4 minutes | unchanged |
+| rxpre | 3 corners x 3 temperatures | under 0.5 minute | under 1 minute | unchanged |
 
-The same work ran again from a fresh clone at the next commit, whose deck changes moved no figure: every figure was the same, and it took 35 minutes, with the machine running faster. Its runs took 13.5 to 15.5 minutes (lane), 5 to 5.5 (model), 5.5 to 7.5 (logic), 4 to 5 (driver), 2.2 to 3 (rx), 5.5 to 6.5 (deskew), 3 to 4 (dlyring) and under 1 (rxpre), and added up to 256 minutes.
-
-In the 51-minute run the runs' wall times add up to 383 minutes, against 431 in the run before, and eight cores give 240 in 30 minutes. The 42 rx runs that the locked rows ask for take 159 of them. Eight ngspice runs side by side each take about 1.7 to 3 times as long as one alone on this machine, so the time is set by the total simulation work more than by the number of cores. The rx deck at tt, 125 C and 0.9 V took 128 s alone just before this run. The machine's speed also varies over the day: in the run before, the unchanged deskew and dlyring benches took 1.7 to 2 times as long as in the run before that.
-
-The three attempts at the 30 minutes, each a full `.ci/run` in a fresh clone:
-
-| Attempt | What changed | CI time |
-|---|---|---|
-| 1 | the lane's code from rx_logic on the model, in place of the pre-run and the delay deck; the model's characterisation in at most two ngspice sessions; KLU on the lane deck (with the model, logic, rx, deskew and dlyring benches added since the 37 and 43 minute runs) | 47 minutes |
-| 2 | dly's duty loops held at their settled levels in the lane, rx and clock path decks; KLU on the clock path and rx decks; one driver copy in the driver bench; a cheaper lane model in the logic bench | 58 minutes, on a machine that ran 1.7 to 2 times slower |
-| 3 | the lane bench characterises its one driver setting; one serializer for the model's driver settings; clock path codes timed by corner, without the demultiplexers | 51 minutes, and 35 minutes for the same work on a faster machine |
+The runs' wall times add up to 146 minutes, against 383 in the 51-minute run and 256 in a 35-minute run of the same work on a faster day. The unchanged rx, deskew and dlyring benches ran 2 to 4 times faster than in the 51-minute run, and the lane and model benches about twice as fast, so most of the gain is the machine, which was free of other work here, and the logic bench runs once in place of three times. Three recorded attempts before this one took 47, 58 and 51 minutes (the lane's code from rx_logic on the model, KLU and held duty loops, one driver copy and setting), and a CI time near 30 minutes on a loaded machine is still to be expected.
 
 Further make targets, whose results are recorded in the notes named:
 

@@ -31,28 +31,32 @@ The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every
 
 ## Electrical characteristics
 
-Every transistor figure is from the schematic (junction areas and estimated wire loads, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures also ran at -40, 27 and 125 C at each corner. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
+Every transistor figure is from the schematic (junction areas and estimated wire loads, with floorplan estimates on txdrv's long nets, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures, and every driver row, also ran at -40, 27 and 125 C at each corner. The lane, driver, rx, deskew and dlyring figures are from the CI run that the README describes; the rxterm, rxpre, slicer and clkrx figures are from their block notes. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
 
 | Parameter | tt | ss | ff | Limit | Run | Source, bits |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, long route, 3 mA, pce on | 0 | 0 | 0 | 0 | lane | schematic, 128 bits a corner |
-| Deskew code, chosen by rx_logic on the corner's model | 24 | 13 | 28 | | lane | RTL in Icarus on the model |
-| Eye height at the receiver pad, long route | 446.7 mVppd | 486.6 mVppd | 391.5 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic, 128 bits |
-| Eye width at the receiver pad, long route | 0.835 UI | 0.855 UI | 0.805 UI | at least 0.5 UI at ss, extracted driver | lane | schematic, 128 bits |
-| Energy per data bit | 10.85 pJ | 9.76 pJ | 11.94 pJ | at most 28 pJ at tt | lane | schematic, 128 bits |
-| txser, txdrv, rxpre energy | 0.46, 5.88, 3.09 pJ | 0.43, 5.29, 2.77 pJ | 0.50, 6.31, 3.53 pJ | | lane | schematic, 128 bits |
-| slicers, demuxes, rxdiv, dly energy | 0.30, 0.08, 0.29, 0.84 pJ | 0.28, 0.07, 0.26, 0.72 pJ | 0.32, 0.09, 0.32, 0.96 pJ | | lane | schematic, 128 bits |
-| Slicer clock duty error, lane | 0.05% | 0.38% | -0.22% | within 1% (project row) | lane | schematic, 128 bits |
-| Sampling phase after the data crossing, even and odd | 0.428, 0.437 UI | 0.380, 0.401 UI | 0.443, 0.447 UI | | lane | schematic |
-| \|Vod\| at 3 mA, -40/27/125 C | 286 to 314 mV | 315 to 349 mV | 251 to 274 mV | 230 to 380 mV | driver | schematic |
+| Deskew code, chosen by rx_logic on the corner's model | 26 | 15 | 2 | | lane | RTL in Icarus on the model |
+| Eye height at the receiver pad, long route | 463.2 mVppd | 512.5 mVppd | 409.0 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic, 128 bits |
+| Eye width at the receiver pad, long route | 0.840 UI | 0.860 UI | 0.815 UI | at least 0.5 UI at ss, extracted driver | lane | schematic, 128 bits |
+| Energy per data bit | 10.16 pJ | 9.23 pJ | 11.01 pJ | at most 28 pJ at tt (plan 9.0 pJ) | lane | schematic, 128 bits |
+| txser, txdrv, rxpre energy | 0.43, 5.12, 3.10 pJ | 0.40, 4.71, 2.77 pJ | 0.47, 5.46, 3.54 pJ | | lane | schematic, 128 bits |
+| slicers, demuxes, rxdiv, dly energy | 0.29, 0.08, 0.29, 0.85 pJ | 0.28, 0.08, 0.26, 0.72 pJ | 0.31, 0.09, 0.32, 0.82 pJ | | lane | schematic, 128 bits |
+| Slicer clock duty error, lane | 0.05% | 0.39% | -0.25% | within 1% (project row) | lane | schematic, 128 bits |
+| Sampling phase after the data crossing, even and odd | 0.518, 0.528 UI | 0.506, 0.527 UI | 0.527, 0.531 UI | | lane | schematic |
+| \|Vod\| at 3 mA, -40/27/125 C | 286 to 315 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver | schematic |
 | \|Vod\| at 1.2 mA, -40/27/125 C | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
-| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.855 to 0.858 V | 0.942 to 0.946 V | 0.80 to 1.00 V | driver | schematic |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.865 to 0.952 V | 0.808 to 0.898 V | 0.911 to 0.984 V | 0.80 to 1.00 V | driver | schematic, 60 bits |
-| Far-pad eye gain, pce on over off, long route | 7.7 to 14.1 mV | 15.0 to 31.3 mV | -2.8 to 10.3 mV | at least 0 (project row) | driver | schematic, 60 bits |
-| Pulse conduction time | 100 to 142 ps | 116 to 176 ps | 79 to 121 ps | | driver | schematic |
-| Pulse current Ia/I | 0.56 to 0.57 | 0.54 to 0.55 | 0.58 to 0.59 | | driver | schematic |
-| Driver power at 3 mA, pce on | 11.2 to 11.6 mW | 10.1 to 10.4 mW | 12.3 to 12.7 mW | | driver | schematic |
-| CMFB phase margin, 2.8 and 10 pF | at least 112.9 degrees | | | 60 degrees | driver | schematic |
+| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.854 to 0.857 V | 0.942 to 0.945 V | 0.80 to 1.00 V | driver | schematic |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.855 to 0.962 V | 0.805 to 0.927 V | 0.879 to 0.995 V | 0.80 to 1.00 V (project row) | driver | schematic, 60 bits |
+| Far-pad eye gain, pce on over off, long route | 29.6 to 31.0 mV | 28.4 to 44.8 mV | 20.9 to 36.5 mV | at least 0 (project row) | driver | schematic, 60 bits |
+| Far-pad eye with Cp held out, less the eye with Cp in | 23.7 to 42.7 mV | 10.8 to 46.5 mV | 27.1 to 31.4 mV | | driver | schematic, 60 bits |
+| Charge that Cp gives the pads over the near-pad 20-80% transition, least | -12.9 to -3.0 fC | -18.6 to -7.1 fC | -7.7 to -0.3 fC | at least 10 fC (project row, not met) | driver | schematic |
+| Pulse lead: near-pad crossing less the pulse current's half height | 98 to 107 ps | 115 to 122 ps | 85 to 98 ps | at least 0 ps (project row) | driver | schematic |
+| Charge imbalance of the two pulse legs | 6.1 to 16.0% | 9.0 to 18.9% | 4.9 to 11.9% | at most 5% (project row, not met) | driver | schematic |
+| Pulse conduction time | 154 to 181 ps | 192 to 220 ps | 121 to 156 ps | | driver | schematic |
+| Peak pulse leg current over I | 1.19 to 1.51 | 0.90 to 1.26 | 1.47 to 1.87 | | driver | schematic |
+| Driver power at 3 mA, pce on | 9.8 to 10.3 mW | 8.8 to 9.4 mW | 10.7 to 11.3 mW | at most 9 mW at tt (project row, not met) | driver | schematic |
+| CMFB phase margin, 2.8 and 10 pF | at least 104.9 degrees | | | 60 degrees | driver | schematic |
 | Termination | 99.8 ohm | 118.0 ohm | 84.2 ohm | | rxterm | schematic |
 | Preamp gain, input common mode 0.3 to 1.5 V, -40/27/125 C | at least 3.78 | at least 4.28 | at least 3.32 | at least 3 (project row) | rxpre | schematic |
 | Preamp -3 dB bandwidth with both slicers, least | 1.75 GHz | 1.54 GHz | 2.03 GHz | at least 1.4 GHz (project row) | rxpre | schematic |
@@ -72,21 +76,35 @@ Every transistor figure is from the schematic (junction areas and estimated wire
 
 ## Model estimates
 
-The link model (`doc/model.md`) builds the pad eye from the driver's transition-dependent output current of transistor runs at the corner, through scikit-rf vector fits of the routes, and the bathtub at the slicers from the preamp's measured gain and noise and the clock path's delay at every code. Its error rates are estimates. They assume the preamp's output noise from .noise (1.03 to 1.40 mV rms over 1 MHz to 10 GHz), a slicer offset of +/-3 sigma with sigma = 3.6 mV (30 mismatch samples of the slicer at tt), an aperture equal to clk's 20-80% edge (44, 55 and 36 ps at tt, ss and ff), and 2.24 ps rms of Gaussian random jitter (2 ps of clock path and 1 ps of host clock, stated, not simulated). The margin is twice the smaller distance from either slicer's sampling phase to the walls of the 1e-12 bathtub, at the code that rx_logic picks when it is trained on the same model.
+The link model (`doc/model.md`) builds the pad eye from the driver's output current for each run length, taken from transistor runs of txser and txdrv into the route at the corner, through scikit-rf vector fits of the routes. The slicer input comes from the receive path's responses by kind of edge, fitted to a large-signal transistor run of rxterm, rxpre and the slicers at the corner, and the sampling phase from the clock path's delay at every code, measured with a clock lane of transistors. Its error rates are estimates at 1e-12. The margin is twice the smaller distance from either slicer's sampling phase to the walls of the 1e-12 bathtub, at the code that rx_logic picks when it is trained on the same model, over one PRBS7 period (127 bits) of the model's periodic waveform.
 
 | Estimate at 1e-12 | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Timing margin, long route, 3 mA, pce on | 0.717 UI | 0.746 UI | 0.703 UI | at least 0.3 UI | model |
-| Timing margin, long route, 3 mA, pce off | 0.724 UI | 0.682 UI | 0.658 UI | | model |
-| Timing margin, short route, 0.6 mA, pce off | 0.878 UI | 0.871 UI | 0.928 UI | at least 0.3 UI | model |
-| Pad eye, long route, pce on and off | 521.2, 441.9 mV | 563.2, 480.0 mV | 448.2, 387.7 mV | | model |
-| Pad eye, short route, 0.6 mA, pce off | 121.7 mV | 143.1 mV | 103.8 mV | at least 96 mV (20% above 80 mVppd) | model |
-| Pad eye height and width against the transistor lane | 16.7%, 0.6% | 15.8%, 0.6% | 14.5%, 1.2% | within 20% | lane |
-| Preamp gain and output noise | 7.75, 1.20 mV | 7.67, 1.40 mV | 7.30, 1.03 mV | | model |
+| Timing margin, long route, 3 mA, pce on | 0.641 UI | 0.593 UI | 0.726 UI | at least 0.3 UI | model |
+| Timing margin, long route, 3 mA, pce off | 0.741 UI | 0.649 UI | 0.779 UI | | model |
+| 1e-12 eye width at the slicer, long route, pce on and off | 0.665, 0.759 UI | 0.623, 0.689 UI | 0.737, 0.841 UI | | model |
+| Timing margin, short route, 0.6 mA, pce off | 0.878 UI | 0.858 UI | 0.915 UI | at least 0.3 UI | model |
+| Pad eye, long route, pce on and off | 471.1, 431.0 mV | 525.1, 492.2 mV | 411.7, 370.5 mV | | model |
+| Pad eye, short route, 0.6 mA, pce off | 121.6 mV | 143.1 mV | 103.7 mV | at least 96 mV (20% above 80 mVppd) | model |
+| Pad eye height and width against the transistor lane | 1.7%, 0.6% | 2.5%, 1.7% | 0.7%, 0.6% | within 20% | lane |
+| Sampling phase, model less transistor lane | +0.001 UI | +0.013 UI | -0.018 UI | within 0.03 UI (project row) | lane |
+| Preamp small-signal gain and output noise | 7.82, 1.205 mV | 7.73, 1.409 mV | 7.36, 1.034 mV | | model |
 
-Every figure of the table is from the last CI run (see the README), the model figures from its model bench and the agreement from its lane bench.
+Every figure of the table is from the CI run that the README describes, the model figures from its model bench and the agreement from its lane bench. With the pulse on, the model's pad eye is larger but its eye at the slicer narrower than with the pulse off, at every corner (`model_pce_margin` in the pending list).
 
-The model's sampling phase at the trained code lies 0.05 to 0.10 UI later than the transistor lane's, for a cause not yet found, so the margins above carry that error (`model_sampling_phase` in the pending list).
+The estimates rest on these noise and jitter figures, derived from the corner's runs or assumed:
+
+| Input | tt | ss | ff | Derived or assumed |
+|---|---|---|---|---|
+| voltage noise at the slicer input, at 0 V input, 1 MHz to 10 GHz | 1.205 mV rms | 1.409 mV rms | 1.034 mV rms | derived, .noise of the receive path, stationary and Gaussian |
+| clock path jitter from the clock lane preamp's noise over its slope | 0.121 ps rms | 0.152 ps rms | 0.115 ps rms | derived |
+| jitter of clkrx's comparator, the spine, dly and the slicer clock buffers | 2 ps rms | 2 ps rms | 2 ps rms | assumed, the sampling budget's figure, because ngspice's transient is noiseless |
+| host clock jitter | 1 ps rms | 1 ps rms | 1 ps rms | assumed, the host's clock is outside the slice |
+| total random jitter | 2.24 ps rms | 2.24 ps rms | 2.24 ps rms | root sum of squares |
+| slicer offset | +/-3 sigma, sigma = 3.6 mV | same | same | assumed from the slicer bench's 30 mismatch samples at tt |
+| slicer aperture, uniform over clk's 20-80% edge | 74.4 ps | 89.0 ps | 62.9 ps | edge derived from the clock session, uniform window assumed |
+
+The preamp's offset, the slicer's metastability and crosstalk between lanes are not in the model.
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
@@ -131,4 +149,4 @@ Each block's bench was run once outside CI at crossings that the specification's
 
 ## Open items
 
-What is not yet met or not yet built is listed in `signoff/pending`, among them the driver's far-pad eye gain with the pulse on at ff, -40 C, its pulse width, pulse-source headroom and power against the plan, the preamp's power against the plan, the model's sampling phase, the short route's transistor run, the logic's flow, the planted faults, and the drawn driver, on which the eye rows at ss must finally be judged.
+What is not yet met or not yet built is listed in `signoff/pending`, among them the charge that Cp gives the pads at an edge (it takes charge in the present driver), the pulse legs' charge balance, the pulse width and pulse-source headroom, the driver's and the preamp's power against the plan, the pulse's loss of eye at the slicer in the model, the check of a lane that returns random bits while the spare carries another, the short route's transistor run, the logic's flow, the planted faults, and the drawn driver, on which the eye rows at ss must finally be judged.
