@@ -31,7 +31,7 @@ The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every
 
 ## Electrical characteristics
 
-Every transistor figure is from the schematic (junction areas and estimated wire loads, with floorplan estimates on txdrv's long nets, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures, and every driver row, also ran at -40, 27 and 125 C at each corner. The lane, driver, rx, deskew and dlyring figures are from the CI run that the README describes; the rxterm, rxpre, slicer and clkrx figures are from their block notes. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
+Every transistor figure is from the schematic (junction areas and estimated wire loads, with floorplan estimates on txdrv's long nets, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures, and every driver row, also ran at -40, 27 and 125 C at each corner. The lane, driver, rx, rxpre gain and bandwidth, deskew and dlyring figures are from the CI run that the README describes. The termination, preamp noise and power, slicer and clkrx figures are from the runs in their block notes. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
 
 | Parameter | tt | ss | ff | Limit | Run | Source, bits |
 |---|---|---|---|---|---|---|
