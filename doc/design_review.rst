@@ -118,7 +118,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - high
      - With pce = 1 the far-pad eye on the long route was at most 13 mV better than with pce = 0, and worse at ff and at 125 C, so the pre-charge pulse did not pay for its power.
      - The steered, reference-timed pulse of DR20 acts as a transition boost. A project row holds the far-pad eye gain of pce = 1 over pce = 0 at or above 0.
-     - ``driver_pce_gain`` at tt, ss, ff and -40, 27, 125 C: met at eight of nine points (2.5 to 31.3 mV), missed at ff, -40 C (-2.8 mV) and listed in the pending list. A pulse of about 0.7 I gained 9.5 mV there but raised the PRBS7 common mode to 1.010 V. The model bench prints the long route's margin with pce on and off at rx_logic's code: 0.715 and 0.728 UI at tt, 0.746 and 0.709 at ss, 0.702 and 0.659 at ff, so at tt the pulse does not yet pay in the model margin (``model_pce_margin`` in the pending list), while the model's pad eye is 61 to 83 mV larger with it on at every corner.
+     - ``driver_pce_gain`` at tt, ss, ff and -40, 27, 125 C: met at eight of nine points (2.5 to 31.3 mV), missed at ff, -40 C (-2.8 mV) and listed in the pending list. A pulse of about 0.7 I gained 9.5 mV there but raised the PRBS7 common mode to 1.010 V. The model bench prints the long route's margin with pce on and off at rx_logic's code: 0.715 and 0.728 UI at tt, 0.746 and 0.709 at ss, 0.702 and 0.659 at ff, so at tt the pulse did not yet pay in the model margin, while the model's pad eye was 61 to 83 mV larger with it on at every corner. After DR31 and DR32 the row is met at every point (20.9 to 44.8 mV), and the model's margin with the pulse is DR37's.
    * - DR22
      - medium
      - The slicer clocks' duty error was 2.29% at ss in the lane (0.046 UI, over the 0.04 UI that the sampling budget allows for clkrx and the clock lane's txser together). clkb was the inverse of a single-ended spine, and one code serves both slicers, so deskew could not remove it.
@@ -128,7 +128,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - medium
      - CI took 37 and 43 minutes, mostly the lane at ff, which repeated 20 ns of the lane in a pre-run, loaded the models again for each of its decks and used the slower solver.
      - The code comes from rx_logic's training on the corner's model, so the pre-run and the delay deck are gone. The model's characterisation runs in at most two ngspice sessions at once, and the lane deck uses ``.options klu`` with the 10 ps step kept. Later the benches' work was cut further: dly's duty loops are held at their settled levels until the clock runs (lane deck 107 ns against 132 ns, rx deck 95 ns against 114 ns, the clock path sweep 12 ns earlier), the clock path transient and the rx deck use KLU, the driver bench runs one serializer and driver copy, and the logic bench's lane model and harness cost 49% less CPU time. Then the lane bench characterised only its one driver setting, the model's driver settings shared one serializer, and the clock path's codes were held 4, 5 and 3 ns at tt, ss and ff, without the demultiplexers.
-     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes) in the first run after the repair, but the CI run as a whole took 47 minutes with the benches added since, 58 minutes after the later cuts on a machine that then ran 1.7 to 2 times slower, and 51 minutes after the last, with the lane bench at 19.5 to 23 minutes against 26 to 31; the same work took 35 minutes in a later run on a faster machine. After these three attempts the 30 minutes are not met: the runs that the locked rows ask for add up to about 383 minutes of wall time side by side, against the 240 that eight cores give in 30 (``ci_time`` in the pending list).
+     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes) in the first run after the repair, but the CI run as a whole took 47 minutes with the benches added since, 58 minutes after the later cuts on a machine that then ran 1.7 to 2 times slower, and 51 minutes after the last, with the lane bench at 19.5 to 23 minutes against 26 to 31; the same work took 35 minutes in a later run on a faster machine. After these three attempts the 30 minutes were not met. The CI run after DR30 to DR42 took 19 minutes, with the runs' wall times adding up to 146 minutes on a machine free of other work, where the unchanged benches ran 2 to 4 times faster than in the 51-minute run: met in that run.
    * - DR24
      - medium
      - The route's R(f) = Rdc + Rs sqrt(f) applied the fitted skin term from DC. At 10 MHz it added 0.40 ohm/mm to the long route's 0.43 ohm/mm, where the skin depth (20.9 um) exceeds the 5 um strip, so the long route lost 0.93 dB more at 10 MHz than its DC resistance, and a run of equal bits was still 10.8% short of its DC level after 16 bits.
