@@ -116,7 +116,7 @@ xswnn padn gate_nn bot vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 ad=2.32 as
 
 * switch drivers, four stages from the opposite input
 * the first stage also starts the pulse, and the two inverters after it hold the bridge back
-* until the pulse current has charged cp, so that cp gives that charge to the pads as the bridge turns
+* so that the pulse current reaches the bridge ahead of the near-pad crossing
 * the last stages turn each switch on faster than its partner turns off, because a gap lets the
 * main current into cp before the pads move
 xsdp1n dp_buf dn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
