@@ -94,6 +94,23 @@ vloop loop_ground 0 0
 rcphold xdut.cp_on cp_hold 1g
 vcphold cp_hold 0 0
 
+* pulse switch and cp replicas
+* the extracted driver keeps no device names, so each current is read from a copy of its device
+* in the bench, held at the driver's nets by unit-gain sources so that it loads nothing
+* under mismatch samples a copy draws its own mismatch and no longer carries its device's current
+etopdrain top_replica 0 xdut.top 0 1
+etopgate steer_a_replica 0 xdut.steer_a 0 1
+etopsource top_pulse_replica 0 xdut.top_pulse 0 1
+xtopreplica top_replica steer_a_replica top_pulse_replica top_pulse_replica sky130_fd_pr__pfet_01v8
++ w=6.5 l=0.15 m=10 ad=1.885 as=1.885 pd=13.58 ps=13.58
+ebotdrain bot_replica 0 xdut.bot 0 1
+ebotgate steer_b_replica 0 xdut.steer_b 0 1
+ebotsource bot_pulse_replica 0 xdut.bot_pulse 0 1
+xbotreplica bot_replica steer_b_replica bot_pulse_replica 0 sky130_fd_pr__nfet_01v8_lvt
++ w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ecplow cp_low_replica 0 xdut.cp_low 0 1
+xcpreplica top_replica cp_low_replica sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * the long route and its own rxterm
 .include $ROOT/channel/long.sp
 xroute near_p near_n far_p far_n route_long
@@ -118,8 +135,8 @@ foreach run 1 2 3 4 5
     reset
   end
   destroy all
-  * device currents are saved again after each reset, which drops them
-  save all @m.xdut.xtopon.msky130_fd_pr__pfet_01v8[id] @m.xdut.xboton.msky130_fd_pr__nfet_01v8_lvt[id] @c.xdut.xcp.c1[i]
+  * replica currents are saved again after each reset, which drops them
+  save all @m.xtopreplica.msky130_fd_pr__pfet_01v8[id] @m.xbotreplica.msky130_fd_pr__nfet_01v8_lvt[id] @c.xcpreplica.c1[i]
   let padload = 0
   let pulseon = 1
   let cpout = 0
@@ -244,9 +261,9 @@ foreach run 1 2 3 4 5
   * a window reaches 250 ps either side of the near-pad crossing, which holds a whole pulse
   * cp's charge is taken over the near-pad transition, from 20% to 80% of the settled step
   if padload = 1 and pulseon = 1 and tend > stop - 0.1n
-    let itop = abs(@m.xdut.xtopon.msky130_fd_pr__pfet_01v8[id])
-    let ibot = abs(@m.xdut.xboton.msky130_fd_pr__nfet_01v8_lvt[id])
-    let icp = @c.xdut.xcp.c1[i]
+    let itop = abs(@m.xtopreplica.msky130_fd_pr__pfet_01v8[id])
+    let ibot = abs(@m.xbotreplica.msky130_fd_pr__nfet_01v8_lvt[id])
+    let icp = @c.xcpreplica.c1[i]
     let ddata = v(dp) - v(dn)
     let leadmin = 9
     let imbmax = -1

@@ -58,7 +58,7 @@ Internal nets carry an estimated 2 fF of wire load, and the nets that run across
 | cp_low | 16 fF | 30 um of strap and the 22.2 um square bottom plate |
 | gate_pp, gate_pn, gate_np, gate_nn | 10 fF each | 50 um of strap across the switch fingers |
 
-The driver bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b`, `sense` and `cp_on`, and the drain currents of the two pulse switches (`xtopon`, `xboton`) and the current of Cp (`xcp`). These must keep their names in the layout.
+The driver bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b`, `sense`, `cp_on` and `cp_low`, which must be labelled in the layout's top cell. It probes no device inside the block, because the extracted netlist renumbers them. The currents of the two pulse switches and of Cp are read from replicas in the bench instead, each the kit device of `xtopon`, `xboton` or `xcp` at the same size, with its terminals held at the driver's nets by unit-gain voltage sources so that it loads nothing.
 
 ## Ports
 
@@ -80,8 +80,8 @@ All figures come from the schematic with junction areas, estimated wire loads an
 
 Two values in a cell are the two polarities, or for the phase margin the 3 and 1.2 mA settings, or for the long-route headroom the runs with Cp in and Cp out. `pce_gain_mv` is the far-pad eye with the pulse on less the eye with it off, and `cp_gain_mv` the eye with Cp in less the eye with Cp out, both with the pulse on. The edge figures come from the pad run with the pulse on, at the two isolated edges (15.8 and 23.8 ns) and at two edges of the 1010 section after 62 ns:
 
-- `cp_charge_fc` is the charge that Cp gives up (its current integrated from the drain current of the kit's capacitor) while the near-pad differential moves from 20% to 80% of the settled step, the least of the two isolated edges and the least of the two 1010 edges.
-- `pulse_lead_ps` is the near-pad crossing less the time that each leg's drain current reaches half its peak, the least over both legs and the four edges.
+- `cp_charge_fc` is the charge that Cp gives up (the current of its replica, integrated) while the near-pad differential moves from 20% to 80% of the settled step, the least of the two isolated edges and the least of the two 1010 edges.
+- `pulse_lead_ps` is the near-pad crossing less the time that each leg's drain current (from its switch's replica) reaches half its peak, the least over both legs and the four edges.
 - `pulse_imbalance_pct` is the difference between the charge of the two legs over 250 ps either side of the crossing, over their mean, the largest of the four edges.
 - `ia_peak_ratio` is the peak current of the top and the bottom leg in the 1010 section over the settled pad current.
 
@@ -285,6 +285,8 @@ The driver bench first started its search for the least of Cp's charge at 9 fC, 
 The driver bench ran through signoff at tt, ss and ff, each at -40, 27 and 125 C, on the final netlist, with three ngspice processes (`signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 3`). It ran again on the same netlist after the correction to Cp's charge search and printed the same figures. The twelve runs (the nine points and the three corners at their own temperature) took 8.7 min of wall time and 25 min of CPU time (9.3 and 25.8 min in the second sweep), about 2.1 CPU minutes a run, so a corner with its three temperatures side by side takes about 3 min. The five transients (three into the long route, two into the pads) and the loop runs share one ngspice session. Two earlier signoff sweeps of the nine points gave the figures quoted under Design failures: one of the first switched legs at l = 1, and one of the l = 0.5 legs sized for equal charge at tt, 27 C, before both were taken down by 15%.
 
 The crossed corners and the lane ran once on the final netlist (see above).
+
+A copy of the driver bench that read the pulse-leg and Cp currents both from the replicas and from the devices in the block ran on the schematic at tt, 27 C, ff, -40 C and ss, 125 C (`signoff sim` with `--corner` and `--at temp`, one run each). The replicas' currents differed from the devices' by under 2e-17 A over the whole pad run, and at tt, 27 C the bench with replicas alone gave `cp_charge_fc`, `pulse_lead_ps` and `pulse_imbalance_pct` within 0.003% of the bench before the change (-12.062 and -6.256 fC, 102.04 ps, 6.126%).
 
 Scratch runs in plain ngspice, with the corner headers and cells that signoff wrote and with one thread, ran the bench's transients alone (about 2 min each) or the pad run to 63.5 ns with its waveforms written out. They sized the pulse gates, the gate drivers, the delay lines, the legs and the proportional tail at tt, 27 C, and the legs and the tail also at ss, -40 C and ff, 125 C. The last round of them, on the bridge switches, gate drivers, pulse length and pulse legs switched into the pads, ran the pad transient to 25 or 63.5 ns (about 10 and 30 s) at tt, 27 C, ss, -40 C and ff, 125 C, and the bench's four transients at tt, 27 C for seven of the variants. They gave the scratch figures quoted under Design failures and Open problems, and they are not signoff runs.
 
