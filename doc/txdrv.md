@@ -227,6 +227,18 @@ The settled |Vod| and common mode and the PRBS common mode stay inside their row
 
 The lane ran once at tt on the final netlist (`signoff sim signoff/alavek.toml lane --corner tt`, 5.3 min), with the model characterised from the same netlist. It carried 128 PRBS7 bits through the long route with 0 bit errors at deskew code 24. The transistor pad eye was 463.2 mV and 0.84 UI, against 545.7 mV and 0.83 UI from the model (17.8% and 1.2% apart). The energy was 10.15 pJ/bit, of which txdrv took 5.12 pJ/bit.
 
+### Driver alone
+
+`signoff/txdrv.toml` holds txdrv alone with the locked row `vod_3ma_drawn`, which judges |Vod| at 3 mA on the extracted layout. Its bench, `benches/txdrv.sp`, drives `dp` and `dn` from 100 ohm sources with 50 ps edges and loads each pad with 2 x 200 fF and rxterm, which it includes from `circuits/rxterm.sp`. It sets 3 mA with the pulse on and takes |Vod| over the 600 ps that end 200 ps before the next edge, 7.2 ns after the last one, as the driver bench does. `signoff run signoff/txdrv.toml -j 2` ran the nine points on the schematic in 7 s, about 2 s a run. It ended in SIGNOFF FAIL, because the row needs the layout, and the row's schematic item was met at every point.
+
+| Figure | Corner | -40 C | 27 C | 125 C | Bench | Source |
+|---|---|---|---|---|---|---|
+| vod_3ma_mv | tt | 286.2, 286.2 | 296.8, 296.8 | 314.5, 314.5 | txdrv | schematic |
+| vod_3ma_mv | ss | 315.5, 315.5 | 328.6, 328.6 | 349.3, 349.3 | txdrv | schematic |
+| vod_3ma_mv | ff | 251.4, 251.4 | 259.9, 260.0 | 274.7, 274.8 | txdrv | schematic |
+
+The two benches agree within 0.11 mV at the three points where both benches ran (driver bench 296.75 and 296.78 mV at tt, 27 C, 251.34 and 251.38 mV at ff, -40 C, 349.15 and 349.25 mV at ss, 125 C).
+
 ## Open problems
 
 - Cp takes charge over the near-pad transition at every point of the sweep (-18.6 to -0.3 fC), and the far-pad eye is 10.8 to 46.5 mV larger without it. In the waveforms at tt, 27 C the pulse current reaches half its height about 100 ps before the crossing and the legs still carry 1.4 and 1.7 mA at the crossing. `top` less `bot` rises from 0.66 to 0.82 V before the bridge turns, so Cp stores about 160 fC of the pulse and returns it to the pads over the following bit, which is the tail that costs the eye. Over the 20% to 80% transition each pad takes about 71 fC (0.18 V on its 400 fF of pad and ESD capacitance), while the main current alone delivers 67 fC in the 22.6 ps that the transition lasts. Cp can therefore give charge over that window only if the bridge moves the pads faster than I alone would, that is a 20% to 80% time under about 61 fC / I (about 20 ps at 2.96 mA) with no pulse current flowing in it. At ss the transition takes 28 to 29 ps. Every variant tried so far gave a negative figure unless the make-before-break overlap discharged Cp or the pulse stretched the transition beyond 100 ps (see Design failures), and only the crossed corner ff_rc_high gave a positive figure with the present design (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
