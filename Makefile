@@ -8,7 +8,7 @@ CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
+.PHONY: setup layout channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
 
 setup: $(VENV)/ready
 
@@ -16,6 +16,9 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
+
+layout: setup
+	python3 layout/txdrv.py
 
 channel: setup
 	python3 channel/route.py
@@ -35,7 +38,7 @@ test: setup
 	python3 -m pytest -q
 	$(MAKE) signoff
 
-signoff: setup
+signoff: setup layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

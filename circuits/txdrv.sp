@@ -45,19 +45,21 @@ xdec21n pulse_on pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xdec21p pulse_on pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference, 2 ua/um at l = 1
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* it and the setting legs are all 2.5 um fingers, so that each ratio is a finger count:
+* fingers of unequal width shifted the current by 6% through the narrow-width effect
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* setting legs, widths give the 74, 29 and 15 ua references (i/40)
+* setting legs, 9, 6 and 3 fingers give the 75, 30 and 15 ua references (i/40)
 * pass and off switches, minimum size, static
 xmidpass gate_mid mid_on ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmidoff gate_mid mid_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmidleg pbias gate_mid vss vss sky130_fd_pr__nfet_01v8 w=14.5 l=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xmidleg pbias gate_mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xhighpass gate_high high_on ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhighoff gate_high high_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhighleg pbias gate_high vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xhighleg pbias gate_high vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=9 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xlowpass gate_low low_on ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlowoff gate_low low_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlowleg pbias gate_low vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xlowleg pbias gate_low vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * top reference, 3 ua/um at l = 1 so a copy keeps 90% of its current at 0.25 v
 * off switch, minimum size, static
@@ -181,32 +183,35 @@ xctloff vctl active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xtrim bot vctl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * delay bias, 20 ua into a 0.5 um diode, so that the starved devices need little drain area
-xdlyn delay_pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdlyn delay_pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdlyp delay_pbias delay_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdlyq delay_bias delay_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdlyd delay_bias delay_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdlycap vss delay_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* delay lines for the edge pulse, an inverter with a 16 um starved pull-down fed from the opposite input,
+* delay lines for the edge pulse, an inverter with a 64 um starved pull-down fed from the opposite input,
 * and two that sharpen it; only the falling edge of a late copy ends a pulse, so only that edge is timed
+* the starving device, the 4 um pull-down of the middle stage and the last two stages were widened
+* for the drawn lines' 15 to 45 fF of wire, which stretched the pulse to 0.6 to 0.75 ui and, with
+* the middle stage at 1 um, left its untimed edge unsettled within a bit at ss
 * pce = 0 holds each late line's first node low, so that neither pulse gate can fire
-xdps2 dp_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdps2 dp_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdpd2n dp_d2 dn dp_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdpd2p dp_d2 dn dp_d2h vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdpd2h dp_d2h pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdpd2o dp_d2 pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdpd3n dp_d3 dp_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdpd3p dp_d3 dp_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdpd4n dp_late dp_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpd3n dp_d3 dp_d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpd3p dp_d3 dp_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdpd4n dp_late dp_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdpd4p dp_late dp_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdns2 dn_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdns2 dn_s2 delay_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdnd2n dn_d2 dp dn_s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnd2p dn_d2 dp dn_d2h vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdnd2h dn_d2h pulse_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdnd2o dn_d2 pulse_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnd3n dn_d3 dn_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnd3p dn_d3 dn_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdnd4n dn_late dn_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdnd3n dn_d3 dn_d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdnd3p dn_d3 dn_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnd4n dn_late dn_d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdnd4p dn_late dn_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pulse gates, started by the bridge drivers' first stage and ended by the late copies
@@ -238,96 +243,4 @@ xpbp2 steer_b dp_buf pbp_a vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.
 xpbp3 pbp_b dn_lateb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpbp4 steer_b dn_buf pbp_b vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* wire load
-cw1 isel1_n vss 2f
-cw2 mid_off vss 2f
-cw3 s1 vss 2f
-cw4 mid_on vss 2f
-cw5 high_off vss 2f
-cw6 s2 vss 2f
-cw7 s3 vss 2f
-cw8 high_on vss 2f
-cw9 low_off vss 2f
-cw10 s4 vss 2f
-cw11 s5 vss 2f
-cw12 low_on vss 2f
-cw13 idle vss 2f
-cw14 s6 vss 2f
-cw15 chosen vss 2f
-cw16 active_b vss 2f
-cw17 s7 vss 2f
-cw18 active vss 2f
-cw19 pulse_off vss 2f
-cw20 s8 vss 2f
-cw21 pulse_on vss 2f
-cw22 gate_mid vss 2f
-cw23 pbias vss 2f
-cw24 gate_high vss 2f
-cw25 gate_low vss 2f
-cw28 pbias_pulse vss 2f
-cw30 nbias vss 2f
-cw33 nbias_pulse vss 2f
-cw36 sense vss 2f
-cw37 vref vss 2f
-cw38 ota_d vss 2f
-cw39 tail vss 2f
-cw40 vctl vss 2f
-cw41 tail_sw vss 2f
-cw42 prop_tail vss 2f
-cw47 dp_s2 vss 2f
-cw48 dp_late vss 2f
-cw53 dp_d2 vss 2f
-cw54 dp_d3 vss 2f
-cw76 delay_pbias vss 2f
-cw75 delay_bias vss 2f
-cw51 dn_s2 vss 2f
-cw52 dn_late vss 2f
-cw73 dn_d2 vss 2f
-cw74 dn_d3 vss 2f
-cw59 dp_buf vss 2f
-cw60 dn_buf vss 2f
-cw67 pan_a vss 2f
-cw68 pan_b vss 2f
-cw69 pap_a vss 2f
-cw70 pap_b vss 2f
-cw71 pbn_a vss 2f
-cw72 pbn_b vss 2f
-cw77 pbp_a vss 2f
-cw83 pbp_b vss 2f
-cw78 dp_d2h vss 2f
-cw80 dn_d2h vss 2f
-cw81 dp_lateb vss 2f
-cw84 dp_mid vss 2f
-cw88 pbias_low vss 2f
-cw89 nbias_low vss 2f
-cw90 plow_switch vss 2f
-cw91 nlow_switch vss 2f
-cw85 dn_mid vss 2f
-cw86 dp_drive vss 2f
-cw87 dn_drive vss 2f
-cw82 dn_lateb vss 2f
-cw79 cp_on vss 2f
-
-* floorplan loads, straps at 0.2 fF/um
-* the kit's nwell junction to substrate is 0.092 fF/um2 at zero bias (ps2nw) and the
-* metal3 bottom plate of the mim is 12.4 aF/um2 and 41 aF/um of edge over substrate
-* top: 220 um strap across the folded 1050 um source array to the bridge, cp and pulse switch,
-* and 2 x 200 um2 of bridge pmos well
-cfptop top vss 81f
-* bot: 160 um strap across the 535 um sink array to the nmos switches, cp switch, pulse switch and loop
-cfpbot bot vss 32f
-* top_pulse: 60 um strap and 100 um2 of its switch's well
-cfptoppulse top_pulse vss 21f
-* bot_pulse: 60 um strap
-cfpbotpulse bot_pulse vss 12f
-* steering lines: 100 um each, they reach both pulse switches
-cfpsteera steer_a vss 20f
-cfpsteerb steer_b vss 20f
-* cp_low: 30 um strap and the 22.2 um square bottom plate (6.3 + 3.7 fF)
-cfpcplow cp_low vss 16f
-* bridge gates: 50 um from their drivers across the switch fingers
-cfpgatepp gate_pp vss 10f
-cfpgatepn gate_pn vss 10f
-cfpgatenp gate_np vss 10f
-cfpgatenn gate_nn vss 10f
 .ends txdrv
