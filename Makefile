@@ -8,7 +8,7 @@ CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup layout channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
+.PHONY: setup layout layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
 
 setup: $(VENV)/ready
 
@@ -19,6 +19,9 @@ $(VENV)/ready: requirements.txt
 
 layout: setup
 	python3 layout/txdrv.py
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 channel: setup
 	python3 channel/route.py

@@ -47,7 +47,7 @@ Rows that are not met or not yet built are listed in `signoff/pending`, with the
 
 ## Use
 
-The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog` and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb) are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
+The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog`, Magic (`magic`) and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make, magic and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb) are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
 
 | Command | What it does |
 |---|---|
@@ -84,12 +84,15 @@ Further make targets, whose results are recorded in the notes named:
 | `make short-setting` | the model at tt, ss and ff with every driver setting, to choose the short route's setting | `doc/model.md` |
 | `make rx-sweep` | the rx bench from 0.3 to 1.5 V in 0.1 V steps, every corner, -40 and 125 C, with mismatch (about 14 CPU hours) | `doc/rx.md` |
 | `make channel` | regenerates the two route ladders and the loss plot | `doc/channel.md` |
+| `make layout` | draws txdrv in Magic and writes `build/gds/txdrv.gds` (`make test` runs it first) | `doc/txdrv.md` |
+| `make layout-plot` | draws `doc/txdrv_layout.png` from that GDS with KLayout (needs a Python with the klayout module, `PYTHON_EXE`) | `doc/txdrv.md` |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file: txser, txdrv, rxterm, rxpre, slicer, rxdemux, rxdiv, dly, clkrx, dlyring; and the levels above (lane_tx, lane_rx, clock_rx) that the decks include |
+| `layout/` | the script that draws txdrv in Magic, and the script that plots it |
 | `rtl/` | tx_logic and rx_logic, one module a file |
 | `channel/` | the route generator and the two generated ladders |
 | `benches/` | ngspice decks of each block, the rx bench, and the crossed corners' configuration |
@@ -97,6 +100,6 @@ Further make targets, whose results are recorded in the notes named:
 | `lane/` | the script of the `model` and `lane` benches |
 | `sim/` | the waveform measurements (crossings, bit compare, pad eye, energy, duty, crossing spread) and the ngspice runner and raw-file reader, used by the model and the lane bench |
 | `logic/` | the cocotb bench of the logic on the lane model, and the training that the lane bench uses |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`alavek.toml` for the lane and its blocks, `txdrv.toml` for the drawn driver alone), the locked limits and the pending list |
 | `doc/` | the datasheet, design notes of each block, the design review, and the plots |
-| `tests/` | pytest tests of the channel, the model, the measurements and the logic bench's own pieces |
+| `tests/` | pytest tests of the channel, the model, the measurements and the logic bench's own pieces, and the planted faults (`tests/faults/`) |

@@ -42,23 +42,37 @@ The pads are sensed through 2 x 20 kohm res_high_po onto node `sense` and compar
 
 The integral path removes every static error, so the settled common mode sits within 10 mV of vdd/2 (0.855 V at ss, 0.945 V at ff). It is slow (about 36 mV/us on `vctl`), so the common mode needs an estimated 20 us to settle after `en` rises. The proportional path holds the common mode against the charge that the two pulse legs leave unequal at each edge. Its tail was raised from 0.13 I to 0.2 I for that.
 
-### Sizes and loads
+### Sizes
 
-At 3 mA without the pulse the PMOS switches drop 74 ohm at every corner and the NMOS roughly 30 to 60 ohm.
+At 3 mA without the pulse the PMOS switches drop 74 ohm at every corner and the NMOS roughly 30 to 60 ohm. The reference and the three setting legs are all 2.5 um fingers at l = 1, so that each leg's current is set by its finger count (9, 6 and 3 against the reference's 10). The mid leg is 15 um against the 14.5 um of the first cut, which raises the 1.2 mA setting by 3%.
 
-Internal nets carry an estimated 2 fF of wire load, and the nets that run across an array or carry a well or a plate carry a floorplan estimate. Straps are taken at 0.2 fF/um, the nwell at the kit's zero-bias ps2nw junction (0.092 fF/um2) and the MIM bottom plate at the kit's metal3 capacitance to substrate (12.4 aF/um2 and 41 aF/um of edge). Every estimate is to be removed once the block is drawn and extracted.
+## Layout
 
-| Net | Estimate | Made of |
+txdrv is drawn in Magic by `layout/txdrv.py`, which places every device of `circuits/txdrv.sp` and draws every wire, contact, tap and well itself. `make layout` writes `build/gds/txdrv.gds`, and `make layout-plot` draws `doc/txdrv_layout.png` from it. The block is 248 x 313 um (0.078 mm2).
+
+![txdrv layout](txdrv_layout.png)
+
+The devices stand in thirteen rows, from the bottom: the decoder and bias NMOS, the decoder and bias PMOS, the bottom sink, the loop, the two divider resistors, the two sense resistors, the bottom pulse source with the NMOS bridge and the Cp and pulse switches, the NMOS and the PMOS of the switch drivers, delay lines and pulse gates, the PMOS bridge with the top pulse switch, the top pulse source, and the top source in two halves. Each row has a tap strip under it and a routing channel above it. Every device is folded into fingers of the width that the layout table gives, with its sources on a metal1 bar below, its drains on a metal2 strap across the fingers and its gates on a poly bar above. Every terminal leaves upwards on metal2 to a metal3 track of its own net in the channel. A net that is used in more than one channel is carried on a vertical metal4 spine, placed over the net's own terminals. The ports, vdd and vss, and `top` have their spines at the right edge, where the ports are labelled, and Cp stands to the right of `top`'s spine, whose metal4 reaches Cp's top plate. The bridge PMOS sit in one well tied to `top`, the top pulse switch in a well tied to `top_pulse`, and the PMOS bridge and NMOS bridge each have their two switches side by side. The two nets of each differential pair (`padp` and `padn`, the four bridge gates, and the nets of the two driver chains and delay lines) start their tracks at the same place, so that each pair's two nets carry the same length. `padp` and `padn` carry 97.8 and 98.5 fF.
+
+Every net that carries the tail or a pulse current (`top`, `bot`, `top_pulse`, `bot_pulse`, `cp_low`, the pads, vdd and vss) has 2 um metal3 tracks, 3 um metal4 spines and stubs of 1 to 1.5 um. The kit's technology LEF allows 6.8 mA/um on metal3 and metal4, 2.8 mA/um on metal1 and metal2, and 0.29 and 0.48 mA a cut for via and via2 (average current at a 90 C junction), so a 1.5 um metal2 stub carries 4.2 mA and each 1.6 um source bar is reached at both ends by a riser with 12 via cuts.
+
+The bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b`, `sense`, `cp_on` and `cp_low`, which are labelled in the top cell. Magic's extraction (capacitance only) gives these wire loads, each the total to every other net and to the substrate. The first cut's estimates are given beside them.
+
+| Net | Extracted | First estimate |
 |---|---|---|
-| top | 81 fF | 220 um of strap across the folded 1050 um source array to the bridge, Cp and the pulse switch, and 2 x 200 um2 of bridge PMOS well |
-| bot | 32 fF | 160 um of strap across the 535 um sink array to the NMOS switches, the Cp and pulse switches and the loop |
-| top_pulse | 21 fF | 60 um of strap and 100 um2 of its switch's well |
-| bot_pulse | 12 fF | 60 um of strap |
-| steer_a, steer_b | 20 fF each | 100 um of strap each, to both pulse switches |
-| cp_low | 16 fF | 30 um of strap and the 22.2 um square bottom plate |
-| gate_pp, gate_pn, gate_np, gate_nn | 10 fF each | 50 um of strap across the switch fingers |
+| top | 384 fF | 81 fF |
+| bot | 221 fF | 32 fF |
+| top_pulse, bot_pulse | 192, 113 fF | 21, 12 fF |
+| steer_a, steer_b | 47, 40 fF | 20 fF each |
+| cp_low | 88 fF | 16 fF |
+| gate_pp, gate_pn, gate_np, gate_nn | 29, 35, 21, 27 fF | 10 fF each |
+| padp, padn | 98, 99 fF | none |
+| dp_d2, dn_d2 | 20, 32 fF | 2 fF each |
+| dp_late, dn_late | 51, 55 fF | 2 fF each |
 
-The driver bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b`, `sense`, `cp_on` and `cp_low`, which must be labelled in the layout's top cell. It probes no device inside the block, because the extracted netlist renumbers them. The currents of the two pulse switches and of Cp are read from replicas in the bench instead, each the kit device of `xtopon`, `xboton` or `xcp` at the same size, with its terminals held at the driver's nets by unit-gain voltage sources so that it loads nothing.
+Most of the load on `top`, `bot` and the pulse nodes lies inside the folded arrays, between the drain and source columns and between the drain strap and the gate poly. The schematic no longer carries wire loads, and every bench and the lane simulate the extracted netlist.
+
+The driver bench probes no device inside the block, because the extracted netlist renumbers them. The currents of the two pulse switches and of Cp are read from replicas in the bench instead, each the kit device of `xtopon`, `xboton` or `xcp` at the same size, with its terminals held at the driver's nets by unit-gain voltage sources so that it loads nothing.
 
 ## Ports
 
@@ -291,6 +305,18 @@ Faster, lower-resistance switching made Cp give charge. The bridge PMOS were wid
 The pulse legs were also switched straight into the pads, so that the pulse current no longer passes `top`, `bot` or Cp. Each leg got a switch to each pad, driven by four NAND and NOR gates from `dp_buf`, `dn_buf` and the late copies, and the legs were cut to 80 and 48 copies because they left triode. With the bridge still held back by two inverters the pulse moved the pads about 100 ps ahead of the bridge. Cp then gave 16.7 fC at the isolated edges and 6.0 fC in the 1010 section, but the 20% to 80% edge took 114 ps and the pulse cost 77.6 mV of far-pad eye. With the bridge driven from `dp_buf` and `dn_buf` the pulse lead fell to 3.6 ps, the edge to 21 ps and the power to 8.99 mW, but Cp again took charge (-8.2 and -6.3 fC), the pulse gained only 0.9 mV, Cp still cost 28.9 mV and the legs differed by 52%.
 
 The driver bench first started its search for the least of Cp's charge at 9 fC, so a design in which every edge gave more than that printed 9 fC and could never meet the row's 10 fC. This was found with the stronger bridge above. The search now starts far above any charge. The nine-point sweep of the unchanged driver with the corrected bench printed the figures of Results.
+
+### Drawing and extraction
+
+The first drawn cut carried every spine at the right edge of the block, so each net that crossed a channel ran a metal3 track from its devices to the edge. Extraction gave 5 to 50 times the estimated wire loads (70 fF on `dp_d2`, 82 to 104 fF on the bridge gates, 134 and 147 fF on the pads). In the pad transient at tt, 27 C the pulse fired at the first edges of the 1010 section and then no more, because the late lines no longer settled within a bit (`steer_b` less `steer_a` stayed below -1.5 V from 62 to 63.5 ns). The bench's measure of the pulse then found nothing and signoff voided every run. Each spine now stands over its own net's terminals and tracks are 0.8 um apart, which brought `dp_d2` to 20 fF and the bridge gates to 21 to 35 fF.
+
+In that cut `padp` carried 94 fF and `padn` 81 fF, because the `padp` switch stood left of the `padn` switch in both bridge rows and its track ran further to the edge. The two nets of each pair now start their tracks at the same place, and the pads carry 97.8 and 98.5 fF.
+
+The first cut reached each source bar with one riser of about six via cuts and a 0.8 um metal1 bar, which allow about 1.7 and 2.2 mA, while the bottom sink carries 2.5 mA and each bridge switch 3 mA. Each wide source bar is now 1.6 um with a riser of 12 cuts at each end.
+
+The layout folded the reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect |Vod| at 3 mA rose by 6%, to 314.5 mV at tt, 27 C against the schematic's 296.8 mV. A schematic folded the same way gave 314.7 mV, so the layout itself was not at fault. All of them are now 2.5 um fingers (DR44).
+
+With the drawn wire loads the pulse lasted 293 and 341 ps at tt, 27 C (158 ps on the schematic) in a 1010 bench of txdrv alone into the pads, in place of 158 ps. Removing the wire load of one net pair at a time from the extracted netlist shortened it by 63 to 88 ps for the late copies or for `dp_d2` and `dn_d2`, by 49 to 66 ps for `dp_d3` and `dn_d3` and by 13 ps for the steering lines. Widening the starving devices to 64 um and the last two stages gave 158 and 161 ps at tt, 27 C, but lost every other pulse at ss, -40 C and every pulse at ss, 125 C, because the middle stage's 1 um pull-down could not finish its untimed edge within a bit. With that pull-down at 4 um every pulse fired at tt, ss and ff (DR45).
 
 ## What was run
 
