@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing.
+The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing. DR44 to DR46 come from drawing and extracting txdrv. They were found by the benches on the extracted netlist, not by a reader.
 
 Status names the run that covers a finding today, or the part that will cover it and is listed in ``signoff/pending`` until then.
 
@@ -128,7 +128,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - medium
      - CI took 37 and 43 minutes, mostly the lane at ff, which repeated 20 ns of the lane in a pre-run, loaded the models again for each of its decks and used the slower solver.
      - The code comes from rx_logic's training on the corner's model, so the pre-run and the delay deck are gone. The model's characterisation runs in at most two ngspice sessions at once, and the lane deck uses ``.options klu`` with the 10 ps step kept. Later the benches' work was cut further: dly's duty loops are held at their settled levels until the clock runs (lane deck 107 ns against 132 ns, rx deck 95 ns against 114 ns, the clock path sweep 12 ns earlier), the clock path transient and the rx deck use KLU, the driver bench runs one serializer and driver copy, and the logic bench's lane model and harness cost 49% less CPU time. Then the lane bench characterised only its one driver setting, the model's driver settings shared one serializer, and the clock path's codes were held 4, 5 and 3 ns at tt, ss and ff, without the demultiplexers.
-     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes) in the first run after the repair, but the CI run as a whole took 47 minutes with the benches added since, 58 minutes after the later cuts on a machine that then ran 1.7 to 2 times slower, and 51 minutes after the last, with the lane bench at 19.5 to 23 minutes against 26 to 31; the same work took 35 minutes in a later run on a faster machine. After these three attempts the 30 minutes were not met. The CI run after DR30 to DR42 took 19 minutes, with the runs' wall times adding up to 146 minutes on a machine free of other work, where the unchanged benches ran 2 to 4 times faster than in the 51-minute run: met in that run.
+     - The README's CI time. The lane bench at ss took 18 minutes (model 8.5 minutes) in the first run after the repair, but the CI run as a whole took 47 minutes with the benches added since, 58 minutes after the later cuts on a machine that then ran 1.7 to 2 times slower, and 51 minutes after the last, with the lane bench at 19.5 to 23 minutes against 26 to 31; the same work took 35 minutes in a later run on a faster machine. After these three attempts the 30 minutes were not met. The CI run after DR30 to DR42 took 19 minutes, with the runs' wall times adding up to 146 minutes on a machine free of other work, where the unchanged benches ran 2 to 4 times faster than in the 51-minute run: met in that run. After txdrv was drawn and returned to the benches as its extracted netlist, the CI run took 56 minutes, and ``ci_time`` is listed again.
    * - DR24
      - medium
      - The route's R(f) = Rdc + Rs sqrt(f) applied the fitted skin term from DC. At 10 MHz it added 0.40 ohm/mm to the long route's 0.43 ohm/mm, where the skin depth (20.9 um) exceeds the 5 um strip, so the long route lost 0.93 dB more at 10 MHz than its DC resistance, and a run of equal bits was still 10.8% short of its DC level after 16 bits.
@@ -229,3 +229,18 @@ Status names the run that covers a finding today, or the part that will cover it
      - In the scrambled DATA mode as first planned, a STUCK verdict during a shadow slot or the spare's eye search ended in LINK_FAIL with the spare available, because the spare counted as busy there. A host sending x^7 + x^6 + 1 PRBS7 as its own payload silenced a lane at 16 of 127 phases, because two shifts of one m-sequence add to another shift or to zero. A lane whose clock stopped passed the check, because its FIFO repeats its last four words. rx_logic had about 720 cells of room.
      - A free spare is one that is good and carries no failed lane. The repair waits for a step with no host request out, aborts an eye search (at most 31 words back), replaces a duplicate with one substitute write and finishes a re-centre (bound R + 187). A stuck spare that carries a sound lane is released. A fixed word 0x00FF is folded into the scrambler on both sides. Bit 1 of each FIFO's write pointer passes two flops into the core domain and counts as the lane's clock edge. VERIFY checks the descrambled word, so the two share their XORs.
      - Logic bench cases ``fail_in_data_shadow``, ``fail_in_data_search``, ``fail_in_data_recentre``, ``spare_stuck_in_shadow``, ``prbs_payload`` and ``clock_stop_spare_used``; ``tests/test_logic_scrambler.py``; ``make cells`` (rx_logic 24,818): covered.
+   * - DR44
+     - medium
+     - The drawn driver folded the 25 um reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect the 3 mA current rose by 6% (|Vod| 314.5 against 296.8 mV at tt, 27 C, extracted and schematic). A schematic folded the same way gave 314.7 mV.
+     - The reference, the three setting legs and the delay bias's copy of ``ibias`` are 2.5 um fingers at l = 1, so each ratio is a finger count. The mid leg is 6 fingers (15 um against 14.5 um), which raises the 1.2 mA setting by 3%.
+     - ``txdrv`` bench (``vod_3ma_drawn``) and driver bench (``vod_3ma``, ``vod_1p2ma``), extracted layout: covered.
+   * - DR45
+     - high
+     - On the drawn driver the nets of the late lines carried 15 to 55 fF of wire against the 2 fF estimated, and the pulse lasted 293 and 341 ps at tt, 27 C against 158 ps on the schematic. With the first routing (70 fF on ``dp_d2``) the pulse stopped firing in the 1010 section. Widening the last stages alone left the middle stage's 1 um pull-down unsettled within a bit, so the pulse was lost at ss.
+     - Spines stand over their own terminals. The starving devices are 64 um, the middle stage 4 um down and 18 um up, and the last stage 24 um down.
+     - Driver bench, extracted layout (``pulse_ps``; the conduction time over 0.3 UI stays listed as ``txdrv_pulse``): covered.
+   * - DR46
+     - high
+     - On the extracted driver the common mode over the PRBS spans 0.742 V (ss, -40 C) to 1.007 V (ff, 125 C), against 0.805 to 0.995 V on the schematic with estimated loads. The drawn loads moved the balance of the two pulse legs, whose charge now differs by up to 74%.
+     - None found. A weaker hold-back of the bridge and a smaller bottom leg raised the low end to 0.773 to 0.796 V but pushed the high end to 1.014 to 1.053 V and cut the pulse's eye gain at ss, -40 C from 51.5 mV to between -14.4 and 11.2 mV. The attempts are in the driver note.
+     - ``driver_vcm_prbs_low`` and ``driver_vcm_prbs_high`` in ``signoff/pending``: open.

@@ -1,8 +1,3 @@
-"""Renders the drawn txdrv into doc/txdrv_layout.png with the kit's layer colours.
-
-Run with a Python that has the klayout module ($PYTHON_EXE): make layout-plot
-"""
-
 import os
 import sys
 from pathlib import Path

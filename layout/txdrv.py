@@ -1,14 +1,5 @@
-"""Draws txdrv in Magic on sky130A and writes its GDS.
-
-Devices are placed in rows, each row with a routing channel above it. Every device terminal
-leaves upwards on metal2 to its own metal3 track in that channel, and a net that is used in more
-than one channel, or is a port, is carried between channels on a metal4 spine to the right of the
-rows. Cp sits to the right of the spines.
-"""
-
 import argparse
 import os
-import re
 import subprocess
 import sys
 from collections import defaultdict

@@ -12,30 +12,32 @@ clock lane: txser (1010) -> txdrv ==== route ============================= rxter
 
 ## Results
 
-Every transistor figure below comes from the schematic (junction areas and estimated wire loads, no extracted layout yet), simulated in ngspice with the kit's models, in the run of `.ci/run` described under Use. The lane bench runs one data lane and the clock lane, every block of the data path as transistors, through the long route with PRBS7, at the code that rx_logic chose when it was trained in Icarus on that corner's model. A run of 128 bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is claimed from the transistor runs. Model figures are estimates at 1e-12 with the noise and jitter stated in the datasheet.
+txdrv is drawn in Magic (`layout/txdrv.py`, 248 x 313 um) and every bench and the lane simulate its extracted netlist (capacitance only). Every other block is simulated from its schematic with junction areas and estimated wire loads. The figures come from ngspice with the kit's models, in the run of `.ci/run` described under Use. The lane bench runs one data lane and the clock lane, every block of the data path as transistors, through the long route with PRBS7, at the code that rx_logic chose when it was trained in Icarus on that corner's model. A run of 128 bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is claimed from the transistor runs. Model figures are estimates at 1e-12 with the noise and jitter stated in the datasheet.
 
 | Figure | tt | ss | ff | Specification | Run, source, bits |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic, 128 bits a corner |
+| PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic and extracted txdrv, 128 bits a corner |
 | Deskew code chosen by rx_logic | 26 | 15 | 2 | | lane, RTL on the model |
-| Eye height at the receiver pad, long route, pce on | 463.2 mVppd | 512.5 mVppd | 409.0 mVppd | at least 120 mVppd at ss (extracted driver) | lane, schematic, 128 bits |
-| Eye width at the receiver pad | 0.840 UI | 0.860 UI | 0.815 UI | at least 0.5 UI at ss (extracted driver) | lane, schematic, 128 bits |
-| Model pad eye against transistors, height and width | 1.7%, 0.6% | 2.5%, 1.7% | 0.7%, 0.6% | within 20% | lane, model and schematic |
-| Model sampling phase less the lane's | +0.001 UI | +0.013 UI | -0.018 UI | within 0.03 UI (project row) | lane, model and schematic |
-| Energy per data bit | 10.16 pJ/bit | 9.23 pJ/bit | 11.01 pJ/bit | at most 28 pJ/bit at tt (plan 9.0) | lane, schematic, 128 bits |
-| Slicer clock duty error in the lane | 0.05% | 0.39% | -0.25% | within 1% (project row) | lane, schematic |
-| Timing margin at 1e-12, long route (3 mA, pce on) | 0.641 UI | 0.593 UI | 0.726 UI | at least 0.3 UI | model bench, model |
-| Timing margin at 1e-12, long route (3 mA, pce off) | 0.741 UI | 0.649 UI | 0.779 UI | | model bench, model |
-| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.878 UI | 0.858 UI | 0.915 UI | at least 0.3 UI | model bench, model |
+| Eye height at the receiver pad, long route, pce on | 460.1 mVppd | 509.4 mVppd | 403.7 mVppd | at least 120 mVppd at ss, extracted driver | lane, schematic and extracted txdrv, 128 bits |
+| Eye width at the receiver pad | 0.830 UI | 0.860 UI | 0.800 UI | at least 0.5 UI at ss, extracted driver | lane, schematic and extracted txdrv, 128 bits |
+| Model pad eye against transistors, height and width | 0.7%, 0.6% | 1.4%, 1.2% | 0.8%, 0.6% | within 20% | lane, model against schematic and extracted txdrv |
+| Model sampling phase less the lane's | +0.004 UI | +0.019 UI | -0.009 UI | within 0.03 UI (project row) | lane, model against schematic and extracted txdrv |
+| Energy per data bit | 11.03 pJ/bit | 10.00 pJ/bit | 11.99 pJ/bit | at most 28 pJ/bit at tt (plan 9.0) | lane, schematic and extracted txdrv, 128 bits |
+| Slicer clock duty error in the lane | 0.04% | 0.43% | -0.28% | within 1% (project row) | lane, schematic and extracted txdrv |
+| Timing margin at 1e-12, long route (3 mA, pce on) | 0.643 UI | 0.595 UI | 0.700 UI | at least 0.3 UI | model bench, model of the schematic blocks and extracted txdrv |
+| Timing margin at 1e-12, long route (3 mA, pce off) | 0.728 UI | 0.622 UI | 0.751 UI | | model bench, model of the schematic blocks and extracted txdrv |
+| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.871 UI | 0.857 UI | 0.912 UI | at least 0.3 UI | model bench, model of the schematic blocks and extracted txdrv |
 | Receiver at 80 mVppd, 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors, 8 mismatch samples at tt | rx, schematic, 128 bits a run |
-| Driver \|Vod\| at 3 mA | 286 to 315 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver, schematic, -40/27/125 C |
-| Driver \|Vod\| at 1.2 mA | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver, schematic, -40/27/125 C |
-| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.854 to 0.857 V | 0.942 to 0.945 V | 0.80 to 1.00 V | driver, schematic, -40/27/125 C |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.855 to 0.962 V | 0.805 to 0.927 V | 0.879 to 0.995 V | 0.80 to 1.00 V (project row) | driver, schematic, -40/27/125 C, 60 bits |
-| Far-pad eye gain of pce on over pce off | 29.6 to 31.0 mV | 28.4 to 44.8 mV | 20.9 to 36.5 mV | at least 0 (project row) | driver, schematic, -40/27/125 C, 60 bits |
-| Charge that Cp gives the pads over a transition | -12.9 to -3.0 fC | -18.6 to -7.1 fC | -7.7 to -0.3 fC | at least 10 fC (project row, not met) | driver, schematic, -40/27/125 C |
-| Pulse lead on the near-pad crossing, leg imbalance | 98 to 107 ps, 6.1 to 16.0% | 115 to 122 ps, 9.0 to 18.9% | 85 to 98 ps, 4.9 to 11.9% | at least 0 ps, at most 5% (project rows, imbalance not met) | driver, schematic, -40/27/125 C |
-| Driver power at 3 mA, pce on | 9.8 to 10.3 mW | 8.8 to 9.4 mW | 10.7 to 11.3 mW | at most 9 mW at tt (project row, not met) | driver, schematic, -40/27/125 C |
+| Driver \|Vod\| at 3 mA | 288 to 319 mV | 317 to 353 mV | 254 to 279 mV | 230 to 380 mV | driver, extracted txdrv, -40/27/125 C |
+| Driver \|Vod\| at 1.2 mA | 118 to 131 mV | 131 to 146 mV | 104 to 114 mV | 90 to 150 mV | driver, extracted txdrv, -40/27/125 C |
+| Driver common mode, settled, 3 mA | 0.898 to 0.901 V | 0.854 to 0.857 V | 0.941 to 0.945 V | 0.80 to 1.00 V | driver, extracted txdrv, -40/27/125 C |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.785 to 0.964 V | 0.742 to 0.930 V | 0.820 to 1.007 V | 0.80 to 1.00 V (project rows, not met) | driver, extracted txdrv, -40/27/125 C, 60 bits |
+| Far-pad eye gain of pce on over pce off | 33.4 to 34.0 mV | 27.0 to 51.5 mV | 23.3 to 31.5 mV | at least 0 (project row) | driver, extracted txdrv, -40/27/125 C, 60 bits |
+| Charge that Cp gives the pads over a transition | -8.1 to -0.9 fC | -22.9 to -5.4 fC | -5.8 to 7.4 fC | at least 10 fC (project row, not met) | driver, extracted txdrv, -40/27/125 C |
+| Pulse lead on the near-pad crossing, leg imbalance | 156 to 168 ps, 15.3 to 47.1% | 179 to 192 ps, 17.6 to 74.5% | 131 to 149 ps, 19.5 to 38.0% | at least 0 ps, at most 5% (project rows, imbalance not met) | driver, extracted txdrv, -40/27/125 C |
+| Driver power at 3 mA, pce on | 11.1 to 11.7 mW | 9.9 to 10.5 mW | 12.2 to 12.9 mW | at most 9 mW at tt (project row, not met) | driver, extracted txdrv, -40/27/125 C |
+| Drawn driver alone, \|Vod\| at 3 mA | 288 to 319 mV | 317 to 353 mV | 254 to 279 mV | 230 to 380 mV | txdrv, extracted txdrv, -40/27/125 C |
+| txdrv layout: DRC errors, LVS, area | 0, match, 77,711 um² | | | 0 errors and a match | txdrv configuration, layout |
 | Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew, schematic |
 | Largest deskew step | 24.7 ps | 33.6 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
@@ -43,7 +45,7 @@ Every transistor figure below comes from the schematic (junction areas and estim
 | Bring-up of 17 lanes, clean link | 2425 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
 | rx_logic and tx_logic, sky130hd cells | 24,818 and 3,236 | | | rx_logic at most 25,000 (plan) | make cells, Yosys |
 
-Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The eye rows at ss are met on the schematic driver. The specification judges them on the extracted driver, whose layout is not drawn yet (`txdrv_layout` in the pending list).
+Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The drawn driver alone (`signoff/txdrv.toml`) passes DRC (KLayout's deck and Magic's full rules) and LVS against `circuits/txdrv.sp`, and meets `vod_3ma_drawn` at the three corners and -40, 27 and 125 C. Its layout is drawn in `doc/txdrv_layout.png`.
 
 ## Use
 
@@ -56,20 +58,21 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` took 19 minutes on eight cores with nothing else running, and ended in SIGNOFF OPEN, with the Python tests (331) passed and every failing row listed. signoff runs up to eight simulations side by side. The wall time of each run in that CI run, and in the last CI run before the repairs of the trained lane (51 minutes), was:
+From a fresh clone with an empty HOME, `.ci/run` took 56 minutes on eight cores, with only small scripts running beside it. The Python tests (331) passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with every failing row listed, and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. signoff runs up to eight simulations side by side. The wall time of each run, against the 19-minute CI run before txdrv was drawn, was:
 
-| Bench | Runs | Wall time a run | Before | Work a run against before |
-|---|---|---|---|---|
-| lane (characterisation at its one driver setting, model, training, transistor lane) | 3 corners | 9.6 to 11 minutes | 19.5 to 23 minutes | the driver into its route and the receive path at large signal in place of the driver into 100 ohm; a clock lane of transistors in the clock session |
-| model | 3 corners | 5.8 to 6 minutes | 8 to 9 minutes | as the lane's model part, with three driver cases |
-| logic (29 cases) | 1, at tt | 5.4 minutes | 6.5 to 9.5 minutes, at each corner | 11 more cases; the stretch row now runs at tt alone |
-| driver | 3 corners x 3 temperatures, and tt once for the power row | 2.3 to 3.3 minutes | 6 to 8 minutes | the pulse legs switched only while a pulse fires, and a fifth transient with Cp held out |
-| rx | 18 corner runs and 24 mismatch samples | 0.8 to 1.6 minutes | 3.2 to 4.5 minutes | unchanged |
-| deskew | 3 corners | 2.3 to 2.8 minutes | 9.5 to 11.5 minutes | unchanged |
-| dlyring | 3 corners | 1.8 to 2.2 minutes | 3.5 to 4 minutes | unchanged |
-| rxpre | 3 corners x 3 temperatures | under 0.5 minute | under 1 minute | unchanged |
+| Bench | Runs | Wall time a run | Before the layout |
+|---|---|---|---|
+| lane (characterisation at its one driver setting, model, training, transistor lane) | 3 corners | 24.6 to 27.4 minutes | 9.6 to 11 minutes |
+| model | 3 corners | 23.4 to 24.8 minutes | 5.8 to 6 minutes |
+| driver | 3 corners x 3 temperatures, and tt once for the power row | 9.8 to 15.6 minutes | 2.3 to 3.3 minutes |
+| logic (29 cases) | 1, at tt | 5.7 minutes | 5.4 minutes |
+| rx | 18 corner runs and 24 mismatch samples | 0.8 to 1.4 minutes | 0.8 to 1.6 minutes |
+| deskew | 3 corners | 2.0 to 2.8 minutes | 2.3 to 2.8 minutes |
+| dlyring | 3 corners | 1.9 to 2.5 minutes | 1.8 to 2.2 minutes |
+| rxpre | 3 corners x 3 temperatures | under 0.5 minute | under 0.5 minute |
+| txdrv (drawn driver alone, with DRC, LVS, extraction and the layout fault) | 3 corners x 3 temperatures | about 2 s, under 1 minute in all | |
 
-The runs' wall times add up to 146 minutes, against 383 in the 51-minute run and 256 in a 35-minute run of the same work on a faster day. The unchanged rx, deskew and dlyring benches ran 2 to 4 times faster than in the 51-minute run, and the lane and model benches about twice as fast, so most of the gain is the machine, which was free of other work here, and the logic bench runs once in place of three times. Three recorded attempts before this one took 47, 58 and 51 minutes (the lane's code from rx_logic on the model, KLU and held duty loops, one driver copy and setting), and a CI time near 30 minutes on a loaded machine is still to be expected.
+Every bench that holds txdrv now takes 3 to 4 times as long. The extracted netlist holds 975 devices, one for each finger, and 1,045 capacitors, against 162 devices in the schematic, which is the likely cause, but it was not measured apart. The CI run misses the 30 minutes it aims at (`ci_time` in the pending list). A netlist of the project's own with the parallel fingers merged, which signoff accepts with its `extracted` key, was not tried.
 
 Further make targets, whose results are recorded in the notes named:
 

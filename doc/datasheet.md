@@ -2,7 +2,7 @@
 
 Alavek carries sixteen data lanes, one spare lane and a forwarded 1 GHz clock at 2 Gb/s NRZ a lane from a host chiplet to an optical driver chiplet, across a 30 mm (long) or 4 mm (short) route of an organic package. It is built on SKY130 at 1.8 V +/-5% for -40 to 125 C.
 
-A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination and holds the common mode at vdd/2. At each data edge a pulse current, switched into the bridge for 120 to 220 ps and off otherwise, boosts the transition. A 1 pF MIM capacitor sits across the bridge. It is meant to share its charge with the pads at each edge, but in the present driver it takes charge over the transition (see Open items). The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine. Each lane delays its copy by a 5-bit switched-load line (dly), whose two outputs are held complementary by duty-correcting loops. A replica of the clock path closed into a ring (dlyring) gives the logic the code size in ps.
+A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination and holds the common mode at vdd/2. At each data edge a pulse current, switched into the bridge for 130 to 270 ps and off otherwise, boosts the transition. A 1 pF MIM capacitor sits across the bridge. It is meant to share its charge with the pads at each edge, but in the present driver it takes charge over the transition (see Open items). The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine. Each lane delays its copy by a 5-bit switched-load line (dly), whose two outputs are held complementary by duty-correcting loops. A replica of the clock path closed into a ring (dlyring) gives the logic the code size in ps.
 
 The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every lane. Payload is scrambled with each lane's own seeded PRBS7. The driver chiplet's rx_logic trains each lane's code, framing and word alignment, substitutes the spare for one failed lane, verifies the link and then tracks supply and temperature drift. Between tracking intervals the idle spare carries a copy of each live lane in turn and rx_logic compares the two, and every live lane must show a 1, a 0 and a clock edge in each 16-word window. A lane that fails in DATA is repaired through a free spare, or the link ends in LINK_FAIL naming it, within the bounds below. `doc/logic.md` holds both tops' ports and registers.
 
@@ -31,32 +31,32 @@ The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every
 
 ## Electrical characteristics
 
-Every transistor figure is from the schematic (junction areas and estimated wire loads, with floorplan estimates on txdrv's long nets, no extracted layout), simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures, and every driver row, also ran at -40, 27 and 125 C at each corner. The lane, driver, rx, rxpre gain and bandwidth, deskew and dlyring figures are from the CI run that the README describes. The termination, preamp noise and power, slicer and clkrx figures are from the runs in their block notes. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
+txdrv is simulated from its extracted layout (drawn in Magic, capacitance only) in every bench and in the lane, and every other block from its schematic with junction areas and estimated wire loads. The source column says which. Every figure is simulated with ngspice and the kit's models at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows marked with temperatures, and every driver row, also ran at -40, 27 and 125 C at each corner. The lane, driver, rx, rxpre gain and bandwidth, deskew and dlyring figures are from the CI run that the README describes. The termination, preamp noise and power, slicer and clkrx figures are from the runs in their block notes. Lane and receiver figures come from one transistor run a corner with the stated number of bits; a run of that length proves no low error rate, and no error rate is estimated from it.
 
 | Parameter | tt | ss | ff | Limit | Run | Source, bits |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long route, 3 mA, pce on | 0 | 0 | 0 | 0 | lane | schematic, 128 bits a corner |
+| PRBS7 bit errors, long route, 3 mA, pce on | 0 | 0 | 0 | 0 | lane | schematic and extracted txdrv, 128 bits a corner |
 | Deskew code, chosen by rx_logic on the corner's model | 26 | 15 | 2 | | lane | RTL in Icarus on the model |
-| Eye height at the receiver pad, long route | 463.2 mVppd | 512.5 mVppd | 409.0 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic, 128 bits |
-| Eye width at the receiver pad, long route | 0.840 UI | 0.860 UI | 0.815 UI | at least 0.5 UI at ss, extracted driver | lane | schematic, 128 bits |
-| Energy per data bit | 10.16 pJ | 9.23 pJ | 11.01 pJ | at most 28 pJ at tt (plan 9.0 pJ) | lane | schematic, 128 bits |
-| txser, txdrv, rxpre energy | 0.43, 5.12, 3.10 pJ | 0.40, 4.71, 2.77 pJ | 0.47, 5.46, 3.54 pJ | | lane | schematic, 128 bits |
-| slicers, demuxes, rxdiv, dly energy | 0.29, 0.08, 0.29, 0.85 pJ | 0.28, 0.08, 0.26, 0.72 pJ | 0.31, 0.09, 0.32, 0.82 pJ | | lane | schematic, 128 bits |
-| Slicer clock duty error, lane | 0.05% | 0.39% | -0.25% | within 1% (project row) | lane | schematic, 128 bits |
-| Sampling phase after the data crossing, even and odd | 0.518, 0.528 UI | 0.506, 0.527 UI | 0.527, 0.531 UI | | lane | schematic |
-| \|Vod\| at 3 mA, -40/27/125 C | 286 to 315 mV | 315 to 349 mV | 251 to 275 mV | 230 to 380 mV | driver | schematic |
-| \|Vod\| at 1.2 mA, -40/27/125 C | 114 to 126 mV | 127 to 141 mV | 100 to 110 mV | 90 to 150 mV | driver | schematic |
-| Driver common mode, settled, 3 mA | 0.899 to 0.901 V | 0.854 to 0.857 V | 0.942 to 0.945 V | 0.80 to 1.00 V | driver | schematic |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.855 to 0.962 V | 0.805 to 0.927 V | 0.879 to 0.995 V | 0.80 to 1.00 V (project row) | driver | schematic, 60 bits |
-| Far-pad eye gain, pce on over off, long route | 29.6 to 31.0 mV | 28.4 to 44.8 mV | 20.9 to 36.5 mV | at least 0 (project row) | driver | schematic, 60 bits |
-| Far-pad eye with Cp held out, less the eye with Cp in | 23.7 to 42.7 mV | 10.8 to 46.5 mV | 27.1 to 31.4 mV | | driver | schematic, 60 bits |
-| Charge that Cp gives the pads over the near-pad 20-80% transition, least | -12.9 to -3.0 fC | -18.6 to -7.1 fC | -7.7 to -0.3 fC | at least 10 fC (project row, not met) | driver | schematic |
-| Pulse lead: near-pad crossing less the pulse current's half height | 98 to 107 ps | 115 to 122 ps | 85 to 98 ps | at least 0 ps (project row) | driver | schematic |
-| Charge imbalance of the two pulse legs | 6.1 to 16.0% | 9.0 to 18.9% | 4.9 to 11.9% | at most 5% (project row, not met) | driver | schematic |
-| Pulse conduction time | 154 to 181 ps | 192 to 220 ps | 121 to 156 ps | | driver | schematic |
-| Peak pulse leg current over I | 1.19 to 1.51 | 0.90 to 1.26 | 1.47 to 1.87 | | driver | schematic |
-| Driver power at 3 mA, pce on | 9.8 to 10.3 mW | 8.8 to 9.4 mW | 10.7 to 11.3 mW | at most 9 mW at tt (project row, not met) | driver | schematic |
-| CMFB phase margin, 2.8 and 10 pF | at least 104.9 degrees | | | 60 degrees | driver | schematic |
+| Eye height at the receiver pad, long route | 460.1 mVppd | 509.4 mVppd | 403.7 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic and extracted txdrv, 128 bits |
+| Eye width at the receiver pad, long route | 0.830 UI | 0.860 UI | 0.800 UI | at least 0.5 UI at ss, extracted driver | lane | schematic and extracted txdrv, 128 bits |
+| Energy per data bit | 11.03 pJ | 10.00 pJ | 11.99 pJ | at most 28 pJ at tt (plan 9.0 pJ) | lane | schematic and extracted txdrv, 128 bits |
+| txser, txdrv, rxpre energy | 0.57, 5.84, 3.11 pJ | 0.53, 5.34, 2.78 pJ | 0.62, 6.29, 3.54 pJ | | lane | schematic and extracted txdrv, 128 bits |
+| slicers, demuxes, rxdiv, dly energy | 0.29, 0.08, 0.29, 0.85 pJ | 0.28, 0.08, 0.26, 0.72 pJ | 0.31, 0.09, 0.32, 0.82 pJ | | lane | schematic and extracted txdrv, 128 bits |
+| Slicer clock duty error, lane | 0.04% | 0.43% | -0.28% | within 1% (project row) | lane | schematic and extracted txdrv, 128 bits |
+| Sampling phase after the data crossing, even and odd | 0.518, 0.528 UI | 0.504, 0.525 UI | 0.524, 0.528 UI | | lane | schematic and extracted txdrv |
+| \|Vod\| at 3 mA, -40/27/125 C | 288 to 319 mV | 317 to 353 mV | 254 to 279 mV | 230 to 380 mV | driver | extracted txdrv |
+| \|Vod\| at 1.2 mA, -40/27/125 C | 118 to 131 mV | 131 to 146 mV | 104 to 114 mV | 90 to 150 mV | driver | extracted txdrv |
+| Driver common mode, settled, 3 mA | 0.898 to 0.901 V | 0.854 to 0.857 V | 0.941 to 0.945 V | 0.80 to 1.00 V | driver | extracted txdrv |
+| Driver common mode over PRBS7, 3 mA, pce on | 0.785 to 0.964 V | 0.742 to 0.930 V | 0.820 to 1.007 V | 0.80 to 1.00 V (project rows, not met) | driver | extracted txdrv, 60 bits |
+| Far-pad eye gain, pce on over off, long route | 33.4 to 34.0 mV | 27.0 to 51.5 mV | 23.3 to 31.5 mV | at least 0 (project row) | driver | extracted txdrv, 60 bits |
+| Far-pad eye with Cp held out, less the eye with Cp in | 16.5 to 31.6 mV | 3.4 to 17.3 mV | 20.1 to 29.1 mV | | driver | extracted txdrv, 60 bits |
+| Charge that Cp gives the pads over the near-pad 20-80% transition, least | -8.1 to -0.9 fC | -22.9 to -5.4 fC | -5.8 to 7.4 fC | at least 10 fC (project row, not met) | driver | extracted txdrv |
+| Pulse lead: near-pad crossing less the pulse current's half height | 156 to 168 ps | 179 to 192 ps | 131 to 149 ps | at least 0 ps (project row) | driver | extracted txdrv |
+| Charge imbalance of the two pulse legs | 15.3 to 47.1% | 17.6 to 74.5% | 19.5 to 38.0% | at most 5% (project row, not met) | driver | extracted txdrv |
+| Pulse conduction time | 172 to 221 ps | 223 to 270 ps | 131 to 186 ps | | driver | extracted txdrv |
+| Peak pulse leg current over I | 1.16 to 1.47 | 0.91 to 1.23 | 1.40 to 2.02 | | driver | extracted txdrv |
+| Driver power at 3 mA, pce on | 11.1 to 11.7 mW | 9.9 to 10.5 mW | 12.2 to 12.9 mW | at most 9 mW at tt (project row, not met) | driver | extracted txdrv |
+| CMFB phase margin, 2.8 and 10 pF | at least 106 degrees | | | 60 degrees | driver | extracted txdrv |
 | Termination | 99.8 ohm | 118.0 ohm | 84.2 ohm | | rxterm | schematic |
 | Preamp gain, input common mode 0.3 to 1.5 V, -40/27/125 C | at least 3.78 | at least 4.28 | at least 3.32 | at least 3 (project row) | rxpre | schematic |
 | Preamp -3 dB bandwidth with both slicers, least | 1.75 GHz | 1.54 GHz | 2.03 GHz | at least 1.4 GHz (project row) | rxpre | schematic |
@@ -76,18 +76,18 @@ Every transistor figure is from the schematic (junction areas and estimated wire
 
 ## Model estimates
 
-The link model (`doc/model.md`) builds the pad eye from the driver's output current for each run length, taken from transistor runs of txser and txdrv into the route at the corner, through scikit-rf vector fits of the routes. The slicer input comes from the receive path's responses by kind of edge, fitted to a large-signal transistor run of rxterm, rxpre and the slicers at the corner, and the sampling phase from the clock path's delay at every code, measured with a clock lane of transistors. Its error rates are estimates at 1e-12. The margin is twice the smaller distance from either slicer's sampling phase to the walls of the 1e-12 bathtub, at the code that rx_logic picks when it is trained on the same model, over one PRBS7 period (127 bits) of the model's periodic waveform.
+The link model (`doc/model.md`) builds the pad eye from the driver's output current for each run length, taken from transistor runs of txser and the extracted txdrv into the route at the corner, through scikit-rf vector fits of the routes. The slicer input comes from the receive path's responses by kind of edge, fitted to a large-signal transistor run of rxterm, rxpre and the slicers at the corner, and the sampling phase from the clock path's delay at every code, measured with a clock lane of transistors. Its error rates are estimates at 1e-12. The margin is twice the smaller distance from either slicer's sampling phase to the walls of the 1e-12 bathtub, at the code that rx_logic picks when it is trained on the same model, over one PRBS7 period (127 bits) of the model's periodic waveform.
 
 | Estimate at 1e-12 | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Timing margin, long route, 3 mA, pce on | 0.641 UI | 0.593 UI | 0.726 UI | at least 0.3 UI | model |
-| Timing margin, long route, 3 mA, pce off | 0.741 UI | 0.649 UI | 0.779 UI | | model |
-| 1e-12 eye width at the slicer, long route, pce on and off | 0.665, 0.759 UI | 0.623, 0.689 UI | 0.737, 0.841 UI | | model |
-| Timing margin, short route, 0.6 mA, pce off | 0.878 UI | 0.858 UI | 0.915 UI | at least 0.3 UI | model |
-| Pad eye, long route, pce on and off | 471.1, 431.0 mV | 525.1, 492.2 mV | 411.7, 370.5 mV | | model |
-| Pad eye, short route, 0.6 mA, pce off | 121.6 mV | 143.1 mV | 103.7 mV | at least 96 mV (20% above 80 mVppd) | model |
-| Pad eye height and width against the transistor lane | 1.7%, 0.6% | 2.5%, 1.7% | 0.7%, 0.6% | within 20% | lane |
-| Sampling phase, model less transistor lane | +0.001 UI | +0.013 UI | -0.018 UI | within 0.03 UI (project row) | lane |
+| Timing margin, long route, 3 mA, pce on | 0.643 UI | 0.595 UI | 0.700 UI | at least 0.3 UI | model |
+| Timing margin, long route, 3 mA, pce off | 0.728 UI | 0.622 UI | 0.751 UI | | model |
+| 1e-12 eye width at the slicer, long route, pce on and off | 0.656, 0.748 UI | 0.623, 0.669 UI | 0.724, 0.826 UI | | model |
+| Timing margin, short route, 0.6 mA, pce off | 0.871 UI | 0.857 UI | 0.912 UI | at least 0.3 UI | model |
+| Pad eye, long route, pce on and off | 463.2, 418.8 mV | 516.4, 482.5 mV | 400.4, 362.6 mV | | model |
+| Pad eye, short route, 0.6 mA, pce off | 123.1 mV | 146.2 mV | 103.9 mV | at least 96 mV (20% above 80 mVppd) | model |
+| Pad eye height and width against the transistor lane (extracted txdrv) | 0.7%, 0.6% | 1.4%, 1.2% | 0.8%, 0.6% | within 20% | lane |
+| Sampling phase, model less transistor lane | +0.004 UI | +0.019 UI | -0.009 UI | within 0.03 UI (project row) | lane |
 | Preamp small-signal gain and output noise | 7.82, 1.205 mV | 7.73, 1.409 mV | 7.36, 1.034 mV | | model |
 
 Every figure of the table is from the CI run that the README describes, the model figures from its model bench and the agreement from its lane bench. With the pulse on, the model's pad eye is larger but its eye at the slicer narrower than with the pulse off, at every corner (`model_pce_margin` in the pending list).
@@ -97,12 +97,12 @@ The estimates rest on these noise and jitter figures, derived from the corner's 
 | Input | tt | ss | ff | Derived or assumed |
 |---|---|---|---|---|
 | voltage noise at the slicer input, at 0 V input, 1 MHz to 10 GHz | 1.205 mV rms | 1.409 mV rms | 1.034 mV rms | derived, .noise of the receive path, stationary and Gaussian |
-| clock path jitter from the clock lane preamp's noise over its slope | 0.121 ps rms | 0.152 ps rms | 0.115 ps rms | derived |
+| clock path jitter from the clock lane preamp's noise over its slope | 0.118 ps rms | 0.151 ps rms | 0.117 ps rms | derived |
 | jitter of clkrx's comparator, the spine, dly and the slicer clock buffers | 2 ps rms | 2 ps rms | 2 ps rms | assumed, the sampling budget's figure, because ngspice's transient is noiseless |
 | host clock jitter | 1 ps rms | 1 ps rms | 1 ps rms | assumed, the host's clock is outside the slice |
 | total random jitter | 2.24 ps rms | 2.24 ps rms | 2.24 ps rms | root sum of squares |
 | slicer offset | +/-3 sigma, sigma = 3.6 mV | same | same | assumed from the slicer bench's 30 mismatch samples at tt |
-| slicer aperture, uniform over clk's 20-80% edge | 74.4 ps | 89.0 ps | 62.9 ps | edge derived from the clock session, uniform window assumed |
+| slicer aperture, uniform over clk's 20-80% edge | 74.4 ps | 89.3 ps | 62.9 ps | edge derived from the clock session, uniform window assumed |
 
 The preamp's offset, the slicer's metastability and crosstalk between lanes are not in the model.
 

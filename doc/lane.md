@@ -40,27 +40,27 @@ The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hol
 
 ## Results
 
-The figures below come from the lane bench in the `.ci/run` of the repaired driver, model and logic, in a fresh clone with nothing else running, at tt, ss and ff, from the schematic with junction areas and estimated wire loads (floorplan estimates in txdrv). Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner, from bit 47 (tt), 50 (ss) and 51 (ff) of the sent PRBS7.
+The figures below come from the lane bench in the `.ci/run` of the drawn driver, in a fresh clone with an empty HOME, at tt, ss and ff. txdrv is simulated from its netlist extracted from the Magic layout (capacitance only), and every other block from its schematic with junction areas and estimated wire loads. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner, from bit 47 (tt), 50 (ss) and 51 (ff) of the sent PRBS7.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit_errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
 | deskew_code (rx_logic) | 26 | 15 | 2 |
-| eye_height_mv at the pad | 463.2 | 512.5 | 409.0 |
-| eye_width_ui at the pad | 0.840 | 0.860 | 0.815 |
-| model pad eye (mV, UI) | 470.8, 0.845 | 525.2, 0.875 | 411.9, 0.810 |
-| eye_height_error_pct, eye_width_error_pct | 1.7, 0.6 | 2.5, 1.7 | 0.7, 0.6 |
-| sample phase, even and odd (UI) | 0.518, 0.528 | 0.506, 0.527 | 0.527, 0.531 |
-| model sample phase at that code, even and odd (UI) | 0.519, 0.529 | 0.519, 0.540 | 0.509, 0.513 |
-| sample_phase_error_ui | +0.001 | +0.013 | -0.018 |
-| crossing spread at the slicer input, lane and model (UI) | 0.296, 0.283 | 0.336, 0.319 | 0.210, 0.200 |
-| model margin_long_ui at that code | 0.641 | 0.593 | 0.727 |
-| energy_pj_per_bit | 10.16 | 9.23 | 11.01 |
-| txser, txdrv, rxpre (pJ/bit) | 0.43, 5.12, 3.10 | 0.40, 4.71, 2.77 | 0.47, 5.46, 3.54 |
+| eye_height_mv at the pad | 460.1 | 509.4 | 403.7 |
+| eye_width_ui at the pad | 0.830 | 0.860 | 0.800 |
+| model pad eye (mV, UI) | 463.2, 0.835 | 516.4, 0.870 | 400.4, 0.795 |
+| eye_height_error_pct, eye_width_error_pct | 0.7, 0.6 | 1.4, 1.2 | 0.8, 0.6 |
+| sample phase, even and odd (UI) | 0.518, 0.528 | 0.504, 0.525 | 0.524, 0.528 |
+| model sample phase at that code, even and odd (UI) | 0.521, 0.531 | 0.522, 0.543 | 0.515, 0.520 |
+| sample_phase_error_ui | +0.004 | +0.019 | -0.009 |
+| crossing spread at the slicer input, lane and model (UI) | 0.300, 0.285 | 0.336, 0.320 | 0.222, 0.214 |
+| model margin_long_ui at that code | 0.643 | 0.595 | 0.700 |
+| energy_pj_per_bit | 11.03 | 10.00 | 11.99 |
+| txser, txdrv, rxpre (pJ/bit) | 0.57, 5.84, 3.11 | 0.53, 5.34, 2.78 | 0.62, 6.29, 3.54 |
 | slicers, demuxes, rxdiv, dly (pJ/bit) | 0.29, 0.08, 0.29, 0.85 | 0.28, 0.08, 0.26, 0.72 | 0.31, 0.09, 0.32, 0.82 |
-| clock_duty_error_pct | 0.05 | 0.39 | -0.25 |
+| clock_duty_error_pct | 0.04 | 0.43 | -0.28 |
 
-The energy per bit at tt is 10.16 pJ against the 9.0 pJ of the plan's energy budget and the specification's 28 pJ. The driver (5.12 pJ against 4.5) and the preamp (3.10 pJ against 2.5) hold the difference, because the pulse costs 2.2 mW at 3 mA (`driver_power_3ma` in the pending list) and the preamp was re-sized for the slicers' real load (`rxpre_power`).
+The energy per bit at tt is 11.03 pJ against the 9.0 pJ of the plan's energy budget and the specification's 28 pJ. The driver (5.84 pJ against 4.5) and the preamp (3.11 pJ against 2.5) hold the difference. The pulse cost 2.2 mW at 3 mA on the schematic driver, and the drawn driver draws about 1.3 mW more for its wire loads and its longer pulse (`driver_power_3ma` in the pending list). The preamp was re-sized for the slicers' real load (`rxpre_power`). In the CI run on the schematic driver with estimated loads the energy was 10.16 pJ at tt, with 5.12 pJ in the driver and 0.43 pJ in txser.
 
 ![Pad eye, long route, tt](eye_long_tt.png)
 
@@ -68,11 +68,11 @@ The eye plot comes from the tt run above, drawn by `lane/plot.py` from its raw f
 
 ![Bathtubs at the slicer, model](bathtub.png)
 
-The model's pad eye agrees within 2.5% in height and 1.7% in width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase lies within 0.018 UI of the transistor lane's at every corner. It sampled 0.051 to 0.102 UI late before the receive path was characterised at large signal, and 0.030 UI late at ss while the clock session took clkb's offset during its code sweep (Link model, Sampling phase against the transistor lane). The crossing spreads at the slicer input agree within 0.017 UI.
+The model's pad eye agrees within 1.4% in height and 1.2% in width at every corner, against 14.5 to 16.7% too tall before the driver was characterised into its route (Link model, Pad eye agreement). The model's sampling phase lies within 0.019 UI of the transistor lane's at every corner. It sampled 0.051 to 0.102 UI late before the receive path was characterised at large signal, and 0.030 UI late at ss while the clock session took clkb's offset during its code sweep (Link model, Sampling phase against the transistor lane). The crossing spreads at the slicer input agree within 0.016 UI.
 
 ## Run time
 
-In the `.ci/run` above, with up to eight simulations side by side on eight cores and nothing else on the machine, the bench took 574 s at tt, 599 s at ss and 661 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session, the vector fit, the fit of the receive path and one training) took 225, 238 and 228 s. In the CI run before the repair the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, on a machine that ran the unchanged deskew and rx benches about twice as slowly. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (26, 15 and 2) differ from those for which the held levels were found (24, 13 and 28). In runs of the bench at codes 5, 15 and 2 on the driver before its repair, the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at the codes of the held levels.
+In the `.ci/run` above, with up to eight simulations side by side on eight cores, the bench took 1473 s at tt, 1585 s at ss and 1646 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session, the vector fit, the fit of the receive path and one training) took 752, 884 and 768 s. In the CI run on the schematic driver it took 574 s, 599 s and 661 s, with 225, 238 and 228 s in the model part. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause of the longer runs, but its share was not measured apart. In the CI run before the repair the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, on a machine that ran the unchanged deskew and rx benches about twice as slowly. The transistor lane simulates 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (26, 15 and 2) differ from those for which the held levels were found (24, 13 and 28). In runs of the bench at codes 5, 15 and 2 on the driver before its repair, the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at the codes of the held levels.
 
 ## Design failures
 

@@ -109,35 +109,35 @@ Driver settings are compared by their 1e-12 eye width (the distance between the 
 
 ## Results
 
-The figures below come from the model bench in the `.ci/run` of the repaired driver, model and logic, in a fresh clone with nothing else on the machine, at tt, ss and ff on the schematic blocks with estimated wire loads. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
+The figures below come from the model bench in the `.ci/run` of the drawn driver, in a fresh clone with an empty HOME, at tt, ss and ff. txdrv is characterised from its netlist extracted from the Magic layout (capacitance only), and every other block from its schematic with junction areas and estimated wire loads. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.641 (code 26) | 0.593 (code 15) | 0.726 (code 2) |
-| margin_long_pce_off_ui at rx_logic's code | 0.741 (code 26) | 0.649 (code 15) | 0.779 (code 3) |
-| width_1e12_long_ui, pre-charge on and off | 0.665, 0.759 | 0.623, 0.689 | 0.737, 0.841 |
-| margin at the setting's own best code, pre-charge on | 0.643 (code 4) | 0.593 (code 15) | 0.727 (code 30) |
-| margin at the setting's own best code, pre-charge off | 0.741 (code 26) | 0.649 (code 15) | 0.823 (code 2) |
-| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.878 (code 22) | 0.858 (code 11) | 0.915 (code 28) |
-| pad eye, long route, pre-charge on (mV, UI) | 471.1, 0.845 | 525.1, 0.875 | 411.7, 0.810 |
-| pad eye, long route, pre-charge off (mV) | 431.0 | 492.2 | 370.5 |
-| pad eye, short route (mV) | 121.6 | 143.1 | 103.7 |
-| slicer input after a long run, long route (mV) | +/-738 | +/-710 | +/-762 |
-| crossing spread at the slicer input, long route (UI) | 0.282 | 0.319 | 0.200 |
-| clock lane pad swing (mV), slope (V/ns) | +/-264.6, 1.84 | +/-294.1, 1.96 | +/-229.4, 1.70 |
-| clock lane receive delay (ps) | 119.5 | 167.9 | 80.1 |
-| clock lane preamp noise (mV rms), slope at clkrx (V/ns), jitter (ps rms) | 1.312, 10.81, 0.121 | 1.535, 10.08, 0.152 | 1.124, 9.79, 0.115 |
-| slicer aperture (ps) | 74.4 | 89.0 | 62.9 |
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.643 (code 26) | 0.595 (code 15) | 0.700 (code 2) |
+| margin_long_pce_off_ui at rx_logic's code | 0.728 (code 26) | 0.622 (code 15) | 0.751 (code 3) |
+| width_1e12_long_ui, pre-charge on and off | 0.656, 0.748 | 0.623, 0.669 | 0.724, 0.826 |
+| margin at the setting's own best code, pre-charge on | 0.646 (code 4) | 0.595 (code 15) | 0.716 (code 30) |
+| margin at the setting's own best code, pre-charge off | 0.728 (code 26) | 0.622 (code 15) | 0.821 (code 2) |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.871 (code 22) | 0.857 (code 11) | 0.912 (code 28) |
+| pad eye, long route, pre-charge on (mV, UI) | 463.2, 0.835 | 516.4, 0.870 | 400.4, 0.795 |
+| pad eye, long route, pre-charge off (mV) | 418.8 | 482.5 | 362.6 |
+| pad eye, short route (mV) | 123.1 | 146.2 | 103.9 |
+| slicer input after a long run, long route (mV) | +/-737 | +/-711 | +/-763 |
+| crossing spread at the slicer input, long route (UI) | 0.285 | 0.320 | 0.214 |
+| clock lane pad swing (mV), slope (V/ns) | +/-263.4, 1.78 | +/-293.4, 1.97 | +/-228.7, 1.65 |
+| clock lane receive delay (ps) | 118.3 | 165.5 | 79.9 |
+| clock lane preamp noise (mV rms), slope at clkrx (V/ns), jitter (ps rms) | 1.312, 11.11, 0.118 | 1.535, 10.17, 0.151 | 1.124, 9.60, 0.117 |
+| slicer aperture (ps) | 74.4 | 89.3 | 62.9 |
 | total jitter (ps rms) | 2.24 | 2.24 | 2.24 |
 | data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | 1.409, 7.73, 1.55 | 1.034, 7.36, 2.48 |
-| code step, least and largest (ps) | 19.3, 24.6 | 24.4, 34.7 | 15.9, 21.1 |
+| code step, least and largest (ps) | 19.4, 24.8 | 24.7, 34.1 | 15.9, 20.7 |
 | bring-up word clocks, long route | 3059 | 2425 | 3083 |
 
-rx_logic's training on the model took 3,059 word clocks at tt and 3,083 at ff, against 2,425 at ss and against 1,932 to 1,942 on the model before the repair. The logic bench, which has its own lane model, brings the clean link up in 2,425. Why the training on this model takes longer at tt and ff was not looked into.
+rx_logic's training on the model took 3,059 word clocks at tt and 3,083 at ff, against 2,425 at ss, the same counts as on the schematic driver, and against 1,932 to 1,942 on the model before the repair. The logic bench, which has its own lane model, brings the clean link up in 2,425. Why the training on this model takes longer at tt and ff was not looked into.
 
-With the receive path at large signal the pulse does not pay at the slicers on the long route. Its pad eye is 33 to 41 mV larger, but its 1e-12 eye at the slicer input is 0.07 to 0.10 UI narrower than with the pulse off, and its margin at its own best code 0.06 to 0.10 UI smaller, at every corner. The model shows the effect but not its cause. The pulse's overshoot could hold the limiting preamp deeper after a transition and so delay the next crossing, and no run has separated that.
+With the receive path at large signal the pulse does not pay at the slicers on the long route. Its pad eye is 34 to 44 mV larger, but its 1e-12 eye at the slicer input is 0.05 to 0.10 UI narrower than with the pulse off, and its margin at its own best code 0.03 to 0.11 UI smaller, at every corner. The model shows the effect but not its cause. The pulse's overshoot could hold the limiting preamp deeper after a transition and so delay the next crossing, and no run has separated that.
 
-The short route's setting comes from `make short-setting` (Short-route setting below), which was rerun on this model and kept 0.6 mA with the pre-charge off.
+The short route's setting comes from `make short-setting` (Short-route setting below), which was last run on the schematic driver with estimated loads and kept 0.6 mA with the pre-charge off. It was not rerun on the extracted driver. At that setting this run's worst short-route margin is 0.857 UI (ss) and its worst short-route pad eye 103.9 mV (ff), above the 96 mVppd floor.
 
 ## Pad eye agreement
 
@@ -168,7 +168,7 @@ Responses taken one edge at a time cross late after every run length (0.03 to 0.
 
 ## Sampling phase against the transistor lane
 
-The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The project row `lane_sample_phase` holds the model's phase less the lane's, for the slicer of larger magnitude, within -0.03 to +0.03 UI at every corner. In the `.ci/run` of the repaired driver it is +0.001 UI at tt (code 26), +0.013 UI at ss (code 15) and -0.018 UI at ff (code 2), and on the driver before its repair it was +0.001, +0.015 and -0.013 UI (codes 5, 15 and 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The crossing spread at the slicer input is 0.283, 0.319 and 0.200 UI in the model against 0.296, 0.336 and 0.210 UI in the lane.
+The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The project row `lane_sample_phase` holds the model's phase less the lane's, for the slicer of larger magnitude, within -0.03 to +0.03 UI at every corner. In the `.ci/run` of the drawn driver it is +0.004 UI at tt (code 26), +0.019 UI at ss (code 15) and -0.009 UI at ff (code 2). In the CI run on the schematic driver with estimated loads it was +0.001, +0.013 and -0.018 UI at the same codes, and on the driver before its repair +0.001, +0.015 and -0.013 UI (codes 5, 15 and 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The crossing spread at the slicer input is 0.285, 0.320 and 0.214 UI in the model against 0.300, 0.336 and 0.222 UI in the lane.
 
 While the clock session took clkb's offset at every code in its sweep, the error was +0.006 UI at tt, -0.013 UI at ff and +0.030 UI at ss, at the row's limit. At ss the even slicer was 0.014 UI off and the odd slicer 0.030 UI, because clkb followed clk by 517.7 ps at code 15 in the clock session and by 510.2 ps in the lane. Scratch copies of the clock session deck, on the header of the lane bench's run at the corner, separated the cause. A run that holds a code held it from the start for 100 ns at ss and 80 ns at tt and ff, and its offset is the mean over its last 20 ns:
 
@@ -190,7 +190,7 @@ clk's rising edge moves much less with the loops. The sweep's delay lies within 
 
 ## Run time
 
-The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the repaired driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 356 s at tt, 348 s at ss and 361 s at ff.
+The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
 
 ## Short-route setting
 

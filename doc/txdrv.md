@@ -90,7 +90,7 @@ The pulse starts when the first stage of the rising side switches and ends when 
 
 ## Results
 
-All figures come from the schematic with junction areas, estimated wire loads and the floorplan estimates above, in the driver bench (`benches/driver.sp`), run with `signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 3`, which also ran -40, 27 and 125 C. The bench drives the block from a real txser and loads it with both pads (2 x 200 fF each) and rxterm. In three further runs the same txser and txdrv at 3 mA drive the long route into its own rxterm instead of the pads (the outputs are switched between a 1 mohm and a 1 Gohm link by `alter`, with a reset before each run): with the pulse on, with it off, and with the pulse on and Cp taken out. Cp is taken out by a bench resistor that holds `cp_on` at vss through 1 ohm, so the product keeps no extra port or switch. The far-pad eye is the best of 100 sampling phases over bits 2 to 61 of the PRBS7 section (60 bits).
+All figures come from the extracted layout (Magic, capacitance only) in the driver bench (`benches/driver.sp`), run with `signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 5`, which also ran -40, 27 and 125 C, and the same netlist and bench ran again in the CI run that the README describes. The bench drives the block from a real txser and loads it with both pads (2 x 200 fF each) and rxterm. In three further runs the same txser and txdrv at 3 mA drive the long route into its own rxterm instead of the pads (the outputs are switched between a 1 mohm and a 1 Gohm link by `alter`, with a reset before each run): with the pulse on, with it off, and with the pulse on and Cp taken out. Cp is taken out by a bench resistor that holds `cp_on` at vss through 1 ohm, so the product keeps no extra port or switch. The far-pad eye is the best of 100 sampling phases over bits 2 to 61 of the PRBS7 section (60 bits).
 
 Two values in a cell are the two polarities, or for the phase margin the 3 and 1.2 mA settings, or for the long-route headroom the runs with Cp in and Cp out. `pce_gain_mv` is the far-pad eye with the pulse on less the eye with it off, and `cp_gain_mv` the eye with Cp in less the eye with Cp out, both with the pulse on. The edge figures come from the pad run with the pulse on, at the two isolated edges (15.8 and 23.8 ns) and at two edges of the 1010 section after 62 ns:
 
@@ -103,113 +103,113 @@ Two values in a cell are the two polarities, or for the phase margin the 3 and 1
 
 | Figure | Corner | -40 C | 27 C | 125 C | Bench | Source |
 |---|---|---|---|---|---|---|
-| vod_3ma_mv | tt | 286.1, 286.2 | 296.8, 296.8 | 314.5, 314.5 | driver | schematic |
-| vod_3ma_mv | ss | 315.4, 315.5 | 328.6, 328.6 | 349.1, 349.2 | driver | schematic |
-| vod_3ma_mv | ff | 251.3, 251.4 | 259.9, 259.9 | 274.7, 274.7 | driver | schematic |
-| vcm_3ma_v | tt | 0.901, 0.901 | 0.900, 0.900 | 0.899, 0.899 | driver | schematic |
-| vcm_3ma_v | ss | 0.857, 0.857 | 0.856, 0.856 | 0.854, 0.855 | driver | schematic |
-| vcm_3ma_v | ff | 0.945, 0.945 | 0.944, 0.944 | 0.942, 0.943 | driver | schematic |
-| vod_1p2ma_mv | tt | 114.3, 114.3 | 118.6, 118.7 | 126.0, 126.0 | driver | schematic |
-| vod_1p2ma_mv | ss | 126.7, 126.7 | 132.0, 132.0 | 140.7, 140.7 | driver | schematic |
-| vod_1p2ma_mv | ff | 100.2, 100.2 | 103.7, 103.7 | 109.7, 109.8 | driver | schematic |
-| vcm_1p2ma_v | tt | 0.901, 0.900 | 0.899, 0.899 | 0.898, 0.898 | driver | schematic |
-| vcm_1p2ma_v | ss | 0.857, 0.855 | 0.855, 0.855 | 0.854, 0.855 | driver | schematic |
-| vcm_1p2ma_v | ff | 0.945, 0.944 | 0.943, 0.943 | 0.941, 0.942 | driver | schematic |
-| vcm_prbs_min_v | tt | 0.855 | 0.879 | 0.896 | driver | schematic |
-| vcm_prbs_min_v | ss | 0.805 | 0.832 | 0.854 | driver | schematic |
-| vcm_prbs_min_v | ff | 0.879 | 0.912 | 0.932 | driver | schematic |
-| vcm_prbs_max_v | tt | 0.905 | 0.924 | 0.962 | driver | schematic |
-| vcm_prbs_max_v | ss | 0.858 | 0.879 | 0.927 | driver | schematic |
-| vcm_prbs_max_v | ff | 0.950 | 0.966 | 0.995 | driver | schematic |
-| far_eye_pce_on_mv | tt | 470.6 | 476.5 | 492.9 | driver | schematic |
-| far_eye_pce_on_mv | ss | 519.1 | 521.7 | 534.1 | driver | schematic |
-| far_eye_pce_on_mv | ff | 416.6 | 426.5 | 446.9 | driver | schematic |
-| far_eye_pce_off_mv | tt | 439.6 | 446.9 | 462.7 | driver | schematic |
-| far_eye_pce_off_mv | ss | 474.4 | 486.2 | 505.7 | driver | schematic |
-| far_eye_pce_off_mv | ff | 395.7 | 398.8 | 410.4 | driver | schematic |
-| pce_gain_mv | tt | 31.0 | 29.6 | 30.2 | driver | schematic |
-| pce_gain_mv | ss | 44.8 | 35.6 | 28.4 | driver | schematic |
-| pce_gain_mv | ff | 20.9 | 27.7 | 36.5 | driver | schematic |
-| far_eye_cp_out_mv | tt | 494.3 | 509.8 | 535.6 | driver | schematic |
-| far_eye_cp_out_mv | ss | 529.9 | 551.9 | 580.6 | driver | schematic |
-| far_eye_cp_out_mv | ff | 443.7 | 455.8 | 478.3 | driver | schematic |
-| cp_gain_mv | tt | -23.7 | -33.4 | -42.7 | driver | schematic |
-| cp_gain_mv | ss | -10.8 | -30.2 | -46.5 | driver | schematic |
-| cp_gain_mv | ff | -27.1 | -29.3 | -31.4 | driver | schematic |
-| cp_charge_fc | tt | -12.9, -7.9 | -12.1, -6.3 | -9.5, -3.0 | driver | schematic |
-| cp_charge_fc | ss | -18.6, -11.3 | -18.3, -10.4 | -15.9, -7.1 | driver | schematic |
-| cp_charge_fc | ff | -4.0, -0.3 | -7.3, -2.9 | -7.7, -2.8 | driver | schematic |
-| pulse_lead_ps | tt | 98 | 102 | 107 | driver | schematic |
-| pulse_lead_ps | ss | 115 | 118 | 122 | driver | schematic |
-| pulse_lead_ps | ff | 85 | 90 | 98 | driver | schematic |
-| pulse_imbalance_pct | tt | 7.4 | 6.1 | 16.0 | driver | schematic |
-| pulse_imbalance_pct | ss | 13.2 | 9.0 | 18.9 | driver | schematic |
-| pulse_imbalance_pct | ff | 7.5 | 4.9 | 11.9 | driver | schematic |
-| ia_peak_ratio | tt | 1.377, 1.506 | 1.346, 1.396 | 1.192, 1.220 | driver | schematic |
-| ia_peak_ratio | ss | 0.948, 1.263 | 0.956, 1.152 | 0.897, 0.976 | driver | schematic |
-| ia_peak_ratio | ff | 1.868, 1.767 | 1.789, 1.678 | 1.530, 1.467 | driver | schematic |
-| pulse_ps | tt | 154, 154 | 167, 167 | 181, 181 | driver | schematic |
-| pulse_ps | ss | 192, 192 | 205, 205 | 220, 220 | driver | schematic |
-| pulse_ps | ff | 121, 121 | 137, 137 | 156, 156 | driver | schematic |
-| power_3ma_mw | tt | 9.8 | 10.0 | 10.3 | driver | schematic |
-| power_3ma_mw | ss | 8.8 | 9.1 | 9.4 | driver | schematic |
-| power_3ma_mw | ff | 10.7 | 10.9 | 11.3 | driver | schematic |
-| edge_pce_on_ps | tt | 21.5, 21.8 | 22.3, 22.3 | 24.1, 23.9 | driver | schematic |
-| edge_pce_on_ps | ss | 28.8, 29.0 | 28.1, 28.1 | 29.4, 29.2 | driver | schematic |
-| edge_pce_on_ps | ff | 17.2, 17.2 | 16.7, 16.9 | 19.9, 19.7 | driver | schematic |
-| edge_pce_off_ps | tt | 29.3, 29.4 | 29.5, 29.6 | 33.1, 32.9 | driver | schematic |
-| edge_pce_off_ps | ss | 35.6, 35.8 | 35.5, 35.6 | 38.2, 37.9 | driver | schematic |
-| edge_pce_off_ps | ff | 24.2, 24.5 | 25.5, 25.5 | 30.7, 30.6 | driver | schematic |
-| pulse_headroom_top_v | tt | 0.038 | 0.042 | 0.055 | driver | schematic |
-| pulse_headroom_top_v | ss | 0.028 | 0.036 | 0.057 | driver | schematic |
-| pulse_headroom_top_v | ff | 0.087 | 0.071 | 0.081 | driver | schematic |
-| pulse_headroom_top_mean_v | tt | 0.230 | 0.261 | 0.287 | driver | schematic |
-| pulse_headroom_top_mean_v | ss | 0.152 | 0.189 | 0.223 | driver | schematic |
-| pulse_headroom_top_mean_v | ff | 0.320 | 0.335 | 0.355 | driver | schematic |
-| pulse_headroom_bot_v | tt | 0.010 | 0.010 | 0.012 | driver | schematic |
-| pulse_headroom_bot_v | ss | 0.006 | 0.007 | 0.010 | driver | schematic |
-| pulse_headroom_bot_v | ff | 0.040 | 0.029 | 0.029 | driver | schematic |
-| pulse_headroom_bot_mean_v | tt | 0.314 | 0.289 | 0.245 | driver | schematic |
-| pulse_headroom_bot_mean_v | ss | 0.247 | 0.231 | 0.192 | driver | schematic |
-| pulse_headroom_bot_mean_v | ff | 0.401 | 0.358 | 0.312 | driver | schematic |
-| pulse_headroom_top_long_v | tt | 0.038, 0.038 | 0.040, 0.040 | 0.048, 0.049 | driver | schematic |
-| pulse_headroom_top_long_v | ss | 0.027, 0.026 | 0.036, 0.036 | 0.049, 0.049 | driver | schematic |
-| pulse_headroom_top_long_v | ff | 0.075, 0.047 | 0.061, 0.058 | 0.065, 0.066 | driver | schematic |
-| pulse_headroom_top_mean_long_v | tt | 0.172, 0.157 | 0.189, 0.175 | 0.207, 0.197 | driver | schematic |
-| pulse_headroom_top_mean_long_v | ss | 0.123, 0.112 | 0.143, 0.133 | 0.168, 0.159 | driver | schematic |
-| pulse_headroom_top_mean_long_v | ff | 0.231, 0.210 | 0.237, 0.222 | 0.250, 0.240 | driver | schematic |
-| pulse_headroom_bot_long_v | tt | 0.009, 0.009 | 0.009, 0.009 | 0.011, 0.011 | driver | schematic |
-| pulse_headroom_bot_long_v | ss | 0.006, 0.006 | 0.007, 0.007 | 0.010, 0.009 | driver | schematic |
-| pulse_headroom_bot_long_v | ff | 0.035, 0.017 | 0.024, 0.021 | 0.022, 0.023 | driver | schematic |
-| pulse_headroom_bot_mean_long_v | tt | 0.241, 0.218 | 0.216, 0.196 | 0.177, 0.163 | driver | schematic |
-| pulse_headroom_bot_mean_long_v | ss | 0.189, 0.168 | 0.169, 0.152 | 0.138, 0.127 | driver | schematic |
-| pulse_headroom_bot_mean_long_v | ff | 0.306, 0.279 | 0.269, 0.250 | 0.229, 0.215 | driver | schematic |
-| headroom_top_v | tt | 0.401 | 0.436 | 0.446 | driver | schematic |
-| headroom_top_v | ss | 0.297 | 0.338 | 0.361 | driver | schematic |
-| headroom_top_v | ff | 0.508 | 0.531 | 0.535 | driver | schematic |
-| headroom_bot_v | tt | 0.509 | 0.471 | 0.414 | driver | schematic |
-| headroom_bot_v | ss | 0.429 | 0.393 | 0.337 | driver | schematic |
-| headroom_bot_v | ff | 0.606 | 0.552 | 0.483 | driver | schematic |
-| cin_dp_ff | tt | 56.8 | 57.6 | 60.8 | driver | schematic |
-| cin_dp_ff | ss | 54.3 | 55.8 | 58.9 | driver | schematic |
-| cin_dp_ff | ff | 56.7 | 61.0 | 61.5 | driver | schematic |
-| cin_dn_ff | tt | 56.7 | 57.6 | 60.9 | driver | schematic |
-| cin_dn_ff | ss | 54.2 | 55.9 | 59.0 | driver | schematic |
-| cin_dn_ff | ff | 57.3 | 60.9 | 61.3 | driver | schematic |
-| pm_2p8_deg | tt | 113, 118 | 118, 118 | 123, 118 | driver | schematic |
-| pm_2p8_deg | ss | 108, 109 | 114, 113 | 123, 116 | driver | schematic |
-| pm_2p8_deg | ff | 117, 120 | 122, 120 | 125, 120 | driver | schematic |
-| pm_10_deg | tt | 109, 105 | 110, 105 | 113, 106 | driver | schematic |
-| pm_10_deg | ss | 108, 105 | 111, 105 | 117, 106 | driver | schematic |
-| pm_10_deg | ff | 108, 106 | 110, 107 | 114, 108 | driver | schematic |
+| vod_3ma_mv | tt | 288.1, 288.3 | 299.5, 299.6 | 318.5, 318.7 | driver | extracted |
+| vod_3ma_mv | ss | 316.5, 316.7 | 330.6, 330.8 | 352.7, 352.9 | driver | extracted |
+| vod_3ma_mv | ff | 253.6, 253.8 | 262.9, 263.0 | 278.8, 278.9 | driver | extracted |
+| vcm_3ma_v | tt | 0.901, 0.900 | 0.899, 0.899 | 0.898, 0.898 | driver | extracted |
+| vcm_3ma_v | ss | 0.857, 0.855 | 0.855, 0.854 | 0.855, 0.854 | driver | extracted |
+| vcm_3ma_v | ff | 0.945, 0.944 | 0.944, 0.943 | 0.942, 0.941 | driver | extracted |
+| vod_1p2ma_mv | tt | 118.1, 118.1 | 122.8, 122.9 | 130.9, 130.9 | driver | extracted |
+| vod_1p2ma_mv | ss | 130.7, 130.8 | 136.6, 136.7 | 146.1, 146.1 | driver | extracted |
+| vod_1p2ma_mv | ff | 103.5, 103.6 | 107.4, 107.5 | 114.0, 114.1 | driver | extracted |
+| vcm_1p2ma_v | tt | 0.901, 0.898 | 0.898, 0.896 | 0.897, 0.896 | driver | extracted |
+| vcm_1p2ma_v | ss | 0.854, 0.852 | 0.855, 0.853 | 0.853, 0.852 | driver | extracted |
+| vcm_1p2ma_v | ff | 0.945, 0.943 | 0.943, 0.942 | 0.941, 0.940 | driver | extracted |
+| vcm_prbs_min_v | tt | 0.785 | 0.818 | 0.852 | driver | extracted |
+| vcm_prbs_min_v | ss | 0.742 | 0.771 | 0.797 | driver | extracted |
+| vcm_prbs_min_v | ff | 0.820 | 0.846 | 0.912 | driver | extracted |
+| vcm_prbs_max_v | tt | 0.902 | 0.925 | 0.964 | driver | extracted |
+| vcm_prbs_max_v | ss | 0.876 | 0.888 | 0.930 | driver | extracted |
+| vcm_prbs_max_v | ff | 0.946 | 0.945 | 1.007 | driver | extracted |
+| far_eye_pce_on_mv | tt | 464.5 | 472.1 | 488.1 | driver | extracted |
+| far_eye_pce_on_mv | ss | 513.2 | 518.4 | 523.2 | driver | extracted |
+| far_eye_pce_on_mv | ff | 411.7 | 421.0 | 437.1 | driver | extracted |
+| far_eye_pce_off_mv | tt | 430.5 | 438.6 | 454.7 | driver | extracted |
+| far_eye_pce_off_mv | ss | 461.6 | 474.8 | 496.2 | driver | extracted |
+| far_eye_pce_off_mv | ff | 388.4 | 393.1 | 405.6 | driver | extracted |
+| pce_gain_mv | tt | 34.0 | 33.5 | 33.4 | driver | extracted |
+| pce_gain_mv | ss | 51.5 | 43.7 | 27.0 | driver | extracted |
+| pce_gain_mv | ff | 23.3 | 27.9 | 31.5 | driver | extracted |
+| far_eye_cp_out_mv | tt | 481.0 | 497.4 | 519.8 | driver | extracted |
+| far_eye_cp_out_mv | ss | 516.5 | 528.9 | 540.5 | driver | extracted |
+| far_eye_cp_out_mv | ff | 431.8 | 444.6 | 466.2 | driver | extracted |
+| cp_gain_mv | tt | -16.5 | -25.3 | -31.6 | driver | extracted |
+| cp_gain_mv | ss | -3.4 | -10.5 | -17.3 | driver | extracted |
+| cp_gain_mv | ff | -20.1 | -23.6 | -29.1 | driver | extracted |
+| cp_charge_fc | tt | -7.0, -1.8 | -8.1, -3.1 | -5.6, -0.9 | driver | extracted |
+| cp_charge_fc | ss | -22.9, -16.8 | -18.5, -12.0 | -10.9, -5.4 | driver | extracted |
+| cp_charge_fc | ff | 5.2, 7.4 | 0.5, 3.8 | -5.8, -1.8 | driver | extracted |
+| pulse_lead_ps | tt | 156 | 160 | 168 | driver | extracted |
+| pulse_lead_ps | ss | 179 | 186 | 192 | driver | extracted |
+| pulse_lead_ps | ff | 131 | 136 | 149 | driver | extracted |
+| pulse_imbalance_pct | tt | 47.1 | 33.4 | 15.3 | driver | extracted |
+| pulse_imbalance_pct | ss | 74.5 | 44.2 | 17.6 | driver | extracted |
+| pulse_imbalance_pct | ff | 38.0 | 29.1 | 19.5 | driver | extracted |
+| ia_peak_ratio | tt | 1.386, 1.469 | 1.345, 1.372 | 1.229, 1.163 | driver | extracted |
+| ia_peak_ratio | ss | 0.943, 1.229 | 0.967, 1.120 | 0.909, 0.919 | driver | extracted |
+| ia_peak_ratio | ff | 2.016, 1.742 | 1.888, 1.610 | 1.632, 1.403 | driver | extracted |
+| pulse_ps | tt | 172, 206 | 179, 213 | 186, 221 | driver | extracted |
+| pulse_ps | ss | 223, 256 | 229, 264 | 233, 270 | driver | extracted |
+| pulse_ps | ff | 131, 158 | 143, 172 | 153, 186 | driver | extracted |
+| power_3ma_mw | tt | 11.1 | 11.4 | 11.7 | driver | extracted |
+| power_3ma_mw | ss | 9.9 | 10.2 | 10.5 | driver | extracted |
+| power_3ma_mw | ff | 12.2 | 12.5 | 12.9 | driver | extracted |
+| edge_pce_on_ps | tt | 28, 29 | 28, 29 | 28, 32 | driver | extracted |
+| edge_pce_on_ps | ss | 37, 41 | 36, 38 | 34, 38 | driver | extracted |
+| edge_pce_on_ps | ff | 23, 20 | 23, 21 | 24, 29 | driver | extracted |
+| edge_pce_off_ps | tt | 35, 39 | 35, 39 | 38, 44 | driver | extracted |
+| edge_pce_off_ps | ss | 42, 51 | 42, 49 | 43, 50 | driver | extracted |
+| edge_pce_off_ps | ff | 31, 29 | 31, 31 | 35, 42 | driver | extracted |
+| pulse_headroom_top_v | tt | 0.050 | 0.045 | 0.055 | driver | extracted |
+| pulse_headroom_top_v | ss | 0.031 | 0.037 | 0.035 | driver | extracted |
+| pulse_headroom_top_v | ff | 0.053 | 0.076 | 0.070 | driver | extracted |
+| pulse_headroom_top_mean_v | tt | 0.189 | 0.216 | 0.243 | driver | extracted |
+| pulse_headroom_top_mean_v | ss | 0.126 | 0.159 | 0.186 | driver | extracted |
+| pulse_headroom_top_mean_v | ff | 0.247 | 0.280 | 0.288 | driver | extracted |
+| pulse_headroom_bot_v | tt | 0.012 | 0.012 | 0.015 | driver | extracted |
+| pulse_headroom_bot_v | ss | 0.005 | 0.007 | 0.007 | driver | extracted |
+| pulse_headroom_bot_v | ff | 0.021 | 0.039 | 0.030 | driver | extracted |
+| pulse_headroom_bot_mean_v | tt | 0.327 | 0.301 | 0.257 | driver | extracted |
+| pulse_headroom_bot_mean_v | ss | 0.248 | 0.238 | 0.198 | driver | extracted |
+| pulse_headroom_bot_mean_v | ff | 0.380 | 0.379 | 0.315 | driver | extracted |
+| pulse_headroom_top_long_v | tt | 0.035, 0.035 | 0.041, 0.041 | 0.047, 0.046 | driver | extracted |
+| pulse_headroom_top_long_v | ss | 0.031, 0.031 | 0.035, 0.035 | 0.034, 0.035 | driver | extracted |
+| pulse_headroom_top_long_v | ff | 0.049, 0.044 | 0.062, 0.047 | 0.056, 0.056 | driver | extracted |
+| pulse_headroom_top_mean_long_v | tt | 0.147, 0.134 | 0.159, 0.147 | 0.176, 0.163 | driver | extracted |
+| pulse_headroom_top_mean_long_v | ss | 0.105, 0.098 | 0.125, 0.117 | 0.142, 0.134 | driver | extracted |
+| pulse_headroom_top_mean_long_v | ff | 0.187, 0.170 | 0.201, 0.184 | 0.203, 0.189 | driver | extracted |
+| pulse_headroom_bot_long_v | tt | 0.012, 0.012 | 0.011, 0.011 | 0.014, 0.014 | driver | extracted |
+| pulse_headroom_bot_long_v | ss | 0.005, 0.005 | 0.007, 0.007 | 0.007, 0.007 | driver | extracted |
+| pulse_headroom_bot_long_v | ff | 0.019, 0.019 | 0.033, 0.020 | 0.024, 0.024 | driver | extracted |
+| pulse_headroom_bot_mean_long_v | tt | 0.244, 0.216 | 0.218, 0.192 | 0.183, 0.161 | driver | extracted |
+| pulse_headroom_bot_mean_long_v | ss | 0.187, 0.165 | 0.172, 0.152 | 0.141, 0.126 | driver | extracted |
+| pulse_headroom_bot_mean_long_v | ff | 0.288, 0.255 | 0.280, 0.248 | 0.226, 0.200 | driver | extracted |
+| headroom_top_v | tt | 0.403 | 0.438 | 0.449 | driver | extracted |
+| headroom_top_v | ss | 0.311 | 0.338 | 0.356 | driver | extracted |
+| headroom_top_v | ff | 0.491 | 0.520 | 0.540 | driver | extracted |
+| headroom_bot_v | tt | 0.434 | 0.398 | 0.355 | driver | extracted |
+| headroom_bot_v | ss | 0.324 | 0.311 | 0.279 | driver | extracted |
+| headroom_bot_v | ff | 0.532 | 0.499 | 0.400 | driver | extracted |
+| cin_dp_ff | tt | 132.3 | 134.4 | 136.6 | driver | extracted |
+| cin_dp_ff | ss | 132.1 | 133.7 | 136.1 | driver | extracted |
+| cin_dp_ff | ff | 134.5 | 135.7 | 138.4 | driver | extracted |
+| cin_dn_ff | tt | 139.0 | 140.9 | 142.7 | driver | extracted |
+| cin_dn_ff | ss | 137.7 | 139.6 | 142.4 | driver | extracted |
+| cin_dn_ff | ff | 141.3 | 142.7 | 145.3 | driver | extracted |
+| pm_2p8_deg | tt | 113, 118 | 119, 119 | 125, 118 | driver | extracted |
+| pm_2p8_deg | ss | 108, 109 | 116, 116 | 127, 119 | driver | extracted |
+| pm_2p8_deg | ff | 119, 121 | 122, 120 | 125, 119 | driver | extracted |
+| pm_10_deg | tt | 108, 106 | 110, 106 | 114, 106 | driver | extracted |
+| pm_10_deg | ss | 108, 106 | 111, 106 | 118, 107 | driver | extracted |
+| pm_10_deg | ff | 108, 106 | 110, 107 | 115, 108 | driver | extracted |
 
-The settled |Vod| and common mode meet the specification's rows at all nine points, with 21 mV of margin at 3 mA (251.3 mV at ff, -40 C) and 9 mV at 1.2 mA (140.7 mV at ss, 125 C). The common mode over the PRBS with the pulse on stays within 0.805 V (ss, -40 C) and 0.995 V (ff, 125 C), so `driver_vcm_prbs_low` and `driver_vcm_prbs_high` are met with 5 mV to spare at each end. The pulse gains 20.9 to 44.8 mV of far-pad eye, so `driver_pce_gain` is met at every point, and its current reaches half its height 85 to 122 ps ahead of the near-pad crossing (`driver_pulse_lead`). The phase margin is at least 105 degrees.
+The settled |Vod| and common mode meet the specification's rows at all nine points, with 23.6 mV of margin at 3 mA (253.6 mV at ff, -40 C, against 230 mV) and 3.9 mV at 1.2 mA (146.1 mV at ss, 125 C, against 150 mV). The pulse gains 23.3 to 51.5 mV of far-pad eye, so `driver_pce_gain` is met at every point, and its current reaches half its height 131 to 192 ps ahead of the near-pad crossing (`driver_pulse_lead`). The phase margin is at least 106 degrees.
 
-Three of the new rows are missed. Cp gives up between -18.6 and -0.3 fC over the near-pad transition, that is, it takes charge at every point (`driver_cp_charge`, at least 10 fC), and taking it out raises the far-pad eye by 10.8 to 46.5 mV. The two legs' charge differs by 4.9 to 18.9% and meets the 5% of `driver_pulse_imbalance` only at ff, 27 C. The block draws 9.8 to 10.3 mW at tt with the pulse on against the 9 mW of `driver_power_3ma`. Of the figures reported against the plan, the conduction time is 121 to 220 ps (0.24 to 0.44 UI) and exceeds 0.3 UI at seven of the nine points, and the least headroom across a pulse source while it fires is 0.006 to 0.087 V against the budget's 0.25 V. The mean over a pulse is 0.15 to 0.36 V (top) and 0.19 to 0.40 V (bottom) into the pads.
+Five of the driver's own rows are missed. The common mode over the PRBS with the pulse on falls to 0.742 V (ss, -40 C) and rises to 1.007 V (ff, 125 C), so `driver_vcm_prbs_low` fails at ss and at tt, -40 C and `driver_vcm_prbs_high` at ff, 125 C (DR46, and the attempts under Drawing and extraction). Cp gives up between -22.9 and 7.4 fC over the near-pad transition, positive only at ff, -40 and 27 C, against the 10 fC of `driver_cp_charge`, and taking it out raises the far-pad eye by 3.4 to 31.6 mV. The two legs' charge differs by 15.3 to 74.5% against the 5% of `driver_pulse_imbalance`. The block draws 11.1 to 11.7 mW at tt with the pulse on against the 9 mW of `driver_power_3ma`, about 1.3 mW more than the schematic with estimated loads, for the drawn wire loads and the longer pulse. Of the figures reported against the plan, the conduction time is 131 to 270 ps (0.26 to 0.54 UI) and exceeds 0.3 UI for at least one polarity at every point, and the least headroom across a pulse source while it fires is 0.005 to 0.076 V against the budget's 0.25 V. The mean over a pulse is 0.13 to 0.29 V (top) and 0.20 to 0.38 V (bottom) into the pads. `dp` and `dn` now take 132 to 145 fF over a transition, against 54 to 62 fF with estimated loads and the 150 fF that txser is sized for, because their spines run the height of the drive rows to the block's edge.
 
 ### Crossed corners
 
-The crossed corners ran once, outside CI, with `signoff sim benches/crossed.toml driver --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high -j 1` (8.2 min for the four, one at a time) on the final netlist. ss_cold is the same point as ss, -40 C above. Every figure printed at all four corners.
+The crossed corners ran once, outside CI, with `signoff sim benches/crossed.toml driver --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high -j 1` (8.2 min for the four, one at a time) on the schematic with estimated loads, before the block was drawn. They were not run again on the extracted layout. ss_cold is the same point as ss, -40 C above. Every figure printed at all four corners.
 
 | Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -239,26 +239,26 @@ The settled |Vod| and common mode and the PRBS common mode stay inside their row
 
 ### Lane
 
-The lane ran once at tt on the final netlist (`signoff sim signoff/alavek.toml lane --corner tt`, 5.3 min), with the model characterised from the same netlist. It carried 128 PRBS7 bits through the long route with 0 bit errors at deskew code 24. The transistor pad eye was 463.2 mV and 0.84 UI, against 545.7 mV and 0.83 UI from the model (17.8% and 1.2% apart). The energy was 10.15 pJ/bit, of which txdrv took 5.12 pJ/bit.
+In the CI run the lane bench ran at tt, ss and ff with the extracted driver, the model characterised from the same netlist. It carried 128 PRBS7 bits through the long route with 0 bit errors at each corner, at deskew codes 26, 15 and 2. The transistor pad eye was 460.1 mV and 0.83 UI at tt, 509.4 mV and 0.86 UI at ss and 403.7 mV and 0.80 UI at ff, within 1.4% of the model's in height and 1.2% in width. The energy was 11.03 pJ/bit at tt, of which txdrv took 5.84 pJ/bit (5.12 pJ/bit on the schematic with estimated loads).
 
 ### Driver alone
 
-`signoff/txdrv.toml` holds txdrv alone with the locked row `vod_3ma_drawn`, which judges |Vod| at 3 mA on the extracted layout. Its bench, `benches/txdrv.sp`, drives `dp` and `dn` from 100 ohm sources with 50 ps edges and loads each pad with 2 x 200 fF and rxterm, which it includes from `circuits/rxterm.sp`. It sets 3 mA with the pulse on and takes |Vod| over the 600 ps that end 200 ps before the next edge, 7.2 ns after the last one, as the driver bench does. `signoff run signoff/txdrv.toml -j 2` ran the nine points on the schematic in 7 s, about 2 s a run. It ended in SIGNOFF FAIL, because the row needs the layout, and the row's schematic item was met at every point.
+`signoff/txdrv.toml` holds txdrv alone with the locked row `vod_3ma_drawn`, which judges |Vod| at 3 mA on the extracted layout. Its bench, `benches/txdrv.sp`, drives `dp` and `dn` from 100 ohm sources with 50 ps edges and loads each pad with 2 x 200 fF and rxterm, which it includes from `circuits/rxterm.sp`. It sets 3 mA with the pulse on and takes |Vod| over the 600 ps that end 200 ps before the next edge, 7.2 ns after the last one, as the driver bench does. The configuration also runs signoff's DRC (KLayout's deck and Magic's full rules) and LVS against `circuits/txdrv.sp`, and one planted fault, a bridge switch drawn with one finger left off (`tests/faults/txdrv_bridge_finger.patch`), which LVS catches. `signoff run signoff/txdrv.toml -j 3` ended in SIGNOFF PASS, with the nine points at about 2 s a run.
 
 | Figure | Corner | -40 C | 27 C | 125 C | Bench | Source |
 |---|---|---|---|---|---|---|
-| vod_3ma_mv | tt | 286.2, 286.2 | 296.8, 296.8 | 314.5, 314.5 | txdrv | schematic |
-| vod_3ma_mv | ss | 315.5, 315.5 | 328.6, 328.6 | 349.3, 349.3 | txdrv | schematic |
-| vod_3ma_mv | ff | 251.4, 251.4 | 259.9, 260.0 | 274.7, 274.8 | txdrv | schematic |
+| vod_3ma_mv | tt | 288.1, 288.3 | 299.5, 299.6 | 318.5, 318.7 | txdrv | extracted |
+| vod_3ma_mv | ss | 316.5, 316.7 | 330.6, 330.8 | 352.8, 352.9 | txdrv | extracted |
+| vod_3ma_mv | ff | 253.6, 253.8 | 262.9, 263.0 | 278.8, 279.0 | txdrv | extracted |
 
-The two benches agree within 0.11 mV at the three points where both benches ran (driver bench 296.75 and 296.78 mV at tt, 27 C, 251.34 and 251.38 mV at ff, -40 C, 349.15 and 349.25 mV at ss, 125 C).
+The txdrv bench and the driver bench agree within 0.05 mV at every point on the extracted netlist, as they did on the schematic.
 
 ## Open problems
 
-- Cp takes charge over the near-pad transition at every point of the sweep (-18.6 to -0.3 fC), and the far-pad eye is 10.8 to 46.5 mV larger without it. In the waveforms at tt, 27 C the pulse current reaches half its height about 100 ps before the crossing and the legs still carry 1.4 and 1.7 mA at the crossing. `top` less `bot` rises from 0.66 to 0.82 V before the bridge turns, so Cp stores about 160 fC of the pulse and returns it to the pads over the following bit, which is the tail that costs the eye. Over the 20% to 80% transition each pad takes about 71 fC (0.18 V on its 400 fF of pad and ESD capacitance), while the main current alone delivers 67 fC in the 22.6 ps that the transition lasts. Cp can therefore give charge over that window only if the bridge moves the pads faster than I alone would, that is a 20% to 80% time under about 61 fC / I (about 20 ps at 2.96 mA) with no pulse current flowing in it. At ss the transition takes 28 to 29 ps. Every variant tried so far gave a negative figure unless the make-before-break overlap discharged Cp or the pulse stretched the transition beyond 100 ps (see Design failures), and only the crossed corner ff_rc_high gave a positive figure with the present design (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
-- The legs' charge differs by up to 18.9% (ss, 125 C). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature. The proportional path holds the PRBS common mode inside its rows with 5 mV to spare.
-- At tt the block draws 9.8 to 10.3 mW with the pulse on. A scratch run of the pad transient at tt, 27 C gave 7.8 mW over the PRBS with the pulse off and 10.0 mW with it on, so the pulse costs 2.2 mW. That share was not broken down further between the top leg's charge, the pulse sources' two references (I/40 each), the pulse gates and the late lines. The pulse-off figure is 0.4 mW over the first design's 7.4 mW. The changes that add to it are the proportional tail of 0.2 I, about half of which flows from vdd, and the two inverters added to each driver chain, and they were not measured apart.
-- The conduction time is 121 to 220 ps (0.24 to 0.44 UI), over 0.3 UI at seven points. Widening the starved devices from 12 to 20 um shortened it only from 171 to 157 ps at tt, 27 C (scratch), so the fixed stages of the late lines and the AOI22 gates set most of it.
+- On the extracted driver Cp takes charge over the near-pad transition at seven of the nine points (-22.9 to 7.4 fC), and the far-pad eye is 3.4 to 31.6 mV larger without it. The analysis below was made on the schematic with estimated loads. In the waveforms at tt, 27 C the pulse current reaches half its height about 100 ps before the crossing and the legs still carry 1.4 and 1.7 mA at the crossing. `top` less `bot` rises from 0.66 to 0.82 V before the bridge turns, so Cp stores about 160 fC of the pulse and returns it to the pads over the following bit, which is the tail that costs the eye. Over the 20% to 80% transition each pad takes about 71 fC (0.18 V on its 400 fF of pad and ESD capacitance), while the main current alone delivers 67 fC in the 22.6 ps that the transition lasts. Cp can therefore give charge over that window only if the bridge moves the pads faster than I alone would, that is a 20% to 80% time under about 61 fC / I (about 20 ps at 2.96 mA) with no pulse current flowing in it. At ss the transition takes 28 to 29 ps. Every variant tried so far gave a negative figure unless the make-before-break overlap discharged Cp or the pulse stretched the transition beyond 100 ps (see Design failures), and only the crossed corner ff_rc_high gave a positive figure with the present design (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
+- The legs' charge differs by up to 74.5% on the extracted driver (ss, -40 C; 18.9% on the schematic with estimated loads), and the PRBS common mode leaves its rows at both ends (DR46). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature.
+- At tt the block draws 11.1 to 11.7 mW with the pulse on (extracted; 9.8 to 10.3 mW on the schematic with estimated loads). A scratch run of the pad transient at tt, 27 C gave 7.8 mW over the PRBS with the pulse off and 10.0 mW with it on, so the pulse costs 2.2 mW. That share was not broken down further between the top leg's charge, the pulse sources' two references (I/40 each), the pulse gates and the late lines. The pulse-off figure is 0.4 mW over the first design's 7.4 mW. The changes that add to it are the proportional tail of 0.2 I, about half of which flows from vdd, and the two inverters added to each driver chain, and they were not measured apart.
+- The conduction time is 131 to 270 ps (0.26 to 0.54 UI) on the extracted driver, over 0.3 UI for at least one polarity at every point (121 to 220 ps on the schematic with estimated loads). Widening the starved devices from 12 to 20 um shortened it only from 171 to 157 ps at tt, 27 C (scratch), so the fixed stages of the late lines and the AOI22 gates set most of it.
 
 ## Design failures
 
@@ -316,7 +316,18 @@ The first cut reached each source bar with one riser of about six via cuts and a
 
 The layout folded the reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect |Vod| at 3 mA rose by 6%, to 314.5 mV at tt, 27 C against the schematic's 296.8 mV. A schematic folded the same way gave 314.7 mV, so the layout itself was not at fault. All of them are now 2.5 um fingers (DR44).
 
-With the drawn wire loads the pulse lasted 293 and 341 ps at tt, 27 C (158 ps on the schematic) in a 1010 bench of txdrv alone into the pads, in place of 158 ps. Removing the wire load of one net pair at a time from the extracted netlist shortened it by 63 to 88 ps for the late copies or for `dp_d2` and `dn_d2`, by 49 to 66 ps for `dp_d3` and `dn_d3` and by 13 ps for the steering lines. Widening the starving devices to 64 um and the last two stages gave 158 and 161 ps at tt, 27 C, but lost every other pulse at ss, -40 C and every pulse at ss, 125 C, because the middle stage's 1 um pull-down could not finish its untimed edge within a bit. With that pull-down at 4 um every pulse fired at tt, ss and ff (DR45).
+With the drawn wire loads the pulse lasted 293 and 341 ps at tt, 27 C in a 1010 bench of txdrv alone into the pads, against 158 ps on the schematic. Removing the wire load of one net pair at a time from the extracted netlist shortened it by 63 to 88 ps for the late copies or for `dp_d2` and `dn_d2`, by 49 to 66 ps for `dp_d3` and `dn_d3` and by 13 ps for the steering lines. Widening the starving devices to 64 um and the last two stages gave 158 and 161 ps at tt, 27 C, but lost every other pulse at ss, -40 C and every pulse at ss, 125 C, because the middle stage's 1 um pull-down could not finish its untimed edge within a bit. With that pull-down at 4 um every pulse fired at tt, ss and ff (DR45).
+
+On the extracted driver the common mode over the PRBS reached 0.742 V at ss, -40 C and 1.007 V at ff, 125 C (driver sweep of the nine points), against 0.805 and 0.995 V on the schematic with estimated loads, and the two legs' charge differed by 15 to 74%. Three changes were each run with the driver bench at those two points (extracted layout, `signoff sim` with the candidate's schematic and GDS):
+
+| Change | Lowest, ss, -40 C | Highest, ff, 125 C | pce gain, ss, -40 C |
+|---|---|---|---|
+| none | 0.742 V | 1.007 V | 51.5 mV |
+| hold-back stages at 2/4 um, from 3/6 | 0.773 V | 1.014 V | 11.2 mV |
+| the same, bottom pulse source at 96 copies, from 102 | 0.784 V | 1.028 V | 10.7 mV |
+| hold-back stages at 1.5/3 um, bottom source at 92 copies | 0.796 V | 1.053 V | -14.4 mV |
+
+Each change that raised the low end raised the high end as well and cost most of the pulse's eye gain, so none was kept, and both PRBS rows are listed as pending (DR46).
 
 ## What was run
 
@@ -328,4 +339,6 @@ A copy of the driver bench that read the pulse-leg and Cp currents both from the
 
 Scratch runs in plain ngspice, with the corner headers and cells that signoff wrote and with one thread, ran the bench's transients alone (about 2 min each) or the pad run to 63.5 ns with its waveforms written out. They sized the pulse gates, the gate drivers, the delay lines, the legs and the proportional tail at tt, 27 C, and the legs and the tail also at ss, -40 C and ff, 125 C. The last round of them, on the bridge switches, gate drivers, pulse length and pulse legs switched into the pads, ran the pad transient to 25 or 63.5 ns (about 10 and 30 s) at tt, 27 C, ss, -40 C and ff, 125 C, and the bench's four transients at tt, 27 C for seven of the variants. They gave the scratch figures quoted under Design failures and Open problems, and they are not signoff runs.
 
-The 0.6 mA setting, the off state, the power with the pulse off (other than the scratch run quoted above), the loop margin at 0.6 mA and the common mode after a change of `isel`, `en` or `pce` were not run on this netlist. No mismatch samples were run, so the offset of the loop amplifier and the mismatch of the two pulse legs and their references are not known. The txser bench was not run again, although `dp` and `dn` now carry 54 to 62 fF, less than before. No layout exists, so every figure is schematic.
+The extracted driver ran in the driver sweep (`signoff sim signoff/alavek.toml driver --corner tt,ss,ff -j 5`, 28 minutes of wall time for the twelve runs beside a lane run), in the lane bench at ss and in the CI run. The retiming of the delay lines and the common-mode attempts ran in scratch benches of txdrv alone: a 1010 pattern of 8 to 30 ns into the pads and rxterm, at one corner and temperature a run, on the extracted netlist of a copy of the schematic and layout script (about 3 s a run), and the attempts' driver bench at ss, -40 C and ff, 125 C through `signoff sim` on such a copy. They are not signoff runs of the final netlist.
+
+The 0.6 mA setting, the off state, the power with the pulse off (other than the scratch run quoted above), the loop margin at 0.6 mA and the common mode after a change of `isel`, `en` or `pce` were not run on this netlist. No mismatch samples were run, so the offset of the loop amplifier and the mismatch of the two pulse legs and their references are not known. The txser bench was not run again, although `dp` and `dn` now carry 132 to 145 fF on the extracted driver, near the 150 fF that txser is sized for.
