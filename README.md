@@ -53,7 +53,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 10 minutes in the CI run above, with other simulations running beside it) |
+| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 25 minutes a corner in the CI run above, with other simulations running beside it) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.

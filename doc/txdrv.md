@@ -54,7 +54,7 @@ txdrv is drawn in Magic by `layout/txdrv.py`, which places every device of `circ
 
 The devices stand in thirteen rows, from the bottom: the decoder and bias NMOS, the decoder and bias PMOS, the bottom sink, the loop, the two divider resistors, the two sense resistors, the bottom pulse source with the NMOS bridge and the Cp and pulse switches, the NMOS and the PMOS of the switch drivers, delay lines and pulse gates, the PMOS bridge with the top pulse switch, the top pulse source, and the top source in two halves. Each row has a tap strip under it and a routing channel above it. Every device is folded into fingers of the width that the layout table gives, with its sources on a metal1 bar below, its drains on a metal2 strap across the fingers and its gates on a poly bar above. Every terminal leaves upwards on metal2 to a metal3 track of its own net in the channel. A net that is used in more than one channel is carried on a vertical metal4 spine, placed over the net's own terminals. The ports, vdd and vss, and `top` have their spines at the right edge, where the ports are labelled, and Cp stands to the right of `top`'s spine, whose metal4 reaches Cp's top plate. The bridge PMOS sit in one well tied to `top`, the top pulse switch in a well tied to `top_pulse`, and the PMOS bridge and NMOS bridge each have their two switches side by side. The two nets of each differential pair (`padp` and `padn`, the four bridge gates, and the nets of the two driver chains and delay lines) start their tracks at the same place, so that each pair's two nets carry the same length. `padp` and `padn` carry 97.8 and 98.5 fF.
 
-Every net that carries the tail or a pulse current (`top`, `bot`, `top_pulse`, `bot_pulse`, `cp_low`, the pads, vdd and vss) has 2 um metal3 tracks, 3 um metal4 spines and stubs of 1 to 1.5 um. The kit's technology LEF allows 6.8 mA/um on metal3 and metal4, 2.8 mA/um on metal1 and metal2, and 0.29 and 0.48 mA a cut for via and via2 (average current at a 90 C junction), so a 1.5 um metal2 stub carries 4.2 mA and each 1.6 um source bar is reached at both ends by a riser with 12 via cuts.
+Every net that carries the tail or a pulse current (`top`, `bot`, `top_pulse`, `bot_pulse`, `cp_low`, the pads, vdd and vss) has 2 um metal3 tracks and 3 um metal4 spines, and each device of 10 um or more on such a net reaches its track through a stub of 1 to 1.5 um. The kit's technology LEF allows 6.8 mA/um on metal3 and metal4, 2.8 mA/um on metal1 and metal2, and 0.29 and 0.48 mA a cut for via and via2 (average current at a 90 C junction), so a 1.5 um metal2 stub carries 4.2 mA and each 1.6 um source bar is reached at both ends by a riser with 12 via cuts.
 
 The bench probes the internal nets `top`, `bot`, `top_pulse`, `bot_pulse`, `steer_a`, `steer_b`, `sense`, `cp_on` and `cp_low`, which are labelled in the top cell. Magic's extraction (capacitance only) gives these wire loads, each the total to every other net and to the substrate. The first cut's estimates are given beside them.
 
