@@ -131,7 +131,7 @@ R is the management path's round trip from host_req to host_ack plus 10 words (3
 
 ## Crossed corners
 
-Each block's bench was run once outside CI at crossings that the specification's ranges allow, with `benches/crossed.toml`: ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot (ff, 1.71 V, 125 C, passives low), ss_rc_low (ss, 1.71 V, 125 C, passives low) and ff_rc_high (ff, 1.89 V, -40 C, passives high). Every figure is from the schematic.
+Each block's bench was run once outside CI at crossings that the specification's ranges allow, with `benches/crossed.toml`: ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot (ff, 1.71 V, 125 C, passives low), ss_rc_low (ss, 1.71 V, 125 C, passives low) and ff_rc_high (ff, 1.89 V, -40 C, passives high). Every figure is from the schematic, txdrv's from its schematic with estimated loads before it was drawn, and the crossings were not run on the extracted driver.
 
 | Block | Result | Note |
 |---|---|---|
