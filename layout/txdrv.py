@@ -206,9 +206,9 @@ def draw_mos(lay, x, y, kind, fingers, width, length, nets):
     else:
         terminals.append(Terminal(drain, last + 0.03, last + 0.33, middle - half))
 
-    # source bar and riser on the left
+    # source bar, with a riser at its left end
     if wide_s:
-        # a riser at each end, so that neither via array nor the bar carries more than half
+        # and one at its right end too, so that neither via array nor the bar carries more than half
         lay.rect("m1", x - 1.5, y - 2.05, x + span + 1.5, y - 0.45)
         lay.rect("via1", x - 1.45, y - 2.0, x - 0.45, y - 0.5)
         lay.rect("via1", x + span + 0.45, y - 2.0, x + span + 1.45, y - 0.5)
@@ -306,7 +306,7 @@ def place_row(lay, kind, entries, devices, y, x=0.0):
 
 
 def assign_tracks(spans):
-    """left-edge assignment of (net, x1, x2) spans to tracks; returns net -> track index"""
+    """left-edge assignment of (net, x1, x2, width) spans to tracks; returns net -> track and the widths"""
     tracks = []
     placed = {}
     for net, x1, x2, width in sorted(spans, key=lambda span: span[1]):
@@ -325,11 +325,7 @@ def build(schematic):
     devices = read_schematic(schematic)
     lay = Layout()
 
-    drawn = defaultdict(float)
-    for kind, entries in ROWS:
-        for entry in entries:
-            if kind != "r":
-                drawn[entry[0]] += entry[1] * entry[2]
+    drawn = {entry[0] for kind, entries in ROWS if kind != "r" for entry in entries}
     missing = [name for name, (model, nets, params) in devices.items()
                if "cap_mim" not in model and "res_" not in model and name not in drawn]
     if missing:
