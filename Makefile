@@ -8,7 +8,7 @@ CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup layout layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
+.PHONY: setup layout extracted layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells plots
 
 setup: $(VENV)/ready
 
@@ -19,6 +19,10 @@ $(VENV)/ready: requirements.txt
 
 layout: setup
 	python3 layout/txdrv.py
+
+extracted: layout
+	signoff extract signoff/txdrv.toml txdrv
+	python3 layout/fingers.py build/extracted/txdrv.spice build/extracted/txdrv_joined.spice
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
@@ -41,7 +45,7 @@ test: setup
 	python3 -m pytest -q
 	$(MAKE) signoff
 
-signoff: setup layout
+signoff: setup extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
@@ -69,3 +73,8 @@ training-trace: setup
 
 cells: setup
 	python3 -m logic.cells
+
+RUN ?= build/signoff/alavek
+plots: setup
+	for corner in tt ss ff; do python3 lane/plot.py $(RUN)/spec/lane/$$corner doc/eye_long_$$corner.png || exit 1; done
+	python3 model/plot.py $(RUN)/spec/model/ss doc/bathtub.png --title "model, ss"

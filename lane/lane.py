@@ -27,6 +27,7 @@ WORDS = 16
 CAPTURE_SETUP = 50e-12
 SENT_BITS = 8 * 200
 
+SETTINGS = {"long": link.LONG, "short": link.SHORT}
 DATA_BLOCKS = ["ser", "drv", "pre", "slc", "dmx", "div", "dly"]
 SLOT_PINS = measure.SLOT_ORDER
 
@@ -63,6 +64,8 @@ def lane_deck(spec, sent, code, stop, route, raw, setting=link.LONG):
         text += decks.static(f"c{bit}", f"c{bit}", 1 - bit % 2, vdd)
     for name, level in setting.controls.items():
         text += decks.static(name, name, level, vdd)
+    for name, level in decks.CLOCK_LANE.controls.items():
+        text += decks.static(f"clock_{name}", f"clock_{name}", level, vdd)
     for bit, level in zip((4, 3, 2, 1, 0), decks.code_bits(code)):
         text += decks.static(f"code{bit}", f"code{bit}", level, vdd)
     text += decks.pwl_bits("rstn", "rstn", [0, 1], 0.0, RESET_RELEASE, vdd)
@@ -72,7 +75,8 @@ def lane_deck(spec, sent, code, stop, route, raw, setting=link.LONG):
     text += f"""
 * transmitters and routes
 xtxd {data_pins} dck1 dck1b dck2 dck2b dck4 dck4b isel1 isel0 pce en ibtx_data txp txn vdd_ser vdd_drv 0 lane_tx
-xtxc {clock_pins} cck1 cck1b cck2 cck2b cck4 cck4b isel1 isel0 pce en ibtx_clk tcp tcn vdd_clk vdd_clk 0 lane_tx
+xtxc {clock_pins} cck1 cck1b cck2 cck2b cck4 cck4b clock_isel1 clock_isel0 clock_pce clock_en ibtx_clk tcp tcn
++ vdd_clk vdd_clk 0 lane_tx
 xchd txp txn rxp rxn route_{route}
 xchc tcp tcn rcp rcn route_{route}
 
@@ -181,7 +185,7 @@ def run_model(spec, folder, sweep):
 
     front = corner_model.receiver
     steps = corner_model.clock.steps
-    print_long(long)
+    print_trained(long)
     print_inputs(corner_model)
     print(f"margin_long_pce_off_ui = {off['margin_ui']:.3f}")
     print(f"margin_short_ui = {short['margin_ui']:.3f}")
@@ -208,32 +212,33 @@ def run_model(spec, folder, sweep):
             print(f"pad_eye_short_{setting.name}_mv = {1e3 * result['eye_height']:.1f}")
 
 
-def run_lane_model(spec, folder):
-    """the model at the lane's one setting, which gives the lane its code and the eye that it
+def run_lane_model(spec, folder, route):
+    """the model at the route's one setting, which gives the lane its code and the eye that it
     is compared with"""
-    corner_model = link.characterise(spec, [("long", link.LONG)], folder)
-    long = link.evaluate(corner_model, link.LONG, channel.fit_route("long"),
-                         folder / f"train_long_{link.LONG.name}")
-    print_long(long)
-    print_inputs(corner_model)
-    return long
+    setting = SETTINGS[route]
+    corner_model = link.characterise(spec, [(route, setting)], folder)
+    trained = link.evaluate(corner_model, setting, channel.fit_route(route),
+                            folder / f"train_{route}_{setting.name}")
+    print_trained(trained, route)
+    print_inputs(corner_model, route)
+    return trained
 
 
-def print_long(long):
-    print(f"margin_long_ui = {long['margin_ui']:.3f}")
-    print(f"code_long = {long['code']}")
-    print(f"pad_eye_height_mv = {1e3 * long['eye_height']:.1f}")
-    print(f"pad_eye_width_ui = {long['eye_width_ui']:.3f}")
-    print(f"model_phase_even_ui = {long['phases'][0]:.3f}")
-    print(f"model_phase_odd_ui = {long['phases'][1]:.3f}")
-    print(f"model_crossing_spread_ui = {long['spread_ui']:.3f}")
-    print(f"model_jitter_ps = {1e12 * long['jitter_rms']:.2f}")
+def print_trained(trained, route="long"):
+    print(f"margin_{route}_ui = {trained['margin_ui']:.3f}")
+    print(f"code_{route} = {trained['code']}")
+    print(f"pad_eye_height_mv = {1e3 * trained['eye_height']:.1f}")
+    print(f"pad_eye_width_ui = {trained['eye_width_ui']:.3f}")
+    print(f"model_phase_even_ui = {trained['phases'][0]:.3f}")
+    print(f"model_phase_odd_ui = {trained['phases'][1]:.3f}")
+    print(f"model_crossing_spread_ui = {trained['spread_ui']:.3f}")
+    print(f"model_jitter_ps = {1e12 * trained['jitter_rms']:.2f}")
 
 
-def print_inputs(corner_model):
+def print_inputs(corner_model, route="long"):
     """the model inputs that come from this corner's runs"""
     clock = corner_model.clock
-    slicer = corner_model.slicers[("long", link.LONG)]
+    slicer = corner_model.slicers[(route, SETTINGS[route])]
     print(f"slicer_swing_mv = {1e3 * slicer.swing / 2:.1f}")
     print(f"clock_pad_swing_mv = {1e3 * clock.pad_swing:.1f}")
     print(f"clock_pad_slope_v_per_ns = {1e-9 * clock.pad_slope:.2f}")
@@ -245,10 +250,10 @@ def print_inputs(corner_model):
     print(f"slicer_aperture_ps = {1e12 * corner_model.aperture():.1f}")
 
 
-def run_lane(spec, folder, code, model_long, seed):
+def run_lane(spec, folder, code, model_long, seed, route):
     sent = measure.prbs7(SENT_BITS, seed=seed)
     stop = SETTLE + (WORDS + 2) * WORD
-    spice.run(lane_deck(spec, sent, code, stop, "long", "lane.raw"), folder, "lane")
+    spice.run(lane_deck(spec, sent, code, stop, route, "lane.raw", SETTINGS[route]), folder, "lane")
     vectors = spice.read_raw(folder / "lane.raw")
     time = vectors["time"]
     window = (SETTLE, stop - WORD)
@@ -290,6 +295,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=("model", "lane"))
     parser.add_argument("--data-seed", type=int, default=0x7F,
                         help="PRBS7 seed of the data sent in the transistor lane after training")
+    parser.add_argument("--route", choices=sorted(SETTINGS), default="long",
+                        help="route of the transistor lane, run at the route's own setting")
     arguments = parser.parse_args(argv)
     spec = corner()
     folder = spec["dir"]
@@ -300,9 +307,9 @@ def main(argv=None):
         run_model(spec, folder, sweep)
         print(f"model_seconds = {clock.monotonic() - start:.0f}")
         return
-    model_long = run_lane_model(spec, folder)
+    trained = run_lane_model(spec, folder, arguments.route)
     print(f"model_seconds = {clock.monotonic() - start:.0f}")
-    run_lane(spec, folder, model_long["code"], model_long, arguments.data_seed)
+    run_lane(spec, folder, trained["code"], trained, arguments.data_seed, arguments.route)
     print(f"bench_seconds = {clock.monotonic() - start:.0f}")
 
 

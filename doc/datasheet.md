@@ -4,7 +4,7 @@ Alavek carries sixteen data lanes, one spare lane and a forwarded 1 GHz clock at
 
 A lane's transmitter serializes a byte at 250 Mb/s through an 8:1 CMOS latch-mux tree (txser) into a pre-charge driver (txdrv). The driver steers a current of 0.6, 1.2 or 3 mA through the receiver's 100 ohm termination and holds the common mode at vdd/2. At each data edge a pulse current, switched into the bridge for 130 to 270 ps and off otherwise, boosts the transition. A 1 pF MIM capacitor sits across the bridge. It is meant to share its charge with the pads at each edge, but in the present driver it takes charge over the transition (see Open items). The receiver terminates the route (rxterm), amplifies it in a complementary folded-cascode preamp (rxpre) and samples it with two StrongARM slicers on the two edges of the lane's clock, each followed by a 1:4 latch demux (rxdemux) clocked by a divider (rxdiv). The clock lane is received by the same termination and preamp, turned into CMOS (clkrx) and distributed on a spine. Each lane delays its copy by a 5-bit switched-load line (dly), whose two outputs are held complementary by duty-correcting loops. A replica of the clock path closed into a ring (dlyring) gives the logic the code size in ps.
 
-The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every lane. Payload is scrambled with each lane's own seeded PRBS7. The driver chiplet's rx_logic trains each lane's code, framing and word alignment, substitutes the spare for one failed lane, verifies the link and then tracks supply and temperature drift. Between tracking intervals the idle spare carries a copy of each live lane in turn and rx_logic compares the two, and every live lane must show a 1, a 0 and a clock edge in each 16-word window. A lane that fails in DATA is repaired through a free spare, or the link ends in LINK_FAIL naming it, within the bounds below. `doc/logic.md` holds both tops' ports and registers.
+The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every lane. Payload is scrambled with each lane's own seeded PRBS7. The driver chiplet's rx_logic trains each lane's code, framing and word alignment, substitutes the spare for one failed lane, verifies the link and then tracks supply and temperature drift. Between tracking intervals the idle spare carries a copy of each live lane in turn and rx_logic compares the two, and every live lane must show a 1, a 0 and a clock edge in each 16-word window. A lane that fails in DATA is repaired through a free spare, or the link ends in LINK_FAIL naming it, within the bounds below. `doc/logic.md` describes both tops.
 
 ## Lane ports
 
@@ -21,6 +21,74 @@ The host's tx_logic sends PRBS7, seeded PRBS7, a marker word or payload on every
 | rstn | driver chiplet | in | synchronous divider reset, sampled on clk falling |
 | qe3..qe0, qo3..qo0 | driver chiplet | out | even and odd demux words, 250 Mb/s; serial bit n of a byte is qe0, qo0, qe1, qo1, qe2, qo2, qe3, qo3 for n = 0 to 7 |
 | ck4e, ck4o | driver chiplet | out | the lane's 250 MHz clocks; both words are sampled on ck4e rising |
+
+## Logic ports
+
+tx_logic runs on the host's clocks.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_word | in | 1 | host word clock, 125 MHz |
+| clk_ser | in | 1 | 250 MHz, rising edges aligned with clk_word |
+| rst_n | in | 1 | reset, asserted low asynchronously, released through one synchroniser a clock domain |
+| payload | in | 256 | logical lane k at [16k+15:16k] |
+| ser_data | out | 136 | physical lane p at [8p+7:8p], 16 is the spare |
+| ser_clock | out | 8 | clock lane byte 0x55 (1010 on the wire, bit 0 is 1) |
+| addr, wdata, we, re, rdata | bus | 8, 16, 1, 1, 16 | register bus on clk_word, rdata valid the cycle after re |
+
+rx_logic runs on the driver chiplet's clocks.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| refclk | in | 1 | free-running 50 MHz |
+| por_n | in | 1 | power-on reset, asserted low asynchronously |
+| clk_core | in | 1 | 250 MHz from the reference rxdiv |
+| clk_word | in | 1 | 125 MHz from the reference rxdiv, rising edges aligned with clk_core |
+| lane_clk | in | 17 | each lane's 250 MHz clock |
+| lane_q | in | 136 | lane p's byte at [8p+7:8p] on lane_clk[p], bit 0 first |
+| lane_code | out | 85 | deskew code of lane p at [5p+4:5p], 16 after reset |
+| lane_div_rst_n | out | 17 | rxdiv resets, all 17 bits from one flop |
+| ring_en, ring_code | out | 1, 5 | dlyring enable and code, refclk domain |
+| ring_clk | in | 1 | dlyring's divided output |
+| host_req | out | 1 | held high until host_ack or the time-out |
+| host_addr, host_wdata | out | 8, 16 | host register and value, stable while host_req is high |
+| host_ack | in | 1 | one clk_word cycle when the write is done |
+| addr, wdata, we, re, rdata | bus | 8, 16, 1, 1, 16 | register bus on refclk, rdata valid the cycle after re |
+| payload | out | 256 | logical lane k at [16k+15:16k] after the de-map and the descrambler |
+| payload_valid | out | 1 | high in TRACK once the host sends DATA |
+| link_up | out | 1 | high in TRACK |
+
+## Registers
+
+tx_logic's registers are written on clk_word. Other addresses read 0.
+
+| Address | Name | Access | Reset | Description |
+|---|---|---|---|---|
+| 0x00 | TXMODE | RW | 0 | [1:0] 0 TRAIN, 1 SEEDED, 2 MARK, 3 DATA |
+| 0x01 | REMAP | RW | 0 | [4:0] logical lane on the spare, [5] substitute, [6] duplicate |
+
+rx_logic's registers are read and written on refclk. Other addresses read 0. Word-domain registers reach refclk through the status handshake, a few hundred nanoseconds late.
+
+| Address | Name | Access | Description |
+|---|---|---|---|
+| 0x00 | STATE | RO | [3:0] 0 IDLE, 1 CLOCK_WAIT, 2 DIV_SYNC, 3 SWEEP, 4 FRAME, 5 MARK, 6 REPAIR, 7 VERIFY, 8 TRACK, 9 LINK_FAIL, 10 CLOCK_FAIL |
+| 0x01 | CAUSE | RO | [0] CLOCK, [1] DESKEW, [2] SKEW, [3] MARK, [4] REPAIR, [5] VERIFY, [6] HOST, [7] DRIFT, [8] SHADOW, [9] STUCK |
+| 0x02 | FAILED_LO | RO | physical lanes 0 to 15 that failed |
+| 0x03 | FAILED_HI | RO | [0] the spare failed |
+| 0x04 | CONTROL | RW | [0] start: each write with [0] = 1 starts a bring-up; reads back the last value written |
+| 0x05 | MIN_RUN | RW | shortest complete run of passing codes, default 4 (values above 63 act as 63) |
+| 0x06 | SPARE | RO | [4:0] logical lane on the spare, [5] substitute, [6] duplicate |
+| 0x07 | BRINGUP_WORDS | RO | word clocks from the start of CLOCK_WAIT to TRACK, saturating |
+| 0x08 | ALIGN | RO | [3:0] word alignment chosen by MARK |
+| 0x09 | TRACK_COUNT | RO | tracking intervals completed, saturating |
+| 0x0A | RECENTRED | RO | lanes re-centred through the spare, saturating |
+| 0x0B | SHADOW | RO | [3:0] logical lane that the spare shadows, [4] shadowing |
+| 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT, 6 SHADOW, 7 STUCK), p = 0 to 16 |
+| 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring |
+| 0x22 | CODE_SIZE | RO | code size in 1/64 ps from dlyring |
+| 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 200 refclk cycles |
+| 0x24 | RING_COUNT31 | RO | dlyring count at code 31 over 200 refclk cycles |
+| 0x30 + p | SLIP p | RO | lane p's slip in UI, two's complement, p = 0 to 16 |
 
 ## Settings
 

@@ -25,22 +25,7 @@ rst_n is asserted asynchronously and released into each clock domain through a r
 
 The 16:8 gearbox toggles a flag on every word clock. The first clk_ser edge that sees the flag changed (half a word after clk_word, where the word is stable) sends the low byte and keeps the high byte for the next edge. clk_word and clk_ser come from one source with aligned rising edges, so this is a synchronous crossing.
 
-| Port | Direction | Width | Description |
-|---|---|---|---|
-| clk_word | in | 1 | host word clock, 125 MHz |
-| clk_ser | in | 1 | 250 MHz, rising edges aligned with clk_word |
-| rst_n | in | 1 | reset, asserted low asynchronously, released through one synchroniser a clock domain |
-| payload | in | 256 | logical lane k at [16k+15:16k] |
-| ser_data | out | 136 | physical lane p at [8p+7:8p], 16 is the spare |
-| ser_clock | out | 8 | clock lane byte 0x55 (1010 on the wire, bit 0 is 1) |
-| addr, wdata, we, re, rdata | bus | 8, 16, 1, 1, 16 | register bus on clk_word, rdata valid the cycle after re |
-
-| Address | Name | Access | Reset | Description |
-|---|---|---|---|---|
-| 0x00 | TXMODE | RW | 0 | [1:0] 0 TRAIN, 1 SEEDED, 2 MARK, 3 DATA |
-| 0x01 | REMAP | RW | 0 | [4:0] logical lane on the spare, [5] substitute, [6] duplicate |
-
-Other addresses read 0.
+The ports and registers of tx_logic are given in the datasheet, under Logic ports and Registers. Other addresses read 0.
 
 ## rx_logic clock domains
 
@@ -77,52 +62,11 @@ The self-synchronising checker forms d[n] xor d[n-6] xor d[n-7] over the aligned
 
 The de-map takes logical lane k from physical lane k, or from the spare when a substitution, a re-centring or a shadow repair maps lane k there. The descrambler then XORs logical lane k with the reference delayed by 7(k + 1) bits and with FOLD. The reference was loaded from a good lane in TRAIN before VERIFY and runs freely from then on, so it stays aligned with every lane's aligned word, a slip included. The payload port carries the descrambled words while payload_valid is high and zeros otherwise.
 
-| Port | Direction | Width | Description |
-|---|---|---|---|
-| refclk | in | 1 | free-running 50 MHz |
-| por_n | in | 1 | power-on reset, asserted low asynchronously |
-| clk_core | in | 1 | 250 MHz from the reference rxdiv |
-| clk_word | in | 1 | 125 MHz from the reference rxdiv, rising edges aligned with clk_core |
-| lane_clk | in | 17 | each lane's 250 MHz clock |
-| lane_q | in | 136 | lane p's byte at [8p+7:8p] on lane_clk[p], bit 0 first |
-| lane_code | out | 85 | deskew code of lane p at [5p+4:5p], 16 after reset |
-| lane_div_rst_n | out | 17 | rxdiv resets, all 17 bits from one flop |
-| ring_en, ring_code | out | 1, 5 | dlyring enable and code, refclk domain |
-| ring_clk | in | 1 | dlyring's divided output |
-| host_req | out | 1 | held high until host_ack or the time-out |
-| host_addr, host_wdata | out | 8, 16 | host register and value, stable while host_req is high |
-| host_ack | in | 1 | one clk_word cycle when the write is done |
-| addr, wdata, we, re, rdata | bus | 8, 16, 1, 1, 16 | register bus on refclk, rdata valid the cycle after re |
-| payload | out | 256 | logical lane k at [16k+15:16k] after the de-map and the descrambler |
-| payload_valid | out | 1 | high in TRACK once the host sends DATA |
-| link_up | out | 1 | high in TRACK |
-
-The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the clock-path block.
+The ports of rx_logic are given in the datasheet, under Logic ports. The parameter RING_DIV (default 4) is dlyring's divider ratio and must match the clock-path block.
 
 ## rx_logic registers
 
-| Address | Name | Access | Description |
-|---|---|---|---|
-| 0x00 | STATE | RO | [3:0] 0 IDLE, 1 CLOCK_WAIT, 2 DIV_SYNC, 3 SWEEP, 4 FRAME, 5 MARK, 6 REPAIR, 7 VERIFY, 8 TRACK, 9 LINK_FAIL, 10 CLOCK_FAIL |
-| 0x01 | CAUSE | RO | [0] CLOCK, [1] DESKEW, [2] SKEW, [3] MARK, [4] REPAIR, [5] VERIFY, [6] HOST, [7] DRIFT, [8] SHADOW, [9] STUCK |
-| 0x02 | FAILED_LO | RO | physical lanes 0 to 15 that failed |
-| 0x03 | FAILED_HI | RO | [0] the spare failed |
-| 0x04 | CONTROL | RW | [0] start: each write with [0] = 1 starts a bring-up; reads back the last value written |
-| 0x05 | MIN_RUN | RW | shortest complete run of passing codes, default 4 (values above 63 act as 63) |
-| 0x06 | SPARE | RO | [4:0] logical lane on the spare, [5] substitute, [6] duplicate |
-| 0x07 | BRINGUP_WORDS | RO | word clocks from the start of CLOCK_WAIT to TRACK, saturating |
-| 0x08 | ALIGN | RO | [3:0] word alignment chosen by MARK |
-| 0x09 | TRACK_COUNT | RO | tracking intervals completed, saturating |
-| 0x0A | RECENTRED | RO | lanes re-centred through the spare, saturating |
-| 0x0B | SHADOW | RO | [3:0] logical lane that the spare shadows, [4] shadowing |
-| 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT, 6 SHADOW, 7 STUCK), p = 0 to 16 |
-| 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring |
-| 0x22 | CODE_SIZE | RO | code size in 1/64 ps from dlyring |
-| 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 200 refclk cycles |
-| 0x24 | RING_COUNT31 | RO | dlyring count at code 31 over 200 refclk cycles |
-| 0x30 + p | SLIP p | RO | lane p's slip in UI, two's complement, p = 0 to 16 |
-
-Other addresses read 0. The read is one case statement on the address. The word-domain registers reach refclk through the status handshake, a few hundred nanoseconds late. STATE and CAUSE[0] come from refclk itself, so CLOCK_FAIL reads correctly with no forwarded clock.
+The registers are given in the datasheet, under Registers. Other addresses read 0. The read is one case statement on the address. The word-domain registers reach refclk through the status handshake, a few hundred nanoseconds late. STATE and CAUSE[0] come from refclk itself, so CLOCK_FAIL reads correctly with no forwarded clock.
 
 ## Bring-up
 
