@@ -115,6 +115,19 @@ At tt the testbench was also run with 1.89 V and -40 C and with 1.71 V and 125 C
 
 The delay from ckin to clk is 1.87 to 2.56 ns at tt, 2.45 to 3.37 ns at ss and 1.46 to 2.00 ns at ff, more than one clock period, so the sampling phase must be taken modulo 1 UI. A code step reaches clk within one line delay (3.4 ns at most). Code bits may arrive up to 50 ps apart in either order. The code must move one step at a time. After the clock starts, the duty loops need up to 60 ns at ss (25 ns at tt and ff) from their clamps before the duty cycle is within 1%, and a measurement of the slicer clocks' duty cycle or phase must begin after that. The lane deck and the rx bench hold the loops at their settled levels until the clock runs, which shortens that wait (see `lane.md` and `rx.md`). The model's clock session holds them at fixed start levels, 17 to 65 mV from where they settle, and reads clkb's offset and clk's duty only after code 31 has held for 30 ns (40 ns at ss), because each code step kicks the loops for 15 to 35 ns (see `model.md`).
 
+## Planted faults
+
+The fault `deskew_code_bits_swapped` in `signoff/alavek.toml` applies `tests/faults/dly_code_bits_swapped.patch` to a copy of the project. The patch names code0 before code1 in dly's port list. Every instance connects dly by position, so code bit 1 then switches the bit-0 loads (one LSB) and code bit 0 the bit-1 loads (two LSB). The step from code 1 to code 2, and every step from a code ending in binary 01 to the next, then falls by one LSB. The row `deskew_monotonic` catches it at every corner.
+
+The figures below come from the schematic. The clean row is from `signoff run` on a scratch configuration that held the deskew bench, the row `deskew_monotonic` and this fault (`--only spec,faults`), and the fault row from the patched copy that the same run made and reported as caught.
+
+| step_min_ps | tt | ss | ff |
+|---|---|---|---|
+| clean | 19.45 | 26.05 | 13.65 |
+| with the fault | -24.9 | -33.2 | -20.6 |
+
+The patched copy also printed step_max_ps of 47.3, 62.4 and 38.4 ps at tt, ss and ff (the step from code 0 to code 1, two LSB), so `deskew_step_slow` fails at ss as well. range_ui, lost_counts and duty_error_pct stayed within their rows at every corner. Each run of the bench took about 2 minutes.
+
 ## Design failures
 
 - Idle load channels were first left floating. Their charge followed the duty cycle, and at code 0 the line grew an input duty error by about 3 ps a pair (539 ps high time at the line end). The PMOS that holds an idle channel at vdd removed the growth.

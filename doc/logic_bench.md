@@ -194,6 +194,22 @@ The whole bench (29 cases) took 242 s of wall time and 238 s of user time under 
 - The pass-map cases run with the divider started at phase 0; divider_phases checks the payload from every start phase but not the pass maps.
 - STATE and the other status registers reach refclk through a handshake, so a read in the first few refclk cycles after link_up rose returned VERIFY. Every case waits 32 word clocks after link_up before it reads.
 
+## Planted faults
+
+The fault `demap_shifts_lanes` in `signoff/alavek.toml` applies `tests/faults/rx_demap_shift.patch` to a copy of the project. The patch writes rx_logic's de-map in `rtl/rx_sequencer.sv` as a shift repair. With a lane failed or re-centring, every logical lane from that lane upward takes the physical lane above it, and logical lane 15 takes the spare. tx_logic still sends only the named lane on the spare, as REMAP tells it, so each logical lane above it is read from the wrong physical lane. The row `logic_failures` catches it.
+
+On a patched copy `python3 -m logic.bench` built the design, ran all 29 cases to a verdict and printed failures = 13 (267 s). The same command on the clean tree printed failures = 0, cases = 29. The failing cases were these:
+
+| Case | Result with the fault |
+|---|---|
+| stuck_low, drift_after_repair | no TRACK within 8000 word clocks: LINK_FAIL, CAUSE DESKEW+VERIFY, lanes 5 to 16 failed |
+| stuck_high, fail_in_data_spare_used, clock_stop_spare_used | no TRACK within 8000 word clocks: LINK_FAIL, CAUSE DESKEW+VERIFY, lanes 11 to 16 failed |
+| shifting_host | TRACK with link_up high, because the host's shift now matches the de-map and VERIFY passes |
+| fail_in_data_tt, dead_in_data, fail_in_data_shadow, fail_in_data_search, fail_in_data_recentre | 11,000 payload words wrong after the repair |
+| drift_idle_spare, recentre | 15,101 and 1,089 payload words wrong while lanes were re-centred through the spare |
+
+`signoff run` on a scratch configuration that held the logic bench, the row `logic_failures` and this fault (`--only spec,faults`) passed the row on the clean tree (0) and reported the fault caught by `spec:logic_failures` with 13 failures. Each run of the bench took about 270 s.
+
 ## Design failures
 
 - The lane model first delivered each byte to rx_logic with its last sample, 2.17 ns before the rxdemux delivers it, so the latency from a code step to the checker was shorter than in the lane and a SWEEP window that opened too early by that much passed unseen. lane_q and lane_clk now carry the demux delay, and pass_map_tt and pass_map_ss fail for a window that opens or closes one word beyond its spare word.
