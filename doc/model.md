@@ -218,6 +218,20 @@ It chose 0.6 mA with the pre-charge off, as the linear model had. On the linear 
 
 The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the present model its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. No transistor lane has run on the short route at this setting.
 
+## Receive path slips
+
+A slip that slows the receive path moves `model_margin_long` at ss by less than 0.3 UI until the slicer eye closes completely, so no such slip serves yet as the circuit fault on a model row. Each slip below was applied to a copy of the project and run through the model bench at ss with txdrv's schematic (`signoff sim signoff/alavek.toml model --corner ss --schematic`, one ngspice session, about 12 minutes a run). The bandwidth is the preamp's -3 dB point from a scratch .ac deck of rxterm, rxpre and both held slicers with their 20 fF routes, on the same ss header, at 0.9 V input common mode.
+
+| Slip | Preamp bandwidth (GHz) | margin_long_ui | width_1e12_long_ui | Crossing spread (UI) |
+|---|---|---|---|---|
+| none | 1.54 | 0.593 | 0.623 | 0.319 |
+| slicer input pair 10/3 um in place of 10/0.3 um | 0.49 | 0.357 | 0.378 | 0.519 |
+| slicer input pair 100/0.3 um | 0.45 | eye shut | | 0.645 |
+| slicer input pair and kickback devices 3 um long | 0.43 | eye shut | | 0.663 |
+| 2 pF in place of 2 fF on both fold nodes of rxpre | | fit failed | | |
+
+In the row without a slip, the margin, width and spread are the CI run's on the schematic driver before txdrv was drawn. On the extracted driver the bench gave 0.595 UI at ss in a scratch `signoff run` with one ngspice session, which took 2048 s. Where the eye is shut the bench stopped with "the slicer input is shut: no latency labels every bit", and the noise-free slicer input of the model, read at every phase of the UI and every latency, misread at least one of the 127 bits. With the fold-node capacitors the fit of the receive path's edge responses left 0.144 V rms, more than the 5% of the swing that the bench allows. The long route's eye therefore goes from 0.378 UI to none between 0.49 and 0.45 GHz of preamp bandwidth, and a slip must land in that band at ss to fail the row without stopping the bench. Not run: the same slips at tt and ff, and any of them on the extracted driver except the 10/3 um pair, whose run with one session passed the bench's 30-minute limit at ss and was stopped by signoff.
+
 ## Design failures
 
 - The first step windows ran 14 UI over 12-bit runs, so each window held the next edge and the forced final value bent every step. The window is now 12 UI.
