@@ -8,7 +8,7 @@ CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup layout layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells
+.PHONY: setup layout layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells flow
 
 setup: $(VENV)/ready
 
@@ -69,3 +69,6 @@ training-trace: setup
 
 cells: setup
 	python3 -m logic.cells
+
+flow: setup
+	python3 -m flow.run

@@ -1,0 +1,196 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from flow import report, run
+
+CASES = Path(__file__).parent / "cases" / "flow"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+def finished_run(folder, top="tx_logic"):
+    """a run folder laid out as the flow leaves it, from the cases"""
+    places = report.folders(folder, top)
+    for place in places.values():
+        place.mkdir(parents=True)
+    shutil.copyfile(CASES / "route.txt", places["logs"] / "5_2_route.log")
+    shutil.copyfile(CASES / "metrics.json", places["logs"] / "6_report.json")
+    shutil.copyfile(CASES / "corners.rpt", places["reports"] / "6_corners.rpt")
+    shutil.copyfile(CASES / "constraints.sdc", places["reports"] / "6_corners.sdc")
+    (Path(folder) / "minutes.txt").write_text("21.4\n")
+    return places
+
+
+# timing
+
+def test_worst_path_at_each_corner():
+    worst = report.corner_slacks(text("corners.rpt"))
+    assert worst[("slow", "setup")] == {
+        "slack": -0.182886, "start": "payload[18]", "end": "physical_q[258]$_DFF_PN0_", "depth": 7}
+    assert worst[("slow", "hold")]["slack"] == 0.103496
+    assert worst[("fast", "setup")]["slack"] == 2.684745
+    assert worst[("fast", "hold")]["slack"] == 0.096770
+    assert worst[("fast", "hold")]["depth"] == 0
+
+
+def test_worst_path_is_the_least_slack_in_either_order():
+    sections = text("corners.rpt").split("corner slow hold\n")
+    setup = sections[0].split("\n\nStartpoint: payload[18]")
+    swapped = ("corner slow setup\nStartpoint: payload[18]" + setup[1] + "\n\n" + setup[0].split("\n", 1)[1]
+               + "corner slow hold\n" + sections[1])
+    assert report.corner_slacks(swapped)[("slow", "setup")]["slack"] == -0.182886
+
+
+def test_missing_corner_fails():
+    cut = text("corners.rpt").split("corner fast hold")[0]
+    with pytest.raises(report.ReportError, match="hold report at the fast corner"):
+        report.corner_slacks(cut)
+
+
+def test_corner_without_paths_fails():
+    empty = text("corners.rpt").split("corner fast hold")[0] + "corner fast hold\nNo paths found.\n"
+    with pytest.raises(report.ReportError, match="no path"):
+        report.corner_slacks(empty)
+
+
+@pytest.mark.parametrize("line", ["   -0.18288x   slack (VIOLATED)", "   slack (VIOLATED)",
+                                  "   0.182886   slack (VIOLATED)"])
+def test_garbled_slack_fails(line):
+    garbled = text("corners.rpt").replace("                     -0.182886   slack (VIOLATED)", line)
+    with pytest.raises(report.ReportError):
+        report.corner_slacks(garbled)
+
+
+# derate
+
+def test_derate_from_written_constraints():
+    assert report.derate_pct(text("constraints.sdc")) == pytest.approx(5.0)
+    uneven = text("constraints.sdc").replace("-early 0.9500", "-early 0.9700")
+    assert report.derate_pct(uneven) == pytest.approx(3.0)
+
+
+def test_derate_needs_both_sides():
+    with pytest.raises(report.ReportError, match="early and late"):
+        report.derate_pct(text("constraints.sdc").replace("set_timing_derate -late 1.0500\n", ""))
+    with pytest.raises(report.ReportError, match="unreadable derate"):
+        report.derate_pct(text("constraints.sdc").replace("-late 1.0500", "-late"))
+
+
+def test_derate_applied_in_the_paths():
+    paths = [lines for found in report.corner_paths(text("corners.rpt")).values() for _, lines in found]
+    assert report.applied_derate_pct(paths) == pytest.approx(5.0, abs=0.01)
+
+
+def underated(report_text):
+    """the report with every capture clock delay set to its launch twin, as if no derate applied"""
+    lines, early, capture = [], {}, False
+    for line in report_text.splitlines():
+        if line.startswith("Startpoint:"):
+            early, capture = {}, False
+        if "data arrival time" in line:
+            capture = True
+        match = report.POINT_LINE.match(line)
+        if match and match.group(1):
+            if not capture:
+                early[match.group(4)] = match.group(2)
+            elif match.group(4) in early:
+                line = line.replace(match.group(2), early[match.group(4)], 1)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_derate_missing_from_the_paths_fails(tmp_path):
+    flat = underated(text("corners.rpt"))
+    paths = [lines for found in report.corner_paths(flat).values() for _, lines in found]
+    assert report.applied_derate_pct(paths) == pytest.approx(0.0)
+
+    places = finished_run(tmp_path)
+    (places["reports"] / "6_corners.rpt").write_text(flat)
+    with pytest.raises(report.ReportError, match="derate"):
+        report.read_top(tmp_path, "tx_logic")
+
+
+# route and antennas
+
+def test_violations_after_the_last_iteration():
+    assert report.route_violations(text("route.txt")) == 0
+    assert report.antenna_violations(text("route.txt")) == 0
+    lines = text("route.txt").splitlines()
+    lines[8] = "[INFO DRT-0199]   Number of violations = 3."
+    lines[12] = "[INFO ANT-0002] Found 2 net violations."
+    assert report.route_violations("\n".join(lines)) == 3
+    assert report.antenna_violations("\n".join(lines)) == 2
+
+
+def test_log_without_counts_fails():
+    with pytest.raises(report.ReportError, match="detailed-route"):
+        report.route_violations("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(report.ReportError, match="antenna"):
+        report.antenna_violations(text("route.txt").replace("ANT-0002", "ANT-0003"))
+
+
+# one top and both
+
+def test_read_top(tmp_path):
+    finished_run(tmp_path)
+    figures = report.read_top(tmp_path, "tx_logic")
+    assert figures["setup_slack_slow_ns"] == -0.182886
+    assert figures["hold_slack_fast_ns"] == 0.096770
+    assert figures["route_violations"] == 0
+    assert figures["derate_pct"] == 5.0
+    assert figures["cells"] == 5735 - 1276
+    assert figures["core_area_um2"] == pytest.approx(97278.3)
+    assert figures["minutes"] == 21.4
+
+
+@pytest.mark.parametrize("name", ["5_2_route.log", "6_report.json", "6_corners.rpt", "6_corners.sdc"])
+def test_missing_report_fails(tmp_path, name):
+    places = finished_run(tmp_path)
+    for place in places.values():
+        if (place / name).exists():
+            (place / name).unlink()
+    with pytest.raises(report.ReportError, match="missing"):
+        report.read_top(tmp_path, "tx_logic")
+
+
+def test_worst_of_both_tops_in_either_order():
+    tx = {"route_violations": 0, "antenna_violations": 2, "setup_slack_slow_ns": -0.4, "hold_slack_slow_ns": 0.3,
+          "setup_slack_fast_ns": 2.0, "hold_slack_fast_ns": 0.05, "derate_pct": 5.0}
+    rx = {"route_violations": 3, "antenna_violations": 1, "setup_slack_slow_ns": 0.2, "hold_slack_slow_ns": 0.1,
+          "setup_slack_fast_ns": 1.5, "hold_slack_fast_ns": 0.12, "derate_pct": 4.5}
+    expected = {"route_violations": 3, "antenna_violations": 3, "setup_slack_slow_ns": -0.4,
+                "hold_slack_slow_ns": 0.1, "setup_slack_fast_ns": 1.5, "hold_slack_fast_ns": 0.05,
+                "derate_pct": 4.5}
+    assert report.worst([tx, rx]) == expected
+    assert report.worst([rx, tx]) == expected
+
+
+def test_bench_prints_no_figure_when_a_report_fails(monkeypatch, capsys):
+    def broken(top, cores, fresh):
+        raise report.ReportError("6_corners.rpt is missing")
+
+    monkeypatch.setattr(run, "run_top", broken)
+    assert run.main([]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_bench_prints_the_worst_figures(monkeypatch, capsys, tmp_path):
+    def finished(top, cores, fresh):
+        folder = tmp_path / top
+        finished_run(folder, top)
+        if top == "rx_logic":
+            corners = folder / "reports" / report.PLATFORM / top / "base" / "6_corners.rpt"
+            corners.write_text(corners.read_text().replace("      0.096770   slack (MET)",
+                                                           "      0.012000   slack (MET)"))
+        return report.read_top(folder, top)
+
+    monkeypatch.setattr(run, "run_top", finished)
+    assert run.main([]) == 0
+    out = capsys.readouterr().out
+    assert "setup_slack_slow_ns = -0.182886" in out
+    assert "hold_slack_fast_ns = 0.012" in out
+    assert "derate_pct = 5.0" in out
