@@ -32,6 +32,7 @@ export OR_SEED = 17
 export PRE_DETAIL_PLACE_TCL = $(FLOW_RUN)/config/padding.tcl
 export PRE_CTS_TCL = $(FLOW_RUN)/config/padding.tcl
 export POST_CTS_TCL = $(FLOW_RUN)/config/post_cts.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_RUN)/config/padding.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_RUN)/config/post_grt.tcl
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_RUN)/config/padding.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_RUN)/config/corners.tcl

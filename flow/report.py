@@ -215,7 +215,7 @@ def read_top(run, top):
         figures[f"{check}_slack_{corner}_ns"] = path["slack"]
         figures["worst_paths"].append(
             f"{corner} {check}: {path['slack']:.3f} ns from {path['start']} to {path['end']}, "
-            f"{path['depth']} cells deep")
+            f"logic depth {path['depth']}")
     return figures
 
 

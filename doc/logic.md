@@ -291,7 +291,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 
 ## Synthesis
 
-`make cells` runs `python3 -m logic.cells`, which reads both tops with read_slang, synthesises each flat with Yosys's `synth`, maps the flops and the logic to the PDK's sky130_fd_sc_hd library (tt, 25 C, 1.80 V) and prints the cell count and area from `stat -json`. It fails when Yosys, the library or a figure in the report is missing. The OpenROAD flow has not been run on either top.
+`make cells` runs `python3 -m logic.cells`, which reads both tops with read_slang, synthesises each flat with Yosys's `synth`, maps the flops and the logic to the PDK's sky130_fd_sc_hd library (tt, 25 C, 1.80 V) and prints the cell count and area from `stat -json`. It fails when Yosys, the library or a figure in the report is missing.
 
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
@@ -310,6 +310,59 @@ The figures before are the same script on the design as it stood before DR38 to 
 | the first run scan moved ahead of dlyring's count | 24,418 |
 | the watchdog's levels from flops | 24,277 |
 | the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,818 |
+
+## Place and route
+
+`make flow` runs `python3 -m flow.run`, which takes tx_logic and then rx_logic through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated.
+
+The flow repairs and reports two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). Each SDC sets a derate of 0.95 early and 1.05 late on every cell and net delay. After routing, the layout is extracted with sky130A's OpenRCX rules from its Calibre decks, the maximum rules for the slow corner and the minimum rules for the fast one, and the worst path of every clock group is reported at each corner.
+
+| Top | Clock | Period | Source |
+|---|---|---|---|
+| tx_logic | clk_word | 8 ns | host |
+| tx_logic | clk_ser | 4 ns | host, rising edges with clk_word |
+| rx_logic | clk_core | 4 ns | reference rxdiv |
+| rx_logic | clk_word | 8 ns | reference rxdiv, rising edges with clk_core |
+| rx_logic | lane_clk[16:0] | 4 ns each | each lane's rxdiv |
+| rx_logic | refclk | 20 ns | driver chiplet |
+| rx_logic | ring_clk | 12 ns | dlyring's ringout |
+
+ring_clk is timed 15% faster than the fastest ringout that the dlyring testbench gives on the schematic (71.1 MHz, 14.06 ns, at ff and code 0). The pairs of the same source are timed as one domain, and every other pair is an asynchronous clock group, because their crossings are held by design (see Timing constraints). por_n and rst_n are false paths, because they are asserted asynchronously and released through each domain's reset synchroniser.
+
+Port delays are a share of the clock's period, counted from the mean clock arrival at the registers of that clock. Ports to and from logic outside the slice (the host's payload and register bus, the management path, the payload sink, the refclk register bus) get 40%. Ports to and from the analog blocks in the lanes beside the logic get 30%: ser_data (captured by txser), lane_q (launched by rxdemux), lane_div_rst_n (captured by rxdiv), lane_code, ring_code and ring_en (taken by dly and dlyring). Before the clock tree is built the mean arrival is zero. The SDC is read again after clock tree synthesis, so the budgets follow the tree, and timing is repaired only then.
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_ARGS | -noabc | |
+| ADDER_MAP_FILE | empty | the platform's adder map fixes every sum as a chain of half adders, which ABC cannot restructure; the sequencer's lane counts came out 12 ns slower at the slow corner with it |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15 ns, 0.2 ns | the repair sees placement parasitics, the report sees extracted ones |
+| SKIP_CTS_REPAIR_TIMING | 1 | repair runs in POST_CTS_TCL after the SDC is read again |
+| SKIP_INCREMENTAL_REPAIR | 1 | after a clock that is missed by far, the router stops with DRT-9419 |
+| antenna repair | repair_antennas -ratio_margin 30 after global routing | nets that only just pass can be tipped over by the detailed router |
+| conb_1 | one free site on each side | conb_1 beside some cells breaks npc.2 |
+| OR_SEED | 17 | |
+
+The flow bench (bench flow, `python3 -m flow.run`) prints the figures of the flow_* rows for both tops together: the sum of the route and antenna violations and the least of each slack and of the derate. Route violations are the count after the detailed router's last iteration, and antenna violations the nets that the last check after detailed routing reports. The derate is read twice from the final timing session: from the set_timing_derate lines that it writes back with write_sdc, and from the delays of a clock buffer that a reported path passes in both its launch clock (timed early) and its capture clock (timed late), whose ratio is (1 + d) / (1 - d). The two must agree within 0.1%, and the lower is printed. A missing report, a missing corner or an unreadable line fails the bench and prints no figure. `tests/test_flow.py` holds the parser to reports of the flow's own format in `tests/cases/flow/`.
+
+### Results
+
+One run of each top on 4 cores, from the routed and extracted layout. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted.
+
+| Top | Cells | Core area | Run time | Route violations | Antenna violations | Setup slack, slow | Hold slack, slow | Setup slack, fast | Hold slack, fast |
+|---|---|---|---|---|---|---|---|---|---|
+| tx_logic | 4,477 | 97,278 um2 | 21 min | 0 | 0 | 0.151 ns | 0.158 ns | 2.709 ns | 0.155 ns |
+| rx_logic | 32,318 | 694,138 um2 (0.69 mm2) | 53 min | 0 | 0 | -7.979 ns | 0.167 ns | 1.289 ns | 0.142 ns |
+
+Both runs read back a derate of 5.0%. Detailed routing takes 34 of rx_logic's 53 minutes, at 3.7 cores on average.
+
+rx_logic misses setup at the slow corner in two clock groups, and meets every other row.
+
+| Clock | Worst path | Cells after the launching flop | Slack, slow |
+|---|---|---|---|
+| clk_word | sequencer.lane_index[0] to sequencer.status[187] (lane 6's code) | 35 | -7.98 ns |
+| clk_core | core.read_ptr[0] to core.older[68] | 3 | -0.18 ns |
+
+The clk_word path selects one lane's registers by lane_index (a 17-way multiplexer), computes that lane's next code and writes it back through the lane array's write port, all in one word clock. Its data path takes 15.4 ns against the 8 ns period, so the RTL has to split it across clocks; the flow's own report at nominal extraction gives clk_word an fmax of 63.8 MHz and 894 endpoints that fail. The clk_core path is the FIFO read: read_ptr drives the 136 four-way multiplexers of the lane FIFOs through two buffers, and a mux4_2 with the older byte and the word clock's pair behind it takes 1.46 ns. It passed the repair at placement with the 0.2 ns margin and lost it to the extracted wires at maximum RC (fmax 243.7 MHz at nominal extraction). The flow's final report also lists 4 pins over their slew limit and 2 over their capacitance limit, each by up to 5%, which no row judges.
 
 ## Checks
 
