@@ -8,7 +8,7 @@ CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: setup layout extracted layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells plots
+.PHONY: setup layout extracted layout-plot channel lane blocks crossings test signoff clean logic short-setting rx-sweep clock-path-points training-trace cells plots flow
 
 setup: $(VENV)/ready
 
@@ -78,3 +78,6 @@ RUN ?= build/signoff/alavek
 plots: setup
 	for corner in tt ss ff; do python3 lane/plot.py $(RUN)/spec/lane/$$corner doc/eye_long_$$corner.png || exit 1; done
 	python3 model/plot.py $(RUN)/spec/model/ss doc/bathtub.png --title "model, ss"
+
+flow: setup
+	python3 -m flow.run
