@@ -140,10 +140,10 @@ def corner_paths(text):
     return paths
 
 
-def corner_slacks(text):
+def corner_slacks(paths):
     """{(corner, check): worst path with its slack, start, end and depth}"""
     worst = {}
-    for key, found in corner_paths(text).items():
+    for key, found in paths.items():
         slack, lines = min(found, key=lambda item: item[0])
         worst[key] = dict(path_summary(lines), slack=slack)
     return worst
@@ -186,8 +186,8 @@ def minutes(text):
 def read_top(run, top):
     places = folders(run, top)
     route_log = read(places["logs"] / "5_2_route.log")
-    timing = read(places["reports"] / "6_corners.rpt")
-    slacks = corner_slacks(timing)
+    paths = corner_paths(read(places["reports"] / "6_corners.rpt"))
+    slacks = corner_slacks(paths)
     try:
         metrics = json.loads(read(places["logs"] / "6_report.json"))
     except ValueError as error:
@@ -196,7 +196,7 @@ def read_top(run, top):
         raise ReportError("6_report.json holds no metrics")
 
     written = derate_pct(read(places["reports"] / "6_corners.sdc"))
-    applied = applied_derate_pct([lines for found in corner_paths(timing).values() for _, lines in found])
+    applied = applied_derate_pct([lines for found in paths.values() for _, lines in found])
     if abs(written - applied) > 0.1:
         raise ReportError(f"the paths show a {applied:.2f}% derate where the constraints hold {written:.2f}%")
 

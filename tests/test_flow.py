@@ -28,7 +28,7 @@ def finished_run(folder, top="tx_logic"):
 # timing
 
 def test_worst_path_at_each_corner():
-    worst = report.corner_slacks(text("corners.rpt"))
+    worst = report.corner_slacks(report.corner_paths(text("corners.rpt")))
     assert worst[("slow", "setup")] == {
         "slack": -0.182886, "start": "payload[18]", "end": "physical_q[258]$_DFF_PN0_", "depth": 7}
     assert worst[("slow", "hold")]["slack"] == 0.103496
@@ -42,19 +42,19 @@ def test_worst_path_is_the_least_slack_in_either_order():
     setup = sections[0].split("\n\nStartpoint: payload[18]")
     swapped = ("corner slow setup\nStartpoint: payload[18]" + setup[1] + "\n\n" + setup[0].split("\n", 1)[1]
                + "corner slow hold\n" + sections[1])
-    assert report.corner_slacks(swapped)[("slow", "setup")]["slack"] == -0.182886
+    assert report.corner_slacks(report.corner_paths(swapped))[("slow", "setup")]["slack"] == -0.182886
 
 
 def test_missing_corner_fails():
     cut = text("corners.rpt").split("corner fast hold")[0]
     with pytest.raises(report.ReportError, match="hold report at the fast corner"):
-        report.corner_slacks(cut)
+        report.corner_slacks(report.corner_paths(cut))
 
 
 def test_corner_without_paths_fails():
     empty = text("corners.rpt").split("corner fast hold")[0] + "corner fast hold\nNo paths found.\n"
     with pytest.raises(report.ReportError, match="no path"):
-        report.corner_slacks(empty)
+        report.corner_slacks(report.corner_paths(empty))
 
 
 @pytest.mark.parametrize("line", ["   -0.18288x   slack (VIOLATED)", "   slack (VIOLATED)",
@@ -62,7 +62,7 @@ def test_corner_without_paths_fails():
 def test_garbled_slack_fails(line):
     garbled = text("corners.rpt").replace("                     -0.182886   slack (VIOLATED)", line)
     with pytest.raises(report.ReportError):
-        report.corner_slacks(garbled)
+        report.corner_slacks(report.corner_paths(garbled))
 
 
 # derate

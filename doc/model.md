@@ -232,6 +232,8 @@ A slip that slows the receive path moves `model_margin_long` at ss by less than 
 
 In the row without a slip, the margin, width and spread are the CI run's on the schematic driver before txdrv was drawn. On the extracted driver the bench gave 0.595 UI at ss in a scratch `signoff run` with one ngspice session, which took 2048 s. Where the eye is shut the bench stopped with "the slicer input is shut: no latency labels every bit", and the noise-free slicer input of the model, read at every phase of the UI and every latency, misread at least one of the 127 bits. With the fold-node capacitors the fit of the receive path's edge responses left 0.144 V rms, more than the 5% of the swing that the bench allows. The long route's eye therefore goes from 0.378 UI to none between 0.49 and 0.45 GHz of preamp bandwidth, and a slip must land in that band at ss to fail the row without stopping the bench. Not run: the same slips at tt and ff, and any of them on the extracted driver except the 10/3 um pair, whose run with one session passed the bench's 30-minute limit at ss and was stopped by signoff.
 
+Slips in dly's duty loops were run the same way, on the extracted driver with its fingers joined, at ss with two sessions. With the clkb integrator's inputs crossed, the loop rails. The deskew bench at tt then gave a duty error of 3.15%, and the model bench at ss gave `model_margin_long` 0.467 UI, with the even and odd sampling phases at 0.456 and 0.502 UI and code 15 trained against a best code of 16 (0.556 UI). With the clk integrator's inputs crossed, the deskew bench at tt gave 4.90%. The model bench at ss then stopped with "clock path delay does not rise at code 4", and with both loops crossed at code 3. Neither serves as the fault.
+
 ## Design failures
 
 - The first step windows ran 14 UI over 12-bit runs, so each window held the next edge and the forced final value bent every step. The window is now 12 UI.
