@@ -13,6 +13,8 @@ module cross_bus #(
 );
 
   // two-phase toggle handshake; hold only changes after the target has copied it
+  // The target leaves reset waiting for an acknowledge, so it never copies hold before
+  // the first load, and hold needs no reset.
   logic             request, request_seen, acknowledge, acknowledge_seen;
   logic [WIDTH-1:0] hold;
 
@@ -20,14 +22,13 @@ module cross_bus #(
     .clk(source_clk), .rst_n(source_rst_n), .d(request), .q(request_seen)
   );
 
+  always_ff @(posedge source_clk) begin
+    if (request_seen != acknowledge) hold <= source_data;
+  end
+
   always_ff @(posedge source_clk or negedge source_rst_n) begin
-    if (!source_rst_n) begin
-      hold        <= RESET;
-      acknowledge <= 1'b0;
-    end else if (request_seen != acknowledge) begin
-      hold        <= source_data;
-      acknowledge <= request_seen;
-    end
+    if (!source_rst_n)                   acknowledge <= 1'b0;
+    else if (request_seen != acknowledge) acknowledge <= request_seen;
   end
 
   sync_bit acknowledge_sync (
@@ -36,7 +37,7 @@ module cross_bus #(
 
   always_ff @(posedge target_clk or negedge target_rst_n) begin
     if (!target_rst_n) begin
-      request     <= 1'b0;
+      request     <= 1'b1;
       target_data <= RESET;
     end else if (acknowledge_seen == request) begin
       target_data <= hold;

@@ -22,11 +22,12 @@ module rx_core (
   assign lane_div_rst_n = {17{div_release}};
 
   // lane fifos
-  // Every write pointer leaves reset with div_release. The common read pointer
-  // starts once the first lane has written, seen through a synchroniser, so each
-  // fifo is read one to two core clocks behind its writes whatever the divider
-  // start phase. The written flags only rise, so their OR is safe to synchronise.
-  logic [1:0]   read_ptr;
+  // Every write pointer leaves reset with div_release. The read pointers start once the
+  // first lane has written, seen through a synchroniser, so each fifo is read one to two
+  // core clocks behind its writes whatever the divider start phase. The written flags
+  // only rise while the dividers run, so their OR is safe to synchronise. It rises after
+  // the release and falls two core clocks after the next one, so it starts and stops the
+  // reads alone, which keeps the release flop's reset net out of the pointers' logic.
   logic [135:0] read_data;
   logic [16:0]  written, write_phase;
   logic         any_written, reading;
@@ -36,7 +37,9 @@ module rx_core (
       .lane_clk    (lane_clk[p]),
       .write_rst_n (div_release),
       .write_data  (lane_q[8*p +: 8]),
-      .read_ptr    (read_ptr),
+      .clk_core    (clk_core),
+      .read_rst_n  (rst_n),
+      .reading     (reading),
       .read_data   (read_data[8*p +: 8]),
       .written     (written[p]),
       .write_phase (write_phase[p])
@@ -58,13 +61,7 @@ module rx_core (
 
   sync_bit start_sync (.clk(clk_core), .rst_n(rst_n), .d(|written), .q(any_written));
 
-  assign reading = div_release && any_written;
-
-  always_ff @(posedge clk_core or negedge rst_n) begin
-    if (!rst_n)        read_ptr <= '0;
-    else if (!reading) read_ptr <= '0;
-    else               read_ptr <= read_ptr + 1'b1;
-  end
+  assign reading = any_written;
 
   // byte pairs, older byte low
   // Only the older byte is held. clk_word takes the pair straight from the fifo read on

@@ -32,13 +32,22 @@ module rx_lane (
   // word alignment and slip
   // The window starts 16 + align + slip bits above the oldest of the three words held,
   // between bits 13 and 34, so the shifter only covers those 22 positions. Its top two
-  // bits come from the word arriving now.
+  // bits come from the word arriving now. The common alignment and the lane's slip are
+  // shifted in turn, which spares an adder ahead of the shifter.
+  // The word arriving now holds the older byte, which clk_core launched half a word ago,
+  // so its two bits join only at the last multiplexer of bits 14 and 15.
   logic [47:0] history;
-  logic [36:0] reach;
-  logic [4:0]  shift;
+  logic [34:0] reach;
+  logic [21:0] by_align;
+  logic [2:0]  by_slip;
+  logic [5:0]  reach_top;
+  logic [15:0] shifted;
 
-  assign reach = {raw[1:0], history[47:13]};
-  assign shift = 5'(6'd3 + align + 6'(slip));
+  assign reach     = history[47:13];
+  assign by_align  = 22'({2'b0, reach} >> align);
+  assign by_slip   = 3'(3 + slip);
+  assign shifted   = by_align[by_slip +: 16];
+  assign reach_top = 6'(align) + 6'(by_slip);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -46,7 +55,9 @@ module rx_lane (
       aligned <= '0;
     end else begin
       history <= {raw, history[47:16]};
-      aligned <= reach[shift +: 16];
+      aligned[13:0] <= shifted[13:0];
+      aligned[14]   <= reach_top == 21 ? raw[0] : shifted[14];
+      aligned[15]   <= reach_top == 20 ? raw[0] : reach_top == 21 ? raw[1] : shifted[15];
     end
   end
 
@@ -76,12 +87,14 @@ module rx_lane (
 
   // activity
   // A window fails when the wire showed no 1, no 0, or no edge of the lane clock. The
-  // verdict includes the window's last word and is read on window_end.
-  logic saw_one, saw_zero, saw_edge, phase_last, one_next, zero_next, edge_next;
+  // verdict includes the window's last word and is read on window_end. The lane clock's
+  // phase comes from a core clock flop, so it is taken into a word clock flop before
+  // the compare, which leaves the verdict its whole word.
+  logic saw_one, saw_zero, saw_edge, phase_now, phase_last, one_next, zero_next, edge_next;
 
   assign one_next  = saw_one | word_one;
   assign zero_next = saw_zero | !(&aligned);
-  assign edge_next = saw_edge | (clock_phase != phase_last);
+  assign edge_next = saw_edge | (phase_now != phase_last);
   assign stuck     = !(one_next && zero_next && edge_next);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -89,19 +102,17 @@ module rx_lane (
       dwell_error <= 1'b0;
       dwell_one   <= 1'b0;
       dwell_pass  <= 1'b0;
-      bitmap      <= '0;
       saw_one     <= 1'b0;
       saw_zero    <= 1'b0;
       saw_edge    <= 1'b0;
+      phase_now   <= 1'b0;
       phase_last  <= 1'b0;
     end else begin
-      phase_last <= clock_phase;
+      phase_now  <= clock_phase;
+      phase_last <= phase_now;
       saw_one    <= !window_end && one_next;
       saw_zero   <= !window_end && zero_next;
       saw_edge   <= !window_end && edge_next;
-
-      if (bitmap_init) bitmap <= '1;
-      else if (dwell_end && !pass_now) bitmap <= bitmap & ~record_mask;
 
       if (dwell_end) dwell_pass <= pass_now;
 
@@ -113,6 +124,12 @@ module rx_lane (
         dwell_one   <= dwell_one | word_one;
       end
     end
+  end
+
+  // pass map, set whole at the start of SWEEP and so left without a reset
+  always_ff @(posedge clk) begin
+    if (bitmap_init) bitmap <= '1;
+    else if (dwell_end && !pass_now) bitmap <= bitmap & ~record_mask;
   end
 
   // marker

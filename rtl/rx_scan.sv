@@ -5,6 +5,7 @@ module rx_scan (
   input  logic       rst_n,
   input  logic       clear,
   input  logic       enable,
+  input  logic       capture,
   input  logic [5:0] index,
   input  logic       pass,
   input  logic [5:0] min_run,
@@ -20,7 +21,7 @@ module rx_scan (
 );
 
   // runs of one lane's passing codes, index 32 closes the last run
-  logic       in_run;
+  logic       in_run, best_found, full_found;
   logic [4:0] run_low;
   logic [4:0] best_low, best_high, best_distance;
   logic       low_cut, high_cut;
@@ -38,21 +39,21 @@ module rx_scan (
     if (!rst_n) begin
       in_run         <= 1'b0;
       run_low        <= '0;
-      best_valid     <= 1'b0;
+      best_found     <= 1'b0;
       best_low       <= '0;
       best_high      <= '0;
       best_distance  <= '0;
       low_cut        <= 1'b0;
       high_cut       <= 1'b0;
-      full_run       <= 1'b0;
+      full_found     <= 1'b0;
       low_cut_end    <= '0;
       high_cut_start <= '0;
     end else if (clear) begin
       in_run     <= 1'b0;
-      best_valid <= 1'b0;
+      best_found <= 1'b0;
       low_cut    <= 1'b0;
       high_cut   <= 1'b0;
-      full_run   <= 1'b0;
+      full_found <= 1'b0;
     end else if (enable) begin
       if (scan_bit && !in_run) begin
         in_run  <= 1'b1;
@@ -60,15 +61,15 @@ module rx_scan (
       end else if (!scan_bit && in_run) begin
         in_run <= 1'b0;
         if (run_low == 0 && run_high == 31) begin
-          full_run <= 1'b1;
+          full_found <= 1'b1;
         end else if (run_low == 0) begin
           low_cut     <= 1'b1;
           low_cut_end <= run_high;
         end else if (run_high == 31) begin
           high_cut       <= 1'b1;
           high_cut_start <= run_low;
-        end else if (run_width >= min_run && (!best_valid || run_distance > best_distance)) begin
-          best_valid    <= 1'b1;
+        end else if (run_width >= min_run && (!best_found || run_distance > best_distance)) begin
+          best_found    <= 1'b1;
           best_low      <= run_low;
           best_high     <= run_high;
           best_distance <= run_distance;
@@ -77,45 +78,76 @@ module rx_scan (
     end
   end
 
-  assign best_width = 6'(best_high - best_low) + 1'b1;
+  // result of the last scan, held while the next lane is scanned
+  logic       result_best, result_full, result_low_cut, result_high_cut;
+  logic [4:0] result_low, result_high, result_low_end, result_high_start;
 
-  // code choice
+  always_ff @(posedge clk) begin
+    if (capture) begin
+      result_best       <= best_found;
+      result_full       <= full_found;
+      result_low_cut    <= low_cut;
+      result_high_cut   <= high_cut;
+      result_low        <= best_low;
+      result_high       <= best_high;
+      result_low_end    <= low_cut_end;
+      result_high_start <= high_cut_start;
+    end
+  end
+
+  assign best_valid = result_best;
+  assign full_run   = result_full;
+  assign best_width = 6'(result_high - result_low) + 1'b1;
+
+  // code choice, registered in two stages and so ready three words after the scan
   // With only cut runs the eye width comes from the other lanes, or failing that
   // from one UI less the failing run, and the code sits half of it in from the
   // cut run's inner edge.
-  logic [5:0]        low_width, high_width, fail_width, eye_width, cut_width;
+  logic [5:0]        low_width, high_width, fail_width, eye_from, cut_width, eye_width;
   logic signed [7:0] placed;
   logic              use_low;
 
-  assign low_width  = 6'(low_cut_end) + 1'b1;
-  assign high_width = 6'(6'd32 - high_cut_start);
-  assign fail_width = low_cut && high_cut ? 6'(high_cut_start - low_cut_end - 1'b1) :
-                      low_cut ? 6'(5'd31 - low_cut_end) : 6'(high_cut_start);
-  assign use_low    = low_cut && (!high_cut || low_width >= high_width);
+  assign low_width  = 6'(result_low_end) + 1'b1;
+  assign high_width = 6'(6'd32 - result_high_start);
+  assign fail_width = result_low_cut && result_high_cut ? 6'(result_high_start - result_low_end - 1'b1) :
+                      result_low_cut ? 6'(5'd31 - result_low_end) : 6'(result_high_start);
+  assign use_low    = result_low_cut && (!result_high_cut || low_width >= high_width);
   assign cut_width  = use_low ? low_width : high_width;
 
   always_comb begin
-    if (width_known)                eye_width = width_median;
-    else if (ui_codes > fail_width) eye_width = ui_codes - fail_width;
-    else                            eye_width = cut_width;
-    if (eye_width < cut_width) eye_width = cut_width;
+    if (width_known)                eye_from = width_median;
+    else if (ui_codes > fail_width) eye_from = ui_codes - fail_width;
+    else                            eye_from = cut_width;
+    if (eye_from < cut_width) eye_from = cut_width;
+  end
 
-    if (use_low) placed = $signed({3'b0, low_cut_end}) - $signed({2'b0, 6'((eye_width - 1'b1) >> 1)});
-    else         placed = $signed({3'b0, high_cut_start}) + $signed({2'b0, 6'((eye_width - 1'b1) >> 1)});
+  always_ff @(posedge clk) eye_width <= eye_from;
 
-    choice_valid = 1'b1;
-    choice_width = eye_width;
-    if (best_valid) begin
-      choice_code  = 5'((6'(best_low) + 6'(best_high)) >> 1);
-      choice_width = best_width;
-    end else if (full_run) begin
-      choice_code  = 5'd16;
-      choice_width = 6'd32;
-    end else if (low_cut || high_cut) begin
-      choice_code  = placed < 0 ? 5'd0 : placed > 31 ? 5'd31 : 5'(placed);
+  always_comb begin
+    if (use_low) placed = $signed({3'b0, result_low_end}) - $signed({2'b0, 6'((eye_width - 1'b1) >> 1)});
+    else         placed = $signed({3'b0, result_high_start}) + $signed({2'b0, 6'((eye_width - 1'b1) >> 1)});
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      choice_valid <= 1'b0;
+      choice_code  <= 5'd16;
+      choice_width <= '0;
     end else begin
-      choice_valid = 1'b0;
-      choice_code  = 5'd16;
+      choice_valid <= 1'b1;
+      choice_width <= eye_width;
+      if (best_valid) begin
+        choice_code  <= 5'((6'(result_low) + 6'(result_high)) >> 1);
+        choice_width <= best_width;
+      end else if (full_run) begin
+        choice_code  <= 5'd16;
+        choice_width <= 6'd32;
+      end else if (result_low_cut || result_high_cut) begin
+        choice_code  <= placed < 0 ? 5'd0 : placed > 31 ? 5'd31 : 5'(placed);
+      end else begin
+        choice_valid <= 1'b0;
+        choice_code  <= 5'd16;
+      end
     end
   end
 

@@ -42,7 +42,6 @@ module rx_sequencer #(
   localparam int CAUSE_DESKEW = 1, CAUSE_SKEW = 2, CAUSE_MARK = 3, CAUSE_REPAIR = 4,
                  CAUSE_VERIFY = 5, CAUSE_HOST = 6, CAUSE_DRIFT = 7, CAUSE_SHADOW = 8, CAUSE_STUCK = 9;
   localparam logic [15:0] MARKER = 16'hED14;
-  localparam logic [15:0] FOLD = 16'h00FF;
   localparam int RING_PASSES = 2;
   localparam int RING_NUMERATOR = 4 * RING_WINDOW * REFCLK_PS / RING_PASSES;
   localparam int CODE_STEP_WORDS = SETTLE + DWELL;
@@ -83,6 +82,7 @@ module rx_sequencer #(
   logic [16:0] failed;
   logic [3:0]  lane_cause [17];
   logic [4:0]  code [17];
+  logic [4:0]  code_next [17];
   logic [4:0]  target [17];
   logic signed [2:0] slip [17];
   logic [3:0]  align;
@@ -94,19 +94,22 @@ module rx_sequencer #(
   logic        counting;
 
   // lanes
-  logic [15:0] aligned [17];
-  logic [16:0] dwell_pass, mark_hit, stuck;
-  logic        window_end;
-  logic [31:0] bitmap [17];
-  logic        dwell_clear, dwell_enable, dwell_end, bitmap_init;
-  logic [4:0]  dwell_code, dwell_at;
-  logic [31:0] record_mask;
-  logic        scan_clear, scan_enable;
-  logic [5:0]  scan_index;
-  logic        width_known;
-  logic [5:0]  width_median, ui_codes;
-  logic [47:0] ref_window;
-  logic        mark_clear, mark_enable;
+  logic [15:0]  aligned [17];
+  logic [271:0] aligned_bus;
+  logic [16:0]  dwell_pass, mark_hit, stuck;
+  logic         window_end;
+  logic [31:0]  bitmap [17];
+  logic         dwell_clear, dwell_enable, dwell_end, bitmap_init;
+  logic [4:0]   dwell_code, dwell_at;
+  logic [31:0]  record_mask;
+  logic         scan_clear, scan_enable;
+  logic [5:0]   scan_index;
+  logic [3:0]   scan_stage;
+  logic [4:0]   scan_lane;
+  logic         width_known;
+  logic [5:0]   width_median, ui_codes;
+  logic [47:0]  ref_window;
+  logic         mark_clear, mark_enable;
 
   for (genvar p = 0; p < 17; p++) begin : lane
     rx_lane data (
@@ -131,7 +134,8 @@ module rx_sequencer #(
       .window_end   (window_end),
       .stuck        (stuck[p])
     );
-    assign lane_code[5*p +: 5] = code[p];
+    assign lane_code[5*p +: 5]    = code[p];
+    assign aligned_bus[16*p +: 16] = aligned[p];
   end
 
   // reference prbs7
@@ -161,27 +165,21 @@ module rx_sequencer #(
   end
 
   // de-map and descrambler
-  // The descrambled word serves both the payload and VERIFY, where SEEDED must descramble
-  // to zero on every logical lane.
-  logic [15:0] demapped [16];
-  logic [15:0] descrambled [16];
+  logic        data_valid;
+  logic [15:0] nonzero;
 
-  for (genvar k = 0; k < 16; k++) begin : logical
-    assign demapped[k]    = (demap_active && demap_lane == k) ? aligned[16] : aligned[k];
-    assign descrambled[k] = demapped[k] ^ ref_stream[128 - 7*(k + 1) +: 16] ^ FOLD;
-  end
-
-  logic data_valid;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      payload       <= '0;
-      payload_valid <= 1'b0;
-    end else begin
-      payload_valid <= data_valid;
-      for (int k = 0; k < 16; k++) payload[16*k +: 16] <= data_valid ? descrambled[k] : '0;
-    end
-  end
+  rx_demap demap (
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .aligned       (aligned_bus),
+    .active        (demap_active),
+    .lane          (demap_lane),
+    .reference     (ref_stream),
+    .valid         (data_valid),
+    .nonzero       (nonzero),
+    .payload       (payload),
+    .payload_valid (payload_valid)
+  );
 
   // management path
   logic        host_start, host_done, host_timeout, host_waiting;
@@ -274,17 +272,37 @@ module rx_sequencer #(
     else if (dwell_clear) dwell_at <= dwell_code;
   end
 
-  // one lane at a time
-  // The run scan, the frame search and FRAME's bitmap look-ups serve one lane a word
-  // clock, chosen by lane_index, because training has time to spare.
+  // staged lane visits
+  // lane_index selects the lane to fetch. Its state reaches the fetch registers one word
+  // later, the sequencer computes on them in that word and writes the lane back at its
+  // end, so lane i - 1 is written while lane i is fetched. A write to the lane being
+  // fetched is forwarded into the fetch registers, and so are the code steps, so a lane
+  // in flight never reads a value that a write of the previous word has replaced.
   logic [4:0]  lane_index;
+  logic [4:0]  fetch_lane, fetch_code, fetch_target, fetch_offset;
+  logic signed [2:0] fetch_slip;
+  logic [17:0] fetch_position;
+  logic        fetch_matched, fetch_near, fetch_range, fetch_skip;
+  logic [31:0] fetch_map;
   logic [15:0] lane_word;
-  logic [4:0]  lookup_index;
-  logic        lookup_pass;
 
-  assign lane_word   = aligned[lane_index];
-  assign lookup_pass = bitmap[lane_index][lookup_index];
+  assign lane_word = aligned[lane_index];
 
+  // one code step a word clock
+  always_comb begin
+    for (int p = 0; p < 17; p++) begin
+      if (code[p] < target[p])      code_next[p] = code[p] + 1'b1;
+      else if (code[p] > target[p]) code_next[p] = code[p] - 1'b1;
+      else                          code_next[p] = code[p];
+    end
+  end
+
+  // the selected lane against the spare, one word late
+  logic mismatch;
+
+  always_ff @(posedge clk) mismatch <= lane_word != aligned[16];
+
+  // run scan of the fetched pass map
   logic       best_valid, full_run, choice_valid;
   logic [5:0] best_width, choice_width;
   logic [4:0] choice_code;
@@ -294,8 +312,9 @@ module rx_sequencer #(
     .rst_n        (rst_n),
     .clear        (scan_clear),
     .enable       (scan_enable),
+    .capture      (scan_stage[0]),
     .index        (scan_index),
-    .pass         (lookup_pass),
+    .pass         (fetch_map[scan_index[4:0]]),
     .min_run      (min_run),
     .width_known  (width_known),
     .width_median (width_median),
@@ -308,77 +327,62 @@ module rx_sequencer #(
     .choice_width (choice_width)
   );
 
-  // frame search of one lane, bit j of frame_match for offset j - 8
+  // frame search of one lane
   logic [16:0] frame_match;
   logic        frame_clear, frame_enable;
   logic [4:0]  frame_first;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      frame_match <= '0;
-    end else if (frame_clear) begin
-      frame_match <= '1;
-    end else if (frame_enable) begin
-      for (int j = 0; j < 17; j++)
-        if (lane_word != ref_window[24 - j +: 16]) frame_match[j] <= 1'b0;
-    end
+  rx_frame frame (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .word   (lane_word),
+    .window (ref_window),
+    .clear  (frame_clear),
+    .enable (frame_enable),
+    .match  (frame_match),
+    .first  (frame_first)
+  );
+
+  // per-lane results, and the counts and medians over them
+  logic [16:0]  complete, decided, matched;
+  logic [5:0]   run_width [17];
+  logic [4:0]   offset [17];
+  logic [16:0]  median_valid;
+  logic [101:0] median_value;
+  logic [5:0]   median_at;
+  logic [4:0]   median_below, median_total;
+  logic [4:0]   mark_count, mapped_good, failed_data, first_good;
+  logic [3:0]   first_failed;
+  logic         any_good;
+
+  assign median_valid = state == FRAME ? matched : complete;
+
+  for (genvar p = 0; p < 17; p++) begin : median
+    assign median_value[6*p +: 6] = state == FRAME ? 6'(offset[p]) : run_width[p];
   end
 
-  always_comb begin
-    frame_first = '0;
-    for (int j = 16; j >= 0; j--)
-      if (frame_match[j]) frame_first = 5'(j);
-  end
-
-  // per-lane results and the medians over them
-  logic [16:0] complete, decided, matched;
-  logic [5:0]  run_width [17];
-  logic [4:0]  offset [17];
-  logic [4:0]  width_count, offset_count, complete_lanes, matched_lanes;
-  logic [4:0]  mark_count, mapped_good, failed_data;
-
-  always_comb begin
-    width_count    = '0;
-    complete_lanes = '0;
-    offset_count   = '0;
-    matched_lanes  = '0;
-    mark_count     = '0;
-    mapped_good    = '0;
-    failed_data    = '0;
-    for (int p = 0; p < 17; p++) begin
-      if (complete[p]) complete_lanes = complete_lanes + 1'b1;
-      if (complete[p] && run_width[p] <= scan_index) width_count = width_count + 1'b1;
-      if (matched[p]) matched_lanes = matched_lanes + 1'b1;
-      if (matched[p] && offset[p] <= scan_index) offset_count = offset_count + 1'b1;
-    end
-    for (int p = 0; p < 16; p++) begin
-      if (!failed[p]) mapped_good = mapped_good + 1'b1;
-      if (!failed[p] && mark_hit[p]) mark_count = mark_count + 1'b1;
-      if (failed[p]) failed_data = failed_data + 1'b1;
-    end
-  end
-
-  // lowest good lane, data lanes first
-  logic [4:0] first_good;
-  logic       any_good;
-
-  assign any_good = !(&failed);
-
-  always_comb begin
-    first_good = 5'd16;
-    for (int p = 15; p >= 0; p--)
-      if (!failed[p]) first_good = 5'(p);
-  end
-
-  logic [3:0] first_failed;
-
-  always_comb begin
-    first_failed = '0;
-    for (int p = 15; p >= 0; p--)
-      if (failed[p]) first_failed = 4'(p);
-  end
+  rx_counts counts (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .failed       (failed),
+    .mark_hit     (mark_hit[15:0]),
+    .median_valid (median_valid),
+    .median_value (median_value),
+    .median_index (scan_index),
+    .any_good     (any_good),
+    .first_good   (first_good),
+    .first_failed (first_failed),
+    .mapped_good  (mapped_good),
+    .failed_data  (failed_data),
+    .mark_count   (mark_count),
+    .median_at    (median_at),
+    .median_below (median_below),
+    .median_total (median_total)
+  );
 
   // timing model in quarter picoseconds, code size in 1/64 ps
+  // The products of a code and of the spare's centre with the code size come from a
+  // shift-and-add multiplier over six words, because a whole product is too deep for a word.
   logic [17:0] ring_delay_low, ring_delay_high, delay_ref, delay_now;
   logic [15:0] lsb;
   logic        ring_valid, anchored;
@@ -389,15 +393,28 @@ module rx_sequencer #(
   logic        centre_valid;
   logic [16:0] near_edge, out_of_range;
   logic [15:0] verify_failed;
-  logic [20:0] code_delay;
-  logic [22:0] centre_delay;
-  logic signed [18:0] offset_ps;
+  logic [17:0] centre_delay;
+  logic signed [18:0] distance;
+  logic [4:0]  distance_lane, work_lane;
+  logic        distance_fresh, distance_ready;
   logic        spare_idle;
 
-  assign code_delay   = code[lane_index] * lsb;
-  assign centre_delay = centre2 * lsb;
-  assign offset_ps    = $signed({1'b0, position[lane_index]}) - $signed({1'b0, delay_now});
-  assign spare_idle   = !failed[16] && !demap_active && spare_mode == 0;
+  assign spare_idle     = !failed[16] && !demap_active && spare_mode == 0;
+  assign distance_ready = distance_fresh && distance_lane == lane_index;
+
+  logic        multiply_start, multiply_done, multiplying;
+  logic [5:0]  multiply_a;
+  logic [21:0] product;
+
+  multiplier #(.A_WIDTH(6), .B_WIDTH(16)) multiply (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .start   (multiply_start),
+    .a       (multiply_a),
+    .b       (lsb),
+    .done    (multiply_done),
+    .product (product)
+  );
 
   // activity check of the lanes that feed the de-map, and of the spare while it carries
   // a lane, one window every 16 words
@@ -435,33 +452,45 @@ module rx_sequencer #(
   logic [4:0] probe, search_home, search_low, search_high;
   logic       search_up, search_lost, cut_low, cut_high;
 
-  // re-centring
-  logic [4:0]  recentre_lane;
+  // re-centring, on the fetched lane
+  logic [4:0]  recentre_lane, near_first;
   logic        recentre_up;
-  logic        mismatch;
   logic signed [3:0] slip_next;
 
-  assign mismatch  = lane_word != aligned[16];
-  assign slip_next = recentre_up ? 4'(slip[lane_index]) - 1 : 4'(slip[lane_index]) + 1;
+  assign slip_next = recentre_up ? 4'(fetch_slip) - 1 : 4'(fetch_slip) + 1;
+
+  always_comb begin
+    near_first = '0;
+    for (int p = 16; p >= 0; p--)
+      if (near_edge[p]) near_first = 5'(p);
+  end
+
+  // FRAME's slip decision on the fetched lane, against the median offset in scan_index
+  logic [6:0]  frame_up, frame_down;
+  logic        frame_within, frame_up_ok, frame_down_ok;
+  logic        frame_write, frame_move, frame_skew;
+  logic [4:0]  frame_lane, frame_code;
+  logic [2:0]  frame_slip;
+
+  assign frame_up      = 7'(fetch_code) + 7'(ui_codes);
+  assign frame_down    = 7'(fetch_code) - 7'(ui_codes);
+  assign frame_within  = fetch_offset + 1 >= scan_index[4:0] && fetch_offset <= scan_index[4:0] + 1;
+  assign frame_up_ok   = fetch_offset == scan_index[4:0] + 2 && frame_up <= 31 && fetch_map[frame_up[4:0]];
+  assign frame_down_ok = fetch_offset + 2 == scan_index[4:0] && fetch_code >= ui_codes && fetch_map[frame_down[4:0]];
 
   logic [4:0]  best_align;
   logic [4:0]  best_count;
-  logic        mark_final, width_pass;
+  logic        mark_final, mark_pending, width_pass;
   logic        shadowing;
   logic [3:0]  shadow_lane;
-  logic [4:0]  lane_offset;
-
-  assign lane_offset  = offset[lane_index];
-  assign lookup_index = state == FRAME ? (lane_offset == scan_index[4:0] + 2 ? 5'(code[lane_index] + ui_codes)
-                                                                            : 5'(code[lane_index] - ui_codes))
-                                       : scan_index[4:0];
 
   // sequencer
-  // Writes to the lane arrays are gathered into one port an array and applied after the
-  // state machine, so that each array gets one write multiplexer rather than one a branch.
+  // Each lane field has one write port, gathered here and applied after the state
+  // machine with its own enable. The activity check only sets failed bits and causes,
+  // which are written as masks, so it never overwrites a lane in flight.
   always_ff @(posedge clk or negedge rst_n) begin : machine
-    logic        target_we, slip_we, position_we, near_we, near_wd, range_we, range_wd;
-    logic [4:0]  target_at, target_wd, slip_at, position_at;
+    logic        target_we, slip_we, position_we, near_we, near_wd, range_we, range_wd, delay_we;
+    logic [4:0]  target_at, target_wd, slip_at, position_at, flag_at;
     logic [2:0]  slip_wd;
     logic [17:0] position_wd;
     logic [16:0] fail_mask, cause_mask;
@@ -471,6 +500,8 @@ module rx_sequencer #(
     {slip_we, slip_at, slip_wd}             = '0;
     {position_we, position_at, position_wd} = '0;
     {near_we, near_wd, range_we, range_wd}  = '0;
+    flag_at    = lane_index;
+    delay_we   = 1'b0;
     fail_mask  = '0;
     cause_mask = '0;
     cause_wd   = NONE;
@@ -505,8 +536,6 @@ module rx_sequencer #(
       host_value    <= '0;
       host_waiting  <= 1'b0;
       divide_start  <= 1'b0;
-      divide_dividend <= '0;
-      divide_divisor  <= '0;
       dividing      <= 1'b0;
       sweep_index   <= '0;
       sweep_word    <= '0;
@@ -515,6 +544,8 @@ module rx_sequencer #(
       scan_clear    <= 1'b0;
       scan_enable   <= 1'b0;
       scan_index    <= '0;
+      scan_stage    <= '0;
+      scan_lane     <= '0;
       width_known   <= 1'b0;
       width_median  <= '0;
       ui_codes      <= 6'd23;
@@ -523,6 +554,7 @@ module rx_sequencer #(
       mark_clear    <= 1'b0;
       mark_enable   <= 1'b0;
       mark_final    <= 1'b0;
+      mark_pending  <= 1'b0;
       width_pass    <= 1'b0;
       shadowing     <= 1'b0;
       shadow_lane   <= '0;
@@ -547,6 +579,7 @@ module rx_sequencer #(
       verify_failed <= '0;
       out_of_range  <= '0;
       lane_index    <= '0;
+      work_lane     <= '0;
       search_dwell  <= 1'b0;
       search_count  <= '0;
       probe         <= '0;
@@ -563,6 +596,32 @@ module rx_sequencer #(
       release_pending <= 1'b0;
       stuck_lane    <= '0;
       resume        <= '0;
+      divide_dividend <= '0;
+      divide_divisor  <= '0;
+      fetch_lane     <= '0;
+      fetch_code     <= 5'd16;
+      fetch_target   <= 5'd16;
+      fetch_slip     <= '0;
+      fetch_position <= '0;
+      fetch_near     <= 1'b0;
+      fetch_range    <= 1'b0;
+      fetch_offset   <= '0;
+      fetch_matched  <= 1'b0;
+      fetch_skip     <= 1'b0;
+      fetch_map      <= '0;
+      centre_delay   <= '0;
+      multiply_start <= 1'b0;
+      multiply_a     <= '0;
+      multiplying    <= 1'b0;
+      distance       <= '0;
+      distance_lane  <= '0;
+      distance_fresh <= 1'b0;
+      frame_write    <= 1'b0;
+      frame_move     <= 1'b0;
+      frame_skew     <= 1'b0;
+      frame_lane     <= '0;
+      frame_code     <= '0;
+      frame_slip     <= '0;
       for (int p = 0; p < 17; p++) begin
         lane_cause[p] <= NONE;
         code[p]       <= 5'd16;
@@ -573,8 +632,10 @@ module rx_sequencer #(
         offset[p]     <= '0;
       end
     end else begin
-      host_start   <= 1'b0;
-      divide_start <= 1'b0;
+      host_start     <= 1'b0;
+      divide_start   <= 1'b0;
+      multiply_start <= 1'b0;
+      frame_write    <= 1'b0;
       ref_lock     <= 1'b0;
       bitmap_init  <= 1'b0;
       scan_clear   <= 1'b0;
@@ -582,16 +643,13 @@ module rx_sequencer #(
       mark_clear   <= 1'b0;
       count        <= count + 1'b1;
       interval     <= interval + 1'b1;
+      scan_stage   <= {scan_stage[2:0], 1'b0};
       if (ring_ready) begin
         ring_toggle_last <= ring_toggle;
         ring_fresh       <= 1'b1;
       end
 
-      // one code step a word clock
-      for (int p = 0; p < 17; p++) begin
-        if (code[p] < target[p])      code[p] <= code[p] + 1'b1;
-        else if (code[p] > target[p]) code[p] <= code[p] - 1'b1;
-      end
+      for (int p = 0; p < 17; p++) code[p] <= code_next[p];
 
       // bring-up word count
       wait_last <= wait_seen;
@@ -619,6 +677,7 @@ module rx_sequencer #(
         search_dwell  <= 1'b0;
         host_waiting  <= 1'b0;
         dividing      <= 1'b0;
+        multiplying   <= 1'b0;
         scan_enable   <= 1'b0;
         frame_enable  <= 1'b0;
         mark_enable   <= 1'b0;
@@ -764,12 +823,13 @@ module rx_sequencer #(
                 dividing   <= 1'b0;
                 scan_index <= '0;
                 count      <= '0;
-                step       <= decided == '1 ? 13 : 10;
+                step       <= decided == '1 ? 13 : 16;
               end
               // runs of passing codes, one lane at a time
               // A lane with a complete run, or a run over all 32 codes, is placed on the first
               // pass. The others wait for the median complete-run width and UI_CODES, and are
-              // placed on a second pass.
+              // placed on a second pass. A lane's result is written three words after its
+              // scan, while the next lane is scanned.
               7: begin
                 scan_enable <= 1'b1;
                 step        <= 8;
@@ -777,36 +837,20 @@ module rx_sequencer #(
               8: begin
                 if (scan_index == 32) begin
                   scan_enable <= 1'b0;
-                  step        <= 9;
+                  scan_lane   <= lane_index;
+                  scan_stage  <= 4'b0001;
+                  step        <= 11;
                 end else begin
                   scan_index <= scan_index + 1'b1;
                 end
               end
-              9: begin
-                if (!width_pass) begin
-                  complete[lane_index]  <= best_valid;
-                  run_width[lane_index] <= best_width;
-                end
-                if (best_valid || full_run || width_pass) begin
-                  decided[lane_index] <= 1'b1;
-                  if (lane_index == 16) spare_width <= choice_width;
-                  if (choice_valid) begin
-                    {target_we, target_at, target_wd} = {1'b1, lane_index, choice_code};
-                  end else begin
-                    fail_mask[lane_index] = 1'b1;
-                    cause_mask[lane_index] = 1'b1;
-                    cause_wd = DESKEW;
-                    cause[CAUSE_DESKEW]    <= 1'b1;
-                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'd16};
-                  end
-                end
-                step <= 11;
-              end
-              // median complete-run width
+              // median complete-run width, from counts registered two words after scan_index
+              16: step <= 17;
+              17: step <= 10;
               10: begin
-                width_known <= complete_lanes != 0;
-                if (complete_lanes == 0 || 2 * width_count >= complete_lanes) begin
-                  width_median <= scan_index;
+                width_known <= median_total != 0;
+                if (median_total == 0 || 2 * median_below >= median_total) begin
+                  width_median <= median_at;
                   width_pass   <= 1'b1;
                   lane_index   <= '0;
                   step         <= 12;
@@ -818,6 +862,8 @@ module rx_sequencer #(
                 if (lane_index != 16) begin
                   lane_index <= lane_index + 1'b1;
                   step       <= 12;
+                end else if (scan_stage != 0) begin
+                  step <= 11;
                 end else if (!width_pass) begin
                   step <= 2;
                 end else begin
@@ -825,6 +871,7 @@ module rx_sequencer #(
                   step  <= 13;
                 end
               end
+              // the pass map is fetched while the scanner clears
               12: begin
                 if (decided[lane_index]) begin
                   step <= 11;
@@ -843,6 +890,27 @@ module rx_sequencer #(
               end
               default: step <= '0;
             endcase
+
+            // scan results
+            if (scan_stage[3]) begin
+              if (!width_pass) begin
+                complete[scan_lane]  <= best_valid;
+                run_width[scan_lane] <= best_width;
+              end
+              if (best_valid || full_run || width_pass) begin
+                decided[scan_lane] <= 1'b1;
+                if (scan_lane == 16) spare_width <= choice_width;
+                if (choice_valid) begin
+                  {target_we, target_at, target_wd} = {1'b1, scan_lane, choice_code};
+                end else begin
+                  fail_mask[scan_lane] = 1'b1;
+                  cause_mask[scan_lane] = 1'b1;
+                  cause_wd = DESKEW;
+                  cause[CAUSE_DESKEW]    <= 1'b1;
+                  {target_we, target_at, target_wd} = {1'b1, scan_lane, 5'd16};
+                end
+              end
+            end
           end
 
           FRAME: begin
@@ -888,63 +956,67 @@ module rx_sequencer #(
               6: begin
                 if (lane_index == 16) begin
                   scan_index <= '0;
-                  step       <= 7;
+                  step       <= 11;
                 end else begin
                   lane_index <= lane_index + 1'b1;
                   step       <= 2;
                 end
               end
-              // median offset
+              // median offset, from counts registered two words after scan_index
+              11: step <= 13;
+              13: step <= 7;
               7: begin
-                if (matched_lanes == 0 || 2 * offset_count >= matched_lanes) begin
+                if (median_total == 0 || 2 * median_below >= median_total) begin
+                  scan_index <= median_at;
                   lane_index <= '0;
-                  step       <= 8;
+                  step       <= 12;
                 end else begin
                   scan_index <= scan_index + 1'b1;
                 end
               end
+              // lane 0 is fetched, then one lane a word
+              12: begin
+                lane_index <= 5'd1;
+                step       <= 8;
+              end
               // slip to the median, re-centre a lane two UI out, else a skew failure
+              // The verdict on the fetched lane is registered and written a word later.
               8: begin
-                if (!failed[lane_index]) begin
-                  if (!matched[lane_index]) begin
-                    fail_mask[lane_index] = 1'b1;
-                    cause_mask[lane_index] = 1'b1;
-                    cause_wd = SKEW;
-                    cause[CAUSE_SKEW]      <= 1'b1;
-                  end else if (lane_offset + 1 >= scan_index[4:0] && lane_offset <= scan_index[4:0] + 1) begin
-                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index,
-                                                   3'(signed'({1'b0, lane_offset}) - signed'({1'b0, scan_index[4:0]}))};
-                  end else if (lane_offset == scan_index[4:0] + 2 && code[lane_index] + ui_codes <= 31
-                               && lookup_pass) begin
-                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(code[lane_index] + ui_codes)};
-                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'sd1};
-                  end else if (lane_offset + 2 == scan_index[4:0] && code[lane_index] >= ui_codes
-                               && lookup_pass) begin
-                    {target_we, target_at, target_wd} = {1'b1, lane_index, 5'(code[lane_index] - ui_codes)};
-                    {slip_we, slip_at, slip_wd} = {1'b1, lane_index, -3'sd1};
-                  end else begin
-                    fail_mask[lane_index] = 1'b1;
-                    cause_mask[lane_index] = 1'b1;
-                    cause_wd = SKEW;
-                    cause[CAUSE_SKEW]      <= 1'b1;
-                  end
-                end
-                if (lane_index == 16) begin
+                frame_write <= !failed[fetch_lane];
+                frame_lane  <= fetch_lane;
+                frame_code  <= frame_up_ok ? frame_up[4:0] : frame_down[4:0];
+                frame_slip  <= frame_within ? 3'(signed'({1'b0, fetch_offset}) - signed'({1'b0, scan_index[4:0]}))
+                                            : frame_up_ok ? 3'sd1 : -3'sd1;
+                frame_move  <= fetch_matched && !frame_within && (frame_up_ok || frame_down_ok);
+                frame_skew  <= !fetch_matched || !(frame_within || frame_up_ok || frame_down_ok);
+                if (lane_index != 16) lane_index <= lane_index + 1'b1;
+                if (fetch_lane == 16) begin
                   count <= '0;
                   step  <= 9;
-                end else begin
-                  lane_index <= lane_index + 1'b1;
                 end
               end
               9: begin
                 for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
-                if (count == 3) begin
+                if (count == 3 && !frame_write) begin
                   state <= MARK;
                   step  <= '0;
                 end
               end
               default: step <= '0;
             endcase
+
+            // frame verdicts
+            if (frame_write) begin
+              if (frame_skew) begin
+                fail_mask[frame_lane] = 1'b1;
+                cause_mask[frame_lane] = 1'b1;
+                cause_wd = SKEW;
+                cause[CAUSE_SKEW]      <= 1'b1;
+              end else begin
+                {slip_we, slip_at, slip_wd} = {1'b1, frame_lane, frame_slip};
+                if (frame_move) {target_we, target_at, target_wd} = {1'b1, frame_lane, frame_code};
+              end
+            end
           end
 
           MARK: begin
@@ -956,25 +1028,39 @@ module rx_sequencer #(
                 step         <= 1;
               end
               1: if (host_done) begin
-                align      <= '0;
-                best_align <= '0;
-                best_count <= '0;
-                step       <= 2;
+                align        <= '0;
+                best_align   <= '0;
+                best_count   <= '0;
+                mark_pending <= 1'b0;
+                step         <= 2;
               end
               // one word for the shifter, then the marker on three words
               2: begin
                 mark_clear <= 1'b1;
                 step       <= 3;
               end
+              // the previous alignment's count, registered while the shifter moved
               3: begin
-                mark_enable <= 1'b1;
-                count       <= '0;
-                step        <= 4;
+                mark_enable  <= 1'b1;
+                count        <= '0;
+                step         <= 4;
+                mark_pending <= 1'b0;
+                if (mark_pending && mark_count > best_count) begin
+                  best_count <= mark_count;
+                  best_align <= 5'(align - 1'b1);
+                end
               end
               4: if (count == 1) begin
                 mark_enable <= 1'b0;
-                step        <= mark_final ? 6 : 5;
+                if (mark_final || align == 15) begin
+                  step <= 7;
+                end else begin
+                  align        <= align + 1'b1;
+                  mark_pending <= 1'b1;
+                  step         <= 2;
+                end
               end
+              7: step <= mark_final ? 6 : 5;
               5: begin
                 if (mark_count > best_count) begin
                   best_count <= mark_count;
@@ -1063,8 +1149,7 @@ module rx_sequencer #(
                 verify_failed <= '0;
               end
               1: begin
-                for (int k = 0; k < 16; k++)
-                  if (descrambled[k] != 0) verify_failed[k] <= 1'b1;
+                verify_failed <= verify_failed | nonzero;
                 if (count == 255) step <= 2;
               end
               2: begin
@@ -1240,11 +1325,8 @@ module rx_sequencer #(
                   end
                 end
               end
-              // eye centre of the spare, twice over, in codes
-              9: if (code[16] == target[16] && divert) begin
-                resume <= step;
-                step   <= 40;
-              end else if (code[16] == target[16]) begin
+              // eye centre of the spare, twice over, in codes, while its code walks back
+              9: begin
                 if (spare_idle && !search_lost) begin
                   if (!cut_low && !cut_high) begin
                     centre2      <= 6'(search_low + search_high);
@@ -1257,28 +1339,60 @@ module rx_sequencer #(
                                             : 2 * search_low + spare_width - 1'b1 <= 62;
                   end
                 end
-                step <= 10;
+                step <= 13;
+              end
+              // the centre in quarter picoseconds
+              13: begin
+                multiply_start <= 1'b1;
+                multiply_a     <= centre2;
+                multiplying    <= 1'b1;
+                step           <= 24;
+              end
+              // a repair waiting when the code is back drops the centre, as the spare will carry a lane
+              24: begin
+                if (multiply_done) begin
+                  centre_delay <= 18'(product >> 5);
+                  multiplying  <= 1'b0;
+                end
+                if (!multiplying && code[16] == target[16]) begin
+                  if (divert) begin
+                    centre_valid <= 1'b0;
+                    resume       <= step;
+                    step         <= 40;
+                  end else begin
+                    step <= 10;
+                  end
+                end
               end
               // clock path delay now
               10: begin
+                delay_we = 1'b1;
                 if (!anchored) begin
                   delay_ref    <= ring_valid ? ring_delay_low : 18'd5000;
                   delay_now    <= ring_valid ? ring_delay_low : 18'd5000;
-                  spare_anchor <= 18'(centre_delay >> 5) + (ring_valid ? ring_delay_low : 18'd5000);
+                  spare_anchor <= centre_delay + (ring_valid ? ring_delay_low : 18'd5000);
                   lane_index   <= '0;
+                  count        <= '0;
                   step         <= 11;
                 end else begin
-                  if (centre_valid && spare_anchor >= 18'(centre_delay >> 5))
-                    delay_now <= spare_anchor - 18'(centre_delay >> 5);
+                  if (centre_valid && spare_anchor >= centre_delay)
+                    delay_now <= spare_anchor - centre_delay;
                   else if (ring_valid)
                     delay_now <= ring_delay_low;
                   lane_index <= '0;
                   step       <= 12;
                 end
               end
-              // anchor every lane's sampling point
-              11: begin
-                {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(code_delay >> 4) + delay_now};
+              // anchor every lane's sampling point, from its fetched code
+              11: if (!multiplying) begin
+                if (fetch_lane == lane_index) begin
+                  multiply_start <= 1'b1;
+                  multiply_a     <= 6'(fetch_code);
+                  multiplying    <= 1'b1;
+                end
+              end else if (multiply_done) begin
+                multiplying <= 1'b0;
+                {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(product >> 4) + delay_now};
                 if (lane_index == 16) begin
                   anchored   <= 1'b1;
                   if (!centre_valid) spare_anchor <= '0;
@@ -1289,25 +1403,34 @@ module rx_sequencer #(
                 end
               end
               // code for each lane at the code size now
+              // The next lane is fetched while the divider runs.
               12: begin
                 if (divert && !dividing) begin
                   resume <= step;
                   step   <= 40;
-                end else if (failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active)) begin
-                  step <= 14;
-                end else if (offset_ps < 0) begin
-                  {near_we, near_wd} = {1'b1, 1'b1};
-                  {range_we, range_wd} = {1'b1, 1'b1};
-                  {target_we, target_at, target_wd} = {1'b1, lane_index, 5'd0};
-                  step <= 14;
                 end else if (!dividing) begin
-                  divide_start    <= 1'b1;
-                  divide_dividend <= 24'(offset_ps * 16 + lsb / 2);
-                  divide_divisor  <= 24'(lsb);
-                  dividing        <= 1'b1;
+                  if (distance_ready && fetch_lane == lane_index) begin
+                    work_lane <= lane_index;
+                    flag_at   = lane_index;
+                    if (fetch_skip) begin
+                      step <= 14;
+                    end else if (distance < 0) begin
+                      {near_we, near_wd} = {1'b1, 1'b1};
+                      {range_we, range_wd} = {1'b1, 1'b1};
+                      {target_we, target_at, target_wd} = {1'b1, lane_index, 5'd0};
+                      step <= 14;
+                    end else begin
+                      divide_start    <= 1'b1;
+                      divide_dividend <= 24'(distance * 16 + lsb / 2);
+                      divide_divisor  <= 24'(lsb);
+                      dividing        <= 1'b1;
+                      if (lane_index != 16) lane_index <= lane_index + 1'b1;
+                    end
+                  end
                 end else if (divide_done) begin
                   dividing <= 1'b0;
-                  {target_we, target_at, target_wd} = {1'b1, lane_index, quotient > 31 ? 5'd31 : 5'(quotient)};
+                  flag_at  = work_lane;
+                  {target_we, target_at, target_wd} = {1'b1, work_lane, quotient > 31 ? 5'd31 : 5'(quotient)};
                   {near_we, near_wd} = {1'b1, 1'(quotient <= 2 || quotient >= 29)};
                   {range_we, range_wd} = {1'b1, 1'(quotient > 31)};
                   step <= 14;
@@ -1317,15 +1440,15 @@ module rx_sequencer #(
                 if (divert) begin
                   resume <= step;
                   step   <= 40;
-                end else if (lane_index == 16) begin
+                end else if (work_lane == 16) begin
                   lane_index <= '0;
                   step       <= 15;
                 end else begin
-                  lane_index <= lane_index + 1'b1;
+                  lane_index <= work_lane + 1'b1;
                   step       <= 12;
                 end
               end
-              // lanes near either end of the line
+              // lanes near either end of the line, lowest first
               15: begin
                 if (divert) begin
                   resume <= step;
@@ -1333,19 +1456,23 @@ module rx_sequencer #(
                 end else if (near_edge == 0) begin
                   step <= 30;
                 end else begin
-                  recentre_lane <= lane_index;
-                  recentre_up   <= target[lane_index] <= 15;
-                  if (near_edge[lane_index]) step <= 16;
-                  else lane_index <= lane_index + 1'b1;
+                  recentre_lane <= near_first;
+                  lane_index    <= near_first;
+                  step          <= 23;
                 end
               end
+              23: if (fetch_lane == recentre_lane) begin
+                recentre_up <= fetch_target <= 15;
+                step        <= 16;
+              end
               16: begin
+                flag_at = recentre_lane;
                 {near_we, near_wd} = {1'b1, 1'b0};
                 if (recentre_lane == 16 && spare_idle) begin
                   // idle spare, no host involved
                   if (slip_next >= -3 && slip_next <= 3) begin
                     {position_we, position_at, position_wd} = {1'b1, 5'd16,
-                        recentre_up ? position[16] + 18'(4 * UI_PS) : position[16] - 18'(4 * UI_PS)};
+                        recentre_up ? fetch_position + 18'(4 * UI_PS) : fetch_position - 18'(4 * UI_PS)};
                     spare_anchor <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
                     {slip_we, slip_at, slip_wd} = {1'b1, 5'd16, 3'(slip_next)};
                     lane_index   <= 5'd16;
@@ -1354,18 +1481,18 @@ module rx_sequencer #(
                     step <= 15;
                   end
                 end else if (spare_idle && slip_next >= -3 && slip_next <= 3
-                             && (recentre_up ? 6'(code[lane_index]) + ui_codes <= 28
-                                             : code[lane_index] >= 5'(ui_codes) + 3)) begin
+                             && (recentre_up ? 6'(fetch_code) + ui_codes <= 28
+                                             : fetch_code >= 5'(ui_codes) + 3)) begin
                   host_start   <= 1'b1;
                   host_address <= 8'h01;
                   host_value   <= {9'b0, 2'b10, recentre_lane};
                   step         <= 17;
                 end else begin
-                  cause_mask[lane_index] = 1'b1;
+                  cause_mask[recentre_lane] = 1'b1;
                   cause_wd = DRIFT;
                   cause[CAUSE_DRIFT]        <= 1'b1;
-                  if (out_of_range[lane_index]) begin
-                    fail_mask[lane_index] = 1'b1;
+                  if (fetch_range) begin
+                    fail_mask[recentre_lane] = 1'b1;
                     link_up       <= 1'b0;
                     data_valid    <= 1'b0;
                     state         <= LINK_FAIL;
@@ -1388,27 +1515,29 @@ module rx_sequencer #(
                 else if (count == 15) begin
                   demap_active <= 1'b1;
                   demap_lane   <= recentre_lane[3:0];
-                  {position_we, position_at, position_wd} = {1'b1, lane_index,
-                      recentre_up ? position[lane_index] + 18'(4 * UI_PS) : position[lane_index] - 18'(4 * UI_PS)};
+                  {position_we, position_at, position_wd} = {1'b1, recentre_lane,
+                      recentre_up ? fetch_position + 18'(4 * UI_PS) : fetch_position - 18'(4 * UI_PS)};
                   lane_index <= recentre_lane;
                   step       <= 19;
                 end
               end
-              // new code one UI away
+              // new code one UI away, once the moved position has reached the distance
               19: if (!dividing) begin
-                divide_start    <= 1'b1;
-                divide_dividend <= 24'(offset_ps * 16 + lsb / 2);
-                divide_divisor  <= 24'(lsb);
-                dividing        <= 1'b1;
+                if (distance_ready) begin
+                  divide_start    <= 1'b1;
+                  divide_dividend <= 24'(distance * 16 + lsb / 2);
+                  divide_divisor  <= 24'(lsb);
+                  dividing        <= 1'b1;
+                end
               end else if (divide_done) begin
                 dividing <= 1'b0;
-                {target_we, target_at, target_wd} = {1'b1, lane_index, quotient > 31 ? 5'd31 : 5'(quotient)};
+                {target_we, target_at, target_wd} = {1'b1, recentre_lane, quotient > 31 ? 5'd31 : 5'(quotient)};
                 count <= '0;
                 step  <= 20;
               end
               20: begin
-                if (code[lane_index] != target[lane_index]) count <= '0;
-                if (count == 1) {slip_we, slip_at, slip_wd} = {1'b1, lane_index, 3'(slip_next)};
+                if (fetch_code != fetch_target) count <= '0;
+                if (count == 1) {slip_we, slip_at, slip_wd} = {1'b1, recentre_lane, 3'(slip_next)};
                 if (count == 5) begin
                   count <= '0;
                   step  <= 21;
@@ -1416,10 +1545,10 @@ module rx_sequencer #(
               end
               21: begin
                 if (mismatch) begin
-                  cause_mask[lane_index] = 1'b1;
+                  cause_mask[recentre_lane] = 1'b1;
                   cause_wd = DRIFT;
                   cause[CAUSE_DRIFT]        <= 1'b1;
-                  fail_mask[lane_index] = 1'b1;
+                  fail_mask[recentre_lane] = 1'b1;
                   step <= 15;
                 end else if (count == 63 && divert) begin
                   demap_active <= 1'b0;
@@ -1447,17 +1576,19 @@ module rx_sequencer #(
               end
               27: if (host_done) begin
                 spare_mode <= '0;
-                cause_mask[lane_index] = 1'b1;
+                cause_mask[recentre_lane] = 1'b1;
                 cause_wd = DRIFT;
                 cause[CAUSE_DRIFT]        <= 1'b1;
                 step <= 15;
               end
               // spare target after its own walk
               28: if (!dividing) begin
-                divide_start    <= 1'b1;
-                divide_dividend <= 24'(offset_ps * 16 + lsb / 2);
-                divide_divisor  <= 24'(lsb);
-                dividing        <= 1'b1;
+                if (distance_ready) begin
+                  divide_start    <= 1'b1;
+                  divide_dividend <= 24'(distance * 16 + lsb / 2);
+                  divide_divisor  <= 24'(lsb);
+                  dividing        <= 1'b1;
+                end
               end else if (divide_done) begin
                 dividing   <= 1'b0;
                 {target_we, target_at, target_wd} = {1'b1, 5'd16, quotient > 31 ? 5'd31 : 5'(quotient)};
@@ -1465,6 +1596,8 @@ module rx_sequencer #(
                 step       <= 15;
               end
               // between intervals the idle spare shadows each mapped lane in turn
+              // The lane is selected with the request, so the comparison reads it from the
+              // first word after the ack.
               30: begin
                 if (divert) begin
                   resume <= step;
@@ -1486,6 +1619,7 @@ module rx_sequencer #(
                     host_start   <= 1'b1;
                     host_address <= 8'h01;
                     host_value   <= {9'b0, 2'b10, 1'b0, shadow_lane};
+                    lane_index   <= 5'(shadow_lane);
                     step         <= 31;
                   end
                 end
@@ -1534,9 +1668,9 @@ module rx_sequencer #(
                 step       <= 37;
               end
               37: begin
-                if (!dwell_pass[lane_index]) begin
-                  fail_mask[lane_index] = 1'b1;
-                  cause_mask[lane_index] = 1'b1;
+                if (!dwell_pass[shadow_lane]) begin
+                  fail_mask[shadow_lane] = 1'b1;
+                  cause_mask[shadow_lane] = 1'b1;
                   cause_wd = SHADOWED;
                   cause[CAUSE_SHADOW]    <= 1'b1;
                   step                   <= 30;
@@ -1636,14 +1770,32 @@ module rx_sequencer #(
         endcase
       end
 
-      // lane array writes
+      // lane writes, one port a field
       if (target_we) target[target_at] <= target_wd;
       if (slip_we) slip[slip_at] <= signed'(slip_wd);
       if (position_we) position[position_at] <= position_wd;
-      if (near_we) near_edge[lane_index] <= near_wd;
-      if (range_we) out_of_range[lane_index] <= range_wd;
+      if (near_we) near_edge[flag_at] <= near_wd;
+      if (range_we) out_of_range[flag_at] <= range_wd;
       if (fail_mask != '0) failed <= failed | fail_mask;
       for (int p = 0; p < 17; p++) if (cause_mask[p]) lane_cause[p] <= cause_wd;
+
+      // fetch, with this word's writes to the same lane forwarded
+      fetch_lane     <= lane_index;
+      fetch_code     <= code_next[lane_index];
+      fetch_target   <= target_we && target_at == lane_index ? target_wd : target[lane_index];
+      fetch_slip     <= slip_we && slip_at == lane_index ? signed'(slip_wd) : slip[lane_index];
+      fetch_position <= position_we && position_at == lane_index ? position_wd : position[lane_index];
+      fetch_near     <= near_we && flag_at == lane_index ? near_wd : near_edge[lane_index];
+      fetch_range    <= range_we && flag_at == lane_index ? range_wd : out_of_range[lane_index];
+      fetch_offset   <= offset[lane_index];
+      fetch_matched  <= matched[lane_index];
+      fetch_map      <= bitmap[lane_index];
+      fetch_skip     <= failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active);
+
+      // the fetched lane's distance above the clock path
+      distance       <= $signed({1'b0, fetch_position}) - $signed({1'b0, delay_now});
+      distance_lane  <= fetch_lane;
+      distance_fresh <= !(position_we && position_at == fetch_lane) && !delay_we;
     end
   end
 
