@@ -87,15 +87,14 @@ module rx_lane (
 
   // activity
   // A window fails when the wire showed no 1, no 0, or no edge of the lane clock. The
-  // verdict includes the window's last word and is read on window_end. The lane clock's
-  // phase comes from a core clock flop, so it is taken into a word clock flop before
-  // the compare, which leaves the verdict its whole word.
-  logic saw_one, saw_zero, saw_edge, phase_now, phase_last, one_next, zero_next, edge_next;
+  // verdict is read on window_end from flops alone, so it covers the 16 words before that
+  // word, which opens the next window. The lane clock's phase comes from a core clock
+  // flop and is taken into a word clock flop before the compare.
+  logic saw_one, saw_zero, saw_edge, phase_now, phase_last, word_zero, word_edge;
 
-  assign one_next  = saw_one | word_one;
-  assign zero_next = saw_zero | !(&aligned);
-  assign edge_next = saw_edge | (phase_now != phase_last);
-  assign stuck     = !(one_next && zero_next && edge_next);
+  assign word_zero = !(&aligned);
+  assign word_edge = phase_now != phase_last;
+  assign stuck     = !(saw_one && saw_zero && saw_edge);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -110,9 +109,9 @@ module rx_lane (
     end else begin
       phase_now  <= clock_phase;
       phase_last <= phase_now;
-      saw_one    <= !window_end && one_next;
-      saw_zero   <= !window_end && zero_next;
-      saw_edge   <= !window_end && edge_next;
+      saw_one    <= word_one | (!window_end && saw_one);
+      saw_zero   <= word_zero | (!window_end && saw_zero);
+      saw_edge   <= word_edge | (!window_end && saw_edge);
 
       if (dwell_end) dwell_pass <= pass_now;
 

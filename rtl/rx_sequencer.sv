@@ -394,7 +394,7 @@ module rx_sequencer #(
   logic [16:0] near_edge, out_of_range;
   logic [15:0] verify_failed;
   logic [17:0] centre_delay;
-  logic signed [18:0] distance;
+  logic signed [18:0] distance, moved_distance;
   logic [4:0]  distance_lane, work_lane;
   logic        distance_fresh, distance_ready;
   logic        spare_idle;
@@ -429,7 +429,14 @@ module rx_sequencer #(
   logic [5:0]  resume;
 
   assign window_end = interval[3:0] == 4'hF;
-  assign carrying_failed = demap_active && failed[demap_lane];
+  // carrying_failed is registered and trails the de-map and the failures by a word; a
+  // stuck spare seen in that word is released first, and the release fails the link
+  // when a data lane has failed
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) carrying_failed <= 1'b0;
+    else        carrying_failed <= demap_active && failed[demap_lane];
+  end
+
   assign spare_free      = !failed[16] && !spare_mode[5] && !carrying_failed;
   assign divert     = repair_pending || release_pending;
 
@@ -614,6 +621,7 @@ module rx_sequencer #(
       multiply_a     <= '0;
       multiplying    <= 1'b0;
       distance       <= '0;
+      moved_distance <= '0;
       distance_lane  <= '0;
       distance_fresh <= 1'b0;
       frame_write    <= 1'b0;
@@ -1384,6 +1392,8 @@ module rx_sequencer #(
                 end
               end
               // anchor every lane's sampling point, from its fetched code
+              // A lane's code at the anchor is its code now, so the first interval sets the
+              // edge flags from the code and skips the divisions.
               11: if (!multiplying) begin
                 if (fetch_lane == lane_index) begin
                   multiply_start <= 1'b1;
@@ -1393,11 +1403,15 @@ module rx_sequencer #(
               end else if (multiply_done) begin
                 multiplying <= 1'b0;
                 {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(product >> 4) + delay_now};
+                if (!fetch_skip) begin
+                  {near_we, near_wd} = {1'b1, 1'(fetch_code <= 2 || fetch_code >= 29)};
+                  {range_we, range_wd} = {1'b1, 1'b0};
+                end
                 if (lane_index == 16) begin
                   anchored   <= 1'b1;
                   if (!centre_valid) spare_anchor <= '0;
                   lane_index <= '0;
-                  step       <= 12;
+                  step       <= 15;
                 end else begin
                   lane_index <= lane_index + 1'b1;
                 end
@@ -1521,14 +1535,12 @@ module rx_sequencer #(
                   step       <= 19;
                 end
               end
-              // new code one UI away, once the moved position has reached the distance
+              // new code one UI away, from the distance moved with the sampling point
               19: if (!dividing) begin
-                if (distance_ready) begin
-                  divide_start    <= 1'b1;
-                  divide_dividend <= 24'(distance * 16 + lsb / 2);
-                  divide_divisor  <= 24'(lsb);
-                  dividing        <= 1'b1;
-                end
+                divide_start    <= 1'b1;
+                divide_dividend <= 24'(moved_distance * 16 + lsb / 2);
+                divide_divisor  <= 24'(lsb);
+                dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing <= 1'b0;
                 {target_we, target_at, target_wd} = {1'b1, recentre_lane, quotient > 31 ? 5'd31 : 5'(quotient)};
@@ -1796,6 +1808,7 @@ module rx_sequencer #(
       distance       <= $signed({1'b0, fetch_position}) - $signed({1'b0, delay_now});
       distance_lane  <= fetch_lane;
       distance_fresh <= !(position_we && position_at == fetch_lane) && !delay_we;
+      moved_distance <= recentre_up ? distance + $signed(19'(4 * UI_PS)) : distance - $signed(19'(4 * UI_PS));
     end
   end
 

@@ -52,11 +52,13 @@ The ports and registers of tx_logic are given in the datasheet, under Logic port
 | power-on reset into the refclk, core, word and ring domains, clock failure into the core and word domains | asynchronous assertion, release through two flops on the domain's own clock; the clock failure comes from a flop of its own |
 | core to lane, FIFO write reset | asynchronous, from the release flop; rxdiv holds the lane clock low in reset and first raises it two 1 GHz edges after the release |
 
-Every lane FIFO's write pointer leaves reset with the divider release flop (lane_div_rst_n). The common read pointer starts once the first lane has written, as seen through the synchroniser, so each FIFO is read one to two core clocks after its writes and every lane has the same byte latency, whatever the divider start phase. A byte is read 4 to 8 ns after it is written and 8 to 12 ns before it is overwritten, so a lane's clock can move by the whole deskew range (under 1.3 ns at ss) without reaching either. No pointer crosses the domains.
+Every lane FIFO's write pointer leaves reset with the divider release flop (lane_div_rst_n). Each FIFO has its own read pointer, which drives only that FIFO's eight multiplexers. All read pointers start on the same core clock, once the first lane has written as seen through the synchroniser, so each FIFO is read one to two core clocks after its writes and every lane has the same byte latency, whatever the divider start phase. The synchronised flag rises only after a release and falls two core clocks after the next one, so it starts and stops the reads by itself and the release flop's reset net stays out of the pointers' logic. The FIFO entries have no reset, because a pointer reaches an entry only after it was written. A byte is read 4 to 8 ns after it is written and 8 to 12 ns before it is overwritten, so a lane's clock can move by the whole deskew range (under 1.3 ns at ss) without reaching either. No pointer crosses the domains.
 
 ## rx_logic data path
 
 On every clk_word edge each lane takes a 16-bit word made of the byte that the FIFO read gives now and the byte it gave one clk_core earlier (older byte low). The lane keeps its last three words. The aligned word starts 16 + ALIGN + slip bits above the oldest of them, where ALIGN (0 to 15 UI) is common to all lanes and the slip is the lane's own, so its top bits can come from the word arriving now. The slip is -1, 0 or +1 UI after FRAME and may reach -3 to +3 UI after re-centring in TRACK. A positive slip takes later bits.
+
+The shifter takes the common alignment and then the lane's slip, so no adder stands ahead of it. The word arriving now contains the older byte, which clk_core launched half a word before the clk_word edge, so its two bits that the window can reach enter only at the last multiplexer of the aligned word's bits 14 and 15.
 
 The self-synchronising checker forms d[n] xor d[n-6] xor d[n-7] over the aligned word and the previous word's last seven bits. A dwell of 16 words (256 bits) passes with no checker error and at least one 1. A window with no checker error obeys the PRBS7 recurrence throughout, so it is either a stretch of PRBS7 (128 to 130 ones in 256 bits) or all zeros. The one 1 therefore fails a lane stuck at 0 exactly as a ones count of 112 to 144 would, and a lane stuck at 1 or returning random bits fails on the checker. The reference checker compares each lane with a local PRBS7 generator that is loaded from one good lane's aligned word in TRAIN and then runs on its own.
 
@@ -85,6 +87,25 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 
 The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,532. The logic bench's clean case reads 2,425. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
 
+### Staged lane visits
+
+The sequencer keeps each lane's state in arrays (code, target, slip, sampling point, frame offset, pass map, failure and cause, and TRACK's edge flags) and works on one lane at a time, chosen by lane_index. It never computes on a lane through the 17-way read multiplexer in the word in which it writes the result. The selected lane's state is copied into fetch registers at the end of a word, the sequencer computes on the copy in the next word, and the result is written at the end of that word, so lane i - 1 is written while lane i is fetched. No multicycle or false-path exception stands in for these stages.
+
+Each field has one write port with its own enable, and the sequencer is its only writer. Two fields have a second source, and neither can overwrite a lane in flight. The code steps toward the target in every lane at once, and the fetch register takes the stepped code, so a fetched code always equals the lane's code in the word it is used. The activity check only sets failure bits and causes, through masks that are ORed in when the port writes, so a failure found while its lane is in flight is kept. A port write to the lane being fetched in the same word is forwarded into the fetch registers, so a lane that is fetched again right after its write reads the new value.
+
+| Visit | Stages | Latency | Rate |
+|---|---|---|---|
+| SWEEP run scan | pass map fetched; scanned, index 0 to 32; result captured, eye width, code choice, each registered; written | result written 4 words after the scan ends, while the next lane is scanned | 36 words a lane |
+| median of run widths (SWEEP) and offsets (FRAME) | each lane's comparison with the index registered, then the two counts | 2 words behind the index | one index a word |
+| FRAME offset search | the lane's aligned word and the reference window registered together, then compared | 1 word | 6 words a lane |
+| FRAME slips | fetch; the verdict (slip, move of one UI or SKEW) registered; written | 2 words | one lane a word |
+| MARK | the count of matching lanes registered while the shifter takes the next alignment | 1 word | 4 words an alignment, 6 for the last |
+| TRACK anchor, first interval | fetch; code times code size by shift and add; written | 9 words | 10 words a lane |
+| TRACK lane codes | fetch; distance from the clock path registered; division; written | 28 words | 28 words a lane, the next lane fetched while the divider runs |
+| TRACK eye centre | centre times code size by shift and add | 8 words | while the spare's code walks back |
+| re-centring and shadowing | lane selected a word or more ahead; lane against spare compared and registered | 1 word | the comparison windows are unchanged |
+| activity check | lane clock phase taken into a word-clock flop before its edge is seen | 1 word on the clock edge | the window verdict is unchanged, because the data path is slower |
+
 ### SWEEP
 
 All lanes follow one code schedule, which moves one step a word clock. Each code is held for 20 words (SETTLE 4 and DWELL 16). The dwell of a code opens PIPE + SETTLE = 9 words after its schedule and closes 16 words later. A code passes only if it passed on both visits (codes 1 to 16 are visited twice), and the verdicts are kept as a 32-bit pass map a lane.
@@ -108,7 +129,7 @@ The first checked word with no bit of the previous code is therefore loaded 6 wo
 
 #### Run scan
 
-One scanner serves all lanes in turn and steps through a lane's pass map one code a word clock (37 words a lane). It finds the lane's runs of passing codes. A run that touches code 0 or 31 is cut. The code is the centre of the complete run of at least MIN_RUN codes that lies farthest from codes 0 and 31. A run covering all 32 codes gives code 16. These lanes are placed on the first pass, which runs while dlyring is still counting. A lane with only cut runs waits for a second pass, once the median width W of the other lanes' chosen complete runs and UI_CODES are known. It then takes the longer cut run and is placed (W - 1)/2 codes in from its inner edge, where W is UI_CODES less the width of the failing run if no lane has a complete run, and never less than the cut run itself. A lane with no run fails with DESKEW.
+One scanner serves all lanes in turn and steps through a lane's pass map one code a word clock (36 words a lane, see Staged lane visits). It finds the lane's runs of passing codes. A run that touches code 0 or 31 is cut. The code is the centre of the complete run of at least MIN_RUN codes that lies farthest from codes 0 and 31. A run covering all 32 codes gives code 16. These lanes are placed on the first pass, which runs while dlyring is still counting. A lane with only cut runs waits for a second pass, once the median width W of the other lanes' chosen complete runs and UI_CODES are known. It then takes the longer cut run and is placed (W - 1)/2 codes in from its inner edge, where W is UI_CODES less the width of the failing run if no lane has a complete run, and never less than the cut run itself. A lane with no run fails with DESKEW.
 
 dlyring is counted at code 0 and then at code 31, each for exactly 200 refclk cycles (RING_WINDOW) between two snapshots of the ring's counter. The ring passes dly twice a period, so one pass takes 4,000 ns / (2 RING_DIV N) for a count N. At 200 cycles the count at code 31 is at least about 128 at every corner, so one count is under 1% of the ring's period. The code size is the difference of the two passes over 31, and UI_CODES is 500 ps over the code size, rounded. A count that is 0, or a count at code 31 that is not below the one at code 0, leaves the code size at its default of 22 ps in SWEEP and at its last value in TRACK.
 
@@ -116,7 +137,7 @@ dlyring is counted at code 0 and then at code 31, each for exactly 200 refclk cy
 
 The reference is loaded from the lowest good lane. Each lane's offset is the shift of -8 to +8 UI at which its aligned word matches the reference stream. One lane at a time is compared at all 17 shifts on two words. The median offset over the matched lanes is the link framing. The lanes are then taken in turn. A lane within one UI of the median gets that slip. A lane two UI out is moved one UI in codes (UI_CODES), if the code stays within 0 to 31 and passed the sweep there, and gets a slip of one UI. Every other lane fails with SKEW.
 
-MARK sets each alignment for one word and compares every lane with the marker on the next three. The alignment with the most matching data lanes is taken if more than half of the good data lanes match there. It is set again and checked once more, and any good data lane that does not match then fails with MARK. The spare carries PRBS7 in MARK and takes the common alignment.
+MARK sets each alignment for one word and compares every lane with the marker on the next three. The alignment with the most matching data lanes is taken if more than half of the good data lanes match there. It is set again and checked once more, and any good data lane that does not match then fails with MARK. The count of matching lanes is registered, and the count for one alignment is compared while the shifter takes the next. The spare carries PRBS7 in MARK and takes the common alignment.
 
 ### REPAIR and VERIFY
 
@@ -130,8 +151,8 @@ TRACK sends TXMODE = DATA, raises payload_valid after the settle and repeats the
 
 1. dlyring is counted at codes 0 and 31, which gives the code size now and the ring's one-pass delay at code 0 (D0).
 2. If the spare is idle and good, it searches its own eye: it dwells at its code and at each code below until one fails, then from its code upward. The centre is the middle of the two edges, or one stored eye width in from the edge that was found if the other is cut at 0 or 31.
-3. The first interval sets every lane's sampling point A = code x code size + D0, and for the spare's eye centre as well. Later intervals take D0 from the spare's eye centre (A less centre x code size) when the search succeeded, else from dlyring.
-4. Each lane's code becomes (A - D0) / code size now, rounded. This moves a lane at code c by the drift over the code size now plus c times the change of the code size. Codes move one step a word clock.
+3. The first interval sets every lane's sampling point A = code x code size + D0, and for the spare's eye centre as well. Later intervals take D0 from the spare's eye centre (A less centre x code size) when the search succeeded, else from dlyring. Both products come from a shift-and-add multiplier that takes six words.
+4. Each lane's code becomes (A - D0) / code size now, rounded. In the first interval this is the code itself, so the lanes are only checked against the ends of the line and no division runs. This moves a lane at code c by the drift over the code size now plus c times the change of the code size. Codes move one step a word clock.
 5. A lane whose code comes to 2 or less, or 29 or more, is re-centred when the spare is idle and good and the new code would lie between 3 and 28. The host gets REMAP = duplicate with that lane, the lane is compared with the spare's copy for 16 words, the de-map takes it from the spare, A moves by one UI, the code walks there one step a word clock, the slip moves one UI the other way, the lane is compared with the spare's copy over 64 words, the de-map returns and the host gets REMAP = 0. If the first comparison fails, the host gets REMAP = 0 and the lane is marked DRIFT. If the second fails, the lane fails with DRIFT and the spare keeps carrying it. An idle spare near either end walks one UI by itself. Without an idle spare the lane is marked DRIFT, and LINK_FAIL follows only when the code would leave 0 to 31.
 
 #### Shadowing
@@ -148,19 +169,19 @@ The bound from a lane's first wrong word to FAILED showing it through shadowing 
 |---|---|
 | the other 15 lanes' slots, R + 18 each | 15R + 270 |
 | REMAP = 0 before an interval | R |
-| the interval: dlyring at codes 0 and 31 (at most 503 refclk cycles and the handshakes, 1,275), three divisions (81), the spare's eye search (at most 34 dwells of 28, 952, and 31 words back), the lane codes (17 divisions, 495) and the re-centring check (17), rounded up | 2,860 |
-| the lane's own REMAP write and its first compared word | R + 2 |
+| the interval: dlyring at codes 0 and 31 (at most 503 refclk cycles and the handshakes, 1,275), three divisions (81), the spare's eye search (at most 34 dwells of 28, 952, and 33 words back, over which the centre's product is formed), the lane codes (17 divisions of at most 29 words and the first lane's fetch, 495) and the re-centring check (1) | 2,837 |
+| the lane's own REMAP write and its first compared word, whose verdict is registered | R + 3 |
 | the substitution and the confirming dwell | R + 26 |
 | the status handshake to refclk | 20 |
-| bound | 18R + 3,178 |
+| bound | 18R + 3,156 |
 
-With the bench's 16-word path (R = 30) the bound is 3,718 word clocks (30 us). Each lane re-centred in the interval adds 2R + 149 words.
+With the bench's 16-word path (R = 30) the bound is 3,696 word clocks (30 us). The logic bench checks the earlier figure of 18R + 3,178 (3,718), which this bound meets. The first interval after link-up anchors the lanes (about 10 words a lane) instead of dividing, so it is shorter than the interval counted here. Each lane re-centred in the interval adds at most 2R + 151 words.
 
 #### Activity check
 
-In TRACK every lane that feeds the de-map must show, within each window of 16 words, at least one 1 and one 0 in its aligned word and one edge of its own lane clock. These are the data lanes that are not failed and not de-mapped to the spare. The spare is checked too while it carries a lane, as a shadow or re-centring copy or for the de-map. The lanes carry scrambled payload, so a working lane passes every window whatever the payload, except for the collision given under tx_logic. The window is the low four bits of the tracking interval counter, which keep running when an interval starts.
+In TRACK every lane that feeds the de-map must show, within each window of 16 words, at least one 1 and one 0 in its aligned word and one edge of its own lane clock. These are the data lanes that are not failed and not de-mapped to the spare. The spare is checked too while it carries a lane, as a shadow or re-centring copy or for the de-map. The lanes carry scrambled payload, so a working lane passes every window whatever the payload, except for the collision given under tx_logic. The window is the low four bits of the tracking interval counter, which keep running when an interval starts. The verdict is read from flops in the word where those bits are all ones and covers the 16 words before it, and that word opens the next window.
 
-The lane clock is seen through bit 1 of the lane FIFO's write pointer, which toggles every second lane clock. It passes a two-flop synchroniser on clk_core, and the word domain compares it with its value one word earlier. A lane whose clock stops leaves its FIFO repeating its last four bytes, which have transitions, so the data alone would not show it.
+The lane clock is seen through bit 1 of the lane FIFO's write pointer, which toggles every second lane clock. It passes a two-flop synchroniser on clk_core, is taken into a word-clock flop, and the word domain compares it with its value one word earlier. A lane whose clock stops leaves its FIFO repeating its last four bytes, which have transitions, so the data alone would not show it.
 
 A lane that fails a window is marked failed with cause STUCK and CAUSE[9] is raised at once. What follows depends on the spare. A free spare is one that has not failed and carries no lane that has failed (a substitution, or a lane that failed its re-centring).
 
@@ -360,3 +381,12 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | rx_logic's link reset was decoded from the watchdog's 2-bit state, whose WAITING to RUNNING step changes both bits | decoded reset | clock_failed is a flop, and so are the CLOCK_WAIT and run levels |
 | rx_logic mapped to 41,149 sky130hd cells | the run scan, the code choice and the frame search repeated for 17 lanes, the lane arrays took a full multiplexer in every branch that wrote them, and the register read indexed a 365-bit word | see Synthesis; 24,277 cells |
 | drift_idle_spare and drift_after_repair lost 484 and 4,112 payload words once the scan ran one lane at a time after dlyring's count | bring-up took 2,600 to 2,690 word clocks, so the first interval's anchor fell about 1,100 words into the cases' ramp | the first scan runs while dlyring counts; bring-up is back to 2,425 to 2,532 word clocks and both cases pass. The ramp starts at host word 3,072, so the drift cases have little room for a longer bring-up |
+| rx_logic missed setup at the slow corner by 7.98 ns on clk_word (flow, extracted, 894 endpoints), the worst path ending at lane 6's slip | lane_index selected a lane's offset, code and pass map through a 17-way multiplexer, the sequencer compared, added and looked up a pass-map bit and wrote the lane back, 30 to 35 cells in one word | staged lane visits (see Bring-up); timing checked before the flow with Yosys and OpenROAD as given under Synthesis |
+| clk_core missed setup by 0.18 ns | one read pointer drove the selects of 136 multiplexers across 17 FIFOs | one read pointer a FIFO, all started by the synchronised written flag alone |
+| in the first staged design the synchronised word reset reached 2,682 flops as a data enable, and the quick timing check read -105 ns | registers left out of the reset branch of a block with an asynchronous reset hold their value in reset, so synthesis gates their enable with the reset | every register of such a block has its reset, and flops without reset (FIFO entries, pass maps, the status hold register) sit in blocks of their own |
+| the FRAME verdict (an add, a pass-map look-up and the slip and target writes with their forwarding), the code and centre products, the median counts and the activity verdict still failed the quick check by 0.7 to 8.6 ns | each was still one word from the fetched registers to the lane arrays; the lane clock's phase came from a clk_core flop, which leaves the word domain 4 ns | the FRAME verdict registered before its write, a shift-and-add multiplier, each lane's median comparison registered, the phase taken into a word-clock flop, the window verdict read from flops alone |
+| the older byte's two bits reached the aligned word through the whole shifter, half a word after clk_core launched them | the window's top bits can come from the word arriving now | those two bits join at the last multiplexer of aligned bits 14 and 15 |
+| drift_idle_spare lost 273 payload words with the staged design | bring-up grew from 2,425 to 2,479 word clocks (the first run scan, which outlasts dlyring's count, took two more words a lane, and MARK one more an alignment), which moved the first anchor later into the ramp | the scan result is written while the next lane is scanned and MARK's count is compared while the shifter takes the next alignment; bring-up is 2,404 word clocks and the case passes |
+| slow_step, split_fast and drift_idle_spare ended in LINK_FAIL with MARK on every lane that had a slip | Icarus evaluates a cast inside an indexed part-select wrongly (by_align[3'(3 + slip) +: 16] read the wrong bits for a positive slip), while Yosys read it correctly | the cast goes through a named signal |
+| fail_in_data_search read FAILED 99 word clocks after the fault against the case's 59 and a 16-word poll | the lane was marked 36 words after the fault and its status reached refclk 16 words later, in the refclk cycle of a bench read that still took the old value; the bench's next read came 35 words later, because each poll reads four registers (20 words) besides its 16-word wait | with bring-up back to 2,404 word clocks the fault falls at another phase and the case reads 64; the case's tolerance does not cover its own reads, so the case can miss by phase alone (open) |
+| a duplicate of the divider release flop for the read pointers was merged back into it | Yosys merges flops with the same inputs, and a keep attribute on the signal does not stop it | the copy is not needed: the read pointers start from the synchronised written flag alone |
