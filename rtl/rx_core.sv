@@ -28,7 +28,7 @@ module rx_core (
   // only rise while the dividers run, so their OR is safe to synchronise. It rises after
   // the release and falls two core clocks after the next one, so it starts and stops the
   // reads alone, which keeps the release flop's reset net out of the pointers' logic.
-  logic [135:0] read_data;
+  logic [135:0] read_data, older_data;
   logic [16:0]  written, write_phase;
   logic         any_written, reading;
 
@@ -41,6 +41,7 @@ module rx_core (
       .read_rst_n  (rst_n),
       .reading     (reading),
       .read_data   (read_data[8*p +: 8]),
+      .older_data  (older_data[8*p +: 8]),
       .written     (written[p]),
       .write_phase (write_phase[p])
     );
@@ -70,7 +71,7 @@ module rx_core (
 
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) older <= '0;
-    else        older <= read_data;
+    else        older <= older_data;
   end
 
   for (genvar p = 0; p < 17; p++) begin : pair

@@ -8,6 +8,7 @@ module rx_fifo (
   input  logic       read_rst_n,
   input  logic       reading,
   output logic [7:0] read_data,
+  output logic [7:0] older_data,
   output logic       written,
   output logic       write_phase
 );
@@ -30,18 +31,28 @@ module rx_fifo (
     end
   end
 
-  // own read pointer
-  // Every fifo's pointer starts on the same core clock, so all lanes keep one byte
-  // latency; one copy a fifo keeps each pointer's load to its own eight multiplexers.
-  (* keep *) logic [1:0] read_ptr;
+  // own read pointers
+  // Every fifo's pointers start on the same core clock, so all lanes keep one byte
+  // latency. One pointer serves the word clock's read and a copy the older byte's, so
+  // the hold delay that the word clock's capture needs stays off the older byte's path,
+  // which has a clk_core period.
+  logic [1:0] read_ptr, older_ptr;
 
   always_ff @(posedge clk_core or negedge read_rst_n) begin
-    if (!read_rst_n)   read_ptr <= '0;
-    else if (!reading) read_ptr <= '0;
-    else               read_ptr <= read_ptr + 1'b1;
+    if (!read_rst_n) begin
+      read_ptr  <= '0;
+      older_ptr <= '0;
+    end else if (!reading) begin
+      read_ptr  <= '0;
+      older_ptr <= '0;
+    end else begin
+      read_ptr  <= read_ptr + 1'b1;
+      older_ptr <= older_ptr + 1'b1;
+    end
   end
 
-  assign read_data = entry[read_ptr];
+  assign read_data  = entry[read_ptr];
+  assign older_data = entry[older_ptr];
 
   // toggles every second lane clock, so the core domain can see that the lane clock runs
   assign write_phase = write_ptr[1];
