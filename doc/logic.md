@@ -78,14 +78,14 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 |---|---|---|---|---|
 | CLOCK_WAIT | | refclk counts 8 toggles of the word clock divided by 8, which is never sampled as a clock | 68 | CLOCK_FAIL after 102 refclk cycles (255 words) |
 | DIV_SYNC | TRAIN | host gets TXMODE = TRAIN and REMAP = 0; codes step to 16; the release flop is held low 4 words and released; 8 words wait | 73 | HOST |
-| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 4 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned one lane at a time; codes stepped to their choice | 1,791 | DESKEW on the lane |
-| FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), one lane at a time on two words; median; slips; codes re-centred one UI | 132, and up to 31 more for a move | SKEW on the lane |
-| MARK | MARK | ALIGN 0 to 15 tried for 5 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 and checked once more | 116 | MARK on the lane; MARK with LINK_FAIL without a majority |
+| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 4 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned one lane at a time; codes stepped to their choice | 1,781 | DESKEW on the lane |
+| FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), one lane at a time on two words; median; slips; codes re-centred one UI | 137, and up to 31 more for a move | SKEW on the lane |
+| MARK | MARK | ALIGN 0 to 15 tried for 4 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 and checked once more | 103 | MARK on the lane; MARK with LINK_FAIL without a majority |
 | REPAIR | TRAIN | with exactly one failed data lane and a good spare, REMAP = substitute; de-map; reference reloaded | 65 | REPAIR with LINK_FAIL |
 | VERIFY | SEEDED | every logical lane descrambles to zero after the de-map, 256 words | 287 | VERIFY on the lane, LINK_FAIL |
 | TRACK | DATA | tracking every 4,096 words; between the intervals the idle spare shadows each mapped lane in turn; every lane that feeds the de-map checked for activity every 16 words | continuous | DRIFT, SHADOW or STUCK on the lane |
 
-The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,532. The logic bench's clean case reads 2,425. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
+The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,514. The logic bench's clean case reads 2,404. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
 
 ### Staged lane visits
 
@@ -261,7 +261,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 3,236 | 29,990 um2 | 57% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 24,818 | 259,690 um2 (0.26 mm2) | 50% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 25,774 | 271,608 um2 (0.27 mm2) | 53% |
 
 The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 182 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
 
@@ -275,6 +275,24 @@ The figures before are the same script on the design as it stood before DR38 to 
 | the first run scan moved ahead of dlyring's count | 24,418 |
 | the watchdog's levels from flops | 24,277 |
 | the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,818 |
+| the staged sequencer (fetch registers and forwarding, registered verdicts, counts and distance, the shift-and-add multiplier), one read pointer a FIFO, and no reset on the FIFO entries, the pass maps and the status hold register | 25,774 |
+
+The budget of 25,000 cells counts the placed standard cells after the flow, tap, fill and decap cells apart, so these figures are estimates. The flow's own synthesis of the same RTL (the ABC speed script on the tt library, SYNTH_ARGS = -noabc) gives 28,038 cells, and the flow adds the clock trees and the repair and hold buffers (see Place and route, Results). The registers without a reset map to enable flops (edfxtp), one cell where a reset flop with an enable takes a flop and a multiplexer.
+
+### Timing before the flow
+
+The staged design was timed before each flow run by a check that is not part of the project. The flow's synthesis step runs alone on a copy of the run folder, and OpenROAD then places its netlist (40% utilisation, density 0.6, random pins), runs repair_design and repair_timing at the slow library (ss, 100 C, 1.60 V) with placement parasitics and the SDC of `flow/`, and lists every failing endpoint. On the design before staging it read -7.81 ns on clk_word against the flow's -7.98 ns. It found, in turn, the synchronised reset used as a data enable (-105 ns), the FRAME verdict (-8.6 ns), the products and the median counts (-4 ns), the activity verdict through the lane clock's core-domain phase (-3.2 ns) and the older byte into the shifter (-0.7 ns), each fixed as given under Design failures. Its figures on arithmetic paths are pessimistic: it left 19-bit subtractions of 15 cells at -0.9 ns, which the flow's repair meets.
+
+### SYNTH_ARGS = -noabc
+
+`-noabc` drops the generic ABC pass of Yosys's fine synthesis, and the flow's ABC speed script still maps the logic. It was measured on the final RTL by running the flow's synthesis step alone with and without it and timing each netlist with OpenSTA at the slow library, without wires, over the 2,000 worst clk_word endpoints.
+
+| SYNTH_ARGS | Cells | Deepest clk_word path | Mean depth of the 2,000 worst |
+|---|---|---|---|
+| -noabc | 28,038 | 17 cells | 10.3 cells |
+| empty | 28,012 | 18 cells | 10.7 cells |
+
+-noabc thus takes one cell off the deepest path and 0.4 cells off the mean for 26 cells. The same runs on the RTL one step earlier, without the FIFOs' second read pointer, gave 16 against 20 cells (27,814 against 27,779 cells), and an earlier synthesis of the unstaged design about 4 cells less depth for about 800 more cells. The flag costs little on the staged design and shortens its paths, so it stays.
 
 ## Place and route
 
@@ -298,7 +316,7 @@ Port delays are a share of the clock's period, counted from the mean clock arriv
 
 | Setting | Value | Reason |
 |---|---|---|
-| SYNTH_ARGS | -noabc | |
+| SYNTH_ARGS | -noabc | the staged design's deepest clk_word path is one cell shorter and its 2,000 worst 0.4 cells shorter on average, for 26 more cells (Synthesis) |
 | ADDER_MAP_FILE | empty | the platform's adder map fixes every sum as a chain of half adders, which ABC cannot restructure; the sequencer's lane counts came out 12 ns slower at the slow corner with it |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15 ns, 0.2 ns | the repair sees placement parasitics, the report sees extracted ones |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in POST_CTS_TCL after the SDC is read again |
