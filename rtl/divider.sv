@@ -18,8 +18,19 @@ module divider #(
   logic [$clog2(WIDTH+1)-1:0] bits_left;
   logic [WIDTH:0] trial;
 
-  assign shifted = {remainder[WIDTH-2:0], quotient[WIDTH-1]};
-  assign trial   = {1'b0, shifted} - {1'b0, denominator};
+  // the trial subtraction selects its upper half by the lower half's borrow, so no
+  // carry runs through all WIDTH bits in the clock
+  localparam int LOW = WIDTH / 2;
+  localparam int HIGH = WIDTH - LOW;
+
+  logic [LOW:0]  trial_low;
+  logic [HIGH:0] trial_high, trial_high_borrow;
+
+  assign shifted           = {remainder[WIDTH-2:0], quotient[WIDTH-1]};
+  assign trial_low         = {1'b0, shifted[LOW-1:0]} - {1'b0, denominator[LOW-1:0]};
+  assign trial_high        = {1'b0, shifted[WIDTH-1:LOW]} + {1'b1, ~denominator[WIDTH-1:LOW]} + 1'b1;
+  assign trial_high_borrow = {1'b0, shifted[WIDTH-1:LOW]} + {1'b1, ~denominator[WIDTH-1:LOW]};
+  assign trial             = {trial_low[LOW] ? trial_high_borrow : trial_high, trial_low[LOW-1:0]};
 
   // restoring division, one quotient bit a clock; a zero divisor gives all ones
   always_ff @(posedge clk or negedge rst_n) begin

@@ -99,7 +99,7 @@ module rx_scan (
   assign full_run   = result_full;
   assign best_width = 6'(result_high - result_low) + 1'b1;
 
-  // code choice, registered in two stages and so ready three words after the scan
+  // code choice, registered in three stages and so ready four words after the scan
   // With only cut runs the eye width comes from the other lanes, or failing that
   // from one UI less the failing run, and the code sits half of it in from the
   // cut run's inner edge.
@@ -109,10 +109,13 @@ module rx_scan (
 
   assign low_width  = 6'(result_low_end) + 1'b1;
   assign high_width = 6'(6'd32 - result_high_start);
-  assign fail_width = result_low_cut && result_high_cut ? 6'(result_high_start - result_low_end - 1'b1) :
-                      result_low_cut ? 6'(5'd31 - result_low_end) : 6'(result_high_start);
-  assign use_low    = result_low_cut && (!result_high_cut || low_width >= high_width);
-  assign cut_width  = use_low ? low_width : high_width;
+
+  always_ff @(posedge clk) begin
+    fail_width <= result_low_cut && result_high_cut ? 6'(result_high_start - result_low_end - 1'b1) :
+                  result_low_cut ? 6'(5'd31 - result_low_end) : 6'(result_high_start);
+    use_low    <= result_low_cut && (!result_high_cut || low_width >= high_width);
+    cut_width  <= result_low_cut && (!result_high_cut || low_width >= high_width) ? low_width : high_width;
+  end
 
   always_comb begin
     if (width_known)                eye_from = width_median;

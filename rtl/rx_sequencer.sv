@@ -104,7 +104,7 @@ module rx_sequencer #(
   logic [31:0]  record_mask;
   logic         scan_clear, scan_enable;
   logic [5:0]   scan_index;
-  logic [3:0]   scan_stage;
+  logic [4:0]   scan_stage;
   logic [4:0]   scan_lane;
   logic         width_known;
   logic [5:0]   width_median, ui_codes;
@@ -393,10 +393,16 @@ module rx_sequencer #(
   logic        centre_valid;
   logic [16:0] near_edge, out_of_range;
   logic [15:0] verify_failed;
-  logic [17:0] centre_delay;
+  logic [17:0] centre_delay, anchor_sum;
+  logic [18:0] anchor_less;
+  logic        anchor_write;
   logic signed [18:0] distance, moved_distance;
   logic [4:0]  distance_lane, work_lane;
   logic        distance_fresh, distance_ready;
+  logic [10:0] distance_low;
+  logic [7:0]  position_high, delay_high;
+  logic [4:0]  low_lane;
+  logic        low_fresh;
   logic        spare_idle;
 
   assign spare_idle     = !failed[16] && !demap_active && spare_mode == 0;
@@ -461,7 +467,7 @@ module rx_sequencer #(
 
   // re-centring, on the fetched lane
   logic [4:0]  recentre_lane, near_first;
-  logic        recentre_up;
+  logic        recentre_up, recentre_slip, recentre_room;
   logic signed [3:0] slip_next;
 
   assign slip_next = recentre_up ? 4'(fetch_slip) - 1 : 4'(fetch_slip) + 1;
@@ -473,20 +479,19 @@ module rx_sequencer #(
   end
 
   // FRAME's slip decision on the fetched lane, against the median offset in scan_index
-  logic [6:0]  frame_up, frame_down;
+  logic [6:0]  frame_up, frame_down;  // fetched with the code
   logic        frame_within, frame_up_ok, frame_down_ok;
   logic        frame_write, frame_move, frame_skew;
   logic [4:0]  frame_lane, frame_code;
   logic [2:0]  frame_slip;
 
-  assign frame_up      = 7'(fetch_code) + 7'(ui_codes);
-  assign frame_down    = 7'(fetch_code) - 7'(ui_codes);
   assign frame_within  = fetch_offset + 1 >= scan_index[4:0] && fetch_offset <= scan_index[4:0] + 1;
   assign frame_up_ok   = fetch_offset == scan_index[4:0] + 2 && frame_up <= 31 && fetch_map[frame_up[4:0]];
   assign frame_down_ok = fetch_offset + 2 == scan_index[4:0] && fetch_code >= ui_codes && fetch_map[frame_down[4:0]];
 
   logic [4:0]  best_align;
-  logic [4:0]  best_count;
+  logic [4:0]  best_count, mark_top;
+  logic        mark_better;
   logic        mark_final, mark_pending, width_pass;
   logic        shadowing;
   logic [3:0]  shadow_lane;
@@ -571,6 +576,8 @@ module rx_sequencer #(
       matched       <= '0;
       best_align    <= '0;
       best_count    <= '0;
+      mark_top      <= '0;
+      mark_better   <= 1'b0;
       ring_delay_low  <= '0;
       ring_delay_high <= '0;
       delay_ref     <= '0;
@@ -599,6 +606,8 @@ module rx_sequencer #(
       cut_high      <= 1'b0;
       recentre_lane <= '0;
       recentre_up   <= 1'b0;
+      recentre_slip <= 1'b0;
+      recentre_room <= 1'b0;
       repair_pending  <= 1'b0;
       release_pending <= 1'b0;
       stuck_lane    <= '0;
@@ -607,6 +616,8 @@ module rx_sequencer #(
       divide_divisor  <= '0;
       fetch_lane     <= '0;
       fetch_code     <= 5'd16;
+      frame_up       <= '0;
+      frame_down     <= '0;
       fetch_target   <= 5'd16;
       fetch_slip     <= '0;
       fetch_position <= '0;
@@ -617,6 +628,9 @@ module rx_sequencer #(
       fetch_skip     <= 1'b0;
       fetch_map      <= '0;
       centre_delay   <= '0;
+      anchor_less    <= '0;
+      anchor_sum     <= '0;
+      anchor_write   <= 1'b0;
       multiply_start <= 1'b0;
       multiply_a     <= '0;
       multiplying    <= 1'b0;
@@ -624,6 +638,11 @@ module rx_sequencer #(
       moved_distance <= '0;
       distance_lane  <= '0;
       distance_fresh <= 1'b0;
+      distance_low   <= '0;
+      position_high  <= '0;
+      delay_high     <= '0;
+      low_lane       <= '0;
+      low_fresh      <= 1'b0;
       frame_write    <= 1'b0;
       frame_move     <= 1'b0;
       frame_skew     <= 1'b0;
@@ -651,7 +670,7 @@ module rx_sequencer #(
       mark_clear   <= 1'b0;
       count        <= count + 1'b1;
       interval     <= interval + 1'b1;
-      scan_stage   <= {scan_stage[2:0], 1'b0};
+      scan_stage   <= {scan_stage[3:0], 1'b0};
       if (ring_ready) begin
         ring_toggle_last <= ring_toggle;
         ring_fresh       <= 1'b1;
@@ -686,6 +705,7 @@ module rx_sequencer #(
         host_waiting  <= 1'b0;
         dividing      <= 1'b0;
         multiplying   <= 1'b0;
+        anchor_write  <= 1'b0;
         scan_enable   <= 1'b0;
         frame_enable  <= 1'b0;
         mark_enable   <= 1'b0;
@@ -836,7 +856,7 @@ module rx_sequencer #(
               // runs of passing codes, one lane at a time
               // A lane with a complete run, or a run over all 32 codes, is placed on the first
               // pass. The others wait for the median complete-run width and UI_CODES, and are
-              // placed on a second pass. A lane's result is written three words after its
+              // placed on a second pass. A lane's result is written four words after its
               // scan, while the next lane is scanned.
               7: begin
                 scan_enable <= 1'b1;
@@ -846,7 +866,7 @@ module rx_sequencer #(
                 if (scan_index == 32) begin
                   scan_enable <= 1'b0;
                   scan_lane   <= lane_index;
-                  scan_stage  <= 4'b0001;
+                  scan_stage  <= 5'b00001;
                   step        <= 11;
                 end else begin
                   scan_index <= scan_index + 1'b1;
@@ -900,7 +920,7 @@ module rx_sequencer #(
             endcase
 
             // scan results
-            if (scan_stage[3]) begin
+            if (scan_stage[4]) begin
               if (!width_pass) begin
                 complete[scan_lane]  <= best_valid;
                 run_width[scan_lane] <= best_width;
@@ -1068,15 +1088,21 @@ module rx_sequencer #(
                   step         <= 2;
                 end
               end
-              7: step <= mark_final ? 6 : 5;
+              7: step <= mark_final ? 6 : 8;
+              // the last alignment's count against the best, registered
+              8: begin
+                mark_better <= mark_count > best_count;
+                mark_top    <= mark_count > best_count ? mark_count : best_count;
+                step        <= 5;
+              end
               5: begin
-                if (mark_count > best_count) begin
+                if (mark_better) begin
                   best_count <= mark_count;
                   best_align <= 5'(align);
                 end
                 if (align == 15) begin
-                  if (mapped_good != 0 && 2 * (mark_count > best_count ? mark_count : best_count) > mapped_good) begin
-                    align      <= mark_count > best_count ? align : best_align[3:0];
+                  if (mapped_good != 0 && 2 * mark_top > mapped_good) begin
+                    align      <= mark_better ? align : best_align[3:0];
                     mark_final <= 1'b1;
                     step       <= 2;
                   end else begin
@@ -1383,8 +1409,8 @@ module rx_sequencer #(
                   count        <= '0;
                   step         <= 11;
                 end else begin
-                  if (centre_valid && spare_anchor >= centre_delay)
-                    delay_now <= spare_anchor - centre_delay;
+                  if (centre_valid && !anchor_less[18])
+                    delay_now <= anchor_less[17:0];
                   else if (ring_valid)
                     delay_now <= ring_delay_low;
                   lane_index <= '0;
@@ -1394,15 +1420,13 @@ module rx_sequencer #(
               // anchor every lane's sampling point, from its fetched code
               // A lane's code at the anchor is its code now, so the first interval sets the
               // edge flags from the code and skips the divisions.
-              11: if (!multiplying) begin
-                if (fetch_lane == lane_index) begin
-                  multiply_start <= 1'b1;
-                  multiply_a     <= 6'(fetch_code);
-                  multiplying    <= 1'b1;
-                end
-              end else if (multiply_done) begin
-                multiplying <= 1'b0;
-                {position_we, position_at, position_wd} = {1'b1, lane_index, 18'(product >> 4) + delay_now};
+              11: if (multiply_done) begin
+                multiplying  <= 1'b0;
+                anchor_sum   <= 18'(product >> 4) + delay_now;
+                anchor_write <= 1'b1;
+              end else if (anchor_write) begin
+                anchor_write <= 1'b0;
+                {position_we, position_at, position_wd} = {1'b1, lane_index, anchor_sum};
                 if (!fetch_skip) begin
                   {near_we, near_wd} = {1'b1, 1'(fetch_code <= 2 || fetch_code >= 29)};
                   {range_we, range_wd} = {1'b1, 1'b0};
@@ -1415,6 +1439,10 @@ module rx_sequencer #(
                 end else begin
                   lane_index <= lane_index + 1'b1;
                 end
+              end else if (!multiplying && fetch_lane == lane_index) begin
+                multiply_start <= 1'b1;
+                multiply_a     <= 6'(fetch_code);
+                multiplying    <= 1'b1;
               end
               // code for each lane at the code size now
               // The next lane is fetched while the divider runs.
@@ -1477,14 +1505,20 @@ module rx_sequencer #(
               end
               23: if (fetch_lane == recentre_lane) begin
                 recentre_up <= fetch_target <= 15;
-                step        <= 16;
+                step        <= 25;
+              end
+              // the slip and the room for a move of one UI, registered
+              25: begin
+                recentre_slip <= slip_next >= -3 && slip_next <= 3;
+                recentre_room <= recentre_up ? 6'(fetch_code) + ui_codes <= 28 : fetch_code >= 5'(ui_codes) + 3;
+                step          <= 16;
               end
               16: begin
                 flag_at = recentre_lane;
                 {near_we, near_wd} = {1'b1, 1'b0};
                 if (recentre_lane == 16 && spare_idle) begin
                   // idle spare, no host involved
-                  if (slip_next >= -3 && slip_next <= 3) begin
+                  if (recentre_slip) begin
                     {position_we, position_at, position_wd} = {1'b1, 5'd16,
                         recentre_up ? fetch_position + 18'(4 * UI_PS) : fetch_position - 18'(4 * UI_PS)};
                     spare_anchor <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
@@ -1494,9 +1528,7 @@ module rx_sequencer #(
                   end else begin
                     step <= 15;
                   end
-                end else if (spare_idle && slip_next >= -3 && slip_next <= 3
-                             && (recentre_up ? 6'(fetch_code) + ui_codes <= 28
-                                             : fetch_code >= 5'(ui_codes) + 3)) begin
+                end else if (spare_idle && recentre_slip && recentre_room) begin
                   host_start   <= 1'b1;
                   host_address <= 8'h01;
                   host_value   <= {9'b0, 2'b10, recentre_lane};
@@ -1793,7 +1825,9 @@ module rx_sequencer #(
 
       // fetch, with this word's writes to the same lane forwarded
       fetch_lane     <= lane_index;
-      fetch_code     <= code_next[lane_index];
+      fetch_code     <= code[lane_index];
+      frame_up       <= 7'(code[lane_index]) + 7'(ui_codes);
+      frame_down     <= 7'(code[lane_index]) - 7'(ui_codes);
       fetch_target   <= target_we && target_at == lane_index ? target_wd : target[lane_index];
       fetch_slip     <= slip_we && slip_at == lane_index ? signed'(slip_wd) : slip[lane_index];
       fetch_position <= position_we && position_at == lane_index ? position_wd : position[lane_index];
@@ -1804,10 +1838,16 @@ module rx_sequencer #(
       fetch_map      <= bitmap[lane_index];
       fetch_skip     <= failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active);
 
-      // the fetched lane's distance above the clock path
-      distance       <= $signed({1'b0, fetch_position}) - $signed({1'b0, delay_now});
-      distance_lane  <= fetch_lane;
-      distance_fresh <= !(position_we && position_at == fetch_lane) && !delay_we;
+      // the fetched lane's distance above the clock path, its low ten bits a word ahead
+      distance_low   <= {1'b0, fetch_position[9:0]} - {1'b0, delay_now[9:0]};
+      position_high  <= fetch_position[17:10];
+      delay_high     <= delay_now[17:10];
+      low_lane       <= fetch_lane;
+      low_fresh      <= !(position_we && position_at == fetch_lane) && !delay_we;
+      distance       <= {9'({1'b0, position_high} - {1'b0, delay_high} - distance_low[10]), distance_low[9:0]};
+      distance_lane  <= low_lane;
+      distance_fresh <= low_fresh && !(position_we && position_at == low_lane) && !delay_we;
+      anchor_less    <= {1'b0, spare_anchor} - {1'b0, centre_delay};
       moved_distance <= recentre_up ? distance + $signed(19'(4 * UI_PS)) : distance - $signed(19'(4 * UI_PS));
     end
   end

@@ -52,7 +52,7 @@ The ports and registers of tx_logic are given in the datasheet, under Logic port
 | power-on reset into the refclk, core, word and ring domains, clock failure into the core and word domains | asynchronous assertion, release through two flops on the domain's own clock; the clock failure comes from a flop of its own |
 | core to lane, FIFO write reset | asynchronous, from the release flop; rxdiv holds the lane clock low in reset and first raises it two 1 GHz edges after the release |
 
-Every lane FIFO's write pointer leaves reset with the divider release flop (lane_div_rst_n). Each FIFO has its own read pointer, which drives only that FIFO's eight multiplexers. All read pointers start on the same core clock, once the first lane has written as seen through the synchroniser, so each FIFO is read one to two core clocks after its writes and every lane has the same byte latency, whatever the divider start phase. The synchronised flag rises only after a release and falls two core clocks after the next one, so it starts and stops the reads by itself and the release flop's reset net stays out of the pointers' logic. The FIFO entries have no reset, because a pointer reaches an entry only after it was written. A byte is read 4 to 8 ns after it is written and 8 to 12 ns before it is overwritten, so a lane's clock can move by the whole deskew range (under 1.3 ns at ss) without reaching either. No pointer crosses the domains.
+Every lane FIFO's write pointer leaves reset with the divider release flop (lane_div_rst_n). Each FIFO has its own read pointers, one for the byte that clk_word takes and a copy for the older byte, and each drives only that FIFO's eight multiplexers. The copy keeps the hold delay that the clk_word capture needs, because the flow builds the two clock trees apart, off the older byte's path, which has one clk_core period. All read pointers start on the same core clock, once the first lane has written as seen through the synchroniser, so each FIFO is read one to two core clocks after its writes and every lane has the same byte latency, whatever the divider start phase. The synchronised flag rises only after a release and falls two core clocks after the next one, so it starts and stops the reads by itself and the release flop's reset net stays out of the pointers' logic. The FIFO entries have no reset, because a pointer reaches an entry only after it was written. A byte is read 4 to 8 ns after it is written and 8 to 12 ns before it is overwritten, so a lane's clock can move by the whole deskew range (under 1.3 ns at ss) without reaching either. No pointer crosses the domains.
 
 ## rx_logic data path
 
@@ -91,19 +91,19 @@ The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-
 
 The sequencer keeps each lane's state in arrays (code, target, slip, sampling point, frame offset, pass map, failure and cause, and TRACK's edge flags) and works on one lane at a time, chosen by lane_index. It never computes on a lane through the 17-way read multiplexer in the word in which it writes the result. The selected lane's state is copied into fetch registers at the end of a word, the sequencer computes on the copy in the next word, and the result is written at the end of that word, so lane i - 1 is written while lane i is fetched. No multicycle or false-path exception stands in for these stages.
 
-Each field has one write port with its own enable, and the sequencer is its only writer. Two fields have a second source, and neither can overwrite a lane in flight. The code steps toward the target in every lane at once, and the fetch register takes the stepped code, so a fetched code always equals the lane's code in the word it is used. The activity check only sets failure bits and causes, through masks that are ORed in when the port writes, so a failure found while its lane is in flight is kept. A port write to the lane being fetched in the same word is forwarded into the fetch registers, so a lane that is fetched again right after its write reads the new value.
+Each field has one write port with its own enable, and the sequencer is its only writer. Two fields have a second source, and neither can overwrite a lane in flight. The code steps toward the target in every lane at once and is never written from a fetched copy. The fetch register takes the code as it stands, so while a code walks the copy trails it by a step, which its users allow for: FRAME and the anchor run with every code at rest, the re-centring walk waits until the fetched code equals the fetched target, and the re-centring check takes the code a word before its decision. The activity check only sets failure bits and causes, through masks that are ORed in when the port writes, so a failure found while its lane is in flight is kept. A port write to the lane being fetched in the same word is forwarded into the fetch registers, so a lane that is fetched again right after its write reads the new value.
 
 | Visit | Stages | Latency | Rate |
 |---|---|---|---|
-| SWEEP run scan | pass map fetched; scanned, index 0 to 32; result captured, eye width, code choice, each registered; written | result written 4 words after the scan ends, while the next lane is scanned | 36 words a lane |
+| SWEEP run scan | pass map fetched; scanned, index 0 to 32; result captured, cut and failing widths, eye width, code choice, each registered; written | result written 5 words after the scan ends, while the next lane is scanned | 36 words a lane |
 | median of run widths (SWEEP) and offsets (FRAME) | each lane's comparison with the index registered, then the two counts | 2 words behind the index | one index a word |
 | FRAME offset search | the lane's aligned word and the reference window registered together, then compared | 1 word | 6 words a lane |
-| FRAME slips | fetch; the verdict (slip, move of one UI or SKEW) registered; written | 2 words | one lane a word |
-| MARK | the count of matching lanes registered while the shifter takes the next alignment | 1 word | 4 words an alignment, 6 for the last |
-| TRACK anchor, first interval | fetch; code times code size by shift and add; written | 9 words | 10 words a lane |
-| TRACK lane codes | fetch; distance from the clock path registered; division; written | 28 words | 28 words a lane, the next lane fetched while the divider runs |
+| FRAME slips | fetch, with the code plus and minus UI_CODES; the verdict (slip, move of one UI or SKEW) registered; written | 2 words | one lane a word |
+| MARK | the count of matching lanes registered while the shifter takes the next alignment; for the last, the comparison with the best registered too | 1 word, 2 for the last | 4 words an alignment, 7 for the last |
+| TRACK anchor, first interval | fetch; code times code size by shift and add; sum with D0 registered; written | 10 words | 11 words a lane |
+| TRACK lane codes | fetch; distance from the clock path, its low ten bits and borrow registered first; division; written | 29 words | 28 words a lane, the next lane fetched while the divider runs |
 | TRACK eye centre | centre times code size by shift and add | 8 words | while the spare's code walks back |
-| re-centring and shadowing | lane selected a word or more ahead; lane against spare compared and registered | 1 word | the comparison windows are unchanged |
+| re-centring and shadowing | lane selected a word or more ahead; its slip and room for a move registered; lane against spare compared and registered | 1 word | the comparison windows are unchanged |
 | activity check | lane clock phase taken into a word-clock flop before its edge is seen | 1 word on the clock edge | the window verdict is unchanged, because the data path is slower |
 
 ### SWEEP
@@ -169,13 +169,13 @@ The bound from a lane's first wrong word to FAILED showing it through shadowing 
 |---|---|
 | the other 15 lanes' slots, R + 18 each | 15R + 270 |
 | REMAP = 0 before an interval | R |
-| the interval: dlyring at codes 0 and 31 (at most 503 refclk cycles and the handshakes, 1,275), three divisions (81), the spare's eye search (at most 34 dwells of 28, 952, and 33 words back, over which the centre's product is formed), the lane codes (17 divisions of at most 29 words and the first lane's fetch, 495) and the re-centring check (1) | 2,837 |
+| the interval: dlyring at codes 0 and 31 (at most 503 refclk cycles and the handshakes, 1,275), three divisions (81), the spare's eye search (at most 34 dwells of 28, 952, and 33 words back, over which the centre's product is formed), the lane codes (17 divisions of at most 29 words and the first lane's fetch, 496) and the re-centring check (1) | 2,838 |
 | the lane's own REMAP write and its first compared word, whose verdict is registered | R + 3 |
 | the substitution and the confirming dwell | R + 26 |
 | the status handshake to refclk | 20 |
-| bound | 18R + 3,156 |
+| bound | 18R + 3,157 |
 
-With the bench's 16-word path (R = 30) the bound is 3,696 word clocks (30 us). The logic bench checks the earlier figure of 18R + 3,178 (3,718), which this bound meets. The first interval after link-up anchors the lanes (about 10 words a lane) instead of dividing, so it is shorter than the interval counted here. Each lane re-centred in the interval adds at most 2R + 151 words.
+With the bench's 16-word path (R = 30) the bound is 3,697 word clocks (30 us). The logic bench checks the earlier figure of 18R + 3,178 (3,718), which this bound meets. The first interval after link-up anchors the lanes (11 words a lane) instead of dividing, so it is shorter than the interval counted here. Each lane re-centred in the interval adds at most 2R + 152 words.
 
 #### Activity check
 
@@ -408,3 +408,5 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | slow_step, split_fast and drift_idle_spare ended in LINK_FAIL with MARK on every lane that had a slip | Icarus evaluates a cast inside an indexed part-select wrongly (by_align[3'(3 + slip) +: 16] read the wrong bits for a positive slip), while Yosys read it correctly | the cast goes through a named signal |
 | fail_in_data_search read FAILED 99 word clocks after the fault against the case's 59 and a 16-word poll | the lane was marked 36 words after the fault and its status reached refclk 16 words later, in the refclk cycle of a bench read that still took the old value; the bench's next read came 35 words later, because each poll reads four registers (20 words) besides its 16-word wait | with bring-up back to 2,404 word clocks the fault falls at another phase and the case reads 64; the case's tolerance does not cover its own reads, so the case can miss by phase alone (open) |
 | a duplicate of the divider release flop for the read pointers was merged back into it | Yosys merges flops with the same inputs, and a keep attribute on the signal does not stop it | the copy is not needed: the read pointers start from the synchronised written flag alone |
+| flow attempt 1 missed setup by 0.49 ns on clk_core (a read pointer to the older byte) and by 0.84 ns on clk_word (the activity verdict to data_valid) after global routing | the hold repair put a 1.5 ns delay cell on the read pointer, which fed both the older byte (one clk_core period) and the clk_word capture that needed the delay; the verdict still ran from the failure bits through a 16-way multiplexer to the link state | a second read pointer a FIFO for the older byte; the activity verdict read from flops, and the flag of a spare carrying a failed lane registered |
+| flow attempt 2 left -0.90 ns after the repair that follows clock tree synthesis, on the FRAME verdict (-0.90 ns), the re-centring check (-0.87 ns), MARK's last comparison (-0.68 ns), the distance to the clock path and the clock path's delay (-0.60 ns), the divider (-0.55 ns), the eye width (-0.50 ns) and the anchor (-0.28 ns) | each held an adder of 7 to 25 bits ahead of a compare, a look-up or a write in one word, and the flow's ABC speed script maps such adders with a carry chain of up to 15 cells | the code plus and minus UI_CODES taken with the fetch, the re-centring slip and room, MARK's comparison, the anchor sum and the eye's cut and failing widths registered; the distance's low ten bits and borrow a word ahead of its high bits; the spare anchor less the centre registered; the divider's trial subtraction split in two halves with the upper half chosen by the lower half's borrow |
