@@ -78,14 +78,14 @@ A bring-up starts by itself after power-on reset and again at each write of 1 to
 |---|---|---|---|---|
 | CLOCK_WAIT | | refclk counts 8 toggles of the word clock divided by 8, which is never sampled as a clock | 68 | CLOCK_FAIL after 102 refclk cycles (255 words) |
 | DIV_SYNC | TRAIN | host gets TXMODE = TRAIN and REMAP = 0; codes step to 16; the release flop is held low 4 words and released; 8 words wait | 73 | HOST |
-| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 4 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned one lane at a time; codes stepped to their choice | 1,781 | DESKEW on the lane |
+| SWEEP | TRAIN | 48 codes (16 down to 0, 1 up to 31) of SETTLE 4 and DWELL 16 words; dlyring counted at codes 0 and 31; runs scanned one lane at a time; codes stepped to their choice | 1,782 | DESKEW on the lane |
 | FRAME | TRAIN | reference loaded from the lowest good lane; each lane's PRBS7 offset (-8 to +8 UI), one lane at a time on two words; median; slips; codes re-centred one UI | 137, and up to 31 more for a move | SKEW on the lane |
-| MARK | MARK | ALIGN 0 to 15 tried for 4 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 and checked once more | 103 | MARK on the lane; MARK with LINK_FAIL without a majority |
+| MARK | MARK | ALIGN 0 to 15 tried for 4 words each, the marker compared on the last 3; the alignment read by most mapped lanes is set on all 17 and checked once more | 104 | MARK on the lane; MARK with LINK_FAIL without a majority |
 | REPAIR | TRAIN | with exactly one failed data lane and a good spare, REMAP = substitute; de-map; reference reloaded | 65 | REPAIR with LINK_FAIL |
 | VERIFY | SEEDED | every logical lane descrambles to zero after the de-map, 256 words | 287 | VERIFY on the lane, LINK_FAIL |
 | TRACK | DATA | tracking every 4,096 words; between the intervals the idle spare shadows each mapped lane in turn; every lane that feeds the de-map checked for activity every 16 words | continuous | DRIFT, SHADOW or STUCK on the lane |
 
-The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,514. The logic bench's clean case reads 2,404. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
+The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-word management path, dlyring counted over 200 refclk cycles), in which BRINGUP_WORDS read 2,516. The logic bench's clean case reads 2,406. A round trip of the management path is its latency plus the 8-word settle and about four words of handshake, and a bring-up makes six of them, or seven with a repair.
 
 ### Staged lane visits
 
@@ -261,7 +261,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 3,236 | 29,990 um2 | 57% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 25,774 | 271,608 um2 (0.27 mm2) | 53% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 25,968 | 275,713 um2 (0.28 mm2) | 53% |
 
 The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 182 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
 
@@ -275,9 +275,9 @@ The figures before are the same script on the design as it stood before DR38 to 
 | the first run scan moved ahead of dlyring's count | 24,418 |
 | the watchdog's levels from flops | 24,277 |
 | the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,818 |
-| the staged sequencer (fetch registers and forwarding, registered verdicts, counts and distance, the shift-and-add multiplier), one read pointer a FIFO, and no reset on the FIFO entries, the pass maps and the status hold register | 25,774 |
+| the staged sequencer (fetch registers and forwarding, registered verdicts, counts and distance, the shift-and-add multiplier), one read pointer a FIFO, and no reset on the FIFO entries, the pass maps and the status hold register | 25,968 |
 
-The budget of 25,000 cells counts the placed standard cells after the flow, tap, fill and decap cells apart, so these figures are estimates. The flow's own synthesis of the same RTL (the ABC speed script on the tt library, SYNTH_ARGS = -noabc) gives 28,038 cells, and the flow adds the clock trees and the repair and hold buffers (see Place and route, Results). The registers without a reset map to enable flops (edfxtp), one cell where a reset flop with an enable takes a flop and a multiplexer.
+The budget of 25,000 cells counts the placed standard cells after the flow, tap, fill and decap cells apart, so these figures are estimates. The flow's own synthesis of the same RTL (the ABC speed script on the tt library, SYNTH_ARGS = -noabc) gives 27,951 cells, and the flow adds the clock trees and the repair and hold buffers (see Place and route, Results). The registers without a reset map to enable flops (edfxtp), one cell where a reset flop with an enable takes a flop and a multiplexer.
 
 ### Timing before the flow
 
@@ -289,10 +289,10 @@ The staged design was timed before each flow run by a check that is not part of 
 
 | SYNTH_ARGS | Cells | Deepest clk_word path | Mean depth of the 2,000 worst |
 |---|---|---|---|
-| -noabc | 28,038 | 17 cells | 10.3 cells |
-| empty | 28,012 | 18 cells | 10.7 cells |
+| -noabc | 27,951 | 16 cells | 9.9 cells |
+| empty | 28,087 | 17 cells | 9.8 cells |
 
--noabc thus takes one cell off the deepest path and 0.4 cells off the mean for 26 cells. The same runs on the RTL one step earlier, without the FIFOs' second read pointer, gave 16 against 20 cells (27,814 against 27,779 cells), and an earlier synthesis of the unstaged design about 4 cells less depth for about 800 more cells. The flag costs little on the staged design and shortens its paths, so it stays.
+On the final RTL -noabc takes one cell off the deepest path and 136 cells off the count, and leaves the mean depth of the worst paths as it is. Two earlier versions of the staged RTL gave 16 against 20 cells of depth (27,814 against 27,779 cells) and 17 against 18 (28,038 against 28,012), and a synthesis of the unstaged design about 4 cells less depth for about 800 more cells. The flag never lengthened the deepest path and costs at most 35 cells on the staged design, so it stays.
 
 ## Place and route
 
@@ -316,7 +316,7 @@ Port delays are a share of the clock's period, counted from the mean clock arriv
 
 | Setting | Value | Reason |
 |---|---|---|
-| SYNTH_ARGS | -noabc | the staged design's deepest clk_word path is one cell shorter and its 2,000 worst 0.4 cells shorter on average, for 26 more cells (Synthesis) |
+| SYNTH_ARGS | -noabc | on the staged design the deepest clk_word path is one to four cells shorter with it, for at most 35 more cells and on the final RTL 136 fewer (Synthesis) |
 | ADDER_MAP_FILE | empty | the platform's adder map fixes every sum as a chain of half adders, which ABC cannot restructure; the sequencer's lane counts came out 12 ns slower at the slow corner with it |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15 ns, 0.2 ns | the repair sees placement parasitics, the report sees extracted ones |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in POST_CTS_TCL after the SDC is read again |
@@ -404,9 +404,9 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | in the first staged design the synchronised word reset reached 2,682 flops as a data enable, and the quick timing check read -105 ns | registers left out of the reset branch of a block with an asynchronous reset hold their value in reset, so synthesis gates their enable with the reset | every register of such a block has its reset, and flops without reset (FIFO entries, pass maps, the status hold register) sit in blocks of their own |
 | the FRAME verdict (an add, a pass-map look-up and the slip and target writes with their forwarding), the code and centre products, the median counts and the activity verdict still failed the quick check by 0.7 to 8.6 ns | each was still one word from the fetched registers to the lane arrays; the lane clock's phase came from a clk_core flop, which leaves the word domain 4 ns | the FRAME verdict registered before its write, a shift-and-add multiplier, each lane's median comparison registered, the phase taken into a word-clock flop, the window verdict read from flops alone |
 | the older byte's two bits reached the aligned word through the whole shifter, half a word after clk_core launched them | the window's top bits can come from the word arriving now | those two bits join at the last multiplexer of aligned bits 14 and 15 |
-| drift_idle_spare lost 273 payload words with the staged design | bring-up grew from 2,425 to 2,479 word clocks (the first run scan, which outlasts dlyring's count, took two more words a lane, and MARK one more an alignment), which moved the first anchor later into the ramp | the scan result is written while the next lane is scanned and MARK's count is compared while the shifter takes the next alignment; bring-up is 2,404 word clocks and the case passes |
+| drift_idle_spare lost 273 payload words with the staged design | bring-up grew from 2,425 to 2,479 word clocks (the first run scan, which outlasts dlyring's count, took two more words a lane, and MARK one more an alignment), which moved the first anchor later into the ramp | the scan result is written while the next lane is scanned and MARK's count is compared while the shifter takes the next alignment; bring-up is 2,406 word clocks and the case passes |
 | slow_step, split_fast and drift_idle_spare ended in LINK_FAIL with MARK on every lane that had a slip | Icarus evaluates a cast inside an indexed part-select wrongly (by_align[3'(3 + slip) +: 16] read the wrong bits for a positive slip), while Yosys read it correctly | the cast goes through a named signal |
-| fail_in_data_search read FAILED 99 word clocks after the fault against the case's 59 and a 16-word poll | the lane was marked 36 words after the fault and its status reached refclk 16 words later, in the refclk cycle of a bench read that still took the old value; the bench's next read came 35 words later, because each poll reads four registers (20 words) besides its 16-word wait | with bring-up back to 2,404 word clocks the fault falls at another phase and the case reads 64; the case's tolerance does not cover its own reads, so the case can miss by phase alone (open) |
+| fail_in_data_search read FAILED 99 word clocks after the fault against the case's 59 and a 16-word poll | the lane was marked 36 words after the fault and its status reached refclk 16 words later, in the refclk cycle of a bench read that still took the old value; the bench's next read came 35 words later, because each poll reads four registers (20 words) besides its 16-word wait | with bring-up back to 2,404 to 2,406 word clocks the fault falls at another phase and the case reads 64; the case's tolerance does not cover its own reads, so the case can miss by phase alone (open) |
 | a duplicate of the divider release flop for the read pointers was merged back into it | Yosys merges flops with the same inputs, and a keep attribute on the signal does not stop it | the copy is not needed: the read pointers start from the synchronised written flag alone |
 | flow attempt 1 missed setup by 0.49 ns on clk_core (a read pointer to the older byte) and by 0.84 ns on clk_word (the activity verdict to data_valid) after global routing | the hold repair put a 1.5 ns delay cell on the read pointer, which fed both the older byte (one clk_core period) and the clk_word capture that needed the delay; the verdict still ran from the failure bits through a 16-way multiplexer to the link state | a second read pointer a FIFO for the older byte; the activity verdict read from flops, and the flag of a spare carrying a failed lane registered |
 | flow attempt 2 left -0.90 ns after the repair that follows clock tree synthesis, on the FRAME verdict (-0.90 ns), the re-centring check (-0.87 ns), MARK's last comparison (-0.68 ns), the distance to the clock path and the clock path's delay (-0.60 ns), the divider (-0.55 ns), the eye width (-0.50 ns) and the anchor (-0.28 ns) | each held an adder of 7 to 25 bits ahead of a compare, a look-up or a write in one word, and the flow's ABC speed script maps such adders with a carry chain of up to 15 cells | the code plus and minus UI_CODES taken with the fetch, the re-centring slip and room, MARK's comparison, the anchor sum and the eye's cut and failing widths registered; the distance's low ten bits and borrow a word ahead of its high bits; the spare anchor less the centre registered; the divider's trial subtraction split in two halves with the upper half chosen by the lower half's borrow |
