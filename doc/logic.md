@@ -91,7 +91,7 @@ The words are those of the training trace (lane 5 stuck at 0 and repaired, a 16-
 
 The sequencer keeps each lane's state in arrays (code, target, slip, sampling point, frame offset, pass map, failure and cause, and TRACK's edge flags) and works on one lane at a time, chosen by lane_index. It never computes on a lane through the 17-way read multiplexer in the word in which it writes the result. The selected lane's state is copied into fetch registers at the end of a word, the sequencer computes on the copy in the next word, and the result is written at the end of that word, so lane i - 1 is written while lane i is fetched. No multicycle or false-path exception stands in for these stages.
 
-Each field has one write port with its own enable, and the sequencer is its only writer. Two fields have a second source, and neither can overwrite a lane in flight. The code steps toward the target in every lane at once and is never written from a fetched copy. The fetch register takes the code as it stands, so while a code walks the copy trails it by a step, which its users allow for: FRAME and the anchor run with every code at rest, the re-centring walk waits until the fetched code equals the fetched target, and the re-centring check takes the code a word before its decision. The activity check only sets failure bits and causes, through masks that are ORed in when the port writes, so a failure found while its lane is in flight is kept. A port write to the lane being fetched in the same word is forwarded into the fetch registers, so a lane that is fetched again right after its write reads the new value.
+Each field has one write port with its own enable, and the sequencer is its only writer. Two fields have a second source, and neither can overwrite a lane in flight. The code steps toward the target in every lane at once and is never written from a fetched copy. The fetch register takes the code as it stands, so while a code walks the copy trails it by a step, which its users allow for: FRAME and the anchor run with every code at rest, the re-centring walk waits until the fetched code equals the fetched target, and the re-centring check judges the room for a move on the code one or two words before its decision. The activity check only sets failure bits and causes, through masks that are ORed in when the port writes, so a failure found while its lane is in flight is kept. A port write to the lane being fetched in the same word is forwarded into the fetch registers, so a lane that is fetched again right after its write reads the new value.
 
 | Visit | Stages | Latency | Rate |
 |---|---|---|---|
@@ -104,7 +104,7 @@ Each field has one write port with its own enable, and the sequencer is its only
 | TRACK lane codes | fetch; distance from the clock path, its low ten bits and borrow registered first; division; written | 29 words | 28 words a lane, the next lane fetched while the divider runs |
 | TRACK eye centre | centre times code size by shift and add | 8 words | while the spare's code walks back |
 | re-centring and shadowing | lane selected a word or more ahead; its slip and room for a move registered; lane against spare compared and registered | 1 word | the comparison windows are unchanged |
-| activity check | lane clock phase taken into a word-clock flop before its edge is seen | 1 word on the clock edge | the window verdict is unchanged, because the data path is slower |
+| activity check | lane clock phase taken into a word-clock flop before its edge is seen; the window's verdict read from flops | 1 word on the clock edge | one verdict every 16 words, covering the 16 words before it |
 
 ### SWEEP
 
@@ -329,23 +329,28 @@ The flow bench (bench flow, `python3 -m flow.run`) prints the figures of the flo
 
 ### Results
 
-One run of each top on 4 cores, from the routed and extracted layout. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted.
+One run of each top, from the routed and extracted layout. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted. The rx_logic row of the unstaged design is kept for comparison.
 
 | Top | Cells | Core area | Run time | Route violations | Antenna violations | Setup slack, slow | Hold slack, slow | Setup slack, fast | Hold slack, fast |
 |---|---|---|---|---|---|---|---|---|---|
-| tx_logic | 4,477 | 97,278 um2 | 21 min | 0 | 0 | 0.151 ns | 0.158 ns | 2.709 ns | 0.155 ns |
-| rx_logic | 32,318 | 694,138 um2 (0.69 mm2) | 53 min | 0 | 0 | -7.979 ns | 0.167 ns | 1.289 ns | 0.142 ns |
+| tx_logic, 4 cores | 4,477 | 97,278 um2 | 21 min | 0 | 0 | 0.151 ns | 0.158 ns | 2.709 ns | 0.155 ns |
+| rx_logic unstaged, 4 cores | 32,318 | 694,138 um2 (0.69 mm2) | 53 min | 0 | 0 | -7.979 ns | 0.167 ns | 1.289 ns | 0.142 ns |
 
-Both runs read back a derate of 5.0%. Detailed routing takes 34 of rx_logic's 53 minutes, at 3.7 cores on average.
+Both earlier runs read back a derate of 5.0%. Detailed routing took 34 of the unstaged rx_logic's 53 minutes, at 3.7 cores on average. The unstaged rx_logic missed setup at the slow corner in two clock groups: clk_word by 7.98 ns, from sequencer.lane_index[0] to sequencer.status[187] through 35 cells (a 17-way read, a compare, adds, a pass-map look-up and the write-back in one word, fmax 63.8 MHz and 894 failing endpoints at nominal extraction), and clk_core by 0.18 ns, from the common read pointer through the 136 multiplexers of the lane FIFOs to core.older[68].
 
-rx_logic misses setup at the slow corner in two clock groups, and meets every other row.
+#### rx_logic attempts on the staged design
 
-| Clock | Worst path | Cells after the launching flop | Slack, slow |
-|---|---|---|---|
-| clk_word | sequencer.lane_index[0] to sequencer.status[187] (lane 6's code) | 35 | -7.98 ns |
-| clk_core | core.read_ptr[0] to core.older[68] | 3 | -0.18 ns |
+Each attempt ran `python3 -m flow.run rx_logic --cores 2` on the RTL committed for it. The first two were stopped once their timing after clock tree synthesis or global routing showed the paths to fix, so that the next could finish within the session, and they have no figures after routing.
 
-The clk_word path selects one lane's registers by lane_index (a 17-way multiplexer), computes that lane's next code and writes it back through the lane array's write port, all in one word clock. Its data path takes 15.4 ns against the 8 ns period, so the RTL has to split it across clocks; the flow's own report at nominal extraction gives clk_word an fmax of 63.8 MHz and 894 endpoints that fail. The clk_core path is the FIFO read: read_ptr drives the 136 four-way multiplexers of the lane FIFOs through two buffers, and a mux4_2 with the older byte and the word clock's pair behind it takes 1.46 ns. It passed the repair at placement with the 0.2 ns margin and lost it to the extracted wires at maximum RC (fmax 243.7 MHz at nominal extraction). The flow's final report also lists 4 pins over their slew limit and 2 over their capacitance limit, each by up to 5%, which no row judges.
+| Attempt | RTL | Reached | Setup slack, slow | Hold slack, slow | Synthesis cells | Placed cells with tap cells | Core area | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| 1 | staged visits, one read pointer a FIFO | global routing | -0.84 ns (clk_word, activity verdict to data_valid), -0.49 ns (clk_core, read pointer to older byte) | 0.138 ns | 27,406 | 40,045 | 709,449 um2 | 35, stopped |
+| 2 | a second read pointer for the older byte, the activity verdict from flops | repair after clock tree synthesis | -0.90 ns (FRAME verdict), 221 endpoints failing against the repair's 0.2 ns margin | 0.150 ns (334 hold buffers) | 28,038 | 40,722 | 723,364 um2 | 37, stopped |
+| 3 | the code plus and minus UI_CODES with the fetch; the re-centring room, MARK's last comparison, the anchor sum, the eye's widths and the spare anchor less the centre registered; the distance and the divider's subtraction split | detailed routing when these notes were written | -0.27 ns after the repair that follows clock tree synthesis; -1.03 ns at global routing (clk_word, every code against its target to the shared counter), 687 endpoints failing | 0.154 ns at global routing | 27,951 | 40,980 | 735,837 um2 | over 44, running |
+
+The staged design brought the worst setup slack from -7.98 ns to between -0.3 and -1.0 ns, so the clk_word row of the slow corner is still missed after three attempts. The flow repairs timing once, after clock tree synthesis and on placement parasitics with a 0.2 ns margin, and the global routing's parasitics then take up to 0.75 ns more. After attempt 3's global routing the failing endpoints are control paths behind the shared word counter and the step register (count to the position and status writes, 271 and 49 endpoints, -0.47 and -0.34 ns), the check of every code against its target (-1.01 ns), the first anchor's sum (-0.98 ns), the multiplier's adder (-0.76 ns), the divider (-0.73 ns), the median counts (-0.59 ns) and the run scan (-0.50 ns). Each fits in a word with one more registered stage or a copy of the counter for its compares, or with a repair after global routing in the flow.
+
+Cells stay above the budget of 25,000 placed standard cells. The flow's synthesis gives 27,951 cells, the unstaged design's flow gave 32,318 placed cells, and attempts 2 and 3 placed 40,722 and 40,980 instances with tap cells before detailed routing, with 334 hold buffers in attempt 2. The core area follows the flow's utilisation of 40%.
 
 ## Checks
 
