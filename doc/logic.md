@@ -350,7 +350,7 @@ Each attempt ran `python3 -m flow.run rx_logic --cores 2` on the RTL committed f
 
 The staged design brought the worst setup slack from -7.98 ns to between -0.3 and -1.0 ns, so the clk_word row of the slow corner is still missed after three attempts. The flow repairs timing once, after clock tree synthesis and on placement parasitics with a 0.2 ns margin, and the global routing's parasitics then take up to 0.75 ns more. After attempt 3's global routing the failing endpoints are control paths behind the shared word counter and the step register (count to the position and status writes, 271 and 49 endpoints, -0.47 and -0.34 ns), the check of every code against its target (-1.01 ns), the first anchor's sum (-0.98 ns), the multiplier's adder (-0.76 ns), the divider (-0.73 ns), the median counts (-0.59 ns) and the run scan (-0.50 ns). Each fits in a word with one more registered stage or a copy of the counter for its compares, or with a repair after global routing in the flow.
 
-Cells stay above the budget of 25,000 placed standard cells. The flow's synthesis gives 27,951 cells, the unstaged design's flow gave 32,318 placed cells, and attempts 2 and 3 placed 40,722 and 40,980 instances with tap cells before detailed routing, with 334 hold buffers in attempt 2. The core area follows the flow's utilisation of 40%.
+Cells stay above the budget of 25,000 placed standard cells. The flow's synthesis gives 27,951 cells, and attempt 3 had 31,358 placed cells besides 9,827 tap cells after global routing (read from its database), against 32,318 for the unstaged design after the whole flow. Attempt 2 added 138 setup and 334 hold buffers in its repair. The core area follows the flow's utilisation of 40%.
 
 ## Checks
 
