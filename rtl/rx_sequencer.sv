@@ -276,8 +276,9 @@ module rx_sequencer #(
   // lane_index selects the lane to fetch. Its state reaches the fetch registers one word
   // later, the sequencer computes on them in that word and writes the lane back at its
   // end, so lane i - 1 is written while lane i is fetched. A write to the lane being
-  // fetched is forwarded into the fetch registers, and so are the code steps, so a lane
-  // in flight never reads a value that a write of the previous word has replaced.
+  // fetched is forwarded into the fetch registers, so a lane in flight never reads a
+  // value that a write of the previous word has replaced. The code is fetched as it
+  // stands and trails a walking code by a step.
   logic [4:0]  lane_index;
   logic [4:0]  fetch_lane, fetch_code, fetch_target, fetch_offset;
   logic signed [2:0] fetch_slip;
