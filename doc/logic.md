@@ -340,13 +340,13 @@ Both earlier runs read back a derate of 5.0%. Detailed routing took 34 of the un
 
 #### rx_logic attempts on the staged design
 
-Each attempt ran `python3 -m flow.run rx_logic --cores 2` on the RTL committed for it. The first two were stopped once their timing after clock tree synthesis or global routing showed the paths to fix, so that the next could finish within the session, and they have no figures after routing.
+Each attempt ran `python3 -m flow.run rx_logic --cores 2` on the RTL committed for it. The first two were stopped once their timing after clock tree synthesis or global routing showed the paths to fix, and the third could not finish detailed routing within the session, so no attempt has figures after routing and extraction, and none has route or antenna violation counts.
 
 | Attempt | RTL | Reached | Setup slack, slow | Hold slack, slow | Synthesis cells | Placed cells with tap cells | Core area | Minutes |
 |---|---|---|---|---|---|---|---|---|
 | 1 | staged visits, one read pointer a FIFO | global routing | -0.84 ns (clk_word, activity verdict to data_valid), -0.49 ns (clk_core, read pointer to older byte) | 0.138 ns | 27,406 | 40,045 | 709,449 um2 | 35, stopped |
 | 2 | a second read pointer for the older byte, the activity verdict from flops | repair after clock tree synthesis | -0.90 ns (FRAME verdict), 221 endpoints failing against the repair's 0.2 ns margin | 0.150 ns (334 hold buffers) | 28,038 | 40,722 | 723,364 um2 | 37, stopped |
-| 3 | the code plus and minus UI_CODES with the fetch; the re-centring room, MARK's last comparison, the anchor sum, the eye's widths and the spare anchor less the centre registered; the distance and the divider's subtraction split | detailed routing when these notes were written | -0.27 ns after the repair that follows clock tree synthesis; -1.03 ns at global routing (clk_word, every code against its target to the shared counter), 687 endpoints failing | 0.154 ns at global routing | 27,951 | 40,980 | 735,837 um2 | over 44, running |
+| 3 | the code plus and minus UI_CODES with the fetch; the re-centring room, MARK's last comparison, the anchor sum, the eye's widths and the spare anchor less the centre registered; the distance and the divider's subtraction split | detailed routing, stopped at the end of the session in its second iteration (the first left 17,888 violations to the later ones) | -0.27 ns after the repair that follows clock tree synthesis; -1.03 ns at global routing (clk_word, every code against its target to the shared counter), 687 endpoints failing | 0.154 ns at global routing | 27,951 | 40,980 | 735,837 um2 | 75, stopped |
 
 The staged design brought the worst setup slack from -7.98 ns to between -0.3 and -1.0 ns, so the clk_word row of the slow corner is still missed after three attempts. The flow repairs timing once, after clock tree synthesis and on placement parasitics with a 0.2 ns margin, and the global routing's parasitics then take up to 0.75 ns more. After attempt 3's global routing the failing endpoints are control paths behind the shared word counter and the step register (count to the position and status writes, 271 and 49 endpoints, -0.47 and -0.34 ns), the check of every code against its target (-1.01 ns), the first anchor's sum (-0.98 ns), the multiplier's adder (-0.76 ns), the divider (-0.73 ns), the median counts (-0.59 ns) and the run scan (-0.50 ns). Each fits in a word with one more registered stage or a copy of the counter for its compares, or with a repair after global routing in the flow.
 
