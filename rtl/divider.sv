@@ -33,30 +33,29 @@ module divider #(
   assign trial             = {trial_low[LOW] ? trial_high_borrow : trial_high, trial_low[LOW-1:0]};
 
   // restoring division, one quotient bit a clock; a zero divisor gives all ones
+  // The operands are loaded on start, so they need no reset.
+  always_ff @(posedge clk) begin
+    if (start) begin
+      remainder   <= '0;
+      denominator <= divisor;
+      quotient    <= dividend;
+    end else if (busy) begin
+      remainder <= trial[WIDTH] ? shifted : trial[WIDTH-1:0];
+      quotient  <= {quotient[WIDTH-2:0], !trial[WIDTH]};
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      remainder   <= '0;
-      denominator <= '0;
-      quotient    <= '0;
-      bits_left   <= '0;
-      busy        <= 1'b0;
-      done        <= 1'b0;
+      bits_left <= '0;
+      busy      <= 1'b0;
+      done      <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        remainder   <= '0;
-        denominator <= divisor;
-        quotient    <= dividend;
-        bits_left   <= WIDTH;
-        busy        <= 1'b1;
+        bits_left <= WIDTH;
+        busy      <= 1'b1;
       end else if (busy) begin
-        if (trial[WIDTH]) begin
-          remainder <= shifted;
-          quotient  <= {quotient[WIDTH-2:0], 1'b0};
-        end else begin
-          remainder <= trial[WIDTH-1:0];
-          quotient  <= {quotient[WIDTH-2:0], 1'b1};
-        end
         bits_left <= bits_left - 1'b1;
         if (bits_left == 1) begin
           busy <= 1'b0;

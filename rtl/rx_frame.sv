@@ -2,7 +2,6 @@
 
 module rx_frame (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic [15:0] word,
   input  logic [47:0] window,
   input  logic        clear,
@@ -20,11 +19,9 @@ module rx_frame (
     window_held <= window;
   end
 
-  // bit j of match for offset j - 8
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      match <= '0;
-    end else if (clear) begin
+  // bit j of match for offset j - 8, set whole by clear before every search
+  always_ff @(posedge clk) begin
+    if (clear) begin
       match <= '1;
     end else if (enable) begin
       for (int j = 0; j < 17; j++)

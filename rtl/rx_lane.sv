@@ -31,23 +31,22 @@ module rx_lane (
 
   // word alignment and slip
   // The window starts 16 + align + slip bits above the oldest of the three words held,
-  // between bits 13 and 34, so the shifter only covers those 22 positions. Its top two
-  // bits come from the word arriving now. The common alignment and the lane's slip are
-  // shifted in turn, which spares an adder ahead of the shifter.
-  // The word arriving now holds the older byte, which clk_core launched half a word ago,
-  // so its two bits join only at the last multiplexer of bits 14 and 15.
+  // between bits 13 and 34, so one shifter by align + slip + 3 covers those 22 positions,
+  // its largest step first. Its top two bits come from the word arriving now, which holds
+  // the older byte that clk_core launched half a word ago, so those two bits join only at
+  // the last multiplexer of bits 14 and 15.
   logic [47:0] history;
-  logic [34:0] reach;
-  logic [21:0] by_align;
-  logic [2:0]  by_slip;
-  logic [5:0]  reach_top;
+  logic [34:0] reach, by_16, by_8, by_4, by_2;
+  logic [4:0]  start;
   logic [15:0] shifted;
 
-  assign reach     = history[47:13];
-  assign by_align  = 22'({2'b0, reach} >> align);
-  assign by_slip   = 3'(3 + slip);
-  assign shifted   = by_align[by_slip +: 16];
-  assign reach_top = 6'(align) + 6'(by_slip);
+  assign reach   = history[47:13];
+  assign start   = 5'(align) + 5'(3 + slip);
+  assign by_16   = start[4] ? 35'(reach >> 16) : reach;
+  assign by_8    = start[3] ? 35'(by_16 >> 8) : by_16;
+  assign by_4    = start[2] ? 35'(by_8 >> 4) : by_8;
+  assign by_2    = start[1] ? 35'(by_4 >> 2) : by_4;
+  assign shifted = start[0] ? 16'(by_2 >> 1) : by_2[15:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,8 +55,8 @@ module rx_lane (
     end else begin
       history <= {raw, history[47:16]};
       aligned[13:0] <= shifted[13:0];
-      aligned[14]   <= reach_top == 21 ? raw[0] : shifted[14];
-      aligned[15]   <= reach_top == 20 ? raw[0] : reach_top == 21 ? raw[1] : shifted[15];
+      aligned[14]   <= start == 21 ? raw[0] : shifted[14];
+      aligned[15]   <= start == 20 ? raw[0] : start == 21 ? raw[1] : shifted[15];
     end
   end
 

@@ -60,6 +60,7 @@ module rx_logic #(
   logic         wait_level, run_level, ring_measure, clock_flag;
   logic [48:0]  from_refclk, to_word;
   logic [320:0] status_word, status_ref;
+  logic         status_valid;
 
   rx_sequencer #(.RING_DIV(RING_DIV), .RING_WINDOW(RING_WINDOW)) sequencer (
     .clk           (clk_word),
@@ -101,19 +102,23 @@ module rx_logic #(
     .done       (ring_done)
   );
 
-  rx_regs regs (
-    .refclk     (refclk),
-    .rst_n      (ref_rst_n),
-    .clock_flag (clock_flag),
-    .status     (status_ref),
-    .count_low  (count_low),
-    .count_high (count_high),
-    .addr       (addr),
-    .wdata      (wdata),
-    .we         (we),
-    .re         (re),
-    .rdata      (rdata),
-    .wait_level (wait_level),
+  // status as the sequencer leaves reset, every code at 16
+  localparam logic [320:0] STATUS_RESET = {7'b0, {17{12'd16}}, 16'd1408, 6'd23, 88'b0};
+
+  rx_regs #(.STATUS_RESET(STATUS_RESET)) regs (
+    .refclk       (refclk),
+    .rst_n        (ref_rst_n),
+    .clock_flag   (clock_flag),
+    .status       (status_ref),
+    .status_valid (status_valid),
+    .count_low    (count_low),
+    .count_high   (count_high),
+    .addr         (addr),
+    .wdata        (wdata),
+    .we           (we),
+    .re           (re),
+    .rdata        (rdata),
+    .wait_level   (wait_level),
     .run_level    (run_level),
     .clock_failed (clock_failed),
     .min_run      (min_run)
@@ -121,16 +126,14 @@ module rx_logic #(
 
   assign from_refclk = {ring_done, count_high, count_low, min_run};
 
-  // status as the sequencer leaves reset, every code at 16
-  localparam logic [320:0] STATUS_RESET = {7'b0, {17{12'd16}}, 16'd1408, 6'd23, 88'b0};
-
-  cross_bus #(.WIDTH(321), .RESET(STATUS_RESET)) status_cross (
+  cross_bus #(.WIDTH(321), .RESET_TARGET(1'b0)) status_cross (
     .source_clk   (clk_word),
     .source_rst_n (word_rst_n),
     .source_data  (status_word),
     .target_clk   (refclk),
     .target_rst_n (ref_rst_n),
-    .target_data  (status_ref)
+    .target_data  (status_ref),
+    .target_valid (status_valid)
   );
 
   cross_bus #(.WIDTH(49)) ring_cross (
@@ -139,7 +142,8 @@ module rx_logic #(
     .source_data  (from_refclk),
     .target_clk   (clk_word),
     .target_rst_n (word_rst_n),
-    .target_data  (to_word)
+    .target_data  (to_word),
+    .target_valid ()
   );
 
 endmodule

@@ -28,15 +28,16 @@ module rx_ring #(
   always_ff @(posedge ring_clk or negedge ring_rst_n) begin
     if (!ring_rst_n) begin
       ring_count <= '0;
-      ring_hold  <= '0;
       snap_taken <= 1'b0;
     end else begin
       ring_count <= ring_count + 1'b1;
-      if (snap_seen != snap_taken) begin
-        ring_hold  <= ring_count;
-        snap_taken <= snap_seen;
-      end
+      if (snap_seen != snap_taken) snap_taken <= snap_seen;
     end
+  end
+
+  // read only after the answer toggle, so the hold needs no reset
+  always_ff @(posedge ring_clk) begin
+    if (snap_seen != snap_taken) ring_hold <= ring_count;
   end
 
   // refclk side

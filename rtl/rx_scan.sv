@@ -35,46 +35,50 @@ module rx_scan (
   assign run_width    = 6'(run_high - run_low) + 1'b1;
   assign run_distance = run_low < 5'(31 - run_high) ? run_low : 5'(31 - run_high);
 
+  logic run_start, run_end, full_end, low_end, high_end, best_end;
+
+  assign run_start = enable && scan_bit && !in_run;
+  assign run_end   = enable && !scan_bit && in_run;
+  assign full_end  = run_low == 0 && run_high == 31;
+  assign low_end   = run_low == 0 && !full_end;
+  assign high_end  = run_high == 31 && !full_end;
+  assign best_end  = run_low != 0 && run_high != 31 && run_width >= min_run
+                     && (!best_found || run_distance > best_distance);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      in_run         <= 1'b0;
-      run_low        <= '0;
-      best_found     <= 1'b0;
-      best_low       <= '0;
-      best_high      <= '0;
-      best_distance  <= '0;
-      low_cut        <= 1'b0;
-      high_cut       <= 1'b0;
-      full_found     <= 1'b0;
-      low_cut_end    <= '0;
-      high_cut_start <= '0;
+      in_run     <= 1'b0;
+      best_found <= 1'b0;
+      low_cut    <= 1'b0;
+      high_cut   <= 1'b0;
+      full_found <= 1'b0;
     end else if (clear) begin
       in_run     <= 1'b0;
       best_found <= 1'b0;
       low_cut    <= 1'b0;
       high_cut   <= 1'b0;
       full_found <= 1'b0;
-    end else if (enable) begin
-      if (scan_bit && !in_run) begin
-        in_run  <= 1'b1;
-        run_low <= index[4:0];
-      end else if (!scan_bit && in_run) begin
+    end else begin
+      if (run_start) in_run <= 1'b1;
+      if (run_end) begin
         in_run <= 1'b0;
-        if (run_low == 0 && run_high == 31) begin
-          full_found <= 1'b1;
-        end else if (run_low == 0) begin
-          low_cut     <= 1'b1;
-          low_cut_end <= run_high;
-        end else if (run_high == 31) begin
-          high_cut       <= 1'b1;
-          high_cut_start <= run_low;
-        end else if (run_width >= min_run && (!best_found || run_distance > best_distance)) begin
-          best_found    <= 1'b1;
-          best_low      <= run_low;
-          best_high     <= run_high;
-          best_distance <= run_distance;
-        end
+        if (full_end) full_found <= 1'b1;
+        if (low_end)  low_cut    <= 1'b1;
+        if (high_end) high_cut   <= 1'b1;
+        if (best_end) best_found <= 1'b1;
       end
+    end
+  end
+
+  // run ends, kept until the flags above say they are valid
+  always_ff @(posedge clk) begin
+    if (run_start) run_low <= index[4:0];
+    if (run_end && low_end) low_cut_end <= run_high;
+    if (run_end && high_end) high_cut_start <= run_low;
+    if (run_end && best_end) begin
+      best_low      <= run_low;
+      best_high     <= run_high;
+      best_distance <= run_distance;
     end
   end
 

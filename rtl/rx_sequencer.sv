@@ -335,7 +335,6 @@ module rx_sequencer #(
 
   rx_frame frame (
     .clk    (clk),
-    .rst_n  (rst_n),
     .word   (lane_word),
     .window (ref_window),
     .clear  (frame_clear),
@@ -345,9 +344,13 @@ module rx_sequencer #(
   );
 
   // per-lane results, and the counts and medians over them
-  logic [16:0]  complete, decided, matched;
-  logic [5:0]   run_width [17];
-  logic [4:0]   offset [17];
+  // run widths in SWEEP and frame offsets in FRAME share one field a lane, and so do
+  // the flags of complete runs and matched lanes
+  logic [16:0]  counted, decided;
+  logic [5:0]   lane_value [17];
+  logic         value_pending;
+  logic [4:0]   value_pending_at;
+  logic [5:0]   value_pending_wd;
   logic [16:0]  median_valid;
   logic [101:0] median_value;
   logic [5:0]   median_at;
@@ -356,10 +359,15 @@ module rx_sequencer #(
   logic [3:0]   first_failed;
   logic         any_good;
 
-  assign median_valid = state == FRAME ? matched : complete;
+  assign median_valid = counted;
 
   for (genvar p = 0; p < 17; p++) begin : median
-    assign median_value[6*p +: 6] = state == FRAME ? 6'(offset[p]) : run_width[p];
+    assign median_value[6*p +: 6] = lane_value[p];
+  end
+
+  // written a word after the sequencer decides, and never read in that word
+  always_ff @(posedge clk) begin
+    if (value_pending) lane_value[value_pending_at] <= value_pending_wd;
   end
 
   rx_counts counts (
@@ -388,6 +396,9 @@ module rx_sequencer #(
   logic [15:0] lsb;
   logic        ring_valid, anchored;
   logic [17:0] position [17];
+  logic        position_pending;
+  logic [4:0]  position_pending_at;
+  logic [17:0] position_pending_wd;
   logic [17:0] spare_anchor;
   logic [5:0]  spare_width;
   logic [5:0]  centre2;
@@ -405,6 +416,12 @@ module rx_sequencer #(
   logic [4:0]  low_lane;
   logic        low_fresh;
   logic        spare_idle;
+
+  // sampling points are written a word after the sequencer decides, and the fetch takes
+  // both that word's write and the one still pending, so no lane reads a stale point
+  always_ff @(posedge clk) begin
+    if (position_pending) position[position_pending_at] <= position_pending_wd;
+  end
 
   assign spare_idle     = !failed[16] && !demap_active && spare_mode == 0;
   assign distance_ready = distance_fresh && distance_lane == lane_index;
@@ -502,8 +519,9 @@ module rx_sequencer #(
   // machine with its own enable. The activity check only sets failed bits and causes,
   // which are written as masks, so it never overwrites a lane in flight.
   always_ff @(posedge clk or negedge rst_n) begin : machine
-    logic        target_we, slip_we, position_we, near_we, near_wd, range_we, range_wd, delay_we;
-    logic [4:0]  target_at, target_wd, slip_at, position_at, flag_at;
+    logic        target_we, slip_we, position_we, near_we, near_wd, range_we, range_wd, delay_we, value_we;
+    logic [4:0]  target_at, target_wd, slip_at, position_at, flag_at, value_at;
+    logic [5:0]  value_wd;
     logic [2:0]  slip_wd;
     logic [17:0] position_wd;
     logic [16:0] fail_mask, cause_mask;
@@ -512,6 +530,7 @@ module rx_sequencer #(
     {target_we, target_at, target_wd}       = '0;
     {slip_we, slip_at, slip_wd}             = '0;
     {position_we, position_at, position_wd} = '0;
+    {value_we, value_at, value_wd}          = '0;
     {near_we, near_wd, range_we, range_wd}  = '0;
     flag_at    = lane_index;
     delay_we   = 1'b0;
@@ -572,9 +591,8 @@ module rx_sequencer #(
       shadowing     <= 1'b0;
       shadow_lane   <= '0;
       confirming    <= 1'b0;
-      complete      <= '0;
+      counted       <= '0;
       decided       <= '0;
-      matched       <= '0;
       best_align    <= '0;
       best_count    <= '0;
       mark_top      <= '0;
@@ -626,6 +644,12 @@ module rx_sequencer #(
       fetch_range    <= 1'b0;
       fetch_offset   <= '0;
       fetch_matched  <= 1'b0;
+      position_pending    <= 1'b0;
+      position_pending_at <= '0;
+      position_pending_wd <= '0;
+      value_pending       <= 1'b0;
+      value_pending_at    <= '0;
+      value_pending_wd    <= '0;
       fetch_skip     <= 1'b0;
       fetch_map      <= '0;
       centre_delay   <= '0;
@@ -655,9 +679,6 @@ module rx_sequencer #(
         code[p]       <= 5'd16;
         target[p]     <= 5'd16;
         slip[p]       <= '0;
-        position[p]   <= '0;
-        run_width[p]  <= '0;
-        offset[p]     <= '0;
       end
     end else begin
       host_start     <= 1'b0;
@@ -802,7 +823,7 @@ module rx_sequencer #(
                 sweep_running <= 1'b0;
                 lane_index    <= '0;
                 width_pass    <= 1'b0;
-                complete      <= '0;
+                counted       <= '0;
                 decided       <= '0;
                 step          <= 12;
               end
@@ -923,8 +944,8 @@ module rx_sequencer #(
             // scan results
             if (scan_stage[4]) begin
               if (!width_pass) begin
-                complete[scan_lane]  <= best_valid;
-                run_width[scan_lane] <= best_width;
+                counted[scan_lane] <= best_valid;
+                {value_we, value_at, value_wd} = {1'b1, scan_lane, best_width};
               end
               if (best_valid || full_run || width_pass) begin
                 decided[scan_lane] <= 1'b1;
@@ -950,7 +971,7 @@ module rx_sequencer #(
                 end else begin
                   ref_lane <= first_good;
                   ref_lock <= 1'b1;
-                  matched  <= '0;
+                  counted  <= '0;
                   count    <= '0;
                   step     <= 1;
                 end
@@ -978,8 +999,8 @@ module rx_sequencer #(
                 step         <= 5;
               end
               5: begin
-                offset[lane_index]  <= frame_first;
-                matched[lane_index] <= |frame_match;
+                counted[lane_index] <= |frame_match;
+                {value_we, value_at, value_wd} = {1'b1, lane_index, 6'(frame_first)};
                 step                <= 6;
               end
               6: begin
@@ -1818,7 +1839,12 @@ module rx_sequencer #(
       // lane writes, one port a field
       if (target_we) target[target_at] <= target_wd;
       if (slip_we) slip[slip_at] <= signed'(slip_wd);
-      if (position_we) position[position_at] <= position_wd;
+      position_pending    <= position_we;
+      position_pending_at <= position_at;
+      position_pending_wd <= position_wd;
+      value_pending       <= value_we;
+      value_pending_at    <= value_at;
+      value_pending_wd    <= value_wd;
       if (near_we) near_edge[flag_at] <= near_wd;
       if (range_we) out_of_range[flag_at] <= range_wd;
       if (fail_mask != '0) failed <= failed | fail_mask;
@@ -1831,11 +1857,13 @@ module rx_sequencer #(
       frame_down     <= 7'(code[lane_index]) - 7'(ui_codes);
       fetch_target   <= target_we && target_at == lane_index ? target_wd : target[lane_index];
       fetch_slip     <= slip_we && slip_at == lane_index ? signed'(slip_wd) : slip[lane_index];
-      fetch_position <= position_we && position_at == lane_index ? position_wd : position[lane_index];
+      fetch_position <= position_we && position_at == lane_index ? position_wd :
+                        position_pending && position_pending_at == lane_index ? position_pending_wd :
+                        position[lane_index];
       fetch_near     <= near_we && flag_at == lane_index ? near_wd : near_edge[lane_index];
       fetch_range    <= range_we && flag_at == lane_index ? range_wd : out_of_range[lane_index];
-      fetch_offset   <= offset[lane_index];
-      fetch_matched  <= matched[lane_index];
+      fetch_offset   <= lane_value[lane_index][4:0];
+      fetch_matched  <= counted[lane_index];
       fetch_map      <= bitmap[lane_index];
       fetch_skip     <= failed[lane_index] || (lane_index == 16 && !spare_idle && !demap_active);
 
