@@ -1,35 +1,37 @@
 `timescale 1ns/1ps
 
 module divider #(
-  parameter int WIDTH = 24
+  parameter int WIDTH   = 24,
+  // every divisor is below 2^DIVISOR, and so is every remainder
+  parameter int DIVISOR = 18
 ) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             start,
   input  logic [WIDTH-1:0] dividend,
-  input  logic [WIDTH-1:0] divisor,
+  input  logic [DIVISOR-1:0] divisor,
   output logic             busy,
   output logic             done,
   output logic [WIDTH-1:0] quotient
 );
 
-  logic [WIDTH-1:0] remainder, shifted;
-  logic [WIDTH-1:0] denominator;
+  logic [DIVISOR-1:0] remainder, denominator;
+  logic [DIVISOR:0]   shifted;
   logic [$clog2(WIDTH+1)-1:0] bits_left;
-  logic [WIDTH:0] trial;
+  logic [DIVISOR+1:0] trial;
 
   // the trial subtraction selects its upper half by the lower half's borrow, so no
-  // carry runs through all WIDTH bits in the clock
-  localparam int LOW = WIDTH / 2;
-  localparam int HIGH = WIDTH - LOW;
+  // carry runs through all its bits in the clock
+  localparam int LOW = (DIVISOR + 1) / 2;
+  localparam int HIGH = DIVISOR + 1 - LOW;
 
   logic [LOW:0]  trial_low;
   logic [HIGH:0] trial_high, trial_high_borrow;
 
-  assign shifted           = {remainder[WIDTH-2:0], quotient[WIDTH-1]};
+  assign shifted           = {remainder, quotient[WIDTH-1]};
   assign trial_low         = {1'b0, shifted[LOW-1:0]} - {1'b0, denominator[LOW-1:0]};
-  assign trial_high        = {1'b0, shifted[WIDTH-1:LOW]} + {1'b1, ~denominator[WIDTH-1:LOW]} + 1'b1;
-  assign trial_high_borrow = {1'b0, shifted[WIDTH-1:LOW]} + {1'b1, ~denominator[WIDTH-1:LOW]};
+  assign trial_high        = {1'b0, shifted[DIVISOR:LOW]} + {1'b1, ~(HIGH)'({1'b0, denominator} >> LOW)} + 1'b1;
+  assign trial_high_borrow = {1'b0, shifted[DIVISOR:LOW]} + {1'b1, ~(HIGH)'({1'b0, denominator} >> LOW)};
   assign trial             = {trial_low[LOW] ? trial_high_borrow : trial_high, trial_low[LOW-1:0]};
 
   // restoring division, one quotient bit a clock; a zero divisor gives all ones
@@ -40,8 +42,8 @@ module divider #(
       denominator <= divisor;
       quotient    <= dividend;
     end else if (busy) begin
-      remainder <= trial[WIDTH] ? shifted : trial[WIDTH-1:0];
-      quotient  <= {quotient[WIDTH-2:0], !trial[WIDTH]};
+      remainder <= trial[DIVISOR+1] ? shifted[DIVISOR-1:0] : trial[DIVISOR-1:0];
+      quotient  <= {quotient[WIDTH-2:0], !trial[DIVISOR+1]};
     end
   end
 

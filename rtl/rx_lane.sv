@@ -32,16 +32,16 @@ module rx_lane (
   // word alignment and slip
   // The window starts 16 + align + slip bits above the oldest of the three words held,
   // between bits 13 and 34, so one shifter by align + slip + 3 covers those 22 positions,
-  // its largest step first. Its top two bits come from the word arriving now, which holds
-  // the older byte that clk_core launched half a word ago, so those two bits join only at
-  // the last multiplexer of bits 14 and 15.
+  // its largest step first. The shift is registered, so a new alignment or slip reaches
+  // the aligned word two words after it is written. The window's top two bits come from
+  // the word arriving now, which holds the older byte that clk_core launched half a word
+  // ago, so those two bits join only at the last multiplexer of bits 14 and 15.
   logic [47:0] history;
   logic [34:0] reach, by_16, by_8, by_4, by_2;
   logic [4:0]  start;
   logic [15:0] shifted;
 
   assign reach   = history[47:13];
-  assign start   = 5'(align) + 5'(3 + slip);
   assign by_16   = start[4] ? 35'(reach >> 16) : reach;
   assign by_8    = start[3] ? 35'(by_16 >> 8) : by_16;
   assign by_4    = start[2] ? 35'(by_8 >> 4) : by_8;
@@ -50,9 +50,11 @@ module rx_lane (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      start   <= 5'd3;
       history <= '0;
       aligned <= '0;
     end else begin
+      start   <= 5'(align) + 5'(3 + slip);
       history <= {raw, history[47:16]};
       aligned[13:0] <= shifted[13:0];
       aligned[14]   <= start == 21 ? raw[0] : shifted[14];

@@ -21,29 +21,37 @@ module rx_scan (
 );
 
   // runs of one lane's passing codes, index 32 closes the last run
+  // A run ends at the first failing index, so its end is judged a word ahead, on the
+  // last passing code, and the verdict is registered.
   logic       in_run, best_found, full_found;
-  logic [4:0] run_low;
+  logic [4:0] run_low, low_now, last_index;
   logic [4:0] best_low, best_high, best_distance;
   logic       low_cut, high_cut;
   logic [4:0] low_cut_end, high_cut_start;
   logic       scan_bit;
-  logic [4:0] run_high, run_distance;
-  logic [5:0] run_width;
+  logic [4:0] distance_now, run_distance;
+  logic [5:0] width_now;
+  logic       full_end, low_end, high_end, best_end;
 
   assign scan_bit     = index < 32 && pass;
-  assign run_high     = 5'(index - 1'b1);
-  assign run_width    = 6'(run_high - run_low) + 1'b1;
-  assign run_distance = run_low < 5'(31 - run_high) ? run_low : 5'(31 - run_high);
+  assign low_now      = in_run ? run_low : index[4:0];
+  assign width_now    = 6'(index[4:0] - low_now) + 1'b1;
+  assign distance_now = low_now < 5'(31 - index[4:0]) ? low_now : 5'(31 - index[4:0]);
 
-  logic run_start, run_end, full_end, low_end, high_end, best_end;
+  always_ff @(posedge clk) begin
+    last_index   <= index[4:0];
+    run_distance <= distance_now;
+    full_end     <= low_now == 0 && index == 31;
+    low_end      <= low_now == 0 && index != 31;
+    high_end     <= low_now != 0 && index == 31;
+    best_end     <= low_now != 0 && index != 31 && width_now >= min_run
+                    && (!best_found || distance_now > best_distance);
+  end
+
+  logic run_start, run_end;
 
   assign run_start = enable && scan_bit && !in_run;
   assign run_end   = enable && !scan_bit && in_run;
-  assign full_end  = run_low == 0 && run_high == 31;
-  assign low_end   = run_low == 0 && !full_end;
-  assign high_end  = run_high == 31 && !full_end;
-  assign best_end  = run_low != 0 && run_high != 31 && run_width >= min_run
-                     && (!best_found || run_distance > best_distance);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,11 +81,11 @@ module rx_scan (
   // run ends, kept until the flags above say they are valid
   always_ff @(posedge clk) begin
     if (run_start) run_low <= index[4:0];
-    if (run_end && low_end) low_cut_end <= run_high;
+    if (run_end && low_end) low_cut_end <= last_index;
     if (run_end && high_end) high_cut_start <= run_low;
     if (run_end && best_end) begin
       best_low      <= run_low;
-      best_high     <= run_high;
+      best_high     <= last_index;
       best_distance <= run_distance;
     end
   end

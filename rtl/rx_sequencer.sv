@@ -76,7 +76,7 @@ module rx_sequencer #(
   // state
   logic [3:0]  state;
   logic [5:0]  step;
-  logic [12:0] count;
+  logic [7:0]  count;
   logic [12:0] interval;
   logic [9:0]  cause;
   logic [16:0] failed;
@@ -84,6 +84,10 @@ module rx_sequencer #(
   logic [4:0]  code [17];
   logic [4:0]  code_next [17];
   logic [4:0]  target [17];
+  logic [16:0] home;
+  logic        settled, spare_settled;
+  logic [16:0] cause_pending;
+  logic [3:0]  cause_pending_wd;
   logic signed [2:0] slip [17];
   logic [3:0]  align;
   logic [5:0]  min_run;
@@ -203,9 +207,13 @@ module rx_sequencer #(
 
   // divider
   logic        divide_start, divide_busy, divide_done, dividing;
-  logic [23:0] divide_dividend, divide_divisor, quotient;
+  // a count of at most 16 bits times RING_DIV is the widest divisor
+  localparam int DIVISOR = 16 + $clog2(RING_DIV);
 
-  divider #(.WIDTH(24)) division (
+  logic [23:0] divide_dividend, quotient;
+  logic [DIVISOR-1:0] divide_divisor;
+
+  divider #(.WIDTH(24), .DIVISOR(DIVISOR)) division (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
@@ -290,6 +298,8 @@ module rx_sequencer #(
   assign lane_word = aligned[lane_index];
 
   // one code step a word clock
+  assign settled = &home;
+
   always_comb begin
     for (int p = 0; p < 17; p++) begin
       if (code[p] < target[p])      code_next[p] = code[p] + 1'b1;
@@ -354,7 +364,7 @@ module rx_sequencer #(
   logic [16:0]  median_valid;
   logic [101:0] median_value;
   logic [5:0]   median_at;
-  logic [4:0]   median_below, median_total;
+  logic         median_found, median_known;
   logic [4:0]   mark_count, mapped_good, failed_data, first_good;
   logic [3:0]   first_failed;
   logic         any_good;
@@ -384,15 +394,15 @@ module rx_sequencer #(
     .mapped_good  (mapped_good),
     .failed_data  (failed_data),
     .mark_count   (mark_count),
-    .median_at    (median_at),
-    .median_below (median_below),
-    .median_total (median_total)
+    .median_found (median_found),
+    .median_known (median_known),
+    .median_at    (median_at)
   );
 
   // timing model in quarter picoseconds, code size in 1/64 ps
   // The products of a code and of the spare's centre with the code size come from a
   // shift-and-add multiplier over six words, because a whole product is too deep for a word.
-  logic [17:0] ring_delay_low, ring_delay_high, delay_ref, delay_now;
+  logic [17:0] ring_delay_low, ring_delay_high, delay_now;
   logic [15:0] lsb;
   logic        ring_valid, anchored;
   logic [17:0] position [17];
@@ -410,7 +420,13 @@ module rx_sequencer #(
   logic        anchor_write;
   logic signed [18:0] distance, moved_distance;
   logic [4:0]  distance_lane, work_lane;
-  logic        distance_fresh, distance_ready;
+  logic        distance_fresh;
+  logic [23:0] rounded_distance, rounded_moved;
+  logic [4:0]  rounded_lane;
+  logic        rounded_fresh, rounded_negative, rounded_ready;
+  logic [17:0] anchor_start, spare_moved, moved_position;
+  logic [4:0]  quotient_code;
+  logic        quotient_near, quotient_over, code_ready;
   logic [10:0] distance_low;
   logic [7:0]  position_high, delay_high;
   logic [4:0]  low_lane;
@@ -424,7 +440,7 @@ module rx_sequencer #(
   end
 
   assign spare_idle     = !failed[16] && !demap_active && spare_mode == 0;
-  assign distance_ready = distance_fresh && distance_lane == lane_index;
+  assign rounded_ready = rounded_fresh && rounded_lane == lane_index;
 
   logic        multiply_start, multiply_done, multiplying;
   logic [5:0]  multiply_a;
@@ -448,11 +464,15 @@ module rx_sequencer #(
   // out and no divide runs.
   logic [16:0] watched, stuck_now;
   logic [15:0] stuck_data;
-  logic        spare_free, carrying_failed, repair_pending, release_pending, divert, stuck_many;
+  logic        spare_free, carrying_failed, repair_pending, release_pending, divert, stuck_any, stuck_many;
   logic [3:0]  stuck_lane, stuck_first;
   logic [5:0]  resume;
 
-  assign window_end = interval[3:0] == 4'hF;
+  // the word where the interval's low four bits are all ones, a word ahead
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) window_end <= 1'b0;
+    else        window_end <= interval[3:0] == 4'hE;
+  end
   // carrying_failed is registered and trails the de-map and the failures by a word; a
   // stuck spare seen in that word is released first, and the release fails the link
   // when a data lane has failed
@@ -471,7 +491,22 @@ module rx_sequencer #(
   assign watched[16] = !failed[16] && (demap_active || spare_mode[6]);
   assign stuck_now   = state == TRACK && window_end ? stuck & watched : '0;
   assign stuck_data  = stuck_now[15:0];
-  assign stuck_many  = (stuck_data & (stuck_data - 1'b1)) != 0;
+
+  // one and two or more stuck data lanes, by a tree of pairs
+  function automatic logic [1:0] one_and_two(input logic [15:0] lanes);
+    logic [15:0] one, two;
+
+    one = lanes;
+    two = '0;
+    for (int level = 0; level < 4; level++)
+      for (int i = 0; i < (8 >> level); i++) begin
+        two[i] = two[2*i] | two[2*i+1] | (one[2*i] & one[2*i+1]);
+        one[i] = one[2*i] | one[2*i+1];
+      end
+    return {two[0], one[0]};
+  endfunction
+
+  assign {stuck_many, stuck_any} = one_and_two(stuck_data);
 
   always_comb begin
     stuck_first = '0;
@@ -480,7 +515,7 @@ module rx_sequencer #(
   end
 
   // spare search
-  logic [4:0] probe, search_home, search_low, search_high;
+  logic [4:0] probe, search_home, search_low, search_high, probe_down, probe_up, home_up;
   logic       search_up, search_lost, cut_low, cut_high;
 
   // re-centring, on the fetched lane
@@ -510,7 +545,7 @@ module rx_sequencer #(
   logic [4:0]  best_align;
   logic [4:0]  best_count, mark_top;
   logic        mark_better;
-  logic        mark_final, mark_pending, width_pass;
+  logic        mark_final, mark_last, mark_pending, width_pass;
   logic        shadowing;
   logic [3:0]  shadow_lane;
 
@@ -586,6 +621,7 @@ module rx_sequencer #(
       mark_clear    <= 1'b0;
       mark_enable   <= 1'b0;
       mark_final    <= 1'b0;
+      mark_last     <= 1'b0;
       mark_pending  <= 1'b0;
       width_pass    <= 1'b0;
       shadowing     <= 1'b0;
@@ -599,7 +635,6 @@ module rx_sequencer #(
       mark_better   <= 1'b0;
       ring_delay_low  <= '0;
       ring_delay_high <= '0;
-      delay_ref     <= '0;
       delay_now     <= '0;
       lsb           <= 16'(LSB_DEFAULT);
       ring_valid    <= 1'b0;
@@ -616,6 +651,9 @@ module rx_sequencer #(
       search_dwell  <= 1'b0;
       search_count  <= '0;
       probe         <= '0;
+      probe_down    <= '0;
+      probe_up      <= '0;
+      home_up       <= '0;
       search_home   <= '0;
       search_low    <= '0;
       search_high   <= '0;
@@ -645,6 +683,10 @@ module rx_sequencer #(
       fetch_offset   <= '0;
       fetch_matched  <= 1'b0;
       position_pending    <= 1'b0;
+      home                <= '0;
+      spare_settled       <= 1'b0;
+      cause_pending       <= '0;
+      cause_pending_wd    <= '0;
       position_pending_at <= '0;
       position_pending_wd <= '0;
       value_pending       <= 1'b0;
@@ -663,6 +705,18 @@ module rx_sequencer #(
       moved_distance <= '0;
       distance_lane  <= '0;
       distance_fresh <= 1'b0;
+      rounded_distance <= '0;
+      rounded_moved    <= '0;
+      rounded_lane     <= '0;
+      rounded_fresh    <= 1'b0;
+      rounded_negative <= 1'b0;
+      anchor_start     <= '0;
+      spare_moved      <= '0;
+      moved_position   <= '0;
+      quotient_code    <= '0;
+      quotient_near    <= 1'b0;
+      quotient_over    <= 1'b0;
+      code_ready       <= 1'b0;
       distance_low   <= '0;
       position_high  <= '0;
       delay_high     <= '0;
@@ -699,6 +753,9 @@ module rx_sequencer #(
       end
 
       for (int p = 0; p < 17; p++) code[p] <= code_next[p];
+
+      // lane causes land a word after their decision
+      for (int p = 0; p < 17; p++) if (cause_pending[p]) lane_cause[p] <= cause_pending_wd;
 
       // bring-up word count
       wait_last <= wait_seen;
@@ -780,7 +837,7 @@ module rx_sequencer #(
               end
               3: begin
                 div_run <= 1'b0;
-                for (int p = 0; p < 17; p++) if (code[p] != 16) count <= '0;
+                if (!settled) count <= '0;
                 if (count == 3) begin
                   div_run <= 1'b1;
                   count   <= '0;
@@ -805,7 +862,7 @@ module rx_sequencer #(
             case (step)
               // 48 codes of SETTLE + DWELL words, then drain the pipeline
               0: begin
-                for (int p = 0; p < 17; p++) target[p] <= sweep_code;
+                if (sweep_index < 48) for (int p = 0; p < 17; p++) target[p] <= sweep_code;
                 if (sweep_word == CODE_STEP_WORDS - 1) begin
                   sweep_word  <= '0;
                   sweep_index <= sweep_index + 1'b1;
@@ -813,7 +870,6 @@ module rx_sequencer #(
                   sweep_word <= sweep_word + 1'b1;
                 end
                 if (sweep_index == 48) begin
-                  for (int p = 0; p < 17; p++) target[p] <= code[p];
                   count <= '0;
                   step  <= 1;
                 end
@@ -832,7 +888,7 @@ module rx_sequencer #(
               3: if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(RING_NUMERATOR);
-                divide_divisor  <= 24'(ring_low * RING_DIV);
+                divide_divisor  <= DIVISOR'(ring_low * RING_DIV);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 ring_delay_low <= 18'(quotient);
@@ -842,7 +898,7 @@ module rx_sequencer #(
               4: if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(RING_NUMERATOR);
-                divide_divisor  <= 24'(ring_high * RING_DIV);
+                divide_divisor  <= DIVISOR'(ring_high * RING_DIV);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 ring_delay_high <= 18'(quotient);
@@ -856,7 +912,7 @@ module rx_sequencer #(
               end else if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'((ring_delay_high - ring_delay_low) * 16);
-                divide_divisor  <= 24'd31;
+                divide_divisor  <= DIVISOR'(31);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 lsb      <= quotient == 0 ? 16'd1 : 16'(quotient);
@@ -866,7 +922,7 @@ module rx_sequencer #(
               6: if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(UI_PS * 64 + lsb / 2);
-                divide_divisor  <= 24'(lsb);
+                divide_divisor  <= DIVISOR'(lsb);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 ui_codes   <= quotient > 63 ? 6'd63 : 6'(quotient);
@@ -898,8 +954,8 @@ module rx_sequencer #(
               16: step <= 17;
               17: step <= 10;
               10: begin
-                width_known <= median_total != 0;
-                if (median_total == 0 || 2 * median_below >= median_total) begin
+                width_known <= median_known;
+                if (median_found) begin
                   width_median <= median_at;
                   width_pass   <= 1'b1;
                   lane_index   <= '0;
@@ -932,7 +988,7 @@ module rx_sequencer #(
                 end
               end
               13: begin
-                for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
+                if (!settled) count <= '0;
                 if (count == 3) begin
                   state <= FRAME;
                   step  <= '0;
@@ -1016,7 +1072,7 @@ module rx_sequencer #(
               11: step <= 13;
               13: step <= 7;
               7: begin
-                if (median_total == 0 || 2 * median_below >= median_total) begin
+                if (median_found) begin
                   scan_index <= median_at;
                   lane_index <= '0;
                   step       <= 12;
@@ -1046,7 +1102,7 @@ module rx_sequencer #(
                 end
               end
               9: begin
-                for (int p = 0; p < 17; p++) if (code[p] != target[p]) count <= '0;
+                if (!settled) count <= '0;
                 if (count == 3 && !frame_write) begin
                   state <= MARK;
                   step  <= '0;
@@ -1084,6 +1140,9 @@ module rx_sequencer #(
                 mark_pending <= 1'b0;
                 step         <= 2;
               end
+              // The lanes register their shift, so the next alignment is set a word before
+              // the last comparison of this one and reaches the lanes with step 2.
+              9: step <= 2;
               // one word for the shifter, then the marker on three words
               2: begin
                 mark_clear <= 1'b1;
@@ -1100,14 +1159,18 @@ module rx_sequencer #(
                   best_align <= 5'(align - 1'b1);
                 end
               end
-              4: if (count == 1) begin
-                mark_enable <= 1'b0;
-                if (mark_final || align == 15) begin
-                  step <= 7;
+              4: begin
+                if (count == 0) begin
+                  mark_last <= mark_final || align == 15;
+                  if (!mark_final && align != 15) align <= align + 1'b1;
                 end else begin
-                  align        <= align + 1'b1;
-                  mark_pending <= 1'b1;
-                  step         <= 2;
+                  mark_enable <= 1'b0;
+                  if (mark_last) begin
+                    step <= 7;
+                  end else begin
+                    mark_pending <= 1'b1;
+                    step         <= 2;
+                  end
                 end
               end
               7: step <= mark_final ? 6 : 8;
@@ -1126,14 +1189,14 @@ module rx_sequencer #(
                   if (mapped_good != 0 && 2 * mark_top > mapped_good) begin
                     align      <= mark_better ? align : best_align[3:0];
                     mark_final <= 1'b1;
-                    step       <= 2;
+                    step       <= 9;
                   end else begin
                     cause[CAUSE_MARK] <= 1'b1;
                     state             <= LINK_FAIL;
                   end
                 end else begin
                   align <= align + 1'b1;
-                  step  <= 2;
+                  step  <= 9;
                 end
               end
               // the lanes that miss the marker at the chosen alignment
@@ -1265,7 +1328,7 @@ module rx_sequencer #(
               end else if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(RING_NUMERATOR);
-                divide_divisor  <= 24'(ring_low * RING_DIV);
+                divide_divisor  <= DIVISOR'(ring_low * RING_DIV);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 ring_delay_low <= 18'(quotient);
@@ -1278,7 +1341,7 @@ module rx_sequencer #(
               end else if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'(RING_NUMERATOR);
-                divide_divisor  <= 24'(ring_high * RING_DIV);
+                divide_divisor  <= DIVISOR'(ring_high * RING_DIV);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 ring_delay_high <= 18'(quotient);
@@ -1294,7 +1357,7 @@ module rx_sequencer #(
               end else if (!dividing) begin
                 divide_start    <= 1'b1;
                 divide_dividend <= 24'((ring_delay_high - ring_delay_low) * 16);
-                divide_divisor  <= 24'd31;
+                divide_divisor  <= DIVISOR'(31);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 lsb      <= quotient == 0 ? 16'd1 : 16'(quotient);
@@ -1342,8 +1405,8 @@ module rx_sequencer #(
                 if (!search_up) begin
                   if (dwell_pass[16] && probe != 0) begin
                     search_low <= probe;
-                    probe      <= probe - 1'b1;
-                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(probe - 1'b1)};
+                    probe      <= probe_down;
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, probe_down};
                   end else if (!dwell_pass[16] && probe == search_home) begin
                     search_lost  <= 1'b1;
                     search_dwell <= 1'b0;
@@ -1361,15 +1424,15 @@ module rx_sequencer #(
                       step         <= 9;
                     end else begin
                       search_up  <= 1'b1;
-                      probe      <= search_home + 1'b1;
-                      {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(search_home + 1'b1)};
+                      probe      <= home_up;
+                      {target_we, target_at, target_wd} = {1'b1, 5'd16, home_up};
                     end
                   end
                 end else begin
                   if (dwell_pass[16] && probe != 31) begin
                     search_high <= probe;
-                    probe       <= probe + 1'b1;
-                    {target_we, target_at, target_wd} = {1'b1, 5'd16, 5'(probe + 1'b1)};
+                    probe       <= probe_up;
+                    {target_we, target_at, target_wd} = {1'b1, 5'd16, probe_up};
                   end else begin
                     if (dwell_pass[16]) begin
                       search_high <= probe;
@@ -1410,7 +1473,7 @@ module rx_sequencer #(
                   centre_delay <= 18'(product >> 5);
                   multiplying  <= 1'b0;
                 end
-                if (!multiplying && code[16] == target[16]) begin
+                if (!multiplying && spare_settled) begin
                   if (divert) begin
                     centre_valid <= 1'b0;
                     resume       <= step;
@@ -1424,9 +1487,8 @@ module rx_sequencer #(
               10: begin
                 delay_we = 1'b1;
                 if (!anchored) begin
-                  delay_ref    <= ring_valid ? ring_delay_low : 18'd5000;
                   delay_now    <= ring_valid ? ring_delay_low : 18'd5000;
-                  spare_anchor <= centre_delay + (ring_valid ? ring_delay_low : 18'd5000);
+                  spare_anchor <= anchor_start;
                   lane_index   <= '0;
                   count        <= '0;
                   step         <= 11;
@@ -1444,7 +1506,6 @@ module rx_sequencer #(
               // edge flags from the code and skips the divisions.
               11: if (multiply_done) begin
                 multiplying  <= 1'b0;
-                anchor_sum   <= 18'(product >> 4) + delay_now;
                 anchor_write <= 1'b1;
               end else if (anchor_write) begin
                 anchor_write <= 1'b0;
@@ -1473,34 +1534,39 @@ module rx_sequencer #(
                   resume <= step;
                   step   <= 40;
                 end else if (!dividing) begin
-                  if (distance_ready && fetch_lane == lane_index) begin
+                  if (rounded_ready && fetch_lane == lane_index) begin
                     work_lane <= lane_index;
                     flag_at   = lane_index;
                     if (fetch_skip) begin
                       step <= 14;
-                    end else if (distance < 0) begin
+                    end else if (rounded_negative) begin
                       {near_we, near_wd} = {1'b1, 1'b1};
                       {range_we, range_wd} = {1'b1, 1'b1};
                       {target_we, target_at, target_wd} = {1'b1, lane_index, 5'd0};
                       step <= 14;
                     end else begin
                       divide_start    <= 1'b1;
-                      divide_dividend <= 24'(distance * 16 + lsb / 2);
-                      divide_divisor  <= 24'(lsb);
+                      divide_dividend <= rounded_distance;
+                      divide_divisor  <= DIVISOR'(lsb);
                       dividing        <= 1'b1;
                       if (lane_index != 16) lane_index <= lane_index + 1'b1;
                     end
                   end
                 end else if (divide_done) begin
-                  dividing <= 1'b0;
-                  flag_at  = work_lane;
-                  {target_we, target_at, target_wd} = {1'b1, work_lane, quotient > 31 ? 5'd31 : 5'(quotient)};
-                  {near_we, near_wd} = {1'b1, 1'(quotient <= 2 || quotient >= 29)};
-                  {range_we, range_wd} = {1'b1, 1'(quotient > 31)};
-                  step <= 14;
+                  dividing   <= 1'b0;
+                  code_ready <= 1'b1;
+                  step       <= 14;
                 end
               end
+              // the lane's code, from the quotient registered a word after the division
               14: begin
+                if (code_ready) begin
+                  code_ready <= 1'b0;
+                  flag_at    = work_lane;
+                  {target_we, target_at, target_wd} = {1'b1, work_lane, quotient_code};
+                  {near_we, near_wd} = {1'b1, quotient_near};
+                  {range_we, range_wd} = {1'b1, quotient_over};
+                end
                 if (divert) begin
                   resume <= step;
                   step   <= 40;
@@ -1542,8 +1608,8 @@ module rx_sequencer #(
                   // idle spare, no host involved
                   if (recentre_slip) begin
                     {position_we, position_at, position_wd} = {1'b1, 5'd16,
-                        recentre_up ? fetch_position + 18'(4 * UI_PS) : fetch_position - 18'(4 * UI_PS)};
-                    spare_anchor <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
+                        moved_position};
+                    spare_anchor <= spare_moved;
                     {slip_we, slip_at, slip_wd} = {1'b1, 5'd16, 3'(slip_next)};
                     lane_index   <= 5'd16;
                     step         <= 28;
@@ -1584,7 +1650,7 @@ module rx_sequencer #(
                   demap_active <= 1'b1;
                   demap_lane   <= recentre_lane[3:0];
                   {position_we, position_at, position_wd} = {1'b1, recentre_lane,
-                      recentre_up ? fetch_position + 18'(4 * UI_PS) : fetch_position - 18'(4 * UI_PS)};
+                      moved_position};
                   lane_index <= recentre_lane;
                   step       <= 19;
                 end
@@ -1592,12 +1658,15 @@ module rx_sequencer #(
               // new code one UI away, from the distance moved with the sampling point
               19: if (!dividing) begin
                 divide_start    <= 1'b1;
-                divide_dividend <= 24'(moved_distance * 16 + lsb / 2);
-                divide_divisor  <= 24'(lsb);
+                divide_dividend <= rounded_moved;
+                divide_divisor  <= DIVISOR'(lsb);
                 dividing        <= 1'b1;
               end else if (divide_done) begin
                 dividing <= 1'b0;
-                {target_we, target_at, target_wd} = {1'b1, recentre_lane, quotient > 31 ? 5'd31 : 5'(quotient)};
+                step     <= 39;
+              end
+              39: begin
+                {target_we, target_at, target_wd} = {1'b1, recentre_lane, quotient_code};
                 count <= '0;
                 step  <= 20;
               end
@@ -1649,15 +1718,18 @@ module rx_sequencer #(
               end
               // spare target after its own walk
               28: if (!dividing) begin
-                if (distance_ready) begin
+                if (rounded_ready) begin
                   divide_start    <= 1'b1;
-                  divide_dividend <= 24'(distance * 16 + lsb / 2);
-                  divide_divisor  <= 24'(lsb);
+                  divide_dividend <= rounded_distance;
+                  divide_divisor  <= DIVISOR'(lsb);
                   dividing        <= 1'b1;
                 end
               end else if (divide_done) begin
-                dividing   <= 1'b0;
-                {target_we, target_at, target_wd} = {1'b1, 5'd16, quotient > 31 ? 5'd31 : 5'(quotient)};
+                dividing <= 1'b0;
+                step     <= 43;
+              end
+              43: begin
+                {target_we, target_at, target_wd} = {1'b1, 5'd16, quotient_code};
                 lane_index <= '0;
                 step       <= 15;
               end
@@ -1799,7 +1871,7 @@ module rx_sequencer #(
                 end
                 step <= resume;
               end
-              42: if (code[16] == target[16]) step <= 40;
+              42: if (spare_settled) step <= 40;
               default: step <= 30;
             endcase
 
@@ -1808,7 +1880,7 @@ module rx_sequencer #(
             // at the next safe step, else the link fails now. A stuck spare that holds a
             // sound lane is dropped from the de-map and released; one that holds a failed
             // lane fails the link.
-            if (stuck_now != 0) begin
+            if (stuck_any || stuck_now[16]) begin
               fail_mask  = fail_mask | stuck_now;
               cause_mask = cause_mask | stuck_now;
               cause_wd   = STUCK;
@@ -1817,12 +1889,12 @@ module rx_sequencer #(
                 demap_active    <= 1'b0;
                 release_pending <= 1'b1;
               end
-              if ((stuck_now[16] && carrying_failed) || stuck_many || (stuck_data != 0
+              if ((stuck_now[16] && carrying_failed) || stuck_many || (stuck_any
                   && (!spare_free || stuck_now[16] || repair_pending || release_pending))) begin
                 link_up    <= 1'b0;
                 data_valid <= 1'b0;
                 state      <= LINK_FAIL;
-              end else if (stuck_data != 0) begin
+              end else if (stuck_any) begin
                 repair_pending <= 1'b1;
                 stuck_lane     <= stuck_first;
               end
@@ -1848,7 +1920,13 @@ module rx_sequencer #(
       if (near_we) near_edge[flag_at] <= near_wd;
       if (range_we) out_of_range[flag_at] <= range_wd;
       if (fail_mask != '0) failed <= failed | fail_mask;
-      for (int p = 0; p < 17; p++) if (cause_mask[p]) lane_cause[p] <= cause_wd;
+      cause_pending     <= cause_mask;
+      cause_pending_wd  <= cause_wd;
+
+      // each code at its target in the next word, judged on the step it takes now; a
+      // target written in this word is seen a word later, when no wait can end yet
+      for (int p = 0; p < 17; p++) home[p] <= code_next[p] == target[p];
+      spare_settled <= code_next[16] == target[16] && !(target_we && target_at == 16);
 
       // fetch, with this word's writes to the same lane forwarded
       fetch_lane     <= lane_index;
@@ -1876,8 +1954,31 @@ module rx_sequencer #(
       distance       <= {9'({1'b0, position_high} - {1'b0, delay_high} - distance_low[10]), distance_low[9:0]};
       distance_lane  <= low_lane;
       distance_fresh <= low_fresh && !(position_we && position_at == low_lane) && !delay_we;
-      anchor_less    <= {1'b0, spare_anchor} - {1'b0, centre_delay};
       moved_distance <= recentre_up ? distance + $signed(19'(4 * UI_PS)) : distance - $signed(19'(4 * UI_PS));
+
+      // the dividends, rounded a word ahead of the division
+      rounded_distance <= 24'(distance * 16 + lsb / 2);
+      rounded_moved    <= 24'(moved_distance * 16 + lsb / 2);
+      rounded_negative <= distance < 0;
+      rounded_lane     <= distance_lane;
+      rounded_fresh    <= distance_fresh && !(position_we && position_at == distance_lane) && !delay_we;
+
+      // the spare's next probes, a word ahead of the search step that takes them
+      probe_down <= probe - 1'b1;
+      probe_up   <= probe + 1'b1;
+      home_up    <= search_home + 1'b1;
+
+      // the quotient as a code, a word after the division
+      quotient_over <= quotient > 31;
+      quotient_code <= quotient > 31 ? 5'd31 : 5'(quotient);
+      quotient_near <= quotient <= 2 || quotient >= 29;
+
+      // sums taken a word or more before the step that writes them
+      anchor_less    <= {1'b0, spare_anchor} - {1'b0, centre_delay};
+      anchor_sum     <= 18'(product >> 4) + delay_now;
+      anchor_start   <= centre_delay + (ring_valid ? ring_delay_low : 18'd5000);
+      spare_moved    <= recentre_up ? spare_anchor + 18'(4 * UI_PS) : spare_anchor - 18'(4 * UI_PS);
+      moved_position <= recentre_up ? fetch_position + 18'(4 * UI_PS) : fetch_position - 18'(4 * UI_PS);
     end
   end
 
