@@ -19,11 +19,12 @@ module rx_counts (
   output logic [5:0]   median_at
 );
 
-  // The lane flags are registered before they are counted, so the failure counts read
-  // the lanes as they were two words earlier. The median takes two words from an index:
-  // each lane's comparison, then whether half the lanes lie at or below the index.
+  // The lane flags are registered before they are counted, so the counts read the lanes
+  // as they were two words earlier, and failed_data three. The median takes two words
+  // from an index: each lane's comparison, then whether half the counted lanes lie at or
+  // below the index. The counted lanes do not change during a search.
   logic [16:0] failed_seen, below_lanes, valid_lanes;
-  logic [4:0]  good, marked, below, total, lowest_good;
+  logic [4:0]  good, marked, below, total, lowest_good, half;
   logic [3:0]  lowest_failed;
   logic [5:0]  compared_at;
 
@@ -66,6 +67,7 @@ module rx_counts (
       compared_at  <= '0;
       median_found <= 1'b0;
       median_known <= 1'b0;
+      half         <= '0;
       median_at    <= '0;
     end else begin
       failed_seen  <= failed;
@@ -73,14 +75,15 @@ module rx_counts (
       first_good   <= lowest_good;
       first_failed <= lowest_failed;
       mapped_good  <= good;
-      failed_data  <= 5'(16 - good);
+      failed_data  <= 5'(16 - mapped_good);
       mark_count   <= marked;
 
       for (int p = 0; p < 17; p++)
         below_lanes[p] <= median_valid[p] && median_value[6*p +: 6] <= median_index;
       valid_lanes  <= median_valid;
       compared_at  <= median_index;
-      median_found <= 6'(2 * below) >= 6'(total);
+      half         <= 5'((total + 1) >> 1);
+      median_found <= below >= half;
       median_known <= valid_lanes != 0;
       median_at    <= compared_at;
     end

@@ -114,22 +114,17 @@ module rx_regs #(
     logic [2:0]  slip;
     logic [1:0]  slip_code;
     logic [11:0] field;
+    logic [4:0]  lane;
 
     state = phase == WAITING ? 4'd1 : phase == CLOCK_FAILED ? 4'd10 :
             phase == RUNNING ? word[3:0] : 4'd0;
     cause = {word[320], word[314], word[11:4]} | {9'b0, phase == CLOCK_FAILED};
 
     // lane p: [4:0] code, [6:5] slip code (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause
-    field = '0;
-    slip  = '0;
-    for (int p = 0; p < 17; p++) begin
-      if (address == 8'(8'h10 + p)) begin
-        slip      = word[115 + 12*p +: 3];
-        slip_code = slip == 3'd0 ? 2'd0 : slip == 3'd1 ? 2'd1 : slip == 3'd7 ? 2'd2 : 2'd3;
-        field     = {word[118 + 12*p +: 4], 1'b0, slip_code, word[110 + 12*p +: 5]};
-      end
-      if (address == 8'(8'h30 + p)) slip = word[115 + 12*p +: 3];
-    end
+    lane      = address[6] || (address[5] && !address[4]) ? 5'd16 : 5'(address[3:0]);
+    slip      = word[115 + 12*lane +: 3];
+    slip_code = slip == 3'd0 ? 2'd0 : slip == 3'd1 ? 2'd1 : slip == 3'd7 ? 2'd2 : 2'd3;
+    field     = {word[118 + 12*lane +: 4], 1'b0, slip_code, word[110 + 12*lane +: 5]};
 
     case (address)
       8'h00: return {12'b0, state};

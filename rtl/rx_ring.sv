@@ -41,6 +41,8 @@ module rx_ring #(
   end
 
   // refclk side
+  // The hold is still for at least a refclk cycle when the answer toggle is seen, so the
+  // count taken then is a cycle old.
   logic snap_answer, measure_seen, measure_taken;
 
   sync_bit answer_sync (.clk(refclk), .rst_n(rst_n), .d(snap_taken), .q(snap_answer));
@@ -49,8 +51,10 @@ module rx_ring #(
   typedef enum logic [2:0] {IDLE, SETTLING, FIRST, WINDOWING, SECOND} phase_t;
   phase_t      phase;
   logic [7:0]  timer;
-  logic [15:0] first;
+  logic [15:0] first, span;
   logic        first_valid, at_high;
+
+  always_ff @(posedge refclk) span <= ring_hold - first;
 
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -107,13 +111,13 @@ module rx_ring #(
         SECOND: begin
           if (snap_answer == snap_request || timer == TIMEOUT) begin
             if (at_high) begin
-              count_high <= (first_valid && snap_answer == snap_request) ? 16'(ring_hold - first) : '0;
+              count_high <= (first_valid && snap_answer == snap_request) ? span : '0;
               ring_en    <= 1'b0;
               ring_code  <= 5'd0;
               done       <= !done;
               phase      <= IDLE;
             end else begin
-              count_low <= (first_valid && snap_answer == snap_request) ? 16'(ring_hold - first) : '0;
+              count_low <= (first_valid && snap_answer == snap_request) ? span : '0;
               ring_code <= 5'd31;
               at_high   <= 1'b1;
               timer     <= '0;

@@ -84,8 +84,24 @@ module rx_sequencer #(
   logic [4:0]  code [17];
   logic [4:0]  code_next [17];
   logic [4:0]  target [17];
-  logic [16:0] home;
+  logic [16:0] near_edge, out_of_range, home;
   logic        settled, spare_settled;
+
+  // Target and edge flag writes land a word after the sequencer decides them. Until then
+  // every reader takes the pending write in place of the array, so the code steps and the
+  // waits see a target in the word after its decision, as if it had been written then.
+  logic        target_pending, near_pending, range_pending, near_pending_wd, range_pending_wd;
+  logic [4:0]  target_pending_at, target_pending_wd, flag_pending_at;
+  logic [4:0]  target_now [17];
+  logic [16:0] near_now, range_now;
+
+  always_comb begin
+    for (int p = 0; p < 17; p++) begin
+      target_now[p] = target_pending && target_pending_at == p ? target_pending_wd : target[p];
+      near_now[p]   = near_pending && flag_pending_at == p ? near_pending_wd : near_edge[p];
+      range_now[p]  = range_pending && flag_pending_at == p ? range_pending_wd : out_of_range[p];
+    end
+  end
   logic [16:0] cause_pending;
   logic [3:0]  cause_pending_wd;
   logic signed [2:0] slip [17];
@@ -291,7 +307,7 @@ module rx_sequencer #(
   logic [4:0]  fetch_lane, fetch_code, fetch_target, fetch_offset;
   logic signed [2:0] fetch_slip;
   logic [17:0] fetch_position;
-  logic        fetch_matched, fetch_near, fetch_range, fetch_skip;
+  logic        fetch_matched, fetch_range, fetch_skip;
   logic [31:0] fetch_map;
   logic [15:0] lane_word;
 
@@ -302,8 +318,8 @@ module rx_sequencer #(
 
   always_comb begin
     for (int p = 0; p < 17; p++) begin
-      if (code[p] < target[p])      code_next[p] = code[p] + 1'b1;
-      else if (code[p] > target[p]) code_next[p] = code[p] - 1'b1;
+      if (code[p] < target_now[p])      code_next[p] = code[p] + 1'b1;
+      else if (code[p] > target_now[p]) code_next[p] = code[p] - 1'b1;
       else                          code_next[p] = code[p];
     end
   end
@@ -413,7 +429,6 @@ module rx_sequencer #(
   logic [5:0]  spare_width;
   logic [5:0]  centre2;
   logic        centre_valid;
-  logic [16:0] near_edge, out_of_range;
   logic [15:0] verify_failed;
   logic [17:0] centre_delay, anchor_sum;
   logic [18:0] anchor_less;
@@ -473,9 +488,8 @@ module rx_sequencer #(
     if (!rst_n) window_end <= 1'b0;
     else        window_end <= interval[3:0] == 4'hE;
   end
-  // carrying_failed is registered and trails the de-map and the failures by a word; a
-  // stuck spare seen in that word is released first, and the release fails the link
-  // when a data lane has failed
+  // carrying_failed is registered, so like the verdict it reads the de-map and the
+  // failures of the window's last word
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) carrying_failed <= 1'b0;
     else        carrying_failed <= demap_active && failed[demap_lane];
@@ -489,8 +503,13 @@ module rx_sequencer #(
   end
 
   assign watched[16] = !failed[16] && (demap_active || spare_mode[6]);
-  assign stuck_now   = state == TRACK && window_end ? stuck & watched : '0;
   assign stuck_data  = stuck_now[15:0];
+
+  // the window's verdict on the watched lanes, acted on in the next word
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) stuck_now <= '0;
+    else        stuck_now <= state == TRACK && window_end ? stuck & watched : '0;
+  end
 
   // one and two or more stuck data lanes, by a tree of pairs
   function automatic logic [1:0] one_and_two(input logic [15:0] lanes);
@@ -528,7 +547,7 @@ module rx_sequencer #(
   always_comb begin
     near_first = '0;
     for (int p = 16; p >= 0; p--)
-      if (near_edge[p]) near_first = 5'(p);
+      if (near_now[p]) near_first = 5'(p);
   end
 
   // FRAME's slip decision on the fetched lane, against the median offset in scan_index
@@ -678,13 +697,20 @@ module rx_sequencer #(
       fetch_target   <= 5'd16;
       fetch_slip     <= '0;
       fetch_position <= '0;
-      fetch_near     <= 1'b0;
       fetch_range    <= 1'b0;
       fetch_offset   <= '0;
       fetch_matched  <= 1'b0;
       position_pending    <= 1'b0;
       home                <= '0;
       spare_settled       <= 1'b0;
+      target_pending      <= 1'b0;
+      target_pending_at   <= '0;
+      target_pending_wd   <= '0;
+      near_pending        <= 1'b0;
+      near_pending_wd     <= 1'b0;
+      range_pending       <= 1'b0;
+      range_pending_wd    <= 1'b0;
+      flag_pending_at     <= '0;
       cause_pending       <= '0;
       cause_pending_wd    <= '0;
       position_pending_at <= '0;
@@ -754,7 +780,10 @@ module rx_sequencer #(
 
       for (int p = 0; p < 17; p++) code[p] <= code_next[p];
 
-      // lane causes land a word after their decision
+      // pending lane writes; the broadcasts below override a pending target
+      if (target_pending) target[target_pending_at] <= target_pending_wd;
+      if (near_pending) near_edge[flag_pending_at] <= near_pending_wd;
+      if (range_pending) out_of_range[flag_pending_at] <= range_pending_wd;
       for (int p = 0; p < 17; p++) if (cause_pending[p]) lane_cause[p] <= cause_pending_wd;
 
       // bring-up word count
@@ -1583,7 +1612,7 @@ module rx_sequencer #(
                 if (divert) begin
                   resume <= step;
                   step   <= 40;
-                end else if (near_edge == 0) begin
+                end else if (near_now == 0) begin
                   step <= 30;
                 end else begin
                   recentre_lane <= near_first;
@@ -1909,7 +1938,9 @@ module rx_sequencer #(
       end
 
       // lane writes, one port a field
-      if (target_we) target[target_at] <= target_wd;
+      target_pending    <= target_we;
+      target_pending_at <= target_at;
+      target_pending_wd <= target_wd;
       if (slip_we) slip[slip_at] <= signed'(slip_wd);
       position_pending    <= position_we;
       position_pending_at <= position_at;
@@ -1917,29 +1948,31 @@ module rx_sequencer #(
       value_pending       <= value_we;
       value_pending_at    <= value_at;
       value_pending_wd    <= value_wd;
-      if (near_we) near_edge[flag_at] <= near_wd;
-      if (range_we) out_of_range[flag_at] <= range_wd;
+      near_pending      <= near_we;
+      near_pending_wd   <= near_wd;
+      range_pending     <= range_we;
+      range_pending_wd  <= range_wd;
+      flag_pending_at   <= flag_at;
       if (fail_mask != '0) failed <= failed | fail_mask;
       cause_pending     <= cause_mask;
       cause_pending_wd  <= cause_wd;
 
       // each code at its target in the next word, judged on the step it takes now; a
       // target written in this word is seen a word later, when no wait can end yet
-      for (int p = 0; p < 17; p++) home[p] <= code_next[p] == target[p];
-      spare_settled <= code_next[16] == target[16] && !(target_we && target_at == 16);
+      for (int p = 0; p < 17; p++) home[p] <= code_next[p] == target_now[p];
+      spare_settled <= code_next[16] == target_now[16] && !(target_we && target_at == 16);
 
       // fetch, with this word's writes to the same lane forwarded
       fetch_lane     <= lane_index;
       fetch_code     <= code[lane_index];
       frame_up       <= 7'(code[lane_index]) + 7'(ui_codes);
       frame_down     <= 7'(code[lane_index]) - 7'(ui_codes);
-      fetch_target   <= target_we && target_at == lane_index ? target_wd : target[lane_index];
+      fetch_target   <= target_we && target_at == lane_index ? target_wd : target_now[lane_index];
       fetch_slip     <= slip_we && slip_at == lane_index ? signed'(slip_wd) : slip[lane_index];
       fetch_position <= position_we && position_at == lane_index ? position_wd :
                         position_pending && position_pending_at == lane_index ? position_pending_wd :
                         position[lane_index];
-      fetch_near     <= near_we && flag_at == lane_index ? near_wd : near_edge[lane_index];
-      fetch_range    <= range_we && flag_at == lane_index ? range_wd : out_of_range[lane_index];
+      fetch_range    <= range_we && flag_at == lane_index ? range_wd : range_now[lane_index];
       fetch_offset   <= lane_value[lane_index][4:0];
       fetch_matched  <= counted[lane_index];
       fetch_map      <= bitmap[lane_index];
