@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing. DR44 to DR46 come from drawing and extracting txdrv. They were found by the benches on the extracted netlist, not by a reader.
+The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing. DR59 to DR61 come from drawing and extracting txdrv; they were numbered after the later review so that its numbers stay as the plan gives them. They were found by the benches on the extracted netlist, not by a reader.
 
 Status names the run that covers a finding today, or the part that will cover it and is listed in ``signoff/pending`` until then.
 
@@ -229,17 +229,17 @@ Status names the run that covers a finding today, or the part that will cover it
      - In the scrambled DATA mode as first planned, a STUCK verdict during a shadow slot or the spare's eye search ended in LINK_FAIL with the spare available, because the spare counted as busy there. A host sending x^7 + x^6 + 1 PRBS7 as its own payload silenced a lane at 16 of 127 phases, because two shifts of one m-sequence add to another shift or to zero. A lane whose clock stopped passed the check, because its FIFO repeats its last four words. rx_logic had about 720 cells of room.
      - A free spare is one that is good and carries no failed lane. The repair waits for a step with no host request out, aborts an eye search (at most 31 words back), replaces a duplicate with one substitute write and finishes a re-centre (bound R + 187). A stuck spare that carries a sound lane is released. A fixed word 0x00FF is folded into the scrambler on both sides. Bit 1 of each FIFO's write pointer passes two flops into the core domain and counts as the lane's clock edge. VERIFY checks the descrambled word, so the two share their XORs.
      - Logic bench cases ``fail_in_data_shadow``, ``fail_in_data_search``, ``fail_in_data_recentre``, ``spare_stuck_in_shadow``, ``prbs_payload`` and ``clock_stop_spare_used``; ``tests/test_logic_scrambler.py``; ``make cells`` (rx_logic 24,818): covered.
-   * - DR44
+   * - DR59
      - medium
      - The drawn driver folded the 25 um reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect the 3 mA current rose by 6% (|Vod| 314.5 against 296.8 mV at tt, 27 C, extracted and schematic). A schematic folded the same way gave 314.7 mV.
      - The reference, the three setting legs and the delay bias's copy of ``ibias`` are 2.5 um fingers at l = 1, so each ratio is a finger count. The mid leg is 6 fingers (15 um against 14.5 um), which raises the 1.2 mA setting by 3%.
      - ``txdrv`` bench (``vod_3ma_drawn``) and driver bench (``vod_3ma``, ``vod_1p2ma``), extracted layout: covered.
-   * - DR45
+   * - DR60
      - high
      - On the drawn driver the nets of the late lines carried 15 to 55 fF of wire against the 2 fF estimated, and the pulse lasted 293 and 341 ps at tt, 27 C against 158 ps on the schematic. With the first routing (70 fF on ``dp_d2``) the pulse stopped firing in the 1010 section. Widening the last stages alone left the middle stage's 1 um pull-down unsettled within a bit, so the pulse was lost at ss.
      - Spines stand over their own terminals. The starving devices are 64 um, the middle stage 4 um down and 18 um up, and the last stage 24 um down.
      - Driver bench, extracted layout (``pulse_ps``; the conduction time over 0.3 UI stays listed as ``txdrv_pulse``): covered.
-   * - DR46
+   * - DR61
      - high
      - On the extracted driver the common mode over the PRBS spans 0.742 V (ss, -40 C) to 1.007 V (ff, 125 C), against 0.805 to 0.995 V on the schematic with estimated loads. The drawn loads moved the balance of the two pulse legs, whose charge now differs by up to 74%.
      - None found. A weaker hold-back of the bridge and a smaller bottom leg raised the low end to 0.773 to 0.796 V but pushed the high end to 1.014 to 1.053 V and cut the pulse's eye gain at ss, -40 C from 51.5 mV to between -14.4 and 11.2 mV. The attempts are in the driver note.

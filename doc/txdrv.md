@@ -205,7 +205,7 @@ Two values in a cell are the two polarities, or for the phase margin the 3 and 1
 
 The settled |Vod| and common mode meet the specification's rows at all nine points, with 23.6 mV of margin at 3 mA (253.6 mV at ff, -40 C, against 230 mV) and 3.9 mV at 1.2 mA (146.1 mV at ss, 125 C, against 150 mV). The pulse gains 23.3 to 51.5 mV of far-pad eye, so `driver_pce_gain` is met at every point, and its current reaches half its height 131 to 192 ps ahead of the near-pad crossing (`driver_pulse_lead`). The phase margin is at least 106 degrees.
 
-Five of the driver's own rows are missed. The common mode over the PRBS with the pulse on falls to 0.742 V (ss, -40 C) and rises to 1.007 V (ff, 125 C), so `driver_vcm_prbs_low` fails at ss and at tt, -40 C and `driver_vcm_prbs_high` at ff, 125 C (DR46, and the attempts under Drawing and extraction). Cp gives up between -22.9 and 7.4 fC over the near-pad transition, positive only at ff, -40 and 27 C, against the 10 fC of `driver_cp_charge`, and taking it out raises the far-pad eye by 3.4 to 31.6 mV. The two legs' charge differs by 15.3 to 74.5% against the 5% of `driver_pulse_imbalance`. The block draws 11.1 to 11.7 mW at tt with the pulse on against the 9 mW of `driver_power_3ma`, about 1.3 mW more than the schematic with estimated loads, for the drawn wire loads and the longer pulse. Of the figures reported against the plan, the conduction time is 131 to 270 ps (0.26 to 0.54 UI) and exceeds 0.3 UI for at least one polarity at every point, and the least headroom across a pulse source while it fires is 0.005 to 0.076 V against the budget's 0.25 V. The mean over a pulse is 0.13 to 0.29 V (top) and 0.20 to 0.38 V (bottom) into the pads. `dp` and `dn` now take 132 to 145 fF over a transition, against 54 to 62 fF with estimated loads and the 150 fF that txser is sized for, because their spines run the height of the drive rows to the block's edge.
+Five of the driver's own rows are missed. The common mode over the PRBS with the pulse on falls to 0.742 V (ss, -40 C) and rises to 1.007 V (ff, 125 C), so `driver_vcm_prbs_low` fails at ss and at tt, -40 C and `driver_vcm_prbs_high` at ff, 125 C (DR61, and the attempts under Drawing and extraction). Cp gives up between -22.9 and 7.4 fC over the near-pad transition, positive only at ff, -40 and 27 C, against the 10 fC of `driver_cp_charge`, and taking it out raises the far-pad eye by 3.4 to 31.6 mV. The two legs' charge differs by 15.3 to 74.5% against the 5% of `driver_pulse_imbalance`. The block draws 11.1 to 11.7 mW at tt with the pulse on against the 9 mW of `driver_power_3ma`, about 1.3 mW more than the schematic with estimated loads, for the drawn wire loads and the longer pulse. Of the figures reported against the plan, the conduction time is 131 to 270 ps (0.26 to 0.54 UI) and exceeds 0.3 UI for at least one polarity at every point, and the least headroom across a pulse source while it fires is 0.005 to 0.076 V against the budget's 0.25 V. The mean over a pulse is 0.13 to 0.29 V (top) and 0.20 to 0.38 V (bottom) into the pads. `dp` and `dn` now take 132 to 145 fF over a transition, against 54 to 62 fF with estimated loads and the 150 fF that txser is sized for, because their spines run the height of the drive rows to the block's edge.
 
 ### Crossed corners
 
@@ -256,7 +256,7 @@ The txdrv bench and the driver bench agree within 0.05 mV at every point on the 
 ## Open problems
 
 - On the extracted driver Cp takes charge over the near-pad transition at seven of the nine points (-22.9 to 7.4 fC), and the far-pad eye is 3.4 to 31.6 mV larger without it. The analysis below was made on the schematic with estimated loads. In the waveforms at tt, 27 C the pulse current reaches half its height about 100 ps before the crossing and the legs still carry 1.4 and 1.7 mA at the crossing. `top` less `bot` rises from 0.66 to 0.82 V before the bridge turns, so Cp stores about 160 fC of the pulse and returns it to the pads over the following bit, which is the tail that costs the eye. Over the 20% to 80% transition each pad takes about 71 fC (0.18 V on its 400 fF of pad and ESD capacitance), while the main current alone delivers 67 fC in the 22.6 ps that the transition lasts. Cp can therefore give charge over that window only if the bridge moves the pads faster than I alone would, that is a 20% to 80% time under about 61 fC / I (about 20 ps at 2.96 mA) with no pulse current flowing in it. At ss the transition takes 28 to 29 ps. Every variant tried so far gave a negative figure unless the make-before-break overlap discharged Cp or the pulse stretched the transition beyond 100 ps (see Design failures), and only the crossed corner ff_rc_high gave a positive figure with the present design (0.5 and 7.8 fC). A Cp that is charged by the pulse legs while cut off from the bridge and then switched across it was not tried.
-- The legs' charge differs by up to 74.5% on the extracted driver (ss, -40 C; 18.9% on the schematic with estimated loads), and the PRBS common mode leaves its rows at both ends (DR46). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature.
+- The legs' charge differs by up to 74.5% on the extracted driver (ss, -40 C; 18.9% on the schematic with estimated loads), and the PRBS common mode leaves its rows at both ends (DR61). Both sources still leave their saturation at the turn-on and turn-off of each pulse, and the headroom that remains to each one moves differently with corner and temperature.
 - At tt the block draws 11.1 to 11.7 mW with the pulse on (extracted; 9.8 to 10.3 mW on the schematic with estimated loads). A scratch run of the pad transient at tt, 27 C gave 7.8 mW over the PRBS with the pulse off and 10.0 mW with it on, so the pulse costs 2.2 mW. That share was not broken down further between the top leg's charge, the pulse sources' two references (I/40 each), the pulse gates and the late lines. The pulse-off figure is 0.4 mW over the first design's 7.4 mW. The changes that add to it are the proportional tail of 0.2 I, about half of which flows from vdd, and the two inverters added to each driver chain, and they were not measured apart.
 - The conduction time is 131 to 270 ps (0.26 to 0.54 UI) on the extracted driver, over 0.3 UI for at least one polarity at every point (121 to 220 ps on the schematic with estimated loads). Widening the starved devices from 12 to 20 um shortened it only from 171 to 157 ps at tt, 27 C (scratch), so the fixed stages of the late lines and the AOI22 gates set most of it.
 
@@ -314,9 +314,9 @@ In that cut `padp` carried 94 fF and `padn` 81 fF, because the `padp` switch sto
 
 The first cut reached each source bar with one riser of about six via cuts and a 0.8 um metal1 bar, which allow about 1.7 and 2.2 mA, while the bottom sink carries 2.5 mA and each bridge switch 3 mA. Each wide source bar is now 1.6 um with a riser of 12 cuts at each end.
 
-The layout folded the reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect |Vod| at 3 mA rose by 6%, to 314.5 mV at tt, 27 C against the schematic's 296.8 mV. A schematic folded the same way gave 314.7 mV, so the layout itself was not at fault. All of them are now 2.5 um fingers (DR44).
+The layout folded the reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect |Vod| at 3 mA rose by 6%, to 314.5 mV at tt, 27 C against the schematic's 296.8 mV. A schematic folded the same way gave 314.7 mV, so the layout itself was not at fault. All of them are now 2.5 um fingers (DR59).
 
-With the drawn wire loads the pulse lasted 293 and 341 ps at tt, 27 C in a 1010 bench of txdrv alone into the pads, against 158 ps on the schematic. Removing the wire load of one net pair at a time from the extracted netlist shortened it by 63 to 88 ps for the late copies or for `dp_d2` and `dn_d2`, by 49 to 66 ps for `dp_d3` and `dn_d3` and by 13 ps for the steering lines. Widening the starving devices to 64 um and the last two stages gave 158 and 161 ps at tt, 27 C, but lost every other pulse at ss, -40 C and every pulse at ss, 125 C, because the middle stage's 1 um pull-down could not finish its untimed edge within a bit. With that pull-down at 4 um every pulse fired at tt, ss and ff (DR45).
+With the drawn wire loads the pulse lasted 293 and 341 ps at tt, 27 C in a 1010 bench of txdrv alone into the pads, against 158 ps on the schematic. Removing the wire load of one net pair at a time from the extracted netlist shortened it by 63 to 88 ps for the late copies or for `dp_d2` and `dn_d2`, by 49 to 66 ps for `dp_d3` and `dn_d3` and by 13 ps for the steering lines. Widening the starving devices to 64 um and the last two stages gave 158 and 161 ps at tt, 27 C, but lost every other pulse at ss, -40 C and every pulse at ss, 125 C, because the middle stage's 1 um pull-down could not finish its untimed edge within a bit. With that pull-down at 4 um every pulse fired at tt, ss and ff (DR60).
 
 On the extracted driver the common mode over the PRBS reached 0.742 V at ss, -40 C and 1.007 V at ff, 125 C (driver sweep of the nine points), against 0.805 and 0.995 V on the schematic with estimated loads, and the two legs' charge differed by 15 to 74%. Three changes were each run with the driver bench at those two points (extracted layout, `signoff sim` with the candidate's schematic and GDS):
 
@@ -327,7 +327,7 @@ On the extracted driver the common mode over the PRBS reached 0.742 V at ss, -40
 | the same, bottom pulse source at 96 copies, from 102 | 0.784 V | 1.028 V | 10.7 mV |
 | hold-back stages at 1.5/3 um, bottom source at 92 copies | 0.796 V | 1.053 V | -14.4 mV |
 
-Each change that raised the low end raised the high end as well and cost most of the pulse's eye gain, so none was kept, and both PRBS rows are listed as pending (DR46).
+Each change that raised the low end raised the high end as well and cost most of the pulse's eye gain, so none was kept, and both PRBS rows are listed as pending (DR61).
 
 ## What was run
 
