@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -162,26 +163,23 @@ def error_pct(model, transistor):
 
 
 def run_model(spec, folder, sweep):
-    cases = [("long", link.LONG), ("long", link.LONG_PCE_OFF), ("short", link.SHORT)]
+    cases = [("long", link.LONG), ("long", link.LONG_PCE_OFF), ("short", link.SHORT),
+             ("short", decks.CLOCK_LANE)]
     if sweep:
-        cases += [("short", setting) for setting in decks.ALL_SETTINGS if setting != link.SHORT]
+        cases += [("short", setting) for setting in decks.ALL_SETTINGS]
+    cases = list(dict.fromkeys(cases))
     corner_model = link.characterise(spec, cases, folder)
     routes = {name: channel.fit_route(name) for name in ("long", "short")}
 
     results = {}
     for route, setting in cases:
+        if (route, setting) == ("short", decks.CLOCK_LANE) and not sweep:
+            continue
         results[(route, setting)] = link.evaluate(corner_model, setting, routes[route],
                                                   folder / f"train_{route}_{setting.name}")
     long, off, short = (results[("long", link.LONG)], results[("long", link.LONG_PCE_OFF)],
                         results[("short", link.SHORT)])
-
-    # bathtubs for model/plot.py
-    saved = {}
-    for name, result in (("long", long), ("short", short)):
-        saved[f"{name}_phase"], saved[f"{name}_rate"] = result["bathtub"]
-        saved[f"{name}_samples"] = np.array(result["phases"])
-        saved[f"{name}_margin"] = np.array(result["margin_ui"])
-    np.savez(folder / "bathtub.npz", **saved)
+    save_bathtubs(folder, {"long": long, "short": short})
 
     front = corner_model.receiver
     steps = corner_model.clock.steps
@@ -189,14 +187,17 @@ def run_model(spec, folder, sweep):
     print_inputs(corner_model)
     print(f"margin_long_pce_off_ui = {off['margin_ui']:.3f}")
     print(f"margin_short_ui = {short['margin_ui']:.3f}")
-    print(f"code_long_pce_off = {off['code']}")
-    print(f"code_short = {short['code']}")
+    for name, result in (("long_pce_off", off), ("short", short)):
+        if result["code"] is not None:
+            print(f"code_{name} = {result['code']}")
     for name, result in (("long", long), ("long_pce_off", off)):
         print(f"width_1e12_{name}_ui = {result['width_ui']:.3f}")
         print(f"margin_best_{name}_ui = {result['best_margin_ui']:.3f}")
-        print(f"code_best_{name} = {result['best_code']}")
-    print(f"pad_eye_long_pce_off_mv = {1e3 * off['eye_height']:.1f}")
-    print(f"pad_eye_short_mv = {1e3 * short['eye_height']:.1f}")
+        if result["best_code"] is not None:
+            print(f"code_best_{name} = {result['best_code']}")
+    for name, result in (("long_pce_off", off), ("short", short)):
+        print(f"pad_eye_{name}_mv = {1e3 * result['eye_height']:.1f}")
+        print(f"pad_eye_width_{name}_ui = {result['eye_width_ui']:.3f}")
     print(f"short_current_ma = {link.SHORT.current_ma:g}")
     print(f"short_pce = {link.SHORT.pce}")
     print(f"preamp_gain_vv = {front.dc_gain():.2f}")
@@ -204,7 +205,8 @@ def run_model(spec, folder, sweep):
     print(f"preamp_bandwidth_ghz = {1e-9 * receiver.bandwidth(front):.2f}")
     print(f"code_step_max_ps = {1e12 * steps.max():.1f}")
     print(f"code_step_min_ps = {1e12 * steps.min():.1f}")
-    print(f"bringup_word_clocks_long = {long['trained']['bringup_word_clocks']}")
+    if long["trained"] is not None:
+        print(f"bringup_word_clocks_long = {long['trained']['bringup_word_clocks']}")
     if sweep:
         for setting in decks.ALL_SETTINGS:
             result = results[("short", setting)]
@@ -212,34 +214,64 @@ def run_model(spec, folder, sweep):
             print(f"pad_eye_short_{setting.name}_mv = {1e3 * result['eye_height']:.1f}")
 
 
-def run_lane_model(spec, folder, route):
-    """the model at the route's one setting, which gives the lane its code and the eye that it
-    is compared with"""
-    setting = SETTINGS[route]
-    corner_model = link.characterise(spec, [(route, setting)], folder)
-    trained = link.evaluate(corner_model, setting, channel.fit_route(route),
-                            folder / f"train_{route}_{setting.name}")
-    print_trained(trained, route)
-    print_inputs(corner_model, route)
+def save_bathtubs(folder, results):
+    """bathtubs for model/plot.py; a shut eye has none"""
+    saved = {}
+    for name, result in results.items():
+        if result["bathtub"] is None:
+            continue
+        saved[f"{name}_phase"], saved[f"{name}_rate"] = result["bathtub"]
+        if result["phases"] is not None:
+            saved[f"{name}_samples"] = np.array(result["phases"])
+        saved[f"{name}_margin"] = np.array(result["margin_ui"])
+    np.savez(folder / "bathtub.npz", **saved)
+
+
+def suffix(route):
+    """figures of the long route keep their plain names, the short route's carry _short"""
+    return "" if route == "long" else f"_{route}"
+
+
+def run_lane_model(spec, folder, routes):
+    """the model at each route's one setting, which gives the lane its code and the eye that
+    it is compared with; the clock lane runs at its own setting on every route"""
+    cases = [(route, SETTINGS[route]) for route in routes]
+    cases += [(route, decks.CLOCK_LANE) for route in routes]
+    corner_model = link.characterise(spec, cases, folder)
+    trained = {}
+    for route in routes:
+        setting = SETTINGS[route]
+        result = link.evaluate(corner_model, setting, channel.fit_route(route),
+                               folder / f"train_{route}_{setting.name}")
+        print_trained(result, route, suffix(route))
+        print_inputs(corner_model, route, suffix(route))
+        if result["code"] is None:
+            raise measure.MeasureError(f"the model's eye on the {route} route is shut, so rx_logic "
+                                       "has no code for the transistor lane")
+        trained[route] = result
     return trained
 
 
-def print_trained(trained, route="long"):
+def print_trained(trained, route="long", tag=""):
     print(f"margin_{route}_ui = {trained['margin_ui']:.3f}")
-    print(f"code_{route} = {trained['code']}")
-    print(f"pad_eye_height_mv = {1e3 * trained['eye_height']:.1f}")
-    print(f"pad_eye_width_ui = {trained['eye_width_ui']:.3f}")
-    print(f"model_phase_even_ui = {trained['phases'][0]:.3f}")
-    print(f"model_phase_odd_ui = {trained['phases'][1]:.3f}")
-    print(f"model_crossing_spread_ui = {trained['spread_ui']:.3f}")
-    print(f"model_jitter_ps = {1e12 * trained['jitter_rms']:.2f}")
+    print(f"pad_eye_height{tag}_mv = {1e3 * trained['eye_height']:.1f}")
+    print(f"pad_eye_width{tag}_ui = {trained['eye_width_ui']:.3f}")
+    if trained["code"] is not None:
+        print(f"code_{route} = {trained['code']}")
+        print(f"model_phase_even{tag}_ui = {trained['phases'][0]:.3f}")
+        print(f"model_phase_odd{tag}_ui = {trained['phases'][1]:.3f}")
+    if trained["spread_ui"] is not None:
+        print(f"model_crossing_spread{tag}_ui = {trained['spread_ui']:.3f}")
+    print(f"model_jitter{tag}_ps = {1e12 * trained['jitter_rms']:.2f}")
 
 
-def print_inputs(corner_model, route="long"):
+def print_inputs(corner_model, route="long", tag=""):
     """the model inputs that come from this corner's runs"""
     clock = corner_model.clock
     slicer = corner_model.slicers[(route, SETTINGS[route])]
-    print(f"slicer_swing_mv = {1e3 * slicer.swing / 2:.1f}")
+    print(f"slicer_swing{tag}_mv = {1e3 * slicer.swing / 2:.1f}")
+    if tag:
+        return
     print(f"clock_pad_swing_mv = {1e3 * clock.pad_swing:.1f}")
     print(f"clock_pad_slope_v_per_ns = {1e-9 * clock.pad_slope:.2f}")
     print(f"clock_receive_delay_ps = {1e12 * clock.receive_delay:.1f}")
@@ -250,34 +282,40 @@ def print_inputs(corner_model, route="long"):
     print(f"slicer_aperture_ps = {1e12 * corner_model.aperture():.1f}")
 
 
-def run_lane(spec, folder, code, model_long, seed, route):
+def simulate_lane(spec, folder, code, seed, route):
     sent = measure.prbs7(SENT_BITS, seed=seed)
-    stop = SETTLE + (WORDS + 2) * WORD
-    spice.run(lane_deck(spec, sent, code, stop, route, "lane.raw", SETTINGS[route]), folder, "lane")
-    vectors = spice.read_raw(folder / "lane.raw")
+    stop = SETTLE + (WORDS + 1) * WORD
+    name = "lane" + suffix(route)
+    spice.run(lane_deck(spec, sent, code, stop, route, f"{name}.raw", SETTINGS[route]), folder, name)
+    return sent, stop, folder / f"{name}.raw"
+
+
+def measure_lane(spec, simulated, code, model, tag):
+    sent, stop, raw = simulated
+    vectors = spice.read_raw(raw)
     time = vectors["time"]
     window = (SETTLE, stop - WORD)
 
     slots = recovered_slots(vectors, (SETTLE, stop), spec["vdd"])
     compared = measure.compare_slots(slots, sent)
-    print(f"deskew_code = {code}")
-    print(f"bit_errors = {compared['bit_errors']}")
-    print(f"bits = {compared['bits']}")
-    print(f"first_bit_compared = {compared['base']}")
+    print(f"deskew_code{tag} = {code}")
+    print(f"bit_errors{tag} = {compared['bit_errors']}")
+    print(f"bits{tag} = {compared['bits']}")
+    print(f"first_bit_compared{tag} = {compared['base']}")
 
     pad = vectors["v(rxp)"] - vectors["v(rxn)"]
     eye = measure.pad_eye(time, pad, sent, CLOCK_START, window)
-    print(f"eye_height_mv = {1e3 * eye['eye_height']:.1f}")
-    print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
-    print(f"eye_height_error_pct = {error_pct(model_long['eye_height'], eye['eye_height']):.1f}")
-    print(f"eye_width_error_pct = {error_pct(model_long['eye_width_ui'], eye['eye_width_ui']):.1f}")
+    print(f"eye_height{tag}_mv = {1e3 * eye['eye_height']:.1f}")
+    print(f"eye_width{tag}_ui = {eye['eye_width_ui']:.3f}")
+    print(f"eye_height_error{tag}_pct = {error_pct(model['eye_height'], eye['eye_height']):.1f}")
+    print(f"eye_width_error{tag}_pct = {error_pct(model['eye_width_ui'], eye['eye_width_ui']):.1f}")
 
     phases = slicer_phases(vectors, window, spec["vdd"])
-    print(f"sample_phase_even_ui = {phases['clk']:.3f}")
-    print(f"sample_phase_odd_ui = {phases['clkb']:.3f}")
-    print(f"sample_phase_error_ui = "
-          f"{phase_error(model_long['phases'], (phases['clk'], phases['clkb'])):.3f}")
-    print(f"crossing_spread_ui = {phases['spread']:.3f}")
+    print(f"sample_phase_even{tag}_ui = {phases['clk']:.3f}")
+    print(f"sample_phase_odd{tag}_ui = {phases['clkb']:.3f}")
+    print(f"sample_phase_error{tag}_ui = "
+          f"{phase_error(model['phases'], (phases['clk'], phases['clkb'])):.3f}")
+    print(f"crossing_spread{tag}_ui = {phases['spread']:.3f}")
 
     # energy last, so that a block's figure cannot hold back the bits and the eye
     energy = {block: measure.energy_per_bit(time, spec["vdd"], -vectors[f"i(vdd_{block})"], window)
@@ -285,9 +323,19 @@ def run_lane(spec, folder, code, model_long, seed, route):
     duty = [measure.duty_error(time, vectors[f"v(xrx.{name})"], spec["vdd"] / 2, window)
             for name in ("clk", "clkb")]
     for block, value in energy.items():
-        print(f"energy_{block}_pj = {1e12 * value:.3f}")
-    print(f"energy_pj_per_bit = {1e12 * sum(energy.values()):.3f}")
-    print(f"clock_duty_error_pct = {100 * measure.largest_magnitude(duty):.2f}")
+        print(f"energy_{block}{tag}_pj = {1e12 * value:.3f}")
+    print(f"energy_pj_per_bit{tag} = {1e12 * sum(energy.values()):.3f}")
+    print(f"clock_duty_error{tag}_pct = {100 * measure.largest_magnitude(duty):.2f}")
+
+
+def run_lanes(spec, folder, trained, seed):
+    """the transistor lane of every route side by side, each measured and printed in turn,
+    the long route first"""
+    with ThreadPoolExecutor(max_workers=link.sessions()) as pool:
+        runs = {route: pool.submit(simulate_lane, spec, folder, result["code"], seed, route)
+                for route, result in trained.items()}
+        for route, run in runs.items():
+            measure_lane(spec, run.result(), trained[route]["code"], trained[route], suffix(route))
 
 
 def main(argv=None):
@@ -295,8 +343,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=("model", "lane"))
     parser.add_argument("--data-seed", type=int, default=0x7F,
                         help="PRBS7 seed of the data sent in the transistor lane after training")
-    parser.add_argument("--route", choices=sorted(SETTINGS), default="long",
-                        help="route of the transistor lane, run at the route's own setting")
+    parser.add_argument("--short-at", action="append", default=[], metavar="CORNER",
+                        help="corner at which the lane bench runs the short route's transistor "
+                             "lane as well, at that route's own setting")
     arguments = parser.parse_args(argv)
     spec = corner()
     folder = spec["dir"]
@@ -307,9 +356,10 @@ def main(argv=None):
         run_model(spec, folder, sweep)
         print(f"model_seconds = {clock.monotonic() - start:.0f}")
         return
-    trained = run_lane_model(spec, folder, arguments.route)
+    routes = ["long"] + (["short"] if spec["name"] in arguments.short_at else [])
+    trained = run_lane_model(spec, folder, routes)
     print(f"model_seconds = {clock.monotonic() - start:.0f}")
-    run_lane(spec, folder, trained["code"], trained, arguments.data_seed, arguments.route)
+    run_lanes(spec, folder, trained, arguments.data_seed)
     print(f"bench_seconds = {clock.monotonic() - start:.0f}")
 
 

@@ -137,14 +137,16 @@ def extract(time, current, serial, bit_time):
     return EdgeModel(high=high, low=low, steps=steps, latency=latency), latency
 
 
-def fit_steps(time, value, serial, bit_time):
+def fit_steps(time, value, serial, bit_time, rate=FIT_STEPS_PER_UI, window=FIT_WINDOW_UI):
     """step response of every kind of edge fitted by least squares to the whole run of the
-    pattern, so that their sum follows a stage that limits, whose response to an edge depends
-    on more than the run before it; levels and latency are those of extract()"""
+    pattern, at rate points a UI over window UI from BEFORE UI ahead of each edge, so that
+    their sum follows a stage whose response to an edge depends on more than the run before
+    it; levels and latency are those of extract()"""
     serial = np.asarray(serial, dtype=np.int8)
+    if STEPS_PER_UI % rate or not BEFORE < window <= BEFORE + AFTER + 1:
+        raise ValueError(f"a fit at {rate} points a UI over {window} UI does not fit the steps' grid")
     taken, latency = extract(time, value, serial, bit_time)
-    rate = FIT_STEPS_PER_UI
-    width = FIT_WINDOW_UI * rate
+    width = window * rate
     first, last = FIT_FROM_BIT * rate, (serial.size - 2) * rate
     if last - first < 4 * width:
         raise MeasureError("pattern is too short to fit the edge responses")

@@ -18,6 +18,10 @@ LONG = Setting(3.0, 1)
 LONG_PCE_OFF = Setting(3.0, 0)
 SHORT = Setting(0.6, 0)
 
+# the driver's current is fitted over the edge pattern and PRBS7 as the receive path is, at a
+# finer grid because its edges are sharper
+DRIVER_FIT = {"rate": 64, "window": 7}
+
 TARGET_RATE = 1e-12
 DWELL_RATE = 1e-6
 
@@ -69,27 +73,42 @@ def characterise(spec, cases, folder):
     (route name, setting) case, at most sessions() ngspice sessions at once"""
     folder = Path(folder)
     cases = list(dict.fromkeys(cases))
-    driver_text, serial = decks.driver_deck(spec, cases, "drive")
+    driver_text, _ = decks.driver_deck(spec, cases, "drive")
     jobs = {"clock": decks.clock_path_deck(spec, "clock"), "drive": driver_text,
             "receive": decks.receiver_ac_deck(spec, "receive")}
     with ThreadPoolExecutor(max_workers=sessions()) as pool:
-        runs = {name: pool.submit(spice.run, text, folder, name) for name, text in jobs.items()}
-        logs = {name: run.result() for name, run in runs.items()}
+        runs = [pool.submit(spice.run, text, folder, name) for name, text in jobs.items()]
+        for run in runs:
+            run.result()
+    return load(spec, cases, folder)
 
+
+def load(spec, cases, folder):
+    """the corner's model from the raw files and logs of characterise()"""
+    folder = Path(folder)
+    cases = list(dict.fromkeys(cases))
+    serial = decks.edge_pattern()
     operating = spice.read_raw(folder / "drive_op.raw")
     transient = spice.read_raw(folder / "drive_tran.raw")
     edges, slicers = {}, {}
     for index, case in enumerate(cases):
         k = f"s{index}"
-        dp, dn = operating[f"v(dp_{k})"][0], operating[f"v(dn_{k})"][0]
+        try:
+            dp, dn = operating[f"v(dp_{k})"][0], operating[f"v(dn_{k})"][0]
+            current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
+            slicer = transient[f"v(xfront_{k}.outp)"] - transient[f"v(xfront_{k}.outn)"]
+        except KeyError as name:
+            raise MeasureError(f"the drive run lacks {name.args[0]} for {case[1].name} on {case[0]}")
         if abs(dp - dn) < 0.8 * spec["vdd"]:
             raise MeasureError(f"{case[1].name}: serializer output is not settled at the operating point")
-        current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
-        slicer = transient[f"v(xfront_{k}.outp)"] - transient[f"v(xfront_{k}.outn)"]
-        edges[case], _ = driver.extract(transient["time"], current, serial, decks.CLOCK_START)
+        edges[case], _ = driver.fit_steps(transient["time"], current, serial, decks.CLOCK_START,
+                                          **DRIVER_FIT)
         slicers[case], _ = driver.fit_steps(transient["time"], slicer, serial, decks.CLOCK_START)
 
-    noise = receiver.output_noise(logs["receive"])
+    log = folder / "receive.log"
+    if not log.is_file():
+        raise MeasureError(f"no receive log in {folder}")
+    noise = receiver.output_noise(log.read_text(errors="replace"))
     front = receiver.from_ac(spice.read_raw(folder / "receive_ac.raw"), *noise)
     clock = receiver.clock_path(spice.read_raw(folder / "clock_tran.raw"), spec["vdd"],
                                 decks.CODE_START, decks.code_time(spec), decks.settled_window(spec))
@@ -104,21 +123,30 @@ def aperture(frequency, width):
     return np.sinc(np.asarray(frequency) * width)
 
 
-def waveforms(corner, setting, route, bits):
-    """far pad, slicer input, and the slicer input as the slicer sees it through its aperture,
-    over one period of bits sent over and over; sample n lies at n DT after the nominal
-    boundary of bits[0]. The pad comes from the driver's current through the fitted route, the
-    slicer input from the receive path's own edge responses on that route."""
+def pad_wave(corner, setting, route, bits):
+    """far pad over one period of bits sent over and over, from the driver's current through
+    the fitted route; sample n lies at n DT after the nominal boundary of bits[0]"""
     case = (route.name, setting)
+    if case not in corner.edges:
+        raise MeasureError(f"{setting.name} was not characterised on the {route.name} route")
     current = driver.synthesise(corner.edges[case], bits)
     frequency = np.fft.rfftfreq(current.size, DT)
     far, _ = channel.transfer(route, frequency, np.zeros(frequency.size),
                               corner.receiver.admittance(frequency))
-    pad = np.fft.irfft(np.fft.rfft(current) * far, current.size)
+    return np.fft.irfft(np.fft.rfft(current) * far, current.size)
+
+
+def waveforms(corner, setting, route, bits):
+    """far pad, slicer input, and the slicer input as the slicer sees it through its aperture,
+    over one period of bits sent over and over. The slicer input comes from the receive path's
+    own edge responses on that route."""
+    case = (route.name, setting)
+    pad = pad_wave(corner, setting, route, bits)
     # both waveforms are counted from the driver current's latency
     edges = corner.slicers[case]
     later = (edges.latency - corner.edges[case].latency) * driver.STEPS_PER_UI
     slicer = np.roll(driver.synthesise(edges, bits), later)
+    frequency = np.fft.rfftfreq(slicer.size, DT)
     seen = np.fft.irfft(np.fft.rfft(slicer) * aperture(frequency, corner.aperture()), slicer.size)
     return pad, slicer, seen
 
@@ -132,12 +160,19 @@ def periodic_crossings(wave, direction=0):
 
 def data_delay(slicer, bits):
     """mean crossing at the slicer input after the nominal bit boundary, with the whole UI of
-    latency that labels the bits right"""
+    latency that labels the bits right; None where the input never opens, so that no latency
+    labels every bit"""
+    slicer = np.asarray(slicer, dtype=float)
+    bits = np.asarray(bits)
+    steps = int(round(UI / DT))
+    if bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise MeasureError("bits are missing or not binary")
+    if slicer.size != bits.size * steps:
+        raise MeasureError("slicer input does not hold one period of the bits")
     edges = periodic_crossings(slicer)
     if edges.size < 4:
-        raise MeasureError("too few data crossings at the slicer input")
+        return None
     fraction = (np.angle(np.mean(np.exp(2j * np.pi * edges / UI))) / (2 * np.pi)) % 1.0
-    steps = int(round(UI / DT))
     best = None
     for latency in range(0, 16):
         centre = (np.arange(bits.size) + latency + fraction + 0.5) * steps
@@ -146,7 +181,7 @@ def data_delay(slicer, bits):
         if best is None or agree > best[0]:
             best = (agree, latency)
     if best[0] != bits.size:
-        raise MeasureError("the slicer input is shut: no latency labels every bit")
+        return None
     return (best[1] + fraction) * UI
 
 
@@ -163,8 +198,12 @@ def clock_crossing(clock_pad, receive_delay, near):
 
 
 def crossing_spread(slicer):
-    """peak-to-peak spread of the zero crossings at the slicer input, in UI"""
-    return measure.crossing_spread(periodic_crossings(slicer), UI)[1]
+    """peak-to-peak spread of the zero crossings at the slicer input, in UI; None where it
+    crosses too seldom to have one"""
+    edges = periodic_crossings(slicer)
+    if edges.size < 4:
+        return None
+    return measure.crossing_spread(edges, UI)[1]
 
 
 def pad_eye(pad, bits, repeats=3):
@@ -224,37 +263,51 @@ def train_code(lane, workdir):
     return train(lane, workdir)
 
 
-def evaluate(corner, setting, route, workdir, choose=train_code):
-    """pad eye, bathtubs, the code rx_logic picks and the margin there, one route and setting"""
-    bits = measure.prbs7(PRBS_BITS)
-    pad, node, slicer = waveforms(corner, setting, route, bits)
-    clock_pad = waveforms(corner, setting, route, np.array([1, 0] * 64, dtype=np.int8))[0]
+def slicer_timing(slicer, bits, noise, jitter):
+    """data crossing, bathtubs at the nominal threshold and at +/-3 sigma of the slicer's
+    offset, the walls at 1e-12 for both offsets and at the dwell rate; the crossing and the
+    walls are None where the eye is shut"""
     crossing = data_delay(slicer, bits)
-    clock_at = clock_crossing(clock_pad, corner.clock.receive_delay, crossing)
-    jitter = corner.jitter_rms()
-    noise = corner.receiver.noise_rms
+    if crossing is None:
+        return {"crossing": None, "bathtub": None, "target": [None, None], "dwell": None}
     steps = int(round(UI / DT))
-
     tubs = {}
     for name, threshold in (("low", -OFFSET_SIGMAS * SLICER_OFFSET_SIGMA), ("nominal", 0.0),
                             ("high", OFFSET_SIGMAS * SLICER_OFFSET_SIGMA)):
         tubs[name] = statistics.bathtub(slicer, bits, UI, steps, crossing, noise, jitter, threshold)
-    target = [statistics.walls(*tubs[name], TARGET_RATE) for name in ("low", "high")]
-    dwell = statistics.walls(*tubs["nominal"], DWELL_RATE)
-    if dwell is None:
-        raise MeasureError(f"{setting.name} on {route.name}: the eye is shut at {DWELL_RATE:g}")
+    return {"crossing": crossing, "bathtub": tubs["nominal"],
+            "target": [statistics.walls(*tubs[name], TARGET_RATE) for name in ("low", "high")],
+            "dwell": statistics.walls(*tubs["nominal"], DWELL_RATE)}
 
-    lane = lane_description(corner, crossing, clock_at, dwell)
+
+def evaluate(corner, setting, route, workdir, choose=train_code):
+    """pad eye, bathtubs, the code rx_logic picks and the margin there, one route and setting;
+    a shut eye gives width and margin 0 and no code"""
+    bits = measure.prbs7(PRBS_BITS)
+    pad, node, slicer = waveforms(corner, setting, route, bits)
+    eye = pad_eye(pad, bits)
+    jitter = corner.jitter_rms()
+    timing = slicer_timing(slicer, bits, corner.receiver.noise_rms, jitter)
+    result = {"margin_ui": 0.0, "width_ui": width_at(timing["target"]), "code": None,
+              "phases": None, "best_code": None, "best_margin_ui": 0.0,
+              "spread_ui": crossing_spread(node), "jitter_rms": jitter,
+              "walls": timing["target"], "dwell": timing["dwell"], "lane": None, "trained": None,
+              "eye_height": eye["eye_height"], "eye_width_ui": eye["eye_width_ui"],
+              "bathtub": timing["bathtub"], "pad": pad, "bits": bits}
+    if timing["dwell"] is None:
+        return result
+
+    # the clock lane runs at its own setting on either route
+    clock_pad = pad_wave(corner, decks.CLOCK_LANE, route, np.array([1, 0] * 64, dtype=np.int8))
+    clock_at = clock_crossing(clock_pad, corner.clock.receive_delay, timing["crossing"])
+    lane = lane_description(corner, timing["crossing"], clock_at, timing["dwell"])
     trained = choose(lane, workdir)
     code = int(trained["code"])
     if not 0 <= code < decks.CODES:
         raise MeasureError(f"training returned code {code}")
     phases = sample_phases(lane, code, 1e12 * corner.clock.odd_offset)
-    eye = pad_eye(pad, bits)
-    best_code, best_margin = best_code_margin(lane, corner, target)
-    return {"margin_ui": worst_margin(target, phases), "code": code, "phases": phases,
-            "width_ui": width_at(target), "best_code": best_code, "best_margin_ui": best_margin,
-            "spread_ui": crossing_spread(node), "jitter_rms": jitter,
-            "walls": target, "dwell": dwell, "lane": lane, "trained": trained,
-            "eye_height": eye["eye_height"], "eye_width_ui": eye["eye_width_ui"],
-            "bathtub": tubs["nominal"], "pad": pad, "bits": bits}
+    best_code, best_margin = best_code_margin(lane, corner, timing["target"])
+    result.update({"margin_ui": worst_margin(timing["target"], phases), "code": code,
+                   "phases": phases, "best_code": best_code, "best_margin_ui": best_margin,
+                   "lane": lane, "trained": trained})
+    return result

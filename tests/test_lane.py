@@ -125,3 +125,17 @@ def test_lane_deck_needs_a_known_corner():
     spec = {"name": "sf", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
     with pytest.raises(ValueError):
         lane.lane_deck(spec, prbs7(lane.SENT_BITS), 13, 100e-9, "long", "lane.raw")
+
+
+@pytest.mark.parametrize("phase", [0.1e-9, 2.0e-9, 3.95e-9])
+def test_one_word_past_the_compared_words_holds_every_ck4e_edge(phase):
+    words = 30
+    bits = np.random.default_rng(5).integers(0, 2, size=8 * words).astype(np.int8)
+    stop = lane.SETTLE + (lane.WORDS + 1) * lane.WORD
+    slots = lane.recovered_slots(demux_vectors(bits, words, ck4e_rising=phase), (lane.SETTLE, stop), 1.8)
+    assert compare_slots(slots, bits)["bits"] == 8 * lane.WORDS
+
+
+def test_short_route_figures_carry_their_route():
+    assert lane.suffix("long") == ""
+    assert lane.suffix("short") == "_short"

@@ -478,11 +478,22 @@ def test_data_delay_from_the_crossings(crossing_ui):
     assert link.data_delay(wave, bits) == pytest.approx(crossing_ui * UI, abs=1e-12)
 
 
-def test_data_delay_of_a_shut_eye_fails():
+def test_data_delay_of_a_shut_eye_is_none():
+    bits = prbs7(127)
+    wave = smooth_nrz(bits, 0.0)
+    assert link.data_delay(-wave, bits) is None
+    assert link.data_delay(np.full(wave.size, 0.3), bits) is None
+
+
+def test_data_delay_of_a_garbled_input_fails():
     bits = prbs7(127)
     wave = smooth_nrz(bits, 0.0)
     with pytest.raises(MeasureError):
-        link.data_delay(-wave, bits)
+        link.data_delay(wave[:-5], bits)
+    with pytest.raises(MeasureError):
+        link.data_delay(np.where(np.arange(wave.size) == 900, np.nan, wave), bits)
+    with pytest.raises(MeasureError):
+        link.data_delay(wave, np.where(bits == 1, 2, 0))
 
 
 def test_clock_crossing_nearest_the_data():
@@ -569,3 +580,103 @@ def test_lane_description_counts_from_the_clock_crossing():
     assert lane["odd_offset_ps"] == pytest.approx(503.0)
     even, odd = link.sample_phases(lane, 10, 503.0)
     assert even == pytest.approx((2220.0 - 200.0) / 500.0 % 1.0)
+
+
+# shut and open eyes
+
+def square_nrz(bits, crossing=0.0, steps=driver.STEPS_PER_UI):
+    """ideal NRZ of +/-1 V; a sample on a boundary is 0 V"""
+    position = np.arange(len(bits) * steps) / steps - crossing / UI
+    levels = np.where(np.asarray(bits) == 1, 1.0, -1.0)
+    before = levels[np.floor(position - 1e-9).astype(int) % len(bits)]
+    after = levels[np.floor(position + 1e-9).astype(int) % len(bits)]
+    return (before + after) / 2
+
+
+@pytest.mark.parametrize("sigma", [2e-12, 4e-12])
+def test_open_eye_has_its_known_width(sigma):
+    bits = prbs7(127)
+    timing = link.slicer_timing(square_nrz(bits, 0.25 * UI), bits, 1e-3, sigma)
+    assert timing["crossing"] == pytest.approx(0.25 * UI, abs=1e-13)
+    # PRBS7 changes at 64 of 127 boundaries, which puts the 1e-12 wall at 6.93 sigma
+    assert link.width_at(timing["target"]) == pytest.approx(1 - 2 * 6.93 * sigma / UI, abs=0.002)
+    assert link.worst_margin(timing["target"], (0.5, 0.5)) == pytest.approx(
+        1 - 2 * 6.93 * sigma / UI, abs=0.006)
+
+
+@pytest.mark.parametrize("wave", ["inverted", "flat", "slow"])
+def test_shut_eye_gives_zero_width_and_margin(wave):
+    bits = prbs7(127)
+    shapes = {"inverted": -square_nrz(bits), "flat": np.full(127 * driver.STEPS_PER_UI, -0.2),
+              "slow": np.convolve(np.tile(square_nrz(bits), 2),
+                                  np.full(3 * driver.STEPS_PER_UI, 1 / (3 * driver.STEPS_PER_UI)),
+                                  "same")[127 * driver.STEPS_PER_UI:254 * driver.STEPS_PER_UI]}
+    timing = link.slicer_timing(shapes[wave], bits, 1e-3, 2e-12)
+    assert timing["dwell"] is None
+    assert link.width_at(timing["target"]) == 0.0
+    assert link.worst_margin(timing["target"], (0.5, 0.5)) == 0.0
+
+
+def ideal_edges(swing, tau, latency=3, delay=0.0):
+    """first-order steps of a stage that settles within a UI, or not, by tau"""
+    length = (driver.BEFORE + driver.AFTER + 1) * driver.STEPS_PER_UI
+    after = np.clip(np.arange(length) * driver.DT - driver.BEFORE * UI - delay, 0, None)
+    shape = np.where(after > 0, 1 - np.exp(-after / tau), 0.0)
+    shape = shape + (1 - shape[-1]) * np.linspace(0, 1, length)
+    steps = {name: (swing if name.startswith("rise") else -swing) * shape for name in driver.KINDS}
+    return driver.EdgeModel(high=swing / 2, low=-swing / 2, steps=steps, latency=latency)
+
+
+def corner_with(slicer_tau, route):
+    setting = link.LONG_PCE_OFF
+    current = ideal_edges(6e-3, 30e-12)
+    frequency = np.geomspace(1e6, 10e9, 41)
+    front = receiver.Receiver(frequency=frequency, gain=np.full(41, 3.0), clock_gain=np.full(41, 3.0),
+                              conductance=0.01, capacitance=0.0, noise_rms=1e-3,
+                              clock_noise_rms=1e-4)
+    clock = receiver.ClockPath(delay=2e-9 + 20e-12 * np.arange(32), odd_offset=500e-12,
+                               duty_error=0.0, receive_delay=100e-12, pad_swing=0.3,
+                               pad_slope=2e9, input_slope=10e9, clk_edge=1e-15)
+    corner = link.Corner(name="tt", vdd=1.8,
+                         edges={(route.name, setting): current, (route.name, decks.CLOCK_LANE): current},
+                         slicers={(route.name, setting): ideal_edges(1.0, slicer_tau, latency=4)},
+                         receiver=front, clock=clock)
+    return corner, setting
+
+
+def test_evaluate_gives_a_shut_eye_as_a_figure(fitted_tee, tmp_path):
+    corner, setting = corner_with(3 * UI, fitted_tee)
+
+    def never(lane, workdir):
+        raise AssertionError("a shut eye has no code to train")
+
+    result = link.evaluate(corner, setting, fitted_tee, tmp_path, choose=never)
+    assert result["width_ui"] == 0.0 and result["margin_ui"] == 0.0
+    assert result["code"] is None and result["best_margin_ui"] == 0.0
+    assert result["eye_height"] > 0.2
+
+
+def test_evaluate_trains_an_open_eye(fitted_tee, tmp_path):
+    corner, setting = corner_with(20e-12, fitted_tee)
+    result = link.evaluate(corner, setting, fitted_tee, tmp_path, choose=lambda lane, workdir: {"code": 7})
+    assert result["code"] == 7
+    assert 0.8 < result["width_ui"] < 0.97
+    assert 0 < result["margin_ui"] <= result["width_ui"]
+    assert result["best_margin_ui"] >= result["margin_ui"]
+
+
+def test_evaluate_needs_the_clock_lane_on_the_route(fitted_tee, tmp_path):
+    corner, setting = corner_with(20e-12, fitted_tee)
+    del corner.edges[(fitted_tee.name, decks.CLOCK_LANE)]
+    with pytest.raises(MeasureError):
+        link.evaluate(corner, setting, fitted_tee, tmp_path, choose=lambda lane, workdir: {"code": 7})
+
+
+def test_clock_lane_runs_at_its_own_setting(fitted_tee, tmp_path):
+    lanes = {}
+    for late in (0.0, 100e-12):
+        corner, setting = corner_with(20e-12, fitted_tee)
+        corner.edges[(fitted_tee.name, decks.CLOCK_LANE)] = ideal_edges(6e-3, 30e-12, delay=late)
+        lanes[late] = link.evaluate(corner, setting, fitted_tee, tmp_path,
+                                    choose=lambda lane, workdir: {"code": 7})["lane"]
+    assert lanes[0.0]["data_delay_ps"] - lanes[100e-12]["data_delay_ps"] == pytest.approx(100.0, abs=1.0)
