@@ -257,8 +257,9 @@ CODE_TIME = {"tt": 4e-9, "ss": 5e-9, "ff": 3e-9}
 # Every code step kicks dly's duty loops, which settle over 15 to 35 ns, so during the sweep
 # clkb's offset is up to 8 ps from where it settles. Code 31 therefore holds after the sweep,
 # and clkb's offset and clk's duty are taken over the last SETTLED_WINDOW. Settled, the offset
-# is the same at every code within 0.3 ps.
-SETTLE_TIME = {"tt": 30e-9, "ss": 40e-9, "ff": 30e-9}
+# is the same at every code within 0.3 ps. At tt and ff it lies within 0.2 ps of its value
+# 30 ns after the sweep from 15 ns on, while at ss it still moves by up to 0.6 ps after 20 ns.
+SETTLE_TIME = {"tt": 20e-9, "ss": 40e-9, "ff": 20e-9}
 SETTLED_WINDOW = 10e-9
 # The clock path deck holds its data pads at 25 mV so that the slicers decide the same way
 # every cycle. The receive session's .ac and .noise are taken at the threshold, 0 V.

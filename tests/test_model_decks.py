@@ -141,7 +141,7 @@ def test_settled_window_follows_the_sweep_with_code_31_held(corner, period):
     spec = dict(SPEC, name=corner)
     start, stop = decks.settled_window(spec)
     sweep_end = decks.CODE_START + decks.CODES * period
-    assert start >= sweep_end + 30e-9
+    assert start >= sweep_end + (40e-9 if corner == "ss" else 20e-9)
     assert stop - start == pytest.approx(decks.SETTLED_WINDOW)
     text = decks.clock_path_deck(spec, "clock")
     for bit in (4, 3, 2, 1, 0):
