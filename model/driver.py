@@ -137,16 +137,19 @@ def extract(time, current, serial, bit_time):
     return EdgeModel(high=high, low=low, steps=steps, latency=latency), latency
 
 
-def fit_steps(time, value, serial, bit_time, rate=FIT_STEPS_PER_UI, window=FIT_WINDOW_UI):
+def fit_steps(time, value, serial, bit_time, rate=FIT_STEPS_PER_UI, window=FIT_WINDOW_UI,
+              settled=False):
     """step response of every kind of edge fitted by least squares to the whole run of the
     pattern, at rate points a UI over window UI from BEFORE UI ahead of each edge, so that
     their sum follows a stage whose response to an edge depends on more than the run before
-    it; levels and latency are those of extract()"""
+    it; levels and latency are those of extract(). With settled, each step ends at the settled
+    swing, so that a pattern unlike the fitted run, such as 1010, does not drift."""
     serial = np.asarray(serial, dtype=np.int8)
     if STEPS_PER_UI % rate or not BEFORE < window <= BEFORE + AFTER + 1:
         raise ValueError(f"a fit at {rate} points a UI over {window} UI does not fit the steps' grid")
     taken, latency = extract(time, value, serial, bit_time)
     width = window * rate
+    free = width - 1 if settled else width
     first, last = FIT_FROM_BIT * rate, (serial.size - 2) * rate
     if last - first < 4 * width:
         raise MeasureError("pattern is too short to fit the edge responses")
@@ -159,27 +162,36 @@ def fit_steps(time, value, serial, bit_time, rate=FIT_STEPS_PER_UI, window=FIT_W
 
     names = list(KINDS)
     rows, columns = [], []
+    known = np.zeros(last - first)
     edges, runs = boundaries(serial)
     for index, run in zip(edges, runs):
-        column = names.index(kind(serial[index], run)) * width
+        column = names.index(kind(serial[index], run)) * free
         origin = (index - BEFORE) * rate
-        inside = np.arange(max(origin, first), min(origin + width, last))
+        inside = np.arange(max(origin, first), min(origin + free, last))
         rows.append(inside - first)
         columns.append(column + inside - origin)
-        held = np.arange(max(origin + width, first), last)
-        rows.append(held - first)
-        columns.append(np.full(held.size, column + width - 1))
+        held = np.arange(max(origin + free, first), last)
+        if settled:
+            known[held - first] += taken.swing if serial[index] else -taken.swing
+        else:
+            rows.append(held - first)
+            columns.append(np.full(held.size, column + width - 1))
     rows, columns = np.concatenate(rows), np.concatenate(columns)
-    matrix = csr_matrix((np.ones(rows.size), (rows, columns)), shape=(last - first, len(names) * width))
-    solution = lsqr(matrix, target - start, atol=1e-10, btol=1e-10, iter_lim=20000)[0]
-    residual = np.sqrt(np.mean((matrix @ solution - (target - start)) ** 2))
+    matrix = csr_matrix((np.ones(rows.size), (rows, columns)), shape=(last - first, len(names) * free))
+    wanted = target - start - known
+    solution = lsqr(matrix, wanted, atol=1e-10, btol=1e-10, iter_lim=20000)[0]
+    residual = np.sqrt(np.mean((matrix @ solution - wanted) ** 2))
     if not residual < FIT_TOLERANCE * taken.swing:
         raise MeasureError(f"edge responses fit the run only to {residual:.3g} rms")
 
     length = (BEFORE + AFTER + 1) * STEPS_PER_UI
     position = np.arange(length) * rate / STEPS_PER_UI
-    steps = {name: np.interp(position, np.arange(width), solution[index * width:(index + 1) * width])
-             for index, name in enumerate(names)}
+    steps = {}
+    for index, name in enumerate(names):
+        fitted = solution[index * free:(index + 1) * free]
+        if settled:
+            fitted = np.append(fitted, taken.swing if name.startswith("rise") else -taken.swing)
+        steps[name] = np.interp(position, np.arange(width), fitted)
     return EdgeModel(high=taken.high, low=taken.low, steps=steps, latency=latency), latency
 
 

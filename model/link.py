@@ -18,9 +18,10 @@ LONG = Setting(3.0, 1)
 LONG_PCE_OFF = Setting(3.0, 0)
 SHORT = Setting(0.6, 0)
 
-# the driver's current is fitted over the edge pattern and PRBS7 as the receive path is, at a
-# finer grid because its edges are sharper
-DRIVER_FIT = {"rate": 64, "window": 7}
+# The driver's current is fitted over the edge pattern and PRBS7 as the receive path is, at a
+# finer grid because its edges are sharper. Left free, the steps' final values drift on 1010,
+# which the clock lane sends and the fit never saw, so they are held at the settled swing.
+DRIVER_FIT = {"rate": 64, "window": 7, "settled": True}
 
 TARGET_RATE = 1e-12
 DWELL_RATE = 1e-6

@@ -89,6 +89,31 @@ def test_fitted_responses_of_a_linear_driver_match_the_taken_ones():
     assert np.sqrt(np.mean(difference ** 2)) < 0.03 * SWING
 
 
+def test_settled_fit_ends_at_the_swing_and_follows_1010():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    fitted, _ = driver.fit_steps(time, current, serial, START, rate=64, window=7, settled=True)
+    for name, step in fitted.steps.items():
+        assert step[-1] == pytest.approx(SWING if name.startswith("rise") else -SWING, rel=1e-9)
+    clock = np.array([1, 0] * 64, dtype=np.int8)
+    time_clock, current_clock = driven(np.tile(clock, 3))
+    last = START + (2 * 128 + LATENCY) * UI + driver.DT * np.arange(128 * driver.STEPS_PER_UI)
+    rebuilt = driver.synthesise(fitted, clock)
+    # a 64-point grid rounds the 15 ps edges, so the rms is held, and the mean for drift
+    difference = rebuilt - np.interp(last, time_clock, current_clock)
+    assert np.sqrt(np.mean(difference ** 2)) < 0.03 * SWING
+    assert abs(np.mean(difference)) < 0.005 * SWING
+
+
+def test_fit_on_a_grid_that_does_not_divide_the_steps_fails():
+    serial = decks.edge_pattern()
+    time, current = driven(serial)
+    with pytest.raises(ValueError):
+        driver.fit_steps(time, current, serial, START, rate=48)
+    with pytest.raises(ValueError):
+        driver.fit_steps(time, current, serial, START, window=13)
+
+
 def test_fit_of_a_garbled_or_short_run_fails():
     serial = decks.edge_pattern()
     time, current = driven(serial)

@@ -1,15 +1,15 @@
 # Lane bench
 
-The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. It first does what the `model` bench does (see `model.md`) at the lane's one driver setting (3 mA with pre-charge): it characterises the blocks at its own corner, runs the model on the long route and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's long-route margin, code, pad eye, sampling phases and crossing spread, and the model inputs taken from the corner's runs, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
+The lane bench (`python3 lane/lane.py lane --short-at ss`, bench `lane` in `signoff/alavek.toml`) runs one data lane and the clock lane through the long route with every block of the data path as transistors, at the deskew code that rx_logic chose on the model, and compares the bits recovered with those sent. At ss, the corner of least model margin on the short route, the same run also carries a second transistor lane through the short route at that route's setting (0.6 mA without pre-charge), so the short route needs no characterisation of its own. The bench first does what the `model` bench does (see the link model note) at each route's setting: it characterises the blocks at its own corner, runs the model and hands the model's lane description to rx_logic's training in Icarus (`logic.train.train`). It prints the model's margin, code, pad eye, sampling phases and crossing spread for each route, and the model inputs taken from the corner's runs, and none of the model bench's other figures. signoff runs it once a corner and passes the corner's model header and the cells' netlists in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The script writes its decks, logs and raw files into `$SIGNOFF_DIR` and exits non-zero if a simulation, a measurement or the training fails.
 
 ## Deck
 
 | Part | What the deck holds |
 |---|---|
-| host side | two `lane_tx` (txser and txdrv), one for data and one for the clock lane's 1010, with isel = 11, pce = 1, en = 1 |
+| host side | two `lane_tx` (txser and txdrv), one for data at the route's setting (isel = 11, pce = 1 on the long route, isel = 01, pce = 0 on the short route) and one for the clock lane's 1010 at isel = 11, pce = 1 on both routes, en = 1 |
 | host clocks | ck1, ck2 and ck4 with complements for each serializer, 50 ohm sources with 50 ps edges, rising together every 4 ns from 1 ns |
 | data | PRBS7 (x^7 + x^6 + 1, seed all ones unless `--data-seed` says otherwise) as bytes on d0..d7 (d0 first on the wire), 50 ohm sources with 50 ps edges, launched 400 ps after each ck4 rising edge |
-| routes | `route_long` for each lane, with the 200 fF pads at both ends |
+| routes | `route_long` or `route_short` for each lane, with the 200 fF pads at both ends |
 | clock lane receiver | `clock_rx` (rxterm, rxpre, clkrx) driving two spine arms of nine 100 um RC segments (5 ohm, 20 fF), a replica of dly's input stage on every tap but the far one |
 | data lane receiver | `lane_rx` (rxterm, rxpre, two slicers, dly, rxdiv, two rxdemux) on the far tap, 0.9 mm from the clock lane |
 | loads | every q and ck4 output drives a minimum NMOS gate and 8 fF of wire, for the lane logic's flops |
@@ -17,7 +17,7 @@ The lane bench (`python3 lane/lane.py lane`, bench `lane` in `signoff/alavek.tom
 | supplies | one source for each block group of the data lane, for the energy figure; the clock lane and spine share one |
 | reset | rstn released at 6.3 ns through 50 ohm |
 
-The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only the nets that the figures need are saved. The code is fixed for the whole run, and the data sent is chosen only after training, so the code does not depend on what is sent.
+The transient runs for 103 ns with a 10 ps maximum step and `.options klu`. The two routes' lanes are two decks, simulated side by side. Only the nets that the figures need are saved. The code is fixed for the whole run, and the data sent is chosen only after training, so the code does not depend on what is sent.
 
 ## Figures
 
@@ -25,16 +25,18 @@ The transient runs for 88 ns with a 10 ps maximum step and `.options klu`. Only 
 |---|---|
 | bit_errors, bits | both demuxes are sampled 50 ps before each of 16 ck4e rising edges from 35 ns (see below), where the odd outputs have about 1.3 ns of setup (see `rxdemux.md`); the eight outputs are taken as serial bits 0 to 7 in the order even q0, odd q0, even q1, odd q1, even q2, odd q2, even q3, odd q3, with one word lag common to all eight, and every mismatch with the PRBS7 sent counts (`sim.measure.compare_slots`) |
 | eye_height_mv, eye_width_ui | differential voltage at the receiver pads over the compared window, folded at the bit boundary found from its own crossings and labelled with the bits sent; height is the largest inner opening (lowest one less highest zero), width the span of phases around it in which every one lies above 0 V and every zero below |
-| eye_height_error_pct, eye_width_error_pct | the model's pad eye on the long route at 3 mA with pre-charge (`pad_eye_height_mv`, `pad_eye_width_ui`, the same measure over a whole PRBS7 period) against the transistor pad eye, magnitude in % of the transistor figure |
+| eye_height_error_pct, eye_width_error_pct | the model's pad eye at the route's setting (`pad_eye_height_mv`, `pad_eye_width_ui`, the same measure over a whole PRBS7 period) against the transistor pad eye, magnitude in % of the transistor figure |
 | deskew_code, sample_phase_even_ui, sample_phase_odd_ui | the code that rx_logic chose and each slicer clock's phase after the mean data crossing at its input, in UI; `model_phase_even_ui` and `model_phase_odd_ui` give the model's own phases at that code |
 | sample_phase_error_ui | the model's phase less the lane's for each slicer, brought into -0.5 to 0.5 UI, the one of larger magnitude with its sign |
 | crossing_spread_ui | peak-to-peak spread of the zero crossings at the slicer input about their circular mean, in UI; `model_crossing_spread_ui` is the model's |
 | energy_pj_per_bit | energy drawn by txser, txdrv, rxpre, both slicers, both demuxes, rxdiv and dly over the compared window, per bit time; energy_BLOCK_pj gives each part |
 | clock_duty_error_pct | the duty error of clk or clkb at the slicers (high time over period less 50%), whichever is larger |
 
+The short route's transistor lane prints the same figures with `_short` before the unit (`bit_errors_short`, `bits_short`, `eye_height_short_mv`, `eye_height_error_short_pct`, `sample_phase_error_short_ui`, `energy_pj_per_bit_short` and so on), and its model figures likewise (`margin_short_ui`, `code_short`, `pad_eye_height_short_mv`, `model_phase_even_short_ui`). The rows `prbs_short` and `prbs_short_bits` and the project rows `lane_short_sample_phase` (within 0.03 UI), `lane_short_eye_height_agreement` and `lane_short_eye_width_agreement` (within 20%) read them at ss. The long route is measured and printed first, so a failure on the short route cannot hide its figures.
+
 The bits, the eye and the phases are measured and printed before the energy, so a fault in a supply current cannot hide them. A block that draws almost nothing gives a figure, not a failure: with 1010 data each demux slot sees constant data and vdd_dmx averages -0.02 uA. Only an energy below -5 fJ a bit, a supply that takes energy back, fails as a current of the wrong sign. The compare takes the word lag with the fewest errors. A sent pattern that repeats within the compared bits lets a second lag, less than 64 bits away, do as well, so 1010 or a repeated marker word cannot fix the word lag, and the compare reports such a pattern as not comparable. PRBS7 repeats after 127 bits, so its next equal lag is 127 bits away.
 
-The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hold, from bit 46 of the PRBS7 sent at tt, bit 50 at ss and bit 51 at ff (`first_bit_compared`). The bits sent before them are not compared, because until then the lane is still starting: rstn is released at 6.3 ns, dly's duty loops are held until 13 ns, the first word after the dividers start carries a stale q0, and a window that starts before 33 ns finds a pad eye 2 mV smaller. A bit error there would show in a longer run, not in this one.
+The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hold (one word more is simulated, so the last ck4e edge falls inside the run at any divider phase), from bit 46 of the PRBS7 sent at tt, bit 50 at ss and bit 51 at ff (`first_bit_compared`). The bits sent before them are not compared, because until then the lane is still starting: rstn is released at 6.3 ns, dly's duty loops are held until 13 ns, the first word after the dividers start carries a stale q0, and a window that starts before 33 ns finds a pad eye 2 mV smaller. A bit error there would show in a longer run, not in this one.
 
 `tests/test_measure.py` and `tests/test_lane.py` hold known-answer tests of each measurement.
 

@@ -1,6 +1,6 @@
 # Link model
 
-The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's edge responses into its own route, a vector fit of the route, the receive path's large-signal edge responses from pad to slicer input, the preamp's noise, the clock lane's pad clock and receive delay, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`), and the lane bench runs it first, at the lane's one driver setting (3 mA with pre-charge, long route), and then compares its pad eye and sampling phase with the transistor lane. Both benches characterise on their own, share no results and write no cache. The waveform measurements and the ngspice runner that both use are in the package `sim`.
+The model predicts the eye at the receiver pad and the timing margin at the slicers of one lane, at one corner, from transistor runs of the blocks made at that same corner. It is built from the driver's edge responses into its own route, a vector fit of the route, the receive path's large-signal edge responses from pad to slicer input, the preamp's noise, the clock lane's pad clock and receive delay, and the clock path's measured delay at every deskew code. The bench `model` runs it (`python3 lane/lane.py model`). The lane bench runs it first at the long route's setting (3 mA with pre-charge), and at ss also at the short route's setting (0.6 mA, pre-charge off), and then compares its pad eye and sampling phase with the transistor lane of each route. Both benches characterise on their own, share no results and write no cache. The waveform measurements and the ngspice runner that both use are in the package `sim`.
 
 ## Characterisation runs
 
@@ -8,11 +8,11 @@ Three ngspice sessions run in the bench's run folder, two side by side, each inc
 
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
-| drive | one txser, and for each route and setting a txdrv into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end; the first case's txdrv loads the serializer, the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the operating point |
-| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its fourth pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff) and then held at 31, its pads at a static 25 mV | a 180 ns (tt), 222 ns (ss) or 148 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, and clkb's offset and clk's duty once the duty loops have settled after the sweep; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
+| drive | one txser, and for each route and setting (four in the model bench: the long route at 3 mA with pre-charge on and off, the short route at 0.6 mA without it, and the short route at the clock lane's 3 mA with pre-charge) a txdrv into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end; the first case's txdrv loads the serializer, the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the operating point |
+| clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its fourth pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff) and then held at 31, its pads at a static 25 mV | a 170 ns (tt), 222 ns (ss) or 138 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, and clkb's offset and clk's duty once the duty loops have settled after the sweep; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy, at 0 V differential | .ac, two .noise | pad load, preamp gain, the data preamp's and the clock lane preamp's output noise |
 
-The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at fixed levels for the corner until 9.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The levels lie 17 to 65 mV from where the loops settle at code 0 in the present deck. This costs little, because a sweep at ss started from the settled code-0 levels gave delays and offsets within 1.8 ps of the committed deck at codes 0 to 8 and within 0.1 ps from code 9 on. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. Every code step lengthens or shortens the clk pulse that straddles it (from 38 ps shorter to 61 ps longer at ss), which kicks the duty loops, and they need about 15 ns (tt, ff) or 35 ns (ss) to settle again. clkb's offset and clk's duty are therefore not taken in the sweep. Code 31 holds for 30 ns (tt, ff) or 40 ns (ss) after it, and both are averaged over the next 10 ns. The measurement fails if the offset over the second half of that window differs from the first half's by more than 1 ps. Settled, clkb's offset is the same at every code within 0.3 ps (see Sampling phase against the transistor lane), so the one figure serves every code. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
+The edge pattern sends 24 zeros, 12 ones and 12 zeros, then a rise and a fall that each end a run of 1 to 6 bits after a run of 12, then 12 zeros and 8 ones, and ends with 160 bits of PRBS7, 426 bits in all. Every edge whose response is taken one at a time is followed by 12 equal bits. dly's duty loop integrators (tune and tuneb) and their sense nodes are held at fixed levels for the corner until 9.5 ns, by B sources whose 10 ohm conductance fades out over 10 ps, because from their diode clamps the loops took up to 60 ns to settle at ss. The levels lie 17 to 65 mV from where the loops settle at code 0 in the present deck. This costs little, because a sweep at ss started from the settled code-0 levels gave delays and offsets within 1.8 ps of the committed deck at codes 0 to 8 and within 0.1 ps from code 9 on. The code sweep starts at 11.9 ns. Each code holds for 4 ns at tt, 5 ns at ss and 3 ns at ff, so that the clock edge measured at a code, which enters clkrx 0.1 to 1.1 ns after the code changed, leaves dly before the next change, and `receiver.clock_path` fails a code whose edge leaves late. Every code step lengthens or shortens the clk pulse that straddles it (from 38 ps shorter to 61 ps longer at ss), which kicks the duty loops, and they need about 15 ns (tt, ff) or 35 ns (ss) to settle again. clkb's offset and clk's duty are therefore not taken in the sweep. Code 31 holds for 20 ns (tt, ff) or 40 ns (ss) after it, and both are averaged over the next 10 ns. At tt and ff the offset read from 15 ns after the sweep on lies within 0.2 ps of the offset read 30 ns after it (model bench run at tt and a copy of the clock session at ff, both with a 30 ns hold), while at ss it still moves by up to 0.6 ps after 20 ns (the fault's model bench run at ss, Receive path slips). The measurement fails if the offset over the second half of that window differs from the first half's by more than 1 ps. Settled, clkb's offset is the same at every code within 0.3 ps (see Sampling phase against the transistor lane), so the one figure serves every code. The clock lane's driver inputs lead the host clock by 350 ps, the delay of txdrv and the route, so its edges enter clkrx 0.35 ns after a code change at tt. The demultiplexers hang on the slicers' outputs and rxdiv's outputs, not on clk, so the clock session leaves them out, and each q pin keeps 1 Gohm to ground. The .noise analyses run without KLU, because KLU breaks them, so they have a session of their own.
 
 ## Driver
 
@@ -20,7 +20,7 @@ The driver is described by its differential output current into the route that i
 
     i_d = (i_p - i_n) / 2
 
-with i_p and i_n the currents out of its pads, and it is taken as an ideal source of that current when it drives the route's vector fit. i_d is cut into step responses s(t) from 1 UI before a bit boundary to 11 UI after it, one for each kind of edge: a rise or a fall that ends a run of 1, 2, 3, 4, 5 or 6 bits, or of more. A run longer than 6 bits takes the response after a run of 12. The step after a run of r bits is taken net of the long step r UI before it, which began the run. Each step's final value is set exactly to the settled swing with a linear correction over its window, so a long pattern does not drift.
+with i_p and i_n the currents out of its pads, and it is taken as an ideal source of that current when it drives the route's vector fit. i_d is described by step responses s(t), one for each kind of edge: a rise or a fall that ends a run of 1, 2, 3, 4, 5 or 6 bits, or of more. The steps are fitted by least squares to the whole drive run from bit 30, edge pattern and PRBS7 together, at 64 points a UI over 7 UI from 1 UI ahead of each edge, and each is held at its last value after that. This is the receive path's fit (Receive path) on a grid twice as fine, because the driver's edges are sharper. The fit fails the bench if it leaves more than 5% of the swing rms. The settled levels and the latency come from the edges after the long runs of the edge pattern. Taken one edge at a time, each step net of the long step that began its run, the steps put the pad eye at 3 mA with the pre-charge off 8.3% narrower than the transistors (Pad eye agreement).
 
 The current for any pattern is the sum of the steps at its edges,
 
@@ -50,7 +50,7 @@ Both waveforms are counted from the driver current's bit latency, so the slicer 
 
 ## Clock lane
 
-The clock lane's 1010 is the pad clock of the clock session, so its swing and edge come from the clock lane's transistors at the corner (+/-0.26 V at 1.81 V/ns at tt, where the trapezoid that it replaced had +/-0.17 V at 1.12 V/ns). The clock lane's receive delay, from the rising pad crossing to the rising crossing at clkrx's input, is measured in the same run at large signal and averaged over the code sweep (116.7 ps at tt). In the model, the clock lane's pad crossing comes from the same driver steps and route fit as the data's pad, and the receive delay is added to it.
+The clock lane's 1010 is the pad clock of the clock session, so its swing and edge come from the clock lane's transistors at the corner (+/-0.26 V at 1.81 V/ns at tt, where the trapezoid that it replaced had +/-0.17 V at 1.12 V/ns). The clock lane's receive delay, from the rising pad crossing to the rising crossing at clkrx's input, is measured in the same run at large signal and averaged over the code sweep (116.7 ps at tt). In the model, the clock lane's pad crossing comes from the driver's steps at the clock lane's own setting (3 mA with pre-charge) into the route of the lane, through the same route fit as the data's pad, and the receive delay is added to it. On the long route that is the data lane's own setting. On the short route the drive session holds a driver at 3 mA with pre-charge into the short route for the clock lane alone, because the transistor lane drives its clock lane there at that setting and not at the data lane's 0.6 mA without pre-charge.
 
 The clock lane leaves out its fourth pulse. The clock path loses edges after a pause (the first two or three at start, and at ss the first edge after the gap as well) but never the last edge before one, so the last edge ahead of the gap at clkrx's input and the last clk edge ahead of the gap at the slicers belong together. The clock path's whole periods are counted from that pair, and a clock with no edge ahead of a gap fails the bench. At ss clk passes no clock lane edge that enters clkrx before 4.4 ns, so the gap comes after that, and the duty loops are held until the edge after it has left dly at every corner.
 
@@ -79,9 +79,9 @@ Every other input of the model is an assumption:
 | slicer aperture | the slicer averages its input uniformly over clk's 20-80% edge | the edge is measured at the corner; the uniform window is the model's |
 | voltage noise | stationary and Gaussian at the slicer input, at its value for 0 V input | the walls lie where the input is near the threshold |
 | slicer load in the receive path's run | even slicer evaluating, odd precharging | the running clock's average load |
-| edge history | the driver's current after a run longer than 6 bits acts as after a run of 12, and each short run is taken after a long one; the receive path's responses are fitted over the edge pattern and 160 bits of PRBS7 | PRBS7 runs are at most 7 bits long, and the model is run on PRBS7; another pattern would lie outside the fit |
+| edge history | the driver's current and the receive path's responses depend on the run that an edge ends, up to 6 bits, and are fitted over the edge pattern and 160 bits of PRBS7 | PRBS7 runs are at most 7 bits long, and the model is run on PRBS7; another pattern would lie outside the fit |
 | clock lane driver inputs | 50 ohm sources with 50 ps edges, no txser | the clock lane's txser adds its duty error, which the sampling budget carries |
-| short route clock | the clock path and the clock lane's receive delay taken with the long route's pad clock at 3 mA with pre-charge | only the long route's clock lane is run |
+| short route clock | the clock path and the clock lane's receive delay from pad to clkrx taken with the long route's pad clock at 3 mA with pre-charge, the pad crossing from the short route's own | the clock session runs the long route's clock lane alone |
 | clock path deck's data pads | static 25 mV | the slicers decide the same way every cycle, so their load on clk is the same |
 
 The preamp's offset, the slicer's metastability and crosstalk between lanes are not in the model.
@@ -101,7 +101,9 @@ For bit k of the 127 (value s_k = +/-1) sampled at phase phi, with the slicer in
 
     BER(phi) = (1 / 127) sum over k, j of w_j Phi(-s_k (y(t_d + (k + phi) UI + tau_j) - v_th) / sigma_v)
 
-The walls are the phases on either side of the best phase where BER rises through 1e-12, interpolated in log BER. The timing margin is twice the smallest distance from either slicer's sampling phase to a wall, at v_th = +3 sigma and -3 sigma of the offset, the worse kept. A shut eye gives 0.
+The walls are the phases on either side of the best phase where BER rises through 1e-12, interpolated in log BER. The timing margin is twice the smallest distance from either slicer's sampling phase to a wall, at v_th = +3 sigma and -3 sigma of the offset, the worse kept.
+
+A shut eye is a figure. Where no whole UI of latency labels every bit of the noise-free slicer input (it crosses too seldom, or a bit is misread at every phase), or no phase reaches 1e-6, the width and the margin are 0, no code is trained, and the bench prints no code or sampling phase for that setting. A slicer input that is missing, holds a value that is not finite or does not hold one period of the bits still fails the bench. The lane bench fails where the model's eye at a route's setting is shut, because rx_logic then has no code for that transistor lane. `tests/test_model.py` holds the known answers: an ideal NRZ slicer input with 2 or 4 ps rms of jitter gives a width of 1 - 2 x 6.93 sigma / UI, and an inverted, a flat or a slow input (a 3 UI moving average) gives width and margin 0, also through the whole model with a route fit and ideal edge responses.
 
 The lane description handed to rx_logic's training (`logic.train.train`) holds D(c) for every code as `code_delay_ps`, t_d - t_c as `data_delay_ps`, t_o as `odd_offset_ps` and the open window at 1e-6 with v_th = 0 as `open_ui`. rx_logic's ring model, which takes `code_delay_ps` as the delay that dlyring copies, sees the clock path alone. At 1e-6 a dwell of 256 bits errs with a probability under 3e-4. The code rx_logic settles on for lane 0 is the code at which the margin is taken. An error rate from the model is an estimate, with the noise, offset and jitter above.
 
@@ -109,7 +111,29 @@ Driver settings are compared by their 1e-12 eye width (the distance between the 
 
 ## Results
 
-The figures below come from the model bench in the `.ci/run` of the drawn driver, in a fresh clone with an empty HOME, at tt, ss and ff. txdrv is characterised from its netlist extracted from the Magic layout (capacitance only), and every other block from its schematic with junction areas and estimated wire loads. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
+The present model (the driver's steps fitted, the clock lane at its own setting on both routes) was run once at tt by the model bench and once at ss by the lane bench, whose model part gives the long route at 3 mA with pre-charge and the short route at its setting. It was not run at ff. txdrv is characterised from its netlist extracted from the Magic layout (capacitance only) with its parallel fingers joined (`make extracted`), and every other block from its schematic with junction areas and estimated wire loads. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
+
+| Figure | tt (model bench) | ss (lane bench) |
+|---|---|---|
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.638 (code 23) | 0.581 (code 22) |
+| margin_long_pce_off_ui at rx_logic's code | 0.711 (code 23) | not run |
+| width_1e12_long_ui, pre-charge on and off | 0.656, 0.749 | not run |
+| margin at the setting's own best code, pre-charge on and off | 0.638 (code 1), 0.726 (code 1) | not run |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.894 (code 23) | 0.848 (code 11) |
+| pad eye, long route, pre-charge on (mV, UI) | 448.8, 0.830 | 505.4, 0.850 |
+| pad eye, long route, pre-charge off (mV, UI) | 422.4, 0.875 | not run |
+| pad eye, short route (mV, UI) | 123.4, 0.995 | 146.4, 0.995 |
+| slicer input after a long run, long route (mV) | +/-737.3 | +/-710.8 |
+| crossing spread at the slicer input, long route (UI) | 0.285 | 0.320 |
+| clock lane pad swing (mV), slope (V/ns), receive delay (ps) | +/-263.4, 1.78, 118.3 | +/-293.4, 1.97, 165.5 |
+| slicer aperture (ps) | 74.4 | 89.3 |
+| data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | not printed |
+| code step, least and largest (ps) | 19.4, 24.8 | not printed |
+| bring-up word clocks, long route | 2425 | not printed |
+
+Against the CI run below, the fit lowers the long route's pad eye with pre-charge by 14.4 mV at tt and 11.0 mV at ss and widens the eye without it from 0.825 to 0.875 UI at tt (Pad eye agreement). The margins move by 0.005 to 0.017 UI on the long route. rx_logic trained code 23 at tt and 22 at ss, against 26 and 15 in the CI run, at even sampling phases within 0.010 UI of that run's (0.516 and 0.512 UI against 0.521 and 0.522 UI). Which change of the data or the clock crossing moved the code was not separated. The short route's margin at tt rose from 0.871 to 0.894 UI with its clock lane at 3 mA with pre-charge.
+
+The figures below come from the model bench in the `.ci/run` of the drawn driver, in a fresh clone with an empty HOME, at tt, ss and ff, with the driver's steps taken one edge at a time and the short route's clock lane at the data lane's setting. txdrv was characterised from its netlist extracted from the Magic layout (capacitance only) with one device a finger.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -153,6 +177,16 @@ The model's pad eye was 15 to 17% above the transistor lane's at every corner (5
 | transistor lane at tt (lane bench) | 446.7, 0.835 |
 
 The term is the characterisation load. Into 100 ohm and the pads the driver's near end swings +/-0.30 V. Into the long route it reaches 1.04 V in the second bit of a run, and the driver delivers 4.9 mA in the first UI after an edge where it delivers 6.6 mA into 100 ohm. The headroom of the driver's sources was not measured in this run. The route's fit reproduces the transistor pad from the route's own current within 0.8%, so neither the fit nor the receiver's input admittance holds the error. Because the driver's current then depends on the pattern, a step taken after a run of 12 bits does not serve for an edge after a run of 2 to 6, and the edge pattern holds every run length from 1 to 6 bits.
+
+With the driver characterised into its route, its steps taken one edge at a time still put the pad eye at 3 mA without pre-charge 4.2% low and 8.3% narrow at tt, while the eye with pre-charge agreed within 1.1%, and the model compares those two settings. The steps are therefore fitted over the edge pattern and PRBS7 as the receive path's are. Each drive run holds its own transistor far pad (the lane's receive front at the end of the route), and its eye over the run's PRBS7 bits is the reference below. The model's eye is taken over one PRBS7 period of the model's periodic waveform. The figures come from the model bench at tt on this branch (`signoff sim signoff/alavek.toml model --corner tt`, extracted txdrv with its fingers joined), with both kinds of step taken from the same run's drive session by a script outside the project:
+
+| Setting | Transistor far pad (mV, UI) | Steps taken one edge at a time | Steps fitted (the model) |
+|---|---|---|---|
+| long route, 3 mA, pre-charge on | 458.1, 0.830 | 463.2 (+1.1%), 0.835 (+0.6%) | 448.8 (-2.0%), 0.830 (0.0%) |
+| long route, 3 mA, pre-charge off | 437.0, 0.900 | 418.8 (-4.2%), 0.825 (-8.3%) | 422.4 (-3.3%), 0.875 (-2.8%) |
+| short route, 0.6 mA, pre-charge off | 124.2, 0.995 | 123.1 (-0.9%), 0.995 (0.0%) | 123.4 (-0.7%), 0.995 (0.0%) |
+
+The fit narrows the width error without the pre-charge from 8.3% to 2.8% and leaves every height within 3.3%, at the cost of 3.1 points of height with the pre-charge. Grids of 32, 64 and 128 points a UI and windows of 7, 9 and 12 UI gave heights within 1.0% of each other and widths within 0.010 UI, so the fit is not limited by its grid. What holds the remaining 2 to 3% of height was not found.
 
 ## Receive path accuracy
 
@@ -220,7 +254,22 @@ The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce =
 
 ## Receive path slips
 
-A slip that slows the receive path moves `model_margin_long` at ss by less than 0.3 UI until the slicer eye closes completely, so no such slip serves yet as the circuit fault on a model row. Each slip below was applied to a copy of the project and run through the model bench at ss with txdrv's schematic (`signoff sim signoff/alavek.toml model --corner ss --schematic`, one ngspice session, about 12 minutes a run). The bandwidth is the preamp's -3 dB point from a scratch .ac deck of rxterm, rxpre and both held slicers with their 20 fF routes, on the same ss header, at 0.9 V input common mode.
+The model's circuit fault is the slicer's input pair and its kickback cancellers drawn 3 um long in place of 0.3 um (`slicer_pair_long`, patch `tests/faults/slicer_pair_long.patch`, which must fail `model_margin_long`). It shuts the long route's eye at the slicer at ss, which the bench now gives as width and margin 0 (Statistical eye and margin). Applied to a copy of the project and run through the model bench at ss on this branch (extracted txdrv with its fingers joined, two sessions side by side, 25.2 CPU minutes and 17.4 minutes of wall time), it gave:
+
+| Figure at ss | Slip | Without the slip |
+|---|---|---|
+| margin_long_ui (3 mA, pre-charge on) | 0.000 | 0.581 (lane bench at ss, this branch) |
+| width_1e12_long_ui, pre-charge on and off | 0.000, 0.123 | 0.623, 0.669 (CI run of the drawn driver) |
+| margin_long_pce_off_ui | 0.053 | 0.622 (CI run of the drawn driver) |
+| margin_short_ui (0.6 mA, pre-charge off) | 0.706 | 0.848 (lane bench at ss, this branch) |
+| crossing spread at the slicer input, long route (UI) | 0.898 | 0.320 (lane bench at ss, this branch) |
+| slicer input after a long run, long route (mV) | +/-604.8 | +/-710.8 (lane bench at ss, this branch) |
+| preamp_bandwidth_ghz, from the receive session's .ac | 0.43 | 1.55 (CI run of the drawn driver) |
+| pad eye, long route, pre-charge on (mV, UI) | 505.4, 0.850 | 505.4, 0.850 (lane bench at ss, this branch) |
+
+The row is caught at ss. The slip was not run at tt or ff, where the faster devices may leave an open eye, and signoff's run of the fault (three model bench runs, one a corner) was not made. A fault reruns its row at every corner of the row, so in CI it costs about 65 CPU minutes (the model bench's 19.2 CPU minutes at tt and 25.2 at ss on this branch, with ff taken as tt). The model bench is the shortest bench that prints a model row.
+
+Before a shut eye was a figure, the slips below were tried, and none served, because a slip that slows the receive path moves `model_margin_long` at ss by less than 0.3 UI until the slicer eye closes completely, and a shut eye stopped the bench. Each slip below was applied to a copy of the project and run through the model bench at ss with txdrv's schematic (`signoff sim signoff/alavek.toml model --corner ss --schematic`, one ngspice session, about 12 minutes a run). The bandwidth is the preamp's -3 dB point from a scratch .ac deck of rxterm, rxpre and both held slicers with their 20 fF routes, on the same ss header, at 0.9 V input common mode.
 
 | Slip | Preamp bandwidth (GHz) | margin_long_ui | width_1e12_long_ui | Crossing spread (UI) |
 |---|---|---|---|---|
@@ -253,4 +302,7 @@ Slips in dly's duty loops were run the same way, on the extracted driver with it
 - The slicer input was first counted from its own bit latency while the clock lane's pad was counted from the driver current's, so the data crossing came out two UI early against the clock and no latency labelled every bit. Both are now counted from the driver current's latency.
 - With the clock lane in the clock session, the clock path's whole periods were first counted from the first edge at clkrx's input, which clkrx does not pass, so every delay was one period long and code 19's edge left dly after the next code change at tt. A missing clock lane pulse now marks the edges. At ss the clock path also loses the first edge after the gap, and passes no edge that enters clkrx before 4.4 ns, so the edges ahead of the gap are paired, the missing pulse is the fourth, and the duty loops are held until 9.5 ns.
 - clkb's offset was first taken at every code in the sweep, 3.3 to 4.2 ns after the code step at ss, while the duty loops still moved from the step's kick. It lay up to 8 ps from where the loops settle (517.7 against 510.2 ps at code 15 at ss), and the model's sampling phase at ss sat at the limit of `lane_sample_phase` (+0.030 UI). Code 31 now holds after the sweep, and the offset and clk's duty are taken with the loops settled (see Sampling phase against the transistor lane).
-- The receive path's responses were first taken one edge at a time, as the driver's are. Their sum crossed later on PRBS7 than the transistor receive path, 0.040 UI at tt and 0.096 UI at ss, and the lane bench found the model's sampling phase 0.032 UI (tt) and 0.080 UI (ss) early against the transistor lane, with 0.014 UI at ff. Moving each response by its pad crossing, superposing behind an inverse limiter, and taking each stretch from its own kind's waveform did not remove it. The responses are now fitted by least squares over the edge pattern and 160 bits of PRBS7 (see Receive path accuracy).
+- The receive path's responses were first taken one edge at a time, as the driver's then were. Their sum crossed later on PRBS7 than the transistor receive path, 0.040 UI at tt and 0.096 UI at ss, and the lane bench found the model's sampling phase 0.032 UI (tt) and 0.080 UI (ss) early against the transistor lane, with 0.014 UI at ff. Moving each response by its pad crossing, superposing behind an inverse limiter, and taking each stretch from its own kind's waveform did not remove it. The responses are now fitted by least squares over the edge pattern and 160 bits of PRBS7 (see Receive path accuracy).
+- A slicer input that never opened stopped the model bench (the data crossing raised where no latency labelled every bit, and the evaluation raised where the eye was shut at 1e-6), although the width already gave 0 for a shut eye. A circuit slip that shut the eye therefore stopped the bench instead of failing a model row, and no slip could serve as the model's circuit fault. A shut eye now gives width and margin 0 (Statistical eye and margin).
+- The model drove the short route's clock lane at the data lane's setting (0.6 mA without pre-charge), while the transistor lane drives the clock lane at 3 mA with pre-charge on both routes. The clock lane's pad crossing now comes from a driver at its own setting into the route of the lane (Clock lane).
+- The driver's steps were taken one edge at a time while the receive path's were fitted over the pattern, and the model's pad eye at 3 mA without pre-charge was 8.3% narrower than the transistors' at tt (0.825 against 0.900 UI), on the figures by which the model compares settings. The driver's steps are now fitted as well (Pad eye agreement).
