@@ -20,7 +20,7 @@ The driver is described by its differential output current into the route that i
 
     i_d = (i_p - i_n) / 2
 
-with i_p and i_n the currents out of its pads, and it is taken as an ideal source of that current when it drives the route's vector fit. i_d is described by step responses s(t), one for each kind of edge: a rise or a fall that ends a run of 1, 2, 3, 4, 5 or 6 bits, or of more. The steps are fitted by least squares to the whole drive run from bit 30, edge pattern and PRBS7 together, at 64 points a UI over 7 UI from 1 UI ahead of each edge, and each is held at its last value after that. This is the receive path's fit (Receive path) on a grid twice as fine, because the driver's edges are sharper. The fit fails the bench if it leaves more than 5% of the swing rms. The settled levels and the latency come from the edges after the long runs of the edge pattern. Taken one edge at a time, each step net of the long step that began its run, the steps put the pad eye at 3 mA with the pre-charge off 8.3% narrower than the transistors (Pad eye agreement).
+with i_p and i_n the currents out of its pads, and it is taken as an ideal source of that current when it drives the route's vector fit. i_d is described by step responses s(t), one for each kind of edge: a rise or a fall that ends a run of 1, 2, 3, 4, 5 or 6 bits, or of more. The steps are fitted by least squares to the whole drive run from bit 30, edge pattern and PRBS7 together, at 64 points a UI over 7 UI from 1 UI ahead of each edge, and each ends at the settled swing and holds it after that. This is the receive path's fit (Receive path) on a grid twice as fine, because the driver's edges are sharper, and with the final value fixed, because the clock lane's 1010 lies outside the fitted run and steps left free drift on it (Design failures). The fit fails the bench if it leaves more than 5% of the swing rms. The settled levels and the latency come from the edges after the long runs of the edge pattern. Taken one edge at a time, each step net of the long step that began its run, the steps put the pad eye at 3 mA with the pre-charge off 8.3% narrower than the transistors (Pad eye agreement).
 
 The current for any pattern is the sum of the steps at its edges,
 
@@ -115,23 +115,23 @@ The present model (the driver's steps fitted, the clock lane at its own setting 
 
 | Figure | tt (model bench) | ss (lane bench) |
 |---|---|---|
-| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.638 (code 23) | 0.581 (code 22) |
-| margin_long_pce_off_ui at rx_logic's code | 0.711 (code 23) | not run |
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.633 (code 26) | 0.597 (code 15) |
+| margin_long_pce_off_ui at rx_logic's code | 0.732 (code 26) | not run |
 | width_1e12_long_ui, pre-charge on and off | 0.656, 0.749 | not run |
-| margin at the setting's own best code, pre-charge on and off | 0.638 (code 1), 0.726 (code 1) | not run |
-| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.894 (code 23) | 0.848 (code 11) |
-| pad eye, long route, pre-charge on (mV, UI) | 448.8, 0.830 | 505.4, 0.850 |
-| pad eye, long route, pre-charge off (mV, UI) | 422.4, 0.875 | not run |
-| pad eye, short route (mV, UI) | 123.4, 0.995 | 146.4, 0.995 |
+| margin at the setting's own best code, pre-charge on and off | 0.635 (code 4), 0.732 (code 26) | not run |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.879 (code 23) | 0.896 (code 12) |
+| pad eye, long route, pre-charge on (mV, UI) | 454.6, 0.835 | 511.2, 0.870 |
+| pad eye, long route, pre-charge off (mV, UI) | 422.8, 0.875 | not run |
+| pad eye, short route (mV, UI) | 123.3, 0.995 | 146.4, 0.995 |
 | slicer input after a long run, long route (mV) | +/-737.3 | +/-710.8 |
 | crossing spread at the slicer input, long route (UI) | 0.285 | 0.320 |
 | clock lane pad swing (mV), slope (V/ns), receive delay (ps) | +/-263.4, 1.78, 118.3 | +/-293.4, 1.97, 165.5 |
 | slicer aperture (ps) | 74.4 | 89.3 |
 | data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | not printed |
 | code step, least and largest (ps) | 19.4, 24.8 | not printed |
-| bring-up word clocks, long route | 2425 | not printed |
+| bring-up word clocks, long route | 3059 | not printed |
 
-Against the CI run below, the fit lowers the long route's pad eye with pre-charge by 14.4 mV at tt and 11.0 mV at ss and widens the eye without it from 0.825 to 0.875 UI at tt (Pad eye agreement). The margins move by 0.005 to 0.017 UI on the long route. rx_logic trained code 23 at tt and 22 at ss, against 26 and 15 in the CI run, at even sampling phases within 0.010 UI of that run's (0.516 and 0.512 UI against 0.521 and 0.522 UI). Which change of the data or the clock crossing moved the code was not separated. The short route's margin at tt rose from 0.871 to 0.894 UI with its clock lane at 3 mA with pre-charge.
+Against the CI run below, the fit lowers the long route's pad eye with pre-charge by 8.6 mV at tt and 5.2 mV at ss, which brings it within 0.9% of the transistor far pad (Pad eye agreement), and widens the eye without it from 0.825 to 0.875 UI at tt. rx_logic trained the same codes as in that run on the long route (26 at tt, 15 at ss), and the long route's margins moved by 0.010 UI or less. The short route's margin rose from 0.871 to 0.879 UI at tt and from 0.857 to 0.896 UI at ss with its clock lane at 3 mA with pre-charge, and the short route's codes moved from 22 to 23 (tt) and from 11 to 12 (ss).
 
 The figures below come from the model bench in the `.ci/run` of the drawn driver, in a fresh clone with an empty HOME, at tt, ss and ff, with the driver's steps taken one edge at a time and the short route's clock lane at the data lane's setting. txdrv was characterised from its netlist extracted from the Magic layout (capacitance only) with one device a finger.
 
@@ -161,7 +161,7 @@ rx_logic's training on the model took 3,059 word clocks at tt and 3,083 at ff, a
 
 With the receive path at large signal the pulse does not pay at the slicers on the long route. Its pad eye is 34 to 44 mV larger, but its 1e-12 eye at the slicer input is 0.05 to 0.10 UI narrower than with the pulse off, and its margin at its own best code 0.03 to 0.11 UI smaller, at every corner. The model shows the effect but not its cause. The pulse's overshoot could hold the limiting preamp deeper after a transition and so delay the next crossing, and no run has separated that.
 
-The short route's setting comes from `make short-setting` (Short-route setting below), which was last run on the schematic driver with estimated loads and kept 0.6 mA with the pre-charge off. It was not rerun on the extracted driver. At that setting this run's worst short-route margin is 0.857 UI (ss) and its worst short-route pad eye 103.9 mV (ff), above the 96 mVppd floor.
+The short route's setting comes from `make short-setting` (Short-route setting below), which was last run on the schematic driver with estimated loads and kept 0.6 mA with the pre-charge off. It was not rerun on the extracted driver. At that setting the CI run's worst short-route margin is 0.857 UI (ss) and its worst short-route pad eye 103.9 mV (ff), above the 96 mVppd floor.
 
 ## Pad eye agreement
 
@@ -178,15 +178,19 @@ The model's pad eye was 15 to 17% above the transistor lane's at every corner (5
 
 The term is the characterisation load. Into 100 ohm and the pads the driver's near end swings +/-0.30 V. Into the long route it reaches 1.04 V in the second bit of a run, and the driver delivers 4.9 mA in the first UI after an edge where it delivers 6.6 mA into 100 ohm. The headroom of the driver's sources was not measured in this run. The route's fit reproduces the transistor pad from the route's own current within 0.8%, so neither the fit nor the receiver's input admittance holds the error. Because the driver's current then depends on the pattern, a step taken after a run of 12 bits does not serve for an edge after a run of 2 to 6, and the edge pattern holds every run length from 1 to 6 bits.
 
-With the driver characterised into its route, its steps taken one edge at a time still put the pad eye at 3 mA without pre-charge 4.2% low and 8.3% narrow at tt, while the eye with pre-charge agreed within 1.1%, and the model compares those two settings. The steps are therefore fitted over the edge pattern and PRBS7 as the receive path's are. Each drive run holds its own transistor far pad (the lane's receive front at the end of the route), and its eye over the run's PRBS7 bits is the reference below. The model's eye is taken over one PRBS7 period of the model's periodic waveform. The figures come from the model bench at tt on this branch (`signoff sim signoff/alavek.toml model --corner tt`, extracted txdrv with its fingers joined), with both kinds of step taken from the same run's drive session by a script outside the project:
+With the driver characterised into its route, its steps taken one edge at a time still put the pad eye at 3 mA without pre-charge 4.2% low and 8.3% narrow at tt, while the eye with pre-charge agreed within 1.1%, and the model compares those two settings. The steps are therefore fitted over the edge pattern and PRBS7 as the receive path's are. Each drive run holds its own transistor far pad (the lane's receive front at the end of the route), and its eye over the run's PRBS7 bits is the reference below. The model's eye is taken over one PRBS7 period of the model's periodic waveform. Both kinds of step were taken by a script outside the project from the drive sessions of two runs on this branch (extracted txdrv with its fingers joined): the model bench at tt and the lane bench at ss, which drives the long route at 3 mA with pre-charge and the short route at 0.6 mA and at the clock lane's setting.
 
-| Setting | Transistor far pad (mV, UI) | Steps taken one edge at a time | Steps fitted (the model) |
+| Corner, route, setting | Transistor far pad (mV, UI) | Steps taken one edge at a time | Steps fitted (the model) |
 |---|---|---|---|
-| long route, 3 mA, pre-charge on | 458.1, 0.830 | 463.2 (+1.1%), 0.835 (+0.6%) | 448.8 (-2.0%), 0.830 (0.0%) |
-| long route, 3 mA, pre-charge off | 437.0, 0.900 | 418.8 (-4.2%), 0.825 (-8.3%) | 422.4 (-3.3%), 0.875 (-2.8%) |
-| short route, 0.6 mA, pre-charge off | 124.2, 0.995 | 123.1 (-0.9%), 0.995 (0.0%) | 123.4 (-0.7%), 0.995 (0.0%) |
+| tt, long, 3 mA, pre-charge on | 458.1, 0.830 | 463.2 (+1.1%), 0.835 (+0.6%) | 454.6 (-0.8%), 0.835 (+0.6%) |
+| tt, long, 3 mA, pre-charge off | 437.0, 0.900 | 418.8 (-4.2%), 0.825 (-8.3%) | 422.8 (-3.3%), 0.875 (-2.8%) |
+| tt, short, 0.6 mA, pre-charge off | 124.2, 0.995 | 123.1 (-0.9%), 0.995 (0.0%) | 123.3 (-0.7%), 0.995 (0.0%) |
+| tt, short, 3 mA, pre-charge on (clock lane) | 601.0, 0.995 | 592.5 (-1.4%), 0.985 (-1.0%) | 596.6 (-0.7%), 0.990 (-0.5%) |
+| ss, long, 3 mA, pre-charge on | 506.8, 0.860 | 516.4 (+1.9%), 0.870 (+1.2%) | 511.2 (+0.9%), 0.870 (+1.2%) |
+| ss, short, 0.6 mA, pre-charge off | 147.9, 0.995 | 146.2 (-1.2%), 0.990 (-0.5%) | 146.4 (-1.1%), 0.995 (0.0%) |
+| ss, short, 3 mA, pre-charge on (clock lane) | 708.9, 0.995 | 695.8 (-1.8%), 0.990 (-0.5%) | 700.5 (-1.2%), 0.990 (-0.5%) |
 
-The fit narrows the width error without the pre-charge from 8.3% to 2.8% and leaves every height within 3.3%, at the cost of 3.1 points of height with the pre-charge. Grids of 32, 64 and 128 points a UI and windows of 7, 9 and 12 UI gave heights within 1.0% of each other and widths within 0.010 UI, so the fit is not limited by its grid. What holds the remaining 2 to 3% of height was not found.
+The fit narrows the width error without the pre-charge from 8.3% to 2.8% and brings every other height and width within 1.2%. Grids of 32, 64 and 128 points a UI and windows of 7, 9 and 12 UI gave heights within 1.2% of each other at tt and widths within 0.010 UI, so the fit is not limited by its grid. What holds the remaining 3.3% of height and 2.8% of width without the pre-charge was not found. With the final values left free, the fit gave 448.8 mV (-2.0%) with the pre-charge and 422.4 mV, 0.875 UI without it at tt, much as the settled fit does on PRBS7, but it drifted on 1010 (Design failures).
 
 ## Receive path accuracy
 
@@ -203,6 +207,8 @@ Responses taken one edge at a time cross late after every run length (0.03 to 0.
 ## Sampling phase against the transistor lane
 
 The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The project row `lane_sample_phase` holds the model's phase less the lane's, for the slicer of larger magnitude, within -0.03 to +0.03 UI at every corner. In the `.ci/run` of the drawn driver it is +0.004 UI at tt (code 26), +0.019 UI at ss (code 15) and -0.009 UI at ff (code 2). In the CI run on the schematic driver with estimated loads it was +0.001, +0.013 and -0.018 UI at the same codes, and on the driver before its repair +0.001, +0.015 and -0.013 UI (codes 5, 15 and 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The crossing spread at the slicer input is 0.285, 0.320 and 0.214 UI in the model against 0.300, 0.336 and 0.222 UI in the lane.
+
+On this branch, with the driver's steps fitted and the clock lane at its own setting, the lane bench at ss gave +0.013 UI on the long route at code 15 and -0.021 UI on the short route at code 12, where the project row `lane_short_sample_phase` holds the same limits. The short route's error was not separated into its data crossing, its clock lane's pad crossing and the clock lane's receive delay, which the model takes from the long route's clock lane (Assumptions).
 
 While the clock session took clkb's offset at every code in its sweep, the error was +0.006 UI at tt, -0.013 UI at ff and +0.030 UI at ss, at the row's limit. At ss the even slicer was 0.014 UI off and the odd slicer 0.030 UI, because clkb followed clk by 517.7 ps at code 15 in the clock session and by 510.2 ps in the lane. Scratch copies of the clock session deck, on the header of the lane bench's run at the corner, separated the cause. A run that holds a code held it from the start for 100 ns at ss and 80 ns at tt and ff, and its offset is the mean over its last 20 ns:
 
@@ -224,7 +230,9 @@ clk's rising edge moves much less with the loops. The sweep's delay lies within 
 
 ## Run time
 
-The model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
+On this branch the model bench at tt, with two sessions side by side, took 19.8 CPU minutes (`/usr/bin/time -v` around `signoff sim`, user and system time of every process) and 14.4 minutes of wall time. Its drive session, with four cases (the clock lane's setting on the short route is the fourth), took 823 s and set the wall time, beside the clock session's 311 s and the receive session's 9 s. The first run at tt on this branch, with code 31 held for 30 ns after the sweep, took 19.3 CPU minutes and 13.8 minutes of wall time, and its clock session 318 s, so the 10 ns cut from that hold saves a few seconds, within what the load on the machine moves. The model bench on the fault's copy at ss took 25.2 CPU minutes and 17.4 minutes of wall time (Receive path slips). The bench was not measured at ss without the fault, or at ff. The drive session's four cases over 221 ns are the bench's largest item. Its transient runs 14 UI past the last bit, while the receive path's latency (8 to 9 UI at tt and ss) and its fit, which ends 2 UI before the last bit, leave about 8 UI (4 ns, under 2% of the run) unused. That was kept for a slower receive path, and the edge pattern holds only edges that the fits use, so the session was not cut.
+
+Before this branch, the model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
 
 ## Short-route setting
 
@@ -250,7 +258,7 @@ It chose 0.6 mA with the pre-charge off, as the linear model had. On the linear 
 | 3 mA, pre-charge off | 0.888, 0.893 | 0.872, 0.893, 0.933 | 588.2, 674.5, 500.5 |
 | 3 mA, pre-charge on | 0.889, 0.889 | 0.869, 0.889, 0.933 | 589.2, 686.0, 501.1 |
 
-The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the present model its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. No transistor lane has run on the short route at this setting.
+The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the present model its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. The lane bench's run at ss on this branch carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.021 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.896 UI at ss on this branch, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
 
 ## Receive path slips
 
@@ -306,3 +314,4 @@ Slips in dly's duty loops were run the same way, on the extracted driver with it
 - A slicer input that never opened stopped the model bench (the data crossing raised where no latency labelled every bit, and the evaluation raised where the eye was shut at 1e-6), although the width already gave 0 for a shut eye. A circuit slip that shut the eye therefore stopped the bench instead of failing a model row, and no slip could serve as the model's circuit fault. A shut eye now gives width and margin 0 (Statistical eye and margin).
 - The model drove the short route's clock lane at the data lane's setting (0.6 mA without pre-charge), while the transistor lane drives the clock lane at 3 mA with pre-charge on both routes. The clock lane's pad crossing now comes from a driver at its own setting into the route of the lane (Clock lane).
 - The driver's steps were taken one edge at a time while the receive path's were fitted over the pattern, and the model's pad eye at 3 mA without pre-charge was 8.3% narrower than the transistors' at tt (0.825 against 0.900 UI), on the figures by which the model compares settings. The driver's steps are now fitted as well (Pad eye agreement).
+- The driver's fitted steps were first left free at their ends, as the receive path's are. On PRBS7 they agreed with the transistor far pad, but their final values did not cancel on 1010, which the clock lane sends and the fitted run does not hold: over the three periods that the model builds, the 1010 current drifted to -8.2 to 2.2 mA against -5.0 to 4.8 mA from the steps taken one edge at a time, and the long route's clock crossing at ss moved by 285 ps. The lane bench at ss then gave rx_logic code 22, where the transistor lane sampled 0.07 UI ahead of the data crossing (sample_phase_even_ui 0.929, sample_phase_error_ui -0.417 UI) and made 25 errors in 128 bits, while the short route's lane, whose clock lane drifted less, passed with 0 errors and +0.010 UI. Each step now ends at the settled swing, and the 1010 crossing lies within 0.6 ps of the one from the steps taken one edge at a time.
