@@ -27,12 +27,19 @@ def main():
 
     data = np.load(arguments.run / "bathtub.npz")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=90)
+    drawn = 0
     for route, colour in (("long", "tab:blue"), ("short", "tab:orange")):
+        # a shut eye has no bathtub, and no sampling phases where no code was trained
+        if f"{route}_phase" not in data:
+            continue
         phase, rate = data[f"{route}_phase"], data[f"{route}_rate"]
         axes.semilogy(phase, np.maximum(rate, 1e-30), color=colour,
                       label=f"{route} route, margin {float(data[f'{route}_margin']):.2f} UI")
-        for sample in data[f"{route}_samples"]:
+        drawn += 1
+        for sample in data[f"{route}_samples"] if f"{route}_samples" in data else []:
             axes.axvline(sample, color=colour, linewidth=0.6, linestyle="--")
+    if not drawn:
+        raise SystemExit(f"plot: {arguments.run / 'bathtub.npz'} holds no bathtub")
     axes.axhline(1e-12, color="black", linewidth=0.6)
     axes.set_ylim(1e-30, 1)
     axes.set_xlim(0, 1)

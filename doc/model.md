@@ -230,7 +230,7 @@ clk's rising edge moves much less with the loops. The sweep's delay lies within 
 
 ## Run time
 
-On this branch the model bench at tt, with two sessions side by side, took 19.8 CPU minutes (`/usr/bin/time -v` around `signoff sim`, user and system time of every process) and 14.4 minutes of wall time. Its drive session, with four cases (the clock lane's setting on the short route is the fourth), took 823 s and set the wall time, beside the clock session's 311 s and the receive session's 9 s. The first run at tt on this branch, with code 31 held for 30 ns after the sweep, took 19.3 CPU minutes and 13.8 minutes of wall time, and its clock session 318 s, so the 10 ns cut from that hold saves a few seconds, within what the load on the machine moves. The model bench on the fault's copy at ss took 25.2 CPU minutes and 17.4 minutes of wall time (Receive path slips). The bench was not measured at ss without the fault, or at ff. The drive session's four cases over 221 ns are the bench's largest item. Its transient runs 14 UI past the last bit, while the receive path's latency (8 to 9 UI at tt and ss) and its fit, which ends 2 UI before the last bit, leave about 8 UI (4 ns, under 2% of the run) unused. That was kept for a slower receive path, and the edge pattern holds only edges that the fits use, so the session was not cut.
+On this branch the model bench at tt, with two sessions side by side, took 19.8 CPU minutes (`/usr/bin/time -v` around `signoff sim`, user and system time of every process) and 14.4 minutes of wall time. Its drive session, with four cases (the clock lane's setting on the short route is the fourth), took 823 s and set the wall time, beside the clock session's 311 s and the receive session's 9 s. The first run at tt on this branch, with code 31 held for 30 ns after the sweep, took 19.3 CPU minutes and 13.8 minutes of wall time, and its clock session 318 s, so the 10 ns cut from that hold saves a few seconds, within what the load on the machine moves. The model bench on the fault's copy at ss took 20.1 CPU minutes and 14.1 minutes of wall time (Receive path slips). The bench was not measured at ss without the fault, or at ff. The drive session's four cases over 221 ns are the bench's largest item. Its transient runs 14 UI past the last bit, while the receive path's latency (8 to 9 UI at tt and ss) and its fit, which ends 2 UI before the last bit, leave about 8 UI (4 ns, under 2% of the run) unused. That was kept for a slower receive path, and the edge pattern holds only edges that the fits use, so the session was not cut.
 
 Before this branch, the model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
 
@@ -258,24 +258,24 @@ It chose 0.6 mA with the pre-charge off, as the linear model had. On the linear 
 | 3 mA, pre-charge off | 0.888, 0.893 | 0.872, 0.893, 0.933 | 588.2, 674.5, 500.5 |
 | 3 mA, pre-charge on | 0.889, 0.889 | 0.869, 0.889, 0.933 | 589.2, 686.0, 501.1 |
 
-The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the present model its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. The lane bench's run at ss on this branch carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.021 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.896 UI at ss on this branch, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
+The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the model of that sweep its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. The lane bench's run at ss on this branch carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.021 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.896 UI at ss on this branch, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
 
 ## Receive path slips
 
-The model's circuit fault is the slicer's input pair and its kickback cancellers drawn 3 um long in place of 0.3 um (`slicer_pair_long`, patch `tests/faults/slicer_pair_long.patch`, which must fail `model_margin_long`). It shuts the long route's eye at the slicer at ss, which the bench now gives as width and margin 0 (Statistical eye and margin). Applied to a copy of the project and run through the model bench at ss on this branch (extracted txdrv with its fingers joined, two sessions side by side, 25.2 CPU minutes and 17.4 minutes of wall time), it gave:
+The model's circuit fault is the slicer's input pair and its kickback cancellers drawn 3 um long in place of 0.3 um (`slicer_pair_long`, patch `tests/faults/slicer_pair_long.patch`, which must fail `model_margin_long`). It shuts the long route's eye at the slicer at ss, which the bench now gives as width and margin 0 (Statistical eye and margin). Applied to a copy of the project and run through the model bench at ss on this branch (extracted txdrv with its fingers joined, two sessions side by side, 20.1 CPU minutes and 14.1 minutes of wall time), it gave:
 
 | Figure at ss | Slip | Without the slip |
 |---|---|---|
-| margin_long_ui (3 mA, pre-charge on) | 0.000 | 0.581 (lane bench at ss, this branch) |
+| margin_long_ui (3 mA, pre-charge on) | 0.000 | 0.597 (lane bench at ss, this branch) |
 | width_1e12_long_ui, pre-charge on and off | 0.000, 0.123 | 0.623, 0.669 (CI run of the drawn driver) |
-| margin_long_pce_off_ui | 0.053 | 0.622 (CI run of the drawn driver) |
-| margin_short_ui (0.6 mA, pre-charge off) | 0.706 | 0.848 (lane bench at ss, this branch) |
+| margin_long_pce_off_ui | 0.019 | 0.622 (CI run of the drawn driver) |
+| margin_short_ui (0.6 mA, pre-charge off) | 0.635 | 0.896 (lane bench at ss, this branch) |
 | crossing spread at the slicer input, long route (UI) | 0.898 | 0.320 (lane bench at ss, this branch) |
 | slicer input after a long run, long route (mV) | +/-604.8 | +/-710.8 (lane bench at ss, this branch) |
 | preamp_bandwidth_ghz, from the receive session's .ac | 0.43 | 1.55 (CI run of the drawn driver) |
-| pad eye, long route, pre-charge on (mV, UI) | 505.4, 0.850 | 505.4, 0.850 (lane bench at ss, this branch) |
+| pad eye, long route, pre-charge on (mV, UI) | 511.2, 0.870 | 511.2, 0.870 (lane bench at ss, this branch) |
 
-The row is caught at ss. The slip was not run at tt or ff, where the faster devices may leave an open eye, and signoff's run of the fault (three model bench runs, one a corner) was not made. A fault reruns its row at every corner of the row, so in CI it costs about 65 CPU minutes (the model bench's 19.2 CPU minutes at tt and 25.2 at ss on this branch, with ff taken as tt). The model bench is the shortest bench that prints a model row.
+The row is caught at ss, and the bench ran to its end and printed every figure. The slip was not run at tt or ff, where the faster devices may leave an open eye, and signoff's own run of the fault (`signoff run` with `--only faults`, three model bench runs) was not made. A fault reruns its row at every corner of the row, so in CI it costs about 60 CPU minutes (the model bench's 19.8 CPU minutes at tt, and 20.1 at ss with the slip, ff taken as tt). The model bench is the shortest bench that prints a model row. An earlier run of the slip at ss on this branch, with the driver's steps left free at their ends (Design failures), gave the same 0.000 UI on the long route, 0.053 UI without the pre-charge and 0.706 UI on the short route, in 25.2 CPU minutes.
 
 Before a shut eye was a figure, the slips below were tried, and none served, because a slip that slows the receive path moves `model_margin_long` at ss by less than 0.3 UI until the slicer eye closes completely, and a shut eye stopped the bench. Each slip below was applied to a copy of the project and run through the model bench at ss with txdrv's schematic (`signoff sim signoff/alavek.toml model --corner ss --schematic`, one ngspice session, about 12 minutes a run). The bandwidth is the preamp's -3 dB point from a scratch .ac deck of rxterm, rxpre and both held slicers with their 20 fF routes, on the same ss header, at 0.9 V input common mode.
 
