@@ -28,11 +28,18 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export OR_SEED = 17
 
+# placement and routing
+# Every cell keeps a free site on each side in detailed placement. Without it the
+# detailed router left a few met1 shorts between abutting complex cells (a221o,
+# a222oi, o21ai) that only its stubborn-tile pass cleared, at 12 to 46 CPU minutes.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL = $(FLOW_RUN)/config/fastroute.tcl
+
 # hooks
 export PRE_DETAIL_PLACE_TCL = $(FLOW_RUN)/config/padding.tcl
 export PRE_CTS_TCL = $(FLOW_RUN)/config/padding.tcl
 export POST_CTS_TCL = $(FLOW_RUN)/config/post_cts.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_RUN)/config/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_RUN)/config/access.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_RUN)/config/post_grt.tcl
-export PRE_DETAIL_ROUTE_TCL = $(FLOW_RUN)/config/padding.tcl
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_RUN)/config/access.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_RUN)/config/corners.tcl

@@ -13,6 +13,11 @@ SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 DERATE_LINE = re.compile(r"^set_timing_derate\b(.*)$")
 NUMBER = re.compile(r"^-?\d+(?:\.\d+)?$")
 POINT_LINE = re.compile(r"^\s*(?:(\d+)\s+)?(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+[\^v]\s+(\S+)(?:\s+\(|\s*$)")
+ROUTE_DONE_LINE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.\s*$")
+GPL_ROW = re.compile(r"^\s*(\d+)\s*\|\s*(\d+\.\d+)\s*\|\s*\S+\s*\|")
+GPL_DONE_LINE = re.compile(r"\[INFO GPL-1001\] Global placement finished at iteration (\d+)\s*$")
+GPL_ROUTABILITY_LINE = re.compile(r"\[INFO GPL-\d+\] Routability mode iteration count: (\d+)\s*$")
+NOT_PLACED = ("tap", "fill", "decap", "endcap")
 
 
 class ReportError(RuntimeError):
@@ -41,6 +46,36 @@ def last_count(text, pattern, what):
 def route_violations(text):
     """violations left after the detailed router's last iteration"""
     return last_count(text, ROUTE_LINE, "detailed-route violation")
+
+
+def route_passes(text):
+    """violations after each detailed-router iteration, one list a pass"""
+    passes, current = [], []
+    for line in text.splitlines():
+        match = ROUTE_LINE.search(line)
+        if match:
+            current.append(int(match.group(1)))
+        elif ROUTE_DONE_LINE.search(line):
+            if not current:
+                raise ReportError("a detailed-route pass without a violation count")
+            passes.append(current)
+            current = []
+    if current or not passes:
+        raise ReportError("the detailed router did not finish")
+    return passes
+
+
+def placement(text):
+    """iterations, routability iterations and the overflow at which global placement stopped"""
+    done = [int(match.group(1)) for match in map(GPL_DONE_LINE.search, text.splitlines()) if match]
+    routability = [int(match.group(1)) for match in map(GPL_ROUTABILITY_LINE.search, text.splitlines()) if match]
+    rows = [(int(match.group(1)), float(match.group(2))) for match in map(GPL_ROW.match, text.splitlines()) if match]
+    if len(done) != 1 or len(routability) != 1:
+        raise ReportError("global placement did not report its end")
+    last = [overflow for iteration, overflow in rows if iteration == done[0]]
+    if not last:
+        raise ReportError(f"no overflow at global placement's last iteration {done[0]}")
+    return {"iterations": done[0], "routability_iterations": routability[0], "overflow": last[-1]}
 
 
 def antenna_violations(text):
@@ -176,11 +211,31 @@ def metric(metrics, name):
     return value
 
 
-def minutes(text):
+def placed_cells(metrics):
+    """standard cells of the final layout by class, tap, fill, decap and end cells apart"""
+    prefix = "finish__design__instance__count__class:"
+    classes = {name[len(prefix):]: metric(metrics, name) for name in metrics if name.startswith(prefix)}
+    if "tap_cell" not in classes:
+        raise ReportError("the final report holds no count of tap cells")
+    cells = sum(count for name, count in classes.items() if not any(word in name for word in NOT_PLACED))
+    if cells > metric(metrics, "finish__design__instance__count__stdcell"):
+        raise ReportError("the cell classes hold more cells than the design")
+    return int(cells)
+
+
+def run_time(text):
+    """cores, wall minutes and CPU minutes of one top's flow"""
     try:
-        return float(text.strip())
+        figures = json.loads(text)
     except ValueError:
-        raise ReportError(f"run time {text.strip()!r} is unreadable") from None
+        raise ReportError("the run time is unreadable") from None
+    if not isinstance(figures, dict):
+        raise ReportError("the run time is unreadable")
+    for name in ("cores", "wall_minutes", "cpu_minutes"):
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise ReportError(f"the run time holds no {name.replace('_', ' ')}")
+    return {name: figures[name] for name in ("cores", "wall_minutes", "cpu_minutes")}
 
 
 def read_top(run, top):
@@ -200,17 +255,17 @@ def read_top(run, top):
     if abs(written - applied) > 0.1:
         raise ReportError(f"the paths show a {applied:.2f}% derate where the constraints hold {written:.2f}%")
 
-    cells = metric(metrics, "finish__design__instance__count__stdcell")
-    taps = metric(metrics, "finish__design__instance__count__class:tap_cell")
     figures = {
         "route_violations": route_violations(route_log),
         "antenna_violations": antenna_violations(route_log),
         "derate_pct": round(min(written, applied), 2),
-        "cells": int(cells - taps),
+        "cells": placed_cells(metrics),
         "core_area_um2": float(metric(metrics, "finish__design__core__area")),
-        "minutes": minutes(read(Path(run) / "minutes.txt")),
+        "placement": placement(read(places["logs"] / "3_3_place_gp.log")),
+        "route_passes": route_passes(route_log),
         "worst_paths": [],
     }
+    figures.update(run_time(read(Path(run) / "time.json")))
     for (corner, check), path in slacks.items():
         figures[f"{check}_slack_{corner}_ns"] = path["slack"]
         figures["worst_paths"].append(

@@ -1,4 +1,7 @@
+import json
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -18,10 +21,11 @@ def finished_run(folder, top="tx_logic"):
     for place in places.values():
         place.mkdir(parents=True)
     shutil.copyfile(CASES / "route.txt", places["logs"] / "5_2_route.log")
+    shutil.copyfile(CASES / "place.txt", places["logs"] / "3_3_place_gp.log")
     shutil.copyfile(CASES / "metrics.json", places["logs"] / "6_report.json")
     shutil.copyfile(CASES / "corners.rpt", places["reports"] / "6_corners.rpt")
     shutil.copyfile(CASES / "constraints.sdc", places["reports"] / "6_corners.sdc")
-    (Path(folder) / "minutes.txt").write_text("21.4\n")
+    shutil.copyfile(CASES / "time.json", Path(folder) / "time.json")
     return places
 
 
@@ -126,11 +130,85 @@ def test_violations_after_the_last_iteration():
     assert report.antenna_violations("\n".join(lines)) == 2
 
 
+def test_violations_by_pass_and_iteration():
+    assert report.route_passes(text("route.txt")) == [[4837, 3298, 0], [192, 37, 0]]
+
+
+def test_unfinished_route_pass_fails():
+    cut = text("route.txt").split("[INFO DRT-0199]   Number of violations = 37.")[0]
+    with pytest.raises(report.ReportError, match="did not finish"):
+        report.route_passes(cut)
+    with pytest.raises(report.ReportError, match="without a violation count"):
+        report.route_passes("[INFO DRT-0198] Complete detail routing.\n")
+
+
 def test_log_without_counts_fails():
     with pytest.raises(report.ReportError, match="detailed-route"):
         report.route_violations("[INFO DRT-0198] Complete detail routing.\n")
     with pytest.raises(report.ReportError, match="antenna"):
         report.antenna_violations(text("route.txt").replace("ANT-0002", "ANT-0003"))
+
+
+# placement
+
+def test_global_placement_figures():
+    assert report.placement(text("place.txt")) == {"iterations": 6035, "routability_iterations": 5899,
+                                                   "overflow": 0.099}
+
+
+def test_placement_overflow_is_read_at_the_last_iteration():
+    moved = text("place.txt").replace("     6035 |   0.0990 |", "     6036 |   0.0990 |")
+    with pytest.raises(report.ReportError, match="last iteration 6035"):
+        report.placement(moved)
+
+
+@pytest.mark.parametrize("cut", ["[INFO GPL-1001]", "[INFO GPL-1003] Routability"])
+def test_placement_without_its_end_fails(cut):
+    lines = [line for line in text("place.txt").splitlines() if not line.startswith(cut)]
+    with pytest.raises(report.ReportError, match="did not report its end"):
+        report.placement("\n".join(lines))
+
+
+def test_garbled_overflow_fails():
+    with pytest.raises(report.ReportError, match="no overflow"):
+        report.placement(text("place.txt").replace("   0.0990 |", "   0.O990 |"))
+
+
+# cells and run time
+
+def test_placed_cells_leave_out_tap_and_fill():
+    metrics = json.loads(text("metrics.json"))
+    assert report.placed_cells(metrics) == 5753 - 1276
+    metrics["finish__design__instance__count__class:decap_cell"] = 40
+    metrics["finish__design__instance__count__class:timing_repair_buffer"] += 40
+    assert report.placed_cells(metrics) == 5753 - 1276 + 40
+
+
+def test_placed_cells_need_the_classes():
+    metrics = json.loads(text("metrics.json"))
+    del metrics["finish__design__instance__count__class:tap_cell"]
+    with pytest.raises(report.ReportError, match="tap cells"):
+        report.placed_cells(metrics)
+    metrics = json.loads(text("metrics.json"))
+    metrics["finish__design__instance__count__class:sequential_cell"] = "685"
+    with pytest.raises(report.ReportError, match="sequential_cell is missing"):
+        report.placed_cells(metrics)
+    metrics = json.loads(text("metrics.json"))
+    metrics["finish__design__instance__count__stdcell"] = 4000
+    with pytest.raises(report.ReportError, match="more cells"):
+        report.placed_cells(metrics)
+
+
+def test_run_time():
+    assert report.run_time(text("time.json")) == {"cores": 2, "wall_minutes": 58.29, "cpu_minutes": 106.24}
+
+
+@pytest.mark.parametrize("garbled", ['{"cores": 2, "wall_minutes": 58.29}', '{"cores": 2, "wall_minutes": 58.29, '
+                                     '"cpu_minutes": "106"}', '{"cores": 0, "wall_minutes": 1, "cpu_minutes": 1}',
+                                     "58.29", "[]", ""])
+def test_garbled_run_time_fails(garbled):
+    with pytest.raises(report.ReportError):
+        report.run_time(garbled)
 
 
 # one top and both
@@ -142,15 +220,19 @@ def test_read_top(tmp_path):
     assert figures["hold_slack_fast_ns"] == 0.096770
     assert figures["route_violations"] == 0
     assert figures["derate_pct"] == 5.0
-    assert figures["cells"] == 5735 - 1276
+    assert figures["cells"] == 4477
     assert figures["core_area_um2"] == pytest.approx(97278.3)
-    assert figures["minutes"] == 21.4
+    assert figures["wall_minutes"] == 58.29
+    assert figures["cpu_minutes"] == 106.24
+    assert figures["placement"]["routability_iterations"] == 5899
+    assert figures["route_passes"][0] == [4837, 3298, 0]
 
 
-@pytest.mark.parametrize("name", ["5_2_route.log", "6_report.json", "6_corners.rpt", "6_corners.sdc"])
+@pytest.mark.parametrize("name", ["5_2_route.log", "6_report.json", "6_corners.rpt", "6_corners.sdc",
+                                  "3_3_place_gp.log", "time.json"])
 def test_missing_report_fails(tmp_path, name):
     places = finished_run(tmp_path)
-    for place in places.values():
+    for place in list(places.values()) + [tmp_path]:
         if (place / name).exists():
             (place / name).unlink()
     with pytest.raises(report.ReportError, match="missing"):
@@ -169,28 +251,58 @@ def test_worst_of_both_tops_in_either_order():
     assert report.worst([rx, tx]) == expected
 
 
-def test_bench_prints_no_figure_when_a_report_fails(monkeypatch, capsys):
-    def broken(top, cores, fresh):
-        raise report.ReportError("6_corners.rpt is missing")
+# the bench
 
-    monkeypatch.setattr(run, "run_top", broken)
-    assert run.main([]) == 1
+def test_shares():
+    assert run.shares(run.TOPS, None) == run.SHARES
+    assert run.shares(["tx_logic"], 3) == {"tx_logic": 3}
+    with pytest.raises(run.FlowError):
+        run.shares(["tx_logic"], 0)
+
+
+def test_each_flow_gets_its_own_cpu_time(monkeypatch):
+    monkeypatch.setattr(run, "POLL_SECONDS", 0.05)
+    busy = subprocess.Popen([sys.executable, "-c", "sum(range(30000000))"])
+    idle = subprocess.Popen([sys.executable, "-c", "import sys, time; time.sleep(0.5); sys.exit(3)"])
+    ended = run.wait({"busy": busy, "idle": idle})
+    assert ended["busy"][0] == 0 and ended["idle"][0] == 3
+    assert ended["busy"][2] > 2 * ended["idle"][2]
+    assert ended["idle"][1] >= 0.5
+
+
+def test_bench_prints_no_figure_when_a_report_fails(monkeypatch, capsys, tmp_path):
+    def broken(cores, fresh):
+        finished_run(tmp_path / "tx_logic")
+        (tmp_path / "tx_logic" / "time.json").unlink()
+        return {"tx_logic": tmp_path / "tx_logic"}
+
+    monkeypatch.setattr(run, "run_tops", broken)
+    assert run.main(["tx_logic"]) == 1
     assert " = " not in capsys.readouterr().out
 
 
-def test_bench_prints_the_worst_figures(monkeypatch, capsys, tmp_path):
-    def finished(top, cores, fresh):
-        folder = tmp_path / top
-        finished_run(folder, top)
-        if top == "rx_logic":
-            corners = folder / "reports" / report.PLATFORM / top / "base" / "6_corners.rpt"
-            corners.write_text(corners.read_text().replace("      0.096770   slack (MET)",
-                                                           "      0.012000   slack (MET)"))
-        return report.read_top(folder, top)
+def test_bench_prints_each_top_and_the_worst_figures(monkeypatch, capsys, tmp_path):
+    def finished(cores, fresh):
+        assert cores == run.SHARES
+        folders = {}
+        for top in cores:
+            folder = tmp_path / top
+            finished_run(folder, top)
+            if top == "rx_logic":
+                corners = folder / "reports" / report.PLATFORM / top / "base" / "6_corners.rpt"
+                corners.write_text(corners.read_text().replace("      0.096770   slack (MET)",
+                                                               "      0.012000   slack (MET)"))
+                (folder / "time.json").write_text('{"cores": 2, "wall_minutes": 30.5, "cpu_minutes": 41.25}\n')
+            folders[top] = folder
+        return folders
 
-    monkeypatch.setattr(run, "run_top", finished)
+    monkeypatch.setattr(run, "run_tops", finished)
     assert run.main([]) == 0
     out = capsys.readouterr().out
+    assert "tx_logic_cells = 4477" in out
+    assert "rx_logic_cpu_minutes = 41.25" in out
+    assert "tx_logic_wall_minutes = 58.29" in out
+    assert "cpu_minutes = 147.49" in out
     assert "setup_slack_slow_ns = -0.182886" in out
     assert "hold_slack_fast_ns = 0.012" in out
     assert "derate_pct = 5.0" in out

@@ -257,7 +257,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 
 ## Place and route
 
-`make flow` runs `python3 -m flow.run`, which takes tx_logic and then rx_logic through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated.
+`make flow` runs `python3 -m flow.run`, which takes tx_logic and rx_logic side by side through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated. Each top runs on a fixed number of threads (`NUM_CORES`): tx_logic on one and rx_logic on two, whatever the machine has, so that the flow takes three cores beside the simulations when `signoff run` starts it first.
 
 The flow repairs and reports two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). Each SDC sets a derate of 0.95 early and 1.05 late on every cell and net delay. After routing, the layout is extracted with sky130A's OpenRCX rules from its Calibre decks, the maximum rules for the slow corner and the minimum rules for the fast one, and the worst path of every clock group is reported at each corner.
 
@@ -281,12 +281,33 @@ Port delays are a share of the clock's period, counted from the mean clock arriv
 | ADDER_MAP_FILE | empty | the platform's adder map fixes every sum as a chain of half adders, which ABC cannot restructure; the sequencer's lane counts came out 12 ns slower at the slow corner with it |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15 ns, 0.2 ns | the repair sees placement parasitics, the report sees extracted ones |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in POST_CTS_TCL after the SDC is read again |
-| SKIP_INCREMENTAL_REPAIR | 1 | after a clock that is missed by far, the router stops with DRT-9419 |
+| SKIP_INCREMENTAL_REPAIR | 1, and 0 for both tops | after a clock that is missed by far, the router stops with DRT-9419; neither top misses by far now, so timing is repaired again on the global routes, which moved tx_logic's slack by up to 0.4 ns from the placement's estimate (run K below: 0.177 ns against -0.111 ns in run J) |
+| CORE_UTILIZATION, PLACE_DENSITY | tx_logic 35%, 0.45; rx_logic 40%, 0.50 | a lower utilisation or density gave no fewer routing violations and a longer placement (tx_logic at 30%, 0.40 in run C: 2,510 routability iterations and 45 CPU minutes against 1,721 and 24 at 35%, 0.45) |
+| global routing layer adjustment | met1 0.5, met2 to met5 0.2 (`flow/fastroute.tcl`) | met1 also carries the rails and every pin's access, and with the platform's 0.2 on every layer most of the detailed router's violations were met1 shorts; tx_logic at 30%, 0.40 left 4,038 violations after the first routing iteration with 0.2 on met1 (run D, stopped in routing) against 2,663 with 0.5 (run C), while 0.7 on met1 (run M) cost more routability iterations and CPU than it saved in routing |
+| pin access | one access point a pin (`flow/access.tcl`) | the tool's own minimum spent 27 of rx_logic's 38 CPU minutes of global routing on pin access |
+| CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | without it the detailed router left met1 shorts between abutting complex cells (a221o, a222oi, o21ai) that only its last passes cleared, at 12 to 46 CPU minutes (run H against J) |
 | antenna repair | repair_antennas -ratio_margin 30 after global routing | nets that only just pass can be tipped over by the detailed router |
 | conb_1 | one free site on each side | conb_1 beside some cells breaks npc.2 |
 | OR_SEED | 17 | |
 
 The flow bench (bench flow, `python3 -m flow.run`) prints the figures of the flow_* rows for both tops together: the sum of the route and antenna violations and the least of each slack and of the derate. Route violations are the count after the detailed router's last iteration, and antenna violations the nets that the last check after detailed routing reports. The derate is read twice from the final timing session: from the set_timing_derate lines that it writes back with write_sdc, and from the delays of a clock buffer that a reported path passes in both its launch clock (timed early) and its capture clock (timed late), whose ratio is (1 + d) / (1 - d). The two must agree within 0.1%, and the lower is printed. A missing report, a missing corner or an unreadable line fails the bench and prints no figure. `tests/test_flow.py` holds the parser to reports of the flow's own format in `tests/cases/flow/`.
+
+The bench also prints, for each top, its placed standard cells (every instance of the final layout less tap, fill, decap and end cells, from the flow's final metrics), its core area, its threads and its wall and CPU minutes (user and system time of the top's whole flow, taken from the operating system when it ends), with the global placement's iterations and the detailed router's violations after each iteration. A project row, `flow_rx_logic_cells`, holds rx_logic to the plan's budget of 25,000 placed standard cells.
+
+#### Run time
+
+The flow was congested rather than large. In a clean-clone CI run tx_logic (4,477 cells) spent 19 minutes in global placement (5,899 routability iterations) and 13.5 in detailed routing. Each run below took one top through the whole flow on one thread, from the RTL of main at the time (tx_logic's is unchanged since), with the settings of the table above except as named. CPU minutes are user and system time of the whole flow (`/usr/bin/time -v`).
+
+| Run | Top | Settings apart from the table's | CPU minutes | Routability iterations | Detailed-route violations by iteration | Setup slack, slow |
+|---|---|---|---|---|---|---|
+| C | tx_logic | 30%, 0.40; platform pin access and padding | 45.4 | 2,510 | 2,663, 1,665, 1,381, 396, 62, 12, 2, 2, 0 | 0.035 ns |
+| H | tx_logic | no detailed-placement padding | 29.6 | 1,721 | 3,188, 1,702, 1,667, 201, 12, 0 | -0.202 ns |
+| J | tx_logic | SKIP_INCREMENTAL_REPAIR = 1 | 23.9 | 1,721 | 2,773, 1,308, 1,390, 137, 0 | -0.111 ns |
+| K | tx_logic | none | 25.5 | 1,721 | 2,858, 1,378, 1,271, 120, 1, 0 | 0.177 ns |
+| M | tx_logic | met1 at 0.7 in global routing | 28.4 | 2,994 | 2,253, 986, 936, 67, 1, 1, 0 | 0.197 ns |
+| R1 | rx_logic (unstaged RTL) | SKIP_INCREMENTAL_REPAIR = 1, no padding | 95.6 | 1,220 | 14,840, 5,630, 4,873, 429, 5, 2, 2, 0 | -7.977 ns |
+
+The counts of each run's later routing passes (after the antenna repair) are left out. Every run ended with no route or antenna violation. Detailed routing is most of the time that is left: 18.6 of run J's 23.9 minutes. tx_logic's 446 pins lie on a core of 312 um a side, about one pin every 2.8 um of its edge, so the pins alone do not crowd it; the violations of the first iteration lie inside the core.
 
 ### Results
 
