@@ -109,6 +109,7 @@ set filetype=binary
 save {' '.join(saved)}
 tran 5p {stop:.6g} 0 10p
 write {raw} {' '.join(saved)}
+rusage all
 quit
 .endc
 .end

@@ -69,14 +69,21 @@ def clock_jitter(noise_rms, slope):
     return noise_rms / abs(slope)
 
 
+def drive_name(case):
+    route, setting = case
+    return f"drive_{route}_{setting.name}"
+
+
 def characterise(spec, cases, folder):
-    """driver and receive path, receiver and clock path runs of one corner for each
-    (route name, setting) case, at most sessions() ngspice sessions at once"""
+    """driver and receive path runs, one a (route name, setting) case, and the receiver and
+    clock path runs of one corner, at most sessions() ngspice sessions at once"""
     folder = Path(folder)
     cases = list(dict.fromkeys(cases))
-    driver_text, _ = decks.driver_deck(spec, cases, "drive")
-    jobs = {"clock": decks.clock_path_deck(spec, "clock"), "drive": driver_text,
-            "receive": decks.receiver_ac_deck(spec, "receive")}
+    # the clock path's run is the longest, so it starts first
+    jobs = {"clock": decks.clock_path_deck(spec, "clock")}
+    for case in cases:
+        jobs[drive_name(case)] = decks.driver_deck(spec, case, drive_name(case))[0]
+    jobs["receive"] = decks.receiver_ac_deck(spec, "receive")
     with ThreadPoolExecutor(max_workers=sessions()) as pool:
         runs = [pool.submit(spice.run, text, folder, name) for name, text in jobs.items()]
         for run in runs:
@@ -84,27 +91,35 @@ def characterise(spec, cases, folder):
     return load(spec, cases, folder)
 
 
+def drive_responses(vectors, serial, vdd, name):
+    """the driver's current and the slicer input of one drive run, each as edge responses"""
+    try:
+        time = vectors["time"]
+        # the transient's first point is its operating point
+        dp, dn = vectors["v(dp)"][0], vectors["v(dn)"][0]
+        current = (vectors["i(vmp)"] - vectors["i(vmn)"]) / 2
+        slicer = vectors["v(xfront.outp)"] - vectors["v(xfront.outn)"]
+    except KeyError as missing:
+        raise MeasureError(f"the drive run {name} lacks {missing.args[0]}")
+    if time[0] != 0:
+        raise MeasureError(f"the drive run {name} does not start at its operating point")
+    if abs(dp - dn) < 0.8 * vdd:
+        raise MeasureError(f"{name}: serializer output is not settled at the operating point")
+    edges, _ = driver.fit_steps(time, current, serial, decks.CLOCK_START, **DRIVER_FIT)
+    slicer, _ = driver.fit_steps(time, slicer, serial, decks.CLOCK_START)
+    return edges, slicer
+
+
 def load(spec, cases, folder):
     """the corner's model from the raw files and logs of characterise()"""
     folder = Path(folder)
     cases = list(dict.fromkeys(cases))
     serial = decks.edge_pattern()
-    operating = spice.read_raw(folder / "drive_op.raw")
-    transient = spice.read_raw(folder / "drive_tran.raw")
     edges, slicers = {}, {}
-    for index, case in enumerate(cases):
-        k = f"s{index}"
-        try:
-            dp, dn = operating[f"v(dp_{k})"][0], operating[f"v(dn_{k})"][0]
-            current = (transient[f"i(vmp_{k})"] - transient[f"i(vmn_{k})"]) / 2
-            slicer = transient[f"v(xfront_{k}.outp)"] - transient[f"v(xfront_{k}.outn)"]
-        except KeyError as name:
-            raise MeasureError(f"the drive run lacks {name.args[0]} for {case[1].name} on {case[0]}")
-        if abs(dp - dn) < 0.8 * spec["vdd"]:
-            raise MeasureError(f"{case[1].name}: serializer output is not settled at the operating point")
-        edges[case], _ = driver.fit_steps(transient["time"], current, serial, decks.CLOCK_START,
-                                          **DRIVER_FIT)
-        slicers[case], _ = driver.fit_steps(transient["time"], slicer, serial, decks.CLOCK_START)
+    for case in cases:
+        name = drive_name(case)
+        vectors = spice.read_raw(folder / f"{name}_tran.raw")
+        edges[case], slicers[case] = drive_responses(vectors, serial, spec["vdd"], name)
 
     log = folder / "receive.log"
     if not log.is_file():

@@ -105,6 +105,47 @@ def test_settled_fit_ends_at_the_swing_and_follows_1010():
     assert abs(np.mean(difference)) < 0.005 * SWING
 
 
+def drive_run(serial, vdd=1.8):
+    """the vectors of a drive run whose driver is a linear current into a limiting receive path"""
+    time, current = driven(serial, step=2e-12)
+    _, slicer = limited(serial, tau_long=60e-12, tau_single=40e-12, boost=0.0, step=2e-12)
+    high = vdd if serial[0] else 0.0
+    return {"time": time, "i(vmp)": current, "i(vmn)": -current, "v(dp)": np.full(time.size, high),
+            "v(dn)": np.full(time.size, vdd - high), "v(xfront.outp)": slicer / 2,
+            "v(xfront.outn)": -slicer / 2}
+
+
+def test_drive_run_gives_the_driver_and_the_slicer_responses():
+    serial = decks.edge_pattern()
+    vectors = drive_run(serial)
+    edges, slicer = link.drive_responses(vectors, serial, 1.8, "drive_long")
+    assert edges.swing == pytest.approx(SWING, rel=0.01)
+    assert edges.steps["rise_long"][-1] == pytest.approx(SWING, rel=1e-9)
+    assert slicer.swing == pytest.approx(2 * 0.4 * SWING * np.tanh(0.5 / 0.4), rel=0.01)
+    assert edges.latency == slicer.latency == LATENCY
+    # the driver's current is the mean of its two pads, the slicer input their difference
+    halved = dict(vectors, **{"i(vmn)": np.zeros_like(vectors["i(vmn)"])})
+    assert link.drive_responses(halved, serial, 1.8, "drive_long")[0].swing == \
+        pytest.approx(SWING / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["missing", "late", "unsettled", "flat"])
+def test_a_drive_run_that_is_incomplete_or_unsettled_fails(change):
+    serial = decks.edge_pattern()
+    vectors = drive_run(serial)
+    if change == "missing":
+        del vectors["v(xfront.outn)"]
+    elif change == "late":
+        vectors = {name: values[1:] for name, values in vectors.items()}
+    elif change == "unsettled":
+        vectors["v(dn)"] = vectors["v(dp)"] - 0.5
+    else:
+        vectors["i(vmp)"] = np.zeros_like(vectors["i(vmp)"])
+        vectors["i(vmn)"] = np.zeros_like(vectors["i(vmn)"])
+    with pytest.raises(MeasureError):
+        link.drive_responses(vectors, serial, 1.8, "drive_long")
+
+
 def test_fit_on_a_grid_that_does_not_divide_the_steps_fails():
     serial = decks.edge_pattern()
     time, current = driven(serial)

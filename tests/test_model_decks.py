@@ -51,27 +51,33 @@ SPEC = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
 CASES = [("long", decks.Setting(3.0, 1)), ("short", decks.Setting(0.6, 0))]
 
 
-def test_driver_deck_has_one_driver_a_case_and_one_serializer():
-    text, serial = decks.driver_deck(SPEC, CASES, "drive")
-    assert len(re.findall(r"^xdrv_s\d ", text, re.MULTILINE)) == 2
+def test_driver_deck_has_one_serializer_and_one_driver_at_the_case_setting():
+    text, serial = decks.driver_deck(SPEC, CASES[1], "drive")
+    assert len(re.findall(r"^xdrv ", text, re.MULTILINE)) == 1
     assert len(re.findall(r"^xser ", text, re.MULTILINE)) == 1
-    assert re.search(r"^xser .* dp_s0 dn_s0 vdd 0 txser$", text, re.MULTILINE)
-    assert "edp_s1 dp_s1 0 dp_s0 0 1" in text and "edn_s1 dn_s1 0 dn_s0 0 1" in text
-    assert "edp_s0" not in text
-    assert "vpce_s1 pce_s1_src 0 dc 0" in text
-    assert "visel0_s1 isel0_s1_src 0 dc 1.8" in text
+    assert re.search(r"^xser .* dp dn vdd 0 txser$", text, re.MULTILINE)
+    assert re.search(r"^xdrv dp dn isel1 isel0 pce en ib outp outn vdd 0 txdrv$", text, re.MULTILINE)
+    assert "vpce pce_src 0 dc 0" in text
+    assert "visel0 isel0_src 0 dc 1.8" in text and "visel1 isel1_src 0 dc 0" in text
     assert np.array_equal(serial, decks.edge_pattern())
 
 
-def test_driver_deck_drives_each_route_into_the_receive_front():
-    text, _ = decks.driver_deck(SPEC, CASES, "drive")
-    assert "xroute_s0 padp_s0 padn_s0 farp_s0 farn_s0 route_long" in text
-    assert "xroute_s1 padp_s1 padn_s1 farp_s1 farn_s1 route_short" in text
-    assert re.search(r"^xfront_s1 farp_s1 farn_s1 slclk slclkb ibrx_s1 vdd 0 lane_rx_front$",
-                     text, re.MULTILINE)
-    assert text.count("channel/long.sp") == 1 and text.count("channel/short.sp") == 1
-    assert "v(xfront_s0.outp)" in text and "i(vmp_s1)" in text
+@pytest.mark.parametrize("route, other", [("long", "short"), ("short", "long")])
+def test_driver_deck_drives_its_route_into_the_receive_front(route, other):
+    text, _ = decks.driver_deck(SPEC, (route, decks.Setting(3.0, 1)), "drive")
+    assert f"xroute padp padn farp farn route_{route}" in text
+    assert re.search(r"^xfront farp farn slclk slclkb ibrx vdd 0 lane_rx_front$", text, re.MULTILINE)
+    assert text.count(f"channel/{route}.sp") == 1 and f"channel/{other}.sp" not in text
+    assert "v(xfront.outp)" in text and "i(vmp)" in text
     assert "vslclk slclk_src 0 dc 1.8" in text and "vslclkb slclkb_src 0 dc 0" in text
+
+
+def test_driver_deck_takes_its_operating_point_from_the_transient():
+    text, _ = decks.driver_deck(SPEC, CASES[0], "drive")
+    commands = control(text).splitlines()
+    assert "op" not in commands
+    assert re.search(r"^tran 5p \S+ 0 20p$", text, re.MULTILINE)
+    assert "write drive_tran.raw v(padp) v(padn) i(vmp) i(vmn) v(dp) v(dn)" in text
 
 
 def test_receive_front_is_the_lane_receivers_front_end():
@@ -85,7 +91,7 @@ def test_receive_front_is_the_lane_receivers_front_end():
 
 
 def test_driver_deck_runs_past_the_last_edge_window_and_the_fit():
-    text, serial = decks.driver_deck(SPEC, CASES[:1], "drive")
+    text, serial = decks.driver_deck(SPEC, CASES[0], "drive")
     stop = float(re.search(r"^tran 5p (\S+) ", text, re.MULTILINE).group(1))
     edges, runs = driver.boundaries(serial)
     taken = max(index for index, run in zip(edges, runs) if index < 270)

@@ -66,3 +66,26 @@ def test_complex_raw_of_a_known_rc(tmp_path):
     assert abs(corner) == pytest.approx(1 / np.sqrt(2), abs=1e-3)
     assert np.degrees(np.angle(corner)) == pytest.approx(-45.0, abs=0.1)
     assert abs(vectors["v(out)"][0]) == pytest.approx(1.0, abs=1e-6)
+
+
+OP_DECK = """divider
+v1 in 0 pwl(0 1 1n 3)
+r1 in out 1k
+r2 out 0 3k
+c1 out 0 1p
+.control
+set filetype=binary
+tran 10p 2n
+write op.raw v(out)
+quit
+.endc
+.end
+"""
+
+
+def test_a_transient_starts_at_its_operating_point(tmp_path):
+    run(OP_DECK, tmp_path, "op")
+    vectors = read_raw(tmp_path / "op.raw")
+    assert vectors["time"][0] == 0
+    assert vectors["v(out)"][0] == pytest.approx(0.75, rel=1e-6)
+    assert vectors["v(out)"][-1] > 2
