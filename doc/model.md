@@ -4,11 +4,11 @@ The model predicts the eye at the receiver pad and the timing margin at the slic
 
 ## Characterisation runs
 
-Three ngspice sessions run in the bench's run folder, two side by side, each including the corner's model header and the cells' netlists that signoff supplies. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, which the lane bench uses where its own transistor lane must share the machine, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings on the short route and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
+The clock session, one drive session for each route and setting, and the receive session run in the bench's run folder, at most two side by side, each including the corner's model header and the cells' netlists that signoff supplies. The clock session is the longest, so it starts first. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, which the lane bench uses where its own transistor lane must share the machine, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings on the short route and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
 
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
-| drive | one txser, and for each route and setting (four in the model bench: the long route at 3 mA with pre-charge on and off, the short route at 0.6 mA without it, and the short route at the clock lane's 3 mA with pre-charge) a txdrv into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end; the first case's txdrv loads the serializer, the others are driven by ideal copies of its outputs | .op, a transient of an edge pattern, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the operating point |
+| drive, one a case (four in the model bench: the long route at 3 mA with pre-charge on and off, the short route at 0.6 mA without it, and the short route at the clock lane's 3 mA with pre-charge) | one txser driving a txdrv at the case's setting into that route's ladder, with a current probe in each output and the lane's receive front (`lane_rx_front`: rxterm, rxpre, both slicers and their routed capacitance, written by `model/decks.py` from `circuits/lane_rx.sp`) at the far end | a transient of an edge pattern with a 20 ps maximum step, `.options klu` | the driver's differential current into the route and the slicer input, each for every kind of edge, and a check that the serializer has settled at the transient's operating point, its first point |
 | clock | the clock lane (a txdrv at 3 mA with pre-charge on a 1 GHz 1010 from 50 ohm sources with 50 ps edges, its fourth pulse left out, through the long route), clock_rx, the 0.9 mm spine of both arms with a dly input replica on every tap, and lane_rx without its two rxdemux (`lane_rx_clock`) on the far tap with its code stepped from 0 to 31 every 4 ns (tt), 5 ns (ss) or 3 ns (ff) and then held at 31, its pads at a static 25 mV | a 170 ns (tt), 222 ns (ss) or 138 ns (ff) transient with `.options klu rshunt=1e12` | delay from clkrx's input to clk at every code, and clkb's offset and clk's duty once the duty loops have settled after the sweep; the clock lane's pad swing and slope, its receive delay from pad crossing to clkrx's input crossing, the slope at clkrx's input, and clk's 20-80% edge at the slicers |
 | receive | the same circuit with the clock at rest, and a second, idle clock_rx; lane_rx's pads and the idle clock_rx's driven through 50 ohm from one source and its inverted copy, at 0 V differential | .ac, two .noise | pad load, preamp gain, the data preamp's and the clock lane preamp's output noise |
 
@@ -111,27 +111,27 @@ Driver settings are compared by their 1e-12 eye width (the distance between the 
 
 ## Results
 
-The present model (the driver's steps fitted, the clock lane at its own setting on both routes) was run once at tt by the model bench and once at ss by the lane bench, whose model part gives the long route at 3 mA with pre-charge and the short route at its setting. It was not run at ff. txdrv is characterised from its netlist extracted from the Magic layout (capacitance only) with its parallel fingers joined (`make extracted`), and every other block from its schematic with junction areas and estimated wire loads. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
+The present model (the driver's steps fitted, the clock lane at its own setting on both routes, each drive case in its own session at a 20 ps maximum step) was run once at tt and once at ss by the model bench (`signoff sim signoff/alavek.toml model --corner tt`, and `ss`). The lane bench at ss, whose model part gives the long route at 3 mA with pre-charge and the short route at its setting, gave the same figures for those two. It was not run at ff. txdrv is characterised from its netlist extracted from the Magic layout (capacitance only) with its parallel fingers joined (`make extracted`), and every other block from its schematic with junction areas and estimated wire loads. Every figure is from the model, at an estimated 1e-12 with the noise, offset and jitter above, over one PRBS7 period (127 bits) of the model's periodic waveform.
 
-| Figure | tt (model bench) | ss (lane bench) |
+| Figure | tt | ss |
 |---|---|---|
-| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.633 (code 26) | 0.597 (code 15) |
-| margin_long_pce_off_ui at rx_logic's code | 0.732 (code 26) | not run |
-| width_1e12_long_ui, pre-charge on and off | 0.656, 0.749 | not run |
-| margin at the setting's own best code, pre-charge on and off | 0.635 (code 4), 0.732 (code 26) | not run |
-| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.879 (code 23) | 0.896 (code 12) |
-| pad eye, long route, pre-charge on (mV, UI) | 454.6, 0.835 | 511.2, 0.870 |
-| pad eye, long route, pre-charge off (mV, UI) | 422.8, 0.875 | not run |
+| margin_long_ui (3 mA, pre-charge on) at rx_logic's code | 0.633 (code 26) | 0.598 (code 15) |
+| margin_long_pce_off_ui at rx_logic's code | 0.735 (code 26) | 0.649 (code 15) |
+| width_1e12_long_ui, pre-charge on and off | 0.655, 0.750 | 0.624, 0.672 |
+| margin at the setting's own best code, pre-charge on and off | 0.636 (code 4), 0.735 (code 26) | 0.598 (code 15), 0.649 (code 15) |
+| margin_short_ui (0.6 mA, pre-charge off) at rx_logic's code | 0.881 (code 23) | 0.902 (code 12) |
+| pad eye, long route, pre-charge on (mV, UI) | 453.9, 0.835 | 510.0, 0.865 |
+| pad eye, long route, pre-charge off (mV, UI) | 421.9, 0.870 | 485.0, 0.885 |
 | pad eye, short route (mV, UI) | 123.3, 0.995 | 146.4, 0.995 |
 | slicer input after a long run, long route (mV) | +/-737.3 | +/-710.8 |
-| crossing spread at the slicer input, long route (UI) | 0.285 | 0.320 |
+| crossing spread at the slicer input, long route (UI) | 0.284 | 0.318 |
 | clock lane pad swing (mV), slope (V/ns), receive delay (ps) | +/-263.4, 1.78, 118.3 | +/-293.4, 1.97, 165.5 |
 | slicer aperture (ps) | 74.4 | 89.3 |
-| data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | not printed |
-| code step, least and largest (ps) | 19.4, 24.8 | not printed |
-| bring-up word clocks, long route | 3059 | not printed |
+| data preamp noise (mV rms), small-signal gain (V/V), bandwidth (GHz) | 1.205, 7.82, 1.95 | 1.409, 7.73, 1.55 |
+| code step, least and largest (ps) | 19.4, 24.8 | 24.7, 34.1 |
+| bring-up word clocks, long route | 3059 | 2425 |
 
-Against the CI run below, the fit lowers the long route's pad eye with pre-charge by 8.6 mV at tt and 5.2 mV at ss, which brings it within 0.9% of the transistor far pad (Pad eye agreement), and widens the eye without it from 0.825 to 0.875 UI at tt. rx_logic trained the same codes as in that run on the long route (26 at tt, 15 at ss), and the long route's margins moved by 0.010 UI or less. The short route's margin rose from 0.871 to 0.879 UI at tt and from 0.857 to 0.896 UI at ss with its clock lane at 3 mA with pre-charge, and the short route's codes moved from 22 to 23 (tt) and from 11 to 12 (ss).
+With the drive runs at a 10 ps step in one session (Run time), the same bench gave margins within 0.008 UI and pad eyes within 1.2 mV of these, and the tables under Pad eye agreement and Receive path accuracy come from such runs. Against the CI run below, the fitted steps lower the long route's pad eye with pre-charge by 9.3 mV at tt and 6.4 mV at ss, which brings it within 0.9% of the transistor far pad (Pad eye agreement), and widen the eye without it from 0.825 to 0.870 UI at tt. rx_logic trained the same codes as in that run on the long route (26 at tt, 15 at ss), and the long route's margins moved by 0.010 UI or less. The short route's margin rose from 0.871 to 0.881 UI at tt and from 0.857 to 0.902 UI at ss with its clock lane at 3 mA with pre-charge, and the short route's codes moved from 22 to 23 (tt) and from 11 to 12 (ss).
 
 The figures below come from the model bench in the `.ci/run` of the drawn driver, in a fresh clone with an empty HOME, at tt, ss and ff, with the driver's steps taken one edge at a time and the short route's clock lane at the data lane's setting. txdrv was characterised from its netlist extracted from the Magic layout (capacitance only) with one device a finger.
 
@@ -208,7 +208,7 @@ Responses taken one edge at a time cross late after every run length (0.03 to 0.
 
 The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The project row `lane_sample_phase` holds the model's phase less the lane's, for the slicer of larger magnitude, within -0.03 to +0.03 UI at every corner. In the `.ci/run` of the drawn driver it is +0.004 UI at tt (code 26), +0.019 UI at ss (code 15) and -0.009 UI at ff (code 2). In the CI run on the schematic driver with estimated loads it was +0.001, +0.013 and -0.018 UI at the same codes, and on the driver before its repair +0.001, +0.015 and -0.013 UI (codes 5, 15 and 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The crossing spread at the slicer input is 0.285, 0.320 and 0.214 UI in the model against 0.300, 0.336 and 0.222 UI in the lane.
 
-On this branch, with the driver's steps fitted and the clock lane at its own setting, the lane bench at ss gave +0.013 UI on the long route at code 15 and -0.021 UI on the short route at code 12, where the project row `lane_short_sample_phase` holds the same limits. The short route's error was not separated into its data crossing, its clock lane's pad crossing and the clock lane's receive delay, which the model takes from the long route's clock lane (Assumptions).
+On this branch, with the driver's steps fitted and the clock lane at its own setting, the lane bench at ss gave +0.012 UI on the long route at code 15 and -0.019 UI on the short route at code 12 (+0.013 and -0.021 UI with the drive runs at a 10 ps step in one session), where the project row `lane_short_sample_phase` holds the same limits. The short route's error was not separated into its data crossing, its clock lane's pad crossing and the clock lane's receive delay, which the model takes from the long route's clock lane (Assumptions).
 
 While the clock session took clkb's offset at every code in its sweep, the error was +0.006 UI at tt, -0.013 UI at ff and +0.030 UI at ss, at the row's limit. At ss the even slicer was 0.014 UI off and the odd slicer 0.030 UI, because clkb followed clk by 517.7 ps at code 15 in the clock session and by 510.2 ps in the lane. Scratch copies of the clock session deck, on the header of the lane bench's run at the corner, separated the cause. A run that holds a code held it from the start for 100 ns at ss and 80 ns at tt and ff, and its offset is the mean over its last 20 ns:
 
@@ -230,7 +230,56 @@ clk's rising edge moves much less with the loops. The sweep's delay lies within 
 
 ## Run time
 
-On this branch the model bench at tt, with two sessions side by side, took 19.8 CPU minutes (`/usr/bin/time -v` around `signoff sim`, user and system time of every process) and 14.4 minutes of wall time. Its drive session, with four cases (the clock lane's setting on the short route is the fourth), took 823 s and set the wall time, beside the clock session's 311 s and the receive session's 9 s. The first run at tt on this branch, with code 31 held for 30 ns after the sweep, took 19.3 CPU minutes and 13.8 minutes of wall time, and its clock session 318 s, so the 10 ns cut from that hold saves a few seconds, within what the load on the machine moves. The model bench on the fault's copy at ss took 20.1 CPU minutes and 14.1 minutes of wall time (Receive path slips). The bench was not measured at ss without the fault, or at ff. The drive session's four cases over 221 ns are the bench's largest item. Its transient runs 14 UI past the last bit, while the receive path's latency (8 to 9 UI at tt and ss) and its fit, which ends 2 UI before the last bit, leave about 8 UI (4 ns, under 2% of the run) unused. That was kept for a slower receive path, and the edge pattern holds only edges that the fits use, so the session was not cut.
+The CPU time of a run is the user and system time of every process that `signoff sim` started, from `/usr/bin/time -v` around it. Each session's time is ngspice's own analysis time from `rusage all`, which every transient deck runs after its analysis. Other jobs shared the machine in every run, so the same session's time moved by up to 8% between runs (the clock session at ss took 448 s and 486 s with the same 93,155 Newton iterations). Iterations and time points do not depend on that load, and the table gives both. The runs below were made on this branch with the extracted txdrv and its fingers joined, two sessions side by side.
+
+| Model bench run | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| CPU time (minutes) | 20.3 | 15.3 | 23.4 | 18.0 |
+| wall time (minutes) | 14.9 | 8.6 | 15.8 | 10.3 |
+| drive runs, analysis time (s) | 846 | 533 | 891 | 573 |
+| drive runs, time points and Newton iterations | 25,217 and 85,402 in one session of four cases | 14,316 to 14,708 and 52,151 to 53,961 in each of four sessions | 25,101 and 83,619 in one session | 13,894 to 14,076 and 48,656 to 49,966 in each of four sessions |
+| clock session, analysis time (s) | 311 | 315 | 448 | 486 |
+| clock session, time points and Newton iterations | 19,270 and 74,355 | the same | 25,093 and 93,155 | the same |
+
+In every session the device load takes about three quarters of the analysis time (606 s load, 72 s factor, 21 s solve and 56 s truncation error of 836 s in the drive run at tt before, and 231, 30, 9 and 13 s of 310 s in the clock session at tt), and both transients took 10 ps steps, their maximum, through most of the run: 25,217 time points over 221 ns in the drive run, where 10 ps steps alone give 22,140, and 19,270 over 170 ns in the clock session. The time of each session therefore goes with its device count, its simulated time and its maximum step. The drive run held four cases of 228 transistors (txdrv, rxpre and both slicers) behind one txser of 250, the clock session about 960 transistors, among them dly's 512. The rest of a run (the receive session's 9 s, three trainings in Icarus of about 9 s each, the fits and the route's vector fits) comes to about a minute.
+
+Two changes were kept:
+
+- The drive runs take a 20 ps maximum step. A copy of the four-case drive deck at tt took 14,936 time points and 55,424 iterations at 20 ps against 25,217 and 85,402 at 10 ps. At 40 ps it took 11,719 and 46,112, but moved the short route's pad eye width by 0.010 UI and the long route's pad eye by 1.6 mV, against 0.3 mV and no width at 20 ps.
+- Each drive case runs in a session of its own with its own txser, and the clock session starts first. The four single-case decks and the four-case deck, run side by side over their first 60 ns at 20 ps, took 150 s and 145 s of CPU time, so the split costs about as much as it balances: the drive runs now share the second core with the clock session, and the bench's wall time fell by 35 to 42%. Before, the first case's txdrv loaded the serializer and the others were driven by ideal copies of its outputs. Now every txdrv loads its own serializer. The transient's first point gives the serializer's operating point, so the separate `.op` (about 9 s) is gone.
+
+Against the runs before them, the two changes together moved the model bench's figures by:
+
+| Figure | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| margin_long_ui (code) | 0.633 (26) | 0.633 (26) | 0.597 (15) | 0.598 (15) |
+| margin_long_pce_off_ui (code) | 0.732 (26) | 0.735 (26) | 0.641 (15) | 0.649 (15) |
+| margin_short_ui (code) | 0.879 (23) | 0.881 (23) | 0.896 (12) | 0.902 (12) |
+| width_1e12_long_ui, pre-charge on and off | 0.656, 0.749 | 0.655, 0.750 | 0.623, 0.669 | 0.624, 0.672 |
+| margin at the setting's own best code, pre-charge on (code) and off (code) | 0.635 (4), 0.732 (26) | 0.636 (4), 0.735 (26) | 0.597 (15), 0.641 (15) | 0.598 (15), 0.649 (15) |
+| pad eye, long route, pre-charge on (mV, UI) | 454.6, 0.835 | 453.9, 0.835 | 511.2, 0.870 | 510.0, 0.865 |
+| pad eye, long route, pre-charge off (mV, UI) | 422.8, 0.875 | 421.9, 0.870 | 485.7, 0.885 | 485.0, 0.885 |
+| pad eye, short route (mV, UI) | 123.3, 0.995 | 123.3, 0.995 | 146.4, 0.995 | 146.4, 0.995 |
+| model sampling phase, even and odd (UI) | 0.526, 0.536 | 0.525, 0.535 | 0.521, 0.542 | 0.520, 0.541 |
+| crossing spread at the slicer input, long route (UI) | 0.285 | 0.284 | 0.320 | 0.318 |
+| slicer input after a long run, long route (mV) | +/-737.3 | +/-737.3 | +/-710.8 | +/-710.8 |
+
+Every other figure of the bench (the clock lane's, the receive session's, the code steps and the bring-up word clocks) stayed the same, because the clock and receive sessions did not change. The largest moves are 0.008 UI in the margin without the pre-charge at ss and one 0.005 UI step of the pad eye's width.
+
+Tried and not kept, each on a copy of a deck from these runs with the other sessions' results unchanged:
+
+| Change | Work saved | What it moved | Why not kept |
+|---|---|---|---|
+| clock session at a 20 ps maximum step (tt) | 20% of its iterations (59,360) | model sampling phase +0.013 UI, margin_long_ui -0.027 UI, clock pad swing -2.1 mV, slicer aperture +0.9 ps, code steps up to +0.5 ps, best code without the pre-charge from 26 to 4 | the sampling phase is held against the transistor lane within 0.03 UI |
+| 3 ns a code at tt, the sweep moved 0.35 ns later so that the clock edge enters clkrx 0.17 ns after each change | 32 ns of the 170 ns session | the clock path failed at code 27, whose edge reached the slicers 3.016 ns after its change | the clock lane's 1 GHz puts each code's edge at the same phase only for a whole number of ns a code, and 4 ns (tt) and 5 ns (ss) are the least that hold code 31's edge (2.94 ns from clkrx's input at tt, 3.81 ns at ss) |
+| shorter hold after the sweep, read from the clock session's raw file | 5 to 15 ns of the session | clkb's offset at tt 504.54, 504.80 and 505.00 ps after holds of 10, 15 and 20 ns; at ss 510.27, 510.84, 510.54 and 510.41 ps after 20, 25, 30 and 40 ns, its two half windows 0.90 ps apart after 20 ns against the 1 ps that fails the run | under 0.001 UI of phase, but at most 2% of the bench, and at ss the drift check would sit near its limit |
+| `reltol=2e-3` in the drive runs (tt, long route) | 5% of their iterations (49,522 against 52,240 without the pre-charge) | margins by up to 0.002 UI, pad eyes by up to 0.5 mV | too little for a looser tolerance |
+| the serializer's output from the first case's run copied into the other cases as a PWL source, in place of a txser in each | the txser in three of four sessions | every PWL corner became a breakpoint: 17,948 time points over 60 ns against 3,753, and 40% more CPU time | costs more than it saves |
+| the fit over 127 bits of PRBS7 in place of 160, tried by fitting the runs' first 393 bits | 16.5 ns of each drive run | margin_long_pce_off_ui -0.086 UI (its code 26 to 5), crossing spread +0.022 UI, width_1e12 -0.017 and -0.030 UI | the fit needs the bits it has, so the edge pattern was not shortened either |
+
+Only the drive runs' maximum step was found to trade time for little accuracy. The clock session is now the longest session at every corner, and its sweep of 32 codes at a whole number of ns a code sets its length. A sweep whose codes each hold the least whole number of ns that passes their own edge (3 ns for codes 0 to about 16 at tt, with the sweep moved later) would save about 10% of it, and was not tried, because the spare before the next code change would shrink from 0.5 ns to 0.3 ns and the clock path at ff was not measured on this branch.
+
+The model bench on the fault's copy at ss took 20.1 CPU minutes and 14.1 minutes of wall time before these changes (Receive path slips), and was not rerun. A fault reruns its row at every corner, so in CI the fault costs about what three model bench runs cost.
 
 Before this branch, the model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
 
@@ -258,7 +307,7 @@ It chose 0.6 mA with the pre-charge off, as the linear model had. On the linear 
 | 3 mA, pre-charge off | 0.888, 0.893 | 0.872, 0.893, 0.933 | 588.2, 674.5, 500.5 |
 | 3 mA, pre-charge on | 0.889, 0.889 | 0.869, 0.889, 0.933 | 589.2, 686.0, 501.1 |
 
-The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the model of that sweep its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. The lane bench's run at ss on this branch carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.021 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.896 UI at ss on this branch, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
+The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the model of that sweep its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. The lane bench's run at ss on this branch carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.019 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.902 UI at ss on this branch, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
 
 ## Receive path slips
 
