@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing. DR59 to DR61 come from drawing and extracting txdrv; they were numbered after the later review so that its numbers stay as the plan gives them. They were found by the benches on the extracted netlist, not by a reader.
+The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. Each finding below was worked through a concrete failing case, and the plan was fixed before the blocks were designed. No requirement was eased. DR1 to DR11 come from that review. DR12 to DR17 come from a second reading of the plan, in which nothing was simulated; each was then run on the smallest bench that could show it, where the part exists. DR18 to DR24 come from the review of the first lane, which was read as netlists, benches and waveforms, with its weakest points run on the smallest bench that shows them. DR25 to DR29 come from a review of the revised logic plan. DR30 to DR42 come from the review of the lane as trained by rx_logic on its model, which read the driver, the model against the transistor lane and the logic, and ran each weak point on its smallest bench or case. DR43 comes from a review of the scrambled DATA mode that repairs DR38, by a reader who had no part in it and read the specification, the plan and the logic notes; the review ran nothing. DR44 to DR51 come from the review of the landed design, with txdrv drawn and both logic tops through the flow, which read netlists, benches, waveforms and flow reports and ran each weak point on the smallest bench or case that shows it. DR52 to DR56 come from the review of the revised plan, a second reading of those fixes against the specification. DR57 and DR58 come from an exploration of the revised pre-charge at tt, 27 C and 3 mA on the long route, with ideal timing and sources around the schematic bridge carrying the drawn block's extracted net totals, and nothing of it is product. DR59 to DR61 come from drawing and extracting txdrv. They were numbered after the later reviews so that the reviews' numbers stay as the plan gives them. They were found by the benches on the extracted netlist, not by a reader.
 
 Status names the run that covers a finding today, or the part that will cover it and is listed in ``signoff/pending`` until then.
 
@@ -229,6 +229,81 @@ Status names the run that covers a finding today, or the part that will cover it
      - In the scrambled DATA mode as first planned, a STUCK verdict during a shadow slot or the spare's eye search ended in LINK_FAIL with the spare available, because the spare counted as busy there. A host sending x^7 + x^6 + 1 PRBS7 as its own payload silenced a lane at 16 of 127 phases, because two shifts of one m-sequence add to another shift or to zero. A lane whose clock stopped passed the check, because its FIFO repeats its last four words. rx_logic had about 720 cells of room.
      - A free spare is one that is good and carries no failed lane. The repair waits for a step with no host request out, aborts an eye search (at most 31 words back), replaces a duplicate with one substitute write and finishes a re-centre (bound R + 187). A stuck spare that carries a sound lane is released. A fixed word 0x00FF is folded into the scrambler on both sides. Bit 1 of each FIFO's write pointer passes two flops into the core domain and counts as the lane's clock edge. VERIFY checks the descrambled word, so the two share their XORs.
      - Logic bench cases ``fail_in_data_shadow``, ``fail_in_data_search``, ``fail_in_data_recentre``, ``spare_stuck_in_shadow``, ``prbs_payload`` and ``clock_stop_spare_used``; ``tests/test_logic_scrambler.py``; ``make cells`` (rx_logic 24,818): covered.
+   * - DR44
+     - high
+     - On the extracted driver the pulse fired before the bridge flipped, and Cp turned what was left of it into a late tail. In the driver bench at tt, 27 C (extracted layout) each leg delivered all of its charge (311 fC top, 437 fC bottom) before the near-pad crossing, so the pad overshot in the old bit's direction (403 mV against 299.5 mV settled) and crossed 4 ps later than with pce off. Cp was then recharged from the main current after the flip, which took about 193 fC from the pads between 0.15 and 0.85 ns, and returned it over the next 1 to 3 ns as a low-pass tail. In the transistor lane at tt (lane deck, extracted txdrv) the crossing spread at the slicer input was 150 ps with pce on, 101 ps with it off and 106 ps with Cp removed, and the model's 1e-12 width at the slicer was 0.656, 0.749 and 0.728 UI, with the model's spread within 8 ps of the transistors' in each case. Halving the pulse legs left the spread at 154 ps. An ideal boost of 0.25 I for one UI after each flip (375 fC), injected into the route and the transistor receive path, cut the spread from 113 to 71 ps. The pulse-lead row, which has no maximum, passed throughout.
+     - The pre-charge acts as an edge tap. The pulse source charges Cp off the bridge ahead of the edge, and Cp is joined across top and bot as the bridge flips, so its charge enters the pads in the new bit's polarity. The charge is differential, so the common mode holds, and Cp takes no charge from the pads after the flip. The size of the boost is chosen from the model. DR52, DR53, DR57 and DR58 revise its amount, timing and source.
+     - Not built. The driver bench row for the charge delivered into the pads after the flip with pce on less pce off (DR52) and a model row for the long route's 1e-12 width at the slicer with pce on less pce off (at least 0.03 UI at every corner) do not exist yet, and the lane bench's crossing spread at the slicer input stands beside them. ``model_pce_margin`` in ``signoff/pending`` holds the narrower eye with the pulse on until then.
+   * - DR45
+     - high
+     - rx_logic missed setup at the slow corner by 7.98 ns on clk_word over about 900 endpoints (flow bench, extracted at maximum RC). The worst path ended at lane 6's slip (status[187]). lane_index selected one lane's offset, code and slip through a 17-way multiplexer, compared, added, picked a bit of that lane's 32-bit pass map and wrote back, 30 to 35 cells within one 8 ns word. A multicycle exception cannot hold it, because FRAME and TRACK move lane_index and write in every word. clk_core missed by 0.18 ns, because one read pointer drove the selects of 136 multiplexers across the 17 FIFOs on a 0.69 mm² core.
+     - The sequencer handles a lane in stages. The selected lane's state is fetched into registers, computed on and written back one word later, so lane i-1 is written while lane i is fetched, and products and run counts are registered. No timing exception stands in for the staging. Each FIFO has a read pointer of its own.
+     - Logic bench, all 29 cases on the staged design: 0 failures, clean bring-up in 2,406 word clocks. Flow bench rows ``flow_setup_slack_slow``, ``flow_hold_slack_slow``, ``flow_setup_slack_fast`` and ``flow_hold_slack_fast`` on the staged design: see ``flow_setup_slack_slow`` in ``signoff/pending`` where it is listed. The flow's figures for the staged design are given in the logic notes under Place and route.
+   * - DR46
+     - medium
+     - After the flow rx_logic held 32,318 cells on a 0.69 mm² core against its budget of 25,000, while the README and the datasheet quoted the 24,818 cells of Yosys's mapping as within the budget.
+     - The flow bench prints each top's placed standard cells, tap, fill and decap cells apart, and its core area. The documents quote that count.
+     - Project row ``flow_rx_logic_cells`` (at most 25,000 placed standard cells) reads ``rx_logic_cells`` from the flow bench, which prints ``rx_logic_core_area_um2`` beside it: built.
+   * - DR47
+     - high
+     - The model bench stopped on a shut eye, because the data delay and the evaluation raised where no latency labelled every bit or no wall was found, although the width was already 0 for such an eye. A circuit slip that closed the eye therefore stopped the bench instead of failing a model row, and the fourth planted fault did not exist.
+     - A shut eye is a figure, with width 0 and margin 0, and no code is trained for it.
+     - ``tests/test_model.py``: ``test_data_delay_of_a_shut_eye_is_none``, ``test_shut_eye_gives_zero_width_and_margin`` (an inverted, a flat and a slow slicer input) and ``test_evaluate_gives_a_shut_eye_as_a_figure`` (the whole model on a route fit with ideal edge responses): covered. The fourth fault ``slicer_pair_long`` (``tests/faults/slicer_pair_long.patch``, the slicers' input pair and kickback devices drawn 3 um long in place of 0.3 um, far too long for the preamp to drive) fails ``model_margin_long`` with a margin of 0.000 UI at ss in the model bench's run on the fault's copy (model of the schematic blocks and extracted txdrv, one PRBS7 period): covered at ss. The slip was not run at tt or ff, and signoff's own run of the faults was not made.
+   * - DR48
+     - high
+     - CI took 73 minutes on eight cores at the last landing, against 30. The flow bench alone took 53 and 21 minutes for its two tops on 4 cores, which comes to about 110 minutes on two cores before any simulation, against CI's limit of 120. The flow started about 22 minutes after signoff and ran its tops one after the other on every thread the machine had.
+     - The flow bench is listed first, so signoff starts it first, and runs both tops side by side on a fixed share of threads (tx_logic on one, rx_logic on two). ``.ci/run`` prints its CPU minutes beside its wall minutes.
+     - ``.ci/run`` prints its wall and CPU minutes, and the README's table of CPU minutes a bench is taken from a whole CI run. ``ci_time`` stays in ``signoff/pending`` until a whole run takes at most 30 minutes on eight cores and at most 200 CPU minutes. No whole run of the present design has been made: open.
+   * - DR49
+     - medium
+     - On the short route the model drove the clock lane at the data lane's setting (0.6 mA, pce off), while the transistor lane drives it at 3 mA with pce on. The short route's lane printed no phase or eye agreement, and no document gave its figures.
+     - The model's clock lane runs at its own setting (3 mA with pce on) on both routes, from a drive case of its own on the short route.
+     - The lane bench at ss prints ``sample_phase_error_short_ui``, ``eye_height_error_short_pct`` and ``eye_width_error_short_pct``, held by the project rows ``lane_short_sample_phase`` (within 0.03 UI), ``lane_short_eye_height_agreement`` and ``lane_short_eye_width_agreement`` (at most 20%). Its run at ss (schematic blocks and extracted txdrv, 128 bits compared) gave -0.019 UI, 1.2% and 0.0%: covered.
+   * - DR50
+     - medium
+     - The model's pad eye agreed with the transistors within 1% only at the long route's own setting. With pce off at tt it gave 418.7 mV and 0.825 UI against 438.4 mV and 0.900 UI, and with Cp removed it was 7.8% low. The driver's current came from isolated edges while the receive path was fitted by least squares over PRBS7, and the model chooses between settings (pce on or off, the short route's current) on these figures.
+     - The driver's transition responses are fitted by least squares over the edge pattern and 160 bits of PRBS7, as the receive path's are, with each step ending at the settled swing so that 1010 on the clock lane does not drift (Link model, Driver).
+     - The model bench prints the pad eye at each setting it compares. Against the transistor far pad of the drive runs (model bench at tt, lane bench at ss, extracted txdrv), the fitted steps leave 3.3% of height and 2.8% of width with pce off at tt, and every other setting within 1.2% (Link model, Pad eye agreement). The short route's agreement rows of DR49: covered. The cause of the remaining error with pce off was not found.
+   * - DR51
+     - high
+     - A lane that returned random bits in DATA went unreported. With the spare idle, 1,000 words of random bits on one lane gave 1,002 wrong payload words with STATE at TRACK and no cause, within the shadowing bound of 3,718 word clocks. With the spare carrying a repaired lane, random bits on a second lane or on the spare itself gave 4,152 wrong words of 4,158 and were never reported. A stuck lane was found at 26 words and repaired at 58, but about 32 words left with payload_valid high after rx_logic's own verdict.
+     - Every lane carries a check in its data that rx_logic tests all the time, for example a check word every N words at a stated payload cost, or the idle spare carrying the XOR of the data lanes. A lane returning random bits is then reported within at most 256 words whether the spare is idle or in use, and no word that rx_logic knows to be wrong leaves with payload_valid high.
+     - Not built. The logic bench cases (random bits on a lane with the spare idle, with the spare in use, and on the spare while it carries a lane, each reported within the bound with no wrong word valid after the verdict) do not exist yet. ``data_check_spare_used`` in ``signoff/pending`` is the open item.
+   * - DR52
+     - high
+     - DR44's fix asked 375 to 600 fC of a 1 pF Cp within half a UI through about 223 ohm (a time constant of about 223 ps at tt, 3 mA), so Cp had to be charged to 1.22 to 1.55 V against the bridge's 0.66 V. Once joined it would lift top to 1.46 to 1.63 V at a 1.71 V supply, leaving 0.25 to 0.08 V across the top source and as little above bot, while the landed driver already loses its common mode (0.742 V) when its sources leave saturation. The target was also two to three times DR44's ideal boost, which delivered 187.5 fC in its first half UI.
+     - The boost is counted over the first UI after the flip, at least 250 fC (the ideal boost's range is 250 to 500 fC), shaped as Cp delivers it and chosen from the model. Cp was to be sized so that joining it leaves 0.25 V across the main source and sink at 1.71 V (about 2 pF needs 0.44 V of extra voltage for 375 fC). The exploration behind DR57 and DR58 found that a 1 pF Cp needs its charge source at or above vdd, and DR57 replaces this headroom rule, which the landed bridge already misses.
+     - Not built. The driver bench row for the boost over the first UI and its figure of the least headroom across the main source and sink while Cp is joined, at 1.71 V, into the pads and into the long route, do not exist yet. ``model_pce_margin`` in ``signoff/pending`` holds the narrower eye with the pulse on.
+   * - DR53
+     - high
+     - With 1010 data, and always on the clock lane (1010 at 3 mA with pce on), Cp has only the other half of each UI, less the switches' break and make, to recharge 250 to 600 fC. A pulse that runs into the previous join sends its current through Cp into the bridge in the old bit's polarity, as in DR44, and a pulse cut short makes the boost depend on the pattern.
+     - Joining and recharging are complementary phases of one timing signal, break-before-make, each a stated share of the UI. No pulse current flows while Cp is joined.
+     - Not built. The driver bench figures of the boost at 1010 (within 15% of the boost at an isolated edge) and of the pulse current while Cp is joined do not exist yet. ``model_pce_margin`` in ``signoff/pending`` holds the narrower eye with the pulse on.
+   * - DR54
+     - high
+     - A staged sequencer that fetches lane i at word n and writes it back at n + 1 overwrites whatever another part wrote to that lane in between, in 2 of every 17 words. The lost write can be a re-centring slip, a runtime-check failure or a deskew step counted relatively. One LSB is 0.06 to 0.076 UI at ss, which takes the margin of 0.32 UI left after drift below 0.3 UI.
+     - Each field has a write enable of its own and one writer. While a lane is in flight, the writes pending to it are forwarded to every reader (``rtl/rx_sequencer.sv``).
+     - Logic bench cases ``drift_after_repair``, ``recentre``, ``fail_in_data_recentre`` and ``fail_in_data_tt`` on the staged design: covered.
+   * - DR55
+     - high
+     - A runtime check would fail healthy lanes. A lane re-centred through the spare walks 17 to 23 codes through its eye walls, which gives about 6 to 8 words of errors and a one-UI slip. The host switches the spare at a word that rx_logic knows only within the management round trip, so the spare's first check block mixes idle PRBS7 with data. A verdict that reaches payload_valid through the sequencer's turn lets up to 18 known-wrong words out.
+     - The host applies remap and TXMODE changes at check-block boundaries framed from a known word. rx_logic masks a lane's check while the lane is de-mapped and until the first whole block after the ack and its 8 words of settle, and a verdict gates that lane's payload_valid in the same word.
+     - Not built, with DR51. The logic bench cases (re-centring and repair with the check running and no false failure, and the wrong words delivered after a verdict counted, which must be 0) do not exist yet. ``data_check_spare_used`` in ``signoff/pending`` is the open item.
+   * - DR56
+     - medium
+     - Starting the flow first saves wall time, not CPU time. The simulation benches came to about 140 CPU minutes by their single runs and the flow to at least 74, because rx_logic's detailed routing is multi-threaded, so about 210 to 300 CPU minutes in all. A clean-clone CI run had used 294 CPU minutes before rx_logic's flow began. At 300 CPU minutes a two-core machine needs about 150 minutes, against CI's 120.
+     - The CPU time is budgeted a bench from measured figures, and the budget is closed before the aim of 200 CPU minutes is claimed. The largest items are cut first, rx_logic's routing among them, and so is characterisation that a bench repeats. The short route's transistor lane rides on the lane bench's ss run (``lane/lane.py lane --short-at ss``), which saved the short route's own characterisation run (one clock session, one receive session and one drive case, about 9 CPU minutes at ss).
+     - The README's table of CPU minutes a bench, from a whole CI run, and ``ci_time`` in ``signoff/pending`` until a whole run meets the limits of DR48: open.
+   * - DR57
+     - high
+     - The main source and sink leave saturation on the long route. In the exploration with pce off at tt, vdd - v(top) and v(bot) fell to 0.213 and 0.235 V at 1.8 V and to 0.194 and 0.202 V at 1.71 V, 0.5 to 0.7 ns after a flip during a run, where the line's near-end swing peaks at about 1.1 V differential. The main current sagged to 2.0 to 2.2 mA for about 0.6 ns after each edge, a pattern-dependent current that the eye pays for. DR10's 0.25 V of headroom was judged into 100 ohm, and no row held it on the route.
+     - The main source and sink keep their current on the long route at every corner and temperature, through devices of lower overdrive and less drop across the switches. The headroom is read on the route, not into 100 ohm alone.
+     - Not built. A driver bench project row (the least main-source and main-sink current over PRBS7 into the long route, at least 90% of its settled value at every corner and temperature, with the least headroom printed beside it with the boost on and off) does not exist yet. ``model_pce_margin`` in ``signoff/pending`` holds the narrower eye with the pulse on.
+   * - DR58
+     - high
+     - Joining a charged Cp as the bridge flips does put its charge into the pads in the new bit's polarity and removes DR44's tail. In the exploration a 2 pF Cp charged to 1.5 V with 50 ohm switches cut the crossing spread at the slicer input from 105.6 ps (pce off) to 86.8 ps, against 71 ps for an ideal 0.25 I over one UI. But a capacitor charged to a fixed voltage gives charge in proportion to that voltage less the bridge's at the flip, which depends on the bits before. It gave 592 fC after single bits against 316 to 357 fC after runs of three or more, the wrong way round for an equaliser, because single-bit crossings are already early. At 1010 it gave 1.35 to 3.6 times an isolated edge's charge into the long route, and only 1.04 times into the driver bench's pads, so a boost row judged into the pads would pass.
+     - The boost is a defined charge, not a share of a voltage. For example, Cp can serve as the reservoir behind a device that defines the current and is steered into the bridge in the new bit's polarity for a fixed time after the flip, so Cp trades its charge at the edge but the pads receive the same charge after every bit pattern.
+     - Not built. The driver bench figures of the boost into the long route after single bits, after runs and at 1010, each within 15% of an isolated edge's, do not exist yet. ``model_pce_margin`` in ``signoff/pending`` holds the narrower eye with the pulse on.
    * - DR59
      - medium
      - The drawn driver folded the 25 um reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect the 3 mA current rose by 6% (|Vod| 314.5 against 296.8 mV at tt, 27 C, extracted and schematic). A schematic folded the same way gave 314.7 mV.
