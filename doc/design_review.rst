@@ -48,7 +48,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - medium
      - The short route's setting was chosen per corner, while the chip has one register value; at 0.6 mA, ff and -40 C the pad eye fell below the 80 mVppd receiver test.
      - One short-route setting for every corner, chosen by the model, with a transistor run at the corner of least margin.
-     - The model bench prints the short route's one setting (0.6 mA, pre-charge off) and its margin at every corner: covered. The short-route transistor lane run is not built (``short_route_lane``).
+     - The model bench prints the short route's one setting (0.6 mA, pre-charge off) and its margin at every corner: covered. The lane bench's run at ss carries the short route's transistor lane at that setting (``prbs_short``, ``prbs_short_bits``): covered.
    * - DR8
      - high
      - The sampling budget did not close at ss once duty error between the slicers and centring error at both edges were counted.
@@ -306,7 +306,7 @@ Status names the run that covers a finding today, or the part that will cover it
      - Not built. The driver bench figures of the boost into the long route after single bits, after runs and at 1010, each within 15% of an isolated edge's, do not exist yet. ``model_pce_margin`` in ``signoff/pending`` holds the narrower eye with the pulse on.
    * - DR59
      - medium
-     - The drawn driver folded the 25 um reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect the 3 mA current rose by 6% (|Vod| 314.5 against 296.8 mV at tt, 27 C, extracted and schematic). A schematic folded the same way gave 314.7 mV.
+     - The drawn driver folded the 25 um reference into 5 um fingers and the setting legs into 7.25 and 7.5 um fingers. Through the narrow-width effect the 3 mA current rose by 6% (\|Vod\| 314.5 against 296.8 mV at tt, 27 C, extracted and schematic). A schematic folded the same way gave 314.7 mV.
      - The reference, the three setting legs and the delay bias's copy of ``ibias`` are 2.5 um fingers at l = 1, so each ratio is a finger count. The mid leg is 6 fingers (15 um against 14.5 um), which raises the 1.2 mA setting by 3%.
      - ``txdrv`` bench (``vod_3ma_drawn``) and driver bench (``vod_3ma``, ``vod_1p2ma``), extracted layout: covered.
    * - DR60

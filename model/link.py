@@ -85,7 +85,7 @@ def characterise(spec, cases, folder):
         jobs[drive_name(case)] = decks.driver_deck(spec, case, drive_name(case))[0]
     jobs["receive"] = decks.receiver_ac_deck(spec, "receive")
     with ThreadPoolExecutor(max_workers=sessions()) as pool:
-        runs = [pool.submit(spice.run, text, folder, name) for name, text in jobs.items()]
+        runs = [pool.submit(spice.run_shared, text, folder, name) for name, text in jobs.items()]
         for run in runs:
             run.result()
     return load(spec, cases, folder)

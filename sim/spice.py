@@ -1,4 +1,8 @@
+import fcntl
+import hashlib
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -30,6 +34,84 @@ def run(deck, folder, name):
         detail = bad[0].strip() if bad else f"exit status {status}"
         raise SimulationError(f"ngspice failed on {path}: {detail}")
     return text
+
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def content_key(deck, folder, seen=None):
+    """digest of a deck with every included file's content in place of its path, so that two
+    run folders with equal netlists and headers give the same key; comment lines are left out"""
+    folder = Path(folder)
+    # comment lines differ between benches (signoff names the bench in cells.spice)
+    deck = "\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*"))
+    digest = hashlib.sha256()
+    position = 0
+    for found in INCLUDE.finditer(deck):
+        digest.update(deck[position:found.start()].encode())
+        path = Path(found.group(2).strip("'\""))
+        path = path if path.is_absolute() else folder / path
+        # a file that is not there is left to ngspice to report
+        content = included_key(path, seen) if path.is_file() else str(path)
+        digest.update(f".{found.group(1).lower()} {content}{found.group(3)}".encode())
+        position = found.end()
+    digest.update(deck[position:].encode())
+    init = folder / ".spiceinit"
+    if init.is_file():
+        digest.update(init.read_bytes())
+    return digest.hexdigest()
+
+
+def included_key(path, seen=None):
+    seen = {} if seen is None else seen
+    path = path.resolve()
+    if path not in seen:
+        seen[path] = "cycle"
+        seen[path] = content_key(path.read_text(errors="replace"), path.parent, seen)
+    return seen[path]
+
+
+def written_by(path, name, before):
+    """whether the session called name wrote this file (its raw files and log)"""
+    tail = path.name[len(name):]
+    return (path.is_file() and path.name.startswith(name) and tail[:1] in ("_", ".")
+            and tail != ".sp" and before.get(path.name) != path.stat().st_mtime_ns)
+
+
+def run_shared(deck, folder, name, cache=None):
+    """run() with the session's results kept in cache under the deck's content key, so that a
+    second bench with the same deck and netlists copies them; a bench that finds the key
+    locked waits for the run in progress"""
+    cache = cache or os.environ.get("ALAVEK_SPICE_CACHE")
+    if not cache:
+        return run(deck, folder, name)
+    folder, cache = Path(folder), Path(cache)
+    folder.mkdir(parents=True, exist_ok=True)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = content_key(deck, folder)
+    entry = cache / key
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (entry / "done").is_file():
+            before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir()}
+            text = run(deck, folder, name)
+            made = [path for path in folder.iterdir() if written_by(path, name, before)]
+            staging = cache / f"{key}.part"
+            shutil.rmtree(staging, ignore_errors=True)
+            staging.mkdir()
+            for path in made:
+                shutil.copy2(path, staging / path.name[len(name):])
+            (staging / "done").write_text(f"{name}\n")
+            staging.rename(entry)
+            return text
+        (folder / f"{name}.sp").write_text(deck)
+        for path in entry.iterdir():
+            if path.name != "done":
+                shutil.copy2(path, folder / f"{name}{path.name}")
+    log = folder / f"{name}.log"
+    if not log.is_file():
+        raise SimulationError(f"the cached session {entry} has no log")
+    return log.read_text(errors="replace")
 
 
 def read_raw(path):

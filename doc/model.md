@@ -4,7 +4,7 @@ The model predicts the eye at the receiver pad and the timing margin at the slic
 
 ## Characterisation runs
 
-The clock session, one drive session for each route and setting, and the receive session run in the bench's run folder, at most two side by side, each including the corner's model header and the cells' netlists that signoff supplies. The clock session is the longest, so it starts first. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, which the lane bench uses where its own transistor lane must share the machine, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings on the short route and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
+The clock session, one drive session for each route and setting, and the receive session run in the bench's run folder, at most two side by side, each including the corner's model header and the cells' netlists that signoff supplies. The clock session is the longest, so it starts first. With `ALAVEK_SPICE_CACHE` set to a folder (`build/spice_cache` in the sign-off configuration), each session's raw files and log are kept there under a digest of its deck with every included file's content in place of its path and comment lines left out, so the lane bench at a corner copies the sessions that the model bench ran there, or waits for one in progress, in place of running them again. In a run of both benches at tt started together, the model bench took 15.8 CPU minutes and the lane bench 9.9, against about 25 for the lane bench alone, with the same figures as before. `ALAVEK_SPICE_SESSIONS=1` runs them one after the other, which the lane bench uses where its own transistor lane must share the machine, and `ALAVEK_SHORT_SWEEP=1` characterises all six driver settings on the short route and prints the short route's margin and pad eye for each (`margin_short_SETTING_ui`, `pad_eye_short_SETTING_mv`).
 
 | Session | Circuit | Analyses | Gives |
 |---|---|---|---|
