@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TOPS = ("tx_logic", "rx_logic")
 CONFIG = ("common.mk", "budget.tcl", "padding.tcl", "access.tcl", "fastroute.tcl", "post_cts.tcl", "post_grt.tcl",
           "corners.tcl")
-SHARES = {"tx_logic": 1, "rx_logic": 2}
 POLL_SECONDS = 5
 
 
@@ -128,9 +127,16 @@ def run_tops(cores, fresh):
     return runs
 
 
-def shares(tops, cores):
+def default_shares(available):
+    """tx_logic one thread, rx_logic half of the cores that this process may use, so the
+    simulations that signoff runs beside the flow keep the rest"""
+    return {"tx_logic": 1, "rx_logic": max(1, available // 2)}
+
+
+def shares(tops, cores, available=None):
     if cores is None:
-        return {top: SHARES[top] for top in tops}
+        every = default_shares(available or len(os.sched_getaffinity(0)))
+        return {top: every[top] for top in tops}
     if cores < 1:
         raise FlowError("--cores must be at least 1")
     return {top: cores for top in tops}

@@ -254,7 +254,10 @@ def test_worst_of_both_tops_in_either_order():
 # the bench
 
 def test_shares():
-    assert run.shares(run.TOPS, None) == run.SHARES
+    assert run.shares(run.TOPS, None, 8) == {"tx_logic": 1, "rx_logic": 4}
+    assert run.shares(run.TOPS, None, 3) == {"tx_logic": 1, "rx_logic": 1}
+    assert run.shares(run.TOPS, None, 2) == {"tx_logic": 1, "rx_logic": 1}
+    assert run.shares(["rx_logic"], None, 1) == {"rx_logic": 1}
     assert run.shares(["tx_logic"], 3) == {"tx_logic": 3}
     with pytest.raises(run.FlowError):
         run.shares(["tx_logic"], 0)
@@ -283,7 +286,7 @@ def test_bench_prints_no_figure_when_a_report_fails(monkeypatch, capsys, tmp_pat
 
 def test_bench_prints_each_top_and_the_worst_figures(monkeypatch, capsys, tmp_path):
     def finished(cores, fresh):
-        assert cores == run.SHARES
+        assert cores == run.shares(run.TOPS, None)
         folders = {}
         for top in cores:
             folder = tmp_path / top

@@ -257,7 +257,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 
 ## Place and route
 
-`make flow` runs `python3 -m flow.run`, which takes tx_logic and rx_logic side by side through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated. Each top runs on a fixed number of threads (`NUM_CORES`): tx_logic on one and rx_logic on two, whatever the machine has, so that the flow takes three cores beside the simulations when `signoff run` starts it first.
+`make flow` runs `python3 -m flow.run`, which takes tx_logic and rx_logic side by side through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated. Each top runs on a stated share of the cores that the process may use (`NUM_CORES`): tx_logic on one thread and rx_logic on half of the cores (four on eight, one on two), so that the simulations that `signoff run` starts beside the flow keep the rest. `--cores N` sets the threads of each named top.
 
 The flow repairs and reports two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). Each SDC sets a derate of 0.95 early and 1.05 late on every cell and net delay. After routing, the layout is extracted with sky130A's OpenRCX rules from its Calibre decks, the maximum rules for the slow corner and the minimum rules for the fast one, and the worst path of every clock group is reported at each corner.
 
