@@ -78,6 +78,22 @@ def written_by(path, name, before):
             and tail != ".sp" and before.get(path.name) != path.stat().st_mtime_ns)
 
 
+def complete(entry):
+    """whether a cached session holds every file that its list names, at its size; a copy of
+    the project may lack large files"""
+    listing = entry / "done"
+    if not listing.is_file():
+        return False
+    for line in listing.read_text().splitlines():
+        tail, _, size = line.rpartition(" ")
+        if not tail or not size.isdigit():
+            return False
+        path = entry / tail
+        if not path.is_file() or path.stat().st_size != int(size):
+            return False
+    return True
+
+
 def run_shared(deck, folder, name, cache=None):
     """run() with the session's results kept in cache under the deck's content key, so that a
     second bench with the same deck and netlists copies them; a bench that finds the key
@@ -92,7 +108,8 @@ def run_shared(deck, folder, name, cache=None):
     entry = cache / key
     with open(cache / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (entry / "done").is_file():
+        if not complete(entry):
+            shutil.rmtree(entry, ignore_errors=True)
             before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir()}
             text = run(deck, folder, name)
             made = [path for path in folder.iterdir() if written_by(path, name, before)]
@@ -101,13 +118,13 @@ def run_shared(deck, folder, name, cache=None):
             staging.mkdir()
             for path in made:
                 shutil.copy2(path, staging / path.name[len(name):])
-            (staging / "done").write_text(f"{name}\n")
+            (staging / "done").write_text("".join(f"{path.name[len(name):]} {path.stat().st_size}\n" for path in made))
             staging.rename(entry)
             return text
         (folder / f"{name}.sp").write_text(deck)
-        for path in entry.iterdir():
-            if path.name != "done":
-                shutil.copy2(path, folder / f"{name}{path.name}")
+        for line in (entry / "done").read_text().splitlines():
+            tail = line.rsplit(" ", 1)[0]
+            shutil.copy2(entry / tail, folder / f"{name}{tail}")
     log = folder / f"{name}.log"
     if not log.is_file():
         raise SimulationError(f"the cached session {entry} has no log")

@@ -181,3 +181,16 @@ def test_two_benches_at_once_run_one_session(tmp_path, monkeypatch):
     assert len(calls) == 1
     for folder in folders:
         assert read_raw(folder / "rc_tran.raw")["v(out)"][-1] == pytest.approx(1 - np.exp(-3), abs=2e-3)
+
+
+def test_a_cached_session_that_lost_a_file_runs_again(tmp_path, monkeypatch):
+    calls = counted_runs(monkeypatch)
+    first = shared_folder(tmp_path, "first", "c1 out 0 1p\n")
+    second = shared_folder(tmp_path, "second", "c1 out 0 1p\n")
+    spice.run_shared(SHARED_DECK, first, "rc", cache=tmp_path / "cache")
+    [entry] = [path for path in (tmp_path / "cache").iterdir() if path.is_dir()]
+    (entry / "_tran.raw").unlink()
+    spice.run_shared(SHARED_DECK, second, "rc", cache=tmp_path / "cache")
+    assert calls == [first, second]
+    assert spice.complete(entry)
+    assert read_raw(second / "rc_tran.raw")["v(out)"][-1] == pytest.approx(1 - np.exp(-3), abs=2e-3)
