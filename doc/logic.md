@@ -261,7 +261,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 3,236 | 29,990 um2 | 57% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 25,968 | 275,713 um2 (0.28 mm2) | 53% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 22,625 | 266,333 um2 (0.27 mm2) | 59% |
 
 The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 182 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
 
@@ -276,8 +276,9 @@ The figures before are the same script on the design as it stood before DR38 to 
 | the watchdog's levels from flops | 24,277 |
 | the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,818 |
 | the staged sequencer (fetch registers and forwarding, registered verdicts, counts and distance, the shift-and-add multiplier), one read pointer a FIFO, and no reset on the FIFO entries, the pass maps and the status hold register | 25,968 |
+| one shifter by align plus slip a lane, no reset on the status copy, one shared run width and offset field, narrower divider, multiplier, scan and frame operands, then the registered stages of flow attempt 4 (Place and route) | 22,625 |
 
-The budget of 25,000 cells counts the placed standard cells after the flow, tap, fill and decap cells apart, so these figures are estimates. The flow's own synthesis of the same RTL (the ABC speed script on the tt library, SYNTH_ARGS = -noabc) gives 27,951 cells, and the flow adds the clock trees and the repair and hold buffers (see Place and route, Results). The registers without a reset map to enable flops (edfxtp), one cell where a reset flop with an enable takes a flop and a multiplexer.
+The budget of 25,000 cells counts the placed standard cells after the flow, tap, fill and decap cells apart, so these figures are estimates. The flow's own synthesis of the same RTL (the ABC speed script on the tt library, SYNTH_ARGS = -noabc) gives 24,449 cells, and the flow adds the clock trees and the repair and hold buffers (see Place and route, Results). The registers without a reset map to enable flops (edfxtp), one cell where a reset flop with an enable takes a flop and a multiplexer.
 
 ### Timing before the flow
 
@@ -285,14 +286,14 @@ The staged design was timed before each flow run by a check that is not part of 
 
 ### SYNTH_ARGS = -noabc
 
-`-noabc` drops the generic ABC pass of Yosys's fine synthesis, and the flow's ABC speed script still maps the logic. It was measured on the final RTL by running the flow's synthesis step alone with and without it and timing each netlist with OpenSTA at the slow library, without wires, over the 2,000 worst clk_word endpoints.
+`-noabc` drops the generic ABC pass of Yosys's fine synthesis, and the flow's ABC speed script still maps the logic. It was measured on the RTL of flow attempt 3 (Place and route) by running the flow's synthesis step alone with and without it and timing each netlist with OpenSTA at the slow library, without wires, over the 2,000 worst clk_word endpoints.
 
 | SYNTH_ARGS | Cells | Deepest clk_word path | Mean depth of the 2,000 worst |
 |---|---|---|---|
 | -noabc | 27,951 | 16 cells | 9.9 cells |
 | empty | 28,087 | 17 cells | 9.8 cells |
 
-On the final RTL -noabc takes one cell off the deepest path and 136 cells off the count, and leaves the mean depth of the worst paths as it is. Two earlier versions of the staged RTL gave 16 against 20 cells of depth (27,814 against 27,779 cells) and 17 against 18 (28,038 against 28,012), and a synthesis of the unstaged design about 4 cells less depth for about 800 more cells. The flag never lengthened the deepest path and costs at most 35 cells on the staged design, so it stays.
+On that RTL -noabc takes one cell off the deepest path and 136 cells off the count, and leaves the mean depth of the worst paths as it is. Two earlier versions of the staged RTL gave 16 against 20 cells of depth (27,814 against 27,779 cells) and 17 against 18 (28,038 against 28,012), and a synthesis of the unstaged design about 4 cells less depth for about 800 more cells. The flag never lengthened the deepest path and costs at most 35 cells on the staged design, so it stays.
 
 ## Place and route
 
@@ -316,7 +317,7 @@ Port delays are a share of the clock's period, counted from the mean clock arriv
 
 | Setting | Value | Reason |
 |---|---|---|
-| SYNTH_ARGS | -noabc | on the staged design the deepest clk_word path is one to four cells shorter with it, for at most 35 more cells and on the final RTL 136 fewer (Synthesis) |
+| SYNTH_ARGS | -noabc | on the staged design the deepest clk_word path is one to four cells shorter with it, for at most 35 more cells and on the RTL of attempt 3 136 fewer (Synthesis) |
 | ADDER_MAP_FILE | empty | the platform's adder map fixes every sum as a chain of half adders, which ABC cannot restructure; the sequencer's lane counts came out 12 ns slower at the slow corner with it |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15 ns, 0.2 ns | the repair sees placement parasitics, the report sees extracted ones |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in POST_CTS_TCL after the SDC is read again |
@@ -326,6 +327,7 @@ Port delays are a share of the clock's period, counted from the mean clock arriv
 | pin access | one access point a pin (`flow/access.tcl`) | the tool's own minimum spent 27 of rx_logic's 38 CPU minutes of global routing on pin access |
 | CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | without it the detailed router left met1 shorts between abutting complex cells (a221o, a222oi, o21ai) that only its last passes cleared, at 12 to 46 CPU minutes (run H against J) |
 | antenna repair | repair_antennas -ratio_margin 30 after global routing | nets that only just pass can be tipped over by the detailed router |
+| CORE_MARGIN | rx_logic 4 um | with the platform's 1 um the right edge's met3 pins stood 0.3 um from the via stacks of the last met4 strap, and the router never cleared the 29 spacing faults (attempt 4) |
 | conb_1 | one free site on each side | conb_1 beside some cells breaks npc.2 |
 | OR_SEED | 17 | |
 
@@ -355,23 +357,26 @@ One run of each top, from the routed and extracted layout. Cells are every place
 | Top | Cells | Core area | Run time | Route violations | Antenna violations | Setup slack, slow | Hold slack, slow | Setup slack, fast | Hold slack, fast |
 |---|---|---|---|---|---|---|---|---|---|
 | tx_logic, 4 cores | 4,477 | 97,278 um2 | 21 min | 0 | 0 | 0.151 ns | 0.158 ns | 2.709 ns | 0.155 ns |
+| rx_logic staged (attempt 5), 4 threads | 27,832 | 704,841 um2 (0.70 mm2) | 42.5 min, 116.1 CPU min | 0 | 0 | -0.387 ns | 0.215 ns | 2.012 ns | 0.138 ns |
 | rx_logic unstaged, 4 cores | 32,318 | 694,138 um2 (0.69 mm2) | 53 min | 0 | 0 | -7.979 ns | 0.167 ns | 1.289 ns | 0.142 ns |
 
 Both earlier runs read back a derate of 5.0%. Detailed routing took 34 of the unstaged rx_logic's 53 minutes, at 3.7 cores on average. The unstaged rx_logic missed setup at the slow corner in two clock groups: clk_word by 7.98 ns, from sequencer.lane_index[0] to sequencer.status[187] through 35 cells (a 17-way read, a compare, adds, a pass-map look-up and the write-back in one word, fmax 63.8 MHz and 894 failing endpoints at nominal extraction), and clk_core by 0.18 ns, from the common read pointer through the 136 multiplexers of the lane FIFOs to core.older[68].
 
 #### rx_logic attempts on the staged design
 
-Each attempt ran `python3 -m flow.run rx_logic --cores 2` on the RTL committed for it. The first two were stopped once their timing after clock tree synthesis or global routing showed the paths to fix, and the third could not finish detailed routing within the session, so no attempt has figures after routing and extraction, and none has route or antenna violation counts.
+Attempts 1 to 3 ran `python3 -m flow.run rx_logic --cores 2` and attempts 4 and 5 `--cores 4`, each on the RTL committed for it. The first two were stopped once their timing after clock tree synthesis or global routing showed the paths to fix, the third could not finish detailed routing within the session, and the fourth was stopped in detailed routing when the same 29 faults had stood for ten iterations. Attempt 5 is the first to finish, with the settings of the table above.
 
 | Attempt | RTL | Reached | Setup slack, slow | Hold slack, slow | Synthesis cells | Placed cells with tap cells | Core area | Minutes |
 |---|---|---|---|---|---|---|---|---|
 | 1 | staged visits, one read pointer a FIFO | global routing | -0.84 ns (clk_word, activity verdict to data_valid), -0.49 ns (clk_core, read pointer to older byte) | 0.138 ns | 27,406 | 40,045 | 709,449 um2 | 35, stopped |
 | 2 | a second read pointer for the older byte, the activity verdict from flops | repair after clock tree synthesis | -0.90 ns (FRAME verdict), 221 endpoints failing against the repair's 0.2 ns margin | 0.150 ns (334 hold buffers) | 28,038 | 40,722 | 723,364 um2 | 37, stopped |
 | 3 | the code plus and minus UI_CODES with the fetch; the re-centring room, MARK's last comparison, the anchor sum, the eye's widths and the spare anchor less the centre registered; the distance and the divider's subtraction split | detailed routing, stopped at the end of the session in its second iteration (the first left 17,888 violations to the later ones) | -0.27 ns after the repair that follows clock tree synthesis; -1.03 ns at global routing (clk_word, every code against its target to the shared counter), 687 endpoints failing | 0.154 ns at global routing | 27,951 | 40,980 | 735,837 um2 | 75, stopped |
+| 4 | code-at-target flags, lane causes, quotients, probes, rounded dividends and sums registered; a narrower divider; the scan's run ends judged a word ahead; a registered lane shift; pending target and edge-flag writes forwarded to every reader; one shifter by align plus slip a lane and shared operand fields (3,800 fewer cells) | detailed routing, stopped after 15 iterations with 29 met3 spacing faults between the right edge's pins and VDD | -0.59 ns at global routing (clk_word, the median count and the first anchor's sum), 234 endpoints failing | 0.15 ns or more | 24,449 | 27,484 without 9,300 tap cells | 704,841 um2 | 44, stopped |
+| 5 | the same RTL, with a 4 um margin between core and die | finished, routed and extracted | -0.387 ns (clk_word, sequencer.lsb[6] to sequencer.rounded_moved[22], 13 cells) | 0.215 ns | 24,449 | 27,832 without tap cells (flow bench) | 704,841 um2 | 42.5 (116.1 CPU minutes) |
 
-The staged design brought the worst setup slack from -7.98 ns to between -0.3 and -1.0 ns, so the clk_word row of the slow corner is still missed after three attempts. The flow repairs timing once, after clock tree synthesis and on placement parasitics with a 0.2 ns margin, and the global routing's parasitics then take up to 0.75 ns more. After attempt 3's global routing the failing endpoints are control paths behind the shared word counter and the step register (count to the position and status writes, 271 and 49 endpoints, -0.47 and -0.34 ns), the check of every code against its target (-1.01 ns), the first anchor's sum (-0.98 ns), the multiplier's adder (-0.76 ns), the divider (-0.73 ns), the median counts (-0.59 ns) and the run scan (-0.50 ns). Each fits in a word with one more registered stage or a copy of the counter for its compares, or with a repair after global routing in the flow.
+The staged design brought the worst setup slack from -7.98 ns to -0.387 ns in attempt 5, with no route or antenna violation, hold met at both corners and clk_core met, so the clk_word row of the slow corner is still missed after five attempts. Its worst path multiplies the code step by a distance and rounds it in one word, and the next endpoints are the median count and the first anchor's sum. The flow repairs timing once, after clock tree synthesis and on placement parasitics with a 0.2 ns margin, and the global routing's parasitics then take up to 0.75 ns more. After attempt 3's global routing the failing endpoints are control paths behind the shared word counter and the step register (count to the position and status writes, 271 and 49 endpoints, -0.47 and -0.34 ns), the check of every code against its target (-1.01 ns), the first anchor's sum (-0.98 ns), the multiplier's adder (-0.76 ns), the divider (-0.73 ns), the median counts (-0.59 ns) and the run scan (-0.50 ns). Each fits in a word with one more registered stage or a copy of the counter for its compares, or with a repair after global routing in the flow.
 
-Cells stay above the budget of 25,000 placed standard cells. The flow's synthesis gives 27,951 cells, and attempt 3 had 31,358 placed cells besides 9,827 tap cells after global routing (read from its database), against 32,318 for the unstaged design after the whole flow. Attempt 2 added 138 setup and 334 hold buffers in its repair. The core area follows the flow's utilisation of 40%.
+Cells stay above the budget of 25,000 placed standard cells. Attempt 5 has 27,832 placed standard cells after the whole flow, from the flow's synthesis of 24,449 cells (27,951 for attempt 3's RTL), and attempt 3 had 31,358 placed cells besides 9,827 tap cells after global routing (read from its database), against 32,318 for the unstaged design after the whole flow. Attempt 2 added 138 setup and 334 hold buffers in its repair. The core area follows the flow's utilisation of 40%.
 
 ## Checks
 
@@ -436,3 +441,5 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | a duplicate of the divider release flop for the read pointers was merged back into it | Yosys merges flops with the same inputs, and a keep attribute on the signal does not stop it | the copy is not needed: the read pointers start from the synchronised written flag alone |
 | flow attempt 1 missed setup by 0.49 ns on clk_core (a read pointer to the older byte) and by 0.84 ns on clk_word (the activity verdict to data_valid) after global routing | the hold repair put a 1.5 ns delay cell on the read pointer, which fed both the older byte (one clk_core period) and the clk_word capture that needed the delay; the verdict still ran from the failure bits through a 16-way multiplexer to the link state | a second read pointer a FIFO for the older byte; the activity verdict read from flops, and the flag of a spare carrying a failed lane registered |
 | flow attempt 2 left -0.90 ns after the repair that follows clock tree synthesis, on the FRAME verdict (-0.90 ns), the re-centring check (-0.87 ns), MARK's last comparison (-0.68 ns), the distance to the clock path and the clock path's delay (-0.60 ns), the divider (-0.55 ns), the eye width (-0.50 ns) and the anchor (-0.28 ns) | each held an adder of 7 to 25 bits ahead of a compare, a look-up or a write in one word, and the flow's ABC speed script maps such adders with a carry chain of up to 15 cells | the code plus and minus UI_CODES taken with the fetch, the re-centring slip and room, MARK's comparison, the anchor sum and the eye's cut and failing widths registered; the distance's low ten bits and borrow a word ahead of its high bits; the spare anchor less the centre registered; the divider's trial subtraction split in two halves with the upper half chosen by the lower half's borrow |
+| flow attempt 3 left -1.03 ns at global routing on every code against its target into the shared counter, the first anchor's sum, the multiplier's adder, the divider, the median counts and the run scan, with 31,358 placed cells | each compare of 17 codes, sum and trial subtraction still ran through 12 to 16 cells in one word behind the counter or the step register, and every lane kept a shifter for its align and one for its slip | code-at-target flags, lane causes, quotients, probes, rounded dividends and sums registered, a narrower divider, the scan's run ends judged a word ahead, a registered lane shift, pending target and edge-flag writes forwarded to every reader; one shifter by align plus slip a lane and shared operand fields, 3,800 fewer cells |
+| flow attempt 4 stopped with 29 met3 spacing faults that stood through ten detailed-routing iterations | the right edge's met3 pins stood 0.3 um from the via stacks of the last met4 strap, because the platform leaves 1 um between core and die | CORE_MARGIN = 4 for rx_logic; attempt 5 routed with no violation |
