@@ -41,9 +41,16 @@ crossings: setup
 	  for bench in $(BLOCKS); do signoff sim benches/crossed.toml $$bench --corner $$corner || exit 1; done; \
 	done
 
+# The flow starts ahead of the tests, because signoff asks for its bench only after the
+# simulations of the locked rows; the flow bench then waits for this run and reads it.
 test: setup
-	python3 -m pytest -q
-	$(MAKE) signoff
+	mkdir -p build/flow
+	python3 -m flow.run > build/flow/make_test.log 2>&1 & flow=$$!; \
+	echo "flow: started ahead of the tests, log in build/flow/make_test.log"; \
+	python3 -m pytest -q || { kill $$flow; exit 1; }; \
+	status=0; $(MAKE) signoff || status=$$?; \
+	wait $$flow || echo "flow: the run ahead of the tests failed, see build/flow/make_test.log"; \
+	exit $$status
 
 signoff: setup extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

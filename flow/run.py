@@ -1,4 +1,5 @@
 import argparse
+import fcntl
 import hashlib
 import json
 import os
@@ -88,11 +89,20 @@ def wait(processes):
     return ended
 
 
-def run_tops(cores, fresh):
-    """run the stale tops side by side, each on its own share of threads; {top: run folder}"""
+def run_tops(cores, fresh, root=None):
+    """run the stale tops side by side, each on its own share of threads; {top: run folder}.
+    A second caller waits for the first and then reads the runs that it finished."""
+    folder = (root or ROOT) / "build" / "flow"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return run_stale(cores, fresh, folder)
+
+
+def run_stale(cores, fresh, folder):
     runs, stale = {}, {}
     for top, threads in cores.items():
-        run = ROOT / "build" / "flow" / top
+        run = folder / top
         runs[top] = run
         wanted = digest(top)
         stamp = run / "sources.sha256"
@@ -187,4 +197,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # a terminated bench takes its flows down with it, which run in sessions of their own
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
     sys.exit(main())

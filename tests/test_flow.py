@@ -309,3 +309,35 @@ def test_bench_prints_each_top_and_the_worst_figures(monkeypatch, capsys, tmp_pa
     assert "setup_slack_slow_ns = -0.182886" in out
     assert "hold_slack_fast_ns = 0.012" in out
     assert "derate_pct = 5.0" in out
+
+
+def test_a_second_bench_waits_for_the_flow_in_progress_and_reads_it(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    monkeypatch.setattr(run, "POLL_SECONDS", 0.05)
+    started = []
+
+    def fake_start(top, folder, cores):
+        started.append(top)
+        return subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.5)"])
+
+    monkeypatch.setattr(run, "start", fake_start)
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda _: run.run_tops({"tx_logic": 1}, False, root=tmp_path), range(2)))
+    assert started == ["tx_logic"]
+    assert runs[0] == runs[1] == {"tx_logic": tmp_path / "build" / "flow" / "tx_logic"}
+    assert (tmp_path / "build" / "flow" / "tx_logic" / "sources.sha256").read_text().strip() == run.digest("tx_logic")
+
+
+def test_a_failed_flow_is_run_again_by_the_next_caller(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "POLL_SECONDS", 0.05)
+    codes = [2, 0]
+
+    def fake_start(top, folder, cores):
+        return subprocess.Popen([sys.executable, "-c", f"import sys; sys.exit({codes.pop(0)})"])
+
+    monkeypatch.setattr(run, "start", fake_start)
+    with pytest.raises(run.FlowError):
+        run.run_tops({"tx_logic": 1}, False, root=tmp_path)
+    assert run.run_tops({"tx_logic": 1}, False, root=tmp_path) == {"tx_logic": tmp_path / "build" / "flow" / "tx_logic"}
+    assert codes == []

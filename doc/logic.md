@@ -297,7 +297,7 @@ On that RTL -noabc takes one cell off the deepest path and 136 cells off the cou
 
 ## Place and route
 
-`make flow` runs `python3 -m flow.run`, which takes tx_logic and rx_logic side by side through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated. Each top runs on a stated share of the cores that the process may use (`NUM_CORES`): tx_logic on one thread and rx_logic on half of the cores (four on eight, one on two), so that the simulations that `signoff run` starts beside the flow keep the rest. `--cores N` sets the threads of each named top.
+`make flow` runs `python3 -m flow.run`, which takes tx_logic and rx_logic side by side through the stock OpenROAD flow scripts in $FLOW_HOME (platform sky130hd), starting from the RTL in `rtl/`. Each top runs in `build/flow/TOP/`, into which the script copies the RTL and the files of `flow/`; nothing is written into $FLOW_HOME. Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). A finished run whose RTL, flow files, $FLOW_HOME and $PDK_ROOT hash to the value in `build/flow/TOP/sources.sha256` is read again rather than repeated. Each top runs on a stated share of the cores that the process may use (`NUM_CORES`): tx_logic on one thread and rx_logic on half of the cores (four on eight, one on two), so that the simulations that `signoff run` starts beside the flow keep the rest. `--cores N` sets the threads of each named top. signoff asks for its benches in the order of the rows, and the locked rows of the flow come after every simulation's, so `make test` starts the flow ahead of the Python tests. A second `flow.run` waits on a lock in `build/flow/` for the one in progress and then reads the runs that it finished, so the flow bench in `signoff run` reads that run, or runs the flow itself when it was not started or failed.
 
 The flow repairs and reports two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). Each SDC sets a derate of 0.95 early and 1.05 late on every cell and net delay. After routing, the layout is extracted with sky130A's OpenRCX rules from its Calibre decks, the maximum rules for the slow corner and the minimum rules for the fast one, and the worst path of every clock group is reported at each corner.
 
