@@ -1,6 +1,8 @@
 import argparse
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from logic import run
@@ -48,6 +50,13 @@ def summarise(records):
     return figures, errors
 
 
+def default_jobs(available=None):
+    """half of the cores that this process may use, at most four, because signoff runs the
+    bench beside its simulations and each case is one simulator"""
+    available = available or len(os.sched_getaffinity(0))
+    return max(1, min(4, available // 2))
+
+
 def line(record, seconds):
     text = f"case {record['case']}: {record['verdict']} ({seconds:.0f} s)"
     if record.get("detail"):
@@ -59,6 +68,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m logic.bench")
     parser.add_argument("cases", nargs="*", help="cases to run, all when none is named")
     parser.add_argument("--workdir", help="work folder, default $SIGNOFF_DIR/logic or a new temporary one")
+    parser.add_argument("--jobs", type=int, help="cases run side by side, default half of the cores, at most 4")
     options = parser.parse_args(argv)
 
     names = [name for name, _ in CASES]
@@ -66,6 +76,8 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown case {', '.join(unknown)}")
     chosen = options.cases or names
+    if options.jobs is not None and options.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     workdir = run.work_folder(options.workdir, "logic")
     print(f"work folder {workdir}")
@@ -77,14 +89,17 @@ def main(argv=None):
         print(f"build failed: {error}")
         return 2
 
-    records = []
-    for name in chosen:
+    def timed(name):
         began = time.monotonic()
-        record = run.run_case(image, workdir, name)
-        records.append(record)
-        print(line(record, time.monotonic() - began), flush=True)
-        for note in record.get("notes", []):
-            print(f"    {note}")
+        return run.run_case(image, workdir, name), time.monotonic() - began
+
+    records = []
+    with ThreadPoolExecutor(options.jobs or default_jobs()) as pool:
+        for record, seconds in pool.map(timed, chosen):
+            records.append(record)
+            print(line(record, seconds), flush=True)
+            for note in record.get("notes", []):
+                print(f"    {note}")
 
     figures, errors = summarise(records)
     print(f"bench time {time.monotonic() - start:.0f} s")

@@ -117,3 +117,31 @@ def test_train_refuses_a_garbled_lane_before_simulating(monkeypatch, tmp_path):
     del broken["open_ui"]
     with pytest.raises(model.LaneError):
         train.train(broken, tmp_path)
+
+
+def test_cases_side_by_side_print_in_the_order_of_the_list(monkeypatch, tmp_path, capsys):
+    import time as clock
+
+    monkeypatch.setattr(run, "build", lambda workdir: tmp_path / "image")
+
+    def slow_first(image, workdir, name, extra=None):
+        clock.sleep(0.2 if name == bench.CASES[0][0] else 0.0)
+        return record(name, "pass", bringup_word_clocks=1900)
+
+    monkeypatch.setattr(run, "run_case", slow_first)
+    assert bench.main(["--workdir", str(tmp_path), "--jobs", "3"]) == 0
+    printed = [text.split(":")[0][len("case "):] for text in capsys.readouterr().out.splitlines()
+               if text.startswith("case ")]
+    assert printed == [name for name, _ in bench.CASES]
+
+
+def test_default_jobs_take_half_the_cores_up_to_four():
+    assert bench.default_jobs(8) == 4
+    assert bench.default_jobs(16) == 4
+    assert bench.default_jobs(2) == 1
+    assert bench.default_jobs(1) == 1
+
+
+def test_bench_refuses_no_jobs(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.main(["--workdir", str(tmp_path), "--jobs", "0"])

@@ -11,7 +11,7 @@ The logic bench runs `tx_logic` and `rx_logic` together in Icarus with a model o
 | `logic/model.py` | corner numbers, drift ends, lane placement and the model's own eye |
 | `logic/sim.py`, `logic/registers.py` | harness settings, register bus, register decoding |
 | `logic/cases.py` | the cocotb cases |
-| `logic/run.py`, `logic/bench.py` | build and run, one simulator process a case; the command bench |
+| `logic/run.py`, `logic/bench.py` | build and run, one simulator process a case, the cases side by side on half of the cores (at most four, `--jobs N`); the command bench |
 | `logic/train.py` | the code choice for the lane and model benches |
 | `logic/trace.py` | the training trace |
 | `logic/cells.py` | the cell count and area of both tops on sky130hd (`make cells`) |
@@ -196,9 +196,9 @@ The whole bench (29 cases) took 242 s of wall time and 238 s of user time under 
 
 ## Planted faults
 
-The fault `demap_shifts_lanes` in `signoff/alavek.toml` applies `tests/faults/rx_demap_shift.patch` to a copy of the project. The patch writes rx_logic's de-map in `rtl/rx_sequencer.sv` as a shift repair. With a lane failed or re-centring, every logical lane from that lane upward takes the physical lane above it, and logical lane 15 takes the spare. tx_logic still sends only the named lane on the spare, as REMAP tells it, so each logical lane above it is read from the wrong physical lane. The row `logic_failures` catches it.
+The fault `demap_shifts_lanes` in `signoff/alavek.toml` applies `tests/faults/rx_demap_shift.patch` to a copy of the project. The patch writes rx_logic's de-map in `rtl/rx_demap.sv` as a shift repair. With a lane failed or re-centring, every logical lane from that lane upward takes the physical lane above it, and logical lane 15 takes the spare. tx_logic still sends only the named lane on the spare, as REMAP tells it, so each logical lane above it is read from the wrong physical lane. The row `logic_failures` catches it.
 
-On a patched copy `python3 -m logic.bench` built the design, ran all 29 cases to a verdict and printed failures = 13 (267 s). The same command on the clean tree printed failures = 0, cases = 29. The failing cases were these:
+On the staged design a patched copy ran `python3 -m logic.bench stuck_low clean_tt`: stuck_low failed and clean_tt passed (failures = 1, cases = 2). The rest of this section is from the design before staging, when the de-map stood in `rtl/rx_sequencer.sv`. On a patched copy `python3 -m logic.bench` built the design, ran all 29 cases to a verdict and printed failures = 13 (267 s). The same command on the clean tree printed failures = 0, cases = 29. The failing cases were these:
 
 | Case | Result with the fault |
 |---|---|
