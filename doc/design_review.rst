@@ -238,12 +238,12 @@ Status names the run that covers a finding today, or the part that will cover it
      - high
      - rx_logic missed setup at the slow corner by 7.98 ns on clk_word over about 900 endpoints (flow bench, extracted at maximum RC). The worst path ended at lane 6's slip (status[187]). lane_index selected one lane's offset, code and slip through a 17-way multiplexer, compared, added, picked a bit of that lane's 32-bit pass map and wrote back, 30 to 35 cells within one 8 ns word. A multicycle exception cannot hold it, because FRAME and TRACK move lane_index and write in every word. clk_core missed by 0.18 ns, because one read pointer drove the selects of 136 multiplexers across the 17 FIFOs on a 0.69 mm² core.
      - The sequencer handles a lane in stages. The selected lane's state is fetched into registers, computed on and written back one word later, so lane i-1 is written while lane i is fetched, and products and run counts are registered. No timing exception stands in for the staging. Each FIFO has a read pointer of its own.
-     - Logic bench, all 29 cases on the staged design: 0 failures, clean bring-up in 2,406 word clocks. Flow bench rows ``flow_setup_slack_slow``, ``flow_hold_slack_slow``, ``flow_setup_slack_fast`` and ``flow_hold_slack_fast`` on the staged design: see ``flow_setup_slack_slow`` in ``signoff/pending`` where it is listed. The flow's figures for the staged design are given in the logic notes under Place and route.
+     - Logic bench, all 29 cases on the staged design: 0 failures, clean bring-up in 2,407 word clocks. Flow bench on the staged design (attempt 5 in the logic notes, Place and route): hold met at both corners, setup met at the fast corner and clk_core met, clk_word at the slow corner still missed by 0.387 ns after five attempts (``flow_setup_slack_slow`` in ``signoff/pending``): open.
    * - DR46
      - medium
      - After the flow rx_logic held 32,318 cells on a 0.69 mm² core against its budget of 25,000, while the README and the datasheet quoted the 24,818 cells of Yosys's mapping as within the budget.
      - The flow bench prints each top's placed standard cells, tap, fill and decap cells apart, and its core area. The documents quote that count.
-     - Project row ``flow_rx_logic_cells`` (at most 25,000 placed standard cells) reads ``rx_logic_cells`` from the flow bench, which prints ``rx_logic_core_area_um2`` beside it: built.
+     - Project row ``flow_rx_logic_cells`` (at most 25,000 placed standard cells) reads ``rx_logic_cells`` from the flow bench, which prints ``rx_logic_core_area_um2`` beside it: built, and 27,832 on the staged design (``flow_rx_logic_cells`` in ``signoff/pending``): open.
    * - DR47
      - high
      - The model bench stopped on a shut eye, because the data delay and the evaluation raised where no latency labelled every bit or no wall was found, although the width was already 0 for such an eye. A circuit slip that closed the eye therefore stopped the bench instead of failing a model row, and the fourth planted fault did not exist.

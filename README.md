@@ -12,74 +12,90 @@ clock lane: txser (1010) -> txdrv ==== route ============================= rxter
 
 ## Results
 
-txdrv is drawn in Magic (`layout/txdrv.py`, 248 x 313 um) and every bench and the lane simulate its extracted netlist (capacitance only). Every other block is simulated from its schematic with junction areas and estimated wire loads. The figures come from ngspice with the kit's models, in the run of `.ci/run` described under Use. The lane bench runs one data lane and the clock lane, every block of the data path as transistors, through the long route with PRBS7, at the code that rx_logic chose when it was trained in Icarus on that corner's model. A run of 128 bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is claimed from the transistor runs. Model figures are estimates at 1e-12 with the noise and jitter stated in the datasheet.
+txdrv is drawn in Magic (`layout/txdrv.py`, 248 x 313 um) and every bench and the lane simulate its extracted netlist (capacitance only, parallel fingers joined by `make extracted`). Every other block is simulated from its schematic with junction areas and estimated wire loads. The figures come from ngspice with the kit's models and from the OpenROAD flow, in the run of `.ci/run` described under Use. The lane bench runs one data lane and the clock lane, every block of the data path as transistors, with PRBS7 at the code that rx_logic chose when it was trained in Icarus on that corner's model: the long route at every corner, and the short route at ss, the corner of least model margin on that route. A run of 128 bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is claimed from the transistor runs. Model figures are estimates at 1e-12 with the noise and jitter stated in the datasheet.
 
 | Figure | tt | ss | ff | Specification | Run, source, bits |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long route | 0 | 0 | 0 | 0 | lane, schematic and extracted txdrv, 128 bits a corner |
-| Deskew code chosen by rx_logic | 26 | 15 | 2 | | lane, RTL on the model |
-| Eye height at the receiver pad, long route, pce on | 460.1 mVppd | 509.4 mVppd | 403.7 mVppd | at least 120 mVppd at ss, extracted driver | lane, schematic and extracted txdrv, 128 bits |
-| Eye width at the receiver pad | 0.830 UI | 0.860 UI | 0.800 UI | at least 0.5 UI at ss, extracted driver | lane, schematic and extracted txdrv, 128 bits |
-| Model pad eye against transistors, height and width | 0.7%, 0.6% | 1.4%, 1.2% | 0.8%, 0.6% | within 20% | lane, model against schematic and extracted txdrv |
-| Model sampling phase less the lane's | +0.004 UI | +0.019 UI | -0.009 UI | within 0.03 UI (project row) | lane, model against schematic and extracted txdrv |
-| Energy per data bit | 11.03 pJ/bit | 10.00 pJ/bit | 11.99 pJ/bit | at most 28 pJ/bit at tt (plan 9.0) | lane, schematic and extracted txdrv, 128 bits |
-| Slicer clock duty error in the lane | 0.04% | 0.43% | -0.28% | within 1% (project row) | lane, schematic and extracted txdrv |
-| Timing margin at 1e-12, long route (3 mA, pce on) | 0.643 UI | 0.595 UI | 0.700 UI | at least 0.3 UI | model bench, model of the schematic blocks and extracted txdrv |
-| Timing margin at 1e-12, long route (3 mA, pce off) | 0.728 UI | 0.622 UI | 0.751 UI | | model bench, model of the schematic blocks and extracted txdrv |
-| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.871 UI | 0.857 UI | 0.912 UI | at least 0.3 UI | model bench, model of the schematic blocks and extracted txdrv |
+| PRBS7 bit errors, long route (3 mA, pce on) | 0 | 0 | 0 | 0 | lane, schematic and extracted txdrv, 128 bits a corner |
+| Deskew code chosen by rx_logic, long route | 26 | 15 | 2 | | lane, RTL on the model |
+| Eye height at the receiver pad, long route | 460.0 mVppd | 509.6 mVppd | 403.6 mVppd | at least 120 mVppd at ss, extracted driver | lane, schematic and extracted txdrv, 128 bits |
+| Eye width at the receiver pad, long route | 0.830 UI | 0.860 UI | 0.800 UI | at least 0.5 UI at ss, extracted driver | lane, schematic and extracted txdrv, 128 bits |
+| Model pad eye against transistors, long route, height and width | 1.3%, 0.6% | 0.1%, 0.6% | 1.3%, 1.3% | within 20% | lane, model against schematic and extracted txdrv |
+| Model sampling phase less the lane's, long route | +0.003 UI | +0.012 UI | -0.001 UI | within 0.03 UI (project row) | lane, model against schematic and extracted txdrv |
+| PRBS7 bit errors, short route (0.6 mA, pce off) | | 0 | | 0 at ss (project row) | lane at ss, schematic and extracted txdrv, 128 bits |
+| Deskew code chosen by rx_logic, short route | | 12 | | | lane at ss, RTL on the model |
+| Eye at the receiver pad, short route, height and width | | 148.1 mVppd, 0.995 UI | | | lane at ss, schematic and extracted txdrv, 128 bits |
+| Model against transistors, short route: pad eye height and width, sampling phase | | 1.2%, 0.0%, -0.019 UI | | within 20%, 20% and 0.03 UI (project rows) | lane at ss, model against schematic and extracted txdrv |
+| Energy per data bit, long route | 11.05 pJ/bit | 10.03 pJ/bit | 11.99 pJ/bit | at most 28 pJ/bit at tt (plan 9.0) | lane, schematic and extracted txdrv, 128 bits |
+| Slicer clock duty error in the lane | 0.04% | 0.44% | -0.28% | within 1% (project row) | lane, schematic and extracted txdrv |
+| Timing margin at 1e-12, long route (3 mA, pce on) | 0.633 UI | 0.598 UI | 0.683 UI | at least 0.3 UI | model bench, model of the schematic blocks and extracted txdrv |
+| Timing margin at 1e-12, long route (3 mA, pce off) | 0.735 UI | 0.649 UI | 0.770 UI | | model bench, model of the schematic blocks and extracted txdrv |
+| Timing margin at 1e-12, short route (0.6 mA, pce off) | 0.881 UI | 0.902 UI | 0.900 UI | at least 0.3 UI | model bench, model of the schematic blocks and extracted txdrv |
 | Receiver at 80 mVppd, 2 Gb/s, input common mode 0.3, 0.9, 1.5 V, -40 and 125 C | 0 errors | 0 errors | 0 errors | 0 errors, 8 mismatch samples at tt | rx, schematic, 128 bits a run |
 | Driver \|Vod\| at 3 mA | 288 to 319 mV | 317 to 353 mV | 254 to 279 mV | 230 to 380 mV | driver, extracted txdrv, -40/27/125 C |
 | Driver \|Vod\| at 1.2 mA | 118 to 131 mV | 131 to 146 mV | 104 to 114 mV | 90 to 150 mV | driver, extracted txdrv, -40/27/125 C |
 | Driver common mode, settled, 3 mA | 0.898 to 0.901 V | 0.854 to 0.857 V | 0.941 to 0.945 V | 0.80 to 1.00 V | driver, extracted txdrv, -40/27/125 C |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.785 to 0.964 V | 0.742 to 0.930 V | 0.820 to 1.007 V | 0.80 to 1.00 V (project rows, not met) | driver, extracted txdrv, -40/27/125 C, 60 bits |
-| Far-pad eye gain of pce on over pce off | 33.4 to 34.0 mV | 27.0 to 51.5 mV | 23.3 to 31.5 mV | at least 0 (project row) | driver, extracted txdrv, -40/27/125 C, 60 bits |
+| Driver common mode over PRBS7, 3 mA, pce on, lowest and highest | 0.785 to 0.852, 0.902 to 0.964 V | 0.742 to 0.796, 0.876 to 0.930 V | 0.820 to 0.912, 0.945 to 1.007 V | 0.80 to 1.00 V (project rows, not met) | driver, extracted txdrv, -40/27/125 C, 60 bits |
+| Far-pad eye gain of pce on over pce off | 33.3 to 34.0 mV | 27.0 to 51.3 mV | 23.3 to 31.5 mV | at least 0 (project row) | driver, extracted txdrv, -40/27/125 C, 60 bits |
 | Charge that Cp gives the pads over a transition | -8.1 to -0.9 fC | -22.9 to -5.4 fC | -5.8 to 7.4 fC | at least 10 fC (project row, not met) | driver, extracted txdrv, -40/27/125 C |
-| Pulse lead on the near-pad crossing, leg imbalance | 156 to 168 ps, 15.3 to 47.1% | 179 to 192 ps, 17.6 to 74.5% | 131 to 149 ps, 19.5 to 38.0% | at least 0 ps, at most 5% (project rows, imbalance not met) | driver, extracted txdrv, -40/27/125 C |
-| Driver power at 3 mA, pce on | 11.1 to 11.7 mW | 9.9 to 10.5 mW | 12.2 to 12.9 mW | at most 9 mW at tt (project row, not met) | driver, extracted txdrv, -40/27/125 C |
-| Drawn driver alone, \|Vod\| at 3 mA | 288 to 319 mV | 317 to 353 mV | 254 to 279 mV | 230 to 380 mV | txdrv, extracted txdrv, -40/27/125 C |
+| Pulse lead on the near-pad crossing | 156 to 168 ps | 179 to 192 ps | 131 to 149 ps | at least 0 ps (project row) | driver, extracted txdrv, -40/27/125 C |
+| Pulse leg charge imbalance | 15.3 to 47.1% | 18.0 to 74.6% | 19.5 to 38.0% | at most 5% (project row, not met) | driver, extracted txdrv, -40/27/125 C |
+| Driver power at 3 mA, pce on | 11.1 to 11.7 mW | 9.9 to 10.5 mW | 12.2 to 12.9 mW | at most 9 mW at tt, 27 C (project row, not met) | driver, extracted txdrv, -40/27/125 C |
 | txdrv layout: DRC errors, LVS, area | 0, match, 77,711 um² | | | 0 errors and a match | txdrv configuration, layout |
 | Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew, schematic |
-| Largest deskew step | 24.7 ps | 33.6 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
+| Largest deskew step | 24.6 ps | 33.5 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
 | Logic bench cases failed, of 29 | 0 | | | 0 | logic, RTL on the lane model |
-| Bring-up of 17 lanes, clean link | 2425 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
-| rx_logic and tx_logic, sky130hd cells | 24,818 and 3,236 | | | rx_logic at most 25,000 (plan) | make cells, Yosys |
+| Bring-up of 17 lanes, clean link | 2407 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
+| Placed standard cells, tx_logic and rx_logic (tap, fill and decap cells apart) | 4,526 and 27,832 | | | rx_logic at most 25,000 (project row, not met) | flow, routed layout |
+| Core area, tx_logic and rx_logic | 97,278 and 704,841 um² | | | | flow, routed layout |
+| Route and antenna violations, both tops | 0 and 0 | | | 0 | flow, routed layout |
+| Worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.387 ns, 0.160 ns | | | at least 0 (setup not met, rx_logic's clk_word) | flow, extracted layout |
+| Worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.012 ns, 0.138 ns | | | at least 0 | flow, extracted layout |
 
-Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The drawn driver alone (`signoff/txdrv.toml`) passes DRC (KLayout's deck and Magic's full rules) and LVS against `circuits/txdrv.sp`, and meets `vod_3ma_drawn` at the three corners and -40, 27 and 125 C. Its layout is drawn in `doc/txdrv_layout.png`.
+Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The drawn driver alone (`signoff/txdrv.toml`) passes DRC (KLayout's deck and Magic's full rules) and LVS against `circuits/txdrv.sp`, and meets `vod_3ma_drawn` at the three corners and -40, 27 and 125 C. Its layout is drawn in `doc/txdrv_layout.png`. Four planted faults are caught by sign-off: the de-map shifting lanes (`logic_failures`), two deskew code bits swapped (`deskew_monotonic`), the slicers' input pair drawn far too long for its load (the project row `model_margin_long_slow`, the long route's margin at ss), and one finger of the bridge switch left off in the layout (`lvs` of `signoff/txdrv.toml`).
 
 ## Use
 
-The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog`, Magic (`magic`) and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make, magic and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb) are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
+The project needs these tools on the path: `signoff` (the sign-off command), `ngspice`, `iverilog`, Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Magic (`magic`) and GNU make, with the SKY130 kit (sky130A) under `$PDK_ROOT`. `.ci/run` installs ngspice, iverilog, make, magic and python3-venv with apt-get where they are missing, and fails if a tool is still missing. Python packages (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb) are installed by the Makefile into `build/venv` from `requirements.txt`, at pinned versions.
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at tt, runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 25 minutes a corner in the CI run above, with other simulations running beside it) |
+| `make lane` | characterises the blocks at `CORNER` (tt by default), runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 15 minutes at tt with the model bench beside it, whose runs it shares) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` took 56 minutes on eight cores, with only small scripts running beside it. The Python tests (331) passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with every failing row listed, and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. signoff runs up to eight simulations side by side. The wall time of each run, against the 19-minute CI run before txdrv was drawn, was:
+From a fresh clone with an empty HOME, `.ci/run` at commit 544920d took 101.3 minutes of wall time and 608.4 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). The 413 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (48 of its 55 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. signoff asked for the flow bench 57 minutes into the run, when the flow had finished, and its simulations ended after 73 minutes; the faults took the next 27 minutes and the drawn driver's configuration the last 2.
 
-| Bench | Runs | Wall time a run | Before the layout |
-|---|---|---|---|
-| lane (characterisation at its one driver setting, model, training, transistor lane) | 3 corners | 24.6 to 27.4 minutes | 9.6 to 11 minutes |
-| model | 3 corners | 23.4 to 24.8 minutes | 5.8 to 6 minutes |
-| driver | 3 corners x 3 temperatures, and tt once for the power row | 9.8 to 15.6 minutes | 2.3 to 3.3 minutes |
-| logic (29 cases) | 1, at tt | 5.7 minutes | 5.4 minutes |
-| rx | 18 corner runs and 24 mismatch samples | 0.8 to 1.4 minutes | 0.8 to 1.6 minutes |
-| deskew | 3 corners | 2.0 to 2.8 minutes | 2.3 to 2.8 minutes |
-| dlyring | 3 corners | 1.9 to 2.5 minutes | 1.8 to 2.2 minutes |
-| rxpre | 3 corners x 3 temperatures | under 0.5 minute | under 0.5 minute |
-| txdrv (drawn driver alone, with DRC, LVS, extraction and the layout fault) | 3 corners x 3 temperatures | about 2 s, under 1 minute in all | |
+| Bench | Runs | Minutes |
+|---|---|---|
+| flow, both tops side by side, started ahead of the tests | 1 | 164.2 CPU minutes: rx_logic 138.0 on four threads (54.6 minutes of wall time), tx_logic 26.3 on one |
+| rx | 18 corner runs and 24 mismatch samples | 211.6 |
+| lane | 3 corners | 110.4 |
+| driver | 3 corners x 3 temperatures | 109.5 |
+| model | 3 corners | 22.1, its sessions shared with the lane bench |
+| deskew | 3 corners | 17.2 |
+| logic (29 cases) | 1 | 15.5 |
+| dlyring | 3 corners | 10.8 |
+| rxpre | 3 corners x 3 temperatures | 6.7 |
+| fault slicer_pair_long (the model bench on the fault's copy, two corners at a time) | 3 | 41.8 (26.6 of wall time) |
+| fault demap_shifts_lanes (the logic bench) | 1 | 17.5 |
+| fault deskew_code_bits_swapped (the deskew bench) | 3 | 17.2 |
+| txdrv configuration (extraction, DRC, LVS, its bench and its fault) | | 8.5 |
 
-Every bench that holds txdrv now takes 3 to 4 times as long. The extracted netlist holds 975 devices, one for each finger, and 1,045 capacitors, against 162 devices in the schematic, which is the likely cause, but it was not measured apart. The CI run misses the 30 minutes it aims at (`ci_time` in the pending list). A netlist of the project's own with the parallel fingers merged, which signoff accepts with its `extracted` key, was not tried.
+Apart from the flow's, the minutes are the wall time of each run from its command file to its log's last line, summed over the bench's runs. With up to 13 threads on eight cores, a run's wall time exceeds its CPU time: the runs add up to 636 minutes, and the whole CI run used 608 CPU minutes, 164 of them in the flow. A receiver run took about 5 minutes here against about 2 alone on the machine. The three largest items are the receiver's 42 runs, the lane at three corners and the driver at nine points, each of which a locked row asks for.
+
+Two commits after that run cut its two longest tails: the logic bench runs its cases side by side on half of the cores (277 s for the 29 cases against 15.5 minutes, 0 failures and 2,407 word clocks), and the slicer pair fault is aimed at a copy of the long route's margin row at ss alone, so it runs one model bench in place of three. They were run by the release run below and by pytest, not by a whole `.ci/run`.
 
 Further make targets, whose results are recorded in the notes named:
 
 | Target | What it runs | Recorded in |
 |---|---|---|
+| `make flow` | tx_logic and rx_logic side by side through the OpenROAD flow (tx_logic on one thread, rx_logic on half of the cores; rx_logic took 42.5 minutes and 116 CPU minutes on four threads alone on the machine) | `doc/logic.md` |
+| `make extracted` | draws txdrv, extracts it with signoff and joins its parallel fingers (970 fingers into 157 transistors) into the netlist that every bench simulates (`make test` runs it first) | `doc/txdrv.md` |
 | `make blocks` | every block bench at `CORNER` (tt by default) | the block notes |
-| `make logic` | the logic bench alone (about 4 minutes) | `doc/logic_bench.md` |
+| `make logic` | the logic bench alone, its cases side by side on half of the cores (about 5 minutes on eight) | `doc/logic_bench.md` |
 | `make cells` | synthesises tx_logic and rx_logic with Yosys against the kit's sky130hd tt library and prints cells and area (about 2 minutes) | `doc/logic.md` |
 | `make training-trace` | one bring-up of all 17 lanes on the tt lane model, drawn as `doc/training_trace.png` | `doc/logic_bench.md` |
 | `make crossings` | every block bench at the crossed corners of `benches/crossed.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) | the block notes |
@@ -87,8 +103,9 @@ Further make targets, whose results are recorded in the notes named:
 | `make short-setting` | the model at tt, ss and ff with every driver setting, to choose the short route's setting | `doc/model.md` |
 | `make rx-sweep` | the rx bench from 0.3 to 1.5 V in 0.1 V steps, every corner, -40 and 125 C, with mismatch (about 14 CPU hours) | `doc/rx.md` |
 | `make channel` | regenerates the two route ladders and the loss plot | `doc/channel.md` |
-| `make layout` | draws txdrv in Magic and writes `build/gds/txdrv.gds` (`make test` runs it first) | `doc/txdrv.md` |
+| `make layout` | draws txdrv in Magic and writes `build/gds/txdrv.gds` | `doc/txdrv.md` |
 | `make layout-plot` | draws `doc/txdrv_layout.png` from that GDS with KLayout (needs a Python with the klayout module, `PYTHON_EXE`) | `doc/txdrv.md` |
+| `make plots RUN=...` | the pad eyes at each corner and the bathtub from a signoff run folder | `doc/datasheet.md` |
 
 ## Layout
 
@@ -97,11 +114,12 @@ Further make targets, whose results are recorded in the notes named:
 | `circuits/` | one block a file: txser, txdrv, rxterm, rxpre, slicer, rxdemux, rxdiv, dly, clkrx, dlyring; and the levels above (lane_tx, lane_rx, clock_rx) that the decks include |
 | `layout/` | the script that draws txdrv in Magic, and the script that plots it |
 | `rtl/` | tx_logic and rx_logic, one module a file |
+| `flow/` | the OpenROAD flow's configuration and constraints for both logic tops, the script of the `flow` bench and its report reader |
 | `channel/` | the route generator and the two generated ladders |
 | `benches/` | ngspice decks of each block, the rx bench, and the crossed corners' configuration |
 | `model/` | the link model: driver edge responses, vector-fitted routes, receiver and clock path, statistical eye and margin |
 | `lane/` | the script of the `model` and `lane` benches |
-| `sim/` | the waveform measurements (crossings, bit compare, pad eye, energy, duty, crossing spread) and the ngspice runner and raw-file reader, used by the model and the lane bench |
+| `sim/` | the waveform measurements (crossings, bit compare, pad eye, energy, duty, crossing spread), the ngspice runner with its cache of shared sessions, and the raw-file reader, used by the model and the lane bench |
 | `logic/` | the cocotb bench of the logic on the lane model, and the training that the lane bench uses |
 | `signoff/` | the sign-off configurations (`alavek.toml` for the lane and its blocks, `txdrv.toml` for the drawn driver alone), the locked limits and the pending list |
 | `doc/` | the datasheet, design notes of each block, the design review, and the plots |

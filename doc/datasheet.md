@@ -105,25 +105,31 @@ txdrv is simulated from its extracted layout (drawn in Magic, capacitance only) 
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, long route, 3 mA, pce on | 0 | 0 | 0 | 0 | lane | schematic and extracted txdrv, 128 bits a corner |
 | Deskew code, chosen by rx_logic on the corner's model | 26 | 15 | 2 | | lane | RTL in Icarus on the model |
-| Eye height at the receiver pad, long route | 460.1 mVppd | 509.4 mVppd | 403.7 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic and extracted txdrv, 128 bits |
+| Eye height at the receiver pad, long route | 460.0 mVppd | 509.6 mVppd | 403.6 mVppd | at least 120 mVppd at ss, extracted driver | lane | schematic and extracted txdrv, 128 bits |
 | Eye width at the receiver pad, long route | 0.830 UI | 0.860 UI | 0.800 UI | at least 0.5 UI at ss, extracted driver | lane | schematic and extracted txdrv, 128 bits |
-| Energy per data bit | 11.03 pJ | 10.00 pJ | 11.99 pJ | at most 28 pJ at tt (plan 9.0 pJ) | lane | schematic and extracted txdrv, 128 bits |
-| txser, txdrv, rxpre energy | 0.57, 5.84, 3.11 pJ | 0.53, 5.34, 2.78 pJ | 0.62, 6.29, 3.54 pJ | | lane | schematic and extracted txdrv, 128 bits |
-| slicers, demuxes, rxdiv, dly energy | 0.29, 0.08, 0.29, 0.85 pJ | 0.28, 0.08, 0.26, 0.72 pJ | 0.31, 0.09, 0.32, 0.82 pJ | | lane | schematic and extracted txdrv, 128 bits |
-| Slicer clock duty error, lane | 0.04% | 0.43% | -0.28% | within 1% (project row) | lane | schematic and extracted txdrv, 128 bits |
-| Sampling phase after the data crossing, even and odd | 0.518, 0.528 UI | 0.504, 0.525 UI | 0.524, 0.528 UI | | lane | schematic and extracted txdrv |
+| Energy per data bit, long route | 11.05 pJ | 10.03 pJ | 11.99 pJ | at most 28 pJ at tt (plan 9.0 pJ) | lane | schematic and extracted txdrv, 128 bits |
+| txser, txdrv, rxpre energy | 0.56, 5.86, 3.11 pJ | 0.52, 5.38, 2.79 pJ | 0.62, 6.30, 3.54 pJ | | lane | schematic and extracted txdrv, 128 bits |
+| slicers, demuxes, rxdiv, dly energy | 0.29, 0.08, 0.29, 0.85 pJ | 0.28, 0.07, 0.26, 0.72 pJ | 0.31, 0.09, 0.32, 0.82 pJ | | lane | schematic and extracted txdrv, 128 bits |
+| Slicer clock duty error, lane | 0.04% | 0.44% | -0.28% | within 1% (project row) | lane | schematic and extracted txdrv, 128 bits |
+| Sampling phase after the data crossing, even and odd | 0.522, 0.532 UI | 0.508, 0.529 UI | 0.526, 0.530 UI | | lane | schematic and extracted txdrv |
+| PRBS7 bit errors, short route, 0.6 mA, pce off | | 0 | | 0 at ss (project row) | lane at ss | schematic and extracted txdrv, 128 bits |
+| Deskew code, short route | | 12 | | | lane at ss | RTL in Icarus on the model |
+| Eye height and width at the receiver pad, short route | | 148.1 mVppd, 0.995 UI | | | lane at ss | schematic and extracted txdrv, 128 bits |
+| Energy per data bit, short route | | 6.33 pJ | | | lane at ss | schematic and extracted txdrv, 128 bits |
+| Slicer clock duty error, short route lane | | 0.43% | | | lane at ss | schematic and extracted txdrv, 128 bits |
 | \|Vod\| at 3 mA, -40/27/125 C | 288 to 319 mV | 317 to 353 mV | 254 to 279 mV | 230 to 380 mV | driver | extracted txdrv |
 | \|Vod\| at 1.2 mA, -40/27/125 C | 118 to 131 mV | 131 to 146 mV | 104 to 114 mV | 90 to 150 mV | driver | extracted txdrv |
 | Driver common mode, settled, 3 mA | 0.898 to 0.901 V | 0.854 to 0.857 V | 0.941 to 0.945 V | 0.80 to 1.00 V | driver | extracted txdrv |
-| Driver common mode over PRBS7, 3 mA, pce on | 0.785 to 0.964 V | 0.742 to 0.930 V | 0.820 to 1.007 V | 0.80 to 1.00 V (project rows, not met) | driver | extracted txdrv, 60 bits |
-| Far-pad eye gain, pce on over off, long route | 33.4 to 34.0 mV | 27.0 to 51.5 mV | 23.3 to 31.5 mV | at least 0 (project row) | driver | extracted txdrv, 60 bits |
-| Far-pad eye with Cp held out, less the eye with Cp in | 16.5 to 31.6 mV | 3.4 to 17.3 mV | 20.1 to 29.1 mV | | driver | extracted txdrv, 60 bits |
+| Driver common mode over PRBS7, 3 mA, pce on, lowest | 0.785 to 0.852 V | 0.742 to 0.796 V | 0.820 to 0.912 V | at least 0.80 V (project row, not met) | driver | extracted txdrv, 60 bits |
+| Driver common mode over PRBS7, 3 mA, pce on, highest | 0.902 to 0.964 V | 0.876 to 0.930 V | 0.945 to 1.007 V | at most 1.00 V (project row, not met) | driver | extracted txdrv, 60 bits |
+| Far-pad eye gain, pce on over off, long route | 33.3 to 34.0 mV | 27.0 to 51.3 mV | 23.3 to 31.5 mV | at least 0 (project row) | driver | extracted txdrv, 60 bits |
 | Charge that Cp gives the pads over the near-pad 20-80% transition, least | -8.1 to -0.9 fC | -22.9 to -5.4 fC | -5.8 to 7.4 fC | at least 10 fC (project row, not met) | driver | extracted txdrv |
 | Pulse lead: near-pad crossing less the pulse current's half height | 156 to 168 ps | 179 to 192 ps | 131 to 149 ps | at least 0 ps (project row) | driver | extracted txdrv |
-| Charge imbalance of the two pulse legs | 15.3 to 47.1% | 17.6 to 74.5% | 19.5 to 38.0% | at most 5% (project row, not met) | driver | extracted txdrv |
+| Charge imbalance of the two pulse legs | 15.3 to 47.1% | 18.0 to 74.6% | 19.5 to 38.0% | at most 5% (project row, not met) | driver | extracted txdrv |
+| Far-pad eye gain of Cp, Cp in over Cp held out | -31.2 to -16.5 mV | -17.7 to -3.0 mV | -29.1 to -20.1 mV | | driver | extracted txdrv, 60 bits |
 | Pulse conduction time | 172 to 221 ps | 223 to 270 ps | 131 to 186 ps | | driver | extracted txdrv |
 | Peak pulse leg current over I | 1.16 to 1.47 | 0.91 to 1.23 | 1.40 to 2.02 | | driver | extracted txdrv |
-| Driver power at 3 mA, pce on | 11.1 to 11.7 mW | 9.9 to 10.5 mW | 12.2 to 12.9 mW | at most 9 mW at tt (project row, not met) | driver | extracted txdrv |
+| Driver power at 3 mA, pce on | 11.1 to 11.7 mW | 9.9 to 10.5 mW | 12.2 to 12.9 mW | at most 9 mW at tt, 27 C (project row, not met) | driver | extracted txdrv |
 | CMFB phase margin, 2.8 and 10 pF | at least 106 degrees | | | 60 degrees | driver | extracted txdrv |
 | Termination | 99.8 ohm | 118.0 ohm | 84.2 ohm | | rxterm | schematic |
 | Preamp gain, input common mode 0.3 to 1.5 V, -40/27/125 C | at least 3.78 | at least 4.28 | at least 3.32 | at least 3 (project row) | rxpre | schematic |
@@ -148,14 +154,16 @@ The link model (`doc/model.md`) builds the pad eye from the driver's output curr
 
 | Estimate at 1e-12 | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Timing margin, long route, 3 mA, pce on | 0.643 UI | 0.595 UI | 0.700 UI | at least 0.3 UI | model |
-| Timing margin, long route, 3 mA, pce off | 0.728 UI | 0.622 UI | 0.751 UI | | model |
-| 1e-12 eye width at the slicer, long route, pce on and off | 0.656, 0.748 UI | 0.623, 0.669 UI | 0.724, 0.826 UI | | model |
-| Timing margin, short route, 0.6 mA, pce off | 0.871 UI | 0.857 UI | 0.912 UI | at least 0.3 UI | model |
-| Pad eye, long route, pce on and off | 463.2, 418.8 mV | 516.4, 482.5 mV | 400.4, 362.6 mV | | model |
-| Pad eye, short route, 0.6 mA, pce off | 123.1 mV | 146.2 mV | 103.9 mV | at least 96 mV (20% above 80 mVppd) | model |
-| Pad eye height and width against the transistor lane (extracted txdrv) | 0.7%, 0.6% | 1.4%, 1.2% | 0.8%, 0.6% | within 20% | lane |
-| Sampling phase, model less transistor lane | +0.004 UI | +0.019 UI | -0.009 UI | within 0.03 UI (project row) | lane |
+| Timing margin, long route, 3 mA, pce on | 0.633 UI | 0.598 UI | 0.683 UI | at least 0.3 UI | model |
+| Timing margin, long route, 3 mA, pce off | 0.735 UI | 0.649 UI | 0.770 UI | | model |
+| 1e-12 eye width at the slicer, long route, pce on and off | 0.655, 0.750 UI | 0.624, 0.672 UI | 0.726, 0.827 UI | | model |
+| Timing margin, short route, 0.6 mA, pce off | 0.881 UI | 0.902 UI | 0.900 UI | at least 0.3 UI | model |
+| Pad eye, long route, pce on and off | 453.9, 421.9 mV | 510.0, 485.0 mV | 398.3, 367.5 mV | | model |
+| Pad eye, short route, 0.6 mA, pce off | 123.3 mV | 146.4 mV | 104.1 mV | at least 96 mV (20% above 80 mVppd) | model |
+| Pad eye height and width against the transistor lane (extracted txdrv), long route | 1.3%, 0.6% | 0.1%, 0.6% | 1.3%, 1.3% | within 20% | lane |
+| Pad eye height and width against the transistor lane, short route | | 1.2%, 0.0% | | within 20% (project rows) | lane at ss |
+| Sampling phase, model less transistor lane, long route | +0.003 UI | +0.012 UI | -0.001 UI | within 0.03 UI (project row) | lane |
+| Sampling phase, model less transistor lane, short route | | -0.019 UI | | within 0.03 UI (project row) | lane at ss |
 | Preamp small-signal gain and output noise | 7.82, 1.205 mV | 7.73, 1.409 mV | 7.36, 1.034 mV | | model |
 
 Every figure of the table is from the CI run that the README describes, the model figures from its model bench and the agreement from its lane bench. With the pulse on, the model's pad eye is larger but its eye at the slicer narrower than with the pulse off, at every corner (`model_pce_margin` in the pending list).
@@ -181,11 +189,16 @@ The preamp's offset, the slicer's metastability and crosstalk between lanes are 
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | logic bench cases, failed | 29, 0 | logic bench | RTL in Icarus on the lane model |
-| bring-up of all 17 lanes, clean link at tt | 2425 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
+| bring-up of all 17 lanes, clean link at tt | 2407 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
 | a lane stuck or with its clock stopped in DATA, to FAILED or LINK_FAIL | within 59 word clocks, 60 to 65 measured | logic notes, logic bench | RTL in Icarus on the lane model |
 | the same, repaired through a free spare | within 2R + 90 word clocks (R + 187 during a re-centre), 150 at R = 30; 104 to 105 measured (175 during a re-centre) | logic notes, logic bench | RTL in Icarus on the lane model |
 | a lane failing with transitions, found by the spare's copy | within 18R + 3,178 word clocks, 3,718 at R = 30; 1,710 measured | logic notes, logic bench | RTL in Icarus on the lane model |
-| tx_logic, rx_logic sky130hd cells and area | 3,236 (0.030 mm²) and 24,818 (0.260 mm²), budget 25,000 for rx_logic | make cells | Yosys on the kit's tt 1.80 V library |
+| tx_logic, rx_logic placed standard cells, tap, fill and decap cells apart | 4,526 and 27,832, budget 25,000 for rx_logic (not met) | flow bench | routed layout, sky130hd |
+| tx_logic, rx_logic core area | 97,278 and 704,841 um² | flow bench | routed layout, sky130hd |
+| route and antenna violations, both tops | 0 and 0 | flow bench | routed layout |
+| worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.387 and 0.160 ns (setup not met, rx_logic's clk_word) | flow bench | extracted layout, OpenSTA |
+| worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.012 and 0.138 ns | flow bench | extracted layout, OpenSTA |
+| tx_logic, rx_logic sky130hd cells of Yosys's own mapping | 3,236 and 22,625 | make cells | Yosys on the kit's tt 1.80 V library |
 
 R is the management path's round trip from host_req to host_ack plus 10 words (30 with the bench's 16-word path). A lane that returns random bits while the spare carries another lane is not detected.
 
@@ -217,4 +230,19 @@ Each block's bench was run once outside CI at crossings that the specification's
 
 ## Open items
 
-What is not yet met or not yet built is listed in `signoff/pending`, among them the charge that Cp gives the pads at an edge (it takes charge in the present driver), the pulse legs' charge balance, the pulse width and pulse-source headroom, the driver's and the preamp's power against the plan, the pulse's loss of eye at the slicer in the model, the check of a lane that returns random bits while the spare carries another, the short route's transistor run, the logic's flow, the planted faults, and the drawn driver, on which the eye rows at ss must finally be judged.
+Every figure that is not met is listed in `signoff/pending` with its reason and its attempts:
+
+| Item | State |
+|---|---|
+| rx_logic's setup at the slow corner | misses by 0.387 ns on clk_word after five flow attempts on the staged sequencer (7.98 ns before staging) |
+| rx_logic's placed cells | 27,832 against the budget of 25,000 |
+| the driver's common mode over PRBS7 | 0.742 V at ss, -40 C and 1.007 V at ff, 125 C on the extracted driver |
+| the charge that Cp gives the pads at an edge | it takes charge over the transition in the present driver |
+| the pulse legs' charge balance, the pulse's width and its sources' headroom | 15 to 75% apart, 0.26 to 0.54 UI, 0.005 V of headroom at worst |
+| the driver's and the preamp's power against the plan | 11.1 to 11.7 mW against 9 mW, and 6.46 mW against 5 mW at tt |
+| the pulse's effect at the slicer in the model | the long route's 1e-12 eye at the slicer is narrower with the pulse on than off at every corner |
+| a lane that returns random bits while the spare carries another | not detected, because the slice sends no check in the data |
+| the receiver's sweep of every input common mode, and the deskew duty at ss, -40 C | not run, and 1.67% outside CI |
+| the CI run's time | above the aim of 30 minutes and 200 CPU minutes (README, Use) |
+
+Not yet built: the pre-charge as an edge tap that gives a defined charge after each flip with main sources that hold their current on the route (DR44, DR52, DR53, DR57 and DR58 in the design review), and a runtime check on every live lane (DR51 and DR55).

@@ -42,7 +42,7 @@ The compared bits are the 128 sent bits that the 16 words sampled from 35 ns hol
 
 ## Results
 
-The lane bench ran at ss on this branch (`signoff sim signoff/alavek.toml lane --corner ss`), with the long and the short route's transistor lanes in the one run. The figures below are from its last run, with each drive case in its own session at a 20 ps maximum step (Run time). txdrv is simulated from its netlist extracted from the Magic layout (capacitance only) with its parallel fingers joined (`make extracted`), and every other block from its schematic with junction areas and estimated wire loads. Each route's code comes from rx_logic trained in Icarus on that route's model, and 128 bits were compared on each route.
+The lane bench ran at ss (`signoff sim signoff/alavek.toml lane --corner ss`), with the long and the short route's transistor lanes in the one run. The figures below are from its last run, with each drive case in its own session at a 20 ps maximum step (Run time). txdrv is simulated from its netlist extracted from the Magic layout (capacitance only) with its parallel fingers joined (`make extracted`), and every other block from its schematic with junction areas and estimated wire loads. Each route's code comes from rx_logic trained in Icarus on that route's model, and 128 bits were compared on each route.
 
 | Figure at ss | Long route (3 mA, pre-charge on) | Short route (0.6 mA, pre-charge off) |
 |---|---|---|
@@ -62,9 +62,9 @@ The lane bench ran at ss on this branch (`signoff sim signoff/alavek.toml lane -
 | slicers, demuxes, rxdiv, dly (pJ/bit) | 0.28, 0.08, 0.26, 0.72 | 0.30, 0.08, 0.27, 0.71 |
 | clock_duty_error_pct | 0.44 | 0.43 |
 
-Every row that reads the lane bench at ss passed in this run, among them `prbs_short`, `prbs_short_bits` and the project rows `lane_short_sample_phase`, `lane_short_eye_height_agreement` and `lane_short_eye_width_agreement`. The short route's sampling phase error (-0.019 UI) is the nearest to its limit. The run before, with the drive runs at a 10 ps step in one session, gave the same transistor figures and codes, and a model pad eye on the long route of 511.2 mV and 0.870 UI (errors 0.3% and 1.2%), model phases of 0.521 and 0.542 UI on the long route and 0.486 and 0.507 UI on the short route (errors +0.013 and -0.021 UI), model crossing spreads of 0.320 and 0.007 UI and model margins of 0.597 and 0.896 UI. The bench was not run at tt or ff on this branch.
+Every row that reads the lane bench at ss passed in this run, among them `prbs_short`, `prbs_short_bits` and the project rows `lane_short_sample_phase`, `lane_short_eye_height_agreement` and `lane_short_eye_width_agreement`. The short route's sampling phase error (-0.019 UI) is the nearest to its limit. The run before, with the drive runs at a 10 ps step in one session, gave the same transistor figures and codes, and a model pad eye on the long route of 511.2 mV and 0.870 UI (errors 0.3% and 1.2%), model phases of 0.521 and 0.542 UI on the long route and 0.486 and 0.507 UI on the short route (errors +0.013 and -0.021 UI), model crossing spreads of 0.320 and 0.007 UI and model margins of 0.597 and 0.896 UI. The bench was not run at tt or ff.
 
-An earlier run at ss on this branch, whose driver steps were left free at their ends, trained code 22 on the long route, where the transistor lane made 25 errors in 128 bits with a sampling phase error of -0.417 UI, while the short route passed (Link model, Design failures).
+An earlier run at ss, whose driver steps were left free at their ends, trained code 22 on the long route, where the transistor lane made 25 errors in 128 bits with a sampling phase error of -0.417 UI, while the short route passed (Link model, Design failures).
 
 The figures below come from the lane bench in the `.ci/run` of the drawn driver, before the driver's steps were fitted and before the short route joined the bench, in a fresh clone with an empty HOME, at tt, ss and ff. txdrv is simulated from its netlist extracted from the Magic layout (capacitance only), and every other block from its schematic with junction areas and estimated wire loads. Each corner characterised its blocks, trained rx_logic in Icarus on its model, and ran the transistor lane at the code that rx_logic chose. 128 bits were compared at each corner, from bit 47 (tt), 50 (ss) and 51 (ff) of the sent PRBS7.
 
@@ -98,9 +98,11 @@ The model's pad eye agrees within 1.4% in height and 1.2% in width at every corn
 
 ## Run time
 
+In the sign-off configuration the lane and model benches share their characterisation sessions through `build/spice_cache` (Link model, Characterisation runs): every session of the lane bench's model part is also one of the model bench's at the same corner, so the lane bench copies them, or waits for the one in progress, and runs only its transistor lanes. A run of both at tt started together (`signoff sim ... lane` and `... model --corner tt`, `/usr/bin/time -v` around each) took 9.9 CPU minutes for the lane bench, of which 339 s of wall time were spent waiting for the model bench's sessions, and 15.8 for the model bench, with the lane's figures as in the CI run of the drawn driver (code 26, 0 errors in 128 bits, 460.0 mV and 0.830 UI at the pad).
+
 The bench's model part runs the sessions of the link model (Link model, Characterisation runs and Run time), with one drive session for each route's setting (at ss also one for the clock lane's setting on the short route), and then the transistor lanes. Every transient deck ends with ngspice's `rusage all`, so each session's log gives its time points, Newton iterations and analysis time. The CPU time of a run is the user and system time of every process that `signoff sim` started, from `/usr/bin/time -v` around it.
 
-The bench at ss on this branch was run before and after the drive runs took a 20 ps maximum step in a session a case, both at once and each with `ALAVEK_SPICE_SESSIONS=1`, so that they shared the machine's load alike. The transistor lanes did not change.
+The bench at ss was run before and after the drive runs took a 20 ps maximum step in a session a case, both at once and each with `ALAVEK_SPICE_SESSIONS=1`, so that they shared the machine's load alike. The transistor lanes did not change.
 
 | Lane bench at ss, one session at a time | Before | Now |
 |---|---|---|
@@ -114,7 +116,7 @@ With two sessions side by side the bench took 37.0 CPU minutes and 19.4 minutes 
 
 Each transistor lane takes 11,692 time points over 103 ns, where its 10 ps maximum step alone gives 10,300, so the step sets its time. A copy of the long route's deck at ss and code 15 at a 20 ps maximum step took 7,606 time points and 30,880 iterations, 30% fewer, and still made no error in 128 bits, with the energy per bit unchanged (10.03 pJ). But its pad eye came out 503.9 mV and 0.855 UI against 509.6 mV and 0.860 UI, its sampling phases 0.518 and 0.539 UI against 0.508 and 0.529 UI, and clk's duty error 0.42% against 0.44%, so the lanes keep 10 ps. The 35 ns before the compared window were not cut either, because a window that starts before 33 ns finds a pad eye 2 mV smaller.
 
-The earlier run at ss on this branch, before the change, had its model part (the drive session with three cases, the clock and the receive sessions, the fits and two trainings) in 576 s of wall time, and the two transistor lanes in 494 s side by side. A run before that took 40.0 CPU minutes while scripts outside the project read its raw files beside it. The bench was not measured at tt or ff. Before the short route joined it, the short route's own bench repeated the characterisation at ss, and the single runs then recorded (one ngspice session, wall time about CPU time) were 13.5 minutes for the lane at tt and 13.1 minutes for the short lane at ss. With the separate bench, the short route's characterisation would also have had to hold the clock lane's own setting, so the single run saves one clock session, one receive session and one drive case, about 9 CPU minutes at ss (in that run the clock session took 350 s, the receive session 10 s and the drive session 551 s for three cases, one core each). One word less is simulated than before (103 ns against 107 ns), because the sixteenth ck4e edge after 35 ns always falls before 99 ns.
+The earlier run at ss, before the change, had its model part (the drive session with three cases, the clock and the receive sessions, the fits and two trainings) in 576 s of wall time, and the two transistor lanes in 494 s side by side. A run before that took 40.0 CPU minutes while scripts outside the project read its raw files beside it. The bench was not measured at tt or ff. Before the short route joined it, the short route's own bench repeated the characterisation at ss, and the single runs then recorded (one ngspice session, wall time about CPU time) were 13.5 minutes for the lane at tt and 13.1 minutes for the short lane at ss. With the separate bench, the short route's characterisation would also have had to hold the clock lane's own setting, so the single run saves one clock session, one receive session and one drive case, about 9 CPU minutes at ss (in that run the clock session took 350 s, the receive session 10 s and the drive session 551 s for three cases, one core each). One word less is simulated than before (103 ns against 107 ns), because the sixteenth ck4e edge after 35 ns always falls before 99 ns.
 
 In the `.ci/run` above, with up to eight simulations side by side on eight cores, the bench took 1473 s at tt, 1585 s at ss and 1646 s at ff, of which the model part (one driver setting into the long route, the clock path with the clock lane and the receive session, the vector fit, the fit of the receive path and one training) took 752, 884 and 768 s. In the CI run on the schematic driver it took 574 s, 599 s and 661 s, with 225, 238 and 228 s in the model part. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause of the longer runs, but its share was not measured apart. In the CI run before the repair the bench took 1173 s (tt), 1188 s (ss) and 1368 s (ff), with 366, 412 and 328 s in the model part, on a machine that ran the unchanged deskew and rx benches about twice as slowly. The transistor lane then simulated 107 ns with `.options klu` at a 10 ps maximum step. dly's duty loops would take up to 60 ns to settle from their clamps at ss, so the deck holds their integrators at the levels where they settled in a 132 ns run at the trained code for the corner, until 13 ns, when the clock has reached dly at every corner. Comparing and measuring start at 35 ns, because a window that started before 33 ns found a pad eye 2 mV smaller. The codes that rx_logic now chooses (26, 15 and 2) differ from those for which the held levels were found (24, 13 and 28). In runs of the bench at codes 5, 15 and 2 on the driver before its repair, the duty error and pad eye came out within 0.01% and 0.1 mV of the earlier runs at the codes of the held levels.
 

@@ -178,7 +178,7 @@ The model's pad eye was 15 to 17% above the transistor lane's at every corner (5
 
 The term is the characterisation load. Into 100 ohm and the pads the driver's near end swings +/-0.30 V. Into the long route it reaches 1.04 V in the second bit of a run, and the driver delivers 4.9 mA in the first UI after an edge where it delivers 6.6 mA into 100 ohm. The headroom of the driver's sources was not measured in this run. The route's fit reproduces the transistor pad from the route's own current within 0.8%, so neither the fit nor the receiver's input admittance holds the error. Because the driver's current then depends on the pattern, a step taken after a run of 12 bits does not serve for an edge after a run of 2 to 6, and the edge pattern holds every run length from 1 to 6 bits.
 
-With the driver characterised into its route, its steps taken one edge at a time still put the pad eye at 3 mA without pre-charge 4.2% low and 8.3% narrow at tt, while the eye with pre-charge agreed within 1.1%, and the model compares those two settings. The steps are therefore fitted over the edge pattern and PRBS7 as the receive path's are. Each drive run holds its own transistor far pad (the lane's receive front at the end of the route), and its eye over the run's PRBS7 bits is the reference below. The model's eye is taken over one PRBS7 period of the model's periodic waveform. Both kinds of step were taken by a script outside the project from the drive sessions of two runs on this branch (extracted txdrv with its fingers joined): the model bench at tt and the lane bench at ss, which drives the long route at 3 mA with pre-charge and the short route at 0.6 mA and at the clock lane's setting.
+With the driver characterised into its route, its steps taken one edge at a time still put the pad eye at 3 mA without pre-charge 4.2% low and 8.3% narrow at tt, while the eye with pre-charge agreed within 1.1%, and the model compares those two settings. The steps are therefore fitted over the edge pattern and PRBS7 as the receive path's are. Each drive run holds its own transistor far pad (the lane's receive front at the end of the route), and its eye over the run's PRBS7 bits is the reference below. The model's eye is taken over one PRBS7 period of the model's periodic waveform. Both kinds of step were taken by a script outside the project from the drive sessions of two runs (extracted txdrv with its fingers joined): the model bench at tt and the lane bench at ss, which drives the long route at 3 mA with pre-charge and the short route at 0.6 mA and at the clock lane's setting.
 
 | Corner, route, setting | Transistor far pad (mV, UI) | Steps taken one edge at a time | Steps fitted (the model) |
 |---|---|---|---|
@@ -208,7 +208,7 @@ Responses taken one edge at a time cross late after every run length (0.03 to 0.
 
 The lane bench (Lane bench, Results) runs the model at its one setting and compares its sampling phase at rx_logic's code with the transistor lane's at that code. The project row `lane_sample_phase` holds the model's phase less the lane's, for the slicer of larger magnitude, within -0.03 to +0.03 UI at every corner. In the `.ci/run` of the drawn driver it is +0.004 UI at tt (code 26), +0.019 UI at ss (code 15) and -0.009 UI at ff (code 2). In the CI run on the schematic driver with estimated loads it was +0.001, +0.013 and -0.018 UI at the same codes, and on the driver before its repair +0.001, +0.015 and -0.013 UI (codes 5, 15 and 2), against 0.086, 0.102 and 0.051 UI late before the receive path was characterised at large signal. The crossing spread at the slicer input is 0.285, 0.320 and 0.214 UI in the model against 0.300, 0.336 and 0.222 UI in the lane.
 
-On this branch, with the driver's steps fitted and the clock lane at its own setting, the lane bench at ss gave +0.012 UI on the long route at code 15 and -0.019 UI on the short route at code 12 (+0.013 and -0.021 UI with the drive runs at a 10 ps step in one session), where the project row `lane_short_sample_phase` holds the same limits. The short route's error was not separated into its data crossing, its clock lane's pad crossing and the clock lane's receive delay, which the model takes from the long route's clock lane (Assumptions).
+With the driver's steps fitted and the clock lane at its own setting, the lane bench at ss gave +0.012 UI on the long route at code 15 and -0.019 UI on the short route at code 12 (+0.013 and -0.021 UI with the drive runs at a 10 ps step in one session), where the project row `lane_short_sample_phase` holds the same limits. The short route's error was not separated into its data crossing, its clock lane's pad crossing and the clock lane's receive delay, which the model takes from the long route's clock lane (Assumptions).
 
 While the clock session took clkb's offset at every code in its sweep, the error was +0.006 UI at tt, -0.013 UI at ff and +0.030 UI at ss, at the row's limit. At ss the even slicer was 0.014 UI off and the odd slicer 0.030 UI, because clkb followed clk by 517.7 ps at code 15 in the clock session and by 510.2 ps in the lane. Scratch copies of the clock session deck, on the header of the lane bench's run at the corner, separated the cause. A run that holds a code held it from the start for 100 ns at ss and 80 ns at tt and ff, and its offset is the mean over its last 20 ns:
 
@@ -230,7 +230,7 @@ clk's rising edge moves much less with the loops. The sweep's delay lies within 
 
 ## Run time
 
-The CPU time of a run is the user and system time of every process that `signoff sim` started, from `/usr/bin/time -v` around it. Each session's time is ngspice's own analysis time from `rusage all`, which every transient deck runs after its analysis. Other jobs shared the machine in every run, so the same session's time moved by up to 8% between runs (the clock session at ss took 448 s and 486 s with the same 93,155 Newton iterations). Iterations and time points do not depend on that load, and the table gives both. The runs below were made on this branch with the extracted txdrv and its fingers joined, two sessions side by side.
+The CPU time of a run is the user and system time of every process that `signoff sim` started, from `/usr/bin/time -v` around it. Each session's time is ngspice's own analysis time from `rusage all`, which every transient deck runs after its analysis. Other jobs shared the machine in every run, so the same session's time moved by up to 8% between runs (the clock session at ss took 448 s and 486 s with the same 93,155 Newton iterations). Iterations and time points do not depend on that load, and the table gives both. The runs below were made with the extracted txdrv and its fingers joined, two sessions side by side.
 
 | Model bench run | tt before | tt now | ss before | ss now |
 |---|---|---|---|---|
@@ -277,11 +277,11 @@ Tried and not kept, each on a copy of a deck from these runs with the other sess
 | the serializer's output from the first case's run copied into the other cases as a PWL source, in place of a txser in each | the txser in three of four sessions | every PWL corner became a breakpoint: 17,948 time points over 60 ns against 3,753, and 40% more CPU time | costs more than it saves |
 | the fit over 127 bits of PRBS7 in place of 160, tried by fitting the runs' first 393 bits | 16.5 ns of each drive run | margin_long_pce_off_ui -0.086 UI (its code 26 to 5), crossing spread +0.022 UI, width_1e12 -0.017 and -0.030 UI | the fit needs the bits it has, so the edge pattern was not shortened either |
 
-Only the drive runs' maximum step was found to trade time for little accuracy. The clock session is now the longest session at every corner, and its sweep of 32 codes at a whole number of ns a code sets its length. A sweep whose codes each hold the least whole number of ns that passes their own edge (3 ns for codes 0 to about 16 at tt, with the sweep moved later) would save about 10% of it, and was not tried, because the spare before the next code change would shrink from 0.5 ns to 0.3 ns and the clock path at ff was not measured on this branch.
+Only the drive runs' maximum step was found to trade time for little accuracy. The clock session is now the longest session at every corner, and its sweep of 32 codes at a whole number of ns a code sets its length. A sweep whose codes each hold the least whole number of ns that passes their own edge (3 ns for codes 0 to about 16 at tt, with the sweep moved later) would save about 10% of it, and was not tried, because the spare before the next code change would shrink from 0.5 ns to 0.3 ns and the clock path at ff was not measured.
 
 The model bench on the fault's copy at ss took 20.1 CPU minutes and 14.1 minutes of wall time before these changes (Receive path slips), and was not rerun. A fault reruns its row at every corner, so in CI the fault costs about what three model bench runs cost.
 
-Before this branch, the model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
+Before the driver's steps were fitted, the model bench ran once at each corner with `ALAVEK_SPICE_SESSIONS=1` (sessions one after the other) while two to six other ngspice runs shared the machine: 397 s at tt, 403 s at ss and 492 s at ff, so its CPU time is about its wall time. Before the clock session held code 31 after its sweep it took 356, 382 and 404 s. The hold adds 40 ns (tt, ff) or 50 ns (ss) to that session, which took 140 to 180 s in these runs and in the lane bench's against 96 to 138 s before. With the former characterisation the bench took 299 to 334 s with one to three other benches beside it, and 487 to 536 s in the last CI run, with two sessions side by side. The drive session with three cases (long route with pre-charge on and off, short route) and the 426-bit pattern is the longest session, and with two sessions side by side the bench's wall time is set by it. The fit of each case's receive path takes about 3 s. In the `.ci/run` of the drawn driver, with two sessions side by side and up to eight simulations on eight cores, the bench took 1421 s at tt, 1402 s at ss and 1486 s at ff, against 356 s, 348 s and 361 s in the CI run on the schematic driver. The extracted driver holds about 975 devices (each finger a device) and 1,045 capacitors against the schematic's 162 devices, which is the likely cause, but its share was not measured apart.
 
 ## Short-route setting
 
@@ -307,24 +307,24 @@ It chose 0.6 mA with the pre-charge off, as the linear model had. On the linear 
 | 3 mA, pre-charge off | 0.888, 0.893 | 0.872, 0.893, 0.933 | 588.2, 674.5, 500.5 |
 | 3 mA, pre-charge on | 0.889, 0.889 | 0.869, 0.889, 0.933 | 589.2, 686.0, 501.1 |
 
-The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the model of that sweep its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. The lane bench's run at ss on this branch carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.019 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.902 UI at ss on this branch, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
+The short route therefore takes 0.6 mA with the pre-charge off (isel = 01, pce = 0) at every corner. On the model of that sweep its worst margin is 0.858 UI and its worst pad eye 103.7 mVppd, 8 mV above the 96 mVppd floor. `model.link.SHORT` holds the setting for both benches, and the margins are nearly equal across settings because the short route's eye is wide open in time at every current. In the CI run of commit 544920d the lane bench's run at ss carried the short route's transistor lane at this setting, with its clock lane at 3 mA with pre-charge: 0 errors in 128 bits at code 12, a pad eye of 148.1 mV and 0.995 UI against the model's 146.4 mV and 0.995 UI, and a sampling phase error of -0.019 UI (Lane bench, Results). The setting sweep has not been rerun since the driver's steps were fitted and the short route's clock lane took its own setting. The model's short-route margin at that setting is 0.902 UI at ss, against 0.857 UI in the CI run, where the clock lane ran at 0.6 mA.
 
 ## Receive path slips
 
-The model's circuit fault is the slicer's input pair and its kickback cancellers drawn 3 um long in place of 0.3 um (`slicer_pair_long`, patch `tests/faults/slicer_pair_long.patch`, which must fail `model_margin_long`). It shuts the long route's eye at the slicer at ss, which the bench now gives as width and margin 0 (Statistical eye and margin). Applied to a copy of the project and run through the model bench at ss on this branch (extracted txdrv with its fingers joined, two sessions side by side, 20.1 CPU minutes and 14.1 minutes of wall time), it gave:
+The model's circuit fault is the slicer's input pair and its kickback cancellers drawn 3 um long in place of 0.3 um (`slicer_pair_long`, patch `tests/faults/slicer_pair_long.patch`, which must fail `model_margin_long`). It shuts the long route's eye at the slicer at ss, which the bench now gives as width and margin 0 (Statistical eye and margin). Applied to a copy of the project and run through the model bench at ss (extracted txdrv with its fingers joined, two sessions side by side, 20.1 CPU minutes and 14.1 minutes of wall time), it gave:
 
 | Figure at ss | Slip | Without the slip |
 |---|---|---|
-| margin_long_ui (3 mA, pre-charge on) | 0.000 | 0.597 (lane bench at ss, this branch) |
+| margin_long_ui (3 mA, pre-charge on) | 0.000 | 0.597 (lane bench at ss) |
 | width_1e12_long_ui, pre-charge on and off | 0.000, 0.123 | 0.623, 0.669 (CI run of the drawn driver) |
 | margin_long_pce_off_ui | 0.019 | 0.622 (CI run of the drawn driver) |
-| margin_short_ui (0.6 mA, pre-charge off) | 0.635 | 0.896 (lane bench at ss, this branch) |
-| crossing spread at the slicer input, long route (UI) | 0.898 | 0.320 (lane bench at ss, this branch) |
-| slicer input after a long run, long route (mV) | +/-604.8 | +/-710.8 (lane bench at ss, this branch) |
+| margin_short_ui (0.6 mA, pre-charge off) | 0.635 | 0.896 (lane bench at ss) |
+| crossing spread at the slicer input, long route (UI) | 0.898 | 0.320 (lane bench at ss) |
+| slicer input after a long run, long route (mV) | +/-604.8 | +/-710.8 (lane bench at ss) |
 | preamp_bandwidth_ghz, from the receive session's .ac | 0.43 | 1.55 (CI run of the drawn driver) |
-| pad eye, long route, pre-charge on (mV, UI) | 511.2, 0.870 | 511.2, 0.870 (lane bench at ss, this branch) |
+| pad eye, long route, pre-charge on (mV, UI) | 511.2, 0.870 | 511.2, 0.870 (lane bench at ss) |
 
-The row is caught at ss, and the bench ran to its end and printed every figure. The slip was not run at tt or ff, where the faster devices may leave an open eye, and signoff's own run of the fault (`signoff run` with `--only faults`, three model bench runs) was not made. A fault reruns its row at every corner of the row, so in CI it costs about 60 CPU minutes (the model bench's 19.8 CPU minutes at tt, and 20.1 at ss with the slip, ff taken as tt). The model bench is the shortest bench that prints a model row. An earlier run of the slip at ss on this branch, with the driver's steps left free at their ends (Design failures), gave the same 0.000 UI on the long route, 0.053 UI without the pre-charge and 0.706 UI on the short route, in 25.2 CPU minutes.
+The row is caught at ss, and the bench ran to its end and printed every figure. The slip was not run at tt or ff, where the faster devices may leave an open eye, and signoff's own run of the fault (`signoff run` with `--only faults`, three model bench runs) was not made. A fault reruns its row at every corner of the row, so in CI it costs about 60 CPU minutes (the model bench's 19.8 CPU minutes at tt, and 20.1 at ss with the slip, ff taken as tt). The model bench is the shortest bench that prints a model row. An earlier run of the slip at ss, with the driver's steps left free at their ends (Design failures), gave the same 0.000 UI on the long route, 0.053 UI without the pre-charge and 0.706 UI on the short route, in 25.2 CPU minutes.
 
 Before a shut eye was a figure, the slips below were tried, and none served, because a slip that slows the receive path moves `model_margin_long` at ss by less than 0.3 UI until the slicer eye closes completely, and a shut eye stopped the bench. Each slip below was applied to a copy of the project and run through the model bench at ss with txdrv's schematic (`signoff sim signoff/alavek.toml model --corner ss --schematic`, one ngspice session, about 12 minutes a run). The bandwidth is the preamp's -3 dB point from a scratch .ac deck of rxterm, rxpre and both held slicers with their 20 fF routes, on the same ss header, at 0.9 V input common mode.
 
