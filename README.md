@@ -61,7 +61,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at `CORNER` (tt by default), runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 15 minutes at tt with the model bench beside it, whose runs it shares) |
+| `make lane` | characterises the blocks at `CORNER` (tt by default), runs the model, trains rx_logic on it and runs the transistor lane at the code it found (about 15 minutes at tt alone; the characterisation sessions come from `build/spice_cache` where an earlier lane or model run at the corner left them) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
