@@ -88,6 +88,20 @@ Apart from the flow's, the minutes are the wall time of each run from its comman
 
 Two commits after that run cut its two longest tails: the logic bench runs its cases side by side on half of the cores (277 s for the 29 cases against 15.5 minutes, 0 failures and 2,407 word clocks), and the slicer pair fault is aimed at a copy of the long route's margin row at ss alone, so it runs one model bench in place of three. They were run by the release run below and by pytest, not by a whole `.ci/run`.
 
+`signoff run --release` was run once on commit 969f5c0 in the same clone, after that CI run (`signoff run signoff/alavek.toml --release` and the same for `signoff/txdrv.toml`, 55.2 minutes of wall time). The flow bench read the flow that the CI run had finished, and the lane and model benches took the characterisation sessions that it had left in `build/spice_cache`. The lane configuration ended in SIGNOFF FAIL, because a release admits nothing open: 49 of its 56 spec items passed, and its three faults were caught in 12.5 minutes (the slicer pair fault's one model bench at ss among them). The rows that stand in its way are the seven listed in `signoff/pending`, none of them out of reach yet:
+
+| Row | Figure | Limit |
+|---|---|---|
+| flow_setup_slack_slow | -0.387 ns (rx_logic, clk_word) | at least 0 |
+| flow_rx_logic_cells | 27,832 | at most 25,000 |
+| driver_vcm_prbs_low | 0.742 V at ss, -40 C | at least 0.80 V |
+| driver_vcm_prbs_high | 1.007 V at ff, 125 C | at most 1.00 V |
+| driver_cp_charge | -22.9 fC at ss, -40 C | at least 10 fC |
+| driver_pulse_imbalance | 74.6% at ss, -40 C | at most 5% |
+| driver_power_3ma | 11.4 mW at tt, 27 C | at most 9 mW |
+
+The drawn driver's configuration ended in SIGNOFF PASS at the release too, with its layout fault caught.
+
 Further make targets, whose results are recorded in the notes named:
 
 | Target | What it runs | Recorded in |
