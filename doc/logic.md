@@ -445,3 +445,4 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | flow attempt 2 left -0.90 ns after the repair that follows clock tree synthesis, on the FRAME verdict (-0.90 ns), the re-centring check (-0.87 ns), MARK's last comparison (-0.68 ns), the distance to the clock path and the clock path's delay (-0.60 ns), the divider (-0.55 ns), the eye width (-0.50 ns) and the anchor (-0.28 ns) | each held an adder of 7 to 25 bits ahead of a compare, a look-up or a write in one word, and the flow's ABC speed script maps such adders with a carry chain of up to 15 cells | the code plus and minus UI_CODES taken with the fetch, the re-centring slip and room, MARK's comparison, the anchor sum and the eye's cut and failing widths registered; the distance's low ten bits and borrow a word ahead of its high bits; the spare anchor less the centre registered; the divider's trial subtraction split in two halves with the upper half chosen by the lower half's borrow |
 | flow attempt 3 left -1.03 ns at global routing on every code against its target into the shared counter, the first anchor's sum, the multiplier's adder, the divider, the median counts and the run scan, with 31,358 placed cells | each compare of 17 codes, sum and trial subtraction still ran through 12 to 16 cells in one word behind the counter or the step register, and every lane kept a shifter for its align and one for its slip | code-at-target flags, lane causes, quotients, probes, rounded dividends and sums registered, a narrower divider, the scan's run ends judged a word ahead, a registered lane shift, pending target and edge-flag writes forwarded to every reader; one shifter by align plus slip a lane and shared operand fields, 3,800 fewer cells |
 | flow attempt 4 stopped with 29 met3 spacing faults that stood through ten detailed-routing iterations | the right edge's met3 pins stood 0.3 um from the via stacks of the last met4 strap, because the platform leaves 1 um between core and die | CORE_MARGIN = 4 for rx_logic; attempt 5 routed with no violation |
+| a whole CI run of the staged design did not end within CI's 120 minutes | signoff asks for its benches in the order of the rows, and the locked flow rows come after every simulation's, so the flow bench started after about 60 simulations, with rx_logic on two threads; the logic bench's one simulator at a time and the slicer pair fault's three model benches, two at a time, then ran alone at the end | `make test` starts the flow ahead of the tests and the flow bench reads that run, rx_logic takes half of the cores, the logic bench runs its cases side by side and the slicer pair fault is aimed at the long route's margin at ss alone; the CI run at 544920d, with the first two, took 101.3 minutes on eight cores |
