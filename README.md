@@ -66,7 +66,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` at commit 544920d took 101.3 minutes of wall time and 608.4 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). The 413 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (48 of its 55 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. signoff asked for the flow bench 57 minutes into the run, when the flow had finished, and its simulations ended after 73 minutes; the faults took the next 27 minutes and the drawn driver's configuration the last 2.
+From a fresh clone with an empty HOME, `.ci/run` at commit 544920d took 101.3 minutes of wall time and 608.4 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). At 608 CPU minutes a two-core machine would need at least 300 minutes, past CI's 120, so the run fits CI only on a machine of eight cores. The 413 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (48 of its 55 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. signoff asked for the flow bench 57 minutes into the run, when the flow had finished, and its simulations ended after 73 minutes; the faults took the next 27 minutes and the drawn driver's configuration the last 2.
 
 | Bench | Runs | Minutes |
 |---|---|---|
