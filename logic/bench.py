@@ -22,6 +22,7 @@ CASES = [
     ("drift_idle_spare", "1.89 V, -40 C to 1.71 V, 125 C with the spare idle"),
     ("drift_after_repair", "1.89 V, -40 C to 1.71 V, 125 C after a repair"),
     ("recentre", "lane trained near the low end, re-centred through the spare"),
+    ("warming_fast", "ff at 1.89 V from -40 C to 125 C, a lane trained at code 1 or 2 and UI_CODES 29"),
     ("late_ack", "management path acks after 400 words"),
     ("no_ack", "management path never acks"),
     ("refclk_exact", "forwarded clock exactly 20 times refclk"),

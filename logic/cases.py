@@ -6,8 +6,8 @@ import numpy as np
 from cocotb.triggers import First, RisingEdge, Timer
 
 from logic import model, sim
-from logic.registers import (CLOCK_FAIL, FAILED_HI, FAILED_LO, LINK_FAIL, SPARE, STATE, TRACK, cause_names,
-                             failed_lanes, state_name)
+from logic.registers import (CLOCK_FAIL, FAILED_HI, FAILED_LO, LINK_FAIL, SPARE, STATE, TRACK, UI_CODES,
+                             cause_names, failed_lanes, state_name)
 from logic.sim import WORD_NS, counter
 
 LANES = model.LANES
@@ -537,8 +537,9 @@ async def remap_lost(dut, record):
 
 
 async def ramped(dut, record, setup, lanes, trained=None):
-    setup["hot_delay_ps"] = HOT
-    setup["ring_drift"] = 1.0
+    setup.setdefault("hot_delay_ps", HOT)
+    if "ring_hot_ps" not in setup:
+        setup["ring_drift"] = 1.0
     ramp = RAMP_INTERVALS * TRACK_INTERVAL
     setup["ramp_words"] = (RAMP_START, ramp)
     status = await bring_up(dut, record, setup)
@@ -548,7 +549,7 @@ async def ramped(dut, record, setup, lanes, trained=None):
     check_eyes(record, setup, sim.codes(dut), lanes)
     record.note(f"codes after bring-up {sim.codes(dut)}")
     if trained:
-        trained(sim.codes(dut))
+        await trained(sim.codes(dut))
     if not record.expect(counter(dut, "host_words") < RAMP_START, "bring-up ended after the ramp began"):
         return status
     remaining = RAMP_START + ramp + TRACK_INTERVAL - counter(dut, "host_words")
@@ -573,7 +574,7 @@ async def ramped(dut, record, setup, lanes, trained=None):
     record.expect(errors == 0, f"{errors} payload words wrong")
     record.expect(status["track_count"] >= RAMP_INTERVALS,
                   f"TRACK_COUNT {status['track_count']} over {RAMP_INTERVALS + 1} intervals")
-    hot = dict(setup["lane"], code_delay_ps=HOT)
+    hot = dict(setup["lane"], code_delay_ps=setup["hot_delay_ps"])
     check_eyes(record, setup, codes, lanes, hot)
     check_steps(dut, record)
     record.figures["recentred"] = status["recentred"]
@@ -604,12 +605,36 @@ async def recentre(dut, record):
     skews[NEAR_END] = model.skew_placing(COLD, 3.6, model.window_centre(COLD))
     setup = {"lane": COLD, "skew_ps": skews, "refclk_ppm": 37}
 
-    def near_end(codes):
+    async def near_end(codes):
         record.expect(codes[NEAR_END] <= 5, f"lane {NEAR_END} trained at code {codes[NEAR_END]}, not near code 2")
 
     status = await ramped(dut, record, setup, range(LANES), near_end)
     if status["state"] == TRACK:
         record.expect(status["recentred"] >= 1, f"RECENTRED reads {status['recentred']}")
+
+
+FF_COLD = dict(FF, code_delay_ps=model.path_delays(model.FF_COLD))
+# the lane at the low end of the line, and how far from code 0 it must train
+LOW_LANE = 0
+LOW_CODES = (1, 2)
+
+
+@case
+async def warming_fast(dut, record):
+    targets = [1.0 + 29.0 * index / 16 for index in range(LANES)]
+    setup = {"lane": FF_COLD, "skew_ps": placed(FF_COLD, targets), "refclk_ppm": 37,
+             "hot_delay_ps": model.path_delays(model.FF_WARM),
+             "ring_cold_ps": model.ring_delays(model.FF_COLD), "ring_hot_ps": model.ring_delays(model.FF_WARM)}
+
+    async def trained(codes):
+        ui_codes = await sim.read(dut, UI_CODES)
+        record.note(f"UI_CODES {ui_codes}")
+        record.expect(ui_codes == 29, f"UI_CODES reads {ui_codes}, not the 29 of the ring's count at ff")
+        record.expect(codes[LOW_LANE] in LOW_CODES,
+                      f"lane {LOW_LANE} trained at code {codes[LOW_LANE]}, not at code 1 or 2")
+
+    status = await ramped(dut, record, setup, range(LANES), trained)
+    record.expect(not status["failed"], f"failed lanes {status['failed']} after warming")
 
 
 @case

@@ -33,6 +33,11 @@ OPEN_UI = {"tt": (0.25, 0.75), "ss": (0.275, 0.725), "ff": (0.185, 0.815)}
 COLD = {"clkrx_ps": 369.0, "dly_code0_ps": 1464.0, "lsb_ps": 20.5}
 HOT = {"clkrx_ps": 438.0, "dly_code0_ps": 1755.0, "lsb_ps": 24.8}
 
+# clock path at ff and 1.89 V, cold and warm: clkrx's delay, dly's delay at codes 0, 16 and 31, and
+# dlyring's period at code 0 (clkrx, dly and dlyring notes, Crossed corners and supply points)
+FF_COLD = {"clkrx_ps": 338.0, "dly_ps": (1460.0, 1735.0, 1995.0), "ring_period0_ps": 3515.0}
+FF_WARM = {"clkrx_ps": 388.2, "dly_ps": (1520.1, 1818.4, 2106.4), "ring_period0_ps": 3730.3}
+
 # clkrx comparator drift over the same range, which the ring does not copy
 # (architecture, Sampling and timing budget)
 COMPARATOR_DRIFT_PS = 35.0
@@ -65,6 +70,21 @@ def corner_lane(corner):
 
 def drift_delays(end):
     return linear_delays(end["clkrx_ps"] + end["dly_code0_ps"], end["lsb_ps"])
+
+
+def line_delays(points):
+    """dly's delay at every code, straight between the benched codes 0, 16 and 31"""
+    return [float(value) for value in np.interp(range(CODES), (0, 16, CODES - 1), points)]
+
+
+def path_delays(point):
+    return [point["clkrx_ps"] + delay for delay in line_delays(point["dly_ps"])]
+
+
+def ring_delays(point):
+    """dlyring's loop: its benched delay at code 0 plus the lane line's delay above code 0"""
+    line = line_delays(point["dly_ps"])
+    return [point["ring_period0_ps"] / 2 + delay - line[0] for delay in line]
 
 
 def check_lane(lane):

@@ -17,8 +17,8 @@ class Unreadable(Exception):
 def configure(dut, setup):
     lane = setup["lane"]
     hot = setup.get("hot_delay_ps", lane["code_delay_ps"])
-    ring_cold = model.ring_loop_ps(lane["code_delay_ps"], 0.0)
-    ring_hot = model.ring_loop_ps(hot, setup.get("ring_drift", 0.0))
+    ring_cold = setup.get("ring_cold_ps") or model.ring_loop_ps(lane["code_delay_ps"], 0.0)
+    ring_hot = setup.get("ring_hot_ps") or model.ring_loop_ps(hot, setup.get("ring_drift", 0.0))
     dut.ui_fs.value = model.to_fs(lane["ui_ps"])
     dut.delay_cold_fs.value = model.pack([model.to_fs(value) for value in lane["code_delay_ps"]])
     dut.delay_hot_fs.value = model.pack([model.to_fs(value) for value in hot])
