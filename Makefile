@@ -74,6 +74,7 @@ clock-path-points: setup
 	signoff sim benches/crossed.toml deskew clkrx rxdiv dlyring --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high
 	signoff sim signoff/alavek.toml deskew clkrx dlyring --corner tt --at vdd=1.89 --at temp=-40 --out build/signoff/clock_path_cold
 	signoff sim signoff/alavek.toml deskew clkrx dlyring --corner tt --at vdd=1.71 --at temp=125 --out build/signoff/clock_path_hot
+	signoff sim signoff/alavek.toml deskew clkrx dlyring --corner ff --at temp=27,125 --out build/signoff/clock_path_fast_warm
 
 training-trace: setup
 	python3 -m logic.trace

@@ -142,7 +142,7 @@ Status names the run that covers a finding today, or the part that will cover it
    * - DR26
      - high
      - A lane placed near code 4 needs its clock 128 ps earlier when hot, which is code -0.9, so TRACK raised DRIFT_FAIL although the same sampling point exists one UI away (code 18 with a slip).
-     - A lane whose code would come within 2 of 0 or 31 is re-centred through the spare: the spare duplicates the lane, the de-map takes the spare, the lane walks one UI with a one-UI slip, is checked against the spare's copy over 64 words and is mapped back. DRIFT_FAIL is raised only with no idle spare.
+     - A lane whose code comes near either end of the line (DR62) is re-centred through the spare: the spare duplicates the lane, the de-map takes the spare, the lane walks one UI with a one-UI slip, is checked against the spare's copy over 64 words and is mapped back. DRIFT_FAIL is raised only with no idle spare.
      - Logic bench case ``recentre`` (a lane trained at code 4 is re-centred with no payload error): covered.
    * - DR27
      - high
@@ -319,3 +319,8 @@ Status names the run that covers a finding today, or the part that will cover it
      - On the extracted driver the common mode over the PRBS spans 0.742 V (ss, -40 C) to 1.007 V (ff, 125 C), against 0.805 to 0.995 V on the schematic with estimated loads. The drawn loads moved the balance of the two pulse legs, whose charge now differs by up to 74%.
      - None found. A weaker hold-back of the bridge and a smaller bottom leg raised the low end to 0.773 to 0.796 V but pushed the high end to 1.014 to 1.053 V and cut the pulse's eye gain at ss, -40 C from 51.5 mV to between -14.4 and 11.2 mV. The attempts are in the driver note.
      - ``driver_vcm_prbs_low`` and ``driver_vcm_prbs_high`` in ``signoff/pending``: open.
+   * - DR62
+     - high
+     - At ff, with UI_CODES 29, no lane near either end could be re-centred, so warming ended in LINK_FAIL.
+     - The ends and the room for a move of one UI follow UI_CODES.
+     - Logic bench case ``warming_fast``: covered.

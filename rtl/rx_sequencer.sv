@@ -544,6 +544,36 @@ module rx_sequencer #(
 
   assign slip_next = recentre_up ? 4'(fetch_slip) - 1 : 4'(fetch_slip) + 1;
 
+  // the ends of the line and the room for a move of one UI, from UI_CODES: two codes at
+  // each end while the line spans one UI and five codes, fewer on a shorter line, so that
+  // a lane moved from one end lands clear of the other
+  logic [4:0] near_low, near_high, room_top;
+  logic [6:0] room_bottom;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      near_low    <= 5'd2;
+      near_high   <= 5'd29;
+      room_top    <= 5'd28;
+      room_bottom <= 7'd26;
+    end else if (ui_codes <= 26) begin
+      near_low    <= 5'd2;
+      near_high   <= 5'd29;
+      room_top    <= 5'd28;
+      room_bottom <= 7'(ui_codes) + 7'd3;
+    end else if (ui_codes <= 28) begin
+      near_low    <= 5'd1;
+      near_high   <= 5'd30;
+      room_top    <= 5'd29;
+      room_bottom <= 7'(ui_codes) + 7'd2;
+    end else begin
+      near_low    <= 5'd0;
+      near_high   <= 5'd31;
+      room_top    <= 5'd30;
+      room_bottom <= 7'(ui_codes) + 7'd1;
+    end
+  end
+
   always_comb begin
     near_first = '0;
     for (int p = 16; p >= 0; p--)
@@ -1540,7 +1570,7 @@ module rx_sequencer #(
                 anchor_write <= 1'b0;
                 {position_we, position_at, position_wd} = {1'b1, lane_index, anchor_sum};
                 if (!fetch_skip) begin
-                  {near_we, near_wd} = {1'b1, 1'(fetch_code <= 2 || fetch_code >= 29)};
+                  {near_we, near_wd} = {1'b1, 1'(fetch_code <= near_low || fetch_code >= near_high)};
                   {range_we, range_wd} = {1'b1, 1'b0};
                 end
                 if (lane_index == 16) begin
@@ -1627,7 +1657,8 @@ module rx_sequencer #(
               // the slip and the room for a move of one UI, registered
               25: begin
                 recentre_slip <= slip_next >= -3 && slip_next <= 3;
-                recentre_room <= recentre_up ? 6'(fetch_code) + ui_codes <= 28 : fetch_code >= 5'(ui_codes) + 3;
+                recentre_room <= recentre_up ? 7'(fetch_code) + 7'(ui_codes) <= 7'(room_top) :
+                                                 7'(fetch_code) >= room_bottom;
                 step          <= 16;
               end
               16: begin
@@ -2004,7 +2035,7 @@ module rx_sequencer #(
       // the quotient as a code, a word after the division
       quotient_over <= quotient > 31;
       quotient_code <= quotient > 31 ? 5'd31 : 5'(quotient);
-      quotient_near <= quotient <= 2 || quotient >= 29;
+      quotient_near <= quotient <= 24'(near_low) || quotient >= 24'(near_high);
 
       // sums taken a word or more before the step that writes them
       anchor_less    <= {1'b0, spare_anchor} - {1'b0, centre_delay};

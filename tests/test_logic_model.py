@@ -139,3 +139,26 @@ def test_register_decoding():
     assert registers.lane_register(0x0710) == {"code": 16, "slip": 0, "cause": "STUCK"}
     assert registers.failed_lanes(0x8021, 1) == [0, 5, 15, 16]
     assert registers.failed_lanes(0, 0) == []
+
+
+def test_line_delays_pass_through_the_benched_codes():
+    delays = model.line_delays((1000.0, 1320.0, 1620.0))
+    assert len(delays) == model.CODES
+    assert (delays[0], delays[16], delays[31]) == pytest.approx((1000.0, 1320.0, 1620.0))
+    assert delays[8] == pytest.approx(1160.0)
+    assert delays[20] == pytest.approx(1400.0)
+
+
+def test_path_and_ring_delays_known_answer():
+    point = {"clkrx_ps": 300.0, "dly_ps": (1000.0, 1320.0, 1620.0), "ring_period0_ps": 2400.0}
+    path = model.path_delays(point)
+    ring = model.ring_delays(point)
+    assert (path[0], path[31]) == pytest.approx((1300.0, 1920.0))
+    # half the ring's period at code 0, then the line's own steps
+    assert (ring[0], ring[16], ring[31]) == pytest.approx((1200.0, 1520.0, 1820.0))
+
+
+def test_fast_corner_ring_gives_29_codes_to_the_ui():
+    ring = model.ring_delays(model.FF_COLD)
+    assert round(model.UI_PS / ((ring[31] - ring[0]) / 31)) == 29
+    assert model.path_delays(model.FF_WARM)[0] > model.path_delays(model.FF_COLD)[0]

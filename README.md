@@ -45,7 +45,7 @@ txdrv is drawn in Magic (`layout/txdrv.py`, 248 x 313 um) and every bench and th
 | Deskew range | 1.39 UI | 1.84 UI | 1.07 UI | at least 1.0 UI | deskew, schematic |
 | Largest deskew step | 24.6 ps | 33.5 ps | 21.7 ps | at most 42 ps at ss | deskew, schematic |
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
-| Logic bench cases failed, of 29 | 0 | | | 0 | logic, RTL on the lane model |
+| Logic bench cases failed, of 30 | 0 | | | 0 | logic, RTL on the lane model |
 | Bring-up of 17 lanes, clean link | 2407 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
 | Placed standard cells, tx_logic and rx_logic (tap, fill and decap cells apart) | 4,526 and 27,832 | | | rx_logic at most 25,000 (project row, not met) | flow, routed layout |
 | Core area, tx_logic and rx_logic | 97,278 and 704,841 um² | | | | flow, routed layout |
@@ -113,7 +113,7 @@ Further make targets, whose results are recorded in the notes named:
 | `make cells` | synthesises tx_logic and rx_logic with Yosys against the kit's sky130hd tt library and prints cells and area (about 2 minutes) | `doc/logic.md` |
 | `make training-trace` | one bring-up of all 17 lanes on the tt lane model, drawn as `doc/training_trace.png` | `doc/logic_bench.md` |
 | `make crossings` | every block bench at the crossed corners of `benches/crossed.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) | the block notes |
-| `make clock-path-points` | the clock path's benches at the crossed corners and at 1.89 V, -40 C and 1.71 V, 125 C | `doc/dly.md`, `doc/dlyring.md` |
+| `make clock-path-points` | the clock path's benches at the crossed corners, at tt with 1.89 V, -40 C and 1.71 V, 125 C, and at ff with 1.89 V at 27 and 125 C | `doc/dly.md`, `doc/clkrx.md`, `doc/dlyring.md` |
 | `make short-setting` | the model at tt, ss and ff with every driver setting, to choose the short route's setting | `doc/model.md` |
 | `make rx-sweep` | the rx bench from 0.3 to 1.5 V in 0.1 V steps, every corner, -40 and 125 C, with mismatch (about 14 CPU hours) | `doc/rx.md` |
 | `make channel` | regenerates the two route ladders and the loss plot | `doc/channel.md` |

@@ -33,16 +33,16 @@ The bench was run at tt, ss and ff with signoff sim, and at the points below. No
 
 ## Crossed corners and supply points
 
-The same testbench was run once, outside CI, at the crossed corners of `benches/crossed.toml` (`signoff sim benches/crossed.toml clkrx --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high`), and at tt with 1.89 V and -40 C and with 1.71 V and 125 C (`signoff sim signoff/alavek.toml clkrx --corner tt --at vdd=1.89 --at temp=-40`, and the same with 1.71 and 125). Every figure comes from the schematic. The block held its budget at every point.
+The same testbench was run once, outside CI, at the crossed corners of `benches/crossed.toml` (`signoff sim benches/crossed.toml clkrx --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high`), at tt with 1.89 V and -40 C and with 1.71 V and 125 C (`signoff sim signoff/alavek.toml clkrx --corner tt --at vdd=1.89 --at temp=-40`, and the same with 1.71 and 125), and at ff with 1.89 V at 27 and 125 C (`signoff sim signoff/alavek.toml clkrx --corner ff --at temp=27`, and the same with 125). Every figure comes from the schematic. The block held its budget at every point.
 
-| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt, 1.89 V, -40 C | tt, 1.71 V, 125 C |
-|---|---|---|---|---|---|---|
-| duty_error_pct | 0.10 | 0.17 | 0.21 | 0.14 | 0.18 | 0.14 |
-| edge_ps | 59.0 | 51.4 | 57.7 | 39.9 | 44.3 | 53.1 |
-| delay_ps | 473 | 415 | 477 | 338 | 369 | 438 |
-| power_mw | 4.47 | 5.25 | 4.83 | 5.75 | 5.58 | 5.00 |
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt, 1.89 V, -40 C | tt, 1.71 V, 125 C | ff, 1.89 V, 27 C | ff, 1.89 V, 125 C |
+|---|---|---|---|---|---|---|---|---|
+| duty_error_pct | 0.10 | 0.17 | 0.21 | 0.14 | 0.18 | 0.14 | 0.22 | 0.26 |
+| edge_ps | 59.0 | 51.4 | 57.7 | 39.9 | 44.3 | 53.1 | 42.3 | 46.9 |
+| delay_ps | 473 | 415 | 477 | 338 | 369 | 438 | 359 | 388 |
+| power_mw | 4.47 | 5.25 | 4.83 | 5.75 | 5.58 | 5.00 | 6.07 | 6.61 |
 
-The delay from the input crossing to the far spine end moves by 69 ps between the two supply and temperature points at tt. dlyring carries a quarter-scale copy of the buffer chain, so the logic tracks this part of the drift; the comparators' share is carried in the sampling budget.
+The delay from the input crossing to the far spine end moves by 69 ps between the two supply and temperature points at tt, and by 50 ps from -40 C (the ff corner, 338 ps) to 125 C at ff and 1.89 V. dlyring carries a quarter-scale copy of the buffer chain, so the logic tracks this part of the drift; the comparators' share is carried in the sampling budget.
 
 ## Design failures
 

@@ -84,7 +84,7 @@ rx_logic's registers are read and written on refclk. Other addresses read 0. Wor
 | 0x0A | RECENTRED | RO | lanes re-centred through the spare, saturating |
 | 0x0B | SHADOW | RO | [3:0] logical lane that the spare shadows, [4] shadowing |
 | 0x10 + p | LANE p | RO | [4:0] code, [6:5] slip (0: 0, 1: +1, 2: -1, 3: beyond one UI), [11:8] cause (0 none, 1 DESKEW, 2 SKEW, 3 MARK, 4 VERIFY, 5 DRIFT, 6 SHADOW, 7 STUCK), p = 0 to 16 |
-| 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring |
+| 0x21 | UI_CODES | RO | [5:0] codes in one UI from dlyring, counted in SWEEP; sets the ends of the line at which TRACK re-centres a lane |
 | 0x22 | CODE_SIZE | RO | code size in 1/64 ps from dlyring |
 | 0x23 | RING_COUNT0 | RO | dlyring count at code 0 over 200 refclk cycles |
 | 0x24 | RING_COUNT31 | RO | dlyring count at code 31 over 200 refclk cycles |
@@ -188,7 +188,8 @@ The preamp's offset, the slicer's metastability and crosstalk between lanes are 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| logic bench cases, failed | 29, 0 | logic bench | RTL in Icarus on the lane model |
+| logic bench cases, failed | 30, 0 | logic bench | RTL in Icarus on the lane model |
+| warming at ff and 1.89 V from -40 C to 125 C over six tracking intervals, UI_CODES 29, a lane trained at code 1 | TRACK, no failed lane, 3 lanes re-centred, no wrong payload word | logic bench, warming_fast | RTL in Icarus on the lane model, clock path from the clkrx, dly and dlyring benches (schematic) |
 | bring-up of all 17 lanes, clean link at tt | 2407 word clocks (limit 4096, stretch) | logic bench | RTL in Icarus on the lane model |
 | a lane stuck or with its clock stopped in DATA, to FAILED or LINK_FAIL | within 59 word clocks, 60 to 65 measured | logic notes, logic bench | RTL in Icarus on the lane model |
 | the same, repaired through a free spare | within 2R + 90 word clocks (R + 187 during a re-centre), 150 at R = 30; 104 to 105 measured (175 during a re-centre) | logic notes, logic bench | RTL in Icarus on the lane model |
@@ -198,7 +199,7 @@ The preamp's offset, the slicer's metastability and crosstalk between lanes are 
 | route and antenna violations, both tops | 0 and 0 | flow bench | routed layout |
 | worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.387 and 0.160 ns (setup not met, rx_logic's clk_word) | flow bench | extracted layout, OpenSTA |
 | worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.012 and 0.138 ns | flow bench | extracted layout, OpenSTA |
-| tx_logic, rx_logic sky130hd cells of Yosys's own mapping | 3,236 and 22,625 | make cells | Yosys on the kit's tt 1.80 V library |
+| tx_logic, rx_logic sky130hd cells of Yosys's own mapping | 3,236 and 22,626 | make cells | Yosys on the kit's tt 1.80 V library |
 
 R is the management path's round trip from host_req to host_ack plus 10 words (30 with the bench's 16-word path). A lane that returns random bits while the spare carries another lane is not detected.
 

@@ -98,18 +98,20 @@ The deskew testbench was run once, outside CI, at the crossed corners of `benche
 
 Range, steps, codes and lost counts hold at every crossed corner. The duty error misses 1% at ss_cold (1.67%). There the triode tails of the duty loops carry the least current (1.71 V with the slow corner's thresholds at -40 C), so the loops are at their slowest. Whether the miss is the code-0 window at 41.6 ns, before the loops have settled, or a steady offset was not separated, because no waveform of that run was kept. The case is listed as open.
 
-At tt the testbench was also run with 1.89 V and -40 C and with 1.71 V and 125 C (`signoff sim signoff/alavek.toml deskew --corner tt --at vdd=1.89 --at temp=-40`, and the same with 1.71 and 125), from the schematic. With clkrx's delay at the same points (369 and 438 ps, see clkrx), the lane's clock path from the clkrx input to clk moves as below, which is the drift the logic tracks with dlyring.
+At tt the testbench was also run with 1.89 V and -40 C and with 1.71 V and 125 C (`signoff sim signoff/alavek.toml deskew --corner tt --at vdd=1.89 --at temp=-40`, and the same with 1.71 and 125), and at ff with 1.89 V at 27 and 125 C (`signoff sim signoff/alavek.toml deskew --corner ff --at temp=27`, and the same with 125), from the schematic. With clkrx's delay at the same points (see clkrx), the lane's clock path from the clkrx input to clk moves as below, which is the drift the logic tracks with dlyring.
 
-| Figure | tt, 1.89 V, -40 C | tt, 1.71 V, 125 C |
-|---|---|---|
-| range_ui | 1.26 | 1.54 |
-| lsb_ps | 20.3 | 24.8 |
-| step_max_ps | 24.3 | 26.9 |
-| delay0_ps, delay16_ps, delay31_ps | 1697, 2016, 2326 | 2025, 2419, 2792 |
-| clkrx and dly at codes 0, 16, 31 (ps) | 2066, 2385, 2695 | 2463, 2857, 3230 |
-| duty_error_pct | 0.54 | 0.53 |
-| skew_ps | 7.8 | 8.7 |
-| lost_counts | 0 | 0 |
+| Figure | tt, 1.89 V, -40 C | tt, 1.71 V, 125 C | ff, 1.89 V, 27 C | ff, 1.89 V, 125 C |
+|---|---|---|---|---|
+| range_ui | 1.26 | 1.54 | 1.13 | 1.17 |
+| lsb_ps | 20.3 | 24.8 | 18.2 | 18.9 |
+| step_max_ps | 24.3 | 26.9 | 21.0 | 23.0 |
+| delay0_ps, delay16_ps, delay31_ps | 1697, 2016, 2326 | 2025, 2419, 2792 | 1486, 1775, 2049 | 1520, 1818, 2106 |
+| clkrx and dly at codes 0, 16, 31 (ps) | 2066, 2385, 2695 | 2463, 2857, 3230 | 1845, 2134, 2408 | 1908, 2207, 2495 |
+| duty_error_pct | 0.54 | 0.53 | 0.31 | 0.51 |
+| skew_ps | 7.8 | 8.7 | 6.4 | 8.6 |
+| lost_counts | 0 | 0 | 0 | 0 |
+
+At ff and 1.89 V the clock path at code 0 grows by 110 ps from -40 C (1,798 ps, the ff corner) to 125 C, and the LSB from 17.3 to 18.9 ps, so 500 ps over the LSB falls from 29 codes to 26. The line spans one UI and two codes at -40 C, which sets the ends at which rx_logic re-centres a lane (logic notes, TRACK). The logic bench's warming_fast ramps the lane model between the two points.
 
 ## Timing for neighbours
 

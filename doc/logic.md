@@ -153,7 +153,15 @@ TRACK sends TXMODE = DATA, raises payload_valid after the settle and repeats the
 2. If the spare is idle and good, it searches its own eye: it dwells at its code and at each code below until one fails, then from its code upward. The centre is the middle of the two edges, or one stored eye width in from the edge that was found if the other is cut at 0 or 31.
 3. The first interval sets every lane's sampling point A = code x code size + D0, and for the spare's eye centre as well. Later intervals take D0 from the spare's eye centre (A less centre x code size) when the search succeeded, else from dlyring. Both products come from a shift-and-add multiplier that takes six words.
 4. Each lane's code becomes (A - D0) / code size now, rounded. In the first interval this is the code itself, so the lanes are only checked against the ends of the line and no division runs. This moves a lane at code c by the drift over the code size now plus c times the change of the code size. Codes move one step a word clock.
-5. A lane whose code comes to 2 or less, or 29 or more, is re-centred when the spare is idle and good and the new code would lie between 3 and 28. The host gets REMAP = duplicate with that lane, the lane is compared with the spare's copy for 16 words, the de-map takes it from the spare, A moves by one UI, the code walks there one step a word clock, the slip moves one UI the other way, the lane is compared with the spare's copy over 64 words, the de-map returns and the host gets REMAP = 0. If the first comparison fails, the host gets REMAP = 0 and the lane is marked DRIFT. If the second fails, the lane fails with DRIFT and the spare keeps carrying it. An idle spare near either end walks one UI by itself. Without an idle spare the lane is marked DRIFT, and LINK_FAIL follows only when the code would leave 0 to 31.
+5. A lane whose code comes within E of either end of the line is re-centred when the spare is idle and good and its code moved one UI (UI_CODES) would stay more than E from the other end. E is 2 where UI_CODES is 26 or less, 1 where it is 27 or 28, and 0 where it is 29 or more, so a lane at either end can move one UI wherever the line spans at least one UI and one code. The ends and the room are registered from UI_CODES, which is counted once, in SWEEP.
+
+   | UI_CODES | Ends (re-centre at) | Room upward | Room downward |
+   |---|---|---|---|
+   | 26 or less | code 0 to 2, 29 to 31 | code + UI_CODES at most 28 | code at least UI_CODES + 3 |
+   | 27, 28 | code 0 and 1, 30 and 31 | code + UI_CODES at most 29 | code at least UI_CODES + 2 |
+   | 29 or more | code 0, 31 | code + UI_CODES at most 30 | code at least UI_CODES + 1 |
+
+   The host gets REMAP = duplicate with that lane, the lane is compared with the spare's copy for 16 words, the de-map takes it from the spare, A moves by one UI, the code walks there one step a word clock, the slip moves one UI the other way, the lane is compared with the spare's copy over 64 words, the de-map returns and the host gets REMAP = 0. If the first comparison fails, the host gets REMAP = 0 and the lane is marked DRIFT. If the second fails, the lane fails with DRIFT and the spare keeps carrying it. An idle spare near either end walks one UI by itself. Without an idle spare the lane is marked DRIFT, and LINK_FAIL follows only when the code would leave 0 to 31.
 
 #### Shadowing
 
@@ -261,7 +269,7 @@ clk_word is clk_core divided by 2 with aligned rising edges, and clk_ser and the
 | Top | Cells before | Area before | Cells | Area | Flop share of the area |
 |---|---|---|---|---|---|
 | tx_logic | 2,863 | 27,066 um2 | 3,236 | 29,990 um2 | 57% |
-| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 22,625 | 266,333 um2 (0.27 mm2) | 59% |
+| rx_logic | 41,149 | 389,624 um2 (0.39 mm2) | 22,626 | 266,916 um2 (0.27 mm2) | 59% |
 
 The figures before are the same script on the design as it stood before DR38 to DR41. tx_logic grew by 401 cells with the scramblers (256 XORs and the mode select). rx_logic came within its budget of 25,000 cells through these changes, in order of what they saved, and the last row adds the activity check with 182 cells to spare. The descrambled word is formed once and serves both the payload and VERIFY, the check for a 1 reuses the OR of the aligned word that the dwell already has, and the window comes from the interval counter.
 
@@ -277,6 +285,7 @@ The figures before are the same script on the design as it stood before DR38 to 
 | the descrambler, VERIFY's check on the descrambled word, the activity check and its clock synchronisers, the STUCK repair | 24,818 |
 | the staged sequencer (fetch registers and forwarding, registered verdicts, counts and distance, the shift-and-add multiplier), one read pointer a FIFO, and no reset on the FIFO entries, the pass maps and the status hold register | 25,968 |
 | one shifter by align plus slip a lane, no reset on the status copy, one shared run width and offset field, narrower divider, multiplier, scan and frame operands, then the registered stages of flow attempt 4 (Place and route) | 22,625 |
+| the ends of the line and the room for a re-centring registered from UI_CODES | 22,626 |
 
 The budget of 25,000 cells counts the placed standard cells after the flow, tap, fill and decap cells apart, so these figures are estimates. The flow's own synthesis of the same RTL (the ABC speed script on the tt library, SYNTH_ARGS = -noabc) gives 24,449 cells, and the flow adds the clock trees and the repair and hold buffers (see Place and route, Results). The registers without a reset map to enable flops (edfxtp), one cell where a reset flop with an enable takes a flop and a multiplexer.
 
@@ -445,4 +454,5 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | flow attempt 2 left -0.90 ns after the repair that follows clock tree synthesis, on the FRAME verdict (-0.90 ns), the re-centring check (-0.87 ns), MARK's last comparison (-0.68 ns), the distance to the clock path and the clock path's delay (-0.60 ns), the divider (-0.55 ns), the eye width (-0.50 ns) and the anchor (-0.28 ns) | each held an adder of 7 to 25 bits ahead of a compare, a look-up or a write in one word, and the flow's ABC speed script maps such adders with a carry chain of up to 15 cells | the code plus and minus UI_CODES taken with the fetch, the re-centring slip and room, MARK's comparison, the anchor sum and the eye's cut and failing widths registered; the distance's low ten bits and borrow a word ahead of its high bits; the spare anchor less the centre registered; the divider's trial subtraction split in two halves with the upper half chosen by the lower half's borrow |
 | flow attempt 3 left -1.03 ns at global routing on every code against its target into the shared counter, the first anchor's sum, the multiplier's adder, the divider, the median counts and the run scan, with 31,358 placed cells | each compare of 17 codes, sum and trial subtraction still ran through 12 to 16 cells in one word behind the counter or the step register, and every lane kept a shifter for its align and one for its slip | code-at-target flags, lane causes, quotients, probes, rounded dividends and sums registered, a narrower divider, the scan's run ends judged a word ahead, a registered lane shift, pending target and edge-flag writes forwarded to every reader; one shifter by align plus slip a lane and shared operand fields, 3,800 fewer cells |
 | flow attempt 4 stopped with 29 met3 spacing faults that stood through ten detailed-routing iterations | the right edge's met3 pins stood 0.3 um from the via stacks of the last met4 strap, because the platform leaves 1 um between core and die | CORE_MARGIN = 4 for rx_logic; attempt 5 routed with no violation |
+| at ff, warming from -40 C to 125 C, lane 0 trained at code 1 ended in LINK_FAIL with DRIFT after one tracking interval, RECENTRED 0 (warming_fast) | the ends of the line (codes 0 to 2 and 29 to 31) and the room for a move (a new code within 3 to 28) were fixed, so a move of one UI needed the line to span one UI and five codes; at ff it spans one UI and one or two, and the tt drift cases never saw it | the ends and the room follow UI_CODES (TRACK, step 5); warming_fast ends in TRACK with three lanes re-centred and no payload error |
 | a whole CI run of the staged design did not end within CI's 120 minutes | signoff asks for its benches in the order of the rows, and the locked flow rows come after every simulation's, so the flow bench started after about 60 simulations, with rx_logic on two threads; the logic bench's one simulator at a time and the slicer pair fault's three model benches, two at a time, then ran alone at the end | `make test` starts the flow ahead of the tests and the flow bench reads that run, rx_logic takes half of the cores, the logic bench runs its cases side by side and the slicer pair fault is aimed at the long route's margin at ss alone; the CI run at 544920d, with the first two, took 101.3 minutes on eight cores |

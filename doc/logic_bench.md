@@ -33,7 +33,7 @@ The code delay at each edge is interpolated between a cold and a hot table by th
 
     T_ring = 2 x ring_divide x loop_ps[ring_code]
 
-with ring_divide 4 (the dlyring note's divide-by-four) unless the lane description sets it. The loop delay is the code delay less clkrx's comparator drift, which the ring does not copy: 35 ps over the whole supply and temperature range (architecture, Sampling and timing budget), taken linear in the ramp.
+with ring_divide 4 (the dlyring note's divide-by-four) unless the lane description sets it. The loop delay is the code delay less clkrx's comparator drift, which the ring does not copy: 35 ps over the whole supply and temperature range (architecture, Sampling and timing budget), taken linear in the ramp. warming_fast gives the ring its own tables from the dlyring bench (see Numbers).
 
 The reference rxdiv divides the spine clock (the forwarded clock 0.4 ns after the pads) by 4 for clk_core and by 8 for clk_word, with the rising edges of both on the same spine edge, and is held by por_n alone. With the forwarded clock off, the pads, the spine, both core clocks and every lane clock stop. refclk has its own period and phase.
 
@@ -51,7 +51,9 @@ Every number comes from the project's schematic benches or the design review, an
 | odd slicer offset, ps | 508.1 | 522.9 | 487.9 | lane bench, Results (clock_duty_error_pct) |
 | open window, UI | 0.25 to 0.75 | 0.275 to 0.725 | 0.185 to 0.815 | ss from DR2's 0.45 UI eye, ff from DR13's eye of 18 codes |
 
-The drift cases use DR15's tt numbers: clkrx 369 to 438 ps, dly code 0 1464 to 1755 ps and a code step of 20.5 to 24.8 ps from 1.89 V, -40 C to 1.71 V, 125 C, with the tt window and odd offset. The ring's loop is taken as the lane's clock path. The dlyring note's tt figures (ringout at about 56 MHz at code 0 and 43 MHz at code 31) put the real loop about 0.2 ns longer, which changes neither the code size nor the drift that the logic derives from it.
+warming_fast takes the fast corner at 1.89 V from the clock path benches at -40 C (the ff corner) and at 125 C (`make clock-path-points`): clkrx 338 to 388.2 ps, dly at codes 0, 16 and 31 from 1,460, 1,735 and 1,995 ps to 1,520.1, 1,818.4 and 2,106.4 ps, taken straight between those codes, and dlyring's period at code 0 from 3,515 to 3,730.3 ps. Its ring is half that period plus the lane line's delay above code 0, so the code size that rx_logic counts is the line's (17.26 ps cold, UI_CODES 29), and the ring's own drift at code 0 (108 ps) stands in for the lane's (110 ps). The window and odd offset are ff's.
+
+The other drift cases use DR15's tt numbers: clkrx 369 to 438 ps, dly code 0 1464 to 1755 ps and a code step of 20.5 to 24.8 ps from 1.89 V, -40 C to 1.71 V, 125 C, with the tt window and odd offset. The ring's loop is taken as the lane's clock path. The dlyring note's tt figures (ringout at about 56 MHz at code 0 and 43 MHz at code 31) put the real loop about 0.2 ns longer, which changes neither the code size nor the drift that the logic derives from it.
 
 ## Management path
 
@@ -95,6 +97,7 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | drift_idle_spare | trained at 1.89 V, -40 C with the lanes' eye centres placed at codes 4 to 28, ramped to 1.71 V, 125 C over 6 tracking intervals | TRACK throughout, no payload error, at least 6 tracking intervals, every code inside its hot eye | DR15, DR25, DR26 | pass |
 | drift_after_repair | as drift_idle_spare with lane 5 stuck at 0 and the lanes at codes 22 to 24, so no lane needs re-centring | as drift_idle_spare, and the repair holds | DR15, DR27 | pass |
 | recentre | as drift_idle_spare with the lanes at codes 22 to 24 and lane 7's eye centred at code 3.6, cut at code 0 | lane 7 trained at code 5 or below (it trained at 4), RECENTRED at least 1 and no payload error | DR26 | pass |
+| warming_fast | ff at 1.89 V from the clkrx, dly and dlyring benches: trained at -40 C with the lanes' eye centres placed at codes 1 to 30, ramped to 125 C over 6 tracking intervals (clock path at code 0 from 1,798 to 1,908 ps, code step from 17.3 to 18.9 ps) | UI_CODES 29 and lane 0 trained at code 1 or 2 (it trained at 1), then as drift_idle_spare with no failed lane | DR15, DR62 | pass |
 | late_ack | management path answers after 400 words | TRACK and correct payload | DR28 | pass |
 | no_ack | management path never answers | LINK_FAIL with CAUSE HOST | DR28 | pass |
 | refclk_exact | refclk exactly 20 forwarded clock periods, its edges on spine edges | TRACK and correct payload | DR29 | pass |
@@ -111,7 +114,7 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | prbs_payload | clean link, lane 15's payload the PRBS7 of its own scrambler | TRACK with no cause and no failed lane after 1000 payload words with no error | DR38 | pass |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
-The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. The ring follows the clock path less the comparator drift, so the drift cases see that error as well.
+The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. In the tt drift cases the ring follows the clock path less the comparator drift, so they see that error as well.
 
 Six intervals is close to the fastest ramp that tracking holds. The same cases over 5 intervals gave 4,903 wrong payload words in drift_after_repair (intervals 4 and 5, where tracking after a repair works from dlyring and its leftover comparator drift of about 0.07 UI adds to each interval's drift), and over 4 intervals 21,808 in drift_idle_spare and 33,581 in drift_after_repair. Real supply and temperature drift is slower by orders of magnitude.
 
@@ -123,7 +126,7 @@ The command prints a line a case and then
 |---|---|
 | failures | cases that ran to a verdict and failed |
 | cases | cases that ran to a verdict |
-| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case (2,425) |
+| bringup_word_clocks | BRINGUP_WORDS read from rx_logic in the clean case (2,407) |
 
 It exits non-zero when the design does not build, and when a case decides nothing (the simulator crashed, the result is missing or unreadable, or the simulator is still running after 1200 s, which no case needs). A failing case is a listed miss: it is counted and printed, and the exit stays zero.
 
@@ -180,7 +183,7 @@ The trace run is not a bench case. It fails only when rx_logic does not reach TR
 
 `python3 -m logic.bench` runs every case, or the cases named, in `$SIGNOFF_DIR/logic` (or a new folder under /tmp), and builds the simulation image there each time. It needs Icarus and the project's virtual environment. signoff runs it as the bench `logic` in `signoff/alavek.toml`, and `make logic` runs it through `signoff sim`.
 
-The whole bench (29 cases) took 242 s of wall time and 238 s of user time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with other simulations running beside it (a load average of about 6 on 8 cores). The 22 cases of the design before the scrambler took 184 s in the same way. The seven new cases add about 47 s, of which fail_in_data_recentre takes 11 s, and the cases that the two designs share ran within a few seconds of each other. The three drift cases take about 92 s (28,700 word clocks each) and divider_phases 25 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
+The whole bench (30 cases, four side by side) took 117 s of wall time under `signoff sim signoff/alavek.toml logic --corner tt` on this machine, with the OpenROAD flow running beside it. The four drift cases take 49 to 58 s each (28,700 word clocks) and divider_phases 37 s. The lane model works out its phase, eye window and faults in integer arithmetic only when the code, the drift, a setting or a fault changes, and the harness joins the lanes' own nets by concatenation, because Icarus spends most of its time on variable reads and on rebuilding buses assembled from many port connections. train() builds and runs one bring-up in about 5 s. signoff runs the bench at each of the three corners, because the bring-up row is judged at every corner.
 
 ## Not covered
 
@@ -191,6 +194,7 @@ The whole bench (29 cases) took 242 s of wall time and 238 s of user time under 
 - The spare fails only in spare_stuck_in_shadow, not during a re-centring, where its stuck copy would fail the walking lane with DRIFT and then the link.
 - No case fails a lane with random bits in DATA while the spare is in use, because rx_logic cannot detect it (logic notes, Activity check).
 - Only fail_in_data_recentre fails a lane in DATA while a drift ramp runs.
+- Every ramp warms the die. Cooling after a warm bring-up, which moves the codes upward and shrinks the code size while UI_CODES (counted once, in SWEEP) keeps its warm value, is not run.
 - The pass-map cases run with the divider started at phase 0; divider_phases checks the payload from every start phase but not the pass maps.
 - STATE and the other status registers reach refclk through a handshake, so a read in the first few refclk cycles after link_up rose returned VERIFY. Every case waits 32 word clocks after link_up before it reads.
 
