@@ -47,11 +47,11 @@ txdrv is drawn in Magic (`layout/txdrv.py`, 248 x 313 um) and every bench and th
 | Lost divider counts, every code stepped up and down | 0 | 0 | 0 | 0 (project row) | deskew, schematic |
 | Logic bench cases failed, of 30 | 0 | | | 0 | logic, RTL on the lane model |
 | Bring-up of 17 lanes, clean link | 2407 word clocks | | | at most 4096 (stretch) | logic, RTL on the lane model |
-| Placed standard cells, tx_logic and rx_logic (tap, fill and decap cells apart) | 4,526 and 27,832 | | | rx_logic at most 25,000 (project row, not met) | flow, routed layout |
-| Core area, tx_logic and rx_logic | 97,278 and 704,841 um² | | | | flow, routed layout |
+| Placed standard cells, tx_logic and rx_logic (tap, fill and decap cells apart) | 4,526 and 27,857 | | | rx_logic at most 25,000 (project row, not met) | flow, routed layout |
+| Core area, tx_logic and rx_logic | 97,278 and 703,685 um² | | | | flow, routed layout |
 | Route and antenna violations, both tops | 0 and 0 | | | 0 | flow, routed layout |
-| Worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.387 ns, 0.160 ns | | | at least 0 (setup not met, rx_logic's clk_word) | flow, extracted layout |
-| Worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.012 ns, 0.138 ns | | | at least 0 | flow, extracted layout |
+| Worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.966 ns, 0.160 ns | | | at least 0 (setup not met, rx_logic's clk_word) | flow, extracted layout |
+| Worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.013 ns, 0.145 ns | | | at least 0 | flow, extracted layout |
 
 Rows that are not met or not yet built are listed in `signoff/pending`, with their reasons. The drawn driver alone (`signoff/txdrv.toml`) passes DRC (KLayout's deck and Magic's full rules) and LVS against `circuits/txdrv.sp`, and meets `vod_3ma_drawn` at the three corners and -40, 27 and 125 C. Its layout is drawn in `doc/txdrv_layout.png`. Four planted faults are caught by sign-off: the de-map shifting lanes (`logic_failures`), two deskew code bits swapped (`deskew_monotonic`), the slicers' input pair drawn far too long for its load (the project row `model_margin_long_slow`, the long route's margin at ss), and one finger of the bridge switch left off in the layout (`lvs` of `signoff/txdrv.toml`).
 
@@ -66,34 +66,32 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` at commit 544920d took 101.3 minutes of wall time and 608.4 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). At 608 CPU minutes a two-core machine would need at least 300 minutes, past CI's 120, so the run fits CI only on a machine of eight cores. The 413 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (48 of its 55 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. signoff asked for the flow bench 57 minutes into the run, when the flow had finished, and its simulations ended after 73 minutes; the faults took the next 27 minutes and the drawn driver's configuration the last 2.
+From a fresh clone with an empty HOME, `.ci/run` at commit f44ec3b took 35.9 minutes of wall time and 252.1 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). At 252 CPU minutes a two-core machine would need at least 126 minutes, past CI's 120, so the run fits CI only on a machine of more cores. The 419 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (49 of its 56 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. The flow finished 26.7 minutes into the run, a minute after signoff asked for its bench, and the simulations ended after 30.2 minutes; the faults took the next 4.7 minutes and the drawn driver's configuration the last 0.9.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| flow, both tops side by side, started ahead of the tests | 1 | 164.2 CPU minutes: rx_logic 138.0 on four threads (54.6 minutes of wall time), tx_logic 26.3 on one |
-| rx | 18 corner runs and 24 mismatch samples | 211.6 |
-| lane | 3 corners | 110.4 |
-| driver | 3 corners x 3 temperatures | 109.5 |
-| model | 3 corners | 22.1, its sessions shared with the lane bench |
-| deskew | 3 corners | 17.2 |
-| logic (29 cases) | 1 | 15.5 |
-| dlyring | 3 corners | 10.8 |
-| rxpre | 3 corners x 3 temperatures | 6.7 |
-| fault slicer_pair_long (the model bench on the fault's copy, two corners at a time) | 3 | 41.8 (26.6 of wall time) |
-| fault demap_shifts_lanes (the logic bench) | 1 | 17.5 |
-| fault deskew_code_bits_swapped (the deskew bench) | 3 | 17.2 |
-| txdrv configuration (extraction, DRC, LVS, its bench and its fault) | | 8.5 |
+| flow, both tops side by side, started ahead of the tests | 1 | 78.7 CPU minutes: rx_logic 65.3 on four threads (26.4 minutes of wall time), tx_logic 13.4 on one |
+| rx | 18 corner runs and 24 mismatch samples | 87.6 |
+| lane | 3 corners | 56.4 |
+| driver | 3 corners x 3 temperatures | 49.1 |
+| model | 3 corners | 10.4, its sessions shared with the lane bench |
+| deskew | 3 corners | 8.8 |
+| dlyring | 3 corners | 4.5 |
+| rxpre | 3 corners x 3 temperatures | 3.7 |
+| logic (30 cases, four side by side) | 1 | 2.5 |
+| fault slicer_pair_long (the model bench at ss on the fault's copy) | 1 | 4.7 |
+| fault deskew_code_bits_swapped (the deskew bench) | 3 | 3.8 |
+| fault demap_shifts_lanes (the logic bench) | 1 | 1.6 |
+| txdrv configuration (extraction, DRC, LVS, its bench and its fault) | | 0.9 |
 
-Apart from the flow's, the minutes are the wall time of each run from its command file to its log's last line, summed over the bench's runs. With up to 13 threads on eight cores, a run's wall time exceeds its CPU time: the runs add up to 636 minutes, and the whole CI run used 608 CPU minutes, 164 of them in the flow. A receiver run took about 5 minutes here against about 2 alone on the machine. The three largest items are the receiver's 42 runs, the lane at three corners and the driver at nine points, each of which a locked row asks for.
+Apart from the flow's and the txdrv configuration's, the minutes are the wall time of each run from its command file to its log's last line, summed over the bench's runs (the faults' from their first command file to their last log). The runs add up to 233 minutes, and the whole CI run used 252 CPU minutes, 79 of them in the flow. The three largest items are the receiver's 42 runs, the lane at three corners and the driver at nine points, each of which a locked row asks for. The whole run before this one, at 544920d, took 101.3 minutes and 608.4 CPU minutes. Since then the logic bench runs its cases side by side and the slicer pair fault runs one model bench, but the receiver, lane and driver runs also took about half their time of then, which those changes do not explain; what else loaded the machine during that run was not recorded.
 
-Two commits after that run cut its two longest tails: the logic bench runs its cases side by side on half of the cores (277 s for the 29 cases against 15.5 minutes, 0 failures and 2,407 word clocks), and the slicer pair fault is aimed at a copy of the long route's margin row at ss alone, so it runs one model bench in place of three. They were run by the release run below and by pytest, not by a whole `.ci/run`.
-
-`signoff run --release` was run once on commit 969f5c0 in the same clone, after that CI run (`signoff run signoff/alavek.toml --release` and the same for `signoff/txdrv.toml`, 55.2 minutes of wall time). The flow bench read the flow that the CI run had finished, and the lane and model benches took the characterisation sessions that it had left in `build/spice_cache`. The lane configuration ended in SIGNOFF FAIL, because a release admits nothing open: 49 of its 56 spec items passed, and its three faults were caught in 12.5 minutes (the slicer pair fault's one model bench at ss among them). The rows that stand in its way are the seven listed in `signoff/pending`, none of them out of reach yet:
+`signoff run --release` was run once on commit 969f5c0 in the same clone, after that CI run (`signoff run signoff/alavek.toml --release` and the same for `signoff/txdrv.toml`, 55.2 minutes of wall time). The flow bench read the flow that the CI run had finished, and the lane and model benches took the characterisation sessions that it had left in `build/spice_cache`. The lane configuration ended in SIGNOFF FAIL, because a release admits nothing open: 49 of its 56 spec items passed, and its three faults were caught in 12.5 minutes (the slicer pair fault's one model bench at ss among them). The rows that stand in its way are the seven listed in `signoff/pending`, none of them out of reach yet. The table gives their figures in the CI run at f44ec3b, which holds the same seven open; the release run at 969f5c0 read -0.387 ns and 27,832 cells for the two flow rows and the same driver figures. No release run was made at f44ec3b.
 
 | Row | Figure | Limit |
 |---|---|---|
-| flow_setup_slack_slow | -0.387 ns (rx_logic, clk_word) | at least 0 |
-| flow_rx_logic_cells | 27,832 | at most 25,000 |
+| flow_setup_slack_slow | -0.966 ns (rx_logic, clk_word) | at least 0 |
+| flow_rx_logic_cells | 27,857 | at most 25,000 |
 | driver_vcm_prbs_low | 0.742 V at ss, -40 C | at least 0.80 V |
 | driver_vcm_prbs_high | 1.007 V at ff, 125 C | at most 1.00 V |
 | driver_cp_charge | -22.9 fC at ss, -40 C | at least 10 fC |
@@ -106,10 +104,10 @@ Further make targets, whose results are recorded in the notes named:
 
 | Target | What it runs | Recorded in |
 |---|---|---|
-| `make flow` | tx_logic and rx_logic side by side through the OpenROAD flow (tx_logic on one thread, rx_logic on half of the cores; rx_logic took 42.5 minutes and 116 CPU minutes on four threads alone on the machine) | `doc/logic.md` |
+| `make flow` | tx_logic and rx_logic side by side through the OpenROAD flow (tx_logic on one thread, rx_logic on half of the cores; rx_logic took 28.8 minutes and 73.7 CPU minutes on four threads at f44ec3b, with the logic bench and the tests running beside it for part of the time) | `doc/logic.md` |
 | `make extracted` | draws txdrv, extracts it with signoff and joins its parallel fingers (970 fingers into 157 transistors) into the netlist that every bench simulates (`make test` runs it first) | `doc/txdrv.md` |
 | `make blocks` | every block bench at `CORNER` (tt by default) | the block notes |
-| `make logic` | the logic bench alone, its cases side by side on half of the cores (about 5 minutes on eight) | `doc/logic_bench.md` |
+| `make logic` | the logic bench alone, its cases side by side on half of the cores (about 2 minutes on eight) | `doc/logic_bench.md` |
 | `make cells` | synthesises tx_logic and rx_logic with Yosys against the kit's sky130hd tt library and prints cells and area (about 2 minutes) | `doc/logic.md` |
 | `make training-trace` | one bring-up of all 17 lanes on the tt lane model, drawn as `doc/training_trace.png` | `doc/logic_bench.md` |
 | `make crossings` | every block bench at the crossed corners of `benches/crossed.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) | the block notes |

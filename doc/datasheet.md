@@ -194,11 +194,11 @@ The preamp's offset, the slicer's metastability and crosstalk between lanes are 
 | a lane stuck or with its clock stopped in DATA, to FAILED or LINK_FAIL | within 59 word clocks, 60 to 65 measured | logic notes, logic bench | RTL in Icarus on the lane model |
 | the same, repaired through a free spare | within 2R + 90 word clocks (R + 187 during a re-centre), 150 at R = 30; 104 to 105 measured (175 during a re-centre) | logic notes, logic bench | RTL in Icarus on the lane model |
 | a lane failing with transitions, found by the spare's copy | within 18R + 3,178 word clocks, 3,718 at R = 30; 1,710 measured | logic notes, logic bench | RTL in Icarus on the lane model |
-| tx_logic, rx_logic placed standard cells, tap, fill and decap cells apart | 4,526 and 27,832, budget 25,000 for rx_logic (not met) | flow bench | routed layout, sky130hd |
-| tx_logic, rx_logic core area | 97,278 and 704,841 um² | flow bench | routed layout, sky130hd |
+| tx_logic, rx_logic placed standard cells, tap, fill and decap cells apart | 4,526 and 27,857, budget 25,000 for rx_logic (not met) | flow bench | routed layout, sky130hd |
+| tx_logic, rx_logic core area | 97,278 and 703,685 um² | flow bench | routed layout, sky130hd |
 | route and antenna violations, both tops | 0 and 0 | flow bench | routed layout |
-| worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.387 and 0.160 ns (setup not met, rx_logic's clk_word) | flow bench | extracted layout, OpenSTA |
-| worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.012 and 0.138 ns | flow bench | extracted layout, OpenSTA |
+| worst setup and hold slack with 5% derate, slow corner (ss, 1.60 V, 100 C, max RC) | -0.966 and 0.160 ns (setup not met, rx_logic's clk_word) | flow bench | extracted layout, OpenSTA |
+| worst setup and hold slack with 5% derate, fast corner (ff, 1.95 V, -40 C, min RC) | 2.013 and 0.145 ns | flow bench | extracted layout, OpenSTA |
 | tx_logic, rx_logic sky130hd cells of Yosys's own mapping | 3,236 and 22,626 | make cells | Yosys on the kit's tt 1.80 V library |
 
 R is the management path's round trip from host_req to host_ack plus 10 words (30 with the bench's 16-word path). A lane that returns random bits while the spare carries another lane is not detected.
@@ -235,8 +235,8 @@ Every figure that is not met is listed in `signoff/pending` with its reason and 
 
 | Item | State |
 |---|---|
-| rx_logic's setup at the slow corner | misses by 0.387 ns on clk_word after five flow attempts on the staged sequencer (7.98 ns before staging) |
-| rx_logic's placed cells | 27,832 against the budget of 25,000 |
+| rx_logic's setup at the slow corner | misses by 0.966 ns on clk_word (the code step's rounding add); 0.387 ns at best over five flow attempts on the staged sequencer (7.98 ns before staging) |
+| rx_logic's placed cells | 27,857 against the budget of 25,000 |
 | the driver's common mode over PRBS7 | 0.742 V at ss, -40 C and 1.007 V at ff, 125 C on the extracted driver |
 | the charge that Cp gives the pads at an edge | it takes charge over the transition in the present driver |
 | the pulse legs' charge balance, the pulse's width and its sources' headroom | 15 to 75% apart, 0.26 to 0.54 UI, 0.005 V of headroom at worst |

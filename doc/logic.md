@@ -361,12 +361,12 @@ The counts of each run's later routing passes (after the antenna repair) are lef
 
 ### Results
 
-Runs of each top, from the routed and extracted layout. The CI run gave rx_logic the same figures as attempt 5 alone on the machine, and took 12 minutes more of wall time beside the simulations. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted. The rx_logic row of the unstaged design is kept for comparison.
+Runs of each top, from the routed and extracted layout. A run of the same RTL outside CI (`python3 -m flow.run`, f44ec3b) gave both tops the same figures as the CI run; at 544920d the CI run had given rx_logic the same figures as attempt 5. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted. The rx_logic row of the unstaged design is kept for comparison.
 
 | Top | Cells | Core area | Run time | Route violations | Antenna violations | Setup slack, slow | Hold slack, slow | Setup slack, fast | Hold slack, fast |
 |---|---|---|---|---|---|---|---|---|---|
-| tx_logic, 1 thread (CI run at 544920d) | 4,526 | 97,278 um2 | 26.3 min, 26.2 CPU min | 0 | 0 | 0.177 ns | 0.160 ns | 2.733 ns | 0.159 ns |
-| rx_logic staged, 4 threads (CI run at 544920d) | 27,832 | 704,841 um2 (0.70 mm2) | 54.6 min, 138.0 CPU min | 0 | 0 | -0.387 ns | 0.215 ns | 2.012 ns | 0.138 ns |
+| tx_logic, 1 thread (CI run at f44ec3b) | 4,526 | 97,278 um2 | 13.5 min, 13.4 CPU min | 0 | 0 | 0.177 ns | 0.160 ns | 2.733 ns | 0.159 ns |
+| rx_logic staged, re-centring ends from UI_CODES, 4 threads (CI run at f44ec3b) | 27,857 | 703,685 um2 (0.70 mm2) | 26.4 min, 65.3 CPU min | 0 | 0 | -0.966 ns | 0.345 ns | 2.013 ns | 0.145 ns |
 | tx_logic, 4 cores (before the settings above) | 4,477 | 97,278 um2 | 21 min | 0 | 0 | 0.151 ns | 0.158 ns | 2.709 ns | 0.155 ns |
 | rx_logic staged (attempt 5), 4 threads | 27,832 | 704,841 um2 (0.70 mm2) | 42.5 min, 116.1 CPU min | 0 | 0 | -0.387 ns | 0.215 ns | 2.012 ns | 0.138 ns |
 | rx_logic unstaged, 4 cores | 32,318 | 694,138 um2 (0.69 mm2) | 53 min | 0 | 0 | -7.979 ns | 0.167 ns | 1.289 ns | 0.142 ns |
@@ -386,6 +386,8 @@ Attempts 1 to 3 ran `python3 -m flow.run rx_logic --cores 2` and attempts 4 and 
 | 5 | the same RTL, with a 4 um margin between core and die | finished, routed and extracted | -0.387 ns (clk_word, sequencer.lsb[6] to sequencer.rounded_moved[22], 13 cells) | 0.215 ns | 24,449 | 27,832 without tap cells (flow bench) | 704,841 um2 | 42.5 (116.1 CPU minutes) |
 
 The staged design brought the worst setup slack from -7.98 ns to -0.387 ns in attempt 5, with no route or antenna violation, hold met at both corners and clk_core met, so the clk_word row of the slow corner is still missed after five attempts. Its worst path multiplies the code step by a distance and rounds it in one word, and the next endpoints are the median count and the first anchor's sum. The flow repairs timing once, after clock tree synthesis and on placement parasitics with a 0.2 ns margin, and the global routing's parasitics then take up to 0.75 ns more. After attempt 3's global routing the failing endpoints are control paths behind the shared word counter and the step register (count to the position and status writes, 271 and 49 endpoints, -0.47 and -0.34 ns), the check of every code against its target (-1.01 ns), the first anchor's sum (-0.98 ns), the multiplier's adder (-0.76 ns), the divider (-0.73 ns), the median counts (-0.59 ns) and the run scan (-0.50 ns). Each fits in a word with one more registered stage or a copy of the counter for its compares, or with a repair after global routing in the flow.
+
+The RTL that registers the re-centring ends from UI_CODES (Yosys's mapping one cell larger, the flow's synthesis 24,372 cells against 24,449) placed differently, and the same path now misses by 0.966 ns (sequencer.lsb[5] to sequencer.rounded_moved[20], 15 cells, a ripple of nine maj3 cells through the rounding add of half the code step), with 27,857 placed cells. The flow gave the same figures twice on that RTL, so the change of slack follows the placement, not a run-to-run spread.
 
 Cells stay above the budget of 25,000 placed standard cells. Attempt 5 has 27,832 placed standard cells after the whole flow, from the flow's synthesis of 24,449 cells (27,951 for attempt 3's RTL), and attempt 3 had 31,358 placed cells besides 9,827 tap cells after global routing (read from its database), against 32,318 for the unstaged design after the whole flow. Attempt 2 added 138 setup and 334 hold buffers in its repair. The core area follows the flow's utilisation of 40%.
 

@@ -114,7 +114,7 @@ Each case is its own simulator run. Unless stated, lanes are at tt with fixed-se
 | prbs_payload | clean link, lane 15's payload the PRBS7 of its own scrambler | TRACK with no cause and no failed lane after 1000 payload words with no error | DR38 | pass |
 | reset | resets asserted at 1 ns, released, a bring-up, resets asserted again in TRACK and a second bring-up | no unknown bit on any output of either top at any refclk, host word, clk_core or clk_word edge from 60 ns | | pass |
 
-The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. In the tt drift cases the ring follows the clock path less the comparator drift, so they see that error as well.
+The ramp runs from host word 3072 to word 27648 and the case ends one interval later, at word 31744. warming_fast's bring-up at ff takes 2,837 word clocks (3,020 from reset), so it ends about 50 words before the ramp starts. In the tt drift cases the ring follows the clock path less the comparator drift, so they see that error as well.
 
 Six intervals is close to the fastest ramp that tracking holds. The same cases over 5 intervals gave 4,903 wrong payload words in drift_after_repair (intervals 4 and 5, where tracking after a repair works from dlyring and its leftover comparator drift of about 0.07 UI adds to each interval's drift), and over 4 intervals 21,808 in drift_idle_spare and 33,581 in drift_after_repair. Real supply and temperature drift is slower by orders of magnitude.
 
