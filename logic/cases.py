@@ -16,6 +16,7 @@ SS = model.corner_lane("ss")
 FF = model.corner_lane("ff")
 COLD = dict(TT, code_delay_ps=model.drift_delays(model.COLD))
 HOT = model.drift_delays(model.HOT)
+FF_COLD = dict(FF, code_delay_ps=model.path_delays(model.FF_COLD))
 
 BRINGUP_LIMIT = 8000
 STATUS_SETTLE = 32
@@ -26,6 +27,9 @@ RAMP_START = 3072
 STUCK = 5
 SKEWED = 9
 NEAR_END = 7
+# warming_fast's lane at the low end of the line, and the codes it must train at
+LOW_LANE = 0
+LOW_CODES = (1, 2)
 # a lane fails in DATA this long after link_up, inside the first interval's measurements
 FAIL_AFTER = 600
 POLL_WORDS = 16
@@ -611,12 +615,6 @@ async def recentre(dut, record):
     status = await ramped(dut, record, setup, range(LANES), near_end)
     if status["state"] == TRACK:
         record.expect(status["recentred"] >= 1, f"RECENTRED reads {status['recentred']}")
-
-
-FF_COLD = dict(FF, code_delay_ps=model.path_delays(model.FF_COLD))
-# the lane at the low end of the line, and how far from code 0 it must train
-LOW_LANE = 0
-LOW_CODES = (1, 2)
 
 
 @case

@@ -457,4 +457,6 @@ Both tops compile in Icarus (`iverilog -g2012`) and in Yosys with read_slang. Du
 | flow attempt 3 left -1.03 ns at global routing on every code against its target into the shared counter, the first anchor's sum, the multiplier's adder, the divider, the median counts and the run scan, with 31,358 placed cells | each compare of 17 codes, sum and trial subtraction still ran through 12 to 16 cells in one word behind the counter or the step register, and every lane kept a shifter for its align and one for its slip | code-at-target flags, lane causes, quotients, probes, rounded dividends and sums registered, a narrower divider, the scan's run ends judged a word ahead, a registered lane shift, pending target and edge-flag writes forwarded to every reader; one shifter by align plus slip a lane and shared operand fields, 3,800 fewer cells |
 | flow attempt 4 stopped with 29 met3 spacing faults that stood through ten detailed-routing iterations | the right edge's met3 pins stood 0.3 um from the via stacks of the last met4 strap, because the platform leaves 1 um between core and die | CORE_MARGIN = 4 for rx_logic; attempt 5 routed with no violation |
 | at ff, warming from -40 C to 125 C, lane 0 trained at code 1 ended in LINK_FAIL with DRIFT after one tracking interval, RECENTRED 0 (warming_fast) | the ends of the line (codes 0 to 2 and 29 to 31) and the room for a move (a new code within 3 to 28) were fixed, so a move of one UI needed the line to span one UI and five codes; at ff it spans one UI and one or two, and the tt drift cases never saw it | the ends and the room follow UI_CODES (TRACK, step 5); warming_fast ends in TRACK with three lanes re-centred and no payload error |
+| a rewrite of the re-centring ends as arithmetic on one width failed drift_idle_spare, recentre, warming_fast and fail_in_data_recentre (278,642 payload words wrong in drift_idle_spare, TRACK_COUNT 1) | the edit replaced the text up to the next comment and took the block that picks the lowest lane near an end with it, so no lane was ever re-centred | the block restored; the rewrite was dropped because it mapped to 38 more cells than the table of ends |
+| the slow-corner setup slack went from -0.387 to -0.966 ns on the same path (lsb to rounded_moved, the rounding add of half the code step) once the re-centring ends followed UI_CODES | the one-cell change moved the placement, and the path is a ripple of nine maj3 cells; two flow runs of that RTL gave the same figure | open, listed as flow_setup_slack_slow |
 | a whole CI run of the staged design did not end within CI's 120 minutes | signoff asks for its benches in the order of the rows, and the locked flow rows come after every simulation's, so the flow bench started after about 60 simulations, with rx_logic on two threads; the logic bench's one simulator at a time and the slicer pair fault's three model benches, two at a time, then ran alone at the end | `make test` starts the flow ahead of the tests and the flow bench reads that run, rx_logic takes half of the cores, the logic bench runs its cases side by side and the slicer pair fault is aimed at the long route's margin at ss alone; the CI run at 544920d, with the first two, took 101.3 minutes on eight cores |
