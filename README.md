@@ -66,27 +66,27 @@ The project needs these tools on the path: `signoff` (the sign-off command), `ng
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-From a fresh clone with an empty HOME, `.ci/run` at commit f44ec3b took 35.9 minutes of wall time and 252.1 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). At 252 CPU minutes a two-core machine would need at least 126 minutes, past CI's 120, so the run fits CI only on a machine of more cores. The 419 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (49 of its 56 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. The flow finished 26.7 minutes into the run, a minute after signoff asked for its bench, and the simulations ended after 30.2 minutes; the faults took the next 4.7 minutes and the drawn driver's configuration the last 0.9.
+From a fresh clone with an empty HOME, `bash .ci/run` at commit f0af581 took 39.1 minutes of wall time and 276.9 CPU minutes on eight cores (its last line, from bash's `times` after `make test`), against the aim of 30 minutes and 200 CPU minutes (`ci_time` in the pending list). At 277 CPU minutes a two-core machine would need at least 139 minutes, past CI's 120, so the run does not fit a two-core machine and fits CI only on a machine of more cores. The 419 Python tests passed, the lane configuration (`signoff/alavek.toml`) ended in SIGNOFF OPEN with only listed rows open (49 of its 56 spec items passed, and its three faults were caught), and the drawn driver's configuration (`signoff/txdrv.toml`) in SIGNOFF PASS. `make test` starts the flow ahead of the tests, and signoff runs up to eight simulations beside it. The flow finished 29.5 minutes into the run, shortly before signoff asked for its bench, and the simulations ended after 33.6 minutes; the faults took the next 4.8 minutes and the drawn driver's configuration the last 0.6.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| flow, both tops side by side, started ahead of the tests | 1 | 78.7 CPU minutes: rx_logic 65.3 on four threads (26.4 minutes of wall time), tx_logic 13.4 on one |
-| rx | 18 corner runs and 24 mismatch samples | 87.6 |
-| lane | 3 corners | 56.4 |
-| driver | 3 corners x 3 temperatures | 49.1 |
-| model | 3 corners | 10.4, its sessions shared with the lane bench |
-| deskew | 3 corners | 8.8 |
-| dlyring | 3 corners | 4.5 |
-| rxpre | 3 corners x 3 temperatures | 3.7 |
+| flow, both tops side by side, started ahead of the tests | 1 | 85.9 CPU minutes: rx_logic 71.2 on four threads (29.1 minutes of wall time), tx_logic 14.7 on one |
+| rx | 18 corner runs and 24 mismatch samples | 97.1 |
+| lane | 3 corners | 65.7 |
+| driver | 3 corners x 3 temperatures | 58.2 |
+| model | 3 corners | 10.1, its sessions shared with the lane bench |
+| deskew | 3 corners | 9.1 |
+| dlyring | 3 corners | 4.3 |
+| rxpre | 3 corners x 3 temperatures | 3.2 |
 | logic (30 cases, four side by side) | 1 | 2.5 |
-| fault slicer_pair_long (the model bench at ss on the fault's copy) | 1 | 4.7 |
+| fault slicer_pair_long (the model bench at ss on the fault's copy) | 1 | 4.8 |
 | fault deskew_code_bits_swapped (the deskew bench) | 3 | 3.8 |
-| fault demap_shifts_lanes (the logic bench) | 1 | 1.6 |
-| txdrv configuration (extraction, DRC, LVS, its bench and its fault) | | 0.9 |
+| fault demap_shifts_lanes (the logic bench) | 1 | 1.4 |
+| txdrv configuration (extraction, DRC, LVS, its bench and its fault) | | 0.6 |
 
-Apart from the flow's and the txdrv configuration's, the minutes are the wall time of each run from its command file to its log's last line, summed over the bench's runs (the faults' from their first command file to their last log). The runs add up to 233 minutes, and the whole CI run used 252 CPU minutes, 79 of them in the flow. The three largest items are the receiver's 42 runs, the lane at three corners and the driver at nine points, each of which a locked row asks for. The whole run before this one, at 544920d, took 101.3 minutes and 608.4 CPU minutes. Since then the logic bench runs its cases side by side and the slicer pair fault runs one model bench, but the receiver, lane and driver runs also took about half their time of then, which those changes do not explain; what else loaded the machine during that run was not recorded.
+Apart from the flow's and the txdrv configuration's, the minutes are the wall time of each run from its command file to its log's last line, summed over the bench's runs (the faults' from their first command file to their last log). The runs add up to 260 minutes, and the whole CI run used 277 CPU minutes, 86 of them in the flow. The three largest items are the receiver's 42 runs, the lane at three corners and the driver at nine points, each of which a locked row asks for. A run at f44ec3b, whose code differs from f0af581 only in where two constants of the logic bench stand (the rest is docs and a stray file removed), took 35.9 minutes and 252.1 CPU minutes with the same verdicts and figures. The whole run before this one, at 544920d, took 101.3 minutes and 608.4 CPU minutes. Since then the logic bench runs its cases side by side and the slicer pair fault runs one model bench, but the receiver, lane and driver runs also took about half their time of then, which those changes do not explain; what else loaded the machine during that run was not recorded.
 
-`signoff run --release` was run once on commit 969f5c0 in the same clone, after that CI run (`signoff run signoff/alavek.toml --release` and the same for `signoff/txdrv.toml`, 55.2 minutes of wall time). The flow bench read the flow that the CI run had finished, and the lane and model benches took the characterisation sessions that it had left in `build/spice_cache`. The lane configuration ended in SIGNOFF FAIL, because a release admits nothing open: 49 of its 56 spec items passed, and its three faults were caught in 12.5 minutes (the slicer pair fault's one model bench at ss among them). The rows that stand in its way are the seven listed in `signoff/pending`, none of them out of reach yet. The table gives their figures in the CI run at f44ec3b, which holds the same seven open; the release run at 969f5c0 read -0.387 ns and 27,832 cells for the two flow rows and the same driver figures. No release run was made at f44ec3b.
+`signoff run --release` was run once on commit 969f5c0 in the same clone, after that CI run (`signoff run signoff/alavek.toml --release` and the same for `signoff/txdrv.toml`, 55.2 minutes of wall time). The flow bench read the flow that the CI run had finished, and the lane and model benches took the characterisation sessions that it had left in `build/spice_cache`. The lane configuration ended in SIGNOFF FAIL, because a release admits nothing open: 49 of its 56 spec items passed, and its three faults were caught in 12.5 minutes (the slicer pair fault's one model bench at ss among them). The rows that stand in its way are the seven listed in `signoff/pending`, none of them out of reach yet. The table gives their figures in the CI run at f0af581, which holds the same seven open; the release run at 969f5c0 read -0.387 ns and 27,832 cells for the two flow rows and the same driver figures. No release run was made at f0af581.
 
 | Row | Figure | Limit |
 |---|---|---|

@@ -361,12 +361,12 @@ The counts of each run's later routing passes (after the antenna repair) are lef
 
 ### Results
 
-Runs of each top, from the routed and extracted layout. A run of the same RTL outside CI (`python3 -m flow.run`, f44ec3b) gave both tops the same figures as the CI run; at 544920d the CI run had given rx_logic the same figures as attempt 5. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted. The rx_logic row of the unstaged design is kept for comparison.
+Runs of each top, from the routed and extracted layout. A run of the same RTL outside CI (`python3 -m flow.run`, f44ec3b) and the CI runs at f44ec3b and f0af581 gave both tops the same figures; at 544920d the CI run had given rx_logic the same figures as attempt 5. Cells are every placed cell except tap and fill cells, so the clock tree, repair buffers and antenna diodes are counted. The rx_logic row of the unstaged design is kept for comparison.
 
 | Top | Cells | Core area | Run time | Route violations | Antenna violations | Setup slack, slow | Hold slack, slow | Setup slack, fast | Hold slack, fast |
 |---|---|---|---|---|---|---|---|---|---|
-| tx_logic, 1 thread (CI run at f44ec3b) | 4,526 | 97,278 um2 | 13.5 min, 13.4 CPU min | 0 | 0 | 0.177 ns | 0.160 ns | 2.733 ns | 0.159 ns |
-| rx_logic staged, re-centring ends from UI_CODES, 4 threads (CI run at f44ec3b) | 27,857 | 703,685 um2 (0.70 mm2) | 26.4 min, 65.3 CPU min | 0 | 0 | -0.966 ns | 0.345 ns | 2.013 ns | 0.145 ns |
+| tx_logic, 1 thread (CI run at f0af581) | 4,526 | 97,278 um2 | 14.8 min, 14.7 CPU min | 0 | 0 | 0.177 ns | 0.160 ns | 2.733 ns | 0.159 ns |
+| rx_logic staged, re-centring ends from UI_CODES, 4 threads (CI run at f0af581) | 27,857 | 703,685 um2 (0.70 mm2) | 29.1 min, 71.2 CPU min | 0 | 0 | -0.966 ns | 0.345 ns | 2.013 ns | 0.145 ns |
 | tx_logic, 4 cores (before the settings above) | 4,477 | 97,278 um2 | 21 min | 0 | 0 | 0.151 ns | 0.158 ns | 2.709 ns | 0.155 ns |
 | rx_logic staged (attempt 5), 4 threads | 27,832 | 704,841 um2 (0.70 mm2) | 42.5 min, 116.1 CPU min | 0 | 0 | -0.387 ns | 0.215 ns | 2.012 ns | 0.138 ns |
 | rx_logic unstaged, 4 cores | 32,318 | 694,138 um2 (0.69 mm2) | 53 min | 0 | 0 | -7.979 ns | 0.167 ns | 1.289 ns | 0.142 ns |
